@@ -1,0 +1,1 @@
+//! ciliafront layout
