@@ -1,1 +1,2 @@
-//! ciliafront kits
+//! ciliafront kits: per-kit data (models, corners, layers, rules), one module per kit.
+pub mod rules;

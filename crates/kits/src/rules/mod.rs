@@ -1,0 +1,1 @@
+//! Layout rule tables, one per kit, keyed by the foundry's rule IDs (owned by the layout generator work).
