@@ -1,0 +1,57 @@
+# Sign-off scripts (DRC, LVS, PEX) for SKY130 and IHP SG13G2
+
+Thin wrappers around the kits' own decks and setup files, read where they lie under `$PDK_ROOT`
+(nothing from the kit is copied into the repo; anything a tool needs at run time is written under `<rundir>`).
+All paths may be relative; the scripts make them absolute. `<rundir>` is created; use a fresh one per run
+(e.g. `build/signoff/<kit>/<cell>/`). `<kit>` is `sky130` or `sg13g2`.
+
+| command | exit 0 | exit 1 | exit 2 |
+|---|---|---|---|
+| `signoff/drc.sh <kit> <gds> <cell> <rundir>` | zero DRC errors on every deck | at least one error (per-rule counts printed) | bad arguments, tool missing/crashed, no report, cell not in GDS |
+| `signoff/lvs.sh <kit> <gds> <cell> <schematic.spice> <rundir>` | "Circuits match uniquely", no property errors, pins matched | mismatch / property error / pin failure (details printed) | bad arguments, extraction or netgen failed, no report |
+| `signoff/pex.sh <kit> <gds> <cell> <out.spice> <rundir>` | netlist written with devices | - | failure (no devices extracted, tool error) |
+
+Every script prints one summary line last: `SIGNOFF <step> <kit> <cell> PASS|FAIL|ERROR ...`.
+
+## DRC
+- sky130: Magic `drc(full)` (euclidean on, box grown 2 um beyond the cell before `drc listall why`) AND KLayout
+  `libs.tech/klayout/drc/sky130A_mr.drc` with `feol=1 beol=1 offgrid=1`, absolute report path. Density is not run
+  (unfinished tile). Both must report 0. Magic catches latch-up tap distance (LU.2/LU.3) that the KLayout deck lacks.
+- sg13g2: `$PYTHON_EXE libs.tech/klayout/tech/drc/run_drc.py --no_density` (main deck + the extra "maximal" deck, which
+  holds LU.a/LU.c/LU.d; `--disable_extra_rules` is never passed). Items in the .lyrdb are counted per rule; the
+  script's exit code is cross-checked against the count.
+- Output lines: `DRC <kit> <tool> <rule> <count>` then `DRC <kit> <tool> total <N>`.
+- Reports: `<rundir>/magic_drc.txt`, `<rundir>/klayout_drc.lyrdb` (sky130); `<rundir>/*.lyrdb` (sg13g2).
+
+## LVS
+- Extraction with Magic from the GDS (`extract all; ext2spice lvs`), the kit's magicrc
+  (sky130A.magicrc / ihp-sg13g2.magicrc). Ports come only from text on the **pin purpose**:
+  sky130 `xx/16` (e.g. met1 68/16, with a pin shape under the text); sg13g2 `xx/2` (e.g. Metal1 8/2).
+  Text on 68/5 (sky130) or 8/25 (sg13g2) names a net but does not make a port.
+- netgen with the kit's setup file (`sky130A_setup.tcl`, `ihp-sg13g2_setup.tcl`), sourced from
+  `signoff/netgen_setup.tcl`, which then tightens the W/L (and resistor/capacitor W/L) property tolerance from the
+  kit's 1 % to `SIGNOFF_TOL` (default 1e-5, relative). Reason: the layout and the schematic come from the same generator
+  and must agree exactly; with 1 % a device drawn one grid step (5 nm) narrower than W = 1 um (0.5 %) passes silently.
+- The schematic is a SPICE file holding `.subckt <cell> <pins...>` with the same cell name as the GDS top cell and
+  pin names equal to the pin texts. Device forms:
+  - sky130: `XM1 d g s b sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 m=1` (um, no unit suffix); fixed-width resistors
+    must use the fixed-width name Magic emits (`sky130_fd_pr__res_xhigh_po_0p35 ... L=20`).
+  - sg13g2: `XM1 d g s b sg13_lv_nmos w=1u l=0.5u ng=1 m=1`.
+  Device subcircuits need not be defined in the file.
+- PASS needs all of: "Circuits match uniquely" in the final result, no "Property errors", no pin-matching failure.
+  The script prints the property-error lines and pin mismatches it found.
+- Files: `<rundir>/<cell>_lvs.spice` (extracted), `<rundir>/netgen.out`, `<rundir>/netgen.json`.
+
+## PEX
+- Magic C extraction: `extract all` (capacitance on; never `extract no all`), `ext2spice lvs; ext2spice cthresh 0;
+  ext2spice hierarchy off; ext2spice subcircuit top on`. Output is a `.subckt <cell>` with the kit device subcircuits
+  (`sky130_fd_pr__*`, `sg13_lv_nmos`...) and `C` parasitics, to be included in an ngspice deck after the kit models
+  (sky130: `.lib .../combined/sky130.lib.spice tt`; sg13g2: `.lib .../cornerMOSlv.lib mos_tt` + the OSDI models).
+
+## Environment
+`PDK_ROOT` must be set (default /opt/pdk is not assumed); `PYTHON_EXE` must point to a Python with `klayout`
+(sg13g2 DRC). Tools on PATH: magic, netgen, klayout.
+
+## Tests
+`make test-signoff` (mk/signoff.mk) draws hand-made test layouts (tests/cases/signoff/*.py, GDS into build/) and asserts
+the expected PASS/FAIL of each case.
