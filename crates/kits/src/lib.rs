@@ -1,2 +1,215 @@
-//! ciliafront kits: per-kit data (models, corners, layers, rules), one module per kit.
+//! ciliafront kits: per-kit data (device models, corner libraries, corners), one module per kit.
+//! Everything kit-specific that the netlist and bench paths need lives here and nowhere else.
 pub mod rules;
+pub mod sg13g2;
+pub mod sky130;
+
+use std::fmt;
+
+/// The kits we build for.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+pub enum KitId {
+    Sky130,
+    Sg13g2,
+}
+
+impl KitId {
+    pub const ALL: [KitId; 2] = [KitId::Sky130, KitId::Sg13g2];
+    pub fn name(self) -> &'static str {
+        match self {
+            KitId::Sky130 => "sky130",
+            KitId::Sg13g2 => "sg13g2",
+        }
+    }
+    pub fn parse(s: &str) -> Option<KitId> {
+        match s {
+            "sky130" => Some(KitId::Sky130),
+            "sg13g2" => Some(KitId::Sg13g2),
+            _ => None,
+        }
+    }
+    pub fn kit(self) -> &'static Kit {
+        match self {
+            KitId::Sky130 => &sky130::KIT,
+            KitId::Sg13g2 => &sg13g2::KIT,
+        }
+    }
+}
+
+impl fmt::Display for KitId {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        f.write_str(self.name())
+    }
+}
+
+/// Kit-neutral device kinds used by the circuit descriptions. A kit maps each to its own model or says it has none.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+pub enum DevKind {
+    Nmos,
+    NmosLvt,
+    Pmos,
+    PmosLvt,
+    /// Precision (lower-sheet) poly resistor: sky130 res_high_po, sg13g2 rppd.
+    ResPrec,
+    /// High-sheet poly resistor: sky130 res_xhigh_po, sg13g2 rhigh.
+    ResHigh,
+    Mim,
+    Pnp,
+}
+
+impl DevKind {
+    pub fn parse(s: &str) -> Option<DevKind> {
+        Some(match s {
+            "nmos" => DevKind::Nmos,
+            "nmos_lvt" => DevKind::NmosLvt,
+            "pmos" => DevKind::Pmos,
+            "pmos_lvt" => DevKind::PmosLvt,
+            "res_prec" => DevKind::ResPrec,
+            "res_high" => DevKind::ResHigh,
+            "mim" => DevKind::Mim,
+            "pnp" => DevKind::Pnp,
+            _ => return None,
+        })
+    }
+    pub fn name(self) -> &'static str {
+        match self {
+            DevKind::Nmos => "nmos",
+            DevKind::NmosLvt => "nmos_lvt",
+            DevKind::Pmos => "pmos",
+            DevKind::PmosLvt => "pmos_lvt",
+            DevKind::ResPrec => "res_prec",
+            DevKind::ResHigh => "res_high",
+            DevKind::Mim => "mim",
+            DevKind::Pnp => "pnp",
+        }
+    }
+    pub fn is_mos(self) -> bool {
+        matches!(self, DevKind::Nmos | DevKind::NmosLvt | DevKind::Pmos | DevKind::PmosLvt)
+    }
+    /// Number of terminals the kit-neutral description gives (MOS d g s b, resistor a b body, cap top bottom, pnp c b e).
+    pub fn terminals(self) -> usize {
+        match self {
+            DevKind::Nmos | DevKind::NmosLvt | DevKind::Pmos | DevKind::PmosLvt => 4,
+            DevKind::ResPrec | DevKind::ResHigh => 3,
+            DevKind::Mim => 2,
+            DevKind::Pnp => 3,
+        }
+    }
+}
+
+/// How a kit writes lengths on a device card.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum LengthUnit {
+    /// Unitless micrometres (the kit sets `.option scale=1u`).
+    BareMicron,
+    /// Micrometres with the `u` suffix.
+    MicronSuffix,
+}
+
+/// One device model of a kit.
+#[derive(Clone, Debug)]
+pub struct Model {
+    pub kind: DevKind,
+    pub subckt: &'static str,
+    /// Card parameter names for width, length, fingers and multiplier.
+    pub w: &'static str,
+    pub l: &'static str,
+    pub nf: Option<&'static str>,
+    pub m: &'static str,
+    /// Minimum drawn width and length in nm (from the kit's rule table), used to validate parameter sets.
+    pub min_w_nm: i64,
+    pub min_l_nm: i64,
+}
+
+/// A named corner: process (MOS) section, resistor and capacitor sections, temperature and supply.
+#[derive(Clone, Debug)]
+pub struct Corner {
+    pub name: &'static str,
+    pub mos: &'static str,
+    pub res: &'static str,
+    pub cap: &'static str,
+    pub temp_c: f64,
+    pub vdd: f64,
+}
+
+/// A kit's simulation data.
+#[derive(Debug)]
+pub struct Kit {
+    pub id: KitId,
+    /// The folder under $PDK_ROOT.
+    pub pdk_dir: &'static str,
+    pub grid_nm: i64,
+    pub length_unit: LengthUnit,
+    pub models: &'static [Model],
+    pub corners: &'static [Corner],
+    /// The corner the mismatch Monte Carlo runs at.
+    pub mc_corner: &'static str,
+}
+
+impl Kit {
+    pub fn model(&self, kind: DevKind) -> Option<&Model> {
+        self.models.iter().find(|m| m.kind == kind)
+    }
+    pub fn corner(&self, name: &str) -> Option<&Corner> {
+        self.corners.iter().find(|c| c.name == name)
+    }
+    /// Format a length in nm the way this kit's cards want it.
+    pub fn len(&self, nm: i64) -> String {
+        let um = fmt_um(nm);
+        match self.length_unit {
+            LengthUnit::BareMicron => um,
+            LengthUnit::MicronSuffix => format!("{um}u"),
+        }
+    }
+    /// The model-library lines for a corner; `mismatch` turns on the kit's device mismatch.
+    pub fn model_lines(&self, pdk_root: &str, corner: &Corner, mismatch: bool) -> String {
+        match self.id {
+            KitId::Sky130 => sky130::model_lines(pdk_root, corner, mismatch),
+            KitId::Sg13g2 => sg13g2::model_lines(pdk_root, corner, mismatch),
+        }
+    }
+    /// The `.spiceinit` the kit needs beside a deck.
+    pub fn spiceinit(&self, pdk_root: &str) -> String {
+        match self.id {
+            KitId::Sky130 => sky130::spiceinit(),
+            KitId::Sg13g2 => sg13g2::spiceinit(pdk_root),
+        }
+    }
+}
+
+/// nm to a micrometre string without trailing zeros (1500 -> "1.5").
+pub fn fmt_um(nm: i64) -> String {
+    let neg = nm < 0;
+    let a = nm.unsigned_abs();
+    let (i, f) = (a / 1000, a % 1000);
+    let mut s = if f == 0 { format!("{i}") } else { format!("{i}.{:03}", f).trim_end_matches('0').to_string() };
+    if neg {
+        s.insert(0, '-');
+    }
+    s
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    #[test]
+    fn um_format() {
+        assert_eq!(fmt_um(1500), "1.5");
+        assert_eq!(fmt_um(150), "0.15");
+        assert_eq!(fmt_um(4000), "4");
+        assert_eq!(fmt_um(5), "0.005");
+    }
+    #[test]
+    fn every_kit_has_the_named_corners() {
+        for k in KitId::ALL {
+            let kit = k.kit();
+            for c in ["typ", "slow", "fast", "sf", "fs"] {
+                assert!(kit.corner(c).is_some(), "{k} lacks corner {c}");
+            }
+            let s = kit.corner("slow").unwrap();
+            let f = kit.corner("fast").unwrap();
+            assert!(s.vdd < 1.15 && s.temp_c < 0.0, "slow corner must be low supply and cold");
+            assert!(f.vdd > 1.35 && f.temp_c > 50.0, "fast corner must be high supply and hot");
+        }
+    }
+}

@@ -1,0 +1,45 @@
+//! IHP SG13G2 simulation data: the kit's corner libraries (MOS, RES, CAP, HBT) with OSDI models.
+use crate::{Corner, DevKind, Kit, KitId, LengthUnit, Model};
+
+const fn mos(kind: DevKind, subckt: &'static str, min_w_nm: i64, min_l_nm: i64) -> Model {
+    Model { kind, subckt, w: "w", l: "l", nf: Some("ng"), m: "m", min_w_nm, min_l_nm }
+}
+
+pub static KIT: Kit = Kit {
+    id: KitId::Sg13g2,
+    pdk_dir: "ihp-sg13g2",
+    grid_nm: 5,
+    length_unit: LengthUnit::MicronSuffix,
+    models: &[
+        // Minimum sizes: Act_b (0.15 um width), Gat_a (0.13 um length). SG13G2 has one low-voltage Vth flavour.
+        mos(DevKind::Nmos, "sg13_lv_nmos", 150, 130),
+        mos(DevKind::Pmos, "sg13_lv_pmos", 150, 130),
+        Model { kind: DevKind::ResPrec, subckt: "rppd", w: "w", l: "l", nf: None, m: "m", min_w_nm: 500, min_l_nm: 500 },
+        Model { kind: DevKind::ResHigh, subckt: "rhigh", w: "w", l: "l", nf: None, m: "m", min_w_nm: 500, min_l_nm: 500 },
+        Model { kind: DevKind::Mim, subckt: "cap_cmim", w: "w", l: "l", nf: None, m: "m", min_w_nm: 1140, min_l_nm: 1140 },
+        Model { kind: DevKind::Pnp, subckt: "pnpMPA", w: "", l: "", nf: None, m: "m", min_w_nm: 0, min_l_nm: 0 },
+    ],
+    corners: &[
+        Corner { name: "typ", mos: "mos_tt", res: "res_typ", cap: "cap_typ", temp_c: 27.0, vdd: 1.2 },
+        Corner { name: "slow", mos: "mos_ss", res: "res_wcs", cap: "cap_wcs", temp_c: -20.0, vdd: 1.1 },
+        Corner { name: "fast", mos: "mos_ff", res: "res_bcs", cap: "cap_bcs", temp_c: 60.0, vdd: 1.4 },
+        Corner { name: "sf", mos: "mos_sf", res: "res_typ", cap: "cap_typ", temp_c: 27.0, vdd: 1.1 },
+        Corner { name: "fs", mos: "mos_fs", res: "res_typ", cap: "cap_typ", temp_c: 27.0, vdd: 1.1 },
+    ],
+    mc_corner: "typ",
+};
+
+pub fn model_lines(pdk_root: &str, c: &Corner, mismatch: bool) -> String {
+    let m = format!("{pdk_root}/ihp-sg13g2/libs.tech/ngspice/models");
+    let sfx = if mismatch { "_mismatch" } else { "" };
+    let hbt = if c.res == "res_typ" { "hbt_typ" } else if c.res == "res_wcs" { "hbt_wcs" } else { "hbt_bcs" };
+    format!(
+        ".lib {m}/cornerMOSlv.lib {}{sfx}\n.lib {m}/cornerRES.lib {}{sfx}\n.lib {m}/cornerCAP.lib {}{sfx}\n.lib {m}/cornerHBT.lib {hbt}{sfx}\n",
+        c.mos, c.res, c.cap
+    )
+}
+
+pub fn spiceinit(pdk_root: &str) -> String {
+    let o = format!("{pdk_root}/ihp-sg13g2/libs.tech/ngspice/osdi");
+    format!("set num_threads=1\nosdi '{o}/psp103.osdi'\nosdi '{o}/psp103_nqs.osdi'\nosdi '{o}/r3_cmc.osdi'\nosdi '{o}/mosvar.osdi'\n")
+}

@@ -1,0 +1,62 @@
+//! SKY130 (sky130A) simulation data: models from libs.tech/combined, corners composed from its pieces.
+use crate::{Corner, DevKind, Kit, KitId, LengthUnit, Model};
+
+const fn mos(kind: DevKind, subckt: &'static str, min_w_nm: i64, min_l_nm: i64) -> Model {
+    Model { kind, subckt, w: "W", l: "L", nf: Some("nf"), m: "m", min_w_nm, min_l_nm }
+}
+
+pub static KIT: Kit = Kit {
+    id: KitId::Sky130,
+    pdk_dir: "sky130A",
+    grid_nm: 5,
+    length_unit: LengthUnit::BareMicron,
+    models: &[
+        // Minimum sizes: difftap.2 (0.42 um device width), poly.2/poly.1a (0.15 um; lvt pfet 0.35 um per the kit's model bins).
+        mos(DevKind::Nmos, "sky130_fd_pr__nfet_01v8", 420, 150),
+        mos(DevKind::NmosLvt, "sky130_fd_pr__nfet_01v8_lvt", 420, 150),
+        mos(DevKind::Pmos, "sky130_fd_pr__pfet_01v8", 420, 150),
+        mos(DevKind::PmosLvt, "sky130_fd_pr__pfet_01v8_lvt", 420, 350),
+        Model { kind: DevKind::ResPrec, subckt: "sky130_fd_pr__res_high_po", w: "W", l: "L", nf: None, m: "m", min_w_nm: 350, min_l_nm: 500 },
+        Model { kind: DevKind::ResHigh, subckt: "sky130_fd_pr__res_xhigh_po", w: "W", l: "L", nf: None, m: "m", min_w_nm: 350, min_l_nm: 500 },
+        Model { kind: DevKind::Mim, subckt: "sky130_fd_pr__cap_mim_m3_1", w: "W", l: "L", nf: None, m: "m", min_w_nm: 1000, min_l_nm: 1000 },
+        Model { kind: DevKind::Pnp, subckt: "sky130_fd_pr__pnp_05v5_W3p40L3p40", w: "", l: "", nf: None, m: "m", min_w_nm: 0, min_l_nm: 0 },
+    ],
+    corners: &[
+        Corner { name: "typ", mos: "tt", res: "typical", cap: "typical", temp_c: 27.0, vdd: 1.2 },
+        Corner { name: "slow", mos: "ss", res: "high", cap: "high", temp_c: -20.0, vdd: 1.1 },
+        Corner { name: "fast", mos: "ff", res: "low", cap: "low", temp_c: 60.0, vdd: 1.4 },
+        Corner { name: "sf", mos: "sf", res: "typical", cap: "typical", temp_c: 27.0, vdd: 1.1 },
+        Corner { name: "fs", mos: "fs", res: "typical", cap: "typical", temp_c: 27.0, vdd: 1.1 },
+    ],
+    mc_corner: "typ",
+};
+
+/// The combined library's sections only pair a FET corner with typical R/C; we compose the same pieces it includes
+/// so that a FET corner can meet a resistor/capacitor corner (the kit's own files, read where they lie).
+pub fn model_lines(pdk_root: &str, c: &Corner, mismatch: bool) -> String {
+    let base = format!("{pdk_root}/sky130A/libs.tech/combined");
+    if mismatch {
+        // The *_mm sections carry MC_MM_SWITCH=1 and typical R/C.
+        return format!(".lib {base}/sky130.lib.spice {}_mm\n", c.mos);
+    }
+    fn p(s: &str) -> &str {
+        if s == "typical" { "nom" } else { s }
+    }
+    let mut s = String::new();
+    s += ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1\n";
+    s += &format!(".include {base}/continuous/parameters_fet_{}.spice\n", c.mos);
+    s += &format!(".include {base}/continuous/parameters_res_{}.spice\n", p(c.res));
+    s += &format!(".include {base}/continuous/parameters_cap_{}.spice\n", p(c.cap));
+    for m in ["global", "fet", "bjt", "diodes", "resistors", "capacitors"] {
+        s += &format!(".include {base}/continuous/models_{m}.spice\n");
+    }
+    s += &format!(".include {base}/corners/{}.spice\n", c.mos);
+    s += &format!(".include {base}/corners/{}/specialized_cells.spice\n", c.mos);
+    s += &format!(".include {base}/rescap/res_{}__cap_{}.spice\n", c.res, c.cap);
+    s += &format!(".include {base}/rescap/res_{}__cap_{}__lin.spice\n", c.res, c.cap);
+    s
+}
+
+pub fn spiceinit() -> String {
+    "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n".to_string()
+}
