@@ -1,0 +1,65 @@
+#!/usr/bin/env bash
+# DRC sign-off. Usage: signoff/drc.sh <sky130|sg13g2> <gds> <cell> <rundir>
+# Exit 0: zero errors on every deck; 1: errors (per-rule counts printed); 2: bad input or tool failure.
+set -u
+here=$(cd "$(dirname "$0")" && pwd)
+if [ $# -ne 4 ]; then echo "usage: $0 <sky130|sg13g2> <gds> <cell> <rundir>" >&2; exit 2; fi
+kit=$1; cell=$3
+[ -f "$2" ] || { echo "SIGNOFF-ERROR: GDS not found: $2" >&2; echo "SIGNOFF drc $kit $cell ERROR"; exit 2; }
+[ -n "${PDK_ROOT:-}" ] || { echo "SIGNOFF-ERROR: PDK_ROOT not set" >&2; echo "SIGNOFF drc $kit $cell ERROR"; exit 2; }
+gds=$(cd "$(dirname "$2")" && pwd)/$(basename "$2")
+mkdir -p "$4" && run=$(cd "$4" && pwd)
+
+fail=0; err=0
+# report one tool's "<rule>\t<n>" / "TOTAL\t<n>" output as DRC lines; sets fail/err
+tally() {  # tally <tool> <rc> <output>
+    local tool=$1 rc=$2 out=$3 total
+    total=$(printf '%s\n' "$out" | awk -F'\t' '$1=="TOTAL"{print $2}')
+    if [ "$rc" -ne 0 ] || [ -z "$total" ]; then
+        echo "DRC $kit $tool tool-failure rc=$rc"; err=1; return
+    fi
+    printf '%s\n' "$out" | awk -F'\t' -v k="$kit" -v t="$tool" '$1!="TOTAL" && NF==2 {printf "DRC %s %s %s %s\n", k, t, $1, $2}'
+    echo "DRC $kit $tool total $total"
+    [ "$total" -eq 0 ] || fail=1
+}
+
+case $kit in
+sky130)
+    t0=$(date +%s.%N)
+    rm -f "$run/magic_drc.txt"
+    (cd "$run" && SIGNOFF_GDS=$gds SIGNOFF_CELL=$cell SIGNOFF_REPORT=$run/magic_drc.txt \
+        magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" \
+        "$here/sky130/drc_magic.tcl" >"$run/magic_drc.log" 2>&1 </dev/null)
+    mrc=$?
+    if [ -f "$run/magic_drc.txt" ] && grep -q '^DONE$' "$run/magic_drc.txt"; then
+        mout=$(grep -v '^DONE$' "$run/magic_drc.txt")
+        mc=$(printf '%s\n' "$mout" | awk -F'\t' '$1=="MAGIC_COUNT"{print $2}')
+        mout=$(printf '%s\n' "$mout" | grep -v '^MAGIC_COUNT')
+        # Magic's own counter must agree that the cell is clean when listall finds nothing
+        if [ "${mc:-0}" -ne 0 ] && printf '%s\n' "$mout" | grep -q "^TOTAL	0$"; then
+            mout=$(printf '%s\n' "$mout" | sed "s/^TOTAL\t0$/magic-count-outside-box\t$mc\nTOTAL\t$mc/")
+        fi
+        tally magic 0 "$mout"
+    else
+        grep -m3 "SIGNOFF-ERROR\|rror" "$run/magic_drc.log" >&2
+        tally magic "$((mrc == 0 ? 99 : mrc))" ""
+    fi
+    t1=$(date +%s.%N)
+    kout=$(bash "$here/sky130/drc_klayout.sh" "$gds" "$cell" "$run"); krc=$?
+    tally klayout "$krc" "$kout"
+    t2=$(date +%s.%N)
+    printf 'DRC %s time magic %.1fs klayout %.1fs\n' "$kit" "$(echo "$t1 - $t0" | bc)" "$(echo "$t2 - $t1" | bc)"
+    ;;
+sg13g2)
+    t0=$(date +%s.%N)
+    kout=$(bash "$here/sg13g2/drc.sh" "$gds" "$cell" "$run"); krc=$?
+    tally klayout "$krc" "$kout"
+    printf 'DRC %s time klayout %.1fs\n' "$kit" "$(echo "$(date +%s.%N) - $t0" | bc)"
+    ;;
+*)
+    echo "SIGNOFF-ERROR: unknown kit '$kit' (sky130|sg13g2)" >&2; echo "SIGNOFF drc $kit $cell ERROR"; exit 2 ;;
+esac
+
+if [ $err -ne 0 ]; then echo "SIGNOFF drc $kit $cell ERROR"; exit 2; fi
+if [ $fail -ne 0 ]; then echo "SIGNOFF drc $kit $cell FAIL"; exit 1; fi
+echo "SIGNOFF drc $kit $cell PASS"; exit 0

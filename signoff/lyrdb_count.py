@@ -1,0 +1,35 @@
+"""Count the items of a KLayout report database (.lyrdb) per rule.
+
+Usage: python3 lyrdb_count.py <report.lyrdb> [<tool label>]
+Prints "<rule>\t<count>" per rule with items and "TOTAL\t<n>"; exit 2 if the file is missing or unreadable.
+"""
+import sys
+import xml.etree.ElementTree as ET
+from collections import Counter
+
+
+def main():
+    if len(sys.argv) < 2:
+        print("usage: lyrdb_count.py <report.lyrdb>", file=sys.stderr)
+        return 2
+    try:
+        root = ET.parse(sys.argv[1]).getroot()
+    except (OSError, ET.ParseError) as e:
+        print(f"SIGNOFF-ERROR: cannot read report {sys.argv[1]}: {e}", file=sys.stderr)
+        return 2
+    if root.tag != "report-database":
+        print(f"SIGNOFF-ERROR: {sys.argv[1]} is not a report database", file=sys.stderr)
+        return 2
+    counts = Counter()
+    items = root.find("items")
+    for item in (items if items is not None else []):
+        cat = (item.findtext("category") or "?").strip().strip("'")
+        counts[cat] += 1
+    for cat, n in sorted(counts.items()):
+        print(f"{cat}\t{n}")
+    print(f"TOTAL\t{sum(counts.values())}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,97 @@
+"""Hand-drawn IHP SG13G2 sign-off test cases: writes <out>/<case>.gds and <out>/<case>.spice.
+
+Usage: $PYTHON_EXE sg13g2_cases.py <outdir>
+Cases (cell name = case name):
+  nmos_ok        sg13_lv_nmos W=1 L=0.5 + plain p-tap, matching schematic -> DRC pass, LVS pass
+  nmos_wbad      same GDS, schematic w one 5 nm grid step wider          -> LVS fail (property)
+  nmos_space     drain Metal1 0.17 um from source Metal1 (M1.b 0.18)     -> DRC fail
+  nmos_short     Metal1 strap shorting S and D                           -> LVS fail
+  nmos_open      drain Cont removed (D pin floats)                        -> LVS fail
+"""
+import os
+import sys
+
+import klayout.db as db
+
+# GDS layer/datatype of the SG13G2 layers used here (kit layer map)
+L = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
+    "Metal1": (8, 0), "Metal1_pin": (8, 2), "Metal1_text": (8, 25),
+}
+
+
+def box(cell, ly, layer, x1, y1, x2, y2):
+    """Rectangle in um, stored in integer nm."""
+    cell.shapes(ly.layer(*L[layer])).insert(
+        db.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000)))
+
+
+def pin(cell, ly, name, x1, y1, x2, y2):
+    """Metal1 pin shape + text on the pin purpose 8/2 (Magic port) and on 8/25 (KLayout net name)."""
+    box(cell, ly, "Metal1_pin", x1, y1, x2, y2)
+    t = db.Trans(round((x1 + x2) * 500), round((y1 + y2) * 500))
+    cell.shapes(ly.layer(*L["Metal1_pin"])).insert(db.Text(name, t))
+    cell.shapes(ly.layer(*L["Metal1_text"])).insert(db.Text(name, t))
+
+
+def contact(cell, ly, x, y, cont=True):
+    """Cont + Metal1 centred at (x, y) um."""
+    if cont:
+        box(cell, ly, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    box(cell, ly, "Metal1", x - 0.13, y - 0.2, x + 0.13, y + 0.2)
+
+
+def nmos(name, variant):
+    ly = db.Layout()
+    ly.dbu = 0.001
+    c = ly.create_cell(name)
+    w, lg = 1.0, 0.5
+    box(c, ly, "Activ", 0, 0, 1.5, w)
+    box(c, ly, "GatPoly", 0.5, -0.18, 0.5 + lg, 1.43)
+    # gate contact on the poly pad above the Activ (Cnt_e/f)
+    box(c, ly, "Cont", 0.67, 1.2, 0.83, 1.36)
+    box(c, ly, "Metal1", 0.55, 1.15, 0.95, 1.41)
+    contact(c, ly, 0.25, 0.5)
+    contact(c, ly, 1.25, 0.5, cont=(variant != "open"))
+    # plain substrate tie (Activ + pSD + Cont + Metal1), no Substrate marker
+    box(c, ly, "Activ", -1.0, 0, -0.5, w)
+    box(c, ly, "pSD", -1.1, -0.1, -0.4, w + 0.1)
+    contact(c, ly, -0.75, 0.5)
+    if variant == "space":
+        box(c, ly, "Metal1", 0.55, 0.3, 1.38, 0.7)  # 0.17 um from source Metal1 (rule M1.b = 0.18)
+    if variant == "short":
+        box(c, ly, "Metal1", 0.12, 0.3, 1.38, 0.7)  # S-D strap
+    pin(c, ly, "S", 0.12, 0.3, 0.38, 0.7)
+    pin(c, ly, "D", 1.12, 0.3, 1.38, 0.7)
+    pin(c, ly, "G", 0.55, 1.15, 0.95, 1.41)
+    pin(c, ly, "B", -0.88, 0.3, -0.62, 0.7)
+    return ly
+
+
+def schematic(name, w):
+    return (f"* {name}: hand-written reference for the sign-off tests\n"
+            f".subckt {name} D G S B\n"
+            f"XM1 D G S B sg13_lv_nmos w={w:g}u l=0.5u ng=1 m=1\n"
+            f".ends\n")
+
+
+CASES = {  # case -> (layout variant, schematic w in um)
+    "nmos_ok": ("ok", 1.0),
+    "nmos_wbad": ("ok", 1.005),
+    "nmos_space": ("space", 1.0),
+    "nmos_short": ("short", 1.0),
+    "nmos_open": ("open", 1.0),
+}
+
+
+def main():
+    out = sys.argv[1]
+    os.makedirs(out, exist_ok=True)
+    for name, (variant, w) in CASES.items():
+        nmos(name, variant).write(os.path.join(out, name + ".gds"))
+        with open(os.path.join(out, name + ".spice"), "w") as f:
+            f.write(schematic(name, w))
+
+
+if __name__ == "__main__":
+    main()
