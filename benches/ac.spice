@@ -1,0 +1,37 @@
+* ac: differential gain vod/vs, flatness 100 Hz-10 kHz, -3 dB corner, attenuation at the delta-sigma rate
+*@param PPD 40 15
+VDD vdd 0 {{VDD}}
+Vg0 g0 0 {{G0}}
+Vg1 g1 0 {{G1}}
+Vg2 g2 0 {{G2}}
+Vg3 g3 0 {{G3}}
+Vs src 0 0 ac 1
+Rs src sc {{RSRC}}
+Cc sc in 2u
+Cla outp 0 1p
+Clb outn 0 1p
+Xdut vdd 0 in outp outn vref g0 g1 g2 g3 {{TOP}}
+.control
+ac dec {{PPD}} 10 10meg
+let gd = db(v(outp)-v(outn))
+meas ac g1k find gd at=1k
+meas ac gmax max gd from=100 to=10k
+meas ac gmin min gd from=100 to=10k
+let lvl = g1k - 3
+* no crossing inside the sweep: report the sweep end, a lower bound
+let f3 = 10e6
+meas ac f3 when gd=lvl fall=1 from=1k
+meas ac gfs find gd at=1.024meg
+let gain = 10^(g1k/20)
+let flat = gmax - g1k
+if (g1k - gmin) > flat
+  let flat = g1k - gmin
+end
+let att = g1k - gfs
+echo "RESULT gain_1k $&gain"
+echo "RESULT flat_db $&flat"
+echo "RESULT f3db $&f3"
+echo "RESULT atten_fs_db $&att"
+wrdata {{OUT}}.bode.dat gd
+.endc
+.end

@@ -1,0 +1,18 @@
+* startup: supply ramps 0 -> VDD in 100 us; time after which both outputs stay within 10 mV of their final value
+*@param TSTOP 30m 20m
+VDD vdd 0 pwl(0 0 100u {{VDD}})
+Vg0 g0 0 pwl(0 0 100u {{G0}})
+Vg1 g1 0 pwl(0 0 100u {{G1}})
+Vg2 g2 0 pwl(0 0 100u {{G2}})
+Vg3 g3 0 pwl(0 0 100u {{G3}})
+Vs src 0 0
+Rs src sc {{RSRC}}
+Cc sc in 2u
+Cla outp 0 1p
+Clb outn 0 1p
+Xdut vdd 0 in outp outn vref g0 g1 g2 g3 {{TOP}}
+.control
+tran 5u {{TSTOP}} 0 20u uic
+wrdata {{OUT}}.startup.dat v(outp) v(outn) v(vref)
+.endc
+.end

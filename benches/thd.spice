@@ -1,0 +1,28 @@
+* thd: 80 mV peak, 1 kHz, single-ended, THD of the differential output over harmonics 2-9
+* The coupling capacitor is 1 mF here (ideal, in the bench) so that the high-pass start transient (A*fc/f) is
+* below 2 uV and cannot leak into the harmonics; the op point pre-charges it.
+*@param TSTOP 6m 4m
+*@param TMAX 2u 4u
+VDD vdd 0 {{VDD}}
+Vg0 g0 0 {{G0}}
+Vg1 g1 0 {{G1}}
+Vg2 g2 0 {{G2}}
+Vg3 g3 0 {{G3}}
+Vs src 0 dc 0 sin(0 80m 1k)
+Rs src sc {{RSRC}}
+Cc sc in 1m
+Cla outp 0 1p
+Clb outn 0 1p
+Xdut vdd 0 in outp outn vref g0 g1 g2 g3 {{TOP}}
+.options reltol=1e-5 abstol=1e-13 vntol=1e-8
+.control
+set nfreqs=9
+set fourgridsize=1024
+tran {{TMAX}} {{TSTOP}} 0 {{TMAX}}
+let vd = v(outp)-v(outn)
+fourier 1k vd
+linearize vd
+let n0 = length(vd)
+wrdata {{OUT}}.tran.dat vd
+.endc
+.end
