@@ -1,1 +1,7 @@
-//! ciliafront circuits
+//! ciliafront circuits: one typed description per block, from which the netlist (and later the layout) come.
+pub mod blocks;
+pub mod design;
+pub mod netlist;
+
+pub use design::{Design, DesignError};
+pub use netlist::{Device, Instance, Library, Subckt};

@@ -1,0 +1,132 @@
+//! The specification table (spec/*.toml) as typed rows.
+use crate::results::Record;
+use crate::Verdict;
+use serde::Deserialize;
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(untagged)]
+pub enum GainSel {
+    One(f64),
+    Word(String),
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Row {
+    pub id: String,
+    pub block: String,
+    pub name: String,
+    pub condition: String,
+    pub unit: String,
+    pub min: Option<f64>,
+    pub max: Option<f64>,
+    pub brief: String,
+    pub paper: String,
+    pub revised: String,
+    pub bench: String,
+    pub key: String,
+    pub gain: Option<GainSel>,
+    #[serde(default)]
+    pub rsrc: f64,
+    #[serde(default)]
+    pub only_for: Vec<String>,
+    #[serde(default)]
+    pub only_nominal_supply_for: Vec<String>,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+pub struct Meta {
+    pub version: u32,
+    pub fixed_at: String,
+    pub temperature_range_c: [f64; 2],
+    pub supply_range_v: [f64; 2],
+    pub sampling_rate_hz: f64,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Spec {
+    pub meta: Meta,
+    #[serde(rename = "row")]
+    pub rows: Vec<Row>,
+}
+
+impl Spec {
+    pub fn load(path: &std::path::Path) -> Result<Spec, String> {
+        let f = path.display();
+        let text = std::fs::read_to_string(path).map_err(|e| format!("{f}: cannot read: {e}"))?;
+        let s: Spec = toml::from_str(&text).map_err(|e| format!("{f}: {}", e.to_string().trim()))?;
+        for r in &s.rows {
+            if r.min.is_none() && r.max.is_none() {
+                return Err(format!("{f}: row `{}`: field `min`/`max`: a row needs at least one limit", r.id));
+            }
+            if r.brief.trim().is_empty() {
+                return Err(format!("{f}: row `{}`: field `brief`: the brief's figure must be printed beside the limit (write '-' if it gives none)", r.id));
+            }
+        }
+        Ok(s)
+    }
+    pub fn nominal_vdd(&self) -> f64 {
+        1.2
+    }
+    pub fn row(&self, id: &str) -> Option<&Row> {
+        self.rows.iter().find(|r| r.id == id)
+    }
+}
+
+impl Row {
+    pub fn matches(&self, r: &Record) -> bool {
+        if r.bench != self.bench || r.key != self.key || (r.rsrc - self.rsrc).abs() > 1e-9 {
+            return false;
+        }
+        match &self.gain {
+            Some(GainSel::One(g)) => (r.gain - g).abs() < 1e-9,
+            _ => true,
+        }
+    }
+    pub fn limit_text(&self) -> String {
+        match (self.min, self.max) {
+            (Some(a), Some(b)) => format!("{a} .. {b}"),
+            (Some(a), None) => format!(">= {a}"),
+            (None, Some(b)) => format!("<= {b}"),
+            (None, None) => "-".into(),
+        }
+    }
+    fn margin(&self, v: f64) -> f64 {
+        let lo = self.min.map(|m| v - m).unwrap_or(f64::INFINITY);
+        let hi = self.max.map(|m| m - v).unwrap_or(f64::INFINITY);
+        lo.min(hi)
+    }
+    /// Judge one corner: over several records (one per gain for "all" rows) the worst one counts.
+    pub fn judge(&self, corner: &str, recs: &[&Record]) -> Verdict {
+        let mut v = Verdict {
+            row: self.id.clone(),
+            name: self.name.clone(),
+            corner: corner.into(),
+            value: None,
+            unit: self.unit.clone(),
+            limit: self.limit_text(),
+            brief: self.brief.clone(),
+            margin: None,
+            pass: false,
+            note: String::new(),
+        };
+        if recs.is_empty() {
+            v.note = "not measured".into();
+            return v;
+        }
+        if let Some(r) = recs.iter().find(|r| r.value.is_none()) {
+            v.note = format!("bench gave no value (gain {})", r.gain);
+            return v;
+        }
+        let worst = recs.iter().min_by(|a, b| self.margin(a.value.unwrap()).total_cmp(&self.margin(b.value.unwrap()))).unwrap();
+        let val = worst.value.unwrap();
+        v.value = Some(val);
+        v.margin = Some(self.margin(val));
+        v.pass = self.margin(val) >= 0.0;
+        if recs.len() > 1 {
+            v.note = format!("worst at gain {}", worst.gain);
+        }
+        v
+    }
+}

@@ -1,0 +1,105 @@
+//! Typed circuit values (devices as kind, W, L, fingers, multiplier, nets) and the SPICE writer.
+use ciliafront_kits::{DevKind, Kit};
+use std::fmt::Write;
+
+/// One primitive device of the kit, sizes in integer nm.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Device {
+    pub name: String,
+    pub kind: DevKind,
+    pub w_nm: i64,
+    pub l_nm: i64,
+    pub nf: u32,
+    pub m: u32,
+    /// MOS: d g s b; resistor: a b body; MIM: top bottom; PNP: c b e.
+    pub nets: Vec<String>,
+}
+
+/// An instance of another subcircuit of ours.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Instance {
+    pub name: String,
+    pub cell: String,
+    pub nets: Vec<String>,
+}
+
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Subckt {
+    pub name: String,
+    pub pins: Vec<String>,
+    pub devices: Vec<Device>,
+    pub instances: Vec<Instance>,
+}
+
+impl Subckt {
+    pub fn new(name: &str, pins: &[&str]) -> Subckt {
+        Subckt { name: name.into(), pins: pins.iter().map(|s| s.to_string()).collect(), ..Default::default() }
+    }
+    pub fn inst(&mut self, name: &str, cell: &Subckt, nets: &[&str]) {
+        assert_eq!(cell.pins.len(), nets.len(), "instance {name} of {} has the wrong pin count", cell.name);
+        self.instances.push(Instance { name: name.into(), cell: cell.name.clone(), nets: nets.iter().map(|s| s.to_string()).collect() });
+    }
+    pub fn device(&self, name: &str) -> Option<&Device> {
+        self.devices.iter().find(|d| d.name == name)
+    }
+}
+
+/// A set of subcircuits in definition order (children before parents).
+#[derive(Clone, Debug, Default)]
+pub struct Library {
+    pub cells: Vec<Subckt>,
+}
+
+impl Library {
+    pub fn add(&mut self, s: Subckt) {
+        if !self.cells.iter().any(|c| c.name == s.name) {
+            self.cells.push(s);
+        }
+    }
+    pub fn cell(&self, name: &str) -> Option<&Subckt> {
+        self.cells.iter().find(|c| c.name == name)
+    }
+
+    /// Write every subcircuit as SPICE with the kit's device cards.
+    pub fn to_spice(&self, kit: &Kit, header: &str) -> String {
+        let mut s = String::new();
+        for line in header.lines() {
+            let _ = writeln!(s, "* {line}");
+        }
+        for c in &self.cells {
+            let _ = writeln!(s, "\n.subckt {} {}", c.name, c.pins.join(" "));
+            for d in &c.devices {
+                s += &device_card(kit, d);
+                s.push('\n');
+            }
+            for i in &c.instances {
+                let _ = writeln!(s, "X{} {} {}", i.name, i.nets.join(" "), i.cell);
+            }
+            let _ = writeln!(s, ".ends {}", c.name);
+        }
+        s
+    }
+}
+
+/// One device card in the kit's own form (X-card on the kit's subcircuit model).
+pub fn device_card(kit: &Kit, d: &Device) -> String {
+    let m = kit.model(d.kind).unwrap_or_else(|| panic!("kit {} has no {:?}: the design validator must reject this", kit.id, d.kind));
+    let mut s = format!("X{} {} {}", d.name, d.nets.join(" "), m.subckt);
+    match d.kind {
+        DevKind::Pnp => {}
+        DevKind::Mim | DevKind::ResPrec | DevKind::ResHigh => {
+            let _ = write!(s, " {}={} {}={}", m.w, kit.len(d.w_nm), m.l, kit.len(d.l_nm));
+        }
+        _ => {
+            // ngbehavior=hsa (sky130) and PSP (sg13g2) both take W as the total width over nf fingers.
+            let _ = write!(s, " {}={} {}={}", m.w, kit.len(d.w_nm * d.nf as i64), m.l, kit.len(d.l_nm));
+            if let Some(nf) = m.nf {
+                let _ = write!(s, " {nf}={}", d.nf);
+            }
+        }
+    }
+    if d.m != 1 {
+        let _ = write!(s, " {}={}", m.m, d.m);
+    }
+    s
+}
