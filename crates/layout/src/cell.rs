@@ -1,0 +1,126 @@
+//! Cells of rectangles, ports and instances, in integer nm.
+
+use ciliafront_kits::rules::LayerKey;
+
+/// Axis-aligned rectangle, corners in nm (x0 < x1, y0 < y1).
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
+pub struct Rect {
+    pub x0: i64,
+    pub y0: i64,
+    pub x1: i64,
+    pub y1: i64,
+}
+
+impl Rect {
+    /// Rectangle from any two corners.
+    pub fn new(xa: i64, ya: i64, xb: i64, yb: i64) -> Rect {
+        Rect { x0: xa.min(xb), y0: ya.min(yb), x1: xa.max(xb), y1: ya.max(yb) }
+    }
+    /// Rectangle centred at (cx, cy).
+    pub fn centered(cx: i64, cy: i64, w: i64, h: i64) -> Rect {
+        Rect::new(cx - w / 2, cy - h / 2, cx - w / 2 + w, cy - h / 2 + h)
+    }
+    pub fn w(&self) -> i64 {
+        self.x1 - self.x0
+    }
+    pub fn h(&self) -> i64 {
+        self.y1 - self.y0
+    }
+    pub fn cx(&self) -> i64 {
+        (self.x0 + self.x1) / 2
+    }
+    pub fn cy(&self) -> i64 {
+        (self.y0 + self.y1) / 2
+    }
+    pub fn grow(&self, d: i64) -> Rect {
+        Rect::new(self.x0 - d, self.y0 - d, self.x1 + d, self.y1 + d)
+    }
+    pub fn grow_xy(&self, dx: i64, dy: i64) -> Rect {
+        Rect::new(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
+    }
+    pub fn shift(&self, dx: i64, dy: i64) -> Rect {
+        Rect::new(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+    }
+    pub fn union(&self, o: &Rect) -> Rect {
+        Rect::new(self.x0.min(o.x0), self.y0.min(o.y0), self.x1.max(o.x1), self.y1.max(o.y1))
+    }
+    pub fn area(&self) -> i64 {
+        self.w() * self.h()
+    }
+}
+
+/// A rectangle on a drawn layer.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Shape {
+    pub layer: LayerKey,
+    pub rect: Rect,
+}
+
+/// A port: a pin shape on a layer's pin purpose plus its text.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Port {
+    pub name: String,
+    pub layer: LayerKey,
+    pub rect: Rect,
+}
+
+/// A placed cell (no rotation; placement offset in nm).
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Instance {
+    pub cell: String,
+    pub x: i64,
+    pub y: i64,
+}
+
+/// A layout cell.
+#[derive(Debug, Clone, PartialEq, Eq, Default)]
+pub struct Cell {
+    pub name: String,
+    pub shapes: Vec<Shape>,
+    pub ports: Vec<Port>,
+    pub instances: Vec<Instance>,
+}
+
+impl Cell {
+    pub fn new(name: impl Into<String>) -> Cell {
+        Cell { name: name.into(), ..Default::default() }
+    }
+    pub fn add(&mut self, layer: LayerKey, rect: Rect) {
+        self.shapes.push(Shape { layer, rect });
+    }
+    pub fn port(&mut self, name: &str, layer: LayerKey, rect: Rect) {
+        self.ports.push(Port { name: name.into(), layer, rect });
+    }
+    /// Bounding box of the cell's own shapes (instances not included), or None if empty.
+    pub fn bbox(&self) -> Option<Rect> {
+        self.shapes.iter().map(|s| s.rect).reduce(|a, b| a.union(&b))
+    }
+    /// Bounding box of shapes on the given layers.
+    pub fn bbox_of(&self, layers: &[LayerKey]) -> Option<Rect> {
+        self.shapes.iter().filter(|s| layers.contains(&s.layer)).map(|s| s.rect).reduce(|a, b| a.union(&b))
+    }
+    /// Move every shape and port.
+    pub fn translate(&mut self, dx: i64, dy: i64) {
+        for s in &mut self.shapes {
+            s.rect = s.rect.shift(dx, dy);
+        }
+        for p in &mut self.ports {
+            p.rect = p.rect.shift(dx, dy);
+        }
+        for i in &mut self.instances {
+            i.x += dx;
+            i.y += dy;
+        }
+    }
+    /// Copy of another cell's shapes and ports, moved by (dx, dy), into this one (flattening).
+    pub fn merge(&mut self, o: &Cell, dx: i64, dy: i64, keep_ports: bool) {
+        for s in &o.shapes {
+            self.shapes.push(Shape { layer: s.layer, rect: s.rect.shift(dx, dy) });
+        }
+        if keep_ports {
+            for p in &o.ports {
+                self.ports.push(Port { name: p.name.clone(), layer: p.layer, rect: p.rect.shift(dx, dy) });
+            }
+        }
+    }
+}

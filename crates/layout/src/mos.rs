@@ -1,0 +1,290 @@
+//! MOS transistor generator: n/p, core and low-Vt, W per finger, L, fingers, multiplier (more fingers),
+//! poly dummies at both ends, gate strap on met1 over a poly bar, source strap on met1, drain strap on met2,
+//! optional tap ring (p-tap for NMOS, n-tap in the n-well for PMOS).
+//!
+//! Drawing: active runs along x, gates are vertical poly fingers; source/drain columns alternate S, D, S, ...
+
+use crate::cell::{Cell, Rect};
+use crate::netlist::NetlistFragment;
+use crate::util::{cont_to_m1, m1_strip_w_for_via, tap_ring, via1_in};
+use crate::LayoutError;
+use ciliafront_kits::rules::{for_kit, LayerKey as L, Role as R};
+use ciliafront_kits::{fmt_um, DevKind, Kit, KitId};
+
+const FILE: &str = "crates/layout/src/mos.rs";
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum MosKind {
+    Nmos,
+    Pmos,
+    NmosLvt,
+    PmosLvt,
+}
+
+impl MosKind {
+    pub fn dev(self) -> DevKind {
+        match self {
+            MosKind::Nmos => DevKind::Nmos,
+            MosKind::Pmos => DevKind::Pmos,
+            MosKind::NmosLvt => DevKind::NmosLvt,
+            MosKind::PmosLvt => DevKind::PmosLvt,
+        }
+    }
+    pub fn is_p(self) -> bool {
+        matches!(self, MosKind::Pmos | MosKind::PmosLvt)
+    }
+    pub fn is_lvt(self) -> bool {
+        matches!(self, MosKind::NmosLvt | MosKind::PmosLvt)
+    }
+}
+
+/// MOS parameters (nm). `w_nm` is the width of one finger; the device's total width is w_nm * fingers * mult.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct MosParams {
+    pub kind: MosKind,
+    pub w_nm: i64,
+    pub l_nm: i64,
+    pub fingers: u32,
+    pub mult: u32,
+    /// Poly dummy stripes at both ends.
+    pub dummies: bool,
+    pub tap_ring: bool,
+    /// Cell name; generated from the parameters when None.
+    pub name: Option<String>,
+    /// Test hook: draw the active this many nm narrower than the netlist says (planted LVS fault). 0 normally.
+    pub fault_narrow_nm: i64,
+}
+
+impl MosParams {
+    pub fn new(kind: MosKind, w_nm: i64, l_nm: i64, fingers: u32) -> MosParams {
+        MosParams { kind, w_nm, l_nm, fingers, mult: 1, dummies: true, tap_ring: true, name: None, fault_narrow_nm: 0 }
+    }
+    pub fn cell_name(&self) -> String {
+        if let Some(n) = &self.name {
+            return n.clone();
+        }
+        let k = match self.kind {
+            MosKind::Nmos => "nmos",
+            MosKind::Pmos => "pmos",
+            MosKind::NmosLvt => "nmoslvt",
+            MosKind::PmosLvt => "pmoslvt",
+        };
+        format!("{k}_w{}_l{}_f{}_m{}", self.w_nm, self.l_nm, self.fingers, self.mult)
+    }
+}
+
+fn err(field: &str, reason: impl Into<String>) -> LayoutError {
+    LayoutError::new(FILE, field, reason)
+}
+
+/// Generate a MOS cell with pins D G S B and its netlist card.
+pub fn mos(kit: &Kit, p: &MosParams) -> Result<(Cell, NetlistFragment), LayoutError> {
+    let k = for_kit(kit.id);
+    let model = kit
+        .model(p.kind.dev())
+        .ok_or_else(|| err("kind", format!("kit {} has no {:?} device", kit.id.name(), p.kind)))?;
+    if p.fingers == 0 || p.fingers > 200 {
+        return Err(err("fingers", format!("{} is outside 1..=200", p.fingers)));
+    }
+    if p.mult == 0 || p.mult > 50 {
+        return Err(err("mult", format!("{} is outside 1..=50", p.mult)));
+    }
+    for (f, v) in [("w_nm", p.w_nm), ("l_nm", p.l_nm)] {
+        if !k.on_grid(v) {
+            return Err(err(f, format!("{v} nm is off the {} nm grid", k.grid)));
+        }
+    }
+    if p.l_nm < model.min_l_nm.max(k.r(R::PolyW)?) {
+        return Err(err("l_nm", format!("{} nm is below the minimum {} nm", p.l_nm, model.min_l_nm.max(k.r(R::PolyW)?))));
+    }
+    if p.kind == MosKind::PmosLvt && k.has(R::LvtPfetL) && p.l_nm < k.r(R::LvtPfetL)? {
+        return Err(err("l_nm", format!("{} nm is below the low-Vt PFET minimum {} nm ({})", p.l_nm, k.r(R::LvtPfetL)?, k.role_id(R::LvtPfetL)?)));
+    }
+    let cw = k.r(R::ContW)?;
+    let aec = k.r(R::ActiveEncCont)?;
+    let wmin = (cw + 2 * aec).max(model.min_w_nm);
+    if p.w_nm < wmin {
+        return Err(err("w_nm", format!("{} nm is below {} nm (one contact with its active enclosure)", p.w_nm, wmin)));
+    }
+    if p.w_nm > 100_000 || p.l_nm > 50_000 {
+        return Err(err("w_nm", "finger width above 100 um or length above 50 um is not supported"));
+    }
+    let nf = (p.fingers * p.mult) as i64;
+    let l = p.l_nm;
+    let w = p.w_nm - p.fault_narrow_nm;
+    let name = p.cell_name();
+    let mut c = Cell::new(name.clone());
+
+    // source/drain column width: contact with gate spacing, met1 strips (wide enough for via1) spaced, diff extension
+    let m1w = m1_strip_w_for_via(k)?.max(k.r(R::Met1W)?);
+    let mut sd = cw + 2 * k.r(R::ContGateSpace)?;
+    sd = sd.max(m1w + k.r(R::Met1Space)? - l);
+    sd = sd.max(k.r(R::SdExt)?);
+    if k.has(R::LiSpace) {
+        sd = sd.max(k.r(R::LiW)? + k.r(R::LiSpace)? - l);
+    }
+    let sd = k.snap_up(sd);
+    let pitch = l + sd;
+    let diff = Rect::new(0, 0, nf * l + (nf + 1) * sd, w);
+    c.add(L::Active, diff);
+
+    // source/drain contact columns
+    let mut s_strips = Vec::new();
+    let mut d_strips = Vec::new();
+    for j in 0..=nf {
+        let cx = j * pitch + sd / 2;
+        let x0 = k.snap_down(cx - cw / 2);
+        let region = Rect::new(x0, aec, x0 + cw, w - aec);
+        let m1 = cont_to_m1(k, &mut c, region, m1w, Some(true), &format!("{name}.sd{j}"))?;
+        if j % 2 == 0 {
+            s_strips.push(m1);
+        } else {
+            d_strips.push(m1);
+        }
+    }
+    // drain strips: room for a via1 column, then the met2 drain bar
+    let v1h = k.r(R::Via1W)? + 2 * k.r(R::Met1EncVia1End)?;
+    let mut vias = Vec::new();
+    for (i, s) in d_strips.iter_mut().enumerate() {
+        if s.h() < v1h {
+            let d = k.snap_up((v1h - s.h() + 1) / 2);
+            *s = s.grow_xy(0, d);
+            c.add(L::Met1, *s);
+        }
+        vias.push(via1_in(k, &mut c, *s, &format!("{name}.drain{i}.via1"))?);
+    }
+    let vb = crate::util::bbox(&vias).ok_or_else(|| err("fingers", "no drain column"))?;
+    let mut m2 = vb.grow_xy(k.r(R::Met2EncVia1End)?, k.r(R::Met2EncVia1)?);
+    if m2.h() < k.r(R::Met2W)? {
+        m2 = m2.grow_xy(0, k.snap_up((k.r(R::Met2W)? - m2.h() + 1) / 2));
+    }
+    let m2 = crate::util::grow_to_area(k, m2, k.r(R::Met2Area)?);
+    c.add(L::Met2, m2);
+    c.port("D", L::Met2, m2);
+
+    // source bar below the drain strips
+    let m1s = k.r(R::Met1Space)?;
+    let d_bot = d_strips.iter().map(|r| r.y0).min().unwrap_or(0);
+    let d_top = d_strips.iter().map(|r| r.y1).max().unwrap_or(w);
+    let sbar_h = k.snap_up(2 * k.r(R::Met1W)?);
+    let sbar_y1 = d_bot - m1s;
+    let s_x0 = s_strips.iter().map(|r| r.x0).min().unwrap_or(0);
+    let s_x1 = s_strips.iter().map(|r| r.x1).max().unwrap_or(0);
+    let sbar = Rect::new(s_x0, sbar_y1 - sbar_h, s_x1, sbar_y1);
+    c.add(L::Met1, sbar);
+    for s in &s_strips {
+        c.add(L::Met1, Rect::new(s.x0, sbar.y0, s.x1, s.y1.max(sbar.y1)));
+    }
+    c.port("S", L::Met1, sbar);
+
+    // gate contact row above everything of the source/drain columns
+    let top_m1 = s_strips.iter().chain(d_strips.iter()).map(|r| r.y1).max().unwrap_or(w).max(d_top);
+    let mut cy0 = w + k.r(R::PolyContActiveSpace)?;
+    let m1_enc_side = if k.has_layer(L::Li) { k.r(R::Met1EncMcont)? } else { k.r(R::Met1EncCont)? };
+    cy0 = cy0.max(top_m1 + m1s + m1_enc_side);
+    if k.has_layer(L::Li) {
+        let li_top = c.shapes.iter().filter(|s| s.layer == L::Li).map(|s| s.rect.y1).max().unwrap_or(w);
+        cy0 = cy0.max(li_top + k.r(R::LiSpace)?);
+    }
+    if p.kind.is_p() && k.has(R::ImpSpacePolyCont) {
+        // the p implant around the active must stay clear of the poly contacts
+        cy0 = cy0.max(w + k.r(R::ImpEncActive)? + k.r(R::ImpSpacePolyCont)?);
+    }
+    let cy0 = k.snap_up(cy0);
+    let pe = k.r(R::PolyEncContEnd)?;
+    let g_x0 = sd;
+    let g_x1 = sd + (nf - 1) * pitch + l;
+    // poly bar wide enough for at least one contact
+    let need = cw + 2 * pe;
+    let (bx0, bx1) = if g_x1 - g_x0 < need {
+        let ex = k.snap_up((need - (g_x1 - g_x0) + 1) / 2);
+        (g_x0 - ex, g_x1 + ex)
+    } else {
+        (g_x0, g_x1)
+    };
+    let pbar = Rect::new(bx0, cy0 - pe, bx1, cy0 + cw + pe);
+    c.add(L::Poly, pbar);
+    let endcap = k.r(R::PolyEndcap)?;
+    for i in 0..nf {
+        let x0 = sd + i * pitch;
+        c.add(L::Poly, Rect::new(x0, -endcap, x0 + l, pbar.y1));
+    }
+    let greg = Rect::new(bx0 + pe, cy0, bx1 - pe, cy0 + cw);
+    let gm1 = cont_to_m1(k, &mut c, greg, k.r(R::Met1W)?, Some(false), &format!("{name}.gate"))?;
+    if k.has_layer(L::Npc) {
+        let conts: Vec<Rect> = c.shapes.iter().filter(|s| s.layer == L::Cont && s.rect.y0 >= cy0).map(|s| s.rect).collect();
+        if let Some(bb) = crate::util::bbox(&conts) {
+            c.add(L::Npc, bb.grow(k.r(R::NpcEncCont)?));
+        }
+    }
+    c.port("G", L::Met1, gm1);
+
+    // dummies: poly stripes outside the active at both ends, spaced from the gates and the bar
+    if p.dummies {
+        let ps = k.r(R::PolySpace)?;
+        let overhang = g_x0 - bx0;
+        let gap = k.snap_up(k.r(R::PolyActiveSpace)?.max(ps + overhang - sd));
+        let dw = l.max(k.r(R::PolyW)?);
+        c.add(L::Poly, Rect::new(diff.x0 - gap - dw, -endcap, diff.x0 - gap, w + endcap));
+        c.add(L::Poly, Rect::new(diff.x1 + gap, -endcap, diff.x1 + gap + dw, w + endcap));
+    }
+
+    // implants and wells around the device
+    let ie = k.r(R::ImpEncActive)?;
+    let dev_imp = if p.kind.is_p() {
+        // p implant covers the gates with their own enclosure where the kit asks for one
+        let e = if k.has(R::ImpEncGate) { ie.max(k.r(R::ImpEncGate)?) } else { ie };
+        let r = diff.grow(e);
+        c.add(L::Pimp, r);
+        Some(r)
+    } else if k.kit == KitId::Sky130 {
+        let r = diff.grow(ie);
+        c.add(L::Nimp, r);
+        Some(r)
+    } else {
+        None
+    };
+    if p.kind.is_lvt() {
+        if !k.has_layer(L::Lvt) {
+            return Err(err("kind", format!("kit {} draws no low-Vt layer", kit.id.name())));
+        }
+        c.add(L::Lvt, diff.grow(k.r(R::LvtEncGate)?));
+    }
+
+    // tap ring
+    let dev_bb = c
+        .bbox_of(&[L::Active, L::Poly, L::Li, L::Met1, L::Met2, L::Cont])
+        .ok_or_else(|| err("w_nm", "empty device"))?;
+    let mut nwell_core = diff.grow(k.r(R::NwellEncPactive)?);
+    if p.tap_ring {
+        let mut gap = k.r(R::TapActiveSpace)?.max(m1s).max(k.r(R::PolyActiveSpace)?);
+        if k.has(R::LiSpace) {
+            gap = gap.max(k.r(R::LiSpace)?);
+        }
+        // keep the tap's implant clear of the device's implant and gates
+        gap = gap.max(2 * ie + k.grid);
+        if k.has(R::ImpGateSpace) {
+            gap = gap.max(ie + k.r(R::ImpGateSpace)?);
+        }
+        if let Some(r) = dev_imp {
+            // ring implant (grown ie from the tap) must not overlap the device implant
+            let extra = (r.x0 - dev_bb.x0).min(r.y0 - dev_bb.y0).min(dev_bb.x1 - r.x1).min(dev_bb.y1 - r.y1);
+            gap = gap.max(-extra + ie + k.grid);
+        }
+        let inner = dev_bb.grow(k.snap_up(gap));
+        let (outer, bot) = tap_ring(k, &mut c, inner, p.kind.is_p(), &format!("{name}.tap"))?;
+        c.port("B", L::Met1, bot);
+        nwell_core = nwell_core.union(&outer.grow(k.r(R::NwellEncNtap)?));
+    }
+    if p.kind.is_p() {
+        c.add(L::Nwell, nwell_core);
+    }
+
+    // netlist card: total width over all fingers
+    let wt = p.w_nm * nf;
+    let card = match kit.id {
+        KitId::Sky130 => format!("XM1 D G S B {} W={} L={} nf={} m=1", model.subckt, fmt_um(wt), fmt_um(l), nf),
+        KitId::Sg13g2 => format!("XM1 D G S B {} w={} l={} ng={} m=1", model.subckt, kit.len(wt), kit.len(l), nf),
+    };
+    Ok((c, NetlistFragment { pins: vec!["D".into(), "G".into(), "S".into(), "B".into()], cards: vec![card] }))
+}

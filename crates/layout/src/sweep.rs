@@ -1,0 +1,78 @@
+//! Sign-off sweep: the device variants per kit, placed side by side in one test GDS, with one schematic per cell.
+
+use crate::cell::{Cell, Instance};
+use crate::mos::{mos, MosKind, MosParams};
+use crate::netlist::NetlistFragment;
+use crate::LayoutError;
+use ciliafront_kits::{Kit, KitId};
+
+/// One generated variant: cell, netlist and a short description.
+pub struct Variant {
+    pub device: &'static str,
+    pub cell: Cell,
+    pub netlist: NetlistFragment,
+}
+
+/// MOS variants of the sweep for a kit (at least 10 per kit).
+pub fn mos_variants(kit: &Kit) -> Vec<MosParams> {
+    use MosKind::*;
+    let mut v = Vec::new();
+    let (lmin, wmin) = match kit.id {
+        KitId::Sky130 => (150, 420),
+        KitId::Sg13g2 => (130, 300),
+    };
+    let mut add = |kind, w, l, f, m, d| {
+        let mut p = MosParams::new(kind, w, l, f);
+        p.mult = m;
+        p.dummies = d;
+        v.push(p);
+    };
+    add(Nmos, wmin, lmin, 1, 1, false);
+    add(Nmos, 1000, 500, 1, 1, true);
+    add(Nmos, 2000, 1000, 2, 1, true);
+    add(Nmos, 5000, 4000, 4, 1, true);
+    add(Nmos, 1500, lmin, 3, 2, true);
+    add(Pmos, wmin, lmin, 1, 1, false);
+    add(Pmos, 1000, 500, 2, 1, true);
+    add(Pmos, 3000, 2000, 4, 1, true);
+    add(Pmos, 10000, 4000, 2, 1, true);
+    add(Pmos, 1200, 800, 5, 1, true);
+    if kit.id == KitId::Sky130 {
+        add(NmosLvt, 1000, 500, 2, 1, true);
+        add(NmosLvt, 420, 150, 1, 1, true);
+        add(PmosLvt, 1000, 350, 2, 1, true);
+        add(PmosLvt, 4000, 1000, 4, 1, true);
+    } else {
+        add(Nmos, 10000, 130, 8, 1, true);
+        add(Pmos, 2000, 130, 6, 1, true);
+    }
+    v
+}
+
+/// All variants of all device generators for a kit.
+pub fn variants(kit: &Kit) -> Result<Vec<Variant>, LayoutError> {
+    let mut out = Vec::new();
+    for p in mos_variants(kit) {
+        let (cell, netlist) = mos(kit, &p)?;
+        out.push(Variant { device: "mos", cell, netlist });
+    }
+    Ok(out)
+}
+
+/// Top cell placing every variant side by side (rows of `per_row`), spaced by `gap` nm.
+pub fn top_cell(name: &str, cells: &[&Cell], gap: i64, per_row: usize) -> Cell {
+    let mut top = Cell::new(name);
+    let (mut x, mut y, mut row_h) = (0i64, 0i64, 0i64);
+    for (i, c) in cells.iter().enumerate() {
+        let bb = c.bbox().unwrap_or(crate::cell::Rect::new(0, 0, 0, 0));
+        if i > 0 && i % per_row == 0 {
+            y += row_h + gap;
+            x = 0;
+            row_h = 0;
+        }
+        top.instances.push(Instance { cell: c.name.clone(), x: x - bb.x0, y: y - bb.y0 });
+        x += bb.w() + gap;
+        row_h = row_h.max(bb.h());
+    }
+    top
+}
