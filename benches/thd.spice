@@ -21,8 +21,10 @@ set fourgridsize=1024
 tran {{TMAX}} {{TSTOP}} 0 {{TMAX}}
 let vd = v(outp)-v(outn)
 fourier 1k vd
+* spectrum for the datasheet plot (Hann window over the whole run)
 linearize vd
-let n0 = length(vd)
-wrdata {{OUT}}.tran.dat vd
+set specwindow=hanning
+fft vd
+wrdata {{OUT}}.spec.dat db(mag(vd))
 .endc
 .end

@@ -1,0 +1,315 @@
+//! Runs the benches at the corners over a generated netlist and holds the results against the table.
+use crate::{run_dir, write_atomic, Args};
+use ciliafront_check::{datasheet, evaluate, results::parse_log, svg, Record, Spec};
+use ciliafront_circuits::Design;
+use ciliafront_kits::{Corner, KitId};
+use std::collections::BTreeSet;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+use std::sync::{Arc, Mutex};
+use std::time::{Duration, Instant};
+
+/// One ngspice run.
+#[derive(Clone, Debug)]
+struct Job {
+    bench: String,
+    corner: &'static Corner,
+    label: String,
+    mismatch: bool,
+    gain: f64,
+    rsrc: f64,
+}
+
+impl Job {
+    fn tag(&self) -> String {
+        format!("{}_g{}_r{}", self.bench, self.gain, self.rsrc)
+    }
+}
+
+const BENCHES: [&str; 7] = ["op", "ac", "noise", "thd", "offset", "psrr", "startup"];
+/// No single bench may hang CI.
+const JOB_TIMEOUT: Duration = Duration::from_secs(1200);
+
+fn pdk_root() -> String {
+    std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into())
+}
+
+/// The (bench, gain, source resistance) triples the table asks for.
+fn plan(spec: &Spec, d: &Design, kit: KitId, a: &Args) -> Result<Vec<Job>, String> {
+    use ciliafront_check::spec::GainSel;
+    let mut want: BTreeSet<(String, String, String)> = BTreeSet::new();
+    for r in &spec.rows {
+        if r.bench == "corners" {
+            continue;
+        }
+        if !BENCHES.contains(&r.bench.as_str()) {
+            return Err(format!("{}: row `{}`: field `bench`: no bench `{}` in benches/", a.spec.display(), r.id, r.bench));
+        }
+        let gains: Vec<f64> = match &r.gain {
+            Some(GainSel::One(g)) => vec![*g],
+            _ => d.gains.clone(),
+        };
+        for g in gains {
+            if !d.gains.iter().any(|x| (x - g).abs() < 1e-9) {
+                return Err(format!("{}: row `{}`: gain {g} is not one of the design's gains {:?}", a.spec.display(), r.id, d.gains));
+            }
+            want.insert((r.bench.clone(), format!("{g}"), format!("{}", r.rsrc)));
+        }
+    }
+    let kit_ = kit.kit();
+    let mut jobs = vec![];
+    for c in kit_.corners {
+        if a.corner != "all" && a.corner != c.name {
+            continue;
+        }
+        for (b, g, r) in &want {
+            if a.bench != "all" && a.bench != *b {
+                continue;
+            }
+            let (gain, rsrc) = (g.parse().unwrap(), r.parse().unwrap());
+            if b == "offset" {
+                // Mismatch Monte Carlo at the kit's MC corner; at every corner the op bench gives the nominal offset.
+                if c.name == kit_.mc_corner {
+                    jobs.push(Job { bench: b.clone(), corner: c, label: format!("{}+mc", c.name), mismatch: true, gain, rsrc });
+                }
+                continue;
+            }
+            jobs.push(Job { bench: b.clone(), corner: c, label: c.name.to_string(), mismatch: false, gain, rsrc });
+        }
+    }
+    if jobs.is_empty() {
+        return Err(format!("nothing to run for --corner {} --bench {}", a.corner, a.bench));
+    }
+    Ok(jobs)
+}
+
+/// Fill a bench template: `{{NAME}}` placeholders and the `*@param NAME full short` defaults.
+fn deck(a: &Args, d: &Design, kit: KitId, job: &Job, netlist: &Path, out_prefix: &Path) -> Result<String, String> {
+    let path = PathBuf::from("benches").join(format!("{}.spice", job.bench));
+    let text = std::fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()))?;
+    let c = job.corner;
+    let gi = d.gains.iter().position(|g| (g - job.gain).abs() < 1e-9).unwrap();
+    let mut body = text.clone();
+    for line in text.lines() {
+        if let Some(p) = line.strip_prefix("*@param ") {
+            let f: Vec<&str> = p.split_whitespace().collect();
+            if f.len() != 3 {
+                return Err(format!("{}: `*@param` wants NAME FULL SHORT: `{line}`", path.display()));
+            }
+            body = body.replace(&format!("{{{{{}}}}}", f[0]), if a.short { f[2] } else { f[1] });
+        }
+    }
+    let top = format!("cf_top_{}", d.name);
+    let seed = 20261216u64;
+    let vals = [
+        ("TOP", top),
+        ("VDD", format!("{}", c.vdd)),
+        ("RSRC", if job.rsrc > 0.0 { format!("{}", job.rsrc) } else { "1m".into() }),
+        ("OUT", out_prefix.display().to_string()),
+        ("SEED", seed.to_string()),
+        ("G0", if gi == 0 { format!("{}", c.vdd) } else { "0".into() }),
+        ("G1", if gi == 1 { format!("{}", c.vdd) } else { "0".into() }),
+        ("G2", if gi == 2 { format!("{}", c.vdd) } else { "0".into() }),
+        ("G3", if gi == 3 { format!("{}", c.vdd) } else { "0".into() }),
+    ];
+    for (k, v) in vals {
+        body = body.replace(&format!("{{{{{k}}}}}"), &v);
+    }
+    if let Some(i) = body.find("{{") {
+        return Err(format!("{}: unfilled placeholder near `{}`", path.display(), &body[i..(i + 20).min(body.len())]));
+    }
+    let (title, rest) = body.split_once('\n').unwrap_or((&body, ""));
+    let models = kit.kit().model_lines(&pdk_root(), c, job.mismatch);
+    Ok(format!(
+        "{title} [{} {} {} gain {} rsrc {}]\n{models}.include {}\n.temp {}\n{rest}",
+        kit,
+        d.name,
+        job.label,
+        job.gain,
+        job.rsrc,
+        netlist.canonicalize().map_err(|e| format!("{}: {e}", netlist.display()))?.display(),
+        c.temp_c
+    ))
+}
+
+fn run_ngspice(dir: &Path, deck_name: &str, log: &Path) -> Result<String, String> {
+    let logf = std::fs::File::create(log).map_err(|e| format!("{}: {e}", log.display()))?;
+    let mut child = Command::new("ngspice")
+        .arg("-b")
+        .arg(deck_name)
+        .current_dir(dir)
+        .stdout(logf.try_clone().map_err(|e| e.to_string())?)
+        .stderr(logf)
+        .stdin(Stdio::null())
+        .spawn()
+        .map_err(|e| format!("cannot start ngspice: {e}"))?;
+    let t0 = Instant::now();
+    loop {
+        if let Some(_st) = child.try_wait().map_err(|e| e.to_string())? {
+            break;
+        }
+        if t0.elapsed() > JOB_TIMEOUT {
+            let _ = child.kill();
+            return Err(format!("{}: ngspice ran over {} s and was stopped", log.display(), JOB_TIMEOUT.as_secs()));
+        }
+        std::thread::sleep(Duration::from_millis(50));
+    }
+    std::fs::read_to_string(log).map_err(|e| format!("{}: {e}", log.display()))
+}
+
+fn results_path(a: &Args, kit: KitId, d: &Design) -> PathBuf {
+    run_dir(a, kit, d).join("results.json")
+}
+
+/// Run every job of the plan, a few at a time, and merge the figures into results.json.
+pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, String> {
+    let spec = Spec::load(&a.spec)?;
+    let jobs = plan(&spec, d, kit, a)?;
+    let base = run_dir(a, kit, d);
+    let n = jobs.len();
+    let queue = Arc::new(Mutex::new(jobs.into_iter().enumerate().collect::<Vec<_>>()));
+    let recs = Arc::new(Mutex::new(Vec::<Record>::new()));
+    let errs = Arc::new(Mutex::new(Vec::<String>::new()));
+    let done = Arc::new(Mutex::new(0usize));
+    let t0 = Instant::now();
+    eprintln!("[{kit} {}] {n} bench runs on {} jobs", d.name, a.jobs);
+    std::thread::scope(|s| {
+        for _ in 0..a.jobs.max(1) {
+            let (queue, recs, errs, done) = (queue.clone(), recs.clone(), errs.clone(), done.clone());
+            let base = base.clone();
+            s.spawn(move || loop {
+                let Some((_i, job)) = queue.lock().unwrap().pop() else { break };
+                let dir = base.join(&job.label);
+                let t = Instant::now();
+                let r = (|| -> Result<Vec<Record>, String> {
+                    std::fs::create_dir_all(&dir).map_err(|e| format!("{}: {e}", dir.display()))?;
+                    std::fs::write(dir.join(".spiceinit"), kit.kit().spiceinit(&pdk_root())).map_err(|e| e.to_string())?;
+                    let name = format!("{}.cir", job.tag());
+                    let prefix = dir.join(job.tag()).canonicalize().unwrap_or(dir.join(job.tag()));
+                    let text = deck(a, d, kit, &job, netlist, &std::path::absolute(&prefix).unwrap_or(prefix.clone()))?;
+                    std::fs::write(dir.join(&name), text).map_err(|e| e.to_string())?;
+                    let log = run_ngspice(&dir, &name, &dir.join(format!("{}.log", job.tag())))?;
+                    let mut out = vec![];
+                    for (k, v) in parse_log(&log) {
+                        let rec = Record { bench: job.bench.clone(), corner: job.label.clone(), gain: job.gain, rsrc: job.rsrc, key: k.clone(), value: v };
+                        if job.bench == "op" && k == "vod_mv" {
+                            // The nominal offset at each corner, no mismatch: the same row as the Monte Carlo.
+                            out.push(Record { bench: "offset".into(), key: "vod_mv".into(), value: v.map(f64::abs), ..rec.clone() });
+                        }
+                        out.push(rec);
+                    }
+                    if job.bench == "startup" {
+                        out.push(startup_figure(&job, &prefix)?);
+                    }
+                    if out.is_empty() {
+                        return Err(format!("{}: ngspice printed no RESULT (see the log)", dir.join(format!("{}.log", job.tag())).display()));
+                    }
+                    Ok(out)
+                })();
+                let mut k = done.lock().unwrap();
+                *k += 1;
+                match r {
+                    Ok(v) => {
+                        let brief: Vec<String> = v.iter().map(|r| format!("{}={}", r.key, datasheet::fmt_val(r.value))).collect();
+                        eprintln!("[{}/{n}] {kit} {} {} {:.1} s  {}", *k, job.label, job.tag(), t.elapsed().as_secs_f64(), brief.join(" "));
+                        recs.lock().unwrap().extend(v);
+                    }
+                    Err(e) => {
+                        eprintln!("[{}/{n}] {kit} {} {} FAILED: {e}", *k, job.label, job.tag());
+                        errs.lock().unwrap().push(e);
+                    }
+                }
+            });
+        }
+    });
+    let new = Arc::try_unwrap(recs).unwrap().into_inner().unwrap();
+    // Merge: a re-run replaces the figures of the same bench, corner, gain and source.
+    let rp = results_path(a, kit, d);
+    let mut all: Vec<Record> = std::fs::read_to_string(&rp).ok().and_then(|t| serde_json::from_str(&t).ok()).unwrap_or_default();
+    all.retain(|o| !new.iter().any(|r| r.bench == o.bench && r.corner == o.corner && r.gain == o.gain && r.rsrc == o.rsrc));
+    all.extend(new);
+    all.sort_by(|x, y| (&x.bench, &x.corner, x.key.as_str()).cmp(&(&y.bench, &y.corner, y.key.as_str())).then(x.gain.total_cmp(&y.gain)));
+    write_atomic(&rp, &serde_json::to_string_pretty(&all).unwrap())?;
+    let errs = Arc::try_unwrap(errs).unwrap().into_inner().unwrap();
+    eprintln!("[{kit} {}] {n} runs in {:.0} s, {} failed; results in {}", d.name, t0.elapsed().as_secs_f64(), errs.len(), rp.display());
+    Ok(errs.is_empty())
+}
+
+/// Start-up: the last time either output is more than 10 mV from its final value.
+fn startup_figure(job: &Job, prefix: &Path) -> Result<Record, String> {
+    let p = PathBuf::from(format!("{}.startup.dat", prefix.display()));
+    let text = std::fs::read_to_string(&p).map_err(|e| format!("{}: {e}", p.display()))?;
+    let rows: Vec<Vec<f64>> = text.lines().map(|l| l.split_whitespace().filter_map(|t| t.parse().ok()).collect()).filter(|v: &Vec<f64>| v.len() >= 4).collect();
+    let last = rows.last().ok_or_else(|| format!("{}: empty", p.display()))?;
+    let (fp, fn_) = (last[1], last[3]);
+    let mut t_set = 0.0;
+    for r in &rows {
+        if (r[1] - fp).abs() > 0.01 || (r[3] - fn_).abs() > 0.01 {
+            t_set = r[0];
+        }
+    }
+    let tstop = last[0];
+    // Still moving in the last tenth of the run: the final value is not final; report no figure.
+    let value = if t_set > 0.9 * tstop { None } else { Some(t_set * 1e3) };
+    Ok(Record { bench: "startup".into(), corner: job.label.clone(), gain: job.gain, rsrc: job.rsrc, key: "t_settle_ms".into(), value })
+}
+
+/// Hold results.json against the table; print it, write verdicts.json and the datasheet section with plots.
+pub fn check(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
+    let spec = Spec::load(&a.spec)?;
+    let rp = results_path(a, kit, d);
+    let text = std::fs::read_to_string(&rp).map_err(|e| format!("{}: {e} (run `ciliafront sim` first)", rp.display()))?;
+    let recs: Vec<Record> = serde_json::from_str(&text).map_err(|e| format!("{}: {e}", rp.display()))?;
+    let corners: Vec<(String, f64, f64)> = kit.kit().corners.iter().map(|c| (c.name.to_string(), c.vdd, c.temp_c)).collect();
+    let reference = match d.reference {
+        ciliafront_circuits::design::Reference::Div => "div",
+        ciliafront_circuits::design::Reference::Bgr => "bgr",
+    };
+    let vs = evaluate(&spec, &recs, reference, &corners);
+    let title = format!("{kit} {} ({})", d.name, a.tag.clone().unwrap_or_else(|| "design".into()));
+    print!("{}", datasheet::text_table(&title, &vs));
+    let base = run_dir(a, kit, d);
+    write_atomic(&base.join("verdicts.json"), &serde_json::to_string_pretty(&vs).unwrap())?;
+    let pass = vs.iter().all(|v| v.pass);
+    if let Some(ds) = &a.datasheet {
+        let img = ds.parent().unwrap_or(Path::new(".")).join("img");
+        let mut md = format!("## {kit}: {}\n\nParameter set `{}`; corners: ", d.name, d.file);
+        md += &kit.kit().corners.iter().map(|c| format!("{} ({} {} C {} V)", c.name, c.mos, c.temp_c, c.vdd)).collect::<Vec<_>>().join(", ");
+        md += &format!("; mismatch Monte Carlo at {}+mc.\n\n", kit.kit().mc_corner);
+        md += &format!("{} of {} row-corner checks pass.\n\n", vs.iter().filter(|v| v.pass).count(), vs.len());
+        md += &datasheet::md_table(&vs);
+        md += &plots(&base, &img, kit, d)?;
+        write_atomic(ds, &md)?;
+    }
+    Ok(pass)
+}
+
+fn plots(base: &Path, img: &Path, kit: KitId, d: &Design) -> Result<String, String> {
+    let typ = base.join("typ");
+    let mut md = String::from("\n");
+    let mut bode = vec![];
+    for g in &d.gains {
+        let p = typ.join(format!("ac_g{g}_r0.bode.dat"));
+        if let Ok(t) = std::fs::read_to_string(&p) {
+            bode.push(svg::Series { label: format!("gain {g}"), pts: svg::read_wrdata(&t, 0) });
+        }
+    }
+    let mut emit = |name: &str, title: &str, svgtext: String| -> Result<(), String> {
+        let f = format!("{kit}-{}-{name}.svg", d.name);
+        write_atomic(&img.join(&f), &svgtext)?;
+        md += &format!("![{title}](img/{f})\n\n");
+        Ok(())
+    };
+    if !bode.is_empty() {
+        emit("bode", "Bode, every gain, typ", svg::plot(&format!("{kit} {}: differential gain, typ", d.name), "frequency (Hz)", "gain (dB)", true, &bode))?;
+    }
+    if let Ok(t) = std::fs::read_to_string(typ.join("noise_g7.2_r0.noise.dat")) {
+        let pts = svg::read_wrdata(&t, 0).into_iter().map(|(f, v)| (f, v * 1e9)).collect();
+        emit("noise", "input-referred noise density, gain 7.2, typ", svg::plot(&format!("{kit} {}: input noise, gain 7.2, typ", d.name), "frequency (Hz)", "nV/rtHz", true, &[svg::Series { label: "input".into(), pts }]))?;
+    }
+    if let Ok(t) = std::fs::read_to_string(typ.join("thd_g7.2_r0.spec.dat")) {
+        let pts = svg::read_wrdata(&t, 0).into_iter().filter(|p| p.0 > 0.0 && p.0 <= 20e3).collect();
+        emit("spectrum", "output spectrum, 80 mV 1 kHz, gain 7.2, typ", svg::plot(&format!("{kit} {}: output spectrum 80 mV 1 kHz", d.name), "frequency (Hz)", "dBV", false, &[svg::Series { label: "vod".into(), pts }]))?;
+    }
+    Ok(md)
+}
