@@ -7,6 +7,10 @@ Cases (cell name = case name):
   nfet_space     drain met1 0.13 um from source met1 (m1.2 0.14) -> DRC fail
   nfet_short     met1 strap shorting S and D                    -> LVS fail
   nfet_open      drain mcon removed (D pin floats)              -> LVS fail
+  rxhi_ok        res_xhigh_po_0p35 L=20 + p-tap                 -> DRC pass, LVS pass
+  rxhi_lbad      same GDS, schematic L one grid step longer     -> LVS fail (property)
+  mim_ok         cap_mim_m3_1 W=L=10                            -> DRC pass, LVS pass
+  mim_wbad       same GDS, schematic W one grid step wider      -> LVS fail (property)
 """
 import os
 import sys
@@ -18,6 +22,8 @@ L = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "met1_pin": (68, 16),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "poly_res": (66, 13), "urpm": (79, 20), "met3": (70, 20), "met3_pin": (70, 16), "via3": (70, 44),
+    "met4": (71, 20), "met4_pin": (71, 16), "capm": (89, 44),
 }
 
 
@@ -27,10 +33,10 @@ def box(cell, ly, layer, x1, y1, x2, y2):
     cell.shapes(li).insert(db.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000)))
 
 
-def pin(cell, ly, name, x1, y1, x2, y2):
-    """met1 pin shape plus text on the pin purpose 68/16 (port for Magic)."""
-    box(cell, ly, "met1_pin", x1, y1, x2, y2)
-    li = ly.layer(*L["met1_pin"])
+def pin(cell, ly, name, x1, y1, x2, y2, layer="met1_pin"):
+    """Pin shape plus text on the pin purpose xx/16 (port for Magic)."""
+    box(cell, ly, layer, x1, y1, x2, y2)
+    li = ly.layer(*L[layer])
     cell.shapes(li).insert(db.Text(name, db.Trans(round((x1 + x2) * 500), round((y1 + y2) * 500))))
 
 
@@ -75,6 +81,51 @@ def nfet(name, variant):
     return ly
 
 
+def xhigh_po(name):
+    """res_xhigh_po W=0.35 L=20 (body = poly.res marker), 0.19x2.0 head contacts, p-tap beside it."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    c = ly.create_cell(name)
+    box(c, ly, "poly", -0.175, -12.08, 0.175, 12.08)
+    box(c, ly, "poly_res", -0.175, -10.0, 0.175, 10.0)
+    box(c, ly, "urpm", -0.635, -12.28, 0.635, 12.28)
+    box(c, ly, "npc", -0.27, -12.175, 0.27, 12.175)
+    box(c, ly, "psdm", -0.95, -12.855, 1.18, 12.855)
+    for sgn in (1, -1):
+        lo, hi = sorted((sgn * 10.0, sgn * 12.0))
+        box(c, ly, "licon", -0.095, lo, 0.095, hi)
+        lo, hi = sorted((sgn * 9.92, sgn * 12.08))
+        box(c, ly, "li", -0.175, lo, 0.175, hi)
+        for k in range(6):
+            y = sgn * (10.01 + 0.36 * k)
+            lo, hi = sorted((y, y + sgn * 0.17))
+            box(c, ly, "mcon", -0.085, lo, 0.085, hi)
+        lo, hi = sorted((sgn * 9.945, sgn * 12.05))
+        box(c, ly, "met1", -0.125, lo, 0.125, hi)
+        pin(c, ly, "P" if sgn > 0 else "M", -0.125, lo, 0.125, hi)
+    box(c, ly, "tap", 0.655, -1.0, 1.055, 1.0)
+    contact_stack(c, ly, 0.855, 0.0)
+    pin(c, ly, "B", 0.71, -0.2, 1.0, 0.2)
+    return ly
+
+
+def mim(name):
+    """cap_mim_m3_1 10x10: capm on met3, via3 array to the met4 top plate; bottom plate pin on met3."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    c = ly.create_cell(name)
+    box(c, ly, "capm", 0, 0, 10.0, 10.0)
+    box(c, ly, "met3", -0.2, -0.2, 11.2, 10.2)
+    box(c, ly, "met4", 0.195, 0.195, 9.805, 9.805)
+    for i in range(11):
+        for j in range(11):
+            x, y = 1.0 + 0.8 * i, 1.0 + 0.8 * j
+            box(c, ly, "via3", x, y, x + 0.2, y + 0.2)
+    pin(c, ly, "T", 4.0, 4.0, 6.0, 6.0, "met4_pin")
+    pin(c, ly, "BOT", 10.5, 4.0, 11.0, 6.0, "met3_pin")
+    return ly
+
+
 def schematic(name, w):
     return (f"* {name}: hand-written reference for the sign-off tests\n"
             f".subckt {name} D G S B\n"
@@ -98,6 +149,14 @@ def main():
         nfet(name, variant).write(os.path.join(out, name + ".gds"))
         with open(os.path.join(out, name + ".spice"), "w") as f:
             f.write(schematic(name, w))
+    for name, l in (("rxhi_ok", 20), ("rxhi_lbad", 20.005)):
+        xhigh_po(name).write(os.path.join(out, name + ".gds"))
+        with open(os.path.join(out, name + ".spice"), "w") as f:
+            f.write(f"* {name}\n.subckt {name} P M B\nXR1 P M B sky130_fd_pr__res_xhigh_po_0p35 L={l:g}\n.ends\n")
+    for name, w in (("mim_ok", 10), ("mim_wbad", 10.005)):
+        mim(name).write(os.path.join(out, name + ".gds"))
+        with open(os.path.join(out, name + ".spice"), "w") as f:
+            f.write(f"* {name}\n.subckt {name} T BOT\nXC1 T BOT sky130_fd_pr__cap_mim_m3_1 W={w:g} L=10 m=1\n.ends\n")
 
 
 if __name__ == "__main__":

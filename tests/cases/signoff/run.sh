@@ -1,0 +1,87 @@
+#!/usr/bin/env bash
+# Runs the sign-off test cases for both kits (in parallel) and asserts each expected verdict.
+# Each case: step, kit, cell, expected exit code, and a pattern the output must contain (why it passed/failed).
+# Prints "N passed, M failed"; exit 1 if any case is not as expected.
+set -u
+root=$(cd "$(dirname "$0")/../../.." && pwd)
+out=$root/build/signoff/tests
+so=$root/signoff
+here=$root/tests/cases/signoff
+rm -rf "$out"; mkdir -p "$out"
+
+# kit | step | cell | schematic cell | expected rc | required output patterns (extended regex, joined by " && ")
+# cell "nope" is absent from the GDS (read from the kit's *_ok GDS): a missing cell must be an error, never clean
+CASES_sky130="
+sky130|drc|nfet_ok|-|0|SIGNOFF drc sky130 nfet_ok PASS
+sky130|drc|nfet_space|-|1|DRC sky130 magic .*met1\.2.* [1-9] && DRC sky130 klayout m1\.2 1
+sky130|drc|nope|-|2|SIGNOFF drc sky130 nope ERROR
+sky130|lvs|nfet_ok|nfet_ok|0|SIGNOFF lvs sky130 nfet_ok PASS
+sky130|lvs|nfet_wbad|nfet_wbad|1|LVS property: .* w circuit1: 1 +circuit2: 1\.005
+sky130|lvs|nfet_short|nfet_short|1|LVS problem: netlists do not match
+sky130|lvs|nfet_open|nfet_open|1|LVS problem: (pin matching failed|netlists do not match)
+sky130|lvs|nope|nope|2|SIGNOFF lvs sky130 nope ERROR
+sky130|pex|nfet_ok|-|0|PEX sim Id = 
+sky130|drc|rxhi_ok|-|0|SIGNOFF drc sky130 rxhi_ok PASS
+sky130|lvs|rxhi_ok|rxhi_ok|0|SIGNOFF lvs sky130 rxhi_ok PASS
+sky130|lvs|rxhi_lbad|rxhi_lbad|1|LVS property: .* l circuit1: 20 +circuit2: 20\.005
+sky130|drc|mim_ok|-|0|SIGNOFF drc sky130 mim_ok PASS
+sky130|lvs|mim_ok|mim_ok|0|SIGNOFF lvs sky130 mim_ok PASS
+sky130|lvs|mim_wbad|mim_wbad|1|LVS property: .* w circuit1: 10 +circuit2: 10\.005
+"
+CASES_sg13g2="
+sg13g2|drc|nmos_ok|-|0|SIGNOFF drc sg13g2 nmos_ok PASS
+sg13g2|drc|nmos_space|-|1|DRC sg13g2 klayout M1\.b 1
+sg13g2|drc|nope|-|2|SIGNOFF drc sg13g2 nope ERROR
+sg13g2|lvs|nmos_ok|nmos_ok|0|SIGNOFF lvs sg13g2 nmos_ok PASS
+sg13g2|lvs|nmos_wbad|nmos_wbad|1|LVS property: .* w circuit1: 1e-06 +circuit2: 1\.005e-06
+sg13g2|lvs|nmos_short|nmos_short|1|LVS problem: netlists do not match
+sg13g2|lvs|nmos_open|nmos_open|1|LVS problem: (pin matching failed|netlists do not match)
+sg13g2|lvs|nope|nope|2|SIGNOFF lvs sg13g2 nope ERROR
+sg13g2|pex|nmos_ok|-|0|PEX sim Id = 
+"
+
+run_kit() {  # run_kit <kit>: draws the cases, runs them, writes <out>/<kit>.results
+    local kit=$1 cases gds cell sch exp pat rd log rc n=0
+    local cdir=$out/cases/$kit
+    "$PYTHON_EXE" "$here/${kit}_cases.py" "$cdir" >"$out/$kit.draw.log" 2>&1 ||
+        { echo "FAIL $kit drawing the cases (see $out/$kit.draw.log)" >"$out/$kit.results"; return; }
+    : >"$out/$kit.results"
+    local okc; okc=$( [ "$kit" = sky130 ] && echo nfet_ok || echo nmos_ok )
+    sed "s/$okc/nope/" "$cdir/$okc.spice" >"$cdir/nope.spice"  # schematic exists, layout cell does not
+    eval "cases=\$CASES_$kit"
+    while IFS='|' read -r k step cell schc exp pat; do
+        [ -n "$k" ] || continue
+        n=$((n + 1))
+        gdsc=$cell; [ "$cell" = nope ] && gdsc=$okc
+        rd=$out/run/$kit/$n.$step.$cell; log=$rd.log; mkdir -p "$rd"
+        local t0; t0=$(date +%s.%N)
+        case $step in
+        drc) bash "$so/drc.sh" "$kit" "$cdir/$gdsc.gds" "$cell" "$rd" >"$log" 2>&1 ;;
+        lvs) bash "$so/lvs.sh" "$kit" "$cdir/$gdsc.gds" "$cell" "$cdir/$schc.spice" "$rd" >"$log" 2>&1 ;;
+        pex) bash "$so/pex.sh" "$kit" "$cdir/$cell.gds" "$cell" "$rd/pex.spice" "$rd" >"$log" 2>&1 &&
+             bash "$here/pex_sim.sh" "$kit" "$rd/pex.spice" "$cell" "$rd" >>"$log" 2>&1 ;;
+        esac
+        rc=$?
+        local dt; dt=$(printf '%.1f' "$(echo "$(date +%s.%N) - $t0" | bc)")
+        local allpat=1 p rest=$pat
+        while [ -n "$rest" ]; do
+            p=${rest%% && *}; [ "$p" = "$rest" ] && rest="" || rest=${rest#* && }
+            grep -Eq -- "$p" "$log" || allpat=0
+        done
+        if [ "$rc" -eq "$exp" ] && [ $allpat -eq 1 ]; then
+            echo "ok   $kit $step $cell (rc=$rc, ${dt}s)" >>"$out/$kit.results"
+        else
+            echo "FAIL $kit $step $cell: rc=$rc expected $exp, patterns '$pat' $([ $allpat -eq 1 ] && echo found || echo missing); log $log" >>"$out/$kit.results"
+        fi
+    done <<<"$cases"
+}
+
+t0=$(date +%s)
+run_kit sky130 & p1=$!
+run_kit sg13g2 & p2=$!
+wait $p1 $p2
+cat "$out/sky130.results" "$out/sg13g2.results"
+pass=$(cat "$out"/*.results | grep -c '^ok ')
+fail=$(cat "$out"/*.results | grep -c '^FAIL')
+echo "test-signoff: $pass passed, $fail failed ($(( $(date +%s) - t0 )) s)"
+[ "$fail" -eq 0 ] && [ "$pass" -gt 0 ]
