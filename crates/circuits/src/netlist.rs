@@ -87,6 +87,10 @@ pub fn device_card(kit: &Kit, d: &Device) -> String {
     let mut s = format!("X{} {} {}", d.name, d.nets.join(" "), m.subckt);
     match d.kind {
         DevKind::Pnp => {}
+        DevKind::ResPrec | DevKind::ResHigh if m.fixed_widths.iter().any(|f| f.0 == d.w_nm) => {
+            let fixed = m.fixed_widths.iter().find(|f| f.0 == d.w_nm).unwrap().1;
+            s = format!("X{} {} {fixed} {}={}", d.name, d.nets.join(" "), m.l, kit.len(d.l_nm));
+        }
         DevKind::Mim | DevKind::ResPrec | DevKind::ResHigh => {
             let _ = write!(s, " {}={} {}={}", m.w, kit.len(d.w_nm), m.l, kit.len(d.l_nm));
         }

@@ -23,11 +23,13 @@ pub struct Args {
     pub datasheet: Option<PathBuf>,
     pub spec: PathBuf,
     pub tag: Option<String>,
+    /// Planted-fault mode: succeed only if this row is measured and fails.
+    pub expect_fail: Option<String>,
 }
 
 fn usage() -> String {
     "usage: ciliafront <netlist|sim|check> --kit sky130|sg13g2|all --design FILE [--overlay FILE]... --out DIR \
-     [--corner NAME|all] [--bench NAME|all] [--short] [--jobs N] [--spec FILE] [--datasheet FILE] [--tag NAME]"
+     [--corner NAME|all] [--bench NAME|all] [--short] [--jobs N] [--spec FILE] [--datasheet FILE] [--tag NAME] [--expect-fail ROW]"
         .into()
 }
 
@@ -47,6 +49,7 @@ fn parse_args() -> Result<Args, String> {
         datasheet: None,
         spec: PathBuf::from("spec/preamp.toml"),
         tag: None,
+        expect_fail: None,
     };
     while let Some(f) = it.next() {
         let mut val = || it.next().ok_or_else(|| format!("{f} needs a value\n{}", usage()));
@@ -65,6 +68,7 @@ fn parse_args() -> Result<Args, String> {
             "--datasheet" => a.datasheet = Some(val()?.into()),
             "--spec" => a.spec = val()?.into(),
             "--tag" => a.tag = Some(val()?),
+            "--expect-fail" => a.expect_fail = Some(val()?),
             o => return Err(format!("unknown flag `{o}`\n{}", usage())),
         }
     }

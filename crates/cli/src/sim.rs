@@ -271,6 +271,20 @@ pub fn check(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
     let base = run_dir(a, kit, d);
     write_atomic(&base.join("verdicts.json"), &serde_json::to_string_pretty(&vs).unwrap())?;
     let pass = vs.iter().all(|v| v.pass);
+    if let Some(row) = &a.expect_fail {
+        // A planted fault is caught only when its row was measured and failed; "not measured" catches nothing.
+        let hit: Vec<_> = vs.iter().filter(|v| &v.row == row && v.value.is_some() && !v.pass).collect();
+        if spec.row(row).is_none() {
+            return Err(format!("--expect-fail: no row `{row}` in {}", a.spec.display()));
+        }
+        for v in &hit {
+            println!("CAUGHT {kit} {row} at {}: {} {} against {}", v.corner, datasheet::fmt_val(v.value), v.unit, v.limit);
+        }
+        if hit.is_empty() {
+            println!("MISSED {kit} {row}: the planted fault passed the row (or it was not measured)");
+        }
+        return Ok(!hit.is_empty());
+    }
     if let Some(ds) = &a.datasheet {
         let img = ds.parent().unwrap_or(Path::new(".")).join("img");
         let mut md = format!("## {kit}: {}\n\nParameter set `{}`; corners: ", d.name, d.file);

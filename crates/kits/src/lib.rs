@@ -119,6 +119,8 @@ pub struct Model {
     /// Minimum drawn width and length in nm (from the kit's rule table), used to validate parameter sets.
     pub min_w_nm: i64,
     pub min_l_nm: i64,
+    /// Fixed-width variants that extraction names by width (sky130 `_1p41` resistors): (width nm, subcircuit).
+    pub fixed_widths: &'static [(i64, &'static str)],
 }
 
 /// A named corner: process (MOS) section, resistor and capacitor sections, temperature and supply.

@@ -2,7 +2,7 @@
 use crate::{Corner, DevKind, Kit, KitId, LengthUnit, Model};
 
 const fn mos(kind: DevKind, subckt: &'static str, min_w_nm: i64, min_l_nm: i64) -> Model {
-    Model { kind, subckt, w: "w", l: "l", nf: Some("ng"), m: "m", min_w_nm, min_l_nm }
+    Model { kind, subckt, w: "w", l: "l", nf: Some("ng"), m: "m", min_w_nm, min_l_nm, fixed_widths: &[] }
 }
 
 pub static KIT: Kit = Kit {
@@ -14,10 +14,10 @@ pub static KIT: Kit = Kit {
         // Minimum sizes: Act_b (0.15 um width), Gat_a (0.13 um length). SG13G2 has one low-voltage Vth flavour.
         mos(DevKind::Nmos, "sg13_lv_nmos", 150, 130),
         mos(DevKind::Pmos, "sg13_lv_pmos", 150, 130),
-        Model { kind: DevKind::ResPrec, subckt: "rppd", w: "w", l: "l", nf: None, m: "m", min_w_nm: 500, min_l_nm: 500 },
-        Model { kind: DevKind::ResHigh, subckt: "rhigh", w: "w", l: "l", nf: None, m: "m", min_w_nm: 500, min_l_nm: 500 },
-        Model { kind: DevKind::Mim, subckt: "cap_cmim", w: "w", l: "l", nf: None, m: "m", min_w_nm: 1140, min_l_nm: 1140 },
-        Model { kind: DevKind::Pnp, subckt: "pnpMPA", w: "", l: "", nf: None, m: "m", min_w_nm: 0, min_l_nm: 0 },
+        Model { kind: DevKind::ResPrec, subckt: "rppd", w: "w", l: "l", nf: None, m: "m", min_w_nm: 500, min_l_nm: 500, fixed_widths: &[] },
+        Model { kind: DevKind::ResHigh, subckt: "rhigh", w: "w", l: "l", nf: None, m: "m", min_w_nm: 500, min_l_nm: 500, fixed_widths: &[] },
+        Model { kind: DevKind::Mim, subckt: "cap_cmim", w: "w", l: "l", nf: None, m: "m", min_w_nm: 1140, min_l_nm: 1140, fixed_widths: &[] },
+        Model { kind: DevKind::Pnp, subckt: "pnpMPA", w: "", l: "", nf: None, m: "m", min_w_nm: 0, min_l_nm: 0, fixed_widths: &[] },
     ],
     corners: &[
         Corner { name: "typ", mos: "mos_tt", res: "res_typ", cap: "cap_typ", temp_c: 27.0, vdd: 1.2 },

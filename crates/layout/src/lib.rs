@@ -18,7 +18,7 @@ pub use ciliafront_kits::{Kit, KitId};
 pub use gds::write_gds;
 
 
-pub use mos::{mos, MosKind, MosParams};
+pub use mos::{mos, Fault, MosKind, MosParams};
 pub use netlist::NetlistFragment;
 
 

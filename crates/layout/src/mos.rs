@@ -51,13 +51,27 @@ pub struct MosParams {
     pub tap_ring: bool,
     /// Cell name; generated from the parameters when None.
     pub name: Option<String>,
-    /// Test hook: draw the active this many nm narrower than the netlist says (planted LVS fault). 0 normally.
-    pub fault_narrow_nm: i64,
+    /// Planted fault for the sign-off tests; `Fault::None` for real use.
+    pub fault: Fault,
+}
+
+/// Faults planted on purpose to prove that the checks catch them.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Fault {
+    None,
+    /// Active drawn one grid step narrower than the netlist (LVS property error).
+    Narrow,
+    /// Source strap cut between the source columns (LVS: net opened); needs 2+ fingers.
+    Open,
+    /// Source strap joined to the gate strap on met1 (LVS: nets shorted).
+    Short,
+    /// Extra met1 piece one grid step closer than the met1 spacing rule to the source strap (DRC).
+    Spacing,
 }
 
 impl MosParams {
     pub fn new(kind: MosKind, w_nm: i64, l_nm: i64, fingers: u32) -> MosParams {
-        MosParams { kind, w_nm, l_nm, fingers, mult: 1, dummies: true, tap_ring: true, name: None, fault_narrow_nm: 0 }
+        MosParams { kind, w_nm, l_nm, fingers, mult: 1, dummies: true, tap_ring: true, name: None, fault: Fault::None }
     }
     pub fn cell_name(&self) -> String {
         if let Some(n) = &self.name {
@@ -94,11 +108,11 @@ pub fn mos(kit: &Kit, p: &MosParams) -> Result<(Cell, NetlistFragment), LayoutEr
             return Err(err(f, format!("{v} nm is off the {} nm grid", k.grid)));
         }
     }
-    if p.l_nm < model.min_l_nm.max(k.r(R::PolyW)?) {
-        return Err(err("l_nm", format!("{} nm is below the minimum {} nm", p.l_nm, model.min_l_nm.max(k.r(R::PolyW)?))));
-    }
     if p.kind == MosKind::PmosLvt && k.has(R::LvtPfetL) && p.l_nm < k.r(R::LvtPfetL)? {
         return Err(err("l_nm", format!("{} nm is below the low-Vt PFET minimum {} nm ({})", p.l_nm, k.r(R::LvtPfetL)?, k.role_id(R::LvtPfetL)?)));
+    }
+    if p.l_nm < model.min_l_nm.max(k.r(R::PolyW)?) {
+        return Err(err("l_nm", format!("{} nm is below the minimum {} nm", p.l_nm, model.min_l_nm.max(k.r(R::PolyW)?))));
     }
     let cw = k.r(R::ContW)?;
     let aec = k.r(R::ActiveEncCont)?;
@@ -111,7 +125,7 @@ pub fn mos(kit: &Kit, p: &MosParams) -> Result<(Cell, NetlistFragment), LayoutEr
     }
     let nf = (p.fingers * p.mult) as i64;
     let l = p.l_nm;
-    let w = p.w_nm - p.fault_narrow_nm;
+    let w = if p.fault == Fault::Narrow { p.w_nm - k.grid } else { p.w_nm };
     let name = p.cell_name();
     let mut c = Cell::new(name.clone());
 
@@ -171,11 +185,27 @@ pub fn mos(kit: &Kit, p: &MosParams) -> Result<(Cell, NetlistFragment), LayoutEr
     let s_x0 = s_strips.iter().map(|r| r.x0).min().unwrap_or(0);
     let s_x1 = s_strips.iter().map(|r| r.x1).max().unwrap_or(0);
     let sbar = Rect::new(s_x0, sbar_y1 - sbar_h, s_x1, sbar_y1);
-    c.add(L::Met1, sbar);
+    if p.fault == Fault::Open {
+        if s_strips.len() < 2 {
+            return Err(err("fault", "an opened source strap needs two or more fingers"));
+        }
+        // cut the bar under the first drain column
+        let cx = d_strips[0].cx();
+        let hg = k.snap_up(m1s / 2 + k.grid);
+        c.add(L::Met1, Rect::new(sbar.x0, sbar.y0, cx - hg, sbar.y1));
+        c.add(L::Met1, Rect::new(cx + hg, sbar.y0, sbar.x1, sbar.y1));
+    } else {
+        c.add(L::Met1, sbar);
+    }
+    if p.fault == Fault::Spacing {
+        let gap = m1s - k.grid;
+        c.add(L::Met1, Rect::new(sbar.x0, sbar.y0 - gap - sbar_h, sbar.x1, sbar.y0 - gap));
+    }
     for s in &s_strips {
         c.add(L::Met1, Rect::new(s.x0, sbar.y0, s.x1, s.y1.max(sbar.y1)));
     }
-    c.port("S", L::Met1, sbar);
+    let sport = if p.fault == Fault::Open { Rect::new(sbar.x0, sbar.y0, s_strips[0].x1, sbar.y1) } else { sbar };
+    c.port("S", L::Met1, sport);
 
     // gate contact row above everything of the source/drain columns
     let top_m1 = s_strips.iter().chain(d_strips.iter()).map(|r| r.y1).max().unwrap_or(w).max(d_top);
@@ -218,6 +248,11 @@ pub fn mos(kit: &Kit, p: &MosParams) -> Result<(Cell, NetlistFragment), LayoutEr
         }
     }
     c.port("G", L::Met1, gm1);
+    if p.fault == Fault::Short {
+        let s0 = s_strips[0];
+        c.add(L::Met1, Rect::new(s0.x0, s0.y1 - k.grid, s0.x1, gm1.y1));
+        c.add(L::Met1, Rect::new(s0.x0, gm1.y0, gm1.x0 + k.grid, gm1.y1));
+    }
 
     // dummies: poly stripes outside the active at both ends, spaced from the gates and the bar
     if p.dummies {

@@ -76,3 +76,23 @@ pub fn top_cell(name: &str, cells: &[&Cell], gap: i64, per_row: usize) -> Cell {
     }
     top
 }
+
+/// Planted faults: (check that must fail, variant); the `pass` control is the same device unfaulted. Each fault cell carries the netlist of the intended device.
+pub fn fault_variants(kit: &Kit) -> Result<Vec<(&'static str, Variant)>, LayoutError> {
+    use crate::mos::Fault;
+    let mut out = Vec::new();
+    for (check, fault, tag) in [
+        ("pass", Fault::None, "control"),
+        ("lvs", Fault::Narrow, "narrow"),
+        ("lvs", Fault::Open, "open"),
+        ("lvs", Fault::Short, "short"),
+        ("drc", Fault::Spacing, "spacing"),
+    ] {
+        let mut p = MosParams::new(MosKind::Nmos, 1000, 500, 2);
+        p.fault = fault;
+        p.name = Some(format!("fault_{tag}"));
+        let (cell, netlist) = mos(kit, &p)?;
+        out.push((check, Variant { device: "fault", cell, netlist }));
+    }
+    Ok(out)
+}

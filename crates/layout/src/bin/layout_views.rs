@@ -1,11 +1,12 @@
 //! Writes the sign-off sweep for one kit: `<out>/<kit>/sweep.gds` (every variant cell plus the top cell
 //! `sweep_<kit>`), `<out>/<kit>/<cell>.spice` schematics, `<out>/<kit>/cells.txt` (device and cell per line),
-//! and one GDS + LEF per cell under `<out>/<kit>/cells/`.
+//! one GDS per cell under `<out>/<kit>/cells/`, and `faults.gds` + `faults.txt` (check and cell per line)
+//! holding the planted faults that the checks must catch.
 //! Usage: layout_views <kit> <outdir>
 
 use ciliafront_kits::rules::for_kit;
 use ciliafront_kits::KitId;
-use ciliafront_layout::sweep::{top_cell, variants};
+use ciliafront_layout::sweep::{fault_variants, top_cell, variants};
 use ciliafront_layout::{gds, LayoutError};
 use std::fs;
 use std::path::PathBuf;
@@ -38,6 +39,18 @@ fn run() -> Result<(), LayoutError> {
     let mut all: Vec<_> = vs.into_iter().map(|v| v.cell).collect();
     all.push(top);
     gds::write_gds(k, &all, dir.join("sweep.gds"))?;
+    // planted faults, in their own GDS, one check each
+    let fs_ = fault_variants(kit)?;
+    let mut flist = String::new();
+    for (check, v) in &fs_ {
+        let p = dir.join(format!("{}.spice", v.cell.name));
+        fs::write(&p, v.netlist.subckt(&v.cell.name)).map_err(|e| io(e, &p))?;
+        flist.push_str(&format!("{check} {}\n", v.cell.name));
+    }
+    let p = dir.join("faults.txt");
+    fs::write(&p, flist).map_err(|e| io(e, &p))?;
+    let fcells: Vec<_> = fs_.into_iter().map(|(_, v)| v.cell).collect();
+    gds::write_gds(k, &fcells, dir.join("faults.gds"))?;
     Ok(())
 }
 

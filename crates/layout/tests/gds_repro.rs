@@ -1,0 +1,60 @@
+//! GDS writer: same parameters give the same bytes, 1 nm units, fixed dates; generator input errors.
+
+use ciliafront_layout::gds::gds_bytes;
+use ciliafront_layout::sweep::variants;
+use ciliafront_layout::{for_kit, mos, KitId, MosKind, MosParams};
+
+#[test]
+fn same_parameters_give_identical_bytes() {
+    for id in KitId::ALL {
+        let kit = id.kit();
+        let a: Vec<_> = variants(kit).unwrap().into_iter().map(|v| v.cell).collect();
+        std::thread::sleep(std::time::Duration::from_millis(1100));
+        let b: Vec<_> = variants(kit).unwrap().into_iter().map(|v| v.cell).collect();
+        let ba = gds_bytes(for_kit(id), &a, "t").unwrap();
+        let bb = gds_bytes(for_kit(id), &b, "t").unwrap();
+        assert!(ba.len() > 1000);
+        assert_eq!(ba, bb, "{id}: GDS bytes differ between two runs");
+        let lib = gds21::GdsLibrary::from_bytes(ba).unwrap();
+        assert_eq!(lib.units.db_unit(), 1e-9);
+        assert_eq!(lib.units.user_unit(), 1e-3 / 1e-9);
+        assert_eq!(lib.dates.modified.to_string(), "2000-01-01 00:00:00");
+        assert!(lib.structs.iter().all(|s| s.dates.modified.to_string() == "2000-01-01 00:00:00"));
+        assert_eq!(lib.structs.len(), a.len());
+    }
+}
+
+#[test]
+fn different_parameters_give_different_bytes() {
+    let kit = KitId::Sky130.kit();
+    let (a, _) = mos(kit, &MosParams::new(MosKind::Nmos, 1000, 500, 2)).unwrap();
+    let mut p = MosParams::new(MosKind::Nmos, 1005, 500, 2);
+    p.name = Some(a.name.clone());
+    let (b, _) = mos(kit, &p).unwrap();
+    assert_ne!(gds_bytes(for_kit(KitId::Sky130), &[a], "t").unwrap(), gds_bytes(for_kit(KitId::Sky130), &[b], "t").unwrap());
+}
+
+#[test]
+fn bad_parameters_name_the_field() {
+    let kit = KitId::Sky130.kit();
+    let e = mos(kit, &MosParams::new(MosKind::Nmos, 1003, 500, 1)).unwrap_err();
+    assert_eq!(e.field, "w_nm");
+    assert!(e.file.ends_with("mos.rs"));
+    let e = mos(kit, &MosParams::new(MosKind::Nmos, 1000, 100, 1)).unwrap_err();
+    assert_eq!(e.field, "l_nm");
+    let e = mos(kit, &MosParams::new(MosKind::Nmos, 1000, 500, 0)).unwrap_err();
+    assert_eq!(e.field, "fingers");
+    let e = mos(kit, &MosParams::new(MosKind::PmosLvt, 1000, 150, 1)).unwrap_err();
+    assert_eq!(e.field, "l_nm");
+    assert!(e.reason.contains("poly.1b"));
+    let e = mos(KitId::Sg13g2.kit(), &MosParams::new(MosKind::NmosLvt, 1000, 500, 1)).unwrap_err();
+    assert_eq!(e.field, "kind");
+}
+
+#[test]
+fn mos_netlist_carries_total_width_and_fingers() {
+    let (_, n) = mos(KitId::Sky130.kit(), &MosParams::new(MosKind::Pmos, 1500, 500, 4)).unwrap();
+    assert_eq!(n.cards, vec!["XM1 D G S B sky130_fd_pr__pfet_01v8 W=6 L=0.5 nf=4 m=1".to_string()]);
+    let (_, n) = mos(KitId::Sg13g2.kit(), &MosParams::new(MosKind::Nmos, 1500, 500, 4)).unwrap();
+    assert_eq!(n.cards, vec!["XM1 D G S B sg13_lv_nmos w=6u l=0.5u ng=4 m=1".to_string()]);
+}

@@ -1,0 +1,5 @@
+# ciliafront datasheet
+
+Every row of `spec/preamp.toml` at every corner of the kit, with the brief's figure beside the limit and the margin
+(distance to the nearest limit, in the row's unit; negative fails). Rows marked `+mc` come from the fixed-seed
+mismatch Monte Carlo (|mean| + 3 sigma). Corners are named as the kit names its sections.
