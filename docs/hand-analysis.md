@@ -189,6 +189,7 @@ input CM: with va = vb = v and the output CM held, v = (vocm + G(vs + vref)/2)/(
 end the leg terminal moves +/-288 mV.
 
 Simulated ron (the decks are in this analysis' scratch, kit models, one device pair, 1 mV across):
+
 | switch | corner | ron at 0.45 / 0.55 / 0.60 / 0.65 / 0.75 / 0.85 V |
 |---|---|---|
 | SKY130 TG nfet_lvt 10/0.15 + pfet_lvt 10/0.35 | ss, -20 C, 1.1 V | 20.9 k / 114 k / 46 k / 17.5 k / 4.5 k / 2.1 k |
@@ -197,6 +198,7 @@ Simulated ron (the decks are in this analysis' scratch, kit models, one device p
 | SKY130 nfet_03v3_nvt 10/0.5, gate 1.1 V | ss, -20 C | 236 / - / 291 / - / 397 / (0.9 V) 744 |
 | IHP TG lv_nmos 10/0.13 + lv_pmos 10/0.13 | ss, -20 C, 1.1 V | 589 / 2.82 k / 4.14 k / 2.33 k / 878 / 505 |
 | IHP TG 0.15/0.13 each (minimum) | ss, -20 C, 1.1 V | 66.7 k / 790 k / 526 k / 149 k / 37.7 k / 19.4 k |
+
 Off: SKY130 nfet_lvt 2 x W=20 at Vgs = 0, 0.288 V across, ff/60 C: 144 GOhm; nvt 10/0.5 at Vgs = -0.3 V: 24 kOhm
 (-0.55 V: 30 MOhm); IHP TG W=150 each, ff/60 C/1.4 V: 1.15 GOhm. An off leg hangs in parallel with the selected one,
 so roff must exceed 288 kOhm / 0.1 % = 288 MOhm.
