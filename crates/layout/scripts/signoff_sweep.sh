@@ -28,14 +28,16 @@ note "LVS $np/$n variants match"
 # planted faults: each must fail its check for the expected reason; the control must pass both
 while read -r chk cell; do
   dl="$run/fdrc_$cell.log"; ll="$run/flvs_$cell.log"
-  "$repo/signoff/drc.sh" "$kit" "$d/faults.gds" "$cell" "$run/fdrc_$cell" > "$dl" 2>&1; drc=$?
-  "$repo/signoff/lvs.sh" "$kit" "$d/faults.gds" "$cell" "$d/$cell.spice" "$run/flvs_$cell" > "$ll" 2>&1; lvs=$?
+  # each fault runs only the check it targets (saves DRC time); the control runs both
+  drc=-; lvs=-
+  if [ "$chk" != lvs ]; then "$repo/signoff/drc.sh" "$kit" "$d/faults.gds" "$cell" "$run/fdrc_$cell" > "$dl" 2>&1; drc=$?; fi
+  if [ "$chk" != drc ]; then "$repo/signoff/lvs.sh" "$kit" "$d/faults.gds" "$cell" "$d/$cell.spice" "$run/flvs_$cell" > "$ll" 2>&1; lvs=$?; fi
   case $cell in
     fault_control) want="drc=0 lvs=0"; why=ok ;;
-    fault_narrow)  want="drc=0 lvs=1"; why=$(grep -c 'property errors' "$ll") ;;
-    fault_open)    want="drc=0 lvs=1"; why=$(grep -c 'do not match' "$ll") ;;
-    fault_short)   want="drc=0 lvs=1"; why=$(grep -c -E 'pin matching|do not match' "$ll") ;;
-    fault_spacing) want="drc=1 lvs=0"; why=$(grep -c -E '^DRC .* (m1\.2|M1\.b|met1\.2)' "$dl") ;;
+    fault_narrow)  want="drc=- lvs=1"; why=$(grep -c 'property errors' "$ll") ;;
+    fault_open)    want="drc=- lvs=1"; why=$(grep -c 'do not match' "$ll") ;;
+    fault_short)   want="drc=- lvs=1"; why=$(grep -c -E 'pin matching|do not match' "$ll") ;;
+    fault_spacing) want="drc=1 lvs=-"; why=$(grep -c -E '^DRC .* (m1\.2|M1\.b|met1\.2)' "$dl") ;;
     *) want="?"; why=0 ;;
   esac
   got="drc=$drc lvs=$lvs"

@@ -1,0 +1,23 @@
+# Layout generator: views (GDS + LEF of every generated cell, both kits) and the device sign-off sweep.
+# Included by the top Makefile; defines only `views`, `test-layout` and LAYOUT_* variables.
+
+LAYOUT_BUILD ?= build/layout
+LAYOUT_KITS := sky130 sg13g2
+LAYOUT_VIEWS = cargo run -q --release -p ciliafront-layout --bin layout_views --
+LAYOUT_SWEEP := crates/layout/scripts/signoff_sweep.sh
+
+.PHONY: views test-layout
+
+views:
+	@for k in $(LAYOUT_KITS); do $(LAYOUT_VIEWS) $$k $(LAYOUT_BUILD) || exit 1; done
+	@echo "LAYOUT views written under $(LAYOUT_BUILD)/<kit>/ (sweep.gds, faults.gds, cells/*.gds, cells/*.lef)"
+
+# kits run in parallel; each log is printed after both finish
+test-layout: views
+	cargo test -q -p ciliafront-layout
+	@mkdir -p $(LAYOUT_BUILD)
+	@$(LAYOUT_SWEEP) sky130 $(LAYOUT_BUILD) > $(LAYOUT_BUILD)/sweep_sky130.log 2>&1 & p=$$!; \
+	  $(LAYOUT_SWEEP) sg13g2 $(LAYOUT_BUILD) > $(LAYOUT_BUILD)/sweep_sg13g2.log 2>&1; r2=$$?; \
+	  wait $$p; r1=$$?; \
+	  cat $(LAYOUT_BUILD)/sweep_sky130.log $(LAYOUT_BUILD)/sweep_sg13g2.log; \
+	  test $$r1 = 0 && test $$r2 = 0
