@@ -56,7 +56,38 @@ pub fn variants(kit: &Kit) -> Result<Vec<Variant>, LayoutError> {
         let (cell, netlist) = mos(kit, &p)?;
         out.push(Variant { device: "mos", cell, netlist });
     }
+    for p in res_variants(kit) {
+        let (cell, netlist) = crate::res::res(kit, &p)?;
+        out.push(Variant { device: "res", cell, netlist });
+    }
     Ok(out)
+}
+
+/// Poly resistor variants (both sheet kinds, widths, segment counts, dummies on and off).
+pub fn res_variants(kit: &Kit) -> Vec<crate::res::ResParams> {
+    use crate::res::{ResKind::*, ResParams};
+    let mut v = Vec::new();
+    let ws: [i64; 3] = match kit.id {
+        KitId::Sky130 => [350, 690, 1410],
+        KitId::Sg13g2 => [500, 1000, 2000],
+    };
+    for (kind, w, l, s, d) in [
+        (High, ws[0], 5000, 1, true),
+        (High, ws[0], 10000, 2, true),
+        (High, ws[1], 4000, 3, true),
+        (High, ws[2], 20000, 4, true),
+        (High, ws[0], 2000, 6, false),
+        (Prec, ws[0], 5000, 1, true),
+        (Prec, ws[1], 8000, 2, true),
+        (Prec, ws[2], 3000, 3, true),
+        (Prec, ws[1], 1000, 5, false),
+        (Prec, ws[2], 30000, 2, true),
+    ] {
+        let mut p = ResParams::new(kind, w, l, s);
+        p.dummies = d;
+        v.push(p);
+    }
+    v
 }
 
 /// Top cell placing every variant side by side (rows of `per_row`), spaced by `gap` nm.

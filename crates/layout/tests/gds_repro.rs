@@ -58,3 +58,20 @@ fn mos_netlist_carries_total_width_and_fingers() {
     let (_, n) = mos(KitId::Sg13g2.kit(), &MosParams::new(MosKind::Nmos, 1500, 500, 4)).unwrap();
     assert_eq!(n.cards, vec!["XM1 D G S B sg13_lv_nmos w=6u l=0.5u ng=4 m=1".to_string()]);
 }
+
+#[test]
+fn resistor_by_squares_and_series_cards() {
+    use ciliafront_layout::{res, ResKind, ResParams};
+    let kit = KitId::Sg13g2.kit();
+    let p = ResParams::from_squares(kit, ResKind::Prec, 1000, 40.0, 4).unwrap();
+    assert_eq!(p.seg_l_nm, 10000);
+    let (_, n) = res(kit, &p).unwrap();
+    assert_eq!(n.cards.len(), 4);
+    assert_eq!(n.cards[0], "XR1 A n1 SUB rppd w=1u l=10u m=1");
+    assert_eq!(n.cards[3], "XR4 n3 B SUB rppd w=1u l=10u m=1");
+    let kit = KitId::Sky130.kit();
+    let (_, n) = res(kit, &ResParams::new(ResKind::High, 350, 5000, 1)).unwrap();
+    assert_eq!(n.cards, vec!["XR1 A B SUB sky130_fd_pr__res_xhigh_po_0p35 L=5 m=1".to_string()]);
+    let e = res(kit, &ResParams::new(ResKind::High, 400, 5000, 1)).unwrap_err();
+    assert_eq!(e.field, "w_nm");
+}

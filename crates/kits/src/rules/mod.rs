@@ -159,7 +159,6 @@ pub enum Role {
     ResImpEncPoly,
     ResContToBody,
     ResMarkerEncPoly,
-    ResHeadContRowLen,
     ResPolySpace,
     /// MIM rules.
     MimW,
