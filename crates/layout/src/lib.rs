@@ -21,6 +21,7 @@ pub use gds::write_gds;
 pub use mos::{mos, Fault, MosKind, MosParams};
 pub use netlist::NetlistFragment;
 pub use res::{res, ResKind, ResParams};
+pub use mim::{mim, MimParams};
 
 
 

@@ -60,7 +60,25 @@ pub fn variants(kit: &Kit) -> Result<Vec<Variant>, LayoutError> {
         let (cell, netlist) = crate::res::res(kit, &p)?;
         out.push(Variant { device: "res", cell, netlist });
     }
+    for p in mim_variants(kit) {
+        let (cell, netlist) = crate::mim::mim(kit, &p)?;
+        out.push(Variant { device: "mim", cell, netlist });
+    }
     Ok(out)
+}
+
+/// MIM variants: single units from the minimum to the kit's maximum, and arrays.
+pub fn mim_variants(kit: &Kit) -> Vec<crate::mim::MimParams> {
+    use crate::mim::MimParams;
+    let big = match kit.id {
+        KitId::Sky130 => 30000,
+        KitId::Sg13g2 => 75000,
+    };
+    [(2000, 2000, 1, 1), (5000, 5000, 1, 1), (10000, 10000, 1, 1), (10000, 5000, 1, 1), (big, big, 1, 1),
+     (10000, 10000, 2, 2), (5000, 5000, 1, 4), (20000, 20000, 3, 2), (3000, 8000, 2, 3), (big, big, 2, 2)]
+        .into_iter()
+        .map(|(w, l, r, c)| MimParams::new(w, l, r, c))
+        .collect()
 }
 
 /// Poly resistor variants (both sheet kinds, widths, segment counts, dummies on and off).

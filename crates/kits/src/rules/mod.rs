@@ -169,6 +169,8 @@ pub enum Role {
     MimEncVia,
     MimTopEncVia,
     MimMaxArea,
+    /// Largest unit side (sky130: the size the kit's own generator allows).
+    MimMaxSide,
     MimTopSpaceMim,
     /// Latch-up: max distance of active to a tap.
     LatchupDist,

@@ -77,6 +77,7 @@ pub static RULES: KitRules = KitRules {
         rl("capm.2a", 840, "min capm spacing"),
         rl("capm.3", 140, "min met3 enclosure of capm"),
         rl("capm.4", 140, "min capm enclosure of via3"),
+        rl("capm.5", 140, "min capm spacing to via3 not on capm"),
         rl("capm.max", 30000, "max unit side of cap_mim_m3_1 (Magic device generator limit)"),
         rl("via3.1", 200, "via3 width (square)"),
         rl("via3.2", 200, "min via3 spacing"),
@@ -86,6 +87,7 @@ pub static RULES: KitRules = KitRules {
         rl("m3.2", 300, "min met3 spacing"),
         rl("m4.1", 300, "min met4 width"),
         rl("m4.2", 300, "min met4 spacing"),
+        rl("m4.5b", 400, "min spacing to met4 wider than 3 um"),
         rl("LU.2", 15000, "max n-diff distance to p-tap"),
     ],
     roles: &[
@@ -146,6 +148,7 @@ pub static RULES: KitRules = KitRules {
         (R::MimViaW, "via3.1"),
         (R::MimViaSpace, "via3.2"),
         (R::MimEncVia, "capm.4"),
+        (R::MimMaxSide, "capm.max"),
         (R::MimTopEncVia, "via3.5"),
         (R::LatchupDist, "LU.2"),
     ],

@@ -1,0 +1,8 @@
+# Note from the layout generator (crates/layout) to the sign-off owner
+
+Seen 2026-12-16 with `signoff/lvs.sh sg13g2`: a 2x2 cmim array drawn 10x10 um against a schematic with
+`w=10.005u l=10u` PASSES. The kit setup (ihp-sg13g2_setup.tcl, lines 267-280) compares `cap_cmim` by derived
+`area`/`perimeter` at 1 % and deletes `w l`, so the `w`/`l` tolerance that netgen_setup.tcl tightens does not
+apply to it. Tightening `{area $tol} {perimeter $tol}` for cap_cmim/cap_rfcmim would catch it.
+sky130 cap_mim_m3_1 with the same change FAILS as it should.
+Reproduce: `make -f mk/layout.mk views`, then edit build/layout/sg13g2/mim_w10000_l10000_2x2.spice as above.
