@@ -27,6 +27,9 @@ sky130|lvs|rxhi_lbad|rxhi_lbad|1|LVS property: .* l circuit1: 20 +circuit2: 20\.
 sky130|drc|mim_ok|-|0|SIGNOFF drc sky130 mim_ok PASS
 sky130|lvs|mim_ok|mim_ok|0|SIGNOFF lvs sky130 mim_ok PASS
 sky130|lvs|mim_wbad|mim_wbad|1|LVS property: .* w circuit1: 10 +circuit2: 10\.005
+sky130|drc|arr|-|0|SIGNOFF drc sky130 arr PASS
+sky130|lvs|arr:nfet_ok|nfet_ok|0|SIGNOFF lvs sky130 nfet_ok PASS
+sky130|lvs|arr:mim_ok|mim_ok|0|SIGNOFF lvs sky130 mim_ok PASS
 "
 CASES_sg13g2="
 sg13g2|drc|nmos_ok|-|0|SIGNOFF drc sg13g2 nmos_ok PASS
@@ -53,6 +56,7 @@ run_kit() {  # run_kit <kit>: draws the cases, runs them, writes <out>/<kit>.res
         [ -n "$k" ] || continue
         n=$((n + 1))
         gdsc=$cell; [ "$cell" = nope ] && gdsc=$okc
+        case $cell in *:*) gdsc=${cell%%:*}; cell=${cell#*:} ;; esac  # <gds>:<cell> = a cell inside another GDS
         rd=$out/run/$kit/$n.$step.$cell; log=$rd.log; mkdir -p "$rd"
         local t0; t0=$(date +%s.%N)
         case $step in

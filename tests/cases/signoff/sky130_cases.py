@@ -11,6 +11,8 @@ Cases (cell name = case name):
   rxhi_lbad      same GDS, schematic L one grid step longer     -> LVS fail (property)
   mim_ok         cap_mim_m3_1 W=L=10                            -> DRC pass, LVS pass
   mim_wbad       same GDS, schematic W one grid step wider      -> LVS fail (property)
+  arr            top cell with two nfet_ok instances and one mim_ok (one GDS, many cells, as the
+                 generator's sweep writes it)                   -> DRC of arr pass, LVS of its subcells pass
 """
 import os
 import sys
@@ -157,6 +159,16 @@ def main():
         mim(name).write(os.path.join(out, name + ".gds"))
         with open(os.path.join(out, name + ".spice"), "w") as f:
             f.write(f"* {name}\n.subckt {name} T BOT\nXC1 T BOT sky130_fd_pr__cap_mim_m3_1 W={w:g} L=10 m=1\n.ends\n")
+    # several variant cells side by side in one GDS
+    ly = nfet("nfet_ok", "ok")
+    top = ly.create_cell("arr")
+    top.insert(db.CellInstArray(ly.cell("nfet_ok").cell_index(), db.Trans(0, 0)))
+    top.insert(db.CellInstArray(ly.cell("nfet_ok").cell_index(), db.Trans(5000, 0)))
+    m = mim("mim_ok")
+    mc = ly.create_cell("mim_ok")
+    mc.copy_tree(m.cell("mim_ok"))
+    top.insert(db.CellInstArray(mc.cell_index(), db.Trans(12000, 0)))
+    ly.write(os.path.join(out, "arr.gds"))
 
 
 if __name__ == "__main__":
