@@ -47,6 +47,30 @@ while read -r chk cell; do
     note "FAULT $cell NOT as expected: got $got want $want (reason lines: $why)"; fail=1
   fi
 done < "$d/faults.txt"
+# LEF read-back with Magic and KLayout; the unmended lef21 output of one cell must be flagged (negative control)
+case $kit in sky130) rc=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ;; *) rc=$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ;; esac
+lst="$run/lefs.txt"; : > "$lst"
+while read -r dev cell; do
+  np=$(grep -m1 '^\.subckt' "$d/$cell.spice" | awk '{print NF-2}')
+  echo "$d/cells/$cell.lef $cell $np" >> "$lst"
+done < "$d/cells.txt"
+nl=$(grep -c . "$lst")
+here=$(cd "$(dirname "$0")" && pwd)
+(cd "$run" && LEFLIST="$lst" magic -dnull -noconsole -rcfile "$rc" "$here/lef_readback.tcl" > "$run/lef_magic.log" 2>&1)
+mok=$(grep -c '^LEFREAD-OK magic' "$run/lef_magic.log"); mmsg=$(grep -c 'LEF read, Line' "$run/lef_magic.log")
+"${PYTHON_EXE:-python3}" "$here/lef_readback.py" "$lst" > "$run/lef_klayout.log" 2>&1; krc=$?
+kok=$(grep -c '^LEFREAD-OK klayout' "$run/lef_klayout.log")
+if [ "$mok" = "$nl" ] && [ "$mmsg" = 0 ] && [ $krc = 0 ] && [ "$kok" = "$nl" ]; then
+  note "LEF read-back $nl/$nl cells clean in Magic and KLayout"
+else
+  note "LEF read-back FAIL: magic ok $mok/$nl (reader messages $mmsg), klayout ok $kok/$nl rc=$krc"
+  grep -E 'FAIL|LEF read, Line' "$run/lef_magic.log" "$run/lef_klayout.log" | head; fail=1
+fi
+first=$(head -1 "$lst"); set -- $first
+sed -E 's/^(MACRO [^ ;]+)$/\1 ;/' "$1" > "$run/unmended.lef"
+echo "$run/unmended.lef $2 $3" > "$run/lefs_bad.txt"
+(cd "$run" && LEFLIST="$run/lefs_bad.txt" magic -dnull -noconsole -rcfile "$rc" "$here/lef_readback.tcl" > "$run/lef_magic_bad.log" 2>&1)
+if grep -q 'LEF read, Line' "$run/lef_magic_bad.log"; then note "LEF negative control: unmended MACRO line flagged by Magic"; else note "LEF negative control NOT flagged"; fail=1; fi
 note "time $(( $(date +%s) - t0 ))s"
 [ $fail = 0 ] && note "RESULT PASS" || note "RESULT FAIL"
 exit $fail

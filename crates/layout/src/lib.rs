@@ -6,6 +6,7 @@ pub mod gds;
 pub mod lef;
 pub mod mos;
 pub mod res;
+
 pub mod mim;
 pub mod pnp;
 pub mod netlist;
@@ -16,6 +17,7 @@ pub use cell::{Cell, Instance, Port, Rect, Shape};
 pub use ciliafront_kits::rules::{for_kit, KitRules, LayerKey, Role};
 pub use ciliafront_kits::{Kit, KitId};
 pub use gds::write_gds;
+pub use lef::write_lef;
 
 
 pub use mos::{mos, Fault, MosKind, MosParams};

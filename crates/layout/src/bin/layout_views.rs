@@ -31,6 +31,7 @@ fn run() -> Result<(), LayoutError> {
         fs::write(&p, v.netlist.subckt(&v.cell.name)).map_err(|e| io(e, &p))?;
         list.push_str(&format!("{} {}\n", v.device, v.cell.name));
         gds::write_gds(k, std::slice::from_ref(&v.cell), dir.join("cells").join(format!("{}.gds", v.cell.name)))?;
+        ciliafront_layout::write_lef(k, &v.cell, dir.join("cells").join(format!("{}.lef", v.cell.name)))?;
     }
     let p = dir.join("cells.txt");
     fs::write(&p, list).map_err(|e| io(e, &p))?;
