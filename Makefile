@@ -39,7 +39,7 @@ check: $(CLI)
 
 # CI: short forms of every bench at every corner, fixed-seed Monte Carlo, then the checker.
 sim-short: $(CLI)
-	@for d in $(DESIGNS); do for k in $(KITS); do $(CLI) sim --short --kit $$k --design $$d --out $(BUILD)/short --jobs $(JOBS); done; done
+	@for d in $(DESIGNS); do for k in $(KITS); do $(CLI) sim --short --corner typ,slow,fast --kit $$k --design $$d --out $(BUILD)/short --jobs $(JOBS); done; done
 check-short: $(CLI)
 	@rc=0; for d in $(DESIGNS); do for k in $(KITS); do $(CLI) check --kit $$k --design $$d --out $(BUILD)/short || rc=1; done; done; exit $$rc
 

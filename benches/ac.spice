@@ -1,17 +1,23 @@
 * ac: differential gain vod/vs, flatness 100 Hz-10 kHz, -3 dB corner, attenuation at the delta-sigma rate
 *@param PPD 40 15
 VDD vdd 0 {{VDD}}
-Vg0 g0 0 {{G0}}
-Vg1 g1 0 {{G1}}
-Vg2 g2 0 {{G2}}
-Vg3 g3 0 {{G3}}
+Vg0 g0 0 0
+Vg1 g1 0 0
+Vg2 g2 0 0
+Vg3 g3 0 0
 Vs src 0 0 ac 1
-Rs src sc {{RSRC}}
+Rs src sc 1m
 Cc sc in 2u
 Cla outp 0 1p
 Clb outn 0 1p
 Xdut vdd 0 in outp outn vref g0 g1 g2 g3 {{TOP}}
 .control
+*@foreach
+alter Vg0 dc = {{G0}}
+alter Vg1 dc = {{G1}}
+alter Vg2 dc = {{G2}}
+alter Vg3 dc = {{G3}}
+alter Rs resistance = {{RSRC}}
 ac dec {{PPD}} 10 10meg
 let gd = db(v(outp)-v(outn))
 meas ac g1k find gd at=1k
@@ -28,10 +34,11 @@ if (g1k - gmin) > flat
   let flat = g1k - gmin
 end
 let att = g1k - gfs
-echo "RESULT gain_1k $&gain"
-echo "RESULT flat_db $&flat"
-echo "RESULT f3db $&f3"
-echo "RESULT atten_fs_db $&att"
-wrdata {{OUT}}.bode.dat gd
+echo "RESULT gain_1k@{{TAG}} $&gain"
+echo "RESULT flat_db@{{TAG}} $&flat"
+echo "RESULT f3db@{{TAG}} $&f3"
+echo "RESULT atten_fs_db@{{TAG}} $&att"
+wrdata {{OUT}}.bode_{{TAG}}.dat gd
+*@end
 .endc
 .end

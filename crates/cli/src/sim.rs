@@ -16,14 +16,19 @@ struct Job {
     corner: &'static Corner,
     label: String,
     mismatch: bool,
-    gain: f64,
-    rsrc: f64,
+    /// (gain, source resistance) settings; a bench with an `*@foreach` section runs them all in one deck.
+    combos: Vec<(f64, f64)>,
 }
 
 impl Job {
     fn tag(&self) -> String {
-        format!("{}_g{}_r{}", self.bench, self.gain, self.rsrc)
+        self.bench.clone()
     }
+}
+
+/// The tag a bench prints after `@` on its RESULT keys for one setting.
+fn combo_tag(gain: f64, rsrc: f64) -> String {
+    format!("g{gain}_r{rsrc}")
 }
 
 const BENCHES: [&str; 7] = ["op", "ac", "noise", "thd", "offset", "psrr", "startup"];
@@ -59,22 +64,25 @@ fn plan(spec: &Spec, d: &Design, kit: KitId, a: &Args) -> Result<Vec<Job>, Strin
     let kit_ = kit.kit();
     let mut jobs = vec![];
     for c in kit_.corners {
-        if a.corner != "all" && a.corner != c.name {
+        if a.corner != "all" && !a.corner.split(',').any(|x| x == c.name) {
             continue;
         }
-        for (b, g, r) in &want {
-            if a.bench != "all" && a.bench != *b {
+        for b in BENCHES {
+            if a.bench != "all" && !a.bench.split(',').any(|x| x == b) {
                 continue;
             }
-            let (gain, rsrc) = (g.parse().unwrap(), r.parse().unwrap());
+            let combos: Vec<(f64, f64)> = want.iter().filter(|w| w.0 == b).map(|w| (w.1.parse().unwrap(), w.2.parse().unwrap())).collect();
+            if combos.is_empty() {
+                continue;
+            }
             if b == "offset" {
                 // Mismatch Monte Carlo at the kit's MC corner; at every corner the op bench gives the nominal offset.
                 if c.name == kit_.mc_corner {
-                    jobs.push(Job { bench: b.clone(), corner: c, label: format!("{}+mc", c.name), mismatch: true, gain, rsrc });
+                    jobs.push(Job { bench: b.into(), corner: c, label: format!("{}+mc", c.name), mismatch: true, combos });
                 }
                 continue;
             }
-            jobs.push(Job { bench: b.clone(), corner: c, label: c.name.to_string(), mismatch: false, gain, rsrc });
+            jobs.push(Job { bench: b.into(), corner: c, label: c.name.to_string(), mismatch: false, combos });
         }
     }
     if jobs.is_empty() {
@@ -88,8 +96,7 @@ fn deck(a: &Args, d: &Design, kit: KitId, job: &Job, netlist: &Path, out_prefix:
     let path = PathBuf::from("benches").join(format!("{}.spice", job.bench));
     let text = std::fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()))?;
     let c = job.corner;
-    let gi = d.gains.iter().position(|g| (g - job.gain).abs() < 1e-9).unwrap();
-    let mut body = text.clone();
+    let mut body = expand_foreach(&path, &text, job, d)?;
     for line in text.lines() {
         if let Some(p) = line.strip_prefix("*@param ") {
             let f: Vec<&str> = p.split_whitespace().collect();
@@ -101,17 +108,9 @@ fn deck(a: &Args, d: &Design, kit: KitId, job: &Job, netlist: &Path, out_prefix:
     }
     let top = format!("cf_top_{}", d.name);
     let seed = 20261216u64;
-    let vals = [
-        ("TOP", top),
-        ("VDD", format!("{}", c.vdd)),
-        ("RSRC", if job.rsrc > 0.0 { format!("{}", job.rsrc) } else { "1m".into() }),
-        ("OUT", out_prefix.display().to_string()),
-        ("SEED", seed.to_string()),
-        ("G0", if gi == 0 { format!("{}", c.vdd) } else { "0".into() }),
-        ("G1", if gi == 1 { format!("{}", c.vdd) } else { "0".into() }),
-        ("G2", if gi == 2 { format!("{}", c.vdd) } else { "0".into() }),
-        ("G3", if gi == 3 { format!("{}", c.vdd) } else { "0".into() }),
-    ];
+    // Outside a foreach section the gain select and source are those of the first setting.
+    let mut vals = vec![("TOP", top), ("VDD", format!("{}", c.vdd)), ("OUT", out_prefix.display().to_string()), ("SEED", seed.to_string())];
+    vals.extend(setting_values(d, c.vdd, job.combos[0]));
     for (k, v) in vals {
         body = body.replace(&format!("{{{{{k}}}}}"), &v);
     }
@@ -125,11 +124,48 @@ fn deck(a: &Args, d: &Design, kit: KitId, job: &Job, netlist: &Path, out_prefix:
         kit,
         d.name,
         job.label,
-        job.gain,
-        job.rsrc,
+        job.combos.iter().map(|x| x.0.to_string()).collect::<Vec<_>>().join(","),
+        job.combos.iter().map(|x| x.1.to_string()).collect::<Vec<_>>().join(","),
         netlist.canonicalize().map_err(|e| format!("{}: {e}", netlist.display()))?.display(),
         c.temp_c
     ))
+}
+
+/// Placeholder values of one (gain, source) setting: one-hot select lines, source resistance, the tag.
+fn setting_values(d: &Design, vdd: f64, (gain, rsrc): (f64, f64)) -> Vec<(&'static str, String)> {
+    let gi = d.gains.iter().position(|g| (g - gain).abs() < 1e-9).unwrap();
+    let sel = |i: usize| if gi == i { format!("{vdd}") } else { "0".into() };
+    vec![
+        ("G0", sel(0)),
+        ("G1", sel(1)),
+        ("G2", sel(2)),
+        ("G3", sel(3)),
+        ("RSRC", if rsrc > 0.0 { format!("{rsrc}") } else { "1m".into() }),
+        ("TAG", combo_tag(gain, rsrc)),
+    ]
+}
+
+/// Repeat the `*@foreach` .. `*@end` section once per setting; a bench without one takes exactly one setting.
+fn expand_foreach(path: &Path, text: &str, job: &Job, d: &Design) -> Result<String, String> {
+    let Some(i0) = text.find("*@foreach\n") else {
+        if job.combos.len() != 1 {
+            return Err(format!("{}: {} settings asked for but the bench has no `*@foreach` section", path.display(), job.combos.len()));
+        }
+        return Ok(text.to_string());
+    };
+    let i1 = text[i0..].find("*@end\n").map(|k| k + i0).ok_or_else(|| format!("{}: `*@foreach` without `*@end`", path.display()))?;
+    let section = &text[i0 + "*@foreach\n".len()..i1];
+    let mut out = text[..i0].to_string();
+    for (k, combo) in job.combos.iter().enumerate() {
+        let mut s = section.to_string();
+        for (name, v) in setting_values(d, job.corner.vdd, *combo) {
+            s = s.replace(&format!("{{{{{name}}}}}"), &v);
+        }
+        s = s.replace("{{NOISEPLOT}}", &(4 * k + 1).to_string());
+        out += &s;
+    }
+    out += &text[i1 + "*@end\n".len()..];
+    Ok(out)
 }
 
 fn run_ngspice(dir: &Path, deck_name: &str, log: &Path) -> Result<String, String> {
@@ -191,7 +227,16 @@ pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, Str
                     let log = run_ngspice(&dir, &name, &dir.join(format!("{}.log", job.tag())))?;
                     let mut out = vec![];
                     for (k, v) in parse_log(&log) {
-                        let rec = Record { bench: job.bench.clone(), corner: job.label.clone(), gain: job.gain, rsrc: job.rsrc, key: k.clone(), value: v };
+                        // `key@g7.2_r0` names its setting; a plain key belongs to the bench's only setting.
+                        let (key, (gain, rsrc)) = match k.split_once('@') {
+                            Some((key, tag)) => match job.combos.iter().find(|c| combo_tag(c.0, c.1) == tag) {
+                                Some(c) => (key.to_string(), *c),
+                                None => return Err(format!("{}: RESULT tag `{tag}` is not a setting of this run", job.bench)),
+                            },
+                            None => (k.clone(), job.combos[0]),
+                        };
+                        let rec = Record { bench: job.bench.clone(), corner: job.label.clone(), gain, rsrc, key: key.clone(), value: v };
+                        let k = key;
                         if job.bench == "op" && k == "vod_mv" {
                             // The nominal offset at each corner, no mismatch: the same row as the Monte Carlo.
                             out.push(Record { bench: "offset".into(), key: "vod_mv".into(), value: v.map(f64::abs), ..rec.clone() });
@@ -226,7 +271,7 @@ pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, Str
     // Merge: a re-run replaces the figures of the same bench, corner, gain and source.
     let rp = results_path(a, kit, d);
     let mut all: Vec<Record> = std::fs::read_to_string(&rp).ok().and_then(|t| serde_json::from_str(&t).ok()).unwrap_or_default();
-    all.retain(|o| !new.iter().any(|r| r.bench == o.bench && r.corner == o.corner && r.gain == o.gain && r.rsrc == o.rsrc));
+    all.retain(|o| !new.iter().any(|r| r.bench == o.bench && r.corner == o.corner));
     all.extend(new);
     all.sort_by(|x, y| (&x.bench, &x.corner, x.key.as_str()).cmp(&(&y.bench, &y.corner, y.key.as_str())).then(x.gain.total_cmp(&y.gain)));
     write_atomic(&rp, &serde_json::to_string_pretty(&all).unwrap())?;
@@ -251,7 +296,7 @@ fn startup_figure(job: &Job, prefix: &Path) -> Result<Record, String> {
     let tstop = last[0];
     // Still moving in the last tenth of the run: the final value is not final; report no figure.
     let value = if t_set > 0.9 * tstop { None } else { Some(t_set * 1e3) };
-    Ok(Record { bench: "startup".into(), corner: job.label.clone(), gain: job.gain, rsrc: job.rsrc, key: "t_settle_ms".into(), value })
+    Ok(Record { bench: "startup".into(), corner: job.label.clone(), gain: job.combos[0].0, rsrc: job.combos[0].1, key: "t_settle_ms".into(), value })
 }
 
 /// Hold results.json against the table; print it, write verdicts.json and the datasheet section with plots.
@@ -303,7 +348,7 @@ fn plots(base: &Path, img: &Path, kit: KitId, d: &Design) -> Result<String, Stri
     let mut md = String::from("\n");
     let mut bode = vec![];
     for g in &d.gains {
-        let p = typ.join(format!("ac_g{g}_r0.bode.dat"));
+        let p = typ.join(format!("ac.bode_{}.dat", combo_tag(*g, 0.0)));
         if let Ok(t) = std::fs::read_to_string(&p) {
             bode.push(svg::Series { label: format!("gain {g}"), pts: svg::read_wrdata(&t, 0) });
         }
@@ -317,11 +362,11 @@ fn plots(base: &Path, img: &Path, kit: KitId, d: &Design) -> Result<String, Stri
     if !bode.is_empty() {
         emit("bode", "Bode, every gain, typ", svg::plot(&format!("{kit} {}: differential gain, typ", d.name), "frequency (Hz)", "gain (dB)", true, &bode))?;
     }
-    if let Ok(t) = std::fs::read_to_string(typ.join("noise_g7.2_r0.noise.dat")) {
+    if let Ok(t) = std::fs::read_to_string(typ.join(format!("noise.noise_{}.dat", combo_tag(7.2, 0.0)))) {
         let pts = svg::read_wrdata(&t, 0).into_iter().map(|(f, v)| (f, v * 1e9)).collect();
         emit("noise", "input-referred noise density, gain 7.2, typ", svg::plot(&format!("{kit} {}: input noise, gain 7.2, typ", d.name), "frequency (Hz)", "nV/rtHz", true, &[svg::Series { label: "input".into(), pts }]))?;
     }
-    if let Ok(t) = std::fs::read_to_string(typ.join("thd_g7.2_r0.spec.dat")) {
+    if let Ok(t) = std::fs::read_to_string(typ.join("thd.spec.dat")) {
         let pts = svg::read_wrdata(&t, 0).into_iter().filter(|p| p.0 > 0.0 && p.0 <= 20e3).collect();
         emit("spectrum", "output spectrum, 80 mV 1 kHz, gain 7.2, typ", svg::plot(&format!("{kit} {}: output spectrum 80 mV 1 kHz", d.name), "frequency (Hz)", "dBV", false, &[svg::Series { label: "vod".into(), pts }]))?;
     }
