@@ -305,7 +305,14 @@ pub fn check(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
     let rp = results_path(a, kit, d);
     let text = std::fs::read_to_string(&rp).map_err(|e| format!("{}: {e} (run `ciliafront sim` first)", rp.display()))?;
     let recs: Vec<Record> = serde_json::from_str(&text).map_err(|e| format!("{}: {e}", rp.display()))?;
-    let corners: Vec<(String, f64, f64)> = kit.kit().corners.iter().map(|c| (c.name.to_string(), c.vdd, c.temp_c)).collect();
+    // Corners held: those that were run, and always typical and the two extremes (missing ones fail as not measured).
+    let corners: Vec<(String, f64, f64)> = kit
+        .kit()
+        .corners
+        .iter()
+        .filter(|c| ["typ", "slow", "fast"].contains(&c.name) || recs.iter().any(|r| r.corner == c.name))
+        .map(|c| (c.name.to_string(), c.vdd, c.temp_c))
+        .collect();
     let reference = match d.reference {
         ciliafront_circuits::design::Reference::Div => "div",
         ciliafront_circuits::design::Reference::Bgr => "bgr",

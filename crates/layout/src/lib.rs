@@ -24,6 +24,7 @@ pub use mos::{mos, Fault, MosKind, MosParams};
 pub use netlist::NetlistFragment;
 pub use res::{res, ResKind, ResParams};
 pub use mim::{mim, MimParams};
+pub use pnp::{pnp, PnpParams};
 
 
 

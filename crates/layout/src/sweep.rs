@@ -64,7 +64,20 @@ pub fn variants(kit: &Kit) -> Result<Vec<Variant>, LayoutError> {
         let (cell, netlist) = crate::mim::mim(kit, &p)?;
         out.push(Variant { device: "mim", cell, netlist });
     }
+    for p in pnp_variants(kit) {
+        let (cell, netlist) = crate::pnp::pnp(kit, &p)?;
+        out.push(Variant { device: "pnp", cell, netlist });
+    }
     Ok(out)
+}
+
+/// PNP variants (sky130: the two emitter sizes Magic names).
+pub fn pnp_variants(kit: &Kit) -> Vec<crate::pnp::PnpParams> {
+    use crate::pnp::PnpParams;
+    match kit.id {
+        KitId::Sky130 => vec![PnpParams::new(3400, 3400), PnpParams::new(680, 680)],
+        KitId::Sg13g2 => vec![PnpParams::new(700, 2000), PnpParams::new(1000, 3000), PnpParams::new(700, 6000)],
+    }
 }
 
 /// MIM variants: single units from the minimum to the kit's maximum, and arrays.

@@ -41,6 +41,12 @@ sg13g2|lvs|nmos_short|nmos_short|1|LVS problem: netlists do not match
 sg13g2|lvs|nmos_open|nmos_open|1|LVS problem: (pin matching failed|netlists do not match)
 sg13g2|lvs|nope|nope|2|SIGNOFF lvs sg13g2 nope ERROR
 sg13g2|pex|nmos_ok|-|0|PEX sim Id = 
+sg13g2|drc|rppd_ok|-|0|SIGNOFF drc sg13g2 rppd_ok PASS
+sg13g2|lvs|rppd_ok|rppd_ok|0|SIGNOFF lvs sg13g2 rppd_ok PASS
+sg13g2|lvs|rppd_lbad|rppd_lbad|1|LVS property: .* l circuit1: 1e-05 +circuit2: 1\.0005e-05
+sg13g2|drc|cmim_ok|-|0|SIGNOFF drc sg13g2 cmim_ok PASS
+sg13g2|lvs|cmim_ok|cmim_ok|0|SIGNOFF lvs sg13g2 cmim_ok PASS
+sg13g2|lvs|cmim_wbad|cmim_wbad|1|LVS property: .* w circuit1: 1e-05 +circuit2: 1\.0005e-05
 "
 
 run_kit() {  # run_kit <kit>: draws the cases, runs them, writes <out>/<kit>.results

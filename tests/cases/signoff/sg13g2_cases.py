@@ -7,6 +7,10 @@ Cases (cell name = case name):
   nmos_space     drain Metal1 0.17 um from source Metal1 (M1.b 0.18)     -> DRC fail
   nmos_short     Metal1 strap shorting S and D                           -> LVS fail
   nmos_open      drain Cont removed (D pin floats)                        -> LVS fail
+  rppd_ok        rppd w=1 l=10 + plain p-tap                              -> DRC pass, LVS pass
+  rppd_lbad      same GDS, schematic l one grid step longer               -> LVS fail (property)
+  cmim_ok        cap_cmim 10x10 (MIM on Metal5, Vmim to TopMetal1)        -> DRC pass, LVS pass
+  cmim_wbad      same GDS, schematic w one grid step wider                -> LVS fail (property)
 """
 import os
 import sys
@@ -17,6 +21,9 @@ import klayout.db as db
 L = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
     "Metal1": (8, 0), "Metal1_pin": (8, 2), "Metal1_text": (8, 25),
+    "SalBlock": (28, 0), "EXTBlock": (111, 0), "PolyRes": (128, 0),
+    "Metal5": (67, 0), "Metal5_pin": (67, 2), "Metal5_text": (67, 25), "MIM": (36, 0), "Vmim": (129, 0),
+    "TopMetal1": (126, 0), "TopMetal1_pin": (126, 2), "TopMetal1_text": (126, 25),
 }
 
 
@@ -26,12 +33,56 @@ def box(cell, ly, layer, x1, y1, x2, y2):
         db.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000)))
 
 
-def pin(cell, ly, name, x1, y1, x2, y2):
-    """Metal1 pin shape + text on the pin purpose 8/2 (Magic port) and on 8/25 (KLayout net name)."""
-    box(cell, ly, "Metal1_pin", x1, y1, x2, y2)
+def pin(cell, ly, name, x1, y1, x2, y2, metal="Metal1"):
+    """Pin shape + text on the pin purpose xx/2 (Magic port) and on xx/25 (KLayout net name)."""
+    box(cell, ly, metal + "_pin", x1, y1, x2, y2)
     t = db.Trans(round((x1 + x2) * 500), round((y1 + y2) * 500))
-    cell.shapes(ly.layer(*L["Metal1_pin"])).insert(db.Text(name, t))
-    cell.shapes(ly.layer(*L["Metal1_text"])).insert(db.Text(name, t))
+    cell.shapes(ly.layer(*L[metal + "_pin"])).insert(db.Text(name, t))
+    cell.shapes(ly.layer(*L[metal + "_text"])).insert(db.Text(name, t))
+
+
+def ptap(cell, ly, x, y):
+    """Plain substrate tie (Activ + pSD + Cont + Metal1) centred at (x, y) with pin B."""
+    box(cell, ly, "Activ", x - 0.25, y - 0.5, x + 0.25, y + 0.5)
+    box(cell, ly, "pSD", x - 0.35, y - 0.6, x + 0.35, y + 0.6)
+    contact(cell, ly, x, y)
+    pin(cell, ly, "B", x - 0.13, y - 0.2, x + 0.13, y + 0.2)
+
+
+def rppd(name):
+    """rppd w=1 l=10: body = PolyRes/SalBlock span, contact heads outside it, all in pSD + EXTBlock."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    c = ly.create_cell(name)
+    box(c, ly, "GatPoly", 0, -1.0, 1.0, 11.0)
+    box(c, ly, "PolyRes", 0, 0, 1.0, 10.0)
+    box(c, ly, "SalBlock", -0.2, 0, 1.2, 10.0)
+    box(c, ly, "pSD", -0.3, -1.3, 1.3, 11.3)
+    box(c, ly, "EXTBlock", -0.4, -1.4, 1.4, 11.4)
+    for y0, nm in ((-0.28, "M"), (10.28, "P")):  # Rppd.c: Cont exactly 0.20 from SalBlock
+        for x0 in (0.28, 0.72):
+            box(c, ly, "Cont", x0 - 0.08, y0 - 0.08, x0 + 0.08, y0 + 0.08)
+        box(c, ly, "Metal1", 0.07, y0 - 0.18, 0.93, y0 + 0.18)
+        pin(c, ly, nm, 0.07, y0 - 0.18, 0.93, y0 + 0.18)
+    ptap(c, ly, 3.0, 5.0)
+    return ly
+
+
+def cmim(name):
+    """cap_cmim 10x10: MIM on Metal5 (0.6 enclosure), Vmim array to the TopMetal1 top plate."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    c = ly.create_cell(name)
+    box(c, ly, "MIM", 0, 0, 10.0, 10.0)
+    box(c, ly, "Metal5", -0.6, -0.6, 12.6, 10.6)
+    box(c, ly, "TopMetal1", 0.2, 0.2, 9.8, 9.8)
+    for i in range(8):
+        for j in range(8):
+            x, y = 0.38 + 1.26 * i, 0.38 + 1.26 * j
+            box(c, ly, "Vmim", x, y, x + 0.42, y + 0.42)
+    pin(c, ly, "T", 4.0, 4.0, 6.0, 6.0, "TopMetal1")
+    pin(c, ly, "BOT", 11.2, 4.0, 12.4, 6.0, "Metal5")
+    return ly
 
 
 def contact(cell, ly, x, y, cont=True):
@@ -91,6 +142,14 @@ def main():
         nmos(name, variant).write(os.path.join(out, name + ".gds"))
         with open(os.path.join(out, name + ".spice"), "w") as f:
             f.write(schematic(name, w))
+    for name, l in (("rppd_ok", 10), ("rppd_lbad", 10.005)):
+        rppd(name).write(os.path.join(out, name + ".gds"))
+        with open(os.path.join(out, name + ".spice"), "w") as f:
+            f.write(f"* {name}\n.subckt {name} P M B\nXR1 P M B rppd w=1u l={l:g}u m=1\n.ends\n")
+    for name, w in (("cmim_ok", 10), ("cmim_wbad", 10.005)):
+        cmim(name).write(os.path.join(out, name + ".gds"))
+        with open(os.path.join(out, name + ".spice"), "w") as f:
+            f.write(f"* {name}\n.subckt {name} T BOT\nXC1 T BOT cap_cmim w={w:g}u l=10u m=1\n.ends\n")
 
 
 if __name__ == "__main__":

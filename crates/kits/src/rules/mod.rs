@@ -44,6 +44,8 @@ pub enum LayerKey {
     TopVia1,
     TopMet1,
     Nwell,
+    /// n buried layer (IHP nBuLay).
+    NBuLay,
     /// n+ implant (sky130 nsdm; IHP nSD).
     Nimp,
     /// p+ implant (sky130 psdm; IHP pSD).

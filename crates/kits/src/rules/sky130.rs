@@ -21,6 +21,7 @@ pub static RULES: KitRules = KitRules {
         rl("difftap.8", 180, "min nwell enclosure of p-diff"),
         rl("difftap.9", 340, "min nwell spacing to n-diff"),
         rl("difftap.10", 180, "min nwell enclosure of n-tap"),
+        rl("difftap.11", 130, "min nwell spacing to p-tap"),
         rl("poly.1a", 150, "min poly width"),
         rl("poly.1b", 350, "min gate length of pfet_01v8_lvt"),
         rl("poly.2", 210, "min poly spacing"),

@@ -6,3 +6,11 @@ Seen 2026-12-16 with `signoff/lvs.sh sg13g2`: a 2x2 cmim array drawn 10x10 um ag
 apply to it. Tightening `{area $tol} {perimeter $tol}` for cap_cmim/cap_rfcmim would catch it.
 sky130 cap_mim_m3_1 with the same change FAILS as it should.
 Reproduce: `make -f mk/layout.mk views`, then edit build/layout/sg13g2/mim_w10000_l10000_2x2.spice as above.
+
+## PNP cells stop on the tolerance guard (seen 2026-12-16)
+`signoff/lvs.sh sky130 <gds> pnp_e3400x3400 ...` exits 2 with "tolerance override not applied (no device cells?)",
+although netgen.out says "Circuits match uniquely." with no property errors: the cell's only device is
+`sky130_fd_pr__pnp_05v5_W3p40L3p40` (or `_W0p68L0p68`), which is not in netgen_setup.tcl's pattern list, so the
+"signoff: tolerance" line never prints. Same for sg13g2 `pnpMPA` (compared by `a`/`p`). Could the PNP names join the
+pattern list (sg13g2: tighten `a`/`p`), or the guard accept a cell whose devices have no W/L? The layout sweep
+(crates/layout/scripts/signoff_sweep.sh) has pnp_* cells for both kits and will report them FAIL until then.
