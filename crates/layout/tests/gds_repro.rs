@@ -75,3 +75,27 @@ fn resistor_by_squares_and_series_cards() {
     let e = res(kit, &ResParams::new(ResKind::High, 400, 5000, 1)).unwrap_err();
     assert_eq!(e.field, "w_nm");
 }
+
+#[test]
+fn lef_macro_line_is_mended_and_pins_listed() {
+    use ciliafront_layout::lef::{lef_string, mend_macro_line};
+    assert_eq!(mend_macro_line("MACRO abc ;\n  SIZE 1 BY 2 ;\n"), "MACRO abc\n  SIZE 1 BY 2 ;\n");
+    let (c, _) = mos(KitId::Sky130.kit(), &MosParams::new(MosKind::Nmos, 1000, 500, 2)).unwrap();
+    let s = lef_string(for_kit(KitId::Sky130), &c).unwrap();
+    assert!(s.lines().any(|l| l.trim_end() == format!("MACRO {}", c.name)), "{s}");
+    assert!(!s.lines().any(|l| l.trim_start().starts_with("MACRO") && l.trim_end().ends_with(';')));
+    for p in ["PIN D", "PIN G", "PIN S", "PIN B", "LAYER met2", "OBS", "SIZE"] {
+        assert!(s.contains(p), "missing {p}");
+    }
+}
+
+#[test]
+fn pnp_emitter_sizes_and_cards() {
+    use ciliafront_layout::{pnp, PnpParams};
+    let (_, n) = pnp(KitId::Sky130.kit(), &PnpParams::new(3400, 3400)).unwrap();
+    assert_eq!(n.cards, vec!["XQ1 C B E sky130_fd_pr__pnp_05v5_W3p40L3p40 m=1".to_string()]);
+    assert_eq!(pnp(KitId::Sky130.kit(), &PnpParams::new(2000, 2000)).unwrap_err().field, "emitter_w_nm");
+    let (_, n) = pnp(KitId::Sg13g2.kit(), &PnpParams::new(700, 2000)).unwrap();
+    assert_eq!(n.cards, vec!["XQ1 C B E pnpMPA a=1.4p p=5.4u m=1".to_string()]);
+    assert_eq!(pnp(KitId::Sg13g2.kit(), &PnpParams::new(2000, 2000)).unwrap_err().field, "emitter_w_nm");
+}
