@@ -16,8 +16,9 @@ foreach side {1 2} {
     foreach dev [cells list -all -circuit$side] {
         foreach p $pats {
             if {[string match $p $dev]} {
-                property "-circuit$side $dev" tolerance [list w $tol] [list l $tol]
-                puts stdout "signoff: tolerance w,l = $tol on circuit$side $dev"
+                # sg13g2 cap_cmim is compared on derived area/perimeter (w, l deleted), so tighten those too
+                property "-circuit$side $dev" tolerance [list w $tol] [list l $tol] [list area $tol] [list perimeter $tol]
+                puts stdout "signoff: tolerance w,l,area,perimeter = $tol on circuit$side $dev"
                 break
             }
         }

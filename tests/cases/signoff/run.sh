@@ -21,18 +21,16 @@ sky130|lvs|nfet_short|nfet_short|1|LVS problem: netlists do not match
 sky130|lvs|nfet_open|nfet_open|1|LVS problem: (pin matching failed|netlists do not match)
 sky130|lvs|nope|nope|2|SIGNOFF lvs sky130 nope ERROR
 sky130|pex|nfet_ok|-|0|PEX sim Id = 
-sky130|drc|rxhi_ok|-|0|SIGNOFF drc sky130 rxhi_ok PASS
 sky130|lvs|rxhi_ok|rxhi_ok|0|SIGNOFF lvs sky130 rxhi_ok PASS
 sky130|lvs|rxhi_lbad|rxhi_lbad|1|LVS property: .* l circuit1: 20 +circuit2: 20\.005
-sky130|drc|mim_ok|-|0|SIGNOFF drc sky130 mim_ok PASS
 sky130|lvs|mim_ok|mim_ok|0|SIGNOFF lvs sky130 mim_ok PASS
 sky130|lvs|mim_wbad|mim_wbad|1|LVS property: .* w circuit1: 10 +circuit2: 10\.005
 sky130|drc|arr|-|0|SIGNOFF drc sky130 arr PASS
 sky130|lvs|arr:nfet_ok|nfet_ok|0|SIGNOFF lvs sky130 nfet_ok PASS
 sky130|lvs|arr:mim_ok|mim_ok|0|SIGNOFF lvs sky130 mim_ok PASS
+sky130|lvs|arr:rxhi_ok|rxhi_ok|0|SIGNOFF lvs sky130 rxhi_ok PASS
 "
 CASES_sg13g2="
-sg13g2|drc|nmos_ok|-|0|SIGNOFF drc sg13g2 nmos_ok PASS
 sg13g2|drc|nmos_space|-|1|DRC sg13g2 klayout M1\.b 1
 sg13g2|drc|nope|-|2|SIGNOFF drc sg13g2 nope ERROR
 sg13g2|lvs|nmos_ok|nmos_ok|0|SIGNOFF lvs sg13g2 nmos_ok PASS
@@ -41,12 +39,14 @@ sg13g2|lvs|nmos_short|nmos_short|1|LVS problem: netlists do not match
 sg13g2|lvs|nmos_open|nmos_open|1|LVS problem: (pin matching failed|netlists do not match)
 sg13g2|lvs|nope|nope|2|SIGNOFF lvs sg13g2 nope ERROR
 sg13g2|pex|nmos_ok|-|0|PEX sim Id = 
-sg13g2|drc|rppd_ok|-|0|SIGNOFF drc sg13g2 rppd_ok PASS
 sg13g2|lvs|rppd_ok|rppd_ok|0|SIGNOFF lvs sg13g2 rppd_ok PASS
 sg13g2|lvs|rppd_lbad|rppd_lbad|1|LVS property: .* l circuit1: 1e-05 +circuit2: 1\.0005e-05
-sg13g2|drc|cmim_ok|-|0|SIGNOFF drc sg13g2 cmim_ok PASS
+sg13g2|drc|arr|-|0|SIGNOFF drc sg13g2 arr PASS
+sg13g2|lvs|arr:nmos_ok|nmos_ok|0|SIGNOFF lvs sg13g2 nmos_ok PASS
+sg13g2|lvs|arr:rppd_ok|rppd_ok|0|SIGNOFF lvs sg13g2 rppd_ok PASS
+sg13g2|lvs|arr:cmim_ok|cmim_ok|0|SIGNOFF lvs sg13g2 cmim_ok PASS
 sg13g2|lvs|cmim_ok|cmim_ok|0|SIGNOFF lvs sg13g2 cmim_ok PASS
-sg13g2|lvs|cmim_wbad|cmim_wbad|1|LVS property: .* w circuit1: 1e-05 +circuit2: 1\.0005e-05
+sg13g2|lvs|cmim_wbad|cmim_wbad|1|LVS property: .* area circuit1: 1e-10 +circuit2: 1\.0005e-10
 "
 
 run_kit() {  # run_kit <kit>: draws the cases, runs them, writes <out>/<kit>.results
@@ -61,7 +61,7 @@ run_kit() {  # run_kit <kit>: draws the cases, runs them, writes <out>/<kit>.res
     while IFS='|' read -r k step cell schc exp pat; do
         [ -n "$k" ] || continue
         n=$((n + 1))
-        gdsc=$cell; [ "$cell" = nope ] && gdsc=$okc
+        label=$cell; gdsc=$cell; [ "$cell" = nope ] && gdsc=$okc
         case $cell in *:*) gdsc=${cell%%:*}; cell=${cell#*:} ;; esac  # <gds>:<cell> = a cell inside another GDS
         rd=$out/run/$kit/$n.$step.$cell; log=$rd.log; mkdir -p "$rd"
         local t0; t0=$(date +%s.%N)
@@ -79,9 +79,9 @@ run_kit() {  # run_kit <kit>: draws the cases, runs them, writes <out>/<kit>.res
             grep -Eq -- "$p" "$log" || allpat=0
         done
         if [ "$rc" -eq "$exp" ] && [ $allpat -eq 1 ]; then
-            echo "ok   $kit $step $cell (rc=$rc, ${dt}s)" >>"$out/$kit.results"
+            echo "ok   $kit $step $label (rc=$rc, ${dt}s)" >>"$out/$kit.results"
         else
-            echo "FAIL $kit $step $cell: rc=$rc expected $exp, patterns '$pat' $([ $allpat -eq 1 ] && echo found || echo missing); log $log" >>"$out/$kit.results"
+            echo "FAIL $kit $step $label: rc=$rc expected $exp, patterns '$pat' $([ $allpat -eq 1 ] && echo found || echo missing); log $log" >>"$out/$kit.results"
         fi
     done <<<"$cases"
 }

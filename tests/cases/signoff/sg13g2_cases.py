@@ -11,6 +11,8 @@ Cases (cell name = case name):
   rppd_lbad      same GDS, schematic l one grid step longer               -> LVS fail (property)
   cmim_ok        cap_cmim 10x10 (MIM on Metal5, Vmim to TopMetal1)        -> DRC pass, LVS pass
   cmim_wbad      same GDS, schematic w one grid step wider                -> LVS fail (property)
+  arr            top cell with nmos_ok, rppd_ok and cmim_ok instances (one GDS, many cells, as the
+                 generator's sweep writes it; one DRC run covers the three) -> DRC pass, LVS of subcells pass
 """
 import os
 import sys
@@ -146,6 +148,15 @@ def main():
         rppd(name).write(os.path.join(out, name + ".gds"))
         with open(os.path.join(out, name + ".spice"), "w") as f:
             f.write(f"* {name}\n.subckt {name} P M B\nXR1 P M B rppd w=1u l={l:g}u m=1\n.ends\n")
+    arr = db.Layout()
+    arr.dbu = 0.001
+    top = arr.create_cell("arr")
+    for x, (name, fn) in ((0, ("nmos_ok", lambda n: nmos(n, "ok"))), (8, ("rppd_ok", rppd)), (16, ("cmim_ok", cmim))):
+        sub = arr.create_cell(name)
+        src = fn(name)  # keep the source layout alive while copying
+        sub.copy_tree(src.cell(name))
+        top.insert(db.CellInstArray(sub.cell_index(), db.Trans(x * 1000, 0)))
+    arr.write(os.path.join(out, "arr.gds"))
     for name, w in (("cmim_ok", 10), ("cmim_wbad", 10.005)):
         cmim(name).write(os.path.join(out, name + ".gds"))
         with open(os.path.join(out, name + ".spice"), "w") as f:

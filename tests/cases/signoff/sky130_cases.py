@@ -11,7 +11,7 @@ Cases (cell name = case name):
   rxhi_lbad      same GDS, schematic L one grid step longer     -> LVS fail (property)
   mim_ok         cap_mim_m3_1 W=L=10                            -> DRC pass, LVS pass
   mim_wbad       same GDS, schematic W one grid step wider      -> LVS fail (property)
-  arr            top cell with two nfet_ok instances and one mim_ok (one GDS, many cells, as the
+  arr            top cell with two nfet_ok instances, mim_ok and rxhi_ok (one GDS, many cells, as the
                  generator's sweep writes it)                   -> DRC of arr pass, LVS of its subcells pass
 """
 import os
@@ -168,6 +168,10 @@ def main():
     mc = ly.create_cell("mim_ok")
     mc.copy_tree(m.cell("mim_ok"))
     top.insert(db.CellInstArray(mc.cell_index(), db.Trans(12000, 0)))
+    rc = ly.create_cell("rxhi_ok")
+    rx = xhigh_po("rxhi_ok")  # keep the source layout alive while copying
+    rc.copy_tree(rx.cell("rxhi_ok"))
+    top.insert(db.CellInstArray(rc.cell_index(), db.Trans(-4000, 0)))
     ly.write(os.path.join(out, "arr.gds"))
 
 
