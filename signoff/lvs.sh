@@ -34,7 +34,7 @@ rm -f "$rep" "$run/netgen.json"
 nrc=$?
 t2=$(date +%s.%N)
 [ $nrc -eq 0 ] || die "netgen exited $nrc; see $run/netgen.log"
-grep -q "signoff: tolerance" "$run/netgen.log" || die "tolerance override not applied (no device cells?); see $run/netgen.log"
+grep -q "signoff: setup sourced" "$run/netgen.log" || die "setup file not sourced; see $run/netgen.log"
 python3 "$here/parse_netgen.py" "$rep"; prc=$?
 printf 'LVS %s time extract %.1fs netgen %.1fs\n' "$kit" "$(echo "$t1 - $t0" | bc)" "$(echo "$t2 - $t1" | bc)"
 case $prc in

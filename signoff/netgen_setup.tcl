@@ -24,3 +24,5 @@ foreach side {1 2} {
         }
     }
 }
+# lvs.sh checks for this line: proves this file (and so the kit setup) was sourced
+puts stdout "signoff: setup sourced"

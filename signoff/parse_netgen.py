@@ -30,7 +30,7 @@ def main():
         problems.append("netlists do not match")
     lines = text.splitlines()
     for i, ln in enumerate(lines):
-        if re.search(r"circuit1:.*circuit2:.*delta", ln):
+        if re.search(r"circuit1:.*circuit2:", ln):
             print("LVS property: " + (lines[i - 1].strip() + " | " if i else "") + ln.strip())
         elif "**Mismatch**" in ln:
             print("LVS pin: " + ln.strip())
