@@ -8,6 +8,8 @@ out=$root/build/signoff/tests
 so=$root/signoff
 here=$root/tests/cases/signoff
 rm -rf "$out"; mkdir -p "$out"
+: "${PYTHON_EXE:?must point to a Python with the klayout module (e.g. /opt/eda/bin/python3)}"
+: "${PDK_ROOT:?must be set (e.g. /opt/pdk)}"
 
 # kit | step | cell | schematic cell | expected rc | required output patterns (extended regex, joined by " && ")
 # cell "nope" is absent from the GDS (read from the kit's *_ok GDS): a missing cell must be an error, never clean
@@ -26,6 +28,7 @@ sky130|lvs|rxhi_lbad|rxhi_lbad|1|LVS property: .* l circuit1: 20 +circuit2: 20\.
 sky130|lvs|mim_ok|mim_ok|0|SIGNOFF lvs sky130 mim_ok PASS
 sky130|lvs|mim_wbad|mim_wbad|1|LVS property: .* w circuit1: 10 +circuit2: 10\.005
 sky130|drc|arr|-|0|SIGNOFF drc sky130 arr PASS
+sky130|drc|hier|-|1|DRC sky130 magic .*met1\.2.* [1-9] && DRC sky130 klayout m1\.2 1
 sky130|lvs|arr:nfet_ok|nfet_ok|0|SIGNOFF lvs sky130 nfet_ok PASS
 sky130|lvs|arr:mim_ok|mim_ok|0|SIGNOFF lvs sky130 mim_ok PASS
 sky130|lvs|arr:rxhi_ok|rxhi_ok|0|SIGNOFF lvs sky130 rxhi_ok PASS

@@ -13,6 +13,7 @@ Cases (cell name = case name):
   mim_wbad       same GDS, schematic W one grid step wider      -> LVS fail (property)
   arr            top cell with two nfet_ok instances, mim_ok and rxhi_ok (one GDS, many cells, as the
                  generator's sweep writes it)                   -> DRC of arr pass, LVS of its subcells pass
+  hier           top cell whose only content is an nfet_space instance -> DRC fail (errors inside subcells count)
 """
 import os
 import sys
@@ -173,6 +174,14 @@ def main():
     rc.copy_tree(rx.cell("rxhi_ok"))
     top.insert(db.CellInstArray(rc.cell_index(), db.Trans(-4000, 0)))
     ly.write(os.path.join(out, "arr.gds"))
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("hier")
+    sub = ly.create_cell("nfet_space")
+    src = nfet("nfet_space", "space")  # keep the source layout alive while copying
+    sub.copy_tree(src.cell("nfet_space"))
+    top.insert(db.CellInstArray(sub.cell_index(), db.Trans(0, 0)))
+    ly.write(os.path.join(out, "hier.gds"))
 
 
 if __name__ == "__main__":
