@@ -2,7 +2,8 @@
 
 Thin wrappers around the kits' own decks and setup files, read where they lie under `$PDK_ROOT`
 (nothing from the kit is copied into the repo; anything a tool needs at run time is written under `<rundir>`).
-All paths may be relative; the scripts make them absolute. `<rundir>` is created; use a fresh one per run
+All paths may be relative; the scripts make them absolute. `<cell>` may be any cell of the GDS (top or a subcell:
+one GDS holding many variant cells is fine; DRC of a top cell includes the errors inside its subcells). `<rundir>` is created; use a fresh one per run
 (e.g. `build/signoff/<kit>/<cell>/`). `<kit>` is `sky130` or `sg13g2`.
 
 | command | exit 0 | exit 1 | exit 2 |
@@ -30,8 +31,11 @@ Every script prints one summary line last: `SIGNOFF <step> <kit> <cell> PASS|FAI
   Text on 68/5 (sky130) or 8/25 (sg13g2) names a net but does not make a port.
 - netgen with the kit's setup file (`sky130A_setup.tcl`, `ihp-sg13g2_setup.tcl`), sourced from
   `signoff/netgen_setup.tcl`, which then tightens the W/L (and resistor/capacitor W/L) property tolerance from the
-  kit's 1 % to `SIGNOFF_TOL` (default 1e-5, relative). Reason: the layout and the schematic come from the same generator
-  and must agree exactly; with 1 % a device drawn one grid step (5 nm) narrower than W = 1 um (0.5 %) passes silently.
+  kit's 1 % to `SIGNOFF_TOL` (default 1e-5, relative) for w, l, area and perimeter of the MOS, poly-resistor and MIM
+  families (sky130 `sky130_fd_pr__{nfet,pfet,special,res_high_po,res_xhigh_po,cap_mim}*`, sg13g2 `sg13_lv_* sg13_hv_*
+  rppd rhigh rsil cap_cmim`). Reason: the layout and the schematic come from the same generator and must agree exactly;
+  with 1 % a device drawn one grid step (5 nm) narrower than W = 1 um (0.5 %) passes silently (measured). Properties
+  the kit gives no tolerance (e.g. pnpMPA `a`, `p`) are compared exactly by netgen.
 - The schematic is a SPICE file holding `.subckt <cell> <pins...>` with the same cell name as the GDS top cell and
   pin names equal to the pin texts. Device forms:
   - sky130: `XM1 d g s b sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 m=1` (um, no unit suffix); fixed-width resistors
@@ -47,6 +51,33 @@ Every script prints one summary line last: `SIGNOFF <step> <kit> <cell> PASS|FAI
   ext2spice hierarchy off; ext2spice subcircuit top on`. Output is a `.subckt <cell>` with the kit device subcircuits
   (`sky130_fd_pr__*`, `sg13_lv_nmos`...) and `C` parasitics, to be included in an ngspice deck after the kit models
   (sky130: `.lib .../combined/sky130.lib.spice tt`; sg13g2: `.lib .../cornerMOSlv.lib mos_tt` + the OSDI models).
+
+## Traps found while building these (all measured here)
+- netgen exits 0 on every mismatch; with a W error it still prints "Final result: Circuits match uniquely." followed
+  by "Property errors were found." The verdict comes from `parse_netgen.py`.
+- Kit tolerances: sky130/sg13g2 MOS and resistors 1 % on w/l; sg13g2 `cap_cmim` deletes w/l and compares only the
+  derived area/perimeter at 1 %, so a 10 um MIM one grid step wider passed until area/perimeter were tightened too.
+- `run_drc.py` (sg13g2) exits 1 both on violations and when KLayout crashes (e.g. unknown top cell); `drc.sh` decides
+  from the merged `*_full.lyrdb`, requires "Completed running Sg13g2_maximal checks" in the log, and cross-checks
+  exit code against item count.
+- Magic `load <name>` of a cell that is not in the GDS silently creates an empty (clean) cell: both Magic scripts
+  check `cellname list allcells` first and exit as a tool failure.
+- Magic `drc listall why` counts error tiles (6 for one met1.2 violation) while `drc list count total` says 2; both are
+  reported and either being non-zero fails.
+- sg13g2 Magic ports: text on 8/2 (MET1PIN) becomes a port; text on 8/25 is a label only (KLayout LVS uses 8/25, so
+  draw both). sky130: 68/16 port, 68/5 label only.
+- sg13g2 rppd: rule Rppd.c is "min. and max." 0.20 Cont to SalBlock, i.e. exactly 0.20 um.
+- Instantiating an IHP PCell in `klayout -zz` (SG13_dev library) to look at its geometry ran away to 18.7 GB RSS
+  and had to be killed; read rules from `sg13g2_tech_mod.json` instead.
+- Untested here: `extresist` (RC) extraction; density and antenna decks (deliberately off: unfinished tile).
+
+## Times (2-core machine, shared; unloaded / load average ~20 from other jobs)
+| step | sky130 | sg13g2 |
+|---|---|---|
+| DRC, small cell | Magic 0.8 s + KLayout 2.9-3.3 s / 15-21 s total | 9.6-11 s / 35-47 s |
+| LVS (extract + netgen) | 0.5 s + 0.02 s / ~2 s | 0.4 s + 0.02 s / ~1.5 s |
+| PEX (+ ngspice op proof) | 0.5 s (+ 4.9 s model load) | 0.4 s (+ 0.3 s) |
+| `make test-signoff` (both kits in parallel, 34 cases) | 39-44 s unloaded, 92-171 s loaded | |
 
 ## Environment
 `PDK_ROOT` must be set (default /opt/pdk is not assumed); `PYTHON_EXE` must point to a Python with `klayout`
