@@ -3,7 +3,7 @@
 # that must fail (with the expected reason), and a control cell that must pass.
 # Usage: signoff_sweep.sh <kit> <outdir> (outdir holds <kit>/ written by layout_views)
 set -u
-kit=$1; out=$2
+kit=$1; out=$(cd "$2" && pwd) || { echo "no outdir $2"; exit 2; }
 repo=$(cd "$(dirname "$0")/../../.." && pwd)
 d=$out/$kit; run=$out/run/$kit
 rm -rf "$run"; mkdir -p "$run"
