@@ -23,6 +23,8 @@ sky130|lvs|nfet_short|nfet_short|1|LVS problem: netlists do not match
 sky130|lvs|nfet_open|nfet_open|1|LVS problem: (pin matching failed|netlists do not match)
 sky130|lvs|nope|nope|2|SIGNOFF lvs sky130 nope ERROR
 sky130|pex|nfet_ok|-|0|PEX sim Id = 
+sky130|drc-crash|nfet_ok|-|2|SIGNOFF drc sky130 nfet_ok ERROR
+sky130|lvs-crash|nfet_ok|nfet_ok|2|SIGNOFF lvs sky130 nfet_ok ERROR
 sky130|lvs|rxhi_ok|rxhi_ok|0|SIGNOFF lvs sky130 rxhi_ok PASS
 sky130|lvs|rxhi_lbad|rxhi_lbad|1|LVS property: .* l circuit1: 20 +circuit2: 20\.005
 sky130|lvs|mim_ok|mim_ok|0|SIGNOFF lvs sky130 mim_ok PASS
@@ -42,6 +44,7 @@ sg13g2|lvs|nmos_short|nmos_short|1|LVS problem: netlists do not match
 sg13g2|lvs|nmos_open|nmos_open|1|LVS problem: (pin matching failed|netlists do not match)
 sg13g2|lvs|nope|nope|2|SIGNOFF lvs sg13g2 nope ERROR
 sg13g2|pex|nmos_ok|-|0|PEX sim Id = 
+sg13g2|lvs-crash|nmos_ok|nmos_ok|2|SIGNOFF lvs sg13g2 nmos_ok ERROR
 sg13g2|lvs|rppd_ok|rppd_ok|0|SIGNOFF lvs sg13g2 rppd_ok PASS
 sg13g2|lvs|rppd_lbad|rppd_lbad|1|LVS property: .* l circuit1: 1e-05 +circuit2: 1\.0005e-05
 sg13g2|drc|arr|-|0|SIGNOFF drc sg13g2 arr PASS
@@ -51,6 +54,12 @@ sg13g2|lvs|arr:cmim_ok|cmim_ok|0|SIGNOFF lvs sg13g2 cmim_ok PASS
 sg13g2|lvs|cmim_ok|cmim_ok|0|SIGNOFF lvs sg13g2 cmim_ok PASS
 sg13g2|lvs|cmim_wbad|cmim_wbad|1|LVS property: .* area circuit1: 1e-10 +circuit2: 1\.0005e-10
 "
+
+# "-crash" steps put tools first on PATH that exit 0 having done nothing: a dead tool must never look clean
+# (sky130 lvs-crash: netgen dead; sg13g2 lvs-crash and sky130 drc-crash: magic dead)
+for t in magic netgen; do
+    mkdir -p "$out/fake_$t"; printf '#!/bin/sh\nexit 0\n' >"$out/fake_$t/$t"; chmod +x "$out/fake_$t/$t"
+done
 
 run_kit() {  # run_kit <kit>: draws the cases, runs them, writes <out>/<kit>.results
     local kit=$1 cases gds cell sch exp pat rd log rc n=0
@@ -71,6 +80,8 @@ run_kit() {  # run_kit <kit>: draws the cases, runs them, writes <out>/<kit>.res
         case $step in
         drc) bash "$so/drc.sh" "$kit" "$cdir/$gdsc.gds" "$cell" "$rd" >"$log" 2>&1 ;;
         lvs) bash "$so/lvs.sh" "$kit" "$cdir/$gdsc.gds" "$cell" "$cdir/$schc.spice" "$rd" >"$log" 2>&1 ;;
+        drc-crash) PATH=$out/fake_magic:$PATH bash "$so/drc.sh" "$kit" "$cdir/$gdsc.gds" "$cell" "$rd" >"$log" 2>&1 ;;
+        lvs-crash) PATH=$out/fake_$([ "$kit" = sky130 ] && echo netgen || echo magic):$PATH bash "$so/lvs.sh" "$kit" "$cdir/$gdsc.gds" "$cell" "$cdir/$schc.spice" "$rd" >"$log" 2>&1 ;;
         pex) bash "$so/pex.sh" "$kit" "$cdir/$cell.gds" "$cell" "$rd/pex.spice" "$rd" >"$log" 2>&1 &&
              bash "$here/pex_sim.sh" "$kit" "$rd/pex.spice" "$cell" "$rd" >>"$log" 2>&1 ;;
         esac

@@ -77,7 +77,7 @@ Every script prints one summary line last: `SIGNOFF <step> <kit> <cell> PASS|FAI
 | DRC, small cell | Magic 0.8 s + KLayout 2.9-3.3 s / 15-21 s total | 9.6-11 s / 35-47 s |
 | LVS (extract + netgen) | 0.5 s + 0.02 s / ~2 s | 0.4 s + 0.02 s / ~1.5 s |
 | PEX (+ ngspice op proof) | 0.5 s (+ 4.9 s model load) | 0.4 s (+ 0.3 s) |
-| `make test-signoff` (both kits in parallel, 34 cases) | 39-44 s unloaded, 92-171 s loaded | |
+| `make test-signoff` (both kits in parallel, 37 cases) | 39-44 s unloaded, 92-171 s loaded | |
 
 ## Environment
 `PDK_ROOT` must be set (default /opt/pdk is not assumed); `PYTHON_EXE` must point to a Python with `klayout`
