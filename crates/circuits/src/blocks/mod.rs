@@ -1,13 +1,46 @@
 //! Block builders: one typed description per block; sizes come from the parameter set, topology from here.
-use crate::design::{Design, DesignError};
-use crate::netlist::Library;
+pub mod bias;
+pub mod parts;
+pub mod preamp_rf;
+pub mod ref_div;
+
+use crate::design::{Design, DesignError, Preamp, Reference};
+use crate::netlist::{Library, Subckt};
 use ciliafront_kits::KitId;
+
+/// Top-level pins, the benches' interface.
+pub const TOP_PINS: [&str; 10] = ["vdd", "vss", "in", "outp", "outn", "vref", "g0", "g1", "g2", "g3"];
 
 /// Build every subcircuit of a design for one kit, or the first parameter error found.
 pub fn build(d: &Design, kit: KitId) -> Result<Library, DesignError> {
     let ctx = d.ctx(kit);
-    let lib = Library::default();
-    ctx.fail("design", "no block builders yet".into());
+    let mut lib = Library::default();
+    let bias = bias::cf_bias(&ctx);
+    let reference = match d.reference {
+        Reference::Div => ref_div::cf_ref_div(&ctx),
+        Reference::Bgr => {
+            ctx.fail("design.reference", "the bandgap reference is not in the generator yet".into());
+            Subckt::new("cf_ref_bgr", &["vdd", "vss", "vref", "nb"])
+        }
+    };
+    let pre = match d.preamp {
+        Preamp::Rf => preamp_rf::cf_preamp_rf(&ctx),
+        Preamp::Cfia => {
+            ctx.fail("design.preamp", "the CFIA is not in the generator yet".into());
+            Subckt::new("cf_preamp_cfia", &["vdd", "vss", "in", "vref", "outp", "outn", "g0", "g1", "g2", "g3", "nb"])
+        }
+    };
+    let mut top = Subckt::new(&format!("cf_top_{}", d.name), &TOP_PINS);
+    top.inst("BIAS", &bias, &["vdd", "vss", "nb", "pb"]);
+    top.inst("REF", &reference, &["vdd", "vss", "vref", "nb"]);
+    top.inst("PRE", &pre, &["vdd", "vss", "in", "vref", "outp", "outn", "g0", "g1", "g2", "g3", "nb"]);
+    // the anti-alias capacitors at the outputs (ADC side)
+    top.devices.push(ctx.dev("top.cout", "COP", &["outp", "vss"]));
+    top.devices.push(ctx.dev("top.cout", "CON", &["outn", "vss"]));
     ctx.finish()?;
+    lib.add(bias);
+    lib.add(reference);
+    lib.add(pre);
+    lib.add(top);
     Ok(lib)
 }
