@@ -22,7 +22,9 @@ def main():
     problems = []
     if not all("Circuits match uniquely" in f for f in finals):
         problems.append("final result: " + "; ".join(f.strip() for f in finals))
-    if "Property errors were found" in text:
+    # flat runs end with "Property errors were found."; hierarchical runs print only "with property errors" in the
+    # subcell's section and "The following cells had property errors:" after the final result
+    if re.search(r"Property errors were found|with property errors|had property errors", text):
         problems.append("property errors were found")
     if re.search(r"failed pin matching", text, re.I):
         problems.append("pin matching failed")

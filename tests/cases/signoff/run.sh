@@ -30,6 +30,9 @@ sky130|lvs|rxhi_lbad|rxhi_lbad|1|LVS property: .* l circuit1: 20 +circuit2: 20\.
 sky130|lvs|mim_ok|mim_ok|0|SIGNOFF lvs sky130 mim_ok PASS
 sky130|lvs|mim_wbad|mim_wbad|1|LVS property: .* w circuit1: 10 +circuit2: 10\.005
 sky130|drc|arr|-|0|SIGNOFF drc sky130 arr PASS
+sky130|lvs|pair:pair|pair_flat|0|SIGNOFF lvs sky130 pair PASS
+sky130|lvs|pair:pair|pair_hok|0|SIGNOFF lvs sky130 pair PASS
+sky130|lvs|pair:pair|pair_hwbad|1|LVS property: .* w circuit1: 1 +circuit2: 1\.005 && LVS problem: property errors
 sky130|drc|hier|-|1|DRC sky130 magic .*met1\.2.* [1-9] && DRC sky130 klayout m1\.2 1
 sky130|lvs|arr:nfet_ok|nfet_ok|0|SIGNOFF lvs sky130 nfet_ok PASS
 sky130|lvs|arr:mim_ok|mim_ok|0|SIGNOFF lvs sky130 mim_ok PASS
@@ -93,7 +96,7 @@ run_kit() {  # run_kit <kit>: draws the cases, runs them, writes <out>/<kit>.res
             grep -Eq -- "$p" "$log" || allpat=0
         done
         if [ "$rc" -eq "$exp" ] && [ $allpat -eq 1 ]; then
-            echo "ok   $kit $step $label (rc=$rc, ${dt}s)" >>"$out/$kit.results"
+            echo "ok   $kit $step $label${schc:+ vs $schc} (rc=$rc, ${dt}s)" >>"$out/$kit.results"
         else
             echo "FAIL $kit $step $label: rc=$rc expected $exp, patterns '$pat' $([ $allpat -eq 1 ] && echo found || echo missing); log $log" >>"$out/$kit.results"
         fi

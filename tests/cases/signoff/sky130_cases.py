@@ -14,6 +14,10 @@ Cases (cell name = case name):
   arr            top cell with two nfet_ok instances, mim_ok and rxhi_ok (one GDS, many cells, as the
                  generator's sweep writes it)                   -> DRC of arr pass, LVS of its subcells pass
   hier           top cell whose only content is an nfet_space instance -> DRC fail (errors inside subcells count)
+  pair           top cell with two nfet_ok instances and top-level pins; schematics:
+                 pair_flat (flat devices) and pair_hok (subckt nfet_ok used twice) -> LVS pass;
+                 pair_hwbad (W one grid step off inside the subckt) -> LVS fail (netgen then prints no
+                 "Property errors were found" line, only "had property errors")
 """
 import os
 import sys
@@ -182,6 +186,28 @@ def main():
     sub.copy_tree(src.cell("nfet_space"))
     top.insert(db.CellInstArray(sub.cell_index(), db.Trans(0, 0)))
     ly.write(os.path.join(out, "hier.gds"))
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("pair")
+    sub = ly.create_cell("nfet_ok")
+    src = nfet("nfet_ok", "ok")  # keep the source layout alive while copying
+    sub.copy_tree(src.cell("nfet_ok"))
+    for x in (0, 5000):
+        top.insert(db.CellInstArray(sub.cell_index(), db.Trans(x, 0)))
+    li = ly.layer(*L["met1_pin"])
+    # top-level pins over the instances' met1 pins (nm)
+    for name, (x, y) in {"S1": (250, 500), "D1": (1250, 500), "G1": (750, 1465), "B": (-750, 500),
+                         "S2": (5250, 500), "D2": (6250, 500), "G2": (5750, 1465)}.items():
+        top.shapes(li).insert(db.Box(x - 100, y - 100, x + 100, y + 100))
+        top.shapes(li).insert(db.Text(name, db.Trans(x, y)))
+    ly.write(os.path.join(out, "pair.gds"))
+    dev = "sky130_fd_pr__nfet_01v8 L=0.5 nf=1 m=1"
+    with open(os.path.join(out, "pair_flat.spice"), "w") as f:
+        f.write(f".subckt pair D1 G1 S1 D2 G2 S2 B\nXM1 D1 G1 S1 B {dev} W=1\nXM2 D2 G2 S2 B {dev} W=1\n.ends\n")
+    for name, w in (("pair_hok", 1), ("pair_hwbad", 1.005)):
+        with open(os.path.join(out, name + ".spice"), "w") as f:
+            f.write(f".subckt nfet_ok D G S B\nXM1 D G S B {dev} W={w:g}\n.ends\n"
+                    ".subckt pair D1 G1 S1 D2 G2 S2 B\nX1 D1 G1 S1 B nfet_ok\nX2 D2 G2 S2 B nfet_ok\n.ends\n")
 
 
 if __name__ == "__main__":

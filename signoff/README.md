@@ -55,6 +55,10 @@ Every script prints one summary line last: `SIGNOFF <step> <kit> <cell> PASS|FAI
 ## Traps found while building these (all measured here)
 - netgen exits 0 on every mismatch; with a W error it still prints "Final result: Circuits match uniquely." followed
   by "Property errors were found." The verdict comes from `parse_netgen.py`.
+- Hierarchical LVS (layout subcells matched to schematic subckts): a property error inside a subcell does NOT
+  produce "Property errors were found."; netgen prints "Netlists match uniquely with property errors." in that
+  subcell's section, then "Final result: Circuits match uniquely." and "The following cells had property errors:".
+  A parser that greps only the flat-run sentence passes a wrong W (measured; test case pair_hwbad).
 - Kit tolerances: sky130/sg13g2 MOS and resistors 1 % on w/l; sg13g2 `cap_cmim` deletes w/l and compares only the
   derived area/perimeter at 1 %, so a 10 um MIM one grid step wider passed until area/perimeter were tightened too.
 - `run_drc.py` (sg13g2) exits 1 both on violations and when KLayout crashes (e.g. unknown top cell); `drc.sh` decides
@@ -77,7 +81,7 @@ Every script prints one summary line last: `SIGNOFF <step> <kit> <cell> PASS|FAI
 | DRC, small cell | Magic 0.8 s + KLayout 2.9-3.3 s / 15-21 s total | 9.6-11 s / 35-47 s |
 | LVS (extract + netgen) | 0.5 s + 0.02 s / ~2 s | 0.4 s + 0.02 s / ~1.5 s |
 | PEX (+ ngspice op proof) | 0.5 s (+ 4.9 s model load) | 0.4 s (+ 0.3 s) |
-| `make test-signoff` (both kits in parallel, 37 cases) | 39-44 s unloaded, 92-171 s loaded | |
+| `make test-signoff` (both kits in parallel, 40 cases) | 39-44 s unloaded, 92-171 s loaded | |
 
 ## Environment
 `PDK_ROOT` must be set (default /opt/pdk is not assumed); `PYTHON_EXE` must point to a Python with `klayout`
