@@ -21,6 +21,7 @@ sky130|lvs|nfet_ok|nfet_ok|0|SIGNOFF lvs sky130 nfet_ok PASS
 sky130|lvs|nfet_wbad|nfet_wbad|1|LVS property: .* w circuit1: 1 +circuit2: 1\.005
 sky130|lvs|nfet_short|nfet_short|1|LVS problem: netlists do not match
 sky130|lvs|nfet_open|nfet_open|1|LVS problem: (pin matching failed|netlists do not match)
+sky130|lvs|nfet_nopins|nfet_nopins|1|LVS problem: pin matching failed
 sky130|lvs|nope|nope|2|SIGNOFF lvs sky130 nope ERROR
 sky130|pex|nfet_ok|-|0|PEX sim Id = 
 sky130|drc-crash|nfet_ok|-|2|SIGNOFF drc sky130 nfet_ok ERROR
@@ -45,6 +46,7 @@ sg13g2|lvs|nmos_ok|nmos_ok|0|SIGNOFF lvs sg13g2 nmos_ok PASS
 sg13g2|lvs|nmos_wbad|nmos_wbad|1|LVS property: .* w circuit1: 1e-06 +circuit2: 1\.005e-06
 sg13g2|lvs|nmos_short|nmos_short|1|LVS problem: netlists do not match
 sg13g2|lvs|nmos_open|nmos_open|1|LVS problem: (pin matching failed|netlists do not match)
+sg13g2|lvs|nmos_nopins|nmos_nopins|1|LVS problem: pin matching failed
 sg13g2|lvs|nope|nope|2|SIGNOFF lvs sg13g2 nope ERROR
 sg13g2|pex|nmos_ok|-|0|PEX sim Id = 
 sg13g2|lvs-crash|nmos_ok|nmos_ok|2|SIGNOFF lvs sg13g2 nmos_ok ERROR
@@ -96,7 +98,7 @@ run_kit() {  # run_kit <kit>: draws the cases, runs them, writes <out>/<kit>.res
             grep -Eq -- "$p" "$log" || allpat=0
         done
         if [ "$rc" -eq "$exp" ] && [ $allpat -eq 1 ]; then
-            echo "ok   $kit $step $label${schc:+ vs $schc} (rc=$rc, ${dt}s)" >>"$out/$kit.results"
+            echo "ok   $kit $step $label$([ "$schc" != - ] && echo " vs $schc") (rc=$rc, ${dt}s)" >>"$out/$kit.results"
         else
             echo "FAIL $kit $step $label: rc=$rc expected $exp, patterns '$pat' $([ $allpat -eq 1 ] && echo found || echo missing); log $log" >>"$out/$kit.results"
         fi

@@ -7,6 +7,7 @@ Cases (cell name = case name):
   nmos_space     drain Metal1 0.17 um from source Metal1 (M1.b 0.18)     -> DRC fail
   nmos_short     Metal1 strap shorting S and D                           -> LVS fail
   nmos_open      drain Cont removed (D pin floats)                        -> LVS fail
+  nmos_nopins    texts on 8/25 only, no 8/2 pin shapes or texts           -> LVS fail (no ports extracted)
   rppd_ok        rppd w=1 l=10 + plain p-tap                              -> DRC pass, LVS pass
   rppd_lbad      same GDS, schematic l one grid step longer               -> LVS fail (property)
   cmim_ok        cap_cmim 10x10 (MIM on Metal5, Vmim to TopMetal1)        -> DRC pass, LVS pass
@@ -35,11 +36,13 @@ def box(cell, ly, layer, x1, y1, x2, y2):
         db.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000)))
 
 
-def pin(cell, ly, name, x1, y1, x2, y2, metal="Metal1"):
-    """Pin shape + text on the pin purpose xx/2 (Magic port) and on xx/25 (KLayout net name)."""
-    box(cell, ly, metal + "_pin", x1, y1, x2, y2)
+def pin(cell, ly, name, x1, y1, x2, y2, metal="Metal1", port=True):
+    """Pin shape + text on the pin purpose xx/2 (Magic port) and on xx/25 (KLayout net name); port=False: 8/25 text only."""
+    if port:
+        box(cell, ly, metal + "_pin", x1, y1, x2, y2)
     t = db.Trans(round((x1 + x2) * 500), round((y1 + y2) * 500))
-    cell.shapes(ly.layer(*L[metal + "_pin"])).insert(db.Text(name, t))
+    if port:
+        cell.shapes(ly.layer(*L[metal + "_pin"])).insert(db.Text(name, t))
     cell.shapes(ly.layer(*L[metal + "_text"])).insert(db.Text(name, t))
 
 
@@ -114,10 +117,11 @@ def nmos(name, variant):
         box(c, ly, "Metal1", 0.55, 0.3, 1.38, 0.7)  # 0.17 um from source Metal1 (rule M1.b = 0.18)
     if variant == "short":
         box(c, ly, "Metal1", 0.12, 0.3, 1.38, 0.7)  # S-D strap
-    pin(c, ly, "S", 0.12, 0.3, 0.38, 0.7)
-    pin(c, ly, "D", 1.12, 0.3, 1.38, 0.7)
-    pin(c, ly, "G", 0.55, 1.15, 0.95, 1.41)
-    pin(c, ly, "B", -0.88, 0.3, -0.62, 0.7)
+    pt = variant != "nopins"
+    pin(c, ly, "S", 0.12, 0.3, 0.38, 0.7, port=pt)
+    pin(c, ly, "D", 1.12, 0.3, 1.38, 0.7, port=pt)
+    pin(c, ly, "G", 0.55, 1.15, 0.95, 1.41, port=pt)
+    pin(c, ly, "B", -0.88, 0.3, -0.62, 0.7, port=pt)
     return ly
 
 
@@ -134,6 +138,7 @@ CASES = {  # case -> (layout variant, schematic w in um)
     "nmos_space": ("space", 1.0),
     "nmos_short": ("short", 1.0),
     "nmos_open": ("open", 1.0),
+    "nmos_nopins": ("nopins", 1.0),
 }
 
 

@@ -7,6 +7,7 @@ Cases (cell name = case name):
   nfet_space     drain met1 0.13 um from source met1 (m1.2 0.14) -> DRC fail
   nfet_short     met1 strap shorting S and D                    -> LVS fail
   nfet_open      drain mcon removed (D pin floats)              -> LVS fail
+  nfet_nopins    texts on the label purpose 68/5, no 68/16 pin shapes -> LVS fail (no ports extracted)
   rxhi_ok        res_xhigh_po_0p35 L=20 + p-tap                 -> DRC pass, LVS pass
   rxhi_lbad      same GDS, schematic L one grid step longer     -> LVS fail (property)
   mim_ok         cap_mim_m3_1 W=L=10                            -> DRC pass, LVS pass
@@ -40,10 +41,11 @@ def box(cell, ly, layer, x1, y1, x2, y2):
     cell.shapes(li).insert(db.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000)))
 
 
-def pin(cell, ly, name, x1, y1, x2, y2, layer="met1_pin"):
-    """Pin shape plus text on the pin purpose xx/16 (port for Magic)."""
-    box(cell, ly, layer, x1, y1, x2, y2)
-    li = ly.layer(*L[layer])
+def pin(cell, ly, name, x1, y1, x2, y2, layer="met1_pin", text_layer=None):
+    """Pin shape plus text on the pin purpose xx/16 (port for Magic); with text_layer: that text only, no pin shape."""
+    if text_layer is None:
+        box(cell, ly, layer, x1, y1, x2, y2)
+    li = ly.layer(*(text_layer or L[layer]))
     cell.shapes(li).insert(db.Text(name, db.Trans(round((x1 + x2) * 500), round((y1 + y2) * 500))))
 
 
@@ -81,10 +83,11 @@ def nfet(name, variant):
         box(c, ly, "met1", 0.525, 0.3, 1.395, 0.7)  # 0.13 um from source met1 (rule m1.2 = 0.14)
     if variant == "short":
         box(c, ly, "met1", 0.105, 0.3, 1.395, 0.7)  # S-D strap
-    pin(c, ly, "S", 0.105, 0.3, 0.395, 0.7)
-    pin(c, ly, "D", 1.105, 0.3, 1.395, 0.7)
-    pin(c, ly, "G", 0.605, 1.3, 0.895, 1.63)
-    pin(c, ly, "B", -0.895, 0.3, -0.605, 0.7)
+    tl = (68, 5) if variant == "nopins" else None  # met1 label purpose: names a net, makes no port
+    pin(c, ly, "S", 0.105, 0.3, 0.395, 0.7, text_layer=tl)
+    pin(c, ly, "D", 1.105, 0.3, 1.395, 0.7, text_layer=tl)
+    pin(c, ly, "G", 0.605, 1.3, 0.895, 1.63, text_layer=tl)
+    pin(c, ly, "B", -0.895, 0.3, -0.605, 0.7, text_layer=tl)
     return ly
 
 
@@ -146,6 +149,7 @@ CASES = {  # case -> (layout variant, schematic W)
     "nfet_space": ("space", 1.0),
     "nfet_short": ("short", 1.0),
     "nfet_open": ("open", 1.0),
+    "nfet_nopins": ("nopins", 1.0),
 }
 
 

@@ -68,8 +68,10 @@ Every script prints one summary line last: `SIGNOFF <step> <kit> <cell> PASS|FAI
   check `cellname list allcells` first and exit as a tool failure.
 - Magic `drc listall why` counts error tiles (6 for one met1.2 violation) while `drc list count total` says 2; both are
   reported and either being non-zero fails.
-- sg13g2 Magic ports: text on 8/2 (MET1PIN) becomes a port; text on 8/25 is a label only (KLayout LVS uses 8/25, so
-  draw both). sky130: 68/16 port, 68/5 label only.
+- Ports: a pin-purpose shape (sky130 68/16, sg13g2 8/2) with a text on it becomes a port; the text may be on the pin
+  or on the label purpose (68/5 text over a 68/16 box was a port). A label-purpose text with no pin shape under it
+  names the net but makes no port, and LVS then fails pin matching (cases nfet_nopins, nmos_nopins). KLayout's sg13g2
+  LVS reads 8/25 texts, so draw 8/2 shape + 8/2 text + 8/25 text.
 - sg13g2 rppd: rule Rppd.c is "min. and max." 0.20 Cont to SalBlock, i.e. exactly 0.20 um.
 - Instantiating an IHP PCell in `klayout -zz` (SG13_dev library) to look at its geometry ran away to 18.7 GB RSS
   and had to be killed; read rules from `sg13g2_tech_mod.json` instead.
@@ -81,7 +83,7 @@ Every script prints one summary line last: `SIGNOFF <step> <kit> <cell> PASS|FAI
 | DRC, small cell | Magic 0.8 s + KLayout 2.9-3.3 s / 15-21 s total | 9.6-11 s / 35-47 s |
 | LVS (extract + netgen) | 0.5 s + 0.02 s / ~2 s | 0.4 s + 0.02 s / ~1.5 s |
 | PEX (+ ngspice op proof) | 0.5 s (+ 4.9 s model load) | 0.4 s (+ 0.3 s) |
-| `make test-signoff` (both kits in parallel, 40 cases) | 39-44 s unloaded, 92-171 s loaded | |
+| `make test-signoff` (both kits in parallel, 42 cases) | 39-44 s unloaded, 92-171 s loaded | |
 
 ## Environment
 `PDK_ROOT` must be set (default /opt/pdk is not assumed); `PYTHON_EXE` must point to a Python with `klayout`
