@@ -16,6 +16,7 @@ rm -rf "$out"; mkdir -p "$out"
 CASES_sky130="
 sky130|drc|nfet_ok|-|0|SIGNOFF drc sky130 nfet_ok PASS
 sky130|drc|nfet_space|-|1|DRC sky130 magic .*met1\.2.* [1-9] && DRC sky130 klayout m1\.2 1
+sky130|drc|nfet_offgrid|-|1|DRC sky130 klayout m1_OFFGRID [1-9]
 sky130|drc|nope|-|2|SIGNOFF drc sky130 nope ERROR
 sky130|lvs|nfet_ok|nfet_ok|0|SIGNOFF lvs sky130 nfet_ok PASS
 sky130|lvs|nfet_wbad|nfet_wbad|1|LVS property: .* w circuit1: 1 +circuit2: 1\.005

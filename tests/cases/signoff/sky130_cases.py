@@ -7,6 +7,8 @@ Cases (cell name = case name):
   nfet_space     drain met1 0.13 um from source met1 (m1.2 0.14) -> DRC fail
   nfet_short     met1 strap shorting S and D                    -> LVS fail
   nfet_open      drain mcon removed (D pin floats)              -> LVS fail
+  nfet_offgrid   extra 0.501 um met1 square, 1 nm off the 5 nm grid -> DRC fail (KLayout offgrid; Magic
+                 snaps on GDS read and reports nothing)
   nfet_nopins    texts on the label purpose 68/5, no 68/16 pin shapes -> LVS fail (no ports extracted)
   rxhi_ok        res_xhigh_po_0p35 L=20 + p-tap                 -> DRC pass, LVS pass
   rxhi_lbad      same GDS, schematic L one grid step longer     -> LVS fail (property)
@@ -81,6 +83,8 @@ def nfet(name, variant):
     contact_stack(c, ly, -0.75, 0.5)
     if variant == "space":
         box(c, ly, "met1", 0.525, 0.3, 1.395, 0.7)  # 0.13 um from source met1 (rule m1.2 = 0.14)
+    if variant == "offgrid":
+        c.shapes(ly.layer(*L["met1"])).insert(db.Box(-2000, -2000, -1499, -1499))  # nm; 1499 is off the 5 nm grid
     if variant == "short":
         box(c, ly, "met1", 0.105, 0.3, 1.395, 0.7)  # S-D strap
     tl = (68, 5) if variant == "nopins" else None  # met1 label purpose: names a net, makes no port
@@ -150,6 +154,7 @@ CASES = {  # case -> (layout variant, schematic W)
     "nfet_short": ("short", 1.0),
     "nfet_open": ("open", 1.0),
     "nfet_nopins": ("nopins", 1.0),
+    "nfet_offgrid": ("offgrid", 1.0),
 }
 
 

@@ -66,6 +66,8 @@ Every script prints one summary line last: `SIGNOFF <step> <kit> <cell> PASS|FAI
   exit code against item count.
 - Magic `load <name>` of a cell that is not in the GDS silently creates an empty (clean) cell: both Magic scripts
   check `cellname list allcells` first and exit as a tool failure.
+- Off-grid geometry (a met1 edge 1 nm off the 5 nm grid): Magic snaps it on GDS read and reports 0; only the
+  KLayout decks catch it (sky130 `m1_OFFGRID`, sg13g2 `metal1_drw_Offgrid`). Hence both decks on sky130.
 - Magic `drc listall why` counts error tiles (6 for one met1.2 violation) while `drc list count total` says 2; both are
   reported and either being non-zero fails.
 - Ports: a pin-purpose shape (sky130 68/16, sg13g2 8/2) with a text on it becomes a port; the text may be on the pin
@@ -83,7 +85,7 @@ Every script prints one summary line last: `SIGNOFF <step> <kit> <cell> PASS|FAI
 | DRC, small cell | Magic 0.8 s + KLayout 2.9-3.3 s / 15-21 s total | 9.6-11 s / 35-47 s |
 | LVS (extract + netgen) | 0.5 s + 0.02 s / ~2 s | 0.4 s + 0.02 s / ~1.5 s |
 | PEX (+ ngspice op proof) | 0.5 s (+ 4.9 s model load) | 0.4 s (+ 0.3 s) |
-| `make test-signoff` (both kits in parallel, 42 cases) | 39-44 s unloaded, 92-171 s loaded | |
+| `make test-signoff` (both kits in parallel, 43 cases) | 39-44 s unloaded, 92-171 s loaded | |
 
 ## Environment
 `PDK_ROOT` must be set (default /opt/pdk is not assumed); `PYTHON_EXE` must point to a Python with `klayout`
