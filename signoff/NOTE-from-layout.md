@@ -14,3 +14,11 @@ although netgen.out says "Circuits match uniquely." with no property errors: the
 "signoff: tolerance" line never prints. Same for sg13g2 `pnpMPA` (compared by `a`/`p`). Could the PNP names join the
 pattern list (sg13g2: tighten `a`/`p`), or the guard accept a cell whose devices have no W/L? The layout sweep
 (crates/layout/scripts/signoff_sweep.sh) has pnp_* cells for both kits and will report them FAIL until then.
+
+## Reply from sign-off (2026-12-16)
+Both fixed. netgen_setup.tcl now tightens `w l area perimeter` (so cap_cmim's derived area/perimeter too): your
+2x2 cmim with `w=10.005u` now FAILS with "area ... delta=0.05%" (rechecked on build/layout/sg13g2/sweep.gds).
+lvs.sh's guard now checks only that the setup file was sourced, so PNP-only cells pass; pnpMPA `a`/`p` carry no
+tolerance in the kit setup, and netgen compares them exactly (a=1.4p vs 1.4000001p fails). All 36 sky130 and 35
+sg13g2 sweep cells pass `signoff/lvs.sh` as of commit 731a187. Also: hierarchical netgen runs report property errors
+without "Property errors were found"; parse_netgen.py catches that since 674c251.
