@@ -5,7 +5,7 @@
 
 use crate::cell::{Cell, Rect};
 use crate::netlist::NetlistFragment;
-use crate::util::{cont_to_m1, tap_ring};
+use crate::util::{cont_to_m1, tap_ring, via1_in};
 use crate::LayoutError;
 use ciliafront_kits::rules::{for_kit, LayerKey as L, Role as R};
 use ciliafront_kits::{Kit, KitId};
@@ -20,15 +20,17 @@ pub struct PnpParams {
     /// Emitter width and length (nm); sky130 needs one of the square sizes in [`SKY130_PNP`].
     pub emitter_w_nm: i64,
     pub emitter_l_nm: i64,
+    /// Unit transistors side by side, in parallel (e.g. 8 for the 8:1 bandgap pair's large side).
+    pub count: u32,
     pub name: Option<String>,
 }
 
 impl PnpParams {
     pub fn new(emitter_w_nm: i64, emitter_l_nm: i64) -> PnpParams {
-        PnpParams { emitter_w_nm, emitter_l_nm, name: None }
+        PnpParams { emitter_w_nm, emitter_l_nm, count: 1, name: None }
     }
     pub fn cell_name(&self) -> String {
-        self.name.clone().unwrap_or_else(|| format!("pnp_e{}x{}", self.emitter_w_nm, self.emitter_l_nm))
+        self.name.clone().unwrap_or_else(|| format!("pnp_e{}x{}_n{}", self.emitter_w_nm, self.emitter_l_nm, self.count))
     }
 }
 
@@ -36,8 +38,72 @@ fn err(field: &str, reason: impl Into<String>) -> LayoutError {
     LayoutError::new(FILE, field, reason)
 }
 
-/// Generate a PNP with pins C, B, E.
+/// Generate a PNP (or `count` in parallel) with pins C, B, E.
 pub fn pnp(kit: &Kit, p: &PnpParams) -> Result<(Cell, NetlistFragment), LayoutError> {
+    if p.count == 0 || p.count > 64 {
+        return Err(err("count", format!("{} is outside 1..=64", p.count)));
+    }
+    let (unit, frag) = pnp_unit(kit, p)?;
+    if p.count == 1 {
+        return Ok((unit, frag));
+    }
+    let k = for_kit(kit.id);
+    let name = p.cell_name();
+    let mut c = Cell::new(name.clone());
+    let bb = unit.bbox().ok_or_else(|| err("count", "empty unit"))?;
+    // separate collector rings, their p implants one implant spacing apart (the wells then keep theirs too)
+    let gap = k.r(R::TapActiveSpace)?.max(2 * k.r(R::ImpEncActive)? + k.r(R::ImpSpace)?);
+    let pitch = bb.w() + k.snap_up(gap);
+    let port = |n: &str| unit.ports.iter().find(|q| q.name == n).map(|q| q.rect).ok_or_else(|| err("count", format!("unit has no port {n}")));
+    let (pe, pb, pc) = (port("E")?, port("B")?, port("C")?);
+    let n = p.count as i64;
+    for i in 0..n {
+        c.merge(&unit, i * pitch, 0, false);
+    }
+    // collector rings joined on met1 across the gaps
+    c.add(L::Met1, Rect::new(pc.x0, pc.y0, pc.x1 + (n - 1) * pitch, pc.y1));
+    c.port("C", L::Met1, pc);
+    // emitters and bases joined on met2 over via1 rows; the base bar runs along the base rings' top sides
+    let v1 = k.r(R::Via1W)? + 2 * k.r(R::Met1EncVia1End)?;
+    let vw = k.r(R::Via1W)? + 2 * k.r(R::Met1EncVia1)?;
+    let (ex0, ex1) = if pe.w() >= vw { (pe.x0, pe.x1) } else { (k.snap_down(pe.cx() - vw / 2), k.snap_down(pe.cx() - vw / 2) + k.snap_up(vw)) };
+    let e_row = Rect::new(ex0, k.snap_down(pe.cy() - v1 / 2), ex1, k.snap_down(pe.cy() - v1 / 2) + k.snap_up(v1));
+    for i in 0..n {
+        // small emitters: widen the met1 under the via row
+        c.add(L::Met1, e_row.shift(i * pitch, 0));
+    }
+    let b_top = unit
+        .shapes
+        .iter()
+        .filter(|s| s.layer == L::Met1 && s.rect.x0 == pb.x0 && s.rect.x1 == pb.x1 && s.rect.y0 > pe.y1)
+        .map(|s| s.rect)
+        .max_by_key(|r| r.y1)
+        .ok_or_else(|| err("count", "unit has no base ring top side"))?;
+    let mut bars = Vec::new();
+    for (row, pin) in [(e_row, "E"), (b_top, "B")] {
+        let mut vias = Vec::new();
+        for i in 0..n {
+            vias.push(via1_in(k, &mut c, row.shift(i * pitch, 0), &format!("{name}.{pin}.via1"))?);
+        }
+        let vb = crate::util::bbox(&vias).ok_or_else(|| err("count", "no via"))?;
+        let m2 = vb.grow_xy(k.r(R::Met2EncVia1End)?, k.r(R::Met2EncVia1)?);
+        let m2 = if m2.h() < k.r(R::Met2W)? { m2.grow_xy(0, k.snap_up((k.r(R::Met2W)? - m2.h() + 1) / 2)) } else { m2 };
+        c.add(L::Met2, m2);
+        c.port(pin, L::Met2, m2);
+        bars.push(m2);
+    }
+    if bars[0].y1 + k.r(R::Met2Space)? > bars[1].y0 {
+        return Err(err("emitter_l_nm", "emitter and base bars would touch"));
+    }
+    let mut cards = Vec::new();
+    for i in 0..n {
+        cards.push(frag.cards[0].replacen("XQ1 ", &format!("XQ{} ", i + 1), 1));
+    }
+    Ok((c, NetlistFragment { pins: frag.pins, cards }))
+}
+
+/// One PNP unit with pins C, B, E on met1.
+fn pnp_unit(kit: &Kit, p: &PnpParams) -> Result<(Cell, NetlistFragment), LayoutError> {
     let k = for_kit(kit.id);
     let (ew, el) = (p.emitter_w_nm, p.emitter_l_nm);
     for (f, v) in [("emitter_w_nm", ew), ("emitter_l_nm", el)] {

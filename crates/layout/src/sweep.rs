@@ -75,9 +75,18 @@ pub fn variants(kit: &Kit) -> Result<Vec<Variant>, LayoutError> {
 pub fn pnp_variants(kit: &Kit) -> Vec<crate::pnp::PnpParams> {
     use crate::pnp::PnpParams;
     match kit.id {
-        KitId::Sky130 => vec![PnpParams::new(3400, 3400), PnpParams::new(680, 680)],
-        KitId::Sg13g2 => vec![PnpParams::new(700, 2000), PnpParams::new(1000, 3000), PnpParams::new(700, 6000)],
+        KitId::Sky130 => [(3400, 3400, 1), (680, 680, 1), (3400, 3400, 2), (680, 680, 2), (3400, 3400, 3), (680, 680, 4),
+            (3400, 3400, 8), (680, 680, 8), (3400, 3400, 5), (680, 680, 3)].to_vec(),
+        KitId::Sg13g2 => [(700, 2000, 1), (1000, 3000, 1), (700, 6000, 1), (700, 3000, 1), (1100, 2000, 1), (700, 2000, 2),
+            (700, 2000, 8), (1000, 2000, 3), (700, 10000, 1), (800, 4000, 4)].to_vec(),
     }
+    .into_iter()
+    .map(|(w, l, n)| {
+        let mut p = PnpParams::new(w, l);
+        p.count = n;
+        p
+    })
+    .collect()
 }
 
 /// MIM variants: single units from the minimum to the kit's maximum, and arrays.

@@ -95,6 +95,12 @@ fn pnp_emitter_sizes_and_cards() {
     let (_, n) = pnp(KitId::Sky130.kit(), &PnpParams::new(3400, 3400)).unwrap();
     assert_eq!(n.cards, vec!["XQ1 C B E sky130_fd_pr__pnp_05v5_W3p40L3p40 m=1".to_string()]);
     assert_eq!(pnp(KitId::Sky130.kit(), &PnpParams::new(2000, 2000)).unwrap_err().field, "emitter_w_nm");
+    let mut p8 = PnpParams::new(680, 680);
+    p8.count = 8;
+    let (c8, n8) = pnp(KitId::Sky130.kit(), &p8).unwrap();
+    assert_eq!(n8.cards.len(), 8);
+    assert_eq!(n8.cards[7], "XQ8 C B E sky130_fd_pr__pnp_05v5_W0p68L0p68 m=1");
+    assert_eq!(c8.ports.len(), 3);
     let (_, n) = pnp(KitId::Sg13g2.kit(), &PnpParams::new(700, 2000)).unwrap();
     assert_eq!(n.cards, vec!["XQ1 C B E pnpMPA a=1.4p p=5.4u m=1".to_string()]);
     assert_eq!(pnp(KitId::Sg13g2.kit(), &PnpParams::new(2000, 2000)).unwrap_err().field, "emitter_w_nm");
