@@ -5,6 +5,7 @@ pub mod cell;
 pub mod gds;
 pub mod lef;
 pub mod mos;
+pub mod mospair;
 pub mod res;
 
 pub mod mim;
@@ -21,6 +22,7 @@ pub use lef::write_lef;
 
 
 pub use mos::{mos, Fault, MosKind, MosParams};
+pub use mospair::{mos_pair, PairParams, PairPattern};
 pub use netlist::NetlistFragment;
 pub use res::{res, ResKind, ResParams};
 pub use mim::{mim, MimParams};

@@ -64,11 +64,30 @@ pub fn variants(kit: &Kit) -> Result<Vec<Variant>, LayoutError> {
         let (cell, netlist) = crate::mim::mim(kit, &p)?;
         out.push(Variant { device: "mim", cell, netlist });
     }
+    for p in pair_variants(kit) {
+        let (cell, netlist) = crate::mospair::mos_pair(kit, &p)?;
+        out.push(Variant { device: "pair", cell, netlist });
+    }
     for p in pnp_variants(kit) {
         let (cell, netlist) = crate::pnp::pnp(kit, &p)?;
         out.push(Variant { device: "pnp", cell, netlist });
     }
     Ok(out)
+}
+
+/// Matched-pair variants: interdigitated and common-centroid, n and p.
+pub fn pair_variants(kit: &Kit) -> Vec<crate::mospair::PairParams> {
+    use crate::mospair::{PairParams, PairPattern::*};
+    use MosKind::*;
+    let lmin = if kit.id == KitId::Sky130 { 150 } else { 130 };
+    let pl = if kit.id == KitId::Sky130 { PmosLvt } else { Pmos };
+    [(Nmos, 2000, 1000, 1, Interdigitated), (Nmos, 2000, 1000, 2, CommonCentroid), (Pmos, 4000, 2000, 2, CommonCentroid),
+     (Pmos, 1500, 500, 3, Interdigitated), (Nmos, 5000, 4000, 4, CommonCentroid), (pl, 2000, 1000, 2, CommonCentroid),
+     (Nmos, 1500, lmin, 2, Interdigitated), (Pmos, 1500, lmin.max(350), 2, CommonCentroid), (Nmos, 10000, 500, 1, Interdigitated),
+     (Pmos, 3000, 1000, 4, Interdigitated)]
+        .into_iter()
+        .map(|(k, w, l, u, pat)| PairParams::new(k, w, l, u, pat))
+        .collect()
 }
 
 /// PNP variants (sky130: the two emitter sizes Magic names).

@@ -105,3 +105,23 @@ fn pnp_emitter_sizes_and_cards() {
     assert_eq!(n.cards, vec!["XQ1 C B E pnpMPA a=1.4p p=5.4u m=1".to_string()]);
     assert_eq!(pnp(KitId::Sg13g2.kit(), &PnpParams::new(2000, 2000)).unwrap_err().field, "emitter_w_nm");
 }
+
+#[test]
+fn pair_patterns_are_balanced_and_centred() {
+    use ciliafront_layout::{mos_pair, PairParams, PairPattern};
+    for u in [2u32, 4, 6] {
+        let p = PairParams::new(MosKind::Nmos, 2000, 1000, u, PairPattern::CommonCentroid);
+        let s = p.sequence();
+        let ca: Vec<f64> = s.iter().enumerate().filter(|(_, a)| **a).map(|(i, _)| i as f64).collect();
+        let cb: Vec<f64> = s.iter().enumerate().filter(|(_, a)| !**a).map(|(i, _)| i as f64).collect();
+        assert_eq!(ca.len(), cb.len());
+        let m = |v: &[f64]| v.iter().sum::<f64>() / v.len() as f64;
+        assert!((m(&ca) - m(&cb)).abs() < 1e-9, "{s:?}");
+    }
+    let e = mos_pair(KitId::Sky130.kit(), &PairParams::new(MosKind::Nmos, 2000, 1000, 3, PairPattern::CommonCentroid)).unwrap_err();
+    assert_eq!(e.field, "units");
+    let e = mos_pair(KitId::Sky130.kit(), &PairParams::new(MosKind::Nmos, 420, 1000, 2, PairPattern::Interdigitated)).unwrap_err();
+    assert_eq!(e.field, "w_nm");
+    let (_, n) = mos_pair(KitId::Sg13g2.kit(), &PairParams::new(MosKind::Pmos, 2000, 500, 2, PairPattern::Interdigitated)).unwrap();
+    assert_eq!(n.cards[0], "XMA DA GA S B sg13_lv_pmos w=8u l=0.5u ng=4 m=1");
+}
