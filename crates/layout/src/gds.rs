@@ -52,6 +52,11 @@ pub fn to_library(k: &KitRules, cells: &[Cell], libname: &str) -> Result<GdsLibr
             let lm = k.layer(p.layer)?;
             let pin = lm.pin.ok_or_else(|| LayoutError::new(FILE, &field, format!("layer {} has no pin purpose", lm.name)))?;
             let r = p.rect;
+            for v in [r.x0, r.y0, r.x1, r.y1] {
+                if !k.on_grid(v) {
+                    return Err(LayoutError::new(FILE, &field, format!("pin coordinate {v} nm is off the {} nm grid", k.grid)));
+                }
+            }
             st.elems.push(GdsElement::GdsBoundary(GdsBoundary {
                 layer: pin.layer,
                 datatype: pin.datatype,
@@ -62,7 +67,8 @@ pub fn to_library(k: &KitRules, cells: &[Cell], libname: &str) -> Result<GdsLibr
                 string: p.name.clone(),
                 layer: pin.layer,
                 texttype: pin.datatype,
-                xy: pt(r.cx(), r.cy(), &field)?,
+                // text on the grid too
+                xy: pt(k.snap_down(r.cx()), k.snap_down(r.cy()), &field)?,
                 ..Default::default()
             }));
         }

@@ -4,19 +4,23 @@ Generators live in `crates/layout` (Rust, integer nm on the 5 nm grid of both ki
 `crates/kits/src/rules/{sky130,sg13g2}.rs`, one table per kit keyed by the foundry rule IDs (`licon.1`, `Cnt.a`, ...),
 with the GDS layer map (drawing / pin / label purposes) beside it. No kit PCell, fixed cell or macro is called.
 
-API: `mos(kit, &MosParams)`, `res(kit, &ResParams)`, `mim(kit, &MimParams)`, `pnp(kit, &PnpParams)`, each
+API: `mos(kit, &MosParams)`, `mos_pair(kit, &PairParams)`, `res(kit, &ResParams)`, `mim(kit, &MimParams)`, `pnp(kit, &PnpParams)`, each
 `-> Result<(Cell, NetlistFragment), LayoutError>`; `gds::write_gds(rules, cells, path)`, `write_lef(rules, cell, path)`.
 `NetlistFragment::subckt(name)` gives the X-card schematic netgen compares against.
 
 | device | sky130 | sg13g2 |
 |---|---|---|
 | MOS | nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt | sg13_lv_nmos, sg13_lv_pmos |
+| matched MOS pair | same models, interdigitated or common-centroid, common source | same |
 | poly resistor | res_xhigh_po / res_high_po, fixed widths 0.35/0.69/1.41/2.85/5.73 | rhigh / rppd |
 | MIM | cap_mim_m3_1, units <= 30x30 um, arrays on shared plates | cap_cmim, units <= 5625 um^2 (75x75), arrays |
 | PNP | pnp_05v5_W3p40L3p40 / _W0p68L0p68 (named by emitter area), 1..64 in parallel | pnpMPA (a, p), 1..64 in parallel |
 
 MOS: W per finger, L, fingers, multiplier (more fingers), poly dummies at both ends, gate strap on met1 over a
 poly bar, source strap on met1, drain strap on met2, optional tap ring (p-tap / n-tap in the well) that gives pin B.
+Pair: devices A and B share the active and the source; units of two fingers around one drain column are placed
+ABAB (interdigitated) or ABBA (common centroid, even units); gate A strapped above, gate B below, S/DA/DB on three
+met2 bars over the active (so W >= three strap rows). Pins DA DB GA GB S B.
 Resistor: segments in series by met1 straps (serpentine), plain-poly dummies, p-tap ring as SUB; `from_squares`.
 
 ## Sign-off (`make -f mk/layout.mk test-layout`)
@@ -31,6 +35,7 @@ Variants signed off on 2026-12-16 (DRC 0 errors, LVS unique match without proper
 | device | sky130 | sg13g2 |
 |---|---|---|
 | MOS | 14 (n, p, n-lvt, p-lvt; W 0.42-10 um, L 0.15-4 um, 1-6 fingers, mult 2) | 12 (n, p; W 0.3-10 um, L 0.13-4 um, 1-8 fingers, mult 2) |
+| matched pair | 10 (n, p, p-lvt; ABAB and ABBA, 1-4 units of two fingers, W 1.5-10 um) | 10 (n, p; same patterns) |
 | poly resistor | 10 (xhigh_po and high_po, W 0.35/0.69/1.41, 1-6 segments, with/without dummies) | 10 (rhigh and rppd, W 0.5/1/2 um, 1-6 segments) |
 | MIM | 10 (2x2 um to 30x30 um units, arrays up to 3x2 and 2x2 of 15x15 um) | 10 (2x2 um to 75x75 um units, arrays up to 3x2) |
 | PNP | 10 (W3p40 and W0p68 emitters, 1-8 in parallel) | 10 (pnpMPA, emitter 0.7-1.1 x 2-10 um, 1-8 in parallel) |
@@ -43,8 +48,9 @@ the unmended lef21 output (`MACRO name ;`) is read as a negative control and mus
 GDS: the Rust test writes all variants twice a second apart and requires identical bytes, 1 nm units, 2000-01-01 dates.
 
 ## Run times (2 cores, both kits in parallel, other sessions also running)
-Measured 2026-12-16 (`time make -f mk/layout.mk test-layout`, warm cargo cache): **2 min 32 s** wall in all
-(sky130 sweep script 119 s, sg13g2 141 s, run in parallel; release build and `cargo test` before them).
+Measured 2026-12-16 (`time make -f mk/layout.mk test-layout`, warm cargo cache): **2 min 41 s** wall in all
+for 54 sky130 and 52 sg13g2 cells (sky130 sweep script 119 s, sg13g2 148 s, run in parallel; release build and
+`cargo test` before them).
 Inside: DRC of the whole sweep GDS once per kit (sky130 Magic 3-5 s + KLayout 10-20 s; sg13g2 run_drc.py 45-95 s,
 the largest single step), LVS about 1-3 s per cell (44 and 42 cells), faults: 2 DRC + 4 LVS runs per kit, LEF read-back
 under 2 s. Earlier full runs on the same day took 3 min 12 s and 4 min 12 s when other sessions loaded the cores.
@@ -71,6 +77,6 @@ under 2 s. Earlier full runs on the same day took 3 min 12 s and 4 min 12 s when
   after a note in signoff/NOTE-from-layout.md).
 
 ## Not done yet
-- Interdigitated and common-centroid matched pairs (issue 4, section 2) are not generated.
+- Matched pairs share one source; a pair with separate sources (e.g. a cascode mirror) is not generated.
 - MOS without a tap ring has no B pin; such a cell is not LVS-checked on its own.
 - sky130 cap_mim_m3_2 (met4/met5) and sg13g2 rsil are not generated.
