@@ -34,7 +34,7 @@ while read -r chk cell; do
   if [ "$chk" != drc ]; then "$repo/signoff/lvs.sh" "$kit" "$d/faults.gds" "$cell" "$d/$cell.spice" "$run/flvs_$cell" > "$ll" 2>&1; lvs=$?; fi
   case $cell in
     fault_control) want="drc=0 lvs=0"; why=ok ;;
-    fault_narrow)  want="drc=- lvs=1"; why=$(grep -c 'property errors' "$ll") ;;
+    fault_*narrow) want="drc=- lvs=1"; why=$(grep -c 'property errors' "$ll") ;;
     fault_open)    want="drc=- lvs=1"; why=$(grep -c 'do not match' "$ll") ;;
     fault_short)   want="drc=- lvs=1"; why=$(grep -c -E 'pin matching|do not match' "$ll") ;;
     fault_spacing) want="drc=1 lvs=-"; why=$(grep -c -E '^DRC .* (m1\.2|M1\.b|met1\.2)' "$dl") ;;

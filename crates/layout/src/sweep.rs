@@ -184,5 +184,23 @@ pub fn fault_variants(kit: &Kit) -> Result<Vec<(&'static str, Variant)>, LayoutE
         let (cell, netlist) = mos(kit, &p)?;
         out.push((check, Variant { device: "fault", cell, netlist }));
     }
+    // resistor segment and MIM unit drawn one grid step smaller than their netlists say
+    let g = crate::for_kit(kit.id).grid;
+    let (rw, cw) = match kit.id {
+        KitId::Sky130 => (690, 10000),
+        KitId::Sg13g2 => (1000, 10000),
+    };
+    let mut rp = crate::res::ResParams::new(crate::res::ResKind::High, rw, 10000, 2);
+    rp.name = Some("fault_res_narrow".into());
+    let (_, rnet) = crate::res::res(kit, &rp)?;
+    rp.seg_l_nm -= g;
+    let (rcell, _) = crate::res::res(kit, &rp)?;
+    out.push(("lvs", Variant { device: "fault", cell: rcell, netlist: rnet }));
+    let mut mp = crate::mim::MimParams::new(cw, cw, 1, 2);
+    mp.name = Some("fault_mim_narrow".into());
+    let (_, mnet) = crate::mim::mim(kit, &mp)?;
+    mp.w_nm -= g;
+    let (mcell, _) = crate::mim::mim(kit, &mp)?;
+    out.push(("lvs", Variant { device: "fault", cell: mcell, netlist: mnet }));
     Ok(out)
 }

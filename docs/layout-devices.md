@@ -41,7 +41,8 @@ Variants signed off on 2026-12-16 (DRC 0 errors, LVS unique match without proper
 | PNP | 10 (W3p40 and W0p68 emitters, 1-8 in parallel) | 10 (pnpMPA, emitter 0.7-1.1 x 2-10 um, 1-8 in parallel) |
 
 Planted faults, each asserted to fail for the expected reason, plus an unfaulted control that must pass both checks:
-active one grid step (5 nm) narrower than the netlist (LVS property error), source strap cut (LVS, netlists do not
+MOS active, resistor segment length and MIM unit width each one grid step (5 nm) smaller than the netlist (LVS
+property error: `w`/`l`, sg13g2 cmim by `area`), source strap cut (LVS, netlists do not
 match), source shorted to gate (LVS pin matching fails), met1 one grid step below its spacing rule (DRC m1.2 / M1.b).
 LEF: every cell read by Magic (`lef read`, no reader message, port count = pins) and KLayout (pins as labels);
 the unmended lef21 output (`MACRO name ;`) is read as a negative control and must be flagged by Magic.
