@@ -50,6 +50,8 @@ pub struct DevSize {
 pub struct KitSection {
     pub dev: BTreeMap<String, DevSize>,
     pub param: BTreeMap<String, f64>,
+    /// Named circuit variants where a kit needs another topology (e.g. `bias = "beta_por"`).
+    pub variant: BTreeMap<String, String>,
 }
 
 #[derive(Clone, Debug)]
@@ -168,7 +170,14 @@ impl Design {
                             ks.param.insert(p.clone(), f);
                         }
                     }
-                    o => return Err(err(file, format!("{id}.{o}"), "unknown table (expected dev, param)")),
+                    "variant" => {
+                        let t = v.as_table().ok_or_else(|| err(file, format!("{id}.variant"), "must be a table"))?;
+                        for (p, x) in t {
+                            let f = x.as_str().ok_or_else(|| err(file, format!("{id}.variant.{p}"), "must be a string"))?;
+                            ks.variant.insert(p.clone(), f.to_string());
+                        }
+                    }
+                    o => return Err(err(file, format!("{id}.{o}"), "unknown table (expected dev, param, variant)")),
                 }
             }
             kits.insert(id.name(), ks);
@@ -292,6 +301,18 @@ impl Ctx<'_> {
         }
         v as u32
     }
+    /// The variant chosen for `name`, one of `allowed` (the first is the default when the design names none).
+    pub fn variant(&self, name: &str, allowed: &[&str]) -> String {
+        self.used.borrow_mut().insert(format!("variant.{name}"));
+        match self.sec.variant.get(name) {
+            None => allowed[0].to_string(),
+            Some(v) if allowed.contains(&v.as_str()) => v.clone(),
+            Some(v) => {
+                self.errors.borrow_mut().push(err(&self.design.file, format!("{}.variant.{name}", self.kit), format!("`{v}` is not one of {allowed:?}")));
+                allowed[0].to_string()
+            }
+        }
+    }
     pub fn fail(&self, field: &str, reason: String) {
         self.errors.borrow_mut().push(err(&self.design.file, format!("{}.{field}", self.kit), reason));
     }
@@ -302,6 +323,11 @@ impl Ctx<'_> {
         for role in self.sec.dev.keys() {
             if !used.contains(&format!("dev.{role}")) {
                 errors.push(err(&self.design.file, format!("{}.dev.\"{role}\"", self.kit), "not used by the circuit (misspelt role?)"));
+            }
+        }
+        for p in self.sec.variant.keys() {
+            if !used.contains(&format!("variant.{p}")) {
+                errors.push(err(&self.design.file, format!("{}.variant.{p}", self.kit), "not used by the circuit (misspelt name?)"));
             }
         }
         for p in self.sec.param.keys() {

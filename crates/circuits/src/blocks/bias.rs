@@ -1,10 +1,14 @@
 //! Bias: constant-gm (beta-multiplier) reference with a start-up branch; `nb` is the NMOS gate of a unit sink.
+//! Variant `beta_por` adds a power-on timer (`en` high, `enb` low for the first milliseconds) that the
+//! reference and the preamp use to precharge their slow nodes.
 use super::parts::res_string;
 use crate::design::Ctx;
 use crate::netlist::Subckt;
 
 pub fn cf_bias(ctx: &Ctx) -> Subckt {
-    let mut s = Subckt::new("cf_bias", &["vdd", "vss", "nb", "pb"]);
+    let por = ctx.variant("bias", &["beta", "beta_por"]) == "beta_por";
+    let pins: &[&str] = if por { &["vdd", "vss", "nb", "pb", "en", "enb"] } else { &["vdd", "vss", "nb", "pb"] };
+    let mut s = Subckt::new("cf_bias", pins);
     s.devices.push(ctx.dev("bias.p", "MP1", &["nb", "pb", "vdd", "vdd"]));
     s.devices.push(ctx.dev("bias.p", "MP2", &["pb", "pb", "vdd", "vdd"]));
     s.devices.push(ctx.dev("bias.n", "MN1", &["nb", "nb", "vss", "vss"]));
@@ -18,5 +22,14 @@ pub fn cf_bias(ctx: &Ctx) -> Subckt {
     s.devices.push(ctx.dev("bias.su_weak", "MS3", &["su", "vss", "vdd", "vdd"]));
     s.devices.push(ctx.dev("bias.cap", "CB1", &["nb", "vss"]));
     s.devices.push(ctx.dev("bias.cap", "CB2", &["vdd", "pb"]));
+    if por {
+        // a starved PMOS mirror charges the timer cap; two inverters square it up into en / enb
+        s.devices.push(ctx.dev("por.src", "MPOR", &["por", "pb", "vdd", "vdd"]));
+        s.devices.push(ctx.dev("por.cap", "CPOR", &["por", "vss"]));
+        s.devices.push(ctx.dev("por.inv1p", "MI1P", &["en", "por", "vdd", "vdd"]));
+        s.devices.push(ctx.dev("por.inv1n", "MI1N", &["en", "por", "vss", "vss"]));
+        s.devices.push(ctx.dev("por.inv2p", "MI2P", &["enb", "en", "vdd", "vdd"]));
+        s.devices.push(ctx.dev("por.inv2n", "MI2N", &["enb", "en", "vss", "vss"]));
+    }
     s
 }

@@ -31,12 +31,17 @@ pub fn build(d: &Design, kit: KitId) -> Result<Library, DesignError> {
         }
     };
     let mut top = Subckt::new(&format!("cf_top_{}", d.name), &TOP_PINS);
-    top.inst("BIAS", &bias, &["vdd", "vss", "nb", "pb"]);
-    top.inst("REF", &reference, &["vdd", "vss", "vref", "nb"]);
-    top.inst("PRE", &pre, &["vdd", "vss", "in", "vref", "outp", "outn", "g0", "g1", "g2", "g3", "nb"]);
-    // the anti-alias capacitors at the outputs (ADC side)
+    // children connect by pin name: every pin of a block is the top-level net of the same name
+    for (name, cell) in [("BIAS", &bias), ("REF", &reference), ("PRE", &pre)] {
+        let nets: Vec<&str> = cell.pins.iter().map(|p| p.as_str()).collect();
+        top.inst(name, cell, &nets);
+    }
+    // the anti-alias capacitors at the outputs (ADC side): to ground, and optionally one across the outputs
     top.devices.push(ctx.dev("top.cout", "COP", &["outp", "vss"]));
     top.devices.push(ctx.dev("top.cout", "CON", &["outn", "vss"]));
+    if ctx.variant("top", &["shunt", "shunt_diff"]) == "shunt_diff" {
+        top.devices.push(ctx.dev("top.cdiff", "CD", &["outp", "outn"]));
+    }
     ctx.finish()?;
     lib.add(bias);
     lib.add(reference);

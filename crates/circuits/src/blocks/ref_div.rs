@@ -1,22 +1,43 @@
-//! Divider reference: mid-rail divider, pseudo-resistor + MIM low-pass, two-stage unity-gain buffer.
+//! Divider reference: mid-rail divider, a low-pass that sets its PSRR and noise, two-stage unity-gain buffer.
+//! Variants: `pseudo` filters with a MOS pseudo-resistor and a MIM; `rc_precharge` filters with the divider's own
+//! resistance and a MIM, precharged at power-up from a low-ohmic divider while `en` is high.
 use crate::design::Ctx;
 use crate::netlist::Subckt;
 
 pub fn cf_ref_div(ctx: &Ctx) -> Subckt {
-    let mut s = Subckt::new("cf_ref_div", &["vdd", "vss", "vref", "nb"]);
+    let pre = ctx.variant("ref", &["pseudo", "rc_precharge"]) == "rc_precharge";
+    let pins: &[&str] = if pre { &["vdd", "vss", "vref", "nb", "pb", "en", "enb", "vpre"] } else { &["vdd", "vss", "vref", "nb"] };
+    let mut s = Subckt::new("cf_ref_div", pins);
     s.devices.push(ctx.dev("ref.rdiv", "RD1", &["vdd", "vd", "vss"]));
     s.devices.push(ctx.dev("ref.rdiv", "RD2", &["vd", "vss", "vss"]));
-    // pseudo-resistor (Vsg = 0, sub-threshold, ~1e10-1e12 ohm) with the MIM: the pole that gives PSRR and low noise
-    s.devices.push(ctx.dev("ref.pseudo", "MPR", &["vf", "vd", "vd", "vd"]));
-    s.devices.push(ctx.dev("ref.cfilt", "CF", &["vf", "vss"]));
+    // the filtered mid-rail the buffer follows
+    let vf = if pre { "vd" } else { "vf" };
+    if pre {
+        s.devices.push(ctx.dev("ref.cfilt", "CF", &["vd", "vss"]));
+        // precharge divider, switched on only during power-up
+        s.devices.push(ctx.dev("pre.swp", "MPS", &["vdd", "enb", "pt1", "vdd"]));
+        s.devices.push(ctx.dev("pre.rdiv", "RPT", &["pt1", "vpre", "vss"]));
+        s.devices.push(ctx.dev("pre.rdiv", "RPB", &["vpre", "pb1", "vss"]));
+        s.devices.push(ctx.dev("pre.swn", "MNS", &["pb1", "en", "vss", "vss"]));
+    } else {
+        // pseudo-resistor (Vsg = 0, sub-threshold, ~1e10-1e12 ohm) with the MIM: the pole that gives PSRR and low noise
+        s.devices.push(ctx.dev("ref.pseudo", "MPR", &["vf", "vd", "vd", "vd"]));
+        s.devices.push(ctx.dev("ref.cfilt", "CF", &["vf", "vss"]));
+    }
     s.devices.push(ctx.dev("ref.in", "MB1", &["bx", "vref", "bt", "vss"]));
-    s.devices.push(ctx.dev("ref.in", "MB2", &["o1r", "vf", "bt", "vss"]));
+    s.devices.push(ctx.dev("ref.in", "MB2", &["o1r", vf, "bt", "vss"]));
     s.devices.push(ctx.dev("ref.load", "MB3", &["bx", "bx", "vdd", "vdd"]));
     s.devices.push(ctx.dev("ref.load", "MB4", &["o1r", "bx", "vdd", "vdd"]));
     s.devices.push(ctx.dev("ref.tail", "MBT", &["bt", "nb", "vss", "vss"]));
     s.devices.push(ctx.dev("ref.out", "MB5", &["vref", "o1r", "vdd", "vdd"]));
     s.devices.push(ctx.dev("ref.sink", "MB6", &["vref", "nb", "vss", "vss"]));
-    s.devices.push(ctx.dev("ref.cc", "CCR", &["vref", "o1r"]));
-    s.devices.push(ctx.dev("ref.cout", "CV", &["vref", "vss"]));
+    if pre {
+        // Miller compensation with a nulling resistor
+        s.devices.push(ctx.dev("ref.rz", "RBZ", &["o1r", "bz", "vss"]));
+        s.devices.push(ctx.dev("ref.cc", "CCR", &["bz", "vref"]));
+    } else {
+        s.devices.push(ctx.dev("ref.cc", "CCR", &["vref", "o1r"]));
+        s.devices.push(ctx.dev("ref.cout", "CV", &["vref", "vss"]));
+    }
     s
 }

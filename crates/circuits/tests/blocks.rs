@@ -1,0 +1,113 @@
+//! Electrical facts of the generated netlists, and the parameter-set validator's errors.
+use ciliafront_circuits::{blocks, Design};
+use ciliafront_kits::{DevKind, KitId};
+use std::collections::HashMap;
+use std::path::{Path, PathBuf};
+
+fn root() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
+}
+
+fn designs() -> Vec<PathBuf> {
+    let mut v: Vec<PathBuf> = std::fs::read_dir(root().join("designs")).unwrap().map(|e| e.unwrap().path()).filter(|p| p.extension().map(|e| e == "toml").unwrap_or(false)).collect();
+    v.sort();
+    assert!(!v.is_empty(), "no designs/*.toml");
+    v
+}
+
+/// Sum of resistor unit segments on the path between two nets of a string (segments are in series by construction).
+fn units_between(sub: &ciliafront_circuits::Subckt, from: &str, to: &str) -> Option<u32> {
+    let mut adj: HashMap<&str, Vec<&str>> = HashMap::new();
+    for d in sub.devices.iter().filter(|d| matches!(d.kind, DevKind::ResPrec | DevKind::ResHigh)) {
+        adj.entry(&d.nets[0]).or_default().push(&d.nets[1]);
+        adj.entry(&d.nets[1]).or_default().push(&d.nets[0]);
+    }
+    // breadth-first: shortest path in segments
+    let mut seen = HashMap::from([(from, 0u32)]);
+    let mut q = std::collections::VecDeque::from([from]);
+    while let Some(n) = q.pop_front() {
+        if n == to {
+            return seen.get(n).copied();
+        }
+        for &m in adj.get(n).into_iter().flatten() {
+            if !seen.contains_key(m) {
+                seen.insert(m, seen[n] + 1);
+                q.push_back(m);
+            }
+        }
+    }
+    None
+}
+
+#[test]
+fn r2_over_r1_is_each_gain_exactly_on_both_sides() {
+    for p in designs() {
+        let d = Design::load(&p, &[]).unwrap();
+        if d.preamp != ciliafront_circuits::design::Preamp::Rf {
+            continue;
+        }
+        for k in KitId::ALL {
+            let lib = blocks::build(&d, k).unwrap();
+            let pre = lib.cell("cf_preamp_rf").unwrap();
+            for (side, src, x) in [("a", "in", "xa"), ("b", "vref", "xb")] {
+                let r1 = units_between(pre, src, x).expect("R1 path");
+                for (i, g) in d.gains.iter().enumerate() {
+                    let r2 = units_between(pre, x, &format!("t{side}{i}")).expect("R2 path");
+                    assert!((r2 as f64 / r1 as f64 - g).abs() < 1e-9, "{k} side {side}: R2/R1 = {r2}/{r1}, gain {g}");
+                }
+                // every unit of one side has one size (matching)
+                let sizes: std::collections::BTreeSet<_> = pre.devices.iter().filter(|d| d.name.starts_with(&format!("R1{}", side.to_uppercase())) || d.name.starts_with(&format!("R2{}", side.to_uppercase()))).map(|d| (d.w_nm, d.l_nm)).collect();
+                assert_eq!(sizes.len(), 1, "{k} side {side}: unit segments differ: {sizes:?}");
+            }
+        }
+    }
+}
+
+#[test]
+fn every_design_builds_on_both_kits_with_only_kit_devices() {
+    for p in designs() {
+        let d = Design::load(&p, &[]).unwrap();
+        for k in KitId::ALL {
+            let lib = blocks::build(&d, k).unwrap();
+            let text = lib.to_spice(k.kit(), "t");
+            let top = lib.cell(&format!("cf_top_{}", d.name)).expect("top cell");
+            assert_eq!(top.pins, blocks::TOP_PINS.map(String::from).to_vec());
+            // no behavioural or ideal element: every card is an X-card of a kit model or of our own subcircuit
+            for line in text.lines().filter(|l| !l.starts_with('*') && !l.starts_with('.') && !l.trim().is_empty()) {
+                assert!(line.starts_with('X'), "{k}: non-device card `{line}`");
+            }
+        }
+    }
+}
+
+#[test]
+fn bad_parameter_sets_name_file_field_and_reason() {
+    let good = std::fs::read_to_string(designs()[0].clone()).unwrap();
+    let cases = [
+        ("design.preamp", good.replacen("preamp = \"rf\"", "preamp = \"opamp\"", 1)),
+        ("common.gains", good.replacen("gains = [3.6, 7.2, 14.4, 28.8]", "gains = [3.6, 7.2]", 1)),
+        ("w", good.replacen("w = 1.41", "w = 1.413", 1)),
+    ];
+    for (field, text) in cases {
+        let e = Design::parse_str("tests/cases/bad.toml", &text).err().unwrap_or_else(|| panic!("{field}: accepted"));
+        assert_eq!(e.file, "tests/cases/bad.toml");
+        assert!(e.field.contains(field), "{field}: error names `{}`: {e}", e.field);
+        assert!(!e.reason.is_empty());
+    }
+    // a device below the kit's minimum length: the first MOS role of the sky130 table given L = 0.1 um
+    let i = good.find("[sky130.dev]").unwrap();
+    let j = i + good[i..].find("\"ota.in\" = ").unwrap();
+    let end = j + good[j..].find('\n').unwrap();
+    let text = format!("{}\"ota.in\" = {{ kind = \"nmos_lvt\", w = 10, l = 0.1 }}{}", &good[..j], &good[end..]);
+    let e = Design::parse_str("x.toml", &text).unwrap_err();
+    assert!(e.field.contains("ota.in") && e.field.ends_with(".l") && e.reason.contains("minimum"), "{e}");
+}
+
+#[test]
+fn unused_roles_are_refused() {
+    let good = std::fs::read_to_string(designs()[0].clone()).unwrap();
+    let text = good.replacen("[sky130.dev]", "[sky130.dev]\n\"ota.typo\" = { kind = \"nmos\", w = 1, l = 1 }", 1);
+    let d = Design::parse_str("x.toml", &text).unwrap();
+    let e = blocks::build(&d, KitId::Sky130).unwrap_err();
+    assert!(e.field.contains("ota.typo") && e.reason.contains("not used"), "{e}");
+}
