@@ -119,7 +119,7 @@ fn pnp_unit(kit: &Kit, p: &PnpParams) -> Result<(Cell, NetlistFragment), LayoutE
             })?
         }
         KitId::Sg13g2 => {
-            if ew < k.rule("pnpMPA.we")? || el < k.rule("pnpMPA.le")? {
+            if ew < k.rule("kit.pnpMPA.min_we")? || el < k.rule("kit.pnpMPA.min_le")? {
                 return Err(err("emitter_w_nm", format!("{ew}x{el} nm is below the pnpMPA minimum emitter")));
             }
             "pnpMPA".to_string()
@@ -144,9 +144,9 @@ fn pnp_unit(kit: &Kit, p: &PnpParams) -> Result<(Cell, NetlistFragment), LayoutE
     let (bouter, bbot) = tap_ring(k, &mut c, e.grow(g1), true, &format!("{name}.base"))?;
     c.port("B", L::Met1, bbot);
     let well = bouter.grow(k.r(R::NwellEncNtap)?.max(k.r(R::NwellEncPactive)?));
-    let nbl = bouter.grow(if kit.id == KitId::Sg13g2 { k.rule("pnpMPA.nbl")? } else { 0 });
-    if kit.id == KitId::Sg13g2 && nbl.w().min(nbl.h()) > k.rule("pnpMPA.nblmax")? {
-        return Err(err("emitter_w_nm", format!("{ew} nm emitter makes the nBuLay island {} nm wide; extraction needs <= {} nm (pnpMPA.nblmax)", nbl.w().min(nbl.h()), k.rule("pnpMPA.nblmax")?)));
+    let nbl = bouter.grow(if kit.id == KitId::Sg13g2 { k.rule("kit.pnpMPA.nbl_ext")? } else { 0 });
+    if kit.id == KitId::Sg13g2 && nbl.w().min(nbl.h()) > k.rule("kit.pnpMPA.nbl_max")? {
+        return Err(err("emitter_w_nm", format!("{ew} nm emitter makes the nBuLay island {} nm wide; extraction needs <= {} nm (kit.pnpMPA.nbl_max)", nbl.w().min(nbl.h()), k.rule("kit.pnpMPA.nbl_max")?)));
     }
     c.add(L::Nwell, well);
     // collector ring: p-tap outside the well

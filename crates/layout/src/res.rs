@@ -114,7 +114,7 @@ pub fn res(kit: &Kit, p: &ResParams) -> Result<(Cell, NetlistFragment), LayoutEr
                 segs.push(sky130_seg(k, &mut c, i * (w + gap), w, l, &name)?);
             }
             let polys = bbox(&c.shapes.iter().filter(|s| s.layer == L::Poly).map(|s| s.rect).collect::<Vec<_>>()).ok_or_else(|| err("segments", "no poly"))?;
-            c.add(L::Npc, polys.grow(k.rule("npc.5a")?));
+            c.add(L::Npc, polys.grow(k.rule("kit.res.npc_enc")?));
             let e = k.rule("rpm.3")?;
             let imp = polys.grow(e);
             let imp = if imp.w() < k.rule("rpm.1a")? { imp.grow_xy(k.snap_up((k.rule("rpm.1a")? - imp.w() + 1) / 2), 0) } else { imp };
@@ -196,7 +196,7 @@ fn sky130_seg(k: &KitRules, c: &mut Cell, x0: i64, w: i64, l: i64, name: &str) -
     let slot_w = k.rule("licon.1b")?;
     let slot_l = k.rule("licon.1c")?;
     let pe = k.rule("licon.8a")?;
-    let ss = k.rule("licon.2b")?;
+    let ss = k.rule("kit.res.slot_space")?;
     let head = slot_l + pe;
     c.add(L::Poly, Rect::new(x0, -head, x0 + w, l + head));
     c.add(L::PolyRes, Rect::new(x0, 0, x0 + w, l));

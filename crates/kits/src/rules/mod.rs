@@ -2,6 +2,8 @@
 //!
 //! Every value is in integer nanometres (areas in nm^2). Generators never write a rule value as a literal:
 //! they ask a kit for a [`Role`], which the kit maps to one of its own foundry rule IDs in its table.
+//! IDs starting `kit.` are not design rules but constraints read off the kit's own generators or extraction rules
+//! (e.g. the widest nBuLay island Magic takes as a pnpMPA); each says where it comes from.
 
 pub mod sg13g2;
 pub mod sky130;

@@ -56,6 +56,10 @@ Inside: DRC of the whole sweep GDS once per kit (sky130 Magic 3-5 s + KLayout 10
 the largest single step), LVS about 1-3 s per cell (44 and 42 cells), faults: 2 DRC + 4 LVS runs per kit, LEF read-back
 under 2 s. Earlier full runs on the same day took 3 min 12 s and 4 min 12 s when other sessions loaded the cores.
 
+Rule table entries whose ID starts `kit.` are not foundry rules but limits read off the kit's own generators or
+extraction (the sky130 resistor slot spacing and npc enclosure, the 30 um cap_mim unit side, the pnpMPA island width);
+each entry says where it comes from.
+
 ## Rules that needed care
 - sky130 `licon.9` (psdm to poly licon 0.11): the PMOS gate contact row sits `nsd.5a + licon.9` above the active,
   not only `licon.14`. Magic reports it as "poly contact spacing to P-diffusion < 0.235um".
