@@ -15,6 +15,12 @@ views:
 # kits run in parallel; each log is printed after both finish
 test-layout: views
 	cargo test -q -p ciliafront-layout
+	@# a second run of the writer must give byte-identical GDS and LEF files
+	@rm -rf $(LAYOUT_BUILD)/repro
+	@for k in $(LAYOUT_KITS); do $(LAYOUT_VIEWS) $$k $(LAYOUT_BUILD)/repro || exit 1; \
+	  n=0; for f in $(LAYOUT_BUILD)/$$k/*.gds $(LAYOUT_BUILD)/$$k/cells/*; do \
+	    cmp -s $$f $(LAYOUT_BUILD)/repro/$$k/$${f#$(LAYOUT_BUILD)/$$k/} || { echo "LAYOUT $$k not reproducible: $$f"; exit 1; }; n=$$((n+1)); \
+	  done; echo "LAYOUT $$k reproducible: $$n GDS/LEF files byte-identical on a second run"; done
 	@mkdir -p $(LAYOUT_BUILD)
 	@$(LAYOUT_SWEEP) sky130 $(LAYOUT_BUILD) > $(LAYOUT_BUILD)/sweep_sky130.log 2>&1 & p=$$!; \
 	  $(LAYOUT_SWEEP) sg13g2 $(LAYOUT_BUILD) > $(LAYOUT_BUILD)/sweep_sg13g2.log 2>&1; r2=$$?; \

@@ -23,6 +23,10 @@ fn run() -> Result<(), LayoutError> {
     let k = for_kit(id);
     let dir = PathBuf::from(&args[2]).join(id.name());
     let io = |e: std::io::Error, p: &std::path::Path| LayoutError::new(FILE, &p.display().to_string(), e.to_string());
+    // stale cells of earlier parameter sets must not linger beside the new ones
+    if dir.join("cells").exists() {
+        fs::remove_dir_all(dir.join("cells")).map_err(|e| io(e, &dir))?;
+    }
     fs::create_dir_all(dir.join("cells")).map_err(|e| io(e, &dir))?;
     let vs = variants(kit)?;
     let mut list = String::new();

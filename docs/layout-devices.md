@@ -46,12 +46,13 @@ property error: `w`/`l`, sg13g2 cmim by `area`), source strap cut (LVS, netlists
 match), source shorted to gate (LVS pin matching fails), met1 one grid step below its spacing rule (DRC m1.2 / M1.b).
 LEF: every cell read by Magic (`lef read`, no reader message, port count = pins) and KLayout (pins as labels);
 the unmended lef21 output (`MACRO name ;`) is read as a negative control and must be flagged by Magic.
-GDS: the Rust test writes all variants twice a second apart and requires identical bytes, 1 nm units, 2000-01-01 dates.
+GDS: the Rust test writes all variants twice a second apart and requires identical bytes, 1 nm units, 2000-01-01 dates;
+`test-layout` also runs the writer a second time into `build/layout/repro/` and `cmp`s every GDS and LEF file.
 
 ## Run times (2 cores, both kits in parallel, other sessions also running)
-Measured 2026-12-16 (`time make -f mk/layout.mk test-layout`, warm cargo cache): **2 min 41 s** wall in all
-for 54 sky130 and 52 sg13g2 cells (sky130 sweep script 119 s, sg13g2 148 s, run in parallel; release build and
-`cargo test` before them).
+Measured 2026-12-16 (`time make -f mk/layout.mk test-layout`, warm cargo cache): **3 min 16 s** wall in all
+for 54 sky130 and 52 sg13g2 cells plus 7 fault cells per kit (sky130 sweep script 144 s, sg13g2 175 s, run in
+parallel; release build, `cargo test` and the reproducibility re-run before them).
 Inside: DRC of the whole sweep GDS once per kit (sky130 Magic 3-5 s + KLayout 10-20 s; sg13g2 run_drc.py 45-95 s,
 the largest single step), LVS about 1-3 s per cell (44 and 42 cells), faults: 2 DRC + 4 LVS runs per kit, LEF read-back
 under 2 s. Earlier full runs on the same day took 3 min 12 s and 4 min 12 s when other sessions loaded the cores.
