@@ -51,7 +51,7 @@ GDS: the Rust test writes all variants twice a second apart and requires identic
 
 ## Run times (2 cores, both kits in parallel, other sessions also running)
 Measured 2026-12-16 (`time make -f mk/layout.mk test-layout`, warm cargo cache): **3 min 16 s** wall in all
-for 54 sky130 and 52 sg13g2 cells plus 7 fault cells per kit (sky130 sweep script 144 s, sg13g2 175 s, run in
+for 54 sky130 and 52 sg13g2 cells plus 7 fault cells per kit (sky130 sweep script 153 s, sg13g2 188 s, run in
 parallel; release build, `cargo test` and the reproducibility re-run before them).
 Inside: DRC of the whole sweep GDS once per kit (sky130 Magic 3-5 s + KLayout 10-20 s; sg13g2 run_drc.py 45-95 s,
 the largest single step), LVS about 1-3 s per cell (44 and 42 cells), faults: 2 DRC + 4 LVS runs per kit, LEF read-back
