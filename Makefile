@@ -41,7 +41,7 @@ check: $(CLI)
 sim-short: $(CLI)
 	@for d in $(DESIGNS); do for k in $(KITS); do $(CLI) sim --short --corner typ,slow,fast --kit $$k --design $$d --out $(BUILD)/short --jobs $(JOBS); done; done
 check-short: $(CLI)
-	@rc=0; for d in $(DESIGNS); do for k in $(KITS); do $(CLI) check --kit $$k --design $$d --out $(BUILD)/short || rc=1; done; done; exit $$rc
+	@rc=0; for d in $(DESIGNS); do for k in $(KITS); do $(CLI) check --kit $$k --design $$d --out $(BUILD)/short --known-fails tests/cases/known-fails.txt || rc=1; done; done; exit $$rc
 
 # Planted faults: each overlay must make its named row fail (tests/cases/faults/*.toml).
 faults: $(CLI)

@@ -10,6 +10,8 @@ Rs src sc 1m
 Cc sc in 2u
 Cla outp 0 1p
 Clb outn 0 1p
+* a hint for the operating point only (the ff corner of a high-gain loop may not converge from zero)
+.nodeset v(vref)={{VMID}} v(outp)={{VMID}} v(outn)={{VMID}} v(in)={{VMID}}
 Xdut vdd 0 in outp outn vref g0 g1 g2 g3 {{TOP}}
 .control
 *@foreach

@@ -13,6 +13,8 @@ Rs src sc {{RSRC}}
 Cc sc in 1m
 Cla outp 0 1p
 Clb outn 0 1p
+* a hint for the operating point only (the ff corner of a high-gain loop may not converge from zero)
+.nodeset v(vref)={{VMID}} v(outp)={{VMID}} v(outn)={{VMID}} v(in)={{VMID}}
 Xdut vdd 0 in outp outn vref g0 g1 g2 g3 {{TOP}}
 .options reltol=1e-5 abstol=1e-13 vntol=1e-8
 .control

@@ -25,11 +25,13 @@ pub struct Args {
     pub tag: Option<String>,
     /// Planted-fault mode: succeed only if this row is measured and fails.
     pub expect_fail: Option<String>,
+    /// Rows known to fail (the datasheet says so); CI holds the list exact in both directions.
+    pub known_fails: Option<PathBuf>,
 }
 
 fn usage() -> String {
     "usage: ciliafront <netlist|sim|check> --kit sky130|sg13g2|all --design FILE [--overlay FILE]... --out DIR \
-     [--corner NAME|all] [--bench NAME|all] [--short] [--jobs N] [--spec FILE] [--datasheet FILE] [--tag NAME] [--expect-fail ROW]"
+     [--corner NAME|all] [--bench NAME|all] [--short] [--jobs N] [--spec FILE] [--datasheet FILE] [--tag NAME] [--expect-fail ROW] [--known-fails FILE]"
         .into()
 }
 
@@ -50,6 +52,7 @@ fn parse_args() -> Result<Args, String> {
         spec: PathBuf::from("spec/preamp.toml"),
         tag: None,
         expect_fail: None,
+        known_fails: None,
     };
     while let Some(f) = it.next() {
         let mut val = || it.next().ok_or_else(|| format!("{f} needs a value\n{}", usage()));
@@ -69,6 +72,7 @@ fn parse_args() -> Result<Args, String> {
             "--spec" => a.spec = val()?.into(),
             "--tag" => a.tag = Some(val()?),
             "--expect-fail" => a.expect_fail = Some(val()?),
+            "--known-fails" => a.known_fails = Some(val()?.into()),
             o => return Err(format!("unknown flag `{o}`\n{}", usage())),
         }
     }

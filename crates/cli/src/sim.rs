@@ -22,7 +22,10 @@ struct Job {
 
 impl Job {
     fn tag(&self) -> String {
-        self.bench.clone()
+        match self.combos.as_slice() {
+            [(g, r)] => format!("{}_{}", self.bench, combo_tag(*g, *r)),
+            _ => self.bench.clone(),
+        }
     }
 }
 
@@ -75,14 +78,18 @@ fn plan(spec: &Spec, d: &Design, kit: KitId, a: &Args) -> Result<Vec<Job>, Strin
             if combos.is_empty() {
                 continue;
             }
-            if b == "offset" {
-                // Mismatch Monte Carlo at the kit's MC corner; at every corner the op bench gives the nominal offset.
-                if c.name == kit_.mc_corner {
-                    jobs.push(Job { bench: b.into(), corner: c, label: format!("{}+mc", c.name), mismatch: true, combos });
+            // One run per setting: each run solves its own operating point from the design's guesses (a run that
+            // re-solved after switching the gain in place could settle in another DC state of a high-impedance node).
+            for combo in combos {
+                if b == "offset" {
+                    // Mismatch Monte Carlo at the kit's MC corner; at every corner the op bench gives the nominal offset.
+                    if c.name == kit_.mc_corner {
+                        jobs.push(Job { bench: b.into(), corner: c, label: format!("{}+mc", c.name), mismatch: true, combos: vec![combo] });
+                    }
+                    continue;
                 }
-                continue;
+                jobs.push(Job { bench: b.into(), corner: c, label: c.name.to_string(), mismatch: false, combos: vec![combo] });
             }
-            jobs.push(Job { bench: b.into(), corner: c, label: c.name.to_string(), mismatch: false, combos });
         }
     }
     if jobs.is_empty() {
@@ -92,7 +99,7 @@ fn plan(spec: &Spec, d: &Design, kit: KitId, a: &Args) -> Result<Vec<Job>, Strin
 }
 
 /// Fill a bench template: `{{NAME}}` placeholders and the `*@param NAME full short` defaults.
-fn deck(a: &Args, d: &Design, kit: KitId, job: &Job, netlist: &Path, out_prefix: &Path) -> Result<String, String> {
+fn deck(a: &Args, d: &Design, kit: KitId, job: &Job, netlist: &Path, out_prefix: &Path, guess: &str) -> Result<String, String> {
     let path = PathBuf::from("benches").join(format!("{}.spice", job.bench));
     let text = std::fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()))?;
     let c = job.corner;
@@ -109,7 +116,7 @@ fn deck(a: &Args, d: &Design, kit: KitId, job: &Job, netlist: &Path, out_prefix:
     let top = format!("cf_top_{}", d.name);
     let seed = 20261216u64;
     // Outside a foreach section the gain select and source are those of the first setting.
-    let mut vals = vec![("TOP", top), ("VDD", format!("{}", c.vdd)), ("OUT", out_prefix.display().to_string()), ("SEED", seed.to_string())];
+    let mut vals = vec![("TOP", top), ("VDD", format!("{}", c.vdd)), ("VMID", format!("{}", c.vdd / 2.0)), ("OUT", out_prefix.display().to_string()), ("SEED", seed.to_string())];
     vals.extend(setting_values(d, c.vdd, job.combos[0]));
     for (k, v) in vals {
         body = body.replace(&format!("{{{{{k}}}}}"), &v);
@@ -117,6 +124,7 @@ fn deck(a: &Args, d: &Design, kit: KitId, job: &Job, netlist: &Path, out_prefix:
     if let Some(i) = body.find("{{") {
         return Err(format!("{}: unfilled placeholder near `{}`", path.display(), &body[i..(i + 20).min(body.len())]));
     }
+    body = body.replacen("Xdut ", &format!("{guess}Xdut "), 1);
     let (title, rest) = body.split_once('\n').unwrap_or((&body, ""));
     let models = kit.kit().model_lines(&pdk_root(), c, job.mismatch);
     Ok(format!(
@@ -129,6 +137,46 @@ fn deck(a: &Args, d: &Design, kit: KitId, job: &Job, netlist: &Path, out_prefix:
         netlist.canonicalize().map_err(|e| format!("{}: {e}", netlist.display()))?.display(),
         c.temp_c
     ))
+}
+
+/// `.nodeset` lines from the last point of the start-up run at this corner (ngspice ASCII raw file), or nothing.
+fn powerup_nodeset(dir: &Path) -> String {
+    let Ok(rd) = std::fs::read_dir(dir) else { return String::new() };
+    let Some(raw) = rd.filter_map(|e| e.ok()).map(|e| e.path()).find(|p| p.to_string_lossy().ends_with(".final.raw")) else {
+        return String::new();
+    };
+    let Ok(text) = std::fs::read_to_string(&raw) else { return String::new() };
+    let mut names: Vec<(String, bool)> = vec![];
+    let mut lines = text.lines();
+    for l in lines.by_ref() {
+        if l.starts_with("Variables:") {
+            break;
+        }
+    }
+    for l in lines.by_ref() {
+        if l.starts_with("Values:") {
+            break;
+        }
+        let f: Vec<&str> = l.split_whitespace().collect();
+        if f.len() >= 3 {
+            names.push((f[1].to_string(), f[2] == "voltage"));
+        }
+    }
+    // values: "<point>\t<v0>" then one value per line; keep the last complete point
+    let vals: Vec<f64> = lines.flat_map(|l| l.split_whitespace().last()).filter_map(|t| t.parse().ok()).collect();
+    if names.is_empty() || vals.len() < names.len() {
+        return String::new();
+    }
+    let last = &vals[vals.len() - names.len()..];
+    let mut out = String::from("* operating-point guess: the end of the start-up run at this corner\n");
+    for ((n, is_v), v) in names.iter().zip(last) {
+        // names read `v(net)`; internal nodes of the kit's device models (`#body` ...) are left to the simulator
+        let net = n.strip_prefix("v(").and_then(|x| x.strip_suffix(')')).unwrap_or(n);
+        if *is_v && !net.contains('#') && net != "time" {
+            out += &format!(".nodeset v({net}) = {v:.6}\n");
+        }
+    }
+    out
 }
 
 /// Placeholder values of one (gain, source) setting: one-hot select lines, source resistance, the tag.
@@ -203,6 +251,10 @@ pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, Str
     let jobs = plan(&spec, d, kit, a)?;
     let base = run_dir(a, kit, d);
     let n = jobs.len();
+    // Start-up runs first (popped from the end): their final state is every other run's operating-point guess.
+    let mut jobs = jobs;
+    jobs.sort_by_key(|j| j.bench == "startup");
+    let startups = Arc::new((Mutex::new(jobs.iter().filter(|j| j.bench == "startup").count()), std::sync::Condvar::new()));
     let queue = Arc::new(Mutex::new(jobs.into_iter().enumerate().collect::<Vec<_>>()));
     let recs = Arc::new(Mutex::new(Vec::<Record>::new()));
     let errs = Arc::new(Mutex::new(Vec::<String>::new()));
@@ -211,10 +263,17 @@ pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, Str
     eprintln!("[{kit} {}] {n} bench runs on {} jobs", d.name, a.jobs);
     std::thread::scope(|s| {
         for _ in 0..a.jobs.max(1) {
-            let (queue, recs, errs, done) = (queue.clone(), recs.clone(), errs.clone(), done.clone());
+            let (queue, recs, errs, done, startups) = (queue.clone(), recs.clone(), errs.clone(), done.clone(), startups.clone());
             let base = base.clone();
             s.spawn(move || loop {
                 let Some((_i, job)) = queue.lock().unwrap().pop() else { break };
+                if job.bench != "startup" {
+                    let (m, cv) = &*startups;
+                    let mut left = m.lock().unwrap();
+                    while *left > 0 {
+                        left = cv.wait(left).unwrap();
+                    }
+                }
                 let dir = base.join(&job.label);
                 let t = Instant::now();
                 let r = (|| -> Result<Vec<Record>, String> {
@@ -222,7 +281,8 @@ pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, Str
                     std::fs::write(dir.join(".spiceinit"), kit.kit().spiceinit(&pdk_root())).map_err(|e| e.to_string())?;
                     let name = format!("{}.cir", job.tag());
                     let prefix = dir.join(job.tag()).canonicalize().unwrap_or(dir.join(job.tag()));
-                    let text = deck(a, d, kit, &job, netlist, &std::path::absolute(&prefix).unwrap_or(prefix.clone()))?;
+                    let guess = if job.bench == "startup" { String::new() } else { powerup_nodeset(&base.join(job.corner.name)) };
+                    let text = deck(a, d, kit, &job, netlist, &std::path::absolute(&prefix).unwrap_or(prefix.clone()), &guess)?;
                     std::fs::write(dir.join(&name), text).map_err(|e| e.to_string())?;
                     let log = run_ngspice(&dir, &name, &dir.join(format!("{}.log", job.tag())))?;
                     let mut out = vec![];
@@ -251,6 +311,11 @@ pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, Str
                     }
                     Ok(out)
                 })();
+                if job.bench == "startup" {
+                    let (m, cv) = &*startups;
+                    *m.lock().unwrap() -= 1;
+                    cv.notify_all();
+                }
                 let mut k = done.lock().unwrap();
                 *k += 1;
                 match r {
@@ -271,7 +336,7 @@ pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, Str
     // Merge: a re-run replaces the figures of the same bench, corner, gain and source.
     let rp = results_path(a, kit, d);
     let mut all: Vec<Record> = std::fs::read_to_string(&rp).ok().and_then(|t| serde_json::from_str(&t).ok()).unwrap_or_default();
-    all.retain(|o| !new.iter().any(|r| r.bench == o.bench && r.corner == o.corner));
+    all.retain(|o| !new.iter().any(|r| r.bench == o.bench && r.corner == o.corner && r.gain == o.gain && r.rsrc == o.rsrc));
     all.extend(new);
     all.sort_by(|x, y| (&x.bench, &x.corner, x.key.as_str()).cmp(&(&y.bench, &y.corner, y.key.as_str())).then(x.gain.total_cmp(&y.gain)));
     write_atomic(&rp, &serde_json::to_string_pretty(&all).unwrap())?;
@@ -294,8 +359,10 @@ fn startup_figure(job: &Job, prefix: &Path) -> Result<Record, String> {
         }
     }
     let tstop = last[0];
-    // Still moving in the last tenth of the run: the final value is not final; report no figure.
-    let value = if t_set > 0.9 * tstop { None } else { Some(t_set * 1e3) };
+    // Still moving in the last tenth of the run, or settled into a wrong state (outputs apart by more than the
+    // offset budget, or their common mode away from vref): no figure, the row fails.
+    let wrong = (fp - fn_).abs() > 0.05 || ((fp + fn_) / 2.0 - last[5]).abs() > 0.05;
+    let value = if t_set > 0.9 * tstop || wrong { None } else { Some(t_set * 1e3) };
     Ok(Record { bench: "startup".into(), corner: job.label.clone(), gain: job.combos[0].0, rsrc: job.combos[0].1, key: "t_settle_ms".into(), value })
 }
 
@@ -323,6 +390,9 @@ pub fn check(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
     let base = run_dir(a, kit, d);
     write_atomic(&base.join("verdicts.json"), &serde_json::to_string_pretty(&vs).unwrap())?;
     let pass = vs.iter().all(|v| v.pass);
+    if let Some(kf) = &a.known_fails {
+        return known_fails(kf, kit, d, &vs);
+    }
     if let Some(row) = &a.expect_fail {
         // A planted fault is caught only when its row was measured and failed; "not measured" catches nothing.
         let hit: Vec<_> = vs.iter().filter(|v| &v.row == row && v.value.is_some() && !v.pass).collect();
@@ -355,7 +425,8 @@ fn plots(base: &Path, img: &Path, kit: KitId, d: &Design) -> Result<String, Stri
     let mut md = String::from("\n");
     let mut bode = vec![];
     for g in &d.gains {
-        let p = typ.join(format!("ac.bode_{}.dat", combo_tag(*g, 0.0)));
+        let t = combo_tag(*g, 0.0);
+        let p = typ.join(format!("ac_{t}.bode_{t}.dat"));
         if let Ok(t) = std::fs::read_to_string(&p) {
             bode.push(svg::Series { label: format!("gain {g}"), pts: svg::read_wrdata(&t, 0) });
         }
@@ -369,13 +440,52 @@ fn plots(base: &Path, img: &Path, kit: KitId, d: &Design) -> Result<String, Stri
     if !bode.is_empty() {
         emit("bode", "Bode, every gain, typ", svg::plot(&format!("{kit} {}: differential gain, typ", d.name), "frequency (Hz)", "gain (dB)", true, &bode))?;
     }
-    if let Ok(t) = std::fs::read_to_string(typ.join(format!("noise.noise_{}.dat", combo_tag(7.2, 0.0)))) {
+    if let Ok(t) = std::fs::read_to_string(typ.join(format!("noise_{t}.noise_{t}.dat", t = combo_tag(7.2, 0.0)))) {
         let pts = svg::read_wrdata(&t, 0).into_iter().map(|(f, v)| (f, v * 1e9)).collect();
         emit("noise", "input-referred noise density, gain 7.2, typ", svg::plot(&format!("{kit} {}: input noise, gain 7.2, typ", d.name), "frequency (Hz)", "nV/rtHz", true, &[svg::Series { label: "input".into(), pts }]))?;
     }
-    if let Ok(t) = std::fs::read_to_string(typ.join("thd.spec.dat")) {
+    if let Ok(t) = std::fs::read_to_string(typ.join(format!("thd_{}.spec.dat", combo_tag(7.2, 0.0)))) {
         let pts = svg::read_wrdata(&t, 0).into_iter().filter(|p| p.0 > 0.0 && p.0 <= 20e3).collect();
         emit("spectrum", "output spectrum, 80 mV 1 kHz, gain 7.2, typ", svg::plot(&format!("{kit} {}: output spectrum 80 mV 1 kHz", d.name), "frequency (Hz)", "dBV", false, &[svg::Series { label: "vod".into(), pts }]))?;
     }
     Ok(md)
+}
+
+/// Compare the failing rows with the list of known failures (`kit design row corner  # reason` per line): every
+/// failure must be listed and every listed failure must still fail, so the list can neither hide a new failure
+/// nor outlive a fix.
+fn known_fails(path: &Path, kit: KitId, d: &Design, vs: &[ciliafront_check::Verdict]) -> Result<bool, String> {
+    let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
+    let mut listed = vec![];
+    for (i, line) in text.lines().enumerate() {
+        let body = line.split('#').next().unwrap().trim();
+        if body.is_empty() {
+            continue;
+        }
+        let f: Vec<&str> = body.split_whitespace().collect();
+        if f.len() != 4 || !line.contains('#') {
+            return Err(format!("{}:{}: want `kit design row corner  # reason`", path.display(), i + 1));
+        }
+        if f[0] == kit.name() && f[1] == d.name {
+            listed.push((f[2].to_string(), f[3].to_string()));
+        }
+    }
+    let mut ok = true;
+    for v in vs.iter().filter(|v| !v.pass) {
+        if listed.iter().any(|(r, c)| *r == v.row && *c == v.corner) {
+            println!("KNOWN FAIL {kit} {} {} {}: {} {}", d.name, v.row, v.corner, datasheet::fmt_val(v.value), v.unit);
+        } else {
+            println!("NEW FAIL {kit} {} {} {}: {} {} against {}", d.name, v.row, v.corner, datasheet::fmt_val(v.value), v.unit, v.limit);
+            ok = false;
+        }
+    }
+    for (r, c) in &listed {
+        if let Some(v) = vs.iter().find(|v| &v.row == r && &v.corner == c) {
+            if v.pass {
+                println!("NOW PASSES {kit} {} {r} {c}: remove it from {}", d.name, path.display());
+                ok = false;
+            }
+        }
+    }
+    Ok(ok)
 }

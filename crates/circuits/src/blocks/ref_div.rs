@@ -1,12 +1,12 @@
 //! Divider reference: mid-rail divider, a low-pass that sets its PSRR and noise, two-stage unity-gain buffer.
-//! Variants: `pseudo` filters with a MOS pseudo-resistor and a MIM; `rc_precharge` filters with the divider's own
+//! Variants: `pseudo` filters with a MOS pseudo-resistor and a MIM, bypassed at power-up by a timer; `rc_precharge` filters with the divider's own
 //! resistance and a MIM, precharged at power-up from a low-ohmic divider while `en` is high.
 use crate::design::Ctx;
 use crate::netlist::Subckt;
 
 pub fn cf_ref_div(ctx: &Ctx) -> Subckt {
     let pre = ctx.variant("ref", &["pseudo", "rc_precharge"]) == "rc_precharge";
-    let pins: &[&str] = if pre { &["vdd", "vss", "vref", "nb", "pb", "en", "enb", "vpre"] } else { &["vdd", "vss", "vref", "nb"] };
+    let pins: &[&str] = if pre { &["vdd", "vss", "vref", "nb", "pb", "en", "enb", "vpre"] } else { &["vdd", "vss", "vref", "nb", "pb"] };
     let mut s = Subckt::new("cf_ref_div", pins);
     s.devices.push(ctx.dev("ref.rdiv", "RD1", &["vdd", "vd", "vss"]));
     s.devices.push(ctx.dev("ref.rdiv", "RD2", &["vd", "vss", "vss"]));
@@ -22,6 +22,13 @@ pub fn cf_ref_div(ctx: &Ctx) -> Subckt {
     } else {
         // pseudo-resistor (Vsg = 0, sub-threshold, ~1e10-1e12 ohm) with the MIM: the pole that gives PSRR and low noise
         s.devices.push(ctx.dev("ref.pseudo", "MPR", &["vf", "vd", "vd", "vd"]));
+        // power-on bypass: a few nA from pb charge CPOR; while pc is low a TG shorts the pseudo-resistor
+        s.devices.push(ctx.dev("ref.por_src", "MPC", &["pc", "pb", "vdd", "vdd"]));
+        s.devices.push(ctx.dev("ref.por_cap", "CPOR", &["pc", "vss"]));
+        s.devices.push(ctx.dev("ref.por_invn", "MPI1", &["en", "pc", "vss", "vss"]));
+        s.devices.push(ctx.dev("ref.por_invp", "MPI2", &["en", "pc", "vdd", "vdd"]));
+        s.devices.push(ctx.dev("ref.byp_n", "MSWN", &["vf", "en", "vd", "vss"]));
+        s.devices.push(ctx.dev("ref.byp_p", "MSWP", &["vf", "pc", "vd", "vdd"]));
         s.devices.push(ctx.dev("ref.cfilt", "CF", &["vf", "vss"]));
     }
     s.devices.push(ctx.dev("ref.in", "MB1", &["bx", "vref", "bt", "vss"]));
