@@ -1,8 +1,8 @@
 * thd: 80 mV peak, 1 kHz, single-ended, THD of the differential output over harmonics 2-9
 * The coupling capacitor is 1 mF here (ideal, in the bench) so that the high-pass start transient (A*fc/f) is
 * below 2 uV and cannot leak into the harmonics; the op point pre-charges it.
-*@param TSTOP 6m 4m
-*@param TMAX 2u 4u
+*@param TSTOP 4m 2m
+*@param TMAX 2u 5u
 VDD vdd 0 {{VDD}}
 Vg0 g0 0 {{G0}}
 Vg1 g1 0 {{G1}}
@@ -16,7 +16,8 @@ Clb outn 0 1p
 * a hint for the operating point only (the ff corner of a high-gain loop may not converge from zero)
 .nodeset v(vref)={{VMID}} v(outp)={{VMID}} v(outn)={{VMID}} v(in)={{VMID}}
 Xdut vdd 0 in outp outn vref g0 g1 g2 g3 {{TOP}}
-.options reltol=1e-5 abstol=1e-13 vntol=1e-8
+* reltol 1e-4: THD near 0.05 % needs 10x the default accuracy; 1e-5 costs 10x the run time for < 0.005 % change
+.options reltol=1e-4 abstol=1e-13 vntol=1e-8
 .control
 set nfreqs=9
 set fourgridsize=1024
