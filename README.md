@@ -30,6 +30,27 @@ make test     # cargo tests, short benches at every corner, fixed-seed Monte Car
 | `docs/` | hand analysis, datasheets, reports |
 | `tests/cases/` | inputs the project writes itself (planted-fault overlays, sign-off test layouts, the spec lock) |
 
+## How the benches and the checker work
+
+`ciliafront sim` writes one ngspice deck per bench, corner and gain setting (model lines of the corner composed from
+the kit's own libraries, the generated netlist, the bench from `benches/`), runs them in parallel with a progress
+line each, and merges the `RESULT` lines into `build/<kit>/<design>/results.json`. The start-up bench runs first at
+each corner; its final state (a supply ramp from 0 V) is the operating-point guess of every other bench there, so
+the benches see the DC state the chip powers up into, not one the solver happens to find. `ciliafront check` holds
+every figure against `spec/preamp.toml` at every corner run (always typ, slow, fast), prints the table with the
+brief's figure and the margin, writes `verdicts.json` and the datasheet section, and exits non-zero on any failure.
+
+CI runs the short forms at typ/slow/fast plus the fixed-seed mismatch Monte Carlo (`make sim-short check-short`).
+Rows that fail today are listed, with the reason, in `tests/cases/known-fails.txt`; CI fails on any failure not
+listed there and on any listed row that passes again, so the list tracks the datasheet exactly. `make check` itself
+exits non-zero while any row fails.
+
+Planted faults (`tests/cases/faults/*.toml`, overlays on a design) must make their row fail: the gain switches
+shrunk to minimum width fail THD; one feedback resistor mis-sized on one side fails the gain row. It cannot fail the
+offset row in this topology: the AC-coupled signal side carries no DC current and the reference side only scales
+the output-CM error (docs/hand-analysis.md sec. 6, P6; simulated: +-20 % on any one resistor moves the offset by
+< 0.1 mV on both kits).
+
 ## Make targets
 
 `views` (GDS + LEF into build/), `netlists`, `sim`, `check`, `faults`, `test`, `test-layout`, `test-signoff`.
