@@ -257,6 +257,11 @@ pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, Str
     let mut jobs = jobs;
     jobs.sort_by_key(|j| j.bench == "startup");
     let startups = Arc::new((Mutex::new(jobs.iter().filter(|j| j.bench == "startup").count()), std::sync::Condvar::new()));
+    // Each run folder gets its .spiceinit once, before any run starts: a run reading a half-written one would
+    // miss `ngbehavior=hsa` and mis-bin the sky130 models.
+    for label in jobs.iter().map(|j| j.label.clone()).collect::<BTreeSet<_>>() {
+        write_atomic(&base.join(&label).join(".spiceinit"), &kit.kit().spiceinit(&pdk_root()))?;
+    }
     let queue = Arc::new(Mutex::new(jobs.into_iter().enumerate().collect::<Vec<_>>()));
     let recs = Arc::new(Mutex::new(Vec::<Record>::new()));
     let errs = Arc::new(Mutex::new(Vec::<String>::new()));
@@ -279,8 +284,6 @@ pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, Str
                 let dir = base.join(&job.label);
                 let t = Instant::now();
                 let r = (|| -> Result<Vec<Record>, String> {
-                    std::fs::create_dir_all(&dir).map_err(|e| format!("{}: {e}", dir.display()))?;
-                    std::fs::write(dir.join(".spiceinit"), kit.kit().spiceinit(&pdk_root())).map_err(|e| e.to_string())?;
                     let name = format!("{}.cir", job.tag());
                     let prefix = dir.join(job.tag()).canonicalize().unwrap_or(dir.join(job.tag()));
                     let guess = if job.bench == "startup" { String::new() } else { powerup_nodeset(&base.join(job.corner.name)) };
