@@ -1,0 +1,33 @@
+# Design-closure findings, session 1 (rf_div on SG13G2)
+
+Measured with the generator's own benches (short forms, typ/slow/fast) on a copy of `designs/rf_div.toml`; not
+landed as the design because it still fails 15 of 67 row-corner checks (main's sizing: 19) and there was no time to
+re-run CI with it. Sizing changes against main (`[sg13g2.dev]`):
+
+```
+"ota.in" = { kind = "nmos", w = 20, l = 20, nf = 40, m = 1 }
+"por.src" = { kind = "pmos", w = 0.15, l = 120, nf = 1, m = 1 }
+"por.cap" = { kind = "mim", w = 50, l = 50, m = 3 }
+"por.inv1p" = { kind = "pmos", w = 4, l = 0.13, nf = 1, m = 1 }
+"por.inv1n" = { kind = "nmos", w = 2, l = 0.13, nf = 1, m = 1 }
+"pre.swp" = { kind = "pmos", w = 40, l = 0.13, nf = 8, m = 1 }
+"pre.swn" = { kind = "nmos", w = 20, l = 0.13, nf = 4, m = 1 }
+"ref.cc" = { kind = "mim", w = 40, l = 40, m = 10 }
+"ota.in" = { kind = "nmos", w = 20, l = 20, nf = 40, m = 1 }
+```
+
+Findings:
+- main's reference buffer oscillates (0.15-0.95 V on vref within 50 us) when started from its operating point at typ,
+  gain 7.2; with vref forced by an ideal source the preamp is stable; `ref.cc` m=10 (about 24 pF Miller) stops it.
+  The AC benches cannot see this; the THD transient does (13 % at typ on main, 0.057 % with the fix).
+- the power-on pulse (about 0.8 ms) is shorter than the 2 uF input precharge needs (tau about 1 ms): longer timer
+  (`por.src` l=120, `por.cap` m=3) and stiffer first inverter; then start-up settles in 7.9 ms (typ), 9.9 ms (slow).
+- `ota.in` at L=20 um brings gains 3.6/7.2 to the limit (7.0555 at typ against 7.056): loop gain is the limit;
+  a stage-1 cascode or gain boost is needed for margin.
+- PSRR (6 dB) and vref noise (2.26 uVrms) cannot both be met by sizes: the filter node is not precharged, so
+  start-up caps the filter at a pole of tens of Hz; a Hz-level pole needs the filter node precharged during power-up
+  (a topology change in `ref_div.rs`) and an input device whose gate leakage the GOhm filter tolerates (measured at
+  the buffer's bias: 1.2 pA per 160 um^2 at tt, 19-107 pA at ff/60 C; PMOS no better; sg13_hv_nmos has no gate
+  current in the model).
+- a stuck DC state at gain 28.8 (typ) appears with the longer input pair: the benches start every gain from the
+  gain-7.2 start-up state; a start-up state per gain setting is the next bench change.
