@@ -12,7 +12,9 @@ make test     # cargo tests, short benches at every corner, fixed-seed Monte Car
 ```
 
 `.ci/run` calls `make test`. Needs the `chip` machine image (ngspice, Magic, Netgen, KLayout, both kits under
-`$PDK_ROOT`, Rust); `tools/install-deps.sh` checks them. Measured CI time: see the latest closing note.
+`$PDK_ROOT`, Rust); `tools/install-deps.sh` checks them. Measured on this machine (8 cores at load 40-50 from
+other jobs): short benches 2 min 18 s (SKY130) and 11 min (SG13G2), cargo tests + planted faults + device sign-off
+sweep + sign-off tests 7 min 42 s; expected 40-50 min on 2 idle cores.
 
 ## Layout of the tree
 
