@@ -12,9 +12,8 @@ make test     # cargo tests, short benches at every corner, fixed-seed Monte Car
 ```
 
 `.ci/run` calls `make test`. Needs the `chip` machine image (ngspice, Magic, Netgen, KLayout, both kits under
-`$PDK_ROOT`, Rust); `tools/install-deps.sh` checks them. Measured on this machine (8 cores at load 40-50 from
-other jobs): short benches 2 min 18 s (SKY130) and 11 min (SG13G2), cargo tests + planted faults + device sign-off
-sweep + sign-off tests 7 min 42 s; expected 40-50 min on 2 idle cores.
+`$PDK_ROOT`, Rust); `tools/install-deps.sh` checks them. Measured: `.ci/run` on a fresh clone took 827 s
+(13.8 min) on this 8-core machine; the SG13G2 THD transients dominate; expect 35-45 min on 2 cores.
 
 ## Layout of the tree
 
