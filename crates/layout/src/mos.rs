@@ -8,7 +8,7 @@ use crate::cell::{Cell, Rect};
 use crate::netlist::NetlistFragment;
 use crate::util::{cont_to_m1, m1_strip_w_for_via, tap_ring, via1_in};
 use crate::LayoutError;
-use ciliafront_kits::rules::{for_kit, LayerKey as L, Role as R};
+use ciliafront_kits::rules::{for_kit, KitRules, LayerKey as L, Role as R};
 use ciliafront_kits::{fmt_um, DevKind, Kit, KitId};
 
 const FILE: &str = "crates/layout/src/mos.rs";
@@ -266,25 +266,7 @@ pub fn mos(kit: &Kit, p: &MosParams) -> Result<(Cell, NetlistFragment), LayoutEr
 
     // implants and wells around the device
     let ie = k.r(R::ImpEncActive)?;
-    let dev_imp = if p.kind.is_p() {
-        // p implant covers the gates with their own enclosure where the kit asks for one
-        let e = if k.has(R::ImpEncGate) { ie.max(k.r(R::ImpEncGate)?) } else { ie };
-        let r = diff.grow(e);
-        c.add(L::Pimp, r);
-        Some(r)
-    } else if k.kit == KitId::Sky130 {
-        let r = diff.grow(ie);
-        c.add(L::Nimp, r);
-        Some(r)
-    } else {
-        None
-    };
-    if p.kind.is_lvt() {
-        if !k.has_layer(L::Lvt) {
-            return Err(err("kind", format!("kit {} draws no low-Vt layer", kit.id.name())));
-        }
-        c.add(L::Lvt, diff.grow(k.r(R::LvtEncGate)?));
-    }
+    let dev_imp = implants(&mut c, k, p.kind, diff)?;
 
     // tap ring
     let dev_bb = c
@@ -322,4 +304,30 @@ pub fn mos(kit: &Kit, p: &MosParams) -> Result<(Cell, NetlistFragment), LayoutEr
         KitId::Sg13g2 => format!("XM1 D G S B {} w={} l={} ng={} m=1", model.subckt, kit.len(wt), kit.len(l), nf),
     };
     Ok((c, NetlistFragment { pins: vec!["D".into(), "G".into(), "S".into(), "B".into()], cards: vec![card] }))
+}
+
+/// Implants (and the low-Vt layer) around a device's active area; shared by the single device and the pair.
+/// Returns the implant rectangle drawn, if the kit draws one for this polarity.
+pub(crate) fn implants(c: &mut Cell, k: &KitRules, kind: MosKind, diff: Rect) -> Result<Option<Rect>, LayoutError> {
+    let ie = k.r(R::ImpEncActive)?;
+    let dev_imp = if kind.is_p() {
+        // p implant covers the gates with their own enclosure where the kit asks for one
+        let e = if k.has(R::ImpEncGate) { ie.max(k.r(R::ImpEncGate)?) } else { ie };
+        let r = diff.grow(e);
+        c.add(L::Pimp, r);
+        Some(r)
+    } else if k.kit == KitId::Sky130 {
+        let r = diff.grow(ie);
+        c.add(L::Nimp, r);
+        Some(r)
+    } else {
+        None
+    };
+    if kind.is_lvt() {
+        if !k.has_layer(L::Lvt) {
+            return Err(err("kind", format!("kit {} draws no low-Vt layer", k.kit.name())));
+        }
+        c.add(L::Lvt, diff.grow(k.r(R::LvtEncGate)?));
+    }
+    Ok(dev_imp)
 }

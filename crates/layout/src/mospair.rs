@@ -189,24 +189,7 @@ pub fn mos_pair(kit: &Kit, p: &PairParams) -> Result<(Cell, NetlistFragment), La
         }
     }
     let ie = k.r(R::ImpEncActive)?;
-    let dev_imp = if p.kind.is_p() {
-        let e = if k.has(R::ImpEncGate) { ie.max(k.r(R::ImpEncGate)?) } else { ie };
-        let r = diff.grow(e);
-        c.add(L::Pimp, r);
-        Some(r)
-    } else if kit.id == KitId::Sky130 {
-        let r = diff.grow(ie);
-        c.add(L::Nimp, r);
-        Some(r)
-    } else {
-        None
-    };
-    if p.kind.is_lvt() {
-        if !k.has_layer(L::Lvt) {
-            return Err(err("kind", format!("kit {} draws no low-Vt layer", kit.id.name())));
-        }
-        c.add(L::Lvt, diff.grow(k.r(R::LvtEncGate)?));
-    }
+    let dev_imp = crate::mos::implants(&mut c, k, p.kind, diff)?;
     let dev_bb = c.bbox_of(&[L::Active, L::Poly, L::Li, L::Met1, L::Met2, L::Cont]).ok_or_else(|| err("w_nm", "empty"))?;
     let mut gap = k.r(R::TapActiveSpace)?.max(m1s).max(k.r(R::PolyActiveSpace)?).max(2 * ie + k.grid);
     if k.has(R::LiSpace) {
