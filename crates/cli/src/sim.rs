@@ -34,7 +34,19 @@ fn combo_tag(gain: f64, rsrc: f64) -> String {
     format!("g{gain}_r{rsrc}")
 }
 
+/// The benches of `benches/` in run order after start-up; a row may also name any other `benches/<name>.spice`.
 const BENCHES: [&str; 7] = ["op", "ac", "noise", "thd", "offset", "psrr", "startup"];
+
+/// Every bench a row names, known ones first: the CLI runs what `benches/` holds, no list to keep in step.
+fn bench_names(spec: &Spec) -> Vec<String> {
+    let mut v: Vec<String> = BENCHES.iter().map(|s| s.to_string()).collect();
+    for r in &spec.rows {
+        if r.bench != "corners" && !v.contains(&r.bench) {
+            v.push(r.bench.clone());
+        }
+    }
+    v
+}
 /// No single bench may hang a run: a bench over its time is stopped and its rows fail as "not measured".
 const JOB_TIMEOUT: Duration = Duration::from_secs(1200);
 /// The short forms (CI, 2 cores) get less.
@@ -52,7 +64,11 @@ fn plan(spec: &Spec, d: &Design, kit: KitId, a: &Args) -> Result<Vec<Job>, Strin
         if r.bench == "corners" {
             continue;
         }
-        if !BENCHES.contains(&r.bench.as_str()) {
+        // rows of one reference only (e.g. the bandgap's temperature coefficient) run only for designs with it
+        if !r.only_for.is_empty() && !r.only_for.iter().any(|x| x == reference_name(d)) {
+            continue;
+        }
+        if !Path::new("benches").join(format!("{}.spice", r.bench)).is_file() {
             return Err(format!("{}: row `{}`: field `bench`: no bench `{}` in benches/", a.spec.display(), r.id, r.bench));
         }
         let gains: Vec<f64> = match &r.gain {
@@ -72,7 +88,8 @@ fn plan(spec: &Spec, d: &Design, kit: KitId, a: &Args) -> Result<Vec<Job>, Strin
         if a.corner != "all" && !a.corner.split(',').any(|x| x == c.name) {
             continue;
         }
-        for b in BENCHES {
+        for b in bench_names(spec) {
+            let b = b.as_str();
             if a.bench != "all" && !a.bench.split(',').any(|x| x == b) {
                 continue;
             }
@@ -98,6 +115,14 @@ fn plan(spec: &Spec, d: &Design, kit: KitId, a: &Args) -> Result<Vec<Job>, Strin
         return Err(format!("nothing to run for --corner {} --bench {}", a.corner, a.bench));
     }
     Ok(jobs)
+}
+
+/// The reference's name as the table's `only_for` lists it.
+pub fn reference_name(d: &Design) -> &'static str {
+    match d.reference {
+        ciliafront_circuits::design::Reference::Div => "div",
+        ciliafront_circuits::design::Reference::Bgr => "bgr",
+    }
 }
 
 /// Fill a bench template: `{{NAME}}` placeholders and the `*@param NAME full short` defaults.
@@ -386,10 +411,7 @@ pub fn check(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
         .filter(|c| ["typ", "slow", "fast"].contains(&c.name) || recs.iter().any(|r| r.corner == c.name))
         .map(|c| (c.name.to_string(), c.vdd, c.temp_c))
         .collect();
-    let reference = match d.reference {
-        ciliafront_circuits::design::Reference::Div => "div",
-        ciliafront_circuits::design::Reference::Bgr => "bgr",
-    };
+    let reference = reference_name(d);
     let vs = evaluate(&spec, &recs, reference, &corners);
     let title = format!("{kit} {} ({})", d.name, a.tag.clone().unwrap_or_else(|| "design".into()));
     print!("{}", datasheet::text_table(&title, &vs));

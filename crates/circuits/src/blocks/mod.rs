@@ -1,7 +1,9 @@
 //! Block builders: one typed description per block; sizes come from the parameter set, topology from here.
 pub mod bias;
 pub mod parts;
+pub mod preamp_cfia;
 pub mod preamp_rf;
+pub mod ref_bgr;
 pub mod ref_div;
 
 use crate::design::{Design, DesignError, Preamp, Reference};
@@ -18,17 +20,11 @@ pub fn build(d: &Design, kit: KitId) -> Result<Library, DesignError> {
     let bias = bias::cf_bias(&ctx);
     let reference = match d.reference {
         Reference::Div => ref_div::cf_ref_div(&ctx),
-        Reference::Bgr => {
-            ctx.fail("design.reference", "the bandgap reference is not in the generator yet".into());
-            Subckt::new("cf_ref_bgr", &["vdd", "vss", "vref", "nb"])
-        }
+        Reference::Bgr => ref_bgr::cf_ref_bgr(&ctx),
     };
     let pre = match d.preamp {
         Preamp::Rf => preamp_rf::cf_preamp_rf(&ctx),
-        Preamp::Cfia => {
-            ctx.fail("design.preamp", "the CFIA is not in the generator yet".into());
-            Subckt::new("cf_preamp_cfia", &["vdd", "vss", "in", "vref", "outp", "outn", "g0", "g1", "g2", "g3", "nb"])
-        }
+        Preamp::Cfia => preamp_cfia::cf_preamp_cfia(&ctx),
     };
     let mut top = Subckt::new(&format!("cf_top_{}", d.name), &TOP_PINS);
     // children connect by pin name: every pin of a block is the top-level net of the same name
