@@ -2,7 +2,8 @@
 //! on the output side, a two-stage Miller OTA with an NMOS input pair, CMFB to vref, output series resistors that
 //! make the anti-alias pole with the output MIM outside the loop.
 //! Variants of the OTA's common-mode control:
-//! - `cmfb_loads`: the CMFB amplifier drives the first-stage PMOS loads (SKY130 design);
+//! - `cmfb_loads`: the CMFB amplifier drives the first-stage PMOS loads; the input node is precharged to vref at
+//!   power-up (SKY130 design);
 //! - `cmfb_sinks`: the first stage holds its own CM with resistor-averaged loads, and the CMFB amplifier drives the
 //!   second-stage sinks; the input node is precharged to mid-rail at power-up (SG13G2 design).
 use super::parts::{gain_network, inverter, res_string};
@@ -12,8 +13,9 @@ use crate::netlist::Subckt;
 pub fn cf_preamp_rf(ctx: &Ctx) -> Subckt {
     let sinks = ctx.variant("preamp", &["cmfb_loads", "cmfb_sinks"]) == "cmfb_sinks";
     let mut pins = vec!["vdd", "vss", "in", "vref", "outp", "outn", "g0", "g1", "g2", "g3", "nb"];
+    pins.extend(["en", "enb"]);
     if sinks {
-        pins.extend(["en", "enb", "vpre"]);
+        pins.push("vpre");
     }
     let mut s = Subckt::new("cf_preamp_rf", &pins);
     let sel = [("g0", "gb0"), ("g1", "gb1"), ("g2", "gb2"), ("g3", "gb3")];
@@ -77,6 +79,9 @@ pub fn cf_preamp_rf(ctx: &Ctx) -> Subckt {
         s.devices.push(ctx.dev("cmfb.in", "MC2", &["vcmfb", "cms", "ct", "vss"]));
         s.devices.push(ctx.dev("cmfb.load", "MC3", &["cx", "cx", "vdd", "vdd"]));
         s.devices.push(ctx.dev("cmfb.load", "MC4", &["vcmfb", "vcmfb", "vdd", "vdd"]));
+        // power-up precharge of the AC-coupled input node to vref (the coupling cap would take R1+R2 x 2 uF = 150 ms)
+        s.devices.push(ctx.dev("pre.inn", "MPCN", &["in", "en", "vref", "vss"]));
+        s.devices.push(ctx.dev("pre.inp", "MPCP", &["in", "enb", "vref", "vdd"]));
     }
     // output series resistors: with the output MIM they form an anti-alias pole outside the loop
     let n = ctx.count("rout_units", 1, 100);

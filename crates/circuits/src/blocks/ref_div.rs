@@ -6,7 +6,8 @@ use crate::netlist::Subckt;
 
 pub fn cf_ref_div(ctx: &Ctx) -> Subckt {
     let pre = ctx.variant("ref", &["pseudo", "rc_precharge"]) == "rc_precharge";
-    let pins: &[&str] = if pre { &["vdd", "vss", "vref", "nb", "pb", "en", "enb", "vpre"] } else { &["vdd", "vss", "vref", "nb", "pb"] };
+    // pseudo: the timer's en/enb also drive the preamp's input precharge
+    let pins: &[&str] = if pre { &["vdd", "vss", "vref", "nb", "pb", "en", "enb", "vpre"] } else { &["vdd", "vss", "vref", "nb", "pb", "en", "enb"] };
     let mut s = Subckt::new("cf_ref_div", pins);
     s.devices.push(ctx.dev("ref.rdiv", "RD1", &["vdd", "vd", "vss"]));
     s.devices.push(ctx.dev("ref.rdiv", "RD2", &["vd", "vss", "vss"]));
@@ -28,7 +29,10 @@ pub fn cf_ref_div(ctx: &Ctx) -> Subckt {
         s.devices.push(ctx.dev("ref.por_invn", "MPI1", &["en", "pc", "vss", "vss"]));
         s.devices.push(ctx.dev("ref.por_invp", "MPI2", &["en", "pc", "vdd", "vdd"]));
         s.devices.push(ctx.dev("ref.byp_n", "MSWN", &["vf", "en", "vd", "vss"]));
-        s.devices.push(ctx.dev("ref.byp_p", "MSWP", &["vf", "pc", "vd", "vdd"]));
+        s.devices.push(ctx.dev("ref.byp_p", "MSWP", &["vf", "enb", "vd", "vdd"]));
+        // second inverter: a sharp enb for the bypass and the preamp's precharge (pc itself ramps slowly)
+        s.devices.push(ctx.dev("ref.por_invn", "MPI3", &["enb", "en", "vss", "vss"]));
+        s.devices.push(ctx.dev("ref.por_invp", "MPI4", &["enb", "en", "vdd", "vdd"]));
         s.devices.push(ctx.dev("ref.cfilt", "CF", &["vf", "vss"]));
     }
     s.devices.push(ctx.dev("ref.in", "MB1", &["bx", "vref", "bt", "vss"]));
@@ -38,12 +42,11 @@ pub fn cf_ref_div(ctx: &Ctx) -> Subckt {
     s.devices.push(ctx.dev("ref.tail", "MBT", &["bt", "nb", "vss", "vss"]));
     s.devices.push(ctx.dev("ref.out", "MB5", &["vref", "o1r", "vdd", "vdd"]));
     s.devices.push(ctx.dev("ref.sink", "MB6", &["vref", "nb", "vss", "vss"]));
-    if pre {
-        // Miller compensation with a nulling resistor
-        s.devices.push(ctx.dev("ref.rz", "RBZ", &["o1r", "bz", "vss"]));
-        s.devices.push(ctx.dev("ref.cc", "CCR", &["bz", "vref"]));
-    } else {
-        s.devices.push(ctx.dev("ref.cc", "CCR", &["vref", "o1r"]));
+    // Miller compensation with a nulling resistor: the zero it moves into the left half-plane keeps the buffer
+    // stable with the tens of pF of gates on vref (without it, SKY130 rang at 1.2 MHz once the signal moved vref)
+    s.devices.push(ctx.dev("ref.rz", "RBZ", &["o1r", "bz", "vss"]));
+    s.devices.push(ctx.dev("ref.cc", "CCR", &["bz", "vref"]));
+    if !pre {
         s.devices.push(ctx.dev("ref.cout", "CV", &["vref", "vss"]));
     }
     s
