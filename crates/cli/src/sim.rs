@@ -93,7 +93,16 @@ fn plan(spec: &Spec, d: &Design, kit: KitId, a: &Args) -> Result<Vec<Job>, Strin
             if a.bench != "all" && !a.bench.split(',').any(|x| x == b) {
                 continue;
             }
-            let combos: Vec<(f64, f64)> = want.iter().filter(|w| w.0 == b).map(|w| (w.1.parse().unwrap(), w.2.parse().unwrap())).collect();
+            let mut combos: Vec<(f64, f64)> = want.iter().filter(|w| w.0 == b).map(|w| (w.1.parse().unwrap(), w.2.parse().unwrap())).collect();
+            if b == "startup" && !combos.is_empty() {
+                // one start-up per gain any bench runs: each run starts from the state the chip powers up into at
+                // its own gain (a high-impedance node can hold another DC state at another gain)
+                let mut gs: Vec<f64> = want.iter().filter(|w| w.0 != "startup" && (a.bench == "all" || a.bench.split(',').any(|x| x == w.0))).map(|w| w.1.parse().unwrap()).collect();
+                gs.extend(combos.iter().map(|c| c.0));
+                gs.sort_by(f64::total_cmp);
+                gs.dedup();
+                combos = gs.into_iter().map(|g| (g, 0.0)).collect();
+            }
             if combos.is_empty() {
                 continue;
             }
@@ -166,12 +175,10 @@ fn deck(a: &Args, d: &Design, kit: KitId, job: &Job, netlist: &Path, out_prefix:
     ))
 }
 
-/// `.nodeset` lines from the last point of the start-up run at this corner (ngspice ASCII raw file), or nothing.
-fn powerup_nodeset(dir: &Path) -> String {
-    let Ok(rd) = std::fs::read_dir(dir) else { return String::new() };
-    let Some(raw) = rd.filter_map(|e| e.ok()).map(|e| e.path()).find(|p| p.to_string_lossy().ends_with(".final.raw")) else {
-        return String::new();
-    };
+/// `.nodeset` lines from the last point of the start-up run at this corner and gain (ngspice ASCII raw file), or
+/// nothing when that start-up did not run.
+fn powerup_nodeset(dir: &Path, gain: f64) -> String {
+    let raw = dir.join(format!("startup_{}.final.raw", combo_tag(gain, 0.0)));
     let Ok(text) = std::fs::read_to_string(&raw) else { return String::new() };
     let mut names: Vec<(String, bool)> = vec![];
     let mut lines = text.lines();
@@ -311,7 +318,7 @@ pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, Str
                 let r = (|| -> Result<Vec<Record>, String> {
                     let name = format!("{}.cir", job.tag());
                     let prefix = dir.join(job.tag()).canonicalize().unwrap_or(dir.join(job.tag()));
-                    let guess = if job.bench == "startup" { String::new() } else { powerup_nodeset(&base.join(job.corner.name)) };
+                    let guess = if job.bench == "startup" { String::new() } else { powerup_nodeset(&base.join(job.corner.name), job.combos[0].0) };
                     let text = deck(a, d, kit, &job, netlist, &std::path::absolute(&prefix).unwrap_or(prefix.clone()), &guess)?;
                     std::fs::write(dir.join(&name), text).map_err(|e| e.to_string())?;
                     let log = run_ngspice(&dir, &name, &dir.join(format!("{}.log", job.tag())), if a.short { JOB_TIMEOUT_SHORT } else { JOB_TIMEOUT })?;

@@ -5,7 +5,8 @@
 //! - `cmfb_loads`: the CMFB amplifier drives the first-stage PMOS loads; the input node is precharged to vref at
 //!   power-up (SKY130 design);
 //! - `cmfb_sinks`: the first stage holds its own CM with resistor-averaged loads, and the CMFB amplifier drives the
-//!   second-stage sinks; the input node is precharged to mid-rail at power-up (SG13G2 design).
+//!   second-stage sinks (SG13G2 design).
+//! Both precharge the input node to vref while the power-on timer's `en` is high.
 use super::parts::{gain_network, inverter, res_string};
 use crate::design::Ctx;
 use crate::netlist::Subckt;
@@ -14,9 +15,6 @@ pub fn cf_preamp_rf(ctx: &Ctx) -> Subckt {
     let sinks = ctx.variant("preamp", &["cmfb_loads", "cmfb_sinks"]) == "cmfb_sinks";
     let mut pins = vec!["vdd", "vss", "in", "vref", "outp", "outn", "g0", "g1", "g2", "g3", "nb"];
     pins.extend(["en", "enb"]);
-    if sinks {
-        pins.push("vpre");
-    }
     let mut s = Subckt::new("cf_preamp_rf", &pins);
     let sel = [("g0", "gb0"), ("g1", "gb1"), ("g2", "gb2"), ("g3", "gb3")];
     // 1: one tapped R2 chain per side; 0: one R2 leg per gain
@@ -70,19 +68,17 @@ pub fn cf_preamp_rf(ctx: &Ctx) -> Subckt {
         s.devices.push(ctx.dev("cmfb.load", "MC4", &["c2", "c2", "vdd", "vdd"]));
         s.devices.push(ctx.dev("cmfb.load", "MC5", &["cmo", "c1", "vdd", "vdd"]));
         s.devices.push(ctx.dev("cmfb.diode", "MC6", &["cmo", "cmo", "vss", "vss"]));
-        // power-up precharge of the AC-coupled input node to mid-rail
-        s.devices.push(ctx.dev("pre.inn", "MPCN", &["in", "en", "vpre", "vss"]));
-        s.devices.push(ctx.dev("pre.inp", "MPCP", &["in", "enb", "vpre", "vdd"]));
     } else {
         // diode loads; vcmfb sets the stage-1 loads
         s.devices.push(ctx.dev("cmfb.in", "MC1", &["cx", "vref", "ct", "vss"]));
         s.devices.push(ctx.dev("cmfb.in", "MC2", &["vcmfb", "cms", "ct", "vss"]));
         s.devices.push(ctx.dev("cmfb.load", "MC3", &["cx", "cx", "vdd", "vdd"]));
         s.devices.push(ctx.dev("cmfb.load", "MC4", &["vcmfb", "vcmfb", "vdd", "vdd"]));
-        // power-up precharge of the AC-coupled input node to vref (the coupling cap would take R1+R2 x 2 uF = 150 ms)
-        s.devices.push(ctx.dev("pre.inn", "MPCN", &["in", "en", "vref", "vss"]));
-        s.devices.push(ctx.dev("pre.inp", "MPCP", &["in", "enb", "vref", "vdd"]));
     }
+    // power-up precharge of the AC-coupled input node to vref (the coupling cap would take R1+R2 x 2 uF = 150 ms);
+    // to vref and not to a separate divider: a divider whose switches open on the same slow edge drags the input off
+    s.devices.push(ctx.dev("pre.inn", "MPCN", &["in", "en", "vref", "vss"]));
+    s.devices.push(ctx.dev("pre.inp", "MPCP", &["in", "enb", "vref", "vdd"]));
     // output series resistors: with the output MIM they form an anti-alias pole outside the loop
     let n = ctx.count("rout_units", 1, 100);
     res_string(&mut s, ctx, "rout", "ROP", "opi", "outp", n, "vss");

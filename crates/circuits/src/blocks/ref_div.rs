@@ -1,13 +1,14 @@
 //! Divider reference: mid-rail divider, a low-pass that sets its PSRR and noise, two-stage unity-gain buffer.
-//! Variants: `pseudo` filters with a MOS pseudo-resistor and a MIM, bypassed at power-up by a timer; `rc_precharge` filters with the divider's own
-//! resistance and a MIM, precharged at power-up from a low-ohmic divider while `en` is high.
+//! Variants: `pseudo` filters with a MOS pseudo-resistor and a MIM, bypassed at power-up by a timer whose en/enb
+//! also drive the preamp's input precharge; `rc` filters with the divider's own resistance and a MIM (the timer is
+//! in the bias block).
 use crate::design::Ctx;
 use crate::netlist::Subckt;
 
 pub fn cf_ref_div(ctx: &Ctx) -> Subckt {
-    let pre = ctx.variant("ref", &["pseudo", "rc_precharge"]) == "rc_precharge";
+    let pre = ctx.variant("ref", &["pseudo", "rc"]) == "rc";
     // pseudo: the timer's en/enb also drive the preamp's input precharge
-    let pins: &[&str] = if pre { &["vdd", "vss", "vref", "nb", "pb", "en", "enb", "vpre"] } else { &["vdd", "vss", "vref", "nb", "pb", "en", "enb"] };
+    let pins: &[&str] = if pre { &["vdd", "vss", "vref", "nb", "pb"] } else { &["vdd", "vss", "vref", "nb", "pb", "en", "enb"] };
     let mut s = Subckt::new("cf_ref_div", pins);
     s.devices.push(ctx.dev("ref.rdiv", "RD1", &["vdd", "vd", "vss"]));
     s.devices.push(ctx.dev("ref.rdiv", "RD2", &["vd", "vss", "vss"]));
@@ -15,11 +16,6 @@ pub fn cf_ref_div(ctx: &Ctx) -> Subckt {
     let vf = if pre { "vd" } else { "vf" };
     if pre {
         s.devices.push(ctx.dev("ref.cfilt", "CF", &["vd", "vss"]));
-        // precharge divider, switched on only during power-up
-        s.devices.push(ctx.dev("pre.swp", "MPS", &["vdd", "enb", "pt1", "vdd"]));
-        s.devices.push(ctx.dev("pre.rdiv", "RPT", &["pt1", "vpre", "vss"]));
-        s.devices.push(ctx.dev("pre.rdiv", "RPB", &["vpre", "pb1", "vss"]));
-        s.devices.push(ctx.dev("pre.swn", "MNS", &["pb1", "en", "vss", "vss"]));
     } else {
         // pseudo-resistor (Vsg = 0, sub-threshold, ~1e10-1e12 ohm) with the MIM: the pole that gives PSRR and low noise
         s.devices.push(ctx.dev("ref.pseudo", "MPR", &["vf", "vd", "vd", "vd"]));
