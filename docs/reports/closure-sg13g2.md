@@ -31,3 +31,18 @@ Findings:
   current in the model).
 - a stuck DC state at gain 28.8 (typ) appears with the longer input pair: the benches start every gain from the
   gain-7.2 start-up state; a start-up state per gain setting is the next bench change.
+
+## Session 2: landed (100 of 109 row-corner checks pass; PSRR and vref noise open)
+- Closure sizes above landed, with `por.cap` m 5 (the fast corner's pulse was 4.4 ms, short of the 6 tau the input
+  needs) and the input precharge switched to vref, not to a separate precharge divider: that divider's switches opened
+  on the same slow edge as the input switches and dragged the input 9 mV off (65 mV at the output) at release.
+  Start-up 4.2 ms fast, 5.8 ms typ, 11.1 ms slow. The precharge divider is gone (variant `rc`).
+- Gain error was stage 2: open-loop gain 280 = 50 (stage 1) x 5.6 (stage 2, loaded by R1 + R2 = 46 kOhm at gain 3.6);
+  more stage-2 current (`ota.cs` nf 10 -> 13, `ota.sink` m 14 -> 18 so the CMFB keeps its range) gives gain 7.077 typ
+  (margin 0.021), 3.546 typ; Idd 164.4 uA at fast (margin 5.6 uA). The stage-1 averaging resistors were not the limit
+  (`ota.ravg` 1500 -> 8000 um moved gain 7.2 by 0.2 %).
+- Tried and rejected for PSRR / vref noise: a pseudo-resistor filter (bias-timer bypass, 147 pF) with a small
+  buffer input pair (40 um^2) to keep gate leakage low: vref fell to 0.19-0.25 V (leakage into a GOhm node) and
+  the small pair's flicker noise gave 8.4-11.6 uVrms. A thick-oxide (hv) NMOS input pair has no gate current in the
+  model but needs 0.63 V Vgs at 1 uA (ss, -20 C) against a 0.55 V vref at 1.1 V. So on SG13G2 the divider reference
+  cannot meet PSRR (6.0 dB) or vref noise (2.26 uVrms) at this supply; the bandgap (issue 3) is the candidate.

@@ -21,3 +21,16 @@ Measured with the generator's own benches on a copy of `designs/rf_div.toml` and
   0.66-2.24 ms, PSRR 1 kHz >= 52.8 dB, vref noise <= 1.437 uVrms, MC offset 13.2 mV; THD still fails at typ
   (0.153 %) and fast (0.199 %) with a 0.31-0.34 V output DC shift during the run (the reference buffer again):
   its compensation is the next item, with 3.7 uA of current budget left at fast.
+
+## Session 2: landed (all 109 row-corner checks pass, five corners + MC, full forms)
+- Input precharge landed as a block change: `pre.inn`/`pre.inp` switch `in` to vref while `en` is high; `en`/`enb` come
+  from the reference's timer (a second inverter gives a sharp `enb`), `ref.por_cap` m 4 -> 32. Start-up 0.66 ms (fast),
+  1.0 ms (typ), 2.23 ms (slow).
+- THD: the reference buffer rang at 1.2 MHz once the 80 mV signal moved the operating point (closed-loop output
+  impedance peaked at 3.9 kOhm at 1.4-2.5 MHz: about 20 pF of input-pair and CMFB gates on vref against a 20 pF Miller
+  cap). With vref forced by an ideal source THD was 0.008 %, which located it. A nulling resistor in series with the
+  Miller cap (`ref.rz`, xhigh_po 0.35 x 5 um) removed the peak (< 2 kOhm, above 10 MHz): THD 0.0141 % typ, 0.0574 %
+  slow, 0.0278 % fast. Raising the Miller cap alone (x2-x4) did not: 0.36-0.81 %.
+- Offset MC |mean| + 3 sigma fell from 15.2 mV to 11.5 mV with the stable buffer. `ota.load` m 2 -> 3 was tried and
+  rejected (40 mV systematic offset).
+- One start-up run per gain now gives each gain its own operating-point guess.
