@@ -32,7 +32,7 @@ Findings:
 - a stuck DC state at gain 28.8 (typ) appears with the longer input pair: the benches start every gain from the
   gain-7.2 start-up state; a start-up state per gain setting is the next bench change.
 
-## Session 2: landed (100 of 109 row-corner checks pass; PSRR and vref noise open)
+## Session 2: landed (94 of 109 row-corner checks pass at five corners + MC; only PSRR and vref noise fail)
 - Closure sizes above landed, with `por.cap` m 5 (the fast corner's pulse was 4.4 ms, short of the 6 tau the input
   needs) and the input precharge switched to vref, not to a separate precharge divider: that divider's switches opened
   on the same slow edge as the input switches and dragged the input 9 mV off (65 mV at the output) at release.
