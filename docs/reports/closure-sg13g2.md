@@ -46,3 +46,8 @@ Findings:
   the small pair's flicker noise gave 8.4-11.6 uVrms. A thick-oxide (hv) NMOS input pair has no gate current in the
   model but needs 0.63 V Vgs at 1 uA (ss, -20 C) against a 0.55 V vref at 1.1 V. So on SG13G2 the divider reference
   cannot meet PSRR (6.0 dB) or vref noise (2.26 uVrms) at this supply; the bandgap (issue 3) is the candidate.
+- Also tried: a balanced pseudo-resistor filter (a matched pseudo-resistor, AC-coupled by a 73 pF MIM, in the
+  buffer's feedback so both input gates see the same leakage drop). At typ the DC solution had vf = 0.310 V,
+  fb = 0.310 V, vref = 0.198 V: the 48 pA gate current of the 6400 um^2 pair drops about 0.3 V across a 1e11 ohm
+  pseudo-resistor, where the drop depends on the node voltage and no longer cancels. A pseudo-resistor low enough to
+  keep the drop to millivolts (1e8-1e9 ohm) meets the nA gate currents of ff/60 C with 0.2-1 V. Rejected.
