@@ -59,6 +59,9 @@ pub fn cf_preamp_cfia(ctx: &Ctx) -> Subckt {
     let navg = ctx.count("ravg_units", 1, 100);
     res_string(&mut s, ctx, "cfia.ravg", "RXA", "xa", "vcx", navg, "vss");
     res_string(&mut s, ctx, "cfia.ravg", "RXB", "xb", "vcx", navg, "vss");
+    // capacitors across the averaging resistors: at high frequency the loads are diodes for the common mode
+    s.devices.push(ctx.dev("cfia.cavg", "CXA", &["xa", "vcx"]));
+    s.devices.push(ctx.dev("cfia.cavg", "CXB", &["xb", "vcx"]));
 
     // output stage
     s.devices.push(ctx.dev("cfia.out", "MOA", &["opi", "xa", "vdd", "vdd"]));
@@ -112,6 +115,17 @@ pub fn cf_preamp_cfia(ctx: &Ctx) -> Subckt {
     let nout = ctx.count("rout_units", 1, 200);
     res_string(&mut s, ctx, "cfia.rout", "ROP", "opi", "outp", nout, "vss");
     res_string(&mut s, ctx, "cfia.rout", "RON", "oni", "outn", nout, "vss");
+
+    // load on the reference pin: a series R-C to ground gives the reference buffer the resistive load at high
+    // frequency that a gate-only load lacks (without it the divider reference's buffer oscillates, see cfia.md)
+    let nsn = ctx.count("snub_units", 1, 100);
+    res_string(&mut s, ctx, "cfia.snub.r", "RSN", "vref", "vsn", nsn, "vss");
+    // the capacitor may be a MIM or a MOS gate (gate on vsn, which sits at vref)
+    if ctx.kind("cfia.snub.c").is_some_and(|k| k.is_mos()) {
+        s.devices.push(ctx.dev("cfia.snub.c", "MSN", &["vss", "vsn", "vss", "vss"]));
+    } else {
+        s.devices.push(ctx.dev("cfia.snub.c", "CSN", &["vsn", "vss"]));
+    }
 
     // input bias and power-up precharge of the AC-coupled input
     let nb_units = ctx.count("rb_units", 1, 200);
