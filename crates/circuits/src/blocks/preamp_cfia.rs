@@ -139,7 +139,11 @@ pub fn cf_preamp_cfia(ctx: &Ctx) -> Subckt {
         let b = if i + 1 == nst { "por".to_string() } else { format!("ps{}", i + 1) };
         s.devices.push(ctx.dev("cfia.por.src", &format!("MPS{i}"), &[&b, "pb", &a, "vdd"]));
     }
-    s.devices.push(ctx.dev("cfia.por.cap", "MPCAP", &["vss", "por", "vss", "vss"]));
+    if ctx.kind("cfia.por.cap").is_some_and(|k| k.is_mos()) {
+        s.devices.push(ctx.dev("cfia.por.cap", "MPCAP", &["vss", "por", "vss", "vss"]));
+    } else {
+        s.devices.push(ctx.dev("cfia.por.cap", "CPCAP", &["por", "vss"]));
+    }
     s.devices.push(ctx.dev("cfia.por.invn", "MPI1N", &["en", "por", "vss", "vss"]));
     s.devices.push(ctx.dev("cfia.por.invp", "MPI1P", &["en", "por", "vdd", "vdd"]));
     s.devices.push(ctx.dev("cfia.por.invn", "MPI2N", &["enb", "en", "vss", "vss"]));
