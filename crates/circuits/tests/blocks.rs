@@ -82,7 +82,7 @@ fn every_design_builds_on_both_kits_with_only_kit_devices() {
 
 #[test]
 fn bad_parameter_sets_name_file_field_and_reason() {
-    let good = std::fs::read_to_string(designs()[0].clone()).unwrap();
+    let good = std::fs::read_to_string(root().join("designs/rf_div.toml")).unwrap();
     let cases = [
         ("design.preamp", good.replacen("preamp = \"rf\"", "preamp = \"opamp\"", 1)),
         ("common.gains", good.replacen("gains = [3.6, 7.2, 14.4, 28.8]", "gains = [3.6, 7.2]", 1)),
@@ -105,7 +105,7 @@ fn bad_parameter_sets_name_file_field_and_reason() {
 
 #[test]
 fn unused_roles_are_refused() {
-    let good = std::fs::read_to_string(designs()[0].clone()).unwrap();
+    let good = std::fs::read_to_string(root().join("designs/rf_div.toml")).unwrap();
     let text = good.replacen("[sky130.dev]", "[sky130.dev]\n\"ota.typo\" = { kind = \"nmos\", w = 1, l = 1 }", 1);
     let d = Design::parse_str("x.toml", &text).unwrap();
     let e = blocks::build(&d, KitId::Sky130).unwrap_err();
