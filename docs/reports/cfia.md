@@ -79,6 +79,10 @@ These are sizes moved partway from sky130. Sources: `build/sg_check.txt` and
   risen (vref charges the 2 uF in about 5 ms).
 - **Loop gain is too low.** Gain 28.8 reads 24.5 and 7.2 reads 6.91-6.93. sky130 got there with longer devices
   and a larger string; sg13g2 has not had those changes.
+  One try with `ravg_units` 6, string unit l = 5 um and stage 2 x 1.5 raised 28.8 to 26.15 and 7.2 to 7.03-7.04
+  (fast/slow). But typ fell into a broken DC state (vref 3 mV, idd 1.09 mA; 44 fails), so I did not keep it.
+  The op logs show singular-matrix / gmin-stepping failures in the rhigh (r3_cmc) segments: DC convergence on
+  sg13g2 is the first thing to fix.
 - **Noise is 6.4-7.5 uVrms.** A 1-unit Rd took it from 10.5 to 7.0 (7.2, typ). What remains is most likely the
   small sinks (they must keep bias.n's L = 2 um to mirror `nb`) and the loads. I did not break it down.
 - **PSRR is 6 dB at every corner.** This is the sg13g2 divider reference: vref ripple enters Gm1 1:1, as in
