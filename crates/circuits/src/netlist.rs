@@ -60,6 +60,28 @@ impl Library {
         self.cells.iter().find(|c| c.name == name)
     }
 
+    /// Drawn device area per cell, um^2: (cell, MOS gate area W*L*m, resistor body W*L*m, MIM plate W*L*m, PNPs).
+    /// A lower bound of the block area (no spacing, wells or routing), enough to compare topologies.
+    pub fn areas(&self) -> Vec<(String, f64, f64, f64, u32)> {
+        let um2 = |d: &Device, w: i64| (w as f64 / 1e3) * (d.l_nm as f64 / 1e3) * d.m as f64;
+        self.cells
+            .iter()
+            .filter(|c| !c.devices.is_empty())
+            .map(|c| {
+                let (mut mos, mut res, mut mim, mut pnp) = (0.0, 0.0, 0.0, 0);
+                for d in &c.devices {
+                    match d.kind {
+                        DevKind::Mim => mim += um2(d, d.w_nm),
+                        DevKind::ResPrec | DevKind::ResHigh => res += um2(d, d.w_nm),
+                        DevKind::Pnp => pnp += d.m,
+                        _ => mos += um2(d, d.w_nm * d.nf as i64),
+                    }
+                }
+                (c.name.clone(), mos, res, mim, pnp)
+            })
+            .collect()
+    }
+
     /// Write every subcircuit as SPICE with the kit's device cards.
     pub fn to_spice(&self, kit: &Kit, header: &str) -> String {
         let mut s = String::new();

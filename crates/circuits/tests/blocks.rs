@@ -111,3 +111,15 @@ fn unused_roles_are_refused() {
     let e = blocks::build(&d, KitId::Sky130).unwrap_err();
     assert!(e.field.contains("ota.typo") && e.reason.contains("not used"), "{e}");
 }
+
+#[test]
+fn drawn_area_sums_each_device_once() {
+    // the output capacitors of the top: two `top.cout` MIMs of W x L x m as the parameter set gives them
+    let d = Design::load(&root().join("designs/rf_div.toml"), &[]).unwrap();
+    let lib = blocks::build(&d, KitId::Sky130).unwrap();
+    let top = lib.areas().into_iter().find(|a| a.0 == "cf_top_rf_div").expect("top has devices");
+    let cout = lib.cell("cf_top_rf_div").unwrap().device("COP").unwrap();
+    let one = cout.w_nm as f64 / 1e3 * cout.l_nm as f64 / 1e3 * cout.m as f64;
+    assert!((top.3 - 2.0 * one).abs() < 1e-6, "top MIM area {} against 2 x {one}", top.3);
+    assert_eq!((top.1, top.2), (0.0, 0.0), "the top holds only the output capacitors");
+}

@@ -107,12 +107,17 @@ fn netlists(a: &Args, d: &Design) -> Result<Vec<(KitId, PathBuf)>, String> {
     for &k in &a.kits {
         let lib = blocks::build(d, k).map_err(|e| e.to_string())?;
         let header = format!("ciliafront {} for {} (generated from {}; do not edit)", d.name, k, d.file);
-        built.push((k, lib.to_spice(k.kit(), &header)));
+        let mut area = format!("# drawn device area of {} on {k}, um^2 (devices only: no spacing, wells, routing)\ncell\tmos\tres\tmim\tpnp\n", d.name);
+        for (c, mos, res, mim, pnp) in lib.areas() {
+            area += &format!("{c}\t{mos:.0}\t{res:.0}\t{mim:.0}\t{pnp}\n");
+        }
+        built.push((k, lib.to_spice(k.kit(), &header), area));
     }
     let mut out = vec![];
-    for (k, text) in built {
+    for (k, text, area) in built {
         let p = netlist_path(a, k, d);
         write_atomic(&p, &text)?;
+        write_atomic(&p.with_extension("area.tsv"), &area)?;
         out.push((k, p));
     }
     Ok(out)
