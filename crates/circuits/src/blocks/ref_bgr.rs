@@ -70,6 +70,9 @@ pub fn cf_ref_bgr(ctx: &Ctx) -> Subckt {
         s.devices.push(ctx.dev("ref.rrep", "RREP", &["pgr", "vss", "vss"]));
         s.devices.push(ctx.dev("ref.por_src", "MPC", &["pc", "pb", "vdd", "vdd"]));
         s.devices.push(ctx.dev("ref.por_cap", "CPOR", &["pc", "vss"]));
+        // the timer restarts while the core's start-up is active (su high: node a still below an NMOS threshold), so
+        // a slow supply ramp cannot run it out before the core has settled
+        s.devices.push(ctx.dev("ref.por_rst", "MPRS", &["pc", "su", "vss", "vss"]));
         s.devices.push(ctx.dev("ref.por_invn", "MPI1", &["en", "pc", "vss", "vss"]));
         s.devices.push(ctx.dev("ref.por_invp", "MPI2", &["en", "pc", "vdd", "vdd"]));
         s.devices.push(ctx.dev("ref.byp_n", "MSWN", &["vf", "en", "vd", "vss"]));
