@@ -1,6 +1,5 @@
 * bgr_dc: the bandgap reference's DC figures at the reference pin (whole top, the corner's process). Every sweep
-* starts at the corner's own operating point (the start-up state) and walks away from it, so that a high-impedance
-* node of the preamp cannot jump to another DC solution at the first point:
+* starts from the corner's start-up state (the operating-point guess):
 *   line regulation over 1.1-1.4 V at the corner's temperature: (max-min)/0.3 V;
 *   minimum supply: the lowest VDD (swept down from the corner's supply) at which vref stays within 1 % of its value
 *   at the corner's supply;
@@ -19,20 +18,17 @@ Cla outp 0 1p
 Clb outn 0 1p
 Xdut vdd 0 in outp outn vref g0 g1 g2 g3 {{TOP}}
 .control
-dc VDD {{VDD}} 1.4 0.05
-let vup = v(vref)
-dc VDD {{VDD}} 1.1 -0.05
-let vdn = v(vref)
-let hi = vecmax(vup)
-let lo = vecmin(vup)
-if vecmax(vdn) > hi
-  let hi = vecmax(vdn)
-end
-if vecmin(vdn) < lo
-  let lo = vecmin(vdn)
-end
-let line = (hi - lo) / 0.3 * 1e3
+* each figure is computed in the plot of its own sweep (a vector made by let belongs to the current plot)
+dc VDD 1.1 1.4 0.05
+let vl = v(vref)
+let line = (vecmax(vl) - vecmin(vl)) / 0.3 * 1e3
 echo "RESULT line_mv_per_v $&line"
+dc temp -20 60 {{TSTEP}}
+let vr = v(vref)
+let span = vecmax(vr) - vecmin(vr)
+let tc = span / mean(vr) / 80 * 1e6
+echo "RESULT tc_ppm $&tc"
+wrdata {{OUT}}.bgr_tc.dat v(vref)
 dc VDD {{VDD}} 0.6 -{{VSTEP}}
 let vs = v(vref)
 let vsup = v(vdd)
@@ -53,11 +49,5 @@ while k < n
 end
 echo "RESULT vdd_min_v $&vmin"
 wrdata {{OUT}}.bgr_vmin.dat v(vref)
-dc temp -20 60 {{TSTEP}}
-let vr = v(vref)
-let span = vecmax(vr) - vecmin(vr)
-let tc = span / mean(vr) / 80 * 1e6
-echo "RESULT tc_ppm $&tc"
-wrdata {{OUT}}.bgr_tc.dat v(vref)
 .endc
 .end
