@@ -62,11 +62,15 @@ pub fn cf_ref_bgr(ctx: &Ctx) -> Subckt {
         s.devices.push(ctx.dev("pre.rdiv", "RPB", &["vpre", "pb1", "vss"]));
         s.devices.push(ctx.dev("pre.swn", "MNS", &["pb1", "en", "vss", "vss"]));
     } else {
-        // pseudo-resistor biased by a replica: MPRR (diode, source at the buffered vref) carries (vref - Vsg)/RREP,
+        // pseudo-resistor biased by a replica: MPRR (diode, source at vc, a copy of vd) carries (vc - Vsg)/RREP,
         // MPR sees the same Vsg at Vds ~ 0, so its resistance is VT/(I_rep x its W/L ratio to the replica): about a
         // GOhm that tracks process and temperature (a gate tied to its source would spread 1000x over the corners)
         s.devices.push(ctx.dev("ref.pseudo", "MPR", &["vf", "pgr", "vd", "vd"]));
-        s.devices.push(ctx.dev("ref.rep", "MPRR", &["pgr", "pgr", "vref", "vref"]));
+        // the replica hangs on its own copy of vd (a fourth mirror leg into an R2 string): fed from vref it would form
+        // a loop with a second DC state (vref high -> MPR off -> vf held by leakage alone)
+        s.devices.push(ctx.dev("ref.mp", "MP4", &["vc", "pg", "vdd", "vdd"]));
+        res_string(&mut s, ctx, "ref.runit", "RC", "vc", "vss", n2, "vss");
+        s.devices.push(ctx.dev("ref.rep", "MPRR", &["pgr", "pgr", "vc", "vc"]));
         s.devices.push(ctx.dev("ref.rrep", "RREP", &["pgr", "vss", "vss"]));
         s.devices.push(ctx.dev("ref.por_src", "MPC", &["pc", "pb", "vdd", "vdd"]));
         s.devices.push(ctx.dev("ref.por_cap", "CPOR", &["pc", "vss"]));
