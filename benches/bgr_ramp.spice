@@ -26,7 +26,13 @@ end
 if vfin > 0.63
   let ts = time[n-1] * 1e3
 end
-echo "RESULT vref_ramp_settle_ms $&ts"
+* a run that stopped early (time step too small) gives no figure: the row fails as not measured
+let tend = time[n-1]
+if tend > 0.99 * {{TSTOP}}
+  echo "RESULT vref_ramp_settle_ms $&ts"
+else
+  echo "bgr_ramp: transient stopped at $&tend s, no figure"
+end
 echo "RESULT vref_ramp_final_v $&vfin"
 wrdata {{OUT}}.bgr_ramp.dat v(vref) v(vdd)
 .endc
