@@ -1,0 +1,99 @@
+# Sub-1 V bandgap reference (issue 3, part 2): design report
+
+Block: `crates/circuits/src/blocks/ref_bgr.rs` (`cf_ref_bgr`), design `designs/rf_bgr.toml` (rf preamp and bias
+sizes as `rf_div`), benches `benches/bgr_dc.spice`, `bgr_psrr.spice`, `bgr_ramp.spice`, rows `bgr_*` in
+`spec/preamp.toml` (`only_for = ["bgr"]`). Figures below are the short benches (`ciliafront sim --short`), whole
+top, gain 7.2, as `ciliafront check` prints them; nothing here is hand-entered from elsewhere.
+
+## Topology
+
+- **Core (Banba, current mode).** A PMOS mirror (`ref.mp`) feeds node `a` (pnp Q1 || R1) and node `b`
+  (R0 + 8x pnp Q2 || R1); an NMOS-input 5-transistor OTA (`ref.ea_*`, tail from the bias block's `nb`) holds
+  a = b. Each branch carries I = VBE/R1 + VT ln 8 / R0; a third mirror leg drives I into R2:
+  vd = (R2/R1) (VBE + (R1/R0) VT ln 8). R0, R1, R2 are strings of one unit resistor (`ref.runit`, counts
+  `bgr_r0_units`, `bgr_r1_units`, `bgr_r2_units`), so the ratios are exact and the sheet TC cancels to first order.
+  The OTA's output (mirror gate `pg`) is the dominant pole (`ref.ea_cc` to vdd).
+- **Start-up.** A weak PMOS holds `su` high while node `a` is below an NMOS threshold; `su` turns on MS1, which pulls
+  the mirror gate down; once `a` reaches VBE, MS2 pulls `su` low and MS1 is off (about 0.1 uA left in the weak PMOS).
+- **Filter and buffer.** vd has a Thevenin resistance of R2 (about 350 kOhm): its thermal noise alone is about
+  76 nV/rtHz, 7.6 uVrms over 10 kHz, five times the 1.5 uVrms row. So vd is low-passed into `vf`, and the divider
+  reference's two-stage unity-gain buffer (unchanged roles `ref.in/load/tail/out/sink/cc`) drives `vref`.
+  - `pseudo` (SKY130): a PMOS pseudo-resistor (`ref.pseudo`, 0.42/20) whose gate is set by a replica
+    (`ref.rep`, diode, source on `vc`, a copy of vd from a fourth mirror leg into its own R2 string, with
+    `ref.rrep` to ground). The pseudo-resistor sees the replica's Vsg at Vds = 0, so R = VT/(I_rep x W/L ratio):
+    measured 3.2e8 / 7.5e8 / 2.2e9 ohm (fast/typ/slow) with the replica at nf=3 (now nf=6: about twice that).
+    A gate tied to its own source (the divider reference's form) spreads about 1000x over the corners.
+    The replica first hung on `vref`: that made a second DC state (vref high -> pgr high -> MPR off -> vf held by
+    leakage only), which the slow-corner operating point found; the vd copy removes the loop (+1.5 uA).
+    Filter cap `ref.cfilt` 160 x (30x30 um) MIM, about 290 pF. At power-up a transmission gate shorts the
+    pseudo-resistor while a timer runs (`ref.por_src` from `pb` charging `ref.por_cap`); `ref.por_rst` resets the
+    timer while the core's start-up is active.
+  - `en_bypass` (SG13G2): a poly resistor `ref.rfilt` (rhigh 0.5 x 20000 um, about 55 MOhm) and `ref.cfilt`
+    8 x (70x70 um) MIM (about 59 pF), shorted by a transmission gate while the bias block's power-on `en` is high;
+    the block also drives the preamp's `vpre` precharge divider as the divider reference does (`pre.*`).
+
+## Resistors and bipolars (kit pitfalls)
+
+- SKY130 core resistors: `res_prec` = `sky130_fd_pr__res_high_po` 0.69 x 21 um units (about 10 kOhm; its TC,
+  about +400-540 ppm/K, is modelled). `res_xhigh_po` is not used in the core: ngspice drops its model TC
+  (skywater-pdk#169, `shared/kits/sky130.md`). It is used only for `ref.rrep` (replica bias), where its TC changes
+  only the pseudo-resistor's value, not vref; no TC was restored (no instance tc1 needed).
+- SG13G2 core resistors: `res_prec` = `rppd` 0.5 x 19.4 um units. rppd has TC1 = +170 ppm/K, rhigh -2300 ppm/K
+  (cornerRES.lib, `shared/kits/sg13g2.md`): opposite signs because rppd is a p+ doped poly with a small positive
+  TC and rhigh a lightly doped poly whose carrier density rises with temperature. In the Banba core only ratios count,
+  so either would cancel; rppd was chosen for its 10x lower 1/f coefficient (kfn 4.6e-11 vs 5.2e-10) and tighter
+  sheet spread (234-286 vs 1020-1700 ohm/sq). rhigh is used for the filter resistor, which carries only the buffer's
+  gate leakage.
+- Bipolars: SKY130 `pnp` -> `sky130_fd_pr__pnp_05v5_W3p40L3p40` (c b e), SG13G2 `pnp` -> `pnpMPA`; Q2 is m=8.
+  Both are emitted by the netlister (`DevKind::Pnp`, m only); nothing missing.
+
+## Hand analysis behind the new rows
+
+- TC: with VBE slope -1.9 mV/K (SKY130) / -1.6 mV/K (SG13G2) and d(VT ln 8)/dT = 0.179 mV/K, R1/R0 = 10.1 / 9.0
+  zeroes the first-order slope; curvature leaves about 2 mV over 80 K at the 1.25 V bracket (about 20 ppm/C), the
+  process spread of the VBE slope about as much: limit 50 ppm/C.
+- Line: 1.1-1.4 V may move vref by 3 mV (a tenth of the +/-5 % vref row): 10 mV/V.
+- Minimum supply: VBE (0.78 V at -20 C) + a PMOS saturation voltage (0.15 V) = 0.95 V; limit 1.0 V.
+- PSRR: vref enters the preamp 1:1, the preamp's own row is 50 dB: 56 dB keeps the reference at half of it.
+- Ramp: start and settle within 2 ms after a 10 ms supply ramp: 12 ms.
+
+## Measured (short benches, gain 7.2)
+
+SKY130 (`build/fin`, design at commit "bgr sky130: cfilt m=160"):
+
+| row | typ | slow (1.1 V, -20 C) | fast (1.4 V, 60 C) | limit |
+|---|---|---|---|---|
+| vref (V) | 0.6171 PASS | 0.6241 PASS | 0.6194 PASS | 0.57-0.63 |
+| vref_noise (uVrms) | 1.231 PASS | 1.212 PASS | 1.233 PASS | <= 1.5 |
+| bgr_tc (ppm/C) | 70.2 FAIL | 189.6 FAIL | 24.5 PASS | <= 50 |
+| bgr_line (mV/V) | 1.21 PASS | 14.48 FAIL | 1.71 PASS | <= 10 |
+| bgr_vdd_min (V) | 0.96 PASS | 1.10 FAIL | 0.84 PASS | <= 1.0 |
+| bgr_psrr_1k (dB) | 61.6 PASS | 63.9 PASS | 56.43 PASS | >= 56 |
+| bgr_ramp (ms) | 9.67 PASS | 10.05 PASS | 6.17 PASS | <= 12 |
+| idd (uA, whole chip) | 127.7 PASS | 97.3 PASS | 168.0 PASS | <= 170 |
+
+SKY130 findings:
+- Slow corner: at 1.1 V and -20 C the core's OTA load and the buffer's diode load (pmos_lvt, ss, cold) need about
+  0.78 V of Vsg, so the OTA input device and the buffer input are near triode at 1.05 V: vdd_min is the corner
+  supply itself, the TC curve bends at the cold end (-0.23 mV/K from -20 to -10 C, -0.08 mV/K above), and the line
+  figure is 14.5 mV/V. A wider OTA load (20/2) fixed the OTA but made the whole top's operating point at slow land in
+  a wrong state (solver), so it is not in; the buffer's load is the divider reference's.
+- TC trim: typ has a linear -0.044 mV/K (R1 71 units); 73 units would centre typ and fast, but with it the typ
+  operating point of the whole top converged to a wrong state (vref 0.895 V, idd 237 uA): not landed.
+- The whole top's DC solution is fragile at slow (preamp outputs rail at the end of the 20 ms start-up run, known
+  from `docs/reports/closure-sky130.md`): some size changes flip the op bench into a non-converged state. The
+  rows above come from one consistent run.
+- Area: `ref.cfilt` and `ref.por_cap` are each about 0.144 mm^2 of MIM (PSRR at fast needs the 290 pF: 52.8 dB at
+  145 pF, the coupling is the buffer input's Cgd to its PMOS-load drain, which follows vdd; the timer needs its
+  length for the 10 ms ramp). A supply-level power-on detector would replace the long timer.
+- Current: the bandgap core + replica leg is about 8 uA; the reused buffer about 76 uA at fast: 168.0 uA total, 2 uA
+  under the limit.
+
+SG13G2: see the table in the final report of this session (figures still being gathered when written), and:
+- vref noise is 7.0 (typ) / 9.7 (fast) uVrms with the 55 MOhm / 59 pF filter (first cut with 17 MOhm / 15 pF:
+  42-81 uVrms). It cannot reach 1.5 uVrms with LV devices: the buffer's input gate leakage (about 75 pA at fast
+  for the 6400 um^2 pair) limits the filter resistor to tens of MOhm (75 pA x 55 MOhm = 4 mV), so the filter pole
+  stays near 50 Hz and its own kT/C (8.4 uVrms at 59 pF) and the core's 1/f noise (OTA and mirror, sg13g2 1/f corner
+  10-20 kHz) land in band. A small, low-leakage buffer input has several uVrms of 1/f itself. Ways out: thick-oxide
+  (`sg13_hv_*`, no gate current in the model) input devices in the buffer (needs a new DevKind in crates/kits), or a
+  chopped buffer, or a DC servo that removes the leakage drop so the filter resistor can be GOhm.
