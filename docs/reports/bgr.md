@@ -21,7 +21,8 @@ top, gain 7.2, as `ciliafront check` prints them; nothing here is hand-entered f
   - `pseudo` (SKY130): a PMOS pseudo-resistor (`ref.pseudo`, 0.42/20) whose gate is set by a replica
     (`ref.rep`, diode, source on `vc`, a copy of vd from a fourth mirror leg into its own R2 string, with
     `ref.rrep` to ground). The pseudo-resistor sees the replica's Vsg at Vds = 0, so R = VT/(I_rep x W/L ratio):
-    measured 3.2e8 / 7.5e8 / 2.2e9 ohm (fast/typ/slow) with the replica at nf=3 (now nf=6: about twice that).
+    measured 3.2e8 / 7.5e8 / 2.2e9 ohm (fast/typ/slow) with an earlier replica of one 100/4 finger on vref; the
+    design now has six fingers on vc, which raises R about in proportion (not re-measured).
     A gate tied to its own source (the divider reference's form) spreads about 1000x over the corners.
     The replica first hung on `vref`: that made a second DC state (vref high -> pgr high -> MPR off -> vf held by
     leakage only), which the slow-corner operating point found; the vd copy removes the loop (+1.5 uA).
@@ -76,8 +77,8 @@ SKY130 findings:
 - Slow corner: at 1.1 V and -20 C the core's OTA load and the buffer's diode load (pmos_lvt, ss, cold) need about
   0.78 V of Vsg, so the OTA input device and the buffer input are near triode at 1.05 V: vdd_min is the corner
   supply itself, the TC curve bends at the cold end (-0.23 mV/K from -20 to -10 C, -0.08 mV/K above), and the line
-  figure is 14.5 mV/V. A wider OTA load (20/2) fixed the OTA but made the whole top's operating point at slow land in
-  a wrong state (solver), so it is not in; the buffer's load is the divider reference's.
+  figure is 14.5 mV/V. A wider OTA load (20/2) was tried: the slow-corner operating point of the whole top then did
+  not converge (vref 0.06 V, idd -16 uA), so it is not in; a buffer load of twice the width broke the DC sweeps.
 - TC trim: typ has a linear -0.044 mV/K (R1 71 units); 73 units would centre typ and fast, but with it the typ
   operating point of the whole top converged to a wrong state (vref 0.895 V, idd 237 uA): not landed.
 - The whole top's DC solution is fragile at slow (preamp outputs rail at the end of the 20 ms start-up run, known
@@ -89,7 +90,32 @@ SKY130 findings:
 - Current: the bandgap core + replica leg is about 8 uA; the reused buffer about 76 uA at fast: 168.0 uA total, 2 uA
   under the limit.
 
-SG13G2: see the table in the final report of this session (figures still being gathered when written), and:
+SG13G2 (`build/fing4`, benches startup, op, noise, psrr, bgr_* only; design at the last commit):
+
+| row | typ | slow (1.1 V, -20 C) | fast (1.4 V, 60 C) | limit |
+|---|---|---|---|---|
+| vref (V) | 0.6006 PASS | 0.3699 FAIL (wrong DC state) | 0.6047 PASS | 0.57-0.63 |
+| vref_noise (uVrms) | 7.02 FAIL | 693 FAIL (same state) | 9.74 FAIL | <= 1.5 |
+| bgr_tc (ppm/C) | 167.5 FAIL | not measured (bench over 600 s) | 163.5 FAIL | <= 50 |
+| bgr_line (mV/V) | 170.7 FAIL | not measured | 61.8 FAIL | <= 10 |
+| bgr_vdd_min (V) | 1.16 FAIL | not measured | 1.12 FAIL | <= 1.0 |
+| bgr_psrr_1k (dB) | 42.96 FAIL | -16.5 FAIL | 42.83 FAIL | >= 56 |
+| bgr_ramp (ms) | 12.21 FAIL | 15.75 FAIL | 12.85 FAIL | <= 12 |
+| idd (uA, whole chip) | 90.2 PASS | 914.7 FAIL (same state) | 121.0 PASS | <= 170 |
+
+SG13G2 findings:
+- The 100 us start-up transient stops after 70-90 us at typ and fast (time step too small) and ends at vref 0.72 V
+  at slow, so the other benches start from a poor operating-point guess; at slow the op lands in a wrong state
+  (vref 0.37 V, idd 915 uA) and every slow figure above is that state, not the circuit's.
+- The 10 ms ramp settles at 0.596-0.605 V but 0.2-3.8 ms later than the 12 ms limit: the `en` bypass comes from the
+  bias block's timer, which is not tied to the ramp.
+- TC +0.10 mV/K (PTAT-heavy): R1 63 / R2 32 units would centre it (hand analysis), but with those counts the start-up
+  transients stopped or timed out (600 s), so they are not in.
+- vdd_min 1.12-1.16 V: at 1.06 V (fast) the OTA's NMOS pair (low Vth, W/L 20) sits 18 mV from triode under the
+  PMOS diode load; a longer input pair and a wider load were tried (with the TC trim) in the run whose start-up
+  timed out.
+- PSRR 43 dB: with the 59 pF filter the buffer input's Cgd to its supply-following drain couples as on SKY130.
+
 - vref noise is 7.0 (typ) / 9.7 (fast) uVrms with the 55 MOhm / 59 pF filter (first cut with 17 MOhm / 15 pF:
   42-81 uVrms). It cannot reach 1.5 uVrms with LV devices: the buffer's input gate leakage (about 75 pA at fast
   for the 6400 um^2 pair) limits the filter resistor to tens of MOhm (75 pA x 55 MOhm = 4 mV), so the filter pole
