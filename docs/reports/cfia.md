@@ -104,3 +104,60 @@ These are sizes moved partway from sky130. Sources: `build/sg_check.txt` and
 - The sky130 margins are thin: idd 1.8 uA at fast, THD 0.011 % at slow, AA corner 1.2 kHz at slow.
 - The divider reference's buffer needs its own compensation (see above). The 150 pF reference-pin load is area
   spent in the wrong block.
+
+## SG13G2 session 2 (sizes only)
+
+Changed in `[sg13g2.dev]`: `cfia.cavg` m 1 -> 4, `cfia.por.cap` m 10 -> 7. Result (short, typ/slow/fast):
+37 of 67 row-corner checks fail (38 before). 9 of those are the reference's rows (psrr x6, vref_noise x3).
+- What goes wrong at power-up. While vref is still low (< 0.1 V, first 0.3 ms), both input pairs are off. The
+  amplifier then jumps around (outp 0.01-0.29 V in steps of a few us). Charge coupled into `in` makes the
+  transient abort with "timestep too small ... node sc" (the bench's 1 mOhm + 2 uF node). Before this session
+  11 of 12 start-up runs aborted. No `.final.raw` was then written, so the other benches ran from a plain op.
+  That op lands in the dead state at typ for gains 7.2 and 28.8 (vref 3 mV, idd 0.4-1 mA). A bigger `cfia.cavg`
+  stopped the abort at typ and slow in most runs. Which runs still abort changes with small size changes:
+  - With `cfia.cc` x3: the typ run at gain 28.8 and the fast run at 7.2 abort.
+  - With the final sizes: typ 3.6, 14.4 and 28.8 abort, and so do fast 3.6, 14.4 and 28.8.
+- **A start-up run that ends with the power-on timer still on ruins the op.** With a nodeset taken from a state
+  with en high (or `por` at the inverter threshold), the op fails. I saw gmin and source stepping fail with
+  "singular matrix" at the internal nodes of the r3_cmc `cfia.ravg` segments. The transient op then lands in the
+  dead state. Measured at slow with `por.cap` m=16: en = 1.04 V at 20 ms. With m=10: por = 0.593 V, just at the
+  threshold. Both give a dead op at slow (idd 418-444 uA, vref 2.7 mV). With m=7 the slow timer ends
+  (por 0.83 V) and every slow start-up run is clean. **But the timer is now too short at typ/fast.** `en` falls
+  before vref has charged the 2 uF, so `in` is left away from vref. At the end of the typ start-up run the
+  outputs read 0.476/0.674 V, and at fast 0.04/1.23 V. The start-up row therefore gives no value at typ and fast.
+  - Corner spread of the timer: `por` at 20 ms is 0.38 (slow) / 0.82 (typ) / 0.98 V (fast) with m=16. The
+    0.15/20 um starved PMOS stack spreads too much across the corners for one timer length to fit both ends:
+    fast needs > ~4 ms (vref settling) and slow < ~17 ms.
+  - A 0.5/20 um stack (14 or 22 high) ran into the same transient aborts, so I could not tell whether it spreads
+    less.
+- Splitting `cfia.ravg`/`cfia.rb` into 15/5 segments of l = 300 um (same R) did not remove the singular matrix.
+- `cfia.osink` nf 3 / 6 (nf 4 kept): the gain moves by only +-0.1 at 28.8, THD goes to 0.13-12.6 %, and idd at
+  fast stays at 172-175 uA. Rejected.
+
+Final table (sg13g2, typ / slow / fast; F = fail):
+
+| row | typ | slow | fast |
+|---|---|---|---|
+| gain 3.6 | pass | pass | pass |
+| gain 7.2 | 6.910 F | 6.925 F | 6.929 F |
+| gain 14.4 | 0.063 F (dead op) | 13.30 F | 13.32 F |
+| gain 28.8 | 24.48 F | 24.65 F | 24.74 F |
+| gain 7.2 rs5k | pass | pass | pass |
+| flatness / aa_corner | 6.95 dB F / 5.6 kHz F (from the dead 14.4 op) | pass | pass |
+| THD | 0.090 % | 0.144 % F | 0.086 % |
+| noise 3.6/7.2/14.4/28.8 | 7.28/6.98/736/6.68 F | 6.94/6.66/6.47/6.37 F | 7.43/7.13/6.94/6.84 F |
+| offset | pass | pass | 17.0 mV F |
+| idd | 124.9 | 91.0 | 173.6 uA F |
+| start-up | no value F | 5.53 ms | no value F |
+
+Still open, and these need changes outside the sizes:
+1. **Loop gain.** 28.8 reads 24.5-24.7 (a 15 % error), which puts the loop gain near 6 at 28.8. Passing needs
+   about 4x more. Suggested change: cascode the summing nodes. Add NMOS cascodes between each input/feedback
+   pair's drains and `xa`/`xb` (gate on a new bias near vref + 0.3 V), and PMOS cascodes on `cfia.load`. That
+   raises the stage-1 output resistance about gm·ro (~20-30x) at 0.2-0.3 V of headroom. Alternatively, a third
+   gain stage or a gain-boosted load.
+2. **Power-up sequencing.** The timer should end on a condition (vref within a few mV of its final value, for
+   example a comparator between vref and the divider tap), not on a time. Then `in` is released only after vref
+   settles at every corner.
+3. **The reference.** vref charging the 2 uF through the precharge gate takes 3-5 ms (reference block).
+4. **Noise and fast idd.** Not worked on in this session.
