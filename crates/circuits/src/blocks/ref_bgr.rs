@@ -11,16 +11,17 @@
 //! The core node vd has a Thevenin resistance of R2 (hundreds of kOhm): its thermal noise alone would exceed the
 //! noise budget, so it is low-passed before the buffer. Variants:
 //! - `pseudo` (SKY130): a replica-biased MOS pseudo-resistor (about 1 GOhm) and a MIM, bypassed at power-up by the
-//!   reference's own timer (as the divider reference does);
+//!   reference's own timer, whose en/enb also drive the preamp's input precharge (as the divider reference does);
 //! - `en_bypass` (SG13G2): a poly resistor and a MIM, bypassed by a transmission gate while the bias block's power-on
-//!   `en` is high; the block also drives `vpre` (the preamp's input precharge) from a divider switched on by `en`.
+//!   `en` is high.
 use super::parts::res_string;
 use crate::design::Ctx;
 use crate::netlist::Subckt;
 
 pub fn cf_ref_bgr(ctx: &Ctx) -> Subckt {
     let en_bypass = ctx.variant("ref", &["pseudo", "en_bypass"]) == "en_bypass";
-    let pins: &[&str] = if en_bypass { &["vdd", "vss", "vref", "nb", "pb", "en", "enb", "vpre"] } else { &["vdd", "vss", "vref", "nb", "pb"] };
+    // en/enb: inputs from the bias block's timer (en_bypass) or outputs of the reference's own timer (pseudo)
+    let pins: &[&str] = &["vdd", "vss", "vref", "nb", "pb", "en", "enb"];
     let mut s = Subckt::new("cf_ref_bgr", pins);
 
     // --- Banba core ---
@@ -56,11 +57,6 @@ pub fn cf_ref_bgr(ctx: &Ctx) -> Subckt {
         s.devices.push(ctx.dev("ref.byp_n", "MSWN", &["vf", "en", "vd", "vss"]));
         s.devices.push(ctx.dev("ref.byp_p", "MSWP", &["vf", "enb", "vd", "vdd"]));
         s.devices.push(ctx.dev("ref.cfilt", "CF", &["vf", "vss"]));
-        // the preamp's input precharge, on only during power-up
-        s.devices.push(ctx.dev("pre.swp", "MPS", &["vdd", "enb", "pt1", "vdd"]));
-        s.devices.push(ctx.dev("pre.rdiv", "RPT", &["pt1", "vpre", "vss"]));
-        s.devices.push(ctx.dev("pre.rdiv", "RPB", &["vpre", "pb1", "vss"]));
-        s.devices.push(ctx.dev("pre.swn", "MNS", &["pb1", "en", "vss", "vss"]));
     } else {
         // pseudo-resistor biased by a replica: MPRR (diode, source at vc, a copy of vd) carries (vc - Vsg)/RREP,
         // MPR sees the same Vsg at Vds ~ 0, so its resistance is VT/(I_rep x its W/L ratio to the replica): about a
@@ -77,10 +73,16 @@ pub fn cf_ref_bgr(ctx: &Ctx) -> Subckt {
         // the timer restarts while the core's start-up is active (su high: node a still below an NMOS threshold), so
         // a slow supply ramp cannot run it out before the core has settled
         s.devices.push(ctx.dev("ref.por_rst", "MPRS", &["pc", "su", "vss", "vss"]));
-        s.devices.push(ctx.dev("ref.por_invn", "MPI1", &["en", "pc", "vss", "vss"]));
-        s.devices.push(ctx.dev("ref.por_invp", "MPI2", &["en", "pc", "vdd", "vdd"]));
+        // three inverters: the slow timer node drives one small gate; en and enb, which also drive the preamp's
+        // large precharge switches, come from squared-up stages
+        s.devices.push(ctx.dev("ref.por_invn", "MPI1", &["en0", "pc", "vss", "vss"]));
+        s.devices.push(ctx.dev("ref.por_invp", "MPI2", &["en0", "pc", "vdd", "vdd"]));
+        s.devices.push(ctx.dev("ref.por_invn", "MPI5", &["en", "enb", "vss", "vss"]));
+        s.devices.push(ctx.dev("ref.por_invp", "MPI6", &["en", "enb", "vdd", "vdd"]));
         s.devices.push(ctx.dev("ref.byp_n", "MSWN", &["vf", "en", "vd", "vss"]));
-        s.devices.push(ctx.dev("ref.byp_p", "MSWP", &["vf", "pc", "vd", "vdd"]));
+        s.devices.push(ctx.dev("ref.byp_p", "MSWP", &["vf", "enb", "vd", "vdd"]));
+        s.devices.push(ctx.dev("ref.por_invn", "MPI3", &["enb", "en0", "vss", "vss"]));
+        s.devices.push(ctx.dev("ref.por_invp", "MPI4", &["enb", "en0", "vdd", "vdd"]));
         s.devices.push(ctx.dev("ref.cfilt", "CF", &["vf", "vss"]));
     }
 
@@ -92,11 +94,10 @@ pub fn cf_ref_bgr(ctx: &Ctx) -> Subckt {
     s.devices.push(ctx.dev("ref.tail", "MBT", &["bt", "nb", "vss", "vss"]));
     s.devices.push(ctx.dev("ref.out", "MB5", &["vref", "o1r", "vdd", "vdd"]));
     s.devices.push(ctx.dev("ref.sink", "MB6", &["vref", "nb", "vss", "vss"]));
-    if en_bypass {
-        s.devices.push(ctx.dev("ref.rz", "RBZ", &["o1r", "bz", "vss"]));
-        s.devices.push(ctx.dev("ref.cc", "CCR", &["bz", "vref"]));
-    } else {
-        s.devices.push(ctx.dev("ref.cc", "CCR", &["vref", "o1r"]));
+    // Miller compensation with a nulling resistor, as in the divider reference (its buffer rang without it)
+    s.devices.push(ctx.dev("ref.rz", "RBZ", &["o1r", "bz", "vss"]));
+    s.devices.push(ctx.dev("ref.cc", "CCR", &["bz", "vref"]));
+    if !en_bypass {
         s.devices.push(ctx.dev("ref.cout", "CV", &["vref", "vss"]));
     }
     s
