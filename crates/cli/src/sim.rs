@@ -49,8 +49,9 @@ fn bench_names(spec: &Spec) -> Vec<String> {
 }
 /// No single bench may hang a run: a bench over its time is stopped and its rows fail as "not measured".
 const JOB_TIMEOUT: Duration = Duration::from_secs(1200);
-/// The short forms (CI, 2 cores) get less.
-const JOB_TIMEOUT_SHORT: Duration = Duration::from_secs(600);
+/// The short forms (CI, 2 cores) get less: the longest short run measured 57 s; a run that hangs in a DC solve
+/// (SG13G2 rf_bgr at slow) must not hold a CI core for 10 minutes.
+const JOB_TIMEOUT_SHORT: Duration = Duration::from_secs(240);
 
 fn pdk_root() -> String {
     std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into())
