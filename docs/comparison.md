@@ -1,0 +1,118 @@
+# Topology and reference comparison, and the choice (issue 3)
+
+This compares the four blocks, side by side on each kit, against the one table `spec/preamp.toml`:
+- preamps: inverting resistive feedback (`rf`, `preamp_rf.rs`) and the current-feedback instrumentation amplifier
+  (`cfia`, `preamp_cfia.rs`);
+- references: divider plus buffer (`div`, `ref_div.rs`) and the sub-1 V Banba bandgap (`bgr`, `ref_bgr.rs`).
+
+The designs are `rf_div`, `cfia_div` and `rf_bgr`. The preamp comparison uses `rf_div` against `cfia_div`, which share
+the same reference. The reference comparison uses `rf_div` against `rf_bgr`, which share the same preamp and bias.
+
+Every figure is the **worst corner** from the short benches at typ/slow/fast plus the fixed-seed mismatch MC at typ
+(`make sim-short check-short`, the run this file was written from). The full five-corner datasheets
+(`docs/datasheet-<kit>.md`) add sf and fs; where they change the picture, it is said below.
+
+Areas are the drawn device areas the generator writes beside each netlist (`<design>.area.tsv`: MOS gate W·L·m,
+resistor body, MIM plate). They leave out spacing, wells and routing, so they are lower bounds and useful only for
+comparing topologies.
+
+## SKY130
+
+| row (limit) | rf + div | cfia + div | rf + bgr |
+|---|---|---|---|
+| gain 3.6 / 7.2 / 14.4 / 28.8 | 3.563 / 7.12 / 14.21 / 28.31 PASS | 3.587 / 7.149 / 14.20 / 28.02 PASS | 3.563 / 7.12 / 14.21 / 28.32 PASS |
+| gain 7.2, 5 kOhm source (4.32-7.344) | 5.41 | 7.14 (high input impedance) | 5.41 |
+| flatness (0.5 dB) | 0.154 dB | 0.349 dB | 0.150 dB |
+| anti-alias corner (>= 30 kHz) | 46.0 kHz | 31.2 kHz (thin) | 46.5 kHz |
+| THD 80 mV pk, 1 kHz, 7.2 (0.1 %) | 0.061 % slow | 0.089 % slow | **0.116 % slow FAIL** |
+| input noise at 7.2 (5 uVrms) | 3.28 | 4.31 | 3.23 |
+| input noise at 3.6 (5.5 uVrms) | 3.57 | 4.92 | 3.53 |
+| offset, MC abs(mean) + 3 sigma (15 mV) | 11.5 mV | 8.8 mV | 11.6 mV |
+| PSRR 1 kHz / 10 kHz (50 / 40 dB) | 52.3 / 49.1 dB | 52.3 / 48.8 dB | 56.4 / 50.1 dB |
+| current, everything (170 uA) | 160.2 uA fast | 168.2 uA fast | 168.2 uA fast |
+| vref (0.57-0.63 V) / vref noise (1.5 uVrms) | 0.6016 / 1.43 | 0.6016 / 1.43 | 0.6241 slow / 1.23 |
+| start-up (20 ms) | 2.2 ms slow | 2.9 ms slow | 2.2 ms slow |
+| bandgap TC / line / min supply / ramp | - | - | **FAIL** (see below) / 10.5 ms PASS |
+| drawn area: preamp MOS / R / MIM (um^2) | 22 313 / 3 352 / 11 000 | 56 236 / 4 859 / 10 800 | as rf |
+| drawn area: reference MOS / R / MIM (um^2) | 9 473 / 97 / 110 700 | as rf + div | 12 608 / 3 788 / 298 800, 9 PNP |
+| checks failed (short) | 0 of 67 | 0 of 67 | 8 of 81 |
+
+Five-corner datasheets:
+- rf_div: 109 of 109 pass.
+- cfia_div fails at the cross corners. At fs, gain 3.6 does not power up (its start-up run never settles, so the
+  gain-3.6 rows read a dead state). At sf, THD is 0.297 %.
+- rf_bgr: see below.
+
+Mismatch: both preamps keep the MC offset under the limit. The CFIA is better (8.8 mV) because its two identical
+transconductors cancel to first order. The SKY130 model draws one finger's sigma per instance even at m > 1
+(docs/reports/cfia.md), so the rf figure, with m on matched devices, overstates the spread.
+
+Headroom at 1.1 V: the rf preamp uses lvt devices throughout and has no stacked devices in the signal path. The
+CFIA's degenerated pairs sit 0.08-0.15 V above ground at slow, so they have no room for a split degeneration or a
+cascode. The bandgap's core amplifier and buffer run out of headroom just below 1.1 V at -20 C (PMOS diode loads
+need about 0.78 V), which is why its minimum-supply and line rows fail at slow.
+
+Bandgap rows on SKY130:
+- ref PSRR at 1 kHz: 56.4-63.9 dB, passes.
+- ramp start-up: 7.0-10.5 ms, passes.
+- TC: 61 ppm/C at slow. At typ and fast the temperature sweep of the whole top jumps between DC states (vref
+  0.48-0.90 V from point to point), so TC reads 8 288 and 9 944 ppm/C. The helper's sweep before the block was
+  merged with the new preamp read 70 and 24.5 ppm/C. The sweep itself is fragile and has to be split from the
+  preamp before the TC row means anything.
+- line: 1.2 and 1.5 mV/V at typ and fast; 1 196 mV/V at slow (the same state jumps).
+- minimum supply: 1.10-1.12 V against 1.0.
+- THD with the bandgap's buffer: 0.116 % at slow.
+
+Risks:
+- rf: idd has 9.8 uA of margin at fast; the 5 kOhm-source gain is 5.4 (allowed by the revised row).
+- cfia: the anti-alias corner is thin (1.2 kHz at slow), and so is the current (1.8 uA). It fails at the cross corners.
+- bgr: 0.3 mm^2 of MIM (a 290 pF filter and a timer for a 10 ms ramp), its DC sweeps are unreliable, and it has no
+  headroom at 1.1 V/-20 C.
+
+**Choice, SKY130: resistive-feedback preamp with the divider-plus-buffer reference (`rf_div`).** It is the only pair
+that passes every row at all five corners and the MC. It has the lowest noise (3.3 uVrms at 7.2), the lowest THD
+(0.061 % worst) and the most current margin (9.8 uA). The bandgap gives a supply-independent 0.6 V and better
+reference noise and PSRR, but the table holds vref as mid-rail for a divider (row `vref_mid`) and the divider meets
+every row. The bandgap costs about 2.7x the reference MIM area and fails its own TC, line and minimum-supply rows.
+
+## SG13G2
+
+| row (limit) | rf + div | cfia + div | rf + bgr |
+|---|---|---|---|
+| gain 3.6 / 7.2 / 14.4 / 28.8 | 3.543 / 7.077 / 14.11 / 28.05 PASS | 3.531 / **6.91 / 0.063 (dead state) / 24.5 FAIL** | **slow not measured / 6.86 / 13.64 / 27.1 FAIL** |
+| THD (0.1 %) | 0.091 % slow | **0.144 % slow** | **0.865 % slow** |
+| input noise at 7.2 (5 uVrms) | 3.58 | **7.13** | **7.6 typ, 47.9 slow** |
+| offset MC (15 mV) | 8.8 mV | 9.4 mV MC; **17.0 mV nominal at fast** | 11.0 mV |
+| PSRR 1 kHz / 10 kHz (50 / 40 dB) | **6.0 / 6.0 dB** | **6.0 / 6.0 dB** | **42.8 / 39.6 dB typ** (13.5 / 15.6 slow) |
+| current (170 uA) | 164.4 uA fast | **173.6 uA fast** | 131.3 uA fast |
+| vref / vref noise (1.5 uVrms) | 0.5988 / **2.26** | 0.5987 / **2.28** | 0.60 typ, **0.73 slow** / **7.0 typ, 9.7 fast** |
+| start-up (20 ms) | 11.1 ms slow | **no value at typ/fast** | **no value at slow** |
+| bandgap TC / line / min supply / PSRR / ramp | - | - | **all FAIL** (170 ppm/C typ, 171 mV/V, 1.16 V, 42.9 dB, 12.8 ms) |
+| drawn area: preamp MOS / R / MIM (um^2) | 44 064 / 11 278 / 11 200 | 25 598 / 13 269 / 12 600 | as rf |
+| drawn area: reference MOS / R / MIM (um^2) | 19 064 / 632 / 25 800 | as rf + div | 22 318 / 11 834 / 56 100, 9 PNP |
+| checks failed (short) | 9 of 67 | 37 of 67 | 42 of 81 |
+
+Why the SG13G2 reference rows fail with either reference: the thin-oxide LV gates leak, from 1.2 pA per 160 um^2 at
+tt to about 0.1 nA at ff/60 C. A buffer input large enough to meet the 1/f budget (about 6400 um^2) therefore puts
+0.05-1 nA into its filter node. That caps any filter resistor at tens of MOhm, so the pole stays near 50 Hz (bandgap:
+55 MOhm, 59 pF) or far above the band (divider). Four ways round it were measured and rejected:
+- a pseudo-resistor filter, alone or balanced;
+- a small input pair;
+- thick-oxide inputs (no headroom at 1.1 V);
+- the bandgap's poly filter.
+The figures are in `docs/reports/closure-sg13g2.md` and `docs/reports/bgr.md`. Open: a chopped or auto-zeroed buffer,
+or a DC servo, so that the filter resistor can be GOhm.
+
+**Choice, SG13G2: resistive-feedback preamp with the divider-plus-buffer reference (`rf_div`), not yet meeting the
+table.** It passes every row except PSRR (6 dB against 50/40) and reference noise (2.26 uVrms against 1.5), which
+are the reference's. The CFIA fails 37 checks (loop gain of the LV transconductors, start-up across corners, noise).
+The bandgap helps PSRR (43 dB at typ) but fails on noise (7-10 uVrms), accuracy at slow and all of its own rows. So on
+this kit neither reference meets the table. The divider is the simpler and quieter of the two. The central block is
+`rf_div` with its bias, and its two failing rows stay open against the reference.
+
+## What would change the choice
+
+- SKY130: a bandgap that passes its own rows (the DC sweep split from the preamp, and headroom at 1.1 V/-20 C) would
+  be worth its area only if the product needs vref independent of the battery voltage. The table does not ask for it.
+- SG13G2: a leakage-tolerant filter (chopped buffer or DC servo) decides between the references. The CFIA needs a
+  cascoded stage 1 (docs/reports/cfia.md) before it competes.
