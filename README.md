@@ -15,6 +15,17 @@ make test     # cargo tests, short benches at every corner, fixed-seed Monte Car
 `$PDK_ROOT`, Rust); `tools/install-deps.sh` checks them. Measured: `.ci/run` on a fresh clone took 827 s
 (13.8 min) on this 8-core machine; the SG13G2 THD transients dominate; expect 35-45 min on 2 cores.
 
+## Designs
+
+| design | preamp | reference | state (short forms typ/slow/fast + MC) |
+|---|---|---|---|
+| `designs/rf_div.toml` | resistive feedback, TG gain switches, CMFB | divider + buffer | SKY130 every row passes (also at five corners); SG13G2 all but PSRR and reference noise |
+| `designs/cfia_div.toml` | current-feedback instrumentation amplifier | divider + buffer | SKY130 every row passes at typ/slow/fast; SG13G2 not closed |
+| `designs/rf_bgr.toml` | resistive feedback | sub-1 V Banba bandgap | SKY130 bandgap TC/line/min-supply and slow THD fail; SG13G2 not closed |
+
+The choice between them, with the figures, is in `docs/comparison.md` (rf_div on both kits). The per-row figures are
+in `docs/datasheet-<kit>.md`; failing rows and their reasons are in `tests/cases/known-fails.txt`.
+
 ## Layout of the tree
 
 | folder | what |
