@@ -3,8 +3,7 @@
 *   line regulation over 1.1-1.4 V at the corner's temperature: (max-min)/0.3 V;
 *   minimum supply: the lowest VDD (swept down from the corner's supply) at which vref stays within 1 % of its value
 *   at the corner's supply;
-*   temperature coefficient over -20..60 C at the corner's supply (box method: (max-min)/(mean * 80 C)).
-*@param TSTEP 5 10
+*   temperature coefficient over -20..60 C in 10 C steps at the corner's supply (box method: (max-min)/(mid * 80 C)).
 *@param VSTEP 0.01 0.02
 VDD vdd 0 {{VDD}}
 Vg0 g0 0 {{G0}}
@@ -23,12 +22,25 @@ dc VDD 1.1 1.4 0.05
 let vl = v(vref)
 let line = (vecmax(vl) - vecmin(vl)) / 0.3 * 1e3
 echo "RESULT line_mv_per_v $&line"
-dc temp -20 60 {{TSTEP}}
-let vr = v(vref)
-let span = vecmax(vr) - vecmin(vr)
-let tc = span / mean(vr) / 80 * 1e6
+* one operating point per temperature, each from the start-up state: a DC sweep continued from point to point
+* jumped between DC states of the whole top (vref 0.48-0.90 V from one point to the next, session 2)
+set vmax = -10
+set vmin = 10
+foreach tt -20 -10 0 10 20 30 40 50 60
+  option temp = $tt
+  op
+  let x = v(vref)
+  echo "TCPOINT $tt $&x"
+  if x > $vmax
+    set vmax = "$&x"
+  end
+  if x < $vmin
+    set vmin = "$&x"
+  end
+end
+let tc = ($vmax - $vmin) / (($vmax + $vmin) / 2) / 80 * 1e6
 echo "RESULT tc_ppm $&tc"
-wrdata {{OUT}}.bgr_tc.dat v(vref)
+option temp = {{TEMP}}
 dc VDD {{VDD}} 0.6 -{{VSTEP}}
 let vs = v(vref)
 let vsup = v(vdd)

@@ -153,7 +153,7 @@ fn deck(a: &Args, d: &Design, kit: KitId, job: &Job, netlist: &Path, out_prefix:
     let top = format!("cf_top_{}", d.name);
     let seed = 20261216u64;
     // Outside a foreach section the gain select and source are those of the first setting.
-    let mut vals = vec![("TOP", top), ("VDD", format!("{}", c.vdd)), ("VMID", format!("{}", c.vdd / 2.0)), ("OUT", out_prefix.display().to_string()), ("SEED", seed.to_string())];
+    let mut vals = vec![("TOP", top), ("VDD", format!("{}", c.vdd)), ("VMID", format!("{}", c.vdd / 2.0)), ("OUT", out_prefix.display().to_string()), ("SEED", seed.to_string()), ("TEMP", format!("{}", c.temp_c))];
     vals.extend(setting_values(d, c.vdd, job.combos[0]));
     for (k, v) in vals {
         body = body.replace(&format!("{{{{{k}}}}}"), &v);

@@ -55,10 +55,14 @@ need about 0.78 V), which is why its minimum-supply and line rows fail at slow.
 Bandgap rows on SKY130:
 - ref PSRR at 1 kHz: 56.4-63.9 dB, passes.
 - ramp start-up: 7.0-10.5 ms, passes.
-- TC: 61 ppm/C at slow. At typ and fast the temperature sweep of the whole top jumps between DC states (vref
-  0.48-0.90 V from point to point), so TC reads 8 288 and 9 944 ppm/C. The helper's sweep before the block was
-  merged with the new preamp read 70 and 24.5 ppm/C. The sweep itself is fragile and has to be split from the
-  preamp before the TC row means anything.
+- TC (`bgr_dc`: one operating point per temperature, -20..60 C in 10 C steps):
+  - from -10 to 60 C vref moves by 1.2 mV at fast (about 24 ppm/C) and 3.0 mV at typ (about 69 ppm/C);
+  - at -20 C the operating point at typ and fast lands in a second state (vref 0.479 V, the timer node half-way, the
+    core partly off), so TC reads 3 178 and 3 188 ppm/C. This is a DC-uniqueness question for the start-up circuit
+    (the transient ramp starts correctly at every corner) and is open;
+  - at slow, 198 ppm/C (0.587-0.597 V, steepest at the cold end, where the core amplifier runs out of headroom).
+  The first form of the bench continued one DC sweep from point to point, and vref jumped between 0.48 and 0.90 V from
+  one point to the next. It now solves each temperature from the start-up state.
 - line: 1.2 and 1.5 mV/V at typ and fast; 1 196 mV/V at slow (the same state jumps).
 - minimum supply: 1.10-1.12 V against 1.0.
 - THD with the bandgap's buffer: 0.116 % at slow.
