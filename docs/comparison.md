@@ -61,6 +61,9 @@ Bandgap rows on SKY130:
     core partly off), so TC reads 3 178 and 3 188 ppm/C. This is a DC-uniqueness question for the start-up circuit
     (the transient ramp starts correctly at every corner) and is open;
   - at slow, 198 ppm/C (0.587-0.597 V, steepest at the cold end, where the core amplifier runs out of headroom).
+  The full form (start-up state from a 30 ms run) reads 70.4 ppm/C at typ, 22.9 at fast, 189 at slow, 75 at fs,
+  and minimum supply 0.96 V at typ and 0.85 V at fast. At sf the state jumps again: 23 175 ppm/C. So which DC state
+  the op lands in depends on the start-up state it starts from.
   The first form of the bench continued one DC sweep from point to point, and vref jumped between 0.48 and 0.90 V from
   one point to the next. It now solves each temperature from the start-up state.
 - line: 1.2 and 1.5 mV/V at typ and fast; 1 196 mV/V at slow (the same state jumps).
