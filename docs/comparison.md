@@ -41,7 +41,10 @@ Five-corner datasheets:
 - rf_div: 109 of 109 pass.
 - cfia_div fails at the cross corners. At fs, gain 3.6 does not power up (its start-up run never settles, so the
   gain-3.6 rows read a dead state). At sf, THD is 0.297 %.
-- rf_bgr: see below.
+- rf_bgr: 27 of 133 fail. At sf (1.1 V, 27 C) the chip does not power up (the start-up row has no value), and
+  every preamp row fails there. THD is also 0.113 % at fs and 0.116 % at slow, and see the bandgap rows below.
+- The SG13G2 full runs: rf_div 15 of 109 fail (PSRR and reference noise only), cfia_div 67 of 109 fail, and
+  rf_bgr 75 of 133 fail.
 
 Mismatch: both preamps keep the MC offset under the limit. The CFIA is better (8.8 mV) because its two identical
 transconductors cancel to first order. The SKY130 model draws one finger's sigma per instance even at m > 1
