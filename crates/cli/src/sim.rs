@@ -298,12 +298,13 @@ pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, Str
     let queue = Arc::new(Mutex::new(jobs.into_iter().enumerate().collect::<Vec<_>>()));
     let recs = Arc::new(Mutex::new(Vec::<Record>::new()));
     let errs = Arc::new(Mutex::new(Vec::<String>::new()));
+    let failed = Arc::new(Mutex::new(Vec::<Job>::new()));
     let done = Arc::new(Mutex::new(0usize));
     let t0 = Instant::now();
     eprintln!("[{kit} {}] {n} bench runs on {} jobs", d.name, a.jobs);
     std::thread::scope(|s| {
         for _ in 0..a.jobs.max(1) {
-            let (queue, recs, errs, done, startups) = (queue.clone(), recs.clone(), errs.clone(), done.clone(), startups.clone());
+            let (queue, recs, errs, done, startups, failed) = (queue.clone(), recs.clone(), errs.clone(), done.clone(), startups.clone(), failed.clone());
             let base = base.clone();
             s.spawn(move || loop {
                 let Some((_i, job)) = queue.lock().unwrap().pop() else { break };
@@ -367,6 +368,7 @@ pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, Str
                     Err(e) => {
                         eprintln!("[{}/{n}] {kit} {} {} FAILED: {e}", *k, job.label, job.tag());
                         errs.lock().unwrap().push(e);
+                        failed.lock().unwrap().push(job.clone());
                     }
                 }
             });
@@ -377,6 +379,9 @@ pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, Str
     let rp = results_path(a, kit, d);
     let mut all: Vec<Record> = std::fs::read_to_string(&rp).ok().and_then(|t| serde_json::from_str(&t).ok()).unwrap_or_default();
     all.retain(|o| !new.iter().any(|r| r.bench == o.bench && r.corner == o.corner && r.gain == o.gain && r.rsrc == o.rsrc));
+    // a run that failed this time drops its old figures too: a stale value must not stand in for a failed re-run
+    let failed = Arc::try_unwrap(failed).unwrap().into_inner().unwrap();
+    all.retain(|o| !failed.iter().any(|j| j.bench == o.bench && j.label == o.corner && j.combos.iter().any(|c| c.0 == o.gain && c.1 == o.rsrc)));
     all.extend(new);
     all.sort_by(|x, y| (&x.bench, &x.corner, x.key.as_str()).cmp(&(&y.bench, &y.corner, y.key.as_str())).then(x.gain.total_cmp(&y.gain)));
     write_atomic(&rp, &serde_json::to_string_pretty(&all).unwrap())?;
