@@ -86,19 +86,7 @@ pub fn cf_ref_bgr(ctx: &Ctx) -> Subckt {
         s.devices.push(ctx.dev("ref.cfilt", "CF", &["vf", "vss"]));
     }
 
-    // --- unity-gain buffer (as in the divider reference) ---
-    s.devices.push(ctx.dev("ref.in", "MB1", &["bx", "vref", "bt", "vss"]));
-    s.devices.push(ctx.dev("ref.in", "MB2", &["o1r", "vf", "bt", "vss"]));
-    s.devices.push(ctx.dev("ref.load", "MB3", &["bx", "bx", "vdd", "vdd"]));
-    s.devices.push(ctx.dev("ref.load", "MB4", &["o1r", "bx", "vdd", "vdd"]));
-    s.devices.push(ctx.dev("ref.tail", "MBT", &["bt", "nb", "vss", "vss"]));
-    s.devices.push(ctx.dev("ref.out", "MB5", &["vref", "o1r", "vdd", "vdd"]));
-    s.devices.push(ctx.dev("ref.sink", "MB6", &["vref", "nb", "vss", "vss"]));
-    // Miller compensation with a nulling resistor, as in the divider reference (its buffer rang without it)
-    s.devices.push(ctx.dev("ref.rz", "RBZ", &["o1r", "bz", "vss"]));
-    s.devices.push(ctx.dev("ref.cc", "CCR", &["bz", "vref"]));
-    if !en_bypass {
-        s.devices.push(ctx.dev("ref.cout", "CV", &["vref", "vss"]));
-    }
+    // --- unity-gain buffer of the divider reference ---
+    super::ref_div::buffer(&mut s, ctx, "vf", !en_bypass);
     s
 }

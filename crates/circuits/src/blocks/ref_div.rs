@@ -31,8 +31,15 @@ pub fn cf_ref_div(ctx: &Ctx) -> Subckt {
         s.devices.push(ctx.dev("ref.por_invp", "MPI4", &["enb", "en", "vdd", "vdd"]));
         s.devices.push(ctx.dev("ref.cfilt", "CF", &["vf", "vss"]));
     }
+    buffer(&mut s, ctx, vf, !pre);
+    s
+}
+
+/// The reference's two-stage unity-gain buffer from `vin` to `vref` (roles `ref.in/load/tail/out/sink/rz/cc`,
+/// optional `ref.cout`): shared by the divider and the bandgap reference.
+pub fn buffer(s: &mut Subckt, ctx: &Ctx, vin: &str, cout: bool) {
     s.devices.push(ctx.dev("ref.in", "MB1", &["bx", "vref", "bt", "vss"]));
-    s.devices.push(ctx.dev("ref.in", "MB2", &["o1r", vf, "bt", "vss"]));
+    s.devices.push(ctx.dev("ref.in", "MB2", &["o1r", vin, "bt", "vss"]));
     s.devices.push(ctx.dev("ref.load", "MB3", &["bx", "bx", "vdd", "vdd"]));
     s.devices.push(ctx.dev("ref.load", "MB4", &["o1r", "bx", "vdd", "vdd"]));
     s.devices.push(ctx.dev("ref.tail", "MBT", &["bt", "nb", "vss", "vss"]));
@@ -42,8 +49,7 @@ pub fn cf_ref_div(ctx: &Ctx) -> Subckt {
     // stable with the tens of pF of gates on vref (without it, SKY130 rang at 1.2 MHz once the signal moved vref)
     s.devices.push(ctx.dev("ref.rz", "RBZ", &["o1r", "bz", "vss"]));
     s.devices.push(ctx.dev("ref.cc", "CCR", &["bz", "vref"]));
-    if !pre {
+    if cout {
         s.devices.push(ctx.dev("ref.cout", "CV", &["vref", "vss"]));
     }
-    s
 }
