@@ -161,7 +161,10 @@ fn deck(a: &Args, d: &Design, kit: KitId, job: &Job, netlist: &Path, out_prefix:
     if let Some(i) = body.find("{{") {
         return Err(format!("{}: unfilled placeholder near `{}`", path.display(), &body[i..(i + 20).min(body.len())]));
     }
-    body = body.replacen("Xdut ", &format!("{guess}Xdut "), 1);
+    // a bench that powers up from 0 V (`uic`, the start-up benches) takes no guess: ngspice would start it there
+    if !text.contains(" uic") {
+        body = body.replacen("Xdut ", &format!("{guess}Xdut "), 1);
+    }
     let (title, rest) = body.split_once('\n').unwrap_or((&body, ""));
     let models = kit.kit().model_lines(&pdk_root(), c, job.mismatch);
     Ok(format!(
@@ -320,9 +323,7 @@ pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, Str
                 let r = (|| -> Result<Vec<Record>, String> {
                     let name = format!("{}.cir", job.tag());
                     let prefix = dir.join(job.tag()).canonicalize().unwrap_or(dir.join(job.tag()));
-                    // a bench that powers up from 0 V (`uic`) takes no guess: ngspice would start it from the guessed state
-                    let from_zero = job.bench == "startup" || std::fs::read_to_string(PathBuf::from("benches").join(format!("{}.spice", job.bench))).map(|t| t.contains(" uic")).unwrap_or(false);
-                    let guess = if from_zero { String::new() } else { powerup_nodeset(&base.join(job.corner.name), job.combos[0].0) };
+                    let guess = powerup_nodeset(&base.join(job.corner.name), job.combos[0].0);
                     let text = deck(a, d, kit, &job, netlist, &std::path::absolute(&prefix).unwrap_or(prefix.clone()), &guess)?;
                     std::fs::write(dir.join(&name), text).map_err(|e| e.to_string())?;
                     let log = run_ngspice(&dir, &name, &dir.join(format!("{}.log", job.tag())), if a.short { JOB_TIMEOUT_SHORT } else { JOB_TIMEOUT })?;
