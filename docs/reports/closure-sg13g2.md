@@ -51,3 +51,81 @@ Findings:
   fb = 0.310 V, vref = 0.198 V: the 48 pA gate current of the 6400 um^2 pair drops about 0.3 V across a 1e11 ohm
   pseudo-resistor, where the drop depends on the node voltage and no longer cancels. A pseudo-resistor low enough to
   keep the drop to millivolts (1e8-1e9 ohm) meets the nA gate currents of ff/60 C with 0.2-1 V. Rejected.
+
+## Session 3: where the reference's noise and supply ripple come from, and an external-capacitor reference (measured prototype, not landed)
+
+All figures below: hand-edited copies of the generated `rf_div` SG13G2 netlist (the generator was not changed),
+ngspice 45, PSP models, `res_typ`/`cap_typ` at every MOS corner (the resistor and capacitor corners were not varied),
+gain 7.2 for PSRR and start-up, gain 14.4 for the reference noise (the figure does not depend on the gain setting:
+2.26 uVrms on main at every gain).
+
+### Breakdown on main (typ, 27 C, 1.2 V)
+- Divider: two rppd 2x153 um, about 20 kOhm each, so the divider alone draws 30 uA; its Thevenin noise is 13 nV/rtHz,
+  1.28 uVrms in 100 Hz-10 kHz. vref carries -6.06 dB of the supply at every frequency in the band.
+- Buffer: input pair 7.0 uA each, gm 213 uS (weak inversion), PMOS mirror gm 114 uS. With the divider replaced by
+  an ideal filter (a 400 nF capacitor on `vd`) vref noise is still 1.75 uVrms: the buffer alone is over the 1.5 uVrms
+  row. Its spectrum at vref: 51 nV/rtHz at 100 Hz, 21 at 1 kHz, 15 at 10 kHz; integrated, about 1.5 uVrms thermal and
+  1.0 uVrms flicker. The four pair and mirror devices share it about equally.
+- Gate leakage of one buffer input device (6400 um^2, 800/8 um): igs + igd = 47 pA at tt/27 C (1.2 pA per 160 um^2,
+  as session 1 found).
+- Thick-oxide NMOS (`sg13_hv_nmos`), diode-connected at 14 uA with W/L = 400/1 um: Vgs = 0.652 V at ss/-20 C,
+  0.561 V at tt/27 C, 0.479 V at ff/60 C. At W/L = 400/4 um it is 13-15 mV more. Even this wide, an hv pair does not
+  fit under a 0.55 V vref at 1.1 V, so thick-oxide inputs stay rejected.
+
+### Prototype A: on-chip high-ohm divider as the filter (rejected)
+Divider arms rhigh 0.5x30000 um (97 MOhm each, 6 nA), 404 pF MIM at `vd`, buffer unchanged:
+- vref/vdd is -48.0 dB at 1 kHz. A first-order pole at 8 Hz gives only 42 dB below the divider's -6 dB, so that is
+  under the 50 dB row before any other path.
+- vref noise is 1.92 uVrms, because the buffer dominates.
+- The buffer's 47 pA (tt) to 0.8-4 nA (ff/60 C) into 48 MOhm moves vref by 2 mV to more than 40 mV.
+
+### Prototype B: larger buffer current behind an ideal filter (rejected)
+Tail doubled (28 uA), mirror 100/20 um, output stage 10 uA, 2.2 uF ideal on `vd`:
+- vref noise 1.69 uVrms, now flicker-dominated (66 nV/rtHz at 100 Hz).
+- The two-stage buffer's own supply rejection limits vref/vdd to -50.5 dB at 1 kHz. The PMOS output device's Vsg is
+  pinned by the Miller capacitor above the dominant pole.
+A better buffer behind a filter would need both more area and another output stage. It does not converge in this
+supply and current.
+
+### Prototype C: the capacitor on vref itself, outside the chip (the VMID/VCOM pin of audio codecs)
+- The reference pin gets an external 2.2 uF (bench element, like the input's 2 uF coupling capacitor).
+- The buffer becomes one degenerated transconductance stage that charges that capacitor. It has the same
+  800/8 um NMOS pair (sources through 2 x rppd 1x78 um, about 20 kOhm), the PMOS mirror 100/20 um as its load, and a
+  9 uA tail (`nb` x4). Its output is vref, and there is no Miller capacitor or output stage.
+- The divider goes back to rppd 1x233 um per arm (60 kOhm, 10 uA). It needs no on-chip filter, because the
+  Gm/C pole (Gm about 36 uS, so 2.6 Hz) filters the divider, the pair and the supply alike.
+- At power-up (`en` high) a 2 x 500 Ohm rppd divider is switched onto vref: a PMOS switch of 500 um on `enb`, and
+  an NMOS switch of 200 um on `enr`, which is `enb` inverted again inside the reference so that both switches open
+  on a sharp edge. With `en` itself on the NMOS, the switch stayed on for 1 ms after the PMOS opened and pulled vref
+  16 mV low. The preamp's input precharge is unchanged.
+
+| corner (MOS; VDD, T) | PSRR 1 kHz | PSRR 10 kHz | vref noise | vref | vref/vdd |
+|---|---|---|---|---|---|
+| tt; 1.2 V, 27 C | 57.9 dB | 77.9 dB | 0.077 uVrms | 0.6032 V | 0.5027 |
+| ss; 1.1 V, -20 C | 58.3 dB | 77.9 dB | 0.072 uVrms | 0.5514 V | 0.5013 |
+| ff; 1.4 V, 60 C | 57.5 dB | 77.5 dB | 0.082 uVrms | 0.7130 V | 0.5093 |
+| sf; 1.1 V, -20 C | 58.1 dB | 78.0 dB | 0.070 uVrms | 0.5534 V | 0.5031 |
+| fs; 1.1 V, -20 C | 58.0 dB | 78.1 dB | 0.070 uVrms | 0.5508 V | 0.5007 |
+
+(Limits: PSRR >= 50 / 40 dB, vref noise <= 1.5 uVrms, vref/vdd 0.49-0.51.) The reference's steady current falls from
+about 59 uA (30 divider + 14 pair + 15 output stage) to about 19 uA. The 40 uA saved would pay for the two rows of
+issue 2 and leave margin on the 170 uA row.
+
+What is still open, and why this was not landed:
+- **Start-up** (gain 7.2, outputs within 10 mV of their value at 30 ms). tt 18.6 ms (limit 20), ss 10.8 ms, sf
+  7.0 ms, fs 6.6 ms. At ff the transient aborted at 39 us (time step too small at the source node, with the 1 mOhm
+  source of my hand deck), so that corner is unmeasured.
+  - Any difference between the precharge divider and the OTA's target decays with C/Gm = 61 ms, which is the same
+    Gm/C that gives the PSRR. So the difference must be small when `en` falls.
+  - It comes from the switch on-resistances (PMOS against NMOS, and they move apart at the cross corners) and from
+    the OTA's systematic offset.
+  - The next step is a precharge whose ratio does not depend on the switches, for instance switches inside a
+    symmetric string, or the OTA at high Gm during `en`.
+- **Systematic offset.** vref sits 3.2 mV (tt) to 13 mV (ff) above `vd`: the mirror diode's Vds is not the output's.
+  A cascoded or Vds-matched mirror is needed for margin on vref/vdd at ff.
+- **Gain.** The capacitor's impedance at 1 kHz (72 Ohm for 2.2 uF) carries the reference-side R1 current, about 0.44
+  of the input over R1. That is about 0.3 % gain error, and `gain_7p2` has 0.3 % margin at fs. A 4.7 uF part (34 Ohm)
+  halves it.
+- **The product.** This adds one external capacitor and makes the reference pin a package pin. It is a decision for
+  the product, the same kind as the 2 uF input capacitor the benches already assume. It is proposed here, not taken.
+  The benches would carry the capacitor as a bench element at the `vref` pin.
