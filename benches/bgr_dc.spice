@@ -16,6 +16,7 @@ Cc sc in 2u
 Cla outp 0 1p
 Clb outn 0 1p
 Xdut vdd 0 in outp outn vref g0 g1 g2 g3 {{TOP}}
+{{EXT}}
 .control
 * each figure is computed in the plot of its own sweep (a vector made by let belongs to the current plot)
 dc VDD 1.1 1.4 0.05

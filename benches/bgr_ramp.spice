@@ -13,6 +13,7 @@ Cc sc in 2u
 Cla outp 0 1p
 Clb outn 0 1p
 Xdut vdd 0 in outp outn vref g0 g1 g2 g3 {{TOP}}
+{{EXT}}
 .control
 tran 10u {{TSTOP}} 0 20u uic
 let vr = v(vref)

@@ -13,6 +13,7 @@ Clb outn 0 1p
 * a hint for the operating point only (the ff corner of a high-gain loop may not converge from zero)
 .nodeset v(vref)={{VMID}} v(outp)={{VMID}} v(outn)={{VMID}} v(in)={{VMID}}
 Xdut vdd 0 in outp outn vref g0 g1 g2 g3 {{TOP}}
+{{EXT}}
 .control
 ac dec {{PPD}} 100 100k
 let gs = mag(v(outp)-v(outn))

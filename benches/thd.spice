@@ -16,6 +16,7 @@ Clb outn 0 1p
 * a hint for the operating point only (the ff corner of a high-gain loop may not converge from zero)
 .nodeset v(vref)={{VMID}} v(outp)={{VMID}} v(outn)={{VMID}} v(in)={{VMID}}
 Xdut vdd 0 in outp outn vref g0 g1 g2 g3 {{TOP}}
+{{EXT}}
 * reltol 1e-4: THD near 0.05 % needs 10x the default accuracy; 1e-5 costs 10x the run time for < 0.005 % change
 .options reltol=1e-4 abstol=1e-13 vntol=1e-8
 .control

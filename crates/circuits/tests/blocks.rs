@@ -123,3 +123,37 @@ fn drawn_area_sums_each_device_once() {
     assert!((top.3 - 2.0 * one).abs() < 1e-6, "top MIM area {} against 2 x {one}", top.3);
     assert_eq!((top.1, top.2), (0.0, 0.0), "the top holds only the output capacitors");
 }
+
+/// The `ext` reference of the proposal (tests/cases/proposals/rf_ext.toml): a follower whose only compensation is the
+/// board capacitor, and a power-up precharge that both rails switch.
+#[test]
+fn ext_reference_is_a_follower_with_no_capacitor_on_chip() {
+    let d = Design::load(&root().join("tests/cases/proposals/rf_ext.toml"), &[]).unwrap();
+    let lib = blocks::build(&d, KitId::Sg13g2).unwrap();
+    let r = lib.cell("cf_ref_div").unwrap();
+    assert!(r.devices.iter().all(|x| x.kind != DevKind::Mim), "the ext reference has an on-chip capacitor");
+    // the output-side device's gate is vref (negative feedback), the diode side takes the divider
+    assert_eq!(r.device("MB2").unwrap().nets[..2], ["vref".to_string(), "vref".to_string()]);
+    assert_eq!(r.device("MB1").unwrap().nets[1], "vd");
+    assert_eq!(r.device("MB3").unwrap().nets[..2], ["bx".to_string(), "bx".to_string()]);
+    // precharge: PMOS at vdd on enb, NMOS at vss on enr, and enr is enb inverted (both open on sharp edges)
+    let (p, n) = (r.device("MSP").unwrap(), r.device("MSN").unwrap());
+    assert_eq!((p.nets[1].as_str(), p.nets[2].as_str()), ("enb", "vdd"));
+    assert_eq!((n.nets[1].as_str(), n.nets[2].as_str()), ("enr", "vss"));
+    assert_eq!(r.device("MIN").unwrap().nets[..2], ["enr".to_string(), "enb".to_string()]);
+    // divider arms and precharge arms of one size each (the ratio is the matching)
+    assert_eq!((r.device("RD1").unwrap().w_nm, r.device("RD1").unwrap().l_nm), (r.device("RD2").unwrap().w_nm, r.device("RD2").unwrap().l_nm));
+    assert_eq!((r.device("RB1").unwrap().w_nm, r.device("RB1").unwrap().l_nm), (r.device("RB2").unwrap().w_nm, r.device("RB2").unwrap().l_nm));
+    // SKY130 of the same file keeps the pseudo-resistor reference
+    let s = blocks::build(&d, KitId::Sky130).unwrap();
+    assert!(s.cell("cf_ref_div").unwrap().device("MPR").is_some());
+}
+
+#[test]
+fn ext_reference_without_its_board_capacitor_is_refused() {
+    let good = std::fs::read_to_string(root().join("tests/cases/proposals/rf_ext.toml")).unwrap();
+    let text = good.replacen("ext_cref_nf = 2200.0", "ext_cref_nf = 0.0", 1);
+    let d = Design::parse_str("x.toml", &text).unwrap();
+    let e = blocks::build(&d, KitId::Sg13g2).unwrap_err();
+    assert!(e.field.contains("ext_cref_nf") && e.reason.contains("external capacitor"), "{e}");
+}

@@ -155,6 +155,7 @@ fn deck(a: &Args, d: &Design, kit: KitId, job: &Job, netlist: &Path, out_prefix:
     // Outside a foreach section the gain select and source are those of the first setting.
     let mut vals = vec![("TOP", top), ("VDD", format!("{}", c.vdd)), ("VMID", format!("{}", c.vdd / 2.0)), ("OUT", out_prefix.display().to_string()), ("SEED", seed.to_string()), ("TEMP", format!("{}", c.temp_c))];
     vals.extend(setting_values(d, c.vdd, job.combos[0]));
+    vals.push(("EXT", external_parts(d, kit)));
     for (k, v) in vals {
         body = body.replace(&format!("{{{{{k}}}}}"), &v);
     }
@@ -218,6 +219,15 @@ fn powerup_nodeset(dir: &Path, gain: f64) -> String {
 }
 
 /// Placeholder values of one (gain, source) setting: one-hot select lines, source resistance, the tag.
+/// The board parts a design needs at its pins, as bench lines (`{{EXT}}`): the reference pin's capacitor of the `ext`
+/// reference (`<kit>.param.ext_cref_nf`); a comment line where there are none.
+fn external_parts(d: &Design, kit: KitId) -> String {
+    match d.kits.get(kit.name()).and_then(|k| k.param.get("ext_cref_nf")) {
+        Some(nf) => format!("* board part at the reference pin\nCEXT_REF vref 0 {nf}n"),
+        None => "* no board part at the block's pins".to_string(),
+    }
+}
+
 fn setting_values(d: &Design, vdd: f64, (gain, rsrc): (f64, f64)) -> Vec<(&'static str, String)> {
     let gi = d.gains.iter().position(|g| (g - gain).abs() < 1e-9).unwrap();
     let sel = |i: usize| if gi == i { format!("{vdd}") } else { "0".into() };

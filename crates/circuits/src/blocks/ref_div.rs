@@ -1,12 +1,18 @@
 //! Divider reference: mid-rail divider, a low-pass that sets its PSRR and noise, two-stage unity-gain buffer.
 //! Variants: `pseudo` filters with a MOS pseudo-resistor and a MIM, bypassed at power-up by a timer whose en/enb
 //! also drive the preamp's input precharge; `rc` filters with the divider's own resistance and a MIM (the timer is
-//! in the bias block).
+//! in the bias block); `ext` is for a reference pin with an external capacitor (the VMID/VCOM pin of audio codecs):
+//! one degenerated transconductance stage charges that capacitor, whose Gm/C pole (a few Hz) filters the divider, the
+//! pair and the supply, so no on-chip filter node meets the LV gates' leakage (docs/reports/closure-sg13g2.md, session 3).
 use crate::design::Ctx;
 use crate::netlist::Subckt;
 
 pub fn cf_ref_div(ctx: &Ctx) -> Subckt {
-    let pre = ctx.variant("ref", &["pseudo", "rc"]) == "rc";
+    let v = ctx.variant("ref", &["pseudo", "rc", "ext"]);
+    if v == "ext" {
+        return ext(ctx);
+    }
+    let pre = v == "rc";
     // pseudo: the timer's en/enb also drive the preamp's input precharge
     let pins: &[&str] = if pre { &["vdd", "vss", "vref", "nb", "pb"] } else { &["vdd", "vss", "vref", "nb", "pb", "en", "enb"] };
     let mut s = Subckt::new("cf_ref_div", pins);
@@ -52,4 +58,35 @@ pub fn buffer(s: &mut Subckt, ctx: &Ctx, vin: &str, cout: bool) {
     if cout {
         s.devices.push(ctx.dev("ref.cout", "CV", &["vref", "vss"]));
     }
+}
+
+/// `ext`: the divider drives one degenerated NMOS pair whose mirror output is vref itself (no Miller capacitor, no
+/// output stage); the external capacitor on the pin is the only compensation. At power-up a low-ohm divider, switched
+/// at both rails, charges that capacitor in a fraction of the timer's pulse.
+fn ext(ctx: &Ctx) -> Subckt {
+    let mut s = Subckt::new("cf_ref_div", &["vdd", "vss", "vref", "nb", "en", "enb"]);
+    // the board part is a bench element at the pin; it must be named so that every bench carries it
+    if ctx.param("ext_cref_nf") <= 0.0 {
+        ctx.fail("param.ext_cref_nf", "variant `ext` needs the external capacitor on vref (nF, > 0)".into());
+    }
+    s.devices.push(ctx.dev("ref.rdiv", "RD1", &["vdd", "vd", "vss"]));
+    s.devices.push(ctx.dev("ref.rdiv", "RD2", &["vd", "vss", "vss"]));
+    // follower: vd on the diode side (non-inverting), vref on the output side (inverting)
+    s.devices.push(ctx.dev("ref.in", "MB1", &["bx", "vd", "s1", "vss"]));
+    s.devices.push(ctx.dev("ref.in", "MB2", &["vref", "vref", "s2", "vss"]));
+    // degeneration sets Gm (and so the pole with the external C) nearly independent of the MOS corner
+    s.devices.push(ctx.dev("ref.rdeg", "RS1", &["s1", "bt", "vss"]));
+    s.devices.push(ctx.dev("ref.rdeg", "RS2", &["s2", "bt", "vss"]));
+    s.devices.push(ctx.dev("ref.load", "MB3", &["bx", "bx", "vdd", "vdd"]));
+    s.devices.push(ctx.dev("ref.load", "MB4", &["vref", "bx", "vdd", "vdd"]));
+    s.devices.push(ctx.dev("ref.tail", "MBT", &["bt", "nb", "vss", "vss"]));
+    // power-up precharge: both switches at the rails (full Vgs) and opened by sharp edges at the same time; `en` itself
+    // ramps slowly, so the NMOS takes enb inverted again (with `en` it stayed on 1 ms longer and pulled vref 16 mV low)
+    s.devices.push(ctx.dev("ref.pre_p", "MSP", &["t1", "enb", "vdd", "vdd"]));
+    s.devices.push(ctx.dev("ref.pre_r", "RB1", &["t1", "vref", "vss"]));
+    s.devices.push(ctx.dev("ref.pre_r", "RB2", &["vref", "t2", "vss"]));
+    s.devices.push(ctx.dev("ref.pre_n", "MSN", &["t2", "enr", "vss", "vss"]));
+    s.devices.push(ctx.dev("ref.inv_p", "MIP", &["enr", "enb", "vdd", "vdd"]));
+    s.devices.push(ctx.dev("ref.inv_n", "MIN", &["enr", "enb", "vss", "vss"]));
+    s
 }

@@ -9,7 +9,7 @@ Every figure a bench measures is printed on a line `RESULT <key> <value>`; the c
 `spec/preamp.toml` whose `bench`/`key` name it. Waveform data for plots go to `{{OUT}}.<name>.dat` (wrdata).
 
 Placeholders filled by the CLI: `TOP` (top cell), `VDD` (corner supply), `G0..G3` (one-hot gain select, volts),
-`RSRC` (microphone source resistance), `OUT` (output prefix), `SEED`, `TEMP` (corner temperature, C), and the bench's own `*@param NAME full short`
+`RSRC` (microphone source resistance), `OUT` (output prefix), `SEED`, `TEMP` (corner temperature, C), `EXT` (board parts a design names at its pins, such as the `ext` reference's capacitor on vref; a comment line otherwise), and the bench's own `*@param NAME full short`
 lines: the full form runs by `make sim`, the short form in CI (`make test`).
 
 | bench | measures |
