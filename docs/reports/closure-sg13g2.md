@@ -129,3 +129,30 @@ What is still open, and why this was not landed:
 - **The product.** This adds one external capacitor and makes the reference pin a package pin. It is a decision for
   the product, the same kind as the 2 uF input capacitor the benches already assume. It is proposed here, not taken.
   The benches would carry the capacitor as a bench element at the `vref` pin.
+
+### Prototype C in the generator (`ref` variant `ext`, proposal `tests/cases/proposals/rf_ext.toml`)
+- The generator now builds this reference (`crates/circuits/src/blocks/ref_div.rs`, `ext`). The benches carry the
+  board capacitor as `CEXT_REF` through `{{EXT}}`, taken from `sg13g2.param.ext_cref_nf`. The netlists of the three
+  product designs did not change.
+- The proposal sits outside `designs/`, so neither `make` nor CI runs it. Short forms, typ/slow/fast plus MC, gave
+  these figures (`ciliafront sim --short --corner typ,slow,fast --kit sg13g2 --design tests/cases/proposals/rf_ext.toml`):
+
+| row | typ | fast | slow | main rf_div (worst, for comparison) |
+|---|---|---|---|---|
+| PSRR 1 kHz / 10 kHz | 57.9 / 77.9 dB | 56.6 / 76.6 dB | run stopped at 240 s | 6.0 / 6.0 dB |
+| vref noise | 0.077 uVrms | 0.088 uVrms | (g14.4) 0.043 uVrms | 2.26 uVrms |
+| input noise, gain 7.2 | 2.75 uVrms | 2.72 uVrms | stopped | 3.62 uVrms |
+| THD | 0.033 % | 0.022 % | stopped | 0.091 % |
+| gain 7.2 (1 kHz) | 7.116 | 7.118 | stopped | 7.068 |
+| supply current | 79.6 uA | 114.5 uA | - | 164.4 uA |
+| vref / vref/vdd | 0.6032 V / 0.5027 | 0.7117 V / 0.5084 | - | - |
+| offset (MC, typ) | 11.9 mV (\|mean\| + 3 sigma) | - | - | 9.5 mV |
+| start-up, gain 7.2 | 13.0 ms | 9.7 ms | 11.3 ms | 11.2 ms |
+
+Open, and the reason it is still a proposal:
+- At slow, six of the benches' operating points (psrr, thd, noise at gains 3.6, 7.2 and 28.8, ac at gain 7.2) ran
+  past the 240 s short-form limit and were stopped. Each starts from its gain's start-up state. Not yet diagnosed.
+- The start-up run ends without settling (`-`) at gain 28.8 typ, and at gains 14.4 and 28.8 fast. The table's
+  start-up row is at gain 7.2, where it passes, but the other benches at those gains start from that state.
+- vref/vdd at fast is 0.5084 against 0.51 (mirror Vds mismatch, see above).
+- Adding the board capacitor and its pin is the product's decision.
