@@ -124,5 +124,9 @@ this kit neither reference meets the table. The divider is the simpler and quiet
 
 - SKY130: a bandgap that passes its own rows (the DC sweep split from the preamp, and headroom at 1.1 V/-20 C) would
   be worth its area only if the product needs vref independent of the battery voltage. The table does not ask for it.
-- SG13G2: a leakage-tolerant filter (chopped buffer or DC servo) decides between the references. The CFIA needs a
+- SG13G2: a leakage-tolerant filter (chopped buffer or DC servo) decides between the references. Or, if the
+  product takes one board capacitor on the reference pin, the `ext` reference does (docs/reports/closure-sg13g2.md,
+  session 3). Through the generator's own benches at typ and fast it gives 56.6-57.9 dB PSRR at 1 kHz and under
+  0.09 uVrms of vref noise, and it frees about 45 uA. Its slow corner and its start-up at the high gains are still
+  open. The CFIA needs a
   cascoded stage 1 (docs/reports/cfia.md) before it competes.
