@@ -142,8 +142,9 @@ fn ext_reference_is_a_follower_with_no_capacitor_on_chip() {
     assert_eq!((n.nets[1].as_str(), n.nets[2].as_str()), ("enr", "vss"));
     assert_eq!(r.device("MIN").unwrap().nets[..2], ["enr".to_string(), "enb".to_string()]);
     // divider arms and precharge arms of one size each (the ratio is the matching)
-    assert_eq!((r.device("RD1").unwrap().w_nm, r.device("RD1").unwrap().l_nm), (r.device("RD2").unwrap().w_nm, r.device("RD2").unwrap().l_nm));
-    assert_eq!((r.device("RB1").unwrap().w_nm, r.device("RB1").unwrap().l_nm), (r.device("RB2").unwrap().w_nm, r.device("RB2").unwrap().l_nm));
+    let size = |n: &str| r.device(n).map(|x| (x.w_nm, x.l_nm)).unwrap();
+    assert_eq!(size("RD1"), size("RD2"));
+    assert_eq!(size("RB1"), size("RB2"));
     // SKY130 of the same file keeps the pseudo-resistor reference
     let s = blocks::build(&d, KitId::Sky130).unwrap();
     assert!(s.cell("cf_ref_div").unwrap().device("MPR").is_some());

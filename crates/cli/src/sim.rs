@@ -218,7 +218,6 @@ fn powerup_nodeset(dir: &Path, gain: f64) -> String {
     out
 }
 
-/// Placeholder values of one (gain, source) setting: one-hot select lines, source resistance, the tag.
 /// The board parts a design needs at its pins, as bench lines (`{{EXT}}`): the reference pin's capacitor of the `ext`
 /// reference (`<kit>.param.ext_cref_nf`); a comment line where there are none.
 fn external_parts(d: &Design, kit: KitId) -> String {
@@ -228,6 +227,7 @@ fn external_parts(d: &Design, kit: KitId) -> String {
     }
 }
 
+/// Placeholder values of one (gain, source) setting: one-hot select lines, source resistance, the tag.
 fn setting_values(d: &Design, vdd: f64, (gain, rsrc): (f64, f64)) -> Vec<(&'static str, String)> {
     let gi = d.gains.iter().position(|g| (g - gain).abs() < 1e-9).unwrap();
     let sel = |i: usize| if gi == i { format!("{vdd}") } else { "0".into() };

@@ -104,8 +104,8 @@ ext_cref_nf = 2200.0
 "ref.pre_p" = { kind = "pmos", w = 10, l = 0.13, nf = 50, m = 1 }
 "ref.pre_r" = { kind = "res_prec", w = 4, l = 7.5, m = 1 }
 "ref.pre_n" = { kind = "nmos", w = 10, l = 0.13, nf = 20, m = 1 }
-"ref.inv_p" = { kind = "pmos", w = 2, l = 0.13, nf = 1, m = 1 }
-"ref.inv_n" = { kind = "nmos", w = 1, l = 0.13, nf = 1, m = 1 }
+"ref.inv.p" = { kind = "pmos", w = 2, l = 0.13, nf = 1, m = 1 }
+"ref.inv.n" = { kind = "nmos", w = 1, l = 0.13, nf = 1, m = 1 }
 "r1a" = { kind = "res_prec", w = 1, l = 7.47, m = 1 }
 "r1b" = { kind = "res_prec", w = 1, l = 7.47, m = 1 }
 "r2a" = { kind = "res_prec", w = 1, l = 7.47, m = 1 }

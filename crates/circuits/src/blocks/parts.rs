@@ -35,10 +35,11 @@ pub fn tgate(s: &mut Subckt, ctx: &Ctx, name: &str, a: &str, b: &str, en: &str, 
     s.devices.push(ctx.dev("sw.p", &format!("{name}P"), &[a, enb, b, vdd]));
 }
 
-/// An inverter of roles `inv.n`/`inv.p`.
-pub fn inverter(s: &mut Subckt, ctx: &Ctx, name: &str, a: &str, y: &str, vdd: &str, vss: &str) {
-    s.devices.push(ctx.dev("inv.n", &format!("{name}N"), &[y, a, vss, vss]));
-    s.devices.push(ctx.dev("inv.p", &format!("{name}P"), &[y, a, vdd, vdd]));
+/// An inverter of roles `<role>.n`/`<role>.p` (the gain-select drivers are `inv`).
+#[allow(clippy::too_many_arguments)]
+pub fn inverter(s: &mut Subckt, ctx: &Ctx, role: &str, name: &str, a: &str, y: &str, vdd: &str, vss: &str) {
+    s.devices.push(ctx.dev(&format!("{role}.n"), &format!("{name}N"), &[y, a, vss, vss]));
+    s.devices.push(ctx.dev(&format!("{role}.p"), &format!("{name}P"), &[y, a, vdd, vdd]));
 }
 
 /// The inverting gain network of one side: R1 from `src` to the summing node `x`, R2 per gain to a switch on `out`.

@@ -101,7 +101,7 @@ pub fn cf_preamp_cfia(ctx: &Ctx) -> Subckt {
         }
     }
     for (i, (g, gb)) in sel.iter().enumerate() {
-        inverter(&mut s, ctx, &format!("I{i}"), g, gb, "vdd", "vss");
+        inverter(&mut s, ctx, "inv", &format!("I{i}"), g, gb, "vdd", "vss");
     }
 
     // CMFB: centre of the string against vref, drives the output sinks

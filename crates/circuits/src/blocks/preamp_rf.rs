@@ -23,7 +23,7 @@ pub fn cf_preamp_rf(ctx: &Ctx) -> Subckt {
     gain_network(&mut s, ctx, "a", "in", "xa", "opi", &sel, tapped, "vdd", "vss");
     gain_network(&mut s, ctx, "b", "vref", "xb", "oni", &sel, tapped, "vdd", "vss");
     for (i, (g, gb)) in sel.iter().enumerate() {
-        inverter(&mut s, ctx, &format!("I{i}"), g, gb, "vdd", "vss");
+        inverter(&mut s, ctx, "inv", &format!("I{i}"), g, gb, "vdd", "vss");
     }
     // stage 1: xa drives o1a, which drives the n output (and o1b the p output): inverting from xa to opi
     s.devices.push(ctx.dev("ota.in", "M1", &["o1a", "xa", "tl", "vss"]));

@@ -4,6 +4,7 @@
 //! in the bias block); `ext` is for a reference pin with an external capacitor (the VMID/VCOM pin of audio codecs):
 //! one degenerated transconductance stage charges that capacitor, whose Gm/C pole (a few Hz) filters the divider, the
 //! pair and the supply, so no on-chip filter node meets the LV gates' leakage (docs/reports/closure-sg13g2.md, session 3).
+use super::parts::inverter;
 use crate::design::Ctx;
 use crate::netlist::Subckt;
 
@@ -86,7 +87,6 @@ fn ext(ctx: &Ctx) -> Subckt {
     s.devices.push(ctx.dev("ref.pre_r", "RB1", &["t1", "vref", "vss"]));
     s.devices.push(ctx.dev("ref.pre_r", "RB2", &["vref", "t2", "vss"]));
     s.devices.push(ctx.dev("ref.pre_n", "MSN", &["t2", "enr", "vss", "vss"]));
-    s.devices.push(ctx.dev("ref.inv_p", "MIP", &["enr", "enb", "vdd", "vdd"]));
-    s.devices.push(ctx.dev("ref.inv_n", "MIN", &["enr", "enb", "vss", "vss"]));
+    inverter(&mut s, ctx, "ref.inv", "MI", "enb", "enr", "vdd", "vss");
     s
 }
