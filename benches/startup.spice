@@ -1,4 +1,5 @@
-* startup: supply ramps 0 -> VDD in 100 us; time after which both outputs stay within 10 mV of their final value
+* startup: supply ramps 0 -> VDD in 100 us; time after which the power-up enables have released and both outputs
+* stay within 10 mV of their final value
 *@param TSTOP 30m 20m
 *@param TEND 29.98m 19.98m
 VDD vdd 0 pwl(0 0 100u {{VDD}})
@@ -15,7 +16,7 @@ Xdut vdd 0 in outp outn vref g0 g1 g2 g3 {{TOP}}
 {{EXT}}
 .control
 tran 5u {{TSTOP}} 0 20u uic
-wrdata {{OUT}}.startup.dat v(outp) v(outn) v(vref)
+wrdata {{OUT}}.startup.dat v(outp) v(outn) v(vref) {{ENABLES}}
 * the state the chip reaches after power-up: every node at the end of the run, the other benches' operating-point
 * guess at this corner (a high-impedance node has more than one DC solution; the start-up circuits pick the real one)
 tran 5u {{TSTOP}} {{TEND}} 20u uic

@@ -124,23 +124,28 @@ fn drawn_area_sums_each_device_once() {
     assert_eq!((top.1, top.2), (0.0, 0.0), "the top holds only the output capacitors");
 }
 
-/// The `ext` reference of the proposal (tests/cases/proposals/rf_ext.toml): a follower whose only compensation is the
-/// board capacitor, and a power-up precharge that both rails switch.
+/// The SG13G2 reference of rf_div (`ext`): a follower whose only compensation is the board capacitor, a self-cascoded
+/// mirror, and a power-up precharge switched at both rails by thick-oxide devices on the squared en/enb.
 #[test]
 fn ext_reference_is_a_follower_with_no_capacitor_on_chip() {
-    let d = Design::load(&root().join("tests/cases/proposals/rf_ext.toml"), &[]).unwrap();
+    let d = Design::load(&root().join("designs/rf_div.toml"), &[]).unwrap();
     let lib = blocks::build(&d, KitId::Sg13g2).unwrap();
     let r = lib.cell("cf_ref_div").unwrap();
     assert!(r.devices.iter().all(|x| x.kind != DevKind::Mim), "the ext reference has an on-chip capacitor");
     // the output-side device's gate is vref (negative feedback), the diode side takes the divider
     assert_eq!(r.device("MB2").unwrap().nets[..2], ["vref".to_string(), "vref".to_string()]);
     assert_eq!(r.device("MB1").unwrap().nets[1], "vd");
-    assert_eq!(r.device("MB3").unwrap().nets[..2], ["bx".to_string(), "bx".to_string()]);
-    // precharge: PMOS at vdd on enb, NMOS at vss on enr, and enr is enb inverted (both open on sharp edges)
+    // self-cascode: both branches' drain-side devices share the diode gate, and the output one drives vref
+    assert_eq!(r.device("MB3C").unwrap().nets[..2], ["bx".to_string(), "bx".to_string()]);
+    assert_eq!(r.device("MB4C").unwrap().nets[..3], ["vref".to_string(), "bx".to_string(), "xc4".to_string()]);
+    // precharge: thick-oxide PMOS at vdd on enb, thick-oxide NMOS at vss on en
     let (p, n) = (r.device("MSP").unwrap(), r.device("MSN").unwrap());
-    assert_eq!((p.nets[1].as_str(), p.nets[2].as_str()), ("enb", "vdd"));
-    assert_eq!((n.nets[1].as_str(), n.nets[2].as_str()), ("enr", "vss"));
-    assert_eq!(r.device("MIN").unwrap().nets[..2], ["enr".to_string(), "enb".to_string()]);
+    assert_eq!((p.kind, p.nets[1].as_str(), p.nets[2].as_str()), (DevKind::PmosHv, "enb", "vdd"));
+    assert_eq!((n.kind, n.nets[1].as_str(), n.nets[2].as_str()), (DevKind::NmosHv, "en", "vss"));
+    // en is squared by two more inverter stages after the timer's first (so en and enb switch within ns)
+    let b = lib.cell("cf_bias").unwrap();
+    assert_eq!(b.device("MI1N").unwrap().nets[..2], ["e1".to_string(), "por".to_string()]);
+    assert_eq!(b.device("MQ2N").unwrap().nets[..2], ["en".to_string(), "e2".to_string()]);
     // divider arms and precharge arms of one size each (the ratio is the matching)
     let size = |n: &str| r.device(n).map(|x| (x.w_nm, x.l_nm)).unwrap();
     assert_eq!(size("RD1"), size("RD2"));
@@ -150,11 +155,38 @@ fn ext_reference_is_a_follower_with_no_capacitor_on_chip() {
     assert!(s.cell("cf_ref_div").unwrap().device("MPR").is_some());
 }
 
+/// A thick-oxide device asked of a kit that has none here is a parameter error naming the field.
+#[test]
+fn thick_oxide_on_sky130_is_refused() {
+    let good = std::fs::read_to_string(root().join("designs/rf_div.toml")).unwrap();
+    let text = good.replacen(r#""ref.pseudo" = { kind = "pmos_lvt""#, r#""ref.pseudo" = { kind = "pmos_hv""#, 1);
+    assert_ne!(text, good);
+    let e = Design::parse_str("x.toml", &text).unwrap_err();
+    assert!(e.field.contains("ref.pseudo") && e.reason.contains("pmos_hv"), "{e}");
+}
+
 #[test]
 fn ext_reference_without_its_board_capacitor_is_refused() {
-    let good = std::fs::read_to_string(root().join("tests/cases/proposals/rf_ext.toml")).unwrap();
+    let good = std::fs::read_to_string(root().join("designs/rf_div.toml")).unwrap();
     let text = good.replacen("ext_cref_nf = 2200.0", "ext_cref_nf = 0.0", 1);
     let d = Design::parse_str("x.toml", &text).unwrap();
     let e = blocks::build(&d, KitId::Sg13g2).unwrap_err();
     assert!(e.field.contains("ext_cref_nf") && e.reason.contains("external capacitor"), "{e}");
+}
+
+/// The start-up bench watches the enables that hold something: the shared `en` of rf_div, the CFIA's own timer inside
+/// its preamp (SG13G2 cfia_div's bias timer drives nothing and is not watched).
+#[test]
+fn powerup_enables_are_the_ones_that_hold_a_switch() {
+    let rf = Design::load(&root().join("designs/rf_div.toml"), &[]).unwrap();
+    for k in [KitId::Sky130, KitId::Sg13g2] {
+        let lib = blocks::build(&rf, k).unwrap();
+        assert_eq!(blocks::powerup_enables(&lib, "cf_top_rf_div"), ["en"], "{k:?}");
+    }
+    let cf = Design::load(&root().join("designs/cfia_div.toml"), &[]).unwrap();
+    let lib = blocks::build(&cf, KitId::Sg13g2).unwrap();
+    let top = lib.cell("cf_top_cfia_div").unwrap();
+    // the bias makes en, and no other block takes it
+    assert_eq!(top.instances.iter().filter(|i| i.nets.iter().any(|n| n == "en")).count(), 1);
+    assert_eq!(blocks::powerup_enables(&lib, "cf_top_cfia_div"), ["xpre.en"]);
 }

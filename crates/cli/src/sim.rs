@@ -156,6 +156,7 @@ fn deck(a: &Args, d: &Design, kit: KitId, job: &Job, netlist: &Path, out_prefix:
     let mut vals = vec![("TOP", top), ("VDD", format!("{}", c.vdd)), ("VMID", format!("{}", c.vdd / 2.0)), ("OUT", out_prefix.display().to_string()), ("SEED", seed.to_string()), ("TEMP", format!("{}", c.temp_c))];
     vals.extend(setting_values(d, c.vdd, job.combos[0]));
     vals.push(("EXT", external_parts(d, kit)));
+    vals.push(("ENABLES", enables(d, kit).iter().map(|n| format!("v(xdut.{n})")).collect::<Vec<_>>().join(" ")));
     for (k, v) in vals {
         body = body.replace(&format!("{{{{{k}}}}}"), &v);
     }
@@ -181,8 +182,8 @@ fn deck(a: &Args, d: &Design, kit: KitId, job: &Job, netlist: &Path, out_prefix:
 }
 
 /// `.nodeset` lines from the last point of the start-up run at this corner and gain (ngspice ASCII raw file), or
-/// nothing when that start-up did not run.
-fn powerup_nodeset(dir: &Path, gain: f64) -> String {
+/// nothing when that start-up did not run or ended with the power-up still held (that state is not a DC solution).
+fn powerup_nodeset(dir: &Path, gain: f64, enables: &[String], vdd: f64) -> String {
     let raw = dir.join(format!("startup_{}.final.raw", combo_tag(gain, 0.0)));
     let Ok(text) = std::fs::read_to_string(&raw) else { return String::new() };
     let mut names: Vec<(String, bool)> = vec![];
@@ -207,6 +208,10 @@ fn powerup_nodeset(dir: &Path, gain: f64) -> String {
         return String::new();
     }
     let last = &vals[vals.len() - names.len()..];
+    let held = names.iter().zip(last).any(|((n, _), v)| enables.iter().any(|e| *n == format!("v(xdut.{e})")) && *v > vdd / 2.0);
+    if held {
+        return String::new();
+    }
     let mut out = String::from("* operating-point guess: the end of the start-up run at this corner\n");
     for ((n, is_v), v) in names.iter().zip(last) {
         // names read `v(net)`; internal nodes of the kit's device models (`#body` ...) are left to the simulator
@@ -216,6 +221,14 @@ fn powerup_nodeset(dir: &Path, gain: f64) -> String {
         }
     }
     out
+}
+
+/// The design's power-up enable nets below the top instance (`blocks::powerup_enables`), or none if it cannot build.
+fn enables(d: &Design, kit: KitId) -> Vec<String> {
+    match ciliafront_circuits::blocks::build(d, kit) {
+        Ok(lib) => ciliafront_circuits::blocks::powerup_enables(&lib, &format!("cf_top_{}", d.name)),
+        Err(_) => vec![],
+    }
 }
 
 /// The board parts a design needs at its pins, as bench lines (`{{EXT}}`): the reference pin's capacitor of the `ext`
@@ -333,7 +346,7 @@ pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, Str
                 let r = (|| -> Result<Vec<Record>, String> {
                     let name = format!("{}.cir", job.tag());
                     let prefix = dir.join(job.tag()).canonicalize().unwrap_or(dir.join(job.tag()));
-                    let guess = powerup_nodeset(&base.join(job.corner.name), job.combos[0].0);
+                    let guess = powerup_nodeset(&base.join(job.corner.name), job.combos[0].0, &enables(d, kit), job.corner.vdd);
                     let text = deck(a, d, kit, &job, netlist, &std::path::absolute(&prefix).unwrap_or(prefix.clone()), &guess)?;
                     std::fs::write(dir.join(&name), text).map_err(|e| e.to_string())?;
                     let log = run_ngspice(&dir, &name, &dir.join(format!("{}.log", job.tag())), if a.short { JOB_TIMEOUT_SHORT } else { JOB_TIMEOUT })?;
@@ -402,22 +415,26 @@ pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, Str
     Ok(true)
 }
 
-/// Start-up: the last time either output is more than 10 mV from its final value.
+/// Start-up: the later of the power-up release (every enable below half the supply for good) and the last time
+/// either output is more than 10 mV from its final value. Columns of the .dat: (t, v) pairs of outp, outn, vref,
+/// then the enables.
 fn startup_figure(job: &Job, prefix: &Path) -> Result<Record, String> {
     let p = PathBuf::from(format!("{}.startup.dat", prefix.display()));
     let text = std::fs::read_to_string(&p).map_err(|e| format!("{}: {e}", p.display()))?;
-    let rows: Vec<Vec<f64>> = text.lines().map(|l| l.split_whitespace().filter_map(|t| t.parse().ok()).collect()).filter(|v: &Vec<f64>| v.len() >= 4).collect();
+    let rows: Vec<Vec<f64>> = text.lines().map(|l| l.split_whitespace().filter_map(|t| t.parse().ok()).collect()).filter(|v: &Vec<f64>| v.len() >= 6).collect();
     let last = rows.last().ok_or_else(|| format!("{}: empty", p.display()))?;
     let (fp, fn_) = (last[1], last[3]);
+    let half = job.corner.vdd / 2.0;
     let mut t_set = 0.0;
     for r in &rows {
-        if (r[1] - fp).abs() > 0.01 || (r[3] - fn_).abs() > 0.01 {
+        let held = (7..r.len()).step_by(2).any(|k| r[k] > half);
+        if held || (r[1] - fp).abs() > 0.01 || (r[3] - fn_).abs() > 0.01 {
             t_set = r[0];
         }
     }
     let tstop = last[0];
-    // Still moving in the last tenth of the run, or settled into a wrong state (outputs apart by more than the
-    // offset budget, or their common mode away from vref): no figure, the row fails.
+    // Still moving (or still held in power-up) in the last tenth of the run, or settled into a wrong state (outputs
+    // apart by more than the offset budget, or their common mode away from vref): no figure, the row fails.
     let wrong = (fp - fn_).abs() > 0.05 || ((fp + fn_) / 2.0 - last[5]).abs() > 0.05;
     let value = if t_set > 0.9 * tstop || wrong { None } else { Some(t_set * 1e3) };
     Ok(Record { bench: "startup".into(), corner: job.label.clone(), gain: job.combos[0].0, rsrc: job.combos[0].1, key: "t_settle_ms".into(), value })

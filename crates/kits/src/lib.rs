@@ -49,6 +49,9 @@ pub enum DevKind {
     NmosLvt,
     Pmos,
     PmosLvt,
+    /// Thick-oxide (3.3 V) MOS: far lower off-leakage than the core devices (sg13g2 sg13_hv_*; none on sky130 here).
+    NmosHv,
+    PmosHv,
     /// Precision (lower-sheet) poly resistor: sky130 res_high_po, sg13g2 rppd.
     ResPrec,
     /// High-sheet poly resistor: sky130 res_xhigh_po, sg13g2 rhigh.
@@ -64,6 +67,8 @@ impl DevKind {
             "nmos_lvt" => DevKind::NmosLvt,
             "pmos" => DevKind::Pmos,
             "pmos_lvt" => DevKind::PmosLvt,
+            "nmos_hv" => DevKind::NmosHv,
+            "pmos_hv" => DevKind::PmosHv,
             "res_prec" => DevKind::ResPrec,
             "res_high" => DevKind::ResHigh,
             "mim" => DevKind::Mim,
@@ -77,6 +82,8 @@ impl DevKind {
             DevKind::NmosLvt => "nmos_lvt",
             DevKind::Pmos => "pmos",
             DevKind::PmosLvt => "pmos_lvt",
+            DevKind::NmosHv => "nmos_hv",
+            DevKind::PmosHv => "pmos_hv",
             DevKind::ResPrec => "res_prec",
             DevKind::ResHigh => "res_high",
             DevKind::Mim => "mim",
@@ -84,12 +91,12 @@ impl DevKind {
         }
     }
     pub fn is_mos(self) -> bool {
-        matches!(self, DevKind::Nmos | DevKind::NmosLvt | DevKind::Pmos | DevKind::PmosLvt)
+        matches!(self, DevKind::Nmos | DevKind::NmosLvt | DevKind::Pmos | DevKind::PmosLvt | DevKind::NmosHv | DevKind::PmosHv)
     }
     /// Number of terminals the kit-neutral description gives (MOS d g s b, resistor a b body, cap top bottom, pnp c b e).
     pub fn terminals(self) -> usize {
         match self {
-            DevKind::Nmos | DevKind::NmosLvt | DevKind::Pmos | DevKind::PmosLvt => 4,
+            DevKind::Nmos | DevKind::NmosLvt | DevKind::Pmos | DevKind::PmosLvt | DevKind::NmosHv | DevKind::PmosHv => 4,
             DevKind::ResPrec | DevKind::ResHigh => 3,
             DevKind::Mim => 2,
             DevKind::Pnp => 3,

@@ -14,6 +14,10 @@ pub static KIT: Kit = Kit {
         // Minimum sizes: Act_b (0.15 um width), Gat_a (0.13 um length). SG13G2 has one low-voltage Vth flavour.
         mos(DevKind::Nmos, "sg13_lv_nmos", 150, 130),
         mos(DevKind::Pmos, "sg13_lv_pmos", 150, 130),
+        // Thick-oxide devices: minimum lengths Gat.a3 (3.3 V NFET, 0.45 um) and Gat.a4 (3.3 V PFET, 0.40 um),
+        // minimum width Act_b as for the core devices.
+        mos(DevKind::NmosHv, "sg13_hv_nmos", 150, 450),
+        mos(DevKind::PmosHv, "sg13_hv_pmos", 150, 400),
         Model { kind: DevKind::ResPrec, subckt: "rppd", w: "w", l: "l", nf: None, m: "m", min_w_nm: 500, min_l_nm: 500, fixed_widths: &[] },
         Model { kind: DevKind::ResHigh, subckt: "rhigh", w: "w", l: "l", nf: None, m: "m", min_w_nm: 500, min_l_nm: 500, fixed_widths: &[] },
         Model { kind: DevKind::Mim, subckt: "cap_cmim", w: "w", l: "l", nf: None, m: "m", min_w_nm: 1140, min_l_nm: 1140, fixed_widths: &[] },
@@ -34,8 +38,8 @@ pub fn model_lines(pdk_root: &str, c: &Corner, mismatch: bool) -> String {
     let sfx = if mismatch { "_mismatch" } else { "" };
     let hbt = if c.res == "res_typ" { "hbt_typ" } else if c.res == "res_wcs" { "hbt_wcs" } else { "hbt_bcs" };
     format!(
-        ".lib {m}/cornerMOSlv.lib {}{sfx}\n.lib {m}/cornerRES.lib {}{sfx}\n.lib {m}/cornerCAP.lib {}{sfx}\n.lib {m}/cornerHBT.lib {hbt}{sfx}\n",
-        c.mos, c.res, c.cap
+        ".lib {m}/cornerMOSlv.lib {}{sfx}\n.lib {m}/cornerMOShv.lib {}{sfx}\n.lib {m}/cornerRES.lib {}{sfx}\n.lib {m}/cornerCAP.lib {}{sfx}\n.lib {m}/cornerHBT.lib {hbt}{sfx}\n",
+        c.mos, c.mos, c.res, c.cap
     )
 }
 

@@ -1,7 +1,7 @@
 //! Bias: constant-gm (beta-multiplier) reference with a start-up branch; `nb` is the NMOS gate of a unit sink.
 //! Variant `beta_por` adds a power-on timer (`en` high, `enb` low for the first milliseconds) that the
 //! reference and the preamp use to precharge their slow nodes.
-use super::parts::res_string;
+use super::parts::{inverter, res_string};
 use crate::design::Ctx;
 use crate::netlist::Subckt;
 
@@ -26,8 +26,15 @@ pub fn cf_bias(ctx: &Ctx) -> Subckt {
         // a starved PMOS mirror charges the timer cap; two inverters square it up into en / enb
         s.devices.push(ctx.dev("por.src", "MPOR", &["por", "pb", "vdd", "vdd"]));
         s.devices.push(ctx.dev("por.cap", "CPOR", &["por", "vss"]));
-        s.devices.push(ctx.dev("por.inv1p", "MI1P", &["en", "por", "vdd", "vdd"]));
-        s.devices.push(ctx.dev("por.inv1n", "MI1N", &["en", "por", "vss", "vss"]));
+        // `por` rises over milliseconds, so one inverter gives an `en` edge of ~0.3 ms; with roles `por.sq` two more
+        // stages square it to ns, and switches driven by en and by enb then open together (no rail fights the other)
+        let first = if ctx.kind("por.sq.n").is_some() { "e1" } else { "en" };
+        s.devices.push(ctx.dev("por.inv1p", "MI1P", &[first, "por", "vdd", "vdd"]));
+        s.devices.push(ctx.dev("por.inv1n", "MI1N", &[first, "por", "vss", "vss"]));
+        if first == "e1" {
+            inverter(&mut s, ctx, "por.sq", "MQ1", "e1", "e2", "vdd", "vss");
+            inverter(&mut s, ctx, "por.sq", "MQ2", "e2", "en", "vdd", "vss");
+        }
         s.devices.push(ctx.dev("por.inv2p", "MI2P", &["enb", "en", "vdd", "vdd"]));
         s.devices.push(ctx.dev("por.inv2n", "MI2N", &["enb", "en", "vss", "vss"]));
     }

@@ -45,3 +45,24 @@ pub fn build(d: &Design, kit: KitId) -> Result<Library, DesignError> {
     lib.add(top);
     Ok(lib)
 }
+
+/// The power-up enable nets (`en`, high while the power-on timer holds the precharge switches) as paths below the
+/// top instance: `en` where blocks share it at the top (one makes it, another uses it), `x<inst>.en` where a block
+/// keeps its own timer inside. The start-up bench reads them: an output that looks settled while the precharge still
+/// holds it is not settled. A timer whose `en` nothing else uses holds nothing and is left out.
+pub fn powerup_enables(lib: &Library, top: &str) -> Vec<String> {
+    let Some(t) = lib.cell(top) else { return vec![] };
+    let mut out = vec![];
+    let shared = t.instances.iter().filter(|i| i.nets.iter().any(|n| n == "en")).count();
+    if shared >= 2 {
+        out.push("en".to_string());
+    }
+    for i in &t.instances {
+        let Some(c) = lib.cell(&i.cell) else { continue };
+        let inside = c.devices.iter().any(|d| d.nets.iter().any(|n| n == "en"));
+        if inside && !c.pins.iter().any(|p| p == "en") {
+            out.push(format!("x{}.en", i.name.to_lowercase()));
+        }
+    }
+    out
+}

@@ -4,7 +4,6 @@
 //! in the bias block); `ext` is for a reference pin with an external capacitor (the VMID/VCOM pin of audio codecs):
 //! one degenerated transconductance stage charges that capacitor, whose Gm/C pole (a few Hz) filters the divider, the
 //! pair and the supply, so no on-chip filter node meets the LV gates' leakage (docs/reports/closure-sg13g2.md, session 3).
-use super::parts::inverter;
 use crate::design::Ctx;
 use crate::netlist::Subckt;
 
@@ -78,15 +77,23 @@ fn ext(ctx: &Ctx) -> Subckt {
     // degeneration sets Gm (and so the pole with the external C) nearly independent of the MOS corner
     s.devices.push(ctx.dev("ref.rdeg", "RS1", &["s1", "bt", "vss"]));
     s.devices.push(ctx.dev("ref.rdeg", "RS2", &["s2", "bt", "vss"]));
-    s.devices.push(ctx.dev("ref.load", "MB3", &["bx", "bx", "vdd", "vdd"]));
-    s.devices.push(ctx.dev("ref.load", "MB4", &["vref", "bx", "vdd", "vdd"]));
+    if ctx.kind("ref.load_c").is_some() {
+        // self-cascoded mirror: the wide drain-side device holds the source-side one at equal Vds in both branches, so
+        // the mirror's systematic error (diode Vsg against VDD - vref) no longer offsets vref from the divider
+        s.devices.push(ctx.dev("ref.load", "MB3", &["xc3", "bx", "vdd", "vdd"]));
+        s.devices.push(ctx.dev("ref.load_c", "MB3C", &["bx", "bx", "xc3", "vdd"]));
+        s.devices.push(ctx.dev("ref.load", "MB4", &["xc4", "bx", "vdd", "vdd"]));
+        s.devices.push(ctx.dev("ref.load_c", "MB4C", &["vref", "bx", "xc4", "vdd"]));
+    } else {
+        s.devices.push(ctx.dev("ref.load", "MB3", &["bx", "bx", "vdd", "vdd"]));
+        s.devices.push(ctx.dev("ref.load", "MB4", &["vref", "bx", "vdd", "vdd"]));
+    }
     s.devices.push(ctx.dev("ref.tail", "MBT", &["bt", "nb", "vss", "vss"]));
-    // power-up precharge: both switches at the rails (full Vgs) and opened by sharp edges at the same time; `en` itself
-    // ramps slowly, so the NMOS takes enb inverted again (with `en` it stayed on 1 ms longer and pulled vref 16 mV low)
+    // power-up precharge: thick-oxide switches at the rails (their off-leakage, nA against the core devices' uA at
+    // ff/60 C, would otherwise flow into vref and offset it by I/Gm), opened together by the squared en/enb edges
     s.devices.push(ctx.dev("ref.pre_p", "MSP", &["t1", "enb", "vdd", "vdd"]));
     s.devices.push(ctx.dev("ref.pre_r", "RB1", &["t1", "vref", "vss"]));
     s.devices.push(ctx.dev("ref.pre_r", "RB2", &["vref", "t2", "vss"]));
-    s.devices.push(ctx.dev("ref.pre_n", "MSN", &["t2", "enr", "vss", "vss"]));
-    inverter(&mut s, ctx, "ref.inv", "MI", "enb", "enr", "vdd", "vss");
+    s.devices.push(ctx.dev("ref.pre_n", "MSN", &["t2", "en", "vss", "vss"]));
     s
 }

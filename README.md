@@ -21,12 +21,25 @@ solve and are stopped at the 240 s short-form limit), planted faults, layout swe
 
 | design | preamp | reference | state (short forms typ/slow/fast + MC) |
 |---|---|---|---|
-| `designs/rf_div.toml` | resistive feedback, TG gain switches, CMFB | divider + buffer | SKY130 every row passes (also at five corners); SG13G2 all but PSRR and reference noise |
+| `designs/rf_div.toml` | resistive feedback, TG gain switches, CMFB | divider + buffer | every row passes on both kits, at five corners + MC (SG13G2 with a 2.2 uF board capacitor on `vref`, below) |
 | `designs/cfia_div.toml` | current-feedback instrumentation amplifier | divider + buffer | SKY130 every row passes at typ/slow/fast; SG13G2 not closed |
 | `designs/rf_bgr.toml` | resistive feedback | sub-1 V Banba bandgap | SKY130 bandgap TC/line/min-supply and slow THD fail; SG13G2 not closed |
 
 The choice between them, with the figures, is in `docs/comparison.md` (rf_div on both kits). The per-row figures are
 in `docs/datasheet-<kit>.md`; failing rows and their reasons are in `tests/cases/known-fails.txt`.
+
+## Pins and board parts
+
+The benches put around the block only what the board gives it:
+- the electret's 2 uF coupling capacitor at `in`, the source (0 or 5 kOhm), and the ADC's 1 pF input per output;
+- on SG13G2, a 2.2 uF capacitor from `vref` to ground (`sg13g2.param.ext_cref_nf`, written into every bench as
+  `CEXT_REF`), the VMID/VCOM decoupling pin that audio codecs also have.
+
+That capacitor is the reference's filter. On SG13G2 the core devices' gate leakage rules out an on-chip filter quiet
+enough for PSRR and noise (docs/reports/closure-sg13g2.md). SKY130 filters on chip and needs no such capacitor.
+
+At power-up the SG13G2 block precharges that capacitor and the input capacitor to mid-rail in 2.7-10.7 ms. During
+that time it draws about 3.5 mA, with a peak of 5.6-8.5 mA. Its steady current is 54-114 uA.
 
 ## Layout of the tree
 

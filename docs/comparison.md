@@ -35,7 +35,7 @@ comparing topologies.
 | bandgap TC / line / min supply / ramp | - | - | **FAIL** (see below) / 10.5 ms PASS |
 | drawn area: preamp MOS / R / MIM (um^2) | 22 313 / 3 352 / 11 000 | 56 236 / 4 859 / 10 800 | as rf |
 | drawn area: reference MOS / R / MIM (um^2) | 9 473 / 97 / 110 700 | as rf + div | 12 608 / 3 788 / 298 800, 9 PNP |
-| checks failed (short) | 0 of 67 | 0 of 67 | 8 of 81 |
+| checks failed (short) | 0 of 67 | 0 of 67 | 7 of 81 |
 
 Five-corner datasheets:
 - rf_div: 109 of 109 pass.
@@ -89,20 +89,20 @@ every row. The bandgap costs about 2.7x the reference MIM area and fails its own
 
 | row (limit) | rf + div | cfia + div | rf + bgr |
 |---|---|---|---|
-| gain 3.6 / 7.2 / 14.4 / 28.8 | 3.543 / 7.077 / 14.11 / 28.05 PASS | 3.531 / **6.91 / 0.063 (dead state) / 24.5 FAIL** | **slow not measured / 6.86 / 13.64 / 27.1 FAIL** |
-| THD (0.1 %) | 0.091 % slow | **0.144 % slow** | **0.865 % slow** |
-| input noise at 7.2 (5 uVrms) | 3.58 | **7.13** | **7.6 typ, 47.9 slow** |
-| offset MC (15 mV) | 8.8 mV | 9.4 mV MC; **17.0 mV nominal at fast** | 11.0 mV |
-| PSRR 1 kHz / 10 kHz (50 / 40 dB) | **6.0 / 6.0 dB** | **6.0 / 6.0 dB** | **42.8 / 39.6 dB typ** (13.5 / 15.6 slow) |
-| current (170 uA) | 164.4 uA fast | **173.6 uA fast** | 131.3 uA fast |
-| vref / vref noise (1.5 uVrms) | 0.5988 / **2.26** | 0.5987 / **2.28** | 0.60 typ, **0.73 slow** / **7.0 typ, 9.7 fast** |
-| start-up (20 ms) | 11.1 ms slow | **no value at typ/fast** | **no value at slow** |
+| gain 3.6 / 7.2 / 14.4 / 28.8 | 3.562 / 7.116 / 14.19 / 28.22 PASS | 3.531 / **6.91 / 0.063 (dead state) / 24.5 FAIL** | **slow not measured / 6.86 / 13.64 / 27.1 FAIL** |
+| THD (0.1 %) | 0.083 % slow | **0.144 % slow** | **0.865 % slow** |
+| input noise at 7.2 (5 uVrms) | 2.76 | **7.13** | **7.6 typ, 47.9 slow** |
+| offset MC (15 mV) | 9.9 mV | 9.4 mV MC; **17.0 mV nominal at fast** | 11.0 mV |
+| PSRR 1 kHz / 10 kHz (50 / 40 dB) | 56.7 / 76.7 dB fast | **6.0 / 6.0 dB** | **42.8 / 39.6 dB typ** (13.5 / 15.6 slow) |
+| current (170 uA) | 114.1 uA fast | **173.6 uA fast** | 131.3 uA fast |
+| vref / vref noise (1.5 uVrms) | 0.6013 / 0.085 fast | 0.5987 / **2.28** | 0.60 typ, **0.73 slow** / **7.0 typ, 9.7 fast** |
+| start-up (20 ms) | 10.7 ms slow | **no value at typ/fast** | **no value at slow** |
 | bandgap TC / line / min supply / PSRR / ramp | - | - | **all FAIL** (170 ppm/C typ, 171 mV/V, 1.16 V, 42.9 dB, 12.8 ms) |
 | drawn area: preamp MOS / R / MIM (um^2) | 44 064 / 11 278 / 11 200 | 25 598 / 13 269 / 12 600 | as rf |
-| drawn area: reference MOS / R / MIM (um^2) | 19 064 / 632 / 25 800 | as rf + div | 22 318 / 11 834 / 56 100, 9 PNP |
-| checks failed (short) | 9 of 67 | 37 of 67 | 42 of 81 |
+| drawn area: reference MOS / R / MIM (um^2) | 21 682 / 802 / 0, plus the 2.2 uF board capacitor | 19 064 / 632 / 25 800 (the on-chip `rc` divider reference) | 22 318 / 11 834 / 56 100, 9 PNP |
+| checks failed (short) | 0 of 67 | 37 of 67 | 42 of 81 |
 
-Why the SG13G2 reference rows fail with either reference: the thin-oxide LV gates leak, from 1.2 pA per 160 um^2 at
+Why both on-chip SG13G2 references fail their rows: the thin-oxide LV gates leak, from 1.2 pA per 160 um^2 at
 tt to about 0.1 nA at ff/60 C. A buffer input large enough to meet the 1/f budget (about 6400 um^2) therefore puts
 0.05-1 nA into its filter node. That caps any filter resistor at tens of MOhm, so the pole stays near 50 Hz (bandgap:
 55 MOhm, 59 pF) or far above the band (divider). Four ways round it were measured and rejected:
@@ -113,20 +113,27 @@ tt to about 0.1 nA at ff/60 C. A buffer input large enough to meet the 1/f budge
 The figures are in `docs/reports/closure-sg13g2.md` and `docs/reports/bgr.md`. Open: a chopped or auto-zeroed buffer,
 or a DC servo, so that the filter resistor can be GOhm.
 
-**Choice, SG13G2: resistive-feedback preamp with the divider-plus-buffer reference (`rf_div`), not yet meeting the
-table.** It passes every row except PSRR (6 dB against 50/40) and reference noise (2.26 uVrms against 1.5), which
-are the reference's. The CFIA fails 37 checks (loop gain of the LV transconductors, start-up across corners, noise).
-The bandgap helps PSRR (43 dB at typ) but fails on noise (7-10 uVrms), accuracy at slow and all of its own rows. So on
-this kit neither reference meets the table. The divider is the simpler and quieter of the two. The central block is
-`rf_div` with its bias, and its two failing rows stay open against the reference.
+**Choice, SG13G2: resistive-feedback preamp with the divider-plus-buffer reference (`rf_div`), whose reference
+filter capacitor is a 2.2 uF board part on the `vref` pin.** Every row passes, at five corners and in the MC
+(docs/reports/closure-sg13g2.md, session 4). Worst corners: PSRR 56.7 dB (ff), THD 0.083 % (ss), 9.9 mV offset
+(MC), 114 uA (ff), start-up 10.7 ms (ss).
+- The on-chip divider reference is kept in the generator (variant `rc`, used by `cfia_div` here). It fails PSRR
+  (6 dB) and reference noise (2.26 uVrms), for the leakage reason above.
+- The CFIA fails 37 checks: loop gain of the LV transconductors, start-up across corners, noise.
+- The bandgap helps PSRR (43 dB at typ), but it fails on noise (7-10 uVrms), on accuracy at slow, and on all of its
+  own rows.
+
+The price of the choice:
+- one package pin and one 2.2 uF capacitor, like the VMID/VCOM pin of audio codecs;
+- a power-up current of about 3.5 mA for 2.7-10.7 ms, to precharge that capacitor and the input's;
+- two thick-oxide switches in the reference (`sg13_hv_*`), whose off-leakage is a thousandth of the core devices'.
+
+The central block is `rf_div` with its bias.
 
 ## What would change the choice
 
 - SKY130: a bandgap that passes its own rows (the DC sweep split from the preamp, and headroom at 1.1 V/-20 C) would
   be worth its area only if the product needs vref independent of the battery voltage. The table does not ask for it.
-- SG13G2: a leakage-tolerant filter (chopped buffer or DC servo) decides between the references. Or, if the
-  product takes one board capacitor on the reference pin, the `ext` reference does (docs/reports/closure-sg13g2.md,
-  session 3). Through the generator's own benches at typ and fast it gives 56.6-57.9 dB PSRR at 1 kHz and under
-  0.09 uVrms of vref noise, and it frees about 45 uA. Its slow corner and its start-up at the high gains are still
-  open. The CFIA needs a
+- SG13G2: an on-chip filter that tolerates the leakage (a chopped buffer or a DC servo, so that the filter resistor
+  can be GOhm) would remove the board capacitor and the power-up current. The CFIA needs a
   cascoded stage 1 (docs/reports/cfia.md) before it competes.

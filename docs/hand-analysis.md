@@ -398,6 +398,15 @@ unity-gain buffer, noise capacitor.
   of ~3-5) -> 20-50 uVrms raw: it needs the same 1 GOhm x 100 pF filter (then 300 nV/rtHz x 1.6 Hz x sqrt(1/100 - 1/10k) = 0.05 uV from
   the core) and the same buffer. After filtering both references have the same noise, set by the buffer.
 - The reference also feeds the CMFB target: noise there is CM and cancels at AC (sec. 6 symmetry).
+- **As built on SG13G2 (issue 2, session 4; no limit changes).** The 1 GOhm x 100 pF filter cannot be built on
+  SG13G2: the LV gates leak 0.05-1 nA, and that current flows through the filter resistor. The filter capacitor
+  therefore sits on the `vref` pin as a 2.2 uF board part. The buffer is one degenerated transconductor,
+  Gm = 1/(R_deg + 1/gm), about 36 uS. The filter pole is then Gm/(2 pi C) = 2.6 Hz, so the divider's VDD/2 ripple
+  reaches the input at -6 dB - 20 log(1 kHz / 2.6 Hz) = -58 dB (measured 56.7-59.1 dB).
+  The noise is that of a kT/C-limited node: sqrt(kT/C) = 43 nV in all, 0.07-0.09 uVrms in band (measured).
+  Start-up then needs a precharge of the board capacitor to the follower's own final value within about 2 mV. Any
+  error decays with C/Gm = 61 ms, and `in` follows vref only through R1 x Cc = 20 ms. That is why the precharge
+  switches are thick-oxide: their off-leakage, divided by Gm, is the follower's offset.
 
 ## 9. Temperature range -20..+60 C (row temp; brief: none; paper: "must work above room temperature"; confirmed)
 

@@ -156,3 +156,95 @@ Open, and the reason it is still a proposal:
   start-up row is at gain 7.2, where it passes, but the other benches at those gains start from that state.
 - vref/vdd at fast is 0.5084 against 0.51 (mirror Vds mismatch, see above).
 - Adding the board capacitor and its pin is the product's decision.
+
+## Session 4: the `ext` reference lands in rf_div (all 109 row-corner checks pass at five corners + MC)
+
+Three defects of the proposal were found and removed. One of them was in the bench, not in the circuit.
+
+**1. The start-up bench passed a chip still in power-up (a bench defect, on main too).** At ss/-20 C/1.1 V the
+power-on timer (`por.cap` 5 x 50x50 um) had not released at the end of the 20 ms run: `en` = 1.099 V, `por` = 0.415 V.
+The outputs sat still, held by the precharge switches, so the old figure (11.1-11.3 ms) measured a held chip. The
+slow benches' hangs came from the same run: they took its end state (`en` high) as their operating-point guess,
+while the DC solution has the timer capacitor open and `en` low.
+- The bench now records every power-up enable below the top (`blocks::powerup_enables`: `en`, or `x<inst>.en` where a
+  block keeps its own timer). The figure is the later of two times: when every enable has fallen below VDD/2 for good,
+  and when the outputs last left their 10 mV band. If an enable is still high in the last tenth of the run, there is
+  no figure and the row fails.
+- The operating-point guess is dropped when the start-up run ended in power-up.
+- Main's rf_div at slow then failed: release at 26.7 ms, measured in a 60 ms run.
+
+**2. The reference node jumped when the precharge opened.** I traced typ in a 150 ms run:
+- `en` ramps over about 0.3 ms, because `por` rises over milliseconds and one inverter squares it only that far.
+- The preamp's input switch (NMOS on `en`) opened when `en` fell through about 1.0 V, while vref was still charging.
+  `in` was left 5 mV low.
+- The two rail switches opened at different points of the `enb` edge. Their thresholds differ, so for about 28 us
+  only one rail was connected. With thick-oxide switches that moved vref by 20 mV.
+- Both errors then decay through the input coupling, R1 x Cc = 20 ms, and vref's own C/Gm = 61 ms. The output error
+  was 50-140 mV at release.
+- Fix: `cf_bias` squares the timer with two more inverter stages (roles `por.sq`). `en` and `enb` now switch within
+  ns, and every precharge switch (the reference's two rail switches and the preamp's input switches) opens on them.
+  The reference's own re-inverter is gone.
+
+**3. Core-device leakage offset the follower.** At ff/60 C the LV precharge switches (PMOS 500 um, NMOS 200 um,
+L 0.13) leak about 0.2 uA net into vref when off. Through the follower's 1/Gm (about 27 kOhm) that puts vref 10 mV
+above the divider. Measured leakage at ff/60 C with 0.7 V across (W = 10 um):
+
+| device | L 0.13 um | L 0.5 um | L 1 um |
+|---|---|---|---|
+| sg13_lv_nmos | 9.6 nA | 79 nA | 76 nA |
+| sg13_lv_pmos | 7.7 nA | 0.79 nA | 0.46 nA |
+| sg13_hv_nmos (L 0.45, W 100) | 0.13 nA per 100 um | | |
+| sg13_hv_pmos (L 0.40, W 100) | 0.25 nA per 100 um | | |
+
+Thick oxide cuts the leakage by about 1000. The rail switches are now `sg13_hv_pmos` 3000/0.4 um and `sg13_hv_nmos`
+1000/0.45 um. Their on-resistance at 50 mV across is 35-69 Ohm (N) and 102-233 Ohm (P) per 100 um over ff..ss. The
+gates swing rail to rail, so the 1.1 V supply gives them enough overdrive as switches. That is different from the
+thick-oxide *buffer input* rejected in session 1, which had no headroom. The precharge resistors are rppd 12x7.5 um
+(about 165 Ohm). The generator's kit table gains the kinds `nmos_hv`/`pmos_hv` for SG13G2 (Gat.a3 0.45 um, Gat.a4
+0.40 um), and `cornerMOShv.lib` is loaded at every corner. SKY130 has no such kind here: a design that asks for it is
+refused with its field named.
+
+**4. The mirror.** The follower's load is now self-cascoded: `ref.load` 100/20 um on the supply side, `ref.load_c`
+800/2 um on the drain side. The diode branch and the output branch then see the same Vds on their long devices, and
+vref/vdd at ff goes from 0.5084 to 0.5038.
+
+Also: the timer capacitor is 2 x 50x50 um (was 5), so release comes at 2.7 ms (ff) to 10.7 ms (ss). The preamp's
+input switches are 320/640 um (N/P), so `in` (2 uF) follows vref during the precharge.
+
+Start-up, measured in 100 ms runs (hand decks from the generator's netlist, before the generator took the changes;
+the generator's netlist then differs only in the squaring inverters' sizes). The figure is the largest |vod - vod(100 ms)|
+after release:
+
+| corner | release | gain 3.6 | gain 7.2 | gain 28.8 |
+|---|---|---|---|---|
+| tt 1.2 V 27 C | 5.2 ms | 0.5 mV | 0.8 mV | 5.3 mV |
+| ss 1.1 V -20 C | 10.7 ms | 0.9 mV | 1.2 mV | 2.5 mV |
+| ff 1.4 V 60 C | 2.7 ms | 1.8 mV | 4.2 mV | 17.8 mV (in band from 4.3 ms) |
+| sf 1.1 V 27 C | 4.1 ms | 2.9 mV | 4.2 mV | 12.9 mV |
+| fs 1.1 V 27 C | 5.6 ms | 0.4 mV | 0.6 mV | 3.0 mV |
+
+Supply current during power-up (gain 7.2): peak 6.7 mA (tt), 8.5 mA (ff), 5.6 mA (ss). The precharge draws about
+3.5 mA until release, 21 uC at tt and 33 uC at ss in the first 20 ms. A zinc-air cell gives this. It is the price of
+charging 4.2 uF (board capacitor plus input capacitor) to mid-rail in a few milliseconds. It is written in the README's
+pin list.
+
+Generator short forms at five corners, with MC at typ (`ciliafront sim --short --corner all`, 81 runs in 98 s on 8
+jobs, all operating points converged). Worst corner per row:
+
+| row (limit) | worst | corner | margin |
+|---|---|---|---|
+| PSRR 1 kHz (>= 50 dB) | 56.7 dB | ff | 6.7 dB |
+| PSRR 10 kHz (>= 40 dB) | 76.7 dB | ff | 36.7 dB |
+| vref noise (<= 1.5 uVrms) | 0.085 uVrms | ff | 1.42 |
+| input noise, gain 7.2 (<= 5 uVrms) | 2.79 uVrms | sf | 2.21 |
+| THD 80 mV 1 kHz gain 7.2 (<= 0.1 %) | 0.083 % | ss | 0.017 |
+| offset, MC (<= 15 mV) | 9.9 mV | tt+mc | 5.1 |
+| supply current (<= 170 uA) | 114.1 uA | ff | 55.9 |
+| vref/vdd (0.49-0.51) | 0.5038 | ff | 0.0062 |
+| gain 7.2 (7.056-7.344) | 7.112 | fs | 0.056 (0.8 %) |
+| start-up (<= 20 ms) | 10.7 ms | ss | 9.3 ms |
+
+Left alone:
+- The gain error from the capacitor's impedance (about 0.3 %, see session 3). A 4.7 uF part halves it.
+- The layout of the thick-oxide switches. The device generators of issue 4 draw the core devices only. The central
+  block's layout will need a `ThickGateOx` (44/0) enclosure (TGO.a-e) around these two devices.
