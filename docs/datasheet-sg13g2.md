@@ -121,7 +121,7 @@ Parameter set `designs/cfia_div.toml`; corners: typ (mos_tt 27 C 1.2 V), slow (m
 | startup | fast | - | ms | <= 20 | - | - | **FAIL** | bench gave no value (gain 7.2) |
 | startup | fs | - | ms | <= 20 | - | - | **FAIL** | bench gave no value (gain 7.2) |
 | startup | sf | - | ms | <= 20 | - | - | **FAIL** | bench gave no value (gain 7.2) |
-| startup | slow | 5.5258 | ms | <= 20 | - | 14.4742 | PASS |  |
+| startup | slow | 9.9458 | ms | <= 20 | - | 10.0542 | PASS |  |
 | startup | typ | - | ms | <= 20 | - | - | **FAIL** | bench gave no value (gain 7.2) |
 
 ![Bode, every gain, typ](img/sg13g2-cfia_div-bode.svg)
@@ -134,14 +134,14 @@ Parameter set `designs/cfia_div.toml`; corners: typ (mos_tt 27 C 1.2 V), slow (m
 
 Parameter set `designs/rf_bgr.toml`; corners: typ (mos_tt 27 C 1.2 V), slow (mos_ss -20 C 1.1 V), fast (mos_ff 60 C 1.4 V), sf (mos_sf 27 C 1.1 V), fs (mos_fs 27 C 1.1 V); mismatch Monte Carlo at typ+mc.
 
-58 of 133 row-corner checks pass.
+59 of 133 row-corner checks pass.
 
 | row | corner | value | unit | limit | brief's figure | margin | verdict | note |
 |---|---|---|---|---|---|---|---|---|
 | gain_3p6 | fast | 3.5419 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0139 | PASS |  |
 | gain_3p6 | fs | 2.5196 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | -1.0084 | **FAIL** |  |
 | gain_3p6 | sf | 3.5412 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0132 | PASS |  |
-| gain_3p6 | slow | 1.2925 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | -2.2355 | **FAIL** |  |
+| gain_3p6 | slow | - | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | - | **FAIL** | not measured |
 | gain_3p6 | typ | 3.5412 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0132 | PASS |  |
 | gain_7p2 | fast | 7.0739 | V/V | 7.056 .. 7.344 | 7.2 | 0.0179 | PASS |  |
 | gain_7p2 | fs | 4.919 | V/V | 7.056 .. 7.344 | 7.2 | -2.137 | **FAIL** |  |
@@ -166,12 +166,12 @@ Parameter set `designs/rf_bgr.toml`; corners: typ (mos_tt 27 C 1.2 V), slow (mos
 | flatness | fast | 0.0297 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4703 | PASS | worst at gain 3.6 |
 | flatness | fs | 0.145 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.355 | PASS | worst at gain 28.8 |
 | flatness | sf | 0.0452 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4548 | PASS | worst at gain 3.6 |
-| flatness | slow | 0.4385 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.0615 | PASS | worst at gain 3.6 |
+| flatness | slow | 0.0616 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4384 | PASS | worst at gain 7.2 |
 | flatness | typ | 0.0455 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4545 | PASS | worst at gain 3.6 |
 | aa_corner | fast | 1.183e5 | Hz | >= 30000 | output capacitor limits the band | 88340 | PASS | worst at gain 3.6 |
 | aa_corner | fs | 49464.9 | Hz | >= 30000 | output capacitor limits the band | 19464.9 | PASS | worst at gain 28.8 |
 | aa_corner | sf | 93203.1 | Hz | >= 30000 | output capacitor limits the band | 63203.1 | PASS | worst at gain 28.8 |
-| aa_corner | slow | 18340.9 | Hz | >= 30000 | output capacitor limits the band | -11659.1 | **FAIL** | worst at gain 3.6 |
+| aa_corner | slow | 75758.8 | Hz | >= 30000 | output capacitor limits the band | 45758.8 | PASS | worst at gain 28.8 |
 | aa_corner | typ | 94608.8 | Hz | >= 30000 | output capacitor limits the band | 64608.8 | PASS | worst at gain 3.6 |
 | aa_atten | fast | 31.0536 | dB | >= 10 | anti-alias by the output capacitor | 21.0536 | PASS | worst at gain 3.6 |
 | aa_atten | fs | 34.3097 | dB | >= 10 | anti-alias by the output capacitor | 24.3097 | PASS | worst at gain 3.6 |
@@ -186,7 +186,7 @@ Parameter set `designs/rf_bgr.toml`; corners: typ (mos_tt 27 C 1.2 V), slow (mos
 | noise_3p6 | fast | 10.2866 | uVrms | <= 5.5 | input noise | -4.7866 | **FAIL** |  |
 | noise_3p6 | fs | 21.4284 | uVrms | <= 5.5 | input noise | -15.9284 | **FAIL** |  |
 | noise_3p6 | sf | 8.1795 | uVrms | <= 5.5 | input noise | -2.6795 | **FAIL** |  |
-| noise_3p6 | slow | 44.0558 | uVrms | <= 5.5 | input noise | -38.5558 | **FAIL** |  |
+| noise_3p6 | slow | - | uVrms | <= 5.5 | input noise | - | **FAIL** | not measured |
 | noise_3p6 | typ | 7.7091 | uVrms | <= 5.5 | input noise | -2.2091 | **FAIL** |  |
 | noise_7p2 | fast | 10.1982 | uVrms | <= 5 | input noise | -5.1982 | **FAIL** |  |
 | noise_7p2 | fs | 21.2684 | uVrms | <= 5 | input noise | -16.2684 | **FAIL** |  |
@@ -243,8 +243,8 @@ Parameter set `designs/rf_bgr.toml`; corners: typ (mos_tt 27 C 1.2 V), slow (mos
 | temp | all | - | C | -20 .. 60 | - | - | PASS | corners span -20..60 C |
 | startup | fast | 7.0237 | ms | <= 20 | - | 12.9763 | PASS |  |
 | startup | fs | - | ms | <= 20 | - | - | **FAIL** | bench gave no value (gain 7.2) |
-| startup | sf | 8.6344 | ms | <= 20 | - | 11.3656 | PASS |  |
-| startup | slow | 20.5861 | ms | <= 20 | - | -0.5861 | **FAIL** |  |
+| startup | sf | 10.1944 | ms | <= 20 | - | 9.8056 | PASS |  |
+| startup | slow | 26.7051 | ms | <= 20 | - | -6.7051 | **FAIL** |  |
 | startup | typ | 13.1298 | ms | <= 20 | - | 6.8702 | PASS |  |
 | bgr_tc | fast | 163.6 | ppm/C | <= 50 | - | -113.6 | **FAIL** |  |
 | bgr_tc | fs | 487.437 | ppm/C | <= 50 | - | -437.437 | **FAIL** |  |
@@ -282,119 +282,119 @@ Parameter set `designs/rf_bgr.toml`; corners: typ (mos_tt 27 C 1.2 V), slow (mos
 
 Parameter set `designs/rf_div.toml`; corners: typ (mos_tt 27 C 1.2 V), slow (mos_ss -20 C 1.1 V), fast (mos_ff 60 C 1.4 V), sf (mos_sf 27 C 1.1 V), fs (mos_fs 27 C 1.1 V); mismatch Monte Carlo at typ+mc.
 
-94 of 109 row-corner checks pass.
+109 of 109 row-corner checks pass.
 
 | row | corner | value | unit | limit | brief's figure | margin | verdict | note |
 |---|---|---|---|---|---|---|---|---|
-| gain_3p6 | fast | 3.5435 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0155 | PASS |  |
-| gain_3p6 | fs | 3.5446 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0166 | PASS |  |
-| gain_3p6 | sf | 3.5508 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0228 | PASS |  |
-| gain_3p6 | slow | 3.5989 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0709 | PASS |  |
-| gain_3p6 | typ | 3.5462 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0182 | PASS |  |
-| gain_7p2 | fast | 7.0777 | V/V | 7.056 .. 7.344 | 7.2 | 0.0217 | PASS |  |
-| gain_7p2 | fs | 7.068 | V/V | 7.056 .. 7.344 | 7.2 | 0.012 | PASS |  |
-| gain_7p2 | sf | 7.0784 | V/V | 7.056 .. 7.344 | 7.2 | 0.0224 | PASS |  |
-| gain_7p2 | slow | 7.1345 | V/V | 7.056 .. 7.344 | 7.2 | 0.0785 | PASS |  |
-| gain_7p2 | typ | 7.0769 | V/V | 7.056 .. 7.344 | 7.2 | 0.0209 | PASS |  |
-| gain_14p4 | fast | 14.118 | V/V | 13.968 .. 14.832 | 14.4 | 0.15 | PASS |  |
-| gain_14p4 | fs | 14.0812 | V/V | 13.968 .. 14.832 | 14.4 | 0.1132 | PASS |  |
-| gain_14p4 | sf | 14.1013 | V/V | 13.968 .. 14.832 | 14.4 | 0.1333 | PASS |  |
-| gain_14p4 | slow | 14.1773 | V/V | 13.968 .. 14.832 | 14.4 | 0.2093 | PASS |  |
-| gain_14p4 | typ | 14.1081 | V/V | 13.968 .. 14.832 | 14.4 | 0.1401 | PASS |  |
-| gain_28p8 | fast | 28.0905 | V/V | 27.648 .. 29.952 | 28.8 | 0.4425 | PASS |  |
-| gain_28p8 | fs | 27.9783 | V/V | 27.648 .. 29.952 | 28.8 | 0.3303 | PASS |  |
-| gain_28p8 | sf | 28.0225 | V/V | 27.648 .. 29.952 | 28.8 | 0.3745 | PASS |  |
-| gain_28p8 | slow | 28.1543 | V/V | 27.648 .. 29.952 | 28.8 | 0.5063 | PASS |  |
-| gain_28p8 | typ | 28.0542 | V/V | 27.648 .. 29.952 | 28.8 | 0.4062 | PASS |  |
-| gain_7p2_rs5k | fast | 5.4308 | V/V | 4.32 .. 7.344 | - | 1.1108 | PASS |  |
-| gain_7p2_rs5k | fs | 5.5473 | V/V | 4.32 .. 7.344 | - | 1.2273 | PASS |  |
-| gain_7p2_rs5k | sf | 5.5551 | V/V | 4.32 .. 7.344 | - | 1.2351 | PASS |  |
-| gain_7p2_rs5k | slow | 5.6994 | V/V | 4.32 .. 7.344 | - | 1.3794 | PASS |  |
-| gain_7p2_rs5k | typ | 5.5518 | V/V | 4.32 .. 7.344 | - | 1.2318 | PASS |  |
-| flatness | fast | 0.0302 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4698 | PASS | worst at gain 3.6 |
-| flatness | fs | 0.045 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.455 | PASS | worst at gain 3.6 |
-| flatness | sf | 0.0447 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4553 | PASS | worst at gain 3.6 |
-| flatness | slow | 0.0645 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4355 | PASS | worst at gain 3.6 |
-| flatness | typ | 0.0454 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4546 | PASS | worst at gain 3.6 |
-| aa_corner | fast | 1.178e5 | Hz | >= 30000 | output capacitor limits the band | 87835 | PASS | worst at gain 3.6 |
-| aa_corner | fs | 93482 | Hz | >= 30000 | output capacitor limits the band | 63482 | PASS | worst at gain 28.8 |
-| aa_corner | sf | 92455.1 | Hz | >= 30000 | output capacitor limits the band | 62455.1 | PASS | worst at gain 28.8 |
-| aa_corner | slow | 72569.7 | Hz | >= 30000 | output capacitor limits the band | 42569.7 | PASS | worst at gain 28.8 |
-| aa_corner | typ | 94717.2 | Hz | >= 30000 | output capacitor limits the band | 64717.2 | PASS | worst at gain 3.6 |
-| aa_atten | fast | 30.7319 | dB | >= 10 | anti-alias by the output capacitor | 20.7319 | PASS | worst at gain 3.6 |
-| aa_atten | fs | 34.8786 | dB | >= 10 | anti-alias by the output capacitor | 24.8786 | PASS | worst at gain 3.6 |
-| aa_atten | sf | 34.9488 | dB | >= 10 | anti-alias by the output capacitor | 24.9488 | PASS | worst at gain 3.6 |
-| aa_atten | slow | 38.126 | dB | >= 10 | anti-alias by the output capacitor | 28.126 | PASS | worst at gain 3.6 |
-| aa_atten | typ | 34.4755 | dB | >= 10 | anti-alias by the output capacitor | 24.4755 | PASS | worst at gain 3.6 |
-| thd | fast | 0.0413 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0587 | PASS |  |
-| thd | fs | 0.0628 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0372 | PASS |  |
-| thd | sf | 0.0577 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0423 | PASS |  |
-| thd | slow | 0.0911 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0089 | PASS |  |
-| thd | typ | 0.0511 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0489 | PASS |  |
-| noise_3p6 | fast | 3.7697 | uVrms | <= 5.5 | input noise | 1.7303 | PASS |  |
-| noise_3p6 | fs | 3.8503 | uVrms | <= 5.5 | input noise | 1.6497 | PASS |  |
-| noise_3p6 | sf | 3.8697 | uVrms | <= 5.5 | input noise | 1.6303 | PASS |  |
-| noise_3p6 | slow | 3.7684 | uVrms | <= 5.5 | input noise | 1.7316 | PASS |  |
-| noise_3p6 | typ | 3.8237 | uVrms | <= 5.5 | input noise | 1.6763 | PASS |  |
-| noise_7p2 | fast | 3.5229 | uVrms | <= 5 | input noise | 1.4771 | PASS |  |
-| noise_7p2 | fs | 3.5988 | uVrms | <= 5 | input noise | 1.4012 | PASS |  |
-| noise_7p2 | sf | 3.6173 | uVrms | <= 5 | input noise | 1.3827 | PASS |  |
-| noise_7p2 | slow | 3.531 | uVrms | <= 5 | input noise | 1.469 | PASS |  |
-| noise_7p2 | typ | 3.5745 | uVrms | <= 5 | input noise | 1.4255 | PASS |  |
-| noise_14p4 | fast | 3.4137 | uVrms | <= 5 | input noise | 1.5863 | PASS |  |
-| noise_14p4 | fs | 3.4868 | uVrms | <= 5 | input noise | 1.5132 | PASS |  |
-| noise_14p4 | sf | 3.5047 | uVrms | <= 5 | input noise | 1.4953 | PASS |  |
-| noise_14p4 | slow | 3.4239 | uVrms | <= 5 | input noise | 1.5761 | PASS |  |
-| noise_14p4 | typ | 3.4637 | uVrms | <= 5 | input noise | 1.5363 | PASS |  |
-| noise_28p8 | fast | 3.3631 | uVrms | <= 5 | input noise | 1.6369 | PASS |  |
-| noise_28p8 | fs | 3.4347 | uVrms | <= 5 | input noise | 1.5653 | PASS |  |
-| noise_28p8 | sf | 3.4523 | uVrms | <= 5 | input noise | 1.5477 | PASS |  |
-| noise_28p8 | slow | 3.3737 | uVrms | <= 5 | input noise | 1.6263 | PASS |  |
-| noise_28p8 | typ | 3.4123 | uVrms | <= 5 | input noise | 1.5877 | PASS |  |
-| offset | fast | 1.2931 | mV | <= 15 | output offset | 13.7069 | PASS |  |
-| offset | fs | 0.7207 | mV | <= 15 | output offset | 14.2793 | PASS |  |
-| offset | sf | 5.2455 | mV | <= 15 | output offset | 9.7545 | PASS |  |
-| offset | slow | 2.1158 | mV | <= 15 | output offset | 12.8842 | PASS |  |
-| offset | typ | 1.1715 | mV | <= 15 | output offset | 13.8285 | PASS |  |
-| offset | typ+mc | 9.5294 | mV | <= 15 | output offset | 5.4706 | PASS |  |
-| psrr_1k | fast | 6.012 | dB | >= 50 | PSRR | -43.988 | **FAIL** |  |
-| psrr_1k | fs | 6.0143 | dB | >= 50 | PSRR | -43.9857 | **FAIL** |  |
-| psrr_1k | sf | 6.0095 | dB | >= 50 | PSRR | -43.9905 | **FAIL** |  |
-| psrr_1k | slow | 6.0111 | dB | >= 50 | PSRR | -43.9889 | **FAIL** |  |
-| psrr_1k | typ | 6.0099 | dB | >= 50 | PSRR | -43.9901 | **FAIL** |  |
-| psrr_10k | fast | 6.0135 | dB | >= 40 | PSRR | -33.9865 | **FAIL** |  |
-| psrr_10k | fs | 6.0167 | dB | >= 40 | PSRR | -33.9833 | **FAIL** |  |
-| psrr_10k | sf | 6.0119 | dB | >= 40 | PSRR | -33.9881 | **FAIL** |  |
-| psrr_10k | slow | 6.0143 | dB | >= 40 | PSRR | -33.9857 | **FAIL** |  |
-| psrr_10k | typ | 6.0122 | dB | >= 40 | PSRR | -33.9878 | **FAIL** |  |
-| idd | fast | 164.377 | uA | <= 170 | <= 170 uA | 5.623 | PASS |  |
-| idd | fs | 112.795 | uA | <= 170 | <= 170 uA | 57.205 | PASS |  |
-| idd | sf | 113.311 | uA | <= 170 | <= 170 uA | 56.689 | PASS |  |
-| idd | slow | 88.1642 | uA | <= 170 | <= 170 uA | 81.8358 | PASS |  |
-| idd | typ | 119.882 | uA | <= 170 | <= 170 uA | 50.118 | PASS |  |
-| vocm | fast | 0.9116 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.0884 | PASS |  |
-| vocm | fs | 0.4971 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.5029 | PASS |  |
-| vocm | sf | 3.363 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 16.637 | PASS |  |
-| vocm | slow | 1.3562 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 18.6438 | PASS |  |
-| vocm | typ | 0.7674 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.2326 | PASS |  |
-| vref | typ | 0.5988 | V | 0.57 .. 0.63 | 0.6 V mid-rail | 0.0288 | PASS |  |
-| vref_mid | fast | 0.4993 | V/V | 0.49 .. 0.51 | mid-rail | 0.0093 | PASS |  |
-| vref_mid | fs | 0.4989 | V/V | 0.49 .. 0.51 | mid-rail | 0.0089 | PASS |  |
-| vref_mid | sf | 0.4987 | V/V | 0.49 .. 0.51 | mid-rail | 0.0087 | PASS |  |
-| vref_mid | slow | 0.4987 | V/V | 0.49 .. 0.51 | mid-rail | 0.0087 | PASS |  |
-| vref_mid | typ | 0.499 | V/V | 0.49 .. 0.51 | mid-rail | 0.009 | PASS |  |
-| vref_noise | fast | 2.2211 | uVrms | <= 1.5 | 0.6 V reference | -0.7211 | **FAIL** |  |
-| vref_noise | fs | 2.2742 | uVrms | <= 1.5 | 0.6 V reference | -0.7742 | **FAIL** |  |
-| vref_noise | sf | 2.2879 | uVrms | <= 1.5 | 0.6 V reference | -0.7879 | **FAIL** |  |
-| vref_noise | slow | 2.2634 | uVrms | <= 1.5 | 0.6 V reference | -0.7634 | **FAIL** |  |
-| vref_noise | typ | 2.2624 | uVrms | <= 1.5 | 0.6 V reference | -0.7624 | **FAIL** |  |
+| gain_3p6 | fast | 3.562 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.034 | PASS |  |
+| gain_3p6 | fs | 3.5646 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0366 | PASS |  |
+| gain_3p6 | sf | 3.5691 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0411 | PASS |  |
+| gain_3p6 | slow | 3.615 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.057 | PASS |  |
+| gain_3p6 | typ | 3.5643 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0363 | PASS |  |
+| gain_7p2 | fast | 7.1184 | V/V | 7.056 .. 7.344 | 7.2 | 0.0624 | PASS |  |
+| gain_7p2 | fs | 7.1116 | V/V | 7.056 .. 7.344 | 7.2 | 0.0556 | PASS |  |
+| gain_7p2 | sf | 7.1182 | V/V | 7.056 .. 7.344 | 7.2 | 0.0622 | PASS |  |
+| gain_7p2 | slow | 7.1671 | V/V | 7.056 .. 7.344 | 7.2 | 0.1111 | PASS |  |
+| gain_7p2 | typ | 7.1164 | V/V | 7.056 .. 7.344 | 7.2 | 0.0604 | PASS |  |
+| gain_14p4 | fast | 14.2036 | V/V | 13.968 .. 14.832 | 14.4 | 0.2356 | PASS |  |
+| gain_14p4 | fs | 14.1727 | V/V | 13.968 .. 14.832 | 14.4 | 0.2047 | PASS |  |
+| gain_14p4 | sf | 14.1847 | V/V | 13.968 .. 14.832 | 14.4 | 0.2167 | PASS |  |
+| gain_14p4 | slow | 14.2443 | V/V | 13.968 .. 14.832 | 14.4 | 0.2763 | PASS |  |
+| gain_14p4 | typ | 14.1911 | V/V | 13.968 .. 14.832 | 14.4 | 0.2231 | PASS |  |
+| gain_28p8 | fast | 28.2653 | V/V | 27.648 .. 29.952 | 28.8 | 0.6173 | PASS |  |
+| gain_28p8 | fs | 28.1649 | V/V | 27.648 .. 29.952 | 28.8 | 0.5169 | PASS |  |
+| gain_28p8 | sf | 28.1925 | V/V | 27.648 .. 29.952 | 28.8 | 0.5445 | PASS |  |
+| gain_28p8 | slow | 28.2902 | V/V | 27.648 .. 29.952 | 28.8 | 0.6422 | PASS |  |
+| gain_28p8 | typ | 28.2235 | V/V | 27.648 .. 29.952 | 28.8 | 0.5755 | PASS |  |
+| gain_7p2_rs5k | fast | 5.4546 | V/V | 4.32 .. 7.344 | - | 1.1346 | PASS |  |
+| gain_7p2_rs5k | fs | 5.5741 | V/V | 4.32 .. 7.344 | - | 1.2541 | PASS |  |
+| gain_7p2_rs5k | sf | 5.5795 | V/V | 4.32 .. 7.344 | - | 1.2595 | PASS |  |
+| gain_7p2_rs5k | slow | 5.7204 | V/V | 4.32 .. 7.344 | - | 1.4004 | PASS |  |
+| gain_7p2_rs5k | typ | 5.5761 | V/V | 4.32 .. 7.344 | - | 1.2561 | PASS |  |
+| flatness | fast | 0.0385 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4615 | PASS | worst at gain 14.4 |
+| flatness | fs | 0.0444 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4556 | PASS | worst at gain 3.6 |
+| flatness | sf | 0.0441 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4559 | PASS | worst at gain 3.6 |
+| flatness | slow | 0.0638 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4362 | PASS | worst at gain 3.6 |
+| flatness | typ | 0.0448 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4552 | PASS | worst at gain 3.6 |
+| aa_corner | fast | 1.194e5 | Hz | >= 30000 | output capacitor limits the band | 89379 | PASS | worst at gain 3.6 |
+| aa_corner | fs | 95945.1 | Hz | >= 30000 | output capacitor limits the band | 65945.1 | PASS | worst at gain 28.8 |
+| aa_corner | sf | 94837.3 | Hz | >= 30000 | output capacitor limits the band | 64837.3 | PASS | worst at gain 28.8 |
+| aa_corner | slow | 74201.5 | Hz | >= 30000 | output capacitor limits the band | 44201.5 | PASS | worst at gain 28.8 |
+| aa_corner | typ | 96129.6 | Hz | >= 30000 | output capacitor limits the band | 66129.6 | PASS | worst at gain 3.6 |
+| aa_atten | fast | 29.1803 | dB | >= 10 | anti-alias by the output capacitor | 19.1803 | PASS | worst at gain 3.6 |
+| aa_atten | fs | 34.1379 | dB | >= 10 | anti-alias by the output capacitor | 24.1379 | PASS | worst at gain 3.6 |
+| aa_atten | sf | 34.1454 | dB | >= 10 | anti-alias by the output capacitor | 24.1454 | PASS | worst at gain 3.6 |
+| aa_atten | slow | 37.5175 | dB | >= 10 | anti-alias by the output capacitor | 27.5175 | PASS | worst at gain 3.6 |
+| aa_atten | typ | 33.594 | dB | >= 10 | anti-alias by the output capacitor | 23.594 | PASS | worst at gain 3.6 |
+| thd | fast | 0.0218 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0782 | PASS |  |
+| thd | fs | 0.0412 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0588 | PASS |  |
+| thd | sf | 0.0405 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0595 | PASS |  |
+| thd | slow | 0.0835 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0165 | PASS |  |
+| thd | typ | 0.0325 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0675 | PASS |  |
+| noise_3p6 | fast | 3.0295 | uVrms | <= 5.5 | input noise | 2.4705 | PASS |  |
+| noise_3p6 | fs | 3.0908 | uVrms | <= 5.5 | input noise | 2.4092 | PASS |  |
+| noise_3p6 | sf | 3.1043 | uVrms | <= 5.5 | input noise | 2.3957 | PASS |  |
+| noise_3p6 | slow | 3.0004 | uVrms | <= 5.5 | input noise | 2.4996 | PASS |  |
+| noise_3p6 | typ | 3.067 | uVrms | <= 5.5 | input noise | 2.433 | PASS |  |
+| noise_7p2 | fast | 2.7211 | uVrms | <= 5 | input noise | 2.2789 | PASS |  |
+| noise_7p2 | fs | 2.7755 | uVrms | <= 5 | input noise | 2.2245 | PASS |  |
+| noise_7p2 | sf | 2.7881 | uVrms | <= 5 | input noise | 2.2119 | PASS |  |
+| noise_7p2 | slow | 2.6994 | uVrms | <= 5 | input noise | 2.3006 | PASS |  |
+| noise_7p2 | typ | 2.7544 | uVrms | <= 5 | input noise | 2.2456 | PASS |  |
+| noise_14p4 | fast | 2.5798 | uVrms | <= 5 | input noise | 2.4202 | PASS |  |
+| noise_14p4 | fs | 2.6301 | uVrms | <= 5 | input noise | 2.3699 | PASS |  |
+| noise_14p4 | sf | 2.6422 | uVrms | <= 5 | input noise | 2.3578 | PASS |  |
+| noise_14p4 | slow | 2.5587 | uVrms | <= 5 | input noise | 2.4413 | PASS |  |
+| noise_14p4 | typ | 2.6105 | uVrms | <= 5 | input noise | 2.3895 | PASS |  |
+| noise_28p8 | fast | 2.513 | uVrms | <= 5 | input noise | 2.487 | PASS |  |
+| noise_28p8 | fs | 2.561 | uVrms | <= 5 | input noise | 2.439 | PASS |  |
+| noise_28p8 | sf | 2.5728 | uVrms | <= 5 | input noise | 2.4272 | PASS |  |
+| noise_28p8 | slow | 2.4914 | uVrms | <= 5 | input noise | 2.5086 | PASS |  |
+| noise_28p8 | typ | 2.5422 | uVrms | <= 5 | input noise | 2.4578 | PASS |  |
+| offset | fast | 1.2347 | mV | <= 15 | output offset | 13.7653 | PASS |  |
+| offset | fs | 0.7134 | mV | <= 15 | output offset | 14.2866 | PASS |  |
+| offset | sf | 5.1493 | mV | <= 15 | output offset | 9.8507 | PASS |  |
+| offset | slow | 2.0827 | mV | <= 15 | output offset | 12.9172 | PASS |  |
+| offset | typ | 1.1075 | mV | <= 15 | output offset | 13.8925 | PASS |  |
+| offset | typ+mc | 10.0166 | mV | <= 15 | output offset | 4.9834 | PASS |  |
+| psrr_1k | fast | 56.7498 | dB | >= 50 | PSRR | 6.7498 | PASS |  |
+| psrr_1k | fs | 57.8587 | dB | >= 50 | PSRR | 7.8587 | PASS |  |
+| psrr_1k | sf | 58.1275 | dB | >= 50 | PSRR | 8.1275 | PASS |  |
+| psrr_1k | slow | 59.1215 | dB | >= 50 | PSRR | 9.1215 | PASS |  |
+| psrr_1k | typ | 57.9596 | dB | >= 50 | PSRR | 7.9596 | PASS |  |
+| psrr_10k | fast | 76.733 | dB | >= 40 | PSRR | 36.733 | PASS |  |
+| psrr_10k | fs | 77.8312 | dB | >= 40 | PSRR | 37.8312 | PASS |  |
+| psrr_10k | sf | 77.8391 | dB | >= 40 | PSRR | 37.8391 | PASS |  |
+| psrr_10k | slow | 78.7707 | dB | >= 40 | PSRR | 38.7707 | PASS |  |
+| psrr_10k | typ | 77.9239 | dB | >= 40 | PSRR | 37.9239 | PASS |  |
+| idd | fast | 114.121 | uA | <= 170 | <= 170 uA | 55.879 | PASS |  |
+| idd | fs | 75.4543 | uA | <= 170 | <= 170 uA | 94.5457 | PASS |  |
+| idd | sf | 74.7753 | uA | <= 170 | <= 170 uA | 95.2247 | PASS |  |
+| idd | slow | 53.5461 | uA | <= 170 | <= 170 uA | 116.4539 | PASS |  |
+| idd | typ | 79.5201 | uA | <= 170 | <= 170 uA | 90.4799 | PASS |  |
+| vocm | fast | 0.8106 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.1894 | PASS |  |
+| vocm | fs | 0.4902 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.5098 | PASS |  |
+| vocm | sf | 3.2822 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 16.7178 | PASS |  |
+| vocm | slow | 1.3333 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 18.6667 | PASS |  |
+| vocm | typ | 0.7166 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.2834 | PASS |  |
+| vref | typ | 0.6013 | V | 0.57 .. 0.63 | 0.6 V mid-rail | 0.0287 | PASS |  |
+| vref_mid | fast | 0.5038 | V/V | 0.49 .. 0.51 | mid-rail | 0.0062 | PASS |  |
+| vref_mid | fs | 0.4992 | V/V | 0.49 .. 0.51 | mid-rail | 0.0092 | PASS |  |
+| vref_mid | sf | 0.5022 | V/V | 0.49 .. 0.51 | mid-rail | 0.0078 | PASS |  |
+| vref_mid | slow | 0.4997 | V/V | 0.49 .. 0.51 | mid-rail | 0.0097 | PASS |  |
+| vref_mid | typ | 0.5011 | V/V | 0.49 .. 0.51 | mid-rail | 0.0089 | PASS |  |
+| vref_noise | fast | 0.085 | uVrms | <= 1.5 | 0.6 V reference | 1.415 | PASS |  |
+| vref_noise | fs | 0.0768 | uVrms | <= 1.5 | 0.6 V reference | 1.4232 | PASS |  |
+| vref_noise | sf | 0.0773 | uVrms | <= 1.5 | 0.6 V reference | 1.4227 | PASS |  |
+| vref_noise | slow | 0.0672 | uVrms | <= 1.5 | 0.6 V reference | 1.4328 | PASS |  |
+| vref_noise | typ | 0.0761 | uVrms | <= 1.5 | 0.6 V reference | 1.4239 | PASS |  |
 | supply | all | - | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | corners span 1.1..1.4 V |
 | temp | all | - | C | -20 .. 60 | - | - | PASS | corners span -20..60 C |
-| startup | fast | 4.2138 | ms | <= 20 | - | 15.7862 | PASS |  |
-| startup | fs | 8.2671 | ms | <= 20 | - | 11.7329 | PASS |  |
-| startup | sf | 6.7197 | ms | <= 20 | - | 13.2803 | PASS |  |
-| startup | slow | 11.2221 | ms | <= 20 | - | 8.7779 | PASS |  |
-| startup | typ | 5.8103 | ms | <= 20 | - | 14.1897 | PASS |  |
+| startup | fast | 2.7039 | ms | <= 20 | - | 17.2961 | PASS |  |
+| startup | fs | 5.6277 | ms | <= 20 | - | 14.3723 | PASS |  |
+| startup | sf | 4.0862 | ms | <= 20 | - | 15.9138 | PASS |  |
+| startup | slow | 10.7089 | ms | <= 20 | - | 9.2911 | PASS |  |
+| startup | typ | 5.2456 | ms | <= 20 | - | 14.7544 | PASS |  |
 
 ![Bode, every gain, typ](img/sg13g2-rf_div-bode.svg)
 

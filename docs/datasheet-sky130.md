@@ -118,11 +118,11 @@ Parameter set `designs/cfia_div.toml`; corners: typ (tt 27 C 1.2 V), slow (ss -2
 | vref_noise | typ | 1.3476 | uVrms | <= 1.5 | 0.6 V reference | 0.1524 | PASS |  |
 | supply | all | - | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | corners span 1.1..1.4 V |
 | temp | all | - | C | -20 .. 60 | - | - | PASS | corners span -20..60 C |
-| startup | fast | 0.6552 | ms | <= 20 | - | 19.3448 | PASS |  |
-| startup | fs | 0.8717 | ms | <= 20 | - | 19.1283 | PASS |  |
-| startup | sf | 1.9004 | ms | <= 20 | - | 18.0996 | PASS |  |
-| startup | slow | 2.8891 | ms | <= 20 | - | 17.1109 | PASS |  |
-| startup | typ | 1.0202 | ms | <= 20 | - | 18.9798 | PASS |  |
+| startup | fast | 7.9147 | ms | <= 20 | - | 12.0853 | PASS |  |
+| startup | fs | 8.7871 | ms | <= 20 | - | 11.2129 | PASS |  |
+| startup | sf | 8.2204 | ms | <= 20 | - | 11.7796 | PASS |  |
+| startup | slow | 10.9091 | ms | <= 20 | - | 9.0909 | PASS |  |
+| startup | typ | 9.2997 | ms | <= 20 | - | 10.7003 | PASS |  |
 
 ![Bode, every gain, typ](img/sky130-cfia_div-bode.svg)
 
@@ -134,7 +134,7 @@ Parameter set `designs/cfia_div.toml`; corners: typ (tt 27 C 1.2 V), slow (ss -2
 
 Parameter set `designs/rf_bgr.toml`; corners: typ (tt 27 C 1.2 V), slow (ss -20 C 1.1 V), fast (ff 60 C 1.4 V), sf (sf 27 C 1.1 V), fs (fs 27 C 1.1 V); mismatch Monte Carlo at typ+mc.
 
-106 of 133 row-corner checks pass.
+104 of 133 row-corner checks pass.
 
 | row | corner | value | unit | limit | brief's figure | margin | verdict | note |
 |---|---|---|---|---|---|---|---|---|
@@ -150,12 +150,12 @@ Parameter set `designs/rf_bgr.toml`; corners: typ (tt 27 C 1.2 V), slow (ss -20 
 | gain_7p2 | typ | 7.1561 | V/V | 7.056 .. 7.344 | 7.2 | 0.1001 | PASS |  |
 | gain_14p4 | fast | 14.2128 | V/V | 13.968 .. 14.832 | 14.4 | 0.2448 | PASS |  |
 | gain_14p4 | fs | 14.2329 | V/V | 13.968 .. 14.832 | 14.4 | 0.2649 | PASS |  |
-| gain_14p4 | sf | 0.0387 | V/V | 13.968 .. 14.832 | 14.4 | -13.9293 | **FAIL** |  |
+| gain_14p4 | sf | 0.0391 | V/V | 13.968 .. 14.832 | 14.4 | -13.9289 | **FAIL** |  |
 | gain_14p4 | slow | 14.2885 | V/V | 13.968 .. 14.832 | 14.4 | 0.3205 | PASS |  |
-| gain_14p4 | typ | 14.2927 | V/V | 13.968 .. 14.832 | 14.4 | 0.3247 | PASS |  |
-| gain_28p8 | fast | 28.3169 | V/V | 27.648 .. 29.952 | 28.8 | 0.6689 | PASS |  |
+| gain_14p4 | typ | 14.2928 | V/V | 13.968 .. 14.832 | 14.4 | 0.3248 | PASS |  |
+| gain_28p8 | fast | 28.317 | V/V | 27.648 .. 29.952 | 28.8 | 0.669 | PASS |  |
 | gain_28p8 | fs | 28.3602 | V/V | 27.648 .. 29.952 | 28.8 | 0.7122 | PASS |  |
-| gain_28p8 | sf | 0.506 | V/V | 27.648 .. 29.952 | 28.8 | -27.142 | **FAIL** |  |
+| gain_28p8 | sf | 6.9204 | V/V | 27.648 .. 29.952 | 28.8 | -20.7276 | **FAIL** |  |
 | gain_28p8 | slow | 28.4764 | V/V | 27.648 .. 29.952 | 28.8 | 0.8284 | PASS |  |
 | gain_28p8 | typ | 28.5107 | V/V | 27.648 .. 29.952 | 28.8 | 0.8627 | PASS |  |
 | gain_7p2_rs5k | fast | 5.4092 | V/V | 4.32 .. 7.344 | - | 1.0892 | PASS |  |
@@ -165,17 +165,17 @@ Parameter set `designs/rf_bgr.toml`; corners: typ (tt 27 C 1.2 V), slow (ss -20 
 | gain_7p2_rs5k | typ | 5.5994 | V/V | 4.32 .. 7.344 | - | 1.2794 | PASS |  |
 | flatness | fast | 0.0406 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4594 | PASS | worst at gain 28.8 |
 | flatness | fs | 0.0761 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4239 | PASS | worst at gain 28.8 |
-| flatness | sf | 15.3497 | dB | <= 0.5 | band 100 Hz-10 kHz | -14.8497 | **FAIL** | worst at gain 28.8 |
+| flatness | sf | 18.7743 | dB | <= 0.5 | band 100 Hz-10 kHz | -18.2743 | **FAIL** | worst at gain 28.8 |
 | flatness | slow | 0.1334 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.3666 | PASS | worst at gain 28.8 |
 | flatness | typ | 0.074 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.426 | PASS | worst at gain 28.8 |
-| aa_corner | fast | 81981.4 | Hz | >= 30000 | output capacitor limits the band | 51981.4 | PASS | worst at gain 28.8 |
+| aa_corner | fast | 81981.3 | Hz | >= 30000 | output capacitor limits the band | 51981.3 | PASS | worst at gain 28.8 |
 | aa_corner | fs | 60436.6 | Hz | >= 30000 | output capacitor limits the band | 30436.6 | PASS | worst at gain 28.8 |
-| aa_corner | sf | 2484.8 | Hz | >= 30000 | output capacitor limits the band | -27515.2 | **FAIL** | worst at gain 7.2 |
-| aa_corner | slow | 46482.4 | Hz | >= 30000 | output capacitor limits the band | 16482.4 | PASS | worst at gain 28.8 |
-| aa_corner | typ | 61158.5 | Hz | >= 30000 | output capacitor limits the band | 31158.5 | PASS | worst at gain 28.8 |
-| aa_atten | fast | 22.1914 | dB | >= 10 | anti-alias by the output capacitor | 12.1914 | PASS | worst at gain 3.6 |
+| aa_corner | sf | 1604.98 | Hz | >= 30000 | output capacitor limits the band | -28395.02 | **FAIL** | worst at gain 28.8 |
+| aa_corner | slow | 46482.5 | Hz | >= 30000 | output capacitor limits the band | 16482.5 | PASS | worst at gain 28.8 |
+| aa_corner | typ | 61158.6 | Hz | >= 30000 | output capacitor limits the band | 31158.6 | PASS | worst at gain 28.8 |
+| aa_atten | fast | 22.1915 | dB | >= 10 | anti-alias by the output capacitor | 12.1915 | PASS | worst at gain 3.6 |
 | aa_atten | fs | 27.9496 | dB | >= 10 | anti-alias by the output capacitor | 17.9496 | PASS | worst at gain 3.6 |
-| aa_atten | sf | 11.9206 | dB | >= 10 | anti-alias by the output capacitor | 1.9206 | PASS | worst at gain 7.2 |
+| aa_atten | sf | 11.9228 | dB | >= 10 | anti-alias by the output capacitor | 1.9228 | PASS | worst at gain 7.2 |
 | aa_atten | slow | 32.4263 | dB | >= 10 | anti-alias by the output capacitor | 22.4263 | PASS | worst at gain 3.6 |
 | aa_atten | typ | 27.7244 | dB | >= 10 | anti-alias by the output capacitor | 17.7244 | PASS | worst at gain 3.6 |
 | thd | fast | 0.0505 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0495 | PASS |  |
@@ -185,49 +185,49 @@ Parameter set `designs/rf_bgr.toml`; corners: typ (tt 27 C 1.2 V), slow (ss -20 
 | thd | typ | 0.019 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.081 | PASS |  |
 | noise_3p6 | fast | 3.4399 | uVrms | <= 5.5 | input noise | 2.0601 | PASS |  |
 | noise_3p6 | fs | 3.4983 | uVrms | <= 5.5 | input noise | 2.0017 | PASS |  |
-| noise_3p6 | sf | 664.679 | uVrms | <= 5.5 | input noise | -659.179 | **FAIL** |  |
+| noise_3p6 | sf | 663.21 | uVrms | <= 5.5 | input noise | -657.71 | **FAIL** |  |
 | noise_3p6 | slow | 3.4315 | uVrms | <= 5.5 | input noise | 2.0685 | PASS |  |
 | noise_3p6 | typ | 3.5255 | uVrms | <= 5.5 | input noise | 1.9745 | PASS |  |
 | noise_7p2 | fast | 3.1568 | uVrms | <= 5 | input noise | 1.8432 | PASS |  |
 | noise_7p2 | fs | 3.2068 | uVrms | <= 5 | input noise | 1.7932 | PASS |  |
-| noise_7p2 | sf | 1618.66 | uVrms | <= 5 | input noise | -1613.66 | **FAIL** |  |
+| noise_7p2 | sf | 1620.09 | uVrms | <= 5 | input noise | -1615.09 | **FAIL** |  |
 | noise_7p2 | slow | 3.148 | uVrms | <= 5 | input noise | 1.852 | PASS |  |
 | noise_7p2 | typ | 3.2327 | uVrms | <= 5 | input noise | 1.7673 | PASS |  |
 | noise_14p4 | fast | 3.0221 | uVrms | <= 5 | input noise | 1.9779 | PASS |  |
 | noise_14p4 | fs | 3.068 | uVrms | <= 5 | input noise | 1.932 | PASS |  |
-| noise_14p4 | sf | 5690.42 | uVrms | <= 5 | input noise | -5685.42 | **FAIL** |  |
+| noise_14p4 | sf | 5675.34 | uVrms | <= 5 | input noise | -5670.34 | **FAIL** |  |
 | noise_14p4 | slow | 3.0126 | uVrms | <= 5 | input noise | 1.9874 | PASS |  |
 | noise_14p4 | typ | 3.093 | uVrms | <= 5 | input noise | 1.907 | PASS |  |
 | noise_28p8 | fast | 2.9571 | uVrms | <= 5 | input noise | 2.0429 | PASS |  |
 | noise_28p8 | fs | 3.0012 | uVrms | <= 5 | input noise | 1.9988 | PASS |  |
-| noise_28p8 | sf | 7396.42 | uVrms | <= 5 | input noise | -7391.42 | **FAIL** |  |
+| noise_28p8 | sf | 509.727 | uVrms | <= 5 | input noise | -504.727 | **FAIL** |  |
 | noise_28p8 | slow | 2.9478 | uVrms | <= 5 | input noise | 2.0522 | PASS |  |
 | noise_28p8 | typ | 3.0258 | uVrms | <= 5 | input noise | 1.9742 | PASS |  |
 | offset | fast | 2.0483 | mV | <= 15 | output offset | 12.9517 | PASS |  |
 | offset | fs | 1.5999 | mV | <= 15 | output offset | 13.4001 | PASS |  |
-| offset | sf | 3.8531 | mV | <= 15 | output offset | 11.1469 | PASS |  |
-| offset | slow | 1.6876 | mV | <= 15 | output offset | 13.3124 | PASS |  |
+| offset | sf | 3.8497 | mV | <= 15 | output offset | 11.1503 | PASS |  |
+| offset | slow | 1.6874 | mV | <= 15 | output offset | 13.3126 | PASS |  |
 | offset | typ | 0.7594 | mV | <= 15 | output offset | 14.2406 | PASS |  |
-| offset | typ+mc | 12.5169 | mV | <= 15 | output offset | 2.4831 | PASS |  |
-| psrr_1k | fast | 56.3985 | dB | >= 50 | PSRR | 6.3985 | PASS |  |
-| psrr_1k | fs | 58.0787 | dB | >= 50 | PSRR | 8.0787 | PASS |  |
-| psrr_1k | sf | -23.4105 | dB | >= 50 | PSRR | -73.4105 | **FAIL** |  |
-| psrr_1k | slow | 64.1083 | dB | >= 50 | PSRR | 14.1083 | PASS |  |
+| offset | typ+mc | 12.5083 | mV | <= 15 | output offset | 2.4917 | PASS |  |
+| psrr_1k | fast | 56.3984 | dB | >= 50 | PSRR | 6.3984 | PASS |  |
+| psrr_1k | fs | 58.0786 | dB | >= 50 | PSRR | 8.0786 | PASS |  |
+| psrr_1k | sf | -23.4136 | dB | >= 50 | PSRR | -73.4136 | **FAIL** |  |
+| psrr_1k | slow | 64.1009 | dB | >= 50 | PSRR | 14.1009 | PASS |  |
 | psrr_1k | typ | 61.5942 | dB | >= 50 | PSRR | 11.5942 | PASS |  |
 | psrr_10k | fast | 52.3981 | dB | >= 40 | PSRR | 12.3981 | PASS |  |
 | psrr_10k | fs | 51.0651 | dB | >= 40 | PSRR | 11.0651 | PASS |  |
-| psrr_10k | sf | -26.1284 | dB | >= 40 | PSRR | -66.1284 | **FAIL** |  |
-| psrr_10k | slow | 50.0575 | dB | >= 40 | PSRR | 10.0575 | PASS |  |
-| psrr_10k | typ | 51.9326 | dB | >= 40 | PSRR | 11.9326 | PASS |  |
+| psrr_10k | sf | -26.1391 | dB | >= 40 | PSRR | -66.1391 | **FAIL** |  |
+| psrr_10k | slow | 50.0528 | dB | >= 40 | PSRR | 10.0528 | PASS |  |
+| psrr_10k | typ | 51.9377 | dB | >= 40 | PSRR | 11.9377 | PASS |  |
 | idd | fast | 168.155 | uA | <= 170 | <= 170 uA | 1.845 | PASS |  |
 | idd | fs | 127.873 | uA | <= 170 | <= 170 uA | 42.127 | PASS |  |
 | idd | sf | 125.501 | uA | <= 170 | <= 170 uA | 44.499 | PASS |  |
-| idd | slow | 97.3006 | uA | <= 170 | <= 170 uA | 72.6994 | PASS |  |
+| idd | slow | 97.301 | uA | <= 170 | <= 170 uA | 72.699 | PASS |  |
 | idd | typ | 127.681 | uA | <= 170 | <= 170 uA | 42.319 | PASS |  |
 | vocm | fast | 1.3106 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 18.6894 | PASS |  |
 | vocm | fs | 1.0236 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 18.9764 | PASS |  |
-| vocm | sf | 453.053 | mV | -20 .. 20 | differential output to a delta-sigma ADC | -433.053 | **FAIL** |  |
-| vocm | slow | 1.079 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 18.921 | PASS |  |
+| vocm | sf | 453.055 | mV | -20 .. 20 | differential output to a delta-sigma ADC | -433.055 | **FAIL** |  |
+| vocm | slow | 1.0789 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 18.9211 | PASS |  |
 | vocm | typ | 0.4856 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.5144 | PASS |  |
 | vref | fast | 0.6194 | V | 0.57 .. 0.63 | 0.6 V mid-rail | 0.0106 | PASS |  |
 | vref | fs | 0.6206 | V | 0.57 .. 0.63 | 0.6 V mid-rail | 0.0094 | PASS |  |
@@ -241,36 +241,36 @@ Parameter set `designs/rf_bgr.toml`; corners: typ (tt 27 C 1.2 V), slow (ss -20 
 | vref_noise | typ | 1.231 | uVrms | <= 1.5 | 0.6 V reference | 0.269 | PASS |  |
 | supply | all | - | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | corners span 1.1..1.4 V |
 | temp | all | - | C | -20 .. 60 | - | - | PASS | corners span -20..60 C |
-| startup | fast | 0.5445 | ms | <= 20 | - | 19.4555 | PASS |  |
-| startup | fs | 0.9889 | ms | <= 20 | - | 19.0111 | PASS |  |
+| startup | fast | 5.2298 | ms | <= 20 | - | 14.7702 | PASS |  |
+| startup | fs | 8.6022 | ms | <= 20 | - | 11.3978 | PASS |  |
 | startup | sf | - | ms | <= 20 | - | - | **FAIL** | bench gave no value (gain 7.2) |
-| startup | slow | 2.1613 | ms | <= 20 | - | 17.8387 | PASS |  |
-| startup | typ | 1.0067 | ms | <= 20 | - | 18.9933 | PASS |  |
-| bgr_tc | fast | 22.8663 | ppm/C | <= 50 | - | 27.1337 | PASS |  |
+| startup | slow | 15.8412 | ms | <= 20 | - | 4.1588 | PASS |  |
+| startup | typ | 8.9683 | ms | <= 20 | - | 11.0317 | PASS |  |
+| bgr_tc | fast | 3187.98 | ppm/C | <= 50 | - | -3137.98 | **FAIL** |  |
 | bgr_tc | fs | 75.0092 | ppm/C | <= 50 | - | -25.0092 | **FAIL** |  |
 | bgr_tc | sf | 23174.6 | ppm/C | <= 50 | - | -23124.6 | **FAIL** |  |
-| bgr_tc | slow | 189.469 | ppm/C | <= 50 | - | -139.469 | **FAIL** |  |
-| bgr_tc | typ | 70.3581 | ppm/C | <= 50 | - | -20.3581 | **FAIL** |  |
-| bgr_line | fast | 1.5362 | mV/V | <= 10 | - | 8.4638 | PASS |  |
-| bgr_line | fs | 0.6383 | mV/V | <= 10 | - | 9.3617 | PASS |  |
-| bgr_line | sf | 3746.02 | mV/V | <= 10 | - | -3736.02 | **FAIL** |  |
-| bgr_line | slow | 14.4841 | mV/V | <= 10 | - | -4.4841 | **FAIL** |  |
-| bgr_line | typ | 1.2079 | mV/V | <= 10 | - | 8.7921 | PASS |  |
-| bgr_vdd_min | fast | 0.85 | V | <= 1 | 1.1 V battery end | 0.15 | PASS |  |
+| bgr_tc | slow | 189.93 | ppm/C | <= 50 | - | -139.93 | **FAIL** |  |
+| bgr_tc | typ | 70.3177 | ppm/C | <= 50 | - | -20.3177 | **FAIL** |  |
+| bgr_line | fast | 1.5356 | mV/V | <= 10 | - | 8.4644 | PASS |  |
+| bgr_line | fs | 0.6377 | mV/V | <= 10 | - | 9.3623 | PASS |  |
+| bgr_line | sf | 19.867 | mV/V | <= 10 | - | -9.867 | **FAIL** |  |
+| bgr_line | slow | 14.5616 | mV/V | <= 10 | - | -4.5616 | **FAIL** |  |
+| bgr_line | typ | 1.3165 | mV/V | <= 10 | - | 8.6835 | PASS |  |
+| bgr_vdd_min | fast | 1.12 | V | <= 1 | 1.1 V battery end | -0.12 | **FAIL** |  |
 | bgr_vdd_min | fs | 0.89 | V | <= 1 | 1.1 V battery end | 0.11 | PASS |  |
 | bgr_vdd_min | sf | 1.09 | V | <= 1 | 1.1 V battery end | -0.09 | **FAIL** |  |
 | bgr_vdd_min | slow | 1.08 | V | <= 1 | 1.1 V battery end | -0.08 | **FAIL** |  |
 | bgr_vdd_min | typ | 0.96 | V | <= 1 | 1.1 V battery end | 0.04 | PASS |  |
-| bgr_psrr_1k | fast | 56.4248 | dB | >= 56 | - | 0.4248 | PASS |  |
-| bgr_psrr_1k | fs | 58.0924 | dB | >= 56 | - | 2.0924 | PASS |  |
-| bgr_psrr_1k | sf | 43.306 | dB | >= 56 | - | -12.694 | **FAIL** |  |
-| bgr_psrr_1k | slow | 63.9639 | dB | >= 56 | - | 7.9639 | PASS |  |
-| bgr_psrr_1k | typ | 61.5882 | dB | >= 56 | - | 5.5882 | PASS |  |
-| bgr_ramp | fast | 7.0376 | ms | <= 12 | - | 4.9624 | PASS |  |
+| bgr_psrr_1k | fast | 56.4247 | dB | >= 56 | - | 0.4247 | PASS |  |
+| bgr_psrr_1k | fs | 58.0923 | dB | >= 56 | - | 2.0923 | PASS |  |
+| bgr_psrr_1k | sf | 43.3061 | dB | >= 56 | - | -12.6939 | **FAIL** |  |
+| bgr_psrr_1k | slow | 63.9562 | dB | >= 56 | - | 7.9562 | PASS |  |
+| bgr_psrr_1k | typ | 61.5883 | dB | >= 56 | - | 5.5883 | PASS |  |
+| bgr_ramp | fast | 7.0439 | ms | <= 12 | - | 4.9561 | PASS |  |
 | bgr_ramp | fs | 8.4157 | ms | <= 12 | - | 3.5843 | PASS |  |
-| bgr_ramp | sf | 10.65 | ms | <= 12 | - | 1.35 | PASS |  |
+| bgr_ramp | sf | 10.63 | ms | <= 12 | - | 1.37 | PASS |  |
 | bgr_ramp | slow | 10.51 | ms | <= 12 | - | 1.49 | PASS |  |
-| bgr_ramp | typ | 8.6663 | ms | <= 12 | - | 3.3337 | PASS |  |
+| bgr_ramp | typ | 8.6724 | ms | <= 12 | - | 3.3276 | PASS |  |
 
 ![Bode, every gain, typ](img/sky130-rf_bgr-bode.svg)
 
@@ -390,11 +390,11 @@ Parameter set `designs/rf_div.toml`; corners: typ (tt 27 C 1.2 V), slow (ss -20 
 | vref_noise | typ | 1.3535 | uVrms | <= 1.5 | 0.6 V reference | 0.1465 | PASS |  |
 | supply | all | - | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | corners span 1.1..1.4 V |
 | temp | all | - | C | -20 .. 60 | - | - | PASS | corners span -20..60 C |
-| startup | fast | 0.6592 | ms | <= 20 | - | 19.3408 | PASS |  |
-| startup | fs | 0.8422 | ms | <= 20 | - | 19.1578 | PASS |  |
-| startup | sf | 1.8855 | ms | <= 20 | - | 18.1145 | PASS |  |
-| startup | slow | 2.2441 | ms | <= 20 | - | 17.7559 | PASS |  |
-| startup | typ | 1.0028 | ms | <= 20 | - | 18.9972 | PASS |  |
+| startup | fast | 2.107 | ms | <= 20 | - | 17.893 | PASS |  |
+| startup | fs | 3.5146 | ms | <= 20 | - | 16.4854 | PASS |  |
+| startup | sf | 3.5655 | ms | <= 20 | - | 16.4345 | PASS |  |
+| startup | slow | 6.4441 | ms | <= 20 | - | 13.5559 | PASS |  |
+| startup | typ | 3.621 | ms | <= 20 | - | 16.379 | PASS |  |
 
 ![Bode, every gain, typ](img/sky130-rf_div-bode.svg)
 
