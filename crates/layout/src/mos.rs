@@ -1,4 +1,4 @@
-//! MOS transistor generator: n/p, core and low-Vt, W per finger, L, fingers, multiplier (more fingers),
+//! MOS transistor generator: n/p, core, low-Vt and thick-oxide, W per finger, L, fingers, multiplier (more fingers),
 //! poly dummies at both ends, gate strap on met1 over a poly bar, source strap on met1, drain strap on met2,
 //! optional tap ring (p-tap for NMOS, n-tap in the n-well for PMOS).
 //!
@@ -19,6 +19,9 @@ pub enum MosKind {
     Pmos,
     NmosLvt,
     PmosLvt,
+    /// Thick-oxide (3.3 V) devices, drawn inside a ThickGateOx region.
+    NmosHv,
+    PmosHv,
 }
 
 impl MosKind {
@@ -28,13 +31,18 @@ impl MosKind {
             MosKind::Pmos => DevKind::Pmos,
             MosKind::NmosLvt => DevKind::NmosLvt,
             MosKind::PmosLvt => DevKind::PmosLvt,
+            MosKind::NmosHv => DevKind::NmosHv,
+            MosKind::PmosHv => DevKind::PmosHv,
         }
     }
     pub fn is_p(self) -> bool {
-        matches!(self, MosKind::Pmos | MosKind::PmosLvt)
+        matches!(self, MosKind::Pmos | MosKind::PmosLvt | MosKind::PmosHv)
     }
     pub fn is_lvt(self) -> bool {
         matches!(self, MosKind::NmosLvt | MosKind::PmosLvt)
+    }
+    pub fn is_thick(self) -> bool {
+        matches!(self, MosKind::NmosHv | MosKind::PmosHv)
     }
 }
 
@@ -82,6 +90,8 @@ impl MosParams {
             MosKind::Pmos => "pmos",
             MosKind::NmosLvt => "nmoslvt",
             MosKind::PmosLvt => "pmoslvt",
+            MosKind::NmosHv => "nmoshv",
+            MosKind::PmosHv => "pmoshv",
         };
         format!("{k}_w{}_l{}_f{}_m{}", self.w_nm, self.l_nm, self.fingers, self.mult)
     }
@@ -267,12 +277,14 @@ pub fn mos(kit: &Kit, p: &MosParams) -> Result<(Cell, NetlistFragment), LayoutEr
     // implants and wells around the device
     let ie = k.r(R::ImpEncActive)?;
     let dev_imp = implants(&mut c, k, p.kind, diff)?;
+    let thick = thick_oxide(&mut c, k, p.kind, diff)?;
 
     // tap ring
     let dev_bb = c
         .bbox_of(&[L::Active, L::Poly, L::Li, L::Met1, L::Met2, L::Cont])
         .ok_or_else(|| err("w_nm", "empty device"))?;
-    let mut nwell_core = diff.grow(k.r(R::NwellEncPactive)?);
+    let nw_enc = if p.kind.is_thick() { k.r(R::NwellEncPactiveThick)? } else { k.r(R::NwellEncPactive)? };
+    let mut nwell_core = diff.grow(nw_enc);
     if p.tap_ring {
         let mut gap = k.r(R::TapActiveSpace)?.max(m1s).max(k.r(R::PolyActiveSpace)?);
         if k.has(R::LiSpace) {
@@ -287,6 +299,15 @@ pub fn mos(kit: &Kit, p: &MosParams) -> Result<(Cell, NetlistFragment), LayoutEr
             // ring implant (grown ie from the tap) must not overlap the device implant
             let extra = (r.x0 - dev_bb.x0).min(r.y0 - dev_bb.y0).min(dev_bb.x1 - r.x1).min(dev_bb.y1 - r.y1);
             gap = gap.max(-extra + ie + k.grid);
+        }
+        if let Some(t) = thick {
+            // the tap stays outside the thick oxide, its active TGO.b away, its implant pSD.j1 from an NFET gate
+            let r = t.grow(k.r(R::ThickOxSpaceActive)?);
+            let extra = (r.x0 - dev_bb.x0).min(r.y0 - dev_bb.y0).min(dev_bb.x1 - r.x1).min(dev_bb.y1 - r.y1);
+            gap = gap.max(-extra);
+            if !p.kind.is_p() {
+                gap = gap.max(ie + k.r(R::ImpGateSpaceThick)?);
+            }
         }
         let inner = dev_bb.grow(k.snap_up(gap));
         let (outer, bot) = tap_ring(k, &mut c, inner, p.kind.is_p(), &format!("{name}.tap"))?;
@@ -312,7 +333,13 @@ pub(crate) fn implants(c: &mut Cell, k: &KitRules, kind: MosKind, diff: Rect) ->
     let ie = k.r(R::ImpEncActive)?;
     let dev_imp = if kind.is_p() {
         // p implant covers the gates with their own enclosure where the kit asks for one
-        let e = if k.has(R::ImpEncGate) { ie.max(k.r(R::ImpEncGate)?) } else { ie };
+        let e = if kind.is_thick() {
+            ie.max(k.r(R::ImpEncGateThick)?)
+        } else if k.has(R::ImpEncGate) {
+            ie.max(k.r(R::ImpEncGate)?)
+        } else {
+            ie
+        };
         let r = diff.grow(e);
         c.add(L::Pimp, r);
         Some(r)
@@ -330,4 +357,25 @@ pub(crate) fn implants(c: &mut Cell, k: &KitRules, kind: MosKind, diff: Rect) ->
         c.add(L::Lvt, diff.grow(k.r(R::LvtEncGate)?));
     }
     Ok(dev_imp)
+}
+
+/// The thick-oxide region of a 3.3 V device: the active grown by the larger of TGO.a (over active) and TGO.c (over the
+/// gates, which lie inside the active), at least TGO.f wide. None for a core device.
+pub(crate) fn thick_oxide(c: &mut Cell, k: &KitRules, kind: MosKind, diff: Rect) -> Result<Option<Rect>, LayoutError> {
+    if !kind.is_thick() {
+        return Ok(None);
+    }
+    if !k.has_layer(L::ThickOx) {
+        return Err(err("kind", format!("kit {} draws no thick-oxide layer", k.kit.name())));
+    }
+    let mut r = diff.grow(k.r(R::ThickOxEncActive)?.max(k.r(R::ThickOxEncGate)?));
+    let wmin = k.r(R::ThickOxW)?;
+    if r.w() < wmin {
+        r = r.grow_xy(k.snap_up((wmin - r.w() + 1) / 2), 0);
+    }
+    if r.h() < wmin {
+        r = r.grow_xy(0, k.snap_up((wmin - r.h() + 1) / 2));
+    }
+    c.add(L::ThickOx, r);
+    Ok(Some(r))
 }

@@ -45,6 +45,8 @@ impl PairParams {
                 MosKind::Pmos => "p",
                 MosKind::NmosLvt => "nlvt",
                 MosKind::PmosLvt => "plvt",
+                MosKind::NmosHv => "nhv",
+                MosKind::PmosHv => "phv",
             };
             let p = match self.pattern {
                 PairPattern::Interdigitated => "id",
@@ -73,6 +75,10 @@ fn err(field: &str, reason: impl Into<String>) -> LayoutError {
 pub fn mos_pair(kit: &Kit, p: &PairParams) -> Result<(Cell, NetlistFragment), LayoutError> {
     let k = for_kit(kit.id);
     let model = kit.model(p.kind.dev()).ok_or_else(|| err("kind", format!("kit {} has no {:?} device", kit.id.name(), p.kind)))?;
+    if p.kind.is_thick() {
+        // the pair's tap ring keeps only the thin-oxide spacings; a thick-oxide pair would need the TGO ones too
+        return Err(err("kind", "thick-oxide pairs are not drawn (single devices are: mos.rs)"));
+    }
     if p.units == 0 || p.units > 50 {
         return Err(err("units", format!("{} is outside 1..=50", p.units)));
     }

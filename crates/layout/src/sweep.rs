@@ -45,6 +45,11 @@ pub fn mos_variants(kit: &Kit) -> Vec<MosParams> {
     } else {
         add(Nmos, 10000, 130, 8, 1, true);
         add(Pmos, 2000, 130, 6, 1, true);
+        // thick-oxide switches (the SG13G2 reference's precharge), from minimum size to many fingers
+        add(NmosHv, wmin, 450, 1, 1, false);
+        add(NmosHv, 5000, 450, 4, 1, true);
+        add(PmosHv, wmin, 400, 1, 1, false);
+        add(PmosHv, 6000, 400, 6, 1, true);
     }
     v
 }

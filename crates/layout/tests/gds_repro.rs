@@ -125,3 +125,41 @@ fn pair_patterns_are_balanced_and_centred() {
     let (_, n) = mos_pair(KitId::Sg13g2.kit(), &PairParams::new(MosKind::Pmos, 2000, 500, 2, PairPattern::Interdigitated)).unwrap();
     assert_eq!(n.cards[0], "XMA DA GA S B sg13_lv_pmos w=8u l=0.5u ng=4 m=1");
 }
+
+/// A thick-oxide device: ThickGateOx (from the kit's table) encloses the active by TGO.a and the gates by TGO.c, the
+/// tap ring's active stays TGO.b outside it, a PMOS's NWell encloses its active by NW.c1; the card names the hv model;
+/// a kit without thick oxide refuses the kind, naming it.
+#[test]
+fn thick_oxide_devices_sit_inside_their_oxide() {
+    use ciliafront_kits::rules::{LayerKey as L, Role as R};
+    let kit = KitId::Sg13g2.kit();
+    let k = for_kit(KitId::Sg13g2);
+    for kind in [MosKind::NmosHv, MosKind::PmosHv] {
+        let l = if kind == MosKind::NmosHv { 450 } else { 400 };
+        let (c, n) = mos(kit, &MosParams::new(kind, 5000, l, 4)).unwrap();
+        let rects = |key| c.shapes.iter().filter(move |s| s.layer == key).map(|s| s.rect).collect::<Vec<_>>();
+        let tgo = rects(L::ThickOx);
+        assert_eq!(tgo.len(), 1, "{kind:?}: one thick-oxide region");
+        let t = tgo[0];
+        let acts = rects(L::Active);
+        let dev = acts.iter().filter(|a| a.h() == 5000).copied().next().expect("the device active");
+        let enc = k.r(R::ThickOxEncActive).unwrap().max(k.r(R::ThickOxEncGate).unwrap());
+        assert!(t.x0 <= dev.x0 - enc && t.y0 <= dev.y0 - enc && t.x1 >= dev.x1 + enc && t.y1 >= dev.y1 + enc, "{kind:?}: TGO enclosure");
+        let sp = k.r(R::ThickOxSpaceActive).unwrap();
+        for a in acts.iter().filter(|a| **a != dev) {
+            let apart = a.x1 <= t.x0 - sp || a.x0 >= t.x1 + sp || a.y1 <= t.y0 - sp || a.y0 >= t.y1 + sp;
+            assert!(apart, "{kind:?}: tap active {a:?} within TGO.b of the thick oxide {t:?}");
+        }
+        if kind == MosKind::PmosHv {
+            let e = k.r(R::NwellEncPactiveThick).unwrap();
+            assert!(rects(L::Nwell).iter().any(|w| w.x0 <= dev.x0 - e && w.x1 >= dev.x1 + e && w.y0 <= dev.y0 - e && w.y1 >= dev.y1 + e));
+        }
+        let model = if kind == MosKind::NmosHv { "sg13_hv_nmos" } else { "sg13_hv_pmos" };
+        assert!(n.cards[0].contains(model), "{}", n.cards[0]);
+    }
+    let e = mos(KitId::Sky130.kit(), &MosParams::new(MosKind::NmosHv, 1000, 500, 1)).unwrap_err();
+    assert_eq!(e.field, "kind");
+    // below the thick-oxide minimum length Gat.a3
+    let e = mos(kit, &MosParams::new(MosKind::NmosHv, 1000, 400, 1)).unwrap_err();
+    assert_eq!(e.field, "l_nm");
+}

@@ -56,6 +56,8 @@ pub enum LayerKey {
     Npc,
     /// Low-Vt implant (sky130 lvtn).
     Lvt,
+    /// Thick gate oxide of the 3.3 V devices (IHP ThickGateOx).
+    ThickOx,
     /// Poly resistor body marker (sky130 poly.res 66/13, IHP PolyRes 128/0).
     PolyRes,
     /// Precision resistor implant (sky130 rpm).
@@ -158,6 +160,17 @@ pub enum Role {
     LvtW,
     /// Minimum channel length of a low-Vt PFET.
     LvtPfetL,
+    /// Thick-oxide rules: enclosure of the active, of the gate over active, space to active outside, width, space.
+    ThickOxEncActive,
+    ThickOxEncGate,
+    ThickOxSpaceActive,
+    ThickOxW,
+    ThickOxSpace,
+    /// Inside thick oxide: NWell enclosure of P+ active, p implant enclosure of a PFET gate, p implant space to an
+    /// NFET gate (each replaces its thin-oxide counterpart there).
+    NwellEncPactiveThick,
+    ImpEncGateThick,
+    ImpGateSpaceThick,
     /// Resistor rules.
     ResW,
     ResImpEncPoly,

@@ -10,7 +10,7 @@ API: `mos(kit, &MosParams)`, `mos_pair(kit, &PairParams)`, `res(kit, &ResParams)
 
 | device | sky130 | sg13g2 |
 |---|---|---|
-| MOS | nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt | sg13_lv_nmos, sg13_lv_pmos |
+| MOS | nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt | sg13_lv_nmos, sg13_lv_pmos; thick oxide sg13_hv_nmos, sg13_hv_pmos (ThickGateOx with TGO.a/c around the active and gates, TGO.b to the tap, NW.c1, pSD.i1/j1; single devices, not pairs) |
 | matched MOS pair | same models, interdigitated or common-centroid, common source | same |
 | poly resistor | res_xhigh_po / res_high_po, fixed widths 0.35/0.69/1.41/2.85/5.73 | rhigh / rppd |
 | MIM | cap_mim_m3_1, units <= 30x30 um, arrays on shared plates | cap_cmim, units <= 5625 um^2 (75x75), arrays |
@@ -34,7 +34,7 @@ Variants signed off on 2026-12-16 (DRC 0 errors, LVS unique match without proper
 
 | device | sky130 | sg13g2 |
 |---|---|---|
-| MOS | 14 (n, p, n-lvt, p-lvt; W 0.42-10 um, L 0.15-4 um, 1-6 fingers, mult 2) | 12 (n, p; W 0.3-10 um, L 0.13-4 um, 1-8 fingers, mult 2) |
+| MOS | 14 (n, p, n-lvt, p-lvt; W 0.42-10 um, L 0.15-4 um, 1-6 fingers, mult 2) | 16 (n, p, n-hv, p-hv; W 0.3-10 um, L 0.13-4 um, 1-8 fingers, mult 2) |
 | matched pair | 10 (n, p, p-lvt; ABAB and ABBA, 1-4 units of two fingers, W 1.5-10 um) | 10 (n, p; same patterns) |
 | poly resistor | 10 (xhigh_po and high_po, W 0.35/0.69/1.41, 1-6 segments, with/without dummies) | 10 (rhigh and rppd, W 0.5/1/2 um, 1-6 segments) |
 | MIM | 10 (2x2 um to 30x30 um units, arrays up to 3x2 and 2x2 of 15x15 um) | 10 (2x2 um to 75x75 um units, arrays up to 3x2) |
