@@ -14,6 +14,9 @@ Cla outp 0 1p
 Clb outn 0 1p
 Xdut vdd 0 in outp outn vref g0 g1 g2 g3 {{TOP}}
 {{EXT}}
+* a tighter relative tolerance than the default 1e-3: the pnp models of SG13G2 stop the default run with
+* "timestep too small" when a bandgap core or its filter bypass switches (rf_bgr)
+.option reltol=1e-4
 .control
 tran 5u {{TSTOP}} 0 20u uic
 wrdata {{OUT}}.startup.dat v(outp) v(outn) v(vref) {{ENABLES}}
