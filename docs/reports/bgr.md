@@ -123,3 +123,40 @@ SG13G2 findings:
   10-20 kHz) land in band. A small, low-leakage buffer input has several uVrms of 1/f itself. Ways out: thick-oxide
   (`sg13_hv_*`, no gate current in the model) input devices in the buffer (needs a new DevKind in crates/kits), or a
   chopped buffer, or a DC servo that removes the leakage drop so the filter resistor can be GOhm.
+
+## SG13G2, session 4: headroom and start-up (34 of 81 row-corner checks fail, was 42)
+
+These are the generator's short forms at typ/slow/fast plus MC (`ciliafront sim --short`), at commit "SG13G2 rf_bgr: the
+bandgap core gets headroom".
+
+- **Headroom.** A DC sweep at typ showed the core's error amplifier in triode below 1.16 V:
+  - its input pair (20/4 um x4, W/L 20, about 1 uA) ran at Vgs = 0.17 V, far into weak inversion;
+  - so its tail sat at VBE - 0.17 = 0.56 V;
+  - the PMOS diode load took 0.51 V, which left 0.03 V across the pair at 1.1 V.
+
+  The pair is now 8/32 um (W/L 0.25). Its Vgs is about 0.4 V, so the tail drops about 0.2 V. Minimum supply is now
+  1.04 V (typ) and 1.08 V (slow), against 1.16 and 1.12 before; the row's limit is 1.0 V. Line regulation is
+  1.9 mV/V (typ) and 8.7 mV/V (slow), against 171 before.
+  A 2/8 um pair gave the same headroom with 11 uVrms of vref noise (1/f). The 8/32 pair has four times the area and
+  gives 8.4 uVrms.
+- **Start-up.** In a 10 ms ramp the core sat at a = 0.2 V and su = 0.05 V: the start-up sense device (2/1) sank more
+  than the weak pull-up. The sense device is now 0.15/2 um, and the core starts on the ramp at all three corners.
+- **The timer.** The bias timer takes the rf_div sizes: two capacitor units and the squaring stages. At slow it
+  now releases at 10.7 ms; before, it held `en` past the 20 ms run. The slow operating points then start from a
+  released chip and land in the right state (vref 0.594 V, 70.6 uA; before, 0.37 V and 915 uA).
+- **Simulator.** The start-up and ramp benches run at `reltol` 1e-4. At the default 1e-3 the SG13G2 `pnpMPA`
+  (Gummel-Poon) stopped the run with "timestep too small" when the core or its filter bypass switched. I checked
+  that the other designs' start-up figures do not move at the tighter tolerance: rf_div SG13G2 5.25 / 10.71 /
+  2.71 ms, SKY130 3.65 / 6.43 / 2.13 ms.
+
+Still failing, and why:
+- vref noise is 6-12 uVrms, and PSRR 43 dB at 1 kHz. The on-chip filter is limited by gate leakage, as in the
+  session-1 findings above.
+- The rf_div answer, a capacitor on the `vref` pin driven by a Gm-C follower, does not carry over directly. A rail
+  precharge targets VDD/2, not 0.6 V, so the error after release (up to 100 mV) would decay with the same 61 ms.
+- TC is 76 ppm/C (typ) and 52 ppm/C (slow): untrimmed. TC at fast is not measured: the fast DC sweep runs past
+  the 240 s short-form limit.
+- Start-up at slow and fast: the preamp's input precharge opens while vref is still moving through the 55 MOhm
+  filter, and the outputs end 80-150 mV apart.
+- Ramp at typ: the bias timer runs out before the core starts on a 10 ms ramp, so vd charges the filter without
+  its bypass. The timer needs a reset while the core's start-up is active, as on SKY130.
