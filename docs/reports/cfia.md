@@ -161,3 +161,20 @@ Still open, and these need changes outside the sizes:
    settles at every corner.
 3. **The reference.** vref charging the 2 uF through the precharge gate takes 3-5 ms (reference block).
 4. **Noise and fast idd.** Not worked on in this session.
+
+## SG13G2 session 4: the pin-capacitor reference (23 of 67 row-corner checks fail, was 37)
+
+`cfia_div` on SG13G2 now takes the rf_div reference: variant `ext`, with the 2.2 uF board capacitor on `vref`, the
+thick-oxide precharge and the squared bias timer (docs/reports/closure-sg13g2.md, session 4). PSRR is now
+56.7-59.1 dB at 1 kHz, vref noise 0.02-0.03 uVrms, and the current 56-121 uA. Start-up takes 2.7-10.7 ms.
+
+The dead state at typ, gain 14.4, is gone. Gain 14.4 now reads 13.25, low from the loop gain and not from the state.
+
+One size changed for a reason found on the way. The snubber capacitor `cfia.snub.c` on vref was an LV NMOS gate of
+20000 um^2. At ff/60 C it leaked 1.58 uA into the follower: I measured it with 0 V sources in series with each
+element on vref. Through the follower's 1/Gm that pulled vref 35 mV low (vref/vdd 0.4747). The capacitor is now a
+30x30 um MIM. The board capacitor makes the snubber itself redundant, but the role stays in the block because
+SKY130 uses it.
+
+Still failing: gain at 7.2-28.8 (4-15 % low), input noise 5.9-7.1 uVrms, THD 0.144 % at slow and offset 16.5 mV
+nominal at fast. These are the LV transconductors' own rows, as in session 2.
