@@ -31,20 +31,20 @@ comparing topologies.
 | PSRR 1 kHz / 10 kHz (50 / 40 dB) | 52.3 / 49.1 dB | 52.3 / 48.8 dB | 56.4 / 50.1 dB |
 | current, everything (170 uA) | 160.2 uA fast | 168.2 uA fast | 168.2 uA fast |
 | vref (0.57-0.63 V) / vref noise (1.5 uVrms) | 0.6016 / 1.43 | 0.6016 / 1.43 | 0.6241 slow / 1.23 |
-| start-up (20 ms) | 2.2 ms slow | 2.9 ms slow | 2.2 ms slow |
+| start-up (20 ms; since session 4 it counts from the release of the power-up enables) | 6.4 ms slow | 10.9 ms slow | 15.8 ms slow |
 | bandgap TC / line / min supply / ramp | - | - | **FAIL** (see below) / 10.5 ms PASS |
 | drawn area: preamp MOS / R / MIM (um^2) | 22 313 / 3 352 / 11 000 | 56 236 / 4 859 / 10 800 | as rf |
 | drawn area: reference MOS / R / MIM (um^2) | 9 473 / 97 / 110 700 | as rf + div | 12 608 / 3 788 / 298 800, 9 PNP |
-| checks failed (short) | 0 of 67 | 0 of 67 | 7 of 81 |
+| checks failed (short) | 0 of 67 | 0 of 67 | 5 of 81 |
 
 Five-corner datasheets:
 - rf_div: 109 of 109 pass.
 - cfia_div fails at the cross corners. At fs, gain 3.6 does not power up (its start-up run never settles, so the
   gain-3.6 rows read a dead state). At sf, THD is 0.297 %.
-- rf_bgr: 27 of 133 fail. At sf (1.1 V, 27 C) the chip does not power up (the start-up row has no value), and
+- rf_bgr: 29 of 133 fail. At sf (1.1 V, 27 C) the chip does not power up (the start-up row has no value), and
   every preamp row fails there. THD is also 0.113 % at fs and 0.116 % at slow, and see the bandgap rows below.
-- The SG13G2 full runs: rf_div 15 of 109 fail (PSRR and reference noise only), cfia_div 67 of 109 fail, and
-  rf_bgr 75 of 133 fail.
+- The SG13G2 full runs (`make sim check` at commit 90bd54d, before the session-4 changes to cfia_div and rf_bgr):
+  rf_div 0 of 109 fail, cfia_div 67 of 109, rf_bgr 74 of 133. The committed datasheets are that run.
 
 Mismatch: both preamps keep the MC offset under the limit. The CFIA is better (8.8 mV) because its two identical
 transconductors cancel to first order. The SKY130 model draws one finger's sigma per instance even at m > 1
