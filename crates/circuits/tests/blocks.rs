@@ -175,7 +175,7 @@ fn ext_reference_without_its_board_capacitor_is_refused() {
 }
 
 /// The start-up bench watches the enables that hold something: the shared `en` of rf_div, the CFIA's own timer inside
-/// its preamp (SG13G2 cfia_div's bias timer drives nothing and is not watched).
+/// its preamp; a timer whose `en` no other block takes (SKY130 cfia_div's reference timer) is not watched.
 #[test]
 fn powerup_enables_are_the_ones_that_hold_a_switch() {
     let rf = Design::load(&root().join("designs/rf_div.toml"), &[]).unwrap();
@@ -184,9 +184,12 @@ fn powerup_enables_are_the_ones_that_hold_a_switch() {
         assert_eq!(blocks::powerup_enables(&lib, "cf_top_rf_div"), ["en"], "{k:?}");
     }
     let cf = Design::load(&root().join("designs/cfia_div.toml"), &[]).unwrap();
-    let lib = blocks::build(&cf, KitId::Sg13g2).unwrap();
+    let lib = blocks::build(&cf, KitId::Sky130).unwrap();
     let top = lib.cell("cf_top_cfia_div").unwrap();
-    // the bias makes en, and no other block takes it
+    // the reference makes en, and no other block takes it
     assert_eq!(top.instances.iter().filter(|i| i.nets.iter().any(|n| n == "en")).count(), 1);
     assert_eq!(blocks::powerup_enables(&lib, "cf_top_cfia_div"), ["xpre.en"]);
+    // SG13G2: the bias timer's en holds the reference's precharge, and the CFIA keeps its own
+    let lib = blocks::build(&cf, KitId::Sg13g2).unwrap();
+    assert_eq!(blocks::powerup_enables(&lib, "cf_top_cfia_div"), ["en", "xpre.en"]);
 }
