@@ -23,7 +23,7 @@ solve and are stopped at the 240 s short-form limit), planted faults, layout swe
 |---|---|---|---|
 | `designs/rf_div.toml` | resistive feedback, TG gain switches, CMFB | divider + buffer | every row passes on both kits, at five corners + MC (SG13G2 with a 2.2 uF board capacitor on `vref`, below) |
 | `designs/cfia_div.toml` | current-feedback instrumentation amplifier | divider + buffer | SKY130 every row passes at typ/slow/fast; SG13G2 not closed |
-| `designs/rf_bgr.toml` | resistive feedback | sub-1 V Banba bandgap | SKY130 bandgap TC (typ, slow), line and minimum supply (slow) and slow THD fail; SG13G2 runs at 1.1 V at every corner but fails noise, PSRR, TC, minimum supply and start-up at slow/fast |
+| `designs/rf_bgr.toml` | resistive feedback | sub-1 V Banba bandgap | SKY130 bandgap TC (typ, slow), line and minimum supply (slow) and slow THD fail; SG13G2 runs at 1.1 V at every corner but fails noise, PSRR, minimum supply, TC at fast and start-up at fast |
 
 The choice between them, with the figures, is in `docs/comparison.md` (rf_div on both kits). The per-row figures are
 in `docs/datasheet-<kit>.md`; failing rows and their reasons are in `tests/cases/known-fails.txt`.

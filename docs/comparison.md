@@ -89,18 +89,18 @@ every row. The bandgap costs about 2.7x the reference MIM area and fails its own
 
 | row (limit) | rf + div | cfia + div | rf + bgr |
 |---|---|---|---|
-| gain 3.6 / 7.2 / 14.4 / 28.8 | 3.562 / 7.116 / 14.19 / 28.22 PASS | 3.531 / **6.91 / 13.25 / 24.47 FAIL** | 3.541 / 7.067 / 14.09 / 28.01 PASS |
-| THD (0.1 %) | 0.083 % slow | **0.144 % slow** | 0.086 % slow |
+| gain 3.6 / 7.2 / 14.4 / 28.8 | 3.562 / 7.116 / 14.19 / 28.22 PASS | 3.531 / **6.91 / 13.25 / 24.47 FAIL** | 3.541 / 7.066 / 14.08 / 28.01 PASS |
+| THD (0.1 %) | 0.083 % slow | **0.144 % slow** | 0.088 % slow |
 | input noise at 7.2 (5 uVrms) | 2.76 | **6.78** | **8.9 typ, 12.8 fast** |
-| offset MC (15 mV) | 9.9 mV | 10.1 mV MC; **16.5 mV nominal at fast** | 10.9 mV |
-| PSRR 1 kHz / 10 kHz (50 / 40 dB) | 56.7 / 76.7 dB fast | 56.7 / 74.3 dB fast | **42.6 / 38.3 dB** (fast / slow) |
-| current (170 uA) | 114.1 uA fast | 121.3 uA fast | 130.8 uA fast |
-| vref / vref noise (1.5 uVrms) | 0.6013 / 0.085 fast | 0.6009 / 0.033 fast | 0.594-0.601 / **6.0-12.4** |
-| start-up (20 ms) | 10.7 ms slow | 10.7 ms slow | 10.5 ms typ; **no value at slow and fast** (outputs apart at the end) |
-| bandgap TC / line / min supply / PSRR / ramp | - | - | **TC 76 ppm/C typ, 52 slow; line 1.9-8.7 mV/V PASS; min supply 1.04-1.08 V; PSRR 42.7 dB; ramp 10.7 ms fast, 14.1 slow, none at typ; fast DC sweep past 240 s** |
+| offset MC (15 mV) | 9.9 mV | 10.1 mV MC; **16.5 mV nominal at fast** | 8.2 mV |
+| PSRR 1 kHz / 10 kHz (50 / 40 dB) | 56.7 / 76.7 dB fast | 56.7 / 74.3 dB fast | **42.6 / 38.4 dB** (fast / slow) |
+| current (170 uA) | 114.1 uA fast | 121.3 uA fast | 131.3 uA fast |
+| vref / vref noise (1.5 uVrms) | 0.6013 / 0.085 fast | 0.6009 / 0.033 fast | 0.603-0.607 / **6.0-12.4** |
+| start-up (20 ms) | 10.7 ms slow | 10.7 ms slow | 10.7 ms slow; **no value at fast** (outputs apart at the end) |
+| bandgap TC / line / min supply / PSRR / ramp | - | - | TC 21 (typ) / 41 (slow) ppm/C PASS, **65 fast**; line 1.7-8.0 mV/V PASS, **20.8 fast**; **min supply 1.04-1.14 V; PSRR 42.6 dB; ramp 9.9 ms fast, 15.9 slow, failed at typ** |
 | drawn area: preamp MOS / R / MIM (um^2) | 44 064 / 11 278 / 11 200 | 5 598 / 13 269 / 16 200 | as rf |
 | drawn area: reference MOS / R / MIM (um^2) | 21 682 / 802 / 0, plus the 2.2 uF board capacitor | as rf + div | 22 318 / 11 834 / 56 100, 9 PNP |
-| checks failed (short) | 0 of 67 | 23 of 67 | 34 of 81 |
+| checks failed (short) | 0 of 67 | 23 of 67 | 31 of 81 |
 
 Why both on-chip SG13G2 references fail their rows: the thin-oxide LV gates leak, from 1.2 pA per 160 um^2 at
 tt to about 0.1 nA at ff/60 C. A buffer input large enough to meet the 1/f budget (about 6400 um^2) therefore puts
@@ -121,8 +121,9 @@ filter capacitor is a 2.2 uF board part on the `vref` pin.** Every row passes, a
   (2.26 uVrms), for the leakage reason above. Since session 4 both divider designs on SG13G2 use the pin capacitor.
 - The CFIA fails 23 checks, all its own: the loop gain of the LV transconductors (gains 4-15 % low), 6.3-7.1 uVrms of
   input noise, THD at slow, and offset at fast.
-- The bandgap helps PSRR (43 dB), and since session 4 it runs at 1.1 V at every corner. It fails on noise
-  (6-12 uVrms), on TC (52-76 ppm/C), on minimum supply (1.04-1.08 V) and on start-up at slow and fast.
+- The bandgap helps PSRR (43 dB). Since session 4 it runs at 1.1 V at every corner, and its TC is trimmed (21 ppm/C
+  typ). It fails on noise (6-12 uVrms), on minimum supply (1.04-1.14 V), at fast on TC and line, and on start-up at
+  fast and from the slow ramp.
 
 The price of the choice:
 - one package pin and one 2.2 uF capacitor, like the VMID/VCOM pin of audio codecs;

@@ -124,7 +124,7 @@ SG13G2 findings:
   (`sg13_hv_*`, no gate current in the model) input devices in the buffer (needs a new DevKind in crates/kits), or a
   chopped buffer, or a DC servo that removes the leakage drop so the filter resistor can be GOhm.
 
-## SG13G2, session 4: headroom and start-up (34 of 81 row-corner checks fail, was 42)
+## SG13G2, session 4: headroom and start-up (31 of 81 row-corner checks fail, was 42)
 
 These are the generator's short forms at typ/slow/fast plus MC (`ciliafront sim --short`), at commit "SG13G2 rf_bgr: the
 bandgap core gets headroom".
@@ -144,6 +144,12 @@ bandgap core gets headroom".
 - **The timer.** The bias timer takes the rf_div sizes: two capacitor units and the squaring stages. At slow it
   now releases at 10.7 ms; before, it held `en` past the 20 ms run. The slow operating points then start from a
   released chip and land in the right state (vref 0.594 V, 70.6 uA; before, 0.37 V and 915 uA).
+- **TC trim and input precharge** (a second step, 31 of 81 fail).
+  - R1 is now 67 units (was 72) and R2 34 (was 35). TC is 20.6 ppm/C (typ) and 41.3 (slow), and now measured at
+    fast: 64.8, because the fast DC sweep finishes in 96 s. vref is 0.603-0.607 V. With R1 = 64 the TC overshoots to
+    79 ppm/C (CTAT-heavy).
+  - The preamp's input switches take the rf_div sizes (320/640 um). Before, `in` was still 10 mV off vref when the
+    timer released. Start-up now passes at typ (7.5 ms) and slow (10.7 ms).
 - **Simulator.** The start-up and ramp benches run at `reltol` 1e-4. At the default 1e-3 the SG13G2 `pnpMPA`
   (Gummel-Poon) stopped the run with "timestep too small" when the core or its filter bypass switched. I checked
   that the other designs' start-up figures do not move at the tighter tolerance: rf_div SG13G2 5.25 / 10.71 /
@@ -154,9 +160,11 @@ Still failing, and why:
   session-1 findings above.
 - The rf_div answer, a capacitor on the `vref` pin driven by a Gm-C follower, does not carry over directly. A rail
   precharge targets VDD/2, not 0.6 V, so the error after release (up to 100 mV) would decay with the same 61 ms.
-- TC is 76 ppm/C (typ) and 52 ppm/C (slow): untrimmed. TC at fast is not measured: the fast DC sweep runs past
-  the 240 s short-form limit.
-- Start-up at slow and fast: the preamp's input precharge opens while vref is still moving through the 55 MOhm
-  filter, and the outputs end 80-150 mV apart.
+- TC at fast is 65 ppm/C, line regulation 20.8 mV/V and minimum supply 1.14 V: at 60 C the core's headroom is
+  short again.
+- Start-up at fast: the timer releases at 2.7 ms, before the core and its filter have settled. vref jumps by
+  45 mV at the release, and the outputs end 110 mV apart.
+- I tried resetting the bias timer from the core's start-up signal, as SKY130 does. With it, the fast start-up
+  ran past 240 s and the typ ramp stopped with "timestep too small", so it is not in.
 - Ramp at typ: the bias timer runs out before the core starts on a 10 ms ramp, so vd charges the filter without
   its bypass. The timer needs a reset while the core's start-up is active, as on SKY130.
