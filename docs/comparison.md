@@ -39,12 +39,13 @@ comparing topologies.
 
 Five-corner datasheets:
 - rf_div: 109 of 109 pass.
-- cfia_div fails at the cross corners. At fs, gain 3.6 does not power up (its start-up run never settles, so the
-  gain-3.6 rows read a dead state). At sf, THD is 0.297 %.
+- cfia_div: 1 of 109 fails, THD 0.297 % at sf. The dead state at fs, gain 3.6, of the earlier run does not come back
+  now that the start-up run is held to its release and uses reltol 1e-4.
 - rf_bgr: 29 of 133 fail. At sf (1.1 V, 27 C) the chip does not power up (the start-up row has no value), and
   every preamp row fails there. THD is also 0.113 % at fs and 0.116 % at slow, and see the bandgap rows below.
-- The SG13G2 full runs (`make sim check` at commit 90bd54d, before the session-4 changes to cfia_div and rf_bgr):
-  rf_div 0 of 109 fail, cfia_div 67 of 109, rf_bgr 74 of 133. The committed datasheets are that run.
+- The SG13G2 full runs: rf_div 0 of 109 fail, cfia_div 40 of 109, rf_bgr 57 of 133.
+  - The rf_bgr long-form DC sweep at fast jumps between DC states (16 871 ppm/C, where the short form reads 65).
+  - At sf the rf_bgr DC sweep ran past the 1200 s limit.
 
 Mismatch: both preamps keep the MC offset under the limit. The CFIA is better (8.8 mV) because its two identical
 transconductors cancel to first order. The SKY130 model draws one finger's sigma per instance even at m > 1
