@@ -12,10 +12,10 @@ make test     # cargo tests, short benches at every corner, fixed-seed Monte Car
 ```
 
 `.ci/run` calls `make test`. Needs the `chip` machine image (ngspice, Magic, Netgen, KLayout, both kits under
-`$PDK_ROOT`, Rust); `tools/install-deps.sh` checks them. Measured: `.ci/run` on a fresh clone restricted
-to 2 cores (`taskset -c 0,1 .ci/run`) took 936 s (15.6 min; 1138 s with two other CI runs sharing the machine): cargo build and tests, short benches of three
-designs x two kits at typ/slow/fast + MC (SG13G2 rf_bgr is the longest at 407 s, two of its slow runs hang in a DC
-solve and are stopped at the 240 s short-form limit), planted faults, layout sweep and device sign-off.
+`$PDK_ROOT`, Rust); `tools/install-deps.sh` checks them. Measured: `.ci/run` on a fresh clone restricted to 2 cores (`taskset -c 0,1 .ci/run`) took 1323 s (22.1 min, 2026-12-16,
+machine otherwise idle). That covers the cargo build and tests and the short benches of three designs x two kits at
+typ/slow/fast + MC. SG13G2 rf_bgr is the longest of those at 352 s; SG13G2 rf_div takes 170 s. It also covers the
+planted faults, the layout sweep and the device sign-off.
 
 ## Designs
 
