@@ -136,7 +136,8 @@ pub fn reference_name(d: &Design) -> &'static str {
 }
 
 /// Fill a bench template: `{{NAME}}` placeholders and the `*@param NAME full short` defaults.
-fn deck(a: &Args, d: &Design, kit: KitId, job: &Job, netlist: &Path, out_prefix: &Path, guess: &str) -> Result<String, String> {
+#[allow(clippy::too_many_arguments)]
+fn deck(a: &Args, d: &Design, kit: KitId, job: &Job, netlist: &Path, out_prefix: &Path, guess: &str, enables: &[String]) -> Result<String, String> {
     let path = PathBuf::from("benches").join(format!("{}.spice", job.bench));
     let text = std::fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()))?;
     let c = job.corner;
@@ -156,7 +157,7 @@ fn deck(a: &Args, d: &Design, kit: KitId, job: &Job, netlist: &Path, out_prefix:
     let mut vals = vec![("TOP", top), ("VDD", format!("{}", c.vdd)), ("VMID", format!("{}", c.vdd / 2.0)), ("OUT", out_prefix.display().to_string()), ("SEED", seed.to_string()), ("TEMP", format!("{}", c.temp_c))];
     vals.extend(setting_values(d, c.vdd, job.combos[0]));
     vals.push(("EXT", external_parts(d, kit)));
-    vals.push(("ENABLES", enables(d, kit).iter().map(|n| format!("v(xdut.{n})")).collect::<Vec<_>>().join(" ")));
+    vals.push(("ENABLES", enables.iter().map(|n| format!("v(xdut.{n})")).collect::<Vec<_>>().join(" ")));
     for (k, v) in vals {
         body = body.replace(&format!("{{{{{k}}}}}"), &v);
     }
@@ -223,12 +224,10 @@ fn powerup_nodeset(dir: &Path, gain: f64, enables: &[String], vdd: f64) -> Strin
     out
 }
 
-/// The design's power-up enable nets below the top instance (`blocks::powerup_enables`), or none if it cannot build.
-fn enables(d: &Design, kit: KitId) -> Vec<String> {
-    match ciliafront_circuits::blocks::build(d, kit) {
-        Ok(lib) => ciliafront_circuits::blocks::powerup_enables(&lib, &format!("cf_top_{}", d.name)),
-        Err(_) => vec![],
-    }
+/// The design's power-up enable nets below the top instance (`blocks::powerup_enables`).
+fn enables(d: &Design, kit: KitId) -> Result<Vec<String>, String> {
+    let lib = ciliafront_circuits::blocks::build(d, kit).map_err(|e| e.to_string())?;
+    Ok(ciliafront_circuits::blocks::powerup_enables(&lib, &format!("cf_top_{}", d.name)))
 }
 
 /// The board parts a design needs at its pins, as bench lines (`{{EXT}}`): the reference pin's capacitor of the `ext`
@@ -326,6 +325,9 @@ pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, Str
     let errs = Arc::new(Mutex::new(Vec::<String>::new()));
     let failed = Arc::new(Mutex::new(Vec::<Job>::new()));
     let done = Arc::new(Mutex::new(0usize));
+    // the enables are one design's, the same for every job: built once here
+    let enables = enables(d, kit)?;
+    let enables = enables.as_slice();
     let t0 = Instant::now();
     eprintln!("[{kit} {}] {n} bench runs on {} jobs", d.name, a.jobs);
     std::thread::scope(|s| {
@@ -346,8 +348,8 @@ pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, Str
                 let r = (|| -> Result<Vec<Record>, String> {
                     let name = format!("{}.cir", job.tag());
                     let prefix = dir.join(job.tag()).canonicalize().unwrap_or(dir.join(job.tag()));
-                    let guess = powerup_nodeset(&base.join(job.corner.name), job.combos[0].0, &enables(d, kit), job.corner.vdd);
-                    let text = deck(a, d, kit, &job, netlist, &std::path::absolute(&prefix).unwrap_or(prefix.clone()), &guess)?;
+                    let guess = powerup_nodeset(&base.join(job.corner.name), job.combos[0].0, enables, job.corner.vdd);
+                    let text = deck(a, d, kit, &job, netlist, &std::path::absolute(&prefix).unwrap_or(prefix.clone()), &guess, enables)?;
                     std::fs::write(dir.join(&name), text).map_err(|e| e.to_string())?;
                     let log = run_ngspice(&dir, &name, &dir.join(format!("{}.log", job.tag())), if a.short { JOB_TIMEOUT_SHORT } else { JOB_TIMEOUT })?;
                     let mut out = vec![];

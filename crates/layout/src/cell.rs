@@ -47,6 +47,10 @@ impl Rect {
     pub fn area(&self) -> i64 {
         self.w() * self.h()
     }
+    /// The smallest distance from this rectangle's edges inward to `o`'s edges (negative where `o` sticks out).
+    pub fn min_inset(&self, o: &Rect) -> i64 {
+        (o.x0 - self.x0).min(o.y0 - self.y0).min(self.x1 - o.x1).min(self.y1 - o.y1)
+    }
 }
 
 /// A rectangle on a drawn layer.

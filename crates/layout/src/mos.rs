@@ -297,13 +297,13 @@ pub fn mos(kit: &Kit, p: &MosParams) -> Result<(Cell, NetlistFragment), LayoutEr
         }
         if let Some(r) = dev_imp {
             // ring implant (grown ie from the tap) must not overlap the device implant
-            let extra = (r.x0 - dev_bb.x0).min(r.y0 - dev_bb.y0).min(dev_bb.x1 - r.x1).min(dev_bb.y1 - r.y1);
+            let extra = dev_bb.min_inset(&r);
             gap = gap.max(-extra + ie + k.grid);
         }
         if let Some(t) = thick {
             // the tap stays outside the thick oxide, its active TGO.b away, its implant pSD.j1 from an NFET gate
             let r = t.grow(k.r(R::ThickOxSpaceActive)?);
-            let extra = (r.x0 - dev_bb.x0).min(r.y0 - dev_bb.y0).min(dev_bb.x1 - r.x1).min(dev_bb.y1 - r.y1);
+            let extra = dev_bb.min_inset(&r);
             gap = gap.max(-extra);
             if !p.kind.is_p() {
                 gap = gap.max(ie + k.r(R::ImpGateSpaceThick)?);

@@ -205,7 +205,7 @@ pub fn mos_pair(kit: &Kit, p: &PairParams) -> Result<(Cell, NetlistFragment), La
         gap = gap.max(ie + k.r(R::ImpGateSpace)?);
     }
     if let Some(r) = dev_imp {
-        let extra = (r.x0 - dev_bb.x0).min(r.y0 - dev_bb.y0).min(dev_bb.x1 - r.x1).min(dev_bb.y1 - r.y1);
+        let extra = dev_bb.min_inset(&r);
         gap = gap.max(-extra + ie + k.grid);
     }
     let (outer, bot) = tap_ring(k, &mut c, dev_bb.grow(k.snap_up(gap)), p.kind.is_p(), &format!("{name}.tap"))?;

@@ -77,17 +77,12 @@ fn ext(ctx: &Ctx) -> Subckt {
     // degeneration sets Gm (and so the pole with the external C) nearly independent of the MOS corner
     s.devices.push(ctx.dev("ref.rdeg", "RS1", &["s1", "bt", "vss"]));
     s.devices.push(ctx.dev("ref.rdeg", "RS2", &["s2", "bt", "vss"]));
-    if ctx.kind("ref.load_c").is_some() {
-        // self-cascoded mirror: the wide drain-side device holds the source-side one at equal Vds in both branches, so
-        // the mirror's systematic error (diode Vsg against VDD - vref) no longer offsets vref from the divider
-        s.devices.push(ctx.dev("ref.load", "MB3", &["xc3", "bx", "vdd", "vdd"]));
-        s.devices.push(ctx.dev("ref.load_c", "MB3C", &["bx", "bx", "xc3", "vdd"]));
-        s.devices.push(ctx.dev("ref.load", "MB4", &["xc4", "bx", "vdd", "vdd"]));
-        s.devices.push(ctx.dev("ref.load_c", "MB4C", &["vref", "bx", "xc4", "vdd"]));
-    } else {
-        s.devices.push(ctx.dev("ref.load", "MB3", &["bx", "bx", "vdd", "vdd"]));
-        s.devices.push(ctx.dev("ref.load", "MB4", &["vref", "bx", "vdd", "vdd"]));
-    }
+    // self-cascoded mirror: the wide drain-side device holds the source-side one at equal Vds in both branches, so the
+    // mirror's systematic error (diode Vsg against VDD - vref) does not offset vref from the divider
+    s.devices.push(ctx.dev("ref.load", "MB3", &["xc3", "bx", "vdd", "vdd"]));
+    s.devices.push(ctx.dev("ref.load_c", "MB3C", &["bx", "bx", "xc3", "vdd"]));
+    s.devices.push(ctx.dev("ref.load", "MB4", &["xc4", "bx", "vdd", "vdd"]));
+    s.devices.push(ctx.dev("ref.load_c", "MB4C", &["vref", "bx", "xc4", "vdd"]));
     s.devices.push(ctx.dev("ref.tail", "MBT", &["bt", "nb", "vss", "vss"]));
     // power-up precharge: thick-oxide switches at the rails (their off-leakage, nA against the core devices' uA at
     // ff/60 C, would otherwise flow into vref and offset it by I/Gm), opened together by the squared en/enb edges
