@@ -4,4 +4,4 @@ pub mod design;
 pub mod netlist;
 
 pub use design::{Design, DesignError};
-pub use netlist::{Device, Instance, Library, Subckt};
+pub use netlist::{Device, Group, Instance, Library, Match, Subckt};

@@ -23,12 +23,29 @@ pub struct Instance {
     pub nets: Vec<String>,
 }
 
+/// Matching intent of a group of devices: the layout draws a pair interdigitated or common-centroid, keeps a mirror's
+/// devices side by side in one orientation, and a unit string's segments in one row in order.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Match {
+    Pair,
+    Mirror,
+    String,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Group {
+    pub kind: Match,
+    pub devices: Vec<String>,
+}
+
 #[derive(Clone, Debug, Default, PartialEq)]
 pub struct Subckt {
     pub name: String,
     pub pins: Vec<String>,
     pub devices: Vec<Device>,
     pub instances: Vec<Instance>,
+    /// Matched groups (part of the description, read by the layout; the netlist does not change).
+    pub groups: Vec<Group>,
 }
 
 impl Subckt {
@@ -38,6 +55,10 @@ impl Subckt {
     pub fn inst(&mut self, name: &str, cell: &Subckt, nets: &[&str]) {
         assert_eq!(cell.pins.len(), nets.len(), "instance {name} of {} has the wrong pin count", cell.name);
         self.instances.push(Instance { name: name.into(), cell: cell.name.clone(), nets: nets.iter().map(|s| s.to_string()).collect() });
+    }
+    /// Mark devices (by name) as a matched group.
+    pub fn group(&mut self, kind: Match, devices: &[&str]) {
+        self.groups.push(Group { kind, devices: devices.iter().map(|s| s.to_string()).collect() });
     }
     pub fn device(&self, name: &str) -> Option<&Device> {
         self.devices.iter().find(|d| d.name == name)

@@ -68,12 +68,56 @@ pub struct Port {
     pub rect: Rect,
 }
 
-/// A placed cell (no rotation; placement offset in nm).
+/// Orientation of a placed cell, applied about the cell's origin before the offset (GDS: reflection about the
+/// x-axis first, then rotation).
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Default, Hash)]
+pub enum Orient {
+    #[default]
+    R0,
+    /// Mirrored about the x-axis (y -> -y).
+    MX,
+    /// Mirrored about the y-axis (x -> -x): the mirror image of a differential half.
+    MY,
+    R180,
+}
+
+impl Orient {
+    /// Map a point of the child into the parent's frame (without the offset).
+    pub fn apply(self, x: i64, y: i64) -> (i64, i64) {
+        match self {
+            Orient::R0 => (x, y),
+            Orient::MX => (x, -y),
+            Orient::MY => (-x, y),
+            Orient::R180 => (-x, -y),
+        }
+    }
+    /// GDS reflection flag and angle (degrees) of this orientation.
+    pub fn gds(self) -> (bool, f64) {
+        match self {
+            Orient::R0 => (false, 0.0),
+            Orient::MX => (true, 0.0),
+            Orient::MY => (true, 180.0),
+            Orient::R180 => (false, 180.0),
+        }
+    }
+}
+
+/// A placed cell: orientation about its origin, then offset in nm.
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Instance {
     pub cell: String,
     pub x: i64,
     pub y: i64,
+    pub orient: Orient,
+}
+
+impl Instance {
+    /// A rectangle of the child in the parent's frame.
+    pub fn map(&self, r: &Rect) -> Rect {
+        let (ax, ay) = self.orient.apply(r.x0, r.y0);
+        let (bx, by) = self.orient.apply(r.x1, r.y1);
+        Rect::new(ax + self.x, ay + self.y, bx + self.x, by + self.y)
+    }
 }
 
 /// A layout cell.

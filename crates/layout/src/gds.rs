@@ -3,7 +3,7 @@
 use crate::cell::Cell;
 use crate::LayoutError;
 use ciliafront_kits::rules::KitRules;
-use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
+use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStrans, GdsStructRef, GdsTextElem, GdsUnits};
 use std::path::Path;
 
 const FILE: &str = "crates/layout/src/gds.rs";
@@ -77,7 +77,9 @@ pub fn to_library(k: &KitRules, cells: &[Cell], libname: &str) -> Result<GdsLibr
             if !cells.iter().any(|o| o.name == i.cell) {
                 return Err(LayoutError::new(FILE, &field, "instance of a cell that is not written in the same library"));
             }
-            st.elems.push(GdsElement::GdsStructRef(GdsStructRef { name: i.cell.clone(), xy: pt(i.x, i.y, &field)?, ..Default::default() }));
+            let (reflected, angle) = i.orient.gds();
+            let strans = (reflected || angle != 0.0).then(|| GdsStrans { reflected, angle: (angle != 0.0).then_some(angle), ..Default::default() });
+            st.elems.push(GdsElement::GdsStructRef(GdsStructRef { name: i.cell.clone(), xy: pt(i.x, i.y, &field)?, strans, ..Default::default() }));
         }
         lib.structs.push(st);
     }

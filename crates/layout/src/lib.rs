@@ -13,6 +13,7 @@ pub mod pnp;
 pub mod netlist;
 pub mod sweep;
 pub mod util;
+pub mod block;
 
 pub use cell::{Cell, Instance, Port, Rect, Shape};
 pub use ciliafront_kits::rules::{for_kit, KitRules, LayerKey, Role};

@@ -81,18 +81,20 @@ pub fn mim(kit: &Kit, p: &MimParams) -> Result<(Cell, NetlistFragment), LayoutEr
         KitId::Sky130 => {
             // top plate: met4 over the via3 arrays, one sheet over the whole array
             let vias: Vec<Rect> = c.shapes.iter().filter(|s| s.layer == L::Via3).map(|s| s.rect).collect();
-            let top = bbox(&vias).ok_or_else(|| err("w_nm", "no via3"))?.grow(k.rule("via3.5")?);
+            let top = bbox(&vias).ok_or_else(|| err("w_nm", "no via3"))?.grow(k.rule("m4.3")?);
             c.add(L::Met4, top);
             c.port("TOP", L::Met4, top);
             // bottom contact column right of the array: clear of capm (capm.5) and of the wide top plate (m4.5b)
-            let vx0 = k.snap_up((arr.x1 + k.rule("capm.5")?).max(top.x1 + k.rule("m4.2")?.max(k.rule("m4.5b")?) + k.rule("via3.5")?));
+            // the strip encloses its vias by the larger met3/met4 enclosure, so a routing pad fits it without overhang
+            let se = k.rule("m4.3")?.max(k.rule("via3.5")?);
+            let vx0 = k.snap_up((arr.x1 + k.rule("capm.5")?).max(top.x1 + k.rule("m4.2")?.max(k.rule("m4.5b")?) + se));
             let col = Rect::new(vx0, arr.y0, vx0 + vw, arr.y1);
             let vias = cut_array(k, col, vw, vs, &format!("{name}.botvia"))?;
             for v in &vias {
                 c.add(L::Via3, *v);
             }
             let vb = bbox(&vias).ok_or_else(|| err("l_nm", "no bottom via"))?;
-            let strip = vb.grow(k.rule("via3.5")?);
+            let strip = vb.grow(se);
             let strip = if strip.w() < k.rule("m4.1")? { strip.grow_xy(k.snap_up((k.rule("m4.1")? - strip.w() + 1) / 2), 0) } else { strip };
             c.add(L::Met4, strip);
             c.port("BOT", L::Met4, strip);
@@ -104,14 +106,40 @@ pub fn mim(kit: &Kit, p: &MimParams) -> Result<(Cell, NetlistFragment), LayoutEr
             let top = bbox(&vias).ok_or_else(|| err("w_nm", "no Vmim"))?.grow(k.r(R::MimTopEncVia)?);
             let top = top.union(&Rect::new(top.x0, top.y0, top.x0 + k.rule("TM1.a")?, top.y0 + k.rule("TM1.a")?));
             c.add(L::TopMet1, top);
-            c.port("TOP", L::TopMet1, top);
             // bottom plate with a tab beyond the top plate's reach for the pin
             let m5 = arr.grow(be);
             let tab_x0 = k.snap_up(top.x1.max(arr.x1) + k.r(R::MimTopSpaceMim)?);
             let tab = Rect::new(m5.x1.min(tab_x0), m5.y0, tab_x0 + k.rule("TM1.a")?, m5.y0 + k.rule("TM1.a")?);
             c.add(L::Met5, m5);
             c.add(L::Met5, tab);
-            c.port("BOT", L::Met5, Rect::new(tab_x0, tab.y0, tab.x1, tab.y1));
+            // both plates come down to Metal4 pads, where a block's router (Metal3/Metal4) reaches them
+            let v4 = k.r(R::Via4W)?;
+            let e4 = k.r(R::Met4EncVia4)?;
+            let bot_tab = Rect::new(tab_x0, tab.y0, tab.x1, tab.y1);
+            let bcut = Rect::centered(k.snap_down(bot_tab.cx()), k.snap_down(bot_tab.cy()), v4, v4);
+            c.add(L::Via4, bcut);
+            let bpad = crate::util::grow_to_area(k, bcut.grow(e4), k.r(R::Met4Area)?);
+            c.add(L::Met4, bpad);
+            c.port("BOT", L::Met4, bpad);
+            // top plate: a TopMetal1 arm left of the Metal5 plate, TopVia1 onto a Metal5 island, Via4 to Metal4
+            let tv = k.rule("TV1.a")?;
+            let tm_w = k.rule("TM1.a")?;
+            let isl_w = (tv + 2 * k.r(R::Met5EncTopVia1)?).max(v4 + 2 * k.r(R::Met5EncVia4)?).max(k.r(R::Met5W)?);
+            let isl_x1 = m5.x0 - k.r(R::Met3WideSpace)?.max(k.r(R::Met5Space)?) - k.grid;
+            let cy = k.snap_down(top.y0 + tm_w / 2);
+            let isl = Rect::new(isl_x1 - isl_w.max(tm_w), cy - isl_w.max(tm_w) / 2, isl_x1, cy - isl_w.max(tm_w) / 2 + isl_w.max(tm_w));
+            let isl = Rect::new(k.snap_down(isl.x0), k.snap_down(isl.y0), isl.x1, k.snap_up(isl.y1));
+            c.add(L::Met5, isl);
+            let tcut = Rect::centered(k.snap_down(isl.cx()), k.snap_down(isl.cy()), tv, tv);
+            c.add(L::TopVia1, tcut);
+            let arm = Rect::new(isl.x0, top.y0, top.x0 + tm_w, top.y0 + tm_w).union(&tcut.grow(k.rule("TV1.d")?));
+            c.add(L::TopMet1, arm);
+            let tcut4 = Rect::centered(k.snap_down(isl.cx()), k.snap_down(isl.cy()), v4, v4);
+            // Via4 stacked under the TopVia1 cut: the island holds both
+            c.add(L::Via4, tcut4);
+            let tpad = crate::util::grow_to_area(k, tcut4.grow(e4), k.r(R::Met4Area)?);
+            c.add(L::Met4, tpad);
+            c.port("TOP", L::Met4, tpad);
         }
     }
     let mut cards = Vec::new();

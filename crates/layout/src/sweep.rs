@@ -165,7 +165,7 @@ pub fn top_cell(name: &str, cells: &[&Cell], gap: i64, per_row: usize) -> Cell {
             x = 0;
             row_h = 0;
         }
-        top.instances.push(Instance { cell: c.name.clone(), x: x - bb.x0, y: y - bb.y0 });
+        top.instances.push(Instance { cell: c.name.clone(), x: x - bb.x0, y: y - bb.y0, orient: Default::default() });
         x += bb.w() + gap;
         row_h = row_h.max(bb.h());
     }

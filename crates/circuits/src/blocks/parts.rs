@@ -1,14 +1,17 @@
 //! Kit-neutral parts shared by the blocks: resistor strings of unit segments, the gain network, switch drivers.
 use crate::design::Ctx;
-use crate::netlist::Subckt;
+use crate::netlist::{Match, Subckt};
 
 /// `n` unit segments of role `role` in series from `a` to `b`, body on `body`; inner nodes `<prefix>_<i>`.
 pub fn res_string(s: &mut Subckt, ctx: &Ctx, role: &str, prefix: &str, a: &str, b: &str, n: u32, body: &str) {
+    let first = s.devices.len();
     for i in 0..n {
         let from = if i == 0 { a.to_string() } else { format!("{prefix}_{i}") };
         let to = if i + 1 == n { b.to_string() } else { format!("{prefix}_{}", i + 1) };
         s.devices.push(ctx.dev(role, &format!("{prefix}{i}"), &[&from, &to, body]));
     }
+    let names: Vec<String> = s.devices[first..].iter().map(|d| d.name.clone()).collect();
+    s.group(Match::String, &names.iter().map(|n| n.as_str()).collect::<Vec<_>>());
 }
 
 /// Units of R2 per gain step: R1 units times each gain (legs) or times the step between gains (tapped string).

@@ -191,6 +191,38 @@ pub enum Role {
     MimTopSpaceMim,
     /// Latch-up: max distance of active to a tap.
     LatchupDist,
+    /// Routing stack above the devices: via2 (met2-met3), met3, via3 (met3-met4), met4 (the block router's layers).
+    Via2W,
+    Via2Space,
+    Met2EncVia2,
+    Met2EncVia2End,
+    Met3W,
+    Met3Space,
+    /// Spacing to met3 wider than the kit's wide-metal threshold.
+    Met3WideSpace,
+    Met3EncVia2,
+    Met3EncVia2End,
+    Met3Area,
+    Via3W,
+    Via3Space,
+    Met3EncVia3,
+    Met3EncVia3End,
+    Met4W,
+    Met4Space,
+    Met4WideSpace,
+    Met4EncVia3,
+    Met4EncVia3End,
+    Met4Area,
+    /// Spacing of other met3 to a MIM bottom plate (sky130 capm.2b_a).
+    MimBotKeepout,
+    /// Via4 (met4-met5) and the top-via of an IHP MIM's terminal stack.
+    Via4W,
+    Via4Space,
+    Met4EncVia4,
+    Met5EncVia4,
+    Met5W,
+    Met5Space,
+    Met5EncTopVia1,
 }
 
 /// One kit's layout data.

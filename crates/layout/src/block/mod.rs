@@ -1,0 +1,288 @@
+//! Whole-block layout from the circuit description: every device of every subcircuit drawn by the device generators
+//! (draw), placed in rows per subcircuit (place), pins brought up to the routing grid and every net routed (grid,
+//! route). One GDS cell per subcircuit, holding its device units and the wires of its own nets; the top cell holds
+//! the subcircuit cells, the top's own devices, the top nets' wires and the pins.
+
+pub mod draw;
+pub mod grid;
+pub mod place;
+pub mod route;
+
+use crate::cell::{Cell, Instance, Orient, Rect};
+use crate::LayoutError;
+use ciliafront_circuits::{Library, Subckt};
+use ciliafront_kits::rules::{for_kit, LayerKey as L, Role as R};
+use ciliafront_kits::{DevKind, Kit, KitId};
+use std::collections::{BTreeMap, HashMap};
+
+const FILE: &str = "crates/layout/src/block/mod.rs";
+
+/// Gap between device units (nm): clears wells of different nets, implants and resistor spacings on both kits.
+pub const UNIT_GAP_NM: i64 = 3_000;
+/// Channel between subcircuit cells and around the block (nm).
+pub const BLOCK_GAP_NM: i64 = 12_000;
+
+/// What the block layout produced.
+#[derive(Debug, Clone)]
+pub struct Block {
+    /// Every cell, children before parents; the last is the top.
+    pub cells: Vec<Cell>,
+    pub top: String,
+    pub report: Report,
+}
+
+#[derive(Debug, Clone, Default)]
+pub struct Report {
+    pub w_nm: i64,
+    pub h_nm: i64,
+    pub devices: usize,
+    pub units: usize,
+    pub nets: usize,
+    pub vias: usize,
+    /// Nets that could not be routed, with the reason (an empty list is a finished layout).
+    pub unrouted: Vec<String>,
+}
+
+struct Region {
+    /// Cell name holding this region's units (a subcircuit cell, or the top for the top's own devices).
+    cell: String,
+    /// Instance name in the top ("" for the top's own devices) and its net map (subckt pin -> top net).
+    inst: String,
+    nets: HashMap<String, String>,
+    units: Vec<draw::Unit>,
+    placed: Vec<place::Placed>,
+    bbox: Rect,
+    x: i64,
+    y: i64,
+}
+
+impl Region {
+    fn global_net(&self, n: &str) -> String {
+        if self.inst.is_empty() {
+            return n.to_string();
+        }
+        self.nets.get(n).cloned().unwrap_or_else(|| format!("{}/{n}", self.inst))
+    }
+}
+
+/// Shapes of a cell on `layer` connected (touching, transitively) to `seed`.
+fn component(cell: &Cell, layer: L, seed: &Rect) -> Vec<usize> {
+    let idx: Vec<usize> = (0..cell.shapes.len()).filter(|&i| cell.shapes[i].layer == layer).collect();
+    let touch = |a: &Rect, b: &Rect| a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1;
+    let mut inn: Vec<usize> = idx.iter().copied().filter(|&i| touch(&cell.shapes[i].rect, seed)).collect();
+    let mut k = 0;
+    while k < inn.len() {
+        let r = cell.shapes[inn[k]].rect;
+        for &i in &idx {
+            if !inn.contains(&i) && touch(&cell.shapes[i].rect, &r) {
+                inn.push(i);
+            }
+        }
+        k += 1;
+    }
+    inn
+}
+
+/// Lay out `top` of `lib` for `kit`.
+pub fn lay_out(kit: &Kit, lib: &Library, top: &str) -> Result<Block, LayoutError> {
+    let k = for_kit(kit.id);
+    let rr = grid::RouteRules::new(k)?;
+    let tsc: &Subckt = lib.cell(top).ok_or_else(|| LayoutError::new(FILE, "top", format!("no subcircuit {top} in the description")))?;
+    // regions: one per instance of the top, then the top's own devices
+    let mut regions: Vec<Region> = vec![];
+    for inst in &tsc.instances {
+        let sc = lib.cell(&inst.cell).ok_or_else(|| LayoutError::new(FILE, &inst.name, format!("no subcircuit {}", inst.cell)))?;
+        if !sc.instances.is_empty() {
+            return Err(LayoutError::new(FILE, &sc.name, "a subcircuit with instances of its own is not laid out yet"));
+        }
+        let units = draw::units(kit, sc)?;
+        let (placed, bbox) = place::rows(&units, UNIT_GAP_NM, k.grid);
+        let nets = sc.pins.iter().cloned().zip(inst.nets.iter().cloned()).collect();
+        regions.push(Region { cell: sc.name.clone(), inst: inst.name.clone(), nets, units, placed, bbox, x: 0, y: 0 });
+    }
+    if !tsc.devices.is_empty() {
+        let units = draw::units(kit, tsc)?;
+        let (placed, bbox) = place::rows(&units, UNIT_GAP_NM, k.grid);
+        regions.push(Region { cell: top.to_string(), inst: String::new(), nets: HashMap::new(), units, placed, bbox, x: 0, y: 0 });
+    }
+    // regions side by side, bottom-aligned above a pin channel
+    let mut x = BLOCK_GAP_NM;
+    for r in &mut regions {
+        r.x = x - r.bbox.x0;
+        r.y = 2 * BLOCK_GAP_NM - r.bbox.y0;
+        x += r.bbox.w() + BLOCK_GAP_NM;
+    }
+    let height = regions.iter().map(|r| r.bbox.h()).max().unwrap_or(0) + 3 * BLOCK_GAP_NM;
+    let area = Rect::new(0, 0, x, height);
+
+    // cells: units (deduplicated by name), one per subcircuit, the top
+    let mut unit_cells: BTreeMap<String, Cell> = BTreeMap::new();
+    let mut sub_cells: Vec<Cell> = vec![];
+    let mut topc = Cell::new(top);
+    for r in &regions {
+        let mut c = if r.inst.is_empty() { Cell::new("") } else { Cell::new(r.cell.clone()) };
+        for p in &r.placed {
+            let u = &r.units[p.unit];
+            unit_cells.entry(u.cell.name.clone()).or_insert_with(|| u.cell.clone());
+            c.instances.push(Instance { cell: u.cell.name.clone(), x: p.x, y: p.y, orient: p.orient });
+        }
+        if r.inst.is_empty() {
+            for mut i in c.instances {
+                i.x += r.x;
+                i.y += r.y;
+                topc.instances.push(i);
+            }
+        } else {
+            topc.instances.push(Instance { cell: r.cell.clone(), x: r.x, y: r.y, orient: Orient::R0 });
+            sub_cells.push(c);
+        }
+    }
+
+    // nets and pins in the top frame
+    let mut net_ids: BTreeMap<String, i32> = BTreeMap::new();
+    let mut net_level: Vec<String> = vec![];
+    let mut id = |name: &str, level: &str, ids: &mut BTreeMap<String, i32>, lv: &mut Vec<String>| -> i32 {
+        if let Some(&i) = ids.get(name) {
+            return i;
+        }
+        let i = ids.len() as i32;
+        ids.insert(name.to_string(), i);
+        lv.push(level.to_string());
+        i
+    };
+    let mut g = grid::Grid::new(area, rr.clone());
+    let [l0, l1] = rr.layers;
+    let mut pins: Vec<route::Pin> = vec![];
+    let mut devices = 0;
+    for r in &regions {
+        devices += if r.inst.is_empty() { tsc.devices.len() } else { lib.cell(&r.cell).map_or(0, |c| c.devices.len()) };
+        for p in &r.placed {
+            let u = &r.units[p.unit];
+            let inst = Instance { cell: String::new(), x: p.x + r.x, y: p.y + r.y, orient: p.orient };
+            let mut pin_shapes: Vec<(usize, i32)> = vec![];
+            for up in &u.pins {
+                let gname = r.global_net(&up.net);
+                let level = if gname.contains('/') { r.cell.clone() } else { top.to_string() };
+                let nid = id(&gname, &level, &mut net_ids, &mut net_level);
+                let comp = component(&u.cell, up.layer, &up.rect);
+                let foreign = u
+                    .cell
+                    .shapes
+                    .iter()
+                    .enumerate()
+                    .filter(|(i, s)| matches!(s.layer, L::Met1 | L::Met2 | L::Via1 | L::Met3 | L::Met4) && !(s.layer == up.layer && comp.contains(i)))
+                    .map(|(_, s)| (s.layer, inst.map(&s.rect)))
+                    .collect();
+                pin_shapes.extend(comp.iter().map(|&i| (i, nid)));
+                pins.push(route::Pin { net: nid, rect: inst.map(&up.rect), layer: up.layer, foreign, name: format!("{}.{}:{}", r.cell, u.devices.join("+"), up.net) });
+            }
+            // the unit's metal on the routing layers: its pins' own, everything else blocks
+            for (i, s) in u.cell.shapes.iter().enumerate() {
+                let lay = if s.layer == l0 { 0 } else if s.layer == l1 { 1 } else { continue };
+                let gr = inst.map(&s.rect);
+                let owner = pin_shapes.iter().find(|(j, _)| *j == i).map(|(_, n)| *n);
+                if u.kind == DevKind::Mim && kit.id == KitId::Sky130 && lay == 0 {
+                    // the bottom plate: other met3 keeps capm.2b_a, and no via3 near the capacitor
+                    let keep = k.r(R::MimBotKeepout)? + k.r(R::MimBotEnc)?;
+                    g.mark(0, &gr, None, keep);
+                    g.forbid_via(&gr, keep);
+                } else if let Some(n) = owner {
+                    g.mark_fixed(lay, &gr, n, rr.space_wide);
+                } else {
+                    g.mark(lay, &gr, None, rr.space_wide);
+                }
+            }
+        }
+    }
+    // top pins: terminals in the channel along the bottom edge, in the order of their nets' mean x
+    let mut top_terms: Vec<(String, i32, usize)> = vec![];
+    {
+        let mut order: Vec<(i64, String)> = tsc
+            .pins
+            .iter()
+            .map(|p| {
+                let xs: Vec<i64> = net_ids.get(p).map_or(vec![], |&n| pins.iter().filter(|q| q.net == n).map(|q| q.rect.cx()).collect());
+                (if xs.is_empty() { 0 } else { xs.iter().sum::<i64>() / xs.len() as i64 }, p.clone())
+            })
+            .collect();
+        order.sort();
+        let n = order.len() as i64;
+        for (i, (_, name)) in order.iter().enumerate() {
+            let nid = id(name, top, &mut net_ids, &mut net_level);
+            let x = area.x0 + (i as i64 + 1) * area.w() / (n + 1);
+            let node = g.node_at(x, BLOCK_GAP_NM / 2).ok_or_else(|| LayoutError::new(FILE, name, "pin outside the grid"))?;
+            let pad = g.pad(node);
+            g.mark(0, &pad, Some(nid), rr.space);
+            g.metal[0][node] = nid;
+            g.no_via[node] = true;
+            top_terms.push((name.clone(), nid, node));
+        }
+    }
+    let stacks = route::access(k, &mut g, &pins)?;
+    // route: shortest nets first, the supplies last
+    let mut terms: BTreeMap<i32, Vec<route::Term>> = BTreeMap::new();
+    for (p, (t, _)) in pins.iter().zip(&stacks) {
+        terms.entry(p.net).or_default().push(*t);
+    }
+    for (_, nid, node) in &top_terms {
+        terms.entry(*nid).or_default().push((0, *node));
+    }
+    let name_of: HashMap<i32, String> = net_ids.iter().map(|(n, i)| (*i, n.clone())).collect();
+    let mut order: Vec<(i64, i32)> = terms
+        .iter()
+        .map(|(n, ts)| {
+            let xs: Vec<(i64, i64)> = ts.iter().map(|t| g.xy(t.1)).collect();
+            let hp = xs.iter().map(|p| p.0).max().unwrap_or(0) - xs.iter().map(|p| p.0).min().unwrap_or(0) + xs.iter().map(|p| p.1).max().unwrap_or(0)
+                - xs.iter().map(|p| p.1).min().unwrap_or(0);
+            let supply = matches!(name_of.get(n).map(|s| s.as_str()), Some("vdd") | Some("vss"));
+            (if supply { i64::MAX / 2 + hp } else { hp }, *n)
+        })
+        .collect();
+    order.sort();
+    let mut unrouted = vec![];
+    for (_, n) in &order {
+        if let Err(e) = route::route_net(&mut g, *n, &terms[n]) {
+            unrouted.push(format!("{}: {e}", name_of[n]));
+        }
+    }
+    route::fill_necks(&mut g);
+    let wires = route::emit(&g);
+
+    // geometry into the cell that owns each net
+    let offsets: HashMap<String, (i64, i64)> = regions.iter().filter(|r| !r.inst.is_empty()).map(|r| (r.cell.clone(), (r.x, r.y))).collect();
+    let mut put = |net: i32, l: L, rect: Rect, topc: &mut Cell, subs: &mut Vec<Cell>| {
+        let level = &net_level[net as usize];
+        match (level != top).then(|| subs.iter_mut().find(|c| &c.name == level)).flatten() {
+            Some(c) => {
+                let (dx, dy) = offsets[level];
+                c.add(l, rect.shift(-dx, -dy));
+            }
+            None => topc.add(l, rect),
+        }
+    };
+    let mut vias = 0;
+    for (p, (_, st)) in pins.iter().zip(&stacks) {
+        for (l, r) in &st.shapes {
+            put(p.net, *l, *r, &mut topc, &mut sub_cells);
+        }
+    }
+    let mut nets_sorted: Vec<_> = wires.into_iter().collect();
+    nets_sorted.sort_by_key(|(n, _)| *n);
+    for (n, shapes) in nets_sorted {
+        for (l, r) in shapes {
+            if l == rr.cut {
+                vias += 1;
+            }
+            put(n, l, r, &mut topc, &mut sub_cells);
+        }
+    }
+    for (name, _, node) in &top_terms {
+        topc.port(name, l0, g.pad(*node));
+    }
+    topc.add(L::Boundary, area);
+    let report = Report { w_nm: area.w(), h_nm: area.h(), devices, units: regions.iter().map(|r| r.units.len()).sum(), nets: net_ids.len(), vias, unrouted };
+    let mut cells: Vec<Cell> = unit_cells.into_values().collect();
+    cells.extend(sub_cells);
+    cells.push(topc);
+    Ok(Block { cells, top: top.to_string(), report })
+}

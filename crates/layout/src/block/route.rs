@@ -1,0 +1,385 @@
+//! Pin access and maze routing on the block's grid. Each device pin gets a via stack up to L0 at one grid node
+//! (with a short tab on the pin's own layer where the pin does not hold the stack), chosen clear of the unit's other
+//! metal; then every net is grown as a tree by A* from pin to tree, shortest nets first.
+
+use super::grid::{Grid, BLOCKED, FREE};
+use crate::cell::Rect;
+use crate::LayoutError;
+use ciliafront_kits::rules::{KitRules, LayerKey as L, Role as R};
+use std::cmp::Reverse;
+use std::collections::{BinaryHeap, HashMap, HashSet};
+
+const FILE: &str = "crates/layout/src/block/route.rs";
+
+/// A pin to connect, in the block frame: its shape, layer, net id, and the unit's other shapes (foreign metal).
+#[derive(Debug, Clone)]
+pub struct Pin {
+    pub net: i32,
+    pub rect: Rect,
+    pub layer: L,
+    /// Shapes of the same unit that are not this pin's metal, per layer (their spacing must hold).
+    pub foreign: Vec<(L, Rect)>,
+    pub name: String,
+}
+
+/// Geometry a pin's stack adds (drawn in the cell that owns the net).
+#[derive(Debug, Clone, Default)]
+pub struct Stack {
+    pub shapes: Vec<(L, Rect)>,
+}
+
+/// A terminal of a net: (layer, node).
+pub type Term = (usize, usize);
+
+fn sq(x: i64, y: i64, a: i64) -> Rect {
+    Rect::new(x - a, y - a, x + a, y + a)
+}
+
+fn overlaps(a: &Rect, b: &Rect) -> bool {
+    a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1
+}
+
+/// Rectangle of at least `area` around a square pad, lengthened along x.
+fn with_area(k: &KitRules, r: Rect, area: i64) -> Rect {
+    crate::util::grow_to_area(k, r, area)
+}
+
+/// Rules of the stack from a pin's layer to L0.
+struct StackRules {
+    v1: i64,
+    e1: i64,
+    e2a: i64,
+    v2: i64,
+    e2b: i64,
+    m1s: i64,
+    m2s: i64,
+    m2area: i64,
+    v1s: i64,
+}
+
+impl StackRules {
+    fn new(k: &KitRules) -> Result<StackRules, LayoutError> {
+        Ok(StackRules {
+            v1: k.r(R::Via1W)?,
+            e1: k.r(R::Met1EncVia1)?.max(k.r(R::Met1EncVia1End)?),
+            e2a: k.r(R::Met2EncVia1)?.max(k.r(R::Met2EncVia1End)?),
+            v2: k.r(R::Via2W)?,
+            e2b: k.r(R::Met2EncVia2)?.max(k.r(R::Met2EncVia2End)?),
+            m1s: k.r(R::Met1Space)?,
+            m2s: k.r(R::Met2Space)?.max(k.r(R::Via2Space)?),
+            m2area: k.r(R::Met2Area)?,
+            v1s: k.r(R::Via1Space)?,
+        })
+    }
+}
+
+/// Tabs on a pin's layer joining a square of half-size `a` at (x, y) to a square that lies in the pin (or, where the
+/// pin is narrower than the square, one centred on it or flush with either edge).
+fn tabs(p: &Rect, x: i64, y: i64, a: i64) -> Vec<Rect> {
+    let opts = |v: i64, lo: i64, hi: i64| -> Vec<i64> {
+        if hi - lo >= 2 * a {
+            vec![v.clamp(lo + a, hi - a)]
+        } else {
+            vec![(lo + hi) / 2, hi - a, lo + a]
+        }
+    };
+    let mut v = vec![];
+    for cx in opts(x, p.x0, p.x1) {
+        for cy in opts(y, p.y0, p.y1) {
+            v.push(sq(x, y, a).union(&sq(cx, cy, a)));
+        }
+    }
+    v
+}
+
+fn clear(r: &Rect, foreign: &[(L, Rect)], layer: L, space: i64) -> bool {
+    let g = r.grow(space);
+    !foreign.iter().any(|(l, f)| *l == layer && overlaps(&g, f))
+}
+
+/// Choose the access node of every pin and the geometry of its stack; marks the grid. Errors name the pin.
+pub fn access(k: &KitRules, g: &mut Grid, pins: &[Pin]) -> Result<Vec<(Term, Stack)>, LayoutError> {
+    let sr = StackRules::new(k)?;
+    let [l0, l1] = g.rr.layers;
+    let mut out = Vec::with_capacity(pins.len());
+    let mut taken: HashSet<usize> = HashSet::new();
+    // met2 pads and via1 cuts of stacks chosen so far (a later stack keeps its spacing to them)
+    let mut placed: Vec<(L, Rect)> = vec![];
+    for pin in pins {
+        let lay = if pin.layer == l1 { 1 } else { 0 };
+        let p = g.rr.pitch;
+        let search = pin.rect.grow(5 * p);
+        let (mut best, mut best_cost): (Option<(usize, Stack, Rect)>, i64) = (None, i64::MAX);
+        let (i0, j0) = (((search.x0 - g.x0) / p).max(0) as usize, ((search.y0 - g.y0) / p).max(0) as usize);
+        let (i1, j1) = ((((search.x1 - g.x0) / p) as usize).min(g.nx - 1), (((search.y1 - g.y0) / p) as usize).min(g.ny - 1));
+        for j in j0..=j1 {
+            for i in i0..=i1 {
+                let n = g.idx(i, j);
+                // three tracks between access nodes: each keeps its own ring of neighbours to leave by
+                let crowded = (j.saturating_sub(2)..=(j + 2).min(g.ny - 1)).any(|b| (i.saturating_sub(2)..=(i + 2).min(g.nx - 1)).any(|a| taken.contains(&g.idx(a, b))));
+                if !g.legal(lay, n, pin.net) || crowded {
+                    continue;
+                }
+                let (x, y) = g.xy(n);
+                let mut st = Stack::default();
+                let ok = match pin.layer {
+                    L::Met1 => {
+                        let a1 = sr.v1 / 2 + sr.e1;
+                        let t = tabs(&pin.rect, x, y, a1).into_iter().find(|t| clear(t, &pin.foreign, L::Met1, sr.m1s)).unwrap_or(sq(x, y, a1).grow(sr.m1s));
+                        let m2 = with_area(k, sq(x, y, (sr.v1 / 2 + sr.e2a).max(sr.v2 / 2 + sr.e2b)), sr.m2area);
+                        let cut1 = sq(x, y, sr.v1 / 2);
+                        let ok = clear(&t, &pin.foreign, L::Met1, sr.m1s)
+                            && clear(&m2, &pin.foreign, L::Met2, sr.m2s)
+                            && clear(&m2, &placed, L::Met2, sr.m2s)
+                            && clear(&cut1, &pin.foreign, L::Via1, sr.v1s)
+                            && clear(&cut1, &placed, L::Via1, sr.v1s);
+                        st.shapes.extend([(L::Met1, t), (L::Via1, cut1), (L::Met2, m2), (L::Via2, sq(x, y, sr.v2 / 2))]);
+                        ok
+                    }
+                    L::Met2 => {
+                        let a2 = sr.v2 / 2 + sr.e2b;
+                        let good = |t: &Rect| clear(t, &pin.foreign, L::Met2, sr.m2s) && clear(t, &placed, L::Met2, sr.m2s);
+                        let t = tabs(&pin.rect, x, y, a2).into_iter().map(|t| with_area(k, t, sr.m2area)).find(|t| good(t)).unwrap_or(sq(x, y, a2).grow(sr.m2s));
+                        let ok = good(&t);
+                        st.shapes.extend([(L::Met2, t), (L::Via2, sq(x, y, sr.v2 / 2))]);
+                        ok
+                    }
+                    l if l == l0 || l == l1 => {
+                        let t = tabs(&pin.rect, x, y, g.rr.h).into_iter().find(|t| clear(t, &pin.foreign, l, g.rr.space_wide)).unwrap_or(sq(x, y, g.rr.h).grow(g.rr.space_wide));
+                        let ok = clear(&t, &pin.foreign, l, g.rr.space_wide);
+                        st.shapes.push((l, t));
+                        ok
+                    }
+                    other => return Err(LayoutError::new(FILE, &pin.name, format!("pin on {other:?} has no stack to the routing layers"))),
+                };
+                if !ok {
+                    if std::env::var("CF_DEBUG_ACCESS").is_ok() && pin.name.contains(&std::env::var("CF_DEBUG_ACCESS").unwrap_or_default()) {
+                        eprintln!("{} node ({x},{y}) rejected: {:?}", pin.name, st.shapes);
+                    }
+                    continue;
+                }
+                let c = ((x - pin.rect.cx()).abs() + (y - pin.rect.cy()).abs()) / 4
+                    + if overlaps(&sq(x, y, g.rr.h), &pin.rect) { 0 } else { 10 * p };
+                if c < best_cost {
+                    best_cost = c;
+                    best = Some((n, st, sq(x, y, g.rr.h)));
+                }
+            }
+        }
+        let (n, st, pad) = best.ok_or_else(|| LayoutError::new(FILE, &pin.name, format!("no legal access node for the pin on {:?} at {:?}", pin.layer, pin.rect)))?;
+        taken.insert(n);
+        g.mark(lay, &pad, Some(pin.net), g.rr.space);
+        for (l, r) in &st.shapes {
+            if *l == l0 || *l == l1 {
+                g.mark_fixed(if *l == l1 { 1 } else { 0 }, r, pin.net, g.rr.space_wide);
+            }
+            if matches!(l, L::Met2 | L::Via1) {
+                placed.push((*l, *r));
+            }
+        }
+        g.no_via[n] = true;
+        g.metal[lay][n] = pin.net;
+        out.push(((lay, n), st));
+    }
+    Ok(out)
+}
+
+/// Route one net: connect every terminal to a tree grown from the first. Returns false if some terminal failed.
+pub fn route_net(g: &mut Grid, net: i32, terms: &[Term]) -> Result<(), String> {
+    if terms.len() < 2 {
+        return Ok(());
+    }
+    let mut tree: HashSet<Term> = HashSet::new();
+    tree.insert(terms[0]);
+    let mut left: Vec<Term> = terms[1..].to_vec();
+    while !left.is_empty() {
+        // nearest remaining terminal to the tree's bounding box first
+        let bb = tree_bbox(g, &tree);
+        left.sort_by_key(|t| Reverse(dist_bbox(g, t.1, bb)));
+        let t = left.pop().unwrap_or(terms[0]);
+        if tree.contains(&t) {
+            continue;
+        }
+        let mut margin = 40;
+        let path = loop {
+            match astar(g, net, t, &tree, margin) {
+                Some(p) => break p,
+                None if margin < 4000 => margin *= 4,
+                None => {
+                    let (x, y) = g.xy(t.1);
+                    return Err(format!("no path from ({:.3}, {:.3}) um", x as f64 / 1e3, y as f64 / 1e3));
+                }
+            }
+        };
+        commit(g, net, &path);
+        tree.extend(path);
+    }
+    Ok(())
+}
+
+fn tree_bbox(g: &Grid, tree: &HashSet<Term>) -> (usize, usize, usize, usize) {
+    let mut bb = (usize::MAX, usize::MAX, 0, 0);
+    for t in tree {
+        let (i, j) = g.ij(t.1);
+        bb = (bb.0.min(i), bb.1.min(j), bb.2.max(i), bb.3.max(j));
+    }
+    bb
+}
+
+fn dist_bbox(g: &Grid, n: usize, bb: (usize, usize, usize, usize)) -> usize {
+    let (i, j) = g.ij(n);
+    let dx = if i < bb.0 { bb.0 - i } else { i.saturating_sub(bb.2) };
+    let dy = if j < bb.1 { bb.1 - j } else { j.saturating_sub(bb.3) };
+    dx + dy
+}
+
+const VIA_COST: u32 = 8;
+
+/// A* from `src` to any node of `tree` inside the window (tree bbox and src, grown by `margin` nodes).
+fn astar(g: &Grid, net: i32, src: Term, tree: &HashSet<Term>, margin: usize) -> Option<Vec<Term>> {
+    let bb = tree_bbox(g, tree);
+    let (si, sj) = g.ij(src.1);
+    let (wi0, wj0) = (bb.0.min(si).saturating_sub(margin), bb.1.min(sj).saturating_sub(margin));
+    let (wi1, wj1) = ((bb.2.max(si) + margin).min(g.nx - 1), (bb.3.max(sj) + margin).min(g.ny - 1));
+    let (w, h) = (wi1 - wi0 + 1, wj1 - wj0 + 1);
+    let local = |n: usize| {
+        let (i, j) = g.ij(n);
+        (i >= wi0 && i <= wi1 && j >= wj0 && j <= wj1).then(|| (j - wj0) * w + (i - wi0))
+    };
+    let size = w * h * 2;
+    let mut cost = vec![u32::MAX; size];
+    let mut from = vec![u32::MAX; size];
+    let key = |t: Term| local(t.1).map(|l| l * 2 + t.0);
+    let mut heap = BinaryHeap::new();
+    let k0 = key(src)?;
+    cost[k0] = 0;
+    heap.push(Reverse((dist_bbox(g, src.1, bb) as u32, 0u32, src.0, src.1)));
+    let near_via = |n: usize| g.ring8(n).into_iter().chain(std::iter::once(n)).any(|m| g.via[m] != FREE && g.via[m] != net);
+    let own_via_adjacent = |n: usize| g.ring8(n).into_iter().any(|m| g.via[m] == net);
+    while let Some(Reverse((_, c, l, n))) = heap.pop() {
+        let kc = key((l, n))?;
+        if c > cost[kc] {
+            continue;
+        }
+        if tree.contains(&(l, n)) && (l, n) != src {
+            let mut path = vec![(l, n)];
+            let mut cur = kc;
+            while from[cur] != u32::MAX {
+                cur = from[cur] as usize;
+                let (ll, ln) = (cur % 2, cur / 2);
+                let (li, lj) = (ln % w + wi0, ln / w + wj0);
+                path.push((ll, g.idx(li, lj)));
+            }
+            path.reverse();
+            return Some(path);
+        }
+        let mut steps: Vec<(Term, u32)> = vec![];
+        for (m, horiz) in g.neighbours(n) {
+            let pref = (l == 0) == horiz;
+            steps.push(((l, m), if pref { 2 } else { 5 }));
+        }
+        if !g.no_via[n] && !near_via(n) && !own_via_adjacent(n) {
+            steps.push(((1 - l, n), VIA_COST * 2));
+        }
+        for ((ml, m), sc) in steps {
+            let Some(km) = key((ml, m)) else { continue };
+            if !g.legal(ml, m, net) {
+                continue;
+            }
+            // a via also needs the layer it leaves to stay this net's
+            if ml != l && !g.legal(l, n, net) {
+                continue;
+            }
+            let nc = c + sc;
+            if nc < cost[km] {
+                cost[km] = nc;
+                from[km] = kc as u32;
+                let hcost = 2 * dist_bbox(g, m, bb) as u32;
+                heap.push(Reverse((nc + hcost, nc, ml, m)));
+            }
+        }
+    }
+    None
+}
+
+/// Put a path's metal and vias on the grid.
+fn commit(g: &mut Grid, net: i32, path: &[Term]) {
+    for w in path.windows(2) {
+        if w[0].0 != w[1].0 && w[0].1 == w[1].1 {
+            g.via[w[0].1] = net;
+        }
+    }
+    for &(l, n) in path {
+        g.metal[l][n] = net;
+        let pad = g.pad(n);
+        g.mark(l, &pad, Some(net), g.rr.space);
+    }
+}
+
+/// Close diagonal-only contacts of a net's pads (a neck narrower than the minimum width) with the orthogonal node.
+pub fn fill_necks(g: &mut Grid) -> usize {
+    let mut added = 0;
+    for l in 0..2 {
+        for j in 0..g.ny.saturating_sub(1) {
+            for i in 0..g.nx.saturating_sub(1) {
+                let a = g.idx(i, j);
+                let b = g.idx(i + 1, j + 1);
+                let c = g.idx(i + 1, j);
+                let d = g.idx(i, j + 1);
+                for (p, q, r, s) in [(a, b, c, d), (c, d, a, b)] {
+                    let net = g.metal[l][p];
+                    if net >= 0 && g.metal[l][q] == net && g.metal[l][r] != net && g.metal[l][s] != net {
+                        let pick = if g.legal(l, r, net) { r } else { s };
+                        if g.legal(l, pick, net) {
+                            g.metal[l][pick] = net;
+                            let pad = g.pad(pick);
+                            g.mark(l, &pad, Some(net), g.rr.space);
+                            added += 1;
+                        }
+                    }
+                }
+            }
+        }
+    }
+    added
+}
+
+/// Metal rectangles (runs of same-net nodes along each row) and via cuts, per net.
+pub fn emit(g: &Grid) -> HashMap<i32, Vec<(L, Rect)>> {
+    let mut out: HashMap<i32, Vec<(L, Rect)>> = HashMap::new();
+    let h = g.rr.h;
+    for l in 0..2 {
+        let layer = g.rr.layers[l];
+        for j in 0..g.ny {
+            let mut i = 0;
+            while i < g.nx {
+                let net = g.metal[l][g.idx(i, j)];
+                if net < 0 {
+                    i += 1;
+                    continue;
+                }
+                let start = i;
+                while i + 1 < g.nx && g.metal[l][g.idx(i + 1, j)] == net {
+                    i += 1;
+                }
+                let (x0, y) = g.xy(g.idx(start, j));
+                let (x1, _) = g.xy(g.idx(i, j));
+                out.entry(net).or_default().push((layer, Rect::new(x0 - h, y - h, x1 + h, y + h)));
+                i += 1;
+            }
+        }
+    }
+    for (l, r, net) in g.bridges() {
+        out.entry(net).or_default().push((g.rr.layers[l], r));
+    }
+    let a = g.rr.cut_w / 2;
+    for n in 0..g.via.len() {
+        let net = g.via[n];
+        if net >= 0 {
+            let (x, y) = g.xy(n);
+            out.entry(net).or_default().push((g.rr.cut, sq(x, y, a)));
+        }
+    }
+    let _ = (BLOCKED, FREE);
+    out
+}
