@@ -11,6 +11,10 @@ if {[lsearch -exact [cellname list allcells] $cell] < 0} {
     quit -noprompt
 }
 load $cell -dereference
+# flat: a block's wires lie over its subcells, and hierarchical extraction of that overlap takes many minutes and
+# invents ports on the subcells; the comparison is flat anyway (netgen flattens the schematic's own subcircuits)
+flatten -dotoplabels ${cell}__flat
+load ${cell}__flat
 select top cell
 # ports come only from text on the pin purpose (xx/16 sky130, xx/2 sg13g2); no "port makeall"
 extract all
@@ -22,5 +26,8 @@ if {$mode eq "pex"} {
     ext2spice cthresh 0
 }
 ext2spice -o $out
+# the flat copy's name back to the cell's
+set f [open $out r]; set text [read $f]; close $f
+set f [open $out w]; puts -nonewline $f [string map [list "${cell}__flat" $cell] $text]; close $f
 puts stdout "SIGNOFF-EXTRACT-DONE"
 quit -noprompt

@@ -10,6 +10,9 @@ if {[lsearch -exact [cellname list allcells] $cell] < 0} {
     quit -noprompt
 }
 load $cell
+# flat: a block's wires over its subcells make Magic's hierarchical interaction checks take many minutes
+flatten -dotoplabels ${cell}__flat
+load ${cell}__flat
 select top cell
 # error regions lie outside shape edges, so grow the box before listing
 box grow c 2um

@@ -61,7 +61,8 @@ pub fn mim(kit: &Kit, p: &MimParams) -> Result<(Cell, NetlistFragment), LayoutEr
     let (w, l) = (p.w_nm, p.l_nm);
     let sp = k.r(R::MimSpace)?;
     let vw = k.r(R::MimViaW)?;
-    let vs = k.r(R::MimViaSpace)?;
+    // sky130: top-plate vias on a coarse pitch (the plate carries uA; a full array is 1.4 M cuts in one block)
+    let vs = if kit.id == KitId::Sky130 { k.rule("kit.capm.via_pitch")? - vw } else { k.r(R::MimViaSpace)? };
     let ve = k.r(R::MimEncVia)?;
     let mut caps = Vec::new();
     for r in 0..p.rows as i64 {

@@ -175,7 +175,11 @@ pub fn mos(kit: &Kit, p: &MosParams) -> Result<(Cell, NetlistFragment), LayoutEr
             *s = s.grow_xy(0, d);
             c.add(L::Met1, *s);
         }
-        vias.push(via1_in(k, &mut c, *s, &format!("{name}.drain{i}.via1"))?);
+        // a drain bar wide enough for the wide-metal rule keeps its ends that far in, so the source bar and the gate
+        // row beside it can take a via and a met2 pad
+        let keep = k.r(R::Met2WideSpace)? + k.r(R::Met2EncVia1End)?;
+        let vreg = if s.h() >= k.r(R::Met2WideW)? + 2 * keep { s.grow_xy(0, -keep) } else { *s };
+        vias.push(via1_in(k, &mut c, vreg, &format!("{name}.drain{i}.via1"))?);
     }
     let vb = crate::util::bbox(&vias).ok_or_else(|| err("fingers", "no drain column"))?;
     let mut m2 = vb.grow_xy(k.r(R::Met2EncVia1End)?, k.r(R::Met2EncVia1)?);

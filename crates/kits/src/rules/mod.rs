@@ -191,6 +191,12 @@ pub enum Role {
     MimTopSpaceMim,
     /// Latch-up: max distance of active to a tap.
     LatchupDist,
+    /// Spacing to met1/met2 wider than the kit's wide-metal threshold (a pin stack next to a wide drain bar).
+    Met1WideSpace,
+    Met2WideSpace,
+    /// Width from which the wide-metal spacing applies.
+    Met1WideW,
+    Met2WideW,
     /// Routing stack above the devices: via2 (met2-met3), met3, via3 (met3-met4), met4 (the block router's layers).
     Via2W,
     Via2Space,

@@ -38,8 +38,9 @@ fn run() -> Result<bool, String> {
     let r = &b.report;
     let secs = t0.elapsed().as_secs_f64();
     let text = format!(
-        "top {top}\nkit {}\nsize_um {:.2} {:.2}\narea_mm2 {:.4}\ndevices {}\nunits {}\nnets {}\nvias {}\nunrouted {}\nseconds {secs:.2}\n{}",
+        "top {top}\nkit {}\nopens {}\nsize_um {:.2} {:.2}\narea_mm2 {:.4}\ndevices {}\nunits {}\nnets {}\nvias {}\nunrouted {}\nseconds {secs:.2}\n{}",
         id.name(),
+        r.opens.len(),
         r.w_nm as f64 / 1e3,
         r.h_nm as f64 / 1e3,
         (r.w_nm as f64 / 1e3) * (r.h_nm as f64 / 1e3) / 1e6,
@@ -59,7 +60,10 @@ fn run() -> Result<bool, String> {
     for u in &r.unrouted {
         eprintln!("LAYOUT unrouted: {u}");
     }
-    Ok(r.unrouted.is_empty())
+    for u in r.opens.iter().take(20) {
+        eprintln!("LAYOUT open: {u}");
+    }
+    Ok(r.unrouted.is_empty() && r.opens.is_empty())
 }
 
 fn main() -> ExitCode {

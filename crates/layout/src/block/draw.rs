@@ -19,6 +19,9 @@ const FILE: &str = "crates/layout/src/block/draw.rs";
 
 /// Longest MOS row (nm) before a device is split into parallel units.
 pub const MAX_ROW_NM: i64 = 60_000;
+/// Widest MOS finger drawn (nm): every active point stays within the latch-up tap distance of the unit's ring
+/// (sky130 LU.2/LU.3 15 um, sg13g2 LU.a/LU.b 20 um); wider fingers become parallel units of a fraction of the width.
+pub const MAX_FINGER_NM: i64 = 20_000;
 /// Longest resistor segment (nm) before a resistor is drawn as series segments.
 pub const MAX_SEG_NM: i64 = 100_000;
 
@@ -81,9 +84,11 @@ fn mos_units(kit: &Kit, d: &Device, group: usize) -> Result<Vec<Unit>, LayoutErr
     let kind = mos_kind(d.kind).ok_or_else(|| err(&d.name, "not a MOS"))?;
     let total = d.nf * d.m;
     let k = (row_len(d.l_nm, total) + MAX_ROW_NM - 1) / MAX_ROW_NM;
+    let grid = crate::for_kit(kit.id).grid;
+    let parts = (1..=64).find(|p| d.w_nm / p <= MAX_FINGER_NM && d.w_nm % p == 0 && (d.w_nm / p) % grid == 0).ok_or_else(|| err(&d.name, format!("finger width {} nm does not split into on-grid parts of at most {MAX_FINGER_NM} nm", d.w_nm)))?;
     let mut out = vec![];
-    for f in split(total, k.max(1) as u32) {
-        let p = MosParams::new(kind, d.w_nm, d.l_nm, f);
+    for f in split(total, k.max(1) as u32).into_iter().flat_map(|f| std::iter::repeat(f).take(parts as usize)) {
+        let p = MosParams::new(kind, d.w_nm / parts, d.l_nm, f);
         let (cell, _) = mos(kit, &p).map_err(|e| err(&d.name, e.to_string()))?;
         let n = &d.nets;
         let pins = pins(&cell, &[("D", &n[0]), ("G", &n[1]), ("S", &n[2]), ("B", &n[3])])?;
@@ -107,8 +112,12 @@ fn pair_units(kit: &Kit, a: &Device, b: &Device, group: usize) -> Result<Option<
     let rows = ((row_len(a.l_nm, 4 * units) + MAX_ROW_NM - 1) / MAX_ROW_NM).max(1) as u32;
     let rows = if units % rows == 0 { rows } else { (rows..=units).find(|r| units % r == 0).unwrap_or(units) };
     let per = units / rows;
+    let grid = crate::for_kit(kit.id).grid;
+    // wide fingers: more rows of narrower fingers (the latch-up tap distance), total width unchanged
+    let Some(parts) = (1..=64u32).find(|&p| a.w_nm / p as i64 <= MAX_FINGER_NM && a.w_nm % p as i64 == 0 && (a.w_nm / p as i64) % grid == 0) else { return Ok(None) };
+    let rows = rows * parts;
     let pattern = if per % 2 == 0 { PairPattern::CommonCentroid } else { PairPattern::Interdigitated };
-    let p = PairParams::new(kind, a.w_nm, a.l_nm, per, pattern);
+    let p = PairParams::new(kind, a.w_nm / parts as i64, a.l_nm, per, pattern);
     let (cell, _) = match mos_pair(kit, &p) {
         Ok(x) => x,
         // too narrow for three strap rows over the active: drawn as two devices side by side

@@ -3,6 +3,7 @@
 //! route). One GDS cell per subcircuit, holding its device units and the wires of its own nets; the top cell holds
 //! the subcircuit cells, the top's own devices, the top nets' wires and the pins.
 
+pub mod connect;
 pub mod draw;
 pub mod grid;
 pub mod place;
@@ -41,6 +42,8 @@ pub struct Report {
     pub vias: usize,
     /// Nets that could not be routed, with the reason (an empty list is a finished layout).
     pub unrouted: Vec<String>,
+    /// Pins the drawn metal does not join to their net (the generator's own connectivity check).
+    pub opens: Vec<String>,
 }
 
 struct Region {
@@ -239,14 +242,59 @@ pub fn lay_out(kit: &Kit, lib: &Library, top: &str) -> Result<Block, LayoutError
         })
         .collect();
     order.sort();
-    let mut unrouted = vec![];
+    // first pass in that order; then rip up the nets around each failed terminal, route the failed net first and
+    // the ripped ones after it (a few rounds)
+    let base = (g.state.clone(), g.metal.clone(), g.via.clone());
+    let mut paths: BTreeMap<i32, Vec<Vec<route::Term>>> = BTreeMap::new();
+    let mut failed: Vec<(i32, route::Term, String)> = vec![];
     for (_, n) in &order {
-        if let Err(e) = route::route_net(&mut g, *n, &terms[n]) {
-            unrouted.push(format!("{}: {e}", name_of[n]));
+        let (p, f) = route::route_net(&mut g, *n, &terms[n]);
+        paths.insert(*n, p);
+        if let Some((t, e)) = f {
+            failed.push((*n, t, e));
         }
     }
+    for _round in 0..4 {
+        if failed.is_empty() {
+            break;
+        }
+        let mut rip: Vec<i32> = failed.iter().map(|f| f.0).collect();
+        for (_, t, _) in &failed {
+            let (ti, tj) = g.ij(t.1);
+            for j in tj.saturating_sub(12)..=(tj + 12).min(g.ny - 1) {
+                for i in ti.saturating_sub(12)..=(ti + 12).min(g.nx - 1) {
+                    for l in 0..2 {
+                        let m = g.metal[l][g.idx(i, j)];
+                        if m >= 0 && !rip.contains(&m) {
+                            rip.push(m);
+                        }
+                    }
+                }
+            }
+        }
+        g.state = base.0.clone();
+        g.metal = base.1.clone();
+        g.via = base.2.clone();
+        for (n, ps) in &paths {
+            if !rip.contains(n) {
+                for p in ps {
+                    route::commit(&mut g, *n, p);
+                }
+            }
+        }
+        failed.clear();
+        for n in rip {
+            let (p, f) = route::route_net(&mut g, n, &terms[&n]);
+            paths.insert(n, p);
+            if let Some((t, e)) = f {
+                failed.push((n, t, e));
+            }
+        }
+    }
+    let unrouted: Vec<String> = failed.iter().map(|(n, _, e)| format!("{}: {e}", name_of[n])).collect();
     route::fill_necks(&mut g);
     let wires = route::emit(&g);
+    let wire_copy = wires.clone();
 
     // geometry into the cell that owns each net
     let offsets: HashMap<String, (i64, i64)> = regions.iter().filter(|r| !r.inst.is_empty()).map(|r| (r.cell.clone(), (r.x, r.y))).collect();
@@ -279,8 +327,47 @@ pub fn lay_out(kit: &Kit, lib: &Library, top: &str) -> Result<Block, LayoutError
     for (name, _, node) in &top_terms {
         topc.port(name, l0, g.pad(*node));
     }
+    // the generator's own check: each pin reaches its net's first pin through what was drawn
+    let mut per_net: HashMap<i32, Vec<(L, Rect)>> = HashMap::new();
+    let mut probes: HashMap<i32, Vec<(usize, String)>> = HashMap::new();
+    for (p, (_, st)) in pins.iter().zip(&stacks) {
+        let v = per_net.entry(p.net).or_default();
+        probes.entry(p.net).or_default().push((v.len(), p.name.clone()));
+        v.push((p.layer, p.rect));
+        v.extend(st.shapes.iter().copied());
+    }
+    for (name, nid, node) in &top_terms {
+        let v = per_net.entry(*nid).or_default();
+        probes.entry(*nid).or_default().push((v.len(), format!("pin {name}")));
+        v.push((l0, g.pad(*node)));
+    }
+    for (n, shapes) in &wire_copy {
+        per_net.entry(*n).or_default().extend(shapes.iter().copied());
+    }
+    if let Ok(dn) = std::env::var("CF_DEBUG_NET") {
+        if let Some(&n) = net_ids.get(&dn) {
+            eprintln!("net {dn} id {n}: terms {:?}", terms.get(&n).map(|t| t.iter().map(|t| (t.0, g.xy(t.1))).collect::<Vec<_>>()));
+            eprintln!("  wires {:?}", wire_copy.get(&n).map(|v| v.len()));
+            for (p, (t, st)) in pins.iter().zip(&stacks) {
+                if p.net == n {
+                    eprintln!("  pin {} {:?} {:?} access {:?} stack {:?}", p.name, p.layer, p.rect, g.xy(t.1), st.shapes);
+                }
+            }
+        }
+    }
+    let mut opens = vec![];
+    for (n, shapes) in &per_net {
+        let comp = connect::components(shapes);
+        let pr = &probes[n];
+        for (i, name) in pr.iter().skip(1) {
+            if comp[*i] != comp[pr[0].0] {
+                opens.push(format!("{}: {name} not joined to {}", name_of.get(n).cloned().unwrap_or_default(), pr[0].1));
+            }
+        }
+    }
+    opens.sort();
     topc.add(L::Boundary, area);
-    let report = Report { w_nm: area.w(), h_nm: area.h(), devices, units: regions.iter().map(|r| r.units.len()).sum(), nets: net_ids.len(), vias, unrouted };
+    let report = Report { w_nm: area.w(), h_nm: area.h(), devices, units: regions.iter().map(|r| r.units.len()).sum(), nets: net_ids.len(), vias, unrouted, opens };
     let mut cells: Vec<Cell> = unit_cells.into_values().collect();
     cells.extend(sub_cells);
     cells.push(topc);

@@ -48,11 +48,16 @@ fn with_area(k: &KitRules, r: Rect, area: i64) -> Rect {
 struct StackRules {
     v1: i64,
     e1: i64,
+    /// met1 enclosure of via1 on the other two sides (the end enclosure needs only one pair of opposite sides)
+    e1min: i64,
     e2a: i64,
     v2: i64,
     e2b: i64,
     m1s: i64,
     m2s: i64,
+    /// (wide spacing, width from which it applies) of met1 and met2
+    m1w: (i64, i64),
+    m2w: (i64, i64),
     m2area: i64,
     v1s: i64,
 }
@@ -62,21 +67,29 @@ impl StackRules {
         Ok(StackRules {
             v1: k.r(R::Via1W)?,
             e1: k.r(R::Met1EncVia1)?.max(k.r(R::Met1EncVia1End)?),
+            e1min: k.r(R::Met1EncVia1)?,
             e2a: k.r(R::Met2EncVia1)?.max(k.r(R::Met2EncVia1End)?),
             v2: k.r(R::Via2W)?,
             e2b: k.r(R::Met2EncVia2)?.max(k.r(R::Met2EncVia2End)?),
             m1s: k.r(R::Met1Space)?,
-            m2s: k.r(R::Met2Space)?.max(k.r(R::Via2Space)?),
+            m2s: k.r(R::Met2Space)?,
+            // wide drain bars of big devices sit next to the stacks
+            m1w: (k.r(R::Met1WideSpace)?, k.r(R::Met1WideW)?),
+            m2w: (k.r(R::Met2WideSpace)?, k.r(R::Met2WideW)?),
             m2area: k.r(R::Met2Area)?,
             v1s: k.r(R::Via1Space)?,
         })
     }
 }
 
-/// Tabs on a pin's layer joining a square of half-size `a` at (x, y) to a square that lies in the pin (or, where the
-/// pin is narrower than the square, one centred on it or flush with either edge).
-fn tabs(p: &Rect, x: i64, y: i64, a: i64) -> Vec<Rect> {
-    let opts = |v: i64, lo: i64, hi: i64| -> Vec<i64> {
+/// Centres of a square of half-size `a` in the pin nearest to (x, y): inside it, or centred on / flush with either
+/// edge where the pin is narrower than the square.
+fn spots(p: &Rect, x: i64, y: i64, a: i64) -> Vec<(i64, i64)> {
+    spots_xy(p, x, y, a, a)
+}
+
+fn spots_xy(p: &Rect, x: i64, y: i64, ax: i64, ay: i64) -> Vec<(i64, i64)> {
+    let opts = |v: i64, lo: i64, hi: i64, a: i64| -> Vec<i64> {
         if hi - lo >= 2 * a {
             vec![v.clamp(lo + a, hi - a)]
         } else {
@@ -84,17 +97,43 @@ fn tabs(p: &Rect, x: i64, y: i64, a: i64) -> Vec<Rect> {
         }
     };
     let mut v = vec![];
-    for cx in opts(x, p.x0, p.x1) {
-        for cy in opts(y, p.y0, p.y1) {
-            v.push(sq(x, y, a).union(&sq(cx, cy, a)));
+    for cx in opts(x, p.x0, p.x1, ax) {
+        for cy in opts(y, p.y0, p.y1, ay) {
+            v.push((cx, cy));
         }
     }
     v
 }
 
+/// L-shaped strap of half-width `a` from `f` to `t`, horizontal leg first or vertical leg first.
+fn strap(f: (i64, i64), t: (i64, i64), a: i64, hfirst: bool) -> Vec<Rect> {
+    let (mx, my) = if hfirst { (t.0, f.1) } else { (f.0, t.1) };
+    let seg = |p: (i64, i64), q: (i64, i64)| Rect::new(p.0.min(q.0) - a, p.1.min(q.1) - a, p.0.max(q.0) + a, p.1.max(q.1) + a);
+    let mut v = vec![seg(f, (mx, my)), seg((mx, my), t)];
+    v.dedup();
+    v
+}
+
 fn clear(r: &Rect, foreign: &[(L, Rect)], layer: L, space: i64) -> bool {
-    let g = r.grow(space);
-    !foreign.iter().any(|(l, f)| *l == layer && overlaps(&g, f))
+    clear_w(r, foreign, layer, space, (space, i64::MAX))
+}
+
+/// Clear of foreign shapes by `space` (euclidean, as both kits' decks measure), or by `wide.0` from shapes at least
+/// `wide.1` wide.
+fn clear_w(r: &Rect, foreign: &[(L, Rect)], layer: L, space: i64, wide: (i64, i64)) -> bool {
+    foreign.iter().all(|(l, f)| {
+        if *l != layer {
+            return true;
+        }
+        let s = if f.w().min(f.h()) >= wide.1 { wide.0.max(space) } else { space };
+        let dx = (f.x0 - r.x1).max(r.x0 - f.x1);
+        let dy = (f.y0 - r.y1).max(r.y0 - f.y1);
+        if dx < 0 && dy < 0 {
+            return false;
+        }
+        let (dx, dy) = (dx.max(0), dy.max(0));
+        dx * dx + dy * dy >= s * s
+    })
 }
 
 /// Choose the access node of every pin and the geometry of its stack; marks the grid. Errors name the pin.
@@ -110,6 +149,7 @@ pub fn access(k: &KitRules, g: &mut Grid, pins: &[Pin]) -> Result<Vec<(Term, Sta
         let p = g.rr.pitch;
         let search = pin.rect.grow(5 * p);
         let (mut best, mut best_cost): (Option<(usize, Stack, Rect)>, i64) = (None, i64::MAX);
+        let mut rej = (0, 0);
         let (i0, j0) = (((search.x0 - g.x0) / p).max(0) as usize, ((search.y0 - g.y0) / p).max(0) as usize);
         let (i1, j1) = ((((search.x1 - g.x0) / p) as usize).min(g.nx - 1), (((search.y1 - g.y0) / p) as usize).min(g.ny - 1));
         for j in j0..=j1 {
@@ -118,37 +158,85 @@ pub fn access(k: &KitRules, g: &mut Grid, pins: &[Pin]) -> Result<Vec<(Term, Sta
                 // three tracks between access nodes: each keeps its own ring of neighbours to leave by
                 let crowded = (j.saturating_sub(2)..=(j + 2).min(g.ny - 1)).any(|b| (i.saturating_sub(2)..=(i + 2).min(g.nx - 1)).any(|a| taken.contains(&g.idx(a, b))));
                 if !g.legal(lay, n, pin.net) || crowded {
+                    rej.0 += 1;
                     continue;
                 }
+                rej.1 += 1;
                 let (x, y) = g.xy(n);
                 let mut st = Stack::default();
+                let mut jog = 0;
                 let ok = match pin.layer {
                     L::Met1 => {
-                        let a1 = sr.v1 / 2 + sr.e1;
-                        let t = tabs(&pin.rect, x, y, a1).into_iter().find(|t| clear(t, &pin.foreign, L::Met1, sr.m1s)).unwrap_or(sq(x, y, a1).grow(sr.m1s));
-                        let m2 = with_area(k, sq(x, y, (sr.v1 / 2 + sr.e2a).max(sr.v2 / 2 + sr.e2b)), sr.m2area);
-                        let cut1 = sq(x, y, sr.v1 / 2);
-                        let ok = clear(&t, &pin.foreign, L::Met1, sr.m1s)
-                            && clear(&m2, &pin.foreign, L::Met2, sr.m2s)
-                            && clear(&m2, &placed, L::Met2, sr.m2s)
-                            && clear(&cut1, &pin.foreign, L::Via1, sr.v1s)
-                            && clear(&cut1, &placed, L::Via1, sr.v1s);
-                        st.shapes.extend([(L::Met1, t), (L::Via1, cut1), (L::Met2, m2), (L::Via2, sq(x, y, sr.v2 / 2))]);
-                        ok
+                        // via1 on the pin, a met2 strap to the node, via2 there
+                        let (a1, a1s) = (sr.v1 / 2 + sr.e1, sr.v1 / 2 + sr.e1min);
+                        let a2 = (sr.v1 / 2 + sr.e2a).max(sr.v2 / 2 + sr.e2b);
+                        let mut found = None;
+                        let cands = [(a1, a1s), (a1s, a1)].into_iter().flat_map(|(ax, ay)| spots_xy(&pin.rect, x, y, ax, ay).into_iter().map(move |v| (v, ax, ay)));
+                        'spot: for (v, ax, ay) in cands {
+                            let patch = Rect::new(v.0 - ax, v.1 - ay, v.0 + ax, v.1 + ay);
+                            let cut1 = sq(v.0, v.1, sr.v1 / 2);
+                            if !clear_w(&patch, &pin.foreign, L::Met1, sr.m1s, sr.m1w) || !clear(&cut1, &pin.foreign, L::Via1, sr.v1s) || !clear(&cut1, &placed, L::Via1, sr.v1s) {
+                                if std::env::var("CF_DEBUG_ACCESS").map_or(false, |d| pin.name.contains(&d)) {
+                                    eprintln!("patch {patch:?} m1 {} cut {} placed {}; foreign m1 {:?}", clear_w(&patch, &pin.foreign, L::Met1, sr.m1s, sr.m1w), clear(&cut1, &pin.foreign, L::Via1, sr.v1s), clear(&cut1, &placed, L::Via1, sr.v1s), pin.foreign.iter().filter(|f| f.0 == L::Met1).collect::<Vec<_>>());
+                                }
+                                continue;
+                            }
+                            for hf in [true, false] {
+                                let mut m2 = strap(v, (x, y), a2, hf);
+                                if v == (x, y) {
+                                    m2 = vec![with_area(k, m2[0], sr.m2area)];
+                                }
+                                if m2.iter().all(|r| clear_w(r, &pin.foreign, L::Met2, sr.m2s, sr.m2w) && clear(r, &placed, L::Met2, sr.m2s)) {
+                                    found = Some((v, patch, cut1, m2));
+                                    break 'spot;
+                                }
+                                if std::env::var("CF_DEBUG_ACCESS").map_or(false, |d| pin.name.contains(&d)) {
+                                    eprintln!("strap {m2:?} foreign {:?} placed-near {:?}", pin.foreign.iter().filter(|f| f.0 == L::Met2).collect::<Vec<_>>(), placed.iter().filter(|f| f.0 == L::Met2 && overlaps(&f.1, &m2[0].grow(2000))).collect::<Vec<_>>());
+                                }
+                            }
+                        }
+                        let Some((v, patch, cut1, m2)) = found else { continue };
+                        st.shapes.extend([(L::Met1, patch), (L::Via1, cut1)]);
+                        st.shapes.extend(m2.into_iter().map(|r| (L::Met2, r)));
+                        st.shapes.push((L::Via2, sq(x, y, sr.v2 / 2)));
+                        jog = (v.0 - x).abs() + (v.1 - y).abs();
+                        true
                     }
                     L::Met2 => {
                         let a2 = sr.v2 / 2 + sr.e2b;
-                        let good = |t: &Rect| clear(t, &pin.foreign, L::Met2, sr.m2s) && clear(t, &placed, L::Met2, sr.m2s);
-                        let t = tabs(&pin.rect, x, y, a2).into_iter().map(|t| with_area(k, t, sr.m2area)).find(|t| good(t)).unwrap_or(sq(x, y, a2).grow(sr.m2s));
-                        let ok = good(&t);
-                        st.shapes.extend([(L::Met2, t), (L::Via2, sq(x, y, sr.v2 / 2))]);
-                        ok
+                        let good = |t: &Rect| clear_w(t, &pin.foreign, L::Met2, sr.m2s, sr.m2w) && clear(t, &placed, L::Met2, sr.m2s);
+                        let mut found = None;
+                        'spot2: for v in spots(&pin.rect, x, y, a2) {
+                            for hf in [true, false] {
+                                let m2: Vec<Rect> = strap(v, (x, y), a2, hf).into_iter().map(|r| with_area(k, r, sr.m2area)).collect();
+                                if m2.iter().all(good) {
+                                    found = Some((v, m2));
+                                    break 'spot2;
+                                }
+                            }
+                        }
+                        let Some((v, m2)) = found else { continue };
+                        st.shapes.extend(m2.into_iter().map(|r| (L::Met2, r)));
+                        st.shapes.push((L::Via2, sq(x, y, sr.v2 / 2)));
+                        jog = (v.0 - x).abs() + (v.1 - y).abs();
+                        true
                     }
                     l if l == l0 || l == l1 => {
-                        let t = tabs(&pin.rect, x, y, g.rr.h).into_iter().find(|t| clear(t, &pin.foreign, l, g.rr.space_wide)).unwrap_or(sq(x, y, g.rr.h).grow(g.rr.space_wide));
-                        let ok = clear(&t, &pin.foreign, l, g.rr.space_wide);
-                        st.shapes.push((l, t));
-                        ok
+                        let h = g.rr.h;
+                        let mut found = None;
+                        'spot3: for v in spots(&pin.rect, x, y, h) {
+                            for hf in [true, false] {
+                                let t = strap(v, (x, y), h, hf);
+                                if t.iter().all(|r| clear(r, &pin.foreign, l, g.rr.space_wide)) {
+                                    found = Some((v, t));
+                                    break 'spot3;
+                                }
+                            }
+                        }
+                        let Some((v, t)) = found else { continue };
+                        st.shapes.extend(t.into_iter().map(|r| (l, r)));
+                        jog = (v.0 - x).abs() + (v.1 - y).abs();
+                        true
                     }
                     other => return Err(LayoutError::new(FILE, &pin.name, format!("pin on {other:?} has no stack to the routing layers"))),
                 };
@@ -158,15 +246,14 @@ pub fn access(k: &KitRules, g: &mut Grid, pins: &[Pin]) -> Result<Vec<(Term, Sta
                     }
                     continue;
                 }
-                let c = ((x - pin.rect.cx()).abs() + (y - pin.rect.cy()).abs()) / 4
-                    + if overlaps(&sq(x, y, g.rr.h), &pin.rect) { 0 } else { 10 * p };
+                let c = 4 * jog + ((x - pin.rect.cx()).abs() + (y - pin.rect.cy()).abs()) / 8;
                 if c < best_cost {
                     best_cost = c;
                     best = Some((n, st, sq(x, y, g.rr.h)));
                 }
             }
         }
-        let (n, st, pad) = best.ok_or_else(|| LayoutError::new(FILE, &pin.name, format!("no legal access node for the pin on {:?} at {:?}", pin.layer, pin.rect)))?;
+        let (n, st, pad) = best.ok_or_else(|| LayoutError::new(FILE, &pin.name, format!("no legal access node for the pin on {:?} at {:?} ({} nodes taken or blocked, {} without a clear stack)", pin.layer, pin.rect, rej.0, rej.1)))?;
         taken.insert(n);
         g.mark(lay, &pad, Some(pin.net), g.rr.space);
         for (l, r) in &st.shapes {
@@ -184,10 +271,12 @@ pub fn access(k: &KitRules, g: &mut Grid, pins: &[Pin]) -> Result<Vec<(Term, Sta
     Ok(out)
 }
 
-/// Route one net: connect every terminal to a tree grown from the first. Returns false if some terminal failed.
-pub fn route_net(g: &mut Grid, net: i32, terms: &[Term]) -> Result<(), String> {
+/// Route one net: connect every terminal to a tree grown from the first. Returns the committed paths, and on
+/// failure also the terminal that could not be joined.
+pub fn route_net(g: &mut Grid, net: i32, terms: &[Term]) -> (Vec<Vec<Term>>, Option<(Term, String)>) {
+    let mut paths = vec![];
     if terms.len() < 2 {
-        return Ok(());
+        return (paths, None);
     }
     let mut tree: HashSet<Term> = HashSet::new();
     tree.insert(terms[0]);
@@ -200,21 +289,29 @@ pub fn route_net(g: &mut Grid, net: i32, terms: &[Term]) -> Result<(), String> {
         if tree.contains(&t) {
             continue;
         }
-        let mut margin = 40;
+        // aim at the tree node nearest to the terminal; the window around both grows until a path is found
+        let (ti, tj) = g.ij(t.1);
+        let aim = tree.iter().min_by_key(|q| {
+            let (i, j) = g.ij(q.1);
+            i.abs_diff(ti) + j.abs_diff(tj)
+        });
+        let aim = aim.map(|q| q.1).unwrap_or(t.1);
+        let mut margin = 20;
         let path = loop {
-            match astar(g, net, t, &tree, margin) {
+            match astar(g, net, t, &tree, aim, margin) {
                 Some(p) => break p,
-                None if margin < 4000 => margin *= 4,
+                None if margin < g.nx.max(g.ny) => margin *= 3,
                 None => {
                     let (x, y) = g.xy(t.1);
-                    return Err(format!("no path from ({:.3}, {:.3}) um", x as f64 / 1e3, y as f64 / 1e3));
+                    return (paths, Some((t, format!("no path from ({:.3}, {:.3}) um", x as f64 / 1e3, y as f64 / 1e3))));
                 }
             }
         };
         commit(g, net, &path);
-        tree.extend(path);
+        tree.extend(path.iter().copied());
+        paths.push(path);
     }
-    Ok(())
+    (paths, None)
 }
 
 fn tree_bbox(g: &Grid, tree: &HashSet<Term>) -> (usize, usize, usize, usize) {
@@ -235,9 +332,10 @@ fn dist_bbox(g: &Grid, n: usize, bb: (usize, usize, usize, usize)) -> usize {
 
 const VIA_COST: u32 = 8;
 
-/// A* from `src` to any node of `tree` inside the window (tree bbox and src, grown by `margin` nodes).
-fn astar(g: &Grid, net: i32, src: Term, tree: &HashSet<Term>, margin: usize) -> Option<Vec<Term>> {
-    let bb = tree_bbox(g, tree);
+/// A* from `src` to any node of `tree` inside the window (src and the aimed-at tree node, grown by `margin` nodes).
+fn astar(g: &Grid, net: i32, src: Term, tree: &HashSet<Term>, aim: usize, margin: usize) -> Option<Vec<Term>> {
+    let (ai, aj) = g.ij(aim);
+    let bb = (ai, aj, ai, aj);
     let (si, sj) = g.ij(src.1);
     let (wi0, wj0) = (bb.0.min(si).saturating_sub(margin), bb.1.min(sj).saturating_sub(margin));
     let (wi1, wj1) = ((bb.2.max(si) + margin).min(g.nx - 1), (bb.3.max(sj) + margin).min(g.ny - 1));
@@ -303,7 +401,7 @@ fn astar(g: &Grid, net: i32, src: Term, tree: &HashSet<Term>, margin: usize) -> 
 }
 
 /// Put a path's metal and vias on the grid.
-fn commit(g: &mut Grid, net: i32, path: &[Term]) {
+pub fn commit(g: &mut Grid, net: i32, path: &[Term]) {
     for w in path.windows(2) {
         if w[0].0 != w[1].0 && w[0].1 == w[1].1 {
             g.via[w[0].1] = net;
