@@ -126,12 +126,15 @@ pub fn mos(kit: &Kit, p: &MosParams) -> Result<(Cell, NetlistFragment), LayoutEr
     }
     let cw = k.r(R::ContW)?;
     let aec = k.r(R::ActiveEncCont)?;
-    let wmin = (cw + 2 * aec).max(model.min_w_nm);
+    // below one contact with its active enclosure the contacts sit on wider active pads (a dog-bone), as the kit's
+    // own cells draw narrow devices
+    let wcont = cw + 2 * aec;
+    let wmin = model.min_w_nm.max(k.r(R::ActiveW)?);
     if p.w_nm < wmin {
-        return Err(err("w_nm", format!("{} nm is below {} nm (one contact with its active enclosure)", p.w_nm, wmin)));
+        return Err(err("w_nm", format!("{} nm is below the minimum width {} nm", p.w_nm, wmin)));
     }
-    if p.w_nm > 100_000 || p.l_nm > 50_000 {
-        return Err(err("w_nm", "finger width above 100 um or length above 50 um is not supported"));
+    if p.w_nm > 100_000 || p.l_nm > 200_000 {
+        return Err(err("w_nm", "finger width above 100 um or length above 200 um is not supported"));
     }
     let nf = (p.fingers * p.mult) as i64;
     let l = p.l_nm;
@@ -141,7 +144,8 @@ pub fn mos(kit: &Kit, p: &MosParams) -> Result<(Cell, NetlistFragment), LayoutEr
 
     // source/drain column width: contact with gate spacing, met1 strips (wide enough for via1) spaced, diff extension
     let m1w = m1_strip_w_for_via(k)?.max(k.r(R::Met1W)?);
-    let mut sd = cw + 2 * k.r(R::ContGateSpace)?;
+    let dog = p.w_nm < wcont;
+    let mut sd = if dog { cw + 2 * (aec + k.r(R::PolyActiveSpace)?) } else { cw + 2 * k.r(R::ContGateSpace)? };
     sd = sd.max(m1w + k.r(R::Met1Space)? - l);
     sd = sd.max(k.r(R::SdExt)?);
     if k.has(R::LiSpace) {
@@ -151,6 +155,13 @@ pub fn mos(kit: &Kit, p: &MosParams) -> Result<(Cell, NetlistFragment), LayoutEr
     let pitch = l + sd;
     let diff = Rect::new(0, 0, nf * l + (nf + 1) * sd, w);
     c.add(L::Active, diff);
+    // active extent in y: the channel, or the contact pads of a dog-bone centred on it
+    let (ay0, ay1) = if dog {
+        let y0 = -k.snap_up((wcont - w + 1) / 2);
+        (y0, y0 + wcont)
+    } else {
+        (0, w)
+    };
 
     // source/drain contact columns
     let mut s_strips = Vec::new();
@@ -158,7 +169,10 @@ pub fn mos(kit: &Kit, p: &MosParams) -> Result<(Cell, NetlistFragment), LayoutEr
     for j in 0..=nf {
         let cx = j * pitch + sd / 2;
         let x0 = k.snap_down(cx - cw / 2);
-        let region = Rect::new(x0, aec, x0 + cw, w - aec);
+        let region = Rect::new(x0, ay0 + aec, x0 + cw, ay1 - aec);
+        if dog {
+            c.add(L::Active, Rect::new(x0 - aec, ay0, x0 + cw + aec, ay1));
+        }
         let m1 = cont_to_m1(k, &mut c, region, m1w, Some(true), &format!("{name}.sd{j}"))?;
         if j % 2 == 0 {
             s_strips.push(m1);
@@ -193,7 +207,7 @@ pub fn mos(kit: &Kit, p: &MosParams) -> Result<(Cell, NetlistFragment), LayoutEr
     // source bar below the drain strips
     let m1s = k.r(R::Met1Space)?;
     let d_bot = d_strips.iter().map(|r| r.y0).min().unwrap_or(0);
-    let d_top = d_strips.iter().map(|r| r.y1).max().unwrap_or(w);
+    let d_top = d_strips.iter().map(|r| r.y1).max().unwrap_or(ay1);
     let sbar_h = k.snap_up(2 * k.r(R::Met1W)?);
     let sbar_y1 = d_bot - m1s;
     let s_x0 = s_strips.iter().map(|r| r.x0).min().unwrap_or(0);
@@ -222,17 +236,21 @@ pub fn mos(kit: &Kit, p: &MosParams) -> Result<(Cell, NetlistFragment), LayoutEr
     c.port("S", L::Met1, sport);
 
     // gate contact row above everything of the source/drain columns
-    let top_m1 = s_strips.iter().chain(d_strips.iter()).map(|r| r.y1).max().unwrap_or(w).max(d_top);
-    let mut cy0 = w + k.r(R::PolyContActiveSpace)?;
+    let top_m1 = s_strips.iter().chain(d_strips.iter()).map(|r| r.y1).max().unwrap_or(ay1).max(d_top);
+    let mut cy0 = ay1 + k.r(R::PolyContActiveSpace)?;
     let m1_enc_side = if k.has_layer(L::Li) { k.r(R::Met1EncMcont)? } else { k.r(R::Met1EncCont)? };
+    // the gate strap is tall enough to take a via1 (a block's pin stack lands on it)
+    let gate_m1_w = m1_strip_w_for_via(k)?.max(k.r(R::Met1W)?);
+    let cut_in_strap = if k.has_layer(L::Li) { k.r(R::McontW)? } else { cw };
+    let m1_enc_side = m1_enc_side.max(k.snap_up((gate_m1_w - cut_in_strap + 1) / 2));
     cy0 = cy0.max(top_m1 + m1s + m1_enc_side);
     if k.has_layer(L::Li) {
-        let li_top = c.shapes.iter().filter(|s| s.layer == L::Li).map(|s| s.rect.y1).max().unwrap_or(w);
+        let li_top = c.shapes.iter().filter(|s| s.layer == L::Li).map(|s| s.rect.y1).max().unwrap_or(ay1);
         cy0 = cy0.max(li_top + k.r(R::LiSpace)?);
     }
     if p.kind.is_p() && k.has(R::ImpSpacePolyCont) {
         // the p implant around the active must stay clear of the poly contacts
-        cy0 = cy0.max(w + k.r(R::ImpEncActive)? + k.r(R::ImpSpacePolyCont)?);
+        cy0 = cy0.max(ay1 + k.r(R::ImpEncActive)? + k.r(R::ImpSpacePolyCont)?);
     }
     let cy0 = k.snap_up(cy0);
     let pe = k.r(R::PolyEncContEnd)?;
@@ -254,7 +272,7 @@ pub fn mos(kit: &Kit, p: &MosParams) -> Result<(Cell, NetlistFragment), LayoutEr
         c.add(L::Poly, Rect::new(x0, -endcap, x0 + l, pbar.y1));
     }
     let greg = Rect::new(bx0 + pe, cy0, bx1 - pe, cy0 + cw);
-    let gm1 = cont_to_m1(k, &mut c, greg, k.r(R::Met1W)?, Some(false), &format!("{name}.gate"))?;
+    let gm1 = cont_to_m1(k, &mut c, greg, gate_m1_w, Some(false), &format!("{name}.gate"))?;
     if k.has_layer(L::Npc) {
         let conts: Vec<Rect> = c.shapes.iter().filter(|s| s.layer == L::Cont && s.rect.y0 >= cy0).map(|s| s.rect).collect();
         if let Some(bb) = crate::util::bbox(&conts) {
@@ -274,21 +292,22 @@ pub fn mos(kit: &Kit, p: &MosParams) -> Result<(Cell, NetlistFragment), LayoutEr
         let overhang = g_x0 - bx0;
         let gap = k.snap_up(k.r(R::PolyActiveSpace)?.max(ps + overhang - sd));
         let dw = l.max(k.r(R::PolyW)?);
-        c.add(L::Poly, Rect::new(diff.x0 - gap - dw, -endcap, diff.x0 - gap, w + endcap));
-        c.add(L::Poly, Rect::new(diff.x1 + gap, -endcap, diff.x1 + gap + dw, w + endcap));
+        c.add(L::Poly, Rect::new(diff.x0 - gap - dw, ay0 - endcap, diff.x0 - gap, ay1 + endcap));
+        c.add(L::Poly, Rect::new(diff.x1 + gap, ay0 - endcap, diff.x1 + gap + dw, ay1 + endcap));
     }
 
     // implants and wells around the device
     let ie = k.r(R::ImpEncActive)?;
-    let dev_imp = implants(&mut c, k, p.kind, diff)?;
-    let thick = thick_oxide(&mut c, k, p.kind, diff)?;
+    let act = Rect::new(diff.x0, ay0, diff.x1, ay1);
+    let dev_imp = implants(&mut c, k, p.kind, act)?;
+    let thick = thick_oxide(&mut c, k, p.kind, act)?;
 
     // tap ring
     let dev_bb = c
         .bbox_of(&[L::Active, L::Poly, L::Li, L::Met1, L::Met2, L::Cont])
         .ok_or_else(|| err("w_nm", "empty device"))?;
     let nw_enc = if p.kind.is_thick() { k.r(R::NwellEncPactiveThick)? } else { k.r(R::NwellEncPactive)? };
-    let mut nwell_core = diff.grow(nw_enc);
+    let mut nwell_core = act.grow(nw_enc);
     if p.tap_ring {
         let mut gap = k.r(R::TapActiveSpace)?.max(m1s).max(k.r(R::PolyActiveSpace)?);
         if k.has(R::LiSpace) {

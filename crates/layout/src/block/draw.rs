@@ -135,10 +135,9 @@ fn pair_units(kit: &Kit, a: &Device, b: &Device, group: usize) -> Result<Option<
 
 fn res_units(kit: &Kit, d: &Device, group: usize) -> Result<Vec<Unit>, LayoutError> {
     let kind = if d.kind == DevKind::ResHigh { ResKind::High } else { ResKind::Prec };
-    let segs = ((d.l_nm + MAX_SEG_NM - 1) / MAX_SEG_NM).max(1);
-    if d.l_nm % segs != 0 || !crate::for_kit(kit.id).on_grid(d.l_nm / segs) {
-        return Err(err(&d.name, format!("length {} nm does not split into {segs} equal on-grid segments", d.l_nm)));
-    }
+    let least = ((d.l_nm + MAX_SEG_NM - 1) / MAX_SEG_NM).max(1);
+    let g = crate::for_kit(kit.id).grid;
+    let segs = (least..=4 * least).find(|s| d.l_nm % s == 0 && (d.l_nm / s) % g == 0).ok_or_else(|| err(&d.name, format!("length {} nm does not split into {least}..{} equal on-grid segments", d.l_nm, 4 * least)))?;
     let mut out = vec![];
     for _ in 0..d.m {
         let mut p = ResParams::new(kind, d.w_nm, d.l_nm / segs, segs as u32);

@@ -221,7 +221,15 @@ pub fn lay_out(kit: &Kit, lib: &Library, top: &str) -> Result<Block, LayoutError
             top_terms.push((name.clone(), nid, node));
         }
     }
+    let clock = std::time::Instant::now();
+    let tick = |what: &str| {
+        if std::env::var("CF_DEBUG_TIME").is_ok() {
+            eprintln!("  {what}: {:.2} s", clock.elapsed().as_secs_f64());
+        }
+    };
+    tick("grid and obstacles");
     let stacks = route::access(k, &mut g, &pins)?;
+    tick("pin access");
     // route: shortest nets first, the supplies last
     let mut terms: BTreeMap<i32, Vec<route::Term>> = BTreeMap::new();
     for (p, (t, _)) in pins.iter().zip(&stacks) {
@@ -248,12 +256,17 @@ pub fn lay_out(kit: &Kit, lib: &Library, top: &str) -> Result<Block, LayoutError
     let mut paths: BTreeMap<i32, Vec<Vec<route::Term>>> = BTreeMap::new();
     let mut failed: Vec<(i32, route::Term, String)> = vec![];
     for (_, n) in &order {
+        let t0 = std::time::Instant::now();
         let (p, f) = route::route_net(&mut g, *n, &terms[n]);
+        if std::env::var("CF_DEBUG_TIME").is_ok() && t0.elapsed().as_secs_f64() > 0.3 {
+            eprintln!("    net {} ({} terminals): {:.2} s", name_of[n], terms[n].len(), t0.elapsed().as_secs_f64());
+        }
         paths.insert(*n, p);
         if let Some((t, e)) = f {
             failed.push((*n, t, e));
         }
     }
+    tick("first routing pass");
     for _round in 0..4 {
         if failed.is_empty() {
             break;
@@ -291,6 +304,7 @@ pub fn lay_out(kit: &Kit, lib: &Library, top: &str) -> Result<Block, LayoutError
             }
         }
     }
+    tick("rip-up rounds");
     let unrouted: Vec<String> = failed.iter().map(|(n, _, e)| format!("{}: {e}", name_of[n])).collect();
     route::fill_necks(&mut g);
     let wires = route::emit(&g);

@@ -144,7 +144,12 @@ pub fn access(k: &KitRules, g: &mut Grid, pins: &[Pin]) -> Result<Vec<(Term, Sta
     let mut taken: HashSet<usize> = HashSet::new();
     // met2 pads and via1 cuts of stacks chosen so far (a later stack keeps its spacing to them)
     let mut placed: Vec<(L, Rect)> = vec![];
-    for pin in pins {
+    // the smallest pins choose first: a gate strap of a small device has few places, a drain bar or plate many
+    let mut order: Vec<usize> = (0..pins.len()).collect();
+    order.sort_by_key(|&i| (pins[i].rect.area(), i));
+    let mut chosen: Vec<Option<(Term, Stack)>> = vec![None; pins.len()];
+    for pi in order {
+        let pin = &pins[pi];
         let lay = if pin.layer == l1 { 1 } else { 0 };
         let p = g.rr.pitch;
         let search = pin.rect.grow(5 * p);
@@ -152,8 +157,25 @@ pub fn access(k: &KitRules, g: &mut Grid, pins: &[Pin]) -> Result<Vec<(Term, Sta
         let mut rej = (0, 0);
         let (i0, j0) = (((search.x0 - g.x0) / p).max(0) as usize, ((search.y0 - g.y0) / p).max(0) as usize);
         let (i1, j1) = ((((search.x1 - g.x0) / p) as usize).min(g.nx - 1), (((search.y1 - g.y0) / p) as usize).min(g.ny - 1));
+        // only the shapes near this pin matter; candidates in order of a lower bound of their cost
+        let near = search.grow(2_000);
+        let foreign: Vec<(L, Rect)> = pin.foreign.iter().filter(|f| overlaps(&f.1, &near)).copied().collect();
+        let placed_near: Vec<(L, Rect)> = placed.iter().filter(|f| overlaps(&f.1, &near)).copied().collect();
+        let mut cands: Vec<(i64, usize, usize)> = vec![];
         for j in j0..=j1 {
             for i in i0..=i1 {
+                let (x, y) = g.xy(g.idx(i, j));
+                let dx = (pin.rect.x0 - x).max(x - pin.rect.x1).max(0);
+                let dy = (pin.rect.y0 - y).max(y - pin.rect.y1).max(0);
+                cands.push((4 * (dx + dy) + ((x - pin.rect.cx()).abs() + (y - pin.rect.cy()).abs()) / 8, i, j));
+            }
+        }
+        cands.sort_unstable();
+        for (bound, i, j) in cands {
+            if bound >= best_cost {
+                break;
+            }
+            {
                 let n = g.idx(i, j);
                 // three tracks between access nodes: each keeps its own ring of neighbours to leave by
                 let crowded = (j.saturating_sub(2)..=(j + 2).min(g.ny - 1)).any(|b| (i.saturating_sub(2)..=(i + 2).min(g.nx - 1)).any(|a| taken.contains(&g.idx(a, b))));
@@ -175,9 +197,9 @@ pub fn access(k: &KitRules, g: &mut Grid, pins: &[Pin]) -> Result<Vec<(Term, Sta
                         'spot: for (v, ax, ay) in cands {
                             let patch = Rect::new(v.0 - ax, v.1 - ay, v.0 + ax, v.1 + ay);
                             let cut1 = sq(v.0, v.1, sr.v1 / 2);
-                            if !clear_w(&patch, &pin.foreign, L::Met1, sr.m1s, sr.m1w) || !clear(&cut1, &pin.foreign, L::Via1, sr.v1s) || !clear(&cut1, &placed, L::Via1, sr.v1s) {
+                            if !clear_w(&patch, &foreign, L::Met1, sr.m1s, sr.m1w) || !clear(&cut1, &foreign, L::Via1, sr.v1s) || !clear(&cut1, &placed_near, L::Via1, sr.v1s) {
                                 if std::env::var("CF_DEBUG_ACCESS").map_or(false, |d| pin.name.contains(&d)) {
-                                    eprintln!("patch {patch:?} m1 {} cut {} placed {}; foreign m1 {:?}", clear_w(&patch, &pin.foreign, L::Met1, sr.m1s, sr.m1w), clear(&cut1, &pin.foreign, L::Via1, sr.v1s), clear(&cut1, &placed, L::Via1, sr.v1s), pin.foreign.iter().filter(|f| f.0 == L::Met1).collect::<Vec<_>>());
+                                    eprintln!("patch {patch:?} m1 {} cut {} placed {}; foreign m1 {:?}", clear_w(&patch, &foreign, L::Met1, sr.m1s, sr.m1w), clear(&cut1, &foreign, L::Via1, sr.v1s), clear(&cut1, &placed_near, L::Via1, sr.v1s), foreign.iter().filter(|f| f.0 == L::Met1).collect::<Vec<_>>());
                                 }
                                 continue;
                             }
@@ -186,12 +208,12 @@ pub fn access(k: &KitRules, g: &mut Grid, pins: &[Pin]) -> Result<Vec<(Term, Sta
                                 if v == (x, y) {
                                     m2 = vec![with_area(k, m2[0], sr.m2area)];
                                 }
-                                if m2.iter().all(|r| clear_w(r, &pin.foreign, L::Met2, sr.m2s, sr.m2w) && clear(r, &placed, L::Met2, sr.m2s)) {
+                                if m2.iter().all(|r| clear_w(r, &foreign, L::Met2, sr.m2s, sr.m2w) && clear(r, &placed_near, L::Met2, sr.m2s)) {
                                     found = Some((v, patch, cut1, m2));
                                     break 'spot;
                                 }
                                 if std::env::var("CF_DEBUG_ACCESS").map_or(false, |d| pin.name.contains(&d)) {
-                                    eprintln!("strap {m2:?} foreign {:?} placed-near {:?}", pin.foreign.iter().filter(|f| f.0 == L::Met2).collect::<Vec<_>>(), placed.iter().filter(|f| f.0 == L::Met2 && overlaps(&f.1, &m2[0].grow(2000))).collect::<Vec<_>>());
+                                    eprintln!("strap {m2:?} foreign {:?} placed-near {:?}", foreign.iter().filter(|f| f.0 == L::Met2).collect::<Vec<_>>(), placed_near.iter().filter(|f| f.0 == L::Met2 && overlaps(&f.1, &m2[0].grow(2000))).collect::<Vec<_>>());
                                 }
                             }
                         }
@@ -204,7 +226,7 @@ pub fn access(k: &KitRules, g: &mut Grid, pins: &[Pin]) -> Result<Vec<(Term, Sta
                     }
                     L::Met2 => {
                         let a2 = sr.v2 / 2 + sr.e2b;
-                        let good = |t: &Rect| clear_w(t, &pin.foreign, L::Met2, sr.m2s, sr.m2w) && clear(t, &placed, L::Met2, sr.m2s);
+                        let good = |t: &Rect| clear_w(t, &foreign, L::Met2, sr.m2s, sr.m2w) && clear(t, &placed_near, L::Met2, sr.m2s);
                         let mut found = None;
                         'spot2: for v in spots(&pin.rect, x, y, a2) {
                             for hf in [true, false] {
@@ -227,7 +249,7 @@ pub fn access(k: &KitRules, g: &mut Grid, pins: &[Pin]) -> Result<Vec<(Term, Sta
                         'spot3: for v in spots(&pin.rect, x, y, h) {
                             for hf in [true, false] {
                                 let t = strap(v, (x, y), h, hf);
-                                if t.iter().all(|r| clear(r, &pin.foreign, l, g.rr.space_wide)) {
+                                if t.iter().all(|r| clear(r, &foreign, l, g.rr.space_wide)) {
                                     found = Some((v, t));
                                     break 'spot3;
                                 }
@@ -266,8 +288,9 @@ pub fn access(k: &KitRules, g: &mut Grid, pins: &[Pin]) -> Result<Vec<(Term, Sta
         }
         g.no_via[n] = true;
         g.metal[lay][n] = pin.net;
-        out.push(((lay, n), st));
+        chosen[pi] = Some(((lay, n), st));
     }
+    out.extend(chosen.into_iter().flatten());
     Ok(out)
 }
 
@@ -300,7 +323,8 @@ pub fn route_net(g: &mut Grid, net: i32, terms: &[Term]) -> (Vec<Vec<Term>>, Opt
         let path = loop {
             match astar(g, net, t, &tree, aim, margin) {
                 Some(p) => break p,
-                None if margin < g.nx.max(g.ny) => margin *= 3,
+                // a wider window rarely helps a blocked terminal and costs seconds: rip-up handles it
+                None if margin < 400 => margin *= 3,
                 None => {
                     let (x, y) = g.xy(t.1);
                     return (paths, Some((t, format!("no path from ({:.3}, {:.3}) um", x as f64 / 1e3, y as f64 / 1e3))));
@@ -352,8 +376,11 @@ fn astar(g: &Grid, net: i32, src: Term, tree: &HashSet<Term>, aim: usize, margin
     let k0 = key(src)?;
     cost[k0] = 0;
     heap.push(Reverse((dist_bbox(g, src.1, bb) as u32, 0u32, src.0, src.1)));
-    let near_via = |n: usize| g.ring8(n).into_iter().chain(std::iter::once(n)).any(|m| g.via[m] != FREE && g.via[m] != net);
-    let own_via_adjacent = |n: usize| g.ring8(n).into_iter().any(|m| g.via[m] == net);
+    // any via within one node (another net's, or this net's own: two cuts that close break the via spacing)
+    let via_near = |n: usize| {
+        let (i, j) = g.ij(n);
+        (j.saturating_sub(1)..=(j + 1).min(g.ny - 1)).any(|b| (i.saturating_sub(1)..=(i + 1).min(g.nx - 1)).any(|a| g.via[g.idx(a, b)] != FREE))
+    };
     while let Some(Reverse((_, c, l, n))) = heap.pop() {
         let kc = key((l, n))?;
         if c > cost[kc] {
@@ -371,15 +398,15 @@ fn astar(g: &Grid, net: i32, src: Term, tree: &HashSet<Term>, aim: usize, margin
             path.reverse();
             return Some(path);
         }
-        let mut steps: Vec<(Term, u32)> = vec![];
-        for (m, horiz) in g.neighbours(n) {
+        let mut steps: [Option<(Term, u32)>; 5] = [None; 5];
+        for (k, (m, horiz)) in g.neighbours(n).enumerate() {
             let pref = (l == 0) == horiz;
-            steps.push(((l, m), if pref { 2 } else { 5 }));
+            steps[k] = Some(((l, m), if pref { 2 } else { 5 }));
         }
-        if !g.no_via[n] && !near_via(n) && !own_via_adjacent(n) {
-            steps.push(((1 - l, n), VIA_COST * 2));
+        if !g.no_via[n] && !via_near(n) {
+            steps[4] = Some(((1 - l, n), VIA_COST * 2));
         }
-        for ((ml, m), sc) in steps {
+        for ((ml, m), sc) in steps.into_iter().flatten() {
             let Some(km) = key((ml, m)) else { continue };
             if !g.legal(ml, m, net) {
                 continue;
