@@ -9,7 +9,7 @@
 //! Both precharge the input node to vref while the power-on timer's `en` is high.
 use super::parts::{gain_network, inverter, res_string};
 use crate::design::Ctx;
-use crate::netlist::Subckt;
+use crate::netlist::{Match, Subckt};
 
 pub fn cf_preamp_rf(ctx: &Ctx) -> Subckt {
     let sinks = ctx.variant("preamp", &["cmfb_loads", "cmfb_sinks"]) == "cmfb_sinks";
@@ -29,6 +29,7 @@ pub fn cf_preamp_rf(ctx: &Ctx) -> Subckt {
     s.devices.push(ctx.dev("ota.in", "M1", &["o1a", "xa", "tl", "vss"]));
     s.devices.push(ctx.dev("ota.in", "M2", &["o1b", "xb", "tl", "vss"]));
     s.devices.push(ctx.dev("ota.tail", "MT", &["tl", "nb", "vss", "vss"]));
+    s.group(Match::Pair, &["M1", "M2"]);
     let (load_gate, sink_gate) = if sinks { ("vcx", "cmo") } else { ("vcmfb", "nb") };
     s.devices.push(ctx.dev("ota.load", "M3", &["o1a", load_gate, "vdd", "vdd"]));
     s.devices.push(ctx.dev("ota.load", "M4", &["o1b", load_gate, "vdd", "vdd"]));
@@ -39,6 +40,7 @@ pub fn cf_preamp_rf(ctx: &Ctx) -> Subckt {
         s.devices.push(ctx.dev("ota.cavg", "CX1", &["o1a", "vcx"]));
         s.devices.push(ctx.dev("ota.cavg", "CX2", &["o1b", "vcx"]));
     }
+    s.group(Match::Mirror, &["M3", "M4"]);
     // stage 2
     s.devices.push(ctx.dev("ota.cs", "M5", &["oni", "o1a", "vdd", "vdd"]));
     s.devices.push(ctx.dev("ota.cs", "M6", &["opi", "o1b", "vdd", "vdd"]));
@@ -68,12 +70,14 @@ pub fn cf_preamp_rf(ctx: &Ctx) -> Subckt {
         s.devices.push(ctx.dev("cmfb.load", "MC4", &["c2", "c2", "vdd", "vdd"]));
         s.devices.push(ctx.dev("cmfb.load", "MC5", &["cmo", "c1", "vdd", "vdd"]));
         s.devices.push(ctx.dev("cmfb.diode", "MC6", &["cmo", "cmo", "vss", "vss"]));
+        s.group(Match::Pair, &["MC1", "MC2"]);
     } else {
         // diode loads; vcmfb sets the stage-1 loads
         s.devices.push(ctx.dev("cmfb.in", "MC1", &["cx", "vref", "ct", "vss"]));
         s.devices.push(ctx.dev("cmfb.in", "MC2", &["vcmfb", "cms", "ct", "vss"]));
         s.devices.push(ctx.dev("cmfb.load", "MC3", &["cx", "cx", "vdd", "vdd"]));
         s.devices.push(ctx.dev("cmfb.load", "MC4", &["vcmfb", "vcmfb", "vdd", "vdd"]));
+        s.group(Match::Pair, &["MC1", "MC2"]);
     }
     // power-up precharge of the AC-coupled input node to vref (the coupling cap would take R1+R2 x 2 uF = 150 ms);
     // to vref and not to a separate divider: a divider whose switches open on the same slow edge drags the input off

@@ -5,7 +5,7 @@
 //! one degenerated transconductance stage charges that capacitor, whose Gm/C pole (a few Hz) filters the divider, the
 //! pair and the supply, so no on-chip filter node meets the LV gates' leakage (docs/reports/closure-sg13g2.md, session 3).
 use crate::design::Ctx;
-use crate::netlist::Subckt;
+use crate::netlist::{Match, Subckt};
 
 pub fn cf_ref_div(ctx: &Ctx) -> Subckt {
     let v = ctx.variant("ref", &["pseudo", "rc", "ext"]);
@@ -49,6 +49,8 @@ pub fn buffer(s: &mut Subckt, ctx: &Ctx, vin: &str, cout: bool) {
     s.devices.push(ctx.dev("ref.load", "MB3", &["bx", "bx", "vdd", "vdd"]));
     s.devices.push(ctx.dev("ref.load", "MB4", &["o1r", "bx", "vdd", "vdd"]));
     s.devices.push(ctx.dev("ref.tail", "MBT", &["bt", "nb", "vss", "vss"]));
+    s.group(Match::Pair, &["MB1", "MB2"]);
+    s.group(Match::Mirror, &["MB3", "MB4"]);
     s.devices.push(ctx.dev("ref.out", "MB5", &["vref", "o1r", "vdd", "vdd"]));
     s.devices.push(ctx.dev("ref.sink", "MB6", &["vref", "nb", "vss", "vss"]));
     // Miller compensation with a nulling resistor: the zero it moves into the left half-plane keeps the buffer
