@@ -111,7 +111,8 @@ pub fn mos_pair(kit: &Kit, p: &PairParams) -> Result<(Cell, NetlistFragment), La
     let pitch = l + sd;
     // three strap rows (S, drain B, drain A) must fit over the active
     let v = k.r(R::Via1W)?;
-    let bar_h = (v + 2 * k.r(R::Met2EncVia1)?).max(k.r(R::Met2W)?);
+    // each bar takes a via2 with its enclosure (a block's pin stack lands on it)
+    let bar_h = (v + 2 * k.r(R::Met2EncVia1)?).max(k.r(R::Met2W)?).max(k.r(R::Via2W)? + 2 * k.r(R::Met2EncVia2)?.max(k.r(R::Met2EncVia2End)?));
     let row = k.snap_up((v + k.r(R::Via1Space)?).max(bar_h + k.r(R::Met2Space)?));
     let need = 2 * row + v + 2 * k.r(R::Met1EncVia1End)?;
     if w < need.max(cw + 2 * aec).max(model.min_w_nm) {
@@ -140,7 +141,7 @@ pub fn mos_pair(kit: &Kit, p: &PairParams) -> Result<(Cell, NetlistFragment), La
     for (r, pin) in [(0usize, "S"), (1, "DB"), (2, "DA")] {
         let vb = bbox(&rows[r]).ok_or_else(|| err("units", "empty strap row"))?;
         let m2 = vb.grow_xy(k.r(R::Met2EncVia1End)?, k.r(R::Met2EncVia1)?);
-        let m2 = if m2.h() < k.r(R::Met2W)? { m2.grow_xy(0, k.snap_up((k.r(R::Met2W)? - m2.h() + 1) / 2)) } else { m2 };
+        let m2 = if m2.h() < bar_h { m2.grow_xy(0, k.snap_up((bar_h - m2.h() + 1) / 2)) } else { m2 };
         let m2 = Rect::new(diff.x0.min(m2.x0), m2.y0, diff.x1.max(m2.x1), m2.y1);
         let m2 = grow_to_area(k, m2, k.r(R::Met2Area)?);
         c.add(L::Met2, m2);
