@@ -50,8 +50,9 @@ faults: $(CLI)
 test-cargo:
 	cargo test --release --locked --workspace
 
-test: deps test-cargo sim-short check-short faults test-layout test-signoff
+test: deps test-cargo sim-short check-short faults test-layout test-signoff drc lvs faults-layout
 	@echo "make test: all stages passed"
 
 include mk/layout.mk
 include mk/signoff.mk
+include mk/block.mk

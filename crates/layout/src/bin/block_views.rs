@@ -1,12 +1,14 @@
 //! Lays out the whole top of a design for one kit from its circuit description: `<out>/<kit>/<design>/` gets
 //! `<top>.gds`, `<top>.lef`, `<top>.spice` (the description's netlist: the LVS reference) and `layout.txt` (size,
 //! counts, run time). Exit 1 if a net is left unrouted, 2 on a parameter or generator error.
-//! Usage: block_views <sky130|sg13g2> <design.toml> <outdir> [overlay.toml ...]
+//! With `--fault NAME` the same block with one planted fault goes to `<out>/<kit>/<design>/fault_<NAME>/` and
+//! `fault.txt` names the check that must fail.
+//! Usage: block_views <sky130|sg13g2> <design.toml> <outdir> [--fault NAME] [overlay.toml ...]
 
 use ciliafront_circuits::{blocks, Design};
 use ciliafront_kits::rules::for_kit;
 use ciliafront_kits::KitId;
-use ciliafront_layout::block::lay_out;
+use ciliafront_layout::block::{lay_out_with, BlockFault};
 use ciliafront_layout::{gds, write_lef};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
@@ -18,13 +20,26 @@ fn run() -> Result<bool, String> {
         return Err("usage: block_views <sky130|sg13g2> <design.toml> <outdir> [overlay.toml ...]".into());
     }
     let id = KitId::parse(&args[1]).ok_or_else(|| format!("unknown kit '{}'", args[1]))?;
-    let overlays: Vec<PathBuf> = args[4..].iter().map(PathBuf::from).collect();
+    let mut fault = BlockFault::None;
+    let mut overlays: Vec<PathBuf> = vec![];
+    let mut rest = args[4..].iter();
+    while let Some(a) = rest.next() {
+        if a == "--fault" {
+            let f = rest.next().ok_or("--fault needs a name")?;
+            fault = BlockFault::parse(f).ok_or_else(|| format!("unknown fault '{f}' (one of {:?})", BlockFault::ALL.map(|f| f.name())))?;
+        } else {
+            overlays.push(PathBuf::from(a));
+        }
+    }
     let d = Design::load(Path::new(&args[2]), &overlays).map_err(|e| e.to_string())?;
     let t0 = Instant::now();
     let lib = blocks::build(&d, id).map_err(|e| e.to_string())?;
     let top = format!("cf_top_{}", d.name);
-    let b = lay_out(id.kit(), &lib, &top).map_err(|e| e.to_string())?;
-    let dir = PathBuf::from(&args[3]).join(id.name()).join(&d.name);
+    let b = lay_out_with(id.kit(), &lib, &top, fault).map_err(|e| e.to_string())?;
+    let mut dir = PathBuf::from(&args[3]).join(id.name()).join(&d.name);
+    if fault != BlockFault::None {
+        dir = dir.join(format!("fault_{}", fault.name()));
+    }
     std::fs::create_dir_all(&dir).map_err(|e| format!("{}: {e}", dir.display()))?;
     let k = for_kit(id);
     let netlist = lib.to_spice(id.kit(), &format!("{top}: the description the layout is drawn from (LVS reference)"));
@@ -52,6 +67,9 @@ fn run() -> Result<bool, String> {
         r.unrouted.iter().map(|u| format!("UNROUTED {u}\n")).collect::<String>()
     );
     std::fs::write(tmp.join("layout.txt"), &text).map_err(|e| e.to_string())?;
+    if fault != BlockFault::None {
+        std::fs::write(dir.join("fault.txt"), format!("{} {}\n", fault.check(), fault.name())).map_err(|e| e.to_string())?;
+    }
     for f in [format!("{top}.gds"), format!("{top}.lef"), format!("{top}.spice"), "layout.txt".into()] {
         std::fs::rename(tmp.join(&f), dir.join(&f)).map_err(|e| e.to_string())?;
     }

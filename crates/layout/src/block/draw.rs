@@ -80,7 +80,7 @@ fn row_len(l: i64, fingers: u32) -> i64 {
     (l + 600) * fingers as i64
 }
 
-fn mos_units(kit: &Kit, d: &Device, group: usize) -> Result<Vec<Unit>, LayoutError> {
+fn mos_units(kit: &Kit, d: &Device, group: usize, narrow: bool) -> Result<Vec<Unit>, LayoutError> {
     let kind = mos_kind(d.kind).ok_or_else(|| err(&d.name, "not a MOS"))?;
     let total = d.nf * d.m;
     let k = (row_len(d.l_nm, total) + MAX_ROW_NM - 1) / MAX_ROW_NM;
@@ -88,7 +88,8 @@ fn mos_units(kit: &Kit, d: &Device, group: usize) -> Result<Vec<Unit>, LayoutErr
     let parts = (1..=64).find(|p| d.w_nm / p <= MAX_FINGER_NM && d.w_nm % p == 0 && (d.w_nm / p) % grid == 0).ok_or_else(|| err(&d.name, format!("finger width {} nm does not split into on-grid parts of at most {MAX_FINGER_NM} nm", d.w_nm)))?;
     let mut out = vec![];
     for f in split(total, k.max(1) as u32).into_iter().flat_map(|f| std::iter::repeat(f).take(parts as usize)) {
-        let p = MosParams::new(kind, d.w_nm / parts, d.l_nm, f);
+        let g = if narrow { grid } else { 0 };
+        let p = MosParams::new(kind, d.w_nm / parts - g, d.l_nm, f);
         let (cell, _) = mos(kit, &p).map_err(|e| err(&d.name, e.to_string()))?;
         let n = &d.nets;
         let pins = pins(&cell, &[("D", &n[0]), ("G", &n[1]), ("S", &n[2]), ("B", &n[3])])?;
@@ -99,7 +100,7 @@ fn mos_units(kit: &Kit, d: &Device, group: usize) -> Result<Vec<Unit>, LayoutErr
 
 /// A matched pair on shared actives: common-centroid where each unit row holds an even count, else interdigitated.
 /// Long pairs become several pair rows whose A/B roles alternate (a 2-D common centroid).
-fn pair_units(kit: &Kit, a: &Device, b: &Device, group: usize) -> Result<Option<Vec<Unit>>, LayoutError> {
+fn pair_units(kit: &Kit, a: &Device, b: &Device, group: usize, narrow: bool) -> Result<Option<Vec<Unit>>, LayoutError> {
     let same = a.kind == b.kind && a.w_nm == b.w_nm && a.l_nm == b.l_nm && a.nf * a.m == b.nf * b.m;
     if !same || a.nets[2] != b.nets[2] || a.nets[3] != b.nets[3] || (a.nf * a.m) % 2 == 1 {
         return Ok(None);
@@ -117,7 +118,7 @@ fn pair_units(kit: &Kit, a: &Device, b: &Device, group: usize) -> Result<Option<
     let Some(parts) = (1..=64u32).find(|&p| a.w_nm / p as i64 <= MAX_FINGER_NM && a.w_nm % p as i64 == 0 && (a.w_nm / p as i64) % grid == 0) else { return Ok(None) };
     let rows = rows * parts;
     let pattern = if per % 2 == 0 { PairPattern::CommonCentroid } else { PairPattern::Interdigitated };
-    let p = PairParams::new(kind, a.w_nm / parts as i64, a.l_nm, per, pattern);
+    let p = PairParams::new(kind, a.w_nm / parts as i64 - if narrow { grid } else { 0 }, a.l_nm, per, pattern);
     let (cell, _) = match mos_pair(kit, &p) {
         Ok(x) => x,
         // too narrow for three strap rows over the active: drawn as two devices side by side
@@ -168,8 +169,10 @@ fn mim_units(kit: &Kit, d: &Device, group: usize) -> Result<Vec<Unit>, LayoutErr
     Ok(vec![Unit { cell, pins, devices: vec![d.name.clone()], group, kind: d.kind }])
 }
 
-/// Every device of a subcircuit as drawn units, matched groups first and together.
-pub fn units(kit: &Kit, s: &Subckt) -> Result<Vec<Unit>, LayoutError> {
+/// Every device of a subcircuit as drawn units, matched groups first and together. `narrow` names a device drawn
+/// one grid step narrower than the description says (a planted fault that LVS must catch).
+pub fn units(kit: &Kit, s: &Subckt, narrow: Option<&str>) -> Result<Vec<Unit>, LayoutError> {
+    let nar = |n: &str| narrow == Some(n);
     let mut done = vec![false; s.devices.len()];
     let idx = |n: &str| s.devices.iter().position(|d| d.name == n);
     let mut out = vec![];
@@ -181,29 +184,30 @@ pub fn units(kit: &Kit, s: &Subckt) -> Result<Vec<Unit>, LayoutError> {
         }
         group += 1;
         if g.kind == Match::Pair && ids.len() == 2 {
-            if let Some(u) = pair_units(kit, &s.devices[ids[0]], &s.devices[ids[1]], group)? {
+            let (a, b) = (&s.devices[ids[0]], &s.devices[ids[1]]);
+            if let Some(u) = pair_units(kit, a, b, group, nar(&a.name) || nar(&b.name))? {
                 out.extend(u);
                 ids.iter().for_each(|&i| done[i] = true);
                 continue;
             }
         }
         for &i in &ids {
-            out.extend(device_units(kit, &s.devices[i], group)?);
+            out.extend(device_units(kit, &s.devices[i], group, nar(&s.devices[i].name))?);
             done[i] = true;
         }
     }
     for (i, d) in s.devices.iter().enumerate() {
         if !done[i] {
             group += 1;
-            out.extend(device_units(kit, d, group)?);
+            out.extend(device_units(kit, d, group, nar(&d.name))?);
         }
     }
     Ok(out)
 }
 
-fn device_units(kit: &Kit, d: &Device, group: usize) -> Result<Vec<Unit>, LayoutError> {
+fn device_units(kit: &Kit, d: &Device, group: usize, narrow: bool) -> Result<Vec<Unit>, LayoutError> {
     match d.kind {
-        k if k.is_mos() => mos_units(kit, d, group),
+        k if k.is_mos() => mos_units(kit, d, group, narrow),
         DevKind::ResPrec | DevKind::ResHigh => res_units(kit, d, group),
         DevKind::Mim => mim_units(kit, d, group),
         DevKind::Pnp => Err(err(&d.name, "PNP devices are not placed in blocks yet")),

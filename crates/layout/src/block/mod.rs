@@ -5,6 +5,7 @@
 
 pub mod connect;
 pub mod draw;
+pub mod faults;
 pub mod grid;
 pub mod place;
 pub mod route;
@@ -22,6 +23,44 @@ const FILE: &str = "crates/layout/src/block/mod.rs";
 pub const UNIT_GAP_NM: i64 = 3_000;
 /// Channel between subcircuit cells and around the block (nm).
 pub const BLOCK_GAP_NM: i64 = 12_000;
+
+/// Faults planted in a whole block on purpose: each must make the named check fail.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum BlockFault {
+    None,
+    /// The preamp's input pair drawn one grid step narrower (LVS: property error).
+    NarrowPair,
+    /// outp joined to outn where their wires come closest (LVS).
+    ShortOutputs,
+    /// One gain switch's channel terminal left without its via (LVS: open).
+    OpenSwitch,
+    /// A routed wire widened one grid step toward another net's wire (DRC: spacing).
+    Spacing,
+}
+
+impl BlockFault {
+    pub const ALL: [BlockFault; 4] = [BlockFault::NarrowPair, BlockFault::ShortOutputs, BlockFault::OpenSwitch, BlockFault::Spacing];
+    pub fn name(self) -> &'static str {
+        match self {
+            BlockFault::None => "none",
+            BlockFault::NarrowPair => "narrow_pair",
+            BlockFault::ShortOutputs => "short_outputs",
+            BlockFault::OpenSwitch => "open_switch",
+            BlockFault::Spacing => "spacing",
+        }
+    }
+    pub fn parse(s: &str) -> Option<BlockFault> {
+        BlockFault::ALL.into_iter().find(|f| f.name() == s)
+    }
+    /// The check that must fail.
+    pub fn check(self) -> &'static str {
+        match self {
+            BlockFault::Spacing => "drc",
+            BlockFault::None => "none",
+            _ => "lvs",
+        }
+    }
+}
 
 /// What the block layout produced.
 #[derive(Debug, Clone)]
@@ -88,6 +127,11 @@ fn component(cell: &Cell, layer: L, seed: &Rect) -> Vec<usize> {
 
 /// Lay out `top` of `lib` for `kit`.
 pub fn lay_out(kit: &Kit, lib: &Library, top: &str) -> Result<Block, LayoutError> {
+    lay_out_with(kit, lib, top, BlockFault::None)
+}
+
+/// Lay out with a planted fault.
+pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> Result<Block, LayoutError> {
     let k = for_kit(kit.id);
     let rr = grid::RouteRules::new(k)?;
     let tsc: &Subckt = lib.cell(top).ok_or_else(|| LayoutError::new(FILE, "top", format!("no subcircuit {top} in the description")))?;
@@ -98,13 +142,17 @@ pub fn lay_out(kit: &Kit, lib: &Library, top: &str) -> Result<Block, LayoutError
         if !sc.instances.is_empty() {
             return Err(LayoutError::new(FILE, &sc.name, "a subcircuit with instances of its own is not laid out yet"));
         }
-        let units = draw::units(kit, sc)?;
+        // the planted narrow pair: the first matched pair of the preamp
+        let narrow = (fault == BlockFault::NarrowPair && sc.name.starts_with("cf_preamp"))
+            .then(|| sc.groups.iter().find(|g| g.kind == ciliafront_circuits::Match::Pair).and_then(|g| g.devices.first().cloned()))
+            .flatten();
+        let units = draw::units(kit, sc, narrow.as_deref())?;
         let (placed, bbox) = place::rows(&units, UNIT_GAP_NM, k.grid);
         let nets = sc.pins.iter().cloned().zip(inst.nets.iter().cloned()).collect();
         regions.push(Region { cell: sc.name.clone(), inst: inst.name.clone(), nets, units, placed, bbox, x: 0, y: 0 });
     }
     if !tsc.devices.is_empty() {
-        let units = draw::units(kit, tsc)?;
+        let units = draw::units(kit, tsc, None)?;
         let (placed, bbox) = place::rows(&units, UNIT_GAP_NM, k.grid);
         regions.push(Region { cell: top.to_string(), inst: String::new(), nets: HashMap::new(), units, placed, bbox, x: 0, y: 0 });
     }
@@ -323,10 +371,31 @@ pub fn lay_out(kit: &Kit, lib: &Library, top: &str) -> Result<Block, LayoutError
         }
     };
     let mut vias = 0;
-    for (p, (_, st)) in pins.iter().zip(&stacks) {
+    // the planted open: the first gain switch's non-gate terminal loses its cuts
+    let open_pin = (fault == BlockFault::OpenSwitch).then(|| pins.iter().position(|p| p.name.contains(".SA0N:") && !p.name.ends_with(":g0") && !p.name.ends_with(":vss"))).flatten();
+    if fault == BlockFault::OpenSwitch && open_pin.is_none() {
+        return Err(LayoutError::new(FILE, "fault", "no gain switch SA0N to open"));
+    }
+    for (i, (p, (_, st))) in pins.iter().zip(&stacks).enumerate() {
         for (l, r) in &st.shapes {
+            if Some(i) == open_pin && matches!(l, L::Via1 | L::Via2) {
+                continue;
+            }
             put(p.net, *l, *r, &mut topc, &mut sub_cells);
         }
+    }
+    match fault {
+        BlockFault::ShortOutputs => {
+            let (a, b) = (net_ids.get("outp").copied(), net_ids.get("outn").copied());
+            let (Some(a), Some(b)) = (a, b) else { return Err(LayoutError::new(FILE, "fault", "no outp/outn to short")) };
+            let (l, r) = faults::closest_bar(&g, a, b).ok_or_else(|| LayoutError::new(FILE, "fault", "outp and outn share no row or column"))?;
+            topc.add(rr.layers[l], r);
+        }
+        BlockFault::Spacing => {
+            let (n, r) = faults::spacing_cut(&g, k.grid).ok_or_else(|| LayoutError::new(FILE, "fault", "no two wires two tracks apart"))?;
+            put(n, rr.layers[0], r, &mut topc, &mut sub_cells);
+        }
+        _ => {}
     }
     let mut nets_sorted: Vec<_> = wires.into_iter().collect();
     nets_sorted.sort_by_key(|(n, _)| *n);

@@ -204,10 +204,8 @@ pub fn access(k: &KitRules, g: &mut Grid, pins: &[Pin]) -> Result<Vec<(Term, Sta
                                 continue;
                             }
                             for hf in [true, false] {
-                                let mut m2 = strap(v, (x, y), a2, hf);
-                                if v == (x, y) {
-                                    m2 = vec![with_area(k, m2[0], sr.m2area)];
-                                }
+                                // every piece meets the minimum area on its own (an L of two short legs may not)
+                                let m2: Vec<Rect> = strap(v, (x, y), a2, hf).into_iter().map(|r| with_area(k, r, sr.m2area)).collect();
                                 if m2.iter().all(|r| clear_w(r, &foreign, L::Met2, sr.m2s, sr.m2w) && clear(r, &placed_near, L::Met2, sr.m2s)) {
                                     found = Some((v, patch, cut1, m2));
                                     break 'spot;

@@ -1,0 +1,47 @@
+# The central block laid out whole (crates/layout/src/block): views, DRC, LVS, PEX and the planted block faults.
+# Included by the top Makefile. Every target fails loudly: a sign-off script's non-zero exit stops make.
+
+BLOCK_BUILD   ?= build/block
+BLOCK_DESIGNS ?= designs/rf_div.toml
+BLOCK_KITS    := sky130 sg13g2
+BLOCK_VIEWS   := target/release/block_views
+BLOCK_FAULTS  := narrow_pair short_outputs open_switch spacing
+SIGNOFF_RUN   ?= build/signoff
+
+.PHONY: block-views drc lvs pex faults-layout
+
+$(BLOCK_VIEWS): $(CLI)
+	cargo build --release --locked -p ciliafront-layout --bin block_views
+	touch $@
+
+# GDS + LEF + LVS netlist of every laid-out design on every kit (both kits in parallel)
+block-views: $(BLOCK_VIEWS)
+	@for d in $(BLOCK_DESIGNS); do pids=""; for k in $(BLOCK_KITS); do \
+	  $(BLOCK_VIEWS) $$k $$d $(BLOCK_BUILD) & pids="$$pids $$!"; done; \
+	  for p in $$pids; do wait $$p || exit 1; done; done
+
+views: block-views
+
+# full DRC decks (density off: unfinished tile); kits in parallel, logs printed after both
+drc: block-views
+	@mkdir -p $(SIGNOFF_RUN); rc=0; for d in $(BLOCK_DESIGNS); do n=$$(basename $$d .toml); pids=""; for k in $(BLOCK_KITS); do \
+	  bash signoff/drc.sh $$k $(BLOCK_BUILD)/$$k/$$n/cf_top_$$n.gds cf_top_$$n $(SIGNOFF_RUN)/$$k/$$n/drc > $(SIGNOFF_RUN)/drc_$${k}_$${n}.log 2>&1 & pids="$$pids $$!"; done; \
+	  for p in $$pids; do wait $$p || rc=1; done; \
+	  for k in $(BLOCK_KITS); do tail -n 30 $(SIGNOFF_RUN)/drc_$${k}_$${n}.log; done; done; exit $$rc
+
+# LVS against the generator's own netlist of the same top (netgen, tightened property tolerance)
+lvs: block-views
+	@mkdir -p $(SIGNOFF_RUN); rc=0; for d in $(BLOCK_DESIGNS); do n=$$(basename $$d .toml); pids=""; for k in $(BLOCK_KITS); do \
+	  bash signoff/lvs.sh $$k $(BLOCK_BUILD)/$$k/$$n/cf_top_$$n.gds cf_top_$$n $(BLOCK_BUILD)/$$k/$$n/cf_top_$$n.spice $(SIGNOFF_RUN)/$$k/$$n/lvs > $(SIGNOFF_RUN)/lvs_$${k}_$${n}.log 2>&1 & pids="$$pids $$!"; done; \
+	  for p in $$pids; do wait $$p || rc=1; done; \
+	  for k in $(BLOCK_KITS); do tail -n 8 $(SIGNOFF_RUN)/lvs_$${k}_$${n}.log; done; done; exit $$rc
+
+# parasitic (C) extraction of the whole top
+pex: block-views
+	@mkdir -p $(SIGNOFF_RUN); for d in $(BLOCK_DESIGNS); do n=$$(basename $$d .toml); for k in $(BLOCK_KITS); do \
+	  bash signoff/pex.sh $$k $(BLOCK_BUILD)/$$k/$$n/cf_top_$$n.gds cf_top_$$n $(BLOCK_BUILD)/$$k/$$n/cf_top_$$n.pex.spice $(SIGNOFF_RUN)/$$k/$$n/pex || exit 1; \
+	done; done
+
+# planted block faults: each must fail its check (tests/cases/block-faults.sh)
+faults-layout: $(BLOCK_VIEWS)
+	bash tests/cases/block-faults.sh $(BLOCK_VIEWS) $(BLOCK_BUILD) $(SIGNOFF_RUN) "$(BLOCK_DESIGNS)" "$(BLOCK_FAULTS)"
