@@ -192,7 +192,7 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
     // nets and pins in the top frame
     let mut net_ids: BTreeMap<String, i32> = BTreeMap::new();
     let mut net_level: Vec<String> = vec![];
-    let mut id = |name: &str, level: &str, ids: &mut BTreeMap<String, i32>, lv: &mut Vec<String>| -> i32 {
+    let id = |name: &str, level: &str, ids: &mut BTreeMap<String, i32>, lv: &mut Vec<String>| -> i32 {
         if let Some(&i) = ids.get(name) {
             return i;
         }
@@ -360,7 +360,7 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
 
     // geometry into the cell that owns each net
     let offsets: HashMap<String, (i64, i64)> = regions.iter().filter(|r| !r.inst.is_empty()).map(|r| (r.cell.clone(), (r.x, r.y))).collect();
-    let mut put = |net: i32, l: L, rect: Rect, topc: &mut Cell, subs: &mut Vec<Cell>| {
+    let put = |net: i32, l: L, rect: Rect, topc: &mut Cell, subs: &mut Vec<Cell>| {
         let level = &net_level[net as usize];
         match (level != top).then(|| subs.iter_mut().find(|c| &c.name == level)).flatten() {
             Some(c) => {

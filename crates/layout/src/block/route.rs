@@ -186,7 +186,7 @@ pub fn access(k: &KitRules, g: &mut Grid, pins: &[Pin]) -> Result<Vec<(Term, Sta
                 rej.1 += 1;
                 let (x, y) = g.xy(n);
                 let mut st = Stack::default();
-                let mut jog = 0;
+                let jog;
                 let ok = match pin.layer {
                     L::Met1 => {
                         // via1 on the pin, a met2 strap to the node, via2 there
@@ -301,6 +301,8 @@ pub fn route_net(g: &mut Grid, net: i32, terms: &[Term]) -> (Vec<Vec<Term>>, Opt
     }
     let mut tree: HashSet<Term> = HashSet::new();
     tree.insert(terms[0]);
+    // the tree's nodes in the order they joined: ties are broken the same way on every run (reproducible GDS)
+    let mut tree_list: Vec<Term> = vec![terms[0]];
     let mut left: Vec<Term> = terms[1..].to_vec();
     while !left.is_empty() {
         // nearest remaining terminal to the tree's bounding box first
@@ -312,7 +314,7 @@ pub fn route_net(g: &mut Grid, net: i32, terms: &[Term]) -> (Vec<Vec<Term>>, Opt
         }
         // aim at the tree node nearest to the terminal; the window around both grows until a path is found
         let (ti, tj) = g.ij(t.1);
-        let aim = tree.iter().min_by_key(|q| {
+        let aim = tree_list.iter().min_by_key(|q| {
             let (i, j) = g.ij(q.1);
             i.abs_diff(ti) + j.abs_diff(tj)
         });
@@ -330,7 +332,11 @@ pub fn route_net(g: &mut Grid, net: i32, terms: &[Term]) -> (Vec<Vec<Term>>, Opt
             }
         };
         commit(g, net, &path);
-        tree.extend(path.iter().copied());
+        for t in &path {
+            if tree.insert(*t) {
+                tree_list.push(*t);
+            }
+        }
         paths.push(path);
     }
     (paths, None)

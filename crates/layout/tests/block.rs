@@ -1,0 +1,67 @@
+//! The whole-block generator on a small circuit of every device kind: routes completely, joins every pin (its own
+//! connectivity check), writes the same bytes twice, and every planted fault changes the layout.
+
+use ciliafront_circuits::{Device, Library, Match, Subckt};
+use ciliafront_kits::{DevKind, KitId};
+use ciliafront_layout::block::{lay_out, lay_out_with, BlockFault};
+use ciliafront_layout::gds::gds_bytes;
+use ciliafront_layout::for_kit;
+
+fn dev(name: &str, kind: DevKind, w: i64, l: i64, nf: u32, m: u32, nets: &[&str]) -> Device {
+    Device { name: name.into(), kind, w_nm: w, l_nm: l, nf, m, nets: nets.iter().map(|s| s.to_string()).collect() }
+}
+
+fn lib(kit: KitId) -> Library {
+    let (n, p) = match kit {
+        KitId::Sky130 => (DevKind::NmosLvt, DevKind::PmosLvt),
+        KitId::Sg13g2 => (DevKind::Nmos, DevKind::Pmos),
+    };
+    let rw = if kit == KitId::Sky130 { 1410 } else { 1000 };
+    let mut s = Subckt::new("cf_preamp_t", &["vdd", "vss", "inp", "inn", "outp", "outn"]);
+    s.devices.push(dev("M1", n, 4000, 1000, 2, 1, &["outn", "inp", "tl", "vss"]));
+    s.devices.push(dev("M2", n, 4000, 1000, 2, 1, &["outp", "inn", "tl", "vss"]));
+    s.group(Match::Pair, &["M1", "M2"]);
+    s.devices.push(dev("M3", p, 2000, 1000, 1, 2, &["outn", "outn", "vdd", "vdd"]));
+    s.devices.push(dev("M4", p, 2000, 1000, 1, 2, &["outp", "outn", "vdd", "vdd"]));
+    s.group(Match::Mirror, &["M3", "M4"]);
+    s.devices.push(dev("SA0N", n, 1000, 500, 2, 1, &["outp", "vdd", "x", "vss"]));
+    s.devices.push(dev("R1", DevKind::ResPrec, rw, 10000, 1, 1, &["tl", "vss", "vss"]));
+    s.devices.push(dev("C1", DevKind::Mim, 10000, 10000, 1, 2, &["outp", "outn"]));
+    let mut top = Subckt::new("cf_top_t", &["vdd", "vss", "inp", "inn", "outp", "outn"]);
+    top.inst("PRE", &s, &["vdd", "vss", "inp", "inn", "outp", "outn"]);
+    top.devices.push(dev("CO", DevKind::Mim, 10000, 10000, 1, 1, &["outp", "vss"]));
+    let mut l = Library::default();
+    l.add(s);
+    l.add(top);
+    l
+}
+
+#[test]
+fn small_block_routes_joins_and_reproduces() {
+    for kit in KitId::ALL {
+        let l = lib(kit);
+        let a = lay_out(kit.kit(), &l, "cf_top_t").unwrap_or_else(|e| panic!("{kit}: {e}"));
+        assert!(a.report.unrouted.is_empty(), "{kit}: unrouted {:?}", a.report.unrouted);
+        assert!(a.report.opens.is_empty(), "{kit}: opens {:?}", a.report.opens);
+        let top = a.cells.last().unwrap();
+        let mut pins: Vec<&str> = top.ports.iter().map(|p| p.name.as_str()).collect();
+        pins.sort();
+        assert_eq!(pins, ["inn", "inp", "outn", "outp", "vdd", "vss"], "{kit}: top pins");
+        assert!(a.report.vias > 0, "{kit}: a two-layer route uses vias");
+        let b = lay_out(kit.kit(), &l, "cf_top_t").unwrap();
+        let k = for_kit(kit);
+        assert_eq!(gds_bytes(k, &a.cells, "t").unwrap(), gds_bytes(k, &b.cells, "t").unwrap(), "{kit}: same bytes twice");
+    }
+}
+
+#[test]
+fn every_planted_fault_changes_the_block() {
+    let kit = KitId::Sky130;
+    let l = lib(kit);
+    let k = for_kit(kit);
+    let clean = gds_bytes(k, &lay_out(kit.kit(), &l, "cf_top_t").unwrap().cells, "t").unwrap();
+    for f in BlockFault::ALL {
+        let b = lay_out_with(kit.kit(), &l, "cf_top_t", f).unwrap_or_else(|e| panic!("{}: {e}", f.name()));
+        assert_ne!(gds_bytes(k, &b.cells, "t").unwrap(), clean, "fault {} drew nothing", f.name());
+    }
+}
