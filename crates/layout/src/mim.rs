@@ -8,7 +8,9 @@ use crate::netlist::NetlistFragment;
 use crate::util::{bbox, cut_array};
 use crate::LayoutError;
 use ciliafront_kits::rules::{for_kit, LayerKey as L, Role as R};
-use ciliafront_kits::{fmt_um, DevKind, Kit, KitId};
+use ciliafront_circuits::netlist::device_card;
+use ciliafront_circuits::Device;
+use ciliafront_kits::{DevKind, Kit, KitId};
 
 const FILE: &str = "crates/layout/src/mim.rs";
 
@@ -145,10 +147,7 @@ pub fn mim(kit: &Kit, p: &MimParams) -> Result<(Cell, NetlistFragment), LayoutEr
     }
     let mut cards = Vec::new();
     for i in 0..caps.len() {
-        cards.push(match kit.id {
-            KitId::Sky130 => format!("XC{} TOP BOT {} W={} L={} m=1", i + 1, model.subckt, fmt_um(w), fmt_um(l)),
-            KitId::Sg13g2 => format!("XC{} TOP BOT {} w={} l={} m=1", i + 1, model.subckt, kit.len(w), kit.len(l)),
-        });
+        cards.push(device_card(kit, &Device { name: format!("C{}", i + 1), kind: DevKind::Mim, w_nm: w, l_nm: l, nf: 1, m: 1, nets: vec!["TOP".into(), "BOT".into()] }));
     }
     Ok((c, NetlistFragment { pins: vec!["TOP".into(), "BOT".into()], cards }))
 }

@@ -9,7 +9,9 @@ use crate::netlist::NetlistFragment;
 use crate::util::{cont_to_m1, m1_strip_w_for_via, tap_ring, via1_in};
 use crate::LayoutError;
 use ciliafront_kits::rules::{for_kit, KitRules, LayerKey as L, Role as R};
-use ciliafront_kits::{fmt_um, DevKind, Kit, KitId};
+use ciliafront_circuits::netlist::device_card;
+use ciliafront_circuits::Device;
+use ciliafront_kits::{DevKind, Kit, KitId};
 
 const FILE: &str = "crates/layout/src/mos.rs";
 
@@ -343,10 +345,9 @@ pub fn mos(kit: &Kit, p: &MosParams) -> Result<(Cell, NetlistFragment), LayoutEr
 
     // netlist card: total width over all fingers
     let wt = p.w_nm * nf;
-    let card = match kit.id {
-        KitId::Sky130 => format!("XM1 D G S B {} W={} L={} nf={} m=1", model.subckt, fmt_um(wt), fmt_um(l), nf),
-        KitId::Sg13g2 => format!("XM1 D G S B {} w={} l={} ng={} m=1", model.subckt, kit.len(wt), kit.len(l), nf),
-    };
+    // the one card writer the netlists use (W of one finger times nf)
+    let _ = (wt, model);
+    let card = device_card(kit, &Device { name: "M1".into(), kind: p.kind.dev(), w_nm: p.w_nm, l_nm: l, nf: nf as u32, m: 1, nets: ["D", "G", "S", "B"].map(String::from).to_vec() });
     Ok((c, NetlistFragment { pins: vec!["D".into(), "G".into(), "S".into(), "B".into()], cards: vec![card] }))
 }
 

@@ -9,7 +9,9 @@ use crate::netlist::NetlistFragment;
 use crate::util::{bbox, cont_to_m1, grow_to_area, m1_strip_w_for_via, tap_ring, via1_in};
 use crate::LayoutError;
 use ciliafront_kits::rules::{for_kit, LayerKey as L, Role as R};
-use ciliafront_kits::{fmt_um, Kit, KitId};
+use ciliafront_circuits::netlist::device_card;
+use ciliafront_circuits::Device;
+use ciliafront_kits::Kit;
 
 const FILE: &str = "crates/layout/src/mospair.rs";
 
@@ -215,9 +217,10 @@ pub fn mos_pair(kit: &Kit, p: &PairParams) -> Result<(Cell, NetlistFragment), La
         c.add(L::Nwell, diff.grow(k.r(R::NwellEncPactive)?).union(&outer.grow(k.r(R::NwellEncNtap)?)));
     }
     let wt = w * nf / 2;
-    let card = |n: &str, d: &str, g: &str| match kit.id {
-        KitId::Sky130 => format!("{n} {d} {g} S B {} W={} L={} nf={} m=1", model.subckt, fmt_um(wt), fmt_um(l), nf / 2),
-        KitId::Sg13g2 => format!("{n} {d} {g} S B {} w={} l={} ng={} m=1", model.subckt, kit.len(wt), kit.len(l), nf / 2),
+    let _ = (wt, model);
+    let card = |n: &str, d: &str, g: &str| {
+        let nets = [d, g, "S", "B"].map(String::from).to_vec();
+        device_card(kit, &Device { name: n.trim_start_matches('X').into(), kind: p.kind.dev(), w_nm: w, l_nm: l, nf: (nf / 2) as u32, m: 1, nets })
     };
     Ok((
         c,

@@ -8,7 +8,9 @@ use crate::netlist::NetlistFragment;
 use crate::util::{bbox, cont_to_m1, cut_array, tap_ring};
 use crate::LayoutError;
 use ciliafront_kits::rules::{for_kit, KitRules, LayerKey as L, Role as R};
-use ciliafront_kits::{fmt_um, DevKind, Kit, KitId};
+use ciliafront_circuits::netlist::device_card;
+use ciliafront_circuits::Device;
+use ciliafront_kits::{DevKind, Kit, KitId};
 
 const FILE: &str = "crates/layout/src/res.rs";
 
@@ -177,11 +179,9 @@ pub fn res(kit: &Kit, p: &ResParams) -> Result<(Cell, NetlistFragment), LayoutEr
     for i in 0..n {
         let a = if i == 0 { "A".to_string() } else { format!("n{i}") };
         let b = if i == n - 1 { "B".to_string() } else { format!("n{}", i + 1) };
-        cards.push(match kit.id {
-            // the fixed-width name carries the width; Magic emits no w for it
-            KitId::Sky130 => format!("XR{} {a} {b} SUB {devname} L={} m=1", i + 1, fmt_um(l)),
-            KitId::Sg13g2 => format!("XR{} {a} {b} SUB {devname} w={} l={} m=1", i + 1, kit.len(w), kit.len(l)),
-        });
+        // the one card writer (on sky130 it gives the fixed-width name that Magic extracts)
+        let _ = &devname;
+        cards.push(device_card(kit, &Device { name: format!("R{}", i + 1), kind: p.dev(), w_nm: w, l_nm: l, nf: 1, m: 1, nets: vec![a, b, "SUB".into()] }));
     }
     Ok((c, NetlistFragment { pins: vec!["A".into(), "B".into(), "SUB".into()], cards }))
 }

@@ -54,9 +54,9 @@ fn bad_parameters_name_the_field() {
 #[test]
 fn mos_netlist_carries_total_width_and_fingers() {
     let (_, n) = mos(KitId::Sky130.kit(), &MosParams::new(MosKind::Pmos, 1500, 500, 4)).unwrap();
-    assert_eq!(n.cards, vec!["XM1 D G S B sky130_fd_pr__pfet_01v8 W=6 L=0.5 nf=4 m=1".to_string()]);
+    assert_eq!(n.cards, vec!["XM1 D G S B sky130_fd_pr__pfet_01v8 W=6 L=0.5 nf=4".to_string()]);
     let (_, n) = mos(KitId::Sg13g2.kit(), &MosParams::new(MosKind::Nmos, 1500, 500, 4)).unwrap();
-    assert_eq!(n.cards, vec!["XM1 D G S B sg13_lv_nmos w=6u l=0.5u ng=4 m=1".to_string()]);
+    assert_eq!(n.cards, vec!["XM1 D G S B sg13_lv_nmos w=6u l=0.5u ng=4".to_string()]);
 }
 
 #[test]
@@ -67,11 +67,11 @@ fn resistor_by_squares_and_series_cards() {
     assert_eq!(p.seg_l_nm, 10000);
     let (_, n) = res(kit, &p).unwrap();
     assert_eq!(n.cards.len(), 4);
-    assert_eq!(n.cards[0], "XR1 A n1 SUB rppd w=1u l=10u m=1");
-    assert_eq!(n.cards[3], "XR4 n3 B SUB rppd w=1u l=10u m=1");
+    assert_eq!(n.cards[0], "XR1 A n1 SUB rppd w=1u l=10u");
+    assert_eq!(n.cards[3], "XR4 n3 B SUB rppd w=1u l=10u");
     let kit = KitId::Sky130.kit();
     let (_, n) = res(kit, &ResParams::new(ResKind::High, 350, 5000, 1)).unwrap();
-    assert_eq!(n.cards, vec!["XR1 A B SUB sky130_fd_pr__res_xhigh_po_0p35 L=5 m=1".to_string()]);
+    assert_eq!(n.cards, vec!["XR1 A B SUB sky130_fd_pr__res_xhigh_po_0p35 L=5".to_string()]);
     let e = res(kit, &ResParams::new(ResKind::High, 400, 5000, 1)).unwrap_err();
     assert_eq!(e.field, "w_nm");
 }
@@ -123,7 +123,7 @@ fn pair_patterns_are_balanced_and_centred() {
     let e = mos_pair(KitId::Sky130.kit(), &PairParams::new(MosKind::Nmos, 420, 1000, 2, PairPattern::Interdigitated)).unwrap_err();
     assert_eq!(e.field, "w_nm");
     let (_, n) = mos_pair(KitId::Sg13g2.kit(), &PairParams::new(MosKind::Pmos, 2000, 500, 2, PairPattern::Interdigitated)).unwrap();
-    assert_eq!(n.cards[0], "XMA DA GA S B sg13_lv_pmos w=8u l=0.5u ng=4 m=1");
+    assert_eq!(n.cards[0], "XMA DA GA S B sg13_lv_pmos w=8u l=0.5u ng=4");
 }
 
 /// A thick-oxide device: ThickGateOx (from the kit's table) encloses the active by TGO.a and the gates by TGO.c, the
