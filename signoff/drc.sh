@@ -27,6 +27,10 @@ case $kit in
 sky130)
     t0=$(date +%s.%N)
     rm -f "$run/magic_drc.txt"
+  # SIGNOFF_DRC_ONLY=klayout: a planted-fault check that one deck must catch; sign-off itself always runs both
+  if [ "${SIGNOFF_DRC_ONLY:-}" = klayout ]; then
+    echo "DRC $kit magic skipped (SIGNOFF_DRC_ONLY=klayout)"
+  else
     (cd "$run" && SIGNOFF_GDS=$gds SIGNOFF_CELL=$cell SIGNOFF_REPORT=$run/magic_drc.txt \
         magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" \
         "$here/sky130/drc_magic.tcl" >"$run/magic_drc.log" 2>&1 </dev/null)
@@ -44,6 +48,7 @@ sky130)
         grep -m3 "SIGNOFF-ERROR\|rror" "$run/magic_drc.log" >&2
         tally magic "$((mrc == 0 ? 99 : mrc))" ""
     fi
+  fi
     t1=$(date +%s.%N)
     kout=$(bash "$here/sky130/drc_klayout.sh" "$gds" "$cell" "$run"); krc=$?
     tally klayout "$krc" "$kout"

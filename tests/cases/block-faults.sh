@@ -16,7 +16,7 @@ one_kit() {
         read -r check _ < "$dir/fault.txt"
         case $check in
         lvs) bash "$here/signoff/lvs.sh" "$k" "$dir/cf_top_$n.gds" "cf_top_$n" "$dir/cf_top_$n.spice" "$run/$k/$n/fault_$f" > "$run/fault_${k}_${n}_$f.log" 2>&1 ;;
-        drc) bash "$here/signoff/drc.sh" "$k" "$dir/cf_top_$n.gds" "cf_top_$n" "$run/$k/$n/fault_$f" > "$run/fault_${k}_${n}_$f.log" 2>&1 ;;
+        drc) SIGNOFF_DRC_ONLY=klayout bash "$here/signoff/drc.sh" "$k" "$dir/cf_top_$n.gds" "cf_top_$n" "$run/$k/$n/fault_$f" > "$run/fault_${k}_${n}_$f.log" 2>&1 ;;
         esac
         got=$?
         case $got in

@@ -355,6 +355,7 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
     tick("rip-up rounds");
     let unrouted: Vec<String> = failed.iter().map(|(n, _, e)| format!("{}: {e}", name_of[n])).collect();
     route::fill_necks(&mut g);
+    let hazards = route::hazards(&g);
     let wires = route::emit(&g);
     let wire_copy = wires.clone();
 
@@ -449,6 +450,7 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
         }
     }
     opens.sort();
+    opens.extend(hazards.into_iter().map(|h| format!("spacing hazard: {h}")));
     topc.add(L::Boundary, area);
     let report = Report { w_nm: area.w(), h_nm: area.h(), devices, units: regions.iter().map(|r| r.units.len()).sum(), nets: net_ids.len(), vias, unrouted, opens };
     let mut cells: Vec<Cell> = unit_cells.into_values().collect();

@@ -407,7 +407,28 @@ fn astar(g: &Grid, net: i32, src: Term, tree: &HashSet<Term>, aim: usize, margin
             let pref = (l == 0) == horiz;
             steps[k] = Some(((l, m), if pref { 2 } else { 5 }));
         }
-        if !g.no_via[n] && !via_near(n) {
+        // nor a via of this very path within one node (its cuts are not on the grid until the path is committed)
+        let path_via_near = || {
+            let (ni, nj) = g.ij(n);
+            let mut cur = kc;
+            for _ in 0..6 {
+                let prev = from[cur];
+                if prev == u32::MAX {
+                    break;
+                }
+                let prev = prev as usize;
+                let (a, b) = (cur / 2, prev / 2);
+                if a == b {
+                    let (ai, aj) = (a % w + wi0, a / w + wj0);
+                    if ai.abs_diff(ni) <= 1 && aj.abs_diff(nj) <= 1 {
+                        return true;
+                    }
+                }
+                cur = prev;
+            }
+            false
+        };
+        if !g.no_via[n] && !via_near(n) && !path_via_near() {
             steps[4] = Some(((1 - l, n), VIA_COST * 2));
         }
         for ((ml, m), sc) in steps.into_iter().flatten() {
@@ -510,5 +531,42 @@ pub fn emit(g: &Grid) -> HashMap<i32, Vec<(L, Rect)>> {
         }
     }
     let _ = (BLOCKED, FREE);
+    out
+}
+
+/// Spacing hazards left on the grid (none should be): two cuts within one node, or two same-net pads touching only
+/// at a corner (a neck below the minimum width). Each is named by its position.
+pub fn hazards(g: &Grid) -> Vec<String> {
+    let mut out = vec![];
+    let at = |n: usize| {
+        let (x, y) = g.xy(n);
+        format!("({:.3}, {:.3}) um", x as f64 / 1e3, y as f64 / 1e3)
+    };
+    for j in 0..g.ny.saturating_sub(1) {
+        for i in 0..g.nx {
+            let n = g.idx(i, j);
+            let lo = i.saturating_sub(1);
+            let hi = (i + 1).min(g.nx - 1);
+            if g.via[n] >= 0 {
+                for a in lo..=hi {
+                    let m = g.idx(a, j + 1);
+                    if g.via[m] >= 0 || (a > i && g.via[g.idx(a, j)] >= 0) {
+                        out.push(format!("via cuts one node apart at {}", at(n)));
+                    }
+                }
+            }
+            if i + 1 < g.nx {
+                for l in 0..2 {
+                    let (p, q, r, s) = (n, g.idx(i + 1, j + 1), g.idx(i + 1, j), g.idx(i, j + 1));
+                    for (u, v, x, y) in [(p, q, r, s), (r, s, p, q)] {
+                        let net = g.metal[l][u];
+                        if net >= 0 && g.metal[l][v] == net && g.metal[l][x] != net && g.metal[l][y] != net {
+                            out.push(format!("corner-only contact on layer {l} at {}", at(u)));
+                        }
+                    }
+                }
+            }
+        }
+    }
     out
 }
