@@ -49,7 +49,7 @@ that time it draws about 3.5 mA, with a peak of 5.6-8.5 mA. Its steady current i
 | `spec/` | the specification table: row, unit, limit, the brief's figure, the paper's figure, the reason for any revision |
 | `crates/kits` | per-kit data: device models, corner libraries, corners; layout rule tables keyed by foundry rule IDs |
 | `crates/circuits` | one typed description per block (devices as kind, W, L, fingers, multiplier, nets) and the SPICE writer |
-| `crates/layout` | device generators, GDS (gds21) and LEF (lef21) writers |
+| `crates/layout` | device generators, the whole-block layout (`block/`: draw, place, route, check), GDS (gds21) and LEF (lef21) writers |
 | `crates/check` | holds bench results against the table, writes the datasheet and its plots |
 | `crates/cli` | `ciliafront netlist | sim | check` |
 | `benches/` | one ngspice control script per measurement, each with a short form for CI (`*@param NAME full short`) |
@@ -78,9 +78,21 @@ offset row in this topology: the AC-coupled signal side carries no DC current an
 the output-CM error (docs/hand-analysis.md sec. 6, P6; simulated: +-20 % on any one resistor moves the offset by
 < 0.1 mV on both kits).
 
+## The central block, laid out whole
+
+`make block-views` lays out rf_div on both kits from its one circuit description (`crates/layout/src/block/`:
+devices and matched pairs drawn by the device generators, placed in rows per subcircuit, pins stacked up to met3,
+routed on met3/met4 by a maze router) and writes `build/block/<kit>/rf_div/cf_top_rf_div.{gds,lef,spice}`; the LEF is
+read back by Magic and KLayout. `make drc` runs the full decks (SKY130 Magic drc(full) and KLayout sky130A_mr;
+SG13G2 run_drc.py with the maximal deck; density off), `make lvs` Magic extraction + netgen against the generator's
+netlist of the same top, `make pex` the C extraction, `make faults-layout` four faults planted in the whole block
+(narrow input pair, shorted outputs, opened gain switch, spacing cut) that LVS or DRC must catch. Figures, rules
+that needed care and pictures: `docs/reports/layout.md`.
+
 ## Make targets
 
-`views` (GDS + LEF into build/), `netlists`, `sim`, `check`, `faults`, `test`, `test-layout`, `test-signoff`.
+`views` (device sweep and block GDS + LEF into build/), `block-views`, `netlists`, `sim`, `check`, `faults`,
+`drc`, `lvs`, `pex`, `faults-layout`, `test`, `test-layout`, `test-signoff`.
 A parameter error names the file, the field and the reason, and no view is written.
 
 ## Packages
