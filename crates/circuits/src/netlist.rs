@@ -30,6 +30,9 @@ pub enum Match {
     Pair,
     Mirror,
     String,
+    /// The two halves of a differential path: the first half of `devices` is one side, the second half the other,
+    /// device by device; the layout draws the second as the mirror image of the first about the block's axis.
+    Halves,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -59,6 +62,12 @@ impl Subckt {
     /// Mark devices (by name) as a matched group.
     pub fn group(&mut self, kind: Match, devices: &[&str]) {
         self.groups.push(Group { kind, devices: devices.iter().map(|s| s.to_string()).collect() });
+    }
+    /// Mark the devices added in `a` and in `b` (index ranges) as the two mirrored halves of a differential path.
+    pub fn halves(&mut self, a: std::ops::Range<usize>, b: std::ops::Range<usize>) {
+        let mut devices: Vec<String> = self.devices[a].iter().map(|d| d.name.clone()).collect();
+        devices.extend(self.devices[b].iter().map(|d| d.name.clone()));
+        self.groups.push(Group { kind: Match::Halves, devices });
     }
     pub fn device(&self, name: &str) -> Option<&Device> {
         self.devices.iter().find(|d| d.name == name)

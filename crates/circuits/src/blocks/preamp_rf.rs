@@ -20,8 +20,11 @@ pub fn cf_preamp_rf(ctx: &Ctx) -> Subckt {
     // 1: one tapped R2 chain per side; 0: one R2 leg per gain
     let tapped = ctx.count("r2_tapped", 0, 1) == 1;
     // signal side: in -> R1 -> xa (inverting input of the outp half); reference side: vref -> R1 -> xb
+    let a0 = s.devices.len();
     gain_network(&mut s, ctx, "a", "in", "xa", "opi", &sel, tapped, "vdd", "vss");
+    let a1 = s.devices.len();
     gain_network(&mut s, ctx, "b", "vref", "xb", "oni", &sel, tapped, "vdd", "vss");
+    let b1 = s.devices.len();
     for (i, (g, gb)) in sel.iter().enumerate() {
         inverter(&mut s, ctx, "inv", &format!("I{i}"), g, gb, "vdd", "vss");
     }
@@ -85,7 +88,13 @@ pub fn cf_preamp_rf(ctx: &Ctx) -> Subckt {
     s.devices.push(ctx.dev("pre.inp", "MPCP", &["in", "enb", "vref", "vdd"]));
     // output series resistors: with the output MIM they form an anti-alias pole outside the loop
     let n = ctx.count("rout_units", 1, 100);
+    let o0 = s.devices.len();
     res_string(&mut s, ctx, "rout", "ROP", "opi", "outp", n, "vss");
+    let o1 = s.devices.len();
     res_string(&mut s, ctx, "rout", "RON", "oni", "outn", n, "vss");
+    let o2 = s.devices.len();
+    // the two sides of the differential path, gain network and output string, mirrored in the layout
+    s.halves(a0..a1, a1..b1);
+    s.halves(o0..o1, o1..o2);
     s
 }

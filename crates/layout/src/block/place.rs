@@ -54,3 +54,71 @@ pub fn rows(units: &[Unit], gap: i64, grid: i64) -> (Vec<Placed>, Rect) {
     }
     (out, bb.unwrap_or(Rect::new(0, 0, grid, grid)))
 }
+
+/// Placement of a subcircuit: where the description marks mirrored halves (`Match::Halves`), the first half's units
+/// are packed left of the block's axis and the second half's are their mirror images on the right (orientation MY),
+/// device by device, above the rows of the shared units; otherwise plain rows.
+pub fn plan(sc: &ciliafront_circuits::Subckt, units: &[Unit], gap: i64, grid: i64) -> (Vec<Placed>, Rect) {
+    use ciliafront_circuits::Match;
+    let mut side: std::collections::HashMap<&str, (bool, usize)> = std::collections::HashMap::new();
+    let mut k = 0;
+    for g in sc.groups.iter().filter(|g| g.kind == Match::Halves) {
+        let h = g.devices.len() / 2;
+        for (i, d) in g.devices.iter().enumerate() {
+            side.insert(d.as_str(), (i >= h, k + i % h.max(1)));
+        }
+        k += h;
+    }
+    let key = |u: &Unit| u.devices.first().and_then(|d| side.get(d.as_str()).copied());
+    let mut a: Vec<(usize, usize)> = vec![];
+    let mut b: Vec<(usize, usize)> = vec![];
+    let mut common: Vec<usize> = vec![];
+    for (i, u) in units.iter().enumerate() {
+        match key(u) {
+            Some((false, j)) => a.push((j, i)),
+            Some((true, j)) => b.push((j, i)),
+            None => common.push(i),
+        }
+    }
+    a.sort();
+    b.sort();
+    if a.is_empty() || a.len() != b.len() {
+        return rows(units, gap, grid);
+    }
+    let snap = |v: i64| v.div_euclid(grid) * grid;
+    let bb = |i: usize| units[i].cell.bbox().unwrap_or(Rect::new(0, 0, grid, grid));
+    // shared units first, in rows
+    let cu: Vec<Unit> = common.iter().map(|&i| units[i].clone()).collect();
+    let (cp, cbb) = if cu.is_empty() { (vec![], Rect::new(0, 0, grid, grid)) } else { rows(&cu, gap, grid) };
+    let mut out: Vec<Placed> = cp.into_iter().map(|p| Placed { unit: common[p.unit], ..p }).collect();
+    // each pair of mirrored units takes the footprint of both
+    let foot: Vec<Rect> = a.iter().zip(&b).map(|(&(_, ia), &(_, ib))| bb(ia).union(&bb(ib))).collect();
+    let area: i64 = foot.iter().map(|f| (f.w() + gap) * (f.h() + gap)).sum();
+    let widest = foot.iter().map(|f| f.w()).max().unwrap_or(0);
+    let target = (((area as f64).sqrt() * 0.8) as i64).max(widest).max(cbb.w() / 2);
+    let axis = snap(cbb.cx());
+    let y_base = cbb.y1 + gap;
+    let (mut x, mut y, mut row_h) = (0i64, 0i64, 0i64);
+    for (n, f) in foot.iter().enumerate() {
+        if x > 0 && x + f.w() > target {
+            y += row_h + gap;
+            x = 0;
+            row_h = 0;
+        }
+        // the A unit's footprint spans [axis - gap/2 - x - f.w(), axis - gap/2 - x]
+        let right = axis - snap(gap / 2) - x;
+        let ox = snap(right - f.x1);
+        let oy = snap(y_base + y - f.y0);
+        out.push(Placed { unit: a[n].1, x: ox, y: oy, orient: Orient::R0 });
+        out.push(Placed { unit: b[n].1, x: 2 * axis - ox, y: oy, orient: Orient::MY });
+        x += f.w() + gap;
+        row_h = row_h.max(f.h());
+    }
+    let mut bbox: Option<Rect> = None;
+    for p in &out {
+        let r = bb(p.unit);
+        let m = crate::cell::Instance { cell: String::new(), x: p.x, y: p.y, orient: p.orient }.map(&r);
+        bbox = Some(bbox.map_or(m, |q| q.union(&m)));
+    }
+    (out, bbox.unwrap_or(Rect::new(0, 0, grid, grid)))
+}
