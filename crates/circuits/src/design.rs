@@ -1,5 +1,7 @@
 //! Parameter sets (designs/*.toml): parsed into typed values and validated, every error naming file, field and reason.
 use crate::netlist::Device;
+use ciliafront_kits::limits as lim;
+use ciliafront_kits::rules::{for_kit, Role};
 use ciliafront_kits::{DevKind, Kit, KitId};
 use std::cell::RefCell;
 use std::collections::{BTreeMap, BTreeSet};
@@ -65,6 +67,20 @@ pub struct Design {
     pub kits: BTreeMap<&'static str, KitSection>,
 }
 
+/// Longest design name: it becomes a folder under --out and the top's SPICE subcircuit name.
+const NAME_MAX_LEN: usize = 64;
+/// The net every n-channel body, resistor body and substrate-PNP collector sits on (the p-substrate).
+pub const SUBSTRATE_NET: &str = "vss";
+
+/// A design name is a folder name and a SPICE name: letters, digits and `_` only (no path, no card break).
+pub fn check_name(file: &str, field: &str, name: &str) -> Result<(), DesignError> {
+    if name.is_empty() || name.len() > NAME_MAX_LEN || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+        let shown: String = name.escape_debug().take(80).collect();
+        return Err(err(file, field, format!("`{shown}` is not a name: 1..={NAME_MAX_LEN} characters of [A-Za-z0-9_]")));
+    }
+    Ok(())
+}
+
 fn err(file: &str, field: impl Into<String>, reason: impl Into<String>) -> DesignError {
     DesignError { file: file.into(), field: field.into(), reason: reason.into() }
 }
@@ -121,6 +137,7 @@ impl Design {
             t.get(k).and_then(|x| x.as_str()).map(String::from).ok_or_else(|| err(file, format!("{sec}.{k}"), "missing or not a string"))
         };
         let name = s(d, "design", "name")?;
+        check_name(file, "design.name", &name)?;
         let preamp = match s(d, "design", "preamp")?.as_str() {
             "rf" => Preamp::Rf,
             "cfia" => Preamp::Cfia,
@@ -133,8 +150,8 @@ impl Design {
         };
         let c = top.get("common").and_then(|x| x.as_table()).ok_or_else(|| err(file, "common", "missing [common] table"))?;
         let r1_ohm = num(c.get("r1_ohm")).ok_or_else(|| err(file, "common.r1_ohm", "missing or not a number"))?;
-        if !(r1_ohm > 0.0) {
-            return Err(err(file, "common.r1_ohm", format!("must be positive, got {r1_ohm}")));
+        if !(r1_ohm.is_finite() && r1_ohm > 0.0) {
+            return Err(err(file, "common.r1_ohm", format!("must be a finite positive resistance (Ohm), got {r1_ohm}")));
         }
         let gains: Vec<f64> = c
             .get("gains")
@@ -144,8 +161,18 @@ impl Design {
             .map(|g| num(Some(g)))
             .collect::<Option<_>>()
             .ok_or_else(|| err(file, "common.gains", "every gain must be a number"))?;
-        if gains.len() != 4 || gains.iter().any(|g| *g <= 1.0) {
-            return Err(err(file, "common.gains", "four gains, each above 1, one per select line g0..g3"));
+        if gains.len() != 4 {
+            return Err(err(file, "common.gains", format!("four gains, one per select line g0..g3; got {}", gains.len())));
+        }
+        // a gain of G needs at least G unit segments in its R2 string: above the longest string no layout exists
+        let gmax = lim::STRING_MAX_UNITS as f64;
+        for (i, g) in gains.iter().enumerate() {
+            if !(g.is_finite() && *g > 1.0 && *g <= gmax) {
+                return Err(err(file, format!("common.gains[{i}]"), format!("{g} is not a gain in (1, {gmax}] (R2 of at most {} unit segments)", lim::STRING_MAX_UNITS)));
+            }
+            if gains[..i].iter().any(|h| (h - g).abs() < 1e-9) {
+                return Err(err(file, format!("common.gains[{i}]"), format!("{g} appears twice: each select line needs its own gain")));
+            }
         }
         let mut kits = BTreeMap::new();
         for id in KitId::ALL {
@@ -167,6 +194,9 @@ impl Design {
                         let t = v.as_table().ok_or_else(|| err(file, format!("{id}.param"), "must be a table"))?;
                         for (p, x) in t {
                             let f = num(Some(x)).ok_or_else(|| err(file, format!("{id}.param.{p}"), "not a number"))?;
+                            if !f.is_finite() {
+                                return Err(err(file, format!("{id}.param.{p}"), format!("{f} is not a finite number")));
+                            }
                             ks.param.insert(p.clone(), f);
                         }
                     }
@@ -199,8 +229,11 @@ fn num(v: Option<&toml::Value>) -> Option<f64> {
     }
 }
 
-/// um (float, as a designer writes it) to nm, on the kit grid or an error.
-fn um_to_nm(file: &str, field: &str, kit: &Kit, um: f64) -> Result<i64, DesignError> {
+/// um (float, as a designer writes it) to nm, on the kit grid and at most `max_nm`, or an error.
+fn um_to_nm(file: &str, field: &str, kit: &Kit, um: f64, max_nm: i64) -> Result<i64, DesignError> {
+    if !(um.is_finite() && um > 0.0 && um * 1000.0 <= max_nm as f64) {
+        return Err(err(file, field, format!("{um} um is outside (0, {}] um, the most the layout generator draws", max_nm as f64 / 1000.0)));
+    }
     let nm = (um * 1000.0).round() as i64;
     if (um * 1000.0 - nm as f64).abs() > 1e-6 || nm % kit.grid_nm != 0 {
         return Err(err(file, field, format!("{um} um is not on the {} nm grid of {}", kit.grid_nm, kit.id)));
@@ -218,32 +251,84 @@ fn dev_size(file: &str, kit: &Kit, field: &str, v: &toml::Value) -> Result<DevSi
     let ks = t.get("kind").and_then(|x| x.as_str()).ok_or_else(|| err(file, format!("{field}.kind"), "missing"))?;
     let kind = DevKind::parse(ks).ok_or_else(|| err(file, format!("{field}.kind"), format!("`{ks}` is not a device kind")))?;
     let model = kit.model(kind).ok_or_else(|| err(file, format!("{field}.kind"), format!("{} has no `{ks}` device", kit.id)))?;
-    let int = |k: &str| -> Result<u32, DesignError> {
+    // the generator's limits for this kind of device (crates/kits/src/limits.rs, read by crates/layout too)
+    let (max_nf, max_m, max_w, max_l) = match kind {
+        // nf x m fingers in all: the generator draws cells of MOS_MAX_FINGERS, at most MOS_MAX_MULT of them
+        k if k.is_mos() => (lim::MOS_MAX_FINGERS * lim::MOS_MAX_MULT, lim::MOS_MAX_FINGERS * lim::MOS_MAX_MULT, lim::MOS_MAX_W_NM, lim::MOS_MAX_L_NM),
+        DevKind::ResPrec | DevKind::ResHigh => (1, lim::RES_MAX_MULT, lim::RES_MAX_W_NM, lim::res_max_l_nm()),
+        DevKind::Mim => (1, lim::MIM_MAX_UNITS, i64::MAX, i64::MAX),
+        DevKind::Pnp => (1, lim::PNP_MAX_MULT, 0, 0),
+        _ => (1, 1, 0, 0),
+    };
+    let int = |k: &str, max: u32| -> Result<u32, DesignError> {
         match t.get(k) {
             None => Ok(1),
-            Some(toml::Value::Integer(i)) if *i >= 1 && *i <= 10_000 => Ok(*i as u32),
-            Some(x) => Err(err(file, format!("{field}.{k}"), format!("must be an integer 1..10000, got {x}"))),
+            Some(toml::Value::Integer(i)) if *i >= 1 && *i <= max as i64 => Ok(*i as u32),
+            Some(x) => Err(err(file, format!("{field}.{k}"), format!("must be an integer 1..={max} for a {}, got {x}", kind.name()))),
         }
     };
-    let (nf, m) = (int("nf")?, int("m")?);
+    if t.contains_key("nf") && !kind.is_mos() {
+        return Err(err(file, format!("{field}.nf"), "fingers apply to MOS only; use m"));
+    }
+    let (nf, m) = (int("nf", max_nf)?, int("m", max_m)?);
+    if kind.is_mos() && nf as u64 * m as u64 > (lim::MOS_MAX_FINGERS * lim::MOS_MAX_MULT) as u64 {
+        return Err(err(file, format!("{field}.nf"), format!("nf x m = {} fingers, above the {} the generator draws ({} cells of {})", nf as u64 * m as u64, lim::MOS_MAX_FINGERS * lim::MOS_MAX_MULT, lim::MOS_MAX_MULT, lim::MOS_MAX_FINGERS)));
+    }
     let (w_nm, l_nm) = if kind == DevKind::Pnp {
+        if let Some(k) = ["w", "l"].iter().find(|k| t.contains_key(**k)) {
+            return Err(err(file, format!("{field}.{k}"), "the kit's PNP has a fixed emitter; give only m"));
+        }
         (0, 0)
     } else {
         let w = num(t.get("w")).ok_or_else(|| err(file, format!("{field}.w"), "missing or not a number (um)"))?;
         let l = num(t.get("l")).ok_or_else(|| err(file, format!("{field}.l"), "missing or not a number (um)"))?;
-        let (w_nm, l_nm) = (um_to_nm(file, &format!("{field}.w"), kit, w)?, um_to_nm(file, &format!("{field}.l"), kit, l)?);
+        let (w_nm, l_nm) = (um_to_nm(file, &format!("{field}.w"), kit, w, max_w)?, um_to_nm(file, &format!("{field}.l"), kit, l, max_l)?);
         if w_nm < model.min_w_nm {
             return Err(err(file, format!("{field}.w"), format!("{w} um is below the {} minimum {} um", model.subckt, model.min_w_nm as f64 / 1000.0)));
         }
         if l_nm < model.min_l_nm {
             return Err(err(file, format!("{field}.l"), format!("{l} um is below the {} minimum {} um", model.subckt, model.min_l_nm as f64 / 1000.0)));
         }
+        if kind == DevKind::Mim {
+            mim_unit(file, field, kit, w_nm, l_nm)?;
+        }
         (w_nm, l_nm)
     };
-    if nf > 1 && !kind.is_mos() {
-        return Err(err(file, format!("{field}.nf"), "fingers apply to MOS only; use m"));
-    }
     Ok(DevSize { kind, w_nm, l_nm, nf, m })
+}
+
+/// A MIM's w x l is one unit of its array: within the kit's largest unit side and area (rule table).
+fn mim_unit(file: &str, field: &str, kit: &Kit, w_nm: i64, l_nm: i64) -> Result<(), DesignError> {
+    let k = for_kit(kit.id);
+    let rule = |r: Role| k.r(r).map_err(|e| err(file, field, e.to_string()));
+    if k.has(Role::MimMaxSide) && w_nm.max(l_nm) > rule(Role::MimMaxSide)? {
+        let id = k.role_id(Role::MimMaxSide).unwrap_or("-");
+        return Err(err(file, format!("{field}.w"), format!("MIM unit side {} um is above the {} um of {id}; use m units", w_nm.max(l_nm) as f64 / 1e3, rule(Role::MimMaxSide)? as f64 / 1e3)));
+    }
+    if k.has(Role::MimMaxArea) && (w_nm as i128) * (l_nm as i128) > rule(Role::MimMaxArea)? as i128 {
+        let id = k.role_id(Role::MimMaxArea).unwrap_or("-");
+        return Err(err(file, format!("{field}.w"), format!("MIM unit area {} um^2 is above the {} um^2 of {id}; use m units", (w_nm as f64 / 1e3) * (l_nm as f64 / 1e3), rule(Role::MimMaxArea)? as f64 / 1e6)));
+    }
+    Ok(())
+}
+
+/// Polarity of a device at its place: an n-channel body, a resistor body and a substrate PNP's collector are the
+/// p-substrate (`vss`); a p-channel body is an n-well, never the substrate. None when the kind fits.
+fn polarity(kind: DevKind, nets: &[&str]) -> Option<String> {
+    let sub = |n: &str| n == SUBSTRATE_NET;
+    if kind.is_mos() {
+        let body = nets[3];
+        return match (kind.is_pmos(), sub(body)) {
+            (true, true) => Some(format!("a p-channel device needs an n-well body, this place has its body on the substrate `{body}` (an n-channel place)")),
+            (false, false) => Some(format!("an n-channel device's body is the substrate, this place has its body on `{body}` (a p-channel place)")),
+            _ => None,
+        };
+    }
+    match kind {
+        DevKind::ResPrec | DevKind::ResHigh if !sub(nets[2]) => Some(format!("a resistor's body is the substrate, this place has `{}` there (not a resistor place)", nets[2])),
+        DevKind::Pnp if !sub(nets[0]) => Some(format!("a substrate PNP's collector is the substrate, this place has `{}` there (not a PNP place)", nets[0])),
+        _ => None,
+    }
 }
 
 /// Per-kit view of a design for the block builders.
@@ -275,6 +360,8 @@ impl Ctx<'_> {
                 self.field("dev", role),
                 format!("kind {} does not fit this place in the circuit ({} terminals wanted)", d.kind.name(), nets.len()),
             ));
+        } else if let Some(why) = polarity(d.kind, nets) {
+            self.errors.borrow_mut().push(err(&self.design.file, self.field("dev", role), format!("kind {} does not fit this place in the circuit: {why}", d.kind.name())));
         }
         Device { name: name.into(), kind: d.kind, w_nm: d.w_nm, l_nm: d.l_nm, nf: d.nf, m: d.m, nets: nets.iter().map(|s| s.to_string()).collect() }
     }

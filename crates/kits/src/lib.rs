@@ -1,5 +1,6 @@
 //! ciliafront kits: per-kit data (device models, corner libraries, corners), one module per kit.
 //! Everything kit-specific that the netlist and bench paths need lives here and nowhere else.
+pub mod limits;
 pub mod rules;
 pub mod sg13g2;
 pub mod sky130;
@@ -92,6 +93,10 @@ impl DevKind {
     }
     pub fn is_mos(self) -> bool {
         matches!(self, DevKind::Nmos | DevKind::NmosLvt | DevKind::Pmos | DevKind::PmosLvt | DevKind::NmosHv | DevKind::PmosHv)
+    }
+    /// A p-channel MOS (its body is an n-well; an n-channel MOS's body is the p-substrate).
+    pub fn is_pmos(self) -> bool {
+        matches!(self, DevKind::Pmos | DevKind::PmosLvt | DevKind::PmosHv)
     }
     /// Number of terminals the kit-neutral description gives (MOS d g s b, resistor a b body, cap top bottom, pnp c b e).
     pub fn terminals(self) -> usize {

@@ -10,6 +10,7 @@ use crate::LayoutError;
 use ciliafront_kits::rules::{for_kit, LayerKey as L, Role as R};
 use ciliafront_circuits::netlist::device_card;
 use ciliafront_circuits::Device;
+use ciliafront_kits::limits as lim;
 use ciliafront_kits::{DevKind, Kit, KitId};
 
 const FILE: &str = "crates/layout/src/mim.rs";
@@ -55,8 +56,8 @@ pub fn mim(kit: &Kit, p: &MimParams) -> Result<(Cell, NetlistFragment), LayoutEr
     if k.has(R::MimMaxArea) && p.w_nm * p.l_nm > k.r(R::MimMaxArea)? {
         return Err(err("w_nm", format!("unit area {} nm^2 above {} ({})", p.w_nm * p.l_nm, k.r(R::MimMaxArea)?, k.role_id(R::MimMaxArea)?)));
     }
-    if p.rows == 0 || p.cols == 0 || p.rows * p.cols > 400 {
-        return Err(err("rows", format!("{}x{} array is outside 1..=400 units", p.rows, p.cols)));
+    if p.rows == 0 || p.cols == 0 || p.rows.saturating_mul(p.cols) > lim::MIM_MAX_UNITS {
+        return Err(err("rows", format!("{}x{} array is outside 1..={} units", p.rows, p.cols, lim::MIM_MAX_UNITS)));
     }
     let name = p.cell_name();
     let mut c = Cell::new(name.clone());

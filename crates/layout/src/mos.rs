@@ -11,6 +11,7 @@ use crate::LayoutError;
 use ciliafront_kits::rules::{for_kit, KitRules, LayerKey as L, Role as R};
 use ciliafront_circuits::netlist::device_card;
 use ciliafront_circuits::Device;
+use ciliafront_kits::limits as lim;
 use ciliafront_kits::{DevKind, Kit, KitId};
 
 const FILE: &str = "crates/layout/src/mos.rs";
@@ -109,11 +110,11 @@ pub fn mos(kit: &Kit, p: &MosParams) -> Result<(Cell, NetlistFragment), LayoutEr
     let model = kit
         .model(p.kind.dev())
         .ok_or_else(|| err("kind", format!("kit {} has no {:?} device", kit.id.name(), p.kind)))?;
-    if p.fingers == 0 || p.fingers > 200 {
-        return Err(err("fingers", format!("{} is outside 1..=200", p.fingers)));
+    if p.fingers == 0 || p.fingers > lim::MOS_MAX_FINGERS {
+        return Err(err("fingers", format!("{} is outside 1..={}", p.fingers, lim::MOS_MAX_FINGERS)));
     }
-    if p.mult == 0 || p.mult > 50 {
-        return Err(err("mult", format!("{} is outside 1..=50", p.mult)));
+    if p.mult == 0 || p.mult > lim::MOS_MAX_MULT {
+        return Err(err("mult", format!("{} is outside 1..={}", p.mult, lim::MOS_MAX_MULT)));
     }
     for (f, v) in [("w_nm", p.w_nm), ("l_nm", p.l_nm)] {
         if !k.on_grid(v) {
@@ -135,8 +136,8 @@ pub fn mos(kit: &Kit, p: &MosParams) -> Result<(Cell, NetlistFragment), LayoutEr
     if p.w_nm < wmin {
         return Err(err("w_nm", format!("{} nm is below the minimum width {} nm", p.w_nm, wmin)));
     }
-    if p.w_nm > 100_000 || p.l_nm > 200_000 {
-        return Err(err("w_nm", "finger width above 100 um or length above 200 um is not supported"));
+    if p.w_nm > lim::MOS_MAX_W_NM || p.l_nm > lim::MOS_MAX_L_NM {
+        return Err(err("w_nm", format!("finger width above {} nm or length above {} nm is not supported", lim::MOS_MAX_W_NM, lim::MOS_MAX_L_NM)));
     }
     let nf = (p.fingers * p.mult) as i64;
     let l = p.l_nm;

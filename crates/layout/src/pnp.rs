@@ -8,6 +8,7 @@ use crate::netlist::NetlistFragment;
 use crate::util::{cont_to_m1, tap_ring, via1_in};
 use crate::LayoutError;
 use ciliafront_kits::rules::{for_kit, LayerKey as L, Role as R};
+use ciliafront_kits::limits as lim;
 use ciliafront_kits::{Kit, KitId};
 
 const FILE: &str = "crates/layout/src/pnp.rs";
@@ -40,8 +41,8 @@ fn err(field: &str, reason: impl Into<String>) -> LayoutError {
 
 /// Generate a PNP (or `count` in parallel) with pins C, B, E.
 pub fn pnp(kit: &Kit, p: &PnpParams) -> Result<(Cell, NetlistFragment), LayoutError> {
-    if p.count == 0 || p.count > 64 {
-        return Err(err("count", format!("{} is outside 1..=64", p.count)));
+    if p.count == 0 || p.count > lim::PNP_MAX_MULT {
+        return Err(err("count", format!("{} is outside 1..={}", p.count, lim::PNP_MAX_MULT)));
     }
     let (unit, frag) = pnp_unit(kit, p)?;
     if p.count == 1 {

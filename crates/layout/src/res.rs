@@ -10,6 +10,7 @@ use crate::LayoutError;
 use ciliafront_kits::rules::{for_kit, KitRules, LayerKey as L, Role as R};
 use ciliafront_circuits::netlist::device_card;
 use ciliafront_circuits::Device;
+use ciliafront_kits::limits as lim;
 use ciliafront_kits::{DevKind, Kit, KitId};
 
 const FILE: &str = "crates/layout/src/res.rs";
@@ -83,8 +84,8 @@ struct Seg {
 pub fn res(kit: &Kit, p: &ResParams) -> Result<(Cell, NetlistFragment), LayoutError> {
     let k = for_kit(kit.id);
     let model = kit.model(p.dev()).ok_or_else(|| err("kind", format!("kit {} has no {:?} resistor", kit.id.name(), p.kind)))?;
-    if p.segments == 0 || p.segments > 200 {
-        return Err(err("segments", format!("{} is outside 1..=200", p.segments)));
+    if p.segments == 0 || p.segments > lim::RES_MAX_SEGMENTS {
+        return Err(err("segments", format!("{} is outside 1..={}", p.segments, lim::RES_MAX_SEGMENTS)));
     }
     for (f, v) in [("w_nm", p.w_nm), ("seg_l_nm", p.seg_l_nm)] {
         if !k.on_grid(v) {
@@ -94,8 +95,8 @@ pub fn res(kit: &Kit, p: &ResParams) -> Result<(Cell, NetlistFragment), LayoutEr
     if p.w_nm < model.min_w_nm || p.seg_l_nm < model.min_l_nm {
         return Err(err("w_nm", format!("{}x{} nm is below the minimum {}x{} nm", p.w_nm, p.seg_l_nm, model.min_w_nm, model.min_l_nm)));
     }
-    if p.seg_l_nm > 1_000_000 || p.w_nm > 20_000 {
-        return Err(err("seg_l_nm", "segment longer than 1 mm or wider than 20 um is not supported"));
+    if p.seg_l_nm > lim::RES_MAX_SEG_L_NM || p.w_nm > lim::RES_MAX_W_NM {
+        return Err(err("seg_l_nm", format!("segment longer than {} nm or wider than {} nm is not supported", lim::RES_MAX_SEG_L_NM, lim::RES_MAX_W_NM)));
     }
     let name = p.cell_name();
     let mut c = Cell::new(name.clone());

@@ -22,7 +22,14 @@ pub fn gain_units(ctx: &Ctx, r1_units: u32, gains: &[f64], tapped: bool) -> Vec<
     for (i, g) in gains.iter().enumerate() {
         let step = if tapped { g - prev } else { *g };
         let u = step * r1_units as f64;
-        if (u - u.round()).abs() > 1e-6 || u < 1.0 {
+        if !(1.0..=ciliafront_kits::limits::STRING_MAX_UNITS as f64).contains(&u) {
+            // no string is built longer than the generator draws (a huge gain would ask for billions of units)
+            ctx.fail("param.r1_units", format!("gain {g}: R2 = {u:.3} units of R1/{r1_units}, outside 1..={} units", ciliafront_kits::limits::STRING_MAX_UNITS));
+            out.push(1);
+            prev = *g;
+            continue;
+        }
+        if (u - u.round()).abs() > 1e-6 {
             ctx.fail("param.r1_units", format!("gain {g}: R2 = {u:.3} units of R1/{r1_units}; pick r1_units so every R2 is whole units"));
         }
         out.push(u.round().max(1.0) as u32);
