@@ -1,16 +1,16 @@
 //! The specification table (spec/*.toml) as typed rows.
 use crate::results::Record;
 use crate::Verdict;
-use serde::Deserialize;
+use serde::{Deserialize, Serialize};
 
-#[derive(Clone, Debug, Deserialize)]
+#[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
 #[serde(untagged)]
 pub enum GainSel {
     One(f64),
     Word(String),
 }
 
-#[derive(Clone, Debug, Deserialize)]
+#[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Row {
     pub id: String,
@@ -72,6 +72,55 @@ impl Spec {
     pub fn row(&self, id: &str) -> Option<&Row> {
         self.rows.iter().find(|r| r.id == id)
     }
+}
+
+/// One row of the lock file (tests/cases/spec-limits.lock): the whole row, every field, as one line of JSON.
+pub fn lock_line(row: &Row) -> String {
+    serde_json::to_string(row).expect("a row serialises")
+}
+
+/// Hold the table to its lock: every locked row present and unchanged in every field (limits, bench, key, gain,
+/// source, scope), and every row of the table locked. Returns one problem per line, empty when they agree.
+pub fn check_lock(spec: &Spec, lock_path: &str, lock: &str) -> Vec<String> {
+    let mut problems = vec![];
+    let mut seen = vec![];
+    for (i, line) in lock.lines().enumerate() {
+        let t = line.trim();
+        if t.is_empty() || t.starts_with('#') {
+            continue;
+        }
+        let at = format!("{lock_path}:{}", i + 1);
+        let locked: serde_json::Value = match serde_json::from_str(t) {
+            Ok(v) => v,
+            Err(e) => {
+                problems.push(format!("{at}: not a locked row: {e}"));
+                continue;
+            }
+        };
+        let Some(id) = locked.get("id").and_then(|x| x.as_str()) else {
+            problems.push(format!("{at}: a locked row without `id`"));
+            continue;
+        };
+        seen.push(id.to_string());
+        let Some(row) = spec.row(id) else {
+            problems.push(format!("row `{id}` ({at}) is gone from the table: no row of the brief is removed"));
+            continue;
+        };
+        let now = serde_json::to_value(row).expect("a row serialises");
+        let (Some(a), Some(b)) = (locked.as_object(), now.as_object()) else { continue };
+        for k in a.keys().chain(b.keys().filter(|k| !a.contains_key(*k))) {
+            let (was, is) = (a.get(k).unwrap_or(&serde_json::Value::Null), b.get(k).unwrap_or(&serde_json::Value::Null));
+            if was != is {
+                problems.push(format!("row `{id}`: field `{k}` is {is}, the lock ({at}) has {was}: a row changes only with its written reason and the lock"));
+            }
+        }
+    }
+    for r in &spec.rows {
+        if !seen.contains(&r.id) {
+            problems.push(format!("row `{}` is not in {lock_path}: a new row is added to the lock with it: {}", r.id, lock_line(r)));
+        }
+    }
+    problems
 }
 
 impl Row {

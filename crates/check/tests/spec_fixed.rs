@@ -34,17 +34,51 @@ fn every_revised_limit_has_its_reason_and_the_brief_figure_beside_it() {
     }
 }
 
+fn lock() -> String {
+    std::fs::read_to_string(root().join("tests/cases/spec-limits.lock")).expect("lock file")
+}
+
+fn problems(s: &Spec) -> Vec<String> {
+    ciliafront_check::spec::check_lock(s, "tests/cases/spec-limits.lock", &lock())
+}
+
 #[test]
-fn limits_match_the_lock() {
-    let lock = std::fs::read_to_string(root().join("tests/cases/spec-limits.lock")).expect("lock file");
-    let s = spec();
-    let mut n = 0;
-    for line in lock.lines().filter(|l| !l.starts_with('#') && !l.trim().is_empty()) {
-        let f: Vec<&str> = line.split(',').collect();
-        let row = s.row(f[0]).unwrap_or_else(|| panic!("row `{}` in the lock is gone from the table", f[0]));
-        let p = |x: &str| if x == "-" { None } else { Some(x.parse::<f64>().unwrap()) };
-        assert_eq!((row.min, row.max), (p(f[1]), p(f[2])), "row `{}`: limit differs from the lock (milestone 1 fixed it)", f[0]);
-        n += 1;
+fn whole_rows_match_the_lock() {
+    let p = problems(&spec());
+    assert!(p.is_empty(), "spec/preamp.toml differs from its lock:\n{}", p.join("\n"));
+}
+
+/// Every way of changing what a row holds is caught: its limits, and its scope (dropping it from a design, moving it
+/// to another gain, bench, key or source), and removing it.
+#[test]
+fn a_changed_row_fails_the_lock() {
+    use ciliafront_check::spec::GainSel;
+    type Edit = fn(&mut Spec);
+    let edits: [(&str, Edit); 9] = [
+        ("loosened max", |s| s.rows.iter_mut().find(|r| r.id == "thd").unwrap().max = Some(0.2)),
+        ("narrowed min", |s| s.rows.iter_mut().find(|r| r.id == "psrr_1k").unwrap().min = Some(60.0)),
+        ("scope: only the bandgap design", |s| s.rows.iter_mut().find(|r| r.id == "noise_7p2").unwrap().only_for = vec!["bgr".into()]),
+        ("scope: only at nominal supply", |s| s.rows.iter_mut().find(|r| r.id == "offset").unwrap().only_nominal_supply_for = vec!["div".into()]),
+        ("scope: one gain instead of all", |s| s.rows.iter_mut().find(|r| r.id == "flatness").unwrap().gain = Some(GainSel::One(3.6))),
+        ("another gain", |s| s.rows.iter_mut().find(|r| r.id == "thd").unwrap().gain = Some(GainSel::One(3.6))),
+        ("another bench", |s| s.rows.iter_mut().find(|r| r.id == "idd").unwrap().bench = "psrr".into()),
+        ("another key", |s| s.rows.iter_mut().find(|r| r.id == "offset").unwrap().key = "vod_mean_mv".into()),
+        ("removed", |s| s.rows.retain(|r| r.id != "startup")),
+    ];
+    for (what, edit) in edits {
+        let mut s = spec();
+        edit(&mut s);
+        let p = problems(&s);
+        assert!(!p.is_empty(), "{what}: the lock did not see it");
     }
-    assert_eq!(n, s.rows.len(), "every row of the table must be in the lock");
+    // a source resistance moved
+    let mut s = spec();
+    s.rows.iter_mut().find(|r| r.id == "gain_7p2_rs5k").unwrap().rsrc = 0.0;
+    assert!(problems(&s).iter().any(|p| p.contains("gain_7p2_rs5k") && p.contains("rsrc")));
+    // a row added without its lock line: the message gives the line to add
+    let mut s = spec();
+    let mut r = s.rows[0].clone();
+    r.id = "new_row".into();
+    s.rows.push(r);
+    assert!(problems(&s).iter().any(|p| p.contains("new_row") && p.contains("{\"id\":\"new_row\"")));
 }

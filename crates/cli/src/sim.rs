@@ -448,14 +448,18 @@ pub fn check(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
     let rp = results_path(a, kit, d);
     let text = std::fs::read_to_string(&rp).map_err(|e| format!("{}: {e} (run `ciliafront sim` first)", rp.display()))?;
     let recs: Vec<Record> = serde_json::from_str(&text).map_err(|e| format!("{}: {e}", rp.display()))?;
-    // Corners held: those that were run, and always typical and the two extremes (missing ones fail as not measured).
-    let corners: Vec<(String, f64, f64)> = kit
+    // Corners held: those that were run, and always typical, the two extremes and the mismatch Monte Carlo (a
+    // missing one fails as not measured instead of vanishing from the table).
+    let mut corners: Vec<(String, f64, f64)> = kit
         .kit()
         .corners
         .iter()
         .filter(|c| ["typ", "slow", "fast"].contains(&c.name) || recs.iter().any(|r| r.corner == c.name))
         .map(|c| (c.name.to_string(), c.vdd, c.temp_c))
         .collect();
+    if let Some(c) = kit.kit().corner(kit.kit().mc_corner) {
+        corners.push((format!("{}+mc", c.name), c.vdd, c.temp_c));
+    }
     let reference = reference_name(d);
     let vs = evaluate(&spec, &recs, reference, &corners);
     let title = format!("{kit} {} ({})", d.name, a.tag.clone().unwrap_or_else(|| "design".into()));
@@ -464,7 +468,7 @@ pub fn check(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
     write_atomic(&base.join("verdicts.json"), &serde_json::to_string_pretty(&vs).unwrap())?;
     let pass = vs.iter().all(|v| v.pass);
     if let Some(kf) = &a.known_fails {
-        return known_fails(kf, kit, d, &vs);
+        return known_fails(kf, &spec, kit, d, &vs);
     }
     if let Some(row) = &a.expect_fail {
         // A planted fault is caught only when its row was measured and failed; "not measured" catches nothing.
@@ -524,43 +528,16 @@ fn plots(base: &Path, img: &Path, kit: KitId, d: &Design) -> Result<String, Stri
     Ok(md)
 }
 
-/// Compare the failing rows with the list of known failures (`kit design row corner  # reason` per line): every
-/// failure must be listed and every listed failure must still fail, so the list can neither hide a new failure
-/// nor outlive a fix.
-fn known_fails(path: &Path, kit: KitId, d: &Design, vs: &[ciliafront_check::Verdict]) -> Result<bool, String> {
+/// Hold the failing rows against the list of known failures (ciliafront_check::known_fails): every failure listed
+/// with its measured value, none worse than its tolerance or unmeasured, no listed row passing or left unheld.
+fn known_fails(path: &Path, spec: &Spec, kit: KitId, d: &Design, vs: &[ciliafront_check::Verdict]) -> Result<bool, String> {
     let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
-    let mut listed = vec![];
-    for (i, line) in text.lines().enumerate() {
-        let body = line.split('#').next().unwrap().trim();
-        if body.is_empty() {
-            continue;
-        }
-        let f: Vec<&str> = body.split_whitespace().collect();
-        if f.len() != 4 || !line.contains('#') {
-            return Err(format!("{}:{}: want `kit design row corner  # reason`", path.display(), i + 1));
-        }
-        if f[0] == kit.name() && f[1] == d.name {
-            listed.push((f[2].to_string(), f[3].to_string()));
-        }
+    let kf = ciliafront_check::known_fails::parse(&path.display().to_string(), &text)?;
+    let o = ciliafront_check::known_fails::hold(&kf, spec, kit.name(), &d.name, vs);
+    for l in &o.lines {
+        println!("{l}");
     }
-    let mut ok = true;
-    for v in vs.iter().filter(|v| !v.pass) {
-        if listed.iter().any(|(r, c)| *r == v.row && *c == v.corner) {
-            println!("KNOWN FAIL {kit} {} {} {}: {} {}", d.name, v.row, v.corner, datasheet::fmt_val(v.value), v.unit);
-        } else {
-            println!("NEW FAIL {kit} {} {} {}: {} {} against {}", d.name, v.row, v.corner, datasheet::fmt_val(v.value), v.unit, v.limit);
-            ok = false;
-        }
-    }
-    for (r, c) in &listed {
-        if let Some(v) = vs.iter().find(|v| &v.row == r && &v.corner == c) {
-            if v.pass {
-                println!("NOW PASSES {kit} {} {r} {c}: remove it from {}", d.name, path.display());
-                ok = false;
-            }
-        }
-    }
-    Ok(ok)
+    Ok(o.ok)
 }
 
 #[cfg(test)]
