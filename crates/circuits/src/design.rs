@@ -17,7 +17,9 @@ pub struct DesignError {
 
 impl fmt::Display for DesignError {
     fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
-        write!(f, "{}: field `{}`: {}", self.file, self.field, self.reason)
+        // a hostile key or value may carry line breaks: printed escaped, the error stays one line
+        let clean = |s: &str| s.chars().map(|c| if c.is_control() { c.escape_default().to_string() } else { c.to_string() }).collect::<String>();
+        write!(f, "{}: field `{}`: {}", clean(&self.file), clean(&self.field), clean(&self.reason))
     }
 }
 impl std::error::Error for DesignError {}
@@ -168,7 +170,8 @@ impl Design {
         let gmax = lim::STRING_MAX_UNITS as f64;
         for (i, g) in gains.iter().enumerate() {
             if !(g.is_finite() && *g > 1.0 && *g <= gmax) {
-                return Err(err(file, format!("common.gains[{i}]"), format!("{g} is not a gain in (1, {gmax}] (R2 of at most {} unit segments)", lim::STRING_MAX_UNITS)));
+                let shown = if g.abs() > 1e6 { format!("{g:e}") } else { format!("{g}") };
+                return Err(err(file, format!("common.gains[{i}]"), format!("{shown} is not a gain in (1, {gmax}] (R2 of at most {} unit segments)", lim::STRING_MAX_UNITS)));
             }
             if gains[..i].iter().any(|h| (h - g).abs() < 1e-9) {
                 return Err(err(file, format!("common.gains[{i}]"), format!("{g} appears twice: each select line needs its own gain")));
@@ -232,7 +235,8 @@ fn num(v: Option<&toml::Value>) -> Option<f64> {
 /// um (float, as a designer writes it) to nm, on the kit grid and at most `max_nm`, or an error.
 fn um_to_nm(file: &str, field: &str, kit: &Kit, um: f64, max_nm: i64) -> Result<i64, DesignError> {
     if !(um.is_finite() && um > 0.0 && um * 1000.0 <= max_nm as f64) {
-        return Err(err(file, field, format!("{um} um is outside (0, {}] um, the most the layout generator draws", max_nm as f64 / 1000.0)));
+        let shown = if um.abs() > 1e6 { format!("{um:e}") } else { format!("{um}") };
+        return Err(err(file, field, format!("{shown} um is outside (0, {}] um, the most the layout generator draws", max_nm as f64 / 1000.0)));
     }
     let nm = (um * 1000.0).round() as i64;
     if (um * 1000.0 - nm as f64).abs() > 1e-6 || nm % kit.grid_nm != 0 {

@@ -29,6 +29,9 @@ pub struct Args {
     pub known_fails: Option<PathBuf>,
 }
 
+/// Most ngspice runs at once: each holds a netlist and its models in memory (a few hundred MB on SG13G2).
+const MAX_JOBS: usize = 64;
+
 fn usage() -> String {
     "usage: ciliafront <netlist|sim|check> --kit sky130|sg13g2|all --design FILE [--overlay FILE]... --out DIR \
      [--corner NAME|all] [--bench NAME|all] [--short] [--jobs N] [--spec FILE] [--datasheet FILE] [--tag NAME] [--expect-fail ROW] [--known-fails FILE]"
@@ -67,10 +70,18 @@ fn parse_args() -> Result<Args, String> {
             "--corner" => a.corner = val()?,
             "--bench" => a.bench = val()?,
             "--short" => a.short = true,
-            "--jobs" => a.jobs = val()?.parse().map_err(|_| "--jobs: not a number".to_string())?,
+            "--jobs" => {
+                let v = val()?;
+                a.jobs = v.parse().ok().filter(|n| (1..=MAX_JOBS).contains(n)).ok_or_else(|| format!("--jobs: `{v}` is not a count in 1..={MAX_JOBS}"))?;
+            }
             "--datasheet" => a.datasheet = Some(val()?.into()),
             "--spec" => a.spec = val()?.into(),
-            "--tag" => a.tag = Some(val()?),
+            "--tag" => {
+                // a tag names a folder under --out, like a design name: the same characters only
+                let v = val()?;
+                ciliafront_circuits::design::check_name("--tag", "value", &v).map_err(|e| e.to_string())?;
+                a.tag = Some(v);
+            }
             "--expect-fail" => a.expect_fail = Some(val()?),
             "--known-fails" => a.known_fails = Some(val()?.into()),
             o => return Err(format!("unknown flag `{o}`\n{}", usage())),
@@ -78,6 +89,20 @@ fn parse_args() -> Result<Args, String> {
     }
     if a.design.as_os_str().is_empty() {
         return Err(format!("--design is required\n{}", usage()));
+    }
+    for &k in &a.kits {
+        for c in a.corner.split(',').filter(|c| *c != "all") {
+            if k.kit().corner(c).is_none() {
+                let names: Vec<&str> = k.kit().corners.iter().map(|c| c.name).collect();
+                return Err(format!("--corner: `{c}` is not a corner of {k} ({})", names.join(", ")));
+            }
+        }
+    }
+    for b in a.bench.split(',').filter(|b| *b != "all") {
+        let ok = !b.is_empty() && b.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') && Path::new("benches").join(format!("{b}.spice")).is_file();
+        if !ok {
+            return Err(format!("--bench: no bench `{}` in benches/", b.escape_debug()));
+        }
     }
     Ok(a)
 }
@@ -134,6 +159,10 @@ fn run() -> Result<bool, String> {
             Ok(true)
         }
         "sim" => {
+            // the whole plan of every kit is checked before the first file is written
+            for &k in &a.kits {
+                sim::validate(&a, k, &d)?;
+            }
             let nl = netlists(&a, &d)?;
             let mut ok = true;
             for (k, p) in nl {

@@ -305,6 +305,15 @@ fn results_path(a: &Args, kit: KitId, d: &Design) -> PathBuf {
     run_dir(a, kit, d).join("results.json")
 }
 
+/// What a run needs and can refuse (the table, the plan and the benches it names, the power-up enables), checked
+/// before any file of the run is written.
+pub fn validate(a: &Args, kit: KitId, d: &Design) -> Result<(), String> {
+    let spec = Spec::load(&a.spec)?;
+    plan(&spec, d, kit, a)?;
+    enables(d, kit)?;
+    Ok(())
+}
+
 /// Run every job of the plan, a few at a time, and merge the figures into results.json.
 pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, String> {
     let spec = Spec::load(&a.spec)?;

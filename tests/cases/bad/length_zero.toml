@@ -1,0 +1,4 @@
+#@ field = sky130.dev."ota.tail".l
+#@ reason = the most the layout generator draws
+[sky130.dev]
+"ota.tail" = { kind = "nmos_lvt", w = 10, l = 0, nf = 1, m = 8 }

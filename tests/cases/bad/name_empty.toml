@@ -1,0 +1,4 @@
+#@ field = design.name
+#@ reason = is not a name
+[design]
+name = ""

@@ -1,0 +1,4 @@
+#@ field = -
+#@ reason = not valid TOML
+[sky130.dev
+"ota.in" = {

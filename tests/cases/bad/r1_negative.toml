@@ -1,0 +1,4 @@
+#@ field = common.r1_ohm
+#@ reason = finite positive
+[common]
+r1_ohm = -10000.0

@@ -1,0 +1,4 @@
+#@ field = evil
+#@ reason = unknown section
+[evil]
+x = 1
