@@ -9,7 +9,7 @@ BUILD   := build
 CLI     := target/release/ciliafront
 JOBS    ?= $(shell nproc)
 
-.PHONY: all deps cli views netlists sim sim-short check check-short datasheets faults drc lvs pex test test-cargo test-spec
+.PHONY: all deps cli views netlists sim sim-short check check-short faults drc lvs pex test test-cargo test-spec
 all: deps sim check
 
 deps:
@@ -49,6 +49,10 @@ faults: $(CLI)
 
 test-cargo:
 	cargo test --release --locked --workspace
+
+# The specification table against its lock (whole rows) and the known-fails list read whole (no simulator).
+test-spec:
+	cargo test --release --locked -p ciliafront-check --test spec_fixed --test known_fails_file
 
 test: deps test-cargo sim-short check-short faults test-layout test-signoff drc lvs faults-layout
 	@echo "make test: all stages passed"
