@@ -426,28 +426,11 @@ pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, Str
     Ok(true)
 }
 
-/// Start-up: the later of the power-up release (every enable below half the supply for good) and the last time
-/// either output is more than 10 mV from its final value. Columns of the .dat: (t, v) pairs of outp, outn, vref,
-/// then the enables.
+/// Start-up figure of one run (ciliafront_check::results::startup_settle_ms reads the bench's columns).
 fn startup_figure(job: &Job, prefix: &Path) -> Result<Record, String> {
     let p = PathBuf::from(format!("{}.startup.dat", prefix.display()));
     let text = std::fs::read_to_string(&p).map_err(|e| format!("{}: {e}", p.display()))?;
-    let rows: Vec<Vec<f64>> = text.lines().map(|l| l.split_whitespace().filter_map(|t| t.parse().ok()).collect()).filter(|v: &Vec<f64>| v.len() >= 6).collect();
-    let last = rows.last().ok_or_else(|| format!("{}: empty", p.display()))?;
-    let (fp, fn_) = (last[1], last[3]);
-    let half = job.corner.vdd / 2.0;
-    let mut t_set = 0.0;
-    for r in &rows {
-        let held = (7..r.len()).step_by(2).any(|k| r[k] > half);
-        if held || (r[1] - fp).abs() > 0.01 || (r[3] - fn_).abs() > 0.01 {
-            t_set = r[0];
-        }
-    }
-    let tstop = last[0];
-    // Still moving (or still held in power-up) in the last tenth of the run, or settled into a wrong state (outputs
-    // apart by more than the offset budget, or their common mode away from vref): no figure, the row fails.
-    let wrong = (fp - fn_).abs() > 0.05 || ((fp + fn_) / 2.0 - last[5]).abs() > 0.05;
-    let value = if t_set > 0.9 * tstop || wrong { None } else { Some(t_set * 1e3) };
+    let value = ciliafront_check::results::startup_settle_ms(&text, job.corner.vdd).map_err(|e| format!("{}: {e}", p.display()))?;
     Ok(Record { bench: "startup".into(), corner: job.label.clone(), gain: job.combos[0].0, rsrc: job.combos[0].1, key: "t_settle_ms".into(), value })
 }
 
@@ -489,7 +472,9 @@ pub fn check(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
             println!("CAUGHT {kit} {row} at {}: {} {} against {}", v.corner, datasheet::fmt_val(v.value), v.unit, v.limit);
         }
         if hit.is_empty() {
-            println!("MISSED {kit} {row}: the planted fault passed the row (or it was not measured)");
+            let seen: Vec<String> = vs.iter().filter(|v| &v.row == row && v.value.is_some()).map(|v| format!("{} {} {}", v.corner, datasheet::fmt_val(v.value), if v.pass { "PASS" } else { "FAIL" })).collect();
+            let seen = if seen.is_empty() { "not measured".to_string() } else { seen.join(", ") };
+            println!("MISSED {kit} {row}: the planted fault passed the row (or it was not measured): {seen}");
         }
         return Ok(!hit.is_empty());
     }
