@@ -1,7 +1,7 @@
 //! ciliafront: netlists, benches and the checker from one parameter set.
 //!
 //!   ciliafront netlist --kit sky130|sg13g2|all --design designs/X.toml [--overlay F.toml]... --out build
-//!   ciliafront sim     --kit K --design D [--overlay F]... [--corner C|all] [--bench B|all] [--short] [--jobs N] --out build
+//!   ciliafront sim     --kit K --design D [--overlay F]... [--corner C|all] [--bench B|all] [--short] [--dry-run] [--jobs N] --out build
 //!   ciliafront check   --kit K --design D [--overlay F]... --out build [--datasheet docs/datasheet-K.md]
 mod sim;
 
@@ -27,6 +27,8 @@ pub struct Args {
     pub expect_fail: Option<String>,
     /// Rows known to fail (the datasheet says so); CI holds the list exact in both directions.
     pub known_fails: Option<PathBuf>,
+    /// `sim` prints its plan and writes nothing.
+    pub dry_run: bool,
 }
 
 /// Most ngspice runs at once: each holds a netlist and its models in memory (a few hundred MB on SG13G2).
@@ -34,7 +36,7 @@ const MAX_JOBS: usize = 64;
 
 fn usage() -> String {
     "usage: ciliafront <netlist|sim|check> --kit sky130|sg13g2|all --design FILE [--overlay FILE]... --out DIR \
-     [--corner NAME|all] [--bench NAME|all] [--short] [--jobs N] [--spec FILE] [--datasheet FILE] [--tag NAME] [--expect-fail ROW] [--known-fails FILE]"
+     [--corner NAME|all] [--bench NAME|all] [--short] [--dry-run] [--jobs N] [--spec FILE] [--datasheet FILE] [--tag NAME] [--expect-fail ROW] [--known-fails FILE]"
         .into()
 }
 
@@ -56,6 +58,7 @@ fn parse_args() -> Result<Args, String> {
         tag: None,
         expect_fail: None,
         known_fails: None,
+        dry_run: false,
     };
     while let Some(f) = it.next() {
         let mut val = || it.next().ok_or_else(|| format!("{f} needs a value\n{}", usage()));
@@ -70,6 +73,7 @@ fn parse_args() -> Result<Args, String> {
             "--corner" => a.corner = val()?,
             "--bench" => a.bench = val()?,
             "--short" => a.short = true,
+            "--dry-run" => a.dry_run = true,
             "--jobs" => {
                 let v = val()?;
                 a.jobs = v.parse().ok().filter(|n| (1..=MAX_JOBS).contains(n)).ok_or_else(|| format!("--jobs: `{v}` is not a count in 1..={MAX_JOBS}"))?;
@@ -162,6 +166,14 @@ fn run() -> Result<bool, String> {
             // the whole plan of every kit is checked before the first file is written
             for &k in &a.kits {
                 sim::validate(&a, k, &d)?;
+            }
+            if a.dry_run {
+                for &k in &a.kits {
+                    for l in sim::plan_lines(&a, k, &d)? {
+                        println!("{l}");
+                    }
+                }
+                return Ok(true);
             }
             let nl = netlists(&a, &d)?;
             let mut ok = true;

@@ -314,6 +314,18 @@ pub fn validate(a: &Args, kit: KitId, d: &Design) -> Result<(), String> {
     Ok(())
 }
 
+/// The plan as text, one run per line (`kit corner-label bench gain rsrc [mismatch]`), start-up runs first as they
+/// run: what `sim --dry-run` prints, writing nothing.
+pub fn plan_lines(a: &Args, kit: KitId, d: &Design) -> Result<Vec<String>, String> {
+    let spec = Spec::load(&a.spec)?;
+    let mut jobs = plan(&spec, d, kit, a)?;
+    jobs.sort_by_key(|j| j.bench != "startup");
+    Ok(jobs
+        .iter()
+        .flat_map(|j| j.combos.iter().map(move |(g, r)| format!("{kit} {} {} {g} {r}{}", j.label, j.bench, if j.mismatch { " mismatch" } else { "" })))
+        .collect())
+}
+
 /// Run every job of the plan, a few at a time, and merge the figures into results.json.
 pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, String> {
     let spec = Spec::load(&a.spec)?;
