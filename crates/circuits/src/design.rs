@@ -271,7 +271,7 @@ fn dev_size(file: &str, kit: &Kit, field: &str, v: &toml::Value) -> Result<DevSi
             Some(x) => Err(err(file, format!("{field}.{k}"), format!("must be an integer 1..={max} for a {}, got {x}", kind.name()))),
         }
     };
-    if t.contains_key("nf") && !kind.is_mos() {
+    if !kind.is_mos() && t.get("nf").is_some_and(|x| x.as_integer() != Some(1)) {
         return Err(err(file, format!("{field}.nf"), "fingers apply to MOS only; use m"));
     }
     let (nf, m) = (int("nf", max_nf)?, int("m", max_m)?);

@@ -18,6 +18,9 @@ pub const RES_MAX_W_NM: i64 = 20_000;
 pub const RES_MAX_SEG_L_NM: i64 = 1_000_000;
 /// Series segments of one resistor cell.
 pub const RES_MAX_SEGMENTS: u32 = 200;
+/// Longest resistor segment (nm) the block drawing keeps in one piece; a longer resistor is drawn as equal series
+/// segments of at most this length, at most `RES_MAX_SEGMENTS` of them.
+pub const RES_DRAW_SEG_L_NM: i64 = 100_000;
 /// Parallel copies of one resistor (each a cell of its own).
 pub const RES_MAX_MULT: u32 = 50;
 /// Units of one MIM array (rows x cols on one bottom plate).
@@ -28,7 +31,7 @@ pub const PNP_MAX_MULT: u32 = 64;
 /// count the block builders take is at most this, and a gain needs at least `gain` units of its string.
 pub const STRING_MAX_UNITS: u32 = 2000;
 
-/// Longest resistor of one device (nm): the most series segments of the longest segment the generator draws.
+/// Longest resistor of one device (nm): the most series segments of the longest segment the block draws.
 pub const fn res_max_l_nm() -> i64 {
-    RES_MAX_SEG_L_NM * RES_MAX_SEGMENTS as i64
+    RES_DRAW_SEG_L_NM * RES_MAX_SEGMENTS as i64
 }

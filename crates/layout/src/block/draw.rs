@@ -23,7 +23,7 @@ pub const MAX_ROW_NM: i64 = 60_000;
 /// (sky130 LU.2/LU.3 15 um, sg13g2 LU.a/LU.b 20 um); wider fingers become parallel units of a fraction of the width.
 pub const MAX_FINGER_NM: i64 = 20_000;
 /// Longest resistor segment (nm) before a resistor is drawn as series segments.
-pub const MAX_SEG_NM: i64 = 100_000;
+pub const MAX_SEG_NM: i64 = ciliafront_kits::limits::RES_DRAW_SEG_L_NM;
 
 /// A pin of a drawn unit: the description's net, its shape in the unit's frame and layer.
 #[derive(Debug, Clone)]
