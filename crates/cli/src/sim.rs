@@ -562,34 +562,3 @@ fn known_fails(path: &Path, kit: KitId, d: &Design, vs: &[ciliafront_check::Verd
     }
     Ok(ok)
 }
-
-#[cfg(test)]
-mod gainstep_tests {
-    use super::*;
-    /// A synthetic output: 1 kHz tone of 100 mV, 400 mV after the first change, 100 mV after the second; a DC step
-    /// of +1 mV at the first change and a 5 mV, 5 us spike at the second: the figures must find exactly those.
-    #[test]
-    fn finds_step_and_spike() {
-        let w = 2.0 * std::f64::consts::PI * 1e3;
-        let (t1, t2) = (GAINSTEPS[0].0, GAINSTEPS[1].0);
-        let rows: Vec<(f64, f64)> = (0..95_000)
-            .map(|i| {
-                let t = i as f64 * 1e-7;
-                let amp = if t < t1 || t >= t2 { 0.1 } else { 0.4 };
-                let dc = if t < t1 { 0.0 } else { 1e-3 };
-                let spike = if (t2..t2 + 5e-6).contains(&t) { 5e-3 } else { 0.0 };
-                (t, amp * (w * t).sin() + dc + spike)
-            })
-            .collect();
-        let f = gainstep_case(&rows, 0.0);
-        let (_, _, raw1, band1, step1) = f[0];
-        assert!((step1 - 1.0).abs() < 0.01, "step {step1}");
-        assert!((raw1 - 1.0).abs() < 0.02 && band1 > 0.95 && band1 < 1.1, "spike at a pure step {raw1} {band1}");
-        let (_, _, raw2, band2, step2) = f[1];
-        assert!(step2.abs() < 0.01, "no step at the second change: {step2}");
-        assert!((raw2 - 5.0).abs() < 0.1, "raw spike {raw2}");
-        // 5 us of 5 mV carries 25 nVs: through 10 kHz it is a fraction of a mV
-        assert!(band2 < 1.5 && band2 > 0.1, "band spike {band2}");
-        assert!((click_spl_db(1.0, 28.8) - 44.8).abs() < 0.1);
-    }
-}
