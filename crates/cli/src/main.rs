@@ -1,7 +1,7 @@
 //! ciliafront: netlists, benches and the checker from one parameter set.
 //!
 //!   ciliafront netlist --kit sky130|sg13g2|all --design designs/X.toml [--overlay F.toml]... --out build
-//!   ciliafront sim     --kit K --design D [--overlay F]... [--corner C|all] [--bench B|all] [--short] [--jobs N] --out build
+//!   ciliafront sim     --kit K --design D [--overlay F]... [--corner C|all] [--bench B|all] [--short] [--dry-run] [--jobs N] --out build
 //!   ciliafront check   --kit K --design D [--overlay F]... --out build [--datasheet docs/datasheet-K.md]
 mod sim;
 
@@ -27,11 +27,16 @@ pub struct Args {
     pub expect_fail: Option<String>,
     /// Rows known to fail (the datasheet says so); CI holds the list exact in both directions.
     pub known_fails: Option<PathBuf>,
+    /// `sim` prints its plan and writes nothing.
+    pub dry_run: bool,
 }
+
+/// Most ngspice runs at once: each holds a netlist and its models in memory (a few hundred MB on SG13G2).
+const MAX_JOBS: usize = 64;
 
 fn usage() -> String {
     "usage: ciliafront <netlist|sim|check> --kit sky130|sg13g2|all --design FILE [--overlay FILE]... --out DIR \
-     [--corner NAME|all] [--bench NAME|all] [--short] [--jobs N] [--spec FILE] [--datasheet FILE] [--tag NAME] [--expect-fail ROW] [--known-fails FILE]"
+     [--corner NAME|all] [--bench NAME|all] [--short] [--dry-run] [--jobs N] [--spec FILE] [--datasheet FILE] [--tag NAME] [--expect-fail ROW] [--known-fails FILE]"
         .into()
 }
 
@@ -53,6 +58,7 @@ fn parse_args() -> Result<Args, String> {
         tag: None,
         expect_fail: None,
         known_fails: None,
+        dry_run: false,
     };
     while let Some(f) = it.next() {
         let mut val = || it.next().ok_or_else(|| format!("{f} needs a value\n{}", usage()));
@@ -67,10 +73,19 @@ fn parse_args() -> Result<Args, String> {
             "--corner" => a.corner = val()?,
             "--bench" => a.bench = val()?,
             "--short" => a.short = true,
-            "--jobs" => a.jobs = val()?.parse().map_err(|_| "--jobs: not a number".to_string())?,
+            "--dry-run" => a.dry_run = true,
+            "--jobs" => {
+                let v = val()?;
+                a.jobs = v.parse().ok().filter(|n| (1..=MAX_JOBS).contains(n)).ok_or_else(|| format!("--jobs: `{v}` is not a count in 1..={MAX_JOBS}"))?;
+            }
             "--datasheet" => a.datasheet = Some(val()?.into()),
             "--spec" => a.spec = val()?.into(),
-            "--tag" => a.tag = Some(val()?),
+            "--tag" => {
+                // a tag names a folder under --out, like a design name: the same characters only
+                let v = val()?;
+                ciliafront_circuits::design::check_name("--tag", "value", &v).map_err(|e| e.to_string())?;
+                a.tag = Some(v);
+            }
             "--expect-fail" => a.expect_fail = Some(val()?),
             "--known-fails" => a.known_fails = Some(val()?.into()),
             o => return Err(format!("unknown flag `{o}`\n{}", usage())),
@@ -78,6 +93,20 @@ fn parse_args() -> Result<Args, String> {
     }
     if a.design.as_os_str().is_empty() {
         return Err(format!("--design is required\n{}", usage()));
+    }
+    for &k in &a.kits {
+        for c in a.corner.split(',').filter(|c| *c != "all") {
+            if k.kit().corner(c).is_none() {
+                let names: Vec<&str> = k.kit().corners.iter().map(|c| c.name).collect();
+                return Err(format!("--corner: `{c}` is not a corner of {k} ({})", names.join(", ")));
+            }
+        }
+    }
+    for b in a.bench.split(',').filter(|b| *b != "all") {
+        let ok = !b.is_empty() && b.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') && Path::new("benches").join(format!("{b}.spice")).is_file();
+        if !ok {
+            return Err(format!("--bench: no bench `{}` in benches/", b.escape_debug()));
+        }
     }
     Ok(a)
 }
@@ -134,6 +163,18 @@ fn run() -> Result<bool, String> {
             Ok(true)
         }
         "sim" => {
+            // the whole plan of every kit is checked before the first file is written
+            for &k in &a.kits {
+                sim::validate(&a, k, &d)?;
+            }
+            if a.dry_run {
+                for &k in &a.kits {
+                    for l in sim::plan_lines(&a, k, &d)? {
+                        println!("{l}");
+                    }
+                }
+                return Ok(true);
+            }
             let nl = netlists(&a, &d)?;
             let mut ok = true;
             for (k, p) in nl {

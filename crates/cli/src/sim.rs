@@ -305,6 +305,27 @@ fn results_path(a: &Args, kit: KitId, d: &Design) -> PathBuf {
     run_dir(a, kit, d).join("results.json")
 }
 
+/// What a run needs and can refuse (the table, the plan and the benches it names, the power-up enables), checked
+/// before any file of the run is written.
+pub fn validate(a: &Args, kit: KitId, d: &Design) -> Result<(), String> {
+    let spec = Spec::load(&a.spec)?;
+    plan(&spec, d, kit, a)?;
+    enables(d, kit)?;
+    Ok(())
+}
+
+/// The plan as text, one run per line (`kit corner-label bench gain rsrc [mismatch]`), start-up runs first as they
+/// run: what `sim --dry-run` prints, writing nothing.
+pub fn plan_lines(a: &Args, kit: KitId, d: &Design) -> Result<Vec<String>, String> {
+    let spec = Spec::load(&a.spec)?;
+    let mut jobs = plan(&spec, d, kit, a)?;
+    jobs.sort_by_key(|j| j.bench != "startup");
+    Ok(jobs
+        .iter()
+        .flat_map(|j| j.combos.iter().map(move |(g, r)| format!("{kit} {} {} {g} {r}{}", j.label, j.bench, if j.mismatch { " mismatch" } else { "" })))
+        .collect())
+}
+
 /// Run every job of the plan, a few at a time, and merge the figures into results.json.
 pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, String> {
     let spec = Spec::load(&a.spec)?;
@@ -417,28 +438,11 @@ pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, Str
     Ok(true)
 }
 
-/// Start-up: the later of the power-up release (every enable below half the supply for good) and the last time
-/// either output is more than 10 mV from its final value. Columns of the .dat: (t, v) pairs of outp, outn, vref,
-/// then the enables.
+/// Start-up figure of one run (ciliafront_check::results::startup_settle_ms reads the bench's columns).
 fn startup_figure(job: &Job, prefix: &Path) -> Result<Record, String> {
     let p = PathBuf::from(format!("{}.startup.dat", prefix.display()));
     let text = std::fs::read_to_string(&p).map_err(|e| format!("{}: {e}", p.display()))?;
-    let rows: Vec<Vec<f64>> = text.lines().map(|l| l.split_whitespace().filter_map(|t| t.parse().ok()).collect()).filter(|v: &Vec<f64>| v.len() >= 6).collect();
-    let last = rows.last().ok_or_else(|| format!("{}: empty", p.display()))?;
-    let (fp, fn_) = (last[1], last[3]);
-    let half = job.corner.vdd / 2.0;
-    let mut t_set = 0.0;
-    for r in &rows {
-        let held = (7..r.len()).step_by(2).any(|k| r[k] > half);
-        if held || (r[1] - fp).abs() > 0.01 || (r[3] - fn_).abs() > 0.01 {
-            t_set = r[0];
-        }
-    }
-    let tstop = last[0];
-    // Still moving (or still held in power-up) in the last tenth of the run, or settled into a wrong state (outputs
-    // apart by more than the offset budget, or their common mode away from vref): no figure, the row fails.
-    let wrong = (fp - fn_).abs() > 0.05 || ((fp + fn_) / 2.0 - last[5]).abs() > 0.05;
-    let value = if t_set > 0.9 * tstop || wrong { None } else { Some(t_set * 1e3) };
+    let value = ciliafront_check::results::startup_settle_ms(&text, job.corner.vdd).map_err(|e| format!("{}: {e}", p.display()))?;
     Ok(Record { bench: "startup".into(), corner: job.label.clone(), gain: job.combos[0].0, rsrc: job.combos[0].1, key: "t_settle_ms".into(), value })
 }
 
@@ -448,14 +452,18 @@ pub fn check(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
     let rp = results_path(a, kit, d);
     let text = std::fs::read_to_string(&rp).map_err(|e| format!("{}: {e} (run `ciliafront sim` first)", rp.display()))?;
     let recs: Vec<Record> = serde_json::from_str(&text).map_err(|e| format!("{}: {e}", rp.display()))?;
-    // Corners held: those that were run, and always typical and the two extremes (missing ones fail as not measured).
-    let corners: Vec<(String, f64, f64)> = kit
+    // Corners held: those that were run, and always typical, the two extremes and the mismatch Monte Carlo (a
+    // missing one fails as not measured instead of vanishing from the table).
+    let mut corners: Vec<(String, f64, f64)> = kit
         .kit()
         .corners
         .iter()
         .filter(|c| ["typ", "slow", "fast"].contains(&c.name) || recs.iter().any(|r| r.corner == c.name))
         .map(|c| (c.name.to_string(), c.vdd, c.temp_c))
         .collect();
+    if let Some(c) = kit.kit().corner(kit.kit().mc_corner) {
+        corners.push((format!("{}+mc", c.name), c.vdd, c.temp_c));
+    }
     let reference = reference_name(d);
     let vs = evaluate(&spec, &recs, reference, &corners);
     let title = format!("{kit} {} ({})", d.name, a.tag.clone().unwrap_or_else(|| "design".into()));
@@ -464,7 +472,7 @@ pub fn check(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
     write_atomic(&base.join("verdicts.json"), &serde_json::to_string_pretty(&vs).unwrap())?;
     let pass = vs.iter().all(|v| v.pass);
     if let Some(kf) = &a.known_fails {
-        return known_fails(kf, kit, d, &vs);
+        return known_fails(kf, &spec, kit, d, &vs);
     }
     if let Some(row) = &a.expect_fail {
         // A planted fault is caught only when its row was measured and failed; "not measured" catches nothing.
@@ -476,7 +484,9 @@ pub fn check(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
             println!("CAUGHT {kit} {row} at {}: {} {} against {}", v.corner, datasheet::fmt_val(v.value), v.unit, v.limit);
         }
         if hit.is_empty() {
-            println!("MISSED {kit} {row}: the planted fault passed the row (or it was not measured)");
+            let seen: Vec<String> = vs.iter().filter(|v| &v.row == row && v.value.is_some()).map(|v| format!("{} {} {}", v.corner, datasheet::fmt_val(v.value), if v.pass { "PASS" } else { "FAIL" })).collect();
+            let seen = if seen.is_empty() { "not measured".to_string() } else { seen.join(", ") };
+            println!("MISSED {kit} {row}: the planted fault passed the row (or it was not measured): {seen}");
         }
         return Ok(!hit.is_empty());
     }
@@ -524,41 +534,14 @@ fn plots(base: &Path, img: &Path, kit: KitId, d: &Design) -> Result<String, Stri
     Ok(md)
 }
 
-/// Compare the failing rows with the list of known failures (`kit design row corner  # reason` per line): every
-/// failure must be listed and every listed failure must still fail, so the list can neither hide a new failure
-/// nor outlive a fix.
-fn known_fails(path: &Path, kit: KitId, d: &Design, vs: &[ciliafront_check::Verdict]) -> Result<bool, String> {
+/// Hold the failing rows against the list of known failures (ciliafront_check::known_fails): every failure listed
+/// with its measured value, none worse than its tolerance or unmeasured, no listed row passing or left unheld.
+fn known_fails(path: &Path, spec: &Spec, kit: KitId, d: &Design, vs: &[ciliafront_check::Verdict]) -> Result<bool, String> {
     let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
-    let mut listed = vec![];
-    for (i, line) in text.lines().enumerate() {
-        let body = line.split('#').next().unwrap().trim();
-        if body.is_empty() {
-            continue;
-        }
-        let f: Vec<&str> = body.split_whitespace().collect();
-        if f.len() != 4 || !line.contains('#') {
-            return Err(format!("{}:{}: want `kit design row corner  # reason`", path.display(), i + 1));
-        }
-        if f[0] == kit.name() && f[1] == d.name {
-            listed.push((f[2].to_string(), f[3].to_string()));
-        }
+    let kf = ciliafront_check::known_fails::parse(&path.display().to_string(), &text)?;
+    let o = ciliafront_check::known_fails::hold(&kf, spec, kit.name(), &d.name, vs);
+    for l in &o.lines {
+        println!("{l}");
     }
-    let mut ok = true;
-    for v in vs.iter().filter(|v| !v.pass) {
-        if listed.iter().any(|(r, c)| *r == v.row && *c == v.corner) {
-            println!("KNOWN FAIL {kit} {} {} {}: {} {}", d.name, v.row, v.corner, datasheet::fmt_val(v.value), v.unit);
-        } else {
-            println!("NEW FAIL {kit} {} {} {}: {} {} against {}", d.name, v.row, v.corner, datasheet::fmt_val(v.value), v.unit, v.limit);
-            ok = false;
-        }
-    }
-    for (r, c) in &listed {
-        if let Some(v) = vs.iter().find(|v| &v.row == r && &v.corner == c) {
-            if v.pass {
-                println!("NOW PASSES {kit} {} {r} {c}: remove it from {}", d.name, path.display());
-                ok = false;
-            }
-        }
-    }
-    Ok(ok)
+    Ok(o.ok)
 }
