@@ -155,7 +155,44 @@ pub fn device_card(kit: &Kit, d: &Device) -> String {
         }
     }
     if d.m != 1 {
+        // The kit's mismatch multiplier first, then the simulator's `m` (netgen merges on `m` and drops `mult`),
+        // as the kit's xschem symbols write them.
+        if let Some(mult) = m.mult {
+            let _ = write!(s, " {mult}={}", d.m);
+        }
         let _ = write!(s, " {}={}", m.m, d.m);
     }
     s
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use ciliafront_kits::KitId;
+
+    fn dev(kind: DevKind, m: u32) -> Device {
+        let nets = ["a", "b", "c", "d"][..kind.terminals()].iter().map(|s| s.to_string()).collect();
+        Device { name: "M1".into(), kind, w_nm: 1410, l_nm: 2000, nf: 2, m, nets }
+    }
+
+    /// SKY130 divides its mismatch sigma by sqrt(mult), not by the simulator's m: a multiplied device carries both.
+    #[test]
+    fn sky130_multiplied_devices_carry_mult_and_m() {
+        let kit = KitId::Sky130.kit();
+        for kind in [DevKind::Nmos, DevKind::PmosLvt, DevKind::ResPrec, DevKind::ResHigh, DevKind::Mim, DevKind::Pnp] {
+            let c = device_card(kit, &dev(kind, 4));
+            assert!(c.ends_with(" mult=4 m=4"), "{kind:?}: {c}");
+            let c1 = device_card(kit, &dev(kind, 1));
+            assert!(!c1.contains("mult=") && !c1.contains(" m="), "{kind:?} single: {c1}");
+        }
+        assert_eq!(device_card(kit, &dev(DevKind::Nmos, 3)), "XM1 a b c d sky130_fd_pr__nfet_01v8 W=2.82 L=2 nf=2 mult=3 m=3");
+    }
+
+    /// SG13G2's subcircuits pass `m` to the device and divide their mismatch by sqrt(m): `m` alone, no `mult`.
+    #[test]
+    fn sg13g2_writes_m_only() {
+        let kit = KitId::Sg13g2.kit();
+        assert_eq!(device_card(kit, &dev(DevKind::Nmos, 4)), "XM1 a b c d sg13_lv_nmos w=2.82u l=2u ng=2 m=4");
+        assert!(!device_card(kit, &dev(DevKind::ResPrec, 4)).contains("mult"));
+    }
 }

@@ -123,6 +123,9 @@ pub struct Model {
     pub l: &'static str,
     pub nf: Option<&'static str>,
     pub m: &'static str,
+    /// The multiplier the kit's mismatch sigma reads, when it is not `m` (sky130: `mult`, divided out as
+    /// 1/sqrt(W*L*mult); the simulator's `m` alone multiplies the current but draws one sample for all copies).
+    pub mult: Option<&'static str>,
     /// Minimum drawn width and length in nm (from the kit's rule table), used to validate parameter sets.
     pub min_w_nm: i64,
     pub min_l_nm: i64,

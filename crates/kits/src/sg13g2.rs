@@ -2,7 +2,7 @@
 use crate::{Corner, DevKind, Kit, KitId, LengthUnit, Model};
 
 const fn mos(kind: DevKind, subckt: &'static str, min_w_nm: i64, min_l_nm: i64) -> Model {
-    Model { kind, subckt, w: "w", l: "l", nf: Some("ng"), m: "m", min_w_nm, min_l_nm, fixed_widths: &[] }
+    Model { kind, subckt, w: "w", l: "l", nf: Some("ng"), m: "m", mult: None, min_w_nm, min_l_nm, fixed_widths: &[] }
 }
 
 pub static KIT: Kit = Kit {
@@ -18,10 +18,10 @@ pub static KIT: Kit = Kit {
         // minimum width Act_b as for the core devices.
         mos(DevKind::NmosHv, "sg13_hv_nmos", 150, 450),
         mos(DevKind::PmosHv, "sg13_hv_pmos", 150, 400),
-        Model { kind: DevKind::ResPrec, subckt: "rppd", w: "w", l: "l", nf: None, m: "m", min_w_nm: 500, min_l_nm: 500, fixed_widths: &[] },
-        Model { kind: DevKind::ResHigh, subckt: "rhigh", w: "w", l: "l", nf: None, m: "m", min_w_nm: 500, min_l_nm: 500, fixed_widths: &[] },
-        Model { kind: DevKind::Mim, subckt: "cap_cmim", w: "w", l: "l", nf: None, m: "m", min_w_nm: 1140, min_l_nm: 1140, fixed_widths: &[] },
-        Model { kind: DevKind::Pnp, subckt: "pnpMPA", w: "", l: "", nf: None, m: "m", min_w_nm: 0, min_l_nm: 0, fixed_widths: &[] },
+        Model { kind: DevKind::ResPrec, subckt: "rppd", w: "w", l: "l", nf: None, m: "m", mult: None, min_w_nm: 500, min_l_nm: 500, fixed_widths: &[] },
+        Model { kind: DevKind::ResHigh, subckt: "rhigh", w: "w", l: "l", nf: None, m: "m", mult: None, min_w_nm: 500, min_l_nm: 500, fixed_widths: &[] },
+        Model { kind: DevKind::Mim, subckt: "cap_cmim", w: "w", l: "l", nf: None, m: "m", mult: None, min_w_nm: 1140, min_l_nm: 1140, fixed_widths: &[] },
+        Model { kind: DevKind::Pnp, subckt: "pnpMPA", w: "", l: "", nf: None, m: "m", mult: None, min_w_nm: 0, min_l_nm: 0, fixed_widths: &[] },
     ],
     corners: &[
         Corner { name: "typ", mos: "mos_tt", res: "res_typ", cap: "cap_typ", temp_c: 27.0, vdd: 1.2 },

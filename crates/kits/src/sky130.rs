@@ -2,7 +2,7 @@
 use crate::{Corner, DevKind, Kit, KitId, LengthUnit, Model};
 
 const fn mos(kind: DevKind, subckt: &'static str, min_w_nm: i64, min_l_nm: i64) -> Model {
-    Model { kind, subckt, w: "W", l: "L", nf: Some("nf"), m: "m", min_w_nm, min_l_nm, fixed_widths: &[] }
+    Model { kind, subckt, w: "W", l: "L", nf: Some("nf"), m: "m", mult: Some("mult"), min_w_nm, min_l_nm, fixed_widths: &[] }
 }
 
 pub static KIT: Kit = Kit {
@@ -17,14 +17,14 @@ pub static KIT: Kit = Kit {
         mos(DevKind::Pmos, "sky130_fd_pr__pfet_01v8", 420, 150),
         mos(DevKind::PmosLvt, "sky130_fd_pr__pfet_01v8_lvt", 420, 350),
         // Magic extracts these widths under the fixed-width names, and netgen does not equate the two forms.
-        Model { kind: DevKind::ResPrec, subckt: "sky130_fd_pr__res_high_po", w: "W", l: "L", nf: None, m: "m", min_w_nm: 350, min_l_nm: 500, fixed_widths: &[
+        Model { kind: DevKind::ResPrec, subckt: "sky130_fd_pr__res_high_po", w: "W", l: "L", nf: None, m: "m", mult: Some("mult"), min_w_nm: 350, min_l_nm: 500, fixed_widths: &[
             (350, "sky130_fd_pr__res_high_po_0p35"), (690, "sky130_fd_pr__res_high_po_0p69"), (1410, "sky130_fd_pr__res_high_po_1p41"),
             (2850, "sky130_fd_pr__res_high_po_2p85"), (5730, "sky130_fd_pr__res_high_po_5p73")] },
-        Model { kind: DevKind::ResHigh, subckt: "sky130_fd_pr__res_xhigh_po", w: "W", l: "L", nf: None, m: "m", min_w_nm: 350, min_l_nm: 500, fixed_widths: &[
+        Model { kind: DevKind::ResHigh, subckt: "sky130_fd_pr__res_xhigh_po", w: "W", l: "L", nf: None, m: "m", mult: Some("mult"), min_w_nm: 350, min_l_nm: 500, fixed_widths: &[
             (350, "sky130_fd_pr__res_xhigh_po_0p35"), (690, "sky130_fd_pr__res_xhigh_po_0p69"), (1410, "sky130_fd_pr__res_xhigh_po_1p41"),
             (2850, "sky130_fd_pr__res_xhigh_po_2p85"), (5730, "sky130_fd_pr__res_xhigh_po_5p73")] },
-        Model { kind: DevKind::Mim, subckt: "sky130_fd_pr__cap_mim_m3_1", w: "W", l: "L", nf: None, m: "m", min_w_nm: 1000, min_l_nm: 1000, fixed_widths: &[] },
-        Model { kind: DevKind::Pnp, subckt: "sky130_fd_pr__pnp_05v5_W3p40L3p40", w: "", l: "", nf: None, m: "m", min_w_nm: 0, min_l_nm: 0, fixed_widths: &[] },
+        Model { kind: DevKind::Mim, subckt: "sky130_fd_pr__cap_mim_m3_1", w: "W", l: "L", nf: None, m: "m", mult: Some("mult"), min_w_nm: 1000, min_l_nm: 1000, fixed_widths: &[] },
+        Model { kind: DevKind::Pnp, subckt: "sky130_fd_pr__pnp_05v5_W3p40L3p40", w: "", l: "", nf: None, m: "m", mult: Some("mult"), min_w_nm: 0, min_l_nm: 0, fixed_widths: &[] },
     ],
     corners: &[
         Corner { name: "typ", mos: "tt", res: "typical", cap: "typical", temp_c: 27.0, vdd: 1.2 },
