@@ -144,6 +144,27 @@ pub struct Corner {
     pub vdd: f64,
 }
 
+/// A process corner as the kit names it (its MOS library section), with the resistor and capacitor sections our
+/// corners pair it with (slow MOS with the high-value R/C section, fast with the low one, the others typical).
+#[derive(Clone, Debug)]
+pub struct Process {
+    /// Short name in PVT corner names (`tt` of `tt_27_1p2`).
+    pub name: &'static str,
+    pub mos: &'static str,
+    pub res: &'static str,
+    pub cap: &'static str,
+}
+
+/// The PVT grid's temperatures and supplies: the table's ranges (spec meta: -20..60 C, 1.1..1.4 V) and the nominal.
+pub const PVT_TEMPS_C: [f64; 3] = [-20.0, 27.0, 60.0];
+pub const PVT_VDDS: [f64; 3] = [1.1, 1.2, 1.4];
+
+/// A PVT corner's name: process, temperature (`m` for minus), supply (`p` for the point): `ss_m20_1p1`.
+pub fn pvt_name(process: &str, temp_c: f64, vdd: f64) -> String {
+    let t = if temp_c < 0.0 { format!("m{}", -temp_c) } else { format!("{temp_c}") };
+    format!("{process}_{t}_{}", format!("{vdd}").replace('.', "p"))
+}
+
 /// A kit's simulation data.
 #[derive(Debug)]
 pub struct Kit {
@@ -156,6 +177,8 @@ pub struct Kit {
     pub corners: &'static [Corner],
     /// The corner the mismatch Monte Carlo runs at.
     pub mc_corner: &'static str,
+    /// The kit's process corners, crossed with PVT_TEMPS_C and PVT_VDDS into the PVT grid (`make pvt`).
+    pub process: &'static [Process],
 }
 
 impl Kit {
@@ -164,6 +187,32 @@ impl Kit {
     }
     pub fn corner(&self, name: &str) -> Option<&Corner> {
         self.corners.iter().find(|c| c.name == name)
+    }
+    /// The PVT grid: every process corner at every temperature and supply (process-major, 45 points for 5 corners).
+    pub fn pvt(&'static self) -> &'static [Corner] {
+        static SKY130: std::sync::OnceLock<Vec<Corner>> = std::sync::OnceLock::new();
+        static SG13G2: std::sync::OnceLock<Vec<Corner>> = std::sync::OnceLock::new();
+        let cell = match self.id {
+            KitId::Sky130 => &SKY130,
+            KitId::Sg13g2 => &SG13G2,
+        };
+        cell.get_or_init(|| {
+            let mut v = vec![];
+            for p in self.process {
+                for t in PVT_TEMPS_C {
+                    for vdd in PVT_VDDS {
+                        // built once per kit for the life of the program: the names may live as long
+                        let name: &'static str = Box::leak(pvt_name(p.name, t, vdd).into_boxed_str());
+                        v.push(Corner { name, mos: p.mos, res: p.res, cap: p.cap, temp_c: t, vdd });
+                    }
+                }
+            }
+            v
+        })
+    }
+    /// A named corner of the classic set (typ, slow, ...) or of the PVT grid (`tt_27_1p2`).
+    pub fn any_corner(&'static self, name: &str) -> Option<&'static Corner> {
+        self.corners.iter().find(|c| c.name == name).or_else(|| self.pvt().iter().find(|c| c.name == name))
     }
     /// Format a length in nm the way this kit's cards want it.
     pub fn len(&self, nm: i64) -> String {
@@ -210,6 +259,43 @@ mod tests {
         assert_eq!(fmt_um(150), "0.15");
         assert_eq!(fmt_um(4000), "4");
         assert_eq!(fmt_um(5), "0.005");
+    }
+    #[test]
+    fn pvt_grid_is_every_process_at_every_temperature_and_supply() {
+        assert_eq!(pvt_name("ss", -20.0, 1.1), "ss_m20_1p1");
+        assert_eq!(pvt_name("tt", 27.0, 1.2), "tt_27_1p2");
+        assert_eq!(pvt_name("ff", 60.0, 1.4), "ff_60_1p4");
+        let root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
+        for k in KitId::ALL {
+            let kit = k.kit();
+            let g = kit.pvt();
+            assert_eq!(g.len(), 45, "{k}: 5 process corners x 3 temperatures x 3 supplies");
+            let names: std::collections::BTreeSet<&str> = g.iter().map(|c| c.name).collect();
+            assert_eq!(names.len(), 45, "{k}: PVT names must be unique");
+            for p in kit.process {
+                for t in PVT_TEMPS_C {
+                    for v in PVT_VDDS {
+                        let c = kit.any_corner(&pvt_name(p.name, t, v)).unwrap_or_else(|| panic!("{k}: no {}", pvt_name(p.name, t, v)));
+                        assert!(c.mos == p.mos && c.temp_c == t && c.vdd == v);
+                    }
+                }
+            }
+            // the grid holds the classic corners' conditions: typ, slow, fast are points of it
+            for n in ["typ", "slow", "fast"] {
+                let c = kit.corner(n).unwrap();
+                assert!(g.iter().any(|p| p.mos == c.mos && p.res == c.res && p.cap == c.cap && p.temp_c == c.temp_c && p.vdd == c.vdd), "{k}: {n} is not a PVT point");
+            }
+            // every process corner is a section of the kit's own MOS library
+            let lib = match k {
+                KitId::Sky130 => format!("{root}/sky130A/libs.tech/combined/sky130.lib.spice"),
+                KitId::Sg13g2 => format!("{root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"),
+            };
+            let text = std::fs::read_to_string(&lib).unwrap_or_else(|e| panic!("{lib}: {e}"));
+            for p in kit.process {
+                let sec = format!(".lib {}\n", p.mos).to_lowercase();
+                assert!(text.to_lowercase().replace('\r', "").contains(&sec), "{lib}: no section {}", p.mos);
+            }
+        }
     }
     #[test]
     fn every_kit_has_the_named_corners() {

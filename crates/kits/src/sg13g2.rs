@@ -1,5 +1,5 @@
 //! IHP SG13G2 simulation data: the kit's corner libraries (MOS, RES, CAP, HBT) with OSDI models.
-use crate::{Corner, DevKind, Kit, KitId, LengthUnit, Model};
+use crate::{Corner, DevKind, Kit, KitId, LengthUnit, Model, Process};
 
 const fn mos(kind: DevKind, subckt: &'static str, min_w_nm: i64, min_l_nm: i64) -> Model {
     Model { kind, subckt, w: "w", l: "l", nf: Some("ng"), m: "m", mult: None, min_w_nm, min_l_nm, fixed_widths: &[] }
@@ -31,6 +31,14 @@ pub static KIT: Kit = Kit {
         Corner { name: "fs", mos: "mos_fs", res: "res_typ", cap: "cap_typ", temp_c: 27.0, vdd: 1.1 },
     ],
     mc_corner: "typ",
+    // The MOS corners of cornerMOSlv.lib/cornerMOShv.lib, paired with R/C as typ/slow/fast above.
+    process: &[
+        Process { name: "tt", mos: "mos_tt", res: "res_typ", cap: "cap_typ" },
+        Process { name: "ss", mos: "mos_ss", res: "res_wcs", cap: "cap_wcs" },
+        Process { name: "ff", mos: "mos_ff", res: "res_bcs", cap: "cap_bcs" },
+        Process { name: "sf", mos: "mos_sf", res: "res_typ", cap: "cap_typ" },
+        Process { name: "fs", mos: "mos_fs", res: "res_typ", cap: "cap_typ" },
+    ],
 };
 
 pub fn model_lines(pdk_root: &str, c: &Corner, mismatch: bool) -> String {

@@ -1,5 +1,5 @@
 //! SKY130 (sky130A) simulation data: models from libs.tech/combined, corners composed from its pieces.
-use crate::{Corner, DevKind, Kit, KitId, LengthUnit, Model};
+use crate::{Corner, DevKind, Kit, KitId, LengthUnit, Model, Process};
 
 const fn mos(kind: DevKind, subckt: &'static str, min_w_nm: i64, min_l_nm: i64) -> Model {
     Model { kind, subckt, w: "W", l: "L", nf: Some("nf"), m: "m", mult: Some("mult"), min_w_nm, min_l_nm, fixed_widths: &[] }
@@ -34,21 +34,27 @@ pub static KIT: Kit = Kit {
         Corner { name: "fs", mos: "fs", res: "typical", cap: "typical", temp_c: 27.0, vdd: 1.1 },
     ],
     mc_corner: "typ",
+    // The FET corners of libs.tech/combined (tt ss ff sf fs), paired with R/C as typ/slow/fast above.
+    process: &[
+        Process { name: "tt", mos: "tt", res: "typical", cap: "typical" },
+        Process { name: "ss", mos: "ss", res: "high", cap: "high" },
+        Process { name: "ff", mos: "ff", res: "low", cap: "low" },
+        Process { name: "sf", mos: "sf", res: "typical", cap: "typical" },
+        Process { name: "fs", mos: "fs", res: "typical", cap: "typical" },
+    ],
 };
 
 /// The combined library's sections only pair a FET corner with typical R/C; we compose the same pieces it includes
 /// so that a FET corner can meet a resistor/capacitor corner (the kit's own files, read where they lie).
 pub fn model_lines(pdk_root: &str, c: &Corner, mismatch: bool) -> String {
     let base = format!("{pdk_root}/sky130A/libs.tech/combined");
-    if mismatch {
-        // The *_mm sections carry MC_MM_SWITCH=1 and typical R/C.
-        return format!(".lib {base}/sky130.lib.spice {}_mm\n", c.mos);
-    }
     fn p(s: &str) -> &str {
         if s == "typical" { "nom" } else { s }
     }
+    // Mismatch: what the kit's *_mm sections do (the same files with MC_MM_SWITCH=1), but with the corner's own R/C
+    // where those sections only know typical R/C.
     let mut s = String::new();
-    s += ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1\n";
+    s += &format!(".param MC_MM_SWITCH={}\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1\n", u8::from(mismatch));
     s += &format!(".include {base}/continuous/parameters_fet_{}.spice\n", c.mos);
     s += &format!(".include {base}/continuous/parameters_res_{}.spice\n", p(c.res));
     s += &format!(".include {base}/continuous/parameters_cap_{}.spice\n", p(c.cap));
