@@ -1,5 +1,7 @@
 //! ciliafront check: holds bench results against the specification table and writes the datasheet.
 pub mod datasheet;
+pub mod mc;
+pub mod pvt;
 pub mod results;
 pub mod spec;
 pub mod svg;

@@ -83,12 +83,9 @@ fn plan(spec: &Spec, d: &Design, kit: KitId, a: &Args) -> Result<Vec<Job>, Strin
             want.insert((r.bench.clone(), format!("{g}"), format!("{}", r.rsrc)));
         }
     }
-    let kit_ = kit.kit();
     let mut jobs = vec![];
-    for c in kit_.corners {
-        if a.corner != "all" && !a.corner.split(',').any(|x| x == c.name) {
-            continue;
-        }
+    let mc_at = mc_corners(a, kit)?;
+    for c in selected_corners(a, kit)? {
         for b in bench_names(spec) {
             let b = b.as_str();
             if a.bench != "all" && !a.bench.split(',').any(|x| x == b) {
@@ -110,9 +107,10 @@ fn plan(spec: &Spec, d: &Design, kit: KitId, a: &Args) -> Result<Vec<Job>, Strin
             // One run per setting: each run solves its own operating point from the design's guesses (a run that
             // re-solved after switching the gain in place could settle in another DC state of a high-impedance node).
             for combo in combos {
-                if b == "offset" {
-                    // Mismatch Monte Carlo at the kit's MC corner; at every corner the op bench gives the nominal offset.
-                    if c.name == kit_.mc_corner {
+                if ciliafront_check::mc::MC_BENCHES.contains(&b) {
+                    // Mismatch Monte Carlo at the MC corners (--mc, else the kit's); at every corner the op bench gives
+                    // the nominal offset.
+                    if mc_at.contains(&c.name) {
                         jobs.push(Job { bench: b.into(), corner: c, label: format!("{}+mc", c.name), mismatch: true, combos: vec![combo] });
                     }
                     continue;
@@ -125,6 +123,49 @@ fn plan(spec: &Spec, d: &Design, kit: KitId, a: &Args) -> Result<Vec<Job>, Strin
         return Err(format!("nothing to run for --corner {} --bench {}", a.corner, a.bench));
     }
     Ok(jobs)
+}
+
+/// The corners `--corner` names: `all` the kit's classic set (typ, slow, fast, sf, fs), `pvt` its PVT grid, else a
+/// comma list of either kind's names.
+fn selected_corners(a: &Args, kit: KitId) -> Result<Vec<&'static ciliafront_kits::Corner>, String> {
+    let k = kit.kit();
+    if a.corner == "all" {
+        return Ok(k.corners.iter().collect());
+    }
+    let mut out: Vec<&'static ciliafront_kits::Corner> = vec![];
+    for n in a.corner.split(',') {
+        let add: Vec<&'static ciliafront_kits::Corner> = if n == "pvt" {
+            k.pvt().iter().collect()
+        } else {
+            vec![k.any_corner(n).ok_or_else(|| format!("--corner: {kit} has no corner `{n}` (all, pvt, typ, slow, fast, sf, fs or a PVT name such as tt_27_1p2)"))?]
+        };
+        for c in add {
+            if !out.iter().any(|o| o.name == c.name) {
+                out.push(c);
+            }
+        }
+    }
+    Ok(out)
+}
+
+/// The corners the mismatch Monte Carlo runs at: `--mc` (comma list, `pvt` for the grid, `none`), else the kit's MC corner.
+pub fn mc_corners(a: &Args, kit: KitId) -> Result<Vec<&'static str>, String> {
+    let k = kit.kit();
+    match a.mc.as_deref() {
+        None => Ok(vec![k.mc_corner]),
+        Some("none") => Ok(vec![]),
+        Some("pvt") => Ok(k.pvt().iter().map(|c| c.name).collect()),
+        Some(list) => {
+            let mut v: Vec<&'static str> = vec![];
+            for n in list.split(',') {
+                let c = k.any_corner(n).ok_or_else(|| format!("--mc: {kit} has no corner `{n}`"))?.name;
+                if !v.contains(&c) {
+                    v.push(c);
+                }
+            }
+            Ok(v)
+        }
+    }
 }
 
 /// The reference's name as the table's `only_for` lists it.
@@ -148,7 +189,9 @@ fn deck(a: &Args, d: &Design, kit: KitId, job: &Job, netlist: &Path, out_prefix:
             if f.len() != 3 {
                 return Err(format!("{}: `*@param` wants NAME FULL SHORT: `{line}`", path.display()));
             }
-            body = body.replace(&format!("{{{{{}}}}}", f[0]), if a.short { f[2] } else { f[1] });
+            // --param NAME=VALUE (e.g. the Monte Carlo's sample count in `make pvt`) overrides both forms
+            let v = a.params.iter().find(|(n, _)| n == f[0]).map(|(_, v)| v.as_str());
+            body = body.replace(&format!("{{{{{}}}}}", f[0]), v.unwrap_or(if a.short { f[2] } else { f[1] }));
         }
     }
     let top = format!("cf_top_{}", d.name);
@@ -457,7 +500,8 @@ pub fn check(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
         .map(|c| (c.name.to_string(), c.vdd, c.temp_c))
         .collect();
     let reference = reference_name(d);
-    let vs = evaluate(&spec, &recs, reference, &corners);
+    let mut vs = evaluate(&spec, &recs, reference, &corners);
+    vs.extend(ciliafront_check::mc::missing(&spec, &recs, reference, &mc_corners(a, kit)?));
     let title = format!("{kit} {} ({})", d.name, a.tag.clone().unwrap_or_else(|| "design".into()));
     print!("{}", datasheet::text_table(&title, &vs));
     let base = run_dir(a, kit, d);
