@@ -35,5 +35,6 @@ let o3 = abs(mu) + 3*sd
 echo "RESULT vod_mean_mv $&mu"
 echo "RESULT vod_sigma_mv $&sd"
 echo "RESULT vod_mv $&o3"
+echo "RESULT mc_runs $&runs"
 .endc
 .end

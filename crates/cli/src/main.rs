@@ -1,8 +1,11 @@
 //! ciliafront: netlists, benches and the checker from one parameter set.
 //!
 //!   ciliafront netlist --kit sky130|sg13g2|all --design designs/X.toml [--overlay F.toml]... --out build
-//!   ciliafront sim     --kit K --design D [--overlay F]... [--corner C|all] [--bench B|all] [--short] [--jobs N] --out build
+//!   ciliafront sim     --kit K --design D [--overlay F]... [--corner C,..|all|pvt] [--mc C,..|none] [--param NAME=V]...
+//!                      [--bench B|all] [--short] [--jobs N] --out build
 //!   ciliafront check   --kit K --design D [--overlay F]... --out build [--datasheet docs/datasheet-K.md]
+//!   ciliafront pvt     --kit K --design D --out build/pvt [--mc C,..] [--datasheet FILE] [--worst ROW]
+mod pvt;
 mod sim;
 
 use ciliafront_circuits::{blocks, Design};
@@ -27,11 +30,18 @@ pub struct Args {
     pub expect_fail: Option<String>,
     /// Rows known to fail (the datasheet says so); CI holds the list exact in both directions.
     pub known_fails: Option<PathBuf>,
+    /// Corners of the mismatch Monte Carlo (comma list or `none`); the kit's MC corner when not given.
+    pub mc: Option<String>,
+    /// Bench `*@param` overrides (`--param NMC=200`).
+    pub params: Vec<(String, String)>,
+    /// `pvt`: print the worst Monte Carlo point of this row instead of the section.
+    pub worst: Option<String>,
 }
 
 fn usage() -> String {
-    "usage: ciliafront <netlist|sim|check> --kit sky130|sg13g2|all --design FILE [--overlay FILE]... --out DIR \
-     [--corner NAME|all] [--bench NAME|all] [--short] [--jobs N] [--spec FILE] [--datasheet FILE] [--tag NAME] [--expect-fail ROW] [--known-fails FILE]"
+    "usage: ciliafront <netlist|sim|check|pvt> --kit sky130|sg13g2|all --design FILE [--overlay FILE]... --out DIR \
+     [--corner NAME,..|all|pvt] [--mc CORNER,..|none] [--param NAME=VALUE]... [--bench NAME|all] [--short] [--jobs N] [--spec FILE] \
+     [--datasheet FILE] [--tag NAME] [--expect-fail ROW] [--known-fails FILE] [--worst ROW]"
         .into()
 }
 
@@ -53,6 +63,9 @@ fn parse_args() -> Result<Args, String> {
         tag: None,
         expect_fail: None,
         known_fails: None,
+        mc: None,
+        params: vec![],
+        worst: None,
     };
     while let Some(f) = it.next() {
         let mut val = || it.next().ok_or_else(|| format!("{f} needs a value\n{}", usage()));
@@ -73,6 +86,13 @@ fn parse_args() -> Result<Args, String> {
             "--tag" => a.tag = Some(val()?),
             "--expect-fail" => a.expect_fail = Some(val()?),
             "--known-fails" => a.known_fails = Some(val()?.into()),
+            "--mc" => a.mc = Some(val()?),
+            "--worst" => a.worst = Some(val()?),
+            "--param" => {
+                let v = val()?;
+                let (n, x) = v.split_once('=').filter(|(n, x)| !n.is_empty() && !x.is_empty()).ok_or_else(|| format!("--param: want NAME=VALUE, got `{v}`"))?;
+                a.params.push((n.to_string(), x.to_string()));
+            }
             o => return Err(format!("unknown flag `{o}`\n{}", usage())),
         }
     }
@@ -145,6 +165,13 @@ fn run() -> Result<bool, String> {
             let mut ok = true;
             for &k in &a.kits {
                 ok &= sim::check(&a, k, &d)?;
+            }
+            Ok(ok)
+        }
+        "pvt" => {
+            let mut ok = true;
+            for &k in &a.kits {
+                ok &= pvt::run(&a, k, &d)?;
             }
             Ok(ok)
         }

@@ -1,0 +1,46 @@
+//! `ciliafront pvt`: holds the table at every point of the kit's PVT grid (results of `sim --corner pvt`), prints the
+//! summary, writes the datasheet's PVT section, or names the worst Monte Carlo point of a row (`--worst ROW`).
+use crate::{run_dir, sim, write_atomic, Args};
+use ciliafront_check::{pvt, Record, Spec};
+use ciliafront_circuits::Design;
+use ciliafront_kits::KitId;
+
+pub fn run(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
+    let spec = Spec::load(&a.spec)?;
+    let rp = run_dir(a, kit, d).join("results.json");
+    let text = std::fs::read_to_string(&rp).map_err(|e| format!("{}: {e} (run `ciliafront sim --corner pvt` first)", rp.display()))?;
+    let recs: Vec<Record> = serde_json::from_str(&text).map_err(|e| format!("{}: {e}", rp.display()))?;
+    let k = kit.kit();
+    let points: Vec<pvt::Point> = k.pvt().iter().map(|c| pvt::Point { name: c.name.to_string(), vdd: c.vdd, temp_c: c.temp_c }).collect();
+    if let Some(row) = &a.worst {
+        if spec.row(row).is_none() {
+            return Err(format!("--worst: no row `{row}` in {}", a.spec.display()));
+        }
+        let (c, v) = pvt::worst_mc(&spec, &recs, row, &points).ok_or_else(|| format!("{}: no Monte Carlo figure of row `{row}` at any PVT point", rp.display()))?;
+        eprintln!("{kit} {}: worst Monte Carlo point of {row}: {c} ({v})", d.name);
+        println!("{c}");
+        return Ok(true);
+    }
+    // the nominal point: the PVT point with the typ corner's process, temperature and supply
+    let typ = k.corner("typ").ok_or("kit has no typ corner")?;
+    let typ_point = k.pvt().iter().find(|c| c.mos == typ.mos && c.temp_c == typ.temp_c && c.vdd == typ.vdd).map(|c| c.name).unwrap_or("");
+    let reference = sim::reference_name(d);
+    let spans = pvt::spans(&spec, &recs, reference, &points, typ_point);
+    let mc = pvt::mc_verdicts(&spec, &recs, reference, &sim::mc_corners(a, kit)?);
+    let title = format!("{kit} {}", d.name);
+    let md = pvt::section(&title, &points, &spans, &mc);
+    let fails = spans.iter().map(|s| s.fails.len()).sum::<usize>() + mc.iter().filter(|(v, _)| !v.pass).count();
+    for s in &spans {
+        for v in &s.fails {
+            println!("PVT FAIL {kit} {} {} {}: {} {} against {} {}", d.name, v.row, v.corner, ciliafront_check::datasheet::fmt_val(v.value), v.unit, v.limit, v.note);
+        }
+    }
+    for (v, other) in &mc {
+        println!("MC {} {kit} {} {} {}: {} {} against {} ({})", if v.pass { "PASS" } else { "FAIL" }, d.name, v.row, v.corner, ciliafront_check::datasheet::fmt_val(v.value), v.unit, v.limit, if other.is_empty() { &v.note } else { other });
+    }
+    println!("{kit} {}: {} rows over {} PVT points, {fails} failing row-points", d.name, spans.len(), points.len());
+    if let Some(ds) = &a.datasheet {
+        write_atomic(ds, &md)?;
+    }
+    Ok(fails == 0)
+}
