@@ -1,6 +1,8 @@
 //! ciliafront check: holds bench results against the specification table and writes the datasheet.
 pub mod datasheet;
 pub mod known_fails;
+pub mod mc;
+pub mod pvt;
 pub mod results;
 pub mod spec;
 pub mod svg;

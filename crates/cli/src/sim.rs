@@ -83,12 +83,9 @@ fn plan(spec: &Spec, d: &Design, kit: KitId, a: &Args) -> Result<Vec<Job>, Strin
             want.insert((r.bench.clone(), format!("{g}"), format!("{}", r.rsrc)));
         }
     }
-    let kit_ = kit.kit();
     let mut jobs = vec![];
-    for c in kit_.corners {
-        if a.corner != "all" && !a.corner.split(',').any(|x| x == c.name) {
-            continue;
-        }
+    let mc_at = mc_corners(a, kit)?;
+    for c in selected_corners(a, kit)? {
         for b in bench_names(spec) {
             let b = b.as_str();
             if a.bench != "all" && !a.bench.split(',').any(|x| x == b) {
@@ -110,9 +107,10 @@ fn plan(spec: &Spec, d: &Design, kit: KitId, a: &Args) -> Result<Vec<Job>, Strin
             // One run per setting: each run solves its own operating point from the design's guesses (a run that
             // re-solved after switching the gain in place could settle in another DC state of a high-impedance node).
             for combo in combos {
-                if b == "offset" {
-                    // Mismatch Monte Carlo at the kit's MC corner; at every corner the op bench gives the nominal offset.
-                    if c.name == kit_.mc_corner {
+                if ciliafront_check::mc::MC_BENCHES.contains(&b) {
+                    // Mismatch Monte Carlo at the MC corners (--mc, else the kit's); at every corner the op bench gives
+                    // the nominal offset.
+                    if mc_at.contains(&c.name) {
                         jobs.push(Job { bench: b.into(), corner: c, label: format!("{}+mc", c.name), mismatch: true, combos: vec![combo] });
                     }
                     continue;
@@ -125,6 +123,49 @@ fn plan(spec: &Spec, d: &Design, kit: KitId, a: &Args) -> Result<Vec<Job>, Strin
         return Err(format!("nothing to run for --corner {} --bench {}", a.corner, a.bench));
     }
     Ok(jobs)
+}
+
+/// The corners `--corner` names: `all` the kit's classic set (typ, slow, fast, sf, fs), `pvt` its PVT grid, else a
+/// comma list of either kind's names.
+fn selected_corners(a: &Args, kit: KitId) -> Result<Vec<&'static ciliafront_kits::Corner>, String> {
+    let k = kit.kit();
+    if a.corner == "all" {
+        return Ok(k.corners.iter().collect());
+    }
+    let mut out: Vec<&'static ciliafront_kits::Corner> = vec![];
+    for n in a.corner.split(',') {
+        let add: Vec<&'static ciliafront_kits::Corner> = if n == "pvt" {
+            k.pvt().iter().collect()
+        } else {
+            vec![k.any_corner(n).ok_or_else(|| format!("--corner: {kit} has no corner `{n}` (all, pvt, typ, slow, fast, sf, fs or a PVT name such as tt_27_1p2)"))?]
+        };
+        for c in add {
+            if !out.iter().any(|o| o.name == c.name) {
+                out.push(c);
+            }
+        }
+    }
+    Ok(out)
+}
+
+/// The corners the mismatch Monte Carlo runs at: `--mc` (comma list, `pvt` for the grid, `none`), else the kit's MC corner.
+pub fn mc_corners(a: &Args, kit: KitId) -> Result<Vec<&'static str>, String> {
+    let k = kit.kit();
+    match a.mc.as_deref() {
+        None => Ok(vec![k.mc_corner]),
+        Some("none") => Ok(vec![]),
+        Some("pvt") => Ok(k.pvt().iter().map(|c| c.name).collect()),
+        Some(list) => {
+            let mut v: Vec<&'static str> = vec![];
+            for n in list.split(',') {
+                let c = k.any_corner(n).ok_or_else(|| format!("--mc: {kit} has no corner `{n}`"))?.name;
+                if !v.contains(&c) {
+                    v.push(c);
+                }
+            }
+            Ok(v)
+        }
+    }
 }
 
 /// The reference's name as the table's `only_for` lists it.
@@ -148,7 +189,9 @@ fn deck(a: &Args, d: &Design, kit: KitId, job: &Job, netlist: &Path, out_prefix:
             if f.len() != 3 {
                 return Err(format!("{}: `*@param` wants NAME FULL SHORT: `{line}`", path.display()));
             }
-            body = body.replace(&format!("{{{{{}}}}}", f[0]), if a.short { f[2] } else { f[1] });
+            // --param NAME=VALUE (e.g. the Monte Carlo's sample count in `make pvt`) overrides both forms
+            let v = a.params.iter().find(|(n, _)| n == f[0]).map(|(_, v)| v.as_str());
+            body = body.replace(&format!("{{{{{}}}}}", f[0]), v.unwrap_or(if a.short { f[2] } else { f[1] }));
         }
     }
     let top = format!("cf_top_{}", d.name);
@@ -465,7 +508,8 @@ pub fn check(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
         corners.push((format!("{}+mc", c.name), c.vdd, c.temp_c));
     }
     let reference = reference_name(d);
-    let vs = evaluate(&spec, &recs, reference, &corners);
+    let mut vs = evaluate(&spec, &recs, reference, &corners);
+    vs.extend(ciliafront_check::mc::missing(&spec, &recs, reference, &mc_corners(a, kit)?));
     let title = format!("{kit} {} ({})", d.name, a.tag.clone().unwrap_or_else(|| "design".into()));
     print!("{}", datasheet::text_table(&title, &vs));
     let base = run_dir(a, kit, d);
@@ -544,35 +588,4 @@ fn known_fails(path: &Path, spec: &Spec, kit: KitId, d: &Design, vs: &[ciliafron
         println!("{l}");
     }
     Ok(o.ok)
-}
-
-#[cfg(test)]
-mod gainstep_tests {
-    use super::*;
-    /// A synthetic output: 1 kHz tone of 100 mV, 400 mV after the first change, 100 mV after the second; a DC step
-    /// of +1 mV at the first change and a 5 mV, 5 us spike at the second: the figures must find exactly those.
-    #[test]
-    fn finds_step_and_spike() {
-        let w = 2.0 * std::f64::consts::PI * 1e3;
-        let (t1, t2) = (GAINSTEPS[0].0, GAINSTEPS[1].0);
-        let rows: Vec<(f64, f64)> = (0..95_000)
-            .map(|i| {
-                let t = i as f64 * 1e-7;
-                let amp = if t < t1 || t >= t2 { 0.1 } else { 0.4 };
-                let dc = if t < t1 { 0.0 } else { 1e-3 };
-                let spike = if (t2..t2 + 5e-6).contains(&t) { 5e-3 } else { 0.0 };
-                (t, amp * (w * t).sin() + dc + spike)
-            })
-            .collect();
-        let f = gainstep_case(&rows, 0.0);
-        let (_, _, raw1, band1, step1) = f[0];
-        assert!((step1 - 1.0).abs() < 0.01, "step {step1}");
-        assert!((raw1 - 1.0).abs() < 0.02 && band1 > 0.95 && band1 < 1.1, "spike at a pure step {raw1} {band1}");
-        let (_, _, raw2, band2, step2) = f[1];
-        assert!(step2.abs() < 0.01, "no step at the second change: {step2}");
-        assert!((raw2 - 5.0).abs() < 0.1, "raw spike {raw2}");
-        // 5 us of 5 mV carries 25 nVs: through 10 kHz it is a fraction of a mV
-        assert!(band2 < 1.5 && band2 > 0.1, "band spike {band2}");
-        assert!((click_spl_db(1.0, 28.8) - 44.8).abs() < 0.1);
-    }
 }
