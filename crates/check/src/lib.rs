@@ -26,16 +26,14 @@ pub struct Verdict {
     pub note: String,
 }
 
-/// The bench of the mismatch Monte Carlo: its rows are held at every corner (nominal, from the op bench) and at
-/// the Monte Carlo's own label `<corner>+mc`; no other row is held at a `+mc` label.
-pub const MC_BENCH: &str = "offset";
-
 /// Rows that show the block works at a corner: every closed-loop gain and the output common mode in range
 /// (bench, key). The supply and temperature rows pass at an extreme only if these pass there.
 pub const WORKS: [(&str, &str); 2] = [("ac", "gain_1k"), ("op", "vocm_err_mv")];
 
+/// A Monte Carlo run's label (`mc::label`): only rows of the Monte Carlo benches (`mc::MC_BENCHES`) are held there;
+/// those are held at every corner too (nominal, from the op bench).
 fn is_mc(label: &str) -> bool {
-    label.ends_with("+mc")
+    label.ends_with(&mc::label(""))
 }
 
 /// Hold every applicable row against the records at every corner in `corners` (name, supply, temperature): the
@@ -52,7 +50,7 @@ pub fn evaluate(spec: &Spec, recs: &[Record], reference: &str, corners: &[(Strin
         }
         let mut names: Vec<String> = vec![];
         for c in corners.iter().map(|c| &c.0).chain(recs.iter().filter(|r| r.bench == row.bench).map(|r| &r.corner)) {
-            if !names.contains(c) && (!is_mc(c) || row.bench == MC_BENCH) {
+            if !names.contains(c) && (!is_mc(c) || mc::MC_BENCHES.contains(&row.bench.as_str())) {
                 names.push(c.clone());
             }
         }

@@ -497,19 +497,21 @@ pub fn check(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
     let recs: Vec<Record> = serde_json::from_str(&text).map_err(|e| format!("{}: {e}", rp.display()))?;
     // Corners held: those that were run, and always typical, the two extremes and the mismatch Monte Carlo (a
     // missing one fails as not measured instead of vanishing from the table).
-    let mut corners: Vec<(String, f64, f64)> = kit
-        .kit()
+    // Points of the PVT grid that have records are held too, with their own supply and temperature.
+    let k = kit.kit();
+    let mut corners: Vec<(String, f64, f64)> = k
         .corners
         .iter()
         .filter(|c| ["typ", "slow", "fast"].contains(&c.name) || recs.iter().any(|r| r.corner == c.name))
+        .chain(k.pvt().iter().filter(|c| k.corner(c.name).is_none() && recs.iter().any(|r| r.corner == c.name)))
         .map(|c| (c.name.to_string(), c.vdd, c.temp_c))
         .collect();
-    if let Some(c) = kit.kit().corner(kit.kit().mc_corner) {
-        corners.push((format!("{}+mc", c.name), c.vdd, c.temp_c));
+    for m in mc_corners(a, kit)? {
+        let c = k.any_corner(m).ok_or_else(|| format!("{kit}: no corner `{m}` for the Monte Carlo"))?;
+        corners.push((ciliafront_check::mc::label(c.name), c.vdd, c.temp_c));
     }
     let reference = reference_name(d);
-    let mut vs = evaluate(&spec, &recs, reference, &corners);
-    vs.extend(ciliafront_check::mc::missing(&spec, &recs, reference, &mc_corners(a, kit)?));
+    let vs = evaluate(&spec, &recs, reference, &corners);
     let title = format!("{kit} {} ({})", d.name, a.tag.clone().unwrap_or_else(|| "design".into()));
     print!("{}", datasheet::text_table(&title, &vs));
     let base = run_dir(a, kit, d);
