@@ -122,6 +122,12 @@ fn parse_args() -> Result<Args, String> {
             }
         }
     }
+    // every file a run writes lies under --out: the datasheet too
+    if let Some(ds) = &a.datasheet {
+        if !inside(&a.out, ds) {
+            return Err(format!("--datasheet: `{}` is not under --out `{}` (nothing is written outside it)", ds.display(), a.out.display()));
+        }
+    }
     for b in a.bench.split(',').filter(|b| *b != "all") {
         let ok = !b.is_empty() && b.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') && Path::new("benches").join(format!("{b}.spice")).is_file();
         if !ok {
@@ -129,6 +135,13 @@ fn parse_args() -> Result<Args, String> {
         }
     }
     Ok(a)
+}
+
+/// `p` lies under `dir`, read lexically: no `..` in it, and `dir`'s components first (`.` ignored).
+fn inside(dir: &Path, p: &Path) -> bool {
+    use std::path::Component;
+    let norm = |x: &Path| x.components().filter(|c| !matches!(c, Component::CurDir)).collect::<PathBuf>();
+    !p.components().any(|c| matches!(c, Component::ParentDir)) && norm(p).starts_with(norm(dir)) && norm(p) != norm(dir)
 }
 
 /// Build directory of one kit and design (a tag names a variant such as a planted fault).

@@ -106,11 +106,15 @@ fn arguments_cannot_leave_out_or_name_what_does_not_exist() {
         (vec!["sim", "--corner", "typ,slwo"], "--corner"),
         (vec!["sim", "--bench", "../../etc/x"], "--bench"),
         (vec!["sim", "--jobs", "0"], "--jobs"),
+        (vec!["check", "--datasheet", "/tmp/cf-elsewhere.md"], "--datasheet"),
+        (vec!["check", "--datasheet", "OUT/../../x.md"], "--datasheet"),
     ] {
         let t = tmp("args");
         let o = t.join("out");
-        let mut a = args.clone();
-        a.extend(["--design", "designs/rf_div.toml", "--out", o.to_str().unwrap()]);
+        let o_s = o.to_str().unwrap().to_string();
+        let mut a: Vec<String> = args.iter().map(|x| x.replace("OUT", &o_s)).collect();
+        a.extend(["--design", "designs/rf_div.toml", "--out", &o_s].map(String::from));
+        let a: Vec<&str> = a.iter().map(String::as_str).collect();
         let out = cli(&a);
         let err = String::from_utf8_lossy(&out.stderr);
         assert_eq!(out.status.code(), Some(2), "{what}: {err}");
