@@ -50,3 +50,27 @@ fn every_listed_line_names_a_real_row_and_keeps_the_rule() {
         assert!(spec.row(&u.row).is_some(), "{at}: no row `{}`", u.row);
     }
 }
+
+/// A planted fault must make a row fail that passes without it: a fault whose row is listed as failing already
+/// proves nothing (tests/faults.sh fails on it too, after simulating; this finds it before).
+#[test]
+fn no_planted_fault_names_a_row_that_already_fails() {
+    let path = "tests/cases/known-fails.txt";
+    let kf = parse(path, &std::fs::read_to_string(root().join(path)).unwrap()).unwrap();
+    let mut n = 0;
+    for e in std::fs::read_dir(root().join("tests/cases/faults")).unwrap() {
+        let p = e.unwrap().path();
+        if p.extension().is_none_or(|x| x != "toml") {
+            continue;
+        }
+        let text = std::fs::read_to_string(&p).unwrap();
+        let get = |k: &str| text.lines().find_map(|l| l.strip_prefix(&format!("#@ {k} = "))).unwrap_or_else(|| panic!("{}: no `#@ {k}`", p.display())).to_string();
+        let design: toml::Value = std::fs::read_to_string(root().join(get("design"))).unwrap().parse().unwrap();
+        let dname = design["design"]["name"].as_str().unwrap().to_string();
+        let (kit, row, corner) = (get("kit"), get("fails"), get("corner"));
+        let listed = kf.rows.iter().find(|e| e.kit == kit && e.design == dname && e.row == row && e.corner == corner);
+        assert!(listed.is_none(), "{}: {kit} {dname} {row} {corner} already fails ({path}:{}): the fault proves nothing", p.display(), listed.unwrap().line);
+        n += 1;
+    }
+    assert!(n >= 2, "planted faults found: {n}");
+}
