@@ -71,6 +71,9 @@ pub struct Grid {
     pub no_via: Vec<bool>,
     /// Drawn metal of known nets on the routing layers (layer, shape, net): a pad beside one is bridged to it.
     pub fixed: Vec<(usize, Rect, i32)>,
+    /// Membership of the tree being grown, per (node, layer): equal to `tree_gen` when in it (no clearing per net).
+    pub tree: Vec<u32>,
+    pub tree_gen: u32,
 }
 
 impl Grid {
@@ -81,7 +84,7 @@ impl Grid {
         let nx = ((area.x1 - x0) / p + 1) as usize;
         let ny = ((area.y1 - y0) / p + 1) as usize;
         let n = nx * ny;
-        Grid { x0, y0, nx, ny, rr, state: [vec![FREE; n], vec![FREE; n]], metal: [vec![FREE; n], vec![FREE; n]], via: vec![FREE; n], no_via: vec![false; n], fixed: vec![] }
+        Grid { x0, y0, nx, ny, rr, state: [vec![FREE; n], vec![FREE; n]], metal: [vec![FREE; n], vec![FREE; n]], via: vec![FREE; n], no_via: vec![false; n], fixed: vec![], tree: vec![0; 2 * n], tree_gen: 0 }
     }
     pub fn idx(&self, i: usize, j: usize) -> usize {
         j * self.nx + i
@@ -178,6 +181,10 @@ impl Grid {
         }
         out.retain(|(_, r, _)| r.w() > 0 && r.h() > 0);
         out
+    }
+    /// Is (layer, node) in the tree being grown?
+    pub fn in_tree(&self, l: usize, n: usize) -> bool {
+        self.tree[2 * n + l] == self.tree_gen
     }
     pub fn legal(&self, l: usize, n: usize, net: i32) -> bool {
         let s = self.state[l][n];

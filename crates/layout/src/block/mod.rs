@@ -9,6 +9,7 @@ pub mod faults;
 pub mod grid;
 pub mod place;
 pub mod route;
+pub mod supply;
 
 use crate::cell::{Cell, Instance, Orient, Rect};
 use crate::LayoutError;
@@ -21,8 +22,16 @@ const FILE: &str = "crates/layout/src/block/mod.rs";
 
 /// Gap between device units (nm): clears wells of different nets, implants and resistor spacings on both kits.
 pub const UNIT_GAP_NM: i64 = 3_000;
-/// Channel between subcircuit cells and around the block (nm).
-pub const BLOCK_GAP_NM: i64 = 12_000;
+/// Channel between subcircuit cells and around the block (nm): holds a vss and a vdd strap (block/supply.rs).
+pub const BLOCK_GAP_NM: i64 = 14_000;
+
+/// Nets with metal within this many nodes of a terminal that found no path are ripped up and routed again.
+const RIP_RADIUS: usize = 30;
+/// Rounds of rip-up and reroute before a net is reported unrouted.
+const RIP_ROUNDS: usize = 8;
+
+/// The top's supply pins (ground, positive), as the top subckts name them: drawn as rails and straps.
+pub const SUPPLIES: [&str; 2] = ["vss", "vdd"];
 
 /// Faults planted in a whole block on purpose: each must make the named check fail.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -202,6 +211,7 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
         i
     };
     let mut g = grid::Grid::new(area, rr.clone());
+    supply::block_rim(&mut g, &area);
     let [l0, l1] = rr.layers;
     let mut pins: Vec<route::Pin> = vec![];
     let mut devices = 0;
@@ -245,12 +255,30 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
             }
         }
     }
-    // top pins: terminals in the channel along the bottom edge, in the order of their nets' mean x
-    let mut top_terms: Vec<(String, i32, usize)> = vec![];
+    // supply rails and straps where the top has both supply pins
+    let is_supply = |p: &str| SUPPLIES.contains(&p) && SUPPLIES.iter().all(|s| tsc.pins.iter().any(|q| q == s));
+    let mut supplies: Vec<supply::Supply> = vec![];
+    if SUPPLIES.iter().all(|s| tsc.pins.iter().any(|q| q == s)) {
+        let lo = id(SUPPLIES[0], top, &mut net_ids, &mut net_level);
+        let hi = id(SUPPLIES[1], top, &mut net_ids, &mut net_level);
+        let core = (regions.iter().map(|r| r.y + r.bbox.y0).min().unwrap_or(0), regions.iter().map(|r| r.y + r.bbox.y1).max().unwrap_or(0));
+        let mut channels = vec![];
+        let mut c0 = area.x0;
+        for r in &regions {
+            channels.push((c0, r.x + r.bbox.x0));
+            c0 = r.x + r.bbox.x1;
+        }
+        channels.push((c0, area.x1));
+        supplies.extend(supply::lay(&mut g, &area, core, &channels, (SUPPLIES[0], lo), (SUPPLIES[1], hi))?);
+    }
+    // signal pins: terminals two nodes in from the bottom edge, each with a stub to the edge, in the order of their
+    // nets' mean x
+    let mut top_terms: Vec<(String, i32, usize, Rect)> = vec![];
     {
         let mut order: Vec<(i64, String)> = tsc
             .pins
             .iter()
+            .filter(|p| !is_supply(p))
             .map(|p| {
                 let xs: Vec<i64> = net_ids.get(p).map_or(vec![], |&n| pins.iter().filter(|q| q.net == n).map(|q| q.rect.cx()).collect());
                 (if xs.is_empty() { 0 } else { xs.iter().sum::<i64>() / xs.len() as i64 }, p.clone())
@@ -261,12 +289,13 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
         for (i, (_, name)) in order.iter().enumerate() {
             let nid = id(name, top, &mut net_ids, &mut net_level);
             let x = area.x0 + (i as i64 + 1) * area.w() / (n + 1);
-            let node = g.node_at(x, BLOCK_GAP_NM / 2).ok_or_else(|| LayoutError::new(FILE, name, "pin outside the grid"))?;
+            let node = g.node_at(x, area.y0 + 2 * rr.pitch).ok_or_else(|| LayoutError::new(FILE, name, "pin outside the grid"))?;
             let pad = g.pad(node);
-            g.mark(0, &pad, Some(nid), rr.space);
+            let stub = Rect::new(pad.x0, area.y0, pad.x1, pad.y1);
+            g.mark(0, &stub, Some(nid), rr.space);
             g.metal[0][node] = nid;
             g.no_via[node] = true;
-            top_terms.push((name.clone(), nid, node));
+            top_terms.push((name.clone(), nid, node, stub));
         }
     }
     let clock = std::time::Instant::now();
@@ -283,9 +312,10 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
     for (p, (t, _)) in pins.iter().zip(&stacks) {
         terms.entry(p.net).or_default().push(*t);
     }
-    for (_, nid, node) in &top_terms {
+    for (_, nid, node, _) in &top_terms {
         terms.entry(*nid).or_default().push((0, *node));
     }
+    let seed = |n: &i32| supplies.iter().find(|s| s.net == *n).map(|s| (s.nodes.as_slice(), s.aim.as_slice()));
     let name_of: HashMap<i32, String> = net_ids.iter().map(|(n, i)| (*i, n.clone())).collect();
     let mut order: Vec<(i64, i32)> = terms
         .iter()
@@ -293,7 +323,7 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
             let xs: Vec<(i64, i64)> = ts.iter().map(|t| g.xy(t.1)).collect();
             let hp = xs.iter().map(|p| p.0).max().unwrap_or(0) - xs.iter().map(|p| p.0).min().unwrap_or(0) + xs.iter().map(|p| p.1).max().unwrap_or(0)
                 - xs.iter().map(|p| p.1).min().unwrap_or(0);
-            let supply = matches!(name_of.get(n).map(|s| s.as_str()), Some("vdd") | Some("vss"));
+            let supply = name_of.get(n).map_or(false, |s| SUPPLIES.contains(&s.as_str()));
             (if supply { i64::MAX / 2 + hp } else { hp }, *n)
         })
         .collect();
@@ -305,7 +335,7 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
     let mut failed: Vec<(i32, route::Term, String)> = vec![];
     for (_, n) in &order {
         let t0 = std::time::Instant::now();
-        let (p, f) = route::route_net(&mut g, *n, &terms[n]);
+        let (p, f) = route::route_net(&mut g, *n, &terms[n], seed(n));
         if std::env::var("CF_DEBUG_TIME").is_ok() && t0.elapsed().as_secs_f64() > 0.3 {
             eprintln!("    net {} ({} terminals): {:.2} s", name_of[n], terms[n].len(), t0.elapsed().as_secs_f64());
         }
@@ -315,15 +345,15 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
         }
     }
     tick("first routing pass");
-    for _round in 0..4 {
+    for _round in 0..RIP_ROUNDS {
         if failed.is_empty() {
             break;
         }
         let mut rip: Vec<i32> = failed.iter().map(|f| f.0).collect();
         for (_, t, _) in &failed {
             let (ti, tj) = g.ij(t.1);
-            for j in tj.saturating_sub(12)..=(tj + 12).min(g.ny - 1) {
-                for i in ti.saturating_sub(12)..=(ti + 12).min(g.nx - 1) {
+            for j in tj.saturating_sub(RIP_RADIUS)..=(tj + RIP_RADIUS).min(g.ny - 1) {
+                for i in ti.saturating_sub(RIP_RADIUS)..=(ti + RIP_RADIUS).min(g.nx - 1) {
                     for l in 0..2 {
                         let m = g.metal[l][g.idx(i, j)];
                         if m >= 0 && !rip.contains(&m) {
@@ -345,7 +375,7 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
         }
         failed.clear();
         for n in rip {
-            let (p, f) = route::route_net(&mut g, n, &terms[&n]);
+            let (p, f) = route::route_net(&mut g, n, &terms[&n], seed(&n));
             paths.insert(n, p);
             if let Some((t, e)) = f {
                 failed.push((n, t, e));
@@ -408,8 +438,17 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
             put(n, l, r, &mut topc, &mut sub_cells);
         }
     }
-    for (name, _, node) in &top_terms {
-        topc.port(name, l0, g.pad(*node));
+    for (name, nid, node, stub) in &top_terms {
+        put(*nid, l0, *stub, &mut topc, &mut sub_cells);
+        topc.port(name, l0, stub.union(&g.pad(*node)));
+    }
+    for s in &supplies {
+        for (l, r) in &s.shapes {
+            put(s.net, *l, *r, &mut topc, &mut sub_cells);
+        }
+        if let Some((l, r)) = s.pin {
+            topc.port(&s.name, l, r);
+        }
     }
     // the generator's own check: each pin reaches its net's first pin through what was drawn
     let mut per_net: HashMap<i32, Vec<(L, Rect)>> = HashMap::new();
@@ -420,10 +459,18 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
         v.push((p.layer, p.rect));
         v.extend(st.shapes.iter().copied());
     }
-    for (name, nid, node) in &top_terms {
+    for (name, nid, node, stub) in &top_terms {
         let v = per_net.entry(*nid).or_default();
         probes.entry(*nid).or_default().push((v.len(), format!("pin {name}")));
-        v.push((l0, g.pad(*node)));
+        v.push((l0, stub.union(&g.pad(*node))));
+    }
+    for s in &supplies {
+        let v = per_net.entry(s.net).or_default();
+        if let Some((l, r)) = s.pin {
+            probes.entry(s.net).or_default().push((v.len(), format!("pin {}", s.name)));
+            v.push((l, r));
+        }
+        v.extend(s.shapes.iter().copied());
     }
     for (n, shapes) in &wire_copy {
         per_net.entry(*n).or_default().extend(shapes.iter().copied());

@@ -294,22 +294,54 @@ pub fn access(k: &KitRules, g: &mut Grid, pins: &[Pin]) -> Result<Vec<(Term, Sta
 
 /// Route one net: connect every terminal to a tree grown from the first. Returns the committed paths, and on
 /// failure also the terminal that could not be joined.
-pub fn route_net(g: &mut Grid, net: i32, terms: &[Term]) -> (Vec<Vec<Term>>, Option<(Term, String)>) {
+/// With `seed` (a supply's rails and straps: the nodes it owns and those a terminal may aim at), the tree starts
+/// from it and every terminal joins it.
+pub fn route_net(g: &mut Grid, net: i32, terms: &[Term], seed: Option<(&[Term], &[Term])>) -> (Vec<Vec<Term>>, Option<(Term, String)>) {
     let mut paths = vec![];
-    if terms.len() < 2 {
+    if terms.len() < 2 && seed.is_none() || terms.is_empty() {
         return (paths, None);
     }
-    let mut tree: HashSet<Term> = HashSet::new();
-    tree.insert(terms[0]);
+    // a fresh tree: bump the generation (the stamps of earlier nets no longer count)
+    g.tree_gen = g.tree_gen.wrapping_add(1);
+    if g.tree_gen == 0 {
+        g.tree.iter_mut().for_each(|v| *v = 0);
+        g.tree_gen = 1;
+    }
+    let gen = g.tree_gen;
     // the tree's nodes in the order they joined: ties are broken the same way on every run (reproducible GDS)
-    let mut tree_list: Vec<Term> = vec![terms[0]];
-    let mut left: Vec<Term> = terms[1..].to_vec();
+    let mut tree_list: Vec<Term> = vec![];
+    let mut bb = (usize::MAX, usize::MAX, 0, 0);
+    let join = |g: &mut Grid, t: Term, list: bool, tree_list: &mut Vec<Term>, bb: &mut (usize, usize, usize, usize)| {
+        if g.tree[2 * t.1 + t.0] == gen {
+            return;
+        }
+        g.tree[2 * t.1 + t.0] = gen;
+        let (i, j) = g.ij(t.1);
+        *bb = (bb.0.min(i), bb.1.min(j), bb.2.max(i), bb.3.max(j));
+        if list {
+            tree_list.push(t);
+        }
+    };
+    let mut left: Vec<Term> = match seed {
+        Some((own, aim)) => {
+            for &t in own {
+                join(g, t, false, &mut tree_list, &mut bb);
+            }
+            tree_list.extend_from_slice(aim);
+            terms.to_vec()
+        }
+        None => {
+            join(g, terms[0], true, &mut tree_list, &mut bb);
+            terms[1..].to_vec()
+        }
+    };
     while !left.is_empty() {
         // nearest remaining terminal to the tree's bounding box first
-        let bb = tree_bbox(g, &tree);
-        left.sort_by_key(|t| Reverse(dist_bbox(g, t.1, bb)));
+        if seed.is_none() {
+            left.sort_by_key(|t| Reverse(dist_bbox(g, t.1, bb)));
+        }
         let t = left.pop().unwrap_or(terms[0]);
-        if tree.contains(&t) {
+        if g.in_tree(t.0, t.1) {
             continue;
         }
         // aim at the tree node nearest to the terminal; the window around both grows until a path is found
@@ -319,36 +351,62 @@ pub fn route_net(g: &mut Grid, net: i32, terms: &[Term]) -> (Vec<Vec<Term>>, Opt
             i.abs_diff(ti) + j.abs_diff(tj)
         });
         let aim = aim.map(|q| q.1).unwrap_or(t.1);
-        let mut margin = 20;
+        let mut margin = FIRST_MARGIN;
         let path = loop {
-            match astar(g, net, t, &tree, aim, margin) {
-                Some(p) => break p,
-                // a wider window rarely helps a blocked terminal and costs seconds: rip-up handles it
-                None if margin < 400 => margin *= 3,
-                None => {
+            let t0 = std::time::Instant::now();
+            let r = astar(g, net, t, aim, margin);
+            if std::env::var("CF_DEBUG_SEARCH").is_ok() && t0.elapsed().as_secs_f64() > 0.05 {
+                eprintln!("      search net {net} from {:?} to {:?} margin {margin}: {} in {:.2} s", g.xy(t.1), g.xy(aim), match &r { Ok(p) => format!("path of {}", p.len()), Err(e) => format!("failed (edge {e})") }, t0.elapsed().as_secs_f64());
+            }
+            match r {
+                Ok(p) => break p,
+                // a wider window helps only a search that reached the edge of its window; beyond that (or for a
+                // walled-in terminal) rip-up handles it
+                Err(true) if margin < 400 => margin *= 3,
+                Err(_) => {
                     let (x, y) = g.xy(t.1);
+                    if std::env::var("CF_DEBUG_FAIL").is_ok() {
+                        dump(g, net, t);
+                    }
                     return (paths, Some((t, format!("no path from ({:.3}, {:.3}) um", x as f64 / 1e3, y as f64 / 1e3))));
                 }
             }
         };
         commit(g, net, &path);
         for t in &path {
-            if tree.insert(*t) {
-                tree_list.push(*t);
-            }
+            join(g, *t, true, &mut tree_list, &mut bb);
         }
         paths.push(path);
     }
     (paths, None)
 }
 
-fn tree_bbox(g: &Grid, tree: &HashSet<Term>) -> (usize, usize, usize, usize) {
-    let mut bb = (usize::MAX, usize::MAX, 0, 0);
-    for t in tree {
-        let (i, j) = g.ij(t.1);
-        bb = (bb.0.min(i), bb.1.min(j), bb.2.max(i), bb.3.max(j));
+/// The grid around a terminal that found no path (CF_DEBUG_FAIL): # own metal, o own, . free, X blocked, n other
+/// net, V a cut, v no cut allowed.
+fn dump(g: &Grid, net: i32, t: Term) {
+    let (ti, tj) = g.ij(t.1);
+    for l in 0..2 {
+        eprintln!("layer {l} around {:?} net {net}:", g.xy(t.1));
+        for j in (tj.saturating_sub(6)..=(tj + 6).min(g.ny - 1)).rev() {
+            let row: String = (ti.saturating_sub(20)..=(ti + 20).min(g.nx - 1))
+                .map(|i| {
+                    let n = g.idx(i, j);
+                    let s = g.state[l][n];
+                    match () {
+                        _ if (i, j) == (ti, tj) => '@',
+                        _ if g.via[n] != FREE => 'V',
+                        _ if g.no_via[n] && l == 1 => 'v',
+                        _ if g.metal[l][n] == net => '#',
+                        _ if s == net => 'o',
+                        _ if s == FREE => '.',
+                        _ if s == BLOCKED => 'X',
+                        _ => 'n',
+                    }
+                })
+                .collect();
+            eprintln!("  {row}");
+        }
     }
-    bb
 }
 
 fn dist_bbox(g: &Grid, n: usize, bb: (usize, usize, usize, usize)) -> usize {
@@ -359,48 +417,110 @@ fn dist_bbox(g: &Grid, n: usize, bb: (usize, usize, usize, usize)) -> usize {
 }
 
 const VIA_COST: u32 = 8;
+/// First search window around a terminal and its aim (nodes): wide enough to go round a capacitor array, since a
+/// narrow window that fails is flooded whole before the next try.
+const FIRST_MARGIN: usize = 180;
 
-/// A* from `src` to any node of `tree` inside the window (src and the aimed-at tree node, grown by `margin` nodes).
-fn astar(g: &Grid, net: i32, src: Term, tree: &HashSet<Term>, aim: usize, margin: usize) -> Option<Vec<Term>> {
+/// A* from `src` to any node of the tree inside the window (src and the aimed-at tree node, grown by `margin` nodes).
+/// Err(true) if the search reached the window's edge (a wider window may help), Err(false) if it was walled in.
+fn astar(g: &Grid, net: i32, src: Term, aim: usize, margin: usize) -> Result<Vec<Term>, bool> {
     let (ai, aj) = g.ij(aim);
     let bb = (ai, aj, ai, aj);
     let (si, sj) = g.ij(src.1);
     let (wi0, wj0) = (bb.0.min(si).saturating_sub(margin), bb.1.min(sj).saturating_sub(margin));
     let (wi1, wj1) = ((bb.2.max(si) + margin).min(g.nx - 1), (bb.3.max(sj) + margin).min(g.ny - 1));
     let (w, h) = (wi1 - wi0 + 1, wj1 - wj0 + 1);
+    let size = w * h * 2;
+    SCRATCH.with(|sc| {
+        let mut sc = sc.borrow_mut();
+        sc.reset(size);
+        search(g, net, src, aim, (wi0, wj0, wi1, wj1), &mut sc)
+    })
+}
+
+/// Cost and predecessor per window node, valid where the stamp is the current search's (no clearing per search).
+#[derive(Default)]
+struct Scratch {
+    cost: Vec<u32>,
+    from: Vec<u32>,
+    stamp: Vec<u32>,
+    gen: u32,
+}
+
+impl Scratch {
+    fn reset(&mut self, size: usize) {
+        if self.stamp.len() < size {
+            self.cost.resize(size, u32::MAX);
+            self.from.resize(size, u32::MAX);
+            self.stamp.resize(size, 0);
+        }
+        self.gen = self.gen.wrapping_add(1);
+        if self.gen == 0 {
+            self.stamp.iter_mut().for_each(|v| *v = 0);
+            self.gen = 1;
+        }
+    }
+    fn cost(&self, k: usize) -> u32 {
+        if self.stamp[k] == self.gen { self.cost[k] } else { u32::MAX }
+    }
+    fn from(&self, k: usize) -> u32 {
+        if self.stamp[k] == self.gen { self.from[k] } else { u32::MAX }
+    }
+    fn set(&mut self, k: usize, cost: u32, from: u32) {
+        self.stamp[k] = self.gen;
+        self.cost[k] = cost;
+        self.from[k] = from;
+    }
+}
+
+thread_local! {
+    static SCRATCH: std::cell::RefCell<Scratch> = std::cell::RefCell::new(Scratch::default());
+}
+
+fn search(g: &Grid, net: i32, src: Term, aim: usize, win: (usize, usize, usize, usize), sc: &mut Scratch) -> Result<Vec<Term>, bool> {
+    let (ai, aj) = g.ij(aim);
+    let bb = (ai, aj, ai, aj);
+    let (wi0, wj0, wi1, wj1) = win;
+    let w = wi1 - wi0 + 1;
     let local = |n: usize| {
         let (i, j) = g.ij(n);
         (i >= wi0 && i <= wi1 && j >= wj0 && j <= wj1).then(|| (j - wj0) * w + (i - wi0))
     };
-    let size = w * h * 2;
-    let mut cost = vec![u32::MAX; size];
-    let mut from = vec![u32::MAX; size];
     let key = |t: Term| local(t.1).map(|l| l * 2 + t.0);
     let mut heap = BinaryHeap::new();
-    let k0 = key(src)?;
-    cost[k0] = 0;
-    heap.push(Reverse((dist_bbox(g, src.1, bb) as u32, 0u32, src.0, src.1)));
+    let Some(k0) = key(src) else { return Err(false) };
+    sc.set(k0, 0, u32::MAX);
+    // a window edge that is not the grid's edge: reaching it means a wider window could find more
+    let open_edge = |n: usize| {
+        let (i, j) = g.ij(n);
+        (i == wi0 && wi0 > 0) || (j == wj0 && wj0 > 0) || (i == wi1 && wi1 + 1 < g.nx) || (j == wj1 && wj1 + 1 < g.ny)
+    };
+    let mut edge = false;
+    // ties of the estimate go to the node furthest along (larger cost so far): depth first along equal estimates
+    heap.push(Reverse((dist_bbox(g, src.1, bb) as u32, u32::MAX, src.0, src.1)));
     // any via within one node (another net's, or this net's own: two cuts that close break the via spacing)
     let via_near = |n: usize| {
         let (i, j) = g.ij(n);
         (j.saturating_sub(1)..=(j + 1).min(g.ny - 1)).any(|b| (i.saturating_sub(1)..=(i + 1).min(g.nx - 1)).any(|a| g.via[g.idx(a, b)] != FREE))
     };
-    while let Some(Reverse((_, c, l, n))) = heap.pop() {
-        let kc = key((l, n))?;
-        if c > cost[kc] {
+    while let Some(Reverse((_, rc, l, n))) = heap.pop() {
+        let c = u32::MAX - rc;
+        let Some(kc) = key((l, n)) else { continue };
+        if c > sc.cost(kc) {
             continue;
         }
-        if tree.contains(&(l, n)) && (l, n) != src {
+        edge |= open_edge(n);
+        if g.in_tree(l, n) && (l, n) != src {
             let mut path = vec![(l, n)];
             let mut cur = kc;
-            while from[cur] != u32::MAX {
-                cur = from[cur] as usize;
+            while sc.from(cur) != u32::MAX {
+                cur = sc.from(cur) as usize;
                 let (ll, ln) = (cur % 2, cur / 2);
                 let (li, lj) = (ln % w + wi0, ln / w + wj0);
                 path.push((ll, g.idx(li, lj)));
             }
             path.reverse();
-            return Some(path);
+            return Ok(path);
         }
         let mut steps: [Option<(Term, u32)>; 5] = [None; 5];
         for (k, (m, horiz)) in g.neighbours(n).enumerate() {
@@ -412,7 +532,7 @@ fn astar(g: &Grid, net: i32, src: Term, tree: &HashSet<Term>, aim: usize, margin
             let (ni, nj) = g.ij(n);
             let mut cur = kc;
             for _ in 0..6 {
-                let prev = from[cur];
+                let prev = sc.from(cur);
                 if prev == u32::MAX {
                     break;
                 }
@@ -431,7 +551,7 @@ fn astar(g: &Grid, net: i32, src: Term, tree: &HashSet<Term>, aim: usize, margin
         if !g.no_via[n] && !via_near(n) && !path_via_near() {
             steps[4] = Some(((1 - l, n), VIA_COST * 2));
         }
-        for ((ml, m), sc) in steps.into_iter().flatten() {
+        for ((ml, m), step) in steps.into_iter().flatten() {
             let Some(km) = key((ml, m)) else { continue };
             if !g.legal(ml, m, net) {
                 continue;
@@ -440,16 +560,16 @@ fn astar(g: &Grid, net: i32, src: Term, tree: &HashSet<Term>, aim: usize, margin
             if ml != l && !g.legal(l, n, net) {
                 continue;
             }
-            let nc = c + sc;
-            if nc < cost[km] {
-                cost[km] = nc;
-                from[km] = kc as u32;
-                let hcost = 2 * dist_bbox(g, m, bb) as u32;
-                heap.push(Reverse((nc + hcost, nc, ml, m)));
+            let nc = c + step;
+            if nc < sc.cost(km) {
+                sc.set(km, nc, kc as u32);
+                // weighted estimate (1.5 x the cheapest step): a near-shortest path for a small part of the search
+                let hcost = 3 * dist_bbox(g, m, bb) as u32;
+                heap.push(Reverse((nc + hcost, u32::MAX - nc, ml, m)));
             }
         }
     }
-    None
+    Err(edge)
 }
 
 /// Put a path's metal and vias on the grid.
