@@ -1,5 +1,5 @@
 # Layout generator: views (GDS + LEF of every generated cell, both kits) and the device sign-off sweep.
-# Included by the top Makefile; defines only `views`, `test-layout` and LAYOUT_* variables.
+# Included by the top Makefile; defines `views`, `test-layout`, `bench-layout` and LAYOUT_* variables.
 
 LAYOUT_BUILD ?= build/layout
 LAYOUT_KITS := sky130 sg13g2
@@ -27,3 +27,13 @@ test-layout: views
 	  wait $$p; r1=$$?; \
 	  cat $(LAYOUT_BUILD)/sweep_sky130.log $(LAYOUT_BUILD)/sweep_sg13g2.log; \
 	  test $$r1 = 0 && test $$r2 = 0
+
+# generator benchmark (not a timed test, not in `make test`): the whole block per kit and 100 MOS variants, each over
+# BENCH_RUNS runs; figures go to docs/reports/layout.md by hand, with the machine's load
+BENCH_RUNS ?= 5
+.PHONY: bench-layout
+bench-layout:
+	cargo build --release --locked -p ciliafront-layout --bin layout_bench
+	@mkdir -p $(LAYOUT_BUILD)/bench
+	@uptime | sed 's/^/BENCH load: /' | tee $(LAYOUT_BUILD)/bench/bench.txt
+	target/release/layout_bench $(firstword $(BLOCK_DESIGNS)) $(LAYOUT_BUILD)/bench $(BENCH_RUNS) | tee -a $(LAYOUT_BUILD)/bench/bench.txt
