@@ -91,6 +91,11 @@ pub fn plan(sc: &ciliafront_circuits::Subckt, units: &[Unit], gap: i64, grid: i6
     let cu: Vec<Unit> = common.iter().map(|&i| units[i].clone()).collect();
     let (cp, cbb) = if cu.is_empty() { (vec![], Rect::new(0, 0, grid, grid)) } else { rows(&cu, gap, grid) };
     let mut out: Vec<Placed> = cp.into_iter().map(|p| Placed { unit: common[p.unit], ..p }).collect();
+    // resistor units of the two halves are interdigitated in rows about the axis (A B A B ..., one orientation: the
+    // same current direction, each unit with its dummy segments at both ends); the other pairs are mirror images
+    let is_res = |i: usize| matches!(units[i].kind, DevKind::ResPrec | DevKind::ResHigh);
+    let (res_pairs, mir): (Vec<(usize, usize)>, Vec<(usize, usize)>) = a.iter().zip(&b).map(|(&(_, ia), &(_, ib))| (ia, ib)).partition(|&(ia, ib)| is_res(ia) && is_res(ib));
+    let (a, b): (Vec<(usize, usize)>, Vec<(usize, usize)>) = mir.iter().map(|&(ia, ib)| ((0, ia), (0, ib))).unzip();
     // each pair of mirrored units takes the footprint of both
     let foot: Vec<Rect> = a.iter().zip(&b).map(|(&(_, ia), &(_, ib))| bb(ia).union(&bb(ib))).collect();
     let area: i64 = foot.iter().map(|f| (f.w() + gap) * (f.h() + gap)).sum();
@@ -113,6 +118,36 @@ pub fn plan(sc: &ciliafront_circuits::Subckt, units: &[Unit], gap: i64, grid: i6
         out.push(Placed { unit: b[n].1, x: 2 * axis - ox, y: oy, orient: Orient::MY });
         x += f.w() + gap;
         row_h = row_h.max(f.h());
+    }
+    // interdigitated rows above, each centred on the axis
+    if !res_pairs.is_empty() {
+        if row_h > 0 {
+            y += row_h + gap;
+        }
+        let seq: Vec<usize> = res_pairs.iter().flat_map(|&(ia, ib)| [ia, ib]).collect();
+        let row_w = (2 * target).max(seq.iter().map(|&i| bb(i).w()).max().unwrap_or(0));
+        let mut rows: Vec<Vec<usize>> = vec![vec![]];
+        let mut w = 0;
+        for pair in seq.chunks(2) {
+            let pw: i64 = pair.iter().map(|&i| bb(i).w() + gap).sum();
+            if w > 0 && w + pw > row_w {
+                rows.push(vec![]);
+                w = 0;
+            }
+            rows.last_mut().map(|r| r.extend_from_slice(pair));
+            w += pw;
+        }
+        for r in rows {
+            let total: i64 = r.iter().map(|&i| bb(i).w()).sum::<i64>() + gap * (r.len() as i64 - 1);
+            let mut x = axis - total / 2;
+            let h = r.iter().map(|&i| bb(i).h()).max().unwrap_or(0);
+            for &i in &r {
+                let f = bb(i);
+                out.push(Placed { unit: i, x: snap(x - f.x0), y: snap(y_base + y - f.y0), orient: Orient::R0 });
+                x += f.w() + gap;
+            }
+            y += h + gap;
+        }
     }
     let mut bbox: Option<Rect> = None;
     for p in &out {
