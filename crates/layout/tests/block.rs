@@ -65,3 +65,23 @@ fn every_planted_fault_changes_the_block() {
         assert_ne!(gds_bytes(k, &b.cells, "t").unwrap(), clean, "fault {} drew nothing", f.name());
     }
 }
+
+#[test]
+fn pins_sit_on_the_edges_and_supplies_are_rails() {
+    use ciliafront_layout::block::supply::RAIL_W_NM;
+    use ciliafront_layout::LayerKey;
+    for kit in KitId::ALL {
+        let a = lay_out(kit.kit(), &lib(kit), "cf_top_t").unwrap_or_else(|e| panic!("{kit}: {e}"));
+        let top = a.cells.last().unwrap();
+        let bound = top.shapes.iter().find(|s| s.layer == LayerKey::Boundary).map(|s| s.rect).expect("a boundary");
+        for p in &top.ports {
+            let r = p.rect;
+            assert!(r.x0 == bound.x0 || r.y0 == bound.y0 || r.x1 == bound.x1 || r.y1 == bound.y1, "{kit}: pin {} off the edges: {r:?}", p.name);
+        }
+        for s in ["vss", "vdd"] {
+            let p = top.ports.iter().find(|p| p.name == s).unwrap_or_else(|| panic!("{kit}: no pin {s}"));
+            let rail = top.shapes.iter().any(|sh| sh.layer == p.layer && sh.rect.x0 == bound.x0 && sh.rect.x1 == bound.x1 && sh.rect.h() >= RAIL_W_NM && sh.rect.y0 <= p.rect.y0 && sh.rect.y1 >= p.rect.y1);
+            assert!(rail, "{kit}: the {s} pin is not the end of a rail across the block at least {RAIL_W_NM} nm wide");
+        }
+    }
+}

@@ -124,10 +124,13 @@ impl Grid {
     }
     fn mark_as(&mut self, l: usize, r: &Rect, net: Option<i32>, space: i64, bridge: bool) {
         let Some((i0, i1, j0, j1)) = self.range(r, space) else { return };
+        let (p, h) = (self.rr.pitch, self.rr.h);
         for j in j0..=j1 {
+            let y = self.y0 + j as i64 * p;
             for i in i0..=i1 {
-                let n = self.idx(i, j);
-                let pad = self.pad(n);
+                let n = j * self.nx + i;
+                let x = self.x0 + i as i64 * p;
+                let pad = Rect { x0: x - h, y0: y - h, x1: x + h, y1: y + h };
                 let overlap = pad.x0 < r.x1 && r.x0 < pad.x1 && pad.y0 < r.y1 && r.y0 < pad.y1;
                 let near = pad.x0 < r.x1 + space && r.x0 - space < pad.x1 && pad.y0 < r.y1 + space && r.y0 - space < pad.y1;
                 if !near {

@@ -363,9 +363,12 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
                 }
             }
         }
-        g.state = base.0.clone();
-        g.metal = base.1.clone();
-        g.via = base.2.clone();
+        // back to the state before routing, into the grid's own buffers (no fresh pages per round)
+        for l in 0..2 {
+            g.state[l].copy_from_slice(&base.0[l]);
+            g.metal[l].copy_from_slice(&base.1[l]);
+        }
+        g.via.copy_from_slice(&base.2);
         for (n, ps) in &paths {
             if !rip.contains(n) {
                 for p in ps {

@@ -335,6 +335,8 @@ pub fn route_net(g: &mut Grid, net: i32, terms: &[Term], seed: Option<(&[Term], 
             terms[1..].to_vec()
         }
     };
+    // grid positions of the tree's nodes, in tree_list order (no division per comparison)
+    let mut tree_ij: Vec<(usize, usize)> = Vec::with_capacity(tree_list.len());
     while !left.is_empty() {
         // nearest remaining terminal to the tree's bounding box first
         if seed.is_none() {
@@ -346,11 +348,11 @@ pub fn route_net(g: &mut Grid, net: i32, terms: &[Term], seed: Option<(&[Term], 
         }
         // aim at the tree node nearest to the terminal; the window around both grows until a path is found
         let (ti, tj) = g.ij(t.1);
-        let aim = tree_list.iter().min_by_key(|q| {
-            let (i, j) = g.ij(q.1);
-            i.abs_diff(ti) + j.abs_diff(tj)
-        });
-        let aim = aim.map(|q| q.1).unwrap_or(t.1);
+        while tree_ij.len() < tree_list.len() {
+            tree_ij.push(g.ij(tree_list[tree_ij.len()].1));
+        }
+        let aim = tree_ij.iter().enumerate().min_by_key(|(_, (i, j))| i.abs_diff(ti) + j.abs_diff(tj));
+        let aim = aim.map(|(k, _)| tree_list[k].1).unwrap_or(t.1);
         let mut margin = FIRST_MARGIN;
         let path = loop {
             let t0 = std::time::Instant::now();

@@ -34,11 +34,17 @@ pub struct Supply {
 
 /// Nodes whose pads lie inside the area must stay there: nodes at the rim are blocked on both layers.
 pub fn block_rim(g: &mut Grid, area: &Rect) {
-    for n in 0..g.nx * g.ny {
-        let p = g.pad(n);
-        if p.x0 < area.x0 || p.y0 < area.y0 || p.x1 > area.x1 || p.y1 > area.y1 {
-            g.state[0][n] = BLOCKED;
-            g.state[1][n] = BLOCKED;
+    let (p, h) = (g.rr.pitch, g.rr.h);
+    let out_i: Vec<bool> = (0..g.nx).map(|i| g.x0 + i as i64 * p - h < area.x0 || g.x0 + i as i64 * p + h > area.x1).collect();
+    for j in 0..g.ny {
+        let y = g.y0 + j as i64 * p;
+        let row_out = y - h < area.y0 || y + h > area.y1;
+        for (i, &o) in out_i.iter().enumerate() {
+            if row_out || o {
+                let n = g.idx(i, j);
+                g.state[0][n] = BLOCKED;
+                g.state[1][n] = BLOCKED;
+            }
         }
     }
 }
