@@ -27,15 +27,21 @@ pub fn closest_bar(g: &Grid, a: i32, b: i32) -> Option<(usize, Rect)> {
     Some((l, g.pad(p).union(&g.pad(q))))
 }
 
-/// A grid step of extra metal on a wire of layer 0 toward another net's wire two tracks away: the gap becomes one
-/// grid step less than the spacing rule. Returns the wire's net and the rectangle.
-pub fn spacing_cut(g: &Grid, grid: i64) -> Option<(i32, Rect)> {
+/// Extra metal on a wire of layer 0 toward another net's wire two tracks away: the gap becomes one grid step less
+/// than `space`, the layer's plain minimum spacing (which holds whatever the two wires' widths). Returns the wire's
+/// net and the rectangle.
+pub fn spacing_cut(g: &Grid, grid: i64, space: i64) -> Option<(i32, Rect)> {
+    let gap = 2 * g.rr.pitch - 2 * g.rr.h;
+    let grow = gap - space + grid;
+    if grow <= 0 {
+        return None;
+    }
     for j in 0..g.ny {
         for i in 0..g.nx.saturating_sub(2) {
             let (a, m, b) = (g.metal[0][g.idx(i, j)], g.metal[0][g.idx(i + 1, j)], g.metal[0][g.idx(i + 2, j)]);
             if a >= 0 && b >= 0 && a != b && m < 0 {
                 let p = g.pad(g.idx(i, j));
-                return Some((a, Rect::new(p.x1, p.y0, p.x1 + grid, p.y1)));
+                return Some((a, Rect::new(p.x1, p.y0, p.x1 + grow, p.y1)));
             }
         }
     }

@@ -426,7 +426,7 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
             topc.add(rr.layers[l], r);
         }
         BlockFault::Spacing => {
-            let (n, r) = faults::spacing_cut(&g, k.grid).ok_or_else(|| LayoutError::new(FILE, "fault", "no two wires two tracks apart"))?;
+            let (n, r) = faults::spacing_cut(&g, k.grid, k.r(R::Met3Space)?).ok_or_else(|| LayoutError::new(FILE, "fault", "no two wires two tracks apart"))?;
             put(n, rr.layers[0], r, &mut topc, &mut sub_cells);
         }
         _ => {}
