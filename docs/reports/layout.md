@@ -6,8 +6,10 @@ netlist: every device instance, with its kind, W, L, nf, m and nets, becomes dra
 one device-card writer (`circuits::netlist::device_card`), which the device generators now use for their own cards.
 
 `make block-views` writes, per kit, `build/block/<kit>/rf_div/cf_top_rf_div.{gds,lef,spice}` and `layout.txt`
-(size, counts, the generator's own connectivity and spacing check, run time). `make drc lvs` sign it off and
-`make faults-layout` plants four faults in the whole block. All three are in `make test`.
+(size, counts, the generator's own connectivity and spacing check, run time), and from it
+`docs/layout-<kit>-rf_div.md` (the block's size and area beside the paper's 1.3 mm x 0.9 mm, for the datasheet).
+`make drc lvs` sign it off and `make faults-layout` plants four faults in the whole block. All three are in
+`make test`. `make bench-layout` (not in `make test`) times the generator.
 
 ![SKY130 rf_div](../img/layout-sky130-rf_div.png)
 ![SG13G2 rf_div](../img/layout-sg13g2-rf_div.png)
@@ -17,9 +19,10 @@ one device-card writer (`circuits::netlist::device_card`), which the device gene
 | step | module | what |
 |---|---|---|
 | draw | `block/draw.rs` | each device (or matched pair) to generator cells; the pins carry the description's nets |
-| place | `block/place.rs` | per subcircuit, rows in the description's group order; capacitor arrays in their own rows |
+| place | `block/place.rs` | per subcircuit: shared units in rows; the two halves (`Match::Halves`) as mirror images about the axis, their resistor units interdigitated in rows on the axis; capacitor arrays in their own rows |
+| supply | `block/supply.rs` | vss rail along the bottom channel, vdd rail along the top channel (5 um, met3), a vss and a vdd strap (3.5 um, met4) in every vertical channel, tied to their rails by via3 arrays; pins at the left edge |
 | access | `block/route.rs` | a via stack from each pin up to met3 at one grid node: via1 on the pin, a met2 strap to the node, via2 |
-| route | `block/route.rs` | A* on met3 (horizontal) / met4 (vertical), shortest nets first, rip-up and reroute of blockers |
+| route | `block/route.rs` | weighted A* on met3 (horizontal) / met4 (vertical), shortest nets first, supplies last from their rails and straps, rip-up and reroute of the nets around a blocked terminal |
 | check | `block/connect.rs`, `route::hazards` | every pin joined to its net through drawn shapes; no cuts one node apart, no corner-only pads |
 | write | `gds.rs`, `lef.rs` | one GDS cell per subcircuit (`cf_bias`, `cf_ref_div`, `cf_preamp_rf`), device cells below, top `cf_top_rf_div` with pins; LEF of the top |
 
@@ -32,31 +35,74 @@ Meaning of the sizes, the same in netlist, layout and netgen:
 - A device narrower than one contact with its active enclosure (SG13G2 0.15 um) is drawn as a dog-bone: contacts on
   wider active pads, the pad kept Gat.d from the gate, as the kit's own cells draw it.
 
-Matching intent is part of the description: `Subckt::group(Match::Pair | Mirror | String, ...)`. The blocks mark
-the OTA input pair, the CMFB pair and the reference buffer's pair; `parts::res_string` marks every unit string.
+Matching intent is part of the description: `Subckt::group(Match::Pair | Mirror | String | Halves, ...)`. The
+blocks mark the OTA input pair, the CMFB pair and the reference buffer's pair; `parts::res_string` marks every unit
+string; `Subckt::halves` marks the two sides of the gain network and of the output strings, device by device.
 A pair is drawn on one shared active, common-centroid (ABBA) where each row holds an even number of units, else
 interdigitated, with poly dummies; a long pair becomes several rows whose A/B roles alternate (2-D common centroid).
-Mirrors and strings are placed side by side in order.
+Mirrors are placed side by side in order. Of the two halves, the resistor units (R1, R2 and the output strings of
+both sides) are interdigitated A B A B in rows centred on the preamp's axis, all in one orientation (the same
+current direction), each unit with its dummy segment at both ends (so every row ends in dummies); the gain switches
+of the two sides are mirror images (instance orientation MY) about the same axis.
+
+## Supply
+
+`vss` and `vdd` (the top subckt's names) are drawn, not routed: a 5 um met3 rail across the whole block in the
+bottom channel (vss) and in the top channel (vdd), each reaching both side edges, and in each of the four vertical
+channels (both sides and between the subcircuit cells) a 3.5 um met4 vss strap from the vss rail to the top of the
+cells and a 3.5 um met4 vdd strap from the bottom of the cells to the vdd rail, each tied to its rail by via3 on
+every other node of their overlap. Width: a 5 um met3 rail carries far more than the mA the block draws while the
+SKY130 input precharges at power-up; both widths stay under the 10 um from which SG13G2 asks a wider spacing than our tables hold.
+The rails and straps keep the wide-metal spacing (m3.3cd / m4.5b, M3.e / M4.e) to everything else. Each device's
+supply pin is then routed, as a minimum-width branch, to the nearest rail or strap node. The pins `vss` and `vdd`
+are the rails' left ends (met3, pin purpose with text); the signal pins sit at the bottom edge, each a met3 stub
+from the edge to its routing node; the LEF has all ten pins of `cf_top_rf_div` and is read back by Magic and KLayout
+in `make block-views`.
 
 The grid: node pitch 340 nm (SKY130) / 270 nm (SG13G2), a square pad of 380 / 290 nm at every used node
 (via3 with its met3 end enclosure), so neighbouring pads merge into one wire and pads two tracks apart are exactly at
 spacing (SG13G2 at the 0.24 um wide-line spacing M3.e, since two merged tracks are wider than 0.39 um). Every rule
 value comes from the kit tables keyed by rule ID (`via2.1a`, `m3.3cd`, `capm.2b_a`, `V3.c1`, `M2.e`, ...).
 
-## Figures (this machine, 2026-12-16, shared with five simulation jobs: load average 16-18 on 8 cores)
+## Figures (this machine, 2026-12-16, shared with five other helpers' jobs: load average 10-32 on 8 cores)
 
 | | SKY130 | SG13G2 |
 |---|---|---|
-| block size | 1352.9 x 591.1 um (0.80 mm^2) | 1431.0 x 618.1 um (0.88 mm^2) |
-| paper's block (refs 000) | 1.3 x 0.9 mm | |
+| block size | 1187.1 x 654.2 um (0.777 mm^2) | 1334.0 x 746.7 um (0.996 mm^2) |
+| paper's block (refs 000) | 1.3 x 0.9 mm (1.17 mm^2) | 1.3 x 0.9 mm (1.17 mm^2) |
 | devices in the description / drawn units | 410 / 476 | 662 / 730 |
-| nets / via3 cuts | 364 / 1166 | 613 / 1680 |
-| generator (GDS + LEF + netlist) | 21-47 s | 45-115 s |
-| DRC | Magic drc(full): see below; KLayout sky130A_mr (feol, beol, offgrid): 0 errors, 84 s | run_drc.py main + maximal deck: 0 errors, 231 s |
-| LVS (Magic flat extraction + netgen, tolerance 1e-5) | match, pins matched, no property errors; extraction 102-136 s | match; extraction 26-62 s |
+| nets / via3 cuts | 364 / 1646 | 613 / 2403 |
+| generator (GDS + LEF + netlist), `make bench-layout`, 5 runs, load 10 | 5.2 / 5.4 / 5.5 s (min / median / max) | 2.6 / 2.8 / 2.9 s |
+| 100 MOS variants (2 polarities x 5 W x 5 L x 1/4 fingers, generated + one GDS), 5 runs | 0.02 / 0.03 / 0.07 s | 0.02 / 0.02 / 0.02 s |
+| DRC | Magic drc(full) 0 errors, 403-612 s; KLayout sky130A_mr (feol, beol, offgrid) 0 errors, 40-107 s | run_drc.py main + maximal deck: 0 errors, 192-385 s |
+| LVS (Magic flat extraction + netgen, tolerance 1e-5) | unique match, pins matched, no property errors; extraction 50-75 s | unique match, pins matched; extraction 14-22 s |
 
-The generator is far from the issue's 2 s target: A* over a grid of 4-5 million nodes per layer, with rip-up. The
-time goes to the few nets whose terminals sit among many others (`en`, `enb`, `nb`), not to the supplies.
+Generator before this round (same machine, same day): 7.1 s (SKY130) / 25.0 s (SG13G2). The A* is now a weighted
+search (1.5 x the cheapest step as the estimate, ties to the node furthest along), it reuses its buffers between
+searches (stamps instead of clearing), the tree is a stamped grid array instead of a hash set, a search that was
+walled in is not retried in a wider window, and the first window is wide enough to go round a capacitor array.
+What is left is spread thin: marking the grid, the full-grid scans (spacing hazards, necks, emit, the
+connectivity check), the copies of the grid for each rip-up round and, on SKY130, searches that flood the
+shadow of a MIM array (which blocks both routing layers). The 2 s target is not met: that needs a sparser grid
+(14 million nodes per layer on SG13G2) or channel routing between the cells.
+
+### Make targets on two cores (`taskset -c 0,1 make ...`, one after the other)
+
+The machine was shared (load average 17-32 on 8 cores during the run), so cores 0 and 1 were not ours alone;
+the figures are upper bounds for an idle 2-core runner.
+
+| target | wall time | what dominates |
+|---|---|---|
+| `make block-views` | 64 s | the generator on both kits (run again by each of the next two) and the LEF read-back |
+| `make drc` | 705 s | SKY130 Magic drc(full) on the flat block: 612 s |
+| `make lvs` | 60 s | SKY130 extraction 50 s |
+| `make faults-layout` | 259 s | four planted faults per kit: LVS each, the spacing fault on the KLayout deck |
+| all four | 1088 s (18 min) | |
+
+With ~25 min of simulations, the block's targets and the simulations take about 43 min on two cores: inside a
+60-minute CI with 17 min to spare. `make drc` and `make lvs` each run the generator again (5-50 s per kit on the
+loaded cores); Magic's full DRC of the flat SKY130 block is the long pole. The `faults-layout` time is of a run in
+which the SG13G2 spacing fault still passed its deck (fixed since, below); the deck ran to the end either way.
 
 ## Rules that needed care
 
@@ -86,13 +132,24 @@ time goes to the few nets whose terminals sit among many others (`en`, `enb`, `n
 | `narrow_pair` | the OTA input pair drawn one grid step (5 nm) narrower | LVS (property error, tolerance 1e-5) |
 | `short_outputs` | outp joined to outn where their wires come closest | LVS |
 | `open_switch` | one gain switch's channel terminal left without its via | LVS |
-| `spacing` | a routed met3 wire widened one grid step toward another net two tracks away | DRC (KLayout deck) |
+| `spacing` | a routed met3 wire widened toward another net's wire two tracks away until the gap is one grid step below the plain minimum spacing (m3.2 / M3.b) | DRC (KLayout deck: m3.2 1 error / M3.b 2 errors) |
+
+All eight are caught (`make faults-layout`): the narrow pair as property errors with a unique match, the short and
+the open as device and net count mismatches. The spacing fault used to widen by one grid step only: on SG13G2 the
+router's tracks are 250 nm apart against M3.e's 240 nm, so the gap stayed legal and the fault passed the deck once
+the rails moved the first such pair of wires; it now cuts below the rule that holds for any width.
 
 ## Left for later
 
-- The floorplan is rows in the description's order per subcircuit, not yet the mirrored halves of the differential
-  path about one axis that a reviewer expects (`layout-practice.md`); the unit strings are not interdigitated between
-  the two sides. The router, pin access and sign-off do not depend on it.
-- No supply straps: vdd/vss are routed like signals at the minimum width (the SKY130 input precharge carries mA only
-  at power-up).
+- Switching parts (power-up timer logic, the gain-switch drivers' inverters, the precharge switches) are still
+  placed among the signal devices, each unit inside its own tap ring, not at the far edge behind a ring of their
+  own. The description does not say which devices switch; the change it needs: a `Match::Switching` kind in
+  `crates/circuits/src/netlist.rs`, set by `parts::inverter` and the power-up builders; the placer would then put
+  those groups in a row at the cell's far edge and the generator draw a p+ guard ring (tied to vss) around it.
+- Supply branches from a device to the nearest rail or strap are minimum width (0.38 / 0.29 um met3/met4); only the
+  rails and straps are wide. The power-up precharge current itself flows from the reference buffer through `vref`
+  and the switches MPCN/MPCP into `in`: those are signal nets, routed at minimum width.
+- The floorplan puts the three subcircuit cells side by side, bottom-aligned: SG13G2 leaves a large empty area
+  above `cf_bias` and `cf_ref_div`.
+- Generator time 4-6 s per kit on a loaded machine, not the 2 s target (see above).
 - The comparison designs (cfia_div, rf_bgr) are not laid out yet: rf_bgr needs the PNP in the block placer.
