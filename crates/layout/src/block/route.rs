@@ -481,37 +481,40 @@ thread_local! {
 
 fn search(g: &Grid, net: i32, src: Term, aim: usize, win: (usize, usize, usize, usize), sc: &mut Scratch) -> Result<Vec<Term>, bool> {
     let (ai, aj) = g.ij(aim);
-    let bb = (ai, aj, ai, aj);
     let (wi0, wj0, wi1, wj1) = win;
+    let (nx, ny) = (g.nx, g.ny);
     let w = wi1 - wi0 + 1;
-    let local = |n: usize| {
-        let (i, j) = g.ij(n);
-        (i >= wi0 && i <= wi1 && j >= wj0 && j <= wj1).then(|| (j - wj0) * w + (i - wi0))
-    };
-    let key = |t: Term| local(t.1).map(|l| l * 2 + t.0);
+    let inside = |i: usize, j: usize| i >= wi0 && i <= wi1 && j >= wj0 && j <= wj1;
+    // key of (layer, column, row) in the window's buffers
+    let key = |l: usize, i: usize, j: usize| ((j - wj0) * w + (i - wi0)) * 2 + l;
+    let dist = |i: usize, j: usize| (i.abs_diff(ai) + j.abs_diff(aj)) as u32;
     let mut heap = BinaryHeap::new();
-    let Some(k0) = key(src) else { return Err(false) };
-    sc.set(k0, 0, u32::MAX);
+    let (si, sj) = g.ij(src.1);
+    if !inside(si, sj) {
+        return Err(false);
+    }
+    sc.set(key(src.0, si, sj), 0, u32::MAX);
     // a window edge that is not the grid's edge: reaching it means a wider window could find more
-    let open_edge = |n: usize| {
-        let (i, j) = g.ij(n);
-        (i == wi0 && wi0 > 0) || (j == wj0 && wj0 > 0) || (i == wi1 && wi1 + 1 < g.nx) || (j == wj1 && wj1 + 1 < g.ny)
-    };
+    let open_edge = |i: usize, j: usize| (i == wi0 && wi0 > 0) || (j == wj0 && wj0 > 0) || (i == wi1 && wi1 + 1 < nx) || (j == wj1 && wj1 + 1 < ny);
     let mut edge = false;
     // ties of the estimate go to the node furthest along (larger cost so far): depth first along equal estimates
-    heap.push(Reverse((dist_bbox(g, src.1, bb) as u32, u32::MAX, src.0, src.1)));
+    // heap entries (estimate, u32::MAX - cost, layer, node) packed into one integer: the same order as the tuple
+    let pack = |f: u32, rc: u32, l: usize, n: usize| (f as u128) << 96 | (rc as u128) << 64 | (l as u128) << 32 | n as u128;
+    heap.push(Reverse(pack(dist(si, sj), u32::MAX, src.0, src.1)));
     // any via within one node (another net's, or this net's own: two cuts that close break the via spacing)
-    let via_near = |n: usize| {
-        let (i, j) = g.ij(n);
-        (j.saturating_sub(1)..=(j + 1).min(g.ny - 1)).any(|b| (i.saturating_sub(1)..=(i + 1).min(g.nx - 1)).any(|a| g.via[g.idx(a, b)] != FREE))
-    };
-    while let Some(Reverse((_, rc, l, n))) = heap.pop() {
+    let via_near = |i: usize, j: usize| (j.saturating_sub(1)..=(j + 1).min(ny - 1)).any(|b| (i.saturating_sub(1)..=(i + 1).min(nx - 1)).any(|a| g.via[b * nx + a] != FREE));
+    while let Some(Reverse(e)) = heap.pop() {
+        let (rc, l, n) = ((e >> 64) as u32, (e >> 32) as u32 as usize, e as u32 as usize);
         let c = u32::MAX - rc;
-        let Some(kc) = key((l, n)) else { continue };
+        let (i, j) = (n % nx, n / nx);
+        if !inside(i, j) {
+            continue;
+        }
+        let kc = key(l, i, j);
         if c > sc.cost(kc) {
             continue;
         }
-        edge |= open_edge(n);
+        edge |= open_edge(i, j);
         if g.in_tree(l, n) && (l, n) != src {
             let mut path = vec![(l, n)];
             let mut cur = kc;
@@ -524,14 +527,18 @@ fn search(g: &Grid, net: i32, src: Term, aim: usize, win: (usize, usize, usize, 
             path.reverse();
             return Ok(path);
         }
-        let mut steps: [Option<(Term, u32)>; 5] = [None; 5];
-        for (k, (m, horiz)) in g.neighbours(n).enumerate() {
-            let pref = (l == 0) == horiz;
-            steps[k] = Some(((l, m), if pref { 2 } else { 5 }));
+        // the plane's neighbours in a fixed order (left, right, down, up), then the via
+        let mut steps: [Option<(usize, usize, usize, usize, u32)>; 5] = [None; 5];
+        let mut k = 0;
+        for (ok, m, mi, mj, horiz) in [(i > 0, n.wrapping_sub(1), i.wrapping_sub(1), j, true), (i + 1 < nx, n + 1, i + 1, j, true), (j > 0, n.wrapping_sub(nx), i, j.wrapping_sub(1), false), (j + 1 < ny, n + nx, i, j + 1, false)] {
+            if ok {
+                let pref = (l == 0) == horiz;
+                steps[k] = Some((l, m, mi, mj, if pref { 2 } else { 5 }));
+                k += 1;
+            }
         }
         // nor a via of this very path within one node (its cuts are not on the grid until the path is committed)
         let path_via_near = || {
-            let (ni, nj) = g.ij(n);
             let mut cur = kc;
             for _ in 0..6 {
                 let prev = sc.from(cur);
@@ -541,8 +548,8 @@ fn search(g: &Grid, net: i32, src: Term, aim: usize, win: (usize, usize, usize, 
                 let prev = prev as usize;
                 let (a, b) = (cur / 2, prev / 2);
                 if a == b {
-                    let (ai, aj) = (a % w + wi0, a / w + wj0);
-                    if ai.abs_diff(ni) <= 1 && aj.abs_diff(nj) <= 1 {
+                    let (pi, pj) = (a % w + wi0, a / w + wj0);
+                    if pi.abs_diff(i) <= 1 && pj.abs_diff(j) <= 1 {
                         return true;
                     }
                 }
@@ -550,11 +557,14 @@ fn search(g: &Grid, net: i32, src: Term, aim: usize, win: (usize, usize, usize, 
             }
             false
         };
-        if !g.no_via[n] && !via_near(n) && !path_via_near() {
-            steps[4] = Some(((1 - l, n), VIA_COST * 2));
+        if !g.no_via[n] && !via_near(i, j) && !path_via_near() {
+            steps[4] = Some((1 - l, n, i, j, VIA_COST * 2));
         }
-        for ((ml, m), step) in steps.into_iter().flatten() {
-            let Some(km) = key((ml, m)) else { continue };
+        for (ml, m, mi, mj, step) in steps.into_iter().flatten() {
+            if !inside(mi, mj) {
+                continue;
+            }
+            let km = key(ml, mi, mj);
             if !g.legal(ml, m, net) {
                 continue;
             }
@@ -566,8 +576,8 @@ fn search(g: &Grid, net: i32, src: Term, aim: usize, win: (usize, usize, usize, 
             if nc < sc.cost(km) {
                 sc.set(km, nc, kc as u32);
                 // weighted estimate (1.5 x the cheapest step): a near-shortest path for a small part of the search
-                let hcost = 3 * dist_bbox(g, m, bb) as u32;
-                heap.push(Reverse((nc + hcost, u32::MAX - nc, ml, m)));
+                let hcost = 3 * dist(mi, mj);
+                heap.push(Reverse(pack(nc + hcost, u32::MAX - nc, ml, m)));
             }
         }
     }
