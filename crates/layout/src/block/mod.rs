@@ -141,6 +141,13 @@ pub fn lay_out(kit: &Kit, lib: &Library, top: &str) -> Result<Block, LayoutError
 
 /// Lay out with a planted fault.
 pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> Result<Block, LayoutError> {
+    // stage times on stderr with CF_DEBUG_TIME (profile first)
+    let clock = std::time::Instant::now();
+    let tick = |what: &str| {
+        if std::env::var("CF_DEBUG_TIME").is_ok() {
+            eprintln!("  {what}: {:.2} s", clock.elapsed().as_secs_f64());
+        }
+    };
     let k = for_kit(kit.id);
     let rr = grid::RouteRules::new(k)?;
     let tsc: &Subckt = lib.cell(top).ok_or_else(|| LayoutError::new(FILE, "top", format!("no subcircuit {top} in the description")))?;
@@ -298,13 +305,7 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
             top_terms.push((name.clone(), nid, node, stub));
         }
     }
-    let clock = std::time::Instant::now();
-    let tick = |what: &str| {
-        if std::env::var("CF_DEBUG_TIME").is_ok() {
-            eprintln!("  {what}: {:.2} s", clock.elapsed().as_secs_f64());
-        }
-    };
-    tick("grid and obstacles");
+    tick("units drawn and placed, grid and obstacles, rails");
     let stacks = route::access(k, &mut g, &pins)?;
     tick("pin access");
     // route: shortest nets first, the supplies last
@@ -390,6 +391,7 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
     route::fill_necks(&mut g);
     let hazards = route::hazards(&g);
     let wires = route::emit(&g);
+    tick("necks, hazards, wires");
     let wire_copy = wires.clone();
 
     // geometry into the cell that owns each net
@@ -499,6 +501,7 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
             }
         }
     }
+    tick("cells and the connectivity check");
     opens.sort();
     opens.extend(hazards.into_iter().map(|h| format!("spacing hazard: {h}")));
     topc.add(L::Boundary, area);
