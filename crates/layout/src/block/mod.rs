@@ -172,6 +172,7 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
         let (placed, bbox) = place::rows(&units, UNIT_GAP_NM, k.grid);
         regions.push(Region { cell: top.to_string(), inst: String::new(), nets: HashMap::new(), units, placed, bbox, x: 0, y: 0 });
     }
+    tick("units drawn and placed");
     // regions side by side, bottom-aligned above a pin channel
     let mut x = BLOCK_GAP_NM;
     for r in &mut regions {
@@ -262,6 +263,7 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
             }
         }
     }
+    tick("grid and obstacles");
     // supply rails and straps where the top has both supply pins
     let is_supply = |p: &str| SUPPLIES.contains(&p) && SUPPLIES.iter().all(|s| tsc.pins.iter().any(|q| q == s));
     let mut supplies: Vec<supply::Supply> = vec![];
@@ -305,7 +307,7 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
             top_terms.push((name.clone(), nid, node, stub));
         }
     }
-    tick("units drawn and placed, grid and obstacles, rails");
+    tick("rails and straps, signal pins");
     let stacks = route::access(k, &mut g, &pins)?;
     tick("pin access");
     // route: shortest nets first, the supplies last
