@@ -72,8 +72,8 @@ value comes from the kit tables keyed by rule ID (`via2.1a`, `m3.3cd`, `capm.2b_
 | paper's block (refs 000) | 1.3 x 0.9 mm (1.17 mm^2) | 1.3 x 0.9 mm (1.17 mm^2) |
 | devices in the description / drawn units | 410 / 476 | 662 / 730 |
 | nets / via3 cuts | 364 / 1646 | 613 / 2403 |
-| generator (GDS + LEF + netlist), `make bench-layout`, 5 runs, load 10 | 5.2 / 5.4 / 5.5 s (min / median / max) | 2.6 / 2.8 / 2.9 s |
-| 100 MOS variants (2 polarities x 5 W x 5 L x 1/4 fingers, generated + one GDS), 5 runs | 0.02 / 0.03 / 0.07 s | 0.02 / 0.02 / 0.02 s |
+| generator (GDS + LEF + netlist), `make bench-layout`, 5 runs, load 12.5 | 4.38 / 4.41 / 4.70 s (min / median / max) | 2.45 / 2.59 / 2.82 s |
+| 100 MOS variants (2 polarities x 5 W x 5 L x 1/4 fingers, generated + one GDS), 5 runs | 0.02 / 0.03 / 0.03 s | 0.01 / 0.01 / 0.02 s |
 | DRC | Magic drc(full) 0 errors, 403-612 s; KLayout sky130A_mr (feol, beol, offgrid) 0 errors, 40-107 s | run_drc.py main + maximal deck: 0 errors, 192-385 s |
 | LVS (Magic flat extraction + netgen, tolerance 1e-5) | unique match, pins matched, no property errors; extraction 50-75 s | unique match, pins matched; extraction 14-22 s |
 
@@ -81,10 +81,26 @@ Generator before this round (same machine, same day): 7.1 s (SKY130) / 25.0 s (S
 search (1.5 x the cheapest step as the estimate, ties to the node furthest along), it reuses its buffers between
 searches (stamps instead of clearing), the tree is a stamped grid array instead of a hash set, a search that was
 walled in is not retried in a wider window, and the first window is wide enough to go round a capacitor array.
-What is left is spread thin: marking the grid, the full-grid scans (spacing hazards, necks, emit, the
-connectivity check), the copies of the grid for each rip-up round and, on SKY130, searches that flood the
-shadow of a MIM array (which blocks both routing layers). The 2 s target is not met: that needs a sparser grid
-(14 million nodes per layer on SG13G2) or channel routing between the cells.
+Stages (`CF_DEBUG_TIME=1`, cumulative, one run at load 12):
+
+| stage | SKY130 | SG13G2 |
+|---|---|---|
+| units drawn and placed | 0.05 s | 0.04 s |
+| grid and obstacles | 0.21 s | 0.29 s |
+| rails, straps and signal pins | 0.32 s | 0.46 s |
+| pin access | 0.74 s | 0.67 s |
+| first routing pass | 2.40 s | 1.36 s |
+| rip-up rounds | 3.51 s | 1.98 s |
+| necks, spacing hazards, wires | 3.70 s | 2.41 s |
+| cells and the connectivity check | 3.78 s | 2.62 s |
+| written (GDS, LEF, netlist) | 3.93 s | 2.84 s |
+
+Routing is most of it. On SKY130 a few searches flood the shadow of a MIM array (the array blocks both routing
+layers: 5.6 of the first pass's 6.1 million expansions are in nine searches of six nets); on both kits most
+terminals walled in during the first pass (and freed by rip-up) lie in one column of the interdigitated string array
+(x = 616 um on SKY130, 682 um on SG13G2), where many wires run down to the core. The rest is spread thin over
+full-grid scans of 7 (SKY130) / 14 (SG13G2) million nodes per layer. The 2 s target is met by neither kit: that
+needs a sparser grid or channel routing between the cells.
 
 ### Make targets on two cores (`taskset -c 0,1 make ...`, one after the other)
 
