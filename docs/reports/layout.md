@@ -45,24 +45,25 @@ both sides) are interdigitated A B A B in rows centred on the preamp's axis, all
 current direction), each unit with its dummy segment at both ends (so every row ends in dummies); the gain switches
 of the two sides are mirror images (instance orientation MY) about the same axis.
 
+The grid: node pitch 340 nm (SKY130) / 270 nm (SG13G2), a square pad of 380 / 290 nm at every used node (via3 with
+its met3 end enclosure), so neighbouring pads merge into one wire and pads two tracks apart are at spacing (SKY130
+exactly at m3.2; SG13G2 10 nm above the 0.24 um wide-line spacing M3.e, since two merged tracks are wider than 0.39
+um). Every rule value comes from the kit tables keyed by rule ID (`via2.1a`, `m3.3cd`, `capm.2b_a`, `V3.c1`, `M2.e`,
+...).
+
 ## Supply
 
 `vss` and `vdd` (the top subckt's names) are drawn, not routed: a 5 um met3 rail across the whole block in the
-bottom channel (vss) and in the top channel (vdd), each reaching both side edges, and in each of the four vertical
-channels (both sides and between the subcircuit cells) a 3.5 um met4 vss strap from the vss rail to the top of the
-cells and a 3.5 um met4 vdd strap from the bottom of the cells to the vdd rail, each tied to its rail by via3 on
-every other node of their overlap. Width: a 5 um met3 rail carries far more than the mA the block draws while the
-SKY130 input precharges at power-up; both widths stay under the 10 um from which SG13G2 asks a wider spacing than our tables hold.
-The rails and straps keep the wide-metal spacing (m3.3cd / m4.5b, M3.e / M4.e) to everything else. Each device's
-supply pin is then routed, as a minimum-width branch, to the nearest rail or strap node. The pins `vss` and `vdd`
-are the rails' left ends (met3, pin purpose with text); the signal pins sit at the bottom edge, each a met3 stub
-from the edge to its routing node; the LEF has all ten pins of `cf_top_rf_div` and is read back by Magic and KLayout
-in `make block-views`.
-
-The grid: node pitch 340 nm (SKY130) / 270 nm (SG13G2), a square pad of 380 / 290 nm at every used node
-(via3 with its met3 end enclosure), so neighbouring pads merge into one wire and pads two tracks apart are exactly at
-spacing (SG13G2 at the 0.24 um wide-line spacing M3.e, since two merged tracks are wider than 0.39 um). Every rule
-value comes from the kit tables keyed by rule ID (`via2.1a`, `m3.3cd`, `capm.2b_a`, `V3.c1`, `M2.e`, ...).
+bottom channel (vss) and in the top channel (vdd), each reaching both side edges, and in each vertical channel (both
+sides and between the cells) a 3.5 um met4 vss strap from the vss rail to the top of the cells and a 3.5 um met4 vdd
+strap from the bottom of the cells to the vdd rail, each tied to its rail by via3 on every other node of their
+overlap. Width: a 5 um met3 rail carries far more than the mA the block draws while the SKY130 input precharges at
+power-up; both widths stay under the 10 um from which SG13G2 asks a wider spacing than our tables hold. The rails
+and straps keep the wide-metal spacing (m3.3cd / m4.5b, M3.e / M4.e) to everything else. Each device's supply pin is
+then routed, as a minimum-width branch, to the nearest rail or strap node. The pins `vss` and `vdd` are the rails'
+left ends (met3, pin purpose with text); the signal pins sit at the bottom edge, each a met3 stub from the edge to
+its routing node; the LEF has all ten pins of `cf_top_rf_div` and is read back by Magic and KLayout in
+`make block-views`.
 
 ## Figures (this machine, 2026-12-16, shared with five other helpers' jobs: load average 10-32 on 8 cores)
 
