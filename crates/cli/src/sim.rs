@@ -161,6 +161,18 @@ fn deck(a: &Args, d: &Design, kit: KitId, job: &Job, netlist: &Path, out_prefix:
     for (k, v) in vals {
         body = body.replace(&format!("{{{{{k}}}}}"), &v);
     }
+    // a stability bench's loop breaks go into a copy of the netlist written for this run only
+    let mut netlist = netlist.to_path_buf();
+    if text.contains("*@probe ") {
+        let nl = std::fs::read_to_string(&netlist).map_err(|e| format!("{}: {e}", netlist.display()))?;
+        if let Some((copy, paths)) = probe_netlist(&path, &text, &nl, &format!("cf_top_{}", d.name))? {
+            for (n, p) in paths {
+                body = body.replace(&format!("{{{{PROBE_{}}}}}", n.to_ascii_uppercase()), &p);
+            }
+            netlist = PathBuf::from(format!("{}.probed.spice", out_prefix.display()));
+            std::fs::write(&netlist, copy).map_err(|e| format!("{}: {e}", netlist.display()))?;
+        }
+    }
     if let Some(i) = body.find("{{") {
         return Err(format!("{}: unfilled placeholder near `{}`", path.display(), &body[i..(i + 20).min(body.len())]));
     }
@@ -274,6 +286,97 @@ fn expand_foreach(path: &Path, text: &str, job: &Job, d: &Design) -> Result<Stri
     }
     out += &text[i1 + "*@end\n".len()..];
     Ok(out)
+}
+
+/// A loop break that keeps the DC point, for the stability benches: each `*@probe NAME SUBCKT NET DEVICE.PIN` line of
+/// a bench moves that one terminal of DEVICE (named as in the netlist; pin d/g/s/b or a 1-based node number) in
+/// SUBCKT from NET onto a new net `stb_NAME`, and puts an instance `Xstb_NAME NET stb_NAME stb_probe` of the bench's
+/// own probe subcircuit between the two halves. Only this copy, written for that bench, holds the probe; the block
+/// netlist of layout and LVS never does. Lines that share a NAME are alternatives (another kit's or design's device):
+/// the first whose DEVICE has NET at PIN is used. Returns the copy and each probe's instance path for
+/// `{{PROBE_NAME}}`, or None for a bench without probe lines.
+fn probe_netlist(bench: &Path, text: &str, netlist: &str, top: &str) -> Result<Option<(String, Vec<(String, String)>)>, String> {
+    let mut probes: Vec<(String, Vec<[String; 4]>)> = vec![];
+    for line in text.lines() {
+        let Some(p) = line.strip_prefix("*@probe ") else { continue };
+        let f: Vec<String> = p.split_whitespace().map(|x| x.to_ascii_lowercase()).collect();
+        let [name, sub, net, dp] = f.as_slice() else {
+            return Err(format!("{}: `*@probe` wants NAME SUBCKT NET DEVICE.PIN: `{line}`", bench.display()));
+        };
+        let alt = [name.clone(), sub.clone(), net.clone(), dp.clone()];
+        match probes.iter_mut().find(|x| &x.0 == name) {
+            Some(x) => x.1.push(alt),
+            None => probes.push((name.clone(), vec![alt])),
+        }
+    }
+    if probes.is_empty() {
+        return Ok(None);
+    }
+    let mut lines: Vec<String> = netlist.lines().map(String::from).collect();
+    // node tokens of an element line: between its name and the last token that is not `key=value` (model/subckt)
+    let nodes = |l: &str| -> Vec<String> {
+        let t: Vec<String> = l.split_whitespace().map(|x| x.to_ascii_lowercase()).collect();
+        let m = t.iter().rposition(|x| !x.contains('=')).unwrap_or(0);
+        if m > 1 { t[1..m].to_vec() } else { vec![] }
+    };
+    // the subckt each line lies in
+    let owner = |lines: &[String], i: usize| -> Option<String> {
+        lines[..=i].iter().rev().find_map(|l| {
+            let t: Vec<&str> = l.split_whitespace().collect();
+            match t.first().map(|x| x.to_ascii_lowercase()) {
+                Some(k) if k == ".ends" => Some(String::new()),
+                Some(k) if k == ".subckt" => t.get(1).map(|x| x.to_ascii_lowercase()),
+                _ => None,
+            }
+        }).filter(|s| !s.is_empty())
+    };
+    let top = top.to_ascii_lowercase();
+    let mut paths = vec![];
+    for (name, alts) in &probes {
+        let hit = alts.iter().find_map(|[_, sub, net, dp]| {
+            let (dev, pin) = dp.split_once('.')?;
+            let k = match pin {
+                "d" => 0,
+                "g" => 1,
+                "s" => 2,
+                "b" => 3,
+                n => n.parse::<usize>().ok()?.checked_sub(1)?,
+            };
+            let i = (0..lines.len()).find(|&i| {
+                lines[i].split_whitespace().next().is_some_and(|t| t.eq_ignore_ascii_case(dev)) && owner(&lines, i).as_deref() == Some(sub.as_str())
+            })?;
+            (nodes(&lines[i]).get(k) == Some(net)).then(|| (i, k, sub.clone(), net.clone()))
+        });
+        let Some((i, k, sub, net)) = hit else {
+            let tried: Vec<String> = alts.iter().map(|a| format!("{} {} {}", a[1], a[2], a[3])).collect();
+            return Err(format!("{}: `*@probe {name}`: no alternative matches the netlist (tried: {})", bench.display(), tried.join("; ")));
+        };
+        let half = format!("stb_{name}");
+        let mut t: Vec<String> = lines[i].split_whitespace().map(String::from).collect();
+        t[k + 1] = half.clone();
+        lines[i] = t.join(" ");
+        lines.insert(i + 1, format!("Xstb_{name} {net} {half} stb_probe"));
+        // instance path from the bench's Xdut down to the probe: one instance per level, else the break is ambiguous
+        let mut path = vec![format!("xstb_{name}")];
+        let mut cur = sub;
+        while cur != top {
+            let inst: Vec<usize> = (0..lines.len())
+                .filter(|&j| {
+                    let t: Vec<&str> = lines[j].split_whitespace().collect();
+                    t.first().is_some_and(|x| x.to_ascii_lowercase().starts_with('x')) && t.iter().rev().find(|x| !x.contains('=')).is_some_and(|x| x.eq_ignore_ascii_case(&cur))
+                })
+                .collect();
+            let [j] = inst.as_slice() else {
+                return Err(format!("{}: `*@probe {name}`: subckt `{cur}` has {} instances below `{top}`; a break needs exactly one", bench.display(), inst.len()));
+            };
+            path.push(lines[*j].split_whitespace().next().unwrap_or("").to_ascii_lowercase());
+            cur = owner(&lines, *j).ok_or_else(|| format!("{}: `*@probe {name}`: instance of `{cur}` outside any subckt", bench.display()))?;
+        }
+        path.push("xdut".into());
+        path.reverse();
+        paths.push((name.clone(), path.join(".")));
+    }
+    Ok(Some((lines.join("\n") + "\n", paths)))
 }
 
 fn run_ngspice(dir: &Path, deck_name: &str, log: &Path, timeout: Duration) -> Result<String, String> {
@@ -591,5 +694,69 @@ mod gainstep_tests {
         // 5 us of 5 mV carries 25 nVs: through 10 kHz it is a fraction of a mV
         assert!(band2 < 1.5 && band2 > 0.1, "band spike {band2}");
         assert!((click_spl_db(1.0, 28.8) - 44.8).abs() < 0.1);
+    }
+}
+
+#[cfg(test)]
+mod probe_tests {
+    use super::*;
+
+    /// Lines of `b` that are not in `a` (with multiplicity) and the count of `a`'s lines missing from `b`.
+    fn diff(a: &str, b: &str) -> (Vec<String>, usize) {
+        let mut left: Vec<&str> = a.lines().collect();
+        let mut added = vec![];
+        for l in b.lines() {
+            match left.iter().position(|x| *x == l) {
+                Some(i) => {
+                    left.remove(i);
+                }
+                None => added.push(l.to_string()),
+            }
+        }
+        (added, left.len())
+    }
+
+    const SMALL: &str = ".subckt inner a b\nXM1 d a s b nch W=1 L=1\nXM2 a a s b nch W=1 L=1\n.ends inner\n.subckt cf_top_t a b\nXI a b inner\n.ends cf_top_t\n";
+
+    #[test]
+    fn splits_one_terminal_and_names_the_path() {
+        // the first alternative does not match (XM1's drain is `d`): the second one is taken
+        let bench = "*@probe p inner a XM1.d\n*@probe p inner a XM1.g\n";
+        let (copy, paths) = probe_netlist(Path::new("b.spice"), bench, SMALL, "cf_top_t").unwrap().unwrap();
+        assert_eq!(paths, vec![("p".to_string(), "xdut.xi.xstb_p".to_string())]);
+        let (added, removed) = diff(SMALL, &copy);
+        assert_eq!(removed, 1, "only the device line changes");
+        assert_eq!(added, vec!["XM1 d stb_p s b nch W=1 L=1".to_string(), "Xstb_p a stb_p stb_probe".to_string()]);
+        // the diode-connected XM2 keeps `a` at its gate: the split is at the one named terminal
+        assert!(copy.contains("XM2 a a s b nch W=1 L=1"));
+    }
+
+    #[test]
+    fn no_probe_lines_no_copy_and_a_bad_line_names_the_bench() {
+        assert!(probe_netlist(Path::new("b.spice"), "* no probes\n", SMALL, "cf_top_t").unwrap().is_none());
+        let e = probe_netlist(Path::new("benches/x.spice"), "*@probe p inner zz XM1.g\n", SMALL, "cf_top_t").unwrap_err();
+        assert!(e.contains("benches/x.spice") && e.contains("`*@probe p`") && e.contains("no alternative"), "{e}");
+        let e = probe_netlist(Path::new("benches/x.spice"), "*@probe p inner a\n", SMALL, "cf_top_t").unwrap_err();
+        assert!(e.contains("NAME SUBCKT NET DEVICE.PIN"), "{e}");
+    }
+
+    /// On the generated SKY130 rf_div netlist: the reference buffer's loop broken at its feedback device's gate.
+    #[test]
+    fn generated_netlist_differs_only_at_the_terminal() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+        let d = Design::load(&root.join("designs/rf_div.toml"), &[]).unwrap();
+        let nl = ciliafront_circuits::blocks::build(&d, KitId::Sky130).unwrap().to_spice(KitId::Sky130.kit(), "test");
+        let bench = "*@probe ref cf_ref_div vref XMB2.g\n*@probe ref cf_ref_div vref XMB1.g\n";
+        let (copy, paths) = probe_netlist(Path::new("stb.spice"), bench, &nl, "cf_top_rf_div").unwrap().unwrap();
+        assert_eq!(paths[0].1, "xdut.xref.xstb_ref");
+        let (added, removed) = diff(&nl, &copy);
+        assert_eq!(removed, 1);
+        assert_eq!(added.len(), 2);
+        let old = nl.lines().find(|l| l.starts_with("XMB1 ")).unwrap();
+        let new: Vec<&str> = added[0].split_whitespace().collect();
+        let was: Vec<&str> = old.split_whitespace().collect();
+        let changed: Vec<usize> = (0..was.len()).filter(|&i| was[i] != new[i]).collect();
+        assert_eq!((changed, new[2]), (vec![2], "stb_ref"), "only the gate of XMB1 moves");
+        assert_eq!(added[1], "Xstb_ref vref stb_ref stb_probe");
     }
 }
