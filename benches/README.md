@@ -21,3 +21,11 @@ lines: the full form runs by `make sim`, the short form in CI (`make test`).
 | offset.spice | differential offset over a fixed-seed mismatch Monte Carlo: abs(mean) + 3 sigma |
 | psrr.spice | input-referred PSRR at 1 kHz and 10 kHz |
 | startup.spice | settling of the outputs after a 100 us supply ramp |
+| stb.spice | loop gain of every feedback loop (reference buffer, bias, preamp CM and differential) by Tian's method: phase margin, gain margin, unity-gain frequency (Bode data) |
+| kick.spice | ring after 200 fC kicks on vref and on the outputs (common mode, differential), 2 ns maximum step: decay of the ring over 9 us |
+
+`stb.spice` breaks each loop with `*@probe NAME SUBCKT NET DEVICE.PIN` lines: for that bench only, the CLI writes a
+copy of the netlist in which that one device terminal is moved from NET onto its own net, with the bench's
+`stb_probe` subcircuit between the two halves (`{{PROBE_NAME}}` is its instance path). The block netlist that layout
+and LVS use never holds the probe. Lines sharing a NAME are alternatives for other kits and designs; the first whose
+device has NET at that pin is taken, and a bench none of whose alternatives match stops with an error.
