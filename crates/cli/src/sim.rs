@@ -288,6 +288,9 @@ fn expand_foreach(path: &Path, text: &str, job: &Job, d: &Design) -> Result<Stri
     Ok(out)
 }
 
+/// The netlist copy with its loop breaks and each probe's (NAME, instance path).
+type Probed = (String, Vec<(String, String)>);
+
 /// A loop break that keeps the DC point, for the stability benches: each `*@probe NAME SUBCKT NET DEVICE.PIN` line of
 /// a bench moves that one terminal of DEVICE (named as in the netlist; pin d/g/s/b or a 1-based node number) in
 /// SUBCKT from NET onto a new net `stb_NAME`, and puts an instance `Xstb_NAME NET stb_NAME stb_probe` of the bench's
@@ -295,7 +298,7 @@ fn expand_foreach(path: &Path, text: &str, job: &Job, d: &Design) -> Result<Stri
 /// netlist of layout and LVS never does. Lines that share a NAME are alternatives (another kit's or design's device):
 /// the first whose DEVICE has NET at PIN is used. Returns the copy and each probe's instance path for
 /// `{{PROBE_NAME}}`, or None for a bench without probe lines.
-fn probe_netlist(bench: &Path, text: &str, netlist: &str, top: &str) -> Result<Option<(String, Vec<(String, String)>)>, String> {
+fn probe_netlist(bench: &Path, text: &str, netlist: &str, top: &str) -> Result<Option<Probed>, String> {
     let mut probes: Vec<(String, Vec<[String; 4]>)> = vec![];
     for line in text.lines() {
         let Some(p) = line.strip_prefix("*@probe ") else { continue };
