@@ -221,15 +221,17 @@ in dB. The slope is used because the preamp's slow tails (its 8 Hz input corner)
 - At most 3 ns in the short form: 22 points per period.
 - The thd and start-up benches take 2-5 us steps, which damp such a ring numerically.
 
-**Planted fault.** The SKY130 netlist before the fix (`--overlay` with the old `ref.rz`), gain 3.6:
+**Planted fault.** The SKY130 netlist before the fix (`--overlay` with `ref.rz` l=5), gain 3.6, with the benches as
+committed (short form):
 
-| form | typ | slow | fast |
+| row | typ | slow | fast |
 |---|---|---|---|
-| short | +2.41 dB, vref ring 64 mV pk-pk | - | - |
-| 10 us watch | +2.5 dB | +5.6 dB | -1.8 dB |
+| `kick_ref` (<= -40 dB) | +1.96 dB | +4.90 dB | -1.80 dB |
+| `stb_ref_pm` (>= 45 deg) | -13.5 deg | -17.4 deg | -2.3 deg |
+| `stb_ref_gm` (>= 10 dB) | -2.8 dB | -3.3 dB | -0.5 dB |
 
-Every value **fails** the <= -40 dB row. SKY130 rf_bgr, which still has the old sizes, fails the same way in CI:
-+2.3 / +3.6 / -1.8 dB.
+Every value **fails**; the vref ring is 64 mV pk-pk. SKY130 rf_bgr, which still has the old sizes, fails the same way
+in CI: +2.3 / +3.6 / -1.8 dB.
 
 **After the fix** (short form): -107 / -106 / -106 / -115 / -104 dB at typ / slow / fast / sf / fs. The vref ring after
 the kick is 0.003 mV pk-pk or less. A sustained oscillation measures about 0 dB and the fixed buffer below -100 dB, so
