@@ -176,7 +176,8 @@ Two things follow. The reference and CM loops do not depend on the gain. The dif
 | sf | 101.0 / 128 | 104.1 / 30.6 | **20.6 / 6.1** | 8.25 |
 | fs | 101.1 / 128 | 103.1 / 30.5 | **19.5 / 5.8** | 8.31 |
 
-The differential loop's PM at typ by gain: 18.6 (3.6), 28.6 (7.2), 39.8 (14.4), 50.0 (28.8) deg.
+The differential loop's PM at typ by gain: 18.6 (3.6), 28.6 (7.2), 39.8 (14.4), 50.0 (28.8) deg. With an ideal source
+(0 Ohm) at gain 3.6 it is 25.7 deg at typ and 18.0 deg at fast, so the 5 kOhm source is not the cause.
 
 ![SG13G2 differential loop by gain](../img/stab-sg13g2-dm-bode.png)
 
@@ -230,7 +231,8 @@ committed (short form):
 | `stb_ref_pm` (>= 45 deg) | -13.5 deg | -17.4 deg | -2.3 deg |
 | `stb_ref_gm` (>= 10 dB) | -2.8 dB | -3.3 dB | -0.5 dB |
 
-Every value **fails**; the vref ring is 64 mV pk-pk. SKY130 rf_bgr, which still has the old sizes, fails the same way
+Every value **fails**; the vref ring is 64 mV pk-pk. This fault is also planted for `make faults`:
+`tests/cases/faults/sky130_ref_rz_long.toml`, where `kick_ref` catches it at typ. SKY130 rf_bgr, which still has the old sizes, fails the same way
 in CI: +2.3 / +3.6 / -1.8 dB.
 
 **After the fix** (short form): -107 / -106 / -106 / -115 / -104 dB at typ / slow / fast / sf / fs. The vref ring after
