@@ -300,13 +300,14 @@ reference buffer this part owns.
   as a negative margin (conditionally stable at best) rather than report a number it cannot defend. The CM kicks
   decay.
 
-**Run times** (short forms, this shared machine at load average 15-25 on 8 cores, 3 jobs):
-- SKY130: stb 2-10 s per corner, kick 10-22 s per corner.
-- SG13G2: stb 15-68 s per corner, kick 29-88 s per corner.
-- Both new benches at five corners took 45 s wall for SKY130 rf_div and 171 s for SG13G2 rf_div.
-- At typ/slow/fast that is 3 stb + 3 kick runs per design and kit, after the start-ups the other benches already run.
-  That is about 0.5 min (SKY130) and 1.5-2 min (SG13G2) of wall time per design on 3 jobs here, less on an idle
-  machine.
+**Run times** (short forms; one deck timed alone at a load average of 13 on this shared 8-core machine):
+- SG13G2 rf_div, typ: stb 11 s, of which 8 AC runs take about 1.1 s each and parsing 1.6 s; kick 19 s.
+- SKY130: stb 2-5 s and kick 10-20 s per corner, measured in the parallel runs.
+- Per design and kit, the rows add 3 stb + 3 kick runs at typ/slow/fast. The start-ups they need run anyway.
+- That is about 40 CPU-s (SKY130) and 90 CPU-s (SG13G2) per design. On 8 cores, alongside the other benches, it adds
+  well under the 60 s per kit asked for.
+- Under the heavier load of the parallel runs (load average 20-25), the same decks took up to 68 s (stb) and 88 s
+  (kick) on SG13G2.
 
 **Regression of the fix.** SKY130 rf_div, all short-form benches at typ/slow/fast/sf/fs plus the Monte Carlo (91
 runs): every old row passes. Before -> after:
