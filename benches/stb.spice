@@ -102,7 +102,7 @@ let t_dm = -1/(1-1/(2*(i1*v2-v1*i2)+v1+i2))
 * sweep gives GM = -|T| at its 10 GHz end (a lower bound).
 let f = real(frequency)
 foreach lp ref cm dm bias
-  unlet ugf phu fc dbc gm2
+  unlet ugf phu fc dbc gm2 pm
   let tv = t_{$lp}
   let dbv = db(tv)
   let ph = 180/pi*cph(tv)
