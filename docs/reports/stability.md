@@ -323,10 +323,16 @@ runs): every old row passes. Before -> after:
 - The offset MC is 11.5 mV.
 - The only failing rows are the new CM rows listed above.
 
-**Not re-measured here.**
-- The issue's transient THD (1.4 % with a 10 ns step) and the +23/+41 mV transient offset are the oscillation
-  rectified. Those benches belong to another part, so they were not re-run.
-- What is measured here is that the ring they came from is gone.
+**The issue's THD symptom.** The thd bench's own deck was run by hand with its maximum step cut from 5 us to 10 ns
+(typ, gain 7.2, 80 mV at 1 kHz, 2 ms), with no change to the bench file:
+
+| netlist | THD |
+|---|---|
+| before the fix | 2.03 % (the issue measured 1.4 %) |
+| after the fix | 0.0198 %, the same as with the bench's 5 us step |
+
+The transient offset (+23/+41 mV in the issue) is the same oscillation rectified and was not re-run. What is measured
+is that the ring behind it is gone: the vref ring after a kick is 0.003 mV pk-pk or less.
 
 ## How to reproduce
 
