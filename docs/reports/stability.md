@@ -323,6 +323,9 @@ runs): every old row passes. Before -> after:
 - The offset MC is 11.5 mV.
 - The only failing rows are the new CM rows listed above.
 
+**Layout.** The SKY130 rf_div block regenerated from the fixed description (`block_views`, 0 unrouted) passes DRC
+(Magic 0, KLayout 0) and LVS (`signoff/drc.sh`, `signoff/lvs.sh`).
+
 **The issue's THD symptom.** The thd bench's own deck was run by hand with its maximum step cut from 5 us to 10 ns
 (typ, gain 7.2, 80 mV at 1 kHz, 2 ms), with no change to the bench file:
 
