@@ -35,12 +35,19 @@ fn applies(row: &crate::Row, reference: &str) -> bool {
     row.only_for.is_empty() || row.only_for.iter().any(|r| r == reference)
 }
 
-/// Hold every row at every point (a point without the row's figure fails as not measured).
+/// The grid's points where no bench ran at all (a subset run); the caller fails the run on any.
+pub fn not_run(recs: &[Record], points: &[Point]) -> Vec<String> {
+    points.iter().filter(|p| !recs.iter().any(|r| r.corner == p.name)).map(|p| p.name.clone()).collect()
+}
+
+/// Hold every row at every point that ran (there, a row without its figure fails as not measured).
 pub fn spans(spec: &Spec, recs: &[Record], reference: &str, points: &[Point], typ_point: &str) -> Vec<Span> {
+    let missing = not_run(recs, points);
+    let points: Vec<&Point> = points.iter().filter(|p| !missing.contains(&p.name)).collect();
     let mut out = vec![];
     for row in spec.rows.iter().filter(|r| r.bench != "corners" && applies(r, reference)) {
         let mut s = Span { row: row.id.clone(), name: row.name.clone(), unit: row.unit.clone(), limit: row.limit_text(), min: None, max: None, typ: None, worst: None, held: 0, fails: vec![] };
-        for p in points {
+        for p in &points {
             if row.only_nominal_supply_for.iter().any(|r| r == reference) && (p.vdd - spec.nominal_vdd()).abs() > 1e-6 {
                 continue;
             }
@@ -117,7 +124,7 @@ pub fn worst_mc(spec: &Spec, recs: &[Record], row_id: &str, points: &[Point]) ->
 
 /// The markdown section: one line per row (min, typ, max over the points, worst point and its margin, failures),
 /// the Monte Carlo table, and every failing point.
-pub fn section(title: &str, points: &[Point], spans: &[Span], mc: &[(Verdict, String)]) -> String {
+pub fn section(title: &str, points: &[Point], missing: &[String], spans: &[Span], mc: &[(Verdict, String)]) -> String {
     let mut s = format!("## {title}: PVT\n\n");
     let temps: Vec<String> = uniq(points.iter().map(|p| format!("{}", p.temp_c)));
     let vdds: Vec<String> = uniq(points.iter().map(|p| format!("{}", p.vdd)));
@@ -130,6 +137,9 @@ pub fn section(title: &str, points: &[Point], spans: &[Span], mc: &[(Verdict, St
         temps.join("/"),
         vdds.join("/")
     );
+    if !missing.is_empty() {
+        let _ = writeln!(s, "**{} of {} points not run** (a subset run; the run fails): {}.\n", missing.len(), points.len(), missing.join(", "));
+    }
     s += "| row | unit | limit | min | typ | max | worst point | margin | held | failing |\n|---|---|---|---|---|---|---|---|---|---|\n";
     for r in spans {
         let at = |x: &Option<(f64, String)>| x.as_ref().map(|(v, p)| format!("{} ({p})", fmt_val(Some(*v)))).unwrap_or("-".into());
@@ -224,8 +234,20 @@ mod tests {
         let thd = sp.iter().find(|r| r.row == "thd").unwrap();
         assert_eq!((thd.fails.len(), thd.min.is_none()), (3, true));
         assert!(thd.fails.iter().all(|v| v.note == "not measured"));
-        let md = section("sky130 rf_div", &pts(), &sp, &[]);
+        let md = section("sky130 rf_div", &pts(), &[], &sp, &[]);
         assert!(md.contains("| idd | uA |") && md.contains("180 (ff_60_1p4)") && md.contains("Failing points"), "{md}");
+    }
+
+    #[test]
+    fn a_point_that_did_not_run_is_named_not_held() {
+        let s = spec();
+        let recs = vec![rec("op", "idd_ua", "tt_27_1p2", 7.2, 100.0), rec("op", "idd_ua", "ss_m20_1p1", 7.2, 90.0)];
+        assert_eq!(not_run(&recs, &pts()), vec!["ff_60_1p4".to_string()]);
+        let sp = spans(&s, &recs, "div", &pts(), "tt_27_1p2");
+        let idd = sp.iter().find(|r| r.row == "idd").unwrap();
+        assert_eq!((idd.held, idd.fails.len()), (2, 0));
+        let md = section("x", &pts(), &not_run(&recs, &pts()), &sp, &[]);
+        assert!(md.contains("1 of 3 points not run") && md.contains("ff_60_1p4"), "{md}");
     }
 
     #[test]

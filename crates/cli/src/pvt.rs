@@ -28,8 +28,12 @@ pub fn run(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
     let spans = pvt::spans(&spec, &recs, reference, &points, typ_point);
     let mc = pvt::mc_verdicts(&spec, &recs, reference, &sim::mc_corners(a, kit)?);
     let title = format!("{kit} {}", d.name);
-    let md = pvt::section(&title, &points, &spans, &mc);
+    let missing = pvt::not_run(&recs, &points);
+    let md = pvt::section(&title, &points, &missing, &spans, &mc);
     let fails = spans.iter().map(|s| s.fails.len()).sum::<usize>() + mc.iter().filter(|(v, _)| !v.pass).count();
+    if !missing.is_empty() {
+        println!("PVT NOT RUN {kit} {}: {} of {} points: {}", d.name, missing.len(), points.len(), missing.join(" "));
+    }
     for s in &spans {
         for v in &s.fails {
             println!("PVT FAIL {kit} {} {} {}: {} {} against {} {}", d.name, v.row, v.corner, ciliafront_check::datasheet::fmt_val(v.value), v.unit, v.limit, v.note);
@@ -42,5 +46,5 @@ pub fn run(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
     if let Some(ds) = &a.datasheet {
         write_atomic(ds, &md)?;
     }
-    Ok(fails == 0)
+    Ok(fails == 0 && missing.is_empty())
 }
