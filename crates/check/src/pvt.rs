@@ -122,9 +122,21 @@ pub fn worst_mc(spec: &Spec, recs: &[Record], row_id: &str, points: &[Point]) ->
     best.map(|b| (b.0, b.1))
 }
 
+/// The Monte Carlo figure of a row at every point that has one (`<point>+mc`): the screen over the grid.
+pub fn mc_screen(spec: &Spec, recs: &[Record], row_id: &str, points: &[Point]) -> Vec<(String, f64)> {
+    let Some(row) = spec.row(row_id) else { return vec![] };
+    points
+        .iter()
+        .filter_map(|p| {
+            let l = mc::label(&p.name);
+            recs.iter().find(|r| r.corner == l && row.matches(r)).and_then(|r| r.value).map(|v| (p.name.clone(), v))
+        })
+        .collect()
+}
+
 /// The markdown section: one line per row (min, typ, max over the points, worst point and its margin, failures),
 /// the Monte Carlo table, and every failing point.
-pub fn section(title: &str, points: &[Point], missing: &[String], spans: &[Span], mc: &[(Verdict, String)]) -> String {
+pub fn section(title: &str, points: &[Point], missing: &[String], spans: &[Span], mc: &[(Verdict, String)], screen: &[(String, f64)]) -> String {
     let mut s = format!("## {title}: PVT\n\n");
     let temps: Vec<String> = uniq(points.iter().map(|p| format!("{}", p.temp_c)));
     let vdds: Vec<String> = uniq(points.iter().map(|p| format!("{}", p.vdd)));
@@ -160,7 +172,13 @@ pub fn section(title: &str, points: &[Point], missing: &[String], spans: &[Span]
         );
     }
     if !mc.is_empty() {
-        s += "\nMismatch Monte Carlo (fixed seed):\n\n| row | corner | value | unit | limit | margin | verdict | figures |\n|---|---|---|---|---|---|---|---|\n";
+        s += "\nMismatch Monte Carlo (fixed seed):\n\n";
+        let lo = screen.iter().min_by(|a, b| a.1.total_cmp(&b.1));
+        let hi = screen.iter().max_by(|a, b| a.1.total_cmp(&b.1));
+        if let (Some(lo), Some(hi)) = (lo, hi) {
+            let _ = writeln!(s, "Screen at {} points (the short form's samples; the corners below re-run with more): {} ({}) .. {} ({}).\n", screen.len(), fmt_val(Some(lo.1)), lo.0, fmt_val(Some(hi.1)), hi.0);
+        }
+        s += "| row | corner | value | unit | limit | margin | verdict | figures |\n|---|---|---|---|---|---|---|---|\n";
         for (v, other) in mc {
             let _ = writeln!(
                 s,
@@ -234,7 +252,7 @@ mod tests {
         let thd = sp.iter().find(|r| r.row == "thd").unwrap();
         assert_eq!((thd.fails.len(), thd.min.is_none()), (3, true));
         assert!(thd.fails.iter().all(|v| v.note == "not measured"));
-        let md = section("sky130 rf_div", &pts(), &[], &sp, &[]);
+        let md = section("sky130 rf_div", &pts(), &[], &sp, &[], &[]);
         assert!(md.contains("| idd | uA |") && md.contains("180 (ff_60_1p4)") && md.contains("Failing points"), "{md}");
     }
 
@@ -246,7 +264,7 @@ mod tests {
         let sp = spans(&s, &recs, "div", &pts(), "tt_27_1p2");
         let idd = sp.iter().find(|r| r.row == "idd").unwrap();
         assert_eq!((idd.held, idd.fails.len()), (2, 0));
-        let md = section("x", &pts(), &not_run(&recs, &pts()), &sp, &[]);
+        let md = section("x", &pts(), &not_run(&recs, &pts()), &sp, &[], &[]);
         assert!(md.contains("1 of 3 points not run") && md.contains("ff_60_1p4"), "{md}");
     }
 
@@ -260,6 +278,7 @@ mod tests {
             rec("offset", "vod_sigma_mv", "tt_27_1p2+mc", 7.2, 1.9),
         ];
         assert_eq!(worst_mc(&s, &recs, "offset", &pts()), Some(("ss_m20_1p1".to_string(), 8.5)));
+        assert_eq!(mc_screen(&s, &recs, "offset", &pts()).len(), 3);
         let mcv = mc_verdicts(&s, &recs, "div", &["tt_27_1p2", "sf_m20_1p1"]);
         assert_eq!(mcv.len(), 2);
         assert!(mcv[0].0.pass && mcv[0].1.contains("vod_sigma_mv 1.9"), "{mcv:?}");

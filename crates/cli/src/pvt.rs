@@ -29,7 +29,8 @@ pub fn run(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
     let mc = pvt::mc_verdicts(&spec, &recs, reference, &sim::mc_corners(a, kit)?);
     let title = format!("{kit} {}", d.name);
     let missing = pvt::not_run(&recs, &points);
-    let md = pvt::section(&title, &points, &missing, &spans, &mc);
+    let screen: Vec<(String, f64)> = spec.rows.iter().filter(|r| ciliafront_check::mc::MC_BENCHES.contains(&r.bench.as_str())).flat_map(|r| pvt::mc_screen(&spec, &recs, &r.id, &points)).collect();
+    let md = pvt::section(&title, &points, &missing, &spans, &mc, &screen);
     let fails = spans.iter().map(|s| s.fails.len()).sum::<usize>() + mc.iter().filter(|(v, _)| !v.pass).count();
     if !missing.is_empty() {
         println!("PVT NOT RUN {kit} {}: {} of {} points: {}", d.name, missing.len(), points.len(), missing.join(" "));
