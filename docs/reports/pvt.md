@@ -71,6 +71,9 @@ only typical R/C. At typ the deck is the same as before.
 4. `sim --bench offset --param NMC=200 --mc tt_27_1p2,<worst>`.
 5. `ciliafront pvt`: the datasheet section, min/typ/max per row, plus the MC table and the failing points.
 
+The 200-sample figure replaces the screen's record at its two points. The worst-point search therefore needs to run
+before step 4, as `make pvt` orders it.
+
 It exits non-zero if a row fails at a point, if a Monte Carlo did not run at an MC corner, or if a point did not run.
 `PVT_CORNERS` runs a named subset, and the section then names the missing points.
 
