@@ -35,12 +35,19 @@ fn applies(row: &crate::Row, reference: &str) -> bool {
     row.only_for.is_empty() || row.only_for.iter().any(|r| r == reference)
 }
 
-/// Hold every row at every point (a point without the row's figure fails as not measured).
+/// The grid's points where no bench ran at all (a subset run); the caller fails the run on any.
+pub fn not_run(recs: &[Record], points: &[Point]) -> Vec<String> {
+    points.iter().filter(|p| !recs.iter().any(|r| r.corner == p.name)).map(|p| p.name.clone()).collect()
+}
+
+/// Hold every row at every point that ran (there, a row without its figure fails as not measured).
 pub fn spans(spec: &Spec, recs: &[Record], reference: &str, points: &[Point], typ_point: &str) -> Vec<Span> {
+    let missing = not_run(recs, points);
+    let points: Vec<&Point> = points.iter().filter(|p| !missing.contains(&p.name)).collect();
     let mut out = vec![];
     for row in spec.rows.iter().filter(|r| r.bench != "corners" && applies(r, reference)) {
         let mut s = Span { row: row.id.clone(), name: row.name.clone(), unit: row.unit.clone(), limit: row.limit_text(), min: None, max: None, typ: None, worst: None, held: 0, fails: vec![] };
-        for p in points {
+        for p in &points {
             if row.only_nominal_supply_for.iter().any(|r| r == reference) && (p.vdd - spec.nominal_vdd()).abs() > 1e-6 {
                 continue;
             }
@@ -115,9 +122,21 @@ pub fn worst_mc(spec: &Spec, recs: &[Record], row_id: &str, points: &[Point]) ->
     best.map(|b| (b.0, b.1))
 }
 
+/// The Monte Carlo figure of a row at every point that has one (`<point>+mc`): the screen over the grid.
+pub fn mc_screen(spec: &Spec, recs: &[Record], row_id: &str, points: &[Point]) -> Vec<(String, f64)> {
+    let Some(row) = spec.row(row_id) else { return vec![] };
+    points
+        .iter()
+        .filter_map(|p| {
+            let l = mc::label(&p.name);
+            recs.iter().find(|r| r.corner == l && row.matches(r)).and_then(|r| r.value).map(|v| (p.name.clone(), v))
+        })
+        .collect()
+}
+
 /// The markdown section: one line per row (min, typ, max over the points, worst point and its margin, failures),
 /// the Monte Carlo table, and every failing point.
-pub fn section(title: &str, points: &[Point], spans: &[Span], mc: &[(Verdict, String)]) -> String {
+pub fn section(title: &str, points: &[Point], missing: &[String], spans: &[Span], mc: &[(Verdict, String)], screen: &[(String, f64)]) -> String {
     let mut s = format!("## {title}: PVT\n\n");
     let temps: Vec<String> = uniq(points.iter().map(|p| format!("{}", p.temp_c)));
     let vdds: Vec<String> = uniq(points.iter().map(|p| format!("{}", p.vdd)));
@@ -130,6 +149,9 @@ pub fn section(title: &str, points: &[Point], spans: &[Span], mc: &[(Verdict, St
         temps.join("/"),
         vdds.join("/")
     );
+    if !missing.is_empty() {
+        let _ = writeln!(s, "**{} of {} points not run** (a subset run; the run fails): {}.\n", missing.len(), points.len(), missing.join(", "));
+    }
     s += "| row | unit | limit | min | typ | max | worst point | margin | held | failing |\n|---|---|---|---|---|---|---|---|---|---|\n";
     for r in spans {
         let at = |x: &Option<(f64, String)>| x.as_ref().map(|(v, p)| format!("{} ({p})", fmt_val(Some(*v)))).unwrap_or("-".into());
@@ -150,7 +172,13 @@ pub fn section(title: &str, points: &[Point], spans: &[Span], mc: &[(Verdict, St
         );
     }
     if !mc.is_empty() {
-        s += "\nMismatch Monte Carlo (fixed seed):\n\n| row | corner | value | unit | limit | margin | verdict | figures |\n|---|---|---|---|---|---|---|---|\n";
+        s += "\nMismatch Monte Carlo (fixed seed):\n\n";
+        let lo = screen.iter().min_by(|a, b| a.1.total_cmp(&b.1));
+        let hi = screen.iter().max_by(|a, b| a.1.total_cmp(&b.1));
+        if let (Some(lo), Some(hi)) = (lo, hi) {
+            let _ = writeln!(s, "Screen at {} points (the short form's samples; the corners below re-run with more): {} ({}) .. {} ({}).\n", screen.len(), fmt_val(Some(lo.1)), lo.0, fmt_val(Some(hi.1)), hi.0);
+        }
+        s += "| row | corner | value | unit | limit | margin | verdict | figures |\n|---|---|---|---|---|---|---|---|\n";
         for (v, other) in mc {
             let _ = writeln!(
                 s,
@@ -224,8 +252,20 @@ mod tests {
         let thd = sp.iter().find(|r| r.row == "thd").unwrap();
         assert_eq!((thd.fails.len(), thd.min.is_none()), (3, true));
         assert!(thd.fails.iter().all(|v| v.note == "not measured"));
-        let md = section("sky130 rf_div", &pts(), &sp, &[]);
+        let md = section("sky130 rf_div", &pts(), &[], &sp, &[], &[]);
         assert!(md.contains("| idd | uA |") && md.contains("180 (ff_60_1p4)") && md.contains("Failing points"), "{md}");
+    }
+
+    #[test]
+    fn a_point_that_did_not_run_is_named_not_held() {
+        let s = spec();
+        let recs = vec![rec("op", "idd_ua", "tt_27_1p2", 7.2, 100.0), rec("op", "idd_ua", "ss_m20_1p1", 7.2, 90.0)];
+        assert_eq!(not_run(&recs, &pts()), vec!["ff_60_1p4".to_string()]);
+        let sp = spans(&s, &recs, "div", &pts(), "tt_27_1p2");
+        let idd = sp.iter().find(|r| r.row == "idd").unwrap();
+        assert_eq!((idd.held, idd.fails.len()), (2, 0));
+        let md = section("x", &pts(), &not_run(&recs, &pts()), &sp, &[], &[]);
+        assert!(md.contains("1 of 3 points not run") && md.contains("ff_60_1p4"), "{md}");
     }
 
     #[test]
@@ -238,6 +278,7 @@ mod tests {
             rec("offset", "vod_sigma_mv", "tt_27_1p2+mc", 7.2, 1.9),
         ];
         assert_eq!(worst_mc(&s, &recs, "offset", &pts()), Some(("ss_m20_1p1".to_string(), 8.5)));
+        assert_eq!(mc_screen(&s, &recs, "offset", &pts()).len(), 3);
         let mcv = mc_verdicts(&s, &recs, "div", &["tt_27_1p2", "sf_m20_1p1"]);
         assert_eq!(mcv.len(), 2);
         assert!(mcv[0].0.pass && mcv[0].1.contains("vod_sigma_mv 1.9"), "{mcv:?}");
