@@ -285,6 +285,14 @@ pub fn access(k: &KitRules, g: &mut Grid, pins: &[Pin]) -> Result<Vec<(Term, Sta
             }
         }
         g.no_via[n] = true;
+        // an escape kept for this net: the first plane neighbour free on both layers is reserved with its spacing, so
+        // later wires cannot wall the terminal in (its via goes there: two pads of met3 meet the minimum area)
+        let escape = g.neighbours(n).map(|(m, _)| m).find(|&m| g.legal(0, m, pin.net) && g.legal(1, m, pin.net) && !g.no_via[m]);
+        if let Some(m) = escape {
+            let p = g.pad(m);
+            g.mark(0, &p, Some(pin.net), g.rr.space);
+            g.mark(1, &p, Some(pin.net), g.rr.space);
+        }
         g.metal[lay][n] = pin.net;
         chosen[pi] = Some(((lay, n), st));
     }
