@@ -7,4 +7,4 @@ Written by `make block-views` from `build/block/sky130/rf_div/layout.txt` (the g
 | block, um x um | 1187.1 x 654.2 | 1300 x 900 |
 | area, mm^2 | 0.777 | 1.170 |
 | devices in the description / drawn units | 410 / 476 | |
-| nets / via3 cuts | 364 / 1646 | |
+| nets / via3 cuts | 364 / 1639 | |
