@@ -391,8 +391,13 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
     tick("rip-up rounds");
     let unrouted: Vec<String> = failed.iter().map(|(n, _, e)| format!("{}: {e}", name_of[n])).collect();
     route::fill_necks(&mut g);
-    let hazards = route::hazards(&g);
-    let wires = route::emit(&g);
+    // the spacing scan and the wires read the same finished grid: side by side
+    let (hazards, wires) = std::thread::scope(|sc| {
+        let h = sc.spawn(|| route::hazards(&g));
+        let w = route::emit(&g);
+        h.join().map(|h| (h, w))
+    })
+    .map_err(|_| LayoutError::new(FILE, "hazards", "the spacing scan's thread failed"))?;
     tick("necks, hazards, wires");
     let wire_copy = wires.clone();
 

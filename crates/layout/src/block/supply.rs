@@ -73,9 +73,12 @@ fn band(g: &mut Grid, l: usize, r: &Rect, s: &mut Supply) -> Result<Vec<usize>, 
     }
     for &n in &nodes {
         g.metal[l][n] = s.net;
-        let pad = g.pad(n);
-        g.mark(l, &pad, Some(s.net), g.rr.space);
         s.nodes.push((l, n));
+    }
+    // the pads of a band of nodes, marked as one rectangle (no node is within spacing of a band pad without touching
+    // one: two tracks apart is at spacing), then the wide spacing around it
+    if let Some(b) = nodes.iter().map(|&n| g.pad(n)).reduce(|a, b| a.union(&b)) {
+        g.mark(l, &b, Some(s.net), g.rr.space);
     }
     // a terminal aims at the band's middle line (the nearest band node is on it or beside it)
     if let (Some(&a), Some(&b)) = (nodes.first(), nodes.last()) {
