@@ -72,36 +72,45 @@ its routing node; the LEF has all ten pins of `cf_top_rf_div` and is read back b
 | block size | 1187.1 x 654.2 um (0.777 mm^2) | 1334.0 x 746.7 um (0.996 mm^2) |
 | paper's block (refs 000) | 1.3 x 0.9 mm (1.17 mm^2) | 1.3 x 0.9 mm (1.17 mm^2) |
 | devices in the description / drawn units | 410 / 476 | 662 / 730 |
-| nets / via3 cuts | 364 / 1646 | 613 / 2403 |
-| generator (GDS + LEF + netlist), `make bench-layout`, 5 runs, load 12.5 | 4.38 / 4.41 / 4.70 s (min / median / max) | 2.45 / 2.59 / 2.82 s |
-| 100 MOS variants (2 polarities x 5 W x 5 L x 1/4 fingers, generated + one GDS), 5 runs | 0.02 / 0.03 / 0.03 s | 0.01 / 0.01 / 0.02 s |
-| DRC | Magic drc(full) 0 errors, 403-612 s; KLayout sky130A_mr (feol, beol, offgrid) 0 errors, 40-107 s | run_drc.py main + maximal deck: 0 errors, 192-385 s |
-| LVS (Magic flat extraction + netgen, tolerance 1e-5) | unique match, pins matched, no property errors; extraction 50-75 s | unique match, pins matched; extraction 14-22 s |
+| nets / via3 cuts | 364 / 1639 | 613 / 2414 |
+| generator (GDS + LEF + netlist), `make bench-layout`, 5 runs, load 16.7 | 2.08 / 2.22 / 2.47 s (min / median / max) | 1.46 / 1.50 / 1.62 s |
+| 100 MOS variants (2 polarities x 5 W x 5 L x 1/4 fingers, generated + one GDS), 5 runs | 0.02 / 0.02 / 0.02 s | 0.01 / 0.01 / 0.02 s |
+| DRC | Magic drc(full) 0 errors, 264-612 s; KLayout sky130A_mr (feol, beol, offgrid) 0 errors, 38-107 s | run_drc.py main + maximal deck: 0 errors, 138-385 s |
+| LVS (Magic flat extraction + netgen, tolerance 1e-5) | unique match, pins matched, no property errors; extraction 40-75 s | unique match, pins matched; extraction 11-22 s |
 
-Generator before this round (same machine, same day): 7.1 s (SKY130) / 25.0 s (SG13G2). The A* is now a weighted
-search (1.5 x the cheapest step as the estimate, ties to the node furthest along), it reuses its buffers between
-searches (stamps instead of clearing), the tree is a stamped grid array instead of a hash set, a search that was
-walled in is not retried in a wider window, and the first window is wide enough to go round a capacitor array.
-Stages (`CF_DEBUG_TIME=1`, cumulative, one run at load 12):
+Generator before this round (same machine, same day, idle): 7.1 s (SKY130) / 25.0 s (SG13G2). What changed,
+in the order it paid:
+- the A* is a weighted search (1.5 x the cheapest step as the estimate, ties to the node furthest along): 31
+  million node expansions on SG13G2 became 0.4 million;
+- pin access keeps an escape for every terminal: the first neighbour of its access node that is free on both
+  layers is reserved for the pin's net with its spacing. Terminals used to be walled in by later wires on both
+  sides of their row (the access node itself takes no via3 over the stack's via2, and a pad alone would miss the
+  met3 minimum area); they failed the first pass and cost rip-up rounds of the whole grid. Neither kit needs a
+  rip-up round now;
+- a search that was walled in is not retried in a wider window; the first window is wide enough to go round a
+  capacitor array (a narrow window that fails is flooded whole first);
+- the search reuses its buffers (stamps instead of clearing), the tree is a stamped grid array instead of a hash
+  set, heap entries are one packed integer, the grid is copied back into its own buffers, the spacing scan runs
+  beside the wire emission on a second thread.
+
+Stages (`CF_DEBUG_TIME=1`, cumulative, one run at load 16):
 
 | stage | SKY130 | SG13G2 |
 |---|---|---|
-| units drawn and placed | 0.05 s | 0.04 s |
-| grid and obstacles | 0.21 s | 0.29 s |
-| rails, straps and signal pins | 0.32 s | 0.46 s |
-| pin access | 0.74 s | 0.67 s |
-| first routing pass | 2.40 s | 1.36 s |
-| rip-up rounds | 3.51 s | 1.98 s |
-| necks, spacing hazards, wires | 3.70 s | 2.41 s |
-| cells and the connectivity check | 3.78 s | 2.62 s |
-| written (GDS, LEF, netlist) | 3.93 s | 2.84 s |
+| units drawn and placed | 0.08 s | 0.02 s |
+| grid and obstacles | 0.28 s | 0.20 s |
+| rails, straps and signal pins | 0.33 s | 0.26 s |
+| pin access | 0.72 s | 0.41 s |
+| routing (one pass, no rip-up) | 1.90 s | 0.84 s |
+| necks, spacing hazards, wires | 2.01 s | 1.05 s |
+| cells and the connectivity check | 2.06 s | 1.16 s |
+| written (GDS, LEF, netlist) | 2.16 s | 1.30 s |
 
-Routing is most of it. On SKY130 a few searches flood the shadow of a MIM array (the array blocks both routing
-layers: 5.6 of the first pass's 6.1 million expansions are in nine searches of six nets); on both kits most
-terminals walled in during the first pass (and freed by rip-up) lie in one column of the interdigitated string array
-(x = 616 um on SKY130, 682 um on SG13G2), where many wires run down to the core. The rest is spread thin over
-full-grid scans of 7 (SKY130) / 14 (SG13G2) million nodes per layer. The 2 s target is met by neither kit: that
-needs a sparser grid or channel routing between the cells.
+SG13G2 meets the 2 s target; SKY130 is at it (2.1-2.5 s over the runs above). What is left on SKY130 is routing:
+a few searches flood the shadow of a MIM array, which blocks both routing layers (5.6 of the 6.1 million
+expansions of the first pass were in nine searches of six nets before the escapes). The rest is spread thin over
+full-grid scans of 7 (SKY130) / 14 (SG13G2) million nodes per layer. Figures on a loaded machine vary by 20-50 %
+from run to run.
 
 ### Make targets on two cores (`taskset -c 0,1 make ...`, one after the other)
 
@@ -168,5 +177,6 @@ the rails moved the first such pair of wires; it now cuts below the rule that ho
   and the switches MPCN/MPCP into `in`: those are signal nets, routed at minimum width.
 - The floorplan puts the three subcircuit cells side by side, bottom-aligned: SG13G2 leaves a large empty area
   above `cf_bias` and `cf_ref_div`.
-- Generator time 4-6 s per kit on a loaded machine, not the 2 s target (see above).
+- Generator time: SG13G2 1.5 s, SKY130 2.1-2.5 s against the 2 s target; the rest on SKY130 is searches around the
+  MIM arrays (see above).
 - The comparison designs (cfia_div, rf_bgr) are not laid out yet: rf_bgr needs the PNP in the block placer.
