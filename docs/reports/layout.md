@@ -114,21 +114,21 @@ from run to run.
 
 ### Make targets on two cores (`taskset -c 0,1 make ...`, one after the other)
 
-The machine was shared (load average 17-32 on 8 cores during the run), so cores 0 and 1 were not ours alone;
-the figures are upper bounds for an idle 2-core runner.
+Measured twice on the shared machine, so cores 0 and 1 were not ours alone: the first run on the layout before the
+access escapes (load average 17-32 on 8 cores), the second on the final layout (load 6-16). Both are upper bounds
+for an idle 2-core runner.
 
-| target | wall time | what dominates |
-|---|---|---|
-| `make block-views` | 64 s | the generator on both kits (run again by each of the next two) and the LEF read-back |
-| `make drc` | 705 s | SKY130 Magic drc(full) on the flat block: 612 s |
-| `make lvs` | 60 s | SKY130 extraction 50 s |
-| `make faults-layout` | 259 s | four planted faults per kit: LVS each, the spacing fault on the KLayout deck |
-| all four | 1088 s (18 min) | |
+| target | first run | final run | what dominates |
+|---|---|---|---|
+| `make block-views` | 64 s | 4 s | the generator on both kits and the LEF read-back (`drc` and `lvs` run it again) |
+| `make drc` | 705 s | 200 s | SKY130 Magic drc(full) on the flat block: 612 s / 173 s |
+| `make lvs` | 60 s | 37 s | SKY130 extraction: 50 s / 34 s |
+| `make faults-layout` | 259 s | 152 s | four planted faults per kit: LVS each, the spacing fault on the KLayout deck |
+| all four | 1088 s (18 min) | 393 s (6.6 min) | |
 
-With ~25 min of simulations, the block's targets and the simulations take about 43 min on two cores: inside a
-60-minute CI with 17 min to spare. `make drc` and `make lvs` each run the generator again (5-50 s per kit on the
-loaded cores); Magic's full DRC of the flat SKY130 block is the long pole. The `faults-layout` time is of a run in
-which the SG13G2 spacing fault still passed its deck (fixed since, below); the deck ran to the end either way.
+With ~25 min of simulations, the block's targets and the simulations take 32-43 min on two cores: inside a
+60-minute CI with 17-28 min to spare. Magic's full DRC of the flat SKY130 block is the long pole. In the first run
+the SG13G2 spacing fault still passed its deck (fixed since, below); the deck ran to the end either way.
 
 ## Rules that needed care
 
