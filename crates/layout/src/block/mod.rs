@@ -219,6 +219,10 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
         i
     };
     let mut g = grid::Grid::new(area, rr.clone());
+    // the search packs a node index into 32 bits
+    if 2 * g.nx * g.ny >= u32::MAX as usize {
+        return Err(LayoutError::new(FILE, "area", format!("{} x {} nodes exceed the router's 32-bit node index", g.nx, g.ny)));
+    }
     supply::block_rim(&mut g, &area);
     let [l0, l1] = rr.layers;
     let mut pins: Vec<route::Pin> = vec![];
