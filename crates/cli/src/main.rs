@@ -3,13 +3,16 @@
 //!   ciliafront netlist --kit sky130|sg13g2|all --design designs/X.toml [--overlay F.toml]... --out build
 //!   ciliafront sim     --kit K --design D [--overlay F]... [--corner C|all] [--bench B|all] [--short] [--jobs N] --out build
 //!   ciliafront check   --kit K --design D [--overlay F]... --out build [--datasheet docs/datasheet-K.md]
+//!   sim and check take `--view pex` (the extracted top of `make pex` in place of the schematic's; `--block DIR`)
 mod sim;
+mod view;
 
 use ciliafront_circuits::{blocks, Design};
 use ciliafront_kits::KitId;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
+#[derive(Clone)]
 pub struct Args {
     pub cmd: String,
     pub kits: Vec<KitId>,
@@ -27,11 +30,15 @@ pub struct Args {
     pub expect_fail: Option<String>,
     /// Rows known to fail (the datasheet says so); CI holds the list exact in both directions.
     pub known_fails: Option<PathBuf>,
+    /// Netlist the benches simulate: the schematic top or the one extracted from the layout.
+    pub view: view::View,
+    /// Where `make block-views`/`make pex` write the block views (`<block>/<kit>/<design>/`).
+    pub block: PathBuf,
 }
 
 fn usage() -> String {
     "usage: ciliafront <netlist|sim|check> --kit sky130|sg13g2|all --design FILE [--overlay FILE]... --out DIR \
-     [--corner NAME|all] [--bench NAME|all] [--short] [--jobs N] [--spec FILE] [--datasheet FILE] [--tag NAME] [--expect-fail ROW] [--known-fails FILE]"
+     [--corner NAME|all] [--bench NAME|all] [--short] [--jobs N] [--spec FILE] [--datasheet FILE] [--tag NAME] [--expect-fail ROW] [--known-fails FILE] [--view schematic|pex] [--block DIR]"
         .into()
 }
 
@@ -53,6 +60,8 @@ fn parse_args() -> Result<Args, String> {
         tag: None,
         expect_fail: None,
         known_fails: None,
+        view: view::View::Schematic,
+        block: PathBuf::from("build/block"),
     };
     while let Some(f) = it.next() {
         let mut val = || it.next().ok_or_else(|| format!("{f} needs a value\n{}", usage()));
@@ -73,6 +82,11 @@ fn parse_args() -> Result<Args, String> {
             "--tag" => a.tag = Some(val()?),
             "--expect-fail" => a.expect_fail = Some(val()?),
             "--known-fails" => a.known_fails = Some(val()?.into()),
+            "--view" => {
+                let v = val()?;
+                a.view = view::View::parse(&v).ok_or_else(|| format!("--view: unknown view `{v}` (schematic, pex)"))?;
+            }
+            "--block" => a.block = val()?.into(),
             o => return Err(format!("unknown flag `{o}`\n{}", usage())),
         }
     }
@@ -84,7 +98,7 @@ fn parse_args() -> Result<Args, String> {
 
 /// Build directory of one kit and design (a tag names a variant such as a planted fault).
 pub fn run_dir(a: &Args, kit: KitId, d: &Design) -> PathBuf {
-    a.out.join(kit.name()).join(a.tag.clone().unwrap_or_else(|| d.name.clone()))
+    a.out.join(kit.name()).join(a.tag.clone().unwrap_or_else(|| d.name.clone()) + a.view.suffix())
 }
 
 /// Write a file whole or not at all (temp file + rename), so a failed run leaves no half-written view.
@@ -137,7 +151,7 @@ fn run() -> Result<bool, String> {
             let nl = netlists(&a, &d)?;
             let mut ok = true;
             for (k, p) in nl {
-                ok &= sim::run(&a, k, &d, &p)?;
+                ok &= sim::run(&a, k, &d, &view::netlist(&a, k, &d, &p)?)?;
             }
             Ok(ok)
         }

@@ -215,9 +215,11 @@ fn powerup_nodeset(dir: &Path, gain: f64, enables: &[String], vdd: f64) -> Strin
     }
     let mut out = String::from("* operating-point guess: the end of the start-up run at this corner\n");
     for ((n, is_v), v) in names.iter().zip(last) {
-        // names read `v(net)`; internal nodes of the kit's device models (`#body` ...) are left to the simulator
+        // names read `v(net)`; internal nodes of the kit's device models (`#body` ...) are left to the simulator,
+        // Magic's names of unlabelled extracted nets (`xdut.a_120_45#`, the pex view) are kept
         let net = n.strip_prefix("v(").and_then(|x| x.strip_suffix(')')).unwrap_or(n);
-        if *is_v && !net.contains('#') && net != "time" {
+        let model_internal = net.rsplit('.').next().is_some_and(|s| s.contains('#') && !s.ends_with('#'));
+        if *is_v && !model_internal && net != "time" {
             out += &format!(".nodeset v({net}) = {v:.6}\n");
         }
     }
@@ -326,7 +328,7 @@ pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, Str
     let failed = Arc::new(Mutex::new(Vec::<Job>::new()));
     let done = Arc::new(Mutex::new(0usize));
     // the enables are one design's, the same for every job: built once here
-    let enables = enables(d, kit)?;
+    let enables = crate::view::enables(a, netlist, enables(d, kit)?)?;
     let enables = enables.as_slice();
     let t0 = Instant::now();
     eprintln!("[{kit} {}] {n} bench runs on {} jobs", d.name, a.jobs);
@@ -458,13 +460,14 @@ pub fn check(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
         .collect();
     let reference = reference_name(d);
     let vs = evaluate(&spec, &recs, reference, &corners);
+    let post = crate::view::postlayout(a, kit, d, &spec, &recs, reference, &corners)?;
     let title = format!("{kit} {} ({})", d.name, a.tag.clone().unwrap_or_else(|| "design".into()));
     print!("{}", datasheet::text_table(&title, &vs));
     let base = run_dir(a, kit, d);
     write_atomic(&base.join("verdicts.json"), &serde_json::to_string_pretty(&vs).unwrap())?;
     let pass = vs.iter().all(|v| v.pass);
     if let Some(kf) = &a.known_fails {
-        return known_fails(kf, kit, d, &vs);
+        return known_fails(kf, kit, &crate::view::listed(a, d), &vs);
     }
     if let Some(row) = &a.expect_fail {
         // A planted fault is caught only when its row was measured and failed; "not measured" catches nothing.
@@ -488,6 +491,7 @@ pub fn check(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
         md += &format!("{} of {} row-corner checks pass.\n\n", vs.iter().filter(|v| v.pass).count(), vs.len());
         md += &datasheet::md_table(&vs);
         md += &plots(&base, &img, kit, d)?;
+        md += &post;
         write_atomic(ds, &md)?;
     }
     Ok(pass)
