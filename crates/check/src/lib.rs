@@ -1,5 +1,6 @@
 //! ciliafront check: holds bench results against the specification table and writes the datasheet.
 pub mod datasheet;
+pub mod postlayout;
 pub mod results;
 pub mod spec;
 pub mod svg;
