@@ -56,3 +56,4 @@ test: deps test-cargo sim-short check-short faults test-layout test-signoff drc 
 include mk/layout.mk
 include mk/signoff.mk
 include mk/block.mk
+include mk/pex.mk

@@ -1,21 +1,50 @@
 #!/usr/bin/env bash
-# Parasitic extraction. Usage: signoff/pex.sh <sky130|sg13g2> <gds> <cell> <out.spice> <rundir>
-# Magic C extraction (capacitance kept: never "extract no all"), ext2spice cthresh 0, flat.
+# Parasitic extraction. Usage: signoff/pex.sh <sky130|sg13g2> <gds> <cell> <out.spice> <rundir> [schematic.spice]
+# Magic C extraction (capacitance kept: never "extract no all"), ext2spice cthresh 0, flat (signoff/pex.tcl).
+# With a schematic: netgen matches the extracted devices to it and <out>.nets maps each extracted net name
+# (a_<x>_<y>#) to the schematic's (en, cf_preamp_rf:PRE/cmo), so a simulation can watch internal nets.
 # Exit 0 with <out.spice> holding .subckt <cell> with devices; 2 on any failure.
 set -u
 here=$(cd "$(dirname "$0")" && pwd)
-if [ $# -ne 5 ]; then echo "usage: $0 <sky130|sg13g2> <gds> <cell> <out.spice> <rundir>" >&2; exit 2; fi
+if [ $# -ne 5 ] && [ $# -ne 6 ]; then echo "usage: $0 <sky130|sg13g2> <gds> <cell> <out.spice> <rundir> [schematic.spice]" >&2; exit 2; fi
 kit=$1; cell=$3
 die() { echo "SIGNOFF-ERROR: $*" >&2; echo "SIGNOFF pex $kit $cell ERROR"; exit 2; }
 [ -n "${PDK_ROOT:-}" ] || die "PDK_ROOT not set"
 [ -f "$2" ] || die "GDS not found: $2"
-case $kit in sky130|sg13g2) ;; *) die "unknown kit '$kit' (sky130|sg13g2)" ;; esac
+case $kit in
+sky130) rc=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc; setup=$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl; pdk=sky130A ;;
+sg13g2) rc=$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc; setup=$PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl; pdk=ihp-sg13g2 ;;
+*) die "unknown kit '$kit' (sky130|sg13g2)" ;;
+esac
+[ -f "$rc" ] || die "magicrc not found: $rc"
+command -v magic >/dev/null || die "magic not on PATH"
 gds=$(cd "$(dirname "$2")" && pwd)/$(basename "$2")
 mkdir -p "$5" "$(dirname "$4")" && run=$(cd "$5" && pwd)
 out=$(cd "$(dirname "$4")" && pwd)/$(basename "$4")
+nets=$run/${cell}_devices.spice
 t0=$(date +%s.%N)
-bash "$here/extract.sh" "$kit" "$gds" "$cell" "$out" "$run" pex || die "extraction failed"
+rm -f "$out" "$out.nets"
+log=$run/magic_pex.log
+(cd "$run" && PDK=$pdk SIGNOFF_GDS=$gds SIGNOFF_CELL=$cell SIGNOFF_OUT=$out SIGNOFF_NETS=$nets \
+    magic -dnull -noconsole -rcfile "$rc" "$here/pex.tcl" >"$log" 2>&1 </dev/null)
+grep -q SIGNOFF-EXTRACT-DONE "$log" && [ -s "$out" ] || { grep -m3 "SIGNOFF-ERROR\|rror" "$log" >&2; die "Magic extraction failed; see $log"; }
+grep -q "^\.subckt $cell\b" "$out" || die "extracted netlist $out has no .subckt $cell"
 ndev=$(grep -c '^X' "$out"); ncap=$(grep -c '^C' "$out")
 [ "$ndev" -gt 0 ] || die "no devices in $out"
-printf 'PEX %s devices %d capacitors %d time %.1fs\n' "$kit" "$ndev" "$ncap" "$(echo "$(date +%s.%N) - $t0" | bc)"
+t1=$(date +%s.%N)
+if [ $# -eq 6 ]; then
+    [ -f "$6" ] || die "schematic not found: $6"
+    sch=$(cd "$(dirname "$6")" && pwd)/$(basename "$6")
+    command -v netgen >/dev/null || die "netgen not on PATH"
+    (cd "$run" && PEX_LAYOUT=$nets PEX_SCHEMATIC=$sch PEX_CELL=$cell PEX_SETUP=$setup PEX_REPORT=$run/netgen_pex.out \
+        netgen -batch source "$here/pex_nets.tcl" >"$run/netgen_pex.log" 2>&1 </dev/null)
+    grep -q "Circuits match uniquely" "$run/netgen_pex.out" || die "netgen: the extracted devices do not match $6 (see $run/netgen_pex.out); no net map"
+    # "   <name>   (circuit 0|1) hash = ..." pairs inside one "matching group": circuit 0 is the layout
+    awk '/PEX-NETS-BEGIN/{on=1} /PEX-NETS-END/{on=0} on && /matching group/{l=""; s=""} on && /\(circuit 0\)/{l=$1} on && /\(circuit 1\)/{s=$1} on && l!="" && s!=""{print l, s; l=""; s=""}' \
+        "$run/netgen_pex.log" > "$out.nets"
+    nmap=$(wc -l < "$out.nets")
+    [ "$nmap" -gt 0 ] || die "netgen printed no net correspondence; see $run/netgen_pex.log"
+    printf 'PEX %s net map %d nets (netgen %.1fs)\n' "$kit" "$nmap" "$(echo "$(date +%s.%N) - $t1" | bc)"
+fi
+printf 'PEX %s devices %d capacitors %d time %.1fs\n' "$kit" "$ndev" "$ncap" "$(echo "$t1 - $t0" | bc)"
 echo "SIGNOFF pex $kit $cell PASS"

@@ -34,11 +34,13 @@ pub struct Args {
     pub view: view::View,
     /// Where `make block-views`/`make pex` write the block views (`<block>/<kit>/<design>/`).
     pub block: PathBuf,
+    /// Couplings below this (fF) are left out of the extracted view (`--cthresh`, default view::CTHRESH_FF).
+    pub cthresh: f64,
 }
 
 fn usage() -> String {
     "usage: ciliafront <netlist|sim|check> --kit sky130|sg13g2|all --design FILE [--overlay FILE]... --out DIR \
-     [--corner NAME|all] [--bench NAME|all] [--short] [--jobs N] [--spec FILE] [--datasheet FILE] [--tag NAME] [--expect-fail ROW] [--known-fails FILE] [--view schematic|pex] [--block DIR]"
+     [--corner NAME|all] [--bench NAME|all] [--short] [--jobs N] [--spec FILE] [--datasheet FILE] [--tag NAME] [--expect-fail ROW] [--known-fails FILE] [--view schematic|pex] [--block DIR] [--cthresh FF]"
         .into()
 }
 
@@ -62,6 +64,7 @@ fn parse_args() -> Result<Args, String> {
         known_fails: None,
         view: view::View::Schematic,
         block: PathBuf::from("build/block"),
+        cthresh: view::CTHRESH_FF,
     };
     while let Some(f) = it.next() {
         let mut val = || it.next().ok_or_else(|| format!("{f} needs a value\n{}", usage()));
@@ -87,6 +90,7 @@ fn parse_args() -> Result<Args, String> {
                 a.view = view::View::parse(&v).ok_or_else(|| format!("--view: unknown view `{v}` (schematic, pex)"))?;
             }
             "--block" => a.block = val()?.into(),
+            "--cthresh" => a.cthresh = val()?.parse().ok().filter(|x: &f64| *x >= 0.0).ok_or_else(|| "--cthresh: want a capacitance in fF, >= 0".to_string())?,
             o => return Err(format!("unknown flag `{o}`\n{}", usage())),
         }
     }

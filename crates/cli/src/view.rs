@@ -34,6 +34,50 @@ pub fn extracted_path(a: &Args, kit: KitId, d: &Design) -> PathBuf {
     a.block.join(kit.name()).join(&d.name).join(format!("cf_top_{}.pex.spice", d.name))
 }
 
+/// The schematic's name of each extracted net from `pex.sh`'s net map (`a_7750_24599# cf_preamp_rf:PRE/cmo` per
+/// line), in the simulator's hierarchical form (`xpre.cmo`: the schematic's own node name below the top instance, so
+/// start-up enables and operating-point guesses read alike on both views). No map: Magic's names stay.
+fn net_names(path: &Path) -> Result<BTreeMap<String, String>, String> {
+    let Ok(text) = std::fs::read_to_string(path) else { return Ok(BTreeMap::new()) };
+    let mut m = BTreeMap::new();
+    for (i, l) in text.lines().enumerate() {
+        let f: Vec<&str> = l.split_whitespace().collect();
+        if f.len() != 2 {
+            return Err(format!("{}:{}: want `<extracted net> <schematic net>`", path.display(), i + 1));
+        }
+        // `cell:INST/net` per level of hierarchy: the instance `XINST` becomes `xinst.`
+        let parts: Vec<&str> = f[1].split('/').collect();
+        let mut name = String::new();
+        for p in &parts[..parts.len() - 1] {
+            let inst = p.rsplit(':').next().unwrap_or(p);
+            name += &format!("x{}.", inst.to_lowercase().trim_start_matches('x'));
+        }
+        name += &parts[parts.len() - 1].to_lowercase();
+        if f[0] != name {
+            m.insert(f[0].to_string(), name);
+        }
+    }
+    Ok(m)
+}
+
+/// Every whole-token occurrence of a mapped net name replaced (cards and `.subckt` line alike).
+fn rename(text: &str, names: &BTreeMap<String, String>) -> String {
+    if names.is_empty() {
+        return text.to_string();
+    }
+    let mut out = String::with_capacity(text.len());
+    for l in text.lines() {
+        if l.starts_with('*') {
+            out += l;
+        } else {
+            let toks: Vec<&str> = l.split(' ').map(|t| names.get(t).map(|s| s.as_str()).unwrap_or(t)).collect();
+            out += &toks.join(" ");
+        }
+        out.push('\n');
+    }
+    out
+}
+
 /// Pins of `.subckt <name> ...` (continuation lines joined), or None.
 fn subckt_pins(text: &str, name: &str) -> Option<Vec<String>> {
     let mut lines = text.lines().peekable();
@@ -74,10 +118,15 @@ pub fn netlist(a: &Args, kit: KitId, d: &Design, schematic: &Path) -> Result<Pat
     if ndev == 0 {
         return Err(format!("{}: no device cards", ext.display()));
     }
+    let names = net_names(&PathBuf::from(format!("{}.nets", ext.display())))?;
+    let text = rename(&text, &names);
     let caps = Caps::read(&text, &want, &ext)?;
     let (nfloat, nread) = (caps.floating.len(), caps.read);
+    let kept = caps.reduced().above(a.cthresh);
+    let fingers = Fingers::read(&text, kit);
     let mut out = format!("* {top} extracted from the layout ({}), pins in the schematic's order; do not edit\n", ext.display());
-    out += &format!("* {nread} parasitic capacitors read; {nfloat} floating conductors (only capacitors on them) eliminated exactly (star-mesh)\n");
+    out += &format!("* {nread} parasitic capacitors read; {nfloat} floating conductors (only capacitors on them) eliminated exactly (star-mesh); {} capacitors of at least {} fF kept\n", kept.pairs.len(), a.cthresh);
+    out += &format!("* {} MOS fingers joined into {} cards with m (same nets, model, w, l); {} nets named as in the schematic (netgen)\n", fingers.n, fingers.groups.len(), names.len());
     let mut lines = text.lines().peekable();
     while let Some(l) = lines.next() {
         let f: Vec<&str> = l.split_whitespace().collect();
@@ -86,10 +135,11 @@ pub fn netlist(a: &Args, kit: KitId, d: &Design, schematic: &Path) -> Result<Pat
                 lines.next();
             }
             out += &format!(".subckt {top} {}\n", want.join(" "));
-        } else if l.starts_with(['C', 'c']) {
-            // the capacitors are written below, after the floating conductors are taken out
+        } else if l.starts_with(['C', 'c']) || fingers.is_finger(l) {
+            // capacitors and MOS fingers are written below, reduced
         } else if f.first().is_some_and(|t| t.eq_ignore_ascii_case(".ends")) {
-            out += &caps.reduced().cards();
+            out += &fingers.cards();
+            out += &kept.cards();
             out += l;
             out.push('\n');
         } else {
@@ -182,6 +232,98 @@ impl Caps {
     }
 }
 
+/// Couplings below this are left out of the simulated view (measured in docs/reports/postlayout.md: the figures do
+/// not move; with the thousands of sub-0.01 fF capacitors of `cthresh 0` the operating point needs gmin stepping).
+pub const CTHRESH_FF: f64 = 0.01;
+
+impl Caps {
+    fn above(mut self, ff: f64) -> Caps {
+        self.pairs.retain(|_, c| *c >= ff);
+        self
+    }
+}
+
+/// The MOS fingers of the flat extraction, grouped by nets (drain and source in either order), model, w and l.
+/// Magic writes one card per finger (3500 on SKY130 rf_div, ten times the schematic's devices, and ngspice then
+/// runs a start-up transient a hundred times slower). A group becomes one card with `m` = fingers and the fingers'
+/// mean junction areas and perimeters, so the totals stay. Mismatch: SG13G2 divides its Pelgrom sigma by
+/// sqrt(m w l), SKY130 by sqrt(w l mult): the card gets `mult` = m as well, and the one draw has the spread of the
+/// mean of the fingers' independent draws.
+struct Fingers {
+    groups: BTreeMap<(String, String, String, String, String, String, String), Vec<[f64; 4]>>,
+    n: usize,
+    sky130: bool,
+}
+
+const JUNCTION: [&str; 4] = ["ad", "as", "pd", "ps"];
+
+impl Fingers {
+    fn parse(l: &str) -> Option<((String, String, String, String, String, String, String), [f64; 4])> {
+        let f: Vec<&str> = l.split_whitespace().collect();
+        if !f.first()?.starts_with(['X', 'x']) {
+            return None;
+        }
+        let pos: Vec<&str> = f[1..].iter().take_while(|t| !t.contains('=')).cloned().collect();
+        let model = *pos.last()?;
+        if pos.len() != 5 || !(model.contains("fet") || model.contains("mos")) {
+            return None;
+        }
+        let kv: BTreeMap<&str, &str> = f.iter().filter_map(|t| t.split_once('=')).collect();
+        // anything but the geometry the grouping keys on and the junctions it averages: keep the card as it is
+        if kv.keys().any(|k| !["w", "l", "ad", "as", "pd", "ps"].contains(k)) {
+            return None;
+        }
+        let mut j = [0.0; 4];
+        for (i, k) in JUNCTION.iter().enumerate() {
+            j[i] = kv.get(k).map_or(Some(0.0), |v| spice_value(v))?;
+        }
+        let (mut d, mut s) = (pos[0], pos[2]);
+        if d > s {
+            std::mem::swap(&mut d, &mut s);
+            j.swap(0, 1);
+            j.swap(2, 3);
+        }
+        let key = (d.to_string(), pos[1].to_string(), s.to_string(), pos[3].to_string(), model.to_string(), kv.get("w")?.to_string(), kv.get("l")?.to_string());
+        Some((key, j))
+    }
+    fn read(text: &str, kit: KitId) -> Fingers {
+        let mut groups: BTreeMap<_, Vec<[f64; 4]>> = BTreeMap::new();
+        let mut n = 0;
+        for l in text.lines() {
+            if let Some((k, j)) = Self::parse(l) {
+                groups.entry(k).or_default().push(j);
+                n += 1;
+            }
+        }
+        Fingers { groups, n, sky130: kit == KitId::Sky130 }
+    }
+    fn is_finger(&self, l: &str) -> bool {
+        Self::parse(l).is_some()
+    }
+    fn cards(&self) -> String {
+        let mut s = String::new();
+        for (i, ((d, g, src, b, model, w, l), js)) in self.groups.iter().enumerate() {
+            let m = js.len();
+            let mean = |k: usize| js.iter().map(|j| j[k]).sum::<f64>() / m as f64;
+            // SKY130 cards are in the kit's scale (um, um^2: `.option scale=1u`), SG13G2 in metres
+            let (a, p) = if self.sky130 { (1.0, 1.0) } else { (1e12, 1e6) };
+            s += &format!(
+                "XF{i} {d} {g} {src} {b} {model} ad={:.6}{} as={:.6}{} pd={:.6}{} ps={:.6}{} w={w} l={l} m={m}{}\n",
+                mean(0) * a,
+                if self.sky130 { "" } else { "p" },
+                mean(1) * a,
+                if self.sky130 { "" } else { "p" },
+                mean(2) * p,
+                if self.sky130 { "" } else { "u" },
+                mean(3) * p,
+                if self.sky130 { "" } else { "u" },
+                if self.sky130 { format!(" mult={m}") } else { String::new() }
+            );
+        }
+        s
+    }
+}
+
 fn key(a: &str, b: &str) -> (String, String) {
     if a < b { (a.into(), b.into()) } else { (b.into(), a.into()) }
 }
@@ -196,9 +338,8 @@ fn spice_value(t: &str) -> Option<f64> {
     num.parse::<f64>().ok().map(|v| v * mult)
 }
 
-/// The power-up enables as the view names them. The extracted netlist is flat and names only the nets the layout
-/// labels: an enable below the top instance (`xpre.en`) is found under Magic's flat name (`xpre/en`) if labelled,
-/// a top-level `en` under its own; one without a label cannot be watched and is left out (said on stderr).
+/// The power-up enables as the view names them: the extracted netlist carries the schematic's net names where
+/// `pex.sh` wrote its net map; an enable without a name there cannot be watched and is left out (said on stderr).
 pub fn enables(a: &Args, netlist: &Path, enables: Vec<String>) -> Result<Vec<String>, String> {
     if a.view == View::Schematic {
         return Ok(enables);
@@ -207,9 +348,8 @@ pub fn enables(a: &Args, netlist: &Path, enables: Vec<String>) -> Result<Vec<Str
     let nodes: std::collections::BTreeSet<&str> = text.lines().filter(|l| l.starts_with(['X', 'x', 'C', 'c', 'R', 'r'])).flat_map(|l| l.split_whitespace().skip(1)).collect();
     let mut out = vec![];
     for e in enables {
-        let flat = e.replace('.', "/");
-        if nodes.contains(flat.as_str()) {
-            out.push(flat);
+        if nodes.contains(e.as_str()) {
+            out.push(e);
         } else {
             eprintln!("note: power-up enable `{e}` has no label in the extracted netlist {}: the start-up figure watches the outputs only", netlist.display());
         }
@@ -266,5 +406,33 @@ mod tests {
         assert!((r.pairs[&key("b", "vss")] - 0.5).abs() < 1e-12);
         assert_eq!(r.pairs.len(), 3);
         assert_eq!(spice_value("1.5p"), Some(1.5e-12));
+    }
+    #[test]
+    fn net_map_names() {
+        let dir = std::env::temp_dir().join(format!("cf_view_{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let p = dir.join("x.nets");
+        std::fs::write(&p, "a_1_2# en\na_3_4# cf_preamp_rf:PRE/cmo\nvref vref\n").unwrap();
+        let m = net_names(&p).unwrap();
+        assert_eq!(m.get("a_1_2#").map(|s| s.as_str()), Some("en"));
+        assert_eq!(m.get("a_3_4#").map(|s| s.as_str()), Some("xpre.cmo"));
+        assert!(!m.contains_key("vref"));
+        assert_eq!(rename("X1 a_3_4# a_1_2# a_1_2#x vss nfet\n* a_1_2#\n", &m), "X1 xpre.cmo en a_1_2#x vss nfet\n* a_1_2#\n");
+        std::fs::write(&p, "only_one\n").unwrap();
+        assert!(net_names(&p).unwrap_err().contains("x.nets:1"));
+        assert!(net_names(&dir.join("none.nets")).unwrap().is_empty());
+    }
+    /// Three fingers of one device (drain and source swapped on the middle one) become one card with m=3 and the
+    /// mean junctions; another gate stays apart; a card with a parameter the grouping does not know stays as it is.
+    #[test]
+    fn fingers_join_with_m() {
+        let t = "X0 d g s vss sg13_lv_nmos ad=1p pd=4u as=2p ps=6u w=1u l=0.13u\nX1 s g d vss sg13_lv_nmos ad=1p pd=4u as=2p ps=6u w=1u l=0.13u\nX2 d g s vss sg13_lv_nmos ad=4p pd=10u as=2p ps=6u w=1u l=0.13u\nX3 d g2 s vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=1u l=0.13u\nX4 d g s vss sg13_lv_nmos w=1u l=0.13u ng=2\n";
+        let f = Fingers::read(t, KitId::Sg13g2);
+        assert_eq!((f.n, f.groups.len()), (4, 2));
+        let c = f.cards();
+        assert!(c.contains("d g s vss sg13_lv_nmos ad=2.333333p as=1.666667p pd=6.666667u ps=5.333333u w=1u l=0.13u m=3\n"), "{c}");
+        assert!(!f.is_finger("X4 d g s vss sg13_lv_nmos w=1u l=0.13u ng=2"));
+        let s = Fingers::read("X0 d g s vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=1 l=0.5\n", KitId::Sky130).cards();
+        assert!(s.ends_with("w=1 l=0.5 m=1 mult=1\n"), "{s}");
     }
 }
