@@ -10,7 +10,7 @@ one GDS holding many variant cells is fine; DRC of a top cell includes the error
 |---|---|---|---|
 | `signoff/drc.sh <kit> <gds> <cell> <rundir>` | zero DRC errors on every deck | at least one error (per-rule counts printed) | bad arguments, tool missing/crashed, no report, cell not in GDS |
 | `signoff/lvs.sh <kit> <gds> <cell> <schematic.spice> <rundir>` | "Circuits match uniquely", no property errors, pins matched | mismatch / property error / pin failure (details printed) | bad arguments, extraction or netgen failed, no report |
-| `signoff/pex.sh <kit> <gds> <cell> <out.spice> <rundir>` | netlist written with devices | - | failure (no devices extracted, tool error) |
+| `signoff/pex.sh <kit> <gds> <cell> <out.spice> <rundir> [schematic.spice]` | netlist written with devices (and `<out>.nets` with a schematic) | - | failure (no devices extracted, tool error, extracted devices do not match the schematic) |
 
 Every script prints one summary line last: `SIGNOFF <step> <kit> <cell> PASS|FAIL|ERROR ...`.
 
@@ -47,8 +47,11 @@ Every script prints one summary line last: `SIGNOFF <step> <kit> <cell> PASS|FAI
 - Files: `<rundir>/<cell>_lvs.spice` (extracted), `<rundir>/netgen.out`, `<rundir>/netgen.json`.
 
 ## PEX
-- Magic C extraction: `extract all` (capacitance on; never `extract no all`), `ext2spice lvs; ext2spice cthresh 0;
-  ext2spice hierarchy off; ext2spice subcircuit top on`. Output is a `.subckt <cell>` with the kit device subcircuits
+- `signoff/pex.tcl`, flat like LVS. Magic C extraction: `extract all` (capacitance on; never `extract no all`), `ext2spice lvs; ext2spice cthresh 0;
+  ext2spice hierarchy off; ext2spice subcircuit top on`. The same extraction is also written without capacitors;
+  given the schematic, netgen matches it (`signoff/pex_nets.tcl`, `print nodes legal`) and `<out>.nets` maps each
+  extracted net (`a_7750_24599#`) to the schematic's (`en`, `cf_preamp_rf:PRE/cmo`): `ciliafront sim --view pex`
+  names the nets as the schematic does (docs/reports/postlayout.md). Output is a `.subckt <cell>` with the kit device subcircuits
   (`sky130_fd_pr__*`, `sg13_lv_nmos`...) and `C` parasitics, to be included in an ngspice deck after the kit models
   (sky130: `.lib .../combined/sky130.lib.spice tt`; sg13g2: `.lib .../cornerMOSlv.lib mos_tt` + the OSDI models).
 
