@@ -1,9 +1,12 @@
 //! ciliafront: netlists, benches and the checker from one parameter set.
 //!
 //!   ciliafront netlist --kit sky130|sg13g2|all --design designs/X.toml [--overlay F.toml]... --out build
-//!   ciliafront sim     --kit K --design D [--overlay F]... [--corner C|all] [--bench B|all] [--short] [--jobs N] --out build
+//!   ciliafront sim     --kit K --design D [--overlay F]... [--corner C,..|all|pvt] [--mc C,..|none] [--param NAME=V]...
+//!                      [--bench B|all] [--short] [--dry-run] [--jobs N] --out build
 //!   ciliafront check   --kit K --design D [--overlay F]... --out build [--datasheet docs/datasheet-K.md]
 //!   sim and check take `--view pex` (the extracted top of `make pex` in place of the schematic's; `--block DIR`)
+//!   ciliafront pvt     --kit K --design D --out build/pvt [--mc C,..] [--datasheet FILE] [--worst ROW]
+mod pvt;
 mod sim;
 mod view;
 
@@ -36,11 +39,23 @@ pub struct Args {
     pub block: PathBuf,
     /// Couplings below this (fF) are left out of the extracted view (`--cthresh`, default view::CTHRESH_FF).
     pub cthresh: f64,
+    /// `sim` prints its plan and writes nothing.
+    pub dry_run: bool,
+    /// Corners of the mismatch Monte Carlo (comma list or `none`); the kit's MC corner when not given.
+    pub mc: Option<String>,
+    /// Bench `*@param` overrides (`--param NMC=200`).
+    pub params: Vec<(String, String)>,
+    /// `pvt`: print the worst Monte Carlo point of this row instead of the section.
+    pub worst: Option<String>,
 }
 
+/// Most ngspice runs at once: each holds a netlist and its models in memory (a few hundred MB on SG13G2).
+const MAX_JOBS: usize = 64;
+
 fn usage() -> String {
-    "usage: ciliafront <netlist|sim|check> --kit sky130|sg13g2|all --design FILE [--overlay FILE]... --out DIR \
-     [--corner NAME|all] [--bench NAME|all] [--short] [--jobs N] [--spec FILE] [--datasheet FILE] [--tag NAME] [--expect-fail ROW] [--known-fails FILE] [--view schematic|pex] [--block DIR] [--cthresh FF]"
+    "usage: ciliafront <netlist|sim|check|pvt> --kit sky130|sg13g2|all --design FILE [--overlay FILE]... --out DIR \
+     [--corner NAME,..|all|pvt] [--mc CORNER,..|none] [--param NAME=VALUE]... [--bench NAME|all] [--short] [--dry-run] [--jobs N] [--spec FILE] \
+     [--datasheet FILE] [--tag NAME] [--expect-fail ROW] [--known-fails FILE] [--worst ROW] [--view schematic|pex] [--block DIR] [--cthresh FF]"
         .into()
 }
 
@@ -65,6 +80,10 @@ fn parse_args() -> Result<Args, String> {
         view: view::View::Schematic,
         block: PathBuf::from("build/block"),
         cthresh: view::CTHRESH_FF,
+        dry_run: false,
+        mc: None,
+        params: vec![],
+        worst: None,
     };
     while let Some(f) = it.next() {
         let mut val = || it.next().ok_or_else(|| format!("{f} needs a value\n{}", usage()));
@@ -79,10 +98,19 @@ fn parse_args() -> Result<Args, String> {
             "--corner" => a.corner = val()?,
             "--bench" => a.bench = val()?,
             "--short" => a.short = true,
-            "--jobs" => a.jobs = val()?.parse().map_err(|_| "--jobs: not a number".to_string())?,
+            "--dry-run" => a.dry_run = true,
+            "--jobs" => {
+                let v = val()?;
+                a.jobs = v.parse().ok().filter(|n| (1..=MAX_JOBS).contains(n)).ok_or_else(|| format!("--jobs: `{v}` is not a count in 1..={MAX_JOBS}"))?;
+            }
             "--datasheet" => a.datasheet = Some(val()?.into()),
             "--spec" => a.spec = val()?.into(),
-            "--tag" => a.tag = Some(val()?),
+            "--tag" => {
+                // a tag names a folder under --out, like a design name: the same characters only
+                let v = val()?;
+                ciliafront_circuits::design::check_name("--tag", "value", &v).map_err(|e| e.to_string())?;
+                a.tag = Some(v);
+            }
             "--expect-fail" => a.expect_fail = Some(val()?),
             "--known-fails" => a.known_fails = Some(val()?.into()),
             "--view" => {
@@ -91,11 +119,32 @@ fn parse_args() -> Result<Args, String> {
             }
             "--block" => a.block = val()?.into(),
             "--cthresh" => a.cthresh = val()?.parse().ok().filter(|x: &f64| *x >= 0.0).ok_or_else(|| "--cthresh: want a capacitance in fF, >= 0".to_string())?,
+            "--mc" => a.mc = Some(val()?),
+            "--worst" => a.worst = Some(val()?),
+            "--param" => {
+                let v = val()?;
+                let (n, x) = v.split_once('=').filter(|(n, x)| !n.is_empty() && !x.is_empty()).ok_or_else(|| format!("--param: want NAME=VALUE, got `{v}`"))?;
+                a.params.push((n.to_string(), x.to_string()));
+            }
             o => return Err(format!("unknown flag `{o}`\n{}", usage())),
         }
     }
     if a.design.as_os_str().is_empty() {
         return Err(format!("--design is required\n{}", usage()));
+    }
+    for &k in &a.kits {
+        for c in a.corner.split(',').filter(|c| *c != "all") {
+            if k.kit().corner(c).is_none() {
+                let names: Vec<&str> = k.kit().corners.iter().map(|c| c.name).collect();
+                return Err(format!("--corner: `{c}` is not a corner of {k} ({})", names.join(", ")));
+            }
+        }
+    }
+    for b in a.bench.split(',').filter(|b| *b != "all") {
+        let ok = !b.is_empty() && b.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') && Path::new("benches").join(format!("{b}.spice")).is_file();
+        if !ok {
+            return Err(format!("--bench: no bench `{}` in benches/", b.escape_debug()));
+        }
     }
     Ok(a)
 }
@@ -152,6 +201,18 @@ fn run() -> Result<bool, String> {
             Ok(true)
         }
         "sim" => {
+            // the whole plan of every kit is checked before the first file is written
+            for &k in &a.kits {
+                sim::validate(&a, k, &d)?;
+            }
+            if a.dry_run {
+                for &k in &a.kits {
+                    for l in sim::plan_lines(&a, k, &d)? {
+                        println!("{l}");
+                    }
+                }
+                return Ok(true);
+            }
             let nl = netlists(&a, &d)?;
             let mut ok = true;
             for (k, p) in nl {
@@ -163,6 +224,13 @@ fn run() -> Result<bool, String> {
             let mut ok = true;
             for &k in &a.kits {
                 ok &= sim::check(&a, k, &d)?;
+            }
+            Ok(ok)
+        }
+        "pvt" => {
+            let mut ok = true;
+            for &k in &a.kits {
+                ok &= pvt::run(&a, k, &d)?;
             }
             Ok(ok)
         }

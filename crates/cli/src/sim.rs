@@ -83,12 +83,9 @@ fn plan(spec: &Spec, d: &Design, kit: KitId, a: &Args) -> Result<Vec<Job>, Strin
             want.insert((r.bench.clone(), format!("{g}"), format!("{}", r.rsrc)));
         }
     }
-    let kit_ = kit.kit();
     let mut jobs = vec![];
-    for c in kit_.corners {
-        if a.corner != "all" && !a.corner.split(',').any(|x| x == c.name) {
-            continue;
-        }
+    let mc_at = mc_corners(a, kit)?;
+    for c in selected_corners(a, kit)? {
         for b in bench_names(spec) {
             let b = b.as_str();
             if a.bench != "all" && !a.bench.split(',').any(|x| x == b) {
@@ -110,9 +107,10 @@ fn plan(spec: &Spec, d: &Design, kit: KitId, a: &Args) -> Result<Vec<Job>, Strin
             // One run per setting: each run solves its own operating point from the design's guesses (a run that
             // re-solved after switching the gain in place could settle in another DC state of a high-impedance node).
             for combo in combos {
-                if b == "offset" {
-                    // Mismatch Monte Carlo at the kit's MC corner; at every corner the op bench gives the nominal offset.
-                    if c.name == kit_.mc_corner {
+                if ciliafront_check::mc::MC_BENCHES.contains(&b) {
+                    // Mismatch Monte Carlo at the MC corners (--mc, else the kit's); at every corner the op bench gives
+                    // the nominal offset.
+                    if mc_at.contains(&c.name) {
                         jobs.push(Job { bench: b.into(), corner: c, label: format!("{}+mc", c.name), mismatch: true, combos: vec![combo] });
                     }
                     continue;
@@ -125,6 +123,49 @@ fn plan(spec: &Spec, d: &Design, kit: KitId, a: &Args) -> Result<Vec<Job>, Strin
         return Err(format!("nothing to run for --corner {} --bench {}", a.corner, a.bench));
     }
     Ok(jobs)
+}
+
+/// The corners `--corner` names: `all` the kit's classic set (typ, slow, fast, sf, fs), `pvt` its PVT grid, else a
+/// comma list of either kind's names.
+fn selected_corners(a: &Args, kit: KitId) -> Result<Vec<&'static ciliafront_kits::Corner>, String> {
+    let k = kit.kit();
+    if a.corner == "all" {
+        return Ok(k.corners.iter().collect());
+    }
+    let mut out: Vec<&'static ciliafront_kits::Corner> = vec![];
+    for n in a.corner.split(',') {
+        let add: Vec<&'static ciliafront_kits::Corner> = if n == "pvt" {
+            k.pvt().iter().collect()
+        } else {
+            vec![k.any_corner(n).ok_or_else(|| format!("--corner: {kit} has no corner `{n}` (all, pvt, typ, slow, fast, sf, fs or a PVT name such as tt_27_1p2)"))?]
+        };
+        for c in add {
+            if !out.iter().any(|o| o.name == c.name) {
+                out.push(c);
+            }
+        }
+    }
+    Ok(out)
+}
+
+/// The corners the mismatch Monte Carlo runs at: `--mc` (comma list, `pvt` for the grid, `none`), else the kit's MC corner.
+pub fn mc_corners(a: &Args, kit: KitId) -> Result<Vec<&'static str>, String> {
+    let k = kit.kit();
+    match a.mc.as_deref() {
+        None => Ok(vec![k.mc_corner]),
+        Some("none") => Ok(vec![]),
+        Some("pvt") => Ok(k.pvt().iter().map(|c| c.name).collect()),
+        Some(list) => {
+            let mut v: Vec<&'static str> = vec![];
+            for n in list.split(',') {
+                let c = k.any_corner(n).ok_or_else(|| format!("--mc: {kit} has no corner `{n}`"))?.name;
+                if !v.contains(&c) {
+                    v.push(c);
+                }
+            }
+            Ok(v)
+        }
+    }
 }
 
 /// The reference's name as the table's `only_for` lists it.
@@ -148,7 +189,9 @@ fn deck(a: &Args, d: &Design, kit: KitId, job: &Job, netlist: &Path, out_prefix:
             if f.len() != 3 {
                 return Err(format!("{}: `*@param` wants NAME FULL SHORT: `{line}`", path.display()));
             }
-            body = body.replace(&format!("{{{{{}}}}}", f[0]), if a.short { f[2] } else { f[1] });
+            // --param NAME=VALUE (e.g. the Monte Carlo's sample count in `make pvt`) overrides both forms
+            let v = a.params.iter().find(|(n, _)| n == f[0]).map(|(_, v)| v.as_str());
+            body = body.replace(&format!("{{{{{}}}}}", f[0]), v.unwrap_or(if a.short { f[2] } else { f[1] }));
         }
     }
     let top = format!("cf_top_{}", d.name);
@@ -307,6 +350,27 @@ fn results_path(a: &Args, kit: KitId, d: &Design) -> PathBuf {
     run_dir(a, kit, d).join("results.json")
 }
 
+/// What a run needs and can refuse (the table, the plan and the benches it names, the power-up enables), checked
+/// before any file of the run is written.
+pub fn validate(a: &Args, kit: KitId, d: &Design) -> Result<(), String> {
+    let spec = Spec::load(&a.spec)?;
+    plan(&spec, d, kit, a)?;
+    enables(d, kit)?;
+    Ok(())
+}
+
+/// The plan as text, one run per line (`kit corner-label bench gain rsrc [mismatch]`), start-up runs first as they
+/// run: what `sim --dry-run` prints, writing nothing.
+pub fn plan_lines(a: &Args, kit: KitId, d: &Design) -> Result<Vec<String>, String> {
+    let spec = Spec::load(&a.spec)?;
+    let mut jobs = plan(&spec, d, kit, a)?;
+    jobs.sort_by_key(|j| j.bench != "startup");
+    Ok(jobs
+        .iter()
+        .flat_map(|j| j.combos.iter().map(move |(g, r)| format!("{kit} {} {} {g} {r}{}", j.label, j.bench, if j.mismatch { " mismatch" } else { "" })))
+        .collect())
+}
+
 /// Run every job of the plan, a few at a time, and merge the figures into results.json.
 pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, String> {
     let spec = Spec::load(&a.spec)?;
@@ -419,28 +483,11 @@ pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, Str
     Ok(true)
 }
 
-/// Start-up: the later of the power-up release (every enable below half the supply for good) and the last time
-/// either output is more than 10 mV from its final value. Columns of the .dat: (t, v) pairs of outp, outn, vref,
-/// then the enables.
+/// Start-up figure of one run (ciliafront_check::results::startup_settle_ms reads the bench's columns).
 fn startup_figure(job: &Job, prefix: &Path) -> Result<Record, String> {
     let p = PathBuf::from(format!("{}.startup.dat", prefix.display()));
     let text = std::fs::read_to_string(&p).map_err(|e| format!("{}: {e}", p.display()))?;
-    let rows: Vec<Vec<f64>> = text.lines().map(|l| l.split_whitespace().filter_map(|t| t.parse().ok()).collect()).filter(|v: &Vec<f64>| v.len() >= 6).collect();
-    let last = rows.last().ok_or_else(|| format!("{}: empty", p.display()))?;
-    let (fp, fn_) = (last[1], last[3]);
-    let half = job.corner.vdd / 2.0;
-    let mut t_set = 0.0;
-    for r in &rows {
-        let held = (7..r.len()).step_by(2).any(|k| r[k] > half);
-        if held || (r[1] - fp).abs() > 0.01 || (r[3] - fn_).abs() > 0.01 {
-            t_set = r[0];
-        }
-    }
-    let tstop = last[0];
-    // Still moving (or still held in power-up) in the last tenth of the run, or settled into a wrong state (outputs
-    // apart by more than the offset budget, or their common mode away from vref): no figure, the row fails.
-    let wrong = (fp - fn_).abs() > 0.05 || ((fp + fn_) / 2.0 - last[5]).abs() > 0.05;
-    let value = if t_set > 0.9 * tstop || wrong { None } else { Some(t_set * 1e3) };
+    let value = ciliafront_check::results::startup_settle_ms(&text, job.corner.vdd).map_err(|e| format!("{}: {e}", p.display()))?;
     Ok(Record { bench: "startup".into(), corner: job.label.clone(), gain: job.combos[0].0, rsrc: job.combos[0].1, key: "t_settle_ms".into(), value })
 }
 
@@ -450,16 +497,21 @@ pub fn check(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
     let rp = results_path(a, kit, d);
     let text = std::fs::read_to_string(&rp).map_err(|e| format!("{}: {e} (run `ciliafront sim` first)", rp.display()))?;
     let recs: Vec<Record> = serde_json::from_str(&text).map_err(|e| format!("{}: {e}", rp.display()))?;
-    // Corners held: those that were run, and always typical and the two extremes (missing ones fail as not measured).
-    let corners: Vec<(String, f64, f64)> = kit
+    // Corners held: those that were run, and always typical, the two extremes and the mismatch Monte Carlo (a
+    // missing one fails as not measured instead of vanishing from the table).
+    let mut corners: Vec<(String, f64, f64)> = kit
         .kit()
         .corners
         .iter()
         .filter(|c| ["typ", "slow", "fast"].contains(&c.name) || recs.iter().any(|r| r.corner == c.name))
         .map(|c| (c.name.to_string(), c.vdd, c.temp_c))
         .collect();
+    if let Some(c) = kit.kit().corner(kit.kit().mc_corner) {
+        corners.push((format!("{}+mc", c.name), c.vdd, c.temp_c));
+    }
     let reference = reference_name(d);
-    let vs = evaluate(&spec, &recs, reference, &corners);
+    let mut vs = evaluate(&spec, &recs, reference, &corners);
+    vs.extend(ciliafront_check::mc::missing(&spec, &recs, reference, &mc_corners(a, kit)?));
     let post = crate::view::postlayout(a, kit, d, &spec, &recs, reference, &corners)?;
     let title = format!("{kit} {} ({})", d.name, a.tag.clone().unwrap_or_else(|| "design".into()));
     print!("{}", datasheet::text_table(&title, &vs));
@@ -467,7 +519,7 @@ pub fn check(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
     write_atomic(&base.join("verdicts.json"), &serde_json::to_string_pretty(&vs).unwrap())?;
     let pass = vs.iter().all(|v| v.pass);
     if let Some(kf) = &a.known_fails {
-        return known_fails(kf, kit, &crate::view::listed(a, d), &vs);
+        return known_fails(kf, &spec, kit, &crate::view::listed(a, d), &vs);
     }
     if let Some(row) = &a.expect_fail {
         // A planted fault is caught only when its row was measured and failed; "not measured" catches nothing.
@@ -479,7 +531,9 @@ pub fn check(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
             println!("CAUGHT {kit} {row} at {}: {} {} against {}", v.corner, datasheet::fmt_val(v.value), v.unit, v.limit);
         }
         if hit.is_empty() {
-            println!("MISSED {kit} {row}: the planted fault passed the row (or it was not measured)");
+            let seen: Vec<String> = vs.iter().filter(|v| &v.row == row && v.value.is_some()).map(|v| format!("{} {} {}", v.corner, datasheet::fmt_val(v.value), if v.pass { "PASS" } else { "FAIL" })).collect();
+            let seen = if seen.is_empty() { "not measured".to_string() } else { seen.join(", ") };
+            println!("MISSED {kit} {row}: the planted fault passed the row (or it was not measured): {seen}");
         }
         return Ok(!hit.is_empty());
     }
@@ -528,72 +582,14 @@ fn plots(base: &Path, img: &Path, kit: KitId, d: &Design) -> Result<String, Stri
     Ok(md)
 }
 
-/// Compare the failing rows with the list of known failures (`kit design row corner  # reason` per line): every
-/// failure must be listed and every listed failure must still fail, so the list can neither hide a new failure
-/// nor outlive a fix.
-fn known_fails(path: &Path, kit: KitId, d: &Design, vs: &[ciliafront_check::Verdict]) -> Result<bool, String> {
+/// Hold the failing rows against the list of known failures (ciliafront_check::known_fails): every failure listed
+/// with its measured value, none worse than its tolerance or unmeasured, no listed row passing or left unheld.
+fn known_fails(path: &Path, spec: &Spec, kit: KitId, d: &Design, vs: &[ciliafront_check::Verdict]) -> Result<bool, String> {
     let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
-    let mut listed = vec![];
-    for (i, line) in text.lines().enumerate() {
-        let body = line.split('#').next().unwrap().trim();
-        if body.is_empty() {
-            continue;
-        }
-        let f: Vec<&str> = body.split_whitespace().collect();
-        if f.len() != 4 || !line.contains('#') {
-            return Err(format!("{}:{}: want `kit design row corner  # reason`", path.display(), i + 1));
-        }
-        if f[0] == kit.name() && f[1] == d.name {
-            listed.push((f[2].to_string(), f[3].to_string()));
-        }
+    let kf = ciliafront_check::known_fails::parse(&path.display().to_string(), &text)?;
+    let o = ciliafront_check::known_fails::hold(&kf, spec, kit.name(), &d.name, vs);
+    for l in &o.lines {
+        println!("{l}");
     }
-    let mut ok = true;
-    for v in vs.iter().filter(|v| !v.pass) {
-        if listed.iter().any(|(r, c)| *r == v.row && *c == v.corner) {
-            println!("KNOWN FAIL {kit} {} {} {}: {} {}", d.name, v.row, v.corner, datasheet::fmt_val(v.value), v.unit);
-        } else {
-            println!("NEW FAIL {kit} {} {} {}: {} {} against {}", d.name, v.row, v.corner, datasheet::fmt_val(v.value), v.unit, v.limit);
-            ok = false;
-        }
-    }
-    for (r, c) in &listed {
-        if let Some(v) = vs.iter().find(|v| &v.row == r && &v.corner == c) {
-            if v.pass {
-                println!("NOW PASSES {kit} {} {r} {c}: remove it from {}", d.name, path.display());
-                ok = false;
-            }
-        }
-    }
-    Ok(ok)
-}
-
-#[cfg(test)]
-mod gainstep_tests {
-    use super::*;
-    /// A synthetic output: 1 kHz tone of 100 mV, 400 mV after the first change, 100 mV after the second; a DC step
-    /// of +1 mV at the first change and a 5 mV, 5 us spike at the second: the figures must find exactly those.
-    #[test]
-    fn finds_step_and_spike() {
-        let w = 2.0 * std::f64::consts::PI * 1e3;
-        let (t1, t2) = (GAINSTEPS[0].0, GAINSTEPS[1].0);
-        let rows: Vec<(f64, f64)> = (0..95_000)
-            .map(|i| {
-                let t = i as f64 * 1e-7;
-                let amp = if t < t1 || t >= t2 { 0.1 } else { 0.4 };
-                let dc = if t < t1 { 0.0 } else { 1e-3 };
-                let spike = if (t2..t2 + 5e-6).contains(&t) { 5e-3 } else { 0.0 };
-                (t, amp * (w * t).sin() + dc + spike)
-            })
-            .collect();
-        let f = gainstep_case(&rows, 0.0);
-        let (_, _, raw1, band1, step1) = f[0];
-        assert!((step1 - 1.0).abs() < 0.01, "step {step1}");
-        assert!((raw1 - 1.0).abs() < 0.02 && band1 > 0.95 && band1 < 1.1, "spike at a pure step {raw1} {band1}");
-        let (_, _, raw2, band2, step2) = f[1];
-        assert!(step2.abs() < 0.01, "no step at the second change: {step2}");
-        assert!((raw2 - 5.0).abs() < 0.1, "raw spike {raw2}");
-        // 5 us of 5 mV carries 25 nVs: through 10 kHz it is a fraction of a mV
-        assert!(band2 < 1.5 && band2 > 0.1, "band spike {band2}");
-        assert!((click_spl_db(1.0, 28.8) - 44.8).abs() < 0.1);
-    }
+    Ok(o.ok)
 }
