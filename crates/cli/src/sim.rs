@@ -544,7 +544,7 @@ pub fn check(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
         md += &format!("; mismatch Monte Carlo at {}+mc.\n\n", kit.kit().mc_corner);
         md += &format!("{} of {} row-corner checks pass.\n\n", vs.iter().filter(|v| v.pass).count(), vs.len());
         md += &datasheet::md_table(&vs);
-        md += &plots(&base, &img, kit, d)?;
+        md += &plots(&base, &img, kit, &crate::view::listed(a, d))?;
         md += &post;
         write_atomic(ds, &md)?;
     }
