@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # Parasitic extraction. Usage: signoff/pex.sh <sky130|sg13g2> <gds> <cell> <out.spice> <rundir> [schematic.spice]
-# Magic C extraction (capacitance kept: never "extract no all"), ext2spice cthresh 0, flat (signoff/pex.tcl).
+# Magic C extraction (capacitance kept: never "extract no all"), ext2spice cthresh 0, flat (signoff/pex.tcl);
+# SIGNOFF_PEX_R=1 adds the resistance of every net but the supplies (extresist).
 # With a schematic: netgen matches the extracted devices to it and <out>.nets maps each extracted net name
 # (a_<x>_<y>#) to the schematic's (en, cf_preamp_rf:PRE/cmo), so a simulation can watch internal nets.
 # Exit 0 with <out.spice> holding .subckt <cell> with devices; 2 on any failure.
@@ -26,10 +27,10 @@ t0=$(date +%s.%N)
 rm -f "$out" "$out.nets"
 log=$run/magic_pex.log
 (cd "$run" && PDK=$pdk SIGNOFF_GDS=$gds SIGNOFF_CELL=$cell SIGNOFF_OUT=$out SIGNOFF_NETS=$nets \
-    magic -dnull -noconsole -rcfile "$rc" "$here/pex.tcl" >"$log" 2>&1 </dev/null)
+    SIGNOFF_PEX_R=${SIGNOFF_PEX_R:-} magic -dnull -noconsole -rcfile "$rc" "$here/pex.tcl" >"$log" 2>&1 </dev/null)
 grep -q SIGNOFF-EXTRACT-DONE "$log" && [ -s "$out" ] || { grep -m3 "SIGNOFF-ERROR\|rror" "$log" >&2; die "Magic extraction failed; see $log"; }
 grep -q "^\.subckt $cell\b" "$out" || die "extracted netlist $out has no .subckt $cell"
-ndev=$(grep -c '^X' "$out"); ncap=$(grep -c '^C' "$out")
+ndev=$(grep -c '^X' "$out"); ncap=$(grep -c '^C' "$out"); nres=$(grep -c '^R' "$out")
 [ "$ndev" -gt 0 ] || die "no devices in $out"
 t1=$(date +%s.%N)
 if [ $# -eq 6 ]; then
@@ -46,5 +47,5 @@ if [ $# -eq 6 ]; then
     [ "$nmap" -gt 0 ] || die "netgen printed no net correspondence; see $run/netgen_pex.log"
     printf 'PEX %s net map %d nets (netgen %.1fs)\n' "$kit" "$nmap" "$(echo "$(date +%s.%N) - $t1" | bc)"
 fi
-printf 'PEX %s devices %d capacitors %d time %.1fs\n' "$kit" "$ndev" "$ncap" "$(echo "$t1 - $t0" | bc)"
+printf 'PEX %s devices %d capacitors %d resistors %d time %.1fs\n' "$kit" "$ndev" "$ncap" "$nres" "$(echo "$t1 - $t0" | bc)"
 echo "SIGNOFF pex $kit $cell PASS"

@@ -60,17 +60,49 @@ fn net_names(path: &Path) -> Result<BTreeMap<String, String>, String> {
     Ok(m)
 }
 
-/// Every whole-token occurrence of a mapped net name replaced (cards and `.subckt` line alike).
+/// Every whole-token occurrence of a mapped net name replaced (cards and `.subckt` line alike). With resistance
+/// extraction (`PEX_R`), Magic splits a net into nodes `<net>.n3`, `<net>.t5` (the `#` of `a_1_2#` dropped): they take
+/// the net's mapped name as prefix, and where no node keeps the bare name, the first of them takes it, so the
+/// start-up enables and the operating-point guesses find every named net on either extraction.
 fn rename(text: &str, names: &BTreeMap<String, String>) -> String {
-    if names.is_empty() {
-        return text.to_string();
+    let split = |t: &str| -> Option<(String, String)> {
+        let (base, sfx) = t.rsplit_once('.')?;
+        let k = sfx.strip_prefix('n').or_else(|| sfx.strip_prefix('t'))?;
+        if k.is_empty() || !k.bytes().all(|b| b.is_ascii_digit()) || base.is_empty() {
+            return None;
+        }
+        let magic = base.strip_prefix(['a', 'w']).and_then(|r| r.strip_prefix('_')).is_some_and(|r| r.split('_').count() == 2 && r.split('_').all(|x| !x.is_empty() && x.bytes().all(|b| b.is_ascii_digit() || b == b'-')));
+        let parent = if magic { format!("{base}#") } else { base.to_string() };
+        Some((parent, sfx.to_string()))
+    };
+    let element = |l: &str| l.starts_with(['X', 'x', 'R', 'r', 'C', 'c', '.']);
+    let bare: BTreeSet<&str> = text.lines().filter(|l| element(l)).flat_map(|l| l.split(' ')).filter(|t| !t.contains('=')).collect();
+    // the first split node of each net, in text order: it takes the net's bare name where no node keeps it
+    let mut first: BTreeMap<String, &str> = BTreeMap::new();
+    for t in text.lines().filter(|l| element(l)).flat_map(|l| l.split(' ')).filter(|t| !t.contains('=')) {
+        if let Some((parent, _)) = split(t) {
+            first.entry(parent).or_insert(t);
+        }
     }
     let mut out = String::with_capacity(text.len());
     for l in text.lines() {
-        if l.starts_with('*') {
+        if !element(l) {
             out += l;
         } else {
-            let toks: Vec<&str> = l.split(' ').map(|t| names.get(t).map(|s| s.as_str()).unwrap_or(t)).collect();
+            let toks: Vec<String> = l
+                .split(' ')
+                .map(|t| {
+                    if let Some(n) = names.get(t) {
+                        return n.clone();
+                    }
+                    let Some((parent, sfx)) = split(t) else { return t.to_string() };
+                    let m = names.get(&parent).cloned().unwrap_or_else(|| parent.clone());
+                    if !bare.contains(parent.as_str()) && first.get(&parent) == Some(&t) {
+                        return m;
+                    }
+                    format!("{m}.{sfx}")
+                })
+                .collect();
             out += &toks.join(" ");
         }
         out.push('\n');
@@ -418,6 +450,9 @@ mod tests {
         assert_eq!(m.get("a_3_4#").map(|s| s.as_str()), Some("xpre.cmo"));
         assert!(!m.contains_key("vref"));
         assert_eq!(rename("X1 a_3_4# a_1_2# a_1_2#x vss nfet\n* a_1_2#\n", &m), "X1 xpre.cmo en a_1_2#x vss nfet\n* a_1_2#\n");
+        // split nets (resistance extraction): the first node of a net takes its name, the others a suffix
+        let rc = "X1 a_1_2.t5 a_3_4.n0 vref.t1 vss nfet w=1\nR1 a_1_2.t5 a_1_2.n1 12.5\nR2 vref vref.t1 3\nR3 a_9_9.n2 a_9_9.t0 1\n";
+        assert_eq!(rename(rc, &m), "X1 en xpre.cmo vref.t1 vss nfet w=1\nR1 en en.n1 12.5\nR2 vref vref.t1 3\nR3 a_9_9# a_9_9#.t0 1\n");
         std::fs::write(&p, "only_one\n").unwrap();
         assert!(net_names(&p).unwrap_err().contains("x.nets:1"));
         assert!(net_names(&dir.join("none.nets")).unwrap().is_empty());
