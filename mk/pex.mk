@@ -9,6 +9,10 @@ PEX_JOBS    ?= 2
 PEX_FLAGS    = --view pex --block $(BLOCK_BUILD)
 # results the post-layout datasheets are written from: $(BUILD) (full forms, `make sim sim-pex`) or $(BUILD)/short
 PEX_OUT     ?= $(BUILD)
+# kits extracted with resistance too (signoff/pex.sh): SG13G2, where it moves the gains by -2.7 % and the start-up
+# (docs/reports/postlayout.md); SKY130's extresist did not finish in 15 minutes on the whole block
+PEX_R       ?= sg13g2
+export SIGNOFF_PEX_R = $(PEX_R)
 
 .PHONY: sim-pex-short check-pex-short sim-pex check-pex
 

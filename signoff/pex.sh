@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Parasitic extraction. Usage: signoff/pex.sh <sky130|sg13g2> <gds> <cell> <out.spice> <rundir> [schematic.spice]
 # Magic C extraction (capacitance kept: never "extract no all"), ext2spice cthresh 0, flat (signoff/pex.tcl);
-# SIGNOFF_PEX_R=1 adds the resistance of every net but the supplies (extresist).
+# SIGNOFF_PEX_R="<kits>" (or all) adds, on those kits, the resistance of every net but the supplies (extresist).
 # With a schematic: netgen matches the extracted devices to it and <out>.nets maps each extracted net name
 # (a_<x>_<y>#) to the schematic's (en, cf_preamp_rf:PRE/cmo), so a simulation can watch internal nets.
 # Exit 0 with <out.spice> holding .subckt <cell> with devices; 2 on any failure.
@@ -23,11 +23,13 @@ gds=$(cd "$(dirname "$2")" && pwd)/$(basename "$2")
 mkdir -p "$5" "$(dirname "$4")" && run=$(cd "$5" && pwd)
 out=$(cd "$(dirname "$4")" && pwd)/$(basename "$4")
 nets=$run/${cell}_devices.spice
+# resistance for the kits SIGNOFF_PEX_R names ("sg13g2", "sky130 sg13g2", "all" or "1" for every kit)
+case " ${SIGNOFF_PEX_R:-} " in *" $kit "*|*" all "*|" 1 ") rmode=1 ;; *) rmode= ;; esac
 t0=$(date +%s.%N)
 rm -f "$out" "$out.nets"
 log=$run/magic_pex.log
 (cd "$run" && PDK=$pdk SIGNOFF_GDS=$gds SIGNOFF_CELL=$cell SIGNOFF_OUT=$out SIGNOFF_NETS=$nets \
-    SIGNOFF_PEX_R=${SIGNOFF_PEX_R:-} magic -dnull -noconsole -rcfile "$rc" "$here/pex.tcl" >"$log" 2>&1 </dev/null)
+    SIGNOFF_PEX_R=$rmode magic -dnull -noconsole -rcfile "$rc" "$here/pex.tcl" >"$log" 2>&1 </dev/null)
 grep -q SIGNOFF-EXTRACT-DONE "$log" && [ -s "$out" ] || { grep -m3 "SIGNOFF-ERROR\|rror" "$log" >&2; die "Magic extraction failed; see $log"; }
 grep -q "^\.subckt $cell\b" "$out" || die "extracted netlist $out has no .subckt $cell"
 ndev=$(grep -c '^X' "$out"); ncap=$(grep -c '^C' "$out"); nres=$(grep -c '^R' "$out")

@@ -110,6 +110,58 @@ fn rename(text: &str, names: &BTreeMap<String, String>) -> String {
     out
 }
 
+/// Extracted resistors below this are shorted (their nodes merged): Magic's networks hold sub-milliohm pieces
+/// (274 below 1 Ohm on SG13G2) that stopped the start-up transient ("timestep too small"); 1 Ohm against the
+/// 10 kOhm input resistor is 0.01 % of the gain.
+pub const RSHORT_OHM: f64 = 1.0;
+
+/// Merge the nodes of every `R` card below `ohm` (union-find); a pin or an unsplit net name names the merged node.
+fn short_small_r(text: &str, pins: &[String], ohm: f64) -> (String, usize) {
+    let small = |l: &str| -> Option<(String, String)> {
+        let f: Vec<&str> = l.split_whitespace().collect();
+        (f.len() == 4 && f[0].starts_with(['R', 'r']) && spice_value(f[3]).is_some_and(|v| v < ohm)).then(|| (f[1].to_string(), f[2].to_string()))
+    };
+    let mut parent: BTreeMap<String, String> = BTreeMap::new();
+    fn find(p: &mut BTreeMap<String, String>, x: &str) -> String {
+        let mut r = x.to_string();
+        while let Some(n) = p.get(&r).filter(|n| **n != r) {
+            r = n.clone();
+        }
+        p.insert(x.to_string(), r.clone());
+        r
+    }
+    // pins first, then names that are not a split node of a net
+    let rank = |n: &str| (pins.iter().any(|p| p == n), !n.rsplit_once('.').is_some_and(|(_, s)| s.len() > 1 && s[1..].bytes().all(|b| b.is_ascii_digit())));
+    let mut n = 0;
+    for l in text.lines() {
+        if let Some((a, b)) = small(l) {
+            n += 1;
+            let (ra, rb) = (find(&mut parent, &a), find(&mut parent, &b));
+            if ra != rb {
+                let (keep, gone) = if rank(&rb) > rank(&ra) { (rb, ra) } else { (ra, rb) };
+                parent.insert(gone, keep);
+            }
+        }
+    }
+    if n == 0 {
+        return (text.to_string(), 0);
+    }
+    let mut out = String::with_capacity(text.len());
+    for l in text.lines() {
+        if small(l).is_some() {
+            continue;
+        }
+        if l.starts_with(['X', 'x', 'R', 'r', 'C', 'c']) {
+            let toks: Vec<String> = l.split(' ').map(|t| if t.contains('=') || !parent.contains_key(t) { t.to_string() } else { find(&mut parent, t) }).collect();
+            out += &toks.join(" ");
+        } else {
+            out += l;
+        }
+        out.push('\n');
+    }
+    (out, n)
+}
+
 /// Pins of `.subckt <name> ...` (continuation lines joined), or None.
 fn subckt_pins(text: &str, name: &str) -> Option<Vec<String>> {
     let mut lines = text.lines().peekable();
@@ -152,6 +204,7 @@ pub fn netlist(a: &Args, kit: KitId, d: &Design, schematic: &Path) -> Result<Pat
     }
     let names = net_names(&PathBuf::from(format!("{}.nets", ext.display())))?;
     let text = rename(&text, &names);
+    let (text, nshort) = short_small_r(&text, &want, RSHORT_OHM);
     let caps = Caps::read(&text, &want, &ext)?;
     let (nfloat, nread) = (caps.floating.len(), caps.read);
     let kept = caps.reduced().above(a.cthresh);
@@ -159,6 +212,9 @@ pub fn netlist(a: &Args, kit: KitId, d: &Design, schematic: &Path) -> Result<Pat
     let mut out = format!("* {top} extracted from the layout ({}), pins in the schematic's order; do not edit\n", ext.display());
     out += &format!("* {nread} parasitic capacitors read; {nfloat} floating conductors (only capacitors on them) eliminated exactly (star-mesh); {} capacitors of at least {} fF kept\n", kept.pairs.len(), a.cthresh);
     out += &format!("* {} MOS fingers joined into {} cards with m (same nets, model, w, l); {} nets named as in the schematic (netgen)\n", fingers.n, fingers.groups.len(), names.len());
+    if nshort > 0 {
+        out += &format!("* {nshort} extracted resistors below {RSHORT_OHM} Ohm shorted\n");
+    }
     let mut lines = text.lines().peekable();
     while let Some(l) = lines.next() {
         let f: Vec<&str> = l.split_whitespace().collect();
@@ -456,6 +512,14 @@ mod tests {
         std::fs::write(&p, "only_one\n").unwrap();
         assert!(net_names(&p).unwrap_err().contains("x.nets:1"));
         assert!(net_names(&dir.join("none.nets")).unwrap().is_empty());
+    }
+    /// Resistors below the threshold merge their nodes into the pin or the net's own name; the others stay.
+    #[test]
+    fn small_resistors_shorted() {
+        let t = "R1 in in.n1 0.0005\nR2 in.n1 in.n2 0.3\nR3 in.n2 x 25\nX1 in.n2 g s b nfet w=1\nC1 in.n1 vss 1f\n";
+        let (o, n) = short_small_r(t, &["in".to_string()], 1.0);
+        assert_eq!(n, 2);
+        assert_eq!(o, "R3 in x 25\nX1 in g s b nfet w=1\nC1 in vss 1f\n");
     }
     /// Three fingers of one device (drain and source swapped on the middle one) become one card with m=3 and the
     /// mean junctions; another gate stays apart; a card with a parameter the grouping does not know stays as it is.

@@ -51,7 +51,12 @@ Every script prints one summary line last: `SIGNOFF <step> <kit> <cell> PASS|FAI
   ext2spice hierarchy off; ext2spice subcircuit top on`. The same extraction is also written without capacitors;
   given the schematic, netgen matches it (`signoff/pex_nets.tcl`, `print nodes legal`) and `<out>.nets` maps each
   extracted net (`a_7750_24599#`) to the schematic's (`en`, `cf_preamp_rf:PRE/cmo`): `ciliafront sim --view pex`
-  names the nets as the schematic does (docs/reports/postlayout.md). Output is a `.subckt <cell>` with the kit device subcircuits
+  names the nets as the schematic does (docs/reports/postlayout.md).
+- `SIGNOFF_PEX_R="<kits>"` (`sg13g2`, `all`; `make pex` sets it from `PEX_R`, default `sg13g2`): resistance too on those kits. Before the C netlist is written, `ext2sim; extresist tolerance 10;
+  extresist ignore vdd; extresist ignore vss; extresist all; ext2spice extresist on` (`SIGNOFF_PEX_R_IGNORE` overrides
+  the ignored nets). Nets are split into `<net>.n<k>`/`<net>.t<k>` nodes joined by `R` cards. No lumped
+  `extract do resistance` step: on the whole SG13G2 block it took most of a 23-minute run and extresist does not
+  need it (33 s without it, supplies ignored). Output is a `.subckt <cell>` with the kit device subcircuits
   (`sky130_fd_pr__*`, `sg13_lv_nmos`...) and `C` parasitics, to be included in an ngspice deck after the kit models
   (sky130: `.lib .../combined/sky130.lib.spice tt`; sg13g2: `.lib .../cornerMOSlv.lib mos_tt` + the OSDI models).
 
@@ -80,7 +85,7 @@ Every script prints one summary line last: `SIGNOFF <step> <kit> <cell> PASS|FAI
 - sg13g2 rppd: rule Rppd.c is "min. and max." 0.20 Cont to SalBlock, i.e. exactly 0.20 um.
 - Instantiating an IHP PCell in `klayout -zz` (SG13_dev library) to look at its geometry ran away to 18.7 GB RSS
   and had to be killed; read rules from `sg13g2_tech_mod.json` instead.
-- Untested here: `extresist` (RC) extraction; density and antenna decks (deliberately off: unfinished tile).
+- Density and antenna decks are deliberately off (unfinished tile). `extresist`: see PEX above.
 
 ## Times (2-core machine, shared; unloaded / load average ~20 from other jobs)
 | step | sky130 | sg13g2 |
