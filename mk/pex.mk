@@ -9,9 +9,11 @@ PEX_JOBS    ?= 2
 PEX_FLAGS    = --view pex --block $(BLOCK_BUILD)
 # results the post-layout datasheets are written from: $(BUILD) (full forms, `make sim sim-pex`) or $(BUILD)/short
 PEX_OUT     ?= $(BUILD)
-# kits extracted with resistance too (signoff/pex.sh): SG13G2, where it moves the gains by -2.7 % and the start-up
-# (docs/reports/postlayout.md); SKY130's extresist did not finish in 15 minutes on the whole block
-PEX_R       ?= sg13g2
+# kits extracted with resistance too (signoff/pex.sh), e.g. `make pex sim-pex-short PEX_R=sg13g2`. Off by default:
+# on SG13G2 it moves the gains by -2.7 % (a layout problem, docs/reports/postlayout.md) but ngspice then stops the
+# start-up bench at the precharge release ("timestep too small"), a row CI cannot hold without a value; SKY130's
+# extresist did not finish in 13 minutes on the whole block
+PEX_R       ?=
 export SIGNOFF_PEX_R = $(PEX_R)
 
 .PHONY: sim-pex-short check-pex-short sim-pex check-pex

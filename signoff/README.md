@@ -52,7 +52,7 @@ Every script prints one summary line last: `SIGNOFF <step> <kit> <cell> PASS|FAI
   given the schematic, netgen matches it (`signoff/pex_nets.tcl`, `print nodes legal`) and `<out>.nets` maps each
   extracted net (`a_7750_24599#`) to the schematic's (`en`, `cf_preamp_rf:PRE/cmo`): `ciliafront sim --view pex`
   names the nets as the schematic does (docs/reports/postlayout.md).
-- `SIGNOFF_PEX_R="<kits>"` (`sg13g2`, `all`; `make pex` sets it from `PEX_R`, default `sg13g2`): resistance too on those kits. Before the C netlist is written, `ext2sim; extresist tolerance 10;
+- `SIGNOFF_PEX_R="<kits>"` (`sg13g2`, `all`; `make pex` sets it from `PEX_R`, empty by default: docs/reports/postlayout.md): resistance too on those kits. Before the C netlist is written, `ext2sim; extresist tolerance 10;
   extresist ignore vdd; extresist ignore vss; extresist all; ext2spice extresist on` (`SIGNOFF_PEX_R_IGNORE` overrides
   the ignored nets). Nets are split into `<net>.n<k>`/`<net>.t<k>` nodes joined by `R` cards. No lumped
   `extract do resistance` step: on the whole SG13G2 block it took most of a 23-minute run and extresist does not
