@@ -1,0 +1,363 @@
+# Post-layout: every row of rf_div held again on the extracted top (issue 13)
+
+`make pex` extracts the whole top `cf_top_rf_div` that `make block-views` writes, on both kits, with every parasitic
+capacitance (Magic, flat, `ext2spice cthresh 0`). `ciliafront sim --view pex` runs the same benches, corners, short
+and long forms and the fixed-seed mismatch Monte Carlo on that netlist in place of the schematic's top;
+`ciliafront check --view pex` holds every row against the table and pairs it with the schematic's figure of the same
+forms (`crates/check/src/postlayout.rs`). Make targets (mk/pex.mk): `sim-pex-short check-pex-short` (CI: typ, slow,
+fast + MC) and `sim-pex check-pex` (full forms, the post-layout datasheets `docs/datasheet-<kit>-postlayout.md`).
+Nothing extracted is committed: the flow takes whatever `make block-views` draws.
+
+**Summary.** Capacitance from the layout (what CI holds): SG13G2 rf_div passes all 69 row-corner checks on the
+extracted top, every change inside its budget (gains +0.02..0.07 %); SKY130 passes 68 of 69: PSRR at 1 kHz loses
+2.4-4.3 dB (a layout problem at typ and slow, a failure at fast, listed in known-fails), traced to one 79 fF
+coupling in the reference. The SKY130 schematic Monte Carlo overstates the offset (5.8 mV post-layout against
+11.5 mV): its cards lack the kit's `mult`. Resistance from the layout (measured on SG13G2, not in CI): the gains fall
+2.4-3.1 % and fail, PSRR at 1 kHz falls 8.5 dB, and the start-up bench gives no value: layout problems of the `in`
+and vref routes. Magic is the extractor (klayout-pex compared once, below).
+
+All figures below: this machine, 2026-12-16, layout of commit e873393 (mirrored halves), shared with five other
+sessions (load average 15-27 on 8 cores), so every time is a loaded time.
+
+## From the layout to a netlist the benches can run
+
+| step | where | why |
+|---|---|---|
+| Magic `extract all`, flat, `ext2spice lvs; hierarchy off; cthresh 0` | signoff/pex.tcl | capacitance on; flat as for LVS (hierarchical C extraction gives small negative caps) |
+| the same extraction written again without capacitors; netgen matches it to the schematic and prints the net correspondence (`print nodes legal`) | signoff/pex.sh, pex_nets.tcl | Magic names unlabelled nets `a_<x>_<y>#`; `<out>.nets` gives each its schematic name (`en`, `cf_preamp_rf:PRE/cmo`), so the start-up bench watches the same power-up enables and the operating-point guesses read alike |
+| `.subckt` line in the schematic's pin order (Magic orders pins by label) | crates/cli/src/view.rs | the benches instantiate by position; the pin sets must be equal or the run stops with both lists |
+| floating conductors eliminated exactly (star-mesh, C_ij += C_i C_j / sum C) | view.rs | 928 (SKY130) / 2092 (SG13G2) nets carry only capacitors (poly dummies, unconnected metal): the DC matrix was singular and the first operating point took 122 s of gmin stepping |
+| MOS fingers with the same nets, model, w, l joined into one card with `m` (mean ad/as/pd/ps, so the totals stay) | view.rs | Magic writes one card per finger: SKY130 4168 devices where the schematic has 410. A start-up transient on the per-finger view ran 100 times slower than on the joined one (2 ms of 20 ms in 60 s against the whole run in 5.9 s) |
+| couplings below 0.01 fF left out (`--cthresh`, default 0.01) | view.rs | measured below: no figure moves; with every coupling of `cthresh 0` (19458 after star-mesh) the operating point needs gmin stepping and the start-up runs many minutes |
+
+Sizes and units: SKY130 cards come out as `sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=2.8 ...` in the kit's
+`.option scale=1u` units, the same as our netlists write (`W=10 L=4`); SG13G2 as `sg13_lv_nmos w=16u l=0.13u ad=6.08p`.
+The substrate is the `vss` net on both kits (every bulk and tap is on it; no separate `VSUBS`/`sub!` node appeared).
+
+| kit | extraction + netgen | devices (per finger) | C read | floating | C kept | MOS cards | nets named |
+|---|---|---|---|---|---|---|---|
+| SKY130 | 53 s + 0.3 s | 4168 | 10670 | 928 | 1600 | 3567 fingers -> 62 | 36 (+ pins) |
+| SG13G2 | 11 s + 0.2 s | 1479 | 19688 | 2092 | 2562 | 805 fingers -> 67 | 45 (+ pins) |
+
+### Couplings left out: measured
+
+SKY130, typ, short forms of ac, noise, psrr, startup on the extracted view, three thresholds:
+
+| figure | 0.001 fF (2233 C) | 0.01 fF (1600 C, used) | 0.1 fF |
+|---|---|---|---|
+| gain 7.2 at 1 kHz | 7.15398 | 7.15398 | 7.15398 |
+| -3 dB corner, gain 28.8 | 55973.4 Hz | 55973.3 Hz | 55971.4 Hz |
+| input noise, gain 7.2 | 3.2814 uVrms | 3.2814 | 3.2814 |
+| PSRR 1 kHz | 53.0111 dB | 53.0111 | 53.0112 |
+| start-up, gain 7.2 | 3.80392 ms | 3.80394 | 3.80389 |
+
+### Mismatch on the extracted cards
+
+Both kits' mismatch sections act inside the device subcircuits the extracted cards call, so the Monte Carlo varies
+the extracted devices as it varies the schematic's: SKY130 `tt_mm` draws `AGAUSS` per instance in
+`sky130_fd_pr__*` with sigma / sqrt(l w mult); SG13G2 `mos_tt_mismatch` draws `agauss` in `sg13_lv_nmos` with
+sigma / sqrt(m l w). A finger is then a device of its own (physically right). Joining N fingers into one card with
+`m = N` keeps the statistics: one draw with sigma / sqrt(N) is the spread of the mean of N independent fingers.
+SG13G2 divides by `m` itself; SKY130 divides by its `mult` parameter only, so the joined card carries `mult = N` too.
+
+**The schematic's SKY130 cards do not**: `XM1 ... W=40 L=3 nf=1 m=30` draws one sample with the sigma of a single
+40 x 3 um device for all 30 (the kit's own symbols write `mult=` beside `m=`). The schematic's offset Monte Carlo on
+SKY130 is therefore pessimistic by up to sqrt(m) on every multiplied device, and the post-layout Monte Carlo is the
+right one; SG13G2 scales by `m` in the model, and its two views agree (table below). Fix in the netlist writer
+(crates/circuits, not this branch): write `mult=m` on SKY130 MOS cards.
+
+| kit, typ+mc (25 runs, seed 20261216) | mean | sigma | abs(mean) + 3 sigma |
+|---|---|---|---|
+| SKY130 schematic | -0.72 mV | 3.59 mV | 11.49 mV |
+| SKY130 post-layout | -0.74 mV | 1.68 mV | 5.77 mV |
+| SKY130 schematic with `mult=m` added to its MOS cards (same deck, by hand) | -0.80 mV | 1.49 mV | 5.28 mV |
+| SG13G2 schematic | -1.56 mV | 2.78 mV | 9.90 mV |
+| SG13G2 post-layout | -1.04 mV | 2.57 mV | 8.75 mV |
+
+## Results: schematic vs post-layout, short forms (CI), typ / slow / fast + MC, capacitance only
+
+Budgets (issue 13): gain 1 %, band corner 10 %, noise 5 %, THD 3 dB, offset 2 mV (also the output common mode),
+PSRR 3 dB, current 5 %. A row worse than the schematic by more is a layout problem even where it passes.
+
+### SKY130
+
+| row | corner | schematic | post-layout | change | unit | limit | margin | budget | verdict |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| gain_3p6 | typ | 3.5803 | 3.5799 | -4.200e-4 (-0.01 %) | V/V | 3.528 .. 3.672 | 0.0519 | gain 1 % | PASS |
+| gain_3p6 | slow | 3.631 | 3.6323 | +0.0013 (+0.04 %) | V/V | 3.528 .. 3.672 | 0.0397 | gain 1 % | PASS |
+| gain_3p6 | fast | 3.5631 | 3.5627 | -4.400e-4 (-0.01 %) | V/V | 3.528 .. 3.672 | 0.0347 | gain 1 % | PASS |
+| gain_7p2 | typ | 7.1549 | 7.154 | -8.800e-4 (-0.01 %) | V/V | 7.056 .. 7.344 | 0.098 | gain 1 % | PASS |
+| gain_7p2 | slow | 7.2039 | 7.2048 | +8.800e-4 (+0.01 %) | V/V | 7.056 .. 7.344 | 0.1392 | gain 1 % | PASS |
+| gain_7p2 | fast | 7.1196 | 7.1187 | -9.500e-4 (-0.01 %) | V/V | 7.056 .. 7.344 | 0.0627 | gain 1 % | PASS |
+| gain_14p4 | typ | 14.2901 | 14.2884 | -0.0017 (-0.01 %) | V/V | 13.968 .. 14.832 | 0.3204 | gain 1 % | PASS |
+| gain_14p4 | slow | 14.3346 | 14.3347 | +1.000e-4 (+0.00 %) | V/V | 13.968 .. 14.832 | 0.3667 | gain 1 % | PASS |
+| gain_14p4 | fast | 14.2116 | 14.2098 | -0.0018 (-0.01 %) | V/V | 13.968 .. 14.832 | 0.2418 | gain 1 % | PASS |
+| gain_28p8 | typ | 28.5055 | 28.5023 | -0.0032 (-0.01 %) | V/V | 27.648 .. 29.952 | 0.8543 | gain 1 % | PASS |
+| gain_28p8 | slow | 28.534 | 28.5326 | -0.0014 (-0.00 %) | V/V | 27.648 .. 29.952 | 0.8846 | gain 1 % | PASS |
+| gain_28p8 | fast | 28.3139 | 28.3104 | -0.0035 (-0.01 %) | V/V | 27.648 .. 29.952 | 0.6624 | gain 1 % | PASS |
+| gain_7p2_rs5k | typ | 5.5987 | 5.5982 | -5.500e-4 (-0.01 %) | V/V | 4.32 .. 7.344 | 1.2782 | gain 1 % | PASS |
+| gain_7p2_rs5k | slow | 5.7602 | 5.761 | +8.600e-4 (+0.01 %) | V/V | 4.32 .. 7.344 | 1.441 | gain 1 % | PASS |
+| gain_7p2_rs5k | fast | 5.4089 | 5.4084 | -5.500e-4 (-0.01 %) | V/V | 4.32 .. 7.344 | 1.0884 | gain 1 % | PASS |
+| flatness | typ | 0.0835 | 0.1008 | +0.0173 | dB | <= 0.5 | 0.3992 | - | PASS |
+| flatness | slow | 0.1537 | 0.1793 | +0.0257 | dB | <= 0.5 | 0.3207 | - | PASS |
+| flatness | fast | 0.0446 | 0.0563 | +0.0116 | dB | <= 0.5 | 0.4437 | - | PASS |
+| aa_corner | typ | 60986.6 | 55973.3 | -5013.3 (-8.22 %) | Hz | >= 30000 | 25973.3 | band corner 10 % | PASS |
+| aa_corner | slow | 45961 | 42682.5 | -3278.5 (-7.13 %) | Hz | >= 30000 | 12682.5 | band corner 10 % | PASS |
+| aa_corner | fast | 82642.4 | 74609.6 | -8032.8 (-9.72 %) | Hz | >= 30000 | 44609.6 | band corner 10 % | PASS |
+| aa_atten | typ | 27.7279 | 28.8894 | +1.1615 | dB | >= 10 | 18.8894 | - | PASS |
+| aa_atten | slow | 32.6404 | 33.7023 | +1.0619 | dB | >= 10 | 23.7023 | - | PASS |
+| aa_atten | fast | 22.048 | 23.2839 | +1.2359 | dB | >= 10 | 13.2839 | - | PASS |
+| thd | typ | 0.0198 | 0.0205 | +6.528e-4 (+3.29 %) | % | <= 0.1 | 0.0795 | THD 3 dB | PASS |
+| thd | slow | 0.0609 | 0.063 | +0.0021 (+3.44 %) | % | <= 0.1 | 0.037 | THD 3 dB | PASS |
+| thd | fast | 0.0493 | 0.0498 | +5.333e-4 (+1.08 %) | % | <= 0.1 | 0.0502 | THD 3 dB | PASS |
+| noise_3p6 | typ | 3.5727 | 3.5707 | -0.002 (-0.05 %) | uVrms | <= 5.5 | 1.9293 | noise 5 % | PASS |
+| noise_3p6 | slow | 3.4869 | 3.4855 | -0.0014 (-0.04 %) | uVrms | <= 5.5 | 2.0145 | noise 5 % | PASS |
+| noise_3p6 | fast | 3.51 | 3.5036 | -0.0064 (-0.18 %) | uVrms | <= 5.5 | 1.9964 | noise 5 % | PASS |
+| noise_7p2 | typ | 3.2835 | 3.2814 | -0.0021 (-0.07 %) | uVrms | <= 5 | 1.7186 | noise 5 % | PASS |
+| noise_7p2 | slow | 3.2105 | 3.2092 | -0.0013 (-0.04 %) | uVrms | <= 5 | 1.7908 | noise 5 % | PASS |
+| noise_7p2 | fast | 3.2343 | 3.2273 | -0.007 (-0.22 %) | uVrms | <= 5 | 1.7727 | noise 5 % | PASS |
+| noise_14p4 | typ | 3.1461 | 3.1439 | -0.0022 (-0.07 %) | uVrms | <= 5 | 1.8561 | noise 5 % | PASS |
+| noise_14p4 | slow | 3.0777 | 3.0764 | -0.0013 (-0.04 %) | uVrms | <= 5 | 1.9236 | noise 5 % | PASS |
+| noise_14p4 | fast | 3.1036 | 3.0964 | -0.0072 (-0.23 %) | uVrms | <= 5 | 1.9036 | noise 5 % | PASS |
+| noise_28p8 | typ | 3.081 | 3.0792 | -0.0018 (-0.06 %) | uVrms | <= 5 | 1.9208 | noise 5 % | PASS |
+| noise_28p8 | slow | 3.0156 | 3.015 | -5.900e-4 (-0.02 %) | uVrms | <= 5 | 1.985 | noise 5 % | PASS |
+| noise_28p8 | fast | 3.0411 | 3.034 | -0.0071 (-0.23 %) | uVrms | <= 5 | 1.966 | noise 5 % | PASS |
+| offset | typ | 0.7723 | 0.7934 | +0.0211 | mV | <= 15 | 14.2066 | offset 2 mV | PASS |
+| offset | slow | 0.9539 | 0.9715 | +0.0177 | mV | <= 15 | 14.0285 | offset 2 mV | PASS |
+| offset | fast | 2.0048 | 2.0221 | +0.0173 | mV | <= 15 | 12.9779 | offset 2 mV | PASS |
+| offset | typ+mc | 11.4891 | 5.7749 | -5.7142 | mV | <= 15 | 9.2251 | offset 2 mV | PASS |
+| psrr_1k | typ | 56.442 | 53.0111 | -3.4309 | dB | >= 50 | 3.0111 | PSRR 3 dB | PASS, **layout problem** (worse by 3.43 dB > PSRR 3 dB) |
+| psrr_1k | slow | 59.8778 | 55.6254 | -4.2524 | dB | >= 50 | 5.6254 | PSRR 3 dB | PASS, **layout problem** (worse by 4.25 dB > PSRR 3 dB) |
+| psrr_1k | fast | 52.2765 | 49.8883 | -2.3882 | dB | >= 50 | -0.1117 | PSRR 3 dB | **FAIL** |
+| psrr_10k | typ | 50.7165 | 49.2725 | -1.444 | dB | >= 40 | 9.2725 | PSRR 3 dB | PASS |
+| psrr_10k | slow | 49.1016 | 48.2175 | -0.8841 | dB | >= 40 | 8.2175 | PSRR 3 dB | PASS |
+| psrr_10k | fast | 50.6702 | 48.7511 | -1.9191 | dB | >= 40 | 8.7511 | PSRR 3 dB | PASS |
+| idd | typ | 119.905 | 119.906 | +0.001 (+0.00 %) | uA | <= 170 | 50.094 | current 5 % | PASS |
+| idd | slow | 89.0984 | 89.0992 | +8.000e-4 (+0.00 %) | uA | <= 170 | 80.9008 | current 5 % | PASS |
+| idd | fast | 160.232 | 160.235 | +0.003 (+0.00 %) | uA | <= 170 | 9.765 | current 5 % | PASS |
+| vocm | typ | 0.4938 | 0.4931 | -7.490e-4 | mV | -20 .. 20 | 19.5069 | offset 2 mV | PASS |
+| vocm | slow | 0.6091 | 0.6055 | -0.0036 | mV | -20 .. 20 | 19.3945 | offset 2 mV | PASS |
+| vocm | fast | 1.2827 | 1.2834 | +7.200e-4 | mV | -20 .. 20 | 18.7166 | offset 2 mV | PASS |
+| vref | typ | 0.6016 | 0.6015 | -3.300e-5 (-0.01 %) | V | 0.57 .. 0.63 | 0.0285 | - | PASS |
+| vref_mid | typ | 0.5013 | 0.5013 | -2.800e-5 (-0.01 %) | V/V | 0.49 .. 0.51 | 0.0087 | - | PASS |
+| vref_mid | slow | 0.5011 | 0.5011 | -5.000e-6 (-0.00 %) | V/V | 0.49 .. 0.51 | 0.0089 | - | PASS |
+| vref_mid | fast | 0.5018 | 0.5018 | -9.000e-6 (-0.00 %) | V/V | 0.49 .. 0.51 | 0.0082 | - | PASS |
+| vref_noise | typ | 1.3534 | 1.3479 | -0.0055 (-0.41 %) | uVrms | <= 1.5 | 0.1521 | noise 5 % | PASS |
+| vref_noise | slow | 1.3297 | 1.3261 | -0.0036 (-0.27 %) | uVrms | <= 1.5 | 0.1739 | noise 5 % | PASS |
+| vref_noise | fast | 1.4282 | 1.4123 | -0.0159 (-1.11 %) | uVrms | <= 1.5 | 0.0877 | noise 5 % | PASS |
+| supply | slow | 1.1 | 1.1 | 0 (+0.00 %) | V | 1.1 .. 1.4 | - | - | PASS |
+| supply | fast | 1.4 | 1.4 | 0 (+0.00 %) | V | 1.1 .. 1.4 | - | - | PASS |
+| temp | slow | -20 | -20 | 0 (+0.00 %) | C | -20 .. 60 | - | - | PASS |
+| temp | fast | 60 | 60 | 0 (+0.00 %) | C | -20 .. 60 | - | - | PASS |
+| startup | typ | 3.6533 | 3.8039 | +0.1507 (+4.12 %) | ms | <= 20 | 16.1961 | - | PASS |
+| startup | slow | 6.4281 | 6.6699 | +0.2418 (+3.76 %) | ms | <= 20 | 13.3301 | - | PASS |
+| startup | fast | 2.1313 | 2.228 | +0.0968 (+4.54 %) | ms | <= 20 | 17.772 | - | PASS |
+
+68 of 69 row-corner checks pass on the extracted view; 2 worse than the schematic by more than the layout budget.
+
+
+### SG13G2
+
+| row | corner | schematic | post-layout | change | unit | limit | margin | budget | verdict |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| gain_3p6 | typ | 3.5643 | 3.5653 | +9.500e-4 (+0.03 %) | V/V | 3.528 .. 3.672 | 0.0373 | gain 1 % | PASS |
+| gain_3p6 | slow | 3.615 | 3.6175 | +0.0025 (+0.07 %) | V/V | 3.528 .. 3.672 | 0.0545 | gain 1 % | PASS |
+| gain_3p6 | fast | 3.562 | 3.5628 | +7.900e-4 (+0.02 %) | V/V | 3.528 .. 3.672 | 0.0348 | gain 1 % | PASS |
+| gain_7p2 | typ | 7.1164 | 7.1183 | +0.0019 (+0.03 %) | V/V | 7.056 .. 7.344 | 0.0623 | gain 1 % | PASS |
+| gain_7p2 | slow | 7.1671 | 7.1706 | +0.0034 (+0.05 %) | V/V | 7.056 .. 7.344 | 0.1146 | gain 1 % | PASS |
+| gain_7p2 | fast | 7.1184 | 7.12 | +0.0016 (+0.02 %) | V/V | 7.056 .. 7.344 | 0.064 | gain 1 % | PASS |
+| gain_14p4 | typ | 14.1911 | 14.1956 | +0.0045 (+0.03 %) | V/V | 13.968 .. 14.832 | 0.2276 | gain 1 % | PASS |
+| gain_14p4 | slow | 14.2443 | 14.2502 | +0.0059 (+0.04 %) | V/V | 13.968 .. 14.832 | 0.2822 | gain 1 % | PASS |
+| gain_14p4 | fast | 14.2036 | 14.2075 | +0.0039 (+0.03 %) | V/V | 13.968 .. 14.832 | 0.2395 | gain 1 % | PASS |
+| gain_28p8 | typ | 28.2235 | 28.2358 | +0.0123 (+0.04 %) | V/V | 27.648 .. 29.952 | 0.5878 | gain 1 % | PASS |
+| gain_28p8 | slow | 28.2902 | 28.3034 | +0.0132 (+0.05 %) | V/V | 27.648 .. 29.952 | 0.6554 | gain 1 % | PASS |
+| gain_28p8 | fast | 28.2653 | 28.276 | +0.0107 (+0.04 %) | V/V | 27.648 .. 29.952 | 0.628 | gain 1 % | PASS |
+| gain_7p2_rs5k | typ | 5.5761 | 5.5773 | +0.0012 (+0.02 %) | V/V | 4.32 .. 7.344 | 1.2573 | gain 1 % | PASS |
+| gain_7p2_rs5k | slow | 5.7204 | 5.7229 | +0.0025 (+0.04 %) | V/V | 4.32 .. 7.344 | 1.4029 | gain 1 % | PASS |
+| gain_7p2_rs5k | fast | 5.4546 | 5.4556 | +9.700e-4 (+0.02 %) | V/V | 4.32 .. 7.344 | 1.1356 | gain 1 % | PASS |
+| flatness | typ | 0.0504 | 0.0499 | -4.500e-4 | dB | <= 0.5 | 0.4501 | - | PASS |
+| flatness | slow | 0.0716 | 0.0708 | -7.800e-4 | dB | <= 0.5 | 0.4292 | - | PASS |
+| flatness | fast | 0.0335 | 0.0332 | -2.600e-4 | dB | <= 0.5 | 0.4668 | - | PASS |
+| aa_corner | typ | 96179 | 97216.8 | +1037.8 (+1.08 %) | Hz | >= 30000 | 67216.8 | band corner 10 % | PASS |
+| aa_corner | slow | 74175.9 | 74386.8 | +210.9 (+0.28 %) | Hz | >= 30000 | 44386.8 | band corner 10 % | PASS |
+| aa_corner | fast | 1.195e5 | 1.209e5 | +1471 (+1.23 %) | Hz | >= 30000 | 90939 | band corner 10 % | PASS |
+| aa_atten | typ | 33.5541 | 34.6377 | +1.0836 | dB | >= 10 | 24.6377 | - | PASS |
+| aa_atten | slow | 37.4818 | 38.5956 | +1.1138 | dB | >= 10 | 28.5956 | - | PASS |
+| aa_atten | fast | 29.1343 | 30.2253 | +1.091 | dB | >= 10 | 20.2253 | - | PASS |
+| thd | typ | 0.0325 | 0.032 | -4.695e-4 (-1.45 %) | % | <= 0.1 | 0.068 | THD 3 dB | PASS |
+| thd | slow | 0.0834 | 0.0825 | -9.166e-4 (-1.10 %) | % | <= 0.1 | 0.0175 | THD 3 dB | PASS |
+| thd | fast | 0.0218 | 0.0212 | -6.494e-4 (-2.97 %) | % | <= 0.1 | 0.0788 | THD 3 dB | PASS |
+| noise_3p6 | typ | 3.0678 | 3.0742 | +0.0064 (+0.21 %) | uVrms | <= 5.5 | 2.4258 | noise 5 % | PASS |
+| noise_3p6 | slow | 3.0015 | 3.0069 | +0.0053 (+0.18 %) | uVrms | <= 5.5 | 2.4931 | noise 5 % | PASS |
+| noise_3p6 | fast | 3.0299 | 3.0368 | +0.0068 (+0.23 %) | uVrms | <= 5.5 | 2.4632 | noise 5 % | PASS |
+| noise_7p2 | typ | 2.755 | 2.7607 | +0.0057 (+0.21 %) | uVrms | <= 5 | 2.2393 | noise 5 % | PASS |
+| noise_7p2 | slow | 2.7003 | 2.7053 | +0.0049 (+0.18 %) | uVrms | <= 5 | 2.2947 | noise 5 % | PASS |
+| noise_7p2 | fast | 2.7215 | 2.7275 | +0.0061 (+0.22 %) | uVrms | <= 5 | 2.2725 | noise 5 % | PASS |
+| noise_14p4 | typ | 2.6109 | 2.6162 | +0.0053 (+0.20 %) | uVrms | <= 5 | 2.3838 | noise 5 % | PASS |
+| noise_14p4 | slow | 2.5594 | 2.564 | +0.0046 (+0.18 %) | uVrms | <= 5 | 2.436 | noise 5 % | PASS |
+| noise_14p4 | fast | 2.5801 | 2.5857 | +0.0056 (+0.22 %) | uVrms | <= 5 | 2.4143 | noise 5 % | PASS |
+| noise_28p8 | typ | 2.5424 | 2.5475 | +0.005 (+0.20 %) | uVrms | <= 5 | 2.4525 | noise 5 % | PASS |
+| noise_28p8 | slow | 2.4918 | 2.4961 | +0.0044 (+0.18 %) | uVrms | <= 5 | 2.5039 | noise 5 % | PASS |
+| noise_28p8 | fast | 2.5131 | 2.5184 | +0.0054 (+0.21 %) | uVrms | <= 5 | 2.4816 | noise 5 % | PASS |
+| offset | typ | 1.1075 | 0.7749 | -0.3326 | mV | <= 15 | 14.2251 | offset 2 mV | PASS |
+| offset | slow | 2.0814 | 1.8887 | -0.1927 | mV | <= 15 | 13.1113 | offset 2 mV | PASS |
+| offset | fast | 1.2345 | 0.6098 | -0.6247 | mV | <= 15 | 14.3902 | offset 2 mV | PASS |
+| offset | typ+mc | 9.9007 | 8.7481 | -1.1527 | mV | <= 15 | 6.2519 | offset 2 mV | PASS |
+| psrr_1k | typ | 57.9596 | 57.9811 | +0.0215 | dB | >= 50 | 7.9811 | PSRR 3 dB | PASS |
+| psrr_1k | slow | 59.1215 | 59.1451 | +0.0236 | dB | >= 50 | 9.1451 | PSRR 3 dB | PASS |
+| psrr_1k | fast | 56.7498 | 56.7672 | +0.0174 | dB | >= 50 | 6.7672 | PSRR 3 dB | PASS |
+| psrr_10k | typ | 77.9239 | 78.557 | +0.6331 | dB | >= 40 | 38.557 | PSRR 3 dB | PASS |
+| psrr_10k | slow | 78.7704 | 79.8072 | +1.0368 | dB | >= 40 | 39.8072 | PSRR 3 dB | PASS |
+| psrr_10k | fast | 76.733 | 77.1357 | +0.4027 | dB | >= 40 | 37.1357 | PSRR 3 dB | PASS |
+| idd | typ | 79.5201 | 79.3446 | -0.1755 (-0.22 %) | uA | <= 170 | 90.6554 | current 5 % | PASS |
+| idd | slow | 53.5458 | 53.465 | -0.0808 (-0.15 %) | uA | <= 170 | 116.535 | current 5 % | PASS |
+| idd | fast | 114.121 | 113.749 | -0.372 (-0.33 %) | uA | <= 170 | 56.251 | current 5 % | PASS |
+| vocm | typ | 0.7167 | 0.5036 | -0.2131 | mV | -20 .. 20 | 19.4964 | offset 2 mV | PASS |
+| vocm | slow | 1.3325 | 1.2091 | -0.1234 | mV | -20 .. 20 | 18.7909 | offset 2 mV | PASS |
+| vocm | fast | 0.8105 | 0.4099 | -0.4006 | mV | -20 .. 20 | 19.5901 | offset 2 mV | PASS |
+| vref | typ | 0.6013 | 0.603 | +0.0017 (+0.29 %) | V | 0.57 .. 0.63 | 0.027 | - | PASS |
+| vref_mid | typ | 0.5011 | 0.5025 | +0.0014 (+0.29 %) | V/V | 0.49 .. 0.51 | 0.0075 | - | PASS |
+| vref_mid | slow | 0.4997 | 0.5014 | +0.0017 (+0.35 %) | V/V | 0.49 .. 0.51 | 0.0086 | - | PASS |
+| vref_mid | fast | 0.5038 | 0.5048 | +0.0011 (+0.21 %) | V/V | 0.49 .. 0.51 | 0.0052 | - | PASS |
+| vref_noise | typ | 0.0761 | 0.0767 | +6.159e-4 (+0.81 %) | uVrms | <= 1.5 | 1.4233 | noise 5 % | PASS |
+| vref_noise | slow | 0.0672 | 0.0671 | -1.042e-4 (-0.16 %) | uVrms | <= 1.5 | 1.4329 | noise 5 % | PASS |
+| vref_noise | fast | 0.085 | 0.0861 | +0.0011 (+1.33 %) | uVrms | <= 1.5 | 1.4139 | noise 5 % | PASS |
+| supply | slow | 1.1 | 1.1 | 0 (+0.00 %) | V | 1.1 .. 1.4 | - | - | PASS |
+| supply | fast | 1.4 | 1.4 | 0 (+0.00 %) | V | 1.1 .. 1.4 | - | - | PASS |
+| temp | slow | -20 | -20 | 0 (+0.00 %) | C | -20 .. 60 | - | - | PASS |
+| temp | fast | 60 | 60 | 0 (+0.00 %) | C | -20 .. 60 | - | - | PASS |
+| startup | typ | 5.2476 | 5.2692 | +0.0215 (+0.41 %) | ms | <= 20 | 14.7308 | - | PASS |
+| startup | slow | 10.7115 | 10.7582 | +0.0467 (+0.44 %) | ms | <= 20 | 9.2418 | - | PASS |
+| startup | fast | 2.7069 | 2.7177 | +0.0108 (+0.40 %) | ms | <= 20 | 17.2823 | - | PASS |
+
+69 of 69 row-corner checks pass on the extracted view; 0 worse than the schematic by more than the layout budget.
+
+
+## Layout problems found
+
+- **SKY130 PSRR at 1 kHz loses 2.4-4.3 dB** (56.4 -> 53.0 dB at typ; 52.3 -> 49.9 dB at fast, which fails >= 50 dB and
+  is listed in known-fails). Found by taking groups of couplings out of the extracted view (psrr bench, typ): without
+  any coupling to vdd it stays 53.06 dB; without the reference's internal couplings it is back to 56.44 dB; the
+  single coupling **xref.vf - xref.o1r, 79 fF**, gives 2.3 dB of the 3.4: the divider's filter node `vf` (a GOhm
+  pseudo-resistor into 144 pF) runs beside the buffer OTA's output `o1r`, which drives the pass PMOS gate and carries
+  the supply ripple. The rest: vf - vref 57 fF, vf - bt 84 fF. Fix in the layout: keep `vf` away from `o1r`/`bt` or
+  shield it with vss (supply straps are being added by the layout session).
+- **SG13G2 with wiring resistance** (measured, not held by CI; below): every gain row 2.4-3.1 % low and failing
+  (the `in` route from the pin to the input resistors -1.4 %, and the links between the resistor strings' segments);
+  PSRR 1 kHz 8.5 dB lower, failing at typ and fast, and the start-up bench without a value (both through the vref
+  route between the 2.2 uF pin and the preamp). Capacitance alone moves the gains by +0.02..0.07 %.
+- SKY130 -3 dB corner 7-10 % lower (the output nodes carry the routing's capacitance): within its 10 % budget at all
+  three corners (fast -9.7 %), close to it.
+
+## Magic vs klayout-pex on SG13G2
+
+One extraction of the SG13G2 top (the same GDS) with both tools. klayout-pex 0.6.12 was used for this comparison
+only: `python3.13 -m venv build/kpex-venv; build/kpex-venv/bin/pip install klayout-pex==0.6.12` (the machine's
+Python 3.11 finds no release of it; it brings its own KLayout 0.30.12 wheel and its own IHP LVS deck). Run:
+`kpex extract --pdk ihp-sg13g2 --gds cf_top_rf_div.gds --schematic cf_top_rf_div.spice --cell cf_top_rf_div
+--2.5D --mode CC --blackbox true --threads 1`.
+
+| | Magic (signoff/pex.sh) | klayout-pex 2.5D |
+|---|---|---|
+| time, memory (loaded machine) | 11 s extraction + 0.2 s netgen, 132 MB | 2207 s (37 min; its LVS 66 s, the 2.5D engine the rest), 2.8 GB |
+| devices | 1479, flat, one per finger | 1482 device cards in three hierarchical subcircuits |
+| capacitors | 19688 (2092 floating conductors among their nets), 23.9 pF in all | 16170, 45.4 pF in all |
+| ports of the top | the 10 pins | only `sub!`: the block's pin texts are on the pin purpose (xx/2) and the kit's KLayout LVS names nets from the text purpose (xx/25), so no net has its name and its LVS says "Netlists don't match" against our schematic |
+| substrate | the `vss` net | separate `sub!` and `VSUBS` nodes |
+| simulatable by our benches | yes (view.rs) | not as written: no ports, and couplings at the top name nets inside the subcircuits (`$I1659`) |
+
+Per net (netgen matched kpex's devices to Magic's, all 55 nets, 12 symmetries): the supplies and most pin nets agree
+within 15-45 % (vdd 4.25 / 4.90 pF, in 0.24 / 0.31 pF, en 0.24 / 0.31 pF, enb 0.44 / 0.57 pF), but kpex puts
+3.0-9.5 pF on the gain-select lines g0-g3 (Magic 0.13-0.21 pF) and 5.7 pF on outp (Magic 0.16 pF); the gate area on
+g1 (2 x 32 x 0.13 um^2) holds about 0.1 pF, so this is not gate capacitance, and nets inside the subcircuits got no
+capacitance at all after flattening (kpex writes their couplings at the top under the subcircuits' pin names). I did
+not find which of the two (its engine or its hierarchical netlist) gives those numbers.
+
+**CI uses Magic**: it is the kit-supported extractor on both kits (one script for SKY130 and SG13G2), 200 times
+faster here, flat netlist with the kit's device cards and our pins, its net names mapped by netgen, and its figures
+agree with the schematic where they should (gains within 0.05 %). klayout-pex would need label-purpose texts on the
+pins of the block (a layout change) and a flat netlist before it could be held to the same benches.
+
+## Does resistance extraction change a figure?
+
+**Yes, on SG13G2: the gains fall by 2.4-3.1 % and every gain row fails; PSRR and the start-up move too.** Measured on one Magic RC
+extraction of the SG13G2 top (`extract do resistance; extract all; extresist tolerance 10; extresist all`, 75336
+resistors, 1378 s on the loaded machine, signoff/pex_rc.tcl), simulated twice from the same capacitors: once with
+every resistor network collapsed to its net (C only), once with the resistors of every net but vdd/vss kept (2244).
+ac bench, typ, operating-point guess from the start-up run:
+
+| gain setting | C only | C + R | change | row limit |
+|---|---|---|---|---|
+| 3.6 | 3.5653 | 3.4668 | -2.8 % | 3.528 .. 3.672: **fails** |
+| 7.2 | 7.1183 | 6.9320 | -2.6 % | 7.056 .. 7.344: **fails** |
+| 14.4 | 14.1955 | 13.7967 | -2.8 % | 13.968 .. 14.832: **fails** |
+| 28.8 | 28.2357 | 27.4370 | -2.8 % | 27.648 .. 29.952: **fails** |
+| 7.2, 5 kOhm source | 5.5773 | 5.5022 | -1.3 % | 4.32 .. 7.344 |
+
+Which nets (resistors kept on one group only, gain 7.2): the input net `in` alone gives -1.4 % (7.0205): its route
+from the pin to the input resistors is in series with R1 (10 kOhm); the OTA inputs xa/xb -0.15 %, the gain-switch
+taps and outputs (ta*, tb*, opi, oni, outp, outn) +0.06 %; the rest is in the unnamed links between the resistor
+strings' segments (their series contacts and metal). The gain switches themselves are not the problem: their taps
+carry no figure; the input route and the string links are. **A layout problem to fix**: a Kelvin connection of
+R1 at the input pin (or a wide `in` route) and strings whose segment links are short and multi-contact.
+
+**The precharge path**: with resistance the start-up bench gives no figure. Kept on `in` only, the start-up at fast
+is unchanged (2.72 ms, as with C only); kept on the reference's nets (vref and xref.*, 772 resistors), ngspice stops
+at the precharge release ("timestep too small ... trouble with node sc", t = 2.72 ms at fast, 10.79 ms at slow: the
+moments the power-up enables fall); shorting every resistor below 10 Ohm does not help; with every signal net's
+resistors the fast run completes but ends with the outputs 200 mV apart and still moving (no figure). Whether
+this is a real start-up problem (the precharge current through the vref route) or a numerical one at the
+switch's release edge is not settled here.
+
+**What the flow does with it.** `make pex PEX_R=sg13g2` (signoff/pex.sh: `SIGNOFF_PEX_R="<kits>"`) runs
+`extresist` on every net but the supplies (`extresist ignore vdd`/`vss`: the supply networks were most of the 75336
+resistors, and the lumped `extract do resistance` step most of the 1378 s, and extresist does not need it): 33 s on
+SG13G2, 2244 resistors. The view keeps them, names the split nets after their net (the first node keeps the bare
+name, so enables and guesses still match), shorts those below 1 Ohm (274 sub-Ohm pieces; without that the fast
+start-up stopped at once), and joins only the fingers that still share their nets (805 -> 591 cards).
+**CI runs without it** (`PEX_R` empty by default): the start-up row would have no value at any corner, and the
+known-fails rules refuse a row without a value. On SKY130 `extresist` did not finish on the whole block in
+13 minutes (supplies ignored), nor on the `in` net alone in 4 minutes (its 5000 um precharge switch has hundreds of
+fingers on that net): the SKY130 figures here are capacitance only, and whether its gains move as SG13G2's do is
+not measured. The gain loss on SG13G2 is therefore reported as a layout problem, not held by CI.
+
+**The whole SG13G2 short forms with resistance** (`make pex PEX_R=sg13g2`, then `sim --view pex`, typ/slow/fast +
+MC; 1505 s on the loaded machine against 1185 s with capacitance only; two runs at typ over the 240 s short-form
+limit: ac and noise at gain 28.8). Against the schematic:
+
+| row | typ | slow | fast | verdict |
+|---|---|---|---|---|
+| gain 3.6 / 7.2 / 14.4 / 28.8 | -2.7 / -2.6 / -2.8 / (timeout) % | -2.5 / -2.4 / -2.6 / -2.6 % | -3.0 / -2.9 / -3.1 / -3.1 % | **every one fails**, layout problem (budget 1 %) |
+| gain 7.2, 5 kOhm source | -1.3 % | -1.3 % | -1.4 % | passes, layout problem |
+| PSRR 1 kHz | 57.96 -> 49.46 dB | 59.12 -> 50.64 dB | 56.75 -> 48.28 dB | **fails at typ and fast**, layout problem (-8.5 dB) |
+| PSRR 10 kHz | 77.9 -> 50.2 dB | 78.8 -> 51.5 dB | 76.7 -> 49.0 dB | passes (>= 40 dB), layout problem (-27 dB) |
+| input noise | +3.0 % | +2.6 % | +3.4 % | passes, within 5 % (the route's thermal noise in series with the input) |
+| -3 dB corner | -6.7 % | -0.3 % | -7.6 % | passes, within 10 % |
+| THD | +2.6 % | -0.9 % | +4.8 % | passes, within 3 dB |
+| offset MC (typ+mc) | 9.90 -> 7.63 mV (sigma 2.78 -> 2.26 mV) | | | passes |
+| current, vref, vocm | -0.4 %, +0.3 %, +0.3 mV | | | pass |
+| start-up | no value | no value | no value | **fails** (the transient stops or does not settle, above) |
+
+The PSRR loss points where the start-up does: the vref net. The reference pin carries the board's 2.2 uF; between
+that pin and the preamp's internal vref nodes the route's resistance (the vref network sums to about 1.3 kOhm of
+pieces) leaves the internal nodes undecoupled at 1-10 kHz (2.2 uF is 7 Ohm at 10 kHz). Fix in the layout: vref as
+a wide star from its pin, and the `in` route and string links as above. These three findings (gains, PSRR,
+start-up) are the layout problems that resistance shows; CI holds none of them until the start-up transient runs
+(PEX_R is off by default).
+
+## Run times (loaded machine, 2 jobs)
+
+Measured with 2 ngspice jobs while five other sessions loaded the machine (load average 15-27 on 8 cores):
+
+| step | SKY130 | SG13G2 |
+|---|---|---|
+| `make block-views pex` (both kits) | 94 s in all (views 11 / 28 s, extraction + netgen 53 / 11 s) | |
+| schematic short forms, typ/slow/fast + MC (49 runs) | 83 s | 709 s |
+| post-layout short forms, same 49 runs | 226 s | 1185 s |
+| one post-layout bench, e.g. start-up (the longest) | 9-24 s | 98-183 s |
+
+The project's README measured the SG13G2 rf_div schematic short forms at 170 s on an idle machine restricted to two
+cores (here 709 s loaded); scaled by the same factor the post-layout short forms add about 60 s (SKY130) + 280 s
+(SG13G2) + 65 s of extraction to CI, about 7 min on top of today's ~35 min: within the 60 minutes. `taskset -c 0,1`
+runs were not made: on this loaded machine they would measure the other sessions. The post-layout start-up is
+1.7-2 times the schematic's on SG13G2 (2562 couplings kept, nets of the resistor strings and every routed node).
