@@ -395,6 +395,8 @@ fn probe_netlist(bench: &Path, text: &str, netlist: &str, top: &str) -> Result<O
             })?;
             (nodes(&lines[i]).get(k) == Some(net)).then(|| (i, k, sub.clone(), net.clone()))
         });
+        // the flat extracted view (`--view pex`): the device is a joined card named by a `*@origin` line
+        let hit = hit.or_else(|| crate::view::origin_probe(&lines, alts, &top));
         let Some((i, k, sub, net)) = hit else {
             let tried: Vec<String> = alts.iter().map(|a| format!("{} {} {}", a[1], a[2], a[3])).collect();
             return Err(format!("{}: `*@probe {name}`: no alternative matches the netlist (tried: {})", bench.display(), tried.join("; ")));

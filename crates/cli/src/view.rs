@@ -162,6 +162,86 @@ fn short_small_r(text: &str, pins: &[String], ohm: f64) -> (String, usize) {
     (out, n)
 }
 
+/// `*@origin CELL DEVICE CARD d g s b | d g s b` per schematic MOS device whose nets (flattened: `xref.bx`) and model
+/// match a joined card of the view: the device's own nets in CELL, then the card's. The stability bench's loop
+/// breaks name a device in its subcircuit (`*@probe ref cf_ref_div vref XMB1.g`); on the flat view sim.rs finds the
+/// card through these lines.
+fn origins(sch: &str, top: &str, fingers: &Fingers) -> String {
+    let mut cells: BTreeMap<String, (Vec<String>, Vec<Vec<String>>)> = BTreeMap::new();
+    let mut cur: Option<String> = None;
+    for l in sch.lines() {
+        let f: Vec<String> = l.split_whitespace().map(|t| t.to_string()).collect();
+        match f.first().map(|t| t.to_ascii_lowercase()) {
+            Some(k) if k == ".subckt" && f.len() >= 2 => {
+                cur = Some(f[1].clone());
+                cells.insert(f[1].clone(), (f[2..].iter().filter(|t| !t.contains('=')).cloned().collect(), vec![]));
+            }
+            Some(k) if k == ".ends" => cur = None,
+            Some(k) if k.starts_with('x') => {
+                if let Some(c) = cur.as_ref().and_then(|c| cells.get_mut(c)) {
+                    c.1.push(f);
+                }
+            }
+            _ => {}
+        }
+    }
+    let key = |model: &str, n: &[String]| -> (String, String, String, String, String) {
+        let (d, s) = if n[0] <= n[2] { (n[0].clone(), n[2].clone()) } else { (n[2].clone(), n[0].clone()) };
+        (model.to_string(), n[1].clone(), n[3].clone(), d, s)
+    };
+    let mut cards: BTreeMap<(String, String, String, String, String), (usize, [String; 4])> = BTreeMap::new();
+    for (i, ((d, g, s, b, model, _, _), _)) in fingers.groups.iter().enumerate() {
+        let n = [d.clone(), g.clone(), s.clone(), b.clone()];
+        cards.insert(key(model, &n), (i, n));
+    }
+    let mut out = String::new();
+    let Some((_, top_lines)) = cells.get(top) else { return out };
+    for inst in top_lines {
+        let pos: Vec<&String> = inst.iter().skip(1).take_while(|t| !t.contains('=')).collect();
+        let Some((cell, nets)) = pos.split_last() else { continue };
+        let Some((pins, devs)) = cells.get(cell.as_str()) else { continue };
+        let prefix = format!("{}.", inst[0].to_ascii_lowercase());
+        let flat = |n: &str| pins.iter().position(|p| p == n).and_then(|k| nets.get(k)).map(|x| x.to_string()).unwrap_or_else(|| format!("{prefix}{n}"));
+        for d in devs {
+            let p: Vec<&String> = d.iter().skip(1).take_while(|t| !t.contains('=')).collect();
+            let Some((model, local)) = p.split_last() else { continue };
+            if local.len() != 4 || !(model.contains("fet") || model.contains("mos")) {
+                continue;
+            }
+            let f: Vec<String> = local.iter().map(|n| flat(n)).collect();
+            if let Some((i, n)) = cards.get(&key(model, &f)) {
+                out += &format!("*@origin {cell} {} XF{i} {} | {}\n", d[0], local.iter().map(|x| x.as_str()).collect::<Vec<_>>().join(" "), n.join(" "));
+            }
+        }
+    }
+    out
+}
+
+/// A stability probe on the flat view: the first alternative `[name, SUBCKT, NET, DEVICE.PIN]` whose device has an
+/// `*@origin` line with NET at PIN; returns the card's line, the terminal of the card on the flattened net (drain
+/// and source may be swapped on the card), the top cell and that net.
+pub fn origin_probe(lines: &[String], alts: &[[String; 4]], top: &str) -> Option<(usize, usize, String, String)> {
+    alts.iter().find_map(|[_, sub, net, dp]| {
+        let (dev, pin) = dp.split_once('.')?;
+        let k = match pin {
+            "d" => 0,
+            "g" => 1,
+            "s" => 2,
+            "b" => 3,
+            _ => return None,
+        };
+        let o = lines.iter().find_map(|l| {
+            let f: Vec<String> = l.strip_prefix("*@origin ")?.split_whitespace().map(|t| t.to_ascii_lowercase()).collect();
+            (f.len() == 12 && f[0] == *sub && f[1] == dev && f[3 + k] == *net).then_some(f)
+        })?;
+        let (card, flat) = (o[2].clone(), o[8 + k].clone());
+        let i = lines.iter().position(|l| l.split_whitespace().next().is_some_and(|t| t.eq_ignore_ascii_case(&card)))?;
+        let nodes: Vec<String> = lines[i].split_whitespace().skip(1).take(4).map(|t| t.to_ascii_lowercase()).collect();
+        let at = if nodes.get(k) == Some(&flat) { k } else { nodes.iter().position(|n| *n == flat)? };
+        Some((i, at, top.to_string(), flat))
+    })
+}
+
 /// Pins of `.subckt <name> ...` (continuation lines joined), or None.
 fn subckt_pins(text: &str, name: &str) -> Option<Vec<String>> {
     let mut lines = text.lines().peekable();
@@ -212,6 +292,7 @@ pub fn netlist(a: &Args, kit: KitId, d: &Design, schematic: &Path) -> Result<Pat
     let mut out = format!("* {top} extracted from the layout ({}), pins in the schematic's order; do not edit\n", ext.display());
     out += &format!("* {nread} parasitic capacitors read; {nfloat} floating conductors (only capacitors on them) eliminated exactly (star-mesh); {} capacitors of at least {} fF kept\n", kept.pairs.len(), a.cthresh);
     out += &format!("* {} MOS fingers joined into {} cards with m (same nets, model, w, l); {} nets named as in the schematic (netgen)\n", fingers.n, fingers.groups.len(), names.len());
+    out += &origins(&sch, &top, &fingers);
     if nshort > 0 {
         out += &format!("* {nshort} extracted resistors below {RSHORT_OHM} Ohm shorted\n");
     }
