@@ -602,6 +602,22 @@ mod tests {
         assert_eq!(n, 2);
         assert_eq!(o, "R3 in x 25\nX1 in g s b nfet w=1\nC1 in vss 1f\n");
     }
+    /// The schematic's XM1 in cf_amp (its drain on the cell's pin `o`, source on the internal `t`) is the joined
+    /// card whose nets are the flattened ones (drain and source swapped on the card); a probe of its gate finds it.
+    #[test]
+    fn origin_of_a_card_and_its_probe() {
+        let sch = ".subckt cf_amp o i vss\nXM1 o i t vss nfet W=1 L=1 m=2\n.ends\n.subckt cf_top out in vss\nXA out in vss cf_amp\n.ends\n";
+        let f = Fingers::read("X0 xa.t in out vss nfet w=1 l=1\nX1 out in xa.t vss nfet w=1 l=1\n", KitId::Sg13g2);
+        let o = origins(sch, "cf_top", &f);
+        assert_eq!(o, "*@origin cf_amp XM1 XF0 o i t vss | out in xa.t vss\n");
+        let lines: Vec<String> = format!("{o}.subckt cf_top out in vss\n{}.ends", f.cards()).lines().map(String::from).collect();
+        let alts = [["p".to_string(), "cf_amp".to_string(), "i".to_string(), "xm1.g".to_string()]];
+        assert_eq!(origin_probe(&lines, &alts, "cf_top"), Some((2, 1, "cf_top".to_string(), "in".to_string())));
+        let drain = [["p".to_string(), "cf_amp".to_string(), "o".to_string(), "xm1.d".to_string()]];
+        assert_eq!(origin_probe(&lines, &drain, "cf_top").map(|x| x.1), Some(0));
+        let wrong = [["p".to_string(), "cf_amp".to_string(), "t".to_string(), "xm1.g".to_string()]];
+        assert_eq!(origin_probe(&lines, &wrong, "cf_top"), None);
+    }
     /// Three fingers of one device (drain and source swapped on the middle one) become one card with m=3 and the
     /// mean junctions; another gate stays apart; a card with a parameter the grouping does not know stays as it is.
     #[test]
