@@ -60,4 +60,5 @@ test: deps test-cargo sim-short check-short faults test-layout test-signoff drc 
 include mk/layout.mk
 include mk/signoff.mk
 include mk/block.mk
+include mk/pex.mk
 include mk/pvt.mk

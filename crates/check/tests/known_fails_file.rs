@@ -32,7 +32,9 @@ fn every_listed_line_names_a_real_row_and_keeps_the_rule() {
     for e in &kf.rows {
         let at = format!("{path}:{}", e.line);
         let kit = KitId::parse(&e.kit).unwrap_or_else(|| panic!("{at}: `{}` is not a kit", e.kit)).kit();
-        assert!(designs.contains(&e.design), "{at}: no design `{}` in designs/", e.design);
+        // `<design>-pex`: the same design held on the netlist extracted from its layout (ciliafront --view pex)
+        let design = e.design.strip_suffix("-pex").unwrap_or(&e.design).to_string();
+        assert!(designs.contains(&design), "{at}: no design `{}` in designs/", e.design);
         let row = spec.row(&e.row).unwrap_or_else(|| panic!("{at}: no row `{}` in spec/preamp.toml", e.row));
         let mc = format!("{}+mc", kit.mc_corner);
         let corner_ok = kit.corner(&e.corner).is_some() || e.corner == mc;

@@ -4,15 +4,18 @@
 //!   ciliafront sim     --kit K --design D [--overlay F]... [--corner C,..|all|pvt] [--mc C,..|none] [--param NAME=V]...
 //!                      [--bench B|all] [--short] [--dry-run] [--jobs N] --out build
 //!   ciliafront check   --kit K --design D [--overlay F]... --out build [--datasheet docs/datasheet-K.md]
+//!   sim and check take `--view pex` (the extracted top of `make pex` in place of the schematic's; `--block DIR`)
 //!   ciliafront pvt     --kit K --design D --out build/pvt [--mc C,..] [--datasheet FILE] [--worst ROW]
 mod pvt;
 mod sim;
+mod view;
 
 use ciliafront_circuits::{blocks, Design};
 use ciliafront_kits::KitId;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
+#[derive(Clone)]
 pub struct Args {
     pub cmd: String,
     pub kits: Vec<KitId>,
@@ -30,6 +33,12 @@ pub struct Args {
     pub expect_fail: Option<String>,
     /// Rows known to fail (the datasheet says so); CI holds the list exact in both directions.
     pub known_fails: Option<PathBuf>,
+    /// Netlist the benches simulate: the schematic top or the one extracted from the layout.
+    pub view: view::View,
+    /// Where `make block-views`/`make pex` write the block views (`<block>/<kit>/<design>/`).
+    pub block: PathBuf,
+    /// Couplings below this (fF) are left out of the extracted view (`--cthresh`, default view::CTHRESH_FF).
+    pub cthresh: f64,
     /// `sim` prints its plan and writes nothing.
     pub dry_run: bool,
     /// Corners of the mismatch Monte Carlo (comma list or `none`); the kit's MC corner when not given.
@@ -46,7 +55,7 @@ const MAX_JOBS: usize = 64;
 fn usage() -> String {
     "usage: ciliafront <netlist|sim|check|pvt> --kit sky130|sg13g2|all --design FILE [--overlay FILE]... --out DIR \
      [--corner NAME,..|all|pvt] [--mc CORNER,..|none] [--param NAME=VALUE]... [--bench NAME|all] [--short] [--dry-run] [--jobs N] [--spec FILE] \
-     [--datasheet FILE] [--tag NAME] [--expect-fail ROW] [--known-fails FILE] [--worst ROW]"
+     [--datasheet FILE] [--tag NAME] [--expect-fail ROW] [--known-fails FILE] [--worst ROW] [--view schematic|pex] [--block DIR] [--cthresh FF]"
         .into()
 }
 
@@ -68,6 +77,9 @@ fn parse_args() -> Result<Args, String> {
         tag: None,
         expect_fail: None,
         known_fails: None,
+        view: view::View::Schematic,
+        block: PathBuf::from("build/block"),
+        cthresh: view::CTHRESH_FF,
         dry_run: false,
         mc: None,
         params: vec![],
@@ -101,6 +113,12 @@ fn parse_args() -> Result<Args, String> {
             }
             "--expect-fail" => a.expect_fail = Some(val()?),
             "--known-fails" => a.known_fails = Some(val()?.into()),
+            "--view" => {
+                let v = val()?;
+                a.view = view::View::parse(&v).ok_or_else(|| format!("--view: unknown view `{v}` (schematic, pex)"))?;
+            }
+            "--block" => a.block = val()?.into(),
+            "--cthresh" => a.cthresh = val()?.parse().ok().filter(|x: &f64| *x >= 0.0).ok_or_else(|| "--cthresh: want a capacitance in fF, >= 0".to_string())?,
             "--mc" => a.mc = Some(val()?),
             "--worst" => a.worst = Some(val()?),
             "--param" => {
@@ -146,7 +164,7 @@ fn inside(dir: &Path, p: &Path) -> bool {
 
 /// Build directory of one kit and design (a tag names a variant such as a planted fault).
 pub fn run_dir(a: &Args, kit: KitId, d: &Design) -> PathBuf {
-    a.out.join(kit.name()).join(a.tag.clone().unwrap_or_else(|| d.name.clone()))
+    a.out.join(kit.name()).join(a.tag.clone().unwrap_or_else(|| d.name.clone()) + a.view.suffix())
 }
 
 /// Write a file whole or not at all (temp file + rename), so a failed run leaves no half-written view.
@@ -211,7 +229,7 @@ fn run() -> Result<bool, String> {
             let nl = netlists(&a, &d)?;
             let mut ok = true;
             for (k, p) in nl {
-                ok &= sim::run(&a, k, &d, &p)?;
+                ok &= sim::run(&a, k, &d, &view::netlist(&a, k, &d, &p)?)?;
             }
             Ok(ok)
         }

@@ -270,9 +270,11 @@ fn powerup_nodeset(dir: &Path, gain: f64, enables: &[String], vdd: f64) -> Strin
     }
     let mut out = String::from("* operating-point guess: the end of the start-up run at this corner\n");
     for ((n, is_v), v) in names.iter().zip(last) {
-        // names read `v(net)`; internal nodes of the kit's device models (`#body` ...) are left to the simulator
+        // names read `v(net)`; internal nodes of the kit's device models (`#body` ...) are left to the simulator,
+        // Magic's names of unlabelled extracted nets (`xdut.a_120_45#`, the pex view) are kept
         let net = n.strip_prefix("v(").and_then(|x| x.strip_suffix(')')).unwrap_or(n);
-        if *is_v && !net.contains('#') && net != "time" {
+        let model_internal = net.rsplit('.').next().is_some_and(|s| s.contains('#') && !s.ends_with('#'));
+        if *is_v && !model_internal && net != "time" {
             out += &format!(".nodeset v({net}) = {v:.6}\n");
         }
     }
@@ -393,6 +395,8 @@ fn probe_netlist(bench: &Path, text: &str, netlist: &str, top: &str) -> Result<O
             })?;
             (nodes(&lines[i]).get(k) == Some(net)).then(|| (i, k, sub.clone(), net.clone()))
         });
+        // the flat extracted view (`--view pex`): the device is a joined card named by a `*@origin` line
+        let hit = hit.or_else(|| crate::view::origin_probe(&lines, alts, &top));
         let Some((i, k, sub, net)) = hit else {
             let tried: Vec<String> = alts.iter().map(|a| format!("{} {} {}", a[1], a[2], a[3])).collect();
             return Err(format!("{}: `*@probe {name}`: no alternative matches the netlist (tried: {})", bench.display(), tried.join("; ")));
@@ -496,7 +500,7 @@ pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, Str
     let failed = Arc::new(Mutex::new(Vec::<Job>::new()));
     let done = Arc::new(Mutex::new(0usize));
     // the enables are one design's, the same for every job: built once here
-    let enables = enables(d, kit)?;
+    let enables = crate::view::enables(a, netlist, enables(d, kit)?)?;
     let enables = enables.as_slice();
     let t0 = Instant::now();
     eprintln!("[{kit} {}] {n} bench runs on {} jobs", d.name, a.jobs);
@@ -618,13 +622,14 @@ pub fn check(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
     }
     let reference = reference_name(d);
     let vs = evaluate(&spec, &recs, reference, &corners);
+    let post = crate::view::postlayout(a, kit, d, &spec, &recs, reference, &corners)?;
     let title = format!("{kit} {} ({})", d.name, a.tag.clone().unwrap_or_else(|| "design".into()));
     print!("{}", datasheet::text_table(&title, &vs));
     let base = run_dir(a, kit, d);
     write_atomic(&base.join("verdicts.json"), &serde_json::to_string_pretty(&vs).unwrap())?;
     let pass = vs.iter().all(|v| v.pass);
     if let Some(kf) = &a.known_fails {
-        return known_fails(kf, &spec, kit, d, &vs);
+        return known_fails(kf, &spec, kit, &crate::view::listed(a, d), &vs);
     }
     if let Some(row) = &a.expect_fail {
         // A planted fault is caught only when its row was measured and failed; "not measured" catches nothing.
@@ -649,7 +654,8 @@ pub fn check(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
         md += &format!("; mismatch Monte Carlo at {}+mc.\n\n", kit.kit().mc_corner);
         md += &format!("{} of {} row-corner checks pass.\n\n", vs.iter().filter(|v| v.pass).count(), vs.len());
         md += &datasheet::md_table(&vs);
-        md += &plots(&base, &img, kit, d)?;
+        md += &plots(&base, &img, kit, &crate::view::listed(a, d))?;
+        md += &post;
         write_atomic(ds, &md)?;
     }
     Ok(pass)

@@ -1,0 +1,634 @@
+//! Which netlist the benches simulate: the schematic top the generator writes, or the top extracted from the layout
+//! (`make pex`: Magic C extraction of the whole block, flat) in its place, under the schematic's name and pin order.
+use crate::{run_dir, write_atomic, Args};
+use ciliafront_circuits::Design;
+use ciliafront_kits::KitId;
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::{Path, PathBuf};
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum View {
+    Schematic,
+    Pex,
+}
+
+impl View {
+    pub fn parse(s: &str) -> Option<View> {
+        match s {
+            "schematic" | "sch" => Some(View::Schematic),
+            "pex" => Some(View::Pex),
+            _ => None,
+        }
+    }
+    /// Suffix of the run folder: the two views' results live side by side (`rf_div`, `rf_div-pex`).
+    pub fn suffix(self) -> &'static str {
+        match self {
+            View::Schematic => "",
+            View::Pex => "-pex",
+        }
+    }
+}
+
+/// The extracted netlist `make pex` writes for a design's top.
+pub fn extracted_path(a: &Args, kit: KitId, d: &Design) -> PathBuf {
+    a.block.join(kit.name()).join(&d.name).join(format!("cf_top_{}.pex.spice", d.name))
+}
+
+/// The schematic's name of each extracted net from `pex.sh`'s net map (`a_7750_24599# cf_preamp_rf:PRE/cmo` per
+/// line), in the simulator's hierarchical form (`xpre.cmo`: the schematic's own node name below the top instance, so
+/// start-up enables and operating-point guesses read alike on both views). No map: Magic's names stay.
+fn net_names(path: &Path) -> Result<BTreeMap<String, String>, String> {
+    let Ok(text) = std::fs::read_to_string(path) else { return Ok(BTreeMap::new()) };
+    let mut m = BTreeMap::new();
+    for (i, l) in text.lines().enumerate() {
+        let f: Vec<&str> = l.split_whitespace().collect();
+        if f.len() != 2 {
+            return Err(format!("{}:{}: want `<extracted net> <schematic net>`", path.display(), i + 1));
+        }
+        // `cell:INST/net` per level of hierarchy: the instance `XINST` becomes `xinst.`
+        let parts: Vec<&str> = f[1].split('/').collect();
+        let mut name = String::new();
+        for p in &parts[..parts.len() - 1] {
+            let inst = p.rsplit(':').next().unwrap_or(p);
+            name += &format!("x{}.", inst.to_lowercase().trim_start_matches('x'));
+        }
+        name += &parts[parts.len() - 1].to_lowercase();
+        if f[0] != name {
+            m.insert(f[0].to_string(), name);
+        }
+    }
+    Ok(m)
+}
+
+/// Every whole-token occurrence of a mapped net name replaced (cards and `.subckt` line alike). With resistance
+/// extraction (`PEX_R`), Magic splits a net into nodes `<net>.n3`, `<net>.t5` (the `#` of `a_1_2#` dropped): they take
+/// the net's mapped name as prefix, and where no node keeps the bare name, the first of them takes it, so the
+/// start-up enables and the operating-point guesses find every named net on either extraction.
+fn rename(text: &str, names: &BTreeMap<String, String>) -> String {
+    let split = |t: &str| -> Option<(String, String)> {
+        let (base, sfx) = t.rsplit_once('.')?;
+        let k = sfx.strip_prefix('n').or_else(|| sfx.strip_prefix('t'))?;
+        if k.is_empty() || !k.bytes().all(|b| b.is_ascii_digit()) || base.is_empty() {
+            return None;
+        }
+        let magic = base.strip_prefix(['a', 'w']).and_then(|r| r.strip_prefix('_')).is_some_and(|r| r.split('_').count() == 2 && r.split('_').all(|x| !x.is_empty() && x.bytes().all(|b| b.is_ascii_digit() || b == b'-')));
+        let parent = if magic { format!("{base}#") } else { base.to_string() };
+        Some((parent, sfx.to_string()))
+    };
+    let element = |l: &str| l.starts_with(['X', 'x', 'R', 'r', 'C', 'c', '.']);
+    let bare: BTreeSet<&str> = text.lines().filter(|l| element(l)).flat_map(|l| l.split(' ')).filter(|t| !t.contains('=')).collect();
+    // the first split node of each net, in text order: it takes the net's bare name where no node keeps it
+    let mut first: BTreeMap<String, &str> = BTreeMap::new();
+    for t in text.lines().filter(|l| element(l)).flat_map(|l| l.split(' ')).filter(|t| !t.contains('=')) {
+        if let Some((parent, _)) = split(t) {
+            first.entry(parent).or_insert(t);
+        }
+    }
+    let mut out = String::with_capacity(text.len());
+    for l in text.lines() {
+        if !element(l) {
+            out += l;
+        } else {
+            let toks: Vec<String> = l
+                .split(' ')
+                .map(|t| {
+                    if let Some(n) = names.get(t) {
+                        return n.clone();
+                    }
+                    let Some((parent, sfx)) = split(t) else { return t.to_string() };
+                    let m = names.get(&parent).cloned().unwrap_or_else(|| parent.clone());
+                    if !bare.contains(parent.as_str()) && first.get(&parent) == Some(&t) {
+                        return m;
+                    }
+                    format!("{m}.{sfx}")
+                })
+                .collect();
+            out += &toks.join(" ");
+        }
+        out.push('\n');
+    }
+    out
+}
+
+/// Extracted resistors below this are shorted (their nodes merged): Magic's networks hold sub-milliohm pieces
+/// (274 below 1 Ohm on SG13G2) that stopped the start-up transient ("timestep too small"); 1 Ohm against the
+/// 10 kOhm input resistor is 0.01 % of the gain.
+pub const RSHORT_OHM: f64 = 1.0;
+
+/// Merge the nodes of every `R` card below `ohm` (union-find); a pin or an unsplit net name names the merged node.
+fn short_small_r(text: &str, pins: &[String], ohm: f64) -> (String, usize) {
+    let small = |l: &str| -> Option<(String, String)> {
+        let f: Vec<&str> = l.split_whitespace().collect();
+        (f.len() == 4 && f[0].starts_with(['R', 'r']) && spice_value(f[3]).is_some_and(|v| v < ohm)).then(|| (f[1].to_string(), f[2].to_string()))
+    };
+    let mut parent: BTreeMap<String, String> = BTreeMap::new();
+    fn find(p: &mut BTreeMap<String, String>, x: &str) -> String {
+        let mut r = x.to_string();
+        while let Some(n) = p.get(&r).filter(|n| **n != r) {
+            r = n.clone();
+        }
+        p.insert(x.to_string(), r.clone());
+        r
+    }
+    // pins first, then names that are not a split node of a net
+    let rank = |n: &str| (pins.iter().any(|p| p == n), !n.rsplit_once('.').is_some_and(|(_, s)| s.len() > 1 && s[1..].bytes().all(|b| b.is_ascii_digit())));
+    let mut n = 0;
+    for l in text.lines() {
+        if let Some((a, b)) = small(l) {
+            n += 1;
+            let (ra, rb) = (find(&mut parent, &a), find(&mut parent, &b));
+            if ra != rb {
+                let (keep, gone) = if rank(&rb) > rank(&ra) { (rb, ra) } else { (ra, rb) };
+                parent.insert(gone, keep);
+            }
+        }
+    }
+    if n == 0 {
+        return (text.to_string(), 0);
+    }
+    let mut out = String::with_capacity(text.len());
+    for l in text.lines() {
+        if small(l).is_some() {
+            continue;
+        }
+        if l.starts_with(['X', 'x', 'R', 'r', 'C', 'c']) {
+            let toks: Vec<String> = l.split(' ').map(|t| if t.contains('=') || !parent.contains_key(t) { t.to_string() } else { find(&mut parent, t) }).collect();
+            out += &toks.join(" ");
+        } else {
+            out += l;
+        }
+        out.push('\n');
+    }
+    (out, n)
+}
+
+/// `*@origin CELL DEVICE CARD d g s b | d g s b` per schematic MOS device whose nets (flattened: `xref.bx`) and model
+/// match a joined card of the view: the device's own nets in CELL, then the card's. The stability bench's loop
+/// breaks name a device in its subcircuit (`*@probe ref cf_ref_div vref XMB1.g`); on the flat view sim.rs finds the
+/// card through these lines.
+fn origins(sch: &str, top: &str, fingers: &Fingers) -> String {
+    let mut cells: BTreeMap<String, (Vec<String>, Vec<Vec<String>>)> = BTreeMap::new();
+    let mut cur: Option<String> = None;
+    for l in sch.lines() {
+        let f: Vec<String> = l.split_whitespace().map(|t| t.to_string()).collect();
+        match f.first().map(|t| t.to_ascii_lowercase()) {
+            Some(k) if k == ".subckt" && f.len() >= 2 => {
+                cur = Some(f[1].clone());
+                cells.insert(f[1].clone(), (f[2..].iter().filter(|t| !t.contains('=')).cloned().collect(), vec![]));
+            }
+            Some(k) if k == ".ends" => cur = None,
+            Some(k) if k.starts_with('x') => {
+                if let Some(c) = cur.as_ref().and_then(|c| cells.get_mut(c)) {
+                    c.1.push(f);
+                }
+            }
+            _ => {}
+        }
+    }
+    let key = |model: &str, n: &[String]| -> (String, String, String, String, String) {
+        let (d, s) = if n[0] <= n[2] { (n[0].clone(), n[2].clone()) } else { (n[2].clone(), n[0].clone()) };
+        (model.to_string(), n[1].clone(), n[3].clone(), d, s)
+    };
+    let mut cards: BTreeMap<(String, String, String, String, String), (usize, [String; 4])> = BTreeMap::new();
+    for (i, ((d, g, s, b, model, _, _), _)) in fingers.groups.iter().enumerate() {
+        let n = [d.clone(), g.clone(), s.clone(), b.clone()];
+        cards.insert(key(model, &n), (i, n));
+    }
+    let mut out = String::new();
+    let Some((_, top_lines)) = cells.get(top) else { return out };
+    for inst in top_lines {
+        let pos: Vec<&String> = inst.iter().skip(1).take_while(|t| !t.contains('=')).collect();
+        let Some((cell, nets)) = pos.split_last() else { continue };
+        let Some((pins, devs)) = cells.get(cell.as_str()) else { continue };
+        let prefix = format!("{}.", inst[0].to_ascii_lowercase());
+        let flat = |n: &str| pins.iter().position(|p| p == n).and_then(|k| nets.get(k)).map(|x| x.to_string()).unwrap_or_else(|| format!("{prefix}{n}"));
+        for d in devs {
+            let p: Vec<&String> = d.iter().skip(1).take_while(|t| !t.contains('=')).collect();
+            let Some((model, local)) = p.split_last() else { continue };
+            if local.len() != 4 || !(model.contains("fet") || model.contains("mos")) {
+                continue;
+            }
+            let f: Vec<String> = local.iter().map(|n| flat(n)).collect();
+            if let Some((i, n)) = cards.get(&key(model, &f)) {
+                out += &format!("*@origin {cell} {} XF{i} {} | {}\n", d[0], local.iter().map(|x| x.as_str()).collect::<Vec<_>>().join(" "), n.join(" "));
+            }
+        }
+    }
+    out
+}
+
+/// A stability probe on the flat view: the first alternative `[name, SUBCKT, NET, DEVICE.PIN]` whose device has an
+/// `*@origin` line with NET at PIN; returns the card's line, the terminal of the card on the flattened net (drain
+/// and source may be swapped on the card), the top cell and that net.
+pub fn origin_probe(lines: &[String], alts: &[[String; 4]], top: &str) -> Option<(usize, usize, String, String)> {
+    alts.iter().find_map(|[_, sub, net, dp]| {
+        let (dev, pin) = dp.split_once('.')?;
+        let k = match pin {
+            "d" => 0,
+            "g" => 1,
+            "s" => 2,
+            "b" => 3,
+            _ => return None,
+        };
+        let o = lines.iter().find_map(|l| {
+            let f: Vec<String> = l.strip_prefix("*@origin ")?.split_whitespace().map(|t| t.to_ascii_lowercase()).collect();
+            (f.len() == 12 && f[0] == *sub && f[1] == dev && f[3 + k] == *net).then_some(f)
+        })?;
+        let (card, flat) = (o[2].clone(), o[8 + k].clone());
+        let i = lines.iter().position(|l| l.split_whitespace().next().is_some_and(|t| t.eq_ignore_ascii_case(&card)))?;
+        let nodes: Vec<String> = lines[i].split_whitespace().skip(1).take(4).map(|t| t.to_ascii_lowercase()).collect();
+        let at = if nodes.get(k) == Some(&flat) { k } else { nodes.iter().position(|n| *n == flat)? };
+        Some((i, at, top.to_string(), flat))
+    })
+}
+
+/// Pins of `.subckt <name> ...` (continuation lines joined), or None.
+fn subckt_pins(text: &str, name: &str) -> Option<Vec<String>> {
+    let mut lines = text.lines().peekable();
+    while let Some(l) = lines.next() {
+        let f: Vec<&str> = l.split_whitespace().collect();
+        if f.len() >= 2 && f[0].eq_ignore_ascii_case(".subckt") && f[1] == name {
+            let mut pins: Vec<String> = f[2..].iter().map(|s| s.to_string()).collect();
+            while let Some(c) = lines.peek().and_then(|n| n.strip_prefix('+')) {
+                pins.extend(c.split_whitespace().map(|s| s.to_string()));
+                lines.next();
+            }
+            return Some(pins.into_iter().filter(|p| !p.contains('=')).collect());
+        }
+    }
+    None
+}
+
+/// The netlist the benches include for this view. Schematic: the generator's. Pex: the extracted top with its
+/// `.subckt` line rewritten to the schematic top's pin order (the benches instantiate by position), written beside
+/// the run; the device cards stay as Magic wrote them (the kit's subcircuits, so corners and mismatch apply).
+pub fn netlist(a: &Args, kit: KitId, d: &Design, schematic: &Path) -> Result<PathBuf, String> {
+    if a.view == View::Schematic {
+        return Ok(schematic.to_path_buf());
+    }
+    let top = format!("cf_top_{}", d.name);
+    let ext = extracted_path(a, kit, d);
+    let text = std::fs::read_to_string(&ext).map_err(|e| format!("{}: {e} (run `make pex` first)", ext.display()))?;
+    let sch = std::fs::read_to_string(schematic).map_err(|e| format!("{}: {e}", schematic.display()))?;
+    let want = subckt_pins(&sch, &top).ok_or_else(|| format!("{}: no `.subckt {top}`", schematic.display()))?;
+    let have = subckt_pins(&text, &top).ok_or_else(|| format!("{}: no `.subckt {top}`", ext.display()))?;
+    let (mut w, mut h) = (want.clone(), have.clone());
+    w.sort();
+    h.sort();
+    if w != h {
+        return Err(format!("{}: `.subckt {top}` pins {have:?} are not the schematic's {want:?} ({})", ext.display(), schematic.display()));
+    }
+    let ndev = text.lines().filter(|l| l.starts_with('X') || l.starts_with('x')).count();
+    if ndev == 0 {
+        return Err(format!("{}: no device cards", ext.display()));
+    }
+    let names = net_names(&PathBuf::from(format!("{}.nets", ext.display())))?;
+    let text = rename(&text, &names);
+    let (text, nshort) = short_small_r(&text, &want, RSHORT_OHM);
+    let caps = Caps::read(&text, &want, &ext)?;
+    let (nfloat, nread) = (caps.floating.len(), caps.read);
+    let kept = caps.reduced().above(a.cthresh);
+    let fingers = Fingers::read(&text, kit);
+    let mut out = format!("* {top} extracted from the layout ({}), pins in the schematic's order; do not edit\n", ext.display());
+    out += &format!("* {nread} parasitic capacitors read; {nfloat} floating conductors (only capacitors on them) eliminated exactly (star-mesh); {} capacitors of at least {} fF kept\n", kept.pairs.len(), a.cthresh);
+    out += &format!("* {} MOS fingers joined into {} cards with m (same nets, model, w, l); {} nets named as in the schematic (netgen)\n", fingers.n, fingers.groups.len(), names.len());
+    out += &origins(&sch, &top, &fingers);
+    if nshort > 0 {
+        out += &format!("* {nshort} extracted resistors below {RSHORT_OHM} Ohm shorted\n");
+    }
+    let mut lines = text.lines().peekable();
+    while let Some(l) = lines.next() {
+        let f: Vec<&str> = l.split_whitespace().collect();
+        if f.len() >= 2 && f[0].eq_ignore_ascii_case(".subckt") && f[1] == top {
+            while lines.peek().is_some_and(|n| n.starts_with('+')) {
+                lines.next();
+            }
+            out += &format!(".subckt {top} {}\n", want.join(" "));
+        } else if l.starts_with(['C', 'c']) || fingers.is_finger(l) {
+            // capacitors and MOS fingers are written below, reduced
+        } else if f.first().is_some_and(|t| t.eq_ignore_ascii_case(".ends")) {
+            out += &fingers.cards();
+            out += &kept.cards();
+            out += l;
+            out.push('\n');
+        } else {
+            out += l;
+            out.push('\n');
+        }
+    }
+    let p = run_dir(a, kit, d).join(format!("{}.pex.spice", d.name));
+    write_atomic(&p, &out)?;
+    Ok(p)
+}
+
+/// The parasitic capacitors of a flat extraction, summed per node pair (femtofarads).
+struct Caps {
+    pairs: BTreeMap<(String, String), f64>,
+    /// Nets that touch no device and no pin, only capacitors: dummy poly, unused plates. They make the DC matrix
+    /// singular (ngspice then falls into gmin stepping for minutes), and they carry no current.
+    floating: BTreeSet<String>,
+    read: usize,
+}
+
+impl Caps {
+    fn read(text: &str, pins: &[String], src: &Path) -> Result<Caps, String> {
+        let mut pairs: BTreeMap<(String, String), f64> = BTreeMap::new();
+        let mut wired: BTreeSet<String> = pins.iter().cloned().collect();
+        let mut read = 0;
+        for (i, l) in text.lines().enumerate() {
+            let f: Vec<&str> = l.split('$').next().unwrap_or("").split_whitespace().collect();
+            match f.first().and_then(|t| t.chars().next()).map(|c| c.to_ascii_uppercase()) {
+                Some('C') => {
+                    if f.len() != 4 {
+                        return Err(format!("{}:{}: capacitor card `{l}`: want `Cname a b value`", src.display(), i + 1));
+                    }
+                    let v = spice_value(f[3]).ok_or_else(|| format!("{}:{}: capacitor value `{}` is not a number", src.display(), i + 1, f[3]))?;
+                    read += 1;
+                    if f[1] != f[2] && v > 0.0 {
+                        *pairs.entry(key(f[1], f[2])).or_default() += v * 1e15;
+                    }
+                }
+                // device (and resistor) terminals: every positional field but a subcircuit's name
+                Some('X') => wired.extend(f[1..].iter().take_while(|t| !t.contains('=')).collect::<Vec<_>>().split_last().map(|x| x.1).unwrap_or(&[]).iter().map(|s| s.to_string())),
+                Some('R') | Some('M') | Some('D') | Some('Q') => wired.extend(f.iter().skip(1).take(2).map(|s| s.to_string())),
+                _ => {}
+            }
+        }
+        let floating = pairs.keys().flat_map(|(a, b)| [a, b]).filter(|n| !wired.contains(*n)).cloned().collect();
+        Ok(Caps { pairs, floating, read })
+    }
+    /// Take out every floating conductor: a node held by capacitors alone is eliminated exactly (star-mesh:
+    /// C_ij += C_i C_j / sum C), so the couplings it carries between its neighbours stay.
+    fn reduced(&self) -> Caps {
+        let mut adj: BTreeMap<String, BTreeMap<String, f64>> = BTreeMap::new();
+        for ((a, b), c) in &self.pairs {
+            *adj.entry(a.clone()).or_default().entry(b.clone()).or_default() += c;
+            *adj.entry(b.clone()).or_default().entry(a.clone()).or_default() += c;
+        }
+        for n in &self.floating {
+            let nb = adj.remove(n).unwrap_or_default();
+            let sum: f64 = nb.values().sum();
+            for m in nb.keys() {
+                if let Some(x) = adj.get_mut(m) {
+                    x.remove(n);
+                }
+            }
+            let v: Vec<(&String, &f64)> = nb.iter().collect();
+            for i in 0..v.len() {
+                for j in i + 1..v.len() {
+                    let c = v[i].1 * v[j].1 / sum;
+                    *adj.entry(v[i].0.clone()).or_default().entry(v[j].0.clone()).or_default() += c;
+                    *adj.entry(v[j].0.clone()).or_default().entry(v[i].0.clone()).or_default() += c;
+                }
+            }
+        }
+        let mut pairs = BTreeMap::new();
+        for (a, nb) in &adj {
+            for (b, c) in nb {
+                if a < b {
+                    pairs.insert((a.clone(), b.clone()), *c);
+                }
+            }
+        }
+        Caps { pairs, floating: BTreeSet::new(), read: self.read }
+    }
+    fn cards(&self) -> String {
+        let mut s = String::new();
+        for (k, ((a, b), c)) in self.pairs.iter().enumerate() {
+            s += &format!("Cpex{k} {a} {b} {c:.6}f\n");
+        }
+        s
+    }
+}
+
+/// Couplings below this are left out of the simulated view (measured in docs/reports/postlayout.md: the figures do
+/// not move; with the thousands of sub-0.01 fF capacitors of `cthresh 0` the operating point needs gmin stepping).
+pub const CTHRESH_FF: f64 = 0.01;
+
+impl Caps {
+    fn above(mut self, ff: f64) -> Caps {
+        self.pairs.retain(|_, c| *c >= ff);
+        self
+    }
+}
+
+/// The MOS fingers of the flat extraction, grouped by nets (drain and source in either order), model, w and l.
+/// Magic writes one card per finger (3500 on SKY130 rf_div, ten times the schematic's devices, and ngspice then
+/// runs a start-up transient a hundred times slower). A group becomes one card with `m` = fingers and the fingers'
+/// mean junction areas and perimeters, so the totals stay. Mismatch: SG13G2 divides its Pelgrom sigma by
+/// sqrt(m w l), SKY130 by sqrt(w l mult): the card gets `mult` = m as well, and the one draw has the spread of the
+/// mean of the fingers' independent draws.
+struct Fingers {
+    groups: BTreeMap<(String, String, String, String, String, String, String), Vec<[f64; 4]>>,
+    n: usize,
+    sky130: bool,
+}
+
+const JUNCTION: [&str; 4] = ["ad", "as", "pd", "ps"];
+
+impl Fingers {
+    fn parse(l: &str) -> Option<((String, String, String, String, String, String, String), [f64; 4])> {
+        let f: Vec<&str> = l.split_whitespace().collect();
+        if !f.first()?.starts_with(['X', 'x']) {
+            return None;
+        }
+        let pos: Vec<&str> = f[1..].iter().take_while(|t| !t.contains('=')).cloned().collect();
+        let model = *pos.last()?;
+        if pos.len() != 5 || !(model.contains("fet") || model.contains("mos")) {
+            return None;
+        }
+        let kv: BTreeMap<&str, &str> = f.iter().filter_map(|t| t.split_once('=')).collect();
+        // anything but the geometry the grouping keys on and the junctions it averages: keep the card as it is
+        if kv.keys().any(|k| !["w", "l", "ad", "as", "pd", "ps"].contains(k)) {
+            return None;
+        }
+        let mut j = [0.0; 4];
+        for (i, k) in JUNCTION.iter().enumerate() {
+            j[i] = kv.get(k).map_or(Some(0.0), |v| spice_value(v))?;
+        }
+        let (mut d, mut s) = (pos[0], pos[2]);
+        if d > s {
+            std::mem::swap(&mut d, &mut s);
+            j.swap(0, 1);
+            j.swap(2, 3);
+        }
+        let key = (d.to_string(), pos[1].to_string(), s.to_string(), pos[3].to_string(), model.to_string(), kv.get("w")?.to_string(), kv.get("l")?.to_string());
+        Some((key, j))
+    }
+    fn read(text: &str, kit: KitId) -> Fingers {
+        let mut groups: BTreeMap<_, Vec<[f64; 4]>> = BTreeMap::new();
+        let mut n = 0;
+        for l in text.lines() {
+            if let Some((k, j)) = Self::parse(l) {
+                groups.entry(k).or_default().push(j);
+                n += 1;
+            }
+        }
+        Fingers { groups, n, sky130: kit == KitId::Sky130 }
+    }
+    fn is_finger(&self, l: &str) -> bool {
+        Self::parse(l).is_some()
+    }
+    fn cards(&self) -> String {
+        let mut s = String::new();
+        for (i, ((d, g, src, b, model, w, l), js)) in self.groups.iter().enumerate() {
+            let m = js.len();
+            let mean = |k: usize| js.iter().map(|j| j[k]).sum::<f64>() / m as f64;
+            // SKY130 cards are in the kit's scale (um, um^2: `.option scale=1u`), SG13G2 in metres
+            let (a, p) = if self.sky130 { (1.0, 1.0) } else { (1e12, 1e6) };
+            s += &format!(
+                "XF{i} {d} {g} {src} {b} {model} ad={:.6}{} as={:.6}{} pd={:.6}{} ps={:.6}{} w={w} l={l} m={m}{}\n",
+                mean(0) * a,
+                if self.sky130 { "" } else { "p" },
+                mean(1) * a,
+                if self.sky130 { "" } else { "p" },
+                mean(2) * p,
+                if self.sky130 { "" } else { "u" },
+                mean(3) * p,
+                if self.sky130 { "" } else { "u" },
+                if self.sky130 { format!(" mult={m}") } else { String::new() }
+            );
+        }
+        s
+    }
+}
+
+fn key(a: &str, b: &str) -> (String, String) {
+    if a < b { (a.into(), b.into()) } else { (b.into(), a.into()) }
+}
+
+/// A SPICE number with an optional scale suffix (`0.23f`, `1.5p`, `0`).
+fn spice_value(t: &str) -> Option<f64> {
+    let t = t.to_ascii_lowercase();
+    let (num, mult) = [("meg", 1e6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6), ("m", 1e-3), ("k", 1e3), ("a", 1e-18)]
+        .iter()
+        .find_map(|(s, m)| t.strip_suffix(s).map(|n| (n.to_string(), *m)))
+        .unwrap_or((t.clone(), 1.0));
+    num.parse::<f64>().ok().map(|v| v * mult)
+}
+
+/// The power-up enables as the view names them: the extracted netlist carries the schematic's net names where
+/// `pex.sh` wrote its net map; an enable without a name there cannot be watched and is left out (said on stderr).
+pub fn enables(a: &Args, netlist: &Path, enables: Vec<String>) -> Result<Vec<String>, String> {
+    if a.view == View::Schematic {
+        return Ok(enables);
+    }
+    let text = std::fs::read_to_string(netlist).map_err(|e| format!("{}: {e}", netlist.display()))?;
+    let nodes: std::collections::BTreeSet<&str> = text.lines().filter(|l| l.starts_with(['X', 'x', 'C', 'c', 'R', 'r'])).flat_map(|l| l.split_whitespace().skip(1)).collect();
+    let mut out = vec![];
+    for e in enables {
+        if nodes.contains(e.as_str()) {
+            out.push(e);
+        } else {
+            eprintln!("note: power-up enable `{e}` has no label in the extracted netlist {}: the start-up figure watches the outputs only", netlist.display());
+        }
+    }
+    Ok(out)
+}
+
+/// The design as the known-fails list names it in this view (`rf_div`, `rf_div-pex`).
+pub fn listed(a: &Args, d: &Design) -> Design {
+    Design { name: format!("{}{}", d.name, a.view.suffix()), ..d.clone() }
+}
+
+/// Post-layout view: the schematic's results of the same forms (`<out>/<kit>/<design>/results.json`) beside these,
+/// row by row and corner by corner; prints the comparison and returns its datasheet section (empty for the schematic).
+pub fn postlayout(a: &Args, kit: KitId, d: &Design, spec: &ciliafront_check::Spec, pex: &[ciliafront_check::Record], reference: &str, corners: &[(String, f64, f64)]) -> Result<String, String> {
+    if a.view == View::Schematic {
+        return Ok(String::new());
+    }
+    let sch_args = Args { view: View::Schematic, ..a.clone() };
+    let rp = run_dir(&sch_args, kit, d).join("results.json");
+    let text = std::fs::read_to_string(&rp).map_err(|e| format!("{}: {e} (the schematic's benches must run first, same forms)", rp.display()))?;
+    let sch: Vec<ciliafront_check::Record> = serde_json::from_str(&text).map_err(|e| format!("{}: {e}", rp.display()))?;
+    let cs = ciliafront_check::postlayout::compare(spec, &sch, pex, reference, corners);
+    print!("{}", ciliafront_check::postlayout::text_table(&format!("{kit} {}", d.name), &cs));
+    write_atomic(&run_dir(a, kit, d).join("postlayout.json"), &serde_json::to_string_pretty(&cs).unwrap())?;
+    Ok(format!("
+### Post-layout: schematic vs extracted view
+
+Extracted view: `{}` (Magic C extraction of the whole top, flat, `make pex`); schematic figures from `{}`.
+
+{}", extracted_path(a, kit, d).display(), rp.display(), ciliafront_check::postlayout::md_table(&cs)))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    #[test]
+    fn pins_with_continuation() {
+        let t = "* x\n.subckt top a b\n+ c d\nX1 a b c d nfet\n.ends\n";
+        assert_eq!(subckt_pins(t, "top").unwrap(), vec!["a", "b", "c", "d"]);
+        assert!(subckt_pins(t, "other").is_none());
+    }
+    /// A floating node between a and b (1 fF each side) becomes 0.5 fF from a to b; its 2 fF to vss splits in
+    /// proportion; the device's nodes stay; a zero capacitor is dropped.
+    #[test]
+    fn floating_node_eliminated_exactly() {
+        let t = ".subckt top a b vss\nX1 a b vss vss nfet w=1 l=1\nC1 a fl 1f\nC2 fl b 1f\nC3 fl vss 2f $ **FLOATING\nC4 a b 0\n.ends\n";
+        let pins: Vec<String> = ["a", "b", "vss"].iter().map(|s| s.to_string()).collect();
+        let c = Caps::read(t, &pins, Path::new("t")).unwrap();
+        assert_eq!(c.floating.iter().collect::<Vec<_>>(), vec!["fl"]);
+        let r = c.reduced();
+        assert!((r.pairs[&key("a", "b")] - 0.25).abs() < 1e-12);
+        assert!((r.pairs[&key("a", "vss")] - 0.5).abs() < 1e-12);
+        assert!((r.pairs[&key("b", "vss")] - 0.5).abs() < 1e-12);
+        assert_eq!(r.pairs.len(), 3);
+        assert_eq!(spice_value("1.5p"), Some(1.5e-12));
+    }
+    #[test]
+    fn net_map_names() {
+        let dir = std::env::temp_dir().join(format!("cf_view_{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let p = dir.join("x.nets");
+        std::fs::write(&p, "a_1_2# en\na_3_4# cf_preamp_rf:PRE/cmo\nvref vref\n").unwrap();
+        let m = net_names(&p).unwrap();
+        assert_eq!(m.get("a_1_2#").map(|s| s.as_str()), Some("en"));
+        assert_eq!(m.get("a_3_4#").map(|s| s.as_str()), Some("xpre.cmo"));
+        assert!(!m.contains_key("vref"));
+        assert_eq!(rename("X1 a_3_4# a_1_2# a_1_2#x vss nfet\n* a_1_2#\n", &m), "X1 xpre.cmo en a_1_2#x vss nfet\n* a_1_2#\n");
+        // split nets (resistance extraction): the first node of a net takes its name, the others a suffix
+        let rc = "X1 a_1_2.t5 a_3_4.n0 vref.t1 vss nfet w=1\nR1 a_1_2.t5 a_1_2.n1 12.5\nR2 vref vref.t1 3\nR3 a_9_9.n2 a_9_9.t0 1\n";
+        assert_eq!(rename(rc, &m), "X1 en xpre.cmo vref.t1 vss nfet w=1\nR1 en en.n1 12.5\nR2 vref vref.t1 3\nR3 a_9_9# a_9_9#.t0 1\n");
+        std::fs::write(&p, "only_one\n").unwrap();
+        assert!(net_names(&p).unwrap_err().contains("x.nets:1"));
+        assert!(net_names(&dir.join("none.nets")).unwrap().is_empty());
+    }
+    /// Resistors below the threshold merge their nodes into the pin or the net's own name; the others stay.
+    #[test]
+    fn small_resistors_shorted() {
+        let t = "R1 in in.n1 0.0005\nR2 in.n1 in.n2 0.3\nR3 in.n2 x 25\nX1 in.n2 g s b nfet w=1\nC1 in.n1 vss 1f\n";
+        let (o, n) = short_small_r(t, &["in".to_string()], 1.0);
+        assert_eq!(n, 2);
+        assert_eq!(o, "R3 in x 25\nX1 in g s b nfet w=1\nC1 in vss 1f\n");
+    }
+    /// The schematic's XM1 in cf_amp (its drain on the cell's pin `o`, source on the internal `t`) is the joined
+    /// card whose nets are the flattened ones (drain and source swapped on the card); a probe of its gate finds it.
+    #[test]
+    fn origin_of_a_card_and_its_probe() {
+        let sch = ".subckt cf_amp o i vss\nXM1 o i t vss nfet W=1 L=1 m=2\n.ends\n.subckt cf_top out in vss\nXA out in vss cf_amp\n.ends\n";
+        let f = Fingers::read("X0 xa.t in out vss nfet w=1 l=1\nX1 out in xa.t vss nfet w=1 l=1\n", KitId::Sg13g2);
+        let o = origins(sch, "cf_top", &f);
+        assert_eq!(o, "*@origin cf_amp XM1 XF0 o i t vss | out in xa.t vss\n");
+        let lines: Vec<String> = format!("{o}.subckt cf_top out in vss\n{}.ends", f.cards()).lines().map(String::from).collect();
+        let alts = [["p".to_string(), "cf_amp".to_string(), "i".to_string(), "xm1.g".to_string()]];
+        assert_eq!(origin_probe(&lines, &alts, "cf_top"), Some((2, 1, "cf_top".to_string(), "in".to_string())));
+        let drain = [["p".to_string(), "cf_amp".to_string(), "o".to_string(), "xm1.d".to_string()]];
+        assert_eq!(origin_probe(&lines, &drain, "cf_top").map(|x| x.1), Some(0));
+        let wrong = [["p".to_string(), "cf_amp".to_string(), "t".to_string(), "xm1.g".to_string()]];
+        assert_eq!(origin_probe(&lines, &wrong, "cf_top"), None);
+    }
+    /// Three fingers of one device (drain and source swapped on the middle one) become one card with m=3 and the
+    /// mean junctions; another gate stays apart; a card with a parameter the grouping does not know stays as it is.
+    #[test]
+    fn fingers_join_with_m() {
+        let t = "X0 d g s vss sg13_lv_nmos ad=1p pd=4u as=2p ps=6u w=1u l=0.13u\nX1 s g d vss sg13_lv_nmos ad=1p pd=4u as=2p ps=6u w=1u l=0.13u\nX2 d g s vss sg13_lv_nmos ad=4p pd=10u as=2p ps=6u w=1u l=0.13u\nX3 d g2 s vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=1u l=0.13u\nX4 d g s vss sg13_lv_nmos w=1u l=0.13u ng=2\n";
+        let f = Fingers::read(t, KitId::Sg13g2);
+        assert_eq!((f.n, f.groups.len()), (4, 2));
+        let c = f.cards();
+        assert!(c.contains("d g s vss sg13_lv_nmos ad=2.333333p as=1.666667p pd=6.666667u ps=5.333333u w=1u l=0.13u m=3\n"), "{c}");
+        assert!(!f.is_finger("X4 d g s vss sg13_lv_nmos w=1u l=0.13u ng=2"));
+        let s = Fingers::read("X0 d g s vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=1 l=0.5\n", KitId::Sky130).cards();
+        assert!(s.ends_with("w=1 l=0.5 m=1 mult=1\n"), "{s}");
+    }
+}
