@@ -1,4 +1,7 @@
-* noise: input-referred noise integrated 100 Hz-10 kHz (ideal source), and the reference's own noise at its pin
+* noise: input-referred noise integrated 100 Hz-10 kHz (ideal source), and the reference's own noise at its pin.
+* With a source resistance (rows with rsrc) the total includes the source's own thermal noise; it is printed beside
+* (src_rms_uv, 4kT Rs over the band at the corner's temperature) with the chip's share (vin_chip_rms_uv, the total
+* less the source in quadrature: the two are uncorrelated).
 *@param PPD 20 8
 VDD vdd 0 {{VDD}}
 Vg0 g0 0 0
@@ -26,6 +29,10 @@ noise v(outp,outn) Vs dec {{PPD}} 100 10k
 let vin = inoise_total*1e6
 wrdata {{OUT}}.noise_{{TAG}}.dat noise{{NOISEPLOT}}.inoise_spectrum
 echo "RESULT vin_rms_uv@{{TAG}} $&vin"
+let vsrc = sqrt(4*1.380649e-23*({{TEMP}}+273.15)*{{RSRC}}*9900)*1e6
+let vchip = sqrt(vin*vin - vsrc*vsrc)
+echo "RESULT src_rms_uv@{{TAG}} $&vsrc"
+echo "RESULT vin_chip_rms_uv@{{TAG}} $&vchip"
 noise v(vref) Vs dec {{PPD}} 100 10k
 let vr = onoise_total*1e6
 echo "RESULT vref_rms_uv@{{TAG}} $&vr"

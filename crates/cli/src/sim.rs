@@ -157,6 +157,8 @@ fn deck(a: &Args, d: &Design, kit: KitId, job: &Job, netlist: &Path, out_prefix:
     let mut vals = vec![("TOP", top), ("VDD", format!("{}", c.vdd)), ("VMID", format!("{}", c.vdd / 2.0)), ("OUT", out_prefix.display().to_string()), ("SEED", seed.to_string()), ("TEMP", format!("{}", c.temp_c))];
     vals.extend(setting_values(d, c.vdd, job.combos[0]));
     vals.push(("EXT", external_parts(d, kit)));
+    // the kit's name, for a bench that must treat one kit's models differently (a step limit, say)
+    vals.push(("KIT", kit.name().to_string()));
     vals.push(("ENABLES", enables.iter().map(|n| format!("v(xdut.{n})")).collect::<Vec<_>>().join(" ")));
     for (k, v) in vals {
         body = body.replace(&format!("{{{{{k}}}}}"), &v);
@@ -373,6 +375,12 @@ pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, Str
                     if job.bench == "startup" {
                         out.push(startup_figure(&job, &prefix)?);
                     }
+                    if job.bench.starts_with("powerup") {
+                        out.extend(powerup_figures(&job, &prefix, &out)?);
+                    }
+                    if job.bench.starts_with("gainstep") {
+                        out.extend(gainstep_figures(&job, &prefix, &out, d.r1_ohm)?);
+                    }
                     if out.is_empty() {
                         return Err(format!("{}: ngspice printed no RESULT (see the log)", dir.join(format!("{}.log", job.tag())).display()));
                     }
@@ -440,6 +448,174 @@ fn startup_figure(job: &Job, prefix: &Path) -> Result<Record, String> {
     let wrong = (fp - fn_).abs() > 0.05 || ((fp + fn_) / 2.0 - last[5]).abs() > 0.05;
     let value = if t_set > 0.9 * tstop || wrong { None } else { Some(t_set * 1e3) };
     Ok(Record { bench: "startup".into(), corner: job.label.clone(), gain: job.combos[0].0, rsrc: job.combos[0].1, key: "t_settle_ms".into(), value })
+}
+
+/// Power-up with the board's source (benches `powerup_*`): judged against the DC operating point the bench solved
+/// first at the same corner (RESULT pu_op_outp/outn/vref), not against the end of the run. `t_pu_ms`: the later of the
+/// enables' release for good and the last time outp, outn or vref is more than 10 mV from it (no figure if the run
+/// ends outside or still held); `pu_kick_mv`: the largest output excursion from it after the release (what the wearer hears).
+fn powerup_figures(job: &Job, prefix: &Path, recs: &[Record]) -> Result<Vec<Record>, String> {
+    let op = |k: &str| recs.iter().find(|r| r.key == k).and_then(|r| r.value).ok_or_else(|| format!("{}: no `RESULT {k}` (operating point)", job.bench));
+    let (op_p, op_n, op_r) = (op("pu_op_outp")?, op("pu_op_outn")?, op("pu_op_vref")?);
+    let p = PathBuf::from(format!("{}.powerup.dat", prefix.display()));
+    let text = std::fs::read_to_string(&p).map_err(|e| format!("{}: {e}", p.display()))?;
+    let rows: Vec<Vec<f64>> = text.lines().map(|l| l.split_whitespace().filter_map(|t| t.parse().ok()).collect()).filter(|v: &Vec<f64>| v.len() >= 8).collect();
+    if rows.is_empty() {
+        return Err(format!("{}: empty", p.display()));
+    }
+    // columns: (t, v) of outp, outn, vref, vdd, then the enables; an enable holds while above half the supply of
+    // that instant (during a slow ramp the timer may end before the supply reaches half its final value)
+    let held = |r: &Vec<f64>| (9..r.len()).step_by(2).any(|k| r[k] > r[7] / 2.0 && r[7] > 0.3);
+    let off = |r: &Vec<f64>| (r[1] - op_p).abs() > 0.01 || (r[3] - op_n).abs() > 0.01 || (r[5] - op_r).abs() > 0.01;
+    let t_rel = rows.iter().filter(|r| held(r)).map(|r| r[0]).fold(0.0, f64::max);
+    let t_set = rows.iter().filter(|r| held(r) || off(r)).map(|r| r[0]).fold(0.0, f64::max);
+    let last = rows.last().unwrap();
+    let t_pu = if held(last) || off(last) { None } else { Some(t_set * 1e3) };
+    let kick = if held(last) { None } else { Some(rows.iter().filter(|r| r[0] > t_rel).map(|r| (r[1] - op_p).abs().max((r[3] - op_n).abs()) * 1e3).fold(0.0, f64::max)) };
+    let rec = |key: &str, value| Record { bench: job.bench.clone(), corner: job.label.clone(), gain: job.combos[0].0, rsrc: job.combos[0].1, key: key.into(), value };
+    Ok(vec![rec("t_pu_ms", t_pu), rec("pu_kick_mv", kick), rec("pu_release_ms", Some(t_rel * 1e3))])
+}
+
+/// The gain changes of the `gainstep_*` benches at zero shift: (time, gain after the change). The bench's tone
+/// crosses zero at both; the peak case shifts them by a quarter period (RESULT gainstep_shift_ms).
+const GAINSTEPS: [(f64, f64); 2] = [(1.5e-3, 28.8), (4.0e-3, 7.2)];
+/// Fit window before and after each change, and the gap after it left to the transient.
+const GS_WIN: f64 = 1e-3;
+const GS_GAP: f64 = 0.5e-3;
+/// Tone of the gainstep benches (Hz) and the band the click is limited to (Hz, 2nd-order Butterworth).
+const GS_TONE: f64 = 1e3;
+const GS_BAND: f64 = 10e3;
+
+/// Linear interpolation of (t, v) rows (ascending t) at `t`.
+fn interp(rows: &[(f64, f64)], t: f64) -> f64 {
+    let i = rows.partition_point(|r| r.0 < t);
+    if i == 0 {
+        return rows[0].1;
+    }
+    if i >= rows.len() {
+        return rows[rows.len() - 1].1;
+    }
+    let (a, b) = (rows[i - 1], rows[i]);
+    if b.0 <= a.0 { b.1 } else { a.1 + (b.1 - a.1) * (t - a.0) / (b.0 - a.0) }
+}
+
+/// Basis of the fits: DC and drift about `tc`, then sin/cos of harmonics 1-3 of the tone.
+fn gs_basis(t: f64, tc: f64) -> [f64; 8] {
+    let w = 2.0 * std::f64::consts::PI * GS_TONE;
+    let mut b = [1.0, (t - tc) * 1e3, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0];
+    for k in 0..3 {
+        b[2 + 2 * k] = ((k + 1) as f64 * w * t).sin();
+        b[3 + 2 * k] = ((k + 1) as f64 * w * t).cos();
+    }
+    b
+}
+
+/// Least-squares fit of `gs_basis` to the rows over [t0, t1) on a 1 us grid (normal equations, Gauss elimination).
+fn gs_fit(rows: &[(f64, f64)], t0: f64, t1: f64, tc: f64) -> [f64; 8] {
+    let mut a = [[0.0; 9]; 8];
+    let n = ((t1 - t0) / 1e-6).round() as usize;
+    for i in 0..n {
+        let t = t0 + i as f64 * 1e-6;
+        let (b, v) = (gs_basis(t, tc), interp(rows, t));
+        for r in 0..8 {
+            for c in 0..8 {
+                a[r][c] += b[r] * b[c];
+            }
+            a[r][8] += b[r] * v;
+        }
+    }
+    for c in 0..8 {
+        let p = (c..8).max_by(|&x, &y| a[x][c].abs().total_cmp(&a[y][c].abs())).unwrap();
+        a.swap(c, p);
+        for r in 0..8 {
+            if r != c && a[c][c] != 0.0 {
+                let f = a[r][c] / a[c][c];
+                for k in c..9 {
+                    a[r][k] -= f * a[c][k];
+                }
+            }
+        }
+    }
+    let mut x = [0.0; 8];
+    for r in 0..8 {
+        x[r] = if a[r][r] != 0.0 { a[r][8] / a[r][r] } else { 0.0 };
+    }
+    x
+}
+
+fn gs_eval(x: &[f64; 8], t: f64, tc: f64, tone_only: bool) -> f64 {
+    let b = gs_basis(t, tc);
+    (if tone_only { 2 } else { 0 }..8).map(|k| x[k] * b[k]).sum()
+}
+
+/// One gainstep run, per change: (time, gain after, raw spike mV, band-limited spike mV, DC step mV) of the output
+/// `rows` (t, vd). The ideal change: the tone refitted after it with the DC and drift of before; the deviation from
+/// it is the click, its largest value in the gap and the after window the spike (raw, and through the band).
+fn gainstep_case(rows: &[(f64, f64)], shift: f64) -> Vec<(f64, f64, f64, f64, f64)> {
+    let mut out = vec![];
+    for (t0, g) in GAINSTEPS {
+        let tc = t0 + shift;
+        let before = gs_fit(rows, tc - GS_WIN, tc, tc);
+        let after = gs_fit(rows, tc + GS_GAP, tc + GS_GAP + GS_WIN, tc);
+        let step = (after[0] - before[0]) * 1e3;
+        // 2nd-order Butterworth low-pass by the bilinear transform on a 0.1 us grid, run from the before window
+        let dt = 1e-7;
+        let k = (std::f64::consts::PI * GS_BAND * dt).tan();
+        let q = std::f64::consts::SQRT_2;
+        let norm = 1.0 / (1.0 + q * k + k * k);
+        let (b0, b1, b2) = (k * k * norm, 2.0 * k * k * norm, k * k * norm);
+        let (a1, a2) = (2.0 * (k * k - 1.0) * norm, (1.0 - q * k + k * k) * norm);
+        let (mut x1, mut x2, mut y1, mut y2) = (0.0, 0.0, 0.0, 0.0);
+        let (mut raw, mut band) = (0.0f64, 0.0f64);
+        let n = ((GS_WIN + GS_GAP + GS_WIN) / dt).round() as usize;
+        for i in 0..n {
+            let t = tc - GS_WIN + i as f64 * dt;
+            let ideal = if t < tc { gs_eval(&before, t, tc, false) } else { gs_eval(&after, t, tc, true) + before[0] + before[1] * (t - tc) * 1e3 };
+            let d = interp(rows, t) - ideal;
+            let y = b0 * d + b1 * x1 + b2 * x2 - a1 * y1 - a2 * y2;
+            (x2, x1, y2, y1) = (x1, d, y1, y);
+            if t >= tc {
+                raw = raw.max(d.abs());
+                band = band.max(y.abs());
+            }
+        }
+        out.push((tc, g, raw * 1e3, band * 1e3, step));
+    }
+    out
+}
+
+/// Sound pressure level (dB re 20 uPa) at the microphone that gives `mv` at the output at `gain`, for an electret
+/// of 10 mV/Pa (-40 dBV/Pa, an assumed sensitivity: 80 mV peak full scale is then 109 dB SPL): for the report only.
+fn click_spl_db(mv: f64, gain: f64) -> f64 {
+    20.0 * (mv * 1e-3 / gain / 10e-3 / 20e-6).log10()
+}
+
+/// The gainstep figures of one run, referred to the input with the gain after each change and the source
+/// (R2/(R1 + Rs)): `spike_uv` (band-limited), `step_uv` (DC), the worse of the two changes; `spike_raw_uv` and
+/// `click_spl_db` beside.
+fn gainstep_figures(job: &Job, prefix: &Path, recs: &[Record], r1: f64) -> Result<Vec<Record>, String> {
+    let shift = recs.iter().find(|r| r.key == "gainstep_shift_ms").and_then(|r| r.value).ok_or_else(|| format!("{}: no `RESULT gainstep_shift_ms`", job.bench))? * 1e-3;
+    let p = PathBuf::from(format!("{}.gainstep.dat", prefix.display()));
+    let text = std::fs::read_to_string(&p).map_err(|e| format!("{}: {e}", p.display()))?;
+    let rows: Vec<(f64, f64)> = text.lines().filter_map(|l| {
+        let v: Vec<f64> = l.split_whitespace().filter_map(|t| t.parse().ok()).collect();
+        (v.len() >= 2).then(|| (v[0], v[1]))
+    }).collect();
+    let tend = rows.last().map(|r| r.0).unwrap_or(0.0);
+    let rec = |key: &str, value| Record { bench: job.bench.clone(), corner: job.label.clone(), gain: job.combos[0].0, rsrc: job.combos[0].1, key: key.into(), value };
+    if tend < GAINSTEPS[1].0 + shift + GS_GAP + GS_WIN {
+        // a run that stopped early gives no figure: its rows fail as not measured
+        return Ok(vec![rec("spike_uv", None), rec("step_uv", None)]);
+    }
+    let (mut spike, mut step, mut raw, mut spl) = (0.0f64, 0.0f64, 0.0f64, f64::MIN);
+    for (_, g, r, b, s) in gainstep_case(&rows, shift) {
+        let geff = g * r1 / (r1 + job.combos[0].1);
+        spike = spike.max(b * 1e3 / geff);
+        step = step.max(s.abs() * 1e3 / geff);
+        raw = raw.max(r * 1e3 / geff);
+        spl = spl.max(click_spl_db(b.max(s.abs()), geff));
+    }
+    Ok(vec![rec("spike_uv", Some(spike)), rec("step_uv", Some(step)), rec("spike_raw_uv", Some(raw)), rec("click_spl_db", Some(spl))])
 }
 
 /// Hold results.json against the table; print it, write verdicts.json and the datasheet section with plots.

@@ -1,0 +1,46 @@
+* powerup_10m: power-up with the microphone source as the board gives it: the supply ramps 0 -> VDD in 10 ms
+* with the 5 kOhm source (the row's rsrc) behind the 2 uF coupling capacitor, every capacitor empty at the start.
+* Judged against the DC operating point of the same corner (op first, from the corner's start-up guess), vref
+* included: the CLI reports the time after which the power-up enables have released and outp, outn and vref stay
+* within 10 mV of that operating point, and the largest excursion of the outputs from it after the release.
+*@param TSTOP 400m 260m
+*@param TMAX 100u 100u
+*@param TMAXSKY 5u 5u
+* dc: the operating point; pwl: the transient (its own operating point at t = 0 has VDD = 0, so all nodes start at 0)
+VDD vdd 0 dc {{VDD}} pwl(0 0 10m {{VDD}})
+Vg0 g0 0 dc {{G0}} pwl(0 0 10m {{G0}})
+Vg1 g1 0 dc {{G1}} pwl(0 0 10m {{G1}})
+Vg2 g2 0 dc {{G2}} pwl(0 0 10m {{G2}})
+Vg3 g3 0 dc {{G3}} pwl(0 0 10m {{G3}})
+Vs src 0 0
+Rs src sc {{RSRC}}
+Cc sc in 2u
+Cla outp 0 1p
+Clb outn 0 1p
+Xdut vdd 0 in outp outn vref g0 g1 g2 g3 {{TOP}}
+{{EXT}}
+.control
+op
+let op_p = v(outp)
+let op_n = v(outn)
+let op_r = v(vref)
+echo "RESULT pu_op_outp $&op_p"
+echo "RESULT pu_op_outn $&op_n"
+echo "RESULT pu_op_vref $&op_r"
+* SKY130: the release of the precharge excites the reference buffer's 5-15 MHz ringing, which trapezoidal
+* integration follows with sub-us steps (fast ran over 240 s): Gear, at most 5 us steps (with larger ones it steps
+* into a false state, vref at -0.5 V or 1.7 V). SG13G2: trapezoidal at reltol 1e-4 as startup.spice (Gear stops
+* there with "timestep too small" at node sc), 100 us steps (its reference has no such mode)
+strcmp _sky {{KIT}} sky130
+if $_sky = 0
+  option method=gear
+  tran 5u {{TSTOP}} 0 {{TMAXSKY}}
+else
+  option reltol=1e-4
+  tran 20u {{TSTOP}} 0 {{TMAX}}
+end
+let tend = time[length(time)-1]
+echo "RESULT pu_tend_s $&tend"
+wrdata {{OUT}}.powerup.dat v(outp) v(outn) v(vref) v(vdd) {{ENABLES}}
+.endc
+.end
