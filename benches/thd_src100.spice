@@ -62,13 +62,12 @@ let thd = sqrt(hsum)/h[1]*100
 let a1 = 4*h[1]*1e3
 echo "RESULT thd_pct@{{TAG}} $&thd"
 echo "RESULT fund_mv@{{TAG}} $&a1"
-let h2 = h[2]/h[1]*100
-let h3 = h[3]/h[1]*100
-echo "RESULT h2_pct@{{TAG}} $&h2"
-echo "RESULT h3_pct@{{TAG}} $&h3"
-* spectrum for the report's plot (Hann window over the analysed periods)
-set specwindow=hanning
-fft vd
-wrdata {{OUT}}.spec_{{TAG}}.dat db(mag(vd))
+* each harmonic in % of the fundamental (h2 .. h9; one setting per run, so no tag)
+let k = 2
+while k < 10
+  let hk = h[k]/h[1]*100
+  echo "RESULT h$&k $&hk"
+  let k = k + 1
+end
 .endc
 .end
