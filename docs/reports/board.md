@@ -119,7 +119,8 @@ drives the loop to the rails (kick 0.53-0.70 V) and it settles through R1 + R2 a
 time row passes, the kick row does not), beyond the run with the 10 ms ramp at typ/fast and on SG13G2
 (plots below). On SG13G2 half the power-up runs stop at the precharge release with "timestep too small" at node
 `sc` (the ns-squared release edge against 2 uF behind 5 kOhm; at typ reltol 1e-4 as a card or in the control
-block, the default reltol and a 0.1 Ohm ESR all stop there; Gear with 10 pF at `sc` stopped at slow): those corners give no figure; the runs that finish show the same railing
+block, the default reltol and a 0.1 Ohm ESR all stop there; Gear with 10 pF at `sc` stopped at slow; chgtol 1e-11 with
+abstol 1e-9 passed typ 100 us and slow 10 ms but then stopped slow 100 us at 26 us and fast 10 ms at 4.3 ms): those corners give no figure; the runs that finish show the same railing
 (kick 0.53-0.70 V). A bench fix is still owed there.
 A longer fixed precharge is not the fix: the locked `startup` row (ideal source, <= 20 ms, enables released) would
 then fail. The block must see when the input has settled. Tried on this branch, not landed: a comparator on opi - oni
