@@ -1,7 +1,9 @@
 * startup: supply ramps 0 -> VDD in 100 us; time after which the power-up enables have released and both outputs
 * stay within 10 mV of their final value
-*@param TSTOP 30m 20m
-*@param TEND 29.98m 19.98m
+* The short form runs 22 ms, longer than the row's 20 ms limit: a chip not started up by the end reports the
+* run's length (a lower bound), which fails the row with a value.
+*@param TSTOP 30m 22m
+*@param TEND 29.98m 21.98m
 VDD vdd 0 pwl(0 0 100u {{VDD}})
 Vg0 g0 0 pwl(0 0 100u {{G0}})
 Vg1 g1 0 pwl(0 0 100u {{G1}})

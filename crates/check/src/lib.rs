@@ -41,7 +41,7 @@ fn is_mc(label: &str) -> bool {
 /// corners run, always including those the checker requires (a row with no value at one of them fails as not
 /// measured; a `+mc` label there makes the Monte Carlo required). Corners only the records name are held too.
 pub fn evaluate(spec: &Spec, recs: &[Record], reference: &str, corners: &[(String, f64, f64)]) -> Vec<Verdict> {
-    let applies = |row: &Row| row.only_for.is_empty() || row.only_for.iter().any(|r| r == reference);
+    let applies = |row: &Row| spec::row_applies(row, reference);
     let mut per_row: Vec<Vec<Verdict>> = vec![];
     for row in &spec.rows {
         let mut out = vec![];
@@ -57,7 +57,7 @@ pub fn evaluate(spec: &Spec, recs: &[Record], reference: &str, corners: &[(Strin
         }
         for corner in names {
             let vdd = corners.iter().find(|(c, _, _)| *c == corner).map(|x| x.1);
-            if row.only_nominal_supply_for.iter().any(|r| r == reference) {
+            if row.only_nominal_supply_for.iter().any(|r| spec::has_kind(reference, r)) {
                 if let Some(v) = vdd {
                     if (v - spec.nominal_vdd()).abs() > 1e-6 {
                         continue;

@@ -15,7 +15,7 @@ pub fn label(corner: &str) -> String {
 pub fn missing(spec: &Spec, recs: &[Record], reference: &str, mc_corners: &[&str]) -> Vec<Verdict> {
     let mut out = vec![];
     for row in spec.rows.iter().filter(|r| MC_BENCHES.contains(&r.bench.as_str())) {
-        if !row.only_for.is_empty() && !row.only_for.iter().any(|r| r == reference) {
+        if !crate::spec::row_applies(row, reference) {
             continue;
         }
         for c in mc_corners {

@@ -32,7 +32,7 @@ pub struct Span {
 }
 
 fn applies(row: &crate::Row, reference: &str) -> bool {
-    row.only_for.is_empty() || row.only_for.iter().any(|r| r == reference)
+    crate::spec::row_applies(row, reference)
 }
 
 /// The grid's points where no bench ran at all (a subset run); the caller fails the run on any.
@@ -48,7 +48,7 @@ pub fn spans(spec: &Spec, recs: &[Record], reference: &str, points: &[Point], ty
     for row in spec.rows.iter().filter(|r| r.bench != "corners" && applies(r, reference)) {
         let mut s = Span { row: row.id.clone(), name: row.name.clone(), unit: row.unit.clone(), limit: row.limit_text(), min: None, max: None, typ: None, worst: None, held: 0, fails: vec![] };
         for p in &points {
-            if row.only_nominal_supply_for.iter().any(|r| r == reference) && (p.vdd - spec.nominal_vdd()).abs() > 1e-6 {
+            if row.only_nominal_supply_for.iter().any(|r| crate::spec::has_kind(reference, r)) && (p.vdd - spec.nominal_vdd()).abs() > 1e-6 {
                 continue;
             }
             let m: Vec<&Record> = recs.iter().filter(|r| r.corner == p.name && row.matches(r)).collect();

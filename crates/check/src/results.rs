@@ -33,9 +33,10 @@ pub fn parse_log(log: &str) -> Vec<(String, Option<f64>)> {
 
 /// Start-up settling time (ms) from the start-up bench's `wrdata` columns: (t, v) pairs of outp, outn, vref, then
 /// one per power-up enable. The later of the power-up release (every enable below half the supply for good) and the
-/// last time either output is more than 10 mV from its final value. None (the row fails) when the run ends still
-/// moving or still held (in its last tenth), or in a wrong state: outputs apart by more than the offset budget, or
-/// their common mode away from vref.
+/// last time either output is more than 10 mV from its final value. When the run ends still moving or still held
+/// (in its last tenth), or in a wrong state (outputs apart by more than the offset budget, or their common mode away
+/// from vref), the chip has not started up within the run: the figure is the run's length, a lower bound (the
+/// start-up bench runs longer than the row's limit, so such a run fails the row with a value CI can hold).
 pub fn startup_settle_ms(text: &str, vdd: f64) -> Result<Option<f64>, String> {
     let rows: Vec<Vec<f64>> = text.lines().map(|l| l.split_whitespace().filter_map(|t| t.parse().ok()).collect()).filter(|v: &Vec<f64>| v.len() >= 6).collect();
     let last = rows.last().ok_or("no samples")?;
@@ -50,7 +51,7 @@ pub fn startup_settle_ms(text: &str, vdd: f64) -> Result<Option<f64>, String> {
     }
     let tstop = last[0];
     let wrong = (fp - fn_).abs() > 0.05 || ((fp + fn_) / 2.0 - last[5]).abs() > 0.05;
-    Ok(if t_set > 0.9 * tstop || wrong { None } else { Some(t_set * 1e3) })
+    Ok(Some(if t_set > 0.9 * tstop || wrong { tstop * 1e3 } else { t_set * 1e3 }))
 }
 
 #[cfg(test)]
@@ -85,15 +86,15 @@ mod tests {
     }
 
     #[test]
-    fn unsettled_held_or_wrong_states_give_no_figure() {
+    fn unsettled_held_or_wrong_states_give_the_run_length() {
         // still held by the power-up enable at the end
-        assert_eq!(startup_settle_ms(&wave(|_| (0.6, 0.6), 0.6, |_| 1.2), 1.2).unwrap(), None);
+        assert_eq!(startup_settle_ms(&wave(|_| (0.6, 0.6), 0.6, |_| 1.2), 1.2).unwrap(), Some(20.0));
         // still moving in the last tenth of the run
-        assert_eq!(startup_settle_ms(&wave(|t| if t < 19e-3 { (0.55, 0.65) } else { (0.6, 0.6) }, 0.6, |_| 0.0), 1.2).unwrap(), None);
+        assert_eq!(startup_settle_ms(&wave(|t| if t < 19e-3 { (0.55, 0.65) } else { (0.6, 0.6) }, 0.6, |_| 0.0), 1.2).unwrap(), Some(20.0));
         // settled, but the outputs 100 mV apart
-        assert_eq!(startup_settle_ms(&wave(|_| (0.55, 0.65), 0.6, |_| 0.0), 1.2).unwrap(), None);
+        assert_eq!(startup_settle_ms(&wave(|_| (0.55, 0.65), 0.6, |_| 0.0), 1.2).unwrap(), Some(20.0));
         // settled together, but their common mode 100 mV from vref
-        assert_eq!(startup_settle_ms(&wave(|_| (0.7, 0.7), 0.6, |_| 0.0), 1.2).unwrap(), None);
+        assert_eq!(startup_settle_ms(&wave(|_| (0.7, 0.7), 0.6, |_| 0.0), 1.2).unwrap(), Some(20.0));
         assert!(startup_settle_ms("", 1.2).is_err());
     }
     #[test]

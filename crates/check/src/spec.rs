@@ -179,3 +179,15 @@ impl Row {
         v
     }
 }
+
+/// Kinds of a design as the table's `only_for` and `only_nominal_supply_for` name them: its preamp and its reference
+/// joined by `+` (e.g. `rf+div`).
+pub fn has_kind(kinds: &str, k: &str) -> bool {
+    kinds.split('+').any(|x| x == k)
+}
+
+/// A row holds for a design when every kind its `only_for` names is one of the design's kinds (`["div"]`: both
+/// preamps with the divider; `["rf", "div"]`: rf_div alone).
+pub fn row_applies(row: &Row, kinds: &str) -> bool {
+    row.only_for.iter().all(|k| has_kind(kinds, k))
+}
