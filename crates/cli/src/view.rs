@@ -365,7 +365,13 @@ impl Caps {
             *adj.entry(a.clone()).or_default().entry(b.clone()).or_default() += c;
             *adj.entry(b.clone()).or_default().entry(a.clone()).or_default() += c;
         }
-        for n in &self.floating {
+        // fewest neighbours first (minimum-degree order): eliminating chains of dummies in name order filled in
+        // dense blocks (80 s for the SG13G2 top); couplings a fill-in gives below FILL_FF are not added
+        let mut left: BTreeSet<(usize, String)> = self.floating.iter().map(|n| (adj.get(n).map_or(0, |x| x.len()), n.clone())).collect();
+        let mut degree: BTreeMap<String, usize> = left.iter().map(|(d, n)| (n.clone(), *d)).collect();
+        while let Some((_, n)) = left.pop_first() {
+            degree.remove(&n);
+            let n = &n;
             let nb = adj.remove(n).unwrap_or_default();
             let sum: f64 = nb.values().sum();
             for m in nb.keys() {
@@ -377,8 +383,19 @@ impl Caps {
             for i in 0..v.len() {
                 for j in i + 1..v.len() {
                     let c = v[i].1 * v[j].1 / sum;
+                    if c < FILL_FF {
+                        continue;
+                    }
                     *adj.entry(v[i].0.clone()).or_default().entry(v[j].0.clone()).or_default() += c;
                     *adj.entry(v[j].0.clone()).or_default().entry(v[i].0.clone()).or_default() += c;
+                }
+            }
+            // the neighbours that are floating too move in the order by their new degree
+            for m in nb.keys() {
+                if let Some(d) = degree.get_mut(m) {
+                    left.remove(&(*d, m.clone()));
+                    *d = adj.get(m).map_or(0, |x| x.len());
+                    left.insert((*d, m.clone()));
                 }
             }
         }
@@ -404,6 +421,8 @@ impl Caps {
 /// Couplings below this are left out of the simulated view (measured in docs/reports/postlayout.md: the figures do
 /// not move; with the thousands of sub-0.01 fF capacitors of `cthresh 0` the operating point needs gmin stepping).
 pub const CTHRESH_FF: f64 = 0.01;
+/// Fill-in couplings of the star-mesh below this are not kept (a millionth of the smallest coupling simulated).
+const FILL_FF: f64 = 1e-8;
 
 impl Caps {
     fn above(mut self, ff: f64) -> Caps {
