@@ -8,16 +8,17 @@ forms (`crates/check/src/postlayout.rs`). Make targets (mk/pex.mk): `sim-pex-sho
 fast + MC) and `sim-pex check-pex` (full forms, the post-layout datasheets `docs/datasheet-<kit>-postlayout.md`).
 Nothing extracted is committed: the flow takes whatever `make block-views` draws.
 
-**Summary.** Capacitance from the layout (what CI holds): SG13G2 rf_div passes all 69 row-corner checks on the
-extracted top, every change inside its budget (gains +0.02..0.07 %); SKY130 passes 68 of 69: PSRR at 1 kHz loses
-2.4-4.3 dB (a layout problem at typ and slow, a failure at fast, listed in known-fails), traced to one 79 fF
-coupling in the reference. The SKY130 schematic Monte Carlo overstates the offset (5.8 mV post-layout against
-11.5 mV): its cards lack the kit's `mult`. Resistance from the layout (measured on SG13G2, not in CI): the gains fall
-2.4-3.1 % and fail, PSRR at 1 kHz falls 8.5 dB, and the start-up bench gives no value: layout problems of the `in`
-and vref routes. Magic is the extractor (klayout-pex compared once, below).
+**Summary.** Capacitance from the layout (what CI holds), short forms at typ/slow/fast + MC on the layout after
+the stability merge (commit 66b3f8f): SKY130 rf_div (94 of 99 pass): every row within its budget except PSRR at 1 kHz, 2.4-4.3 dB
+lower (a layout problem at typ and slow, a failure at fast: 49.83 dB, listed), traced to one 79 fF coupling in the
+reference; the CM-loop stability rows fail on both views (issue 10, listed); the reference loop's phase margin is
+7 deg lower (60 against 67 deg at typ, passing). SG13G2 rf_div: every row within its budget (gains +0.02..0.07 %, PSRR +0.02 dB); its differential-loop stability rows fail on both views (issue 10, listed); 93 of 99 pass. Resistance from the layout (measured on
+SG13G2, not in CI): the gains fall 2.4-3.1 % and fail, PSRR at 1 kHz falls 8.5 dB, and the start-up bench gives
+no value: layout problems of the `in` and vref routes. Magic is the extractor (klayout-pex compared once, below).
 
-All figures below: this machine, 2026-12-16, layout of commit e873393 (mirrored halves), shared with five other
-sessions (load average 15-27 on 8 cores), so every time is a loaded time.
+All figures below: this machine, 2026-12-16, shared with five other sessions (load average 6-27 on 8 cores), so
+every time is a loaded time. The result tables are from the layout after the stability merge; the measurements in
+the sections (thresholds, PSRR trace, klayout-pex, resistance) were made on the layout of e873393, before it.
 
 ## From the layout to a netlist the benches can run
 
@@ -28,16 +29,17 @@ sessions (load average 15-27 on 8 cores), so every time is a loaded time.
 | `.subckt` line in the schematic's pin order (Magic orders pins by label) | crates/cli/src/view.rs | the benches instantiate by position; the pin sets must be equal or the run stops with both lists |
 | floating conductors eliminated exactly (star-mesh, C_ij += C_i C_j / sum C) | view.rs | 928 (SKY130) / 2092 (SG13G2) nets carry only capacitors (poly dummies, unconnected metal): the DC matrix was singular and the first operating point took 122 s of gmin stepping |
 | MOS fingers with the same nets, model, w, l joined into one card with `m` (mean ad/as/pd/ps, so the totals stay) | view.rs | Magic writes one card per finger: SKY130 4168 devices where the schematic has 410. A start-up transient on the per-finger view ran 100 times slower than on the joined one (2 ms of 20 ms in 60 s against the whole run in 5.9 s) |
+| `*@origin CELL DEVICE CARD` per schematic MOS device matched to a joined card by model and flattened nets | view.rs, sim.rs (`origin_probe`) | the stability bench breaks a loop at a device named in its subcircuit (`*@probe ref cf_ref_div vref XMB1.g`); on the flat view the break goes to that card's terminal |
 | couplings below 0.01 fF left out (`--cthresh`, default 0.01) | view.rs | measured below: no figure moves; with every coupling of `cthresh 0` (19458 after star-mesh) the operating point needs gmin stepping and the start-up runs many minutes |
 
 Sizes and units: SKY130 cards come out as `sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=2.8 ...` in the kit's
 `.option scale=1u` units, the same as our netlists write (`W=10 L=4`); SG13G2 as `sg13_lv_nmos w=16u l=0.13u ad=6.08p`.
 The substrate is the `vss` net on both kits (every bulk and tap is on it; no separate `VSUBS`/`sub!` node appeared).
 
-| kit | extraction + netgen | devices (per finger) | C read | floating | C kept | MOS cards | nets named |
+| kit (layout after the stability merge) | extraction + netgen | devices (per finger) | C read | floating | C kept | MOS cards | nets named |
 |---|---|---|---|---|---|---|---|
-| SKY130 | 53 s + 0.3 s | 4168 | 10670 | 928 | 1600 | 3567 fingers -> 62 | 36 (+ pins) |
-| SG13G2 | 11 s + 0.2 s | 1479 | 19688 | 2092 | 2562 | 805 fingers -> 67 | 45 (+ pins) |
+| SKY130 | 39 s + 0.2 s | 4168 | 11812 | 928 | 2223 | 3567 fingers -> 62 | 36 (+ pins) |
+| SG13G2 | 9 s + 0.2 s | 1479 | 27630 | 2092 | 3555 | 805 fingers -> 67 | 45 (+ pins) |
 
 ### Couplings left out: measured
 
@@ -60,17 +62,16 @@ sigma / sqrt(m l w). A finger is then a device of its own (physically right). Jo
 `m = N` keeps the statistics: one draw with sigma / sqrt(N) is the spread of the mean of N independent fingers.
 SG13G2 divides by `m` itself; SKY130 divides by its `mult` parameter only, so the joined card carries `mult = N` too.
 
-**The schematic's SKY130 cards do not**: `XM1 ... W=40 L=3 nf=1 m=30` draws one sample with the sigma of a single
-40 x 3 um device for all 30 (the kit's own symbols write `mult=` beside `m=`). The schematic's offset Monte Carlo on
-SKY130 is therefore pessimistic by up to sqrt(m) on every multiplied device, and the post-layout Monte Carlo is the
-right one; SG13G2 scales by `m` in the model, and its two views agree (table below). Fix in the netlist writer
-(crates/circuits, not this branch): write `mult=m` on SKY130 MOS cards.
+**The schematic's SKY130 cards did not** until main's e97904c (merged here): `XM1 ... W=40 L=3 nf=1 m=30` drew one
+sample with the sigma of a single 40 x 3 um device for all 30, and the schematic's offset Monte Carlo was pessimistic
+by up to sqrt(m) per multiplied device (11.49 mV against 5.77 mV post-layout on the layout of e873393; with `mult=m`
+added by hand the same deck gave 5.28 mV). With `mult` on the cards the two views agree on both kits:
 
 | kit, typ+mc (25 runs, seed 20261216) | mean | sigma | abs(mean) + 3 sigma |
 |---|---|---|---|
-| SKY130 schematic | -0.72 mV | 3.59 mV | 11.49 mV |
-| SKY130 post-layout | -0.74 mV | 1.68 mV | 5.77 mV |
-| SKY130 schematic with `mult=m` added to its MOS cards (same deck, by hand) | -0.80 mV | 1.49 mV | 5.28 mV |
+| SKY130 schematic, before e97904c (no `mult`) | -0.72 mV | 3.59 mV | 11.49 mV |
+| SKY130 schematic (`mult=m`) | -0.80 mV | 1.49 mV | 5.28 mV |
+| SKY130 post-layout (cards joined with `mult`) | -0.74 mV | 1.68 mV | 5.78 mV |
 | SG13G2 schematic | -1.56 mV | 2.78 mV | 9.90 mV |
 | SG13G2 post-layout | -1.04 mV | 2.57 mV | 8.75 mV |
 
@@ -85,53 +86,53 @@ PSRR 3 dB, current 5 %. A row worse than the schematic by more is a layout probl
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | gain_3p6 | typ | 3.5803 | 3.5799 | -4.200e-4 (-0.01 %) | V/V | 3.528 .. 3.672 | 0.0519 | gain 1 % | PASS |
 | gain_3p6 | slow | 3.631 | 3.6323 | +0.0013 (+0.04 %) | V/V | 3.528 .. 3.672 | 0.0397 | gain 1 % | PASS |
-| gain_3p6 | fast | 3.5631 | 3.5627 | -4.400e-4 (-0.01 %) | V/V | 3.528 .. 3.672 | 0.0347 | gain 1 % | PASS |
-| gain_7p2 | typ | 7.1549 | 7.154 | -8.800e-4 (-0.01 %) | V/V | 7.056 .. 7.344 | 0.098 | gain 1 % | PASS |
-| gain_7p2 | slow | 7.2039 | 7.2048 | +8.800e-4 (+0.01 %) | V/V | 7.056 .. 7.344 | 0.1392 | gain 1 % | PASS |
-| gain_7p2 | fast | 7.1196 | 7.1187 | -9.500e-4 (-0.01 %) | V/V | 7.056 .. 7.344 | 0.0627 | gain 1 % | PASS |
+| gain_3p6 | fast | 3.5631 | 3.5627 | -4.500e-4 (-0.01 %) | V/V | 3.528 .. 3.672 | 0.0347 | gain 1 % | PASS |
+| gain_7p2 | typ | 7.1549 | 7.154 | -8.900e-4 (-0.01 %) | V/V | 7.056 .. 7.344 | 0.098 | gain 1 % | PASS |
+| gain_7p2 | slow | 7.2039 | 7.2048 | +8.600e-4 (+0.01 %) | V/V | 7.056 .. 7.344 | 0.1392 | gain 1 % | PASS |
+| gain_7p2 | fast | 7.1196 | 7.1187 | -9.600e-4 (-0.01 %) | V/V | 7.056 .. 7.344 | 0.0627 | gain 1 % | PASS |
 | gain_14p4 | typ | 14.2901 | 14.2884 | -0.0017 (-0.01 %) | V/V | 13.968 .. 14.832 | 0.3204 | gain 1 % | PASS |
 | gain_14p4 | slow | 14.3346 | 14.3347 | +1.000e-4 (+0.00 %) | V/V | 13.968 .. 14.832 | 0.3667 | gain 1 % | PASS |
 | gain_14p4 | fast | 14.2116 | 14.2098 | -0.0018 (-0.01 %) | V/V | 13.968 .. 14.832 | 0.2418 | gain 1 % | PASS |
-| gain_28p8 | typ | 28.5055 | 28.5023 | -0.0032 (-0.01 %) | V/V | 27.648 .. 29.952 | 0.8543 | gain 1 % | PASS |
-| gain_28p8 | slow | 28.534 | 28.5326 | -0.0014 (-0.00 %) | V/V | 27.648 .. 29.952 | 0.8846 | gain 1 % | PASS |
-| gain_28p8 | fast | 28.3139 | 28.3104 | -0.0035 (-0.01 %) | V/V | 27.648 .. 29.952 | 0.6624 | gain 1 % | PASS |
-| gain_7p2_rs5k | typ | 5.5987 | 5.5982 | -5.500e-4 (-0.01 %) | V/V | 4.32 .. 7.344 | 1.2782 | gain 1 % | PASS |
+| gain_28p8 | typ | 28.5055 | 28.5025 | -0.003 (-0.01 %) | V/V | 27.648 .. 29.952 | 0.8545 | gain 1 % | PASS |
+| gain_28p8 | slow | 28.534 | 28.5329 | -0.0011 (-0.00 %) | V/V | 27.648 .. 29.952 | 0.8849 | gain 1 % | PASS |
+| gain_28p8 | fast | 28.3139 | 28.3105 | -0.0034 (-0.01 %) | V/V | 27.648 .. 29.952 | 0.6625 | gain 1 % | PASS |
+| gain_7p2_rs5k | typ | 5.5987 | 5.5982 | -5.600e-4 (-0.01 %) | V/V | 4.32 .. 7.344 | 1.2782 | gain 1 % | PASS |
 | gain_7p2_rs5k | slow | 5.7602 | 5.761 | +8.600e-4 (+0.01 %) | V/V | 4.32 .. 7.344 | 1.441 | gain 1 % | PASS |
-| gain_7p2_rs5k | fast | 5.4089 | 5.4084 | -5.500e-4 (-0.01 %) | V/V | 4.32 .. 7.344 | 1.0884 | gain 1 % | PASS |
-| flatness | typ | 0.0835 | 0.1008 | +0.0173 | dB | <= 0.5 | 0.3992 | - | PASS |
-| flatness | slow | 0.1537 | 0.1793 | +0.0257 | dB | <= 0.5 | 0.3207 | - | PASS |
-| flatness | fast | 0.0446 | 0.0563 | +0.0116 | dB | <= 0.5 | 0.4437 | - | PASS |
-| aa_corner | typ | 60986.6 | 55973.3 | -5013.3 (-8.22 %) | Hz | >= 30000 | 25973.3 | band corner 10 % | PASS |
-| aa_corner | slow | 45961 | 42682.5 | -3278.5 (-7.13 %) | Hz | >= 30000 | 12682.5 | band corner 10 % | PASS |
-| aa_corner | fast | 82642.4 | 74609.6 | -8032.8 (-9.72 %) | Hz | >= 30000 | 44609.6 | band corner 10 % | PASS |
-| aa_atten | typ | 27.7279 | 28.8894 | +1.1615 | dB | >= 10 | 18.8894 | - | PASS |
-| aa_atten | slow | 32.6404 | 33.7023 | +1.0619 | dB | >= 10 | 23.7023 | - | PASS |
-| aa_atten | fast | 22.048 | 23.2839 | +1.2359 | dB | >= 10 | 13.2839 | - | PASS |
-| thd | typ | 0.0198 | 0.0205 | +6.528e-4 (+3.29 %) | % | <= 0.1 | 0.0795 | THD 3 dB | PASS |
-| thd | slow | 0.0609 | 0.063 | +0.0021 (+3.44 %) | % | <= 0.1 | 0.037 | THD 3 dB | PASS |
-| thd | fast | 0.0493 | 0.0498 | +5.333e-4 (+1.08 %) | % | <= 0.1 | 0.0502 | THD 3 dB | PASS |
-| noise_3p6 | typ | 3.5727 | 3.5707 | -0.002 (-0.05 %) | uVrms | <= 5.5 | 1.9293 | noise 5 % | PASS |
-| noise_3p6 | slow | 3.4869 | 3.4855 | -0.0014 (-0.04 %) | uVrms | <= 5.5 | 2.0145 | noise 5 % | PASS |
+| gain_7p2_rs5k | fast | 5.4089 | 5.4083 | -5.600e-4 (-0.01 %) | V/V | 4.32 .. 7.344 | 1.0883 | gain 1 % | PASS |
+| flatness | typ | 0.0834 | 0.0925 | +0.0092 | dB | <= 0.5 | 0.4075 | - | PASS |
+| flatness | slow | 0.1534 | 0.1675 | +0.0141 | dB | <= 0.5 | 0.3325 | - | PASS |
+| flatness | fast | 0.0445 | 0.0508 | +0.0062 | dB | <= 0.5 | 0.4492 | - | PASS |
+| aa_corner | typ | 61000.4 | 57569.1 | -3431.3 (-5.63 %) | Hz | >= 30000 | 27569.1 | band corner 10 % | PASS |
+| aa_corner | slow | 45973.1 | 43733 | -2240.1 (-4.87 %) | Hz | >= 30000 | 13733 | band corner 10 % | PASS |
+| aa_corner | fast | 82660 | 77071.2 | -5588.8 (-6.76 %) | Hz | >= 30000 | 47071.2 | band corner 10 % | PASS |
+| aa_atten | typ | 27.6632 | 28.7442 | +1.081 | dB | >= 10 | 18.7442 | - | PASS |
+| aa_atten | slow | 32.5982 | 33.5878 | +0.9896 | dB | >= 10 | 23.5878 | - | PASS |
+| aa_atten | fast | 22.0076 | 23.1724 | +1.1648 | dB | >= 10 | 13.1724 | - | PASS |
+| thd | typ | 0.0198 | 0.0205 | +6.608e-4 (+3.33 %) | % | <= 0.1 | 0.0795 | THD 3 dB | PASS |
+| thd | slow | 0.0609 | 0.063 | +0.0021 (+3.46 %) | % | <= 0.1 | 0.037 | THD 3 dB | PASS |
+| thd | fast | 0.0493 | 0.0498 | +5.426e-4 (+1.10 %) | % | <= 0.1 | 0.0502 | THD 3 dB | PASS |
+| noise_3p6 | typ | 3.5726 | 3.5707 | -0.0019 (-0.05 %) | uVrms | <= 5.5 | 1.9293 | noise 5 % | PASS |
+| noise_3p6 | slow | 3.4868 | 3.4855 | -0.0013 (-0.04 %) | uVrms | <= 5.5 | 2.0145 | noise 5 % | PASS |
 | noise_3p6 | fast | 3.51 | 3.5036 | -0.0064 (-0.18 %) | uVrms | <= 5.5 | 1.9964 | noise 5 % | PASS |
-| noise_7p2 | typ | 3.2835 | 3.2814 | -0.0021 (-0.07 %) | uVrms | <= 5 | 1.7186 | noise 5 % | PASS |
-| noise_7p2 | slow | 3.2105 | 3.2092 | -0.0013 (-0.04 %) | uVrms | <= 5 | 1.7908 | noise 5 % | PASS |
-| noise_7p2 | fast | 3.2343 | 3.2273 | -0.007 (-0.22 %) | uVrms | <= 5 | 1.7727 | noise 5 % | PASS |
+| noise_7p2 | typ | 3.2835 | 3.2814 | -0.0021 (-0.06 %) | uVrms | <= 5 | 1.7186 | noise 5 % | PASS |
+| noise_7p2 | slow | 3.2104 | 3.2092 | -0.0013 (-0.04 %) | uVrms | <= 5 | 1.7908 | noise 5 % | PASS |
+| noise_7p2 | fast | 3.2342 | 3.2273 | -0.0069 (-0.21 %) | uVrms | <= 5 | 1.7727 | noise 5 % | PASS |
 | noise_14p4 | typ | 3.1461 | 3.1439 | -0.0022 (-0.07 %) | uVrms | <= 5 | 1.8561 | noise 5 % | PASS |
-| noise_14p4 | slow | 3.0777 | 3.0764 | -0.0013 (-0.04 %) | uVrms | <= 5 | 1.9236 | noise 5 % | PASS |
+| noise_14p4 | slow | 3.0776 | 3.0763 | -0.0013 (-0.04 %) | uVrms | <= 5 | 1.9237 | noise 5 % | PASS |
 | noise_14p4 | fast | 3.1036 | 3.0964 | -0.0072 (-0.23 %) | uVrms | <= 5 | 1.9036 | noise 5 % | PASS |
-| noise_28p8 | typ | 3.081 | 3.0792 | -0.0018 (-0.06 %) | uVrms | <= 5 | 1.9208 | noise 5 % | PASS |
-| noise_28p8 | slow | 3.0156 | 3.015 | -5.900e-4 (-0.02 %) | uVrms | <= 5 | 1.985 | noise 5 % | PASS |
-| noise_28p8 | fast | 3.0411 | 3.034 | -0.0071 (-0.23 %) | uVrms | <= 5 | 1.966 | noise 5 % | PASS |
+| noise_28p8 | typ | 3.0809 | 3.079 | -0.002 (-0.06 %) | uVrms | <= 5 | 1.921 | noise 5 % | PASS |
+| noise_28p8 | slow | 3.0155 | 3.0146 | -8.700e-4 (-0.03 %) | uVrms | <= 5 | 1.9854 | noise 5 % | PASS |
+| noise_28p8 | fast | 3.0411 | 3.0339 | -0.0072 (-0.24 %) | uVrms | <= 5 | 1.9661 | noise 5 % | PASS |
 | offset | typ | 0.7723 | 0.7934 | +0.0211 | mV | <= 15 | 14.2066 | offset 2 mV | PASS |
 | offset | slow | 0.9539 | 0.9715 | +0.0177 | mV | <= 15 | 14.0285 | offset 2 mV | PASS |
 | offset | fast | 2.0048 | 2.0221 | +0.0173 | mV | <= 15 | 12.9779 | offset 2 mV | PASS |
-| offset | typ+mc | 11.4891 | 5.7749 | -5.7142 | mV | <= 15 | 9.2251 | offset 2 mV | PASS |
-| psrr_1k | typ | 56.442 | 53.0111 | -3.4309 | dB | >= 50 | 3.0111 | PSRR 3 dB | PASS, **layout problem** (worse by 3.43 dB > PSRR 3 dB) |
-| psrr_1k | slow | 59.8778 | 55.6254 | -4.2524 | dB | >= 50 | 5.6254 | PSRR 3 dB | PASS, **layout problem** (worse by 4.25 dB > PSRR 3 dB) |
-| psrr_1k | fast | 52.2765 | 49.8883 | -2.3882 | dB | >= 50 | -0.1117 | PSRR 3 dB | **FAIL** |
-| psrr_10k | typ | 50.7165 | 49.2725 | -1.444 | dB | >= 40 | 9.2725 | PSRR 3 dB | PASS |
-| psrr_10k | slow | 49.1016 | 48.2175 | -0.8841 | dB | >= 40 | 8.2175 | PSRR 3 dB | PASS |
-| psrr_10k | fast | 50.6702 | 48.7511 | -1.9191 | dB | >= 40 | 8.7511 | PSRR 3 dB | PASS |
+| offset | typ+mc | 5.2778 | 5.7752 | +0.4974 | mV | <= 15 | 9.2248 | offset 2 mV | PASS |
+| psrr_1k | typ | 56.4463 | 52.9385 | -3.5078 | dB | >= 50 | 2.9385 | PSRR 3 dB | PASS, **layout problem** (worse by 3.51 dB > PSRR 3 dB) |
+| psrr_1k | slow | 59.8886 | 55.5415 | -4.3471 | dB | >= 50 | 5.5415 | PSRR 3 dB | PASS, **layout problem** (worse by 4.35 dB > PSRR 3 dB) |
+| psrr_1k | fast | 52.2779 | 49.8332 | -2.4447 | dB | >= 50 | -0.1668 | PSRR 3 dB | **FAIL** |
+| psrr_10k | typ | 50.8298 | 49.352 | -1.4778 | dB | >= 40 | 9.352 | PSRR 3 dB | PASS |
+| psrr_10k | slow | 49.1847 | 48.3035 | -0.8812 | dB | >= 40 | 8.3035 | PSRR 3 dB | PASS |
+| psrr_10k | fast | 50.77 | 48.7902 | -1.9798 | dB | >= 40 | 8.7902 | PSRR 3 dB | PASS |
 | idd | typ | 119.905 | 119.906 | +0.001 (+0.00 %) | uA | <= 170 | 50.094 | current 5 % | PASS |
 | idd | slow | 89.0984 | 89.0992 | +8.000e-4 (+0.00 %) | uA | <= 170 | 80.9008 | current 5 % | PASS |
 | idd | fast | 160.232 | 160.235 | +0.003 (+0.00 %) | uA | <= 170 | 9.765 | current 5 % | PASS |
@@ -142,18 +143,48 @@ PSRR 3 dB, current 5 %. A row worse than the schematic by more is a layout probl
 | vref_mid | typ | 0.5013 | 0.5013 | -2.800e-5 (-0.01 %) | V/V | 0.49 .. 0.51 | 0.0087 | - | PASS |
 | vref_mid | slow | 0.5011 | 0.5011 | -5.000e-6 (-0.00 %) | V/V | 0.49 .. 0.51 | 0.0089 | - | PASS |
 | vref_mid | fast | 0.5018 | 0.5018 | -9.000e-6 (-0.00 %) | V/V | 0.49 .. 0.51 | 0.0082 | - | PASS |
-| vref_noise | typ | 1.3534 | 1.3479 | -0.0055 (-0.41 %) | uVrms | <= 1.5 | 0.1521 | noise 5 % | PASS |
-| vref_noise | slow | 1.3297 | 1.3261 | -0.0036 (-0.27 %) | uVrms | <= 1.5 | 0.1739 | noise 5 % | PASS |
-| vref_noise | fast | 1.4282 | 1.4123 | -0.0159 (-1.11 %) | uVrms | <= 1.5 | 0.0877 | noise 5 % | PASS |
+| vref_noise | typ | 1.3533 | 1.3479 | -0.0054 (-0.40 %) | uVrms | <= 1.5 | 0.1521 | noise 5 % | PASS |
+| vref_noise | slow | 1.3296 | 1.3261 | -0.0035 (-0.26 %) | uVrms | <= 1.5 | 0.1739 | noise 5 % | PASS |
+| vref_noise | fast | 1.4282 | 1.4124 | -0.0158 (-1.10 %) | uVrms | <= 1.5 | 0.0876 | noise 5 % | PASS |
 | supply | slow | 1.1 | 1.1 | 0 (+0.00 %) | V | 1.1 .. 1.4 | - | - | PASS |
 | supply | fast | 1.4 | 1.4 | 0 (+0.00 %) | V | 1.1 .. 1.4 | - | - | PASS |
 | temp | slow | -20 | -20 | 0 (+0.00 %) | C | -20 .. 60 | - | - | PASS |
 | temp | fast | 60 | 60 | 0 (+0.00 %) | C | -20 .. 60 | - | - | PASS |
-| startup | typ | 3.6533 | 3.8039 | +0.1507 (+4.12 %) | ms | <= 20 | 16.1961 | - | PASS |
-| startup | slow | 6.4281 | 6.6699 | +0.2418 (+3.76 %) | ms | <= 20 | 13.3301 | - | PASS |
-| startup | fast | 2.1313 | 2.228 | +0.0968 (+4.54 %) | ms | <= 20 | 17.772 | - | PASS |
+| startup | typ | 3.6512 | 3.802 | +0.1507 (+4.13 %) | ms | <= 20 | 16.198 | - | PASS |
+| startup | slow | 6.4284 | 6.6696 | +0.2412 (+3.75 %) | ms | <= 20 | 13.3304 | - | PASS |
+| startup | fast | 2.1309 | 2.2284 | +0.0975 (+4.58 %) | ms | <= 20 | 17.7716 | - | PASS |
+| stb_ref_pm | typ | 67.5112 | 60.0936 | -7.4176 (-10.99 %) | deg | >= 45 | 15.0936 | - | PASS |
+| stb_ref_pm | slow | 72.2661 | 64.7688 | -7.4973 (-10.37 %) | deg | >= 45 | 19.7688 | - | PASS |
+| stb_ref_pm | fast | 63.2708 | 56.4347 | -6.8361 (-10.80 %) | deg | >= 45 | 11.4347 | - | PASS |
+| stb_ref_gm | typ | 17.7646 | 18.019 | +0.2544 | dB | >= 10 | 8.019 | - | PASS |
+| stb_ref_gm | slow | 16.8499 | 17.4982 | +0.6483 | dB | >= 10 | 7.4982 | - | PASS |
+| stb_ref_gm | fast | 19.0346 | 19.143 | +0.1084 | dB | >= 10 | 9.143 | - | PASS |
+| stb_cm_pm | typ | 19.4016 | 18.1837 | -1.2179 (-6.28 %) | deg | >= 45 | -26.8163 | - | **FAIL** |
+| stb_cm_pm | slow | 25.0706 | 23.6724 | -1.3982 (-5.58 %) | deg | >= 45 | -21.3276 | - | **FAIL** |
+| stb_cm_pm | fast | 13.591 | 12.7119 | -0.8791 (-6.47 %) | deg | >= 45 | -32.2881 | - | **FAIL** |
+| stb_cm_gm | typ | 12.7397 | 14.3346 | +1.5949 | dB | >= 10 | 4.3346 | - | PASS |
+| stb_cm_gm | slow | 19.5346 | 24.0624 | +4.5278 | dB | >= 10 | 14.0624 | - | PASS |
+| stb_cm_gm | fast | 7.8878 | 8.2587 | +0.3709 | dB | >= 10 | -1.7413 | - | **FAIL** |
+| stb_dm_pm | typ | 60.5841 | 59.5181 | -1.066 (-1.76 %) | deg | >= 45 | 14.5181 | - | PASS |
+| stb_dm_pm | slow | 64.2649 | 63.0581 | -1.2068 (-1.88 %) | deg | >= 45 | 18.0581 | - | PASS |
+| stb_dm_pm | fast | 56.21 | 55.333 | -0.877 (-1.56 %) | deg | >= 45 | 10.333 | - | PASS |
+| stb_dm_gm | typ | 15.1792 | 14.9605 | -0.2187 | dB | >= 10 | 4.9605 | - | PASS |
+| stb_dm_gm | slow | 16.5331 | 16.2074 | -0.3257 | dB | >= 10 | 6.2074 | - | PASS |
+| stb_dm_gm | fast | 13.7222 | 13.5956 | -0.1266 | dB | >= 10 | 3.5956 | - | PASS |
+| stb_bias_gm | typ | 6.6299 | 6.6299 | 0 | dB | >= 3 | 3.6299 | - | PASS |
+| stb_bias_gm | slow | 6.5827 | 6.5827 | 0 | dB | >= 3 | 3.5827 | - | PASS |
+| stb_bias_gm | fast | 6.6656 | 6.6656 | 0 | dB | >= 3 | 3.6656 | - | PASS |
+| kick_ref | typ | -107.267 | -103.629 | +3.638 | dB | <= -40 | 63.629 | - | PASS |
+| kick_ref | slow | -105.628 | -104.973 | +0.655 | dB | <= -40 | 64.973 | - | PASS |
+| kick_ref | fast | -106.392 | -105.502 | +0.89 | dB | <= -40 | 65.502 | - | PASS |
+| kick_cm | typ | -48.3667 | -46.1416 | +2.2251 | dB | <= -40 | 6.1416 | - | PASS |
+| kick_cm | slow | -45.3644 | -45.3197 | +0.0447 | dB | <= -40 | 5.3197 | - | PASS |
+| kick_cm | fast | -56.3673 | -53.4868 | +2.8805 | dB | <= -40 | 13.4868 | - | PASS |
+| kick_dm | typ | -49.7769 | -49.0273 | +0.7496 | dB | <= -40 | 9.0273 | - | PASS |
+| kick_dm | slow | -47.2524 | -46.9108 | +0.3416 | dB | <= -40 | 6.9108 | - | PASS |
+| kick_dm | fast | -51.7694 | -52.2143 | -0.4449 | dB | <= -40 | 12.2143 | - | PASS |
 
-68 of 69 row-corner checks pass on the extracted view; 2 worse than the schematic by more than the layout budget.
+94 of 99 row-corner checks pass on the extracted view; 2 worse than the schematic by more than the layout budget.
 
 
 ### SG13G2
@@ -164,79 +195,110 @@ PSRR 3 dB, current 5 %. A row worse than the schematic by more is a layout probl
 | gain_3p6 | slow | 3.615 | 3.6175 | +0.0025 (+0.07 %) | V/V | 3.528 .. 3.672 | 0.0545 | gain 1 % | PASS |
 | gain_3p6 | fast | 3.562 | 3.5628 | +7.900e-4 (+0.02 %) | V/V | 3.528 .. 3.672 | 0.0348 | gain 1 % | PASS |
 | gain_7p2 | typ | 7.1164 | 7.1183 | +0.0019 (+0.03 %) | V/V | 7.056 .. 7.344 | 0.0623 | gain 1 % | PASS |
-| gain_7p2 | slow | 7.1671 | 7.1706 | +0.0034 (+0.05 %) | V/V | 7.056 .. 7.344 | 0.1146 | gain 1 % | PASS |
+| gain_7p2 | slow | 7.1671 | 7.1706 | +0.0035 (+0.05 %) | V/V | 7.056 .. 7.344 | 0.1146 | gain 1 % | PASS |
 | gain_7p2 | fast | 7.1184 | 7.12 | +0.0016 (+0.02 %) | V/V | 7.056 .. 7.344 | 0.064 | gain 1 % | PASS |
 | gain_14p4 | typ | 14.1911 | 14.1956 | +0.0045 (+0.03 %) | V/V | 13.968 .. 14.832 | 0.2276 | gain 1 % | PASS |
-| gain_14p4 | slow | 14.2443 | 14.2502 | +0.0059 (+0.04 %) | V/V | 13.968 .. 14.832 | 0.2822 | gain 1 % | PASS |
+| gain_14p4 | slow | 14.2443 | 14.2503 | +0.006 (+0.04 %) | V/V | 13.968 .. 14.832 | 0.2823 | gain 1 % | PASS |
 | gain_14p4 | fast | 14.2036 | 14.2075 | +0.0039 (+0.03 %) | V/V | 13.968 .. 14.832 | 0.2395 | gain 1 % | PASS |
-| gain_28p8 | typ | 28.2235 | 28.2358 | +0.0123 (+0.04 %) | V/V | 27.648 .. 29.952 | 0.5878 | gain 1 % | PASS |
-| gain_28p8 | slow | 28.2902 | 28.3034 | +0.0132 (+0.05 %) | V/V | 27.648 .. 29.952 | 0.6554 | gain 1 % | PASS |
-| gain_28p8 | fast | 28.2653 | 28.276 | +0.0107 (+0.04 %) | V/V | 27.648 .. 29.952 | 0.628 | gain 1 % | PASS |
+| gain_28p8 | typ | 28.2235 | 28.2359 | +0.0124 (+0.04 %) | V/V | 27.648 .. 29.952 | 0.5879 | gain 1 % | PASS |
+| gain_28p8 | slow | 28.2902 | 28.3036 | +0.0134 (+0.05 %) | V/V | 27.648 .. 29.952 | 0.6556 | gain 1 % | PASS |
+| gain_28p8 | fast | 28.2653 | 28.2761 | +0.0108 (+0.04 %) | V/V | 27.648 .. 29.952 | 0.6281 | gain 1 % | PASS |
 | gain_7p2_rs5k | typ | 5.5761 | 5.5773 | +0.0012 (+0.02 %) | V/V | 4.32 .. 7.344 | 1.2573 | gain 1 % | PASS |
 | gain_7p2_rs5k | slow | 5.7204 | 5.7229 | +0.0025 (+0.04 %) | V/V | 4.32 .. 7.344 | 1.4029 | gain 1 % | PASS |
 | gain_7p2_rs5k | fast | 5.4546 | 5.4556 | +9.700e-4 (+0.02 %) | V/V | 4.32 .. 7.344 | 1.1356 | gain 1 % | PASS |
-| flatness | typ | 0.0504 | 0.0499 | -4.500e-4 | dB | <= 0.5 | 0.4501 | - | PASS |
-| flatness | slow | 0.0716 | 0.0708 | -7.800e-4 | dB | <= 0.5 | 0.4292 | - | PASS |
-| flatness | fast | 0.0335 | 0.0332 | -2.600e-4 | dB | <= 0.5 | 0.4668 | - | PASS |
-| aa_corner | typ | 96179 | 97216.8 | +1037.8 (+1.08 %) | Hz | >= 30000 | 67216.8 | band corner 10 % | PASS |
-| aa_corner | slow | 74175.9 | 74386.8 | +210.9 (+0.28 %) | Hz | >= 30000 | 44386.8 | band corner 10 % | PASS |
-| aa_corner | fast | 1.195e5 | 1.209e5 | +1471 (+1.23 %) | Hz | >= 30000 | 90939 | band corner 10 % | PASS |
-| aa_atten | typ | 33.5541 | 34.6377 | +1.0836 | dB | >= 10 | 24.6377 | - | PASS |
-| aa_atten | slow | 37.4818 | 38.5956 | +1.1138 | dB | >= 10 | 28.5956 | - | PASS |
-| aa_atten | fast | 29.1343 | 30.2253 | +1.091 | dB | >= 10 | 20.2253 | - | PASS |
-| thd | typ | 0.0325 | 0.032 | -4.695e-4 (-1.45 %) | % | <= 0.1 | 0.068 | THD 3 dB | PASS |
-| thd | slow | 0.0834 | 0.0825 | -9.166e-4 (-1.10 %) | % | <= 0.1 | 0.0175 | THD 3 dB | PASS |
-| thd | fast | 0.0218 | 0.0212 | -6.494e-4 (-2.97 %) | % | <= 0.1 | 0.0788 | THD 3 dB | PASS |
+| flatness | typ | 0.0504 | 0.0497 | -7.000e-4 | dB | <= 0.5 | 0.4503 | - | PASS |
+| flatness | slow | 0.0716 | 0.0705 | -0.0011 | dB | <= 0.5 | 0.4295 | - | PASS |
+| flatness | fast | 0.0335 | 0.0331 | -4.400e-4 | dB | <= 0.5 | 0.4669 | - | PASS |
+| aa_corner | typ | 96179 | 97917.5 | +1738.5 (+1.81 %) | Hz | >= 30000 | 67917.5 | band corner 10 % | PASS |
+| aa_corner | slow | 74175.9 | 78033.3 | +3857.4 (+5.20 %) | Hz | >= 30000 | 48033.3 | band corner 10 % | PASS |
+| aa_corner | fast | 1.195e5 | 1.220e5 | +2483 (+2.08 %) | Hz | >= 30000 | 91951 | band corner 10 % | PASS |
+| aa_atten | typ | 33.5541 | 34.98 | +1.4259 | dB | >= 10 | 24.98 | - | PASS |
+| aa_atten | slow | 37.4818 | 38.9574 | +1.4756 | dB | >= 10 | 28.9574 | - | PASS |
+| aa_atten | fast | 29.1343 | 30.5613 | +1.427 | dB | >= 10 | 20.5613 | - | PASS |
+| thd | typ | 0.0325 | 0.032 | -4.674e-4 (-1.44 %) | % | <= 0.1 | 0.068 | THD 3 dB | PASS |
+| thd | slow | 0.0834 | 0.0825 | -9.140e-4 (-1.10 %) | % | <= 0.1 | 0.0175 | THD 3 dB | PASS |
+| thd | fast | 0.0218 | 0.0212 | -6.489e-4 (-2.97 %) | % | <= 0.1 | 0.0788 | THD 3 dB | PASS |
 | noise_3p6 | typ | 3.0678 | 3.0742 | +0.0064 (+0.21 %) | uVrms | <= 5.5 | 2.4258 | noise 5 % | PASS |
 | noise_3p6 | slow | 3.0015 | 3.0069 | +0.0053 (+0.18 %) | uVrms | <= 5.5 | 2.4931 | noise 5 % | PASS |
 | noise_3p6 | fast | 3.0299 | 3.0368 | +0.0068 (+0.23 %) | uVrms | <= 5.5 | 2.4632 | noise 5 % | PASS |
 | noise_7p2 | typ | 2.755 | 2.7607 | +0.0057 (+0.21 %) | uVrms | <= 5 | 2.2393 | noise 5 % | PASS |
 | noise_7p2 | slow | 2.7003 | 2.7053 | +0.0049 (+0.18 %) | uVrms | <= 5 | 2.2947 | noise 5 % | PASS |
-| noise_7p2 | fast | 2.7215 | 2.7275 | +0.0061 (+0.22 %) | uVrms | <= 5 | 2.2725 | noise 5 % | PASS |
+| noise_7p2 | fast | 2.7215 | 2.7276 | +0.0061 (+0.22 %) | uVrms | <= 5 | 2.2724 | noise 5 % | PASS |
 | noise_14p4 | typ | 2.6109 | 2.6162 | +0.0053 (+0.20 %) | uVrms | <= 5 | 2.3838 | noise 5 % | PASS |
 | noise_14p4 | slow | 2.5594 | 2.564 | +0.0046 (+0.18 %) | uVrms | <= 5 | 2.436 | noise 5 % | PASS |
 | noise_14p4 | fast | 2.5801 | 2.5857 | +0.0056 (+0.22 %) | uVrms | <= 5 | 2.4143 | noise 5 % | PASS |
-| noise_28p8 | typ | 2.5424 | 2.5475 | +0.005 (+0.20 %) | uVrms | <= 5 | 2.4525 | noise 5 % | PASS |
-| noise_28p8 | slow | 2.4918 | 2.4961 | +0.0044 (+0.18 %) | uVrms | <= 5 | 2.5039 | noise 5 % | PASS |
-| noise_28p8 | fast | 2.5131 | 2.5184 | +0.0054 (+0.21 %) | uVrms | <= 5 | 2.4816 | noise 5 % | PASS |
-| offset | typ | 1.1075 | 0.7749 | -0.3326 | mV | <= 15 | 14.2251 | offset 2 mV | PASS |
+| noise_28p8 | typ | 2.5424 | 2.5474 | +0.005 (+0.19 %) | uVrms | <= 5 | 2.4526 | noise 5 % | PASS |
+| noise_28p8 | slow | 2.4918 | 2.496 | +0.0043 (+0.17 %) | uVrms | <= 5 | 2.504 | noise 5 % | PASS |
+| noise_28p8 | fast | 2.5131 | 2.5184 | +0.0053 (+0.21 %) | uVrms | <= 5 | 2.4816 | noise 5 % | PASS |
+| offset | typ | 1.1075 | 0.7754 | -0.3321 | mV | <= 15 | 14.2246 | offset 2 mV | PASS |
 | offset | slow | 2.0814 | 1.8887 | -0.1927 | mV | <= 15 | 13.1113 | offset 2 mV | PASS |
-| offset | fast | 1.2345 | 0.6098 | -0.6247 | mV | <= 15 | 14.3902 | offset 2 mV | PASS |
-| offset | typ+mc | 9.9007 | 8.7481 | -1.1527 | mV | <= 15 | 6.2519 | offset 2 mV | PASS |
-| psrr_1k | typ | 57.9596 | 57.9811 | +0.0215 | dB | >= 50 | 7.9811 | PSRR 3 dB | PASS |
-| psrr_1k | slow | 59.1215 | 59.1451 | +0.0236 | dB | >= 50 | 9.1451 | PSRR 3 dB | PASS |
-| psrr_1k | fast | 56.7498 | 56.7672 | +0.0174 | dB | >= 50 | 6.7672 | PSRR 3 dB | PASS |
-| psrr_10k | typ | 77.9239 | 78.557 | +0.6331 | dB | >= 40 | 38.557 | PSRR 3 dB | PASS |
-| psrr_10k | slow | 78.7704 | 79.8072 | +1.0368 | dB | >= 40 | 39.8072 | PSRR 3 dB | PASS |
-| psrr_10k | fast | 76.733 | 77.1357 | +0.4027 | dB | >= 40 | 37.1357 | PSRR 3 dB | PASS |
-| idd | typ | 79.5201 | 79.3446 | -0.1755 (-0.22 %) | uA | <= 170 | 90.6554 | current 5 % | PASS |
+| offset | fast | 1.2345 | 0.6101 | -0.6244 | mV | <= 15 | 14.3899 | offset 2 mV | PASS |
+| offset | typ+mc | 9.9007 | 8.7473 | -1.1535 | mV | <= 15 | 6.2527 | offset 2 mV | PASS |
+| psrr_1k | typ | 57.9596 | 57.9755 | +0.0159 | dB | >= 50 | 7.9755 | PSRR 3 dB | PASS |
+| psrr_1k | slow | 59.1215 | 59.136 | +0.0145 | dB | >= 50 | 9.136 | PSRR 3 dB | PASS |
+| psrr_1k | fast | 56.7498 | 56.7638 | +0.014 | dB | >= 50 | 6.7638 | PSRR 3 dB | PASS |
+| psrr_10k | typ | 77.9239 | 77.983 | +0.0591 | dB | >= 40 | 37.983 | PSRR 3 dB | PASS |
+| psrr_10k | slow | 78.7704 | 78.8848 | +0.1144 | dB | >= 40 | 38.8848 | PSRR 3 dB | PASS |
+| psrr_10k | fast | 76.733 | 76.7902 | +0.0572 | dB | >= 40 | 36.7902 | PSRR 3 dB | PASS |
+| idd | typ | 79.5201 | 79.3447 | -0.1754 (-0.22 %) | uA | <= 170 | 90.6553 | current 5 % | PASS |
 | idd | slow | 53.5458 | 53.465 | -0.0808 (-0.15 %) | uA | <= 170 | 116.535 | current 5 % | PASS |
 | idd | fast | 114.121 | 113.749 | -0.372 (-0.33 %) | uA | <= 170 | 56.251 | current 5 % | PASS |
-| vocm | typ | 0.7167 | 0.5036 | -0.2131 | mV | -20 .. 20 | 19.4964 | offset 2 mV | PASS |
+| vocm | typ | 0.7167 | 0.5039 | -0.2128 | mV | -20 .. 20 | 19.4961 | offset 2 mV | PASS |
 | vocm | slow | 1.3325 | 1.2091 | -0.1234 | mV | -20 .. 20 | 18.7909 | offset 2 mV | PASS |
-| vocm | fast | 0.8105 | 0.4099 | -0.4006 | mV | -20 .. 20 | 19.5901 | offset 2 mV | PASS |
+| vocm | fast | 0.8105 | 0.4101 | -0.4004 | mV | -20 .. 20 | 19.5899 | offset 2 mV | PASS |
 | vref | typ | 0.6013 | 0.603 | +0.0017 (+0.29 %) | V | 0.57 .. 0.63 | 0.027 | - | PASS |
 | vref_mid | typ | 0.5011 | 0.5025 | +0.0014 (+0.29 %) | V/V | 0.49 .. 0.51 | 0.0075 | - | PASS |
 | vref_mid | slow | 0.4997 | 0.5014 | +0.0017 (+0.35 %) | V/V | 0.49 .. 0.51 | 0.0086 | - | PASS |
 | vref_mid | fast | 0.5038 | 0.5048 | +0.0011 (+0.21 %) | V/V | 0.49 .. 0.51 | 0.0052 | - | PASS |
-| vref_noise | typ | 0.0761 | 0.0767 | +6.159e-4 (+0.81 %) | uVrms | <= 1.5 | 1.4233 | noise 5 % | PASS |
-| vref_noise | slow | 0.0672 | 0.0671 | -1.042e-4 (-0.16 %) | uVrms | <= 1.5 | 1.4329 | noise 5 % | PASS |
+| vref_noise | typ | 0.0761 | 0.0767 | +6.158e-4 (+0.81 %) | uVrms | <= 1.5 | 1.4233 | noise 5 % | PASS |
+| vref_noise | slow | 0.0672 | 0.0671 | -1.045e-4 (-0.16 %) | uVrms | <= 1.5 | 1.4329 | noise 5 % | PASS |
 | vref_noise | fast | 0.085 | 0.0861 | +0.0011 (+1.33 %) | uVrms | <= 1.5 | 1.4139 | noise 5 % | PASS |
 | supply | slow | 1.1 | 1.1 | 0 (+0.00 %) | V | 1.1 .. 1.4 | - | - | PASS |
 | supply | fast | 1.4 | 1.4 | 0 (+0.00 %) | V | 1.1 .. 1.4 | - | - | PASS |
 | temp | slow | -20 | -20 | 0 (+0.00 %) | C | -20 .. 60 | - | - | PASS |
 | temp | fast | 60 | 60 | 0 (+0.00 %) | C | -20 .. 60 | - | - | PASS |
-| startup | typ | 5.2476 | 5.2692 | +0.0215 (+0.41 %) | ms | <= 20 | 14.7308 | - | PASS |
-| startup | slow | 10.7115 | 10.7582 | +0.0467 (+0.44 %) | ms | <= 20 | 9.2418 | - | PASS |
-| startup | fast | 2.7069 | 2.7177 | +0.0108 (+0.40 %) | ms | <= 20 | 17.2823 | - | PASS |
+| startup | typ | 5.2476 | 5.2664 | +0.0187 (+0.36 %) | ms | <= 20 | 14.7336 | - | PASS |
+| startup | slow | 10.7115 | 10.7528 | +0.0413 (+0.39 %) | ms | <= 20 | 9.2472 | - | PASS |
+| startup | fast | 2.7069 | 2.7167 | +0.0098 (+0.36 %) | ms | <= 20 | 17.2833 | - | PASS |
+| stb_ref_pm | typ | 100.982 | 100.946 | -0.036 (-0.04 %) | deg | >= 45 | 55.946 | - | PASS |
+| stb_ref_pm | slow | 100.566 | 100.524 | -0.042 (-0.04 %) | deg | >= 45 | 55.524 | - | PASS |
+| stb_ref_pm | fast | 102.816 | 102.785 | -0.031 (-0.03 %) | deg | >= 45 | 57.785 | - | PASS |
+| stb_ref_gm | typ | 128.118 | 124.79 | -3.328 | dB | >= 10 | 114.79 | - | PASS |
+| stb_ref_gm | slow | 129.352 | 125.041 | -4.311 | dB | >= 10 | 115.041 | - | PASS |
+| stb_ref_gm | fast | 123.194 | 121.841 | -1.353 | dB | >= 10 | 111.841 | - | PASS |
+| stb_cm_pm | typ | 101.91 | 107.633 | +5.723 (+5.62 %) | deg | >= 45 | 62.633 | - | PASS |
+| stb_cm_pm | slow | 108.103 | 113.447 | +5.344 (+4.94 %) | deg | >= 45 | 68.447 | - | PASS |
+| stb_cm_pm | fast | 95.6892 | 101.483 | +5.7938 (+6.05 %) | deg | >= 45 | 56.483 | - | PASS |
+| stb_cm_gm | typ | 30.2333 | 29.5427 | -0.6906 | dB | >= 10 | 19.5427 | - | PASS |
+| stb_cm_gm | slow | 31.6013 | 30.812 | -0.7893 | dB | >= 10 | 20.812 | - | PASS |
+| stb_cm_gm | fast | 28.8641 | 28.3879 | -0.4762 | dB | >= 10 | 18.3879 | - | PASS |
+| stb_dm_pm | typ | 18.6193 | 18.679 | +0.0597 (+0.32 %) | deg | >= 45 | -26.321 | - | **FAIL** |
+| stb_dm_pm | slow | 27.0827 | 26.6217 | -0.461 (-1.70 %) | deg | >= 45 | -18.3783 | - | **FAIL** |
+| stb_dm_pm | fast | 11.139 | 11.572 | +0.433 (+3.89 %) | deg | >= 45 | -33.428 | - | **FAIL** |
+| stb_dm_gm | typ | 5.6107 | 5.9619 | +0.3512 | dB | >= 10 | -4.0381 | - | **FAIL** |
+| stb_dm_gm | slow | 7.6415 | 8.0127 | +0.3712 | dB | >= 10 | -1.9873 | - | **FAIL** |
+| stb_dm_gm | fast | 3.63 | 3.9579 | +0.3278 | dB | >= 10 | -6.0421 | - | **FAIL** |
+| stb_bias_gm | typ | 8.3511 | 8.3402 | -0.0109 | dB | >= 3 | 5.3402 | - | PASS |
+| stb_bias_gm | slow | 8.3446 | 8.3359 | -0.0088 | dB | >= 3 | 5.3359 | - | PASS |
+| stb_bias_gm | fast | 8.3493 | 8.3359 | -0.0134 | dB | >= 3 | 5.3359 | - | PASS |
+| kick_ref | typ | -118.721 | -111.455 | +7.266 | dB | <= -40 | 71.455 | - | PASS |
+| kick_ref | slow | -123.249 | -120.311 | +2.938 | dB | <= -40 | 80.311 | - | PASS |
+| kick_ref | fast | -105.508 | -113.492 | -7.984 | dB | <= -40 | 73.492 | - | PASS |
+| kick_cm | typ | -96.9205 | -79.4351 | +17.4854 | dB | <= -40 | 39.4351 | - | PASS |
+| kick_cm | slow | -91.1667 | -81.1725 | +9.9942 | dB | <= -40 | 41.1725 | - | PASS |
+| kick_cm | fast | -106.649 | -78.1507 | +28.4983 | dB | <= -40 | 38.1507 | - | PASS |
+| kick_dm | typ | -49.5705 | -48.3581 | +1.2124 | dB | <= -40 | 8.3581 | - | PASS |
+| kick_dm | slow | -46.7928 | -45.7499 | +1.0429 | dB | <= -40 | 5.7499 | - | PASS |
+| kick_dm | fast | -48.3265 | -50.616 | -2.2895 | dB | <= -40 | 10.616 | - | PASS |
 
-69 of 69 row-corner checks pass on the extracted view; 0 worse than the schematic by more than the layout budget.
+93 of 99 row-corner checks pass on the extracted view; 0 worse than the schematic by more than the layout budget.
 
 
 ## Layout problems found
 
-- **SKY130 PSRR at 1 kHz loses 2.4-4.3 dB** (56.4 -> 53.0 dB at typ; 52.3 -> 49.9 dB at fast, which fails >= 50 dB and
-  is listed in known-fails). Found by taking groups of couplings out of the extracted view (psrr bench, typ): without
+- **SKY130 PSRR at 1 kHz loses 2.4-4.3 dB** (56.45 -> 52.94 dB at typ; 52.28 -> 49.83 dB at fast, which fails >= 50 dB
+  and is listed in known-fails; the same 3.4 dB on the layout before the stability merge, where it was traced).
+  Found by taking groups of couplings out of the extracted view (psrr bench, typ, layout of e873393): without
   any coupling to vdd it stays 53.06 dB; without the reference's internal couplings it is back to 56.44 dB; the
   single coupling **xref.vf - xref.o1r, 79 fF**, gives 2.3 dB of the 3.4: the divider's filter node `vf` (a GOhm
   pseudo-resistor into 144 pF) runs beside the buffer OTA's output `o1r`, which drives the pass PMOS gate and carries
@@ -246,8 +308,10 @@ PSRR 3 dB, current 5 %. A row worse than the schematic by more is a layout probl
   (the `in` route from the pin to the input resistors -1.4 %, and the links between the resistor strings' segments);
   PSRR 1 kHz 8.5 dB lower, failing at typ and fast, and the start-up bench without a value (both through the vref
   route between the 2.2 uF pin and the preamp). Capacitance alone moves the gains by +0.02..0.07 %.
-- SKY130 -3 dB corner 7-10 % lower (the output nodes carry the routing's capacitance): within its 10 % budget at all
-  three corners (fast -9.7 %), close to it.
+- SKY130 reference loop (stb_ref_pm, no layout budget written for it): 67.5 -> 60.1 deg at typ, 63.3 -> 56.4 deg at
+  fast: the routing's capacitance on the buffer's nodes; passes >= 45 deg.
+- SKY130 -3 dB corner 4.9-6.8 % lower (the output nodes carry the routing's capacitance): within its 10 % budget
+  (it was 9.7 % at fast on the layout before the stability merge).
 
 ## Magic vs klayout-pex on SG13G2
 
@@ -345,19 +409,21 @@ a wide star from its pin, and the `in` route and string links as above. These th
 start-up) are the layout problems that resistance shows; CI holds none of them until the start-up transient runs
 (PEX_R is off by default).
 
-## Run times (loaded machine, 2 jobs)
-
-Measured with 2 ngspice jobs while five other sessions loaded the machine (load average 15-27 on 8 cores):
+## Run times (2 ngspice jobs, machine shared)
 
 | step | SKY130 | SG13G2 |
 |---|---|---|
-| `make block-views pex` (both kits) | 94 s in all (views 11 / 28 s, extraction + netgen 53 / 11 s) | |
-| schematic short forms, typ/slow/fast + MC (49 runs) | 83 s | 709 s |
-| post-layout short forms, same 49 runs | 226 s | 1185 s |
-| one post-layout bench, e.g. start-up (the longest) | 9-24 s | 98-183 s |
+| `make block-views pex` (both kits, after the stability merge, load ~7) | 62 s in all (extraction + netgen 39 s / 9 s) | |
+| schematic short forms, typ/slow/fast + MC (55 runs, load ~7) | 39 s | 140 s |
+| post-layout short forms, the same 55 runs (load ~7) | 60 s | 273 s (205 s of runs) |
+| the same before the stability merge, load 15-27 (49 runs) | 83 s / 226 s | 709 s / 1185 s |
+| building the view (star-mesh, fingers, names) | < 1 s | 0.4 s (80 s before the minimum-degree order) |
 
-The project's README measured the SG13G2 rf_div schematic short forms at 170 s on an idle machine restricted to two
-cores (here 709 s loaded); scaled by the same factor the post-layout short forms add about 60 s (SKY130) + 280 s
-(SG13G2) + 65 s of extraction to CI, about 7 min on top of today's ~35 min: within the 60 minutes. `taskset -c 0,1`
-runs were not made: on this loaded machine they would measure the other sessions. The post-layout start-up is
-1.7-2 times the schematic's on SG13G2 (2562 couplings kept, nets of the resistor strings and every routed node).
+So the post-layout short forms add about 1.5 min (SKY130) and 4.5 min (SG13G2) plus 1 min of extraction to CI on a
+lightly loaded machine; the project's README measured the whole of `.ci/run` at 22 min on two idle cores, so the
+post-layout targets keep it well within the 60 minutes. `taskset -c 0,1` runs were not made: on this shared
+machine they would measure the other sessions. The SG13G2 post-layout runs take about twice the schematic's (3555
+couplings kept, and every routed node).
+
+CI: `make sim-short` first (the comparison reads the schematic's results of the same forms), then
+`make sim-pex-short check-pex-short`; `make sim-pex check-pex` (full forms) writes the post-layout datasheets.
