@@ -8,16 +8,16 @@ forms (`crates/check/src/postlayout.rs`). Make targets (mk/pex.mk): `sim-pex-sho
 fast + MC) and `sim-pex check-pex` (full forms, the post-layout datasheets `docs/datasheet-<kit>-postlayout.md`).
 Nothing extracted is committed: the flow takes whatever `make block-views` draws.
 
-**Summary.** Capacitance from the layout (what CI holds), short forms at typ/slow/fast + MC on the layout after
-the stability merge (commit 66b3f8f): SKY130 rf_div (94 of 99 pass): every row within its budget except PSRR at 1 kHz, 2.4-4.3 dB
-lower (a layout problem at typ and slow, a failure at fast: 49.83 dB, listed), traced to one 79 fF coupling in the
+**Summary.** Capacitance from the layout (what CI holds), short forms at typ/slow/fast + MC on the layout of
+commit 5f64f43 (after the stability and router merges): SKY130 rf_div (94 of 99 pass): every row within its budget except PSRR at 1 kHz, 2.4-4.3 dB
+lower (a layout problem at typ and slow, a failure at fast: 49.84 dB, listed), traced to one 79 fF coupling in the
 reference; the CM-loop stability rows fail on both views (issue 10, listed); the reference loop's phase margin is
 7 deg lower (60 against 67 deg at typ, passing). SG13G2 rf_div: every row within its budget (gains +0.02..0.07 %, PSRR +0.02 dB); its differential-loop stability rows fail on both views (issue 10, listed); 93 of 99 pass. Resistance from the layout (measured on
 SG13G2, not in CI): the gains fall 2.4-3.1 % and fail, PSRR at 1 kHz falls 8.5 dB, and the start-up bench gives
 no value: layout problems of the `in` and vref routes. Magic is the extractor (klayout-pex compared once, below).
 
 All figures below: this machine, 2026-12-16, shared with five other sessions (load average 6-27 on 8 cores), so
-every time is a loaded time. The result tables are from the layout after the stability merge; the measurements in
+every time is a loaded time. The result tables are from the layout of 5f64f43 (after the stability and router merges); the measurements in
 the sections (thresholds, PSRR trace, klayout-pex, resistance) were made on the layout of e873393, before it.
 
 ## From the layout to a netlist the benches can run
@@ -87,52 +87,52 @@ PSRR 3 dB, current 5 %. A row worse than the schematic by more is a layout probl
 | gain_3p6 | typ | 3.5803 | 3.5799 | -4.200e-4 (-0.01 %) | V/V | 3.528 .. 3.672 | 0.0519 | gain 1 % | PASS |
 | gain_3p6 | slow | 3.631 | 3.6323 | +0.0013 (+0.04 %) | V/V | 3.528 .. 3.672 | 0.0397 | gain 1 % | PASS |
 | gain_3p6 | fast | 3.5631 | 3.5627 | -4.500e-4 (-0.01 %) | V/V | 3.528 .. 3.672 | 0.0347 | gain 1 % | PASS |
-| gain_7p2 | typ | 7.1549 | 7.154 | -8.900e-4 (-0.01 %) | V/V | 7.056 .. 7.344 | 0.098 | gain 1 % | PASS |
-| gain_7p2 | slow | 7.2039 | 7.2048 | +8.600e-4 (+0.01 %) | V/V | 7.056 .. 7.344 | 0.1392 | gain 1 % | PASS |
-| gain_7p2 | fast | 7.1196 | 7.1187 | -9.600e-4 (-0.01 %) | V/V | 7.056 .. 7.344 | 0.0627 | gain 1 % | PASS |
+| gain_7p2 | typ | 7.1549 | 7.154 | -8.800e-4 (-0.01 %) | V/V | 7.056 .. 7.344 | 0.098 | gain 1 % | PASS |
+| gain_7p2 | slow | 7.2039 | 7.2048 | +8.700e-4 (+0.01 %) | V/V | 7.056 .. 7.344 | 0.1392 | gain 1 % | PASS |
+| gain_7p2 | fast | 7.1196 | 7.1187 | -9.500e-4 (-0.01 %) | V/V | 7.056 .. 7.344 | 0.0627 | gain 1 % | PASS |
 | gain_14p4 | typ | 14.2901 | 14.2884 | -0.0017 (-0.01 %) | V/V | 13.968 .. 14.832 | 0.3204 | gain 1 % | PASS |
 | gain_14p4 | slow | 14.3346 | 14.3347 | +1.000e-4 (+0.00 %) | V/V | 13.968 .. 14.832 | 0.3667 | gain 1 % | PASS |
 | gain_14p4 | fast | 14.2116 | 14.2098 | -0.0018 (-0.01 %) | V/V | 13.968 .. 14.832 | 0.2418 | gain 1 % | PASS |
 | gain_28p8 | typ | 28.5055 | 28.5025 | -0.003 (-0.01 %) | V/V | 27.648 .. 29.952 | 0.8545 | gain 1 % | PASS |
 | gain_28p8 | slow | 28.534 | 28.5329 | -0.0011 (-0.00 %) | V/V | 27.648 .. 29.952 | 0.8849 | gain 1 % | PASS |
 | gain_28p8 | fast | 28.3139 | 28.3105 | -0.0034 (-0.01 %) | V/V | 27.648 .. 29.952 | 0.6625 | gain 1 % | PASS |
-| gain_7p2_rs5k | typ | 5.5987 | 5.5982 | -5.600e-4 (-0.01 %) | V/V | 4.32 .. 7.344 | 1.2782 | gain 1 % | PASS |
+| gain_7p2_rs5k | typ | 5.5987 | 5.5982 | -5.500e-4 (-0.01 %) | V/V | 4.32 .. 7.344 | 1.2782 | gain 1 % | PASS |
 | gain_7p2_rs5k | slow | 5.7602 | 5.761 | +8.600e-4 (+0.01 %) | V/V | 4.32 .. 7.344 | 1.441 | gain 1 % | PASS |
-| gain_7p2_rs5k | fast | 5.4089 | 5.4083 | -5.600e-4 (-0.01 %) | V/V | 4.32 .. 7.344 | 1.0883 | gain 1 % | PASS |
-| flatness | typ | 0.0834 | 0.0925 | +0.0092 | dB | <= 0.5 | 0.4075 | - | PASS |
-| flatness | slow | 0.1534 | 0.1675 | +0.0141 | dB | <= 0.5 | 0.3325 | - | PASS |
-| flatness | fast | 0.0445 | 0.0508 | +0.0062 | dB | <= 0.5 | 0.4492 | - | PASS |
-| aa_corner | typ | 61000.4 | 57569.1 | -3431.3 (-5.63 %) | Hz | >= 30000 | 27569.1 | band corner 10 % | PASS |
-| aa_corner | slow | 45973.1 | 43733 | -2240.1 (-4.87 %) | Hz | >= 30000 | 13733 | band corner 10 % | PASS |
-| aa_corner | fast | 82660 | 77071.2 | -5588.8 (-6.76 %) | Hz | >= 30000 | 47071.2 | band corner 10 % | PASS |
-| aa_atten | typ | 27.6632 | 28.7442 | +1.081 | dB | >= 10 | 18.7442 | - | PASS |
-| aa_atten | slow | 32.5982 | 33.5878 | +0.9896 | dB | >= 10 | 23.5878 | - | PASS |
-| aa_atten | fast | 22.0076 | 23.1724 | +1.1648 | dB | >= 10 | 13.1724 | - | PASS |
-| thd | typ | 0.0198 | 0.0205 | +6.608e-4 (+3.33 %) | % | <= 0.1 | 0.0795 | THD 3 dB | PASS |
-| thd | slow | 0.0609 | 0.063 | +0.0021 (+3.46 %) | % | <= 0.1 | 0.037 | THD 3 dB | PASS |
-| thd | fast | 0.0493 | 0.0498 | +5.426e-4 (+1.10 %) | % | <= 0.1 | 0.0502 | THD 3 dB | PASS |
-| noise_3p6 | typ | 3.5726 | 3.5707 | -0.0019 (-0.05 %) | uVrms | <= 5.5 | 1.9293 | noise 5 % | PASS |
+| gain_7p2_rs5k | fast | 5.4089 | 5.4084 | -5.500e-4 (-0.01 %) | V/V | 4.32 .. 7.344 | 1.0884 | gain 1 % | PASS |
+| flatness | typ | 0.0834 | 0.0945 | +0.0112 | dB | <= 0.5 | 0.4055 | - | PASS |
+| flatness | slow | 0.1534 | 0.1703 | +0.0169 | dB | <= 0.5 | 0.3297 | - | PASS |
+| flatness | fast | 0.0445 | 0.0521 | +0.0076 | dB | <= 0.5 | 0.4479 | - | PASS |
+| aa_corner | typ | 61000.4 | 57175.1 | -3825.3 (-6.27 %) | Hz | >= 30000 | 27175.1 | band corner 10 % | PASS |
+| aa_corner | slow | 45973.1 | 43475 | -2498.1 (-5.43 %) | Hz | >= 30000 | 13475 | band corner 10 % | PASS |
+| aa_corner | fast | 82660 | 76460.4 | -6199.6 (-7.50 %) | Hz | >= 30000 | 46460.4 | band corner 10 % | PASS |
+| aa_atten | typ | 27.6632 | 28.7357 | +1.0725 | dB | >= 10 | 18.7357 | - | PASS |
+| aa_atten | slow | 32.5982 | 33.5795 | +0.9813 | dB | >= 10 | 23.5795 | - | PASS |
+| aa_atten | fast | 22.0076 | 23.1636 | +1.156 | dB | >= 10 | 13.1636 | - | PASS |
+| thd | typ | 0.0198 | 0.0205 | +6.554e-4 (+3.30 %) | % | <= 0.1 | 0.0795 | THD 3 dB | PASS |
+| thd | slow | 0.0609 | 0.063 | +0.0021 (+3.45 %) | % | <= 0.1 | 0.037 | THD 3 dB | PASS |
+| thd | fast | 0.0493 | 0.0498 | +5.367e-4 (+1.09 %) | % | <= 0.1 | 0.0502 | THD 3 dB | PASS |
+| noise_3p6 | typ | 3.5726 | 3.5708 | -0.0019 (-0.05 %) | uVrms | <= 5.5 | 1.9292 | noise 5 % | PASS |
 | noise_3p6 | slow | 3.4868 | 3.4855 | -0.0013 (-0.04 %) | uVrms | <= 5.5 | 2.0145 | noise 5 % | PASS |
-| noise_3p6 | fast | 3.51 | 3.5036 | -0.0064 (-0.18 %) | uVrms | <= 5.5 | 1.9964 | noise 5 % | PASS |
+| noise_3p6 | fast | 3.51 | 3.5036 | -0.0063 (-0.18 %) | uVrms | <= 5.5 | 1.9964 | noise 5 % | PASS |
 | noise_7p2 | typ | 3.2835 | 3.2814 | -0.0021 (-0.06 %) | uVrms | <= 5 | 1.7186 | noise 5 % | PASS |
 | noise_7p2 | slow | 3.2104 | 3.2092 | -0.0013 (-0.04 %) | uVrms | <= 5 | 1.7908 | noise 5 % | PASS |
 | noise_7p2 | fast | 3.2342 | 3.2273 | -0.0069 (-0.21 %) | uVrms | <= 5 | 1.7727 | noise 5 % | PASS |
 | noise_14p4 | typ | 3.1461 | 3.1439 | -0.0022 (-0.07 %) | uVrms | <= 5 | 1.8561 | noise 5 % | PASS |
-| noise_14p4 | slow | 3.0776 | 3.0763 | -0.0013 (-0.04 %) | uVrms | <= 5 | 1.9237 | noise 5 % | PASS |
+| noise_14p4 | slow | 3.0776 | 3.0764 | -0.0012 (-0.04 %) | uVrms | <= 5 | 1.9236 | noise 5 % | PASS |
 | noise_14p4 | fast | 3.1036 | 3.0964 | -0.0072 (-0.23 %) | uVrms | <= 5 | 1.9036 | noise 5 % | PASS |
-| noise_28p8 | typ | 3.0809 | 3.079 | -0.002 (-0.06 %) | uVrms | <= 5 | 1.921 | noise 5 % | PASS |
-| noise_28p8 | slow | 3.0155 | 3.0146 | -8.700e-4 (-0.03 %) | uVrms | <= 5 | 1.9854 | noise 5 % | PASS |
-| noise_28p8 | fast | 3.0411 | 3.0339 | -0.0072 (-0.24 %) | uVrms | <= 5 | 1.9661 | noise 5 % | PASS |
+| noise_28p8 | typ | 3.0809 | 3.079 | -0.0019 (-0.06 %) | uVrms | <= 5 | 1.921 | noise 5 % | PASS |
+| noise_28p8 | slow | 3.0155 | 3.0147 | -7.900e-4 (-0.03 %) | uVrms | <= 5 | 1.9853 | noise 5 % | PASS |
+| noise_28p8 | fast | 3.0411 | 3.034 | -0.0071 (-0.23 %) | uVrms | <= 5 | 1.966 | noise 5 % | PASS |
 | offset | typ | 0.7723 | 0.7934 | +0.0211 | mV | <= 15 | 14.2066 | offset 2 mV | PASS |
 | offset | slow | 0.9539 | 0.9715 | +0.0177 | mV | <= 15 | 14.0285 | offset 2 mV | PASS |
 | offset | fast | 2.0048 | 2.0221 | +0.0173 | mV | <= 15 | 12.9779 | offset 2 mV | PASS |
 | offset | typ+mc | 5.2778 | 5.7752 | +0.4974 | mV | <= 15 | 9.2248 | offset 2 mV | PASS |
-| psrr_1k | typ | 56.4463 | 52.9385 | -3.5078 | dB | >= 50 | 2.9385 | PSRR 3 dB | PASS, **layout problem** (worse by 3.51 dB > PSRR 3 dB) |
-| psrr_1k | slow | 59.8886 | 55.5415 | -4.3471 | dB | >= 50 | 5.5415 | PSRR 3 dB | PASS, **layout problem** (worse by 4.35 dB > PSRR 3 dB) |
-| psrr_1k | fast | 52.2779 | 49.8332 | -2.4447 | dB | >= 50 | -0.1668 | PSRR 3 dB | **FAIL** |
-| psrr_10k | typ | 50.8298 | 49.352 | -1.4778 | dB | >= 40 | 9.352 | PSRR 3 dB | PASS |
-| psrr_10k | slow | 49.1847 | 48.3035 | -0.8812 | dB | >= 40 | 8.3035 | PSRR 3 dB | PASS |
-| psrr_10k | fast | 50.77 | 48.7902 | -1.9798 | dB | >= 40 | 8.7902 | PSRR 3 dB | PASS |
+| psrr_1k | typ | 56.4463 | 52.9461 | -3.5002 | dB | >= 50 | 2.9461 | PSRR 3 dB | PASS, **layout problem** (worse by 3.50 dB > PSRR 3 dB) |
+| psrr_1k | slow | 59.8886 | 55.5506 | -4.338 | dB | >= 50 | 5.5506 | PSRR 3 dB | PASS, **layout problem** (worse by 4.34 dB > PSRR 3 dB) |
+| psrr_1k | fast | 52.2779 | 49.8388 | -2.4391 | dB | >= 50 | -0.1612 | PSRR 3 dB | **FAIL** |
+| psrr_10k | typ | 50.8298 | 49.3585 | -1.4713 | dB | >= 40 | 9.3585 | PSRR 3 dB | PASS |
+| psrr_10k | slow | 49.1847 | 48.3089 | -0.8758 | dB | >= 40 | 8.3089 | PSRR 3 dB | PASS |
+| psrr_10k | fast | 50.77 | 48.7966 | -1.9734 | dB | >= 40 | 8.7966 | PSRR 3 dB | PASS |
 | idd | typ | 119.905 | 119.906 | +0.001 (+0.00 %) | uA | <= 170 | 50.094 | current 5 % | PASS |
 | idd | slow | 89.0984 | 89.0992 | +8.000e-4 (+0.00 %) | uA | <= 170 | 80.9008 | current 5 % | PASS |
 | idd | fast | 160.232 | 160.235 | +0.003 (+0.00 %) | uA | <= 170 | 9.765 | current 5 % | PASS |
@@ -145,44 +145,44 @@ PSRR 3 dB, current 5 %. A row worse than the schematic by more is a layout probl
 | vref_mid | fast | 0.5018 | 0.5018 | -9.000e-6 (-0.00 %) | V/V | 0.49 .. 0.51 | 0.0082 | - | PASS |
 | vref_noise | typ | 1.3533 | 1.3479 | -0.0054 (-0.40 %) | uVrms | <= 1.5 | 0.1521 | noise 5 % | PASS |
 | vref_noise | slow | 1.3296 | 1.3261 | -0.0035 (-0.26 %) | uVrms | <= 1.5 | 0.1739 | noise 5 % | PASS |
-| vref_noise | fast | 1.4282 | 1.4124 | -0.0158 (-1.10 %) | uVrms | <= 1.5 | 0.0876 | noise 5 % | PASS |
+| vref_noise | fast | 1.4282 | 1.4125 | -0.0157 (-1.10 %) | uVrms | <= 1.5 | 0.0875 | noise 5 % | PASS |
 | supply | slow | 1.1 | 1.1 | 0 (+0.00 %) | V | 1.1 .. 1.4 | - | - | PASS |
 | supply | fast | 1.4 | 1.4 | 0 (+0.00 %) | V | 1.1 .. 1.4 | - | - | PASS |
 | temp | slow | -20 | -20 | 0 (+0.00 %) | C | -20 .. 60 | - | - | PASS |
 | temp | fast | 60 | 60 | 0 (+0.00 %) | C | -20 .. 60 | - | - | PASS |
-| startup | typ | 3.6512 | 3.802 | +0.1507 (+4.13 %) | ms | <= 20 | 16.198 | - | PASS |
-| startup | slow | 6.4284 | 6.6696 | +0.2412 (+3.75 %) | ms | <= 20 | 13.3304 | - | PASS |
-| startup | fast | 2.1309 | 2.2284 | +0.0975 (+4.58 %) | ms | <= 20 | 17.7716 | - | PASS |
-| stb_ref_pm | typ | 67.5112 | 60.0936 | -7.4176 (-10.99 %) | deg | >= 45 | 15.0936 | - | PASS |
-| stb_ref_pm | slow | 72.2661 | 64.7688 | -7.4973 (-10.37 %) | deg | >= 45 | 19.7688 | - | PASS |
-| stb_ref_pm | fast | 63.2708 | 56.4347 | -6.8361 (-10.80 %) | deg | >= 45 | 11.4347 | - | PASS |
-| stb_ref_gm | typ | 17.7646 | 18.019 | +0.2544 | dB | >= 10 | 8.019 | - | PASS |
-| stb_ref_gm | slow | 16.8499 | 17.4982 | +0.6483 | dB | >= 10 | 7.4982 | - | PASS |
-| stb_ref_gm | fast | 19.0346 | 19.143 | +0.1084 | dB | >= 10 | 9.143 | - | PASS |
-| stb_cm_pm | typ | 19.4016 | 18.1837 | -1.2179 (-6.28 %) | deg | >= 45 | -26.8163 | - | **FAIL** |
-| stb_cm_pm | slow | 25.0706 | 23.6724 | -1.3982 (-5.58 %) | deg | >= 45 | -21.3276 | - | **FAIL** |
-| stb_cm_pm | fast | 13.591 | 12.7119 | -0.8791 (-6.47 %) | deg | >= 45 | -32.2881 | - | **FAIL** |
-| stb_cm_gm | typ | 12.7397 | 14.3346 | +1.5949 | dB | >= 10 | 4.3346 | - | PASS |
-| stb_cm_gm | slow | 19.5346 | 24.0624 | +4.5278 | dB | >= 10 | 14.0624 | - | PASS |
-| stb_cm_gm | fast | 7.8878 | 8.2587 | +0.3709 | dB | >= 10 | -1.7413 | - | **FAIL** |
-| stb_dm_pm | typ | 60.5841 | 59.5181 | -1.066 (-1.76 %) | deg | >= 45 | 14.5181 | - | PASS |
-| stb_dm_pm | slow | 64.2649 | 63.0581 | -1.2068 (-1.88 %) | deg | >= 45 | 18.0581 | - | PASS |
-| stb_dm_pm | fast | 56.21 | 55.333 | -0.877 (-1.56 %) | deg | >= 45 | 10.333 | - | PASS |
-| stb_dm_gm | typ | 15.1792 | 14.9605 | -0.2187 | dB | >= 10 | 4.9605 | - | PASS |
-| stb_dm_gm | slow | 16.5331 | 16.2074 | -0.3257 | dB | >= 10 | 6.2074 | - | PASS |
-| stb_dm_gm | fast | 13.7222 | 13.5956 | -0.1266 | dB | >= 10 | 3.5956 | - | PASS |
+| startup | typ | 3.6512 | 3.8037 | +0.1525 (+4.18 %) | ms | <= 20 | 16.1963 | - | PASS |
+| startup | slow | 6.4284 | 6.6694 | +0.241 (+3.75 %) | ms | <= 20 | 13.3306 | - | PASS |
+| startup | fast | 2.1309 | 2.2269 | +0.096 (+4.51 %) | ms | <= 20 | 17.7731 | - | PASS |
+| stb_ref_pm | typ | 67.5112 | 60.1002 | -7.411 (-10.98 %) | deg | >= 45 | 15.1002 | - | PASS |
+| stb_ref_pm | slow | 72.2661 | 64.7743 | -7.4918 (-10.37 %) | deg | >= 45 | 19.7743 | - | PASS |
+| stb_ref_pm | fast | 63.2708 | 56.4412 | -6.8296 (-10.79 %) | deg | >= 45 | 11.4412 | - | PASS |
+| stb_ref_gm | typ | 17.7646 | 18.0277 | +0.2631 | dB | >= 10 | 8.0277 | - | PASS |
+| stb_ref_gm | slow | 16.8499 | 17.5047 | +0.6548 | dB | >= 10 | 7.5047 | - | PASS |
+| stb_ref_gm | fast | 19.0346 | 19.153 | +0.1184 | dB | >= 10 | 9.153 | - | PASS |
+| stb_cm_pm | typ | 19.4016 | 18.1641 | -1.2375 (-6.38 %) | deg | >= 45 | -26.8359 | - | **FAIL** |
+| stb_cm_pm | slow | 25.0706 | 23.654 | -1.4166 (-5.65 %) | deg | >= 45 | -21.346 | - | **FAIL** |
+| stb_cm_pm | fast | 13.591 | 12.6915 | -0.8995 (-6.62 %) | deg | >= 45 | -32.3085 | - | **FAIL** |
+| stb_cm_gm | typ | 12.7397 | 14.3084 | +1.5687 | dB | >= 10 | 4.3084 | - | PASS |
+| stb_cm_gm | slow | 19.5346 | 24.0536 | +4.519 | dB | >= 10 | 14.0536 | - | PASS |
+| stb_cm_gm | fast | 7.8878 | 8.2407 | +0.3529 | dB | >= 10 | -1.7593 | - | **FAIL** |
+| stb_dm_pm | typ | 60.5841 | 59.5426 | -1.0415 (-1.72 %) | deg | >= 45 | 14.5426 | - | PASS |
+| stb_dm_pm | slow | 64.2649 | 63.0777 | -1.1872 (-1.85 %) | deg | >= 45 | 18.0777 | - | PASS |
+| stb_dm_pm | fast | 56.21 | 55.3563 | -0.8537 (-1.52 %) | deg | >= 45 | 10.3563 | - | PASS |
+| stb_dm_gm | typ | 15.1792 | 14.9586 | -0.2206 | dB | >= 10 | 4.9586 | - | PASS |
+| stb_dm_gm | slow | 16.5331 | 16.2065 | -0.3266 | dB | >= 10 | 6.2065 | - | PASS |
+| stb_dm_gm | fast | 13.7222 | 13.5925 | -0.1297 | dB | >= 10 | 3.5925 | - | PASS |
 | stb_bias_gm | typ | 6.6299 | 6.6299 | 0 | dB | >= 3 | 3.6299 | - | PASS |
 | stb_bias_gm | slow | 6.5827 | 6.5827 | 0 | dB | >= 3 | 3.5827 | - | PASS |
 | stb_bias_gm | fast | 6.6656 | 6.6656 | 0 | dB | >= 3 | 3.6656 | - | PASS |
-| kick_ref | typ | -107.267 | -103.629 | +3.638 | dB | <= -40 | 63.629 | - | PASS |
-| kick_ref | slow | -105.628 | -104.973 | +0.655 | dB | <= -40 | 64.973 | - | PASS |
-| kick_ref | fast | -106.392 | -105.502 | +0.89 | dB | <= -40 | 65.502 | - | PASS |
-| kick_cm | typ | -48.3667 | -46.1416 | +2.2251 | dB | <= -40 | 6.1416 | - | PASS |
-| kick_cm | slow | -45.3644 | -45.3197 | +0.0447 | dB | <= -40 | 5.3197 | - | PASS |
-| kick_cm | fast | -56.3673 | -53.4868 | +2.8805 | dB | <= -40 | 13.4868 | - | PASS |
-| kick_dm | typ | -49.7769 | -49.0273 | +0.7496 | dB | <= -40 | 9.0273 | - | PASS |
-| kick_dm | slow | -47.2524 | -46.9108 | +0.3416 | dB | <= -40 | 6.9108 | - | PASS |
-| kick_dm | fast | -51.7694 | -52.2143 | -0.4449 | dB | <= -40 | 12.2143 | - | PASS |
+| kick_ref | typ | -107.267 | -103.632 | +3.635 | dB | <= -40 | 63.632 | - | PASS |
+| kick_ref | slow | -105.628 | -104.965 | +0.663 | dB | <= -40 | 64.965 | - | PASS |
+| kick_ref | fast | -106.392 | -105.509 | +0.883 | dB | <= -40 | 65.509 | - | PASS |
+| kick_cm | typ | -48.3667 | -46.1385 | +2.2282 | dB | <= -40 | 6.1385 | - | PASS |
+| kick_cm | slow | -45.3644 | -45.3185 | +0.0459 | dB | <= -40 | 5.3185 | - | PASS |
+| kick_cm | fast | -56.3673 | -53.4744 | +2.8929 | dB | <= -40 | 13.4744 | - | PASS |
+| kick_dm | typ | -49.7769 | -49.0302 | +0.7467 | dB | <= -40 | 9.0302 | - | PASS |
+| kick_dm | slow | -47.2524 | -46.9116 | +0.3408 | dB | <= -40 | 6.9116 | - | PASS |
+| kick_dm | fast | -51.7694 | -52.2121 | -0.4427 | dB | <= -40 | 12.2121 | - | PASS |
 
 94 of 99 row-corner checks pass on the extracted view; 2 worse than the schematic by more than the layout budget.
 
@@ -195,7 +195,7 @@ PSRR 3 dB, current 5 %. A row worse than the schematic by more is a layout probl
 | gain_3p6 | slow | 3.615 | 3.6175 | +0.0025 (+0.07 %) | V/V | 3.528 .. 3.672 | 0.0545 | gain 1 % | PASS |
 | gain_3p6 | fast | 3.562 | 3.5628 | +7.900e-4 (+0.02 %) | V/V | 3.528 .. 3.672 | 0.0348 | gain 1 % | PASS |
 | gain_7p2 | typ | 7.1164 | 7.1183 | +0.0019 (+0.03 %) | V/V | 7.056 .. 7.344 | 0.0623 | gain 1 % | PASS |
-| gain_7p2 | slow | 7.1671 | 7.1706 | +0.0035 (+0.05 %) | V/V | 7.056 .. 7.344 | 0.1146 | gain 1 % | PASS |
+| gain_7p2 | slow | 7.1671 | 7.1706 | +0.0034 (+0.05 %) | V/V | 7.056 .. 7.344 | 0.1146 | gain 1 % | PASS |
 | gain_7p2 | fast | 7.1184 | 7.12 | +0.0016 (+0.02 %) | V/V | 7.056 .. 7.344 | 0.064 | gain 1 % | PASS |
 | gain_14p4 | typ | 14.1911 | 14.1956 | +0.0045 (+0.03 %) | V/V | 13.968 .. 14.832 | 0.2276 | gain 1 % | PASS |
 | gain_14p4 | slow | 14.2443 | 14.2503 | +0.006 (+0.04 %) | V/V | 13.968 .. 14.832 | 0.2823 | gain 1 % | PASS |
@@ -206,18 +206,18 @@ PSRR 3 dB, current 5 %. A row worse than the schematic by more is a layout probl
 | gain_7p2_rs5k | typ | 5.5761 | 5.5773 | +0.0012 (+0.02 %) | V/V | 4.32 .. 7.344 | 1.2573 | gain 1 % | PASS |
 | gain_7p2_rs5k | slow | 5.7204 | 5.7229 | +0.0025 (+0.04 %) | V/V | 4.32 .. 7.344 | 1.4029 | gain 1 % | PASS |
 | gain_7p2_rs5k | fast | 5.4546 | 5.4556 | +9.700e-4 (+0.02 %) | V/V | 4.32 .. 7.344 | 1.1356 | gain 1 % | PASS |
-| flatness | typ | 0.0504 | 0.0497 | -7.000e-4 | dB | <= 0.5 | 0.4503 | - | PASS |
+| flatness | typ | 0.0504 | 0.0497 | -6.600e-4 | dB | <= 0.5 | 0.4503 | - | PASS |
 | flatness | slow | 0.0716 | 0.0705 | -0.0011 | dB | <= 0.5 | 0.4295 | - | PASS |
-| flatness | fast | 0.0335 | 0.0331 | -4.400e-4 | dB | <= 0.5 | 0.4669 | - | PASS |
-| aa_corner | typ | 96179 | 97917.5 | +1738.5 (+1.81 %) | Hz | >= 30000 | 67917.5 | band corner 10 % | PASS |
-| aa_corner | slow | 74175.9 | 78033.3 | +3857.4 (+5.20 %) | Hz | >= 30000 | 48033.3 | band corner 10 % | PASS |
-| aa_corner | fast | 1.195e5 | 1.220e5 | +2483 (+2.08 %) | Hz | >= 30000 | 91951 | band corner 10 % | PASS |
-| aa_atten | typ | 33.5541 | 34.98 | +1.4259 | dB | >= 10 | 24.98 | - | PASS |
-| aa_atten | slow | 37.4818 | 38.9574 | +1.4756 | dB | >= 10 | 28.9574 | - | PASS |
-| aa_atten | fast | 29.1343 | 30.5613 | +1.427 | dB | >= 10 | 20.5613 | - | PASS |
-| thd | typ | 0.0325 | 0.032 | -4.674e-4 (-1.44 %) | % | <= 0.1 | 0.068 | THD 3 dB | PASS |
-| thd | slow | 0.0834 | 0.0825 | -9.140e-4 (-1.10 %) | % | <= 0.1 | 0.0175 | THD 3 dB | PASS |
-| thd | fast | 0.0218 | 0.0212 | -6.489e-4 (-2.97 %) | % | <= 0.1 | 0.0788 | THD 3 dB | PASS |
+| flatness | fast | 0.0335 | 0.0331 | -4.100e-4 | dB | <= 0.5 | 0.4669 | - | PASS |
+| aa_corner | typ | 96179 | 97792.9 | +1613.9 (+1.68 %) | Hz | >= 30000 | 67792.9 | band corner 10 % | PASS |
+| aa_corner | slow | 74175.9 | 78105.8 | +3929.9 (+5.30 %) | Hz | >= 30000 | 48105.8 | band corner 10 % | PASS |
+| aa_corner | fast | 1.195e5 | 1.218e5 | +2283 (+1.91 %) | Hz | >= 30000 | 91751 | band corner 10 % | PASS |
+| aa_atten | typ | 33.5541 | 35.0206 | +1.4665 | dB | >= 10 | 25.0206 | - | PASS |
+| aa_atten | slow | 37.4818 | 38.9992 | +1.5174 | dB | >= 10 | 28.9992 | - | PASS |
+| aa_atten | fast | 29.1343 | 30.6008 | +1.4665 | dB | >= 10 | 20.6008 | - | PASS |
+| thd | typ | 0.0325 | 0.032 | -4.717e-4 (-1.45 %) | % | <= 0.1 | 0.068 | THD 3 dB | PASS |
+| thd | slow | 0.0834 | 0.0825 | -9.196e-4 (-1.10 %) | % | <= 0.1 | 0.0175 | THD 3 dB | PASS |
+| thd | fast | 0.0218 | 0.0212 | -6.505e-4 (-2.98 %) | % | <= 0.1 | 0.0788 | THD 3 dB | PASS |
 | noise_3p6 | typ | 3.0678 | 3.0742 | +0.0064 (+0.21 %) | uVrms | <= 5.5 | 2.4258 | noise 5 % | PASS |
 | noise_3p6 | slow | 3.0015 | 3.0069 | +0.0053 (+0.18 %) | uVrms | <= 5.5 | 2.4931 | noise 5 % | PASS |
 | noise_3p6 | fast | 3.0299 | 3.0368 | +0.0068 (+0.23 %) | uVrms | <= 5.5 | 2.4632 | noise 5 % | PASS |
@@ -227,76 +227,76 @@ PSRR 3 dB, current 5 %. A row worse than the schematic by more is a layout probl
 | noise_14p4 | typ | 2.6109 | 2.6162 | +0.0053 (+0.20 %) | uVrms | <= 5 | 2.3838 | noise 5 % | PASS |
 | noise_14p4 | slow | 2.5594 | 2.564 | +0.0046 (+0.18 %) | uVrms | <= 5 | 2.436 | noise 5 % | PASS |
 | noise_14p4 | fast | 2.5801 | 2.5857 | +0.0056 (+0.22 %) | uVrms | <= 5 | 2.4143 | noise 5 % | PASS |
-| noise_28p8 | typ | 2.5424 | 2.5474 | +0.005 (+0.19 %) | uVrms | <= 5 | 2.4526 | noise 5 % | PASS |
+| noise_28p8 | typ | 2.5424 | 2.5474 | +0.005 (+0.20 %) | uVrms | <= 5 | 2.4526 | noise 5 % | PASS |
 | noise_28p8 | slow | 2.4918 | 2.496 | +0.0043 (+0.17 %) | uVrms | <= 5 | 2.504 | noise 5 % | PASS |
 | noise_28p8 | fast | 2.5131 | 2.5184 | +0.0053 (+0.21 %) | uVrms | <= 5 | 2.4816 | noise 5 % | PASS |
-| offset | typ | 1.1075 | 0.7754 | -0.3321 | mV | <= 15 | 14.2246 | offset 2 mV | PASS |
+| offset | typ | 1.1075 | 0.7763 | -0.3312 | mV | <= 15 | 14.2237 | offset 2 mV | PASS |
 | offset | slow | 2.0814 | 1.8887 | -0.1927 | mV | <= 15 | 13.1113 | offset 2 mV | PASS |
-| offset | fast | 1.2345 | 0.6101 | -0.6244 | mV | <= 15 | 14.3899 | offset 2 mV | PASS |
-| offset | typ+mc | 9.9007 | 8.7473 | -1.1535 | mV | <= 15 | 6.2527 | offset 2 mV | PASS |
-| psrr_1k | typ | 57.9596 | 57.9755 | +0.0159 | dB | >= 50 | 7.9755 | PSRR 3 dB | PASS |
-| psrr_1k | slow | 59.1215 | 59.136 | +0.0145 | dB | >= 50 | 9.136 | PSRR 3 dB | PASS |
-| psrr_1k | fast | 56.7498 | 56.7638 | +0.014 | dB | >= 50 | 6.7638 | PSRR 3 dB | PASS |
-| psrr_10k | typ | 77.9239 | 77.983 | +0.0591 | dB | >= 40 | 37.983 | PSRR 3 dB | PASS |
-| psrr_10k | slow | 78.7704 | 78.8848 | +0.1144 | dB | >= 40 | 38.8848 | PSRR 3 dB | PASS |
-| psrr_10k | fast | 76.733 | 76.7902 | +0.0572 | dB | >= 40 | 36.7902 | PSRR 3 dB | PASS |
-| idd | typ | 79.5201 | 79.3447 | -0.1754 (-0.22 %) | uA | <= 170 | 90.6553 | current 5 % | PASS |
+| offset | fast | 1.2345 | 0.6102 | -0.6243 | mV | <= 15 | 14.3898 | offset 2 mV | PASS |
+| offset | typ+mc | 9.9007 | 8.7471 | -1.1537 | mV | <= 15 | 6.2529 | offset 2 mV | PASS |
+| psrr_1k | typ | 57.9596 | 57.9737 | +0.0141 | dB | >= 50 | 7.9737 | PSRR 3 dB | PASS |
+| psrr_1k | slow | 59.1215 | 59.1336 | +0.0121 | dB | >= 50 | 9.1336 | PSRR 3 dB | PASS |
+| psrr_1k | fast | 56.7498 | 56.7627 | +0.0129 | dB | >= 50 | 6.7627 | PSRR 3 dB | PASS |
+| psrr_10k | typ | 77.9239 | 77.797 | -0.1269 | dB | >= 40 | 37.797 | PSRR 3 dB | PASS |
+| psrr_10k | slow | 78.7704 | 78.6418 | -0.1286 | dB | >= 40 | 38.6418 | PSRR 3 dB | PASS |
+| psrr_10k | fast | 76.733 | 76.6565 | -0.0765 | dB | >= 40 | 36.6565 | PSRR 3 dB | PASS |
+| idd | typ | 79.5201 | 79.3451 | -0.175 (-0.22 %) | uA | <= 170 | 90.6549 | current 5 % | PASS |
 | idd | slow | 53.5458 | 53.465 | -0.0808 (-0.15 %) | uA | <= 170 | 116.535 | current 5 % | PASS |
 | idd | fast | 114.121 | 113.749 | -0.372 (-0.33 %) | uA | <= 170 | 56.251 | current 5 % | PASS |
-| vocm | typ | 0.7167 | 0.5039 | -0.2128 | mV | -20 .. 20 | 19.4961 | offset 2 mV | PASS |
+| vocm | typ | 0.7167 | 0.5044 | -0.2122 | mV | -20 .. 20 | 19.4956 | offset 2 mV | PASS |
 | vocm | slow | 1.3325 | 1.2091 | -0.1234 | mV | -20 .. 20 | 18.7909 | offset 2 mV | PASS |
-| vocm | fast | 0.8105 | 0.4101 | -0.4004 | mV | -20 .. 20 | 19.5899 | offset 2 mV | PASS |
+| vocm | fast | 0.8105 | 0.4102 | -0.4003 | mV | -20 .. 20 | 19.5898 | offset 2 mV | PASS |
 | vref | typ | 0.6013 | 0.603 | +0.0017 (+0.29 %) | V | 0.57 .. 0.63 | 0.027 | - | PASS |
 | vref_mid | typ | 0.5011 | 0.5025 | +0.0014 (+0.29 %) | V/V | 0.49 .. 0.51 | 0.0075 | - | PASS |
 | vref_mid | slow | 0.4997 | 0.5014 | +0.0017 (+0.35 %) | V/V | 0.49 .. 0.51 | 0.0086 | - | PASS |
 | vref_mid | fast | 0.5038 | 0.5048 | +0.0011 (+0.21 %) | V/V | 0.49 .. 0.51 | 0.0052 | - | PASS |
-| vref_noise | typ | 0.0761 | 0.0767 | +6.158e-4 (+0.81 %) | uVrms | <= 1.5 | 1.4233 | noise 5 % | PASS |
-| vref_noise | slow | 0.0672 | 0.0671 | -1.045e-4 (-0.16 %) | uVrms | <= 1.5 | 1.4329 | noise 5 % | PASS |
+| vref_noise | typ | 0.0761 | 0.0767 | +6.160e-4 (+0.81 %) | uVrms | <= 1.5 | 1.4233 | noise 5 % | PASS |
+| vref_noise | slow | 0.0672 | 0.0671 | -1.040e-4 (-0.15 %) | uVrms | <= 1.5 | 1.4329 | noise 5 % | PASS |
 | vref_noise | fast | 0.085 | 0.0861 | +0.0011 (+1.33 %) | uVrms | <= 1.5 | 1.4139 | noise 5 % | PASS |
 | supply | slow | 1.1 | 1.1 | 0 (+0.00 %) | V | 1.1 .. 1.4 | - | - | PASS |
 | supply | fast | 1.4 | 1.4 | 0 (+0.00 %) | V | 1.1 .. 1.4 | - | - | PASS |
 | temp | slow | -20 | -20 | 0 (+0.00 %) | C | -20 .. 60 | - | - | PASS |
 | temp | fast | 60 | 60 | 0 (+0.00 %) | C | -20 .. 60 | - | - | PASS |
-| startup | typ | 5.2476 | 5.2664 | +0.0187 (+0.36 %) | ms | <= 20 | 14.7336 | - | PASS |
+| startup | typ | 5.2476 | 5.2665 | +0.0188 (+0.36 %) | ms | <= 20 | 14.7335 | - | PASS |
 | startup | slow | 10.7115 | 10.7528 | +0.0413 (+0.39 %) | ms | <= 20 | 9.2472 | - | PASS |
-| startup | fast | 2.7069 | 2.7167 | +0.0098 (+0.36 %) | ms | <= 20 | 17.2833 | - | PASS |
+| startup | fast | 2.7069 | 2.716 | +0.0091 (+0.34 %) | ms | <= 20 | 17.284 | - | PASS |
 | stb_ref_pm | typ | 100.982 | 100.946 | -0.036 (-0.04 %) | deg | >= 45 | 55.946 | - | PASS |
 | stb_ref_pm | slow | 100.566 | 100.524 | -0.042 (-0.04 %) | deg | >= 45 | 55.524 | - | PASS |
 | stb_ref_pm | fast | 102.816 | 102.785 | -0.031 (-0.03 %) | deg | >= 45 | 57.785 | - | PASS |
-| stb_ref_gm | typ | 128.118 | 124.79 | -3.328 | dB | >= 10 | 114.79 | - | PASS |
-| stb_ref_gm | slow | 129.352 | 125.041 | -4.311 | dB | >= 10 | 115.041 | - | PASS |
-| stb_ref_gm | fast | 123.194 | 121.841 | -1.353 | dB | >= 10 | 111.841 | - | PASS |
-| stb_cm_pm | typ | 101.91 | 107.633 | +5.723 (+5.62 %) | deg | >= 45 | 62.633 | - | PASS |
-| stb_cm_pm | slow | 108.103 | 113.447 | +5.344 (+4.94 %) | deg | >= 45 | 68.447 | - | PASS |
-| stb_cm_pm | fast | 95.6892 | 101.483 | +5.7938 (+6.05 %) | deg | >= 45 | 56.483 | - | PASS |
-| stb_cm_gm | typ | 30.2333 | 29.5427 | -0.6906 | dB | >= 10 | 19.5427 | - | PASS |
-| stb_cm_gm | slow | 31.6013 | 30.812 | -0.7893 | dB | >= 10 | 20.812 | - | PASS |
-| stb_cm_gm | fast | 28.8641 | 28.3879 | -0.4762 | dB | >= 10 | 18.3879 | - | PASS |
-| stb_dm_pm | typ | 18.6193 | 18.679 | +0.0597 (+0.32 %) | deg | >= 45 | -26.321 | - | **FAIL** |
-| stb_dm_pm | slow | 27.0827 | 26.6217 | -0.461 (-1.70 %) | deg | >= 45 | -18.3783 | - | **FAIL** |
-| stb_dm_pm | fast | 11.139 | 11.572 | +0.433 (+3.89 %) | deg | >= 45 | -33.428 | - | **FAIL** |
-| stb_dm_gm | typ | 5.6107 | 5.9619 | +0.3512 | dB | >= 10 | -4.0381 | - | **FAIL** |
-| stb_dm_gm | slow | 7.6415 | 8.0127 | +0.3712 | dB | >= 10 | -1.9873 | - | **FAIL** |
-| stb_dm_gm | fast | 3.63 | 3.9579 | +0.3278 | dB | >= 10 | -6.0421 | - | **FAIL** |
-| stb_bias_gm | typ | 8.3511 | 8.3402 | -0.0109 | dB | >= 3 | 5.3402 | - | PASS |
-| stb_bias_gm | slow | 8.3446 | 8.3359 | -0.0088 | dB | >= 3 | 5.3359 | - | PASS |
-| stb_bias_gm | fast | 8.3493 | 8.3359 | -0.0134 | dB | >= 3 | 5.3359 | - | PASS |
-| kick_ref | typ | -118.721 | -111.455 | +7.266 | dB | <= -40 | 71.455 | - | PASS |
-| kick_ref | slow | -123.249 | -120.311 | +2.938 | dB | <= -40 | 80.311 | - | PASS |
-| kick_ref | fast | -105.508 | -113.492 | -7.984 | dB | <= -40 | 73.492 | - | PASS |
-| kick_cm | typ | -96.9205 | -79.4351 | +17.4854 | dB | <= -40 | 39.4351 | - | PASS |
-| kick_cm | slow | -91.1667 | -81.1725 | +9.9942 | dB | <= -40 | 41.1725 | - | PASS |
-| kick_cm | fast | -106.649 | -78.1507 | +28.4983 | dB | <= -40 | 38.1507 | - | PASS |
-| kick_dm | typ | -49.5705 | -48.3581 | +1.2124 | dB | <= -40 | 8.3581 | - | PASS |
-| kick_dm | slow | -46.7928 | -45.7499 | +1.0429 | dB | <= -40 | 5.7499 | - | PASS |
-| kick_dm | fast | -48.3265 | -50.616 | -2.2895 | dB | <= -40 | 10.616 | - | PASS |
+| stb_ref_gm | typ | 128.118 | 124.794 | -3.324 | dB | >= 10 | 114.794 | - | PASS |
+| stb_ref_gm | slow | 129.352 | 125.044 | -4.308 | dB | >= 10 | 115.044 | - | PASS |
+| stb_ref_gm | fast | 123.194 | 121.83 | -1.364 | dB | >= 10 | 111.83 | - | PASS |
+| stb_cm_pm | typ | 101.91 | 107.78 | +5.87 (+5.76 %) | deg | >= 45 | 62.78 | - | PASS |
+| stb_cm_pm | slow | 108.103 | 113.601 | +5.498 (+5.09 %) | deg | >= 45 | 68.601 | - | PASS |
+| stb_cm_pm | fast | 95.6892 | 101.618 | +5.9288 (+6.20 %) | deg | >= 45 | 56.618 | - | PASS |
+| stb_cm_gm | typ | 30.2333 | 31.631 | +1.3977 | dB | >= 10 | 21.631 | - | PASS |
+| stb_cm_gm | slow | 31.6013 | 33.1489 | +1.5476 | dB | >= 10 | 23.1489 | - | PASS |
+| stb_cm_gm | fast | 28.8641 | 30.2709 | +1.4068 | dB | >= 10 | 20.2709 | - | PASS |
+| stb_dm_pm | typ | 18.6193 | 18.6643 | +0.045 (+0.24 %) | deg | >= 45 | -26.3357 | - | **FAIL** |
+| stb_dm_pm | slow | 27.0827 | 26.6057 | -0.477 (-1.76 %) | deg | >= 45 | -18.3943 | - | **FAIL** |
+| stb_dm_pm | fast | 11.139 | 11.5569 | +0.4179 (+3.75 %) | deg | >= 45 | -33.4431 | - | **FAIL** |
+| stb_dm_gm | typ | 5.6107 | 5.9536 | +0.343 | dB | >= 10 | -4.0464 | - | **FAIL** |
+| stb_dm_gm | slow | 7.6415 | 8.0043 | +0.3628 | dB | >= 10 | -1.9957 | - | **FAIL** |
+| stb_dm_gm | fast | 3.63 | 3.9499 | +0.3199 | dB | >= 10 | -6.0501 | - | **FAIL** |
+| stb_bias_gm | typ | 8.3511 | 8.3398 | -0.0114 | dB | >= 3 | 5.3398 | - | PASS |
+| stb_bias_gm | slow | 8.3446 | 8.3355 | -0.0091 | dB | >= 3 | 5.3355 | - | PASS |
+| stb_bias_gm | fast | 8.3493 | 8.3354 | -0.0139 | dB | >= 3 | 5.3354 | - | PASS |
+| kick_ref | typ | -118.721 | -111.311 | +7.41 | dB | <= -40 | 71.311 | - | PASS |
+| kick_ref | slow | -123.249 | -115.745 | +7.504 | dB | <= -40 | 75.745 | - | PASS |
+| kick_ref | fast | -105.508 | -102.818 | +2.69 | dB | <= -40 | 62.818 | - | PASS |
+| kick_cm | typ | -96.9205 | -79.441 | +17.4795 | dB | <= -40 | 39.441 | - | PASS |
+| kick_cm | slow | -91.1667 | -81.1677 | +9.999 | dB | <= -40 | 41.1677 | - | PASS |
+| kick_cm | fast | -106.649 | -78.1372 | +28.5118 | dB | <= -40 | 38.1372 | - | PASS |
+| kick_dm | typ | -49.5705 | -48.3758 | +1.1947 | dB | <= -40 | 8.3758 | - | PASS |
+| kick_dm | slow | -46.7928 | -45.7572 | +1.0356 | dB | <= -40 | 5.7572 | - | PASS |
+| kick_dm | fast | -48.3265 | -50.6028 | -2.2763 | dB | <= -40 | 10.6028 | - | PASS |
 
 93 of 99 row-corner checks pass on the extracted view; 0 worse than the schematic by more than the layout budget.
 
 
 ## Layout problems found
 
-- **SKY130 PSRR at 1 kHz loses 2.4-4.3 dB** (56.45 -> 52.94 dB at typ; 52.28 -> 49.83 dB at fast, which fails >= 50 dB
+- **SKY130 PSRR at 1 kHz loses 2.4-4.3 dB** (56.45 -> 52.95 dB at typ; 52.28 -> 49.84 dB at fast, which fails >= 50 dB
   and is listed in known-fails; the same 3.4 dB on the layout before the stability merge, where it was traced).
   Found by taking groups of couplings out of the extracted view (psrr bench, typ, layout of e873393): without
   any coupling to vdd it stays 53.06 dB; without the reference's internal couplings it is back to 56.44 dB; the
