@@ -413,9 +413,9 @@ start-up) are the layout problems that resistance shows; CI holds none of them u
 
 | step | SKY130 | SG13G2 |
 |---|---|---|
-| `make block-views pex` (both kits, after the stability merge, load ~7) | 62 s in all (extraction + netgen 39 s / 9 s) | |
-| schematic short forms, typ/slow/fast + MC (55 runs, load ~7) | 39 s | 140 s |
-| post-layout short forms, the same 55 runs (load ~7) | 60 s | 273 s (205 s of runs) |
+| `make block-views pex` (both kits, layout of 5f64f43) | 86 s in all (extraction + netgen 54 s / 15 s) | |
+| schematic short forms, typ/slow/fast + MC (55 runs) | 65 s (39 s at load ~7) | 225 s (140 s at load ~7) |
+| post-layout short forms, the same 55 runs | 83 s (60 s at load ~7) | 231 s (205 s at load ~7) |
 | the same before the stability merge, load 15-27 (49 runs) | 83 s / 226 s | 709 s / 1185 s |
 | building the view (star-mesh, fingers, names) | < 1 s | 0.4 s (80 s before the minimum-degree order) |
 
