@@ -36,14 +36,14 @@ Sizes and units: SKY130 cards come out as `sky130_fd_pr__nfet_01v8_lvt w=20 l=4 
 `.option scale=1u` units, the same as our netlists write (`W=10 L=4`); SG13G2 as `sg13_lv_nmos w=16u l=0.13u ad=6.08p`.
 The substrate is the `vss` net on both kits (every bulk and tap is on it; no separate `VSUBS`/`sub!` node appeared).
 
-| kit (layout after the stability merge) | extraction + netgen | devices (per finger) | C read | floating | C kept | MOS cards | nets named |
+| kit (layout of 5f64f43) | extraction + netgen | devices (per finger) | C read | floating | C kept | MOS cards | nets named |
 |---|---|---|---|---|---|---|---|
-| SKY130 | 39 s + 0.2 s | 4168 | 11812 | 928 | 2223 | 3567 fingers -> 62 | 36 (+ pins) |
-| SG13G2 | 9 s + 0.2 s | 1479 | 27630 | 2092 | 3555 | 805 fingers -> 67 | 45 (+ pins) |
+| SKY130 | 54 s + 0.4 s | 4168 | 11389 | 928 | 2247 | 3567 fingers -> 62 | 36 (+ pins) |
+| SG13G2 | 15 s + 0.2 s | 1479 | 27729 | 2092 | 3594 | 805 fingers -> 67 | 45 (+ pins) |
 
 ### Couplings left out: measured
 
-SKY130, typ, short forms of ac, noise, psrr, startup on the extracted view, three thresholds:
+SKY130, typ, short forms of ac, noise, psrr, startup on the extracted view (layout of e873393), three thresholds:
 
 | figure | 0.001 fF (2233 C) | 0.01 fF (1600 C, used) | 0.1 fF |
 |---|---|---|---|
