@@ -27,10 +27,12 @@ let op_r = v(vref)
 echo "RESULT pu_op_outp $&op_p"
 echo "RESULT pu_op_outn $&op_n"
 echo "RESULT pu_op_vref $&op_r"
-* SKY130: the release of the precharge excites the reference buffer's 5-15 MHz ringing, which trapezoidal
-* integration follows with sub-us steps (fast ran over 240 s): Gear, at most 5 us steps (with larger ones it steps
-* into a false state, vref at -0.5 V or 1.7 V). SG13G2: trapezoidal at reltol 1e-4 as startup.spice (Gear stops
-* there with "timestep too small" at node sc), 100 us steps (its reference has no such mode)
+* SKY130: Gear, at most 5 us steps (trapezoidal followed the reference buffer's ringing, before its fix, with
+* sub-us steps; with larger Gear steps it stepped into a false state, vref at -0.5 V or 1.7 V).
+* SG13G2: trapezoidal at reltol 1e-4 first, 100 us steps; where it stops at the precharge release ("timestep too
+* small" at node sc: seen at typ/slow/fast with one ramp or the other), the same run again with Gear, which stops at
+* other corners than trapezoidal does, then Gear at 20 us steps (fast, 10 ms ramp needs it). A run none of them
+* finishes gives no figure (the row fails unlisted).
 strcmp _sky {{KIT}} sky130
 if $_sky = 0
   option method=gear
@@ -38,6 +40,19 @@ if $_sky = 0
 else
   option reltol=1e-4
   tran 20u {{TSTOP}} 0 {{TMAX}}
+  let tend = time[length(time)-1]
+  let tplan = {{TSTOP}}
+  if tend < 0.999*tplan
+    echo "powerup: trapezoidal stopped at $&tend s, again with Gear"
+    option method=gear
+    tran 20u {{TSTOP}} 0 {{TMAX}}
+    let tend = time[length(time)-1]
+    let tplan = {{TSTOP}}
+    if tend < 0.999*tplan
+      echo "powerup: Gear stopped at $&tend s, again with 20 us steps"
+      tran 20u {{TSTOP}} 0 20u
+    end
+  end
 end
 let tend = time[length(time)-1]
 echo "RESULT pu_tend_s $&tend"
