@@ -230,3 +230,19 @@ value and reason:
 SKY130 rf_div passes `thd_src_*`, `noise_rs5k_*` and `powerup_rs5k_100u` (210-235 ms) at every corner;
 `powerup_rs5k_10m` passes at slow by 1.1 ms (248.9 ms) only because the run still settles there.
 
+
+## After the merge into main (lead)
+
+- **Scope.** The power-up and click rows (`powerup_*`, `gainstep_*`) hold for rf_div alone: `only_for` now names
+  kinds that must all match the design (`["rf", "div"]`; a single kind keeps its old meaning). Reason: rf_div is the
+  chosen pair (docs/comparison.md); each of these runs is a 260 ms or 5 ms transient per corner, and holding them for
+  cfia_div too would take CI past its 60-minute budget on two cores. cfia_div's first measurements of them are in the
+  table above. The THD and noise rows with the source still hold for both divider designs.
+- **A run that ends unsettled has a value.** A power-up run that reaches its planned end (260 ms short form) with the
+  outputs or vref still more than 10 mV off the operating point now reports the run's length as `t_pu_ms`, a lower
+  bound above the 250 ms limit, so the row fails with a value that the known-fails list can hold (before: no figure,
+  which CI refuses). A run the simulator stops early still gives no figure. The start-up bench does the same with its
+  short form lengthened from 20 to 22 ms (longer than that row's 20 ms limit).
+- **SG13G2 solver.** The power-up benches now run trapezoidal at reltol 1e-4, then, where that stops at the precharge
+  release ("timestep too small" at node `sc`), Gear, then Gear at 20 us steps. All six SG13G2 rf_div runs
+  (typ/slow/fast, both ramps) now reach 260 ms: `t_pu_ms` 260 (lower bound), `pu_kick_mv` 531.6-696.6 mV.
