@@ -33,6 +33,8 @@ pub enum Match {
     /// The two halves of a differential path: the first half of `devices` is one side, the second half the other,
     /// device by device; the layout draws the second as the mirror image of the first about the block's axis.
     Halves,
+    /// Switching parts (inverters, power-up logic): the layout puts them at the cell's far edge behind a guard ring.
+    Switching,
 }
 
 #[derive(Clone, Debug, PartialEq)]

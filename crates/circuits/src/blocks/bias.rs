@@ -37,6 +37,7 @@ pub fn cf_bias(ctx: &Ctx) -> Subckt {
         }
         s.devices.push(ctx.dev("por.inv2p", "MI2P", &["enb", "en", "vdd", "vdd"]));
         s.devices.push(ctx.dev("por.inv2n", "MI2N", &["enb", "en", "vss", "vss"]));
+        s.group(crate::netlist::Match::Switching, &["MI1P", "MI1N", "MI2P", "MI2N"]);
     }
     s
 }

@@ -50,6 +50,7 @@ pub fn tgate(s: &mut Subckt, ctx: &Ctx, name: &str, a: &str, b: &str, en: &str, 
 pub fn inverter(s: &mut Subckt, ctx: &Ctx, role: &str, name: &str, a: &str, y: &str, vdd: &str, vss: &str) {
     s.devices.push(ctx.dev(&format!("{role}.n"), &format!("{name}N"), &[y, a, vss, vss]));
     s.devices.push(ctx.dev(&format!("{role}.p"), &format!("{name}P"), &[y, a, vdd, vdd]));
+    s.group(Match::Switching, &[&format!("{name}N"), &format!("{name}P")]);
 }
 
 /// The inverting gain network of one side: R1 from `src` to the summing node `x`, R2 per gain to a switch on `out`.

@@ -35,6 +35,7 @@ pub fn cf_ref_div(ctx: &Ctx) -> Subckt {
         // second inverter: a sharp enb for the bypass and the preamp's precharge (pc itself ramps slowly)
         s.devices.push(ctx.dev("ref.por_invn", "MPI3", &["enb", "en", "vss", "vss"]));
         s.devices.push(ctx.dev("ref.por_invp", "MPI4", &["enb", "en", "vdd", "vdd"]));
+        s.group(Match::Switching, &["MPI1", "MPI2", "MPI3", "MPI4"]);
         s.devices.push(ctx.dev("ref.cfilt", "CF", &["vf", "vss"]));
     }
     buffer(&mut s, ctx, vf, !pre);
