@@ -85,3 +85,53 @@ fn pins_sit_on_the_edges_and_supplies_are_rails() {
         }
     }
 }
+
+/// rf_div on both kits: every switching unit of a subcircuit (`Match::Switching`) lies inside the hole of its guard
+/// ring, every other unit outside the ring, and the ring sits at the cell's top edge, above everything else.
+#[test]
+fn switching_parts_lie_inside_their_guard_ring() {
+    use ciliafront_circuits::{blocks, Design};
+    use ciliafront_kits::rules::LayerKey as L;
+    use ciliafront_layout::block::{draw, place};
+    use ciliafront_layout::cell::Rect;
+    let d = Design::load(std::path::Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/../../designs/rf_div.toml")), &[]).unwrap();
+    for kit in KitId::ALL {
+        let lib = blocks::build(&d, kit).unwrap();
+        let b = lay_out(kit.kit(), &lib, "cf_top_rf_div").unwrap_or_else(|e| panic!("{kit}: {e}"));
+        assert!(b.report.opens.is_empty() && b.report.unrouted.is_empty(), "{kit}: the ring's tie and every pin joined");
+        let cell = |n: &str| b.cells.iter().find(|c| c.name == n).unwrap_or_else(|| panic!("{kit}: no cell {n}"));
+        let mut rings = 0;
+        for sc in lib.cells.iter().filter(|c| c.name != "cf_top_rf_div") {
+            let sw = place::switching(sc);
+            let want = draw::units(kit.kit(), sc, None).unwrap().iter().filter(|u| u.devices.iter().all(|n| sw.contains(n))).count();
+            let c = cell(&sc.name);
+            let gname = format!("{}{}", sc.name, place::GUARD_SUFFIX);
+            let Some(gi) = c.instances.iter().find(|i| i.cell == gname) else {
+                assert!(sw.is_empty(), "{kit} {}: switching parts but no guard ring", sc.name);
+                continue;
+            };
+            rings += 1;
+            let g = cell(&gname);
+            let sides: Vec<Rect> = g.shapes.iter().filter(|s| s.layer == L::Met1).map(|s| gi.map(&s.rect)).collect();
+            assert_eq!(sides.len(), 4, "{kit} {}: a closed ring of four sides", sc.name);
+            let outer = sides.iter().skip(1).fold(sides[0], |a, s| a.union(s));
+            let w = sides.iter().map(|s| s.w().min(s.h())).min().unwrap();
+            let hole = outer.grow(-w);
+            let gbb = gi.map(&g.bbox().unwrap());
+            let (mut inside, mut top) = (0, i64::MIN);
+            for i in c.instances.iter().filter(|i| i.cell != gname) {
+                let r = i.map(&cell(&i.cell).bbox().unwrap());
+                if hole.min_inset(&r) >= 0 {
+                    inside += 1;
+                } else {
+                    let apart = r.x1 <= gbb.x0 || gbb.x1 <= r.x0 || r.y1 <= gbb.y0 || gbb.y1 <= r.y0;
+                    assert!(apart, "{kit} {}: unit {} at {r:?} crosses the ring {gbb:?}", sc.name, i.cell);
+                    top = top.max(r.y1);
+                }
+            }
+            assert!(want > 0 && inside == want, "{kit} {}: {inside} units inside the ring, {want} switching units", sc.name);
+            assert!(gbb.y0 >= top, "{kit} {}: the ring at the cell's top edge", sc.name);
+        }
+        assert!(rings >= 1, "{kit}: at least the preamp's gain-switch drivers are ringed");
+    }
+}

@@ -162,8 +162,8 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
         let narrow = (fault == BlockFault::NarrowPair && sc.name.starts_with("cf_preamp"))
             .then(|| sc.groups.iter().find(|g| g.kind == ciliafront_circuits::Match::Pair).and_then(|g| g.devices.first().cloned()))
             .flatten();
-        let units = draw::units(kit, sc, narrow.as_deref())?;
-        let (placed, bbox) = place::plan(sc, &units, UNIT_GAP_NM, k.grid);
+        let mut units = draw::units(kit, sc, narrow.as_deref())?;
+        let (placed, bbox) = place::plan_block(kit, sc, &mut units, UNIT_GAP_NM, k.grid)?;
         let nets = sc.pins.iter().cloned().zip(inst.nets.iter().cloned()).collect();
         regions.push(Region { cell: sc.name.clone(), inst: inst.name.clone(), nets, units, placed, bbox, x: 0, y: 0 });
     }

@@ -157,3 +157,53 @@ pub fn plan(sc: &ciliafront_circuits::Subckt, units: &[Unit], gap: i64, grid: i6
     }
     (out, bbox.unwrap_or(Rect::new(0, 0, grid, grid)))
 }
+
+/// Suffix of the guard-ring cell drawn around a subcircuit's switching parts.
+pub const GUARD_SUFFIX: &str = "_guard";
+
+/// Names of the devices the description marks as switching parts (`Match::Switching`).
+pub fn switching(sc: &ciliafront_circuits::Subckt) -> std::collections::HashSet<String> {
+    sc.groups.iter().filter(|g| g.kind == ciliafront_circuits::Match::Switching).flat_map(|g| g.devices.iter().cloned()).collect()
+}
+
+/// Placement of a subcircuit with its switching parts (`Match::Switching`) set apart: the other units as `plan`
+/// places them, the switching units in rows at the cell's far edge (above the signal core and the matched rows, away
+/// from the input pins at the bottom), centred on the cell, inside a p+ tap ring tied to the switching NMOS' bulk
+/// net. The ring is appended to `units` as one more unit whose pin carries that net. Each PMOS keeps the n+ ring of
+/// its own n-well (its unit's ring); one p+ ring around the group is the separate ring of the switching parts.
+pub fn plan_block(kit: &ciliafront_kits::Kit, sc: &ciliafront_circuits::Subckt, units: &mut Vec<Unit>, gap: i64, grid: i64) -> Result<(Vec<Placed>, Rect), crate::LayoutError> {
+    use ciliafront_kits::rules::{LayerKey as L, Role as R};
+    let sw = switching(sc);
+    let is_sw = |u: &Unit| !u.devices.is_empty() && u.devices.iter().all(|d| sw.contains(d));
+    let (si, ri): (Vec<usize>, Vec<usize>) = (0..units.len()).partition(|&i| is_sw(&units[i]));
+    if si.is_empty() {
+        return Ok(plan(sc, units, gap, grid));
+    }
+    let pick = |ids: &[usize]| ids.iter().map(|&i| units[i].clone()).collect::<Vec<Unit>>();
+    let (rp, rbb) = plan(sc, &pick(&ri), gap, grid);
+    let (sp, sbb) = rows(&pick(&si), gap, grid);
+    // the ring: its implant's inner edge one unit gap from the switching units, so it clears them as a neighbour would
+    let k = crate::for_kit(kit.id);
+    let inner = sbb.grow(k.snap_up(gap + k.r(R::ImpEncActive)?));
+    let name = format!("{}{GUARD_SUFFIX}", sc.name);
+    let mut ring = crate::cell::Cell::new(name.clone());
+    let (_, bot) = crate::util::tap_ring(k, &mut ring, inner, false, &name)?;
+    let body = sc
+        .devices
+        .iter()
+        .find(|d| sw.contains(&d.name) && matches!(d.kind, DevKind::Nmos | DevKind::NmosLvt | DevKind::NmosHv))
+        .map_or("vss".to_string(), |d| d.nets[3].clone());
+    ring.port("B", L::Met1, bot);
+    let gbb = ring.bbox().unwrap_or(inner);
+    units.push(Unit { cell: ring, pins: vec![super::draw::UPin { net: body, rect: bot, layer: L::Met1 }], devices: vec![], group: usize::MAX, kind: DevKind::Nmos });
+    let gi = units.len() - 1;
+    // the group with its ring one gap above the rest, centred on the rest (the axis of a mirrored cell)
+    let snap = |v: i64| v.div_euclid(grid) * grid;
+    let dx = snap(rbb.cx() - gbb.cx());
+    let need = rbb.y1 + gap - gbb.y0;
+    let dy = (need + grid - 1).div_euclid(grid) * grid;
+    let mut out: Vec<Placed> = rp.into_iter().map(|p| Placed { unit: ri[p.unit], ..p }).collect();
+    out.extend(sp.into_iter().map(|p| Placed { unit: si[p.unit], x: p.x + dx, y: p.y + dy, ..p }));
+    out.push(Placed { unit: gi, x: dx, y: dy, orient: Orient::R0 });
+    Ok((out, rbb.union(&gbb.shift(dx, dy))))
+}
