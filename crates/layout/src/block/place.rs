@@ -180,7 +180,14 @@ pub fn plan_block(kit: &ciliafront_kits::Kit, sc: &ciliafront_circuits::Subckt, 
         return Ok(plan(sc, units, gap, grid));
     }
     let pick = |ids: &[usize]| ids.iter().map(|&i| units[i].clone()).collect::<Vec<Unit>>();
+    // the rest repacked, or as placed with the switching units (their places left empty): whichever is smaller, since
+    // shelf packing of the matched rows is sensitive to the common rows' width (SKY130's preamp grew 62 um repacked)
     let (rp, rbb) = plan(sc, &pick(&ri), gap, grid);
+    let rp: Vec<Placed> = rp.into_iter().map(|p| Placed { unit: ri[p.unit], ..p }).collect();
+    let (ap, _) = plan(sc, units, gap, grid);
+    let ap: Vec<Placed> = ap.into_iter().filter(|p| !si.contains(&p.unit)).collect();
+    let abb = extent(units, &ap, grid);
+    let (rp, rbb) = if abb.area() < rbb.area() { (ap, abb) } else { (rp, rbb) };
     let (sp, sbb) = rows(&pick(&si), gap, grid);
     // the ring: its implant's inner edge one unit gap from the switching units, so it clears them as a neighbour would
     let k = crate::for_kit(kit.id);
@@ -202,8 +209,19 @@ pub fn plan_block(kit: &ciliafront_kits::Kit, sc: &ciliafront_circuits::Subckt, 
     let dx = snap(rbb.cx() - gbb.cx());
     let need = rbb.y1 + gap - gbb.y0;
     let dy = (need + grid - 1).div_euclid(grid) * grid;
-    let mut out: Vec<Placed> = rp.into_iter().map(|p| Placed { unit: ri[p.unit], ..p }).collect();
+    let mut out: Vec<Placed> = rp;
     out.extend(sp.into_iter().map(|p| Placed { unit: si[p.unit], x: p.x + dx, y: p.y + dy, ..p }));
     out.push(Placed { unit: gi, x: dx, y: dy, orient: Orient::R0 });
     Ok((out, rbb.union(&gbb.shift(dx, dy))))
+}
+
+/// Bounding box of placed units in the cell's frame.
+fn extent(units: &[Unit], placed: &[Placed], grid: i64) -> Rect {
+    let mut bb: Option<Rect> = None;
+    for p in placed {
+        let r = units[p.unit].cell.bbox().unwrap_or(Rect::new(0, 0, grid, grid));
+        let m = crate::cell::Instance { cell: String::new(), x: p.x, y: p.y, orient: p.orient }.map(&r);
+        bb = Some(bb.map_or(m, |q| q.union(&m)));
+    }
+    bb.unwrap_or(Rect::new(0, 0, grid, grid))
 }
