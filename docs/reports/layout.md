@@ -165,13 +165,55 @@ the open as device and net count mismatches. The spacing fault used to widen by 
 router's tracks are 250 nm apart against M3.e's 240 nm, so the gap stayed legal and the fault passed the deck once
 the rails moved the first such pair of wires; it now cuts below the rule that holds for any width.
 
+## Switching parts at the far edge, behind their own guard ring
+
+Which devices switch is now part of the description: `Match::Switching` (`crates/circuits/src/netlist.rs`), set by
+`parts::inverter` (the preamp's four gain-select drivers, the bias timer's squaring stages) and by the power-up
+builders (`cf_bias` with `beta_por`: MI1P/MI1N/MI2P/MI2N; `cf_ref_div` with `pseudo`: MPI1..MPI4). It is layout
+intent, not a device: `ciliafront netlist` of all three designs on both kits is byte-identical before and after.
+Not marked: the input precharge switches MPCN/MPCP and the reference's bypass MSWN/MSWP. Their channels sit on the
+high-impedance nodes themselves (`in`, `vf`); moving them behind the ring would carry those nodes to the switching
+edge.
+
+`place::plan_block` takes a subcircuit's switching units out of its placement and packs them in rows centred on
+the cell (on the preamp's axis of symmetry) one unit gap above everything else: the top edge, the far side from the
+signal pins and the input devices at the bottom. The rest keeps the placement it had with the switching units in it
+(their places left empty) or is packed again without them, whichever bounding box is smaller: packing again grew
+the SKY130 preamp by 62 um, because the mirrored rows wrap to the width of the common rows. Around the group the
+generator draws one p+ tap ring (`util::tap_ring`, the unit rings' own drawing): tap width licon.1 + 2 x licon.7
+(SKY130) / Cnt.a + 2 x Cnt.c (SG13G2), contacts at licon.2 / Cnt.b, mcon ct.1/ct.2 with m1.5, p implant grown by
+nsd.5a / pSD.c. The ring's implant starts one unit gap (3 um, the spacing any two neighbouring units keep) outside
+the group. It is a unit of the cell with one pin on its bottom side, carrying the bulk net of the group's NMOS
+(`vss`), so the router ties it to the vss rail like any other bulk pin. Every PMOS inside keeps the n+ ring of its
+own n-well (its unit's ring, tied to vdd); the p+ ring around the whole group is the separate ring of the switching
+parts, since a second n+ ring would need an n-well around the NMOS too.
+
+Where the rings are: SKY130 `cf_preamp_rf` (8 units, ring 28.8 x 19.3 um) and `cf_ref_div` (4 units, 16.6 x 17.2
+um). SG13G2 `cf_preamp_rf` (8 units, 23.2 x 25.1 um) and `cf_bias` (8 units: the timer's two inverters and its
+two squaring stages, 29.4 x 22.0 um). The SKY130 bias has no timer. `tests/block.rs::switching_parts_lie_inside_their_guard_ring` lays out rf_div on both kits and checks the
+generated geometry. In each subcircuit with switching parts, the number of units lying wholly inside the ring's hole
+equals the number of switching units. Every other unit lies outside the ring's bounding box, the ring sits above
+all of them, and the tie is joined.
+
+| | SKY130 | SG13G2 |
+|---|---|---|
+| block before | 1187.1 x 654.2 um (0.777 mm^2) | 1334.0 x 746.7 um (0.996 mm^2) |
+| block with the rings | 1175.9 x 677.3 um (0.796 mm^2) | 1334.0 x 774.8 um (1.034 mm^2) |
+| DRC | Magic drc(full) 0 errors (182 s), KLayout sky130A_mr 0 errors (31 s) | run_drc.py main + maximal: 0 errors (78 s) |
+| LVS | unique match, pins matched, no property errors; extraction 36 s | unique match, pins matched, no property errors; extraction 9 s |
+| planted faults (`make faults-layout`, 187 s for both kits) | all 4 caught (spacing: m3.2 1 error) | all 4 caught (spacing: M3.b 2 errors) |
+| generator (`make block-views`, load 8-10) | 4.5 s | 1.9-2.0 s |
+
+`make drc` took 219 s wall (both kits in parallel) and `make lvs` 42 s, at a load average of 8-10 on 8 cores.
+The SKY130 generator took 2.1-2.5 s before this change, at load 16. It now takes 4.5 s, and the first version
+(packed again, 739 um tall) took 3.6-4.0 s. The routing changed with the placement. That regression is not
+profiled yet (`CF_DEBUG_TIME=1`).
+
 ## Left for later
 
-- Switching parts (power-up timer logic, the gain-switch drivers' inverters, the precharge switches) are still
-  placed among the signal devices, each unit inside its own tap ring, not at the far edge behind a ring of their
-  own. The description does not say which devices switch; the change it needs: a `Match::Switching` kind in
-  `crates/circuits/src/netlist.rs`, set by `parts::inverter` and the power-up builders; the placer would then put
-  those groups in a row at the cell's far edge and the generator draw a p+ guard ring (tied to vss) around it.
+- Routing does not yet keep the switching nets (en, enb, gb0..gb3, the timer nodes) away from the high-impedance
+  nodes' wires (no "not under or beside" cost in the router); the precharge and bypass switches, whose channels are
+  on those nodes, still sit among the signal devices.
 - Supply branches from a device to the nearest rail or strap are minimum width (0.38 / 0.29 um met3/met4); only the
   rails and straps are wide. The power-up precharge current itself flows from the reference buffer through `vref`
   and the switches MPCN/MPCP into `in`: those are signal nets, routed at minimum width.
