@@ -205,15 +205,21 @@ all of them, and the tie is joined.
 | generator (`make block-views`, load 8-10) | 4.5 s | 1.9-2.0 s |
 
 `make drc` took 219 s wall (both kits in parallel) and `make lvs` 42 s, at a load average of 8-10 on 8 cores.
-The SKY130 generator took 2.1-2.5 s before this change, at load 16. It now takes 4.5 s, and the first version
-(packed again, 739 um tall) took 3.6-4.0 s. The routing changed with the placement. That regression is not
-profiled yet (`CF_DEBUG_TIME=1`).
+The SKY130 generator took 2.1-2.5 s before this change, at load 16. It now takes 4.5-5.5 s at load 10, and the
+first version (packed again, 739 um tall) took 3.6-4.0 s. `CF_DEBUG_TIME=1`, two runs: the first routing pass ends
+at 4.8-5.0 s, against 1.9 s before. The longest searches are `REF/pc` (1.2 s), `enb` (0.9 s), `outn` (0.55 s) and
+`REF/bz` (0.5 s). The reference's timer inverters now sit above `cf_ref_div`'s MIM arrays, whose shadow blocks
+both routing layers, so `pc` (from MPC and CPOR below) and `en`/`enb` (down to the bypass and the preamp's
+precharge) go around the arrays. The fix is to route those nets in a channel beside the arrays, or to place the
+timer's source and capacitor with the ring. Neither is done yet.
 
 ## Left for later
 
 - Routing does not yet keep the switching nets (en, enb, gb0..gb3, the timer nodes) away from the high-impedance
   nodes' wires (no "not under or beside" cost in the router); the precharge and bypass switches, whose channels are
   on those nodes, still sit among the signal devices.
+- SKY130 generator time went from 2.1-2.5 s to 4.5-5.5 s: the reference timer's nets go around the MIM arrays (see
+  "Switching parts at the far edge").
 - Supply branches from a device to the nearest rail or strap are minimum width (0.38 / 0.29 um met3/met4); only the
   rails and straps are wide. The power-up precharge current itself flows from the reference buffer through `vref`
   and the switches MPCN/MPCP into `in`: those are signal nets, routed at minimum width.
