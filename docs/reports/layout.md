@@ -211,7 +211,9 @@ at 4.8-5.0 s, against 1.9 s before. The longest searches are `REF/pc` (1.2 s), `
 `REF/bz` (0.5 s). The reference's timer inverters now sit above `cf_ref_div`'s MIM arrays, whose shadow blocks
 both routing layers, so `pc` (from MPC and CPOR below) and `en`/`enb` (down to the bypass and the preamp's
 precharge) go around the arrays. The fix is to route those nets in a channel beside the arrays, or to place the
-timer's source and capacitor with the ring. Neither is done yet.
+timer's source and capacitor with the ring. Neither is done yet. Putting the ring at the top right corner beside
+the arrays was worse: `REF/pc` alone took 35 s, and the SKY130 / SG13G2 blocks grew 51 / 59 um wider. That version
+was not kept.
 
 ## Left for later
 
