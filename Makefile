@@ -54,7 +54,7 @@ test-cargo:
 test-spec:
 	cargo test --release --locked -p ciliafront-check --test spec_fixed --test known_fails_file
 
-test: deps test-cargo sim-short check-short faults test-layout test-signoff drc lvs faults-layout
+test: deps test-cargo sim-short check-short sim-pex-short check-pex-short faults test-layout test-signoff drc lvs faults-layout
 	@echo "make test: all stages passed"
 
 include mk/layout.mk

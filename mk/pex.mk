@@ -5,7 +5,7 @@
 
 PEX_DESIGNS ?= designs/rf_div.toml
 PEX_KITS    := sky130 sg13g2
-PEX_JOBS    ?= 2
+PEX_JOBS    ?= $(JOBS)
 PEX_FLAGS    = --view pex --block $(BLOCK_BUILD)
 # results the post-layout datasheets are written from: $(BUILD) (full forms, `make sim sim-pex`) or $(BUILD)/short
 PEX_OUT     ?= $(BUILD)

@@ -19,14 +19,15 @@ planted faults, the layout sweep and the device sign-off.
 
 ## Designs
 
-| design | preamp | reference | state (short forms typ/slow/fast + MC) |
+| design | preamp | reference | state (short forms typ/slow/fast + MC, schematic) |
 |---|---|---|---|
-| `designs/rf_div.toml` | resistive feedback, TG gain switches, CMFB | divider + buffer | every row passes on both kits, at five corners + MC (SG13G2 with a 2.2 uF board capacitor on `vref`, below) |
-| `designs/cfia_div.toml` | current-feedback instrumentation amplifier | divider + buffer | SKY130 every row passes at typ/slow/fast; SG13G2 not closed |
-| `designs/rf_bgr.toml` | resistive feedback | sub-1 V Banba bandgap | SKY130 bandgap TC (typ, slow), line and minimum supply (slow) and slow THD fail; SG13G2 runs at 1.1 V at every corner but fails noise, PSRR, minimum supply, TC at fast and start-up at fast |
+| `designs/rf_div.toml` | resistive feedback, TG gain switches, CMFB | divider + buffer | every row of the milestone-1 table passes on both kits; of the rows added for the board (issue 10), power-up with the 5 kOhm source and the gain-change click fail on both kits, SG13G2 THD with the source fails at slow (`tests/cases/known-fails.txt`) |
+| `designs/cfia_div.toml` | current-feedback instrumentation amplifier | divider + buffer | SKY130 passes the milestone-1 table; SG13G2 not closed (gains, noise, offset at fast); both fail stability rows |
+| `designs/rf_bgr.toml` | resistive feedback | sub-1 V Banba bandgap | SKY130 bandgap TC, line and minimum supply fail, and its buffer is unstable; SG13G2 fails noise, PSRR, minimum supply, TC/line at fast and start-up at fast |
 
 The choice between them, with the figures, is in `docs/comparison.md` (rf_div on both kits). The per-row figures are
-in `docs/datasheet-<kit>.md`; failing rows and their reasons are in `tests/cases/known-fails.txt`.
+in `docs/datasheet-<kit>.md` (post-layout: `docs/datasheet-<kit>-postlayout.md`, over the 45 PVT points:
+`docs/datasheet-pvt.md`); failing rows, with the measured value and the reason, are in `tests/cases/known-fails.txt`.
 
 ## Pins and board parts
 
@@ -50,8 +51,8 @@ that time it draws about 3.5 mA, with a peak of 5.6-8.5 mA. Its steady current i
 | `crates/kits` | per-kit data: device models, corner libraries, corners; layout rule tables keyed by foundry rule IDs |
 | `crates/circuits` | one typed description per block (devices as kind, W, L, fingers, multiplier, nets) and the SPICE writer |
 | `crates/layout` | device generators, the whole-block layout (`block/`: draw, place, route, check), GDS (gds21) and LEF (lef21) writers |
-| `crates/check` | holds bench results against the table, writes the datasheet and its plots |
-| `crates/cli` | `ciliafront netlist | sim | check` |
+| `crates/check` | holds bench results against the table, the known-fails list, the post-layout comparison, the PVT section, writes the datasheet and its plots |
+| `crates/cli` | `ciliafront netlist \| sim \| check \| pvt`; the extracted view (`--view pex`) |
 | `benches/` | one ngspice control script per measurement, each with a short form for CI (`*@param NAME full short`) |
 | `signoff/` | per-kit DRC (Magic, KLayout), LVS (Magic extraction + netgen), PEX scripts |
 | `docs/` | hand analysis, datasheets, reports |
@@ -68,31 +69,66 @@ every figure against `spec/preamp.toml` at every corner run (always typ, slow, f
 brief's figure and the margin, writes `verdicts.json` and the datasheet section, and exits non-zero on any failure.
 
 CI runs the short forms at typ/slow/fast plus the fixed-seed mismatch Monte Carlo (`make sim-short check-short`).
-Rows that fail today are listed, with the reason, in `tests/cases/known-fails.txt`; CI fails on any failure not
-listed there and on any listed row that passes again, so the list tracks the datasheet exactly. `make check` itself
-exits non-zero while any row fails.
+A row that applies to a design and has no value at a corner that ran fails; so does the Monte Carlo row without its
+records. Rows that fail today are listed in `tests/cases/known-fails.txt` as
+`kit design row corner measured=VALUE tol=TOL  # reason` (tolerance rule in `crates/check/src/known_fails.rs`: 5 % of
+the figure, 1 dB for dB). CI fails on a failing row not listed, on a listed row that passes, has no value, is worse
+than VALUE by more than TOL or was not run, and on an old-form line; `make check` itself exits non-zero while any row
+fails. A start-up or power-up run that ends unsettled reports its own length, a lower bound longer than the row's
+limit (so it fails with a value); a run the simulator stops early reports nothing. `ciliafront sim --dry-run` prints
+the plan and writes nothing. A row's `only_for` names kinds that must all match the design (`["div"]`: both
+divider designs; `["rf", "div"]`: rf_div alone).
 
-Planted faults (`tests/cases/faults/*.toml`, overlays on a design) must make their row fail: the gain switches
-shrunk to minimum width fail THD; one feedback resistor mis-sized on one side fails the gain row. It cannot fail the
-offset row in this topology: the AC-coupled signal side carries no DC current and the reference side only scales
-the output-CM error (docs/hand-analysis.md sec. 6, P6; simulated: +-20 % on any one resistor moves the offset by
-< 0.1 mV on both kits).
+The benches added for issue 10 (`docs/reports/stability.md`, `docs/reports/board.md`):
+- `stb.spice`: loop gain of every feedback loop (reference buffer, bias, preamp common-mode and differential) by
+  Tian's method at DC-preserving breaks; the probe lives in a bench-only copy of the netlist (`*@probe` lines), never
+  in the block. `kick.spice`: ring after 200 fC kicks on vref and on the outputs, 2-3 ns steps.
+- `thd_src*.spice`, `noise.spice`, `powerup_*.spice`, `gainstep_*.spice`: THD and noise with the 5 kOhm source,
+  power-up with it at 100 us and 10 ms ramps judged against the same corner's DC operating point, and the click of a
+  gain change (at a zero crossing, a peak, in silence) referred to the input.
+
+`make pvt` runs rf_div on both kits at the 45 PVT points (each kit's five process corners x -20/27/60 C x
+1.1/1.2/1.4 V, short forms) with a 25-sample mismatch screen at each and 200 samples at typ and at the offset row's
+worst point (`docs/reports/pvt.md`, `docs/datasheet-pvt.md`). It is not part of CI. SKY130 cards carry the kit's
+mismatch multiplier (`mult=N m=N`, as xschem writes them).
+
+Planted faults (`tests/cases/faults/*.toml`, overlays on a design) must make their row fail, and a fault whose row
+already fails is itself a failure: the gain switches shrunk to minimum width fail THD; the SKY130 reference buffer's
+old nulling resistor fails the kick row; one feedback resistor mis-sized on one side fails the gain row. That last
+one cannot fail the offset row in this topology (the AC-coupled signal side carries no DC current and the reference
+side only scales the output-CM error: docs/hand-analysis.md sec. 6, P6; +-20 % on any one resistor moves the offset
+by < 0.1 mV on both kits, PSRR does not see it either), so it stands in the known-fails list as an unmet item of
+the brief (`unmet` lines) and CI prints it.
+
+Parameter files are checked whole before anything is written: names `[A-Za-z0-9_]+`, every number finite and within
+the generators' limits (`crates/kits/src/limits.rs`, read by the validator and the layout generators alike),
+polarity per place; `tests/cases/bad/` holds 39 hostile files, each refused with file, field and reason.
 
 ## The central block, laid out whole
 
 `make block-views` lays out rf_div on both kits from its one circuit description (`crates/layout/src/block/`:
-devices and matched pairs drawn by the device generators, placed in rows per subcircuit, pins stacked up to met3,
-routed on met3/met4 by a maze router) and writes `build/block/<kit>/rf_div/cf_top_rf_div.{gds,lef,spice}`; the LEF is
-read back by Magic and KLayout. `make drc` runs the full decks (SKY130 Magic drc(full) and KLayout sky130A_mr;
-SG13G2 run_drc.py with the maximal deck; density off), `make lvs` Magic extraction + netgen against the generator's
-netlist of the same top, `make pex` the C extraction, `make faults-layout` four faults planted in the whole block
-(narrow input pair, shorted outputs, opened gain switch, spacing cut) that LVS or DRC must catch. Figures, rules
-that needed care and pictures: `docs/reports/layout.md`.
+devices and matched pairs drawn by the device generators, the two halves' resistor units interdigitated about the
+preamp's axis, switching parts (`Match::Switching`) at each cell's edge inside their own p+ guard ring, vss/vdd on
+5 um rails with 3.5 um straps, pins on the edges, signals routed on met3/met4 by a maze router) and writes
+`build/block/<kit>/rf_div/cf_top_rf_div.{gds,lef,spice}` and `docs/layout-<kit>-rf_div.md` (size beside the paper's
+1.3 x 0.9 mm: SKY130 1175.9 x 677.3 um, SG13G2 1334.0 x 774.8 um); the LEF is read back by Magic and KLayout.
+`make drc` runs the full decks (SKY130 Magic drc(full) and KLayout sky130A_mr; SG13G2 run_drc.py with the maximal
+deck; density off), `make lvs` Magic extraction + netgen against the generator's netlist of the same top, and
+`make faults-layout` plants four faults per kit (narrow input pair, shorted outputs, opened gain switch, spacing cut)
+that LVS or DRC must catch. `make bench-layout` times the generator (not a test). Figures, rules that needed care
+and pictures: `docs/reports/layout.md`.
+
+Post-layout (`docs/reports/postlayout.md`): `make pex` extracts the whole top with Magic (C, couplings >= 0.01 fF),
+netgen names its nets as the schematic does, and `ciliafront sim --view pex` runs the same benches on it
+(`make sim-pex-short check-pex-short`, in CI after the schematic's short forms). The checker prints each row's
+schematic and post-layout figures and flags a change beyond the layout budget (gain 1 %, band corner 10 %, noise
+5 %, THD 3 dB, offset 2 mV, PSRR 3 dB, current 5 %); failing post-layout rows are listed as design `rf_div-pex`.
 
 ## Make targets
 
-`views` (device sweep and block GDS + LEF into build/), `block-views`, `netlists`, `sim`, `check`, `faults`,
-`drc`, `lvs`, `pex`, `faults-layout`, `test`, `test-layout`, `test-signoff`.
+`views` (device sweep and block GDS + LEF into build/), `block-views`, `netlists`, `sim`, `check`, `sim-short`,
+`check-short`, `faults`, `drc`, `lvs`, `pex`, `sim-pex-short`, `check-pex-short`, `sim-pex`, `check-pex`,
+`faults-layout`, `pvt`, `bench-layout`, `test`, `test-cargo`, `test-spec`, `test-layout`, `test-signoff`.
 A parameter error names the file, the field and the reason, and no view is written.
 
 ## Packages
