@@ -353,3 +353,212 @@ The "before" netlist is the same design with an overlay (`--overlay`):
 ```
 
 The tables by gain came from a copy of the spec with `gain = "all"` on these rows (`--spec`).
+
+## 8. The preamp loops below their floor: compensation (issue 10, item 6)
+
+Measured on the stb bench (gain 3.6, 5 kOhm) before and after each change, and on every short-form bench of the kit at
+typ/slow/fast with the Monte Carlo (`sim --short --corner typ,slow,fast`), so that no other row moves unseen. PVT
+points were run with a local build whose `--corner` check accepts the PVT names (see the end of this section).
+
+### 8.1 SKY130 rf_div: the common-mode loop
+
+**Poles of the loop** (typ operating point; the CMFB amplifier drives the first-stage loads through its diode node):
+
+| node | what sets it | before (hand estimate from the operating point) |
+|---|---|---|
+| o1a/o1b | first-stage output, Miller Cc to the outputs: dominant, shared with the differential loop | - |
+| opi/oni | second-stage output: shared with the differential loop (that loop has 60 deg, so these poles are not the problem) | - |
+| cms | the two rsense (R/2 about 0.39 MOhm) against the CMFB pair's gate (cgg 1.57 pF per device), with csense (10x10 um, about 0.2 pF per side) as a feed-forward zero | pole about 0.25 MHz, zero about 1 MHz: 30-35 deg of lag at the 0.31 MHz crossing |
+| vcmfb | the CMFB diode MC4 (gm 14.5 uS at 2.2 uA, W/L 1 at L 10, Vsg 0.79 V) against its own gate and both load gates (2 x 200 um^2) | about 0.86 MHz: 20 deg at the crossing |
+
+The last two exist in the CM loop only, which is why the CM loop had 19 deg where the differential loop through the
+same amplifier has 60 deg. Lowering the CMFB gain would also lower the DC loop gain that must overpower the preamp's
+own positive CM path through the tail (T(0) = -208, section 5); moving the two CM-only poles keeps it.
+
+**Fix** (`designs/rf_div.toml` `[sky130.dev]`, no topology change):
+- `cmfb.csense` 10x10 -> 20x20 um (0.8 pF per side): the sense pole and its zero now lie within a factor 1.5 of each
+  other (estimated 0.19 and 0.26 MHz) instead of a factor 4.
+- `cmfb.load` (MC3/MC4) and `ota.load` (M3/M4) W10 L10 -> W10 L5, the 2:1 mirror ratio kept: half the
+  gate area and 1.4x the diode's gm puts the vcmfb pole at about 2.4 MHz (estimate), and the diode's Vsg drops by
+  80 mV (measured at sf_m20_1p1).
+
+Sweep (stb bench, PM / GM at typ, slow, fast):
+
+| change | PM typ / slow / fast (deg) | GM typ / slow / fast (dB) |
+|---|---|---|
+| before | 19.4 / 25.1 / 13.6 | 12.7 / 19.5 / 7.9 |
+| csense 20x20 only | 42.3 / 48.6 / 36.5 | 15.5 / 18.2 / 13.9 |
+| csense 30x30 only | 46.7 / 54.4 / 41.0 | 13.7 / 16.1 / 12.1 |
+| cmfb.in m 15 -> 5 only (smaller sense gate) | 31.8 / 39.2 / 25.0 | 13.5 / 17.8 / 10.1 |
+| loads W5 L5 only (same W/L, quarter area) | 31.7 / 33.8 / 28.7 | 23.1 / 25.6 / 21.4 |
+| csense 20x20 + loads W5 L5 | 56.5 / 58.6 / 53.7 | 18.4 / 20.0 / 17.8 |
+| **csense 20x20 + loads W10 L5 (W/L 2)** | **55.1 / 59.2 / 50.6** | **17.6 / 19.1 / 16.4** |
+
+W/L 2 rather than the same W/L at L 5 was taken because it also cures the PVT point (below); W5 L5 fixes the loop but
+not the headroom (sf, 1.1 V, -20 C: offset MC still 67 mV).
+
+**The headroom of `xmc1` is the same root cause.** At sf, 1.1 V, -20 C the CMFB diode's Vsg was 0.94 V, which put
+the diode node (cx, vcmfb) at 0.16 V, only 10-13 mV above the pair's common source ct: MC1/MC2 in triode (Vds 10-13 mV
+against Vdsat 35 mV), the CM loop's DC gain collapsed (T(0) -22, crossing 57 kHz) and the output CM sat 8 mV off vref.
+After: Vsg 0.86 V, Vds of MC1/MC2 69 mV (Vdsat 34 mV), cms - vref 0.5 mV.
+
+| point | CM PM / GM before | after | offset MC (25 samples) before | after | vocm error before | after |
+|---|---|---|---|---|---|---|
+| sf (27 C, 1.1 V) | 43.7 / 20.0 (T(0) -36) | 54.4 / 19.6 | - | - | 5.09 mV | 0.50 mV |
+| fs | 17.3 / 10.5 | 52.9 / 17.3 | - | - | 1.14 mV | 0.95 mV |
+| sf_m20_1p1 | 49.0 / 18.0 (T(0) -22) | 53.8 / 20.4 | 100.6 mV | 8.35 mV | 8.10 mV | 0.51 mV |
+| fs_60_1p2 | 19.8 / 11.2 | 53.3 / 17.2 | - | - | 2.77 mV | 1.56 mV |
+
+![SKY130 rf_div CM loop before/after](../img/stab-sky130-cm-bode.png)
+
+**Other rows, SKY130 rf_div, before -> after** (short forms, typ / slow / fast; every row passes, none listed):
+- input noise at 7.2: 3.284 / 3.210 / 3.234 -> 3.404 / 3.352 / 3.330 uVrms (<= 5.0): +3-5 %, the loads' gm is 1.4x;
+- offset Monte Carlo (typ, 25 samples): 5.28 -> 6.93 mV (<= 15), sigma 1.49 -> 2.06 mV (the loads' area halved);
+- output CM error: 0.49 / 0.61 / 1.28 -> 0.51 / 0.58 / 0.90 mV (+-20);
+- THD at fast 0.049 -> 0.045 %; kick_cm -48.4 / -45.4 / -56.4 -> -49.8 / -47.8 / -53.9 dB (<= -40);
+- differential loop 60.6 / 64.3 / 56.2 -> 60.3 / 64.0 / 55.6 deg, reference loop unchanged;
+- gains, PSRR, vref noise, idd (119.9 uA typ): within 1 %.
+
+### 8.2 SG13G2 rf_div: the differential loop at gain 3.6
+
+**Cause.** The loop gain (typ) is 41 dB with its dominant pole near 6 kHz, and it should then fall at -20 dB/decade.
+Instead it falls at about -27 dB/decade from 100 kHz and reaches -160 deg at the 0.40 MHz crossing. Doubling Cc alone
+moved the crossing only from 0.40 to 0.31 MHz and the margin from 18.6 to 27 deg, so the extra pole is not in the
+amplifier's Miller pair. It is in the feedback network: the input pair (W 800 L 20, cgg 47 pF per device at typ) loads
+the feedback node xa, whose resistance is (R1 + Rs) || R2 = 15 k || 36 k, about 11 kOhm at gain 3.6. That is a pole at
+about 0.3 MHz, right at the crossing. Gain 3.6 with the 5 kOhm source has the largest feedback factor and so the
+highest crossing; at gain 28.8 the crossing is 68 kHz, well below this pole, which is why that gain had 50 deg.
+A lead capacitor across R2 would cancel the pole, but R2 is switched per gain and a fixed capacitor would set a
+28 kHz closed-loop pole at gain 28.8 (outside this part anyway). The fix therefore shrinks the pair's gate.
+
+Sweep (stb bench, PM / GM; `in` = `ota.in` per finger x 40 fingers; base Cc = 60x60 m1, Rz = rppd 1x10):
+
+| change | PM typ / fast (deg) | GM typ / fast (dB) | other effect (typ) |
+|---|---|---|---|
+| before | 18.6 / 11.1 | 5.6 / 3.6 | gain 28.8: 28.22, noise 7.2: 2.755 uVrms |
+| Cc m2 | 27.0 / 18.7 | 7.7 / 5.8 | |
+| Rz l 40 | 21.3 / 13.6 | 6.9 / 4.7 | |
+| in W560 L14 (area / 2) | 32.5 / 23.9 | 8.0 / 6.3 | |
+| in W400 L10 (area / 4, same W/L) | 45.2 / 36.5 | 9.6 / 8.0 | |
+| in W200 L20 (area / 4, W/L / 4) + Cc m2 + Rz l 40 | 56.7 / 49.8 | 15.2 / 13.4 | noise +21 %, nominal offset 1.1 -> 4.4 mV, offset MC 9.9 -> 12.1 mV |
+| in W280 L7 + Rz l 30 (Cc unchanged) | 58.5 / 51.5 | 12.6 / 10.9 | gain 28.8: 28.04, noise +7.5 % |
+| in W400 L10 + Cc m2 + Rz l 20 | 56.1 / 48.3 | 12.9 / 11.2 | |
+| **in W400 L10 + Cc m2 + Rz l 40** | **60.9 / 53.2** | **15.3 / 13.5** | gain 28.8: 28.11, noise +3.5 %, offset MC 8.4 mV |
+
+**Fix** (`designs/rf_div.toml` `[sg13g2.dev]`):
+- `ota.in` W 800 L 20 -> W 400 L 10 (nf 40): the same W/L keeps the pair in weak inversion at the same gm; a quarter of
+  the gate moves the feedback-node pole to about 1.2 MHz. The flicker noise grows with 1/(WL), but the input noise
+  is mostly the resistors' here: +3.5 %.
+- `ota.cc` 60x60 m1 -> m2 (10.8 pF per side): with the pole out of the way, the Miller capacitor sets the crossing again
+  (0.40 MHz typ, 0.54 MHz fast) below the output-side poles.
+- `ota.rz` rppd 1x10 -> 1x40 (about 10 kOhm against 1/gm(M5) = 4.4 kOhm): the nulling zero moves from the right
+  half-plane (about 16 MHz) into the left half-plane (about 2.5 MHz), +5 deg at the crossing.
+- Second-stage current unchanged (idd 79.5 -> 78.8 uA typ). Added MIM: 2 x 3600 um^2.
+
+![SG13G2 rf_div differential loop before/after](../img/stab-sg13g2-dm-after-bode.png)
+
+| corner | DM PM before | after | DM GM before | after | crossing after |
+|---|---|---|---|---|---|
+| typ | 18.6 | 60.9 | 5.6 | 15.3 | 0.40 MHz |
+| slow | 27.1 | 66.9 | 7.6 | 17.3 | - |
+| fast | 11.1 | 53.2 | 3.6 | 13.5 | 0.54 MHz |
+
+The CM loop moves 102 / 108 / 96 -> 122 / 128 / 115 deg, GM 30.2 / 31.6 / 28.9 -> 27.4 / 28.4 / 26.6 dB.
+
+**Other rows, SG13G2 rf_div, before -> after** (typ / slow / fast; every row passes, none listed):
+- gain 28.8: 28.22 / 28.29 / 28.27 -> 28.11 / 28.17 / 28.16 (27.648 .. 29.952; margin 0.46 at typ, was 0.58):
+  shorter L means more drain conductance in the pair, 0.4 % less loop gain at 1 kHz;
+- gain 7.2: 7.116 / 7.167 / 7.118 -> 7.097 / 7.145 / 7.101 (>= 7.056; margin 0.041 at typ, was 0.060);
+- input noise at 7.2: 2.755 / 2.700 / 2.722 -> 2.851 / 2.792 / 2.818 uVrms (<= 5.0);
+- THD: 0.0325 / 0.0834 / 0.0218 -> 0.0371 / 0.0865 / 0.0263 % (<= 0.1; slow margin 0.0135, was 0.0166);
+- offset Monte Carlo (typ): 9.90 -> 8.36 mV (<= 15); nominal 1.1 / 2.1 / 1.2 -> 0.5 / 0.1 / 0.1 mV;
+- aa_corner (worst at gain 28.8): 98 / 74 / 137 -> 63 / 49 / 82 kHz (>= 30 kHz): the amplifier's own closed-loop
+  band at gain 28.8 now adds to the output RC; aa_atten 33.6 / 37.5 / 29.1 -> 29.4 / 33.9 / 24.5 dB (>= 10; worst at gain 3.6, whose loop now reaches further);
+- flatness (worst): 0.050 / 0.072 / 0.034 -> 0.059 / 0.094 / 0.035 dB (<= 0.5);
+- PSRR, vref noise, start-up, idd: within 1.5 %; kick_dm -49.6 / -46.8 / -48.3 -> -47.6 / -47.3 / -48.1 dB (<= -40).
+
+### 8.3 rf_bgr and cfia_div
+
+**SKY130 rf_bgr, `ref.rz` l 5 -> 1.2 (committed).** The buffer's loop: PM -14.1 / -16.4 / -2.3 -> 67.2 / 71.8 / 62.6
+deg, GM -3.0 / -3.2 / -0.5 -> 17.6 / 16.6 / 19.1 dB; kick_ref +2.3 / +3.6 / -1.8 -> -107.5 / -112.1 / -106.4 dB, and the
+CM and differential kicks that carried the 8 MHz ring pass (-48.3 / -46.3 / -56.0 and -49.8 / -47.5 / -51.8 dB). Every
+other row as before; the thd, bgr_tc, bgr_line and bgr_vdd_min (slow) known fails within their tolerance.
+
+**SKY130 rf_bgr, the CM loop: not applied.** rf_div's CM fix (csense 20x20, loads and CMFB diodes W10 L5) clears
+rf_bgr's CM rows as well (PM 55.1 / 58.4 / 50.6 deg, GM >= 16.6 dB), and every row of the design is as before but one:
+`bgr_vdd_min` at fast reads 1.14 V instead of 0.86 V (<= 1.0). Its sweep (vref against VDD, from the corner's supply
+down) holds vref at 0.6189-0.6190 V from 1.4 V to 0.98 V, identical to 4 digits with and without the change, except
+at two isolated points where the whole-top DC sweep jumps to another DC state (1.117 V at VDD 1.12 V, 0.852 V at
+1.02 V) and returns at the next point. This is the DC-state jumping docs/reports/bgr.md already describes for this
+bench; with only the csense/load change and the old Rz the first jump lands at 1.02 V (vdd_min 1.02 V). Since it turns
+a passing row to a failing one, rf_bgr keeps its old CM sizes and its CM rows stay listed. The bench needs a
+continuation-free minimum-supply search (one op per supply from the start-up state, as its TC loop already does);
+that belongs to the bgr part.
+
+**SKY130 cfia_div, `ref.rz` l 5 -> 1.2: not applied.** The buffer's loop goes from 27.7 / 24.9 / 44.1 deg to
+64.8 / 63.8 / 65.9 deg (GM 21.6 / 20.8 / 22.4 dB), but with it the typ start-up at gain 7.2 ends latched (outp 1.187 V,
+outn 8 mV after 20 ms): the CFIA's own CM loop (-28 deg at typ, T(0) = +349, listed; preamp_cfia.rs) is the likely
+cause, since only that one start-up of twelve changes. Nine rows would fail (gain_7p2, thd, noise_7p2, offset, PSRR,
+start-up at typ). The buffer's rows stay listed with the measured fix in their reason.
+
+**SG13G2 rf_bgr, the differential loop: not applied.** rf_div's fix (ota.in W400 L10, ota.cc m2, ota.rz l40) in
+rf_bgr's `[sg13g2.dev]` gives DM PM 67.0 / 71.1 / 62.0 deg (GM 13.0 / 14.9 / 4.1 dB: the fast GM fails). With it,
+rf_bgr's own buffer, marginal already (9-28 deg, listed), rings harder: kick_ref typ -46.6 -> -35.1 dB, kick_dm fast
+-47.6 -> -15.9 dB, kick_cm fast -63.2 -> -28.6 dB, stb_ref_gm slow 9.4 dB; gain_7p2 typ 7.047 (< 7.056) and the typ
+bgr_ramp loses its value. The preamp loads vref through R1, so the buffer sees a different load. The buffer needs
+compensating first (item 3's "SG13G2 rf_bgr buffer"; not attempted in the time). rf_bgr keeps its SG13G2 sizes.
+
+### 8.4 PVT points (SKY130 rf_div, short forms, 25-sample Monte Carlo screen at sf_m20_1p1)
+
+| point | row | before | after | limit |
+|---|---|---|---|---|
+| sf_m20_1p1 | offset MC screen (25 samples) | 100.6 mV (sigma 26.5) | 8.35 mV (sigma 2.52) | <= 15 |
+| sf_m20_1p1 | offset, nominal / vocm error | 12.7 / 8.1 mV | 0.80 / 0.51 mV | 15 / +-20 |
+| sf_m20_1p1 | CM PM / GM | 49.0 / 18.0 (T(0) -22, 57 kHz) | 53.8 / 20.4 (T(0) -165, 0.29 MHz) | 45 / 10 |
+| fs_60_1p2 | gain 7.2 | 7.044 | 7.078 | >= 7.056: now passes |
+| fs_60_1p2 | gain 28.8 | 27.87 | 28.11 | >= 27.648 |
+| fs_60_1p2 | THD | 0.141 % | 0.126 % | <= 0.1: still fails |
+| fs_60_1p2 | PSRR 1 kHz | 48.0 dB | 48.0 dB | >= 50: still fails (reference path, untouched) |
+| fs_60_1p2 | vref noise | 1.589 uVrms | 1.589 uVrms | <= 1.5: still fails (reference, untouched) |
+| fs_60_1p2 | CM PM / GM | 19.8 / 11.2 | 53.3 / 17.2 | 45 / 10 |
+
+The 200-sample Monte Carlo at the worst point and the whole 45-point grid were not re-run (`make pvt`). The points were
+run with a local build of the CLI: on main, `sim --corner` accepts only the classic five corners
+(`crates/cli/src/main.rs`, the `--corner` check calls `Kit::corner`, not `Kit::any_corner`), so `--corner pvt` and
+`--corner sf_m20_1p1` are refused and `make pvt` cannot run. One-word fix (`any_corner`, and let `pvt` through);
+outside this part, not committed.
+
+### 8.5 What the known-fails list holds now
+
+Removed (the rows pass): SKY130 rf_div stb_cm_pm typ/slow/fast, stb_cm_gm fast; SG13G2 rf_div stb_dm_pm and
+stb_dm_gm typ/slow/fast; SKY130 rf_bgr stb_ref_pm/gm typ/slow/fast, kick_ref typ/slow/fast, kick_cm and kick_dm
+typ/slow (23 lines).
+
+Still listed, reason rewritten with what was measured (values unchanged):
+- SKY130 rf_bgr stb_cm_* (19.4 / 29.9 / 13.6 deg, GM 7.9 dB at fast): the fix works, and the bgr_dc sweep artifact
+  above holds it back.
+- SKY130 cfia_div stb_ref_* (27.7 / 24.9 / 44.1 deg): the fix works, and the CFIA CM latch at start-up holds it back.
+- SG13G2 rf_bgr stb_dm_*: the fix works on the loop, and rf_bgr's own buffer holds it back.
+
+Untouched: the CFIA CM loops (both kits), SG13G2 rf_bgr's buffer, every bgr/CFIA row of issue 3.
+
+### 8.6 Run times (shared machine, load average 4-11, `--jobs 3`)
+
+- SKY130 rf_div, every short-form bench at typ/slow/fast + Monte Carlo (55 runs): 18-25 s. stb alone with its
+  start-ups: 7 s for three corners.
+- SG13G2 rf_div, the same (55 runs): 102-107 s. stb alone: 8-11 s per corner.
+- SKY130 rf_bgr 69-84 s, cfia_div 89-94 s; SG13G2 rf_bgr 252-469 s (64 runs).
+- SKY130 rf_div at fs_60_1p2 + sf_m20_1p1 with the 25-sample screen: 31-35 s.
+
+### 8.7 How to reproduce
+
+```
+cargo build --release --locked -p ciliafront
+target/release/ciliafront sim --short --corner typ,slow,fast --kit sky130 --design designs/rf_div.toml --out build/short --jobs 3
+target/release/ciliafront check --kit sky130 --design designs/rf_div.toml --out build/short --known-fails tests/cases/known-fails.txt
+# the same with --kit sg13g2; "before" is main's designs/rf_div.toml (or an --overlay with the old sizes)
+python3 docs/img/stab-plot.py dm docs/img/stab-sg13g2-dm-after-bode.png TITLE "before typ=...stb.dat" "after typ=...stb.dat"
+```
+
+The SKY130 CM plot shows the phase minus 360 deg (T(0) < 0, so the critical phase is -180 deg there as for the other
+loops): `awk '{ $12 = $12 - 360; print }' stb_g3.6_r5000.stb.dat`, then `stab-plot.py cm`.
