@@ -506,7 +506,15 @@ rf_bgr's `[sg13g2.dev]` gives DM PM 67.0 / 71.1 / 62.0 deg (GM 13.0 / 14.9 / 4.1
 rf_bgr's own buffer, marginal already (9-28 deg, listed), rings harder: kick_ref typ -46.6 -> -35.1 dB, kick_dm fast
 -47.6 -> -15.9 dB, kick_cm fast -63.2 -> -28.6 dB, stb_ref_gm slow 9.4 dB; gain_7p2 typ 7.047 (< 7.056) and the typ
 bgr_ramp loses its value. The preamp loads vref through R1, so the buffer sees a different load. The buffer needs
-compensating first (item 3's "SG13G2 rf_bgr buffer"; not attempted in the time). rf_bgr keeps its SG13G2 sizes.
+compensating first. rf_bgr keeps its SG13G2 sizes.
+
+**SG13G2 rf_bgr's buffer: tried, not applied.** stb bench, PM / GM typ and fast: before 16.7 / 7.7 and 8.6 / 3.9;
+`ref.rz` rppd l 20 -> 40: 35.0 / 12.7 and 25.7 / 10.3; l 80: 37.5 / 9.3 and 30.4 / 8.0; l 160: 15.7 / 5.4 and
+11.9 / 4.1; l 50 with `ref.cc` 40x40 m 15: 52.9 / 12.4 and 43.2 / 11.0; l 50 with m 20: 61.3 / 12.7 and 51.0 / 11.4
+(slow 73.5 deg), kick_ref fast -37.4 -> -67.8 dB. The full short form of that last one fails elsewhere: PSRR at 10 kHz
+39.6 / 38.4 -> 35.4 / 33.3 dB at typ / slow (listed, now worse than their tolerance) and 37.5 dB at fast (new), the
+slow start-up loses its value, and the differential loop loses 3 deg. Twice the Miller capacitor couples the supply
+into vref as on SKY130 (section 3), and doubles a 24 pF MIM array. Left for the bgr part with these figures.
 
 ### 8.4 PVT points (SKY130 rf_div, short forms, 25-sample Monte Carlo screen at sf_m20_1p1)
 
@@ -540,7 +548,7 @@ Still listed, reason rewritten with what was measured (values unchanged):
 - SKY130 cfia_div stb_ref_* (27.7 / 24.9 / 44.1 deg): the fix works, and the CFIA CM latch at start-up holds it back.
 - SG13G2 rf_bgr stb_dm_*: the fix works on the loop, and rf_bgr's own buffer holds it back.
 
-Untouched: the CFIA CM loops (both kits), SG13G2 rf_bgr's buffer, every bgr/CFIA row of issue 3.
+Untouched: the CFIA CM loops (both kits), SG13G2 rf_bgr's buffer (tried, above), every bgr/CFIA row of issue 3.
 
 ### 8.6 Run times (shared machine, load average 4-11, `--jobs 3`)
 
