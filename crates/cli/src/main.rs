@@ -133,10 +133,11 @@ fn parse_args() -> Result<Args, String> {
         return Err(format!("--design is required\n{}", usage()));
     }
     for &k in &a.kits {
-        for c in a.corner.split(',').filter(|c| *c != "all") {
-            if k.kit().corner(c).is_none() {
+        // `pvt` and the PVT grid's points (`ss_m20_1p1`) are corners too (make pvt runs them)
+        for c in a.corner.split(',').filter(|c| *c != "all" && *c != "pvt") {
+            if k.kit().any_corner(c).is_none() {
                 let names: Vec<&str> = k.kit().corners.iter().map(|c| c.name).collect();
-                return Err(format!("--corner: `{c}` is not a corner of {k} ({})", names.join(", ")));
+                return Err(format!("--corner: `{c}` is not a corner of {k} ({}, pvt, or a PVT point such as ss_m20_1p1)", names.join(", ")));
             }
         }
     }

@@ -34,10 +34,10 @@ fn spec() -> Spec {
 
 const GAINS: [f64; 4] = [3.6, 7.2, 14.4, 28.8];
 
-fn check_design(design: &str, reference: &str, kit: &str) {
+fn check_design(design: &str, kinds: &str, kit: &str) {
     let jobs = plan(&["--kit", kit, "--design", design, "--corner", "typ,slow,fast"]).unwrap();
     let s = spec();
-    let applies = |r: &ciliafront_check::Row| r.only_for.is_empty() || r.only_for.iter().any(|x| x == reference);
+    let applies = |r: &ciliafront_check::Row| ciliafront_check::spec::row_applies(r, kinds);
     for r in s.rows.iter().filter(|r| r.bench != "corners") {
         // a row of another reference runs nothing unless a row that applies shares its bench
         let shared = s.rows.iter().any(|o| applies(o) && o.bench == r.bench);
@@ -76,8 +76,10 @@ fn check_design(design: &str, reference: &str, kit: &str) {
 
 #[test]
 fn every_applicable_row_is_planned_at_every_corner() {
-    check_design("designs/rf_div.toml", "div", "sky130");
-    check_design("designs/rf_bgr.toml", "bgr", "sg13g2");
+    check_design("designs/rf_div.toml", "rf+div", "sky130");
+    check_design("designs/rf_bgr.toml", "rf+bgr", "sg13g2");
+    // rows held for rf_div alone (`only_for = ["rf", "div"]`) run nothing for the CFIA with the same divider
+    check_design("designs/cfia_div.toml", "cfia+div", "sky130");
 }
 
 #[test]
@@ -102,4 +104,14 @@ fn a_row_naming_a_missing_bench_is_refused() {
     let e = plan(&["--kit", "sky130", "--design", "designs/rf_div.toml", "--spec", t.join("spec.toml").to_str().unwrap()]).unwrap_err();
     assert!(e.contains("row `thd`") && e.contains("field `bench`") && e.contains("thd_gone"), "{e}");
     std::fs::remove_dir_all(&t).unwrap();
+}
+
+#[test]
+fn pvt_points_are_corners_and_unknown_names_are_refused() {
+    let jobs = plan(&["--kit", "sky130", "--design", "designs/rf_div.toml", "--corner", "sf_m20_1p1", "--bench", "op"]).unwrap();
+    assert_eq!(jobs.iter().map(|j| (j.0.as_str(), j.1.as_str())).collect::<Vec<_>>(), vec![("sf_m20_1p1", "op")]);
+    let n = plan(&["--kit", "sg13g2", "--design", "designs/rf_div.toml", "--corner", "pvt", "--bench", "op"]).unwrap().len();
+    assert_eq!(n, 45, "the PVT grid is 45 points");
+    let e = plan(&["--kit", "sky130", "--design", "designs/rf_div.toml", "--corner", "sf_m30_1p1"]).unwrap_err();
+    assert!(e.contains("--corner") && e.contains("sf_m30_1p1"), "{e}");
 }
