@@ -140,3 +140,22 @@ The central block is `rf_div` with its bias.
 - SG13G2: an on-chip filter that tolerates the leakage (a chopped buffer or a DC servo, so that the filter resistor
   can be GOhm) would remove the board capacitor and the power-up current. The CFIA needs a
   cascoded stage 1 (docs/reports/cfia.md) before it competes.
+
+## After issue 10: the board's source, stability, power-up and gain changes (this session)
+
+The table grew by the rows of issue 10 (loop stability and kicks for every design; THD and noise with the 5 kOhm
+source for both divider designs; power-up with the source and the gain-change click for rf_div alone). Failing rows
+per design at typ/slow/fast + MC, short forms (`docs/datasheet-<kit>.md`, `tests/cases/known-fails.txt`):
+
+| design | SKY130 | SG13G2 |
+|---|---|---|
+| rf_div | power-up with the source at the 10 ms ramp (not settled in 260 ms) and the output kick at release (540-700 mV); the click (377-1070 uV at the input against 80 uV) | the same power-up and click rows (click passes at fast and some slow cases); THD with the source at slow (0.107-0.164 %); chip noise with the source at gain 3.6 (5.51-5.58 uVrms against 5.5) |
+| cfia_div | reference buffer phase margin 25-44 deg (its `ref.rz` fix latches the start-up) and the CFIA's CM loop; THD with the source at 10 kHz | not closed: gains, noise, CM and differential loops, THD with the source |
+| rf_bgr | bandgap TC/line/minimum supply, preamp CM loop (rf_div's fix not applied: it moves the bandgap's DC sweep), THD at slow | bandgap noise/PSRR/TC, buffer and differential-loop stability, start-up at fast |
+
+Both loops that the stability bench found below 45 deg in rf_div were compensated (docs/reports/stability.md sec. 8):
+the SKY130 common-mode loop (19/25/14 -> 55/59/51 deg at typ/slow/fast) and the SG13G2 differential loop (19/27/11 ->
+61/67/53 deg), and the SKY130 reference buffer no longer oscillates (63-72 deg at all five corners). The choice stands:
+rf_div on both kits. Its open rows are the board's power-up (the input network's 10 ms time constant against a
+precharge timer of 2-16 ms) and the click (the summing node's DC level moves with the gain), which both preamps share
+in kind; the CFIA fails more rows on either kit.
