@@ -152,3 +152,19 @@ mismatch is not corrected there.
 | SG13G2: the other 20 points + screens (340 runs) | 1047 s |
 | SG13G2: two 200-sample MC | 224 s |
 | `make block-views lvs` (both kits) | 363 s |
+
+## After the loop compensation (lead, same session)
+
+The preamp loops were compensated after the run above (docs/reports/stability.md sec. 8: SKY130 CMFB sense
+capacitor and loads, which also give `xmc1` its headroom back; SG13G2 input pair W400 L10, Cc x2, Rz 40 um). The
+200-sample offset Monte Carlo (seed fixed, `--param NMC=200`) at typ and at the worst points found above, on the new
+netlists:
+
+| kit | point | mean | sigma | abs(mean) + 3 sigma (limit 15 mV) |
+|---|---|---|---|---|
+| SKY130 | tt_27_1p2 | -0.88 mV | 2.23 mV | 7.57 mV (margin 7.43) |
+| SKY130 | sf_m20_1p1 | -0.91 mV | 2.65 mV | 8.86 mV (margin 6.14; was 129.07) |
+| SG13G2 | tt_27_1p2 | 0.60 mV | 2.78 mV | 8.95 mV (margin 6.05) |
+| SG13G2 | sf_60_1p1 | -4.27 mV | 2.84 mV | 12.79 mV (margin 2.21; was 14.86) |
+
+Run times on six otherwise idle cores: SKY130 42 s for both, SG13G2 218 s.
