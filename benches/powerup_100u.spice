@@ -5,7 +5,7 @@
 * within 10 mV of that operating point, and the largest excursion of the outputs from it after the release.
 *@param TSTOP 400m 260m
 *@param TMAX 100u 100u
-*@param TMAXSKY 5u 5u
+*@param TMAXSKY 20u 20u
 * dc: the operating point; pwl: the transient (its own operating point at t = 0 has VDD = 0, so all nodes start at 0)
 VDD vdd 0 dc {{VDD}} pwl(0 0 100u {{VDD}})
 Vg0 g0 0 dc {{G0}} pwl(0 0 100u {{G0}})
@@ -27,31 +27,30 @@ let op_r = v(vref)
 echo "RESULT pu_op_outp $&op_p"
 echo "RESULT pu_op_outn $&op_n"
 echo "RESULT pu_op_vref $&op_r"
-* SKY130: Gear, at most 5 us steps (trapezoidal followed the reference buffer's ringing, before its fix, with
-* sub-us steps; with larger Gear steps it stepped into a false state, vref at -0.5 V or 1.7 V).
-* SG13G2: trapezoidal at reltol 1e-4 first, 100 us steps; where it stops at the precharge release ("timestep too
-* small" at node sc: seen at typ/slow/fast with one ramp or the other), the same run again with Gear, which stops at
-* other corners than trapezoidal does, then Gear at 20 us steps (fast, 10 ms ramp needs it). A run none of them
-* finishes gives no figure (the row fails unlisted).
+* Trapezoidal at reltol 1e-4 first; where it stops at the precharge release ("timestep too small" at node sc, seen
+* on SG13G2 at typ/slow/fast with one ramp or the other), the same run with Gear, then Gear at 20 us steps (SG13G2
+* fast, 10 ms ramp). A run none of them finishes gives no figure (the row fails unlisted). Maximum step: SKY130
+* 20 us (100 us moved its slow figures: 260 ms / 563 mV against 235.1 ms / 540.6 mV at 20 us and with Gear at 5 us);
+* SG13G2 100 us.
 strcmp _sky {{KIT}} sky130
 if $_sky = 0
-  option method=gear
-  tran 5u {{TSTOP}} 0 {{TMAXSKY}}
+  set tmaxs = {{TMAXSKY}}
 else
-  option reltol=1e-4
-  tran 20u {{TSTOP}} 0 {{TMAX}}
+  set tmaxs = {{TMAX}}
+end
+option reltol=1e-4
+tran 20u {{TSTOP}} 0 $tmaxs
+let tend = time[length(time)-1]
+let tplan = {{TSTOP}}
+if tend < 0.999*tplan
+  echo "powerup: trapezoidal stopped at $&tend s, again with Gear"
+  option method=gear
+  tran 20u {{TSTOP}} 0 $tmaxs
   let tend = time[length(time)-1]
   let tplan = {{TSTOP}}
   if tend < 0.999*tplan
-    echo "powerup: trapezoidal stopped at $&tend s, again with Gear"
-    option method=gear
-    tran 20u {{TSTOP}} 0 {{TMAX}}
-    let tend = time[length(time)-1]
-    let tplan = {{TSTOP}}
-    if tend < 0.999*tplan
-      echo "powerup: Gear stopped at $&tend s, again with 20 us steps"
-      tran 20u {{TSTOP}} 0 20u
-    end
+    echo "powerup: Gear stopped at $&tend s, again with 20 us steps"
+    tran 20u {{TSTOP}} 0 20u
   end
 end
 let tend = time[length(time)-1]
