@@ -31,7 +31,7 @@ echo "RESULT pu_op_vref $&op_r"
 * on SG13G2 at typ/slow/fast with one ramp or the other), the same run with Gear, then Gear at 20 us steps (SG13G2
 * fast, 10 ms ramp). A run none of them finishes gives no figure (the row fails unlisted). Maximum step: SKY130
 * 20 us (100 us moved its slow figures: 260 ms / 563 mV against 235.1 ms / 540.6 mV at 20 us and with Gear at 5 us);
-* SG13G2 100 us.
+* SG13G2 100 us (20 us gave the same power-up times and kicks within 2.4 % at typ/slow/fast, 3x slower).
 strcmp _sky {{KIT}} sky130
 if $_sky = 0
   set tmaxs = {{TMAXSKY}}
