@@ -2,22 +2,8 @@
 # SIGNOFF_NETS (device-only netlist of the same extraction: its net names are the C netlist's, for netgen's net map),
 # SIGNOFF_PEX_R (non-empty: resistance too, signoff/README.md).
 # Run in the rundir (the .ext files go there). Prints SIGNOFF-EXTRACT-DONE at the end.
-set gds $::env(SIGNOFF_GDS)
-set cell $::env(SIGNOFF_CELL)
-set out $::env(SIGNOFF_OUT)
+source [file join [file dirname [info script]] load_flat.tcl]
 set nets $::env(SIGNOFF_NETS)
-gds read $gds
-# load of an unknown name would silently create an empty cell
-if {[lsearch -exact [cellname list allcells] $cell] < 0} {
-    puts stderr "SIGNOFF-ERROR: cell $cell not found in $gds"
-    quit -noprompt
-}
-load $cell -dereference
-# flat, as for LVS (extract.tcl): hierarchical extraction of wires over subcells takes minutes and gives small
-# negative top-level capacitances
-flatten -dotoplabels ${cell}__flat
-load ${cell}__flat
-select top cell
 # capacitance on: never "extract no all" (it silently drops every capacitor)
 extract all
 ext2spice lvs
@@ -40,10 +26,7 @@ if {[info exists ::env(SIGNOFF_PEX_R)] && $::env(SIGNOFF_PEX_R) ne ""} {
 }
 ext2spice cthresh 0
 ext2spice -o $out
-# the flat copy's name back to the cell's
-foreach fn [list $out $nets] {
-    set f [open $fn r]; set text [read $f]; close $f
-    set f [open $fn w]; puts -nonewline $f [string map [list "${cell}__flat" $cell] $text]; close $f
-}
+signoff_rename_flat $out $cell
+signoff_rename_flat $nets $cell
 puts stdout "SIGNOFF-EXTRACT-DONE"
 quit -noprompt
