@@ -85,7 +85,8 @@ pub fn mim(kit: &Kit, p: &MimParams) -> Result<(Cell, NetlistFragment), LayoutEr
         KitId::Sky130 => {
             // top plate: met4 over the via3 arrays, one sheet over the whole array
             let vias: Vec<Rect> = c.shapes.iter().filter(|s| s.layer == L::Via3).map(|s| s.rect).collect();
-            let top = bbox(&vias).ok_or_else(|| err("w_nm", "no via3"))?.grow(k.rule("m4.3")?);
+            // a unit small enough for one via (2 um at the 2 um pitch) still needs the plate's minimum area (m4.4a)
+            let top = crate::util::grow_to_area(k, bbox(&vias).ok_or_else(|| err("w_nm", "no via3"))?.grow(k.rule("m4.3")?), k.r(R::Met4Area)?);
             c.add(L::Met4, top);
             c.port("TOP", L::Met4, top);
             // bottom contact column right of the array: clear of capm (capm.5) and of the wide top plate (m4.5b)
@@ -100,6 +101,7 @@ pub fn mim(kit: &Kit, p: &MimParams) -> Result<(Cell, NetlistFragment), LayoutEr
             let vb = bbox(&vias).ok_or_else(|| err("l_nm", "no bottom via"))?;
             let strip = vb.grow(se);
             let strip = if strip.w() < k.rule("m4.1")? { strip.grow_xy(k.snap_up((k.rule("m4.1")? - strip.w() + 1) / 2), 0) } else { strip };
+            let strip = crate::util::grow_to_area(k, strip, k.r(R::Met4Area)?);
             c.add(L::Met4, strip);
             c.port("BOT", L::Met4, strip);
             let m3 = arr.grow(be).union(&vb.grow(k.rule("via3.4")?));
