@@ -8,7 +8,8 @@ differential out to a delta-sigma ADC, gains 3.6/7.2/14.4/28.8, 100 Hz-10 kHz, 1
 
 ```
 make          # netlists for both kits, every bench at every corner, datasheets (docs/datasheet-<kit>.md)
-make test     # cargo tests, short benches at every corner, fixed-seed Monte Carlo, planted faults, device sign-off
+make test     # cargo tests, short benches at typ/slow/fast + fixed-seed MC, the same on the extracted block, planted faults,
+              # device sweep sign-off, the whole block's DRC/LVS and its planted layout faults
 ```
 
 `.ci/run` calls `make test`. Needs the `chip` machine image (ngspice, Magic, Netgen, KLayout, both kits under
@@ -21,9 +22,9 @@ planted faults, the layout sweep and the device sign-off.
 
 | design | preamp | reference | state (short forms typ/slow/fast + MC, schematic) |
 |---|---|---|---|
-| `designs/rf_div.toml` | resistive feedback, TG gain switches, CMFB | divider + buffer | every row of the milestone-1 table passes on both kits; of the rows added for the board (issue 10), power-up with the 5 kOhm source and the gain-change click fail on both kits, SG13G2 THD with the source fails at slow (`tests/cases/known-fails.txt`) |
+| `designs/rf_div.toml` | resistive feedback, TG gain switches, CMFB | divider + buffer | every row of the milestone-1 table passes on both kits; of the rows added for the board (issue 10), power-up with the 5 kOhm source and the gain-change click fail on both kits, SG13G2 THD with the source fails at slow and its chip noise with the source at gain 3.6 is 5.49-5.58 uVrms against 5.5 (`tests/cases/known-fails.txt`) |
 | `designs/cfia_div.toml` | current-feedback instrumentation amplifier | divider + buffer | SKY130 passes the milestone-1 table; SG13G2 not closed (gains, noise, offset at fast); both fail stability rows |
-| `designs/rf_bgr.toml` | resistive feedback | sub-1 V Banba bandgap | SKY130 bandgap TC, line and minimum supply fail, and its buffer is unstable; SG13G2 fails noise, PSRR, minimum supply, TC/line at fast and start-up at fast |
+| `designs/rf_bgr.toml` | resistive feedback | sub-1 V Banba bandgap | SKY130 bandgap TC, line and minimum supply, THD at slow and the preamp's common-mode loop fail (rf_div's CM fix is not applied there); SG13G2 fails noise, PSRR, minimum supply, TC/line at fast and start-up at fast |
 
 The choice between them, with the figures, is in `docs/comparison.md` (rf_div on both kits). The per-row figures are
 in `docs/datasheet-<kit>.md` (post-layout: `docs/datasheet-<kit>-postlayout.md`, over the 45 PVT points:
@@ -40,7 +41,7 @@ That capacitor is the reference's filter. On SG13G2 the core devices' gate leaka
 enough for PSRR and noise (docs/reports/closure-sg13g2.md). SKY130 filters on chip and needs no such capacitor.
 
 At power-up the SG13G2 block precharges that capacitor and the input capacitor to mid-rail in 2.7-10.7 ms. During
-that time it draws about 3.5 mA, with a peak of 5.6-8.5 mA. Its steady current is 54-114 uA.
+that time it draws about 3.5 mA, with a peak of 5.6-8.5 mA. Its steady current is 53-113 uA (slow-fast).
 
 ## Layout of the tree
 
