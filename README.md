@@ -13,10 +13,12 @@ make test     # cargo tests, short benches at typ/slow/fast + fixed-seed MC, the
 ```
 
 `.ci/run` calls `make test`. Needs the `chip` machine image (ngspice, Magic, Netgen, KLayout, both kits under
-`$PDK_ROOT`, Rust); `tools/install-deps.sh` checks them. Measured: `.ci/run` on a fresh clone restricted to 2 cores (`taskset -c 0,1 .ci/run`) took 1323 s (22.1 min, 2026-12-16,
-machine otherwise idle). That covers the cargo build and tests and the short benches of three designs x two kits at
-typ/slow/fast + MC. SG13G2 rf_bgr is the longest of those at 352 s; SG13G2 rf_div takes 170 s. It also covers the
-planted faults, the layout sweep and the device sign-off.
+`$PDK_ROOT`, Rust); `tools/install-deps.sh` checks them. Measured: `.ci/run` on a fresh clone of d857c0b pinned to two
+cores (`taskset -c 4,5 .ci/run`, 2026-12-16, other jobs on the machine's other cores) passed in 2346 s (39.1 min).
+That covers the cargo build and tests; the short benches of three designs x two kits at typ/slow/fast + MC (SG13G2
+rf_div 337 s, SG13G2 rf_bgr 304 s, the rest 93-169 s each); the post-layout short forms of rf_div on both kits; the
+planted simulation faults; the device sweep; the sign-off tests; and the whole block's DRC, LVS and planted layout
+faults on both kits.
 
 ## Designs
 
