@@ -347,6 +347,11 @@ type Probed = (String, Vec<(String, String)>);
 /// own probe subcircuit between the two halves. Only this copy, written for that bench, holds the probe; the block
 /// netlist of layout and LVS never does. Lines that share a NAME are alternatives (another kit's or design's device):
 /// the first whose DEVICE has NET at PIN is used. Returns the copy and each probe's instance path for
+/// Terminal index of a MOS card's pin named in a `*@probe` line (d g s b), shared with the extracted view's lookup.
+pub fn mos_pin(pin: &str) -> Option<usize> {
+    ["d", "g", "s", "b"].iter().position(|p| *p == pin)
+}
+
 /// `{{PROBE_NAME}}`, or None for a bench without probe lines.
 fn probe_netlist(bench: &Path, text: &str, netlist: &str, top: &str) -> Result<Option<Probed>, String> {
     let mut probes: Vec<(String, Vec<[String; 4]>)> = vec![];
@@ -388,12 +393,10 @@ fn probe_netlist(bench: &Path, text: &str, netlist: &str, top: &str) -> Result<O
     for (name, alts) in &probes {
         let hit = alts.iter().find_map(|[_, sub, net, dp]| {
             let (dev, pin) = dp.split_once('.')?;
-            let k = match pin {
-                "d" => 0,
-                "g" => 1,
-                "s" => 2,
-                "b" => 3,
-                n => n.parse::<usize>().ok()?.checked_sub(1)?,
+            // a MOS pin by name, any other device's by its 1-based terminal number
+            let k = match mos_pin(pin) {
+                Some(k) => k,
+                None => pin.parse::<usize>().ok()?.checked_sub(1)?,
             };
             let i = (0..lines.len()).find(|&i| {
                 lines[i].split_whitespace().next().is_some_and(|t| t.eq_ignore_ascii_case(dev)) && owner(&lines, i).as_deref() == Some(sub.as_str())

@@ -223,13 +223,7 @@ fn origins(sch: &str, top: &str, fingers: &Fingers) -> String {
 pub fn origin_probe(lines: &[String], alts: &[[String; 4]], top: &str) -> Option<(usize, usize, String, String)> {
     alts.iter().find_map(|[_, sub, net, dp]| {
         let (dev, pin) = dp.split_once('.')?;
-        let k = match pin {
-            "d" => 0,
-            "g" => 1,
-            "s" => 2,
-            "b" => 3,
-            _ => return None,
-        };
+        let k = crate::sim::mos_pin(pin)?;
         let o = lines.iter().find_map(|l| {
             let f: Vec<String> = l.strip_prefix("*@origin ")?.split_whitespace().map(|t| t.to_ascii_lowercase()).collect();
             (f.len() == 12 && f[0] == *sub && f[1] == dev && f[3 + k] == *net).then_some(f)
