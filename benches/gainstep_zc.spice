@@ -15,8 +15,8 @@ Rs src sc {{RSRC}}
 Cc sc in 2u
 Cla outp 0 1p
 Clb outn 0 1p
-* AC steady state of the coupling capacitor at t = 0 (see thd_src1k.spice): x = w Cc (Rs + R1), R1 = 10 kOhm
-.param xcc = {6.283185307*1k*2u*({{RSRC}} + 10k)}
+* AC steady state of the coupling capacitor at t = 0 (see thd_src1k.spice): x = w Cc (Rs + Rin), Rin the resistance at `in` as drawn (R1, {{RIN}} Ohm)
+.param xcc = {6.283185307*1k*2u*({{RSRC}} + {{RIN}})}
 .ic v(sc) = {-amp*xcc/(1+xcc*xcc)}
 .nodeset v(vref)={{VMID}} v(outp)={{VMID}} v(outn)={{VMID}} v(in)={{VMID}}
 Xdut vdd 0 in outp outn vref g0 g1 g2 g3 {{TOP}}

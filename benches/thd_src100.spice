@@ -20,9 +20,9 @@ Rs src sc {{RSRC}}
 Cc sc in 2u
 Cla outp 0 1p
 Clb outn 0 1p
-* AC steady state of the coupling capacitor at t = 0: v(sc) - v(in) = -A x/(1+x^2), x = w Cc (Rs + R1), R1 = 10 kOhm
-* (designs' common r1_ohm) into the summing node; held during the operating point only
-.param xcc = {6.283185307*fsig*2u*({{RSRC}} + 10k)}
+* AC steady state of the coupling capacitor at t = 0: v(sc) - v(in) = -A x/(1+x^2), x = w Cc (Rs + Rin), Rin the resistance at `in` as drawn (R1, {{RIN}} Ohm)
+* (the rf preamp's R1 into its summing node, the CFIA's bias string to vref); held during the operating point only
+.param xcc = {6.283185307*fsig*2u*({{RSRC}} + {{RIN}})}
 .ic v(sc) = {-amp*xcc/(1+xcc*xcc)}
 * a hint for the operating point only (the ff corner of a high-gain loop may not converge from zero)
 .nodeset v(vref)={{VMID}} v(outp)={{VMID}} v(outn)={{VMID}} v(in)={{VMID}}

@@ -64,7 +64,9 @@ pub struct Design {
     pub name: String,
     pub preamp: Preamp,
     pub reference: Reference,
-    pub r1_ohm: f64,
+    /// R1 of the rf preamp as the file states it (checked against the drawn string per kit in `blocks::build`);
+    /// None for the CFIA, which has no R1.
+    pub r1_ohm: Option<f64>,
     pub gains: Vec<f64>,
     pub kits: BTreeMap<&'static str, KitSection>,
 }
@@ -151,10 +153,26 @@ impl Design {
             o => return Err(err(file, "design.reference", format!("`{o}` is not a reference (div, bgr)"))),
         };
         let c = top.get("common").and_then(|x| x.as_table()).ok_or_else(|| err(file, "common", "missing [common] table"))?;
-        let r1_ohm = num(c.get("r1_ohm")).ok_or_else(|| err(file, "common.r1_ohm", "missing or not a number"))?;
-        if !(r1_ohm.is_finite() && r1_ohm > 0.0) {
-            return Err(err(file, "common.r1_ohm", format!("must be a finite positive resistance (Ohm), got {r1_ohm}")));
+        // every key is read by something: a misspelt one would be accepted and silently ignored
+        for (sec, t, keys) in [("design", d, &["name", "preamp", "reference"][..]), ("common", c, &["r1_ohm", "gains"][..])] {
+            if let Some(k) = t.keys().find(|k| !keys.contains(&k.as_str())) {
+                return Err(err(file, format!("{sec}.{k}"), format!("unknown key (expected {})", keys.join(", "))));
+            }
         }
+        let r1_ohm = match (preamp, c.get("r1_ohm")) {
+            (Preamp::Rf, None) => return Err(err(file, "common.r1_ohm", "missing: the rf preamp's R1 (Ohm)")),
+            (Preamp::Cfia, Some(_)) => {
+                return Err(err(file, "common.r1_ohm", "the cfia preamp has no R1 (its gain is the feedback string's tap ratio): remove the key"))
+            }
+            (Preamp::Cfia, None) => None,
+            (Preamp::Rf, Some(v)) => {
+                let r = num(Some(v)).ok_or_else(|| err(file, "common.r1_ohm", "not a number"))?;
+                if !(r.is_finite() && r > 0.0) {
+                    return Err(err(file, "common.r1_ohm", format!("must be a finite positive resistance (Ohm), got {r}")));
+                }
+                Some(r)
+            }
+        };
         let gains: Vec<f64> = c
             .get("gains")
             .and_then(|x| x.as_array())

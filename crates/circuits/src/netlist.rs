@@ -74,6 +74,40 @@ impl Subckt {
     pub fn device(&self, name: &str) -> Option<&Device> {
         self.devices.iter().find(|d| d.name == name)
     }
+
+    /// The resistance (kit model, typical, 27 C) of the resistor chain that starts at net `from`: on through every
+    /// node that joins exactly two resistor ends and nothing else (with `through_gates`, MOS gates may hang there too:
+    /// they carry no current), to the first node where anything else meets; with the chain's end net and its number
+    /// of resistors. None unless exactly one resistor touches `from`. The rf preamp's R1 is the chain from `in` to
+    /// the amplifier's gate (its summing node); the CFIA's input bias string runs past the CMFB's gate to `vref`.
+    pub fn chain_ohm(&self, kit: &Kit, from: &str, through_gates: bool) -> Option<(f64, String, usize)> {
+        let is_res = |d: &Device| matches!(d.kind, DevKind::ResPrec | DevKind::ResHigh);
+        let ends = |net: &str| -> Vec<usize> { self.devices.iter().enumerate().filter(|(_, d)| is_res(d) && d.nets[..2].iter().any(|n| n == net)).map(|(i, _)| i).collect() };
+        // a terminal that can carry current: anything but a resistor's two ends, its body and a MOS gate
+        let other = |net: &str| {
+            self.instances.iter().any(|i| i.nets.iter().any(|n| n == net))
+                || self.pins.iter().any(|p| p == net)
+                || self.devices.iter().any(|d| {
+                    d.nets.iter().enumerate().any(|(k, n)| n == net && !(is_res(d) && k < 2) && !(through_gates && d.kind.is_mos() && k == 1) && !(is_res(d) && k == 2))
+                })
+        };
+        let first = ends(from);
+        if first.len() != 1 {
+            return None;
+        }
+        let (mut at, mut net, mut ohm, mut seen) = (first[0], from.to_string(), 0.0, vec![]);
+        loop {
+            let d = &self.devices[at];
+            seen.push(at);
+            ohm += kit.res_ohm(d.kind, d.w_nm, d.l_nm)? / d.m as f64;
+            net = if d.nets[0] == net { d.nets[1].clone() } else { d.nets[0].clone() };
+            let next: Vec<usize> = ends(&net).into_iter().filter(|i| !seen.contains(i)).collect();
+            if next.len() != 1 || ends(&net).len() != 2 || other(&net) {
+                return Some((ohm, net, seen.len()));
+            }
+            at = next[0];
+        }
+    }
 }
 
 /// A set of subcircuits in definition order (children before parents).

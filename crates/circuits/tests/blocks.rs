@@ -103,6 +103,47 @@ fn bad_parameter_sets_name_file_field_and_reason() {
     assert!(e.field.contains("ota.in") && e.field.ends_with(".l") && e.reason.contains("minimum"), "{e}");
 }
 
+/// `common.r1_ohm` is the R1 the kit sections draw (within 1 %), or the file is refused naming it: never accepted and
+/// ignored. The rf preamp needs it; the CFIA, which has no R1, refuses it.
+#[test]
+fn r1_is_what_the_kit_sections_draw() {
+    use ciliafront_circuits::blocks::{build, input_ohm};
+    use ciliafront_kits::KitId;
+    let good = std::fs::read_to_string(root().join("designs/rf_div.toml")).unwrap();
+    let d = Design::parse_str("rf.toml", &good).unwrap();
+    for kit in KitId::ALL {
+        let lib = build(&d, kit).unwrap();
+        // five units of ~2 kOhm: 10.03 kOhm on SKY130, 9.95 kOhm on SG13G2
+        let r = input_ohm(&lib, kit).unwrap();
+        assert!((r / 10_000.0 - 1.0).abs() < 0.01, "{kit}: R1 {r}");
+    }
+    for (v, ok) in [("10040.0", true), ("9960.0", true), ("10110.0", false), ("9860.0", false), ("10200.0", false), ("20000.0", false), ("5.0", false), ("1e6", false)] {
+        let d = Design::parse_str("rf.toml", &good.replacen("r1_ohm = 10000.0", &format!("r1_ohm = {v}"), 1)).unwrap();
+        let res: Vec<_> = KitId::ALL.iter().map(|k| build(&d, *k)).collect();
+        if ok {
+            assert!(res.iter().all(|r| r.is_ok()), "{v}: refused");
+        } else {
+            let e = res.into_iter().find_map(|r| r.err()).unwrap_or_else(|| panic!("{v}: accepted"));
+            assert_eq!(e.field, "common.r1_ohm", "{v}: {e}");
+        }
+    }
+    // twice the units on SKY130 realise 20 kOhm there (SG13G2 still draws 10 kOhm and refuses)
+    let two = good.replacen("r1_ohm = 10000.0", "r1_ohm = 20000.0", 1).replacen("r1_units = 5\nr2_tapped = 1", "r1_units = 10\nr2_tapped = 1", 1);
+    let d = Design::parse_str("rf.toml", &two).unwrap();
+    let r = input_ohm(&build(&d, KitId::Sky130).unwrap(), KitId::Sky130).unwrap();
+    assert!((r / 20_000.0 - 1.0).abs() < 0.01, "{r}");
+    assert_eq!(build(&d, KitId::Sg13g2).unwrap_err().field, "common.r1_ohm");
+    // missing for rf, refused for cfia
+    let e = Design::parse_str("rf.toml", &good.replacen("r1_ohm = 10000.0\n", "", 1)).unwrap_err();
+    assert!(e.field == "common.r1_ohm" && e.reason.contains("missing"), "{e}");
+    let cfia = std::fs::read_to_string(root().join("designs/cfia_div.toml")).unwrap();
+    let e = Design::parse_str("cfia.toml", &cfia.replacen("[common]", "[common]\nr1_ohm = 10000.0", 1)).unwrap_err();
+    assert!(e.field == "common.r1_ohm" && e.reason.contains("no R1"), "{e}");
+    // the CFIA's input resistance is its bias string to vref (megaohms), not an R1
+    let d = Design::parse_str("cfia.toml", &cfia).unwrap();
+    assert!(input_ohm(&build(&d, KitId::Sky130).unwrap(), KitId::Sky130).unwrap() > 1e6);
+}
+
 #[test]
 fn unused_roles_are_refused() {
     let good = std::fs::read_to_string(root().join("designs/rf_div.toml")).unwrap();

@@ -181,7 +181,7 @@ pub fn reference_name(d: &Design) -> &'static str {
 
 /// Fill a bench template: `{{NAME}}` placeholders and the `*@param NAME full short` defaults.
 #[allow(clippy::too_many_arguments)]
-fn deck(a: &Args, d: &Design, kit: KitId, job: &Job, netlist: &Path, out_prefix: &Path, guess: &str, enables: &[String]) -> Result<String, String> {
+fn deck(a: &Args, d: &Design, kit: KitId, job: &Job, netlist: &Path, out_prefix: &Path, guess: &str, enables: &[String], rin: f64) -> Result<String, String> {
     let path = PathBuf::from("benches").join(format!("{}.spice", job.bench));
     let text = std::fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()))?;
     let c = job.corner;
@@ -205,6 +205,7 @@ fn deck(a: &Args, d: &Design, kit: KitId, job: &Job, netlist: &Path, out_prefix:
     vals.push(("EXT", external_parts(d, kit)));
     // the kit's name, for a bench that must treat one kit's models differently (a step limit, say)
     vals.push(("KIT", kit.name().to_string()));
+    vals.push(("RIN", format!("{rin}")));
     vals.push(("ENABLES", enables.iter().map(|n| format!("v(xdut.{n})")).collect::<Vec<_>>().join(" ")));
     for (k, v) in vals {
         body = body.replace(&format!("{{{{{k}}}}}"), &v);
@@ -290,6 +291,13 @@ fn powerup_nodeset(dir: &Path, gain: f64, enables: &[String], vdd: f64) -> Strin
 fn enables(d: &Design, kit: KitId) -> Result<Vec<String>, String> {
     let lib = ciliafront_circuits::blocks::build(d, kit).map_err(|e| e.to_string())?;
     Ok(ciliafront_circuits::blocks::powerup_enables(&lib, &format!("cf_top_{}", d.name)))
+}
+
+/// The resistance the source works into at `in` as the description draws it (`blocks::input_ohm`, `{{RIN}}` in the
+/// benches): R1 of the rf preamp, the CFIA's bias string.
+fn input_ohm(d: &Design, kit: KitId) -> Result<f64, String> {
+    let lib = ciliafront_circuits::blocks::build(d, kit).map_err(|e| e.to_string())?;
+    ciliafront_circuits::blocks::input_ohm(&lib, kit).ok_or_else(|| format!("{}: no resistor chain at `in` on {kit}", d.file))
 }
 
 /// The board parts a design needs at its pins, as bench lines (`{{EXT}}`): the reference pin's capacitor of the `ext`
@@ -510,6 +518,7 @@ pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, Str
     // the enables are one design's, the same for every job: built once here
     let enables = crate::view::enables(a, netlist, enables(d, kit)?)?;
     let enables = enables.as_slice();
+    let rin = input_ohm(d, kit)?;
     let t0 = Instant::now();
     eprintln!("[{kit} {}] {n} bench runs on {} jobs", d.name, a.jobs);
     std::thread::scope(|s| {
@@ -531,7 +540,7 @@ pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, Str
                     let name = format!("{}.cir", job.tag());
                     let prefix = dir.join(job.tag()).canonicalize().unwrap_or(dir.join(job.tag()));
                     let guess = powerup_nodeset(&base.join(job.corner.name), job.combos[0].0, enables, job.corner.vdd);
-                    let text = deck(a, d, kit, &job, netlist, &std::path::absolute(&prefix).unwrap_or(prefix.clone()), &guess, enables)?;
+                    let text = deck(a, d, kit, &job, netlist, &std::path::absolute(&prefix).unwrap_or(prefix.clone()), &guess, enables, rin)?;
                     std::fs::write(dir.join(&name), text).map_err(|e| e.to_string())?;
                     let log = run_ngspice(&dir, &name, &dir.join(format!("{}.log", job.tag())), if a.short { JOB_TIMEOUT_SHORT } else { JOB_TIMEOUT })?;
                     let mut out = vec![];
@@ -559,7 +568,7 @@ pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, Str
                         out.extend(powerup_figures(&job, &prefix, &out)?);
                     }
                     if job.bench.starts_with("gainstep") {
-                        out.extend(gainstep_figures(&job, &prefix, &out, d.r1_ohm)?);
+                        out.extend(gainstep_figures(&job, &prefix, &out, rin)?);
                     }
                     if out.is_empty() {
                         return Err(format!("{}: ngspice printed no RESULT (see the log)", dir.join(format!("{}.log", job.tag())).display()));

@@ -184,11 +184,45 @@ pub struct Kit {
     pub mc_corner: &'static str,
     /// The kit's process corners, crossed with PVT_TEMPS_C and PVT_VDDS into the PVT grid (`make pvt`).
     pub process: &'static [Process],
+    /// Nominal resistance of each resistor kind, from the kit's model cards (what a parameter set's R is checked by).
+    pub resistors: &'static [(DevKind, ResModel)],
+}
+
+/// A poly resistor's nominal value at the typical corner, as the kit's model card computes it (27 C, low field):
+/// body `rsh (l + dl) / (w + dw)` plus `heads` end resistances `rhead / (w + dwh)`, both widths less the card's
+/// narrow-width term `crowd * max(w_crowd - w, 0)` (lengths in um, resistances in Ohm); the body scaled by
+/// `1 + tc1 (27 - tnom)` where the card's nominal temperature is not 27 C.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct ResModel {
+    pub rsh: f64,
+    pub dl_um: f64,
+    pub dw_um: f64,
+    pub heads: f64,
+    pub rhead: f64,
+    pub dwh_um: f64,
+    pub crowd: f64,
+    pub w_crowd_um: f64,
+    pub tc1: f64,
+    pub tnom_c: f64,
+}
+
+impl ResModel {
+    pub fn ohm(&self, w_nm: i64, l_nm: i64) -> f64 {
+        let (w, l) = (w_nm as f64 / 1e3, l_nm as f64 / 1e3);
+        let narrow = self.crowd * (self.w_crowd_um - w).max(0.0);
+        let t = 1.0 + self.tc1 * (27.0 - self.tnom_c);
+        t * self.rsh * (l + self.dl_um) / (w + self.dw_um - narrow) + self.heads * self.rhead / (w + self.dwh_um - narrow)
+    }
 }
 
 impl Kit {
     pub fn model(&self, kind: DevKind) -> Option<&Model> {
         self.models.iter().find(|m| m.kind == kind)
+    }
+    /// Nominal resistance (Ohm, typical corner, 27 C) of one resistor of `kind` drawn w x l; None for a kind that is
+    /// not a resistor or that the kit lacks.
+    pub fn res_ohm(&self, kind: DevKind, w_nm: i64, l_nm: i64) -> Option<f64> {
+        self.resistors.iter().find(|(k, _)| *k == kind).map(|(_, r)| r.ohm(w_nm, l_nm))
     }
     pub fn corner(&self, name: &str) -> Option<&Corner> {
         self.corners.iter().find(|c| c.name == name)

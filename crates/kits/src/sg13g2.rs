@@ -1,5 +1,5 @@
 //! IHP SG13G2 simulation data: the kit's corner libraries (MOS, RES, CAP, HBT) with OSDI models.
-use crate::{Corner, DevKind, Kit, KitId, LengthUnit, Model, Process};
+use crate::{Corner, DevKind, Kit, KitId, LengthUnit, Model, Process, ResModel};
 
 const fn mos(kind: DevKind, subckt: &'static str, min_w_nm: i64, min_l_nm: i64) -> Model {
     Model { kind, subckt, w: "w", l: "l", nf: Some("ng"), m: "m", mult: None, min_w_nm, min_l_nm, fixed_widths: &[] }
@@ -38,6 +38,13 @@ pub static KIT: Kit = Kit {
         Process { name: "ff", mos: "mos_ff", res: "res_bcs", cap: "cap_bcs" },
         Process { name: "sf", mos: "mos_sf", res: "res_typ", cap: "cap_typ" },
         Process { name: "fs", mos: "mos_fs", res: "res_typ", cap: "cap_typ" },
+    ],
+    // libs.tech/ngspice/models/resistors_mod.lib with cornerRES.lib res_typ (r3_cmc): rppd rsh 260, width
+    // w + 0.006 in the subckt and xw 0.006 in the card, one end rc = 35e-6 / w each; rhigh rsh 1360, width
+    // w - 0.04 and xw -0.04, ends 80e-6 / w each
+    resistors: &[
+        (DevKind::ResPrec, ResModel { rsh: 260.0, dl_um: 0.0, dw_um: 0.012, heads: 2.0, rhead: 35.0, dwh_um: 0.0, crowd: 0.0, w_crowd_um: 0.0, tc1: 0.0, tnom_c: 27.0 }),
+        (DevKind::ResHigh, ResModel { rsh: 1360.0, dl_um: 0.0, dw_um: -0.08, heads: 2.0, rhead: 80.0, dwh_um: 0.0, crowd: 0.0, w_crowd_um: 0.0, tc1: 0.0, tnom_c: 27.0 }),
     ],
 };
 

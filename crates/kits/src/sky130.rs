@@ -1,5 +1,5 @@
 //! SKY130 (sky130A) simulation data: models from libs.tech/combined, corners composed from its pieces.
-use crate::{Corner, DevKind, Kit, KitId, LengthUnit, Model, Process};
+use crate::{Corner, DevKind, Kit, KitId, LengthUnit, Model, Process, ResModel};
 
 const fn mos(kind: DevKind, subckt: &'static str, min_w_nm: i64, min_l_nm: i64) -> Model {
     Model { kind, subckt, w: "W", l: "L", nf: Some("nf"), m: "m", mult: Some("mult"), min_w_nm, min_l_nm, fixed_widths: &[] }
@@ -41,6 +41,15 @@ pub static KIT: Kit = Kit {
         Process { name: "ff", mos: "ff", res: "low", cap: "low" },
         Process { name: "sf", mos: "sf", res: "typical", cap: "typical" },
         Process { name: "fs", mos: "fs", res: "typical", cap: "typical" },
+    ],
+    // libs.tech/combined/continuous/models_resistors.spice at tt (sw_polycd 0, parameters_res_nom.spice):
+    // res_high_po: rbody 325 (l + 0.247) / (w - 0.001), one rhead 345.8312 / (w - 0.001 + 0.1558);
+    // res_xhigh_po: rbody 2000 (l - 0.0592) / (w - 0.056), two rhead 188.2 / (w - 0.056 + 1.41); both less
+    // 0.0672 max(0.69 - w, 0) in their widths. The high_po body's tc1 0.514e-3 at tnom 30 acts at 27 C; the xhigh_po
+    // body is an expression resistor whose model tc ngspice does not apply (tests/res_model.rs measures both)
+    resistors: &[
+        (DevKind::ResPrec, ResModel { rsh: 325.0, dl_um: 0.247, dw_um: -0.001, heads: 1.0, rhead: 345.8312, dwh_um: 0.1548, crowd: 0.0672, w_crowd_um: 0.69, tc1: 0.514e-3, tnom_c: 30.0 }),
+        (DevKind::ResHigh, ResModel { rsh: 2000.0, dl_um: -0.0592, dw_um: -0.056, heads: 2.0, rhead: 188.2, dwh_um: 1.354, crowd: 0.0672, w_crowd_um: 0.69, tc1: 0.0, tnom_c: 27.0 }),
     ],
 };
 

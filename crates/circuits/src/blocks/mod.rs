@@ -39,11 +39,51 @@ pub fn build(d: &Design, kit: KitId) -> Result<Library, DesignError> {
         top.devices.push(ctx.dev("top.cdiff", "CD", &["outp", "outn"]));
     }
     ctx.finish()?;
+    if let Some(r1) = d.r1_ohm {
+        check_r1(d, kit, &pre, r1)?;
+    }
     lib.add(bias);
     lib.add(reference);
     lib.add(pre);
     lib.add(top);
     Ok(lib)
+}
+
+/// How far the drawn R1 may lie from the `common.r1_ohm` the file states: R1 sets the input impedance the electret
+/// works into and the input noise, and the gain is R2/R1 in whole units whatever R1 is, so 1 % keeps the stated
+/// value the design's own (the kits' nominal values are checked against their models to 0.1 %, tests/res_model.rs).
+pub const R1_TOL: f64 = 0.01;
+
+/// The rf preamp's R1 as drawn (the resistor chain from `in`, kit model at typ and 27 C) must be `common.r1_ohm`.
+fn check_r1(d: &Design, kit: KitId, pre: &Subckt, r1: f64) -> Result<(), DesignError> {
+    let k = kit.kit();
+    let fail = |why: String| Err(DesignError { file: d.file.clone(), field: "common.r1_ohm".into(), reason: why });
+    let Some((drawn, end, units)) = pre.chain_ohm(k, "in", false) else {
+        return fail(format!("{kit}: no single resistor chain starts at `in` to realise R1"));
+    };
+    if (drawn / r1 - 1.0).abs() > R1_TOL {
+        let show = |v: f64| if v.abs() >= 1e6 || v.abs() < 1e-3 { format!("{v:e}") } else { format!("{v}") };
+        return fail(format!(
+            "{} Ohm is not what {kit} draws: R1 from `in` to `{end}` is {units} resistors ({kit}.param.r1_units, {kit}.dev.\"r1a\") = {:.1} Ohm \
+             (kit model, typ, 27 C), {:+.1} % off (at most {} %); change r1_ohm or the {kit} section",
+            show(r1),
+            drawn,
+            (r1 / drawn - 1.0) * 100.0,
+            R1_TOL * 100.0
+        ));
+    }
+    Ok(())
+}
+
+/// The resistance the signal source works into at `in` (kit model, typ, 27 C): R1 of the rf preamp, the bias
+/// string to `vref` of the CFIA. What the gain-change click is referred to the input through.
+pub fn input_ohm(lib: &Library, kit: KitId) -> Option<f64> {
+    // the rf preamp's summing node is a virtual ground; the CFIA's string midpoint only feeds a gate
+    [("cf_preamp_rf", false), ("cf_preamp_cfia", true)]
+        .iter()
+        .find_map(|(n, through)| lib.cell(n).map(|c| (c, *through)))
+        .and_then(|(c, through)| c.chain_ohm(kit.kit(), "in", through))
+        .map(|x| x.0)
 }
 
 /// The power-up enable nets (`en`, high while the power-on timer holds the precharge switches) as paths below the

@@ -1,7 +1,8 @@
 # How a block is described (for whoever adds or ports a block)
 
 - A design is `designs/<name>.toml`: `[design]` (name, preamp = rf|cfia, reference = div|bgr), `[common]`
-  (kit-neutral: `r1_ohm`, `gains`), and per kit `[sky130.dev]`, `[sky130.param]`, `[sg13g2.dev]`, `[sg13g2.param]`.
+  (kit-neutral: `gains`; `r1_ohm` for the rf preamp, which must be the R1 the kit sections draw within 1 % or the
+  file is refused, and which the CFIA refuses), and per kit `[sky130.dev]`, `[sky130.param]`, `[sg13g2.dev]`, `[sg13g2.param]`.
   `dev` maps a *role* (e.g. `"ota.in"`) to `{ kind, w, l, nf, m }` in um (kinds: nmos, nmos_lvt, pmos, pmos_lvt,
   res_prec, res_high, mim, pnp); `param` holds numbers (counts of unit segments, etc.).
 - A block is a Rust function `fn x(ctx: &Ctx) -> Subckt` in `src/blocks/`. It writes the topology (nets) and takes
