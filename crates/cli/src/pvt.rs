@@ -26,7 +26,11 @@ pub fn run(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
     let typ_point = k.pvt().iter().find(|c| c.mos == typ.mos && c.temp_c == typ.temp_c && c.vdd == typ.vdd).map(|c| c.name).unwrap_or("");
     let reference = sim::reference_name(d);
     let spans = pvt::spans(&spec, &recs, reference, &points, typ_point);
-    let mc = pvt::mc_verdicts(&spec, &recs, reference, &sim::mc_corners(a, kit)?);
+    let mut mc = pvt::mc_verdicts(&spec, &recs, reference, &sim::mc_corners(a, kit)?);
+    let floor = sim::input_pair_sigma_mv(d, kit)?;
+    for (v, _) in mc.iter_mut() {
+        ciliafront_check::mc::hold_spread(&spec, std::slice::from_mut(v), &recs, floor);
+    }
     let title = format!("{kit} {}", d.name);
     let missing = pvt::not_run(&recs, &points);
     let screen: Vec<(String, f64)> = spec.rows.iter().filter(|r| ciliafront_check::mc::MC_BENCHES.contains(&r.bench.as_str())).flat_map(|r| pvt::mc_screen(&spec, &recs, &r.id, &points)).collect();

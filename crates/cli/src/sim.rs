@@ -293,6 +293,12 @@ fn enables(d: &Design, kit: KitId) -> Result<Vec<String>, String> {
     Ok(ciliafront_circuits::blocks::powerup_enables(&lib, &format!("cf_top_{}", d.name)))
 }
 
+/// The preamp input pair's own Pelgrom sigma (mV): the least spread the offset row's Monte Carlo may show.
+pub fn input_pair_sigma_mv(d: &Design, kit: KitId) -> Result<f64, String> {
+    let lib = ciliafront_circuits::blocks::build(d, kit).map_err(|e| e.to_string())?;
+    ciliafront_circuits::blocks::input_pair_sigma_mv(&lib, kit).ok_or_else(|| format!("{}: {kit}: no input pair (Match::Pair) in the preamp, or no mismatch coefficient for its kind (crates/kits)", d.file))
+}
+
 /// The resistance the source works into at `in` as the description draws it (`blocks::input_ohm`, `{{RIN}}` in the
 /// benches): R1 of the rf preamp, the CFIA's bias string.
 fn input_ohm(d: &Design, kit: KitId) -> Result<f64, String> {
@@ -819,7 +825,8 @@ pub fn check(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
         corners.push((ciliafront_check::mc::label(c.name), c.vdd, c.temp_c));
     }
     let reference = reference_name(d);
-    let vs = evaluate(&spec, &recs, reference, &corners);
+    let mut vs = evaluate(&spec, &recs, reference, &corners);
+    ciliafront_check::mc::hold_spread(&spec, &mut vs, &recs, input_pair_sigma_mv(d, kit)?);
     let post = crate::view::postlayout(a, kit, d, &spec, &recs, reference, &corners)?;
     let title = format!("{kit} {} ({})", d.name, a.tag.clone().unwrap_or_else(|| "design".into()));
     print!("{}", datasheet::text_table(&title, &vs));

@@ -186,6 +186,9 @@ pub struct Kit {
     pub process: &'static [Process],
     /// Nominal resistance of each resistor kind, from the kit's model cards (what a parameter set's R is checked by).
     pub resistors: &'static [(DevKind, ResModel)],
+    /// Pelgrom coefficient of a MOS pair's Vgs difference under the kit's mismatch sections, mV um:
+    /// sigma(dVgs) = A / sqrt(W L) per device (tests/mismatch_coeff.rs measures it with the kit's models).
+    pub pair_avt_mv_um: &'static [(DevKind, f64)],
 }
 
 /// A poly resistor's nominal value at the typical corner, as the kit's model card computes it (27 C, low field):
@@ -223,6 +226,10 @@ impl Kit {
     /// not a resistor or that the kit lacks.
     pub fn res_ohm(&self, kind: DevKind, w_nm: i64, l_nm: i64) -> Option<f64> {
         self.resistors.iter().find(|(k, _)| *k == kind).map(|(_, r)| r.ohm(w_nm, l_nm))
+    }
+    /// sigma (mV) of the Vgs difference of a matched pair of `kind`, each device of `area_um2` gate area.
+    pub fn pair_sigma_mv(&self, kind: DevKind, area_um2: f64) -> Option<f64> {
+        self.pair_avt_mv_um.iter().find(|(k, _)| *k == kind).map(|(_, a)| a / area_um2.sqrt())
     }
     pub fn corner(&self, name: &str) -> Option<&Corner> {
         self.corners.iter().find(|c| c.name == name)

@@ -46,6 +46,9 @@ pub static KIT: Kit = Kit {
         (DevKind::ResPrec, ResModel { rsh: 260.0, dl_um: 0.0, dw_um: 0.012, heads: 2.0, rhead: 35.0, dwh_um: 0.0, crowd: 0.0, w_crowd_um: 0.0, tc1: 0.0, tnom_c: 27.0 }),
         (DevKind::ResHigh, ResModel { rsh: 1360.0, dl_um: 0.0, dw_um: -0.08, heads: 2.0, rhead: 80.0, dwh_um: 0.0, crowd: 0.0, w_crowd_um: 0.0, tc1: 0.0, tnom_c: 27.0 }),
     ],
+    // cornerMOSlv.lib mos_*_mismatch: delvto 3.9 mV um (NMOS), 2.2 mV um (PMOS) per device, sqrt(2) for a pair
+    // (measured: sg13_lv_nmos W 10 L 2, 100 samples, 1.25 mV)
+    pair_avt_mv_um: &[(DevKind::Nmos, 5.5), (DevKind::Pmos, 3.1)],
 };
 
 pub fn model_lines(pdk_root: &str, c: &Corner, mismatch: bool) -> String {

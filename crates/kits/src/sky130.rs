@@ -51,6 +51,9 @@ pub static KIT: Kit = Kit {
         (DevKind::ResPrec, ResModel { rsh: 325.0, dl_um: 0.247, dw_um: -0.001, heads: 1.0, rhead: 345.8312, dwh_um: 0.1548, crowd: 0.0672, w_crowd_um: 0.69, tc1: 0.514e-3, tnom_c: 30.0 }),
         (DevKind::ResHigh, ResModel { rsh: 2000.0, dl_um: -0.0592, dw_um: -0.056, heads: 2.0, rhead: 188.2, dwh_um: 1.354, crowd: 0.0672, w_crowd_um: 0.69, tc1: 0.0, tnom_c: 27.0 }),
     ],
+    // measured, tt_mm (MC_MM_SWITCH=1), two diode-connected devices W 10 L 2 at 1 uA, 100 samples:
+    // nfet_01v8 1.23 mV, nfet_01v8_lvt 1.87 mV, pfet_01v8_lvt 3.37 mV (x sqrt(20) um)
+    pair_avt_mv_um: &[(DevKind::Nmos, 5.5), (DevKind::NmosLvt, 8.4), (DevKind::PmosLvt, 15.1)],
 };
 
 /// The combined library's sections only pair a FET corner with typical R/C; we compose the same pieces it includes

@@ -86,6 +86,17 @@ pub fn input_ohm(lib: &Library, kit: KitId) -> Option<f64> {
         .map(|x| x.0)
 }
 
+/// sigma (mV) of the preamp input pair's Vgs difference under the kit's mismatch (Pelgrom, the kit's coefficient and
+/// the pair's drawn gate area): the least spread a mismatch Monte Carlo of the block can show (check::mc).
+/// The input pair is the preamp's first matched pair (`Match::Pair`).
+pub fn input_pair_sigma_mv(lib: &Library, kit: KitId) -> Option<f64> {
+    let pre = ["cf_preamp_rf", "cf_preamp_cfia"].iter().find_map(|n| lib.cell(n))?;
+    let g = pre.groups.iter().find(|g| g.kind == crate::netlist::Match::Pair)?;
+    let d = pre.device(g.devices.first()?)?;
+    let area = (d.w_nm as f64 / 1e3) * d.nf as f64 * (d.l_nm as f64 / 1e3) * d.m as f64;
+    kit.kit().pair_sigma_mv(d.kind, area)
+}
+
 /// The power-up enable nets (`en`, high while the power-on timer holds the precharge switches) as paths below the
 /// top instance: `en` where blocks share it at the top (one makes it, another uses it), `x<inst>.en` where a block
 /// keeps its own timer inside. The start-up bench reads them: an output that looks settled while the precharge still

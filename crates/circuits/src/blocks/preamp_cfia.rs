@@ -22,7 +22,7 @@
 //!   power-on timer (a starved PMOS stack from `pb` into a MOS capacitor, two inverters) holds `en` high.
 use super::parts::{inverter, res_string, tgate};
 use crate::design::Ctx;
-use crate::netlist::Subckt;
+use crate::netlist::{Match, Subckt};
 
 /// Half-distances (in unit segments from the centre) of the feedback taps for each gain, or an error through ctx.
 pub fn tap_units(ctx: &Ctx, half: u32, gains: &[f64]) -> Vec<u32> {
@@ -54,6 +54,9 @@ pub fn cf_preamp_cfia(ctx: &Ctx) -> Subckt {
     res_string(&mut s, ctx, "cfia.rd", "RD2", "ta", "tb", rd, "vss");
     s.devices.push(ctx.dev("cfia.sink", "MS2A", &["ta", "nb", "vss", "vss"]));
     s.devices.push(ctx.dev("cfia.sink", "MS2B", &["tb", "nb", "vss", "vss"]));
+    // the input pair first: its mismatch is the offset's floor (blocks::input_pair_sigma_mv)
+    s.group(Match::Pair, &["M1A", "M1B"]);
+    s.group(Match::Pair, &["M2A", "M2B"]);
 
     // summing nodes: PMOS loads with resistor-averaged gates
     s.devices.push(ctx.dev("cfia.load", "MLA", &["xa", "vcx", "vdd", "vdd"]));
