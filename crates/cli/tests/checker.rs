@@ -35,6 +35,12 @@ fn good_results(spec: &Spec) -> Vec<Record> {
         for c in corners {
             for g in &gs {
                 out.push(Record { bench: r.bench.clone(), corner: c.into(), gain: *g, rsrc: r.rsrc, key: r.key.clone(), value: Some(inside(r.min, r.max)) });
+                if c.ends_with("+mc") {
+                    // a Monte Carlo with the spread of the real block (25 samples, sigma 2 mV): check::mc::hold_spread
+                    for (k, v) in [("vod_sigma_mv", 2.0), ("mc_runs", 25.0)] {
+                        out.push(Record { bench: r.bench.clone(), corner: c.into(), gain: *g, rsrc: r.rsrc, key: k.into(), value: Some(v) });
+                    }
+                }
             }
         }
     }
