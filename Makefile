@@ -56,7 +56,7 @@ test-cargo:
 test-spec:
 	cargo test --release --locked -p ciliafront-check --test spec_fixed --test known_fails_file
 
-test: deps test-cargo sim-short check-short sim-pex-short check-pex-short faults test-layout test-signoff drc lvs faults-layout
+test: deps test-cargo sim-short check-short sim-pex-short check-pex-short faults test-layout test-signoff drc lvs faults-layout cases
 	@echo "make test: all stages passed"
 
 include mk/layout.mk
@@ -64,3 +64,8 @@ include mk/signoff.mk
 include mk/block.mk
 include mk/pex.mk
 include mk/pvt.mk
+
+# the independent checkers' cases under ../shared/cases (each run.sh with this project's root)
+.PHONY: cases
+cases: $(CLI) $(BLOCK_VIEWS)
+	bash tests/shared-cases.sh
