@@ -24,9 +24,9 @@ block-views: $(BLOCK_VIEWS)
 	  for p in $$pids; do wait $$p || exit 1; done; done
 	@# the top's LEF read back by Magic and KLayout with every pin of the top subckt
 	@for d in $(BLOCK_DESIGNS); do n=$$(basename $$d .toml); for k in $(BLOCK_KITS); do 	  dir=$(BLOCK_BUILD)/$$k/$$n; np=$$(grep -m1 -i "^\.subckt cf_top_$$n " $$dir/cf_top_$$n.spice | awk '{print NF-2}'); 	  echo "$$(pwd)/$$dir/cf_top_$$n.lef cf_top_$$n $$np" > $$dir/leflist.txt; 	  case $$k in sky130) rc=$$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ;; *) rc=$$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ;; esac; 	  (cd $$dir && LEFLIST=leflist.txt magic -dnull -noconsole -rcfile $$rc $(CURDIR)/crates/layout/scripts/lef_readback.tcl > lef_magic.log 2>&1); 	  grep -q "^LEFREAD-OK magic" $$dir/lef_magic.log && ! grep -q "LEF read, Line" $$dir/lef_magic.log || { echo "LEF $$k $$n: Magic read-back failed"; cat $$dir/lef_magic.log | tail -5; exit 1; }; 	  $${PYTHON_EXE:-python3} crates/layout/scripts/lef_readback.py $$dir/leflist.txt > $$dir/lef_klayout.log 2>&1 && grep -q "^LEFREAD-OK klayout" $$dir/lef_klayout.log || { echo "LEF $$k $$n: KLayout read-back failed"; tail -5 $$dir/lef_klayout.log; exit 1; }; 	  echo "LEF $$k $$n: read back by Magic and KLayout with $$np pins"; 	done; done
-	@# the block's size per kit beside the paper's, for the datasheet (docs/layout-<kit>-<design>.md)
-	@for d in $(BLOCK_DESIGNS); do n=$$(basename $$d .toml); for k in $(BLOCK_KITS); do \
-	  t=$(BLOCK_BUILD)/$$k/$$n/layout.txt; f=docs/layout-$$k-$$n.md; \
+	@# the block's size per kit beside the paper's, for the datasheet ($(DOCS)/layout-<kit>-<design>.md)
+	@mkdir -p $(DOCS); for d in $(BLOCK_DESIGNS); do n=$$(basename $$d .toml); for k in $(BLOCK_KITS); do \
+	  t=$(BLOCK_BUILD)/$$k/$$n/layout.txt; f=$(DOCS)/layout-$$k-$$n.md; \
 	  awk -v b=$(BLOCK_BUILD) -v k=$$k -v n=$$n -v pw=$(PAPER_BLOCK_W_UM) -v ph=$(PAPER_BLOCK_H_UM) '$$1=="size_um"{w=$$2;h=$$3} $$1=="area_mm2"{a=$$2} \
 	    $$1=="devices"{dv=$$2} $$1=="units"{u=$$2} $$1=="nets"{ne=$$2} $$1=="vias"{v=$$2} \
 	    END{ if (w=="") exit 1; \

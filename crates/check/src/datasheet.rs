@@ -55,3 +55,126 @@ pub fn md_table(vs: &[Verdict]) -> String {
     }
     s
 }
+
+/// How far a committed datasheet's figure may lie from the one the same benches give now before the datasheet is
+/// stale: 1 % of the figure (or a thousandth of the row's limit, for figures near zero such as a nominal offset) and
+/// 0.2 dB; the last digits of a transient can move between machines, a figure that moved further was not rewritten.
+pub const STALE_REL: f64 = 0.01;
+pub const STALE_LIMIT_FRACTION: f64 = 1e-3;
+pub const STALE_DB: f64 = 0.2;
+/// Columns derived from others (or free text) that are not compared: the margin follows the value, the note and
+/// the schematic/post-layout change are words or differences.
+const DERIVED: [&str; 3] = ["margin", "note", "change"];
+
+/// Every table of a datasheet (markdown): (section heading, header cells, rows of cells), tables keyed by the
+/// heading above them and their header.
+fn tables(md: &str) -> Vec<(String, Vec<String>, Vec<Vec<String>>)> {
+    let cells = |l: &str| -> Vec<String> { l.trim().trim_matches('|').split('|').map(|c| c.trim().to_string()).collect() };
+    let mut out: Vec<(String, Vec<String>, Vec<Vec<String>>)> = vec![];
+    let mut section = String::new();
+    let mut in_table = false;
+    let lines: Vec<&str> = md.lines().collect();
+    for (i, l) in lines.iter().enumerate() {
+        if l.starts_with('#') {
+            section = l.trim_start_matches('#').trim().to_string();
+            in_table = false;
+        } else if l.starts_with('|') {
+            if !in_table {
+                in_table = true;
+                out.push((section.clone(), cells(l), vec![]));
+            } else if !(lines[i - 1].starts_with('|') && l.starts_with("|---")) {
+                out.last_mut().unwrap().2.push(cells(l));
+            }
+        } else {
+            in_table = false;
+        }
+    }
+    out
+}
+
+/// The differences between a committed datasheet and the one the current results give: rows missing on either
+/// side, and per row every cell that differs (numbers beyond the STALE_* tolerance, text at all), derived columns
+/// left out. Empty when the committed datasheet says what the benches give today.
+pub fn stale(committed: &str, generated: &str) -> Vec<String> {
+    let (a, b) = (tables(committed), tables(generated));
+    let mut out = vec![];
+    let num = |s: &str| s.trim_matches('*').parse::<f64>().ok();
+    for (sec, head, rows) in &b {
+        let Some((_, _, old)) = a.iter().find(|(s, h, _)| s == sec && h == head) else {
+            out.push(format!("[{sec}] table `{}` is not in the committed datasheet", head.join(" | ")));
+            continue;
+        };
+        let key = |r: &Vec<String>| r.iter().take(2).cloned().collect::<Vec<_>>().join(" ");
+        let col = |name: &str| head.iter().position(|h| h == name);
+        for r in rows {
+            let Some(o) = old.iter().find(|o| key(o) == key(r)) else {
+                out.push(format!("[{sec}] {}: not in the committed datasheet", key(r)));
+                continue;
+            };
+            let unit = col("unit").and_then(|i| r.get(i)).map(String::as_str).unwrap_or("");
+            let limit = col("limit").and_then(|i| r.get(i)).map(|l| l.split(|c: char| c == ' ' || c == '=' || c == '<' || c == '>').filter_map(num).fold(0.0f64, |m, x| m.max(x.abs()))).unwrap_or(0.0);
+            for (i, h) in head.iter().enumerate().skip(2) {
+                if DERIVED.contains(&h.as_str()) {
+                    continue;
+                }
+                let (x, y) = (o.get(i).map(String::as_str).unwrap_or(""), r.get(i).map(String::as_str).unwrap_or(""));
+                let same = match (num(x), num(y)) {
+                    (Some(p), Some(q)) if unit == "dB" => (p - q).abs() <= STALE_DB,
+                    (Some(p), Some(q)) => (p - q).abs() <= (STALE_REL * q.abs()).max(STALE_LIMIT_FRACTION * limit),
+                    _ => x == y,
+                };
+                if !same {
+                    out.push(format!("[{sec}] {} {h}: committed `{x}`, the benches give `{y}`", key(r)));
+                }
+            }
+        }
+        for o in old {
+            if !rows.iter().any(|r| key(r) == key(o)) {
+                out.push(format!("[{sec}] {}: in the committed datasheet, not in the results", key(o)));
+            }
+        }
+    }
+    for (sec, head, _) in &a {
+        if !b.iter().any(|(s, h, _)| s == sec && h == head) {
+            out.push(format!("[{sec}] table `{}` is committed but the results give none", head.join(" | ")));
+        }
+    }
+    out
+}
+
+#[cfg(test)]
+mod stale_tests {
+    use super::stale;
+
+    const HEAD: &str = "## sky130: rf_div\n\n| row | corner | value | unit | limit | brief's figure | margin | verdict | note |\n|---|---|---|---|---|---|---|---|---|\n";
+
+    fn sheet(rows: &[&str]) -> String {
+        format!("{HEAD}{}\n", rows.join("\n"))
+    }
+
+    /// The issue 25 row: 260 ms FAIL committed, 248.9 ms PASS measured: stale. Equal sheets and last-digit moves are not.
+    #[test]
+    fn a_datasheet_that_no_longer_says_what_the_benches_give_is_stale() {
+        let old = sheet(&["| powerup_rs5k_10m | slow | 260 | ms | <= 250 | - | -10 | **FAIL** |  |", "| psrr_1k | typ | 56.5 | dB | >= 50 | PSRR | 6.5 | PASS |  |"]);
+        let new = sheet(&["| powerup_rs5k_10m | slow | 248.9 | ms | <= 250 | - | 1.1 | PASS |  |", "| psrr_1k | typ | 56.6 | dB | >= 50 | PSRR | 6.6 | PASS |  |"]);
+        let d = stale(&old, &new);
+        assert_eq!(d.len(), 2, "{d:?}");
+        assert!(d[0].contains("value") && d[1].contains("verdict"), "{d:?}");
+        assert!(stale(&old, &old).is_empty());
+        // a figure 0.5 % off and a dB figure 0.1 dB off: the same datasheet
+        let near = sheet(&["| powerup_rs5k_10m | slow | 261.3 | ms | <= 250 | - | -11.3 | **FAIL** |  |", "| psrr_1k | typ | 56.4 | dB | >= 50 | PSRR | 6.4 | PASS |  |"]);
+        assert!(stale(&old, &near).is_empty(), "{:?}", stale(&old, &near));
+        // a factor of 2 is stale; so is a row missing on either side, and a changed limit
+        let twice = sheet(&["| powerup_rs5k_10m | slow | 520 | ms | <= 250 | - | -270 | **FAIL** |  |", "| psrr_1k | typ | 56.5 | dB | >= 50 | PSRR | 6.5 | PASS |  |"]);
+        assert_eq!(stale(&old, &twice).len(), 1);
+        let one = sheet(&["| psrr_1k | typ | 56.5 | dB | >= 50 | PSRR | 6.5 | PASS |  |"]);
+        assert_eq!(stale(&old, &one).len(), 1);
+        assert_eq!(stale(&one, &old).len(), 1);
+        let limit = sheet(&["| powerup_rs5k_10m | slow | 260 | ms | <= 300 | - | 40 | PASS |  |", "| psrr_1k | typ | 56.5 | dB | >= 50 | PSRR | 6.5 | PASS |  |"]);
+        assert!(stale(&old, &limit).iter().any(|l| l.contains("limit")));
+        // a nominal offset near zero moves by far more than 1 % of itself but not by a thousandth of its limit
+        let a = sheet(&["| offset | typ | 2.6e-5 | mV | <= 15 | output offset | 15 | PASS |  |"]);
+        let b = sheet(&["| offset | typ | 3.1e-5 | mV | <= 15 | output offset | 15 | PASS |  |"]);
+        assert!(stale(&a, &b).is_empty());
+    }
+}

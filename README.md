@@ -113,8 +113,9 @@ polarity per place; `tests/cases/bad/` holds 39 hostile files, each refused with
 devices and matched pairs drawn by the device generators, the two halves' resistor units interdigitated about the
 preamp's axis, switching parts (`Match::Switching`) at each cell's edge inside their own p+ guard ring, vss/vdd on
 5 um rails with 3.5 um straps, pins on the edges, signals routed on met3/met4 by a maze router) and writes
-`build/block/<kit>/rf_div/cf_top_rf_div.{gds,lef,spice}` and `docs/layout-<kit>-rf_div.md` (size beside the paper's
-1.3 x 0.9 mm: SKY130 1175.9 x 677.3 um, SG13G2 1334.0 x 774.8 um); the LEF is read back by Magic and KLayout.
+`build/block/<kit>/rf_div/cf_top_rf_div.{gds,lef,spice}` and the block's size beside the paper's 1.3 x 0.9 mm
+(`docs/layout-<kit>-rf_div.md`, written from the generator's own report of the GDS; CI checks it is current, see
+"Documents that CI holds"); the LEF is read back by Magic and KLayout.
 `make drc` runs the full decks (SKY130 Magic drc(full) and KLayout sky130A_mr; SG13G2 run_drc.py with the maximal
 deck; density off), `make lvs` Magic extraction + netgen against the generator's netlist of the same top, and
 `make faults-layout` plants four faults per kit (narrow input pair, shorted outputs, opened gain switch, spacing cut)
