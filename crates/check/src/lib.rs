@@ -7,6 +7,7 @@ pub mod pvt;
 pub mod results;
 pub mod spec;
 pub mod svg;
+pub mod xcheck;
 
 pub use results::Record;
 pub use spec::{Row, Spec};

@@ -4,6 +4,8 @@
 //!   ciliafront sim     --kit K --design D [--overlay F]... [--corner C,..|all|pvt] [--mc C,..|none] [--param NAME=V]...
 //!                      [--bench B|all] [--short] [--dry-run] [--jobs N] --out build
 //!   ciliafront check   --kit K --design D [--overlay F]... --out build [--datasheet docs/datasheet-K.md]
+//!   sim and check take `--benches DIR` (bench scripts, default benches/) and `--xcheck CORNERS` (where the cross-check
+//!   benches run, default typ); check takes `--expect-xcheck ROW` (a planted bench fault: that row's cross-check fails)
 //!   sim and check take `--view pex` (the extracted top of `make pex` in place of the schematic's; `--block DIR`)
 //!   ciliafront pvt     --kit K --design D --out build/pvt [--mc C,..] [--datasheet FILE] [--worst ROW]
 mod pvt;
@@ -47,6 +49,12 @@ pub struct Args {
     pub params: Vec<(String, String)>,
     /// `pvt`: print the worst Monte Carlo point of this row instead of the section.
     pub worst: Option<String>,
+    /// Where the bench scripts are read from (`benches/`; the planted bench faults point at a patched copy).
+    pub benches: PathBuf,
+    /// Corners of the cross-check benches (`benches/xcheck_*.spice`): `typ` unless `--xcheck all|none|C,..`.
+    pub xcheck: Option<String>,
+    /// Planted bench-fault mode: succeed only if this row's cross-check disagreed (both figures present).
+    pub expect_xcheck: Option<String>,
 }
 
 /// Most ngspice runs at once: each holds a netlist and its models in memory (a few hundred MB on SG13G2).
@@ -55,7 +63,7 @@ const MAX_JOBS: usize = 64;
 fn usage() -> String {
     "usage: ciliafront <netlist|sim|check|pvt> --kit sky130|sg13g2|all --design FILE [--overlay FILE]... --out DIR \
      [--corner NAME,..|all|pvt] [--mc CORNER,..|none] [--param NAME=VALUE]... [--bench NAME|all] [--short] [--dry-run] [--jobs N] [--spec FILE] \
-     [--datasheet FILE] [--tag NAME] [--expect-fail ROW] [--known-fails FILE] [--worst ROW] [--view schematic|pex] [--block DIR] [--cthresh FF]"
+     [--datasheet FILE] [--tag NAME] [--expect-fail ROW] [--expect-xcheck ROW] [--known-fails FILE] [--benches DIR] [--xcheck typ|all|none|C,..] [--worst ROW] [--view schematic|pex] [--block DIR] [--cthresh FF]"
         .into()
 }
 
@@ -84,6 +92,9 @@ fn parse_args() -> Result<Args, String> {
         mc: None,
         params: vec![],
         worst: None,
+        benches: PathBuf::from("benches"),
+        xcheck: None,
+        expect_xcheck: None,
     };
     while let Some(f) = it.next() {
         let mut val = || it.next().ok_or_else(|| format!("{f} needs a value\n{}", usage()));
@@ -121,6 +132,9 @@ fn parse_args() -> Result<Args, String> {
             "--cthresh" => a.cthresh = val()?.parse().ok().filter(|x: &f64| *x >= 0.0).ok_or_else(|| "--cthresh: want a capacitance in fF, >= 0".to_string())?,
             "--mc" => a.mc = Some(val()?),
             "--worst" => a.worst = Some(val()?),
+            "--benches" => a.benches = val()?.into(),
+            "--xcheck" => a.xcheck = Some(val()?),
+            "--expect-xcheck" => a.expect_xcheck = Some(val()?),
             "--param" => {
                 let v = val()?;
                 let (n, x) = v.split_once('=').filter(|(n, x)| !n.is_empty() && !x.is_empty()).ok_or_else(|| format!("--param: want NAME=VALUE, got `{v}`"))?;
@@ -148,7 +162,7 @@ fn parse_args() -> Result<Args, String> {
         }
     }
     for b in a.bench.split(',').filter(|b| *b != "all") {
-        let ok = !b.is_empty() && b.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') && Path::new("benches").join(format!("{b}.spice")).is_file();
+        let ok = !b.is_empty() && b.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') && a.benches.join(format!("{b}.spice")).is_file();
         if !ok {
             return Err(format!("--bench: no bench `{}` in benches/", b.escape_debug()));
         }

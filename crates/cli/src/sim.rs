@@ -69,8 +69,8 @@ fn plan(spec: &Spec, d: &Design, kit: KitId, a: &Args) -> Result<Vec<Job>, Strin
         if !ciliafront_check::spec::row_applies(r, reference_name(d)) {
             continue;
         }
-        if !Path::new("benches").join(format!("{}.spice", r.bench)).is_file() {
-            return Err(format!("{}: row `{}`: field `bench`: no bench `{}` in benches/", a.spec.display(), r.id, r.bench));
+        if !a.benches.join(format!("{}.spice", r.bench)).is_file() {
+            return Err(format!("{}: row `{}`: field `bench`: no bench `{}` in {}", a.spec.display(), r.id, r.bench, a.benches.display()));
         }
         let gains: Vec<f64> = match &r.gain {
             Some(GainSel::One(g)) => vec![*g],
@@ -83,10 +83,28 @@ fn plan(spec: &Spec, d: &Design, kit: KitId, a: &Args) -> Result<Vec<Job>, Strin
             want.insert((r.bench.clone(), format!("{g}"), format!("{}", r.rsrc)));
         }
     }
+    // the cross-check benches (ciliafront_check::xcheck): the settings the applicable rows' second measurements need
+    let xc = ciliafront_check::xcheck::needs(spec, reference_name(d), &d.gains);
+    for (b, g, r) in &xc {
+        if !a.benches.join(format!("{b}.spice")).is_file() {
+            return Err(format!("crates/check/src/xcheck.rs: cross-check bench `{b}` is not in {}", a.benches.display()));
+        }
+        want.insert((b.clone(), format!("{g}"), format!("{r}")));
+    }
+    let mut names = bench_names(spec);
+    for (b, _, _) in &xc {
+        if !names.contains(b) {
+            names.push(b.clone());
+        }
+    }
+    let xc_at = xcheck_corners(a);
     let mut jobs = vec![];
     let mc_at = mc_corners(a, kit)?;
     for c in selected_corners(a, kit)? {
-        for b in bench_names(spec) {
+        for b in &names {
+            if b.starts_with("xcheck_") && !xc_at.as_ref().map_or(true, |l| l.iter().any(|x| x == c.name)) {
+                continue;
+            }
             let b = b.as_str();
             if a.bench != "all" && !a.bench.split(',').any(|x| x == b) {
                 continue;
@@ -123,6 +141,17 @@ fn plan(spec: &Spec, d: &Design, kit: KitId, a: &Args) -> Result<Vec<Job>, Strin
         return Err(format!("nothing to run for --corner {} --bench {}", a.corner, a.bench));
     }
     Ok(jobs)
+}
+
+/// The corners the cross-check benches run at (`--xcheck`): None for every corner run (`all`), else a list (`typ` by
+/// default, ciliafront_check::xcheck::CORNERS; `none` for no cross-check runs).
+pub fn xcheck_corners(a: &Args) -> Option<Vec<String>> {
+    match a.xcheck.as_deref() {
+        None => Some(ciliafront_check::xcheck::CORNERS.iter().map(|s| s.to_string()).collect()),
+        Some("all") => None,
+        Some("none") => Some(vec![]),
+        Some(l) => Some(l.split(',').map(String::from).collect()),
+    }
 }
 
 /// The corners `--corner` names: `all` the kit's classic set (typ, slow, fast, sf, fs), `pvt` its PVT grid, else a
@@ -182,7 +211,7 @@ pub fn reference_name(d: &Design) -> &'static str {
 /// Fill a bench template: `{{NAME}}` placeholders and the `*@param NAME full short` defaults.
 #[allow(clippy::too_many_arguments)]
 fn deck(a: &Args, d: &Design, kit: KitId, job: &Job, netlist: &Path, out_prefix: &Path, guess: &str, enables: &[String]) -> Result<String, String> {
-    let path = PathBuf::from("benches").join(format!("{}.spice", job.bench));
+    let path = a.benches.join(format!("{}.spice", job.bench));
     let text = std::fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()))?;
     let c = job.corner;
     let mut body = expand_foreach(&path, &text, job, d)?;
@@ -203,6 +232,8 @@ fn deck(a: &Args, d: &Design, kit: KitId, job: &Job, netlist: &Path, out_prefix:
     let mut vals = vec![("TOP", top), ("VDD", format!("{}", c.vdd)), ("VMID", format!("{}", c.vdd / 2.0)), ("OUT", out_prefix.display().to_string()), ("SEED", seed.to_string()), ("TEMP", format!("{}", c.temp_c))];
     vals.extend(setting_values(d, c.vdd, job.combos[0]));
     vals.push(("EXT", external_parts(d, kit)));
+    // the design's input resistor (the AC steady state of the coupling capacitor in the cross-check THD benches)
+    vals.push(("R1", format!("{}", d.r1_ohm)));
     // the kit's name, for a bench that must treat one kit's models differently (a step limit, say)
     vals.push(("KIT", kit.name().to_string()));
     vals.push(("ENABLES", enables.iter().map(|n| format!("v(xdut.{n})")).collect::<Vec<_>>().join(" ")));
@@ -817,8 +848,35 @@ pub fn check(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
     let base = run_dir(a, kit, d);
     write_atomic(&base.join("verdicts.json"), &serde_json::to_string_pretty(&vs).unwrap())?;
     let pass = vs.iter().all(|v| v.pass);
+    // every figure against its second measurement (ciliafront_check::xcheck); not in the planted design-fault mode,
+    // which runs one bench at one corner to see one row fail
+    let xo = if a.expect_fail.is_none() { Some(ciliafront_check::xcheck::hold(&spec, &recs, reference, &corners)) } else { None };
+    if let Some(xo) = &xo {
+        for l in &xo.lines {
+            println!("{l}");
+        }
+        let n_ok = xo.pairs.iter().filter(|p| p.ok && p.second.is_some()).count();
+        println!("XCHECK {kit} {}: {n_ok} of {} figures agree with their second measurement{}", d.name, xo.pairs.len(), if xo.ok { "" } else { "; CROSS-CHECK FAILED" });
+        write_atomic(&base.join("xcheck.json"), &serde_json::to_string_pretty(&xo.pairs).unwrap())?;
+    }
+    if let Some(row) = &a.expect_xcheck {
+        // A planted bench fault is caught when the row's figure and its second measurement disagree.
+        let xo = xo.as_ref().expect("the cross-check runs outside --expect-fail");
+        if spec.row(row).is_none() {
+            return Err(format!("--expect-xcheck: no row `{row}` in {}", a.spec.display()));
+        }
+        let hit = ciliafront_check::xcheck::caught(xo, row);
+        for p in xo.pairs.iter().filter(|p| &p.row == row) {
+            println!("{} {kit} {row} at {} gain {} source {}: {} vs second {} {} ({})", if hit { "CAUGHT" } else { "MISSED" }, p.corner, p.gain, p.rsrc, datasheet::fmt_val(p.primary), datasheet::fmt_val(p.second), p.unit, if p.ok { "agree" } else { "disagree" });
+        }
+        if xo.pairs.iter().all(|p| &p.row != row) {
+            println!("MISSED {kit} {row}: no figure and second measurement were paired");
+        }
+        return Ok(hit);
+    }
+    let xok = xo.as_ref().map_or(true, |x| x.ok);
     if let Some(kf) = &a.known_fails {
-        return known_fails(kf, &spec, kit, &crate::view::listed(a, d), &vs);
+        return Ok(known_fails(kf, &spec, kit, &crate::view::listed(a, d), &vs)? && xok);
     }
     if let Some(row) = &a.expect_fail {
         // A planted fault is caught only when its row was measured and failed; "not measured" catches nothing.
@@ -847,7 +905,7 @@ pub fn check(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
         md += &post;
         write_atomic(ds, &md)?;
     }
-    Ok(pass)
+    Ok(pass && xok)
 }
 
 fn plots(base: &Path, img: &Path, kit: KitId, d: &Design) -> Result<String, String> {

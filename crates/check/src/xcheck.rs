@@ -1,0 +1,347 @@
+//! Cross-check of every reported figure against a second, independent measurement (issue 24).
+//!
+//! The table's figures are printed by one bench each; a slip in a bench's own code (a factor of 2, a swapped sign or
+//! dB sense, a worst case taken the wrong way) moves the figure without moving the circuit, and the limit alone may
+//! not see it. So each row's figure is paired with a second figure of the same circuit, at the same corner, gain and
+//! source, measured by another path (`benches/xcheck_*.spice`: another analysis, or another readout written apart
+//! from the primary bench), and the two must agree within the tolerance of the figure's kind (`tolerance`, the one
+//! place it is written). A disagreement or a missing second figure fails `ciliafront check`. Rows for which no
+//! second measurement is sound within CI's time are listed in `UNCHECKED` with the reason, and printed every run.
+use crate::datasheet::fmt_val;
+use crate::spec::{row_applies, GainSel};
+use crate::{Record, Row, Spec};
+
+/// How close two measurements of one figure must be, by kind of figure.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Tol {
+    /// |a - b| <= max(abs, rel x |b|), in the row's unit
+    AbsRel { abs: f64, rel: f64 },
+    /// |a - b| <= x, in dB (the row's unit is dB)
+    Db(f64),
+    /// |20 log10(a / b)| <= x dB (a positive ratio figure such as THD in %; a sign change always fails)
+    Ratio(f64),
+}
+
+/// The kinds of figure and their agreement tolerance, with the reason: the ONE place the tolerances are written.
+/// Each must be tight enough that a figure 2x off (6.0 dB, 100 % or 50 %), a swapped sign or dB sense, or a worst
+/// case taken the wrong way (where that moves the figure by more than the floor) fails, and loose enough for the
+/// difference between the two methods measured on every design and kit at typ (docs/reports/xcheck.md).
+pub fn tolerance(kind: &str) -> Option<(Tol, &'static str)> {
+    Some(match kind {
+        "current" => (Tol::AbsRel { abs: 0.0, rel: 0.02 }, "op vs the end of a transient, vdd source vs vss pin: Kirchhoff; 2 % covers the bench-only gate-line and capacitor currents (measured < 0.1 %)"),
+        "dc_mv" => (Tol::AbsRel { abs: 0.05, rel: 0.02 }, "op vs the end of a 20 us transient: the same DC state, differences of a few uV; a 2x or sign fault shows where the figure exceeds 0.05 mV, 1/400 of the +-20 mV and 15 mV limits"),
+        "dc_v" => (Tol::AbsRel { abs: 0.0, rel: 0.002 }, "op vs the end of a transient: the same DC state; 0.2 % of 0.6 V = 1.2 mV, a tenth of the 5 % window's distance to a 2x fault"),
+        "gain" => (Tol::AbsRel { abs: 0.0, rel: 0.02 }, "ac small-signal |H(1 kHz)| vs the fundamental of a 10 mV sine in a transient (DFT over one period): the same linear gain at 10 mV, measured within 0.3 %; 2 % stays below the +-2 % limit width's 4 %"),
+        "flat_db" => (Tol::AbsRel { abs: 0.005, rel: 0.1 }, "two ac readouts on different grids and code: the deviation peaks at the band edges, which both grids hold; 0.005 dB + 10 % (a 2x fault is 50 %)"),
+        "corner" => (Tol::AbsRel { abs: 0.0, rel: 0.05 }, "the -3 dB crossing interpolated on two grids (15 vs 24 points a decade, linear-in-f vs log-log): within 1 %; 5 % (a 2x fault is 50-100 %)"),
+        "atten_db" => (Tol::Db(0.3), "attenuation read at 1.024 MHz on the sweep vs a single-frequency ac run: identical but for interpolation; 0.3 dB (a 2x or sign fault moves a 10-50 dB figure by as much)"),
+        "noise" => (Tol::AbsRel { abs: 0.0, rel: 0.12 }, "output noise integrated here, referred by the 1 kHz transient gain, vs ngspice's input-referred integral, which divides each frequency by |H(f)|: the in-band gain varies by < 0.5 dB (flatness row), < 6 % in rms; 12 % (a 2x fault is 50-100 %)"),
+        "psrr_db" => (Tol::Db(2.0), "ac ratio vs a transient with 10 mV of supply ripple and the transient's own signal gain: within 0.5 dB where the output ripple is above the transient's numerical floor; 2 dB (a 2x fault is 6 dB, a swapped sense 2x the figure)"),
+        "thd" => (Tol::Ratio(2.5), "ngspice fourier over the last period vs a Hann-windowed DFT over two periods, each in its own transient: within 1 dB at 0.01-0.15 %; 2.5 dB (a 2x fault is 6 dB)"),
+        _ => return None,
+    })
+}
+
+/// How the second figure of a row is made from the cross-check records at the row's corner, gain and source.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Second {
+    /// A figure an xcheck bench prints (bench, key).
+    Rec(&'static str, &'static str),
+    /// The magnitude of a figure an xcheck bench prints (the offset row holds |vod|).
+    Abs(&'static str, &'static str),
+    /// Input-referred noise: xcheck_noise's integrated output noise / xcheck_tone's 1 kHz gain.
+    NoiseIn,
+    /// The chip's share with the source: the above less the source's own 4kTRs (computed here) in quadrature.
+    NoiseChip,
+    /// PSRR at 1 kHz (false) or 10 kHz (true): 20 log10(transient signal gain / transient supply gain).
+    Psrr(bool),
+    /// The reference's supply rejection at 1 kHz: -20 log10(vdd -> vref gain in the transient).
+    RefPsrr,
+}
+
+/// One row kind (bench, key) and its second measurement.
+#[derive(Clone, Copy, Debug)]
+pub struct Recipe {
+    pub bench: &'static str,
+    pub key: &'static str,
+    pub kind: &'static str,
+    pub second: Second,
+    /// The xcheck benches the second figure needs at the row's gain and source.
+    pub needs: &'static [&'static str],
+    /// What the second measurement is, for the printed line and the report.
+    pub method: &'static str,
+}
+
+pub const RECIPES: &[Recipe] = &[
+    Recipe { bench: "op", key: "idd_ua", kind: "current", second: Second::Rec("xcheck_dc", "xc_idd_ua"), needs: &["xcheck_dc"], method: "current out of the vss pin at the end of a transient" },
+    Recipe { bench: "op", key: "vocm_err_mv", kind: "dc_mv", second: Second::Rec("xcheck_dc", "xc_vocm_err_mv"), needs: &["xcheck_dc"], method: "end of a transient" },
+    Recipe { bench: "op", key: "vref_v", kind: "dc_v", second: Second::Rec("xcheck_dc", "xc_vref_v"), needs: &["xcheck_dc"], method: "end of a transient" },
+    Recipe { bench: "op", key: "vref_frac", kind: "dc_v", second: Second::Rec("xcheck_dc", "xc_vref_frac"), needs: &["xcheck_dc"], method: "end of a transient, v(vref)/v(vdd)" },
+    Recipe { bench: "offset", key: "vod_mv", kind: "dc_mv", second: Second::Abs("xcheck_dc", "xc_vod_mv"), needs: &["xcheck_dc"], method: "|vod| at the end of a transient (nominal corners; the Monte Carlo label: see UNCHECKED)" },
+    Recipe { bench: "ac", key: "gain_1k", kind: "gain", second: Second::Rec("xcheck_tone", "xc_gain_1k"), needs: &["xcheck_tone"], method: "fundamental of a 10 mV 1 kHz sine in a transient, own DFT" },
+    Recipe { bench: "ac", key: "flat_db", kind: "flat_db", second: Second::Rec("xcheck_band", "xc_flat_db"), needs: &["xcheck_band"], method: "own ac readout, max |dB - dB(1 kHz)| on its own grid" },
+    Recipe { bench: "ac", key: "f3db", kind: "corner", second: Second::Rec("xcheck_band", "xc_f3db"), needs: &["xcheck_band"], method: "own ac readout, log-log interpolated crossing of |H(1 kHz)|/sqrt(2)" },
+    Recipe { bench: "ac", key: "atten_fs_db", kind: "atten_db", second: Second::Rec("xcheck_band", "xc_atten_fs_db"), needs: &["xcheck_band"], method: "single-frequency ac runs at 1 kHz and 1.024 MHz" },
+    Recipe { bench: "thd", key: "thd_pct", kind: "thd", second: Second::Rec("xcheck_thd1k", "xc_thd_dft_pct"), needs: &["xcheck_thd1k"], method: "own transient, Hann DFT over two periods (primary: ngspice fourier)" },
+    Recipe { bench: "thd_src1k", key: "thd_pct", kind: "thd", second: Second::Rec("xcheck_thd1k", "thd_pct"), needs: &["xcheck_thd1k"], method: "own transient, ngspice fourier (primary: own Hann DFT)" },
+    Recipe { bench: "thd_src100", key: "thd_pct", kind: "thd", second: Second::Rec("xcheck_thd100", "thd_pct"), needs: &["xcheck_thd100"], method: "own transient, ngspice fourier (primary: own Hann DFT)" },
+    Recipe { bench: "thd_src10k", key: "thd_pct", kind: "thd", second: Second::Rec("xcheck_thd10k", "thd_pct"), needs: &["xcheck_thd10k"], method: "own transient, ngspice fourier (primary: own Hann DFT)" },
+    Recipe { bench: "noise", key: "vin_rms_uv", kind: "noise", second: Second::NoiseIn, needs: &["xcheck_noise", "xcheck_tone"], method: "own integral of the output density / transient gain" },
+    Recipe { bench: "noise", key: "vin_chip_rms_uv", kind: "noise", second: Second::NoiseChip, needs: &["xcheck_noise", "xcheck_tone"], method: "own integral of the output density / transient gain, less 4kTRs computed here" },
+    Recipe { bench: "noise", key: "vref_rms_uv", kind: "noise", second: Second::Rec("xcheck_noise", "xc_vref_rms_uv"), needs: &["xcheck_noise"], method: "own integral of the vref density" },
+    Recipe { bench: "psrr", key: "psrr_1k_db", kind: "psrr_db", second: Second::Psrr(false), needs: &["xcheck_psrr", "xcheck_tone"], method: "transient: supply ripple vs signal tone, own DFT" },
+    Recipe { bench: "psrr", key: "psrr_10k_db", kind: "psrr_db", second: Second::Psrr(true), needs: &["xcheck_psrr", "xcheck_tone"], method: "transient: supply ripple vs signal tone, own DFT" },
+    Recipe { bench: "bgr_psrr", key: "ref_psrr_1k_db", kind: "psrr_db", second: Second::RefPsrr, needs: &["xcheck_psrr"], method: "transient: supply ripple at vref, own DFT" },
+];
+
+/// Row kinds (bench, key) with no second measurement in CI, each with its reason; printed by every check.
+pub const UNCHECKED: &[(&str, &str, &str)] = &[
+    ("corners", "vdd_v", "derived by the checker: the block works at the range end when its gain and output-CM rows pass there; those rows are cross-checked at typ"),
+    ("corners", "temp_c", "derived by the checker from the gain and output-CM rows at the range end (as vdd_v)"),
+    ("offset", "vod_mv@mc", "the Monte Carlo's |mean| + 3 sigma: a second run of the same samples costs as much as the first; its nominal figure (op) is cross-checked at every corner, its statistics are the lead's issue 21 (crates/check/src/mc.rs)"),
+    ("startup", "t_settle_ms", "a 22 ms transient from 0 V (3-18 s a run): a second run doubles the costliest bench; not cross-checked"),
+    ("powerup_100u", "t_pu_ms", "a 260 ms transient (17-21 s a run, rf_div only): a second run exceeds CI's time; not cross-checked"),
+    ("powerup_10m", "t_pu_ms", "as powerup_100u"),
+    ("powerup_100u", "pu_kick_mv", "as powerup_100u t_pu_ms"),
+    ("powerup_10m", "pu_kick_mv", "as powerup_100u t_pu_ms"),
+    ("gainstep_zc", "spike_uv", "a 5.6 ms transient at 2 us steps (5-15 s a run); a second transient exceeds CI's time; not cross-checked"),
+    ("gainstep_zc", "step_uv", "as gainstep_zc spike_uv"),
+    ("gainstep_pk", "step_uv", "as gainstep_zc spike_uv"),
+    ("gainstep_sil", "spike_uv", "as gainstep_zc spike_uv"),
+    ("gainstep_sil", "step_uv", "as gainstep_zc spike_uv"),
+    ("stb", "pm_ref_deg", "loop margins: a second break method (Middlebrook's double injection) is not written; not cross-checked"),
+    ("stb", "gm_ref_db", "as stb pm_ref_deg"),
+    ("stb", "pm_cm_deg", "as stb pm_ref_deg"),
+    ("stb", "gm_cm_db", "as stb pm_ref_deg"),
+    ("stb", "pm_dm_deg", "as stb pm_ref_deg"),
+    ("stb", "gm_dm_db", "as stb pm_ref_deg"),
+    ("stb", "gm_bias_db", "as stb pm_ref_deg"),
+    ("kick", "ring_ref_db", "a 10 us transient at 3 ns steps: a second ring readout is not written; not cross-checked"),
+    ("kick", "ring_cm_db", "as kick ring_ref_db"),
+    ("kick", "ring_dm_db", "as kick ring_ref_db"),
+    ("bgr_dc", "tc_ppm", "nine operating points over temperature: a second sweep is not written; not cross-checked"),
+    ("bgr_dc", "line_mv_per_v", "a DC sweep of the supply: a second sweep is not written; not cross-checked"),
+    ("bgr_dc", "vdd_min_v", "a DC sweep down from the corner supply: a second sweep is not written; not cross-checked"),
+    ("bgr_ramp", "vref_ramp_settle_ms", "a 16 ms transient: a second run is not written; not cross-checked"),
+];
+
+/// The corners the cross-check benches run at by default (CI): the bench code is the same at every corner, so a
+/// slip in it shows at typ; `ciliafront sim --xcheck all` runs them wherever the primaries run.
+pub const CORNERS: [&str; 1] = ["typ"];
+
+pub fn recipe(row: &Row) -> Option<&'static Recipe> {
+    RECIPES.iter().find(|r| r.bench == row.bench && r.key == row.key)
+}
+
+fn unchecked(bench: &str, key: &str) -> Option<&'static str> {
+    UNCHECKED.iter().find(|u| u.0 == bench && u.1 == key).map(|u| u.2)
+}
+
+/// The xcheck runs (bench, gain, source) the applicable rows need, for the plan.
+pub fn needs(spec: &Spec, kinds: &str, gains: &[f64]) -> Vec<(String, f64, f64)> {
+    let mut out: Vec<(String, f64, f64)> = vec![];
+    for row in spec.rows.iter().filter(|r| row_applies(r, kinds)) {
+        let Some(rc) = recipe(row) else { continue };
+        let gs: Vec<f64> = match &row.gain {
+            Some(GainSel::One(g)) => vec![*g],
+            _ => gains.to_vec(),
+        };
+        for b in rc.needs {
+            for g in &gs {
+                if !out.iter().any(|o| o.0 == *b && (o.1 - g).abs() < 1e-9 && (o.2 - row.rsrc).abs() < 1e-9) {
+                    out.push((b.to_string(), *g, row.rsrc));
+                }
+            }
+        }
+    }
+    out
+}
+
+/// One primary figure and its second measurement.
+#[derive(Clone, Debug, serde::Serialize)]
+pub struct Pairing {
+    pub row: String,
+    pub corner: String,
+    pub gain: f64,
+    pub rsrc: f64,
+    pub unit: String,
+    pub primary: Option<f64>,
+    pub second: Option<f64>,
+    pub kind: String,
+    pub method: String,
+    /// |difference| in the tolerance's measure, and the tolerance there
+    pub off: Option<f64>,
+    pub tol: f64,
+    pub ok: bool,
+    pub note: String,
+}
+
+fn find(recs: &[Record], bench: &str, key: &str, corner: &str, gain: f64, rsrc: f64) -> Option<f64> {
+    recs.iter()
+        .find(|r| r.bench == bench && r.key == key && r.corner == corner && (r.gain - gain).abs() < 1e-9 && (r.rsrc - rsrc).abs() < 1e-9)
+        .and_then(|r| r.value)
+}
+
+/// Boltzmann's constant (J/K).
+const K_B: f64 = 1.380649e-23;
+/// The noise rows' band, Hz.
+const BAND_HZ: f64 = 10e3 - 100.0;
+
+/// The second figure of a row at one corner, gain and source, or why there is none.
+pub fn second(rc: &Recipe, recs: &[Record], corner: &str, gain: f64, rsrc: f64, temp_c: f64) -> Result<f64, String> {
+    let get = |b: &str, k: &str| find(recs, b, k, corner, gain, rsrc).ok_or_else(|| format!("no `{k}` from {b} at {corner} gain {gain} source {rsrc} Ohm"));
+    Ok(match rc.second {
+        Second::Rec(b, k) => get(b, k)?,
+        Second::Abs(b, k) => get(b, k)?.abs(),
+        Second::NoiseIn | Second::NoiseChip => {
+            let (vout, g) = (get("xcheck_noise", "xc_vout_rms_uv")?, get("xcheck_tone", "xc_gain_1k")?);
+            if g <= 0.0 {
+                return Err(format!("transient gain {g} at gain {gain}"));
+            }
+            let vin = vout / g;
+            if rc.second == Second::NoiseIn {
+                vin
+            } else {
+                let src = (4.0 * K_B * (temp_c + 273.15) * rsrc * BAND_HZ).sqrt() * 1e6;
+                if vin <= src {
+                    return Err(format!("input noise {vin:.4} uVrms at or below the source's own {src:.4} uVrms"));
+                }
+                (vin * vin - src * src).sqrt()
+            }
+        }
+        Second::Psrr(hi) => {
+            let (gs, gv) = if hi { (get("xcheck_tone", "xc_gain_10k")?, get("xcheck_psrr", "xc_vdd_vod_10k")?) } else { (get("xcheck_tone", "xc_gain_1k")?, get("xcheck_psrr", "xc_vdd_vod_1k")?) };
+            if gs <= 0.0 || gv <= 0.0 {
+                return Err(format!("gains {gs} / {gv} not positive"));
+            }
+            20.0 * (gs / gv).log10()
+        }
+        Second::RefPsrr => {
+            let g = get("xcheck_psrr", "xc_vdd_vref_1k")?;
+            if g <= 0.0 {
+                return Err(format!("vdd -> vref gain {g} not positive"));
+            }
+            -20.0 * g.log10()
+        }
+    })
+}
+
+/// Compare two figures of one kind: (difference in the tolerance's measure, its limit, agree).
+pub fn agree(tol: Tol, primary: f64, second: f64) -> (f64, f64, bool) {
+    match tol {
+        Tol::AbsRel { abs, rel } => {
+            let lim = abs.max(rel * second.abs());
+            let d = (primary - second).abs();
+            (d, lim, d <= lim)
+        }
+        Tol::Db(x) => {
+            let d = (primary - second).abs();
+            (d, x, d <= x)
+        }
+        Tol::Ratio(x) => {
+            if primary <= 0.0 || second <= 0.0 {
+                return (f64::INFINITY, x, false);
+            }
+            let d = (20.0 * (primary / second).log10()).abs();
+            (d, x, d <= x)
+        }
+    }
+}
+
+/// What holding the cross-checks found: lines to print, the pairings, and whether every figure agreed.
+#[derive(Clone, Debug, Default)]
+pub struct Outcome {
+    pub lines: Vec<String>,
+    pub pairs: Vec<Pairing>,
+    pub ok: bool,
+}
+
+/// Pair every applicable row's figure with its second measurement at every corner where cross-check records exist,
+/// and at the required corners (`CORNERS` of those run): a row kind without a recipe or an UNCHECKED reason fails, as
+/// does a missing second figure or a disagreement beyond the kind's tolerance. `corners`: (name, supply, temperature).
+pub fn hold(spec: &Spec, recs: &[Record], kinds: &str, corners: &[(String, f64, f64)]) -> Outcome {
+    let mut o = Outcome { ok: true, ..Default::default() };
+    let xc_corners: Vec<&(String, f64, f64)> = corners.iter().filter(|c| CORNERS.contains(&c.0.as_str()) || recs.iter().any(|r| r.bench.starts_with("xcheck_") && r.corner == c.0)).collect();
+    let mut listed: Vec<String> = vec![];
+    for row in spec.rows.iter().filter(|r| row_applies(r, kinds)) {
+        let Some(rc) = recipe(row) else {
+            if let Some(why) = unchecked(&row.bench, &row.key) {
+                o.lines.push(format!("XCHECK NONE {}: {why}", row.id));
+            } else {
+                o.ok = false;
+                o.lines.push(format!("XCHECK FAIL {}: no second measurement for {} `{}` and no reason in crates/check/src/xcheck.rs UNCHECKED", row.id, row.bench, row.key));
+            }
+            continue;
+        };
+        if rc.bench == "offset" {
+            if let Some(why) = unchecked("offset", "vod_mv@mc") {
+                for c in corners.iter().filter(|c| c.0.ends_with("+mc")) {
+                    listed.push(format!("XCHECK NONE {} at {}: {why}", row.id, c.0));
+                }
+            }
+        }
+        let (tol, _) = tolerance(rc.kind).expect("every recipe's kind has a tolerance");
+        for (corner, _, temp) in &xc_corners {
+            let prim: Vec<&Record> = recs.iter().filter(|r| &r.corner == corner && row.matches(r)).collect();
+            if prim.is_empty() {
+                // the row itself fails as not measured (evaluate); nothing to pair
+                o.lines.push(format!("XCHECK SKIP {} at {corner}: the row has no figure here (it fails as not measured)", row.id));
+                continue;
+            }
+            for p in prim {
+                let mut pr = Pairing {
+                    row: row.id.clone(),
+                    corner: corner.clone(),
+                    gain: p.gain,
+                    rsrc: p.rsrc,
+                    unit: row.unit.clone(),
+                    primary: p.value,
+                    second: None,
+                    kind: rc.kind.into(),
+                    method: rc.method.into(),
+                    off: None,
+                    tol: 0.0,
+                    ok: false,
+                    note: String::new(),
+                };
+                let at = format!("{} at {corner} gain {} source {} Ohm", row.id, p.gain, p.rsrc);
+                match (p.value, second(rc, recs, corner, p.gain, p.rsrc, *temp)) {
+                    (None, _) => {
+                        pr.note = "the row has no figure (it fails as not measured)".into();
+                        pr.ok = true;
+                        o.lines.push(format!("XCHECK SKIP {at}: {}", pr.note));
+                    }
+                    (Some(_), Err(e)) => {
+                        pr.note = format!("no second measurement: {e}");
+                        o.ok = false;
+                        o.lines.push(format!("XCHECK FAIL {at}: {} {} {}; {}", row.bench, fmt_val(p.value), row.unit, pr.note));
+                    }
+                    (Some(a), Ok(b)) => {
+                        let (d, lim, ok) = agree(tol, a, b);
+                        pr.second = Some(b);
+                        pr.off = Some(d);
+                        pr.tol = lim;
+                        pr.ok = ok;
+                        let word = if ok { "ok  " } else { "FAIL" };
+                        o.lines.push(format!("XCHECK {word} {at}: {} {} {} vs {} {} ({}); off by {} against {} ({})", row.bench, fmt_val(Some(a)), row.unit, fmt_val(Some(b)), row.unit, rc.method, fmt_val(Some(d)), fmt_val(Some(lim)), rc.kind));
+                        if !ok {
+                            o.ok = false;
+                        }
+                    }
+                }
+                o.pairs.push(pr);
+            }
+        }
+    }
+    o.lines.extend(listed);
+    if xc_corners.is_empty() {
+        o.ok = false;
+        o.lines.push("XCHECK FAIL: no corner with cross-check figures (run `ciliafront sim` with the xcheck benches at typ)".into());
+    }
+    o
+}
+
+/// Planted bench faults: the row's cross-check must have disagreed at some corner with both figures present.
+pub fn caught(o: &Outcome, row: &str) -> bool {
+    o.pairs.iter().any(|p| p.row == row && p.second.is_some() && p.primary.is_some() && !p.ok)
+}
