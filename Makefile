@@ -39,15 +39,19 @@ check: $(CLI)
 	  mkdir -p docs/img; if compgen -G '$(BUILD)/datasheet/img/'$$k'-*.svg' >/dev/null; then cp $(BUILD)/datasheet/img/$$k-*.svg docs/img/; fi; \
 	done; exit $$rc
 
-# CI: short forms of every bench at every corner, fixed-seed Monte Carlo, then the checker.
+# CI: short forms of every bench at every corner, fixed-seed Monte Carlo, the cross-check benches (benches/xcheck_*)
+# at typ, then the checker: every row against the table and every figure against its second measurement.
 sim-short: $(CLI)
 	@for d in $(DESIGNS); do for k in $(KITS); do $(CLI) sim --short --corner typ,slow,fast --kit $$k --design $$d --out $(BUILD)/short --jobs $(JOBS); done; done
 check-short: $(CLI)
 	@rc=0; for d in $(DESIGNS); do for k in $(KITS); do $(CLI) check --kit $$k --design $$d --out $(BUILD)/short --known-fails tests/cases/known-fails.txt || rc=1; done; done; exit $$rc
 
-# Planted faults: each overlay must make its named row fail (tests/cases/faults/*.toml).
+# Planted faults: each overlay must make its named row fail (tests/cases/faults/*.toml); each bench fault (a factor of
+# 2, a swapped sense, a worst case taken the wrong way in a bench's own code: tests/cases/bench-faults/*.patch) must
+# make its row's cross-check against the second measurement fail (crates/check/src/xcheck.rs).
 faults: $(CLI)
 	bash tests/faults.sh $(CLI) $(BUILD)/faults
+	bash tests/bench_faults.sh $(CLI) $(BUILD)/bench-faults
 
 test-cargo:
 	cargo test --release --locked --workspace

@@ -345,3 +345,189 @@ pub fn hold(spec: &Spec, recs: &[Record], kinds: &str, corners: &[(String, f64, 
 pub fn caught(o: &Outcome, row: &str) -> bool {
     o.pairs.iter().any(|p| p.row == row && p.second.is_some() && p.primary.is_some() && !p.ok)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn spec() -> Spec {
+        Spec::load(std::path::Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/../../spec/preamp.toml"))).unwrap()
+    }
+    fn rec(bench: &str, key: &str, gain: f64, rsrc: f64, v: f64) -> Record {
+        Record { bench: bench.into(), corner: "typ".into(), gain, rsrc, key: key.into(), value: Some(v) }
+    }
+    fn corners() -> Vec<(String, f64, f64)> {
+        vec![("typ".into(), 1.2, 27.0), ("slow".into(), 1.1, -20.0), ("fast".into(), 1.4, 60.0), ("typ+mc".into(), 1.2, 27.0)]
+    }
+    /// A one-row table: the op bench's supply current.
+    fn idd_spec() -> Spec {
+        let mut s = spec();
+        s.rows.retain(|r| r.id == "idd");
+        s
+    }
+    fn pair<'a>(o: &'a Outcome, row: &str) -> &'a Pairing {
+        o.pairs.iter().find(|p| p.row == row).unwrap_or_else(|| panic!("{row} not paired: {:?}", o.lines))
+    }
+
+    #[test]
+    fn a_supply_current_at_half_its_value_fails_and_the_true_one_passes() {
+        // SKY130 rf_div typ: the op bench's 119.906 uA against the vss pin's current at the end of the transient
+        let good = vec![rec("op", "idd_ua", 7.2, 0.0, 119.906), rec("xcheck_dc", "xc_idd_ua", 7.2, 0.0, 119.906)];
+        let o = hold(&idd_spec(), &good, "rf+div", &corners());
+        assert!(o.ok && pair(&o, "idd").ok, "{:?}", o.lines);
+        // the fault: printed at half (59.953 uA), still within the 170 uA limit
+        let half = vec![rec("op", "idd_ua", 7.2, 0.0, 59.953), rec("xcheck_dc", "xc_idd_ua", 7.2, 0.0, 119.906)];
+        let o = hold(&idd_spec(), &half, "rf+div", &corners());
+        assert!(!o.ok && caught(&o, "idd"), "{:?}", o.lines);
+        assert!(o.lines.iter().any(|l| l.starts_with("XCHECK FAIL idd") && l.contains("59.953") && l.contains("119.906")), "both figures named: {:?}", o.lines);
+        // 1 % apart (a gate line's leakage, a capacitor's current at the transient's end) is one measurement
+        let near = vec![rec("op", "idd_ua", 7.2, 0.0, 121.1), rec("xcheck_dc", "xc_idd_ua", 7.2, 0.0, 119.906)];
+        assert!(hold(&idd_spec(), &near, "rf+div", &corners()).ok);
+    }
+
+    #[test]
+    fn a_missing_second_figure_fails_and_a_missing_primary_is_left_to_the_row() {
+        let o = hold(&idd_spec(), &[rec("op", "idd_ua", 7.2, 0.0, 119.9)], "rf+div", &corners());
+        assert!(!o.ok && o.lines.iter().any(|l| l.starts_with("XCHECK FAIL idd") && l.contains("no second measurement")), "{:?}", o.lines);
+        // the second measurement at another gain is not this row's
+        let o = hold(&idd_spec(), &[rec("op", "idd_ua", 7.2, 0.0, 119.9), rec("xcheck_dc", "xc_idd_ua", 3.6, 0.0, 119.9)], "rf+div", &corners());
+        assert!(!o.ok);
+        // no primary figure: the row fails as not measured in evaluate(); the cross-check names it, adds no pass
+        let o = hold(&idd_spec(), &[rec("xcheck_dc", "xc_idd_ua", 7.2, 0.0, 119.9)], "rf+div", &corners());
+        assert!(o.pairs.is_empty() && o.lines.iter().any(|l| l.starts_with("XCHECK SKIP idd")), "{:?}", o.lines);
+    }
+
+    #[test]
+    fn every_tolerance_catches_a_factor_of_two_and_a_swapped_sign() {
+        // representative figures of each kind (SKY130 / SG13G2 rf_div at typ)
+        let figs: &[(&str, &[f64])] = &[
+            ("current", &[119.9, 78.8]),
+            ("dc_mv", &[0.51, -0.34, 5.0]),
+            ("dc_v", &[0.6016, 0.5013]),
+            ("gain", &[3.58, 7.15, 28.5, 5.6]),
+            ("flat_db", &[0.0163, 0.0837, 0.4]),
+            ("corner", &[60939.0, 1.5e5]),
+            ("atten_db", &[27.7, 46.5, 10.0]),
+            ("noise", &[3.4, 1.35, 0.076]),
+            ("psrr_db", &[56.4, 50.8, 43.0]),
+            ("thd", &[0.0047, 0.02, 0.143]),
+        ];
+        for (kind, xs) in figs {
+            let (tol, why) = tolerance(kind).unwrap();
+            assert!(!why.is_empty());
+            for &x in *xs {
+                assert!(agree(tol, x, x).2, "{kind} {x} against itself");
+                assert!(!agree(tol, 2.0 * x, x).2, "{kind}: {x} x2 must fail");
+                assert!(!agree(tol, 0.5 * x, x).2, "{kind}: {x} /2 must fail");
+                assert!(!agree(tol, -x, x).2, "{kind}: {x} with its sign swapped must fail");
+            }
+        }
+        for rc in RECIPES {
+            assert!(tolerance(rc.kind).is_some(), "{} {}: kind {} has no tolerance", rc.bench, rc.key, rc.kind);
+        }
+    }
+
+    #[test]
+    fn psrr_is_referred_by_the_transient_gain_and_a_swapped_sense_fails() {
+        let mut s = spec();
+        s.rows.retain(|r| r.id == "psrr_1k" || r.id == "psrr_10k");
+        // signal gain 7.15 and supply gain 0.0108 V/V at 1 kHz: 20 log10(7.15/0.0108) = 56.4 dB
+        let mut recs = vec![
+            rec("xcheck_tone", "xc_gain_1k", 7.2, 0.0, 7.1528),
+            rec("xcheck_tone", "xc_gain_10k", 7.2, 0.0, 7.0809),
+            rec("xcheck_psrr", "xc_vdd_vod_1k", 7.2, 0.0, 0.010801),
+            rec("xcheck_psrr", "xc_vdd_vod_10k", 7.2, 0.0, 0.020534),
+            rec("psrr", "psrr_1k_db", 7.2, 0.0, 56.446),
+            rec("psrr", "psrr_10k_db", 7.2, 0.0, 50.829),
+        ];
+        let o = hold(&s, &recs, "rf+div", &corners());
+        assert!(o.ok, "{:?}", o.lines);
+        assert!((pair(&o, "psrr_1k").second.unwrap() - 56.42).abs() < 0.05);
+        recs[4].value = Some(-56.446);
+        let o = hold(&s, &recs, "rf+div", &corners());
+        assert!(!o.ok && caught(&o, "psrr_1k") && !caught(&o, "psrr_10k"));
+    }
+
+    #[test]
+    fn noise_is_the_output_integral_over_the_gain_less_the_source() {
+        let mut s = spec();
+        s.rows.retain(|r| r.id == "noise_7p2" || r.id == "noise_rs5k_7p2");
+        // SKY130 rf_div typ: 24.337 uVrms at the output / 7.1528 = 3.4025 uVrms at the input (bench: 3.404)
+        let recs = vec![
+            rec("xcheck_noise", "xc_vout_rms_uv", 7.2, 0.0, 24.3373),
+            rec("xcheck_tone", "xc_gain_1k", 7.2, 0.0, 7.1528),
+            rec("noise", "vin_rms_uv", 7.2, 0.0, 3.404),
+            // with 5 kOhm: 20.798 / 5.5973 = 3.7158 total; 4kTRs over 9.9 kHz at 27 C = 0.9058 uVrms; chip 3.6037
+            rec("xcheck_noise", "xc_vout_rms_uv", 7.2, 5000.0, 20.7983),
+            rec("xcheck_tone", "xc_gain_1k", 7.2, 5000.0, 5.5973),
+            rec("noise", "vin_chip_rms_uv", 7.2, 5000.0, 3.6052),
+        ];
+        let o = hold(&s, &recs, "rf+div", &corners());
+        assert!(o.ok, "{:?}", o.lines);
+        assert!((pair(&o, "noise_rs5k_7p2").second.unwrap() - 3.6037).abs() < 0.001);
+        let src = (4.0 * K_B * 300.15 * 5000.0 * BAND_HZ).sqrt() * 1e6;
+        assert!((src - 0.9058).abs() < 1e-3, "{src}");
+        // the figure at 2x and the source not taken out (the total 3.7158 against the chip's 3.6037 agrees within the
+        // method tolerance: the 4kTRs share is small; 2x is not)
+        let mut bad = recs.clone();
+        bad[2].value = Some(6.808);
+        assert!(caught(&hold(&s, &bad, "rf+div", &corners()), "noise_7p2"));
+        // an input noise at or below the source's own cannot give a chip share: no second figure, a failure
+        let mut low = recs.clone();
+        low[3].value = Some(4.0);
+        let o = hold(&s, &low, "rf+div", &corners());
+        assert!(!o.ok && o.lines.iter().any(|l| l.contains("noise_rs5k_7p2") && l.contains("at or below the source")), "{:?}", o.lines);
+    }
+
+    #[test]
+    fn rows_of_every_gain_pair_per_gain_and_a_worst_case_taken_the_wrong_way_fails() {
+        let mut s = spec();
+        s.rows.retain(|r| r.id == "flatness");
+        let mut recs = vec![];
+        for (g, f) in [(3.6, 0.0163), (7.2, 0.0167), (14.4, 0.0267), (28.8, 0.0837)] {
+            recs.push(rec("ac", "flat_db", g, 0.0, f));
+            recs.push(rec("xcheck_band", "xc_flat_db", g, 0.0, f));
+        }
+        let o = hold(&s, &recs, "rf+div", &corners());
+        assert!(o.ok && o.pairs.len() == 4, "{:?}", o.lines);
+        // the smaller deviation kept at 28.8 (the peak above the 1 kHz gain instead of the 10 kHz droop)
+        recs[6].value = Some(0.00043);
+        let o = hold(&s, &recs, "rf+div", &corners());
+        assert!(!o.ok && o.pairs.iter().filter(|p| !p.ok).count() == 1, "{:?}", o.lines);
+    }
+
+    #[test]
+    fn every_row_of_the_table_has_a_second_measurement_or_a_written_reason() {
+        let s = spec();
+        for r in &s.rows {
+            assert!(recipe(r).is_some() || unchecked(&r.bench, &r.key).is_some(), "row {} ({} {}) has neither", r.id, r.bench, r.key);
+        }
+        // a row kind nobody wrote a second measurement or a reason for fails the check
+        let mut s2 = idd_spec();
+        s2.rows[0].key = "idd_new_ua".into();
+        let o = hold(&s2, &[], "rf+div", &corners());
+        assert!(!o.ok && o.lines.iter().any(|l| l.contains("no second measurement for op `idd_new_ua`")), "{:?}", o.lines);
+        // and the reasons are printed
+        let mut s3 = spec();
+        s3.rows.retain(|r| r.id == "startup");
+        let o = hold(&s3, &[], "rf+div", &corners());
+        assert!(o.ok && o.lines.iter().any(|l| l.starts_with("XCHECK NONE startup")));
+    }
+
+    #[test]
+    fn the_plan_needs_the_cross_check_runs_of_the_applicable_rows() {
+        let s = spec();
+        let g = [3.6, 7.2, 14.4, 28.8];
+        let div = needs(&s, "rf+div", &g);
+        let has = |v: &[(String, f64, f64)], b: &str, gain: f64, r: f64| v.iter().any(|x| x.0 == b && x.1 == gain && x.2 == r);
+        // noise with the source at every gain needs the transient gain with the source there
+        for gain in g {
+            assert!(has(&div, "xcheck_tone", gain, 5000.0) && has(&div, "xcheck_noise", gain, 5000.0) && has(&div, "xcheck_band", gain, 0.0));
+        }
+        assert!(has(&div, "xcheck_thd100", 7.2, 5000.0) && has(&div, "xcheck_dc", 7.2, 0.0) && has(&div, "xcheck_psrr", 7.2, 0.0));
+        // the bandgap design runs no source rows of the divider designs, but its own reference PSRR
+        let bgr = needs(&s, "rf+bgr", &g);
+        assert!(!has(&bgr, "xcheck_thd100", 7.2, 5000.0) && !has(&bgr, "xcheck_noise", 3.6, 5000.0));
+        assert!(has(&bgr, "xcheck_tone", 7.2, 5000.0), "gain_7p2_rs5k holds for every design");
+    }
+}

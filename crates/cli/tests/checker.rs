@@ -13,6 +13,8 @@ fn root() -> PathBuf {
 fn inside(min: Option<f64>, max: Option<f64>) -> f64 {
     match (min, max) {
         (Some(a), Some(b)) => (a + b) / 2.0,
+        // a positive maximum (THD, noise, current): half of it, a physical figure (a ratio such as THD cannot be <= 0)
+        (None, Some(b)) if b > 0.0 => b * 0.5,
         (None, Some(b)) => b - b.abs().max(1.0) * 0.5,
         (Some(a), None) => a + a.abs().max(1.0) * 0.5,
         (None, None) => 0.0,
@@ -38,7 +40,43 @@ fn good_results(spec: &Spec) -> Vec<Record> {
             }
         }
     }
-    out
+    with_second(out)
+}
+
+/// The cross-check benches' figures (ciliafront_check::xcheck) that agree with every typ figure of `recs`: the same
+/// value where the second measurement is read directly; for the noise and PSRR rows, the output noise and supply gain
+/// that give the same figure through the transient gain.
+fn with_second(mut recs: Vec<Record>) -> Vec<Record> {
+    use ciliafront_check::xcheck::{Second, RECIPES};
+    let typ: Vec<Record> = recs.iter().filter(|r| r.corner == "typ").cloned().collect();
+    let mk = |b: &str, k: &str, g: f64, rs: f64, v: f64| Record { bench: b.into(), corner: "typ".into(), gain: g, rsrc: rs, key: k.into(), value: Some(v) };
+    let mut add: Vec<Record> = vec![];
+    // the transient gain first: the gain rows' own figure, else 1 (noise and PSRR are referred by it)
+    let gain_at = |g: f64, rs: f64| typ.iter().find(|r| r.bench == "ac" && r.key == "gain_1k" && r.gain == g && r.rsrc == rs).and_then(|r| r.value);
+    for r in &typ {
+        let Some(rc) = RECIPES.iter().find(|x| x.bench == r.bench && x.key == r.key) else { continue };
+        let Some(v) = r.value else { continue };
+        let gt = gain_at(r.gain, r.rsrc).unwrap_or(1.0);
+        match rc.second {
+            Second::Rec(b, k) | Second::Abs(b, k) => add.push(mk(b, k, r.gain, r.rsrc, v)),
+            Second::NoiseIn => add.push(mk("xcheck_noise", "xc_vout_rms_uv", r.gain, r.rsrc, v * gt)),
+            Second::NoiseChip => {
+                let src = (4.0 * 1.380649e-23 * 300.15 * r.rsrc * 9900.0).sqrt() * 1e6;
+                add.push(mk("xcheck_noise", "xc_vout_rms_uv", r.gain, r.rsrc, (v * v + src * src).sqrt() * gt));
+            }
+            Second::Psrr(hi) => add.push(mk("xcheck_psrr", if hi { "xc_vdd_vod_10k" } else { "xc_vdd_vod_1k" }, r.gain, r.rsrc, gt / 10f64.powf(v / 20.0))),
+            Second::RefPsrr => add.push(mk("xcheck_psrr", "xc_vdd_vref_1k", r.gain, r.rsrc, 10f64.powf(-v / 20.0))),
+        }
+        if rc.needs.contains(&"xcheck_tone") && gain_at(r.gain, r.rsrc).is_none() && !add.iter().any(|a| a.bench == "xcheck_tone" && a.gain == r.gain && a.rsrc == r.rsrc) {
+            add.push(mk("xcheck_tone", "xc_gain_1k", r.gain, r.rsrc, 1.0));
+            add.push(mk("xcheck_tone", "xc_gain_10k", r.gain, r.rsrc, 1.0));
+        }
+        if r.bench == "ac" && r.key == "gain_1k" {
+            add.push(mk("xcheck_tone", "xc_gain_10k", r.gain, r.rsrc, v));
+        }
+    }
+    recs.extend(add);
+    recs
 }
 
 struct Run {
@@ -79,9 +117,12 @@ fn spec() -> Spec {
     Spec::load(&root().join("spec/preamp.toml")).unwrap()
 }
 
-fn set(recs: &mut [Record], bench: &str, key: &str, corner: &str, gain: f64, v: Option<f64>) {
+/// Set one figure as if the circuit measured it: its second measurements move with it.
+fn set(recs: &mut Vec<Record>, bench: &str, key: &str, corner: &str, gain: f64, v: Option<f64>) {
     let r = recs.iter_mut().find(|r| r.bench == bench && r.key == key && r.corner == corner && r.gain == gain).expect("record");
     r.value = v;
+    let prim: Vec<Record> = recs.iter().filter(|r| !r.bench.starts_with("xcheck_")).cloned().collect();
+    *recs = with_second(prim);
 }
 
 #[test]
@@ -102,6 +143,28 @@ fn a_clean_run_passes_and_a_missing_monte_carlo_fails() {
     assert!(out.contains("NEW FAIL sky130 rf_div gain_7p2 slow") && out.contains("not measured"), "{out}");
     // ... and the block is not shown to work at 1.1 V / -20 C
     assert!(out.contains("NEW FAIL sky130 rf_div supply slow") && out.contains("NEW FAIL sky130 rf_div temp slow"), "{out}");
+}
+
+#[test]
+fn a_figure_off_its_second_measurement_fails_the_check_with_both_named() {
+    let run = Run::new("xc");
+    let good = good_results(&spec());
+    let (rc, out) = run.check(&good, "# nothing listed\n");
+    assert_eq!(rc, 0, "{out}");
+    assert!(out.contains("XCHECK ok   idd at typ") && out.contains("XCHECK NONE startup"), "{out}");
+    // the supply current printed at half its value: inside the limit, so only the cross-check sees it
+    let mut half = good.clone();
+    let r = half.iter_mut().find(|r| r.bench == "op" && r.key == "idd_ua" && r.corner == "typ").unwrap();
+    let v = r.value.unwrap();
+    r.value = Some(v / 2.0);
+    let (rc, out) = run.check(&half, "# nothing listed\n");
+    assert_eq!(rc, 1, "{out}");
+    assert!(out.contains("XCHECK FAIL idd at typ") && out.contains("CROSS-CHECK FAILED") && !out.contains("NEW FAIL"), "{out}");
+    // the cross-check benches did not run: every paired row fails as lacking its second figure
+    let none: Vec<Record> = good.iter().filter(|r| !r.bench.starts_with("xcheck_")).cloned().collect();
+    let (rc, out) = run.check(&none, "# nothing listed\n");
+    assert_eq!(rc, 1, "{out}");
+    assert!(out.contains("XCHECK FAIL gain_7p2 at typ") && out.contains("no second measurement"), "{out}");
 }
 
 #[test]
