@@ -81,7 +81,7 @@ pub const RECIPES: &[Recipe] = &[
     Recipe { bench: "ac", key: "gain_1k", kind: "gain", second: Second::Rec("xcheck_tone", "xc_gain_1k"), needs: &["xcheck_tone"], method: "fundamental of a 10 mV 1 kHz sine in a transient, own DFT" },
     Recipe { bench: "ac", key: "flat_db", kind: "flat_db", second: Second::Rec("xcheck_band", "xc_flat_db"), needs: &["xcheck_band"], method: "own ac readout, max |dB - dB(1 kHz)| on its own grid" },
     Recipe { bench: "ac", key: "f3db", kind: "corner", second: Second::Rec("xcheck_band", "xc_f3db"), needs: &["xcheck_band"], method: "own ac readout, log-log interpolated crossing of |H(1 kHz)|/sqrt(2)" },
-    Recipe { bench: "ac", key: "atten_fs_db", kind: "atten_db", second: Second::Rec("xcheck_band", "xc_atten_fs_db"), needs: &["xcheck_band"], method: "single-frequency ac runs at 1 kHz and 1.024 MHz" },
+    Recipe { bench: "ac", key: "atten_fs_db", kind: "atten_db", second: Second::Rec("xcheck_band", "xc_atten_fs_db"), needs: &["xcheck_band"], method: "own ac run at exactly 1 kHz and 1.024 MHz" },
     Recipe { bench: "thd", key: "thd_pct", kind: "thd", second: Second::Rec("xcheck_thd1k", "xc_thd_dft_pct"), needs: &["xcheck_thd1k"], method: "own transient, Hann DFT over two periods (primary: ngspice fourier)" },
     Recipe { bench: "thd_src1k", key: "thd_pct", kind: "thd", second: Second::Rec("xcheck_thd1k", "thd_pct"), needs: &["xcheck_thd1k"], method: "own transient, ngspice fourier (primary: own Hann DFT)" },
     Recipe { bench: "thd_src100", key: "thd_pct", kind: "thd", second: Second::Rec("xcheck_thd100", "thd_pct"), needs: &["xcheck_thd100"], method: "own transient, ngspice fourier (primary: own Hann DFT)" },
