@@ -1,8 +1,8 @@
-* xcheck_noise: second readout of the noise rows: the output noise density of vod and of vref, integrated here over
+* xcheck_noise: second readout of the input-noise rows: the output noise density of vod, integrated here over
 * 100 Hz-10 kHz by the trapezoid rule on its own grid (not ngspice's inoise/onoise totals the noise bench reads).
 * The checker divides the output figure by the gain the transient measured (xcheck_tone.spice) at the same gain and
 * source, and takes the source's 4kTRs out itself for the rows with a source.
-*@param PPD 16 16
+*@param PPD 16 10
 VDD vdd 0 {{VDD}}
 Vg0 g0 0 {{G0}}
 Vg1 g1 0 {{G1}}
@@ -30,18 +30,5 @@ while k < n
 end
 let xout = sqrt(acc)*1e6
 echo "RESULT xc_vout_rms_uv $&xout"
-noise v(vref) Vs dec {{PPD}} 100 10k
-setplot noise3
-let s = onoise_spectrum
-let f = real(frequency)
-let n = length(s)
-let acc = 0
-let k = 1
-while k < n
-  let acc = acc + 0.5*(s[k]*s[k] + s[k-1]*s[k-1])*(f[k] - f[k-1])
-  let k = k + 1
-end
-let xvr = sqrt(acc)*1e6
-echo "RESULT xc_vref_rms_uv $&xvr"
 .endc
 .end

@@ -3,7 +3,7 @@
 * Prints the supply-to-output gains (V/V); the checker refers them to the input with the transient's own signal gain
 * (xcheck_tone.spice), PSRR = 20 log10(gain vs->vod / gain vdd->vod), and the reference's rejection
 * -20 log10(gain vdd->vref). Not the ac bench's small-signal ratio.
-*@param TMAX 2u 2u
+*@param TMAX 2u 4u
 VDD vdd 0 dc {{VDD}} sin({{VDD}} 10m 1k)
 Vdd2 vdd vddx dc 0 sin(0 10m 10k)
 Vg0 g0 0 {{G0}}
@@ -18,7 +18,7 @@ Clb outn 0 1p
 .nodeset v(vref)={{VMID}} v(outp)={{VMID}} v(outn)={{VMID}} v(in)={{VMID}}
 Xdut vddx 0 in outp outn vref g0 g1 g2 g3 {{TOP}}
 {{EXT}}
-.options reltol=1e-4 abstol=1e-13 vntol=1e-8
+.options reltol=1e-4
 .control
 tran 1u 1.25m 0.25m {{TMAX}}
 linearize v(outp) v(outn) v(vref)

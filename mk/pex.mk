@@ -6,7 +6,9 @@
 PEX_DESIGNS ?= designs/rf_div.toml
 PEX_KITS    := sky130 sg13g2
 PEX_JOBS    ?= $(JOBS)
-PEX_FLAGS    = --view pex --block $(BLOCK_BUILD)
+# --xcheck none: the cross-check benches (crates/check/src/xcheck.rs) are not run on the extracted top: they hold the
+# benches' own code, which is the schematic run's; on two cores they would add about as much as on the schematic
+PEX_FLAGS    = --view pex --block $(BLOCK_BUILD) --xcheck none
 # results the post-layout datasheets are written from: $(BUILD) (full forms, `make sim sim-pex`) or $(BUILD)/short
 PEX_OUT     ?= $(BUILD)
 # kits extracted with resistance too (signoff/pex.sh), e.g. `make pex sim-pex-short PEX_R=sg13g2`. Off by default:

@@ -88,7 +88,7 @@ pub const RECIPES: &[Recipe] = &[
     Recipe { bench: "thd_src10k", key: "thd_pct", kind: "thd", second: Second::Rec("xcheck_thd10k", "thd_pct"), needs: &["xcheck_thd10k"], method: "own transient, ngspice fourier (primary: own Hann DFT)" },
     Recipe { bench: "noise", key: "vin_rms_uv", kind: "noise", second: Second::NoiseIn, needs: &["xcheck_noise", "xcheck_tone"], method: "own integral of the output density / transient gain" },
     Recipe { bench: "noise", key: "vin_chip_rms_uv", kind: "noise", second: Second::NoiseChip, needs: &["xcheck_noise", "xcheck_tone"], method: "own integral of the output density / transient gain, less 4kTRs computed here" },
-    Recipe { bench: "noise", key: "vref_rms_uv", kind: "noise", second: Second::Rec("xcheck_noise", "xc_vref_rms_uv"), needs: &["xcheck_noise"], method: "own integral of the vref density" },
+    Recipe { bench: "noise", key: "vref_rms_uv", kind: "noise", second: Second::Rec("xcheck_vrnoise", "xc_vref_rms_uv"), needs: &["xcheck_vrnoise"], method: "own integral of the vref density" },
     Recipe { bench: "psrr", key: "psrr_1k_db", kind: "psrr_db", second: Second::Psrr(false), needs: &["xcheck_psrr", "xcheck_tone"], method: "transient: supply ripple vs signal tone, own DFT" },
     Recipe { bench: "psrr", key: "psrr_10k_db", kind: "psrr_db", second: Second::Psrr(true), needs: &["xcheck_psrr", "xcheck_tone"], method: "transient: supply ripple vs signal tone, own DFT" },
     Recipe { bench: "bgr_psrr", key: "ref_psrr_1k_db", kind: "psrr_db", second: Second::RefPsrr, needs: &["xcheck_psrr"], method: "transient: supply ripple at vref, own DFT" },

@@ -850,7 +850,11 @@ pub fn check(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
     let pass = vs.iter().all(|v| v.pass);
     // every figure against its second measurement (ciliafront_check::xcheck); not in the planted design-fault mode,
     // which runs one bench at one corner to see one row fail
-    let xo = if a.expect_fail.is_none() { Some(ciliafront_check::xcheck::hold(&spec, &recs, reference, &corners)) } else { None };
+    // `--xcheck none` (the post-layout view in CI: the same bench code, cross-checked on the schematic) says so
+    let xo = if a.expect_fail.is_none() && a.xcheck.as_deref() != Some("none") { Some(ciliafront_check::xcheck::hold(&spec, &recs, reference, &corners)) } else { None };
+    if a.xcheck.as_deref() == Some("none") && a.expect_fail.is_none() {
+        println!("XCHECK {kit} {}: not held here (--xcheck none): no second measurements were run for this view", d.name);
+    }
     if let Some(xo) = &xo {
         for l in &xo.lines {
             println!("{l}");
@@ -861,7 +865,7 @@ pub fn check(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
     }
     if let Some(row) = &a.expect_xcheck {
         // A planted bench fault is caught when the row's figure and its second measurement disagree.
-        let xo = xo.as_ref().expect("the cross-check runs outside --expect-fail");
+        let Some(xo) = xo.as_ref() else { return Err("--expect-xcheck: the cross-check is not held with --expect-fail or --xcheck none".into()) };
         if spec.row(row).is_none() {
             return Err(format!("--expect-xcheck: no row `{row}` in {}", a.spec.display()));
         }
