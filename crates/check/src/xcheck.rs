@@ -70,35 +70,36 @@ pub struct Recipe {
     pub needs: &'static [&'static str],
     /// What the second measurement is, for the printed line and the report.
     pub method: &'static str,
+    /// The second figure at a mismatch Monte Carlo label (`typ+mc`), for a row a Monte Carlo bench measures.
+    pub mc: Option<Second>,
 }
 
 pub const RECIPES: &[Recipe] = &[
-    Recipe { bench: "op", key: "idd_ua", kind: "current", second: Second::Rec("xcheck_dc", "xc_idd_ua"), needs: &["xcheck_dc"], method: "current out of the vss pin at the end of a transient" },
-    Recipe { bench: "op", key: "vocm_err_mv", kind: "dc_mv", second: Second::Rec("xcheck_dc", "xc_vocm_err_mv"), needs: &["xcheck_dc"], method: "end of a transient" },
-    Recipe { bench: "op", key: "vref_v", kind: "dc_v", second: Second::Rec("xcheck_dc", "xc_vref_v"), needs: &["xcheck_dc"], method: "end of a transient" },
-    Recipe { bench: "op", key: "vref_frac", kind: "dc_v", second: Second::Rec("xcheck_dc", "xc_vref_frac"), needs: &["xcheck_dc"], method: "end of a transient, v(vref)/v(vdd)" },
-    Recipe { bench: "offset", key: "vod_mv", kind: "dc_mv", second: Second::Abs("xcheck_dc", "xc_vod_mv"), needs: &["xcheck_dc"], method: "|vod| at the end of a transient (nominal corners; the Monte Carlo label: see UNCHECKED)" },
-    Recipe { bench: "ac", key: "gain_1k", kind: "gain", second: Second::Rec("xcheck_tone", "xc_gain_1k"), needs: &["xcheck_tone"], method: "fundamental of a 10 mV 1 kHz sine in a transient, own DFT" },
-    Recipe { bench: "ac", key: "flat_db", kind: "flat_db", second: Second::Rec("xcheck_band", "xc_flat_db"), needs: &["xcheck_band"], method: "own ac readout, max |dB - dB(1 kHz)| on its own grid" },
-    Recipe { bench: "ac", key: "f3db", kind: "corner", second: Second::Rec("xcheck_band", "xc_f3db"), needs: &["xcheck_band"], method: "own ac readout, log-log interpolated crossing of |H(1 kHz)|/sqrt(2)" },
-    Recipe { bench: "ac", key: "atten_fs_db", kind: "atten_db", second: Second::Rec("xcheck_band", "xc_atten_fs_db"), needs: &["xcheck_band"], method: "own ac run at exactly 1 kHz and 1.024 MHz" },
-    Recipe { bench: "thd", key: "thd_pct", kind: "thd", second: Second::Rec("xcheck_thd1k", "xc_thd_dft_pct"), needs: &["xcheck_thd1k"], method: "own transient, Hann DFT over two periods (primary: ngspice fourier)" },
-    Recipe { bench: "thd_src1k", key: "thd_pct", kind: "thd", second: Second::Rec("xcheck_thd1k", "thd_pct"), needs: &["xcheck_thd1k"], method: "own transient, ngspice fourier (primary: own Hann DFT)" },
-    Recipe { bench: "thd_src100", key: "thd_pct", kind: "thd", second: Second::Rec("xcheck_thd100", "thd_pct"), needs: &["xcheck_thd100"], method: "own transient, ngspice fourier (primary: own Hann DFT)" },
-    Recipe { bench: "thd_src10k", key: "thd_pct", kind: "thd", second: Second::Rec("xcheck_thd10k", "thd_pct"), needs: &["xcheck_thd10k"], method: "own transient, ngspice fourier (primary: own Hann DFT)" },
-    Recipe { bench: "noise", key: "vin_rms_uv", kind: "noise", second: Second::NoiseIn, needs: &["xcheck_noise", "xcheck_tone"], method: "own integral of the output density / transient gain" },
-    Recipe { bench: "noise", key: "vin_chip_rms_uv", kind: "noise", second: Second::NoiseChip, needs: &["xcheck_noise", "xcheck_tone"], method: "own integral of the output density / transient gain, less 4kTRs computed here" },
-    Recipe { bench: "noise", key: "vref_rms_uv", kind: "noise", second: Second::Rec("xcheck_vrnoise", "xc_vref_rms_uv"), needs: &["xcheck_vrnoise"], method: "own integral of the vref density" },
-    Recipe { bench: "psrr", key: "psrr_1k_db", kind: "psrr_db", second: Second::Psrr(false), needs: &["xcheck_psrr", "xcheck_tone"], method: "transient: supply ripple vs signal tone, own DFT" },
-    Recipe { bench: "psrr", key: "psrr_10k_db", kind: "psrr_db", second: Second::Psrr(true), needs: &["xcheck_psrr", "xcheck_tone"], method: "transient: supply ripple vs signal tone, own DFT" },
-    Recipe { bench: "bgr_psrr", key: "ref_psrr_1k_db", kind: "psrr_db", second: Second::RefPsrr, needs: &["xcheck_psrr"], method: "transient: supply ripple at vref, own DFT" },
+    Recipe { bench: "op", key: "idd_ua", kind: "current", second: Second::Rec("xcheck_dc", "xc_idd_ua"), needs: &["xcheck_dc"], method: "current out of the vss pin at the end of a transient" , mc: None },
+    Recipe { bench: "op", key: "vocm_err_mv", kind: "dc_mv", second: Second::Rec("xcheck_dc", "xc_vocm_err_mv"), needs: &["xcheck_dc"], method: "end of a transient" , mc: None },
+    Recipe { bench: "op", key: "vref_v", kind: "dc_v", second: Second::Rec("xcheck_dc", "xc_vref_v"), needs: &["xcheck_dc"], method: "end of a transient" , mc: None },
+    Recipe { bench: "op", key: "vref_frac", kind: "dc_v", second: Second::Rec("xcheck_dc", "xc_vref_frac"), needs: &["xcheck_dc"], method: "end of a transient, v(vref)/v(vdd)" , mc: None },
+    Recipe { bench: "offset", key: "vod_mv", kind: "dc_mv", second: Second::Abs("xcheck_dc", "xc_vod_mv"), needs: &["xcheck_dc", "xcheck_mc"], method: "|vod| at the end of a transient; at the Monte Carlo label the same draws read by DC sweeps, statistics by sums (xcheck_mc)", mc: Some(Second::Rec("xcheck_mc", "xc_vod_mv")) },
+    Recipe { bench: "ac", key: "gain_1k", kind: "gain", second: Second::Rec("xcheck_tone", "xc_gain_1k"), needs: &["xcheck_tone"], method: "fundamental of a 10 mV 1 kHz sine in a transient, own DFT" , mc: None },
+    Recipe { bench: "ac", key: "flat_db", kind: "flat_db", second: Second::Rec("xcheck_band", "xc_flat_db"), needs: &["xcheck_band"], method: "own ac readout, max |dB - dB(1 kHz)| on its own grid" , mc: None },
+    Recipe { bench: "ac", key: "f3db", kind: "corner", second: Second::Rec("xcheck_band", "xc_f3db"), needs: &["xcheck_band"], method: "own ac readout, log-log interpolated crossing of |H(1 kHz)|/sqrt(2)" , mc: None },
+    Recipe { bench: "ac", key: "atten_fs_db", kind: "atten_db", second: Second::Rec("xcheck_band", "xc_atten_fs_db"), needs: &["xcheck_band"], method: "own ac run at exactly 1 kHz and 1.024 MHz" , mc: None },
+    Recipe { bench: "thd", key: "thd_pct", kind: "thd", second: Second::Rec("xcheck_thd1k", "xc_thd_dft_pct"), needs: &["xcheck_thd1k"], method: "own transient, Hann DFT over two periods (primary: ngspice fourier)" , mc: None },
+    Recipe { bench: "thd_src1k", key: "thd_pct", kind: "thd", second: Second::Rec("xcheck_thd1k", "thd_pct"), needs: &["xcheck_thd1k"], method: "own transient, ngspice fourier (primary: own Hann DFT)" , mc: None },
+    Recipe { bench: "thd_src100", key: "thd_pct", kind: "thd", second: Second::Rec("xcheck_thd100", "thd_pct"), needs: &["xcheck_thd100"], method: "own transient, ngspice fourier (primary: own Hann DFT)" , mc: None },
+    Recipe { bench: "thd_src10k", key: "thd_pct", kind: "thd", second: Second::Rec("xcheck_thd10k", "thd_pct"), needs: &["xcheck_thd10k"], method: "own transient, ngspice fourier (primary: own Hann DFT)" , mc: None },
+    Recipe { bench: "noise", key: "vin_rms_uv", kind: "noise", second: Second::NoiseIn, needs: &["xcheck_noise", "xcheck_tone"], method: "own integral of the output density / transient gain" , mc: None },
+    Recipe { bench: "noise", key: "vin_chip_rms_uv", kind: "noise", second: Second::NoiseChip, needs: &["xcheck_noise", "xcheck_tone"], method: "own integral of the output density / transient gain, less 4kTRs computed here" , mc: None },
+    Recipe { bench: "noise", key: "vref_rms_uv", kind: "noise", second: Second::Rec("xcheck_vrnoise", "xc_vref_rms_uv"), needs: &["xcheck_vrnoise"], method: "own integral of the vref density" , mc: None },
+    Recipe { bench: "psrr", key: "psrr_1k_db", kind: "psrr_db", second: Second::Psrr(false), needs: &["xcheck_psrr", "xcheck_tone"], method: "transient: supply ripple vs signal tone, own DFT" , mc: None },
+    Recipe { bench: "psrr", key: "psrr_10k_db", kind: "psrr_db", second: Second::Psrr(true), needs: &["xcheck_psrr", "xcheck_tone"], method: "transient: supply ripple vs signal tone, own DFT" , mc: None },
+    Recipe { bench: "bgr_psrr", key: "ref_psrr_1k_db", kind: "psrr_db", second: Second::RefPsrr, needs: &["xcheck_psrr"], method: "transient: supply ripple at vref, own DFT" , mc: None },
 ];
 
 /// Row kinds (bench, key) with no second measurement in CI, each with its reason; printed by every check.
 pub const UNCHECKED: &[(&str, &str, &str)] = &[
     ("corners", "vdd_v", "derived by the checker: the block works at the range end when its gain and output-CM rows pass there; those rows are cross-checked at typ"),
     ("corners", "temp_c", "derived by the checker from the gain and output-CM rows at the range end (as vdd_v)"),
-    ("offset", "vod_mv@mc", "the Monte Carlo's |mean| + 3 sigma: a second run of the same samples costs as much as the first; its nominal figure (op) is cross-checked at every corner, its statistics are the lead's issue 21 (crates/check/src/mc.rs)"),
     ("startup", "t_settle_ms", "a 22 ms transient from 0 V (3-18 s a run): a second run doubles the costliest bench; not cross-checked"),
     ("powerup_100u", "t_pu_ms", "a 260 ms transient (17-21 s a run, rf_div only): a second run exceeds CI's time; not cross-checked"),
     ("powerup_10m", "t_pu_ms", "as powerup_100u"),
@@ -128,6 +129,9 @@ pub const UNCHECKED: &[(&str, &str, &str)] = &[
 /// The corners the cross-check benches run at by default (CI): the bench code is the same at every corner, so a
 /// slip in it shows at typ; `ciliafront sim --xcheck all` runs them wherever the primaries run.
 pub const CORNERS: [&str; 1] = ["typ"];
+
+/// Cross-check benches that run under device mismatch, at the Monte Carlo corners that are cross-check corners.
+pub const MC_BENCHES: [&str; 1] = ["xcheck_mc"];
 
 pub fn recipe(row: &Row) -> Option<&'static Recipe> {
     RECIPES.iter().find(|r| r.bench == row.bench && r.key == row.key)
@@ -261,8 +265,8 @@ pub struct Outcome {
 /// does a missing second figure or a disagreement beyond the kind's tolerance. `corners`: (name, supply, temperature).
 pub fn hold(spec: &Spec, recs: &[Record], kinds: &str, corners: &[(String, f64, f64)]) -> Outcome {
     let mut o = Outcome { ok: true, ..Default::default() };
-    let xc_corners: Vec<&(String, f64, f64)> = corners.iter().filter(|c| CORNERS.contains(&c.0.as_str()) || recs.iter().any(|r| r.bench.starts_with("xcheck_") && r.corner == c.0)).collect();
-    let mut listed: Vec<String> = vec![];
+    let required = |c: &str| CORNERS.iter().any(|x| *x == c || crate::mc::label(x) == c);
+    let xc_corners: Vec<&(String, f64, f64)> = corners.iter().filter(|c| required(&c.0) || recs.iter().any(|r| r.bench.starts_with("xcheck_") && r.corner == c.0)).collect();
     for row in spec.rows.iter().filter(|r| row_applies(r, kinds)) {
         let Some(rc) = recipe(row) else {
             if let Some(why) = unchecked(&row.bench, &row.key) {
@@ -273,15 +277,19 @@ pub fn hold(spec: &Spec, recs: &[Record], kinds: &str, corners: &[(String, f64, 
             }
             continue;
         };
-        if rc.bench == "offset" {
-            if let Some(why) = unchecked("offset", "vod_mv@mc") {
-                for c in corners.iter().filter(|c| c.0.ends_with("+mc")) {
-                    listed.push(format!("XCHECK NONE {} at {}: {why}", row.id, c.0));
-                }
-            }
-        }
         let (tol, _) = tolerance(rc.kind).expect("every recipe's kind has a tolerance");
         for (corner, _, temp) in &xc_corners {
+            // a Monte Carlo label holds only the rows a Monte Carlo measures, with their own second figure
+            let is_mc = corner.ends_with(&crate::mc::label(""));
+            let sec = if is_mc {
+                match rc.mc {
+                    Some(m) => Recipe { second: m, ..*rc },
+                    None => continue,
+                }
+            } else {
+                *rc
+            };
+            let rc = &sec;
             let prim: Vec<&Record> = recs.iter().filter(|r| &r.corner == corner && row.matches(r)).collect();
             if prim.is_empty() {
                 // the row itself fails as not measured (evaluate); nothing to pair
@@ -333,7 +341,6 @@ pub fn hold(spec: &Spec, recs: &[Record], kinds: &str, corners: &[(String, f64, 
             }
         }
     }
-    o.lines.extend(listed);
     if xc_corners.is_empty() {
         o.ok = false;
         o.lines.push("XCHECK FAIL: no corner with cross-check figures (run `ciliafront sim` with the xcheck benches at typ)".into());

@@ -125,7 +125,7 @@ fn plan(spec: &Spec, d: &Design, kit: KitId, a: &Args) -> Result<Vec<Job>, Strin
             // One run per setting: each run solves its own operating point from the design's guesses (a run that
             // re-solved after switching the gain in place could settle in another DC state of a high-impedance node).
             for combo in combos {
-                if ciliafront_check::mc::MC_BENCHES.contains(&b) {
+                if ciliafront_check::mc::MC_BENCHES.contains(&b) || ciliafront_check::xcheck::MC_BENCHES.contains(&b) {
                     // Mismatch Monte Carlo at the MC corners (--mc, else the kit's); at every corner the op bench gives
                     // the nominal offset.
                     if mc_at.contains(&c.name) {
