@@ -61,6 +61,8 @@ echo "RESULT ring_ref_db $&ring_ref"
 echo "RESULT ring_cm_db $&ring_cm"
 echo "RESULT ring_dm_db $&ring_dm"
 echo "RESULT vref_ring_pp_mv $&vref_pp_mv"
+* full precision: the cross-check reads the ring's tail from these samples (crates/check/src/xcheck.rs, kick_db)
+set numdgt=15
 wrdata {{OUT}}.kick.dat v(vref) v(outp) v(outn)
 .endc
 .end

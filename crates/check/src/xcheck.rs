@@ -38,6 +38,13 @@ pub fn tolerance(kind: &str) -> Option<(Tol, &'static str)> {
         "noise" => (Tol::AbsRel { abs: 0.0, rel: 0.12 }, "output noise integrated here, referred by the 1 kHz transient gain, vs ngspice's input-referred integral, which divides each frequency by |H(f)|: the in-band gain varies by < 0.5 dB (flatness row), < 6 % in rms; 12 % (a 2x fault is 50-100 %)"),
         "psrr_db" => (Tol::Db(2.0), "ac ratio vs a transient with 10 mV of supply ripple and the transient's own signal gain: within 0.5 dB where the output ripple is above the transient's numerical floor; 2 dB (a 2x fault is 6 dB, a swapped sense 2x the figure)"),
         "thd" => (Tol::Ratio(2.5), "ngspice fourier over the last period vs a Hann-windowed DFT over two periods, each in its own transient: within 1 dB at 0.01-0.15 %; 2.5 dB (a 2x fault is 6 dB)"),
+        "time_ms" => (Tol::AbsRel { abs: 0.05, rel: 0.02 }, "the same waveform read by other code to the same definition: equal to the sample; 2 % or 0.05 ms (a 2x fault is 50-100 %)"),
+        "excursion_mv" => (Tol::AbsRel { abs: 0.2, rel: 0.03 }, "the same waveform against the DC state of another run (xcheck_dc): a few uV apart; 3 % or 0.2 mV (a 2x fault is 50-100 %)"),
+        "ring_db" => (Tol::AbsRel { abs: 1.0, rel: 0.25 }, "slopes by differences vs ngspice's deriv on the same samples: a ring above -60 dB reads the same to 0.01 dB; a tail below -100 dB is the integrator's noise, which the two read apart (SG13G2 vref behind 2.2 uF: -115.6 vs -134.6 dB); 25 % or 1 dB (a 2x fault is 100 %, a sign flip 200 %)"),
+        "margin_deg" => (Tol::AbsRel { abs: 1.0, rel: 0.03 }, "the unity-gain crossing interpolated in log f vs ngspice's meas (linear in f) on the same Bode data: within 0.2 deg; 1 deg or 3 % (a 2x fault is 50-100 %)"),
+        "margin_db" => (Tol::AbsRel { abs: 0.5, rel: 0.05 }, "the phase crossing interpolated in log f vs ngspice's meas: within 0.2 dB; 0.5 dB or 5 % (a 2x fault is 50-100 %)"),
+        "tc" => (Tol::AbsRel { abs: 0.5, rel: 0.02 }, "the same nine points read by other code: equal; 2 % or 0.5 ppm/C (a 2x fault is 50-100 %)"),
+        "vdd_min" => (Tol::AbsRel { abs: 0.001, rel: 0.01 }, "the same sweep read by other code: the same sweep point; 1 % (a 2x fault is 50-100 %)"),
         _ => return None,
     })
 }
@@ -94,36 +101,36 @@ pub const RECIPES: &[Recipe] = &[
     Recipe { bench: "psrr", key: "psrr_1k_db", kind: "psrr_db", second: Second::Psrr(false), needs: &["xcheck_psrr", "xcheck_tone"], method: "transient: supply ripple vs signal tone, own DFT" , mc: None },
     Recipe { bench: "psrr", key: "psrr_10k_db", kind: "psrr_db", second: Second::Psrr(true), needs: &["xcheck_psrr", "xcheck_tone"], method: "transient: supply ripple vs signal tone, own DFT" , mc: None },
     Recipe { bench: "bgr_psrr", key: "ref_psrr_1k_db", kind: "psrr_db", second: Second::RefPsrr, needs: &["xcheck_psrr"], method: "transient: supply ripple at vref, own DFT" , mc: None },
+    Recipe { bench: "startup", key: "t_settle_ms", kind: "time_ms", second: Second::Rec("startup", "xc_t_settle_ms"), needs: &[], method: "second readout of the start-up waveform (no second run: cost)", mc: None },
+    Recipe { bench: "powerup_100u", key: "t_pu_ms", kind: "time_ms", second: Second::Rec("powerup_100u", "xc_t_pu_ms"), needs: &[], method: "second readout of the power-up waveform against xcheck_dc's DC state (no second run: cost)", mc: None },
+    Recipe { bench: "powerup_10m", key: "t_pu_ms", kind: "time_ms", second: Second::Rec("powerup_10m", "xc_t_pu_ms"), needs: &[], method: "second readout of the power-up waveform against xcheck_dc's DC state (no second run: cost)", mc: None },
+    Recipe { bench: "powerup_100u", key: "pu_kick_mv", kind: "excursion_mv", second: Second::Rec("powerup_100u", "xc_pu_kick_mv"), needs: &[], method: "second readout of the power-up waveform against xcheck_dc's DC state (no second run: cost)", mc: None },
+    Recipe { bench: "powerup_10m", key: "pu_kick_mv", kind: "excursion_mv", second: Second::Rec("powerup_10m", "xc_pu_kick_mv"), needs: &[], method: "second readout of the power-up waveform against xcheck_dc's DC state (no second run: cost)", mc: None },
+    Recipe { bench: "kick", key: "ring_ref_db", kind: "ring_db", second: Second::Rec("kick", "xc_ring_ref_db"), needs: &[], method: "second readout of the kick waveform, slopes by differences (no second run: cost)", mc: None },
+    Recipe { bench: "kick", key: "ring_cm_db", kind: "ring_db", second: Second::Rec("kick", "xc_ring_cm_db"), needs: &[], method: "second readout of the kick waveform, slopes by differences (no second run: cost)", mc: None },
+    Recipe { bench: "kick", key: "ring_dm_db", kind: "ring_db", second: Second::Rec("kick", "xc_ring_dm_db"), needs: &[], method: "second readout of the kick waveform, slopes by differences (no second run: cost)", mc: None },
+    Recipe { bench: "stb", key: "pm_ref_deg", kind: "margin_deg", second: Second::Rec("stb", "xc_pm_ref_deg"), needs: &[], method: "second readout of the loop gain's Bode data (same Tian probe runs)", mc: None },
+    Recipe { bench: "stb", key: "pm_cm_deg", kind: "margin_deg", second: Second::Rec("stb", "xc_pm_cm_deg"), needs: &[], method: "second readout of the loop gain's Bode data (same Tian probe runs)", mc: None },
+    Recipe { bench: "stb", key: "pm_dm_deg", kind: "margin_deg", second: Second::Rec("stb", "xc_pm_dm_deg"), needs: &[], method: "second readout of the loop gain's Bode data (same Tian probe runs)", mc: None },
+    Recipe { bench: "stb", key: "gm_ref_db", kind: "margin_db", second: Second::Rec("stb", "xc_gm_ref_db"), needs: &[], method: "second readout of the loop gain's Bode data (same Tian probe runs)", mc: None },
+    Recipe { bench: "stb", key: "gm_cm_db", kind: "margin_db", second: Second::Rec("stb", "xc_gm_cm_db"), needs: &[], method: "second readout of the loop gain's Bode data (same Tian probe runs)", mc: None },
+    Recipe { bench: "stb", key: "gm_dm_db", kind: "margin_db", second: Second::Rec("stb", "xc_gm_dm_db"), needs: &[], method: "second readout of the loop gain's Bode data (same Tian probe runs)", mc: None },
+    Recipe { bench: "stb", key: "gm_bias_db", kind: "margin_db", second: Second::Rec("stb", "xc_gm_bias_db"), needs: &[], method: "second readout of the loop gain's Bode data (same Tian probe runs)", mc: None },
+    Recipe { bench: "bgr_ramp", key: "vref_ramp_settle_ms", kind: "time_ms", second: Second::Rec("bgr_ramp", "xc_vref_ramp_settle_ms"), needs: &[], method: "second readout of the ramp waveform (no second run: cost)", mc: None },
+    Recipe { bench: "bgr_dc", key: "tc_ppm", kind: "tc", second: Second::Rec("bgr_dc", "xc_tc_ppm"), needs: &[], method: "second readout of the bench's nine temperature points", mc: None },
+    Recipe { bench: "bgr_dc", key: "vdd_min_v", kind: "vdd_min", second: Second::Rec("bgr_dc", "xc_vdd_min_v"), needs: &[], method: "second readout of the bench's supply sweep", mc: None },
 ];
 
 /// Row kinds (bench, key) with no second measurement in CI, each with its reason; printed by every check.
 pub const UNCHECKED: &[(&str, &str, &str)] = &[
     ("corners", "vdd_v", "derived by the checker: the block works at the range end when its gain and output-CM rows pass there; those rows are cross-checked at typ"),
     ("corners", "temp_c", "derived by the checker from the gain and output-CM rows at the range end (as vdd_v)"),
-    ("startup", "t_settle_ms", "a 22 ms transient from 0 V (3-18 s a run): a second run doubles the costliest bench; not cross-checked"),
-    ("powerup_100u", "t_pu_ms", "a 260 ms transient (17-21 s a run, rf_div only): a second run exceeds CI's time; not cross-checked"),
-    ("powerup_10m", "t_pu_ms", "as powerup_100u"),
-    ("powerup_100u", "pu_kick_mv", "as powerup_100u t_pu_ms"),
-    ("powerup_10m", "pu_kick_mv", "as powerup_100u t_pu_ms"),
-    ("gainstep_zc", "spike_uv", "a 5.6 ms transient at 2 us steps (5-15 s a run); a second transient exceeds CI's time; not cross-checked"),
+    ("gainstep_zc", "spike_uv", "a 5.6 ms transient at 2 us steps (5-15 s a run): a second run exceeds CI's time, and a second readout needs the primary's tone fit and band filter written again apart from it, not done; not cross-checked"),
     ("gainstep_zc", "step_uv", "as gainstep_zc spike_uv"),
     ("gainstep_pk", "step_uv", "as gainstep_zc spike_uv"),
     ("gainstep_sil", "spike_uv", "as gainstep_zc spike_uv"),
     ("gainstep_sil", "step_uv", "as gainstep_zc spike_uv"),
-    ("stb", "pm_ref_deg", "loop margins: a second break method (Middlebrook's double injection) is not written; not cross-checked"),
-    ("stb", "gm_ref_db", "as stb pm_ref_deg"),
-    ("stb", "pm_cm_deg", "as stb pm_ref_deg"),
-    ("stb", "gm_cm_db", "as stb pm_ref_deg"),
-    ("stb", "pm_dm_deg", "as stb pm_ref_deg"),
-    ("stb", "gm_dm_db", "as stb pm_ref_deg"),
-    ("stb", "gm_bias_db", "as stb pm_ref_deg"),
-    ("kick", "ring_ref_db", "a 10 us transient at 3 ns steps: a second ring readout is not written; not cross-checked"),
-    ("kick", "ring_cm_db", "as kick ring_ref_db"),
-    ("kick", "ring_dm_db", "as kick ring_ref_db"),
-    ("bgr_dc", "tc_ppm", "nine operating points over temperature: a second sweep is not written; not cross-checked"),
-    ("bgr_dc", "line_mv_per_v", "a DC sweep of the supply: a second sweep is not written; not cross-checked"),
-    ("bgr_dc", "vdd_min_v", "a DC sweep down from the corner supply: a second sweep is not written; not cross-checked"),
-    ("bgr_ramp", "vref_ramp_settle_ms", "a 16 ms transient: a second run is not written; not cross-checked"),
+    ("bgr_dc", "line_mv_per_v", "the bench writes out no point of its 1.1-1.4 V sweep, and a second sweep is not written; not cross-checked"),
 ];
 
 /// The corners the cross-check benches run at by default (CI): the bench code is the same at every corner, so a
@@ -418,6 +425,13 @@ mod tests {
             ("noise", &[3.4, 1.35, 0.076]),
             ("psrr_db", &[56.4, 50.8, 43.0]),
             ("thd", &[0.0047, 0.02, 0.143]),
+            ("time_ms", &[3.65, 5.25, 233.4, 260.0]),
+            ("excursion_mv", &[590.7, 12.0]),
+            ("ring_db", &[-118.7, -49.8, -47.6, 2.4]),
+            ("margin_deg", &[67.5, 55.1, 100.9]),
+            ("margin_db", &[17.8, 6.6, 128.1]),
+            ("tc", &[70.3, 189.5]),
+            ("vdd_min", &[0.95, 1.08]),
         ];
         for (kind, xs) in figs {
             let (tol, why) = tolerance(kind).unwrap();
@@ -516,9 +530,9 @@ mod tests {
         assert!(!o.ok && o.lines.iter().any(|l| l.contains("no second measurement for op `idd_new_ua`")), "{:?}", o.lines);
         // and the reasons are printed
         let mut s3 = spec();
-        s3.rows.retain(|r| r.id == "startup");
+        s3.rows.retain(|r| r.id == "gainstep_spike_zc");
         let o = hold(&s3, &[], "rf+div", &corners());
-        assert!(o.ok && o.lines.iter().any(|l| l.starts_with("XCHECK NONE startup")));
+        assert!(o.ok && o.lines.iter().any(|l| l.starts_with("XCHECK NONE gainstep_spike_zc")), "{:?}", o.lines);
     }
 
     #[test]
@@ -537,4 +551,337 @@ mod tests {
         assert!(!has(&bgr, "xcheck_thd100", 7.2, 5000.0) && !has(&bgr, "xcheck_noise", 3.6, 5000.0));
         assert!(has(&bgr, "xcheck_tone", 7.2, 5000.0), "gain_7p2_rs5k holds for every design");
     }
+
+    #[test]
+    fn waveform_readouts_read_settling_excursion_and_ring() {
+        use super::readout::*;
+        // start-up: outputs 100 mV off until 3 ms, enable held until 1 ms, 20 ms run at 10 us
+        let w: String = (0..=2000)
+            .map(|i| {
+                let t = i as f64 * 1e-5;
+                let (p, n) = if t < 3e-3 { (0.55, 0.65) } else { (0.6, 0.6) };
+                format!("{t:e} {p} {t:e} {n} {t:e} 0.6 {t:e} {}\n", if t < 1e-3 { 1.2 } else { 0.0 })
+            })
+            .collect();
+        assert!((startup_ms(&w, 1.2).unwrap() - 2.99).abs() < 0.011);
+        // held to the end: the run's length, a lower bound
+        let held = w.replace(" 0\n", " 1.2\n");
+        assert!((startup_ms(&held, 1.2).unwrap() - 20.0).abs() < 1e-9);
+        // power-up: released at 5 ms, then the outputs 20 mV from the DC state at 10 ms, back within 5 mV after 50 ms
+        let pw: String = (0..=4000)
+            .map(|i| {
+                let t = i as f64 * 1e-4;
+                let d = if (10e-3..50e-3).contains(&t) { 0.020 } else { 0.005 };
+                format!("{t:e} {} {t:e} {} {t:e} 0.6 {t:e} 1.2 {t:e} {}\n", 0.6 + d, 0.6 - d, if t < 5e-3 { 1.2 } else { 0.0 })
+            })
+            .collect();
+        let (tpu, kick) = powerup(&pw, (0.6, 0.6, 0.6), 0.4).unwrap();
+        assert!((tpu - 49.9).abs() < 0.11 && (kick.unwrap() - 20.0).abs() < 1e-6, "{tpu} {kick:?}");
+        // a run stopped before its planned end gives nothing
+        assert!(powerup(&pw, (0.6, 0.6, 0.6), 0.5).is_none());
+        // kick: W = 3 us; a ring of 5 MHz decaying with 0.5 us on vref: about -17.4 dB per us, so the last us of the
+        // watch (1-2 us after... 3-4 us) against the first lies near -35 dB; a sustained ring near 0 dB
+        let ring = |tau: f64| -> String {
+            (0..=10000)
+                .map(|i| {
+                    let t = i as f64 * 1e-9;
+                    let v = |k: f64| if t >= k { 1e-3 * (-(t - k) / tau).exp() * (2.0 * std::f64::consts::PI * 5e6 * (t - k)).sin() } else { 0.0 };
+                    format!("{t:e} {} {t:e} {} {t:e} {}\n", 0.6 + v(1e-6), 0.6 + v(4e-6) + v(7e-6), 0.6 + v(4e-6) - v(7e-6))
+                })
+                .collect()
+        };
+        let (r, c, d) = kick_db(&ring(0.5e-6)).unwrap();
+        let expect = 20.0 * (-2.0f64 / 0.5).exp().log10();
+        assert!((r - expect).abs() < 1.5 && (c - expect).abs() < 1.5 && (d - expect).abs() < 1.5, "{r} {c} {d} vs {expect}");
+        let (r, _, _) = kick_db(&ring(1.0)).unwrap();
+        assert!(r.abs() < 0.5, "a sustained ring reads 0 dB: {r}");
+    }
+
+    #[test]
+    fn loop_margins_of_a_two_pole_loop_match_the_analysis() {
+        // T(f) = 1000 / ((1 + j f/100) (1 + j f/1e6)), 20 points a decade 0.1 Hz-10 GHz; the bias column below 0 dB
+        let t = |f: f64| {
+            let (a, b) = (f / 100.0, f / 1e6);
+            // 1/((1+ja)(1+jb)) = (1 - ab - j(a+b)) / ((1+a^2)(1+b^2))
+            let (re, im) = ((1.0 - a * b) * 1000.0, -(a + b) * 1000.0);
+            let den = (1.0 + a * a) * (1.0 + b * b);
+            ((re * re + im * im).sqrt() / den, im.atan2(re).to_degrees())
+        };
+        let text: String = (0..=220)
+            .map(|i| {
+                let f = 0.1 * 10f64.powf(i as f64 / 20.0);
+                let (m, p) = t(f);
+                let db = 20.0 * m.log10();
+                format!("{f:e} {db} {f:e} {p} {f:e} {} {f:e} 180 {f:e} {db} {f:e} {p} {f:e} {db} {f:e} {p}\n", db - 70.0)
+            })
+            .collect();
+        // the unity-gain frequency by bisection on the formula, the phase margin there
+        let (mut lo, mut hi) = (1e3f64, 1e7f64);
+        for _ in 0..200 {
+            let mid = (lo * hi).sqrt();
+            if t(mid).0 > 1.0 { lo = mid } else { hi = mid }
+        }
+        let pm = 180.0 + t(lo).1;
+        let m = super::readout::stb_margins(&text).unwrap();
+        let (pm_ref, gm_ref) = m[0];
+        assert!((pm_ref.unwrap() - pm).abs() < 0.5, "{pm_ref:?} vs {pm}");
+        // two poles never reach -180 deg: the gain margin is -|T| at the sweep's end (a lower bound)
+        assert!((gm_ref - (-t(1e10).0.log10() * 20.0)).abs() < 0.01);
+        // a loop below 0 dB everywhere: -max |T|
+        assert!(m[1].0.is_none() && (m[1].1 - (70.0 - 60.0)).abs() < 0.01, "{:?}", m[1]);
+    }
+
+    #[test]
+    fn reference_readouts_read_the_points() {
+        use super::readout::*;
+        // a 2 mV bow over -20..60 C at 0.6 V: 2e-3 / 0.6 / 80 = 41.7 ppm/C
+        let log = "TCPOINT -20 0.600\nTCPOINT 20 0.602\nTCPOINT 60 0.600\nRESULT tc_ppm 41.6\n";
+        assert!((tc_ppm(log).unwrap() - 41.60).abs() < 0.05);
+        // vref flat to 1.0 V, 2 % low at 0.98 V
+        let sweep = "1.2 0.6\n1.1 0.6\n1.0 0.597\n0.98 0.588\n0.9 0.4\n";
+        assert_eq!(vdd_min(sweep), Some(1.0));
+        // the ramp settles at 11 ms; a final value outside 0.57-0.63 V: the run's length
+        let ramp: String = (0..=160).map(|i| { let t = i as f64 * 1e-4; format!("{t:e} {} {t:e} 1.2\n", if t < 11e-3 { 0.5 } else { 0.6 }) }).collect();
+        assert!((ramp_ms(&ramp).unwrap() - 10.9).abs() < 0.11);
+        assert!((ramp_ms(&ramp.replace(" 0.6 ", " 0.7 ")).unwrap() - 16.0).abs() < 1e-9);
+    }
+
+}
+
+/// Second readouts of the waveform benches: the primary bench's own waveform data (wrdata) or printed points read by
+/// code written apart from the primary's (crates/cli/src/sim.rs, crates/check/src/results.rs, the benches' `meas`
+/// lines), where a second simulation costs more than CI's time allows. They catch a slip in the primary's reading
+/// (a factor, a sign, a band, a worst case) but not one in what the bench simulates or writes out: said so in the
+/// printed method. Each is a function of text, unit-tested on synthetic waveforms.
+pub mod readout {
+    /// Rows of whitespace-separated numbers with at least `min` columns.
+    fn rows(text: &str, min: usize) -> Vec<Vec<f64>> {
+        text.lines().map(|l| l.split_whitespace().filter_map(|t| t.parse::<f64>().ok()).collect::<Vec<f64>>()).filter(|v| v.len() >= min).collect()
+    }
+
+    /// Start-up settling (ms) from startup.dat (t, outp, t, outn, t, vref, then (t, enable) pairs), scanned back from
+    /// the end: the last sample held by an enable (above half the supply) or with an output more than 10 mV from its
+    /// final value; the run's length when that lies in the run's last tenth or the final state is wrong (outputs
+    /// more than 50 mV apart or their mean more than 50 mV from vref).
+    pub fn startup_ms(text: &str, vdd: f64) -> Option<f64> {
+        let r = rows(text, 6);
+        let last = r.last()?;
+        let (tend, fp, fnn, fr) = (last[0], last[1], last[3], last[5]);
+        let bad = |x: &Vec<f64>| (x[1] - fp).abs() > 0.010 || (x[3] - fnn).abs() > 0.010 || x.iter().skip(7).step_by(2).any(|e| *e > 0.5 * vdd);
+        let t = r.iter().rev().find(|x| bad(x)).map_or(0.0, |x| x[0]);
+        let wrong = (fp - fnn).abs() > 0.050 || (0.5 * (fp + fnn) - fr).abs() > 0.050;
+        Some(1e3 * if wrong || t > 0.9 * tend { tend } else { t })
+    }
+
+    /// Power-up figures (t_pu ms, largest output excursion after the release mV) from powerup.dat (t, outp, t, outn, t,
+    /// vref, t, vdd, then (t, enable) pairs) against a DC state read elsewhere (outp, outn, vref in V); `planned` the
+    /// run's planned length (s). An enable holds while above half the supply of that instant (supply above 0.3 V).
+    /// None for a run that stopped early; no kick while still held at the end.
+    pub fn powerup(text: &str, op: (f64, f64, f64), planned: f64) -> Option<(f64, Option<f64>)> {
+        let r = rows(text, 8);
+        let last = r.last()?;
+        if last[0] < 0.999 * planned {
+            return None;
+        }
+        let held = |x: &Vec<f64>| x[7] > 0.3 && x.iter().skip(9).step_by(2).any(|e| *e > 0.5 * x[7]);
+        let away = |x: &Vec<f64>| [(x[1], op.0), (x[3], op.1), (x[5], op.2)].iter().any(|(v, o)| (v - o).abs() > 0.010);
+        let release = r.iter().rev().find(|x| held(x)).map_or(0.0, |x| x[0]);
+        let settle = r.iter().rev().find(|x| held(x) || away(x)).map_or(0.0, |x| x[0]);
+        let tpu = if held(last) || away(last) { planned } else { settle };
+        let kick = (!held(last)).then(|| r.iter().filter(|x| x[0] > release).map(|x| (x[1] - op.0).abs().max((x[3] - op.1).abs())).fold(0.0, f64::max) * 1e3);
+        Some((tpu * 1e3, kick))
+    }
+
+    /// Ring of the kick bench (dB) from kick.dat (t, vref, t, outp, t, outn): kicks at 1 us, 1 us + W, 1 us + 2 W with
+    /// W = (end - 1 us)/3; per kick, the largest |slope| (central differences) in the microsecond before the watch
+    /// ends against the largest in the microsecond after the kick. (ring_ref, ring_cm, ring_dm).
+    pub fn kick_db(text: &str) -> Option<(f64, f64, f64)> {
+        let r = rows(text, 6);
+        if r.len() < 3 {
+            return None;
+        }
+        let t: Vec<f64> = r.iter().map(|x| x[0]).collect();
+        let w = (t[t.len() - 1] - 1e-6) / 3.0;
+        let sig = |f: &dyn Fn(&Vec<f64>) -> f64| -> Vec<f64> { r.iter().map(f).collect() };
+        let slope = |v: &[f64]| -> Vec<f64> {
+            (0..v.len())
+                .map(|i| {
+                    let (a, b) = (i.saturating_sub(1), (i + 1).min(v.len() - 1));
+                    if t[b] > t[a] { ((v[b] - v[a]) / (t[b] - t[a])).abs() } else { 0.0 }
+                })
+                .collect()
+        };
+        let peak = |s: &[f64], lo: f64, hi: f64| s.iter().zip(&t).filter(|(_, x)| **x >= lo && **x <= hi).map(|(v, _)| *v).fold(0.0, f64::max);
+        let ring = |v: Vec<f64>, k: f64| {
+            let s = slope(&v);
+            20.0 * (peak(&s, k + w - 1e-6, k + w) / peak(&s, k, k + 1e-6)).log10()
+        };
+        let vref = sig(&|x| x[1]);
+        let cm = sig(&|x| 0.5 * (x[3] + x[5]));
+        let dm = sig(&|x| x[3] - x[5]);
+        Some((ring(vref, 1e-6), ring(cm, 1e-6 + w), ring(dm, 1e-6 + 2.0 * w)))
+    }
+
+    /// Loop margins from stb.dat ((f, dB, f, phase) per loop, in the bench's order ref, bias, cm, dm; the phase as
+    /// the bench unwrapped it: near 0 at DC for a loop negative there, near 180 for one positive there). Returns per
+    /// loop (phase margin deg or None when |T| never reaches 0 dB, gain margin dB). Crossings are interpolated in
+    /// log f. PM: 180 - |phase at the last fall through 0 dB| (a loop starting at 180: 180 - |phase - 360|). GM: -|T| dB
+    /// at the first crossing of -180 or +180 deg (the smaller); a loop starting at 180: at the last fall through 180;
+    /// at the sweep's end when the phase never gets there; a loop below 0 dB everywhere: -max |T|.
+    pub fn stb_margins(text: &str) -> Option<Vec<(Option<f64>, f64)>> {
+        let r = rows(text, 16);
+        if r.len() < 2 {
+            return None;
+        }
+        let mut out = vec![];
+        for l in 0..4 {
+            let db: Vec<f64> = r.iter().map(|x| x[4 * l + 1]).collect();
+            let ph: Vec<f64> = r.iter().map(|x| x[4 * l + 3]).collect();
+            // crossings of `y` through `lvl` between samples i and i + 1, with the log-f interpolation weight
+            let cross = |y: &[f64], lvl: f64, falling_only: bool| -> Vec<(usize, f64)> {
+                (0..y.len() - 1)
+                    .filter(|&i| (y[i] - lvl) * (y[i + 1] - lvl) <= 0.0 && y[i] != y[i + 1] && (!falling_only || y[i] > y[i + 1]))
+                    .map(|i| (i, (lvl - y[i]) / (y[i + 1] - y[i])))
+                    .collect()
+            };
+            let at = |y: &[f64], (i, a): (usize, f64)| y[i] + a * (y[i + 1] - y[i]);
+            let dmax = db.iter().cloned().fold(f64::MIN, f64::max);
+            if dmax <= 0.0 {
+                out.push((None, -dmax));
+                continue;
+            }
+            let pos_dc = ph[0].abs() > 90.0;
+            let u = *cross(&db, 0.0, true).last()?;
+            let phu = at(&ph, u);
+            let pm = if pos_dc { 180.0 - (phu - 360.0).abs() } else { 180.0 - phu.abs() };
+            let end = -db[db.len() - 1];
+            let gm = if pos_dc {
+                cross(&ph, 180.0, true).last().map_or(end, |c| -at(&db, *c))
+            } else {
+                let a = cross(&ph, -180.0, false).first().map(|c| -at(&db, *c));
+                let b = cross(&ph, 180.0, false).first().map(|c| -at(&db, *c));
+                match (a, b) {
+                    (Some(x), Some(y)) => x.min(y),
+                    (Some(x), None) | (None, Some(x)) => x,
+                    (None, None) => end,
+                }
+            };
+            out.push((Some(pm), gm));
+        }
+        Some(out)
+    }
+
+    /// Reference ramp settling (ms) from bgr_ramp.dat (t, vref, t, vdd): the last time vref is more than 5 mV from its
+    /// final value; the run's length when the final value lies outside 0.57-0.63 V.
+    pub fn ramp_ms(text: &str) -> Option<f64> {
+        let r = rows(text, 4);
+        let last = r.last()?;
+        let (tend, vfin) = (last[0], last[1]);
+        if !(0.57..=0.63).contains(&vfin) {
+            return Some(tend * 1e3);
+        }
+        Some(r.iter().rev().find(|x| (x[1] - vfin).abs() > 0.005).map_or(0.0, |x| x[0]) * 1e3)
+    }
+
+    /// Minimum supply (V) from bgr_vmin.dat (swept supply, vref; swept down from the corner's supply): the lowest supply
+    /// reached with every point from the start within 1 % of the first point's vref.
+    pub fn vdd_min(text: &str) -> Option<f64> {
+        let r = rows(text, 2);
+        let v0 = r.first()?[1];
+        let mut lo = r[0][0];
+        for x in &r {
+            if (x[1] - v0).abs() > 0.01 * v0 {
+                break;
+            }
+            lo = x[0];
+        }
+        Some(lo)
+    }
+
+    /// Temperature coefficient (ppm/C) from the bgr_dc bench's `TCPOINT temp vref` lines: box method over the
+    /// points' span of temperature.
+    pub fn tc_ppm(log: &str) -> Option<f64> {
+        let p: Vec<(f64, f64)> = log
+            .lines()
+            .filter_map(|l| l.trim().strip_prefix("TCPOINT "))
+            .filter_map(|l| {
+                let v: Vec<f64> = l.split_whitespace().filter_map(|t| t.parse().ok()).collect();
+                (v.len() == 2).then(|| (v[0], v[1]))
+            })
+            .collect();
+        if p.len() < 2 {
+            return None;
+        }
+        let (lo, hi) = p.iter().fold((f64::MAX, f64::MIN), |(a, b), x| (a.min(x.1), b.max(x.1)));
+        let (t0, t1) = p.iter().fold((f64::MAX, f64::MIN), |(a, b), x| (a.min(x.0), b.max(x.0)));
+        Some((hi - lo) / (0.5 * (hi + lo)) / (t1 - t0) * 1e6)
+    }
+}
+
+/// The waveform readouts of every primary run of `recs` found under the run folder `base` (`<corner>/<bench>_g<gain>_r<rsrc>.*`),
+/// as records of the primary bench with `xc_` keys. `corners`: (name, supply, temperature). A file that is missing or
+/// unreadable gives no record (the pairing then fails for want of a second figure).
+pub fn readouts(base: &std::path::Path, recs: &[Record], corners: &[(String, f64, f64)]) -> Vec<Record> {
+    let mut runs: Vec<(String, String, f64, f64)> = vec![];
+    for r in recs {
+        let b = r.bench.as_str();
+        if ["startup", "kick", "stb", "bgr_ramp", "bgr_dc"].contains(&b) || b.starts_with("powerup") {
+            let k = (r.bench.clone(), r.corner.clone(), r.gain, r.rsrc);
+            if !runs.contains(&k) {
+                runs.push(k);
+            }
+        }
+    }
+    let mut out = vec![];
+    for (bench, corner, gain, rsrc) in runs {
+        let tag = format!("{bench}_g{gain}_r{rsrc}");
+        let read = |suffix: &str| std::fs::read_to_string(base.join(&corner).join(format!("{tag}.{suffix}"))).ok();
+        let mut put = |key: &str, v: Option<f64>| {
+            if let Some(v) = v.filter(|v| v.is_finite()) {
+                out.push(Record { bench: bench.clone(), corner: corner.clone(), gain, rsrc, key: key.into(), value: Some(v) });
+            }
+        };
+        let rec = |b: &str, k: &str, g: f64, rs: f64| find(recs, b, k, &corner, g, rs);
+        match bench.as_str() {
+            "startup" => {
+                let vdd = corners.iter().find(|c| c.0 == corner).map(|c| c.1);
+                put("xc_t_settle_ms", read("startup.dat").zip(vdd).and_then(|(t, v)| readout::startup_ms(&t, v)));
+            }
+            b if b.starts_with("powerup") => {
+                // the DC state from the cross-check's transient (xcheck_dc, same corner and gain; the source does not
+                // move the DC of an AC-coupled input), not the power-up bench's own operating point
+                let dc = (rec("xcheck_dc", "xc_vref_v", gain, 0.0), rec("xcheck_dc", "xc_vocm_err_mv", gain, 0.0), rec("xcheck_dc", "xc_vod_mv", gain, 0.0));
+                let planned = rec(&bench, "pu_tplan_s", gain, rsrc);
+                if let ((Some(vr), Some(cm), Some(od)), Some(pl), Some(t)) = (dc, planned, read("powerup.dat")) {
+                    let c = vr + cm * 1e-3;
+                    if let Some((tpu, kick)) = readout::powerup(&t, (c + 0.5e-3 * od, c - 0.5e-3 * od, vr), pl) {
+                        put("xc_t_pu_ms", Some(tpu));
+                        put("xc_pu_kick_mv", kick);
+                    }
+                }
+            }
+            "kick" => {
+                if let Some((a, b, c)) = read("kick.dat").and_then(|t| readout::kick_db(&t)) {
+                    put("xc_ring_ref_db", Some(a));
+                    put("xc_ring_cm_db", Some(b));
+                    put("xc_ring_dm_db", Some(c));
+                }
+            }
+            "stb" => {
+                if let Some(m) = read("stb.dat").and_then(|t| readout::stb_margins(&t)) {
+                    for (name, (pm, gm)) in ["ref", "bias", "cm", "dm"].iter().zip(m) {
+                        put(&format!("xc_pm_{name}_deg"), pm);
+                        put(&format!("xc_gm_{name}_db"), Some(gm));
+                    }
+                }
+            }
+            "bgr_ramp" => put("xc_vref_ramp_settle_ms", read("bgr_ramp.dat").and_then(|t| readout::ramp_ms(&t))),
+            "bgr_dc" => {
+                put("xc_tc_ppm", read("log").and_then(|t| readout::tc_ppm(&t)));
+                put("xc_vdd_min_v", read("bgr_vmin.dat").and_then(|t| readout::vdd_min(&t)));
+            }
+            _ => {}
+        }
+    }
+    out
 }

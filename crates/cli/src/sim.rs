@@ -851,7 +851,14 @@ pub fn check(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
     // every figure against its second measurement (ciliafront_check::xcheck); not in the planted design-fault mode,
     // which runs one bench at one corner to see one row fail
     // `--xcheck none` (the post-layout view in CI: the same bench code, cross-checked on the schematic) says so
-    let xo = if a.expect_fail.is_none() && a.xcheck.as_deref() != Some("none") { Some(ciliafront_check::xcheck::hold(&spec, &recs, reference, &corners)) } else { None };
+    let xo = if a.expect_fail.is_none() && a.xcheck.as_deref() != Some("none") {
+        // the second readouts of the waveform benches (their own data read by other code) join the xcheck records
+        let mut xr = recs.clone();
+        xr.extend(ciliafront_check::xcheck::readouts(&run_dir(a, kit, d), &recs, &corners));
+        Some(ciliafront_check::xcheck::hold(&spec, &xr, reference, &corners))
+    } else {
+        None
+    };
     if a.xcheck.as_deref() == Some("none") && a.expect_fail.is_none() {
         println!("XCHECK {kit} {}: not held here (--xcheck none): no second measurements were run for this view", d.name);
     }

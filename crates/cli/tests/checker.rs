@@ -75,6 +75,12 @@ fn with_second(mut recs: Vec<Record>) -> Vec<Record> {
             add.push(mk("xcheck_tone", "xc_gain_10k", r.gain, r.rsrc, v));
         }
     }
+    // the Monte Carlo's own second figure (the same draws read again) at its label
+    for r in recs.iter().filter(|r| r.corner.ends_with("+mc")) {
+        if let (Some(Second::Rec(b, k)), Some(v)) = (RECIPES.iter().find(|x| x.bench == r.bench && x.key == r.key).and_then(|x| x.mc), r.value) {
+            add.push(Record { corner: r.corner.clone(), ..mk(b, k, r.gain, r.rsrc, v) });
+        }
+    }
     recs.extend(add);
     recs
 }
@@ -151,7 +157,7 @@ fn a_figure_off_its_second_measurement_fails_the_check_with_both_named() {
     let good = good_results(&spec());
     let (rc, out) = run.check(&good, "# nothing listed\n");
     assert_eq!(rc, 0, "{out}");
-    assert!(out.contains("XCHECK ok   idd at typ") && out.contains("XCHECK NONE startup"), "{out}");
+    assert!(out.contains("XCHECK ok   idd at typ") && out.contains("XCHECK NONE gainstep_spike_zc"), "{out}");
     // the supply current printed at half its value: inside the limit, so only the cross-check sees it
     let mut half = good.clone();
     let r = half.iter_mut().find(|r| r.bench == "op" && r.key == "idd_ua" && r.corner == "typ").unwrap();
