@@ -43,6 +43,7 @@ pub fn tolerance(kind: &str) -> Option<(Tol, &'static str)> {
         "ring_db" => (Tol::AbsRel { abs: 1.0, rel: 0.25 }, "slopes by differences vs ngspice's deriv on the same samples: a ring above -60 dB reads the same to 0.01 dB; a tail below -100 dB is the integrator's noise, which the two read apart (SG13G2 vref behind 2.2 uF: -115.6 vs -134.6 dB); 25 % or 1 dB (a 2x fault is 100 %, a sign flip 200 %)"),
         "margin_deg" => (Tol::AbsRel { abs: 1.0, rel: 0.03 }, "the unity-gain crossing interpolated in log f vs ngspice's meas (linear in f) on the same Bode data: within 0.2 deg; 1 deg or 3 % (a 2x fault is 50-100 %)"),
         "margin_db" => (Tol::AbsRel { abs: 0.5, rel: 0.05 }, "the phase crossing interpolated in log f vs ngspice's meas: within 0.2 dB; 0.5 dB or 5 % (a 2x fault is 50-100 %)"),
+        "click_uv" => (Tol::AbsRel { abs: 2.0, rel: 0.05 }, "the same waveform read by another fit (Cholesky vs Gauss) and another discretisation of the 10 kHz filter (RK4 vs bilinear): within 1 %; 5 % or 2 uV, a fortieth of the 80 uV limit (a 2x fault is 50-100 %)"),
         "tc" => (Tol::AbsRel { abs: 0.5, rel: 0.02 }, "the same nine points read by other code: equal; 2 % or 0.5 ppm/C (a 2x fault is 50-100 %)"),
         "vdd_min" => (Tol::AbsRel { abs: 0.001, rel: 0.01 }, "the same sweep read by other code: the same sweep point; 1 % (a 2x fault is 50-100 %)"),
         _ => return None,
@@ -119,17 +120,17 @@ pub const RECIPES: &[Recipe] = &[
     Recipe { bench: "bgr_ramp", key: "vref_ramp_settle_ms", kind: "time_ms", second: Second::Rec("bgr_ramp", "xc_vref_ramp_settle_ms"), needs: &[], method: "second readout of the ramp waveform (no second run: cost)", mc: None },
     Recipe { bench: "bgr_dc", key: "tc_ppm", kind: "tc", second: Second::Rec("bgr_dc", "xc_tc_ppm"), needs: &[], method: "second readout of the bench's nine temperature points", mc: None },
     Recipe { bench: "bgr_dc", key: "vdd_min_v", kind: "vdd_min", second: Second::Rec("bgr_dc", "xc_vdd_min_v"), needs: &[], method: "second readout of the bench's supply sweep", mc: None },
+    Recipe { bench: "gainstep_zc", key: "spike_uv", kind: "click_uv", second: Second::Rec("gainstep_zc", "xc_spike_uv"), needs: &[], method: "second readout of the gain-change waveform: own tone fit (Cholesky) and own band filter (RK4) (no second run: cost)", mc: None },
+    Recipe { bench: "gainstep_sil", key: "spike_uv", kind: "click_uv", second: Second::Rec("gainstep_sil", "xc_spike_uv"), needs: &[], method: "second readout of the gain-change waveform: own tone fit (Cholesky) and own band filter (RK4) (no second run: cost)", mc: None },
+    Recipe { bench: "gainstep_zc", key: "step_uv", kind: "click_uv", second: Second::Rec("gainstep_zc", "xc_step_uv"), needs: &[], method: "second readout of the gain-change waveform: own tone fit (Cholesky) (no second run: cost)", mc: None },
+    Recipe { bench: "gainstep_pk", key: "step_uv", kind: "click_uv", second: Second::Rec("gainstep_pk", "xc_step_uv"), needs: &[], method: "second readout of the gain-change waveform: own tone fit (Cholesky) (no second run: cost)", mc: None },
+    Recipe { bench: "gainstep_sil", key: "step_uv", kind: "click_uv", second: Second::Rec("gainstep_sil", "xc_step_uv"), needs: &[], method: "second readout of the gain-change waveform: own tone fit (Cholesky) (no second run: cost)", mc: None },
 ];
 
 /// Row kinds (bench, key) with no second measurement in CI, each with its reason; printed by every check.
 pub const UNCHECKED: &[(&str, &str, &str)] = &[
     ("corners", "vdd_v", "derived by the checker: the block works at the range end when its gain and output-CM rows pass there; those rows are cross-checked at typ"),
     ("corners", "temp_c", "derived by the checker from the gain and output-CM rows at the range end (as vdd_v)"),
-    ("gainstep_zc", "spike_uv", "a 5.6 ms transient at 2 us steps (5-15 s a run): a second run exceeds CI's time, and a second readout needs the primary's tone fit and band filter written again apart from it, not done; not cross-checked"),
-    ("gainstep_zc", "step_uv", "as gainstep_zc spike_uv"),
-    ("gainstep_pk", "step_uv", "as gainstep_zc spike_uv"),
-    ("gainstep_sil", "spike_uv", "as gainstep_zc spike_uv"),
-    ("gainstep_sil", "step_uv", "as gainstep_zc spike_uv"),
     ("bgr_dc", "line_mv_per_v", "the bench writes out no point of its 1.1-1.4 V sweep, and a second sweep is not written; not cross-checked"),
 ];
 
@@ -431,6 +432,7 @@ mod tests {
             ("margin_deg", &[67.5, 55.1, 100.9]),
             ("margin_db", &[17.8, 6.6, 128.1]),
             ("tc", &[70.3, 189.5]),
+            ("click_uv", &[272.1, 533.1, 4733.9, 20.0]),
             ("vdd_min", &[0.95, 1.08]),
         ];
         for (kind, xs) in figs {
@@ -530,9 +532,9 @@ mod tests {
         assert!(!o.ok && o.lines.iter().any(|l| l.contains("no second measurement for op `idd_new_ua`")), "{:?}", o.lines);
         // and the reasons are printed
         let mut s3 = spec();
-        s3.rows.retain(|r| r.id == "gainstep_spike_zc");
-        let o = hold(&s3, &[], "rf+div", &corners());
-        assert!(o.ok && o.lines.iter().any(|l| l.starts_with("XCHECK NONE gainstep_spike_zc")), "{:?}", o.lines);
+        s3.rows.retain(|r| r.id == "bgr_line");
+        let o = hold(&s3, &[], "rf+bgr", &corners());
+        assert!(o.ok && o.lines.iter().any(|l| l.starts_with("XCHECK NONE bgr_line")), "{:?}", o.lines);
     }
 
     #[test]
@@ -644,6 +646,30 @@ mod tests {
         let ramp: String = (0..=160).map(|i| { let t = i as f64 * 1e-4; format!("{t:e} {} {t:e} 1.2\n", if t < 11e-3 { 0.5 } else { 0.6 }) }).collect();
         assert!((ramp_ms(&ramp).unwrap() - 10.9).abs() < 0.11);
         assert!((ramp_ms(&ramp.replace(" 0.6 ", " 0.7 ")).unwrap() - 16.0).abs() < 1e-9);
+    }
+
+
+    #[test]
+    fn a_gain_change_click_reads_its_step_and_the_filtered_overshoot() {
+        // a 1 kHz tone of 100 mV, 400 mV after the change at 1.5 ms and 100 mV after the one at 4 ms; a DC step of
+        // +1 mV at the first change. Referred to the input by 28.8 (ideal source): 1 mV / 28.8 = 34.7 uV; a 2nd-order
+        // Butterworth overshoots a step by 4.3 %: the spike is 1.043 mV / 28.8 = 36.2 uV
+        let w = 2.0 * std::f64::consts::PI * 1e3;
+        let text: String = (0..56_000)
+            .map(|i| {
+                let t = i as f64 * 1e-7;
+                let amp = if !(1.5e-3..4e-3).contains(&t) { 0.1 } else { 0.4 };
+                format!("{t:e} {}\n", amp * (w * t).sin() + if t < 1.5e-3 { 0.0 } else { 1e-3 })
+            })
+            .collect();
+        let (spike, step) = super::readout::gainstep(&text, 0.0, 10e3, 0.0).unwrap();
+        assert!((step - 34.72).abs() < 0.3, "{step}");
+        assert!((spike - 36.2).abs() < 0.5, "{spike}");
+        // with the 5 kOhm source the same output is referred by 28.8 x 10k/15k: 1.5 x larger at the input
+        let (_, step5) = super::readout::gainstep(&text, 0.0, 10e3, 5e3).unwrap();
+        assert!((step5 / step - 1.5).abs() < 1e-9);
+        // a run that stops before the second change's after window gives nothing
+        assert!(super::readout::gainstep(&text, 0.5e-3, 10e3, 0.0).is_none());
     }
 
 }
@@ -798,6 +824,114 @@ pub mod readout {
         Some(lo)
     }
 
+    /// The gain changes of the gainstep benches (their pwl lines): time at zero shift (s) and the gain after it.
+    pub const GAIN_CHANGES: [(f64, f64); 2] = [(1.5e-3, 28.8), (4.0e-3, 7.2)];
+
+    /// Least squares of DC, drift and harmonics 1-3 of 1 kHz to `v` over [t0, t1) on a 1 us grid (Cholesky of the
+    /// normal equations). Returns the 8 coefficients (DC, drift per second about `tc`, then sin/cos pairs).
+    fn tone_fit(v: &dyn Fn(f64) -> f64, t0: f64, t1: f64, tc: f64) -> Option<[f64; 8]> {
+        let basis = |t: f64| -> [f64; 8] {
+            let w = 2.0 * std::f64::consts::PI * 1e3 * t;
+            [1.0, t - tc, w.sin(), w.cos(), (2.0 * w).sin(), (2.0 * w).cos(), (3.0 * w).sin(), (3.0 * w).cos()]
+        };
+        let mut m = [[0.0f64; 8]; 8];
+        let mut y = [0.0f64; 8];
+        let n = ((t1 - t0) * 1e6).round() as usize;
+        for i in 0..n {
+            let t = t0 + i as f64 * 1e-6;
+            let b = basis(t);
+            let x = v(t);
+            for r in 0..8 {
+                y[r] += b[r] * x;
+                for c in 0..8 {
+                    m[r][c] += b[r] * b[c];
+                }
+            }
+        }
+        // Cholesky: m = L L^T
+        let mut l = [[0.0f64; 8]; 8];
+        for i in 0..8 {
+            for j in 0..=i {
+                let s: f64 = (0..j).map(|k| l[i][k] * l[j][k]).sum();
+                if i == j {
+                    let d = m[i][i] - s;
+                    if d <= 0.0 {
+                        return None;
+                    }
+                    l[i][i] = d.sqrt();
+                } else {
+                    l[i][j] = (m[i][j] - s) / l[j][j];
+                }
+            }
+        }
+        let mut z = [0.0f64; 8];
+        for i in 0..8 {
+            z[i] = (y[i] - (0..i).map(|k| l[i][k] * z[k]).sum::<f64>()) / l[i][i];
+        }
+        let mut x = [0.0f64; 8];
+        for i in (0..8).rev() {
+            x[i] = (z[i] - (i + 1..8).map(|k| l[k][i] * x[k]).sum::<f64>()) / l[i][i];
+        }
+        Some(x)
+    }
+
+    /// Click of a gain change (uV at the input: spike, step) from gainstep.dat (t, vod): per change at
+    /// GAIN_CHANGES + `shift` (s), the tone, DC and drift fitted over the millisecond before and over 0.5-1.5 ms
+    /// after; step = DC after - DC before; spike = the largest |deviation from the ideal change| (the tone of after
+    /// with the DC and drift of before) after the change, through a 2nd-order Butterworth low-pass at 10 kHz (its
+    /// differential equation integrated by RK4 at 0.1 us); both referred to the input by the gain after the change
+    /// with the source (g R1/(R1 + Rs)); the worse of the two changes. None when the run is too short.
+    pub fn gainstep(text: &str, shift: f64, r1: f64, rsrc: f64) -> Option<(f64, f64)> {
+        let r: Vec<(f64, f64)> = rows(text, 2).into_iter().map(|x| (x[0], x[1])).collect();
+        let tend = r.last()?.0;
+        if tend < GAIN_CHANGES[1].0 + shift + 1.5e-3 {
+            return None;
+        }
+        let v = |t: f64| -> f64 {
+            let i = r.partition_point(|p| p.0 <= t);
+            if i == 0 {
+                return r[0].1;
+            }
+            if i >= r.len() {
+                return r[r.len() - 1].1;
+            }
+            let ((ta, va), (tb, vb)) = (r[i - 1], r[i]);
+            if tb > ta { va + (vb - va) * (t - ta) / (tb - ta) } else { vb }
+        };
+        let (mut spike, mut step) = (0.0f64, 0.0f64);
+        for (t0, g) in GAIN_CHANGES {
+            let tc = t0 + shift;
+            let b = tone_fit(&v, tc - 1e-3, tc, tc)?;
+            let a = tone_fit(&v, tc + 0.5e-3, tc + 1.5e-3, tc)?;
+            let tone = |c: &[f64; 8], t: f64| {
+                let w = 2.0 * std::f64::consts::PI * 1e3 * t;
+                c[2] * w.sin() + c[3] * w.cos() + c[4] * (2.0 * w).sin() + c[5] * (2.0 * w).cos() + c[6] * (3.0 * w).sin() + c[7] * (3.0 * w).cos()
+            };
+            let ideal = |t: f64| if t < tc { b[0] + b[1] * (t - tc) + tone(&b, t) } else { b[0] + b[1] * (t - tc) + tone(&a, t) };
+            let dev = |t: f64| v(t) - ideal(t);
+            // y'' + sqrt(2) wc y' + wc^2 y = wc^2 dev(t), from rest 1 ms before the change
+            let wc = 2.0 * std::f64::consts::PI * 10e3;
+            let f = |t: f64, y: f64, yd: f64| (yd, wc * wc * (dev(t) - y) - std::f64::consts::SQRT_2 * wc * yd);
+            let (h, mut t, mut y, mut yd, mut peak) = (1e-7, tc - 1e-3, 0.0f64, 0.0f64, 0.0f64);
+            while t < tc + 1.5e-3 {
+                let (k1y, k1d) = f(t, y, yd);
+                let (k2y, k2d) = f(t + h / 2.0, y + h / 2.0 * k1y, yd + h / 2.0 * k1d);
+                let (k3y, k3d) = f(t + h / 2.0, y + h / 2.0 * k2y, yd + h / 2.0 * k2d);
+                let (k4y, k4d) = f(t + h, y + h * k3y, yd + h * k3d);
+                y += h / 6.0 * (k1y + 2.0 * k2y + 2.0 * k3y + k4y);
+                yd += h / 6.0 * (k1d + 2.0 * k2d + 2.0 * k3d + k4d);
+                t += h;
+                if t >= tc {
+                    peak = peak.max(y.abs());
+                }
+            }
+            let geff = g * r1 / (r1 + rsrc);
+            spike = spike.max(peak * 1e6 / geff);
+            step = step.max((a[0] - b[0]).abs() * 1e6 / geff);
+        }
+        Some((spike, step))
+    }
+
     /// Temperature coefficient (ppm/C) from the bgr_dc bench's `TCPOINT temp vref` lines: box method over the
     /// points' span of temperature.
     pub fn tc_ppm(log: &str) -> Option<f64> {
@@ -821,11 +955,11 @@ pub mod readout {
 /// The waveform readouts of every primary run of `recs` found under the run folder `base` (`<corner>/<bench>_g<gain>_r<rsrc>.*`),
 /// as records of the primary bench with `xc_` keys. `corners`: (name, supply, temperature). A file that is missing or
 /// unreadable gives no record (the pairing then fails for want of a second figure).
-pub fn readouts(base: &std::path::Path, recs: &[Record], corners: &[(String, f64, f64)]) -> Vec<Record> {
+pub fn readouts(base: &std::path::Path, recs: &[Record], corners: &[(String, f64, f64)], r1_ohm: f64) -> Vec<Record> {
     let mut runs: Vec<(String, String, f64, f64)> = vec![];
     for r in recs {
         let b = r.bench.as_str();
-        if ["startup", "kick", "stb", "bgr_ramp", "bgr_dc"].contains(&b) || b.starts_with("powerup") {
+        if ["startup", "kick", "stb", "bgr_ramp", "bgr_dc"].contains(&b) || b.starts_with("powerup") || b.starts_with("gainstep") {
             let k = (r.bench.clone(), r.corner.clone(), r.gain, r.rsrc);
             if !runs.contains(&k) {
                 runs.push(k);
@@ -858,6 +992,13 @@ pub fn readouts(base: &std::path::Path, recs: &[Record], corners: &[(String, f64
                         put("xc_t_pu_ms", Some(tpu));
                         put("xc_pu_kick_mv", kick);
                     }
+                }
+            }
+            b if b.starts_with("gainstep") => {
+                let shift = rec(&bench, "gainstep_shift_ms", gain, rsrc);
+                if let Some((sp, st)) = read("gainstep.dat").zip(shift).and_then(|(t, sh)| readout::gainstep(&t, sh * 1e-3, r1_ohm, rsrc)) {
+                    put("xc_spike_uv", Some(sp));
+                    put("xc_step_uv", Some(st));
                 }
             }
             "kick" => {

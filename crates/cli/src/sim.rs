@@ -854,7 +854,7 @@ pub fn check(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
     let xo = if a.expect_fail.is_none() && a.xcheck.as_deref() != Some("none") {
         // the second readouts of the waveform benches (their own data read by other code) join the xcheck records
         let mut xr = recs.clone();
-        xr.extend(ciliafront_check::xcheck::readouts(&run_dir(a, kit, d), &recs, &corners));
+        xr.extend(ciliafront_check::xcheck::readouts(&run_dir(a, kit, d), &recs, &corners, d.r1_ohm));
         Some(ciliafront_check::xcheck::hold(&spec, &xr, reference, &corners))
     } else {
         None

@@ -157,7 +157,7 @@ fn a_figure_off_its_second_measurement_fails_the_check_with_both_named() {
     let good = good_results(&spec());
     let (rc, out) = run.check(&good, "# nothing listed\n");
     assert_eq!(rc, 0, "{out}");
-    assert!(out.contains("XCHECK ok   idd at typ") && out.contains("XCHECK NONE gainstep_spike_zc"), "{out}");
+    assert!(out.contains("XCHECK ok   idd at typ") && out.contains("XCHECK NONE supply"), "{out}");
     // the supply current printed at half its value: inside the limit, so only the cross-check sees it
     let mut half = good.clone();
     let r = half.iter_mut().find(|r| r.bench == "op" && r.key == "idd_ua" && r.corner == "typ").unwrap();
