@@ -9,7 +9,7 @@ set -euo pipefail
 cli=$(realpath "$1"); out=$2
 mkdir -p "$out"; out=$(realpath "$out")
 pass=0; fail=0
-for f in tests/cases/bench-faults/*.patch; do
+for f in ${BF_DIR:-tests/cases/bench-faults}/*.patch; do
   get() { sed -n "s/^#@ $1 = //p" "$f"; }
   name=$(basename "$f" .patch); kit=$(get kit); design=$(get design); benches=$(get benches); row=$(get xcheck)
   for v in kit design benches row; do

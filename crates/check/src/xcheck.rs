@@ -20,6 +20,9 @@ pub enum Tol {
     Db(f64),
     /// |20 log10(a / b)| <= x dB (a positive ratio figure such as THD in %; a sign change always fails)
     Ratio(f64),
+    /// A dB figure with a noise floor: |a - b| <= abs dB where either lies above `floor`; both below it (the
+    /// simulator's own noise, read apart by two methods), |a - b| <= rel x |b|
+    DbFloor { floor: f64, abs: f64, rel: f64 },
 }
 
 /// The kinds of figure and their agreement tolerance, with the reason: the ONE place the tolerances are written.
@@ -40,7 +43,7 @@ pub fn tolerance(kind: &str) -> Option<(Tol, &'static str)> {
         "thd" => (Tol::Ratio(2.5), "ngspice fourier over the last period vs a Hann-windowed DFT over two periods, each in its own transient: within 1 dB at 0.01-0.15 %; 2.5 dB (a 2x fault is 6 dB)"),
         "time_ms" => (Tol::AbsRel { abs: 0.05, rel: 0.02 }, "the same waveform read by other code to the same definition: equal to the sample; 2 % or 0.05 ms (a 2x fault is 50-100 %)"),
         "excursion_mv" => (Tol::AbsRel { abs: 0.2, rel: 0.03 }, "the same waveform against the DC state of another run (xcheck_dc): a few uV apart; 3 % or 0.2 mV (a 2x fault is 50-100 %)"),
-        "ring_db" => (Tol::AbsRel { abs: 1.0, rel: 0.25 }, "slopes by differences vs ngspice's deriv on the same samples: a ring above -60 dB reads the same to 0.01 dB; a tail below -100 dB is the integrator's noise, which the two read apart (SG13G2 vref behind 2.2 uF: -115.6 vs -134.6 dB); 25 % or 1 dB (a 2x fault is 100 %, a sign flip 200 %)"),
+        "ring_db" => (Tol::DbFloor { floor: -100.0, abs: 1.0, rel: 0.25 }, "slopes by differences vs ngspice's deriv on the same samples: a ring above -100 dB reads the same to 0.01 dB, held to 1 dB (a tail slope read as the smallest instead of the largest moved SKY130's differential ring by 9 dB); below -100 dB the tail is the integrator's noise, which the two read apart (SG13G2 vref behind 2.2 uF: -115.6 vs -134.6 dB), held to 25 % (a 2x fault is 100 %, a sign flip leaves the floor)"),
         "margin_deg" => (Tol::AbsRel { abs: 1.0, rel: 0.03 }, "the unity-gain crossing interpolated in log f vs ngspice's meas (linear in f) on the same Bode data: within 0.2 deg; 1 deg or 3 % (a 2x fault is 50-100 %)"),
         "margin_db" => (Tol::AbsRel { abs: 0.5, rel: 0.05 }, "the phase crossing interpolated in log f vs ngspice's meas: within 0.2 dB; 0.5 dB or 5 % (a 2x fault is 50-100 %)"),
         "click_uv" => (Tol::AbsRel { abs: 2.0, rel: 0.05 }, "the same waveform read by another fit (Cholesky vs Gauss) and another discretisation of the 10 kHz filter (RK4 vs bilinear): within 1 %; 5 % or 2 uV, a fortieth of the 80 uV limit (a 2x fault is 50-100 %)"),
@@ -249,6 +252,11 @@ pub fn agree(tol: Tol, primary: f64, second: f64) -> (f64, f64, bool) {
         Tol::Db(x) => {
             let d = (primary - second).abs();
             (d, x, d <= x)
+        }
+        Tol::DbFloor { floor, abs, rel } => {
+            let d = (primary - second).abs();
+            let lim = if primary < floor && second < floor { rel * second.abs() } else { abs };
+            (d, lim, d <= lim)
         }
         Tol::Ratio(x) => {
             if primary <= 0.0 || second <= 0.0 {
