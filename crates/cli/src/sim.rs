@@ -914,9 +914,31 @@ pub fn check(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
         md += &datasheet::md_table(&vs);
         md += &plots(&base, &img, kit, &crate::view::listed(a, d))?;
         md += &post;
+        if let Some(xo) = &xo {
+            md += &xcheck_table(xo);
+        }
         write_atomic(ds, &md)?;
     }
     Ok(pass && xok)
+}
+
+/// The datasheet's cross-check section: each figure beside its second measurement (ciliafront_check::xcheck).
+fn xcheck_table(xo: &ciliafront_check::xcheck::Outcome) -> String {
+    let f = |v: Option<f64>| datasheet::fmt_val(v);
+    let mut md = String::from("\n### Cross-check: each figure against a second measurement\n\n");
+    md += "Second measurement by another path (crates/check/src/xcheck.rs, docs/reports/xcheck.md); `off` against `tol` in the row's unit (dB for THD).\n\n";
+    md += "| row | corner | gain | source | figure | second | off / tol | second measurement |\n|---|---|---|---|---|---|---|---|\n";
+    for p in &xo.pairs {
+        md += &format!("| {} | {} | {} | {} | {} {} | {} | {} / {}{} | {} |\n", p.row, p.corner, p.gain, p.rsrc, f(p.primary), p.unit, f(p.second), f(p.off), f(Some(p.tol)), if p.ok { "" } else { " **FAIL**" }, p.method);
+    }
+    let none: Vec<&String> = xo.lines.iter().filter(|l| l.starts_with("XCHECK NONE")).collect();
+    if !none.is_empty() {
+        md += "\nRows without a second measurement:\n\n";
+        for l in none {
+            md += &format!("- {}\n", l.trim_start_matches("XCHECK NONE "));
+        }
+    }
+    md
 }
 
 fn plots(base: &Path, img: &Path, kit: KitId, d: &Design) -> Result<String, String> {
