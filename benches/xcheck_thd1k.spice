@@ -4,7 +4,7 @@
 * ngspice's `fourier` over the last period, drift removed (harmonics 2-9; the `THD:` line, key thd_pct) against the thd_src benches'
 * own DFT, and our own DFT with a Hann window over NPER whole periods (xc_thd_dft_pct) against the thd bench's fourier.
 *@param NPER 2 2
-*@param TMAX 1u 2u
+*@param TMAX 1u 4u
 VDD vdd 0 {{VDD}}
 Vg0 g0 0 {{G0}}
 Vg1 g1 0 {{G1}}
