@@ -24,8 +24,10 @@ alter Rs resistance = {{RSRC}}
 ac dec {{PPD}} 10 10meg
 let gd = db(v(outp)-v(outn))
 meas ac g1k find gd at=1k
-meas ac gmax max gd from=100 to=10k
-meas ac gmin min gd from=100 to=10k
+* the band's ends are grid points; `from=100` left the 100 Hz point itself out of the search (the cross-check read
+* 0.0128 dB at 100 Hz against the 0.0096 dB printed, SKY130 rf_div fast, gain 3.6): the limits lie just outside them
+meas ac gmax max gd from=99.99 to=10.001k
+meas ac gmin min gd from=99.99 to=10.001k
 let lvl = g1k - 3
 * no crossing inside the sweep: report the sweep end, a lower bound
 let f3 = 10e6
