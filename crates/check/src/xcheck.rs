@@ -47,6 +47,7 @@ pub fn tolerance(kind: &str) -> Option<(Tol, &'static str)> {
         "margin_deg" => (Tol::AbsRel { abs: 1.0, rel: 0.03 }, "the unity-gain crossing interpolated in log f vs ngspice's meas (linear in f) on the same Bode data: within 0.2 deg; 1 deg or 3 % (a 2x fault is 50-100 %)"),
         "margin_db" => (Tol::AbsRel { abs: 0.5, rel: 0.05 }, "the phase crossing interpolated in log f vs ngspice's meas: within 0.2 dB; 0.5 dB or 5 % (a 2x fault is 50-100 %)"),
         "click_uv" => (Tol::AbsRel { abs: 2.0, rel: 0.05 }, "the same waveform read by another fit (Cholesky vs Gauss) and another discretisation of the 10 kHz filter (RK4 vs bilinear): within 1 %; 5 % or 2 uV, a fortieth of the 80 uV limit (a 2x fault is 50-100 %)"),
+        "line" => (Tol::AbsRel { abs: 0.2, rel: 0.1 }, "the same DC path swept on a finer grid (25 vs 50 mV): vref's span is monotonic in the supply where the reference regulates, so both grids hold its ends; 10 % or 0.2 mV/V, a fiftieth of the 10 mV/V limit (a 2x fault is 50-100 %)"),
         "tc" => (Tol::AbsRel { abs: 0.5, rel: 0.02 }, "the same nine points read by other code: equal; 2 % or 0.5 ppm/C (a 2x fault is 50-100 %)"),
         "vdd_min" => (Tol::AbsRel { abs: 0.001, rel: 0.01 }, "the same sweep read by other code: the same sweep point; 1 % (a 2x fault is 50-100 %)"),
         _ => return None,
@@ -128,13 +129,13 @@ pub const RECIPES: &[Recipe] = &[
     Recipe { bench: "gainstep_zc", key: "step_uv", kind: "click_uv", second: Second::Rec("gainstep_zc", "xc_step_uv"), needs: &[], method: "second readout of the gain-change waveform: own tone fit (Cholesky) (no second run: cost)", mc: None },
     Recipe { bench: "gainstep_pk", key: "step_uv", kind: "click_uv", second: Second::Rec("gainstep_pk", "xc_step_uv"), needs: &[], method: "second readout of the gain-change waveform: own tone fit (Cholesky) (no second run: cost)", mc: None },
     Recipe { bench: "gainstep_sil", key: "step_uv", kind: "click_uv", second: Second::Rec("gainstep_sil", "xc_step_uv"), needs: &[], method: "second readout of the gain-change waveform: own tone fit (Cholesky) (no second run: cost)", mc: None },
+    Recipe { bench: "bgr_dc", key: "line_mv_per_v", kind: "line", second: Second::Rec("xcheck_bgrline", "xc_line_mv_per_v"), needs: &["xcheck_bgrline"], method: "the supply swept again on its own 25 mV grid, span read by own code", mc: None },
 ];
 
 /// Row kinds (bench, key) with no second measurement in CI, each with its reason; printed by every check.
 pub const UNCHECKED: &[(&str, &str, &str)] = &[
     ("corners", "vdd_v", "derived by the checker: the block works at the range end when its gain and output-CM rows pass there; those rows are cross-checked at typ"),
     ("corners", "temp_c", "derived by the checker from the gain and output-CM rows at the range end (as vdd_v)"),
-    ("bgr_dc", "line_mv_per_v", "the bench writes out no point of its 1.1-1.4 V sweep, and a second sweep is not written; not cross-checked"),
 ];
 
 /// The corners the cross-check benches run at by default (CI): the bench code is the same at every corner, so a
@@ -440,6 +441,7 @@ mod tests {
             ("margin_deg", &[67.5, 55.1, 100.9]),
             ("margin_db", &[17.8, 6.6, 128.1]),
             ("tc", &[70.3, 189.5]),
+            ("line", &[1.32, 14.5]),
             ("click_uv", &[272.1, 533.1, 4733.9, 20.0]),
             ("vdd_min", &[0.95, 1.08]),
         ];
@@ -540,9 +542,9 @@ mod tests {
         assert!(!o.ok && o.lines.iter().any(|l| l.contains("no second measurement for op `idd_new_ua`")), "{:?}", o.lines);
         // and the reasons are printed
         let mut s3 = spec();
-        s3.rows.retain(|r| r.id == "bgr_line");
+        s3.rows.retain(|r| r.id == "supply");
         let o = hold(&s3, &[], "rf+bgr", &corners());
-        assert!(o.ok && o.lines.iter().any(|l| l.starts_with("XCHECK NONE bgr_line")), "{:?}", o.lines);
+        assert!(o.ok && o.lines.iter().any(|l| l.starts_with("XCHECK NONE supply")), "{:?}", o.lines);
     }
 
     #[test]
