@@ -58,10 +58,17 @@ fn check_design(design: &str, kinds: &str, kit: &str) {
             }
         }
     }
-    // the Monte Carlo exactly once, at the MC corner with mismatch on; nothing else with mismatch
-    let mc: Vec<_> = jobs.iter().filter(|j| j.4).collect();
-    assert_eq!(mc.len(), 1, "{kit} {design}: {mc:?}");
-    assert_eq!((mc[0].0.as_str(), mc[0].1.as_str()), ("typ+mc", "offset"));
+    // the Monte Carlo exactly once, at the MC corner with mismatch on, with its cross-check (the same draws read
+    // again, benches/xcheck_mc.spice); nothing else with mismatch
+    let mc: Vec<(&str, &str)> = jobs.iter().filter(|j| j.4).map(|j| (j.0.as_str(), j.1.as_str())).collect();
+    assert_eq!(mc, vec![("typ+mc", "offset"), ("typ+mc", "xcheck_mc")], "{kit} {design}");
+    // the cross-check benches at typ only (ciliafront_check::xcheck::CORNERS), once per setting the rows need
+    let xc: Vec<_> = jobs.iter().filter(|j| j.1.starts_with("xcheck_") && !j.4).collect();
+    assert!(!xc.is_empty() && xc.iter().all(|j| j.0 == "typ"), "{kit} {design}: {xc:?}");
+    for (b, g, r) in ciliafront_check::xcheck::needs(&s, kinds, &GAINS) {
+        let n = jobs.iter().filter(|j| j.1 == b && (j.2 - g).abs() < 1e-9 && (j.3 - r).abs() < 1e-9).count();
+        assert_eq!(n, 1, "{kit} {design}: cross-check {b} at gain {g}, source {r}");
+    }
     // every gain run at a corner has its start-up there, and start-ups come first
     let first_other = jobs.iter().position(|j| j.1 != "startup").unwrap();
     assert!(jobs[first_other..].iter().all(|j| j.1 != "startup"), "start-up runs first");
