@@ -324,15 +324,7 @@ off and tolerance in dB). From `xcheck.json`, which `ciliafront check` writes be
 | gainstep_spike_sil | 7.2 / 5000 | uV | 468.5 / 468.5 (3.310e-04, 37.48) | 49.35 / 49.35 (2.770e-05, 3.948) |
 | gainstep_step_sil | 7.2 / 5000 | uV | 449.4 / 449.4 (2.331e-12, 35.95) | 47.22 / 47.22 (1.542e-12, 3.777) |
 
-### cfia_div at slow
 
-| row | gain / source | unit | SKY130 figure / second (off, tol) | SG13G2 figure / second (off, tol) |
-|---|---|---|---|---|
-
-### rf_bgr at slow
-
-| row | gain / source | unit | SKY130 figure / second (off, tol) | SG13G2 figure / second (off, tol) |
-|---|---|---|---|---|
 
 #### rf_div at fast
 
@@ -397,15 +389,7 @@ off and tolerance in dB). From `xcheck.json`, which `ciliafront check` writes be
 | gainstep_spike_sil | 7.2 / 5000 | uV | 699.6 / 699.6 (4.538e-04, 55.97) | 72.67 / 72.67 (1.314e-05, 5.813) |
 | gainstep_step_sil | 7.2 / 5000 | uV | 671.3 / 671.3 (1.148e-11, 53.7) | 69.61 / 69.61 (1.563e-13, 5.568) |
 
-### cfia_div at fast
 
-| row | gain / source | unit | SKY130 figure / second (off, tol) | SG13G2 figure / second (off, tol) |
-|---|---|---|---|---|
-
-### rf_bgr at fast
-
-| row | gain / source | unit | SKY130 figure / second (off, tol) | SG13G2 figure / second (off, tol) |
-|---|---|---|---|---|
 
 ## What it found
 
