@@ -429,20 +429,26 @@ second figure or a written reason. `crates/cli/tests/checker.rs` holds the whole
 
 ## CI time
 
-Measured on this machine under load from other sessions (load average 16-22 on 8 cores), each stream pinned to two
-cores with `taskset`; every time is therefore a loaded time, longer than on CI's idle two cores.
+Measured on this machine, shared with other sessions (load average 11-22 on 8 cores), each run pinned to two cores
+with `taskset` and `--jobs 2`, as CI runs. A/B per design and kit: CI's short forms (typ/slow/fast + MC) with the
+cross-check off (`--xcheck none`), then the cross-check benches alone on the same cores right after (their start-up
+guesses are the primaries' start-ups, which CI runs anyway):
 
-| added work | loaded wall time on 2 cores |
-|---|---|
-| cross-check benches at typ (+ xcheck_mc at typ+mc), SKY130 rf_div / cfia_div / rf_bgr | 30 / 62 / 35 s |
-| the same, SG13G2 rf_div / cfia_div / rf_bgr | 128 / 53 / 86 s |
-| planted bench faults (8, `tests/bench_faults.sh`) | 74 s |
-| readouts and pairing in `ciliafront check` | < 0.1 s per design |
-| **total** | **468 s (7.8 min) loaded** |
+| kit, design | CI short forms without the cross-check | cross-check benches (typ, + xcheck_mc at typ+mc) | added |
+|---|---|---|---|
+| SKY130 rf_div | 89.6 s | 14.9 s | 17 % |
+| SKY130 cfia_div | 152.8 s | 27.8 s | 18 % |
+| SKY130 rf_bgr | 92.8 s | 14.5 s | 16 % |
+| SG13G2 rf_div | 295.9 s | 46.1 s | 16 % |
+| SG13G2 cfia_div | 144.2 s | 21.6 s | 15 % |
+| SG13G2 rf_bgr | 248.8 s | 50.7 s | 20 % |
+| **sum** | 1024 s | **175.6 s** | 17 % |
 
-Normalised against the primaries in the same runs (so the load cancels): in one run of rf_div at typ/slow/fast + MC
-with the cross-check benches, the typ cross-check cost 11 % (SKY130) and 17 % (SG13G2) of the primaries' ngspice
-time. Applied to CI's measured sim-short shares (SG13G2 rf_div 337 s, SG13G2 rf_bgr 304 s, the four others 93-169 s),
-that is about 17 % x 641 s + 11 % x ~520 s = ~165 s, plus the faults (~40 s unloaded at the same ratio as the
-benches): about 3.5 min on CI's two cores, against the 6 min allowed; the loaded measurement, 7.8 min, is the upper
-bound. The largest single item is xcheck_mc on SG13G2 (35-40 s loaded per design): it runs the 25 draws again.
+The planted bench faults (`tests/bench_faults.sh`, 8 faults, two cores): 74 s and 101 s in two runs (load 22 and
+14). The readouts and the pairing in `ciliafront check` take well under a second per design.
+
+**Added to CI: 176 s + 74-101 s = 250-277 s, 4.2-4.6 min on two cores**, inside the 6 minutes allowed; under the
+heaviest load seen (load 19-22, an earlier series) the same work took 394 s + 74 s = 7.8 min, which only the
+machine's other sessions explain (the A/B's primaries ran in 1024 s against CI's 39-minute total, which holds them
+at about 1160 s). The largest item is xcheck_mc (the 25 draws run again): on SG13G2 it is about a third of each
+design's cross-check time.
