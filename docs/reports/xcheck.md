@@ -449,6 +449,7 @@ The planted bench faults (`tests/bench_faults.sh`, 8 faults, two cores): 74 s an
 
 **Added to CI: 176 s + 74-101 s = 250-277 s, 4.2-4.6 min on two cores**, inside the 6 minutes allowed; under the
 heaviest load seen (load 19-22, an earlier series) the same work took 394 s + 74 s = 7.8 min, which only the
-machine's other sessions explain (the A/B's primaries ran in 1024 s against CI's 39-minute total, which holds them
-at about 1160 s). The largest item is xcheck_mc (the 25 draws run again): on SG13G2 it is about a third of each
+machine's other sessions explain. The A/B's primaries ran about as fast as CI's own run (SG13G2 rf_div 296 s and
+rf_bgr 249 s here, 337 s and 304 s in the README's 2346 s CI run), so the ratio, 17 % of the short forms' time, is the
+figure to carry. The largest item is xcheck_mc (the 25 draws run again): on SG13G2 it is about a third of each
 design's cross-check time.
