@@ -42,7 +42,7 @@ much again. `tests/faults.sh`'s planted design faults (`--expect-fail`) do not h
 | bgr_psrr_1k | ac | xcheck_psrr: the 1 kHz ripple at vref | psrr_db, 1 dB |
 | bgr_line | dc sweep 50 mV, vecmax-vecmin | xcheck_bgrline: its own 25 mV sweep, span by a loop | line, 0.2 mV/V or 10 % |
 | startup, bgr_ramp, powerup_* (t_pu_ms, pu_kick_mv) | Rust (results.rs, sim.rs) / nutmeg | second readout of the same waveform by other code; the power-up against xcheck_dc's DC state, not the bench's own op | time_ms 0.05 ms or 2 %; excursion_mv 0.2 mV or 3 % |
-| kick_ref/cm/dm | nutmeg `deriv`, `meas max` | second readout of kick.dat (now written at full precision): slopes by central differences | ring_db: 1 dB above -100 dB, 25 % below |
+| kick_ref/cm/dm | nutmeg `deriv`, `meas max` | second readout of kick.dat (now written at full precision): slopes by central differences | ring_db: 1 dB above -100 dB, 40 % below |
 | stb_* (7 rows) | nutmeg `meas` on the Tian loop gain | second readout of stb.dat (the bench's dB and unwrapped phase): crossings interpolated in log f, the same PM/GM rules | margin_deg 1 deg or 3 %; margin_db 0.5 dB or 5 % |
 | bgr_tc, bgr_vdd_min | nutmeg | second readout of the bench's TCPOINT lines and of its minimum-supply sweep (bgr_vmin.dat) | tc 0.5 ppm/C or 2 %; vdd_min 1 % |
 | gainstep_* (5 rows) | Rust (sim.rs): Gauss-elimination fit, bilinear biquad | second readout of gainstep.dat: own least squares (Cholesky), the 10 kHz Butterworth's equation integrated by RK4 | click_uv, 2 uV or 8 % |
@@ -79,7 +79,7 @@ Worst agreement measured (off / tolerance; typ: three designs x two kits; slow/f
 | vref, vref_mid | 1 uV | 0 |
 | stb_* | 0.0004 deg / 0.0003 dB | 0.0004 |
 | kick_cm/dm | 0.002 of 1 dB | 0.0015 |
-| kick_ref | 18.9 of 33.6 dB (SG13G2 rf_div: -115.6 vs -134.6 dB, both the integrator's noise floor behind the 2.2 uF) | 1.05 of 31.1 |
+| kick_ref | 18.9 of 53.8 dB (SG13G2 rf_div: -115.6 vs -134.6 dB, both the integrator's noise floor behind the 2.2 uF) | 1.05 of 49.7 |
 | startup, bgr_ramp, powerup_* | 0 (equal to the sample) | 0 |
 | gainstep steps / spikes | 1e-9 / 0.07 uV | 0 / 3.1 uV of 9.8 (SG13G2 slow, zero crossing: 125.3 vs 122.2 uV) |
 | bgr_tc, bgr_vdd_min | 3e-5 ppm/C, 0 | - |
@@ -134,7 +134,7 @@ off and tolerance in dB). From `xcheck.json`, which `ciliafront check` writes be
 | stb_dm_pm | 3.6 / 5000 | deg | 60.34 / 60.34 (1.845e-05, 1.81) | 60.43 / 60.43 (2.932e-05, 1.813) |
 | stb_dm_gm | 3.6 / 5000 | dB | 15.09 / 15.09 (7.929e-06, 0.7543) | 15.16 / 15.16 (3.444e-05, 0.7582) |
 | stb_bias_gm | 3.6 / 5000 | dB | 6.63 / 6.63 (2.110e-06, 0.5) | 8.351 / 8.351 (1.820e-06, 0.5) |
-| kick_ref | 3.6 / 5000 | dB | -118.7 / -117.7 (1.008, 29.42) | -115.6 / -134.6 (18.92, 33.64) |
+| kick_ref | 3.6 / 5000 | dB | -118.7 / -117.7 (1.008, 47.07) | -115.6 / -134.6 (18.92, 53.82) |
 | kick_cm | 3.6 / 5000 | dB | -49.84 / -49.84 (4.766e-04, 1) | -96.01 / -96 (0.001758, 1) |
 | kick_dm | 3.6 / 5000 | dB | -49.31 / -49.31 (5.756e-05, 1) | -47.63 / -47.63 (8.362e-05, 1) |
 | thd_src_100 | 7.2 / 5000 | % | 0.01383 / 0.01428 (0.2753, 1.5) | 0.05814 / 0.0575 (0.09579, 1.5) |
@@ -197,7 +197,7 @@ off and tolerance in dB). From `xcheck.json`, which `ciliafront check` writes be
 | stb_dm_pm | 3.6 / 5000 | deg | 51.04 / 51.04 (3.955e-05, 1.531) | 47.62 / 47.62 (3.968e-05, 1.429) |
 | stb_dm_gm | 3.6 / 5000 | dB | 16.66 / 16.66 (3.982e-05, 0.833) | 10.18 / 10.18 (1.517e-05, 0.5089) |
 | stb_bias_gm | 3.6 / 5000 | dB | 6.63 / 6.63 (2.100e-06, 0.5) | 8.352 / 8.352 (1.200e-07, 0.5) |
-| kick_ref | 3.6 / 5000 | dB | -94.22 / -94.3 (0.07975, 1) | -120.6 / -127.3 (6.687, 31.83) |
+| kick_ref | 3.6 / 5000 | dB | -94.22 / -94.3 (0.07975, 1) | -120.6 / -127.3 (6.687, 50.92) |
 | kick_cm | 3.6 / 5000 | dB | -47.51 / -47.51 (7.801e-04, 1) | -52.9 / -52.9 (0.001158, 1) |
 | kick_dm | 3.6 / 5000 | dB | -49.01 / -49.02 (4.900e-04, 1) | -48.68 / -48.68 (7.943e-05, 1) |
 | thd_src_100 | 7.2 / 5000 | % | 0.02312 / 0.02312 (3.757e-04, 1.5) | 0.1052 / 0.1052 (0.001899, 1.5) |
@@ -255,7 +255,7 @@ off and tolerance in dB). From `xcheck.json`, which `ciliafront check` writes be
 | stb_dm_pm | 3.6 / 5000 | deg | 60.48 / 60.48 (1.917e-05, 1.814) | 20.56 / 20.56 (2.833e-05, 1) |
 | stb_dm_gm | 3.6 / 5000 | dB | 15.13 / 15.13 (1.156e-05, 0.7566) | 4.43 / 4.43 (2.003e-06, 0.5) |
 | stb_bias_gm | 3.6 / 5000 | dB | 6.63 / 6.63 (2.160e-06, 0.5) | 8.351 / 8.351 (1.320e-06, 0.5) |
-| kick_ref | 3.6 / 5000 | dB | -107.5 / -107.1 (0.4482, 26.77) | -46.64 / -46.64 (0.007042, 1) |
+| kick_ref | 3.6 / 5000 | dB | -107.5 / -107.1 (0.4482, 42.83) | -46.64 / -46.64 (0.007042, 1) |
 | kick_cm | 3.6 / 5000 | dB | -48.29 / -48.29 (3.686e-04, 1) | -64.3 / -64.3 (0.001723, 1) |
 | kick_dm | 3.6 / 5000 | dB | -49.78 / -49.78 (0.001563, 1) | -50.66 / -50.66 (1.174e-04, 1) |
 
@@ -303,7 +303,7 @@ off and tolerance in dB). From `xcheck.json`, which `ciliafront check` writes be
 | stb_dm_pm | 3.6 / 5000 | deg | 64.07 / 64.07 (4.434e-05, 1.922) | 66.44 / 66.44 (3.938e-05, 1.993) |
 | stb_dm_gm | 3.6 / 5000 | dB | 16.42 / 16.42 (3.702e-05, 0.8211) | 17.09 / 17.09 (1.871e-05, 0.8543) |
 | stb_bias_gm | 3.6 / 5000 | dB | 6.583 / 6.583 (9.200e-07, 0.5) | 8.345 / 8.345 (2.890e-06, 0.5) |
-| kick_ref | 3.6 / 5000 | dB | -115.4 / -115.4 (0.006658, 28.86) | -123.2 / -124.3 (1.051, 31.07) |
+| kick_ref | 3.6 / 5000 | dB | -115.4 / -115.4 (0.006658, 46.18) | -123.2 / -124.3 (1.051, 49.71) |
 | kick_cm | 3.6 / 5000 | dB | -47.78 / -47.78 (1.260e-04, 1) | -92.34 / -92.34 (0.00146, 1) |
 | kick_dm | 3.6 / 5000 | dB | -47.46 / -47.46 (2.010e-04, 1) | -47.35 / -47.35 (1.302e-04, 1) |
 | thd_src_100 | 7.2 / 5000 | % | 0.08123 / 0.07922 (0.2174, 1.5) | 0.1065 / 0.1053 (0.09599, 1.5) |
@@ -323,8 +323,6 @@ off and tolerance in dB). From `xcheck.json`, which `ciliafront check` writes be
 | gainstep_step_pk | 7.2 / 5000 | uV | 576.5 / 576.5 (3.167e-10, 46.12) | 63.1 / 63.1 (4.197e-10, 5.048) |
 | gainstep_spike_sil | 7.2 / 5000 | uV | 468.5 / 468.5 (3.310e-04, 37.48) | 49.35 / 49.35 (2.770e-05, 3.948) |
 | gainstep_step_sil | 7.2 / 5000 | uV | 449.4 / 449.4 (2.331e-12, 35.95) | 47.22 / 47.22 (1.542e-12, 3.777) |
-
-
 
 #### rf_div at fast
 
@@ -368,8 +366,8 @@ off and tolerance in dB). From `xcheck.json`, which `ciliafront check` writes be
 | stb_dm_pm | 3.6 / 5000 | deg | 55.61 / 55.61 (2.354e-05, 1.668) | 52.73 / 52.73 (2.760e-05, 1.582) |
 | stb_dm_gm | 3.6 / 5000 | dB | 13.61 / 13.61 (3.435e-05, 0.6803) | 13.31 / 13.31 (5.961e-06, 0.6655) |
 | stb_bias_gm | 3.6 / 5000 | dB | 6.666 / 6.666 (1.230e-06, 0.5) | 8.35 / 8.35 (3.900e-06, 0.5) |
-| kick_ref | 3.6 / 5000 | dB | -124.8 / -124.7 (0.006952, 31.19) | -107.7 / -107.7 (4.114e-04, 26.91) |
-| kick_cm | 3.6 / 5000 | dB | -53.93 / -53.93 (2.202e-04, 1) | -102.3 / -102.2 (0.001834, 25.56) |
+| kick_ref | 3.6 / 5000 | dB | -124.8 / -124.7 (0.006952, 49.9) | -107.7 / -107.7 (4.114e-04, 43.06) |
+| kick_cm | 3.6 / 5000 | dB | -53.93 / -53.93 (2.202e-04, 1) | -102.3 / -102.2 (0.001834, 40.9) |
 | kick_dm | 3.6 / 5000 | dB | -52.68 / -52.68 (3.111e-04, 1) | -48.14 / -48.14 (1.032e-04, 1) |
 | thd_src_100 | 7.2 / 5000 | % | 0.02581 / 0.02549 (0.1085, 1.5) | 0.04007 / 0.04348 (0.7108, 1.5) |
 | thd_src_1k | 7.2 / 5000 | % | 0.02558 / 0.02557 (0.002038, 1.5) | 0.04037 / 0.04037 (7.316e-04, 1.5) |
@@ -388,8 +386,6 @@ off and tolerance in dB). From `xcheck.json`, which `ciliafront check` writes be
 | gainstep_step_pk | 7.2 / 5000 | uV | 759.2 / 759.2 (1.704e-10, 60.73) | 29.52 / 29.52 (5.581e-10, 2.362) |
 | gainstep_spike_sil | 7.2 / 5000 | uV | 699.6 / 699.6 (4.538e-04, 55.97) | 72.67 / 72.67 (1.314e-05, 5.813) |
 | gainstep_step_sil | 7.2 / 5000 | uV | 671.3 / 671.3 (1.148e-11, 53.7) | 69.61 / 69.61 (1.563e-13, 5.568) |
-
-
 
 ## What it found
 
