@@ -440,10 +440,10 @@ guesses are the primaries' start-ups, which CI runs anyway):
 | SG13G2 rf_bgr | 248.8 s | 50.7 s | 20 % |
 | **sum** | 1024 s | **175.6 s** | 17 % |
 
-The planted bench faults (`tests/bench_faults.sh`, 8 faults, two cores): 74 s and 101 s in two runs (load 22 and
-14). The readouts and the pairing in `ciliafront check` take well under a second per design.
+The planted bench faults (`tests/bench_faults.sh`, 8 faults, two cores): 74 s, 101 s and 61 s in three runs (load
+22, 14 and 11). The readouts and the pairing in `ciliafront check` take well under a second per design.
 
-**Added to CI: 176 s + 74-101 s = 250-277 s, 4.2-4.6 min on two cores**, inside the 6 minutes allowed; under the
+**Added to CI: 176 s + 61-101 s = 237-277 s, 4.0-4.6 min on two cores**, inside the 6 minutes allowed; under the
 heaviest load seen (load 19-22, an earlier series) the same work took 394 s + 74 s = 7.8 min, which only the
 machine's other sessions explain. The A/B's primaries ran about as fast as CI's own run (SG13G2 rf_div 296 s and
 rf_bgr 249 s here, 337 s and 304 s in the README's 2346 s CI run), so the ratio, 17 % of the short forms' time, is the
