@@ -414,8 +414,8 @@ disagreeing. All 8 are caught (2026-12-17, on two cores):
 | flat_minmax | ac.spice keeps the smaller of the two deviations (min for max) | flatness: 1e-5..4.3e-4 vs 0.0163..0.0837 dB at every gain |
 | kick_minmax | kick.spice reads the differential ring's tail by its smallest slope (min for max) | kick_dm: -58.52 vs -49.31 dB |
 
-Every one of them leaves its row inside its limit except psrr_sense and noise_double, which also fail the limit
-(the check names the cross-check either way). The checker's unit tests (`crates/check/src/xcheck.rs`, 12 tests) hold
+Five of them leave their row inside its limit (the issue's case: only the cross-check sees them); gain_double,
+psrr_sense and noise_double also fail the limit (the check names the cross-check either way). The checker's unit tests (`crates/check/src/xcheck.rs`, 12 tests) hold
 the electrical facts: the issue's half current fails and the true one passes, a missing second figure fails, PSRR is
 referred by the transient gain and a swapped sense fails, the noise referral and the source's 4kTRs (0.906 uVrms at
 5 kOhm, 27 C), per-gain pairing of the every-gain rows and a worst case taken the wrong way, the readouts on
