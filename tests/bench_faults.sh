@@ -5,6 +5,7 @@
 # --expect-xcheck ROW` must report that ROW's figure disagrees with its second measurement (crates/check/src/xcheck.rs).
 # A patch that no longer applies is a failure, not a skip. Each patch names in `#@ key = value` lines: kit, design,
 # benches (the touched bench and the cross-check benches), xcheck (the row whose cross-check must fail).
+# BF_DIR names another folder of patches (a single fault while writing one); CI uses tests/cases/bench-faults.
 set -euo pipefail
 cli=$(realpath "$1"); out=$2
 mkdir -p "$out"; out=$(realpath "$out")

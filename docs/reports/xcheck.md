@@ -88,7 +88,7 @@ Worst agreement measured (off / tolerance; typ: three designs x two kits; slow/f
 
 ## Every figure beside its second measurement
 
-Short forms, commit of this report, both kits; each cell: figure / second (off, tolerance), in the row's unit (THD:
+Short forms of this branch, both kits; each cell: figure / second (off, tolerance), in the row's unit (THD:
 off and tolerance in dB). From `xcheck.json`, which `ciliafront check` writes beside `verdicts.json`.
 
 ### rf_div at typ
