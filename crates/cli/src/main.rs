@@ -155,6 +155,16 @@ fn parse_args() -> Result<Args, String> {
             }
         }
     }
+    // --xcheck names corners of every kit asked for (or all / none)
+    if let Some(x) = a.xcheck.as_deref().filter(|x| *x != "all" && *x != "none") {
+        for &k in &a.kits {
+            for c in x.split(',') {
+                if k.kit().any_corner(c).is_none() {
+                    return Err(format!("--xcheck: `{c}` is not a corner of {k} (all, none, or corner names such as typ,slow,fast)"));
+                }
+            }
+        }
+    }
     // every file a run writes lies under --out: the datasheet too
     if let Some(ds) = &a.datasheet {
         if !inside(&a.out, ds) {
