@@ -69,8 +69,8 @@ fn plan(spec: &Spec, d: &Design, kit: KitId, a: &Args) -> Result<Vec<Job>, Strin
         if !ciliafront_check::spec::row_applies(r, reference_name(d)) {
             continue;
         }
-        if !Path::new("benches").join(format!("{}.spice", r.bench)).is_file() {
-            return Err(format!("{}: row `{}`: field `bench`: no bench `{}` in benches/", a.spec.display(), r.id, r.bench));
+        if !a.benches.join(format!("{}.spice", r.bench)).is_file() {
+            return Err(format!("{}: row `{}`: field `bench`: no bench `{}` in {}", a.spec.display(), r.id, r.bench, a.benches.display()));
         }
         let gains: Vec<f64> = match &r.gain {
             Some(GainSel::One(g)) => vec![*g],
@@ -83,10 +83,28 @@ fn plan(spec: &Spec, d: &Design, kit: KitId, a: &Args) -> Result<Vec<Job>, Strin
             want.insert((r.bench.clone(), format!("{g}"), format!("{}", r.rsrc)));
         }
     }
+    // the cross-check benches (ciliafront_check::xcheck): the settings the applicable rows' second measurements need
+    let xc = ciliafront_check::xcheck::needs(spec, reference_name(d), &d.gains);
+    for (b, g, r) in &xc {
+        if !a.benches.join(format!("{b}.spice")).is_file() {
+            return Err(format!("crates/check/src/xcheck.rs: cross-check bench `{b}` is not in {}", a.benches.display()));
+        }
+        want.insert((b.clone(), format!("{g}"), format!("{r}")));
+    }
+    let mut names = bench_names(spec);
+    for (b, _, _) in &xc {
+        if !names.contains(b) {
+            names.push(b.clone());
+        }
+    }
+    let xc_at = xcheck_corners(a);
     let mut jobs = vec![];
     let mc_at = mc_corners(a, kit)?;
     for c in selected_corners(a, kit)? {
-        for b in bench_names(spec) {
+        for b in &names {
+            if b.starts_with("xcheck_") && !xc_at.as_ref().map_or(true, |l| l.iter().any(|x| x == c.name)) {
+                continue;
+            }
             let b = b.as_str();
             if a.bench != "all" && !a.bench.split(',').any(|x| x == b) {
                 continue;
@@ -107,7 +125,7 @@ fn plan(spec: &Spec, d: &Design, kit: KitId, a: &Args) -> Result<Vec<Job>, Strin
             // One run per setting: each run solves its own operating point from the design's guesses (a run that
             // re-solved after switching the gain in place could settle in another DC state of a high-impedance node).
             for combo in combos {
-                if ciliafront_check::mc::MC_BENCHES.contains(&b) {
+                if ciliafront_check::mc::MC_BENCHES.contains(&b) || ciliafront_check::xcheck::MC_BENCHES.contains(&b) {
                     // Mismatch Monte Carlo at the MC corners (--mc, else the kit's); at every corner the op bench gives
                     // the nominal offset.
                     if mc_at.contains(&c.name) {
@@ -123,6 +141,17 @@ fn plan(spec: &Spec, d: &Design, kit: KitId, a: &Args) -> Result<Vec<Job>, Strin
         return Err(format!("nothing to run for --corner {} --bench {}", a.corner, a.bench));
     }
     Ok(jobs)
+}
+
+/// The corners the cross-check benches run at (`--xcheck`): None for every corner run (`all`), else a list (`typ` by
+/// default, ciliafront_check::xcheck::CORNERS; `none` for no cross-check runs).
+pub fn xcheck_corners(a: &Args) -> Option<Vec<String>> {
+    match a.xcheck.as_deref() {
+        None => Some(ciliafront_check::xcheck::CORNERS.iter().map(|s| s.to_string()).collect()),
+        Some("all") => None,
+        Some("none") => Some(vec![]),
+        Some(l) => Some(l.split(',').map(String::from).collect()),
+    }
 }
 
 /// The corners `--corner` names: `all` the kit's classic set (typ, slow, fast, sf, fs), `pvt` its PVT grid, else a
@@ -182,7 +211,7 @@ pub fn reference_name(d: &Design) -> &'static str {
 /// Fill a bench template: `{{NAME}}` placeholders and the `*@param NAME full short` defaults.
 #[allow(clippy::too_many_arguments)]
 fn deck(a: &Args, d: &Design, kit: KitId, job: &Job, netlist: &Path, out_prefix: &Path, guess: &str, enables: &[String], rin: f64) -> Result<String, String> {
-    let path = PathBuf::from("benches").join(format!("{}.spice", job.bench));
+    let path = a.benches.join(format!("{}.spice", job.bench));
     let text = std::fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()))?;
     let c = job.corner;
     let mut body = expand_foreach(&path, &text, job, d)?;
@@ -205,6 +234,7 @@ fn deck(a: &Args, d: &Design, kit: KitId, job: &Job, netlist: &Path, out_prefix:
     vals.push(("EXT", external_parts(d, kit)));
     // the kit's name, for a bench that must treat one kit's models differently (a step limit, say)
     vals.push(("KIT", kit.name().to_string()));
+    // the resistance at `in` as drawn (the coupling capacitor's AC steady state in the THD and click benches)
     vals.push(("RIN", format!("{rin}")));
     vals.push(("ENABLES", enables.iter().map(|n| format!("v(xdut.{n})")).collect::<Vec<_>>().join(" ")));
     for (k, v) in vals {
@@ -833,8 +863,46 @@ pub fn check(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
     let base = run_dir(a, kit, d);
     write_atomic(&base.join("verdicts.json"), &serde_json::to_string_pretty(&vs).unwrap())?;
     let pass = vs.iter().all(|v| v.pass);
+    // every figure against its second measurement (ciliafront_check::xcheck); not in the planted design-fault mode,
+    // which runs one bench at one corner to see one row fail
+    // `--xcheck none` (the post-layout view in CI: the same bench code, cross-checked on the schematic) says so
+    let xo = if a.expect_fail.is_none() && a.xcheck.as_deref() != Some("none") {
+        // the second readouts of the waveform benches (their own data read by other code) join the xcheck records
+        let mut xr = recs.clone();
+        xr.extend(ciliafront_check::xcheck::readouts(&run_dir(a, kit, d), &recs, &corners, input_ohm(d, kit)?));
+        Some(ciliafront_check::xcheck::hold(&spec, &xr, reference, &corners))
+    } else {
+        None
+    };
+    if a.xcheck.as_deref() == Some("none") && a.expect_fail.is_none() {
+        println!("XCHECK {kit} {}: not held here (--xcheck none): no second measurements were run for this view", d.name);
+    }
+    if let Some(xo) = &xo {
+        for l in &xo.lines {
+            println!("{l}");
+        }
+        let n_ok = xo.pairs.iter().filter(|p| p.ok && p.second.is_some()).count();
+        println!("XCHECK {kit} {}: {n_ok} of {} figures agree with their second measurement{}", d.name, xo.pairs.len(), if xo.ok { "" } else { "; CROSS-CHECK FAILED" });
+        write_atomic(&base.join("xcheck.json"), &serde_json::to_string_pretty(&xo.pairs).unwrap())?;
+    }
+    if let Some(row) = &a.expect_xcheck {
+        // A planted bench fault is caught when the row's figure and its second measurement disagree.
+        let Some(xo) = xo.as_ref() else { return Err("--expect-xcheck: the cross-check is not held with --expect-fail or --xcheck none".into()) };
+        if spec.row(row).is_none() {
+            return Err(format!("--expect-xcheck: no row `{row}` in {}", a.spec.display()));
+        }
+        let hit = ciliafront_check::xcheck::caught(xo, row);
+        for p in xo.pairs.iter().filter(|p| &p.row == row) {
+            println!("{} {kit} {row} at {} gain {} source {}: {} vs second {} {} ({})", if hit { "CAUGHT" } else { "MISSED" }, p.corner, p.gain, p.rsrc, datasheet::fmt_val(p.primary), datasheet::fmt_val(p.second), p.unit, if p.ok { "agree" } else { "disagree" });
+        }
+        if xo.pairs.iter().all(|p| &p.row != row) {
+            println!("MISSED {kit} {row}: no figure and second measurement were paired");
+        }
+        return Ok(hit);
+    }
+    let xok = xo.as_ref().map_or(true, |x| x.ok);
     if let Some(kf) = &a.known_fails {
-        return known_fails(kf, &spec, kit, &crate::view::listed(a, d), &vs);
+        return Ok(known_fails(kf, &spec, kit, &crate::view::listed(a, d), &vs)? && xok);
     }
     if let Some(row) = &a.expect_fail {
         // A planted fault is caught only when its row was measured and failed; "not measured" catches nothing.
@@ -861,9 +929,31 @@ pub fn check(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
         md += &datasheet::md_table(&vs);
         md += &plots(&base, &img, kit, &crate::view::listed(a, d))?;
         md += &post;
+        if let Some(xo) = &xo {
+            md += &xcheck_table(xo);
+        }
         write_atomic(ds, &md)?;
     }
-    Ok(pass)
+    Ok(pass && xok)
+}
+
+/// The datasheet's cross-check section: each figure beside its second measurement (ciliafront_check::xcheck).
+fn xcheck_table(xo: &ciliafront_check::xcheck::Outcome) -> String {
+    let f = |v: Option<f64>| datasheet::fmt_val(v);
+    let mut md = String::from("\n### Cross-check: each figure against a second measurement\n\n");
+    md += "Second measurement by another path (crates/check/src/xcheck.rs, docs/reports/xcheck.md); `off` against `tol` in the row's unit (dB for THD).\n\n";
+    md += "| row | corner | gain | source | figure | second | off / tol | second measurement |\n|---|---|---|---|---|---|---|---|\n";
+    for p in &xo.pairs {
+        md += &format!("| {} | {} | {} | {} | {} {} | {} | {} / {}{} | {} |\n", p.row, p.corner, p.gain, p.rsrc, f(p.primary), p.unit, f(p.second), f(p.off), f(Some(p.tol)), if p.ok { "" } else { " **FAIL**" }, p.method);
+    }
+    let none: Vec<&String> = xo.lines.iter().filter(|l| l.starts_with("XCHECK NONE")).collect();
+    if !none.is_empty() {
+        md += "\nRows without a second measurement:\n\n";
+        for l in none {
+            md += &format!("- {}\n", l.trim_start_matches("XCHECK NONE "));
+        }
+    }
+    md
 }
 
 fn plots(base: &Path, img: &Path, kit: KitId, d: &Design) -> Result<String, String> {
