@@ -65,7 +65,7 @@ test-cargo:
 test-spec:
 	cargo test --release --locked -p ciliafront-check --test spec_fixed --test known_fails_file
 
-test: deps test-cargo sim-short check-short sim-pex-short check-pex-short test-docs faults test-layout test-signoff drc lvs faults-layout cases
+test: deps test-cargo sim-short check-short sim-pex-short check-pex-short faults test-layout test-signoff drc lvs faults-layout cases test-docs
 	@echo "make test: all stages passed"
 
 include mk/layout.mk
