@@ -7,9 +7,10 @@ differential out to a delta-sigma ADC, gains 3.6/7.2/14.4/28.8, 100 Hz-10 kHz, 1
 ## Two commands
 
 ```
-make          # netlists for both kits, every bench at every corner, datasheets (docs/datasheet-<kit>.md)
-make test     # cargo tests, short benches at typ/slow/fast + fixed-seed MC, the same on the extracted block, planted faults,
-              # device sweep sign-off, the whole block's DRC/LVS and its planted layout faults
+make          # netlists for both kits, every bench at every corner (full forms), datasheets (build/docs/datasheet-<kit>.md)
+make test     # cargo tests, short benches at typ/slow/fast + fixed-seed MC with every figure's second measurement, the same
+              # on the extracted block (R and C), planted circuit/bench faults, device sweep sign-off, the whole block's
+              # DRC (antenna rules included), LVS and planted layout faults, the checkers' cases, the committed documents
 ```
 
 `.ci/run` calls `make test`. Needs the `chip` machine image (ngspice, Magic, Netgen, KLayout, both kits under
@@ -29,8 +30,10 @@ faults on both kits.
 | `designs/rf_bgr.toml` | resistive feedback | sub-1 V Banba bandgap | SKY130 bandgap TC, line and minimum supply, THD at slow and the preamp's common-mode loop fail (rf_div's CM fix is not applied there); SG13G2 fails noise, PSRR, minimum supply, TC/line at fast and start-up at fast |
 
 The choice between them, with the figures, is in `docs/comparison.md` (rf_div on both kits). The per-row figures are
-in `docs/datasheet-<kit>.md` (post-layout: `docs/datasheet-<kit>-postlayout.md`, over the 45 PVT points:
-`docs/datasheet-pvt.md`); failing rows, with the measured value and the reason, are in `tests/cases/known-fails.txt`.
+in `docs/datasheet-<kit>.md` (post-layout: `docs/datasheet-<kit>-postlayout.md`), written by `make docs` from CI's
+short forms and held by CI to what the benches give (see "Documents that CI holds"); over the 45 PVT points:
+`docs/datasheet-pvt.md` (`make pvt`, not in CI). Failing rows, with the measured value and the reason, are in
+`tests/cases/known-fails.txt`, which CI holds both ways.
 
 ## Pins and board parts
 
@@ -42,8 +45,8 @@ The benches put around the block only what the board gives it:
 That capacitor is the reference's filter. On SG13G2 the core devices' gate leakage rules out an on-chip filter quiet
 enough for PSRR and noise (docs/reports/closure-sg13g2.md). SKY130 filters on chip and needs no such capacitor.
 
-At power-up the SG13G2 block precharges that capacitor and the input capacitor to mid-rail in 2.7-10.7 ms. During
-that time it draws about 3.5 mA, with a peak of 5.6-8.5 mA. Its steady current is 53-113 uA (slow-fast).
+At power-up the SG13G2 block precharges that capacitor and the input capacitor to mid-rail, drawing milliamperes for
+a few milliseconds (figures: docs/reports/closure-sg13g2.md); its steady current is the datasheet's `idd` row.
 
 ## Layout of the tree
 
@@ -78,7 +81,12 @@ records. Rows that fail today are listed in `tests/cases/known-fails.txt` as
 the figure, 1 dB for dB). CI fails on a failing row not listed, on a listed row that passes, has no value, is worse
 than VALUE by more than TOL or was not run, and on an old-form line; `make check` itself exits non-zero while any row
 fails. A start-up or power-up run that ends unsettled reports its own length, a lower bound longer than the row's
-limit (so it fails with a value); a run the simulator stops early reports nothing. `ciliafront sim --dry-run` prints
+limit (so it fails with a value); a run the simulator stops early reports nothing. The Monte Carlo row is held to the
+spread its samples show (`crates/check/src/mc.rs`): it fails at a `+mc` corner unless the run records at least 20
+samples and a sigma of at least half the preamp input pair's own Pelgrom sigma (the kit's pair coefficient, measured
+against its mismatch sections by `crates/circuits/tests/mismatch_coeff.rs`, times the pair's gate area from the
+description): samples that do not vary (mismatch off in the model lines) give the nominal offset, not a 3-sigma
+figure, and fail. `ciliafront sim --dry-run` prints
 the plan and writes nothing. A row's `only_for` names kinds that must all match the design (`["div"]`: both
 divider designs; `["rf", "div"]`: rf_div alone).
 
@@ -103,9 +111,52 @@ side only scales the output-CM error: docs/hand-analysis.md sec. 6, P6; +-20 % o
 by < 0.1 mV on both kits, PSRR does not see it either), so it stands in the known-fails list as an unmet item of
 the brief (`unmet` lines) and CI prints it.
 
-Parameter files are checked whole before anything is written: names `[A-Za-z0-9_]+`, every number finite and within
-the generators' limits (`crates/kits/src/limits.rs`, read by the validator and the layout generators alike),
-polarity per place; `tests/cases/bad/` holds 39 hostile files, each refused with file, field and reason.
+Parameter files are checked whole before anything is written: names `[A-Za-z0-9_]+`, every key read by something
+(an unknown key in any table is refused), every number finite and within the generators' limits
+(`crates/kits/src/limits.rs`, read by the validator and the layout generators alike), polarity per place.
+`common.r1_ohm` (rf preamp only; the CFIA has no R1 and refuses it) must be the R1 the kit sections draw, the
+resistor chain from `in` to the summing node at the kit model's typical value (27 C), within 1 %: with the designs'
+five unit segments that is 10.03 kOhm on SKY130 and 9.95 kOhm on SG13G2 (`crates/kits`'s nominal resistor values
+are held to ngspice by `crates/circuits/tests/res_model.rs`). The benches take the resistance at `in` as drawn
+(`{{RIN}}`), not a literal. `tests/cases/bad/` holds 44 hostile files, each refused with file, field and reason.
+
+### Every figure against a second measurement
+
+`ciliafront check` also holds each row's figure against a second measurement of the same circuit at the same
+corner, gain and source, by a path sharing no measurement line with the row's bench (`crates/check/src/xcheck.rs`,
+`docs/reports/xcheck.md`):
+- cross-check benches `benches/xcheck_*.spice`, run by `ciliafront sim` at typ in CI (`--xcheck all`: every corner):
+  the supply current out of the vss pin at the end of a transient; the gain from a transient sine's DFT; an own ac
+  readout of the band; the output noise integrated here over the transient gain; PSRR from supply ripple in a
+  transient; THD by `fourier` where the bench uses its own DFT and the reverse; the Monte Carlo's draws read again
+  by DC sweeps; the bandgap's line on its own sweep;
+- second readouts of the waveform benches' data by code written apart from the primary's: start-up, power-up,
+  kicks, loop margins, clicks, bandgap ramp, TC and minimum supply. These catch a slip in reading a waveform, not in
+  what the bench simulates; a second simulation of those rows does not fit CI's time.
+
+The check fails, naming the row and both figures, on a difference beyond the tolerance for that kind of figure (one
+table, each with its reason, tight enough for a factor of 2, a swapped sign or a worst case taken the wrong way) or
+on a missing second figure, and prints the rows without one (supply and temperature, derived from cross-checked
+rows). `make faults` plants 8 bench faults (`tests/cases/bench-faults/`, e.g. the supply current printed at half)
+and each must fail its row's cross-check. The post-layout run does not run the cross-check benches (`--xcheck none`:
+the same bench code, held on the schematic).
+
+### Documents that CI holds
+
+The datasheets (`docs/datasheet-<kit>.md`, `docs/datasheet-<kit>-postlayout.md`) and the block-size pages
+(`docs/layout-<kit>-<design>.md`) are generated, never typed: `make docs` writes them from CI's short-form results
+(`make sim-short sim-pex-short` first) and the generator's own report of the GDS. `make test-docs`, the last stage of
+`make test`, writes them again into `build/short/docs` and fails where a committed one no longer says what the
+generator and the benches give: a row missing, a verdict or limit changed, or a figure moved by more than 1 % (0.2 dB
+for dB; `crates/check/src/datasheet.rs`, `stale`), and a block-size page that differs at all. The README states no
+figure that a command writes; it points at these pages. `make check` (the main job) writes its full-form datasheets
+into `build/docs`. Not held by CI: `docs/datasheet-pvt.md` (`make pvt`), the reports under `docs/reports/` and
+`docs/comparison.md`, which are dated measurements.
+
+### The independent checkers' cases
+
+`make cases` (in `make test`) runs every `run.sh` under `../shared/cases/` with this project's root
+(`tests/shared-cases.sh`) and fails when any of them fails or the folder is missing.
 
 ## The central block, laid out whole
 
@@ -132,7 +183,8 @@ schematic and post-layout figures and flags a change beyond the layout budget (g
 
 `views` (device sweep and block GDS + LEF into build/), `block-views`, `netlists`, `sim`, `check`, `sim-short`,
 `check-short`, `faults`, `drc`, `lvs`, `pex`, `sim-pex-short`, `check-pex-short`, `sim-pex`, `check-pex`,
-`faults-layout`, `pvt`, `bench-layout`, `test`, `test-cargo`, `test-spec`, `test-layout`, `test-signoff`.
+`faults-layout`, `pvt`, `bench-layout`, `cases`, `docs`, `test-docs`, `test`, `test-cargo`, `test-spec`,
+`test-layout`, `test-signoff`.
 A parameter error names the file, the field and the reason, and no view is written.
 
 ## Packages
