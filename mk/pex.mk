@@ -9,11 +9,9 @@ PEX_JOBS    ?= $(JOBS)
 PEX_FLAGS    = --view pex --block $(BLOCK_BUILD)
 # results the post-layout datasheets are written from: $(BUILD) (full forms, `make sim sim-pex`) or $(BUILD)/short
 PEX_OUT     ?= $(BUILD)
-# kits extracted with resistance too (signoff/pex.sh), e.g. `make pex sim-pex-short PEX_R=sg13g2`. Off by default:
-# on SG13G2 it moves the gains by -2.7 % (a layout problem, docs/reports/postlayout.md) but ngspice then stops the
-# start-up bench at the precharge release ("timestep too small"), a row CI cannot hold without a value; SKY130's
-# extresist did not finish in 13 minutes on the whole block
-PEX_R       ?=
+# kits extracted with the wiring resistance as well as the capacitance (signoff/pex.sh): both by default (issue 20);
+# `PEX_R=none` gives the capacitance-only view of before (docs/reports/postlayout.md compares the two)
+PEX_R       ?= all
 export SIGNOFF_PEX_R = $(PEX_R)
 
 .PHONY: sim-pex-short check-pex-short sim-pex check-pex

@@ -1,7 +1,10 @@
 #!/usr/bin/env bash
 # Parasitic extraction. Usage: signoff/pex.sh <sky130|sg13g2> <gds> <cell> <out.spice> <rundir> [schematic.spice]
-# Magic C extraction (capacitance kept: never "extract no all"), ext2spice cthresh 0, flat (signoff/pex.tcl);
-# SIGNOFF_PEX_R="<kits>" (or all) adds, on those kits, the resistance of every net but the supplies (extresist).
+# Magic RC extraction, flat (signoff/pex.tcl): every capacitance (never "extract no all"; ext2spice cthresh 0) and
+# the wiring resistance of every net but the supplies (extresist). SIGNOFF_PEX_R="none" (or a list of kits without
+# this one) leaves the resistance out (C only, as before issue 20). The diffusion of the devices' own source and
+# drain regions is not split into resistors (extresist skip): the MOS models carry their series resistance, and on
+# SKY130 a resistor mesh of the input precharge switch's diffusion alone held 134,000 resistors.
 # With a schematic: netgen matches the extracted devices to it and <out>.nets maps each extracted net name
 # (a_<x>_<y>#) to the schematic's (en, cf_preamp_rf:PRE/cmo), so a simulation can watch internal nets.
 # Exit 0 with <out.spice> holding .subckt <cell> with devices; 2 on any failure.
@@ -12,9 +15,12 @@ kit=$1; cell=$3
 die() { echo "SIGNOFF-ERROR: $*" >&2; echo "SIGNOFF pex $kit $cell ERROR"; exit 2; }
 [ -n "${PDK_ROOT:-}" ] || die "PDK_ROOT not set"
 [ -f "$2" ] || die "GDS not found: $2"
+# skip: the kit's Magic types of source/drain and tap diffusion (ihp-sg13g2.tech, sky130A.tech `types`)
 case $kit in
-sky130) rc=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc; setup=$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl; pdk=sky130A ;;
-sg13g2) rc=$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc; setup=$PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl; pdk=ihp-sg13g2 ;;
+sky130) rc=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc; setup=$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl; pdk=sky130A
+        skip=ndiff,pdiff,mvndiff,mvpdiff,nsd,psd,mvnsd,mvpsd ;;
+sg13g2) rc=$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc; setup=$PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl; pdk=ihp-sg13g2
+        skip=ndiff,pdiff,hvndiff,hvpdiff,psd,nsd,ptap,ntap ;;
 *) die "unknown kit '$kit' (sky130|sg13g2)" ;;
 esac
 [ -f "$rc" ] || die "magicrc not found: $rc"
@@ -23,14 +29,14 @@ gds=$(cd "$(dirname "$2")" && pwd)/$(basename "$2")
 mkdir -p "$5" "$(dirname "$4")" && run=$(cd "$5" && pwd)
 out=$(cd "$(dirname "$4")" && pwd)/$(basename "$4")
 nets=$run/${cell}_devices.spice
-# resistance for the kits SIGNOFF_PEX_R names ("sg13g2", "sky130 sg13g2", "all" or "1" for every kit)
-case " ${SIGNOFF_PEX_R:-} " in *" $kit "*|*" all "*|" 1 ") rmode=1 ;; *) rmode= ;; esac
+# resistance for the kits SIGNOFF_PEX_R names ("sg13g2", "sky130 sg13g2", "all" or "1"; unset or empty: all; "none": none)
+case " ${SIGNOFF_PEX_R:-all} " in *" $kit "*|*" all "*|" 1 ") rmode=1 ;; *) rmode= ;; esac
 t0=$(date +%s.%N)
 rm -f "$out" "$out.nets"
 log=$run/magic_pex.log
 (cd "$run" && PDK=$pdk SIGNOFF_GDS=$gds SIGNOFF_CELL=$cell SIGNOFF_OUT=$out SIGNOFF_NETS=$nets \
-    SIGNOFF_PEX_R=$rmode magic -dnull -noconsole -rcfile "$rc" "$here/pex.tcl" >"$log" 2>&1 </dev/null)
-grep -q SIGNOFF-EXTRACT-DONE "$log" && [ -s "$out" ] || { grep -m3 "SIGNOFF-ERROR\|rror" "$log" >&2; die "Magic extraction failed; see $log"; }
+    SIGNOFF_PEX_R=$rmode SIGNOFF_PEX_R_SKIP=${SIGNOFF_PEX_R_SKIP-$skip} magic -dnull -noconsole -rcfile "$rc" "$here/pex.tcl" >"$log" 2>&1 </dev/null)
+grep -q SIGNOFF-EXTRACT-DONE "$log" && [ -s "$out" ] && ! grep -q "Unrecognized layer\|Ambiguous layer" "$log" || { grep -m3 "SIGNOFF-ERROR\|rror" "$log" >&2; die "Magic extraction failed; see $log"; }
 grep -q "^\.subckt $cell\b" "$out" || die "extracted netlist $out has no .subckt $cell"
 ndev=$(grep -c '^X' "$out"); ncap=$(grep -c '^C' "$out"); nres=$(grep -c '^R' "$out")
 [ "$ndev" -gt 0 ] || die "no devices in $out"
@@ -49,5 +55,5 @@ if [ $# -eq 6 ]; then
     [ "$nmap" -gt 0 ] || die "netgen printed no net correspondence; see $run/netgen_pex.log"
     printf 'PEX %s net map %d nets (netgen %.1fs)\n' "$kit" "$nmap" "$(echo "$(date +%s.%N) - $t1" | bc)"
 fi
-printf 'PEX %s devices %d capacitors %d resistors %d time %.1fs\n' "$kit" "$ndev" "$ncap" "$nres" "$(echo "$t1 - $t0" | bc)"
+printf 'PEX %s devices %d capacitors %d resistors %d (resistance %s) time %.1fs\n' "$kit" "$ndev" "$ncap" "$nres" "$([ -n "$rmode" ] && echo on || echo off)" "$(echo "$t1 - $t0" | bc)"
 echo "SIGNOFF pex $kit $cell PASS"

@@ -39,6 +39,13 @@ pub struct Args {
     pub block: PathBuf,
     /// Couplings below this (fF) are left out of the extracted view (`--cthresh`, default view::CTHRESH_FF).
     pub cthresh: f64,
+    /// Extracted resistors below this (Ohm) are shorted (`--rshort`, default view::RSHORT_OHM).
+    pub rshort: f64,
+    /// The fingers of one transistor within this resistance (Ohm) of each other are joined (`--rmesh`, default
+    /// view::RMESH_OHM, every finger of a device; 0 keeps each finger on its own node).
+    pub rmesh: f64,
+    /// Nodes of the extracted resistor networks faster than this (ps) are eliminated (`--tau`, default view::TAU_PS).
+    pub tau_ps: f64,
     /// `sim` prints its plan and writes nothing.
     pub dry_run: bool,
     /// Corners of the mismatch Monte Carlo (comma list or `none`); the kit's MC corner when not given.
@@ -55,7 +62,7 @@ const MAX_JOBS: usize = 64;
 fn usage() -> String {
     "usage: ciliafront <netlist|sim|check|pvt> --kit sky130|sg13g2|all --design FILE [--overlay FILE]... --out DIR \
      [--corner NAME,..|all|pvt] [--mc CORNER,..|none] [--param NAME=VALUE]... [--bench NAME|all] [--short] [--dry-run] [--jobs N] [--spec FILE] \
-     [--datasheet FILE] [--tag NAME] [--expect-fail ROW] [--known-fails FILE] [--worst ROW] [--view schematic|pex] [--block DIR] [--cthresh FF]"
+     [--datasheet FILE] [--tag NAME] [--expect-fail ROW] [--known-fails FILE] [--worst ROW] [--view schematic|pex] [--block DIR] [--cthresh FF] [--rshort OHM] [--tau PS] [--rmesh OHM]"
         .into()
 }
 
@@ -80,6 +87,9 @@ fn parse_args() -> Result<Args, String> {
         view: view::View::Schematic,
         block: PathBuf::from("build/block"),
         cthresh: view::CTHRESH_FF,
+        rshort: view::RSHORT_OHM,
+        rmesh: view::RMESH_OHM,
+        tau_ps: view::TAU_PS,
         dry_run: false,
         mc: None,
         params: vec![],
@@ -119,6 +129,9 @@ fn parse_args() -> Result<Args, String> {
             }
             "--block" => a.block = val()?.into(),
             "--cthresh" => a.cthresh = val()?.parse().ok().filter(|x: &f64| *x >= 0.0).ok_or_else(|| "--cthresh: want a capacitance in fF, >= 0".to_string())?,
+            "--rshort" => a.rshort = val()?.parse().ok().filter(|x: &f64| *x >= 0.0).ok_or_else(|| "--rshort: want a resistance in Ohm, >= 0".to_string())?,
+            "--tau" => a.tau_ps = val()?.parse().ok().filter(|x: &f64| *x >= 0.0).ok_or_else(|| "--tau: want a time constant in ps, >= 0".to_string())?,
+            "--rmesh" => a.rmesh = val()?.parse().ok().filter(|x: &f64| *x >= 0.0).ok_or_else(|| "--rmesh: want a resistance in Ohm, >= 0 (inf: every finger)".to_string())?,
             "--mc" => a.mc = Some(val()?),
             "--worst" => a.worst = Some(val()?),
             "--param" => {

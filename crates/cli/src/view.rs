@@ -115,6 +115,118 @@ fn rename(text: &str, names: &BTreeMap<String, String>) -> String {
 /// 10 kOhm input resistor is 0.01 % of the gain.
 pub const RSHORT_OHM: f64 = 1.0;
 
+/// A node of a net split by the resistance extraction (`in.t13`, `xpre.cmo.n2`, `a_1_2#.t0`): the net's name.
+fn net_of(t: &str) -> &str {
+    match t.rsplit_once('.') {
+        Some((base, sfx)) if !base.is_empty() && sfx.len() > 1 && sfx.starts_with(['n', 't']) && sfx[1..].bytes().all(|b| b.is_ascii_digit()) => base,
+        _ => t,
+    }
+}
+
+/// The fingers of one transistor (same nets, model, w, l: one device of the schematic) are joined on one node per
+/// terminal however far apart the extracted resistors put them (`--rmesh` bounds it for the measurement in
+/// docs/reports/postlayout.md): the gate poly between fingers carries only the gate's capacitive current, and with
+/// the diffusion left to the device models (signoff/pex.sh) the source/drain nodes of one device are a few Ohm apart.
+/// One card per device keeps the stability bench's loop breaks whole (a break in one of a device's cards left the
+/// others closing the loop) and the simulation as fast as the schematic's.
+pub const RMESH_OHM: f64 = f64::INFINITY;
+
+/// Join the terminal nodes of a transistor's fingers: the fingers of one device (grouped by the nets their nodes
+/// belong to, model, w, l) whose terminals on one net lie within `ohm` of each other along the extracted resistors
+/// (the cheapest path, an upper bound of the resistance between them) are put on one node; resistors left with both
+/// ends on it are dropped. Returns the text, the nodes joined and the terminal sets left apart.
+fn join_finger_nodes(text: &str, pins: &[String], ohm: f64) -> (String, usize, usize) {
+    if ohm <= 0.0 {
+        return (text.to_string(), 0, 0);
+    }
+    let mut adj: BTreeMap<&str, Vec<(&str, f64)>> = BTreeMap::new();
+    let mut groups: BTreeMap<(String, String, String, String, String, String, String), Vec<[String; 4]>> = BTreeMap::new();
+    for l in text.lines() {
+        let f: Vec<&str> = l.split_whitespace().collect();
+        if f.len() == 4 && f[0].starts_with(['R', 'r']) {
+            if let Some(v) = spice_value(f[3]) {
+                adj.entry(f[1]).or_default().push((f[2], v));
+                adj.entry(f[2]).or_default().push((f[1], v));
+            }
+            continue;
+        }
+        if let Some((key, _)) = Fingers::parse(l) {
+            let (mut d, g, mut s, b) = (key.0.clone(), key.1.clone(), key.2.clone(), key.3.clone());
+            if net_of(&d) > net_of(&s) {
+                std::mem::swap(&mut d, &mut s);
+            }
+            let k = (net_of(&d).to_string(), net_of(&g).to_string(), net_of(&s).to_string(), net_of(&b).to_string(), key.4.clone(), key.5.clone(), key.6.clone());
+            groups.entry(k).or_default().push([d, g, s, b]);
+        }
+    }
+    let mut parent: BTreeMap<String, String> = BTreeMap::new();
+    fn find(p: &BTreeMap<String, String>, x: &str) -> String {
+        let mut r = x.to_string();
+        while let Some(n) = p.get(&r).filter(|n| **n != r) {
+            r = n.clone();
+        }
+        r
+    }
+    let rank = |n: &str| (pins.iter().any(|p| p == n), net_of(n) == n);
+    let (mut joined, mut apart) = (0, 0);
+    for fingers in groups.values().filter(|v| v.len() > 1) {
+        for k in 0..4 {
+            let nodes: BTreeSet<&str> = fingers.iter().map(|f| f[k].as_str()).collect();
+            if nodes.len() < 2 {
+                continue;
+            }
+            if ohm.is_finite() {
+                let src = *nodes.iter().next().unwrap_or(&"");
+                let mut dist: BTreeMap<&str, f64> = BTreeMap::new();
+                let mut heap = std::collections::BinaryHeap::new();
+                dist.insert(src, 0.0);
+                heap.push(std::cmp::Reverse((0u64, src)));
+                while let Some(std::cmp::Reverse((dq, n))) = heap.pop() {
+                    let dn = dq as f64 / 1e6;
+                    if dn > dist.get(n).copied().unwrap_or(f64::INFINITY) {
+                        continue;
+                    }
+                    for (m, r) in adj.get(n).map(|v| v.as_slice()).unwrap_or(&[]) {
+                        let dm = dn + r;
+                        if dm <= ohm && dm < dist.get(m).copied().unwrap_or(f64::INFINITY) {
+                            dist.insert(m, dm);
+                            heap.push(std::cmp::Reverse(((dm * 1e6) as u64, m)));
+                        }
+                    }
+                }
+                if !nodes.iter().all(|n| dist.contains_key(n)) {
+                    apart += 1;
+                    continue;
+                }
+            }
+            let mut roots: Vec<String> = nodes.iter().map(|n| find(&parent, n)).collect();
+            roots.sort_by(|a, b| rank(b).cmp(&rank(a)).then(a.cmp(b)));
+            roots.dedup();
+            for r in &roots[1..] {
+                parent.insert(r.clone(), roots[0].clone());
+                joined += 1;
+            }
+        }
+    }
+    if joined == 0 {
+        return (text.to_string(), 0, apart);
+    }
+    let mut out = String::with_capacity(text.len());
+    for l in text.lines() {
+        if l.starts_with(['X', 'x', 'R', 'r', 'C', 'c']) {
+            let toks: Vec<String> = l.split(' ').map(|t| if t.contains('=') || !parent.contains_key(t) { t.to_string() } else { find(&parent, t) }).collect();
+            if l.starts_with(['R', 'r']) && toks.len() == 4 && toks[1] == toks[2] {
+                continue;
+            }
+            out += &toks.join(" ");
+        } else {
+            out += l;
+        }
+        out.push('\n');
+    }
+    (out, joined, apart)
+}
+
 /// Merge the nodes of every `R` card below `ohm` (union-find); a pin or an unsplit net name names the merged node.
 fn short_small_r(text: &str, pins: &[String], ohm: f64) -> (String, usize) {
     let small = |l: &str| -> Option<(String, String)> {
@@ -189,10 +301,12 @@ fn origins(sch: &str, top: &str, fingers: &Fingers) -> String {
         let (d, s) = if n[0] <= n[2] { (n[0].clone(), n[2].clone()) } else { (n[2].clone(), n[0].clone()) };
         (model.to_string(), n[1].clone(), n[3].clone(), d, s)
     };
+    // matched on the nets the card's nodes belong to (a net split by the resistance extraction: `vref.t5` is vref)
     let mut cards: BTreeMap<(String, String, String, String, String), (usize, [String; 4])> = BTreeMap::new();
     for (i, ((d, g, s, b, model, _, _), _)) in fingers.groups.iter().enumerate() {
         let n = [d.clone(), g.clone(), s.clone(), b.clone()];
-        cards.insert(key(model, &n), (i, n));
+        let nets: Vec<String> = n.iter().map(|x| net_of(x).to_string()).collect();
+        cards.entry(key(model, &nets)).or_insert((i, n));
     }
     let mut out = String::new();
     let Some((_, top_lines)) = cells.get(top) else { return out };
@@ -278,17 +392,22 @@ pub fn netlist(a: &Args, kit: KitId, d: &Design, schematic: &Path) -> Result<Pat
     }
     let names = net_names(&PathBuf::from(format!("{}.nets", ext.display())))?;
     let text = rename(&text, &names);
-    let (text, nshort) = short_small_r(&text, &want, RSHORT_OHM);
+    let (text, nshort) = short_small_r(&text, &want, a.rshort);
+    let (text, njoined, napart) = join_finger_nodes(&text, &want, a.rmesh);
     let caps = Caps::read(&text, &want, &ext)?;
     let (nfloat, nread) = (caps.floating.len(), caps.read);
-    let kept = caps.reduced().above(a.cthresh);
+    let reduced = caps.reduced();
     let fingers = Fingers::read(&text, kit);
+    // the quick nodes of the resistor networks eliminated (TICER); the resistors are written from what is left
+    let (res, reduced, nquick) = quick_nodes(&text, &want, reduced, a.tau_ps * 1e-12);
+    let kept = reduced.above(a.cthresh);
     let mut out = format!("* {top} extracted from the layout ({}), pins in the schematic's order; do not edit\n", ext.display());
     out += &format!("* {nread} parasitic capacitors read; {nfloat} floating conductors (only capacitors on them) eliminated exactly (star-mesh); {} capacitors of at least {} fF kept\n", kept.pairs.len(), a.cthresh);
     out += &format!("* {} MOS fingers joined into {} cards with m (same nets, model, w, l); {} nets named as in the schematic (netgen)\n", fingers.n, fingers.groups.len(), names.len());
     out += &origins(&sch, &top, &fingers);
-    if nshort > 0 {
-        out += &format!("* {nshort} extracted resistors below {RSHORT_OHM} Ohm shorted\n");
+    let nread_r = text.lines().filter(|l| l.starts_with(['R', 'r'])).count();
+    if nshort > 0 || nread_r > 0 {
+        out += &format!("* {} extracted resistors: {nshort} below {} Ohm shorted; {nquick} quick nodes (time constant below {} ps) eliminated (TICER); {} resistors kept; {njoined} finger nodes joined to their device's (within {} Ohm; {napart} terminal sets left apart)\n", nread_r + nshort, a.rshort, a.tau_ps, res.len(), a.rmesh);
     }
     let mut lines = text.lines().peekable();
     while let Some(l) = lines.next() {
@@ -298,10 +417,13 @@ pub fn netlist(a: &Args, kit: KitId, d: &Design, schematic: &Path) -> Result<Pat
                 lines.next();
             }
             out += &format!(".subckt {top} {}\n", want.join(" "));
-        } else if l.starts_with(['C', 'c']) || fingers.is_finger(l) {
-            // capacitors and MOS fingers are written below, reduced
+        } else if l.starts_with(['C', 'c', 'R', 'r']) || fingers.is_finger(l) {
+            // capacitors, resistors and MOS fingers are written below, reduced
         } else if f.first().is_some_and(|t| t.eq_ignore_ascii_case(".ends")) {
             out += &fingers.cards();
+            for (k, ((a, b), ohm)) in res.iter().enumerate() {
+                out += &format!("Rpex{k} {a} {b} {ohm:.6}\n");
+            }
             out += &kept.cards();
             out += l;
             out.push('\n');
@@ -313,6 +435,111 @@ pub fn netlist(a: &Args, kit: KitId, d: &Design, schematic: &Path) -> Result<Pat
     let p = run_dir(a, kit, d).join(format!("{}.pex.spice", d.name));
     write_atomic(&p, &out)?;
     Ok(p)
+}
+
+/// Nodes of the extracted resistor networks whose time constant (their capacitance over the conductance of their
+/// resistors) is below this are eliminated (TICER, docs/reports/postlayout.md): the splits of a wire that only give
+/// picosecond poles, which stopped the start-up bench at the precharge release ("timestep too small").
+pub const TAU_PS: f64 = 10.0;
+
+/// TICER (time-constant equilibration reduction, Sheehan 1999) on the extracted RC network: a node that is no pin, no
+/// device terminal and no net's own name, with a time constant C/G below `tau` seconds, is eliminated: its resistors
+/// by the exact star-mesh transform (g_ij += g_i g_j / G), its capacitors split among its resistor neighbours in
+/// proportion to their conductance (C_ik += C_k g_i / G). First order in the frequency times `tau`: 1e-4 at 1 MHz for
+/// 10 ps. Nodes with more than QUICK_MAX_DEGREE resistors stay (the fill-in). Returns the resistors (Ohm per node
+/// pair), the capacitors and the count eliminated.
+fn quick_nodes(text: &str, pins: &[String], caps: Caps, tau: f64) -> (BTreeMap<(String, String), f64>, Caps, usize) {
+    const QUICK_MAX_DEGREE: usize = 6;
+    let mut g: BTreeMap<String, BTreeMap<String, f64>> = BTreeMap::new();
+    let mut keep: BTreeSet<String> = pins.iter().cloned().collect();
+    for l in text.lines() {
+        let f: Vec<&str> = l.split_whitespace().collect();
+        if f.len() == 4 && f[0].starts_with(['R', 'r']) {
+            if let Some(v) = spice_value(f[3]).filter(|v| *v > 0.0) {
+                if f[1] != f[2] {
+                    *g.entry(f[1].to_string()).or_default().entry(f[2].to_string()).or_default() += 1.0 / v;
+                    *g.entry(f[2].to_string()).or_default().entry(f[1].to_string()).or_default() += 1.0 / v;
+                }
+            }
+        } else if f.first().is_some_and(|t| t.starts_with(['X', 'x'])) {
+            keep.extend(f[1..].iter().take_while(|t| !t.contains('=')).map(|t| t.to_string()));
+        }
+    }
+    let mut c: BTreeMap<String, BTreeMap<String, f64>> = BTreeMap::new();
+    for ((a, b), v) in &caps.pairs {
+        *c.entry(a.clone()).or_default().entry(b.clone()).or_default() += v;
+        *c.entry(b.clone()).or_default().entry(a.clone()).or_default() += v;
+    }
+    let quick = |n: &str, g: &BTreeMap<String, BTreeMap<String, f64>>, c: &BTreeMap<String, BTreeMap<String, f64>>| -> bool {
+        if keep.contains(n) || net_of(n) == n {
+            return false;
+        }
+        let Some(nb) = g.get(n) else { return false };
+        let gs: f64 = nb.values().sum();
+        let cs: f64 = c.get(n).map_or(0.0, |x| x.values().sum::<f64>()) * 1e-15;
+        nb.len() <= QUICK_MAX_DEGREE && gs > 0.0 && cs / gs < tau
+    };
+    let mut left: BTreeSet<(usize, String)> = g.iter().filter(|(n, _)| quick(n, &g, &c)).map(|(n, nb)| (nb.len(), n.clone())).collect();
+    let mut gone = 0;
+    while let Some((_, n)) = left.pop_first() {
+        if !quick(&n, &g, &c) {
+            continue;
+        }
+        let nb = g.remove(&n).unwrap_or_default();
+        let gs: f64 = nb.values().sum();
+        for m in nb.keys() {
+            if let Some(x) = g.get_mut(m) {
+                x.remove(&n);
+            }
+        }
+        let v: Vec<(&String, &f64)> = nb.iter().collect();
+        for i in 0..v.len() {
+            for j in i + 1..v.len() {
+                let gij = v[i].1 * v[j].1 / gs;
+                *g.entry(v[i].0.clone()).or_default().entry(v[j].0.clone()).or_default() += gij;
+                *g.entry(v[j].0.clone()).or_default().entry(v[i].0.clone()).or_default() += gij;
+            }
+        }
+        let cn = c.remove(&n).unwrap_or_default();
+        for k in cn.keys() {
+            if let Some(x) = c.get_mut(k) {
+                x.remove(&n);
+            }
+        }
+        for (k, ck) in &cn {
+            for (i, gi) in &v {
+                if *i == k {
+                    continue;
+                }
+                let add = ck * *gi / gs;
+                *c.entry((*i).clone()).or_default().entry(k.clone()).or_default() += add;
+                *c.entry(k.clone()).or_default().entry((*i).clone()).or_default() += add;
+            }
+        }
+        gone += 1;
+        for (m, _) in &v {
+            if quick(m, &g, &c) {
+                left.insert((g.get(*m).map_or(0, |x| x.len()), (*m).clone()));
+            }
+        }
+    }
+    let mut res = BTreeMap::new();
+    for (a, nb) in &g {
+        for (b, gv) in nb {
+            if a < b && *gv > 0.0 {
+                res.insert((a.clone(), b.clone()), 1.0 / gv);
+            }
+        }
+    }
+    let mut pairs = BTreeMap::new();
+    for (a, nb) in &c {
+        for (b, v) in nb {
+            if a < b {
+                pairs.insert((a.clone(), b.clone()), *v);
+            }
+        }
+    }
+    (res, Caps { pairs, floating: BTreeSet::new(), read: caps.read }, gone)
 }
 
 /// The parasitic capacitors of a flat extraction, summed per node pair (femtofarads).

@@ -85,6 +85,7 @@ pub static RULES: KitRules = KitRules {
         rl("TV1.d", 420, "min TopMetal1 enclosure of TopVia1"),
         rl("TM1.a", 1640, "min TopMetal1 width"),
         rl("TM1.b", 1640, "min TopMetal1 space"),
+        rl("kit.route.wide_max", 2900, "widest plate the router grows on Metal3/Metal4 for resistance-critical nets: well below the 10 um from which Mn.f asks 0.6 um (M3.e/M4.e at 0.39 um is the router's run spacing already)"),
         rl("kit.pnpMPA.min_we", 700, "min pnpMPA emitter width (PCell pnpMPA default)"),
         rl("kit.pnpMPA.min_le", 2000, "min pnpMPA emitter length (PCell pnpMPA default)"),
         rl("kit.pnpMPA.nbl_ext", 50, "nBuLay extension beyond the pnpMPA base ring (as the kit's PCell draws it)"),

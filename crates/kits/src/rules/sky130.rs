@@ -73,6 +73,7 @@ pub static RULES: KitRules = KitRules {
         rl("licon.1b", 190, "poly resistor contact slot width"),
         rl("licon.1c", 2000, "poly resistor contact slot length"),
         rl("kit.res.slot_space", 520, "spacing of poly resistor contact slots (as the kit's generator draws them)"),
+        rl("kit.route.wide_max", 2900, "widest plate the router grows on met3/met4 for resistance-critical nets: below the 3 um from which m3.3cd and m4.5b ask 0.4 um"),
         rl("kit.res.npc_enc", 95, "npc enclosure of poly resistor (as the kit's generator draws it)"),
         rl("capm.1", 1000, "min capm width"),
         rl("capm.2a", 840, "min capm spacing"),

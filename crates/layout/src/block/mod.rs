@@ -25,6 +25,9 @@ pub const UNIT_GAP_NM: i64 = 3_000;
 /// Channel between subcircuit cells and around the block (nm): holds a vss and a vdd strap (block/supply.rs).
 pub const BLOCK_GAP_NM: i64 = 14_000;
 
+/// Least distance between two signal pins on one edge (nm).
+pub const PIN_GAP_NM: i64 = 10_000;
+
 /// Nets with metal within this many nodes of a terminal that found no path are ripped up and routed again.
 const RIP_RADIUS: usize = 30;
 /// Rounds of rip-up and reroute before a net is reported unrouted.
@@ -227,10 +230,16 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
     let [l0, l1] = rr.layers;
     let mut pins: Vec<route::Pin> = vec![];
     let mut devices = 0;
+    // resistance-critical nets: every net on a terminal of a resistor string's unit segment (`Match::String`) but the
+    // supplies; their wiring is in series with the strings (in, vref's R1 side, the summing nodes, the links, the
+    // switch taps, the outputs' series resistors). Per net, the string terminals' pins (their mean place sets a top pin).
+    let mut critical: BTreeMap<i32, Vec<Rect>> = BTreeMap::new();
     for r in &regions {
         devices += if r.inst.is_empty() { tsc.devices.len() } else { lib.cell(&r.cell).map_or(0, |c| c.devices.len()) };
+        let strings = lib.cell(&r.cell).map(place::strings).unwrap_or_default();
         for p in &r.placed {
             let u = &r.units[p.unit];
+            let in_string = !u.devices.is_empty() && u.devices.iter().all(|d| strings.contains(d));
             let inst = Instance { cell: String::new(), x: p.x + r.x, y: p.y + r.y, orient: p.orient };
             let mut pin_shapes: Vec<(usize, i32)> = vec![];
             for up in &u.pins {
@@ -247,6 +256,9 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
                     .map(|(_, s)| (s.layer, inst.map(&s.rect)))
                     .collect();
                 pin_shapes.extend(comp.iter().map(|&i| (i, nid)));
+                if in_string && !SUPPLIES.contains(&gname.as_str()) {
+                    critical.entry(nid).or_default().push(inst.map(&up.rect));
+                }
                 pins.push(route::Pin { net: nid, rect: inst.map(&up.rect), layer: up.layer, foreign, name: format!("{}.{}:{}", r.cell, u.devices.join("+"), up.net) });
             }
             // the unit's metal on the routing layers: its pins' own, everything else blocks
@@ -285,8 +297,10 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
         supplies.extend(supply::lay(&mut g, &area, core, &channels, (SUPPLIES[0], lo), (SUPPLIES[1], hi))?);
     }
     // signal pins: terminals two nodes in from the bottom edge, each with a stub to the edge, in the order of their
-    // nets' mean x
-    let mut top_terms: Vec<(String, i32, usize, Rect)> = vec![];
+    // nets' mean x; the pin of a resistance-critical net instead at the mean x of its string terminals, on the edge
+    // nearer to them (top: an L1 stub across the vdd rail to a terminal between the rail and the cells), so that its
+    // route to the string is short
+    let mut top_terms: Vec<(String, i32, (usize, usize), Rect)> = vec![];
     {
         let mut order: Vec<(i64, String)> = tsc
             .pins
@@ -299,16 +313,69 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
             .collect();
         order.sort();
         let n = order.len() as i64;
+        let top_y = regions.iter().map(|r| r.y + r.bbox.y1).max().unwrap_or(area.y1);
+        // (edge: 0 bottom, 1 top; wanted x; name)
+        let mut want: Vec<(usize, i64, String)> = vec![];
         for (i, (_, name)) in order.iter().enumerate() {
-            let nid = id(name, top, &mut net_ids, &mut net_level);
-            let x = area.x0 + (i as i64 + 1) * area.w() / (n + 1);
-            let node = g.node_at(x, area.y0 + 2 * rr.pitch).ok_or_else(|| LayoutError::new(FILE, name, "pin outside the grid"))?;
-            let pad = g.pad(node);
-            let stub = Rect::new(pad.x0, area.y0, pad.x1, pad.y1);
-            g.mark(0, &stub, Some(nid), rr.space);
-            g.metal[0][node] = nid;
-            g.no_via[node] = true;
-            top_terms.push((name.clone(), nid, node, stub));
+            let even = area.x0 + (i as i64 + 1) * area.w() / (n + 1);
+            match net_ids.get(name).and_then(|nid| critical.get(nid)) {
+                Some(rs) if !rs.is_empty() => {
+                    let k = rs.len() as i64;
+                    let (cx, cy) = (rs.iter().map(|r| r.cx()).sum::<i64>() / k, rs.iter().map(|r| r.cy()).sum::<i64>() / k);
+                    want.push((usize::from(area.y1 - cy < cy - area.y0), cx, name.clone()));
+                }
+                _ => want.push((0, even, name.clone())),
+            }
+        }
+        // pins on one edge at least PIN_GAP_NM apart, inside the block
+        let margin = BLOCK_GAP_NM;
+        for edge in 0..2 {
+            let mut on: Vec<usize> = (0..want.len()).filter(|&i| want[i].0 == edge).collect();
+            on.sort_by_key(|&i| want[i].1);
+            for k in 1..on.len() {
+                let lo = want[on[k - 1]].1 + PIN_GAP_NM;
+                want[on[k]].1 = want[on[k]].1.max(lo);
+            }
+            let mut hi = area.x1 - margin;
+            for &i in on.iter().rev() {
+                want[i].1 = want[i].1.min(hi);
+                hi = want[i].1 - PIN_GAP_NM;
+            }
+            let mut lo = area.x0 + margin;
+            for &i in &on {
+                want[i].1 = want[i].1.max(lo);
+                lo = want[i].1 + PIN_GAP_NM;
+            }
+        }
+        for (edge, x, name) in want {
+            let nid = id(&name, top, &mut net_ids, &mut net_level);
+            if edge == 0 {
+                let node = g.node_at(x, area.y0 + 2 * rr.pitch).ok_or_else(|| LayoutError::new(FILE, &name, "pin outside the grid"))?;
+                let pad = g.pad(node);
+                let stub = Rect::new(pad.x0, area.y0, pad.x1, pad.y1);
+                g.mark(0, &stub, Some(nid), rr.space);
+                g.metal[0][node] = nid;
+                g.no_via[node] = true;
+                top_terms.push((name.clone(), nid, (0, node), stub));
+            } else {
+                // between the cells' top and the vdd rail, the first node free on L1 from the wanted x
+                let y = top_y + 2 * rr.pitch;
+                let node = (0..200)
+                    .flat_map(|d: i64| [d, -d])
+                    .filter_map(|d| g.node_at(x + d * rr.pitch, y))
+                    .find(|&m| {
+                        // the stub's column up to the rim is free on L1 (no strap, no other pin)
+                        let (i, j0) = g.ij(m);
+                        (j0..g.ny).take_while(|&j| g.xy(g.idx(i, j)).1 + rr.h <= area.y1).all(|j| g.legal(1, g.idx(i, j), nid))
+                    })
+                    .ok_or_else(|| LayoutError::new(FILE, &name, "no free node for a top pin"))?;
+                let pad = g.pad(node);
+                let stub = Rect::new(pad.x0, pad.y0, pad.x1, area.y1);
+                g.mark(1, &stub, Some(nid), rr.space);
+                g.metal[1][node] = nid;
+                g.no_via[node] = true;
+                top_terms.push((name.clone(), nid, (1, node), stub));
+            }
         }
     }
     tick("rails and straps, signal pins");
@@ -319,8 +386,8 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
     for (p, (t, _)) in pins.iter().zip(&stacks) {
         terms.entry(p.net).or_default().push(*t);
     }
-    for (_, nid, node, _) in &top_terms {
-        terms.entry(*nid).or_default().push((0, *node));
+    for (_, nid, t, _) in &top_terms {
+        terms.entry(*nid).or_default().push(*t);
     }
     let seed = |n: &i32| supplies.iter().find(|s| s.net == *n).map(|s| (s.nodes.as_slice(), s.aim.as_slice()));
     let name_of: HashMap<i32, String> = net_ids.iter().map(|(n, i)| (*i, n.clone())).collect();
@@ -394,6 +461,13 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
     }
     tick("rip-up rounds");
     let unrouted: Vec<String> = failed.iter().map(|(n, _, e)| format!("{}: {e}", name_of[n])).collect();
+    // the resistance-critical nets' wires widened and doubled on both layers, with many cuts where they change layer
+    let crit: Vec<i32> = critical.keys().copied().collect();
+    let (wide_nodes, wide_cuts) = route::widen(&mut g, &crit, k.rule("kit.route.wide_max")?, [k.r(R::Met3Area)?, k.r(R::Met4Area)?]);
+    if std::env::var("CF_DEBUG_TIME").is_ok() {
+        eprintln!("  widened {} critical nets: {wide_nodes} nodes, {wide_cuts} cuts", crit.len());
+    }
+    tick("critical nets widened");
     route::fill_necks(&mut g);
     // the spacing scan and the wires read the same finished grid: side by side
     let (hazards, wires) = std::thread::scope(|sc| {
@@ -454,9 +528,10 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
             put(n, l, r, &mut topc, &mut sub_cells);
         }
     }
-    for (name, nid, node, stub) in &top_terms {
-        put(*nid, l0, *stub, &mut topc, &mut sub_cells);
-        topc.port(name, l0, stub.union(&g.pad(*node)));
+    for (name, nid, (l, node), stub) in &top_terms {
+        let lay = rr.layers[*l];
+        put(*nid, lay, *stub, &mut topc, &mut sub_cells);
+        topc.port(name, lay, stub.union(&g.pad(*node)));
     }
     for s in &supplies {
         for (l, r) in &s.shapes {
@@ -475,10 +550,10 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
         v.push((p.layer, p.rect));
         v.extend(st.shapes.iter().copied());
     }
-    for (name, nid, node, stub) in &top_terms {
+    for (name, nid, (l, node), stub) in &top_terms {
         let v = per_net.entry(*nid).or_default();
         probes.entry(*nid).or_default().push((v.len(), format!("pin {name}")));
-        v.push((l0, stub.union(&g.pad(*node))));
+        v.push((rr.layers[*l], stub.union(&g.pad(*node))));
     }
     for s in &supplies {
         let v = per_net.entry(s.net).or_default();

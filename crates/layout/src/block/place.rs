@@ -137,16 +137,22 @@ pub fn plan(sc: &ciliafront_circuits::Subckt, units: &[Unit], gap: i64, grid: i6
             rows.last_mut().map(|r| r.extend_from_slice(pair));
             w += pw;
         }
-        for r in rows {
-            let total: i64 = r.iter().map(|&i| bb(i).w()).sum::<i64>() + gap * (r.len() as i64 - 1);
+        // the rows from the top down, in the order of the strings (R1 first: its row lies at the cell's top edge,
+        // beside the channel its pins are brought to), every other row right to left (serpentine: the unit that
+        // follows a row's last unit is the one above or below it, not one a row's width away)
+        let heights: Vec<i64> = rows.iter().map(|r| r.iter().map(|&i| bb(i).h()).max().unwrap_or(0)).collect();
+        let mut top = y_base + y + heights.iter().sum::<i64>() + gap * (rows.len() as i64 - 1);
+        for (k, r) in rows.iter().enumerate() {
+            let order: Vec<usize> = if k % 2 == 1 { r.chunks(2).rev().flatten().copied().collect() } else { r.clone() };
+            let total: i64 = order.iter().map(|&i| bb(i).w()).sum::<i64>() + gap * (order.len() as i64 - 1);
             let mut x = axis - total / 2;
-            let h = r.iter().map(|&i| bb(i).h()).max().unwrap_or(0);
-            for &i in &r {
+            let h = heights[k];
+            for &i in &order {
                 let f = bb(i);
-                out.push(Placed { unit: i, x: snap(x - f.x0), y: snap(y_base + y - f.y0), orient: Orient::R0 });
+                out.push(Placed { unit: i, x: snap(x - f.x0), y: snap(top - h - f.y0), orient: Orient::R0 });
                 x += f.w() + gap;
             }
-            y += h + gap;
+            top -= h + gap;
         }
     }
     let mut bbox: Option<Rect> = None;
@@ -164,6 +170,12 @@ pub const GUARD_SUFFIX: &str = "_guard";
 /// Names of the devices the description marks as switching parts (`Match::Switching`).
 pub fn switching(sc: &ciliafront_circuits::Subckt) -> std::collections::HashSet<String> {
     sc.groups.iter().filter(|g| g.kind == ciliafront_circuits::Match::Switching).flat_map(|g| g.devices.iter().cloned()).collect()
+}
+
+/// Names of the devices the description marks as unit segments of a resistor string (`Match::String`): the gain
+/// networks' R1 and R2 and the output resistors. The wiring on their nets is in series with them.
+pub fn strings(sc: &ciliafront_circuits::Subckt) -> std::collections::HashSet<String> {
+    sc.groups.iter().filter(|g| g.kind == ciliafront_circuits::Match::String).flat_map(|g| g.devices.iter().cloned()).collect()
 }
 
 /// Placement of a subcircuit with its switching parts (`Match::Switching`) set apart: the other units as `plan`

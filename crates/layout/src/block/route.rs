@@ -710,3 +710,187 @@ pub fn hazards(g: &Grid) -> Vec<String> {
     }
     out
 }
+
+/// Rings of nodes a resistance-critical wire grows on each side (a track becomes 2 x RINGS + 1 tracks wide).
+pub const WIDEN_RINGS: usize = 2;
+/// Free regions up to this many nodes enclosed by one widened net are filled (a hole below the minimum hole area).
+pub const HOLE_NODES: usize = 4;
+/// Cuts between the two layers of a widened wire: one every this many nodes along a row (even: cuts two nodes apart).
+pub const WIDEN_CUT_STEP: usize = 6;
+
+/// A node of `net` at (l, m) would touch another of the net's nodes only at a corner (a neck below the width).
+fn corner_only(g: &Grid, l: usize, m: usize, net: i32) -> bool {
+    let (i, j) = g.ij(m);
+    let at = |a: i64, b: i64| a >= 0 && b >= 0 && (a as usize) < g.nx && (b as usize) < g.ny && g.metal[l][g.idx(a as usize, b as usize)] == net;
+    let (i, j) = (i as i64, j as i64);
+    [(-1, -1), (-1, 1), (1, -1), (1, 1)].iter().any(|&(di, dj)| at(i + di, j + dj) && !at(i + di, j) && !at(i, j + dj))
+}
+
+/// Widen the routed metal of the resistance-critical `nets` once every net is routed: ring by ring, each net takes
+/// the free nodes beside its metal on its own layer and the same nodes on the other layer (the run doubled in
+/// parallel), as long as no plate gets wider than `max_w` (both across and along: a plate that wide would ask a wider
+/// spacing than the grid keeps) and the node stays legal (spacing to every other net is the grid's own). Then a cut
+/// on every other node where both layers carry the net (the layer changes of a wide run get many cuts, not one).
+/// Returns the nodes added and the cuts added.
+pub fn widen(g: &mut Grid, nets: &[i32], max_w: i64, min_area: [i64; 2]) -> (usize, usize) {
+    let cap = (((max_w - 2 * g.rr.h) / g.rr.pitch).max(0) + 1) as usize;
+    let rings = (cap.saturating_sub(1) / 2).clamp(1, WIDEN_RINGS);
+    let want: HashSet<i32> = nets.iter().copied().collect();
+    let mut own: HashMap<i32, Vec<Term>> = HashMap::new();
+    for l in 0..2 {
+        for n in 0..g.metal[l].len() {
+            let m = g.metal[l][n];
+            if want.contains(&m) {
+                own.entry(m).or_default().push((l, n));
+            }
+        }
+    }
+    // same-net run through a node along a row (horizontal) or a column, counting the node itself
+    let run = |g: &Grid, l: usize, n: usize, net: i32, horiz: bool| -> usize {
+        let (i, j) = g.ij(n);
+        let at = |a: i64, b: i64| a >= 0 && b >= 0 && (a as usize) < g.nx && (b as usize) < g.ny && g.metal[l][g.idx(a as usize, b as usize)] == net;
+        let (di, dj) = if horiz { (1i64, 0i64) } else { (0, 1) };
+        let mut c = 1;
+        for s in [-1i64, 1] {
+            let (mut a, mut b) = (i as i64 + s * di, j as i64 + s * dj);
+            while at(a, b) {
+                c += 1;
+                a += s * di;
+                b += s * dj;
+            }
+        }
+        c
+    };
+    let mut added = 0;
+    let mut order: Vec<i32> = own.keys().copied().collect();
+    order.sort();
+    let orig: HashSet<Term> = own.values().flatten().copied().collect();
+    let mut frontier: HashMap<i32, Vec<Term>> = own.clone();
+    for _ in 0..rings {
+        for &net in &order {
+            let front = std::mem::take(frontier.entry(net).or_default());
+            let mut new = vec![];
+            for (l, n) in front {
+                let mut cand: Vec<Term> = g.neighbours(n).map(|(m, _)| (l, m)).collect();
+                cand.push((1 - l, n));
+                for (ml, m) in cand {
+                    if g.metal[ml][m] != FREE || !g.legal(ml, m, net) || corner_only(g, ml, m, net) {
+                        continue;
+                    }
+                    g.metal[ml][m] = net;
+                    if run(g, ml, m, net, true).min(run(g, ml, m, net, false)) > cap {
+                        g.metal[ml][m] = FREE;
+                        continue;
+                    }
+                    let pad = g.pad(m);
+                    g.mark(ml, &pad, Some(net), g.rr.space);
+                    new.push((ml, m));
+                    added += 1;
+                }
+            }
+            frontier.insert(net, new.clone());
+            own.entry(net).or_default().extend(new);
+        }
+    }
+    // pieces the growth left on their own (a pad copied to the other layer beside nothing of its net) below the
+    // layer's minimum area are taken back; holes of a few nodes inside a grown plate are filled (min hole area)
+    let min_nodes: [usize; 2] = [0, 1].map(|l| ((min_area[l] as f64 / (g.rr.pitch * 2 * g.rr.h) as f64).ceil() as usize + 1).max(2));
+    for &net in &order {
+        for l in 0..2 {
+            let mut seen: HashSet<usize> = HashSet::new();
+            for &(tl, t) in own[&net].iter() {
+                if tl != l || seen.contains(&t) || g.metal[l][t] != net {
+                    continue;
+                }
+                let mut comp = vec![t];
+                seen.insert(t);
+                let mut k = 0;
+                while k < comp.len() && comp.len() <= min_nodes[l] {
+                    let c = comp[k];
+                    for (m, _) in g.neighbours(c) {
+                        if g.metal[l][m] == net && seen.insert(m) {
+                            comp.push(m);
+                        }
+                    }
+                    k += 1;
+                }
+                if comp.len() < min_nodes[l] && !comp.iter().any(|&m| orig.contains(&(l, m))) {
+                    for &m in &comp {
+                        g.metal[l][m] = FREE;
+                    }
+                }
+            }
+        }
+    }
+    let mut holes = 0;
+    for l in 0..2 {
+        for n in 0..g.metal[l].len() {
+            if g.metal[l][n] != FREE {
+                continue;
+            }
+            // a free region of at most HOLE_NODES nodes enclosed by one net's metal
+            let mut region = vec![n];
+            let mut seen: HashSet<usize> = HashSet::from([n]);
+            let mut wall: Option<i32> = None;
+            let mut closed = true;
+            let mut k = 0;
+            while k < region.len() {
+                let c = region[k];
+                let (ci, cj) = g.ij(c);
+                if ci == 0 || cj == 0 || ci + 1 == g.nx || cj + 1 == g.ny {
+                    closed = false;
+                    break;
+                }
+                for (m, _) in g.neighbours(c) {
+                    let w = g.metal[l][m];
+                    if w == FREE {
+                        if seen.insert(m) {
+                            region.push(m);
+                        }
+                    } else if wall.is_none_or(|x| x == w) && want.contains(&w) {
+                        wall = Some(w);
+                    } else {
+                        closed = false;
+                    }
+                }
+                if !closed || region.len() > HOLE_NODES {
+                    closed = false;
+                    break;
+                }
+                k += 1;
+            }
+            if let (true, Some(w)) = (closed, wall) {
+                if region.iter().all(|&m| g.legal(l, m, w)) {
+                    for &m in &region {
+                        g.metal[l][m] = w;
+                        let pad = g.pad(m);
+                        g.mark(l, &pad, Some(w), g.rr.space);
+                        own.entry(w).or_default().push((l, m));
+                    }
+                    holes += 1;
+                }
+            }
+        }
+    }
+    let _ = holes;
+    // cuts: every other node (both directions) where both layers are the net's, none within one node of another
+    let mut cuts = 0;
+    for &net in &order {
+        let mut nodes: Vec<usize> = own[&net].iter().filter(|t| t.0 == 0 && g.metal[0][t.1] == net).map(|t| t.1).collect();
+        nodes.dedup();
+        nodes.sort_unstable();
+        for n in nodes {
+            let (i, j) = g.ij(n);
+            // a diagonal lattice: a cut every WIDEN_CUT_STEP nodes along any row, every half of it along a column
+            if (i + 2 * j) % WIDEN_CUT_STEP != 0 || g.metal[1][n] != net || g.via[n] != FREE || g.no_via[n] {
+                continue;
+            }
+            let near = (j.saturating_sub(1)..=(j + 1).min(g.ny - 1)).any(|b| (i.saturating_sub(1)..=(i + 1).min(g.nx - 1)).any(|a| g.via[g.idx(a, b)] != FREE));
+            if !near {
+                g.via[n] = net;
+                cuts += 1;
+            }
+        }
+    }
+    (added, cuts)
+}
