@@ -842,6 +842,36 @@ mod tests {
         assert_eq!(n, 2);
         assert_eq!(o, "R3 in x 25\nX1 in g s b nfet w=1\nC1 in vss 1f\n");
     }
+    /// TICER: a split node between two resistors with a femtofarad to vss (0.1 ps) is eliminated: the resistors in
+    /// series, its capacitor split in proportion to the conductances; a slow node (1 pF behind 1 kOhm) and a device
+    /// terminal stay.
+    #[test]
+    fn quick_nodes_eliminated() {
+        let t = "X1 in.t1 g vss vss nfet w=1 l=1\nR1 in in.n1 10\nR2 in.n1 in.t1 30\nR3 in.t1 in.n2 1000\n";
+        let mut pairs = BTreeMap::new();
+        pairs.insert(key("in.n1", "vss"), 1.0);
+        pairs.insert(key("in.n2", "vss"), 1000.0);
+        let caps = Caps { pairs, floating: BTreeSet::new(), read: 2 };
+        let (r, c, n) = quick_nodes(t, &["in".to_string()], caps, 10e-12);
+        assert_eq!(n, 1);
+        assert!((r[&key("in", "in.t1")] - 40.0).abs() < 1e-9, "{r:?}");
+        assert!((r[&key("in.n2", "in.t1")] - 1000.0).abs() < 1e-9);
+        assert!((c.pairs[&key("in", "vss")] - 0.75).abs() < 1e-12, "{:?}", c.pairs);
+        assert!((c.pairs[&key("in.t1", "vss")] - 0.25).abs() < 1e-12);
+        assert!((c.pairs[&key("in.n2", "vss")] - 1000.0).abs() < 1e-12);
+    }
+    /// The fingers of one device on split nodes of their nets are joined (then one card); within a bound only if
+    /// the extracted resistance between them is below it.
+    #[test]
+    fn finger_nodes_joined() {
+        let t = "X0 d.t1 g.t1 s vss nfet w=1 l=1\nX1 s g.t2 d.t2 vss nfet w=1 l=1\nR1 d.t1 d.t2 3\nR2 g.t1 g.t2 400\n";
+        let (o, n, apart) = join_finger_nodes(t, &[], f64::INFINITY);
+        assert_eq!((n, apart), (2, 0));
+        assert_eq!(Fingers::read(&o, KitId::Sg13g2).groups.len(), 1, "{o}");
+        let (_, n, apart) = join_finger_nodes(t, &[], 10.0);
+        assert_eq!((n, apart), (1, 1));
+        assert_eq!(join_finger_nodes(t, &[], 0.0).1, 0);
+    }
     /// The schematic's XM1 in cf_amp (its drain on the cell's pin `o`, source on the internal `t`) is the joined
     /// card whose nets are the flattened ones (drain and source swapped on the card); a probe of its gate finds it.
     #[test]
