@@ -1,5 +1,5 @@
 //! Which netlist the benches simulate: the schematic top the generator writes, or the top extracted from the layout
-//! (`make pex`: Magic C extraction of the whole block, flat) in its place, under the schematic's name and pin order.
+//! (`make pex`: Magic RC extraction of the whole block, flat) in its place, under the schematic's name and pin order.
 use crate::{run_dir, write_atomic, Args};
 use ciliafront_circuits::Design;
 use ciliafront_kits::KitId;
@@ -110,9 +110,9 @@ fn rename(text: &str, names: &BTreeMap<String, String>) -> String {
     out
 }
 
-/// Extracted resistors below this are shorted (their nodes merged): Magic's networks hold sub-milliohm pieces
-/// (274 below 1 Ohm on SG13G2) that stopped the start-up transient ("timestep too small"); 1 Ohm against the
-/// 10 kOhm input resistor is 0.01 % of the gain.
+/// Extracted resistors below this are shorted (their nodes merged): the widened wires and via arrays of the
+/// resistance-critical nets split into thousands of milliohm pieces (4913 of 8356 on SG13G2, 7695 of 28534 on SKY130).
+/// 1 Ohm against the 10 kOhm input resistor is 0.01 % of the gain; docs/reports/postlayout.md measures 0 against 1.
 pub const RSHORT_OHM: f64 = 1.0;
 
 /// A node of a net split by the resistance extraction (`in.t13`, `xpre.cmo.n2`, `a_1_2#.t0`): the net's name.
@@ -392,6 +392,7 @@ pub fn netlist(a: &Args, kit: KitId, d: &Design, schematic: &Path) -> Result<Pat
     }
     let names = net_names(&PathBuf::from(format!("{}.nets", ext.display())))?;
     let text = rename(&text, &names);
+    let nread_r = text.lines().filter(|l| l.starts_with(['R', 'r'])).count();
     let (text, nshort) = short_small_r(&text, &want, a.rshort);
     let (text, njoined, napart) = join_finger_nodes(&text, &want, a.rmesh);
     let caps = Caps::read(&text, &want, &ext)?;
@@ -405,9 +406,8 @@ pub fn netlist(a: &Args, kit: KitId, d: &Design, schematic: &Path) -> Result<Pat
     out += &format!("* {nread} parasitic capacitors read; {nfloat} floating conductors (only capacitors on them) eliminated exactly (star-mesh); {} capacitors of at least {} fF kept\n", kept.pairs.len(), a.cthresh);
     out += &format!("* {} MOS fingers joined into {} cards with m (same nets, model, w, l); {} nets named as in the schematic (netgen)\n", fingers.n, fingers.groups.len(), names.len());
     out += &origins(&sch, &top, &fingers);
-    let nread_r = text.lines().filter(|l| l.starts_with(['R', 'r'])).count();
     if nshort > 0 || nread_r > 0 {
-        out += &format!("* {} extracted resistors: {nshort} below {} Ohm shorted; {nquick} quick nodes (time constant below {} ps) eliminated (TICER); {} resistors kept; {njoined} finger nodes joined to their device's (within {} Ohm; {napart} terminal sets left apart)\n", nread_r + nshort, a.rshort, a.tau_ps, res.len(), a.rmesh);
+        out += &format!("* {} extracted resistors: {nshort} below {} Ohm shorted; {nquick} quick nodes (time constant below {} ps) eliminated (TICER); {} resistors kept; {njoined} finger nodes joined to their device's (within {} Ohm; {napart} terminal sets left apart)\n", nread_r, a.rshort, a.tau_ps, res.len(), a.rmesh);
     }
     let mut lines = text.lines().peekable();
     while let Some(l) = lines.next() {
@@ -787,7 +787,7 @@ pub fn postlayout(a: &Args, kit: KitId, d: &Design, spec: &ciliafront_check::Spe
     Ok(format!("
 ### Post-layout: schematic vs extracted view
 
-Extracted view: `{}` (Magic C extraction of the whole top, flat, `make pex`); schematic figures from `{}`.
+Extracted view: `{}` (Magic extraction of the whole top, flat, `make pex`: capacitance and wiring resistance unless `PEX_R=none`); schematic figures from `{}`.
 
 {}", extracted_path(a, kit, d).display(), rp.display(), ciliafront_check::postlayout::md_table(&cs)))
 }

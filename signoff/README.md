@@ -47,14 +47,20 @@ Every script prints one summary line last: `SIGNOFF <step> <kit> <cell> PASS|FAI
 - Files: `<rundir>/<cell>_lvs.spice` (extracted), `<rundir>/netgen.out`, `<rundir>/netgen.json`.
 
 ## PEX
-- `signoff/pex.tcl`, flat like LVS. Magic C extraction: `extract all` (capacitance on; never `extract no all`), `ext2spice lvs; ext2spice cthresh 0;
-  ext2spice hierarchy off; ext2spice subcircuit top on`. The same extraction is also written without capacitors;
+- `signoff/pex.tcl`, flat like LVS. Magic RC extraction: `extract all` (capacitance on; never `extract no all`), `ext2spice lvs; ext2spice cthresh 0;
+  ext2spice hierarchy off; ext2spice subcircuit top on`, and the wiring resistance (below). The same extraction is also written without capacitors;
   given the schematic, netgen matches it (`signoff/pex_nets.tcl`, `print nodes legal`) and `<out>.nets` maps each
   extracted net (`a_7750_24599#`) to the schematic's (`en`, `cf_preamp_rf:PRE/cmo`): `ciliafront sim --view pex`
   names the nets as the schematic does (docs/reports/postlayout.md).
-- `SIGNOFF_PEX_R="<kits>"` (`sg13g2`, `all`; `make pex` sets it from `PEX_R`, empty by default: docs/reports/postlayout.md): resistance too on those kits. Before the C netlist is written, `ext2sim; extresist tolerance 10;
-  extresist ignore vdd; extresist ignore vss; extresist all; ext2spice extresist on` (`SIGNOFF_PEX_R_IGNORE` overrides
-  the ignored nets). Nets are split into `<net>.n<k>`/`<net>.t<k>` nodes joined by `R` cards. No lumped
+- Resistance on every kit by default (issue 20); `SIGNOFF_PEX_R="<kits>"` (`sg13g2`, `all`; `none` for the
+  capacitance-only view; `make pex` sets it from `PEX_R`, `all` by default: docs/reports/postlayout.md) names the kits.
+  Before the RC netlist is written, `ext2sim; extresist tolerance 10; extresist ignore vdd; extresist ignore vss;
+  extresist skip <type>` for each source/drain and tap diffusion type of the kit (pex.sh: SKY130 `ndiff pdiff mvndiff
+  mvpdiff nsd psd mvnsd mvpsd`, SG13G2 `ndiff pdiff hvndiff hvpdiff psd nsd ptap ntap`; `SIGNOFF_PEX_R_SKIP` overrides;
+  an unknown type name fails the script), `extresist all; ext2spice extresist on` (`SIGNOFF_PEX_R_IGNORE` overrides
+  the ignored nets). The diffusion is left to the MOS models, which carry its series resistance; split, it gave a
+  resistor mesh per finger (134,000 resistors on SKY130's `in` through the precharge switch, and an `ext2spice` that
+  did not finish). Nets are split into `<net>.n<k>`/`<net>.t<k>` nodes joined by `R` cards. No lumped
   `extract do resistance` step: on the whole SG13G2 block it took most of a 23-minute run and extresist does not
   need it (33 s without it, supplies ignored). Output is a `.subckt <cell>` with the kit device subcircuits
   (`sky130_fd_pr__*`, `sg13_lv_nmos`...) and `C` parasitics, to be included in an ngspice deck after the kit models
