@@ -42,7 +42,7 @@ pub struct Args {
     /// Extracted resistors below this (Ohm) are shorted (`--rshort`, default view::RSHORT_OHM).
     pub rshort: f64,
     /// The fingers of one transistor within this resistance (Ohm) of each other are joined (`--rmesh`, default
-    /// view::RMESH_OHM, every finger of a device; 0 keeps each finger on its own node).
+    /// view::RMESH_OHM; inf joins every finger of a device, 0 keeps each finger on its own node).
     pub rmesh: f64,
     /// Nodes of the extracted resistor networks faster than this (ps) are eliminated (`--tau`, default view::TAU_PS).
     pub tau_ps: f64,

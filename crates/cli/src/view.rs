@@ -123,13 +123,16 @@ fn net_of(t: &str) -> &str {
     }
 }
 
-/// The fingers of one transistor (same nets, model, w, l: one device of the schematic) are joined on one node per
-/// terminal however far apart the extracted resistors put them (`--rmesh` bounds it for the measurement in
-/// docs/reports/postlayout.md): the gate poly between fingers carries only the gate's capacitive current, and with
-/// the diffusion left to the device models (signoff/pex.sh) the source/drain nodes of one device are a few Ohm apart.
-/// One card per device keeps the stability bench's loop breaks whole (a break in one of a device's cards left the
-/// others closing the loop) and the simulation as fast as the schematic's.
-pub const RMESH_OHM: f64 = f64::INFINITY;
+/// The fingers of one transistor (same nets, model, w, l: one device of the schematic) whose terminals on a net lie
+/// within this resistance of each other along the extracted resistors are joined on one node (docs/reports/
+/// postlayout.md): the gate poly between fingers carries only the gate's capacitive current, and with the diffusion
+/// left to the device models (signoff/pex.sh) a device's source/drain nodes are a few Ohm apart. Joined, a device is
+/// one card, so the stability bench's loop break opens all of it (with the fingers apart it opened one of XMB2's
+/// cards and read a 14 dB gain margin for 120 dB) and the run is as fast as the schematic's; the gains do not move
+/// (7.0848 both ways, SG13G2 typ). Not every finger at any distance: joining the few sets further apart than this
+/// (SG13G2: the precharge switch's and XMB1's gates, 100-500 Ohm of poly) left the slow corner's power-up without
+/// an operating point (gmin stepping past the 240 s limit).
+pub const RMESH_OHM: f64 = 100.0;
 
 /// Join the terminal nodes of a transistor's fingers: the fingers of one device (grouped by the nets their nodes
 /// belong to, model, w, l) whose terminals on one net lie within `ohm` of each other along the extracted resistors
