@@ -55,7 +55,8 @@ lvs: block-views
 	  for p in $$pids; do wait $$p || rc=1; done; \
 	  for k in $(BLOCK_KITS); do tail -n 8 $(SIGNOFF_RUN)/lvs_$${k}_$${n}.log; done; done; exit $$rc
 
-# parasitic (C) extraction of the whole top, with the net map to the schematic's names (signoff/pex.sh)
+# parasitic extraction of the whole top (capacitance and wiring resistance; PEX_R=none: capacitance only), with the
+# net map to the schematic's names (signoff/pex.sh)
 pex: block-views
 	@mkdir -p $(SIGNOFF_RUN); for d in $(BLOCK_DESIGNS); do n=$$(basename $$d .toml); for k in $(BLOCK_KITS); do \
 	  bash signoff/pex.sh $$k $(BLOCK_BUILD)/$$k/$$n/cf_top_$$n.gds cf_top_$$n $(BLOCK_BUILD)/$$k/$$n/cf_top_$$n.pex.spice $(SIGNOFF_RUN)/$$k/$$n/pex $(BLOCK_BUILD)/$$k/$$n/cf_top_$$n.spice || exit 1; \

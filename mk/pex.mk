@@ -1,4 +1,4 @@
-# Post-layout: the benches on the top extracted from the layout (`make pex`: Magic C extraction of the whole block)
+# Post-layout: the benches on the top extracted from the layout (`make pex`: Magic RC extraction of the whole block)
 # in place of the schematic's, both kits; `ciliafront sim --view pex`. Included by the top Makefile.
 # The checker pairs every row with the schematic's figure of the same forms (run `sim-short` / `sim` first) and
 # prints the change against the layout budget (crates/check/src/postlayout.rs).

@@ -1,22 +1,103 @@
-# Post-layout: every row of rf_div held again on the extracted top (issue 13)
+# Post-layout: every row of rf_div held again on the extracted top, with the wiring resistance (issues 13, 20)
 
 `make pex` extracts the whole top `cf_top_rf_div` that `make block-views` writes, on both kits, with every parasitic
-capacitance (Magic, flat, `ext2spice cthresh 0`). `ciliafront sim --view pex` runs the same benches, corners, short
-and long forms and the fixed-seed mismatch Monte Carlo on that netlist in place of the schematic's top;
-`ciliafront check --view pex` holds every row against the table and pairs it with the schematic's figure of the same
-forms (`crates/check/src/postlayout.rs`). Make targets (mk/pex.mk): `sim-pex-short check-pex-short` (CI: typ, slow,
-fast + MC) and `sim-pex check-pex` (full forms, the post-layout datasheets `docs/datasheet-<kit>-postlayout.md`).
-Nothing extracted is committed: the flow takes whatever `make block-views` draws.
+capacitance (Magic, flat, `ext2spice cthresh 0`) **and the wiring resistance of every net but the supplies**
+(`extresist`, issue 20; `PEX_R=none` gives the capacitance-only view of before). `ciliafront sim --view pex` runs the
+same benches, corners, short and long forms and the fixed-seed mismatch Monte Carlo on that netlist in place of the
+schematic's top; `ciliafront check --view pex` holds every row against the table and pairs it with the schematic's
+figure of the same forms (`crates/check/src/postlayout.rs`). Make targets (mk/pex.mk): `sim-pex-short
+check-pex-short` (CI: typ, slow, fast + MC) and `sim-pex check-pex` (full forms, the post-layout datasheets
+`docs/datasheet-<kit>-postlayout.md`). Nothing extracted is committed: the flow takes whatever `make block-views`
+draws.
 
-**Summary.** Capacitance from the layout (what CI holds), short forms at typ/slow/fast + MC on the layout of
-commit 5f64f43 (after the stability and router merges): SKY130 rf_div (94 of 99 pass): every row within its budget except PSRR at 1 kHz, 2.4-4.3 dB
-lower (a layout problem at typ and slow, a failure at fast: 49.84 dB, listed), traced to one 79 fF coupling in the
-reference; the CM-loop stability rows fail on both views (issue 10, listed); the reference loop's phase margin is
-7 deg lower (60 against 67 deg at typ, passing). SG13G2 rf_div: every row within its budget (gains +0.02..0.07 %, PSRR +0.02 dB); its differential-loop stability rows fail on both views (issue 10, listed); 93 of 99 pass. Resistance from the layout (measured on
-SG13G2, not in CI): the gains fall 2.4-3.1 % and fail, PSRR at 1 kHz falls 8.5 dB, and the start-up bench gives
-no value: layout problems of the `in` and vref routes. Magic is the extractor (klayout-pex compared once, below).
+**Summary (issue 20, this layout, short forms typ/slow/fast + MC, RC).** Every gain row passes on both kits with the
+wiring resistance: SKY130 -0.16..-0.27 % against the schematic, SG13G2 -0.03..-0.32 % (before: SG13G2 -2.4..-3.1 %,
+every gain row failing; SKY130 never measured). The cause was the layout, not the extraction: the `in` pin sat on
+the bottom edge 343 Ohm (SG13G2) / 140 Ohm (SKY130) of thin met3/met4 route away from the first R1 unit, which sat at
+the top of the resistor array; now 28 / 27 Ohm (`in` pin to the R1 unit's terminal, mostly the unit's own contact
+stack). What CI now holds on the RC view: SKY130 124 of 150 row-corner checks pass, the rest listed; SG13G2 the same
+rows as before plus the CM kick (below). New failures with resistance: the CM kick row on both kits, a measurement
+artefact of the short form's 3 ns step against the output route's few-ns pole (-62.9 dB at 0.3 ns steps against the
+-40 dB limit; listed with the reason). Rows that pass now and were listed: SKY130 PSRR 1 kHz at fast (50.25 dB),
+SG13G2 noise with the source at gain 3.6 at slow and fast. Magic is the extractor (klayout-pex compared once, below).
 
-All figures below: this machine, 2026-12-16, shared with five other sessions (load average 6-27 on 8 cores), so
+## Wiring resistance (issue 20)
+
+### Where the resistance was, and the layout's mend
+
+Measured on the RC extraction of the block as it was (SG13G2; effective resistance between the terminals of each
+net, computed from the extracted network):
+
+| path | before | after | where |
+|---|---|---|---|
+| `in` pin -> first R1 unit (SG13G2) | 343 Ohm (259 + 83 Ohm of two route pieces) | 28 Ohm | the pin on the bottom edge at x = 281 um, R1 at the top of the preamp's array: ~700 um of one-track met3/met4 |
+| `vref` pin -> R1B's first unit (SG13G2) | 308 Ohm | 34 Ohm | the same |
+| `in` pin -> first R1 unit (SKY130) | 140 Ohm | 27 Ohm | the same |
+| link between two units of a string (SG13G2) | 72 Ohm; 127-167 Ohm at each row change | 48-53 Ohm; 59-69 Ohm at a row change | per unit end: 3 poly contacts (5 Ohm) + one via1 (9 Ohm) + one via2 (9 Ohm) + one via3 (9 Ohm) at Magic's typical values; a row change ran back across the row's width |
+| link (SKY130) | 55-75 Ohm | 47.5 Ohm | the same |
+| summing node xa, R1's last unit to an R2 leg's first (SG13G2) | 72-193 Ohm | 48-90 Ohm | R2's four legs start in different rows |
+
+A link's contact stacks are the same at every unit, so they scale R1 and R2 alike and do not move the ratio; what
+moves the gain is what is in series with one string and not the other: the `in`/`vref` routes, the summing node's
+route, and links that differ (a row change against a neighbour). The generator now (crates/layout/src/block):
+
+- **finds the resistance-critical nets from the description**: every net on a terminal of a unit segment of a
+  `Match::String` group (R1, R2 legs, output resistors) but the supplies (`place::strings`, mod.rs): `in`, `vref`,
+  the summing nodes, every link, the switch taps, `opi`/`oni`, `outp`/`outn` (575 nets on SG13G2, 335 on SKY130);
+- **puts a critical net's top pin by its string terminals**: at their mean x, on the block edge nearer to them (top:
+  a met4 stub across the vdd rail to a terminal between the rail and the cells);
+- **lays the strings' rows from the top down in string order and serpentine** (place.rs): R1 comes first, so its row
+  is the cell's top edge beside the pins' channel, and a row change is a step to the unit above/below, not a row's
+  width back;
+- **widens every critical net's route** once all nets are routed (route::widen): two rings of nodes each side on its
+  own layer and the same nodes on the other layer (the run doubled on met3 and met4), as far as the grid's spacing
+  allows and never wider than `kit.route.wide_max` (2.9 um, below SKY130's 3 um wide-metal spacing), islands below
+  the minimum area taken back, holes of up to 4 nodes filled (SKY130 m4.7), and a via3 cut on a diagonal lattice
+  every 6 nodes where both layers carry the net (a layer change of a wide run has tens of cuts, not one).
+
+DRC 0 (SKY130 Magic drc(full) + KLayout; SG13G2 KLayout maximal) and LVS unique match on both kits; the four planted
+layout faults per kit are still caught. The block's size did not change (SKY130 1186.4 x 669.3 um, SG13G2 1264.1 x
+757.8 um); via3 cuts 2436 -> 27993 (SG13G2), block-views takes 15-25 s more per kit for the widening.
+
+Left as it is: **the summing node** still costs 0.1-0.3 % of gain at 28.8 on SG13G2 (its gate branch joins the R1-R2
+route near the R2 leg that is furthest from R1, so part of that route is in series with R1); a tap of the op-amp
+input at R1's last unit (a Kelvin connection) would take it out. The per-unit contact stacks (single via1/via2 cuts)
+are matched and were not changed.
+
+### Extraction: what is kept, what is left out, and the measurements
+
+| step | where | kept / left out | measured |
+|---|---|---|---|
+| `extresist tolerance 10`, every net but vdd/vss | signoff/pex.tcl | the supplies' networks left out (as before: most of the resistors and the run time) | - |
+| `extresist skip` the source/drain and tap diffusion types (SKY130 `ndiff pdiff mvndiff mvpdiff nsd psd mvnsd mvpsd`, SG13G2 `ndiff pdiff hvndiff hvpdiff psd nsd ptap ntap`) | signoff/pex.sh | the resistance of the devices' own diffusion left to the MOS models, which carry the source/drain series resistance (SG13G2 PSP `rsw1` = 130 Ohm um, SKY130 BSIM4 `rdsw` = 66 Ohm um): split, it is counted twice | split (SG13G2, this layout, typ): start-up gives 12.7 ms / "22 ms" (did not settle) against 5.29 ms, and both power-up runs stop with "timestep too small"; SKY130's split extraction held 440,000 resistors (134,000 on `in` through the precharge switch's fingers) and its `ext2spice` had not finished after 6 minutes; skipped: 80 s, 26,041 resistors |
+| resistors below 1 Ohm shorted (`--rshort`, view.rs) | crates/cli/src/view.rs | 4913 of 8356 (SG13G2), 7695 of 28534 (SKY130): the milliohm pieces of the wide wires | SG13G2 typ, 0 against 1 Ohm: gain 7.2 7.0834 / 7.0848, 3.6 3.5474 / 3.5477, 28.8 28.0182 / 28.0239 (<= 0.02 %), PSRR 1 kHz 57.980 / 57.981 dB |
+| the fingers of one transistor joined on one node per terminal where they lie within 100 Ohm of each other (`--rmesh`) | view.rs | the metal and gate poly between a device's own fingers up to 100 Ohm (a few Ohm on source/drain with the diffusion skipped; gate poly carries only the gate's capacitive current); the few sets further apart (SG13G2: the precharge switch's and XMB1's gates) stay apart | SG13G2 typ, every finger joined (67 cards) against none (121 cards): gains 7.0848 / 7.0848, 3.5477 / 3.5477, PSRR 57.981 / 57.981 dB; with none, the stability bench's break of the reference loop opened one of XMB2's cards only and read a 14 dB gain margin (120 dB joined); with every set joined however far, the slow corner's power-up found no operating point within 240 s (gmin stepping), within 100 Ohm it runs in 43-52 s |
+| TICER: nodes of the resistor networks faster than 10 ps eliminated (star-mesh for R, their capacitance split by conductance) (`--tau`) | view.rs | 718 nodes (SG13G2), 11572 (SKY130); error of order (2 pi f tau)^2 | SG13G2 typ, with/without: gains and PSRR the same to the 5th digit (7.0848, 3.5477, 57.981 dB); without, start-up at gain 28.8 stops at the precharge release |
+| couplings below 0.01 fF left out (as before, issue 13) | view.rs | | as measured for issue 13 |
+
+**The start-up's "timestep too small".** With resistance, ngspice stopped the start-up transient at the precharge
+release (t = 5.28 ms at typ, node `sc` between the source and the 2 uF input capacitor) at one or more gains. Two
+causes, both in the extracted network, not in the solver's options (none was changed): (1) the resistor meshes of
+the large switches' diffusion (precharge MPCN/MPCP, the reference's MSP/MSN: 40-100 fingers each), which switch off
+at that instant: with the diffusion skipped the start-up completes at gain 3.6-14.4 but still stopped at 28.8; (2)
+hundreds of split nodes of sub-femtofarad capacitance behind 1-50 Ohm (time constants of 0.01-10 ps) on the widened
+`in`, `vref` and output routes, which the release edge excites: eliminated by TICER, every start-up completes (5.29 ms
+at typ, 0.8 % from the schematic's 5.25 ms).
+
+### Sizes and times (this machine, shared, load average 12-14 on 8 cores)
+
+| | SKY130 | SG13G2 |
+|---|---|---|
+| extraction RC (+ netgen) | 86 s (157 s at the highest load), 4168 devices, 24432 C, 28534 R | 35 s, 1529 devices, 15396 C, 8761 R |
+| extraction C only, same layout | 43 s, 11268 C | 17 s, 22424 C |
+| view: R kept / MOS cards / C kept | 408 R, 3567 fingers -> 62 cards, 1093 C | 759 R, 853 fingers -> 67 cards, 1673 C |
+| block-views (widening) | +15-25 s | +15 s |
+
+{{RESULTS}}
+
+## Capacitance only, before issue 20
+
+The sections below are the capacitance-only view of issue 13, kept as they were measured. All figures: this machine, 2026-12-16, shared with five other sessions (load average 6-27 on 8 cores), so
 every time is a loaded time. The result tables are from the layout of 5f64f43 (after the stability and router merges); the measurements in
 the sections (thresholds, PSRR trace, klayout-pex, resistance) were made on the layout of e873393, before it.
 
@@ -75,7 +156,7 @@ added by hand the same deck gave 5.28 mV). With `mult` on the cards the two view
 | SG13G2 schematic | -1.56 mV | 2.78 mV | 9.90 mV |
 | SG13G2 post-layout | -1.04 mV | 2.57 mV | 8.75 mV |
 
-## Results: schematic vs post-layout, short forms (CI), typ / slow / fast + MC, capacitance only
+## Results: schematic vs post-layout, short forms, typ / slow / fast + MC, capacitance only (layout of 5f64f43)
 
 Budgets (issue 13): gain 1 %, band corner 10 %, noise 5 %, THD 3 dB, offset 2 mV (also the output common mode),
 PSRR 3 dB, current 5 %. A row worse than the schematic by more is a layout problem even where it passes.
@@ -294,7 +375,7 @@ PSRR 3 dB, current 5 %. A row worse than the schematic by more is a layout probl
 93 of 99 row-corner checks pass on the extracted view; 0 worse than the schematic by more than the layout budget.
 
 
-## Layout problems found
+## Layout problems found (capacitance only, before issue 20)
 
 - **SKY130 PSRR at 1 kHz loses 2.4-4.3 dB** (56.45 -> 52.95 dB at typ; 52.28 -> 49.84 dB at fast, which fails >= 50 dB
   and is listed in known-fails; the same 3.4 dB on the layout before the stability merge, where it was traced).
@@ -342,7 +423,7 @@ faster here, flat netlist with the kit's device cards and our pins, its net name
 agree with the schematic where they should (gains within 0.05 %). klayout-pex would need label-purpose texts on the
 pins of the block (a layout change) and a flat netlist before it could be held to the same benches.
 
-## Does resistance extraction change a figure?
+## Does resistance extraction change a figure? (before issue 20, layout of e873393)
 
 **Yes, on SG13G2: the gains fall by 2.4-3.1 % and every gain row fails; PSRR and the start-up move too.** Measured on one Magic RC
 extraction of the SG13G2 top (`extract do resistance; extract all; extresist tolerance 10; extresist all`, 75336
@@ -409,7 +490,7 @@ a wide star from its pin, and the `in` route and string links as above. These th
 start-up) are the layout problems that resistance shows; CI holds none of them until the start-up transient runs
 (PEX_R is off by default).
 
-## Run times (2 ngspice jobs, machine shared)
+## Run times, capacitance only (2 ngspice jobs, machine shared, before issue 20)
 
 | step | SKY130 | SG13G2 |
 |---|---|---|
