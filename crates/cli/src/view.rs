@@ -111,9 +111,10 @@ fn rename(text: &str, names: &BTreeMap<String, String>) -> String {
 }
 
 /// Extracted resistors below this are shorted (their nodes merged): the widened wires and via arrays of the
-/// resistance-critical nets split into thousands of milliohm pieces (4913 of 8356 on SG13G2, 7695 of 28534 on SKY130).
-/// 1 Ohm against the 10 kOhm input resistor is 0.01 % of the gain; docs/reports/postlayout.md measures 0 against 1.
-pub const RSHORT_OHM: f64 = 1.0;
+/// resistance-critical nets split into thousands of milliohm pieces. 0.1 Ohm against the 10 kOhm input resistor is
+/// 0.001 % of the gain; docs/reports/postlayout.md measures 0, 0.1 and 1 Ohm (with 1 Ohm the SG13G2 slow power-up's
+/// transient found no operating point within 240 s, with 0.1 and 0 it runs).
+pub const RSHORT_OHM: f64 = 0.1;
 
 /// A node of a net split by the resistance extraction (`in.t13`, `xpre.cmo.n2`, `a_1_2#.t0`): the net's name.
 fn net_of(t: &str) -> &str {
@@ -123,15 +124,14 @@ fn net_of(t: &str) -> &str {
     }
 }
 
-/// The fingers of one transistor (same nets, model, w, l: one device of the schematic) whose terminals on a net lie
-/// within this resistance of each other along the extracted resistors are joined on one node (docs/reports/
-/// postlayout.md): the gate poly between fingers carries only the gate's capacitive current, and with the diffusion
-/// left to the device models (signoff/pex.sh) a device's source/drain nodes are a few Ohm apart. Joined, a device is
-/// one card, so the stability bench's loop break opens all of it (with the fingers apart it opened one of XMB2's
-/// cards and read a 14 dB gain margin for 120 dB) and the run is as fast as the schematic's; the gains do not move
-/// (7.0848 both ways, SG13G2 typ). Not every finger at any distance: joining the few sets further apart than this
-/// (SG13G2: the precharge switch's and XMB1's gates, 100-500 Ohm of poly) left the slow corner's power-up without
-/// an operating point (gmin stepping past the 240 s limit).
+/// The fingers of one transistor (same nets, model, w, l: one device of the schematic) are joined on one node per
+/// terminal: every finger's gate (and bulk) node, which carry no conducted current (the gate poly between fingers is
+/// in series with the gate's capacitance only), and the source/drain nodes in clusters within this resistance along
+/// the extracted resistors (with the diffusion left to the device models, signoff/pex.sh, a device's source/drain
+/// nodes are a few Ohm apart). A device is then one card: the stability bench's loop break opens all of it (with the
+/// fingers apart it opened one of XMB2's cards and read a 14 dB gain margin for 120 dB), and the run is as fast as
+/// the schematic's (SKY130: 3567 fingers in 62 cards, 1039 with the gates apart); the gains do not move (SG13G2 typ
+/// 7.0848 joined and apart; docs/reports/postlayout.md).
 pub const RMESH_OHM: f64 = 100.0;
 
 /// Join the terminal nodes of a transistor's fingers: the fingers of one device (grouped by the nets their nodes
@@ -178,36 +178,46 @@ fn join_finger_nodes(text: &str, pins: &[String], ohm: f64) -> (String, usize, u
             if nodes.len() < 2 {
                 continue;
             }
-            if ohm.is_finite() {
-                let src = *nodes.iter().next().unwrap_or(&"");
+            // clusters: from each node not yet in one, every node of the set within `ohm` along the resistors
+            let mut left: Vec<&str> = nodes.iter().copied().collect();
+            let mut clusters: Vec<Vec<&str>> = vec![];
+            while let Some(src) = left.first().copied() {
                 let mut dist: BTreeMap<&str, f64> = BTreeMap::new();
-                let mut heap = std::collections::BinaryHeap::new();
-                dist.insert(src, 0.0);
-                heap.push(std::cmp::Reverse((0u64, src)));
-                while let Some(std::cmp::Reverse((dq, n))) = heap.pop() {
-                    let dn = dq as f64 / 1e6;
-                    if dn > dist.get(n).copied().unwrap_or(f64::INFINITY) {
-                        continue;
-                    }
-                    for (m, r) in adj.get(n).map(|v| v.as_slice()).unwrap_or(&[]) {
-                        let dm = dn + r;
-                        if dm <= ohm && dm < dist.get(m).copied().unwrap_or(f64::INFINITY) {
-                            dist.insert(m, dm);
-                            heap.push(std::cmp::Reverse(((dm * 1e6) as u64, m)));
+                // the gate (k = 1) and the bulk carry no conducted current: every finger's node is joined
+                let bound = if k == 1 || k == 3 { f64::INFINITY } else { ohm };
+                if bound.is_finite() {
+                    let mut heap = std::collections::BinaryHeap::new();
+                    dist.insert(src, 0.0);
+                    heap.push(std::cmp::Reverse((0u64, src)));
+                    while let Some(std::cmp::Reverse((dq, n))) = heap.pop() {
+                        let dn = dq as f64 / 1e6;
+                        if dn > dist.get(n).copied().unwrap_or(f64::INFINITY) {
+                            continue;
+                        }
+                        for (m, r) in adj.get(n).map(|v| v.as_slice()).unwrap_or(&[]) {
+                            let dm = dn + r;
+                            if dm <= bound && dm < dist.get(m).copied().unwrap_or(f64::INFINITY) {
+                                dist.insert(m, dm);
+                                heap.push(std::cmp::Reverse(((dm * 1e6) as u64, m)));
+                            }
                         }
                     }
                 }
-                if !nodes.iter().all(|n| dist.contains_key(n)) {
-                    apart += 1;
-                    continue;
-                }
+                let (inn, out): (Vec<&str>, Vec<&str>) = left.iter().partition(|n| !bound.is_finite() || **n == src || dist.contains_key(*n));
+                clusters.push(inn);
+                left = out;
             }
-            let mut roots: Vec<String> = nodes.iter().map(|n| find(&parent, n)).collect();
-            roots.sort_by(|a, b| rank(b).cmp(&rank(a)).then(a.cmp(b)));
-            roots.dedup();
-            for r in &roots[1..] {
-                parent.insert(r.clone(), roots[0].clone());
-                joined += 1;
+            if clusters.len() > 1 {
+                apart += 1;
+            }
+            for cl in clusters {
+                let mut roots: Vec<String> = cl.iter().map(|n| find(&parent, n)).collect();
+                roots.sort_by(|a, b| rank(b).cmp(&rank(a)).then(a.cmp(b)));
+                roots.dedup();
+                for r in &roots[1..] {
+                    parent.insert(r.clone(), roots[0].clone());
+                    joined += 1;
+                }
             }
         }
     }
@@ -228,6 +238,49 @@ fn join_finger_nodes(text: &str, pins: &[String], ohm: f64) -> (String, usize, u
         out.push('\n');
     }
     (out, joined, apart)
+}
+
+/// Resistors of conductors that reach no device and no pin (dummy poly, unconnected metal split by extresist): an
+/// island of resistors has no DC path to anything and would leave the operating point's matrix singular (none on
+/// rf_div's two layouts; other parameter sets may draw them). Their R cards are dropped; the nodes keep
+/// their capacitors and go as floating conductors (eliminated exactly by [`Caps::reduced`]). Returns the text and
+/// the resistors dropped.
+fn drop_floating_islands(text: &str, pins: &[String]) -> (String, usize) {
+    let mut parent: BTreeMap<&str, &str> = BTreeMap::new();
+    fn root<'a>(p: &BTreeMap<&'a str, &'a str>, x: &'a str) -> &'a str {
+        let mut r = x;
+        while let Some(n) = p.get(r).filter(|n| **n != r) {
+            r = n;
+        }
+        r
+    }
+    let mut anchored: BTreeSet<&str> = pins.iter().map(|p| p.as_str()).collect();
+    for l in text.lines() {
+        let f: Vec<&str> = l.split_whitespace().collect();
+        if f.len() == 4 && f[0].starts_with(['R', 'r']) {
+            let (ra, rb) = (root(&parent, f[1]), root(&parent, f[2]));
+            if ra != rb {
+                parent.insert(ra, rb);
+            }
+            parent.entry(f[1]).or_insert(f[1]);
+            parent.entry(f[2]).or_insert(f[2]);
+        } else if f.first().is_some_and(|t| t.starts_with(['X', 'x'])) {
+            anchored.extend(f[1..].iter().take_while(|t| !t.contains('=')).copied());
+        }
+    }
+    let live: BTreeSet<&str> = anchored.iter().filter(|n| parent.contains_key(*n)).map(|n| root(&parent, n)).collect();
+    let mut out = String::with_capacity(text.len());
+    let mut dropped = 0;
+    for l in text.lines() {
+        let f: Vec<&str> = l.split_whitespace().collect();
+        if f.len() == 4 && f[0].starts_with(['R', 'r']) && !live.contains(root(&parent, f[1])) {
+            dropped += 1;
+            continue;
+        }
+        out += l;
+        out.push('\n');
+    }
+    (out, dropped)
 }
 
 /// Merge the nodes of every `R` card below `ohm` (union-find); a pin or an unsplit net name names the merged node.
@@ -396,6 +449,7 @@ pub fn netlist(a: &Args, kit: KitId, d: &Design, schematic: &Path) -> Result<Pat
     let names = net_names(&PathBuf::from(format!("{}.nets", ext.display())))?;
     let text = rename(&text, &names);
     let nread_r = text.lines().filter(|l| l.starts_with(['R', 'r'])).count();
+    let (text, nisland) = drop_floating_islands(&text, &want);
     let (text, nshort) = short_small_r(&text, &want, a.rshort);
     let (text, njoined, napart) = join_finger_nodes(&text, &want, a.rmesh);
     let caps = Caps::read(&text, &want, &ext)?;
@@ -410,7 +464,7 @@ pub fn netlist(a: &Args, kit: KitId, d: &Design, schematic: &Path) -> Result<Pat
     out += &format!("* {} MOS fingers joined into {} cards with m (same nets, model, w, l); {} nets named as in the schematic (netgen)\n", fingers.n, fingers.groups.len(), names.len());
     out += &origins(&sch, &top, &fingers);
     if nshort > 0 || nread_r > 0 {
-        out += &format!("* {} extracted resistors: {nshort} below {} Ohm shorted; {nquick} quick nodes (time constant below {} ps) eliminated (TICER); {} resistors kept; {njoined} finger nodes joined to their device's (within {} Ohm; {napart} terminal sets left apart)\n", nread_r, a.rshort, a.tau_ps, res.len(), a.rmesh);
+        out += &format!("* {} extracted resistors: {nisland} on conductors that reach no device or pin dropped; {nshort} below {} Ohm shorted; {nquick} quick nodes (time constant below {} ps) eliminated (TICER); {} resistors kept; {njoined} finger nodes joined to their device's (within {} Ohm; {napart} terminal sets left apart)\n", nread_r, a.rshort, a.tau_ps, res.len(), a.rmesh);
     }
     let mut lines = text.lines().peekable();
     while let Some(l) = lines.next() {
