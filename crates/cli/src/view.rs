@@ -917,11 +917,11 @@ mod tests {
         assert!((c.pairs[&key("in.t1", "vss")] - 0.25).abs() < 1e-12);
         assert!((c.pairs[&key("in.n2", "vss")] - 1000.0).abs() < 1e-12);
     }
-    /// The fingers of one device on split nodes of their nets are joined (then one card); within a bound only if
-    /// the extracted resistance between them is below it.
+    /// The fingers of one device on split nodes of their nets are joined (then one card): gates always, source and
+    /// drain within a bound only if the extracted resistance between them is below it.
     #[test]
     fn finger_nodes_joined() {
-        let t = "X0 d.t1 g.t1 s vss nfet w=1 l=1\nX1 s g.t2 d.t2 vss nfet w=1 l=1\nR1 d.t1 d.t2 3\nR2 g.t1 g.t2 400\n";
+        let t = "X0 d.t1 g.t1 s vss nfet w=1 l=1\nX1 s g.t2 d.t2 vss nfet w=1 l=1\nR1 d.t1 d.t2 30\nR2 g.t1 g.t2 400\n";
         let (o, n, apart) = join_finger_nodes(t, &[], f64::INFINITY);
         assert_eq!((n, apart), (2, 0));
         assert_eq!(Fingers::read(&o, KitId::Sg13g2).groups.len(), 1, "{o}");
