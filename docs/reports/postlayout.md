@@ -15,10 +15,11 @@ wiring resistance: SKY130 -0.16..-0.27 % against the schematic, SG13G2 -0.03..-0
 every gain row failing; SKY130 never measured). The cause was the layout, not the extraction: the `in` pin sat on
 the bottom edge 343 Ohm (SG13G2) / 140 Ohm (SKY130) of thin met3/met4 route away from the first R1 unit, which sat at
 the top of the resistor array; now 28 / 27 Ohm (`in` pin to the R1 unit's terminal, mostly the unit's own contact
-stack). What CI now holds on the RC view: SKY130 124 of 150 row-corner checks pass, the rest listed; SG13G2 the same
-rows as before plus the CM kick (below). New failures with resistance: the CM kick row on both kits, a measurement
+stack). What CI now holds on the RC view: SKY130 124 of 150 row-corner checks pass, SG13G2 120 of 150, every failing row
+listed with its value (tests/cases/known-fails.txt, design `rf_div-pex`). New failures with resistance: the CM kick row on both kits, a measurement
 artefact of the short form's 3 ns step against the output route's few-ns pole (-62.9 dB at 0.3 ns steps against the
--40 dB limit; listed with the reason). Rows that pass now and were listed: SKY130 PSRR 1 kHz at fast (50.25 dB),
+-40 dB limit; listed with the reason); and the SG13G2 start-up at fast is 9.28 ms against 2.71 ms (passing; the
+precharge's vref tap, below). Rows that pass now and were listed: SKY130 PSRR 1 kHz at fast (50.25 dB),
 SG13G2 noise with the source at gain 3.6 at slow and fast. Magic is the extractor (klayout-pex compared once, below).
 
 ## Wiring resistance (issue 20)
@@ -70,8 +71,9 @@ are matched and were not changed.
 |---|---|---|---|
 | `extresist tolerance 10`, every net but vdd/vss | signoff/pex.tcl | the supplies' networks left out (as before: most of the resistors and the run time) | - |
 | `extresist skip` the source/drain and tap diffusion types (SKY130 `ndiff pdiff mvndiff mvpdiff nsd psd mvnsd mvpsd`, SG13G2 `ndiff pdiff hvndiff hvpdiff psd nsd ptap ntap`) | signoff/pex.sh | the resistance of the devices' own diffusion left to the MOS models, which carry the source/drain series resistance (SG13G2 PSP `rsw1` = 130 Ohm um, SKY130 BSIM4 `rdsw` = 66 Ohm um): split, it is counted twice | split (SG13G2, this layout, typ): start-up gives 12.7 ms / "22 ms" (did not settle) against 5.29 ms, and both power-up runs stop with "timestep too small"; SKY130's split extraction held 440,000 resistors (134,000 on `in` through the precharge switch's fingers) and its `ext2spice` had not finished after 6 minutes; skipped: 80 s, 26,041 resistors |
-| resistors below 1 Ohm shorted (`--rshort`, view.rs) | crates/cli/src/view.rs | 4913 of 8356 (SG13G2), 7695 of 28534 (SKY130): the milliohm pieces of the wide wires | SG13G2 typ, 0 against 1 Ohm: gain 7.2 7.0834 / 7.0848, 3.6 3.5474 / 3.5477, 28.8 28.0182 / 28.0239 (<= 0.02 %), PSRR 1 kHz 57.980 / 57.981 dB |
-| the fingers of one transistor joined on one node per terminal where they lie within 100 Ohm of each other (`--rmesh`) | view.rs | the metal and gate poly between a device's own fingers up to 100 Ohm (a few Ohm on source/drain with the diffusion skipped; gate poly carries only the gate's capacitive current); the few sets further apart (SG13G2: the precharge switch's and XMB1's gates) stay apart | SG13G2 typ, every finger joined (67 cards) against none (121 cards): gains 7.0848 / 7.0848, 3.5477 / 3.5477, PSRR 57.981 / 57.981 dB; with none, the stability bench's break of the reference loop opened one of XMB2's cards only and read a 14 dB gain margin (120 dB joined); with every set joined however far, the slow corner's power-up found no operating point within 240 s (gmin stepping), within 100 Ohm it runs in 43-52 s |
+| resistors below 0.1 Ohm shorted (`--rshort`) | crates/cli/src/view.rs | the milliohm pieces of the wide wires and via arrays (4913 below 1 Ohm of 8356 on SG13G2, 7695 of 28534 on SKY130) | SG13G2 typ, 0 against 1 Ohm: gain 7.2 7.0834 / 7.0848, 3.6 3.5474 / 3.5477, 28.8 28.0182 / 28.0239 (<= 0.02 %), PSRR 1 kHz 57.980 / 57.981 dB. 0.1 Ohm, not 1: with 1 Ohm the transient of the SG13G2 slow power-up found no operating point (a singular matrix, then gmin stepping past the 240 s limit), with 0.1 or 0 it runs (not understood further: with 3 Ohm it ran too) |
+| the fingers of one transistor joined on one node per terminal (`--rmesh`): every gate and bulk node, the source/drain nodes in clusters within 100 Ohm | view.rs | the gate poly between a device's fingers (it carries only the gate's capacitive current; SKY130's gain-switch gates are more than 100 Ohm apart) and the few Ohm of metal between a device's source/drain fingers | SG13G2 typ, joined (67 cards) against none (121 cards): gains 7.0848 / 7.0848, 3.5477 / 3.5477, PSRR 57.981 / 57.981 dB; with none, the stability bench's break of the reference loop opened one of XMB2's cards only and read a 14 dB gain margin (120 dB joined); SKY130: 62 cards joined, 1039 with the gates apart (the start-up then ran over a minute where it takes 8 s) |
+| resistor islands that reach no device or pin dropped (their nodes then go as floating conductors) | view.rs | none on these layouts | - |
 | TICER: nodes of the resistor networks faster than 10 ps eliminated (star-mesh for R, their capacitance split by conductance) (`--tau`) | view.rs | 718 nodes (SG13G2), 11572 (SKY130); error of order (2 pi f tau)^2 | SG13G2 typ, with/without: gains and PSRR the same to the 5th digit (7.0848, 3.5477, 57.981 dB); without, start-up at gain 28.8 stops at the precharge release |
 | couplings below 0.01 fF left out (as before, issue 13) | view.rs | | as measured for issue 13 |
 
@@ -93,7 +95,193 @@ at typ, 0.8 % from the schematic's 5.25 ms).
 | view: R kept / MOS cards / C kept | 408 R, 3567 fingers -> 62 cards, 1093 C | 759 R, 853 fingers -> 67 cards, 1673 C |
 | block-views (widening) | +15-25 s | +15 s |
 
-{{RESULTS}}
+### Results with resistance: schematic, capacitance only and RC on this layout (short forms, CI's)
+
+Short forms at typ / slow / fast + the fixed-seed Monte Carlo, the layout of this branch (`make block-views`), each
+view from the same GDS (`PEX_R=none` for the C-only column). The checker's full tables are in
+`docs/datasheet-<kit>-postlayout.md` (regenerated from these RC results: `make check-pex PEX_OUT=build/short`). Rows
+that fail on the schematic too (power-up, gain-change click, SG13G2 THD with the source at slow and its noise with
+the source at gain 3.6 at typ) stay in the known-fails list as before and are left out here.
+
+SKY130 (124 of 150 row-corner checks pass; the 26 that fail are listed):
+
+| row | corner | schematic | C only | RC | RC vs schematic | limit | RC margin | RC verdict |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| gain_3p6 | typ | 3.58 | 3.579 | 3.572 | -0.22 % | 3.528 .. 3.672 | 0.04397 | PASS |
+| gain_3p6 | slow | 3.63 | 3.632 | 3.624 | -0.17 % | 3.528 .. 3.672 | 0.04788 | PASS |
+| gain_3p6 | fast | 3.568 | 3.567 | 3.559 | -0.24 % | 3.528 .. 3.672 | 0.03094 | PASS |
+| gain_7p2 | typ | 7.153 | 7.153 | 7.136 | -0.24 % | 7.056 .. 7.344 | 0.07998 | PASS |
+| gain_7p2 | slow | 7.202 | 7.203 | 7.187 | -0.21 % | 7.056 .. 7.344 | 0.1313 | PASS |
+| gain_7p2 | fast | 7.129 | 7.128 | 7.109 | -0.28 % | 7.056 .. 7.344 | 0.05338 | PASS |
+| gain_14p4 | typ | 14.29 | 14.29 | 14.25 | -0.24 % | 13.968 .. 14.832 | 0.2842 | PASS |
+| gain_14p4 | slow | 14.33 | 14.33 | 14.3 | -0.21 % | 13.968 .. 14.832 | 0.332 | PASS |
+| gain_14p4 | fast | 14.23 | 14.23 | 14.2 | -0.27 % | 13.968 .. 14.832 | 0.2282 | PASS |
+| gain_28p8 | typ | 28.5 | 28.49 | 28.43 | -0.22 % | 27.648 .. 29.952 | 0.7862 | PASS |
+| gain_28p8 | slow | 28.52 | 28.52 | 28.47 | -0.19 % | 27.648 .. 29.952 | 0.8186 | PASS |
+| gain_28p8 | fast | 28.38 | 28.38 | 28.31 | -0.24 % | 27.648 .. 29.952 | 0.6632 | PASS |
+| gain_7p2_rs5k | typ | 5.598 | 5.597 | 5.604 | +0.10 % | 4.32 .. 7.344 | 1.284 | PASS |
+| gain_7p2_rs5k | slow | 5.759 | 5.76 | 5.764 | +0.08 % | 4.32 .. 7.344 | 1.444 | PASS |
+| gain_7p2_rs5k | fast | 5.415 | 5.414 | 5.423 | +0.16 % | 4.32 .. 7.344 | 1.103 | PASS |
+| aa_corner | typ | 6.094e+04 | 5.771e+04 | 5.719e+04 | -6.15 % | >= 30000 | 2.719e+04 | PASS |
+| aa_corner | slow | 4.592e+04 | 4.381e+04 | 4.345e+04 | -5.37 % | >= 30000 | 1.345e+04 | PASS |
+| aa_corner | fast | 8.364e+04 | 7.826e+04 | 7.746e+04 | -7.39 % | >= 30000 | 4.746e+04 | PASS |
+| thd | typ | 0.01992 | 0.02058 | 0.02028 | +1.82 % | <= 0.1 | 0.07972 | PASS |
+| thd | slow | 0.06113 | 0.06325 | 0.0626 | +2.40 % | <= 0.1 | 0.0374 | PASS |
+| thd | fast | 0.04523 | 0.04577 | 0.04521 | -0.03 % | <= 0.1 | 0.05479 | PASS |
+| noise_7p2 | typ | 3.404 | 3.402 | 3.43 | +0.77 % | <= 5 | 1.57 | PASS |
+| noise_7p2 | slow | 3.352 | 3.351 | 3.376 | +0.70 % | <= 5 | 1.624 | PASS |
+| noise_7p2 | fast | 3.33 | 3.324 | 3.354 | +0.73 % | <= 5 | 1.646 | PASS |
+| offset | typ | 0.7935 | 0.8147 | 0.8134 | +0.0198 | <= 15 | 14.19 | PASS |
+| offset | slow | 0.9097 | 0.9278 | 0.9233 | +0.0136 | <= 15 | 14.08 | PASS |
+| offset | fast | 1.415 | 1.432 | 1.427 | +0.0121 | <= 15 | 13.57 | PASS |
+| offset | typ+mc | 6.932 | 7.209 | 7.227 | +0.296 | <= 15 | 7.773 | PASS |
+| psrr_1k | typ | 56.45 | 52.87 | 53.49 | -2.96 | >= 50 | 3.487 | PASS |
+| psrr_1k | slow | 59.88 | 55.46 | 56.17 | -3.71 | >= 50 | 6.169 | PASS, layout problem |
+| psrr_1k | fast | 52.28 | 49.78 | 50.25 | -2.03 | >= 50 | 0.2534 | PASS |
+| psrr_10k | typ | 50.83 | 49.37 | 49.57 | -1.26 | >= 40 | 9.568 | PASS |
+| psrr_10k | slow | 49.18 | 48.34 | 48.4 | -0.779 | >= 40 | 8.398 | PASS |
+| psrr_10k | fast | 50.77 | 48.77 | 49.11 | -1.66 | >= 40 | 9.11 | PASS |
+| idd | typ | 119.9 | 119.9 | 118.2 | -1.42 % | <= 170 | 51.8 | PASS |
+| idd | slow | 89.1 | 89.1 | 87.97 | -1.26 % | <= 170 | 82.03 | PASS |
+| idd | fast | 160.2 | 160.2 | 157.6 | -1.62 % | <= 170 | 12.37 | PASS |
+| startup | typ | 3.652 | 3.807 | 3.86 | +5.69 % | <= 20 | 16.14 | PASS |
+| startup | slow | 6.421 | 6.675 | 6.765 | +5.36 % | <= 20 | 13.24 | PASS |
+| startup | fast | 2.131 | 2.226 | 2.264 | +6.24 % | <= 20 | 17.74 | PASS |
+| stb_ref_pm | typ | 67.54 | 60.1 | 56.13 | -11.4 | >= 45 | 11.13 | PASS |
+| stb_ref_pm | slow | 72.31 | 64.78 | 60.71 | -11.6 | >= 45 | 15.71 | PASS |
+| stb_ref_pm | fast | 63.3 | 56.45 | 52.58 | -10.7 | >= 45 | 7.581 | PASS |
+| stb_cm_pm | typ | 55.13 | 53.43 | 52.36 | -2.77 | >= 45 | 7.361 | PASS |
+| stb_cm_pm | slow | 59.22 | 57.45 | 56.52 | -2.7 | >= 45 | 11.52 | PASS |
+| stb_cm_pm | fast | 50.56 | 49.05 | 47.79 | -2.77 | >= 45 | 2.793 | PASS |
+| stb_dm_pm | typ | 60.34 | 58.84 | 59 | -1.34 | >= 45 | 14 | PASS |
+| stb_dm_pm | slow | 64.07 | 62.53 | 62.68 | -1.39 | >= 45 | 17.68 | PASS |
+| stb_dm_pm | fast | 55.61 | 54.21 | 54.42 | -1.19 | >= 45 | 9.421 | PASS |
+| kick_ref | typ | -118.7 | -109.8 | -101.6 | +17.1 | <= -40 | 61.56 | PASS |
+| kick_ref | slow | -115.4 | -110 | -101.5 | +13.9 | <= -40 | 61.5 | PASS |
+| kick_ref | fast | -124.8 | -107.4 | -100.7 | +24.1 | <= -40 | 60.69 | PASS |
+| kick_cm | typ | -49.84 | -49.23 | -39.36 | +10.5 | <= -40 | -0.6417 | **FAIL** |
+| kick_cm | slow | -47.78 | -47.41 | -39.35 | +8.43 | <= -40 | -0.6491 | **FAIL** |
+| kick_cm | fast | -53.93 | -53.3 | -39.4 | +14.5 | <= -40 | -0.5962 | **FAIL** |
+| kick_dm | typ | -49.31 | -48.77 | -62.56 | -13.3 | <= -40 | 22.56 | PASS |
+| kick_dm | slow | -47.46 | -47.11 | -61.88 | -14.4 | <= -40 | 21.88 | PASS |
+| kick_dm | fast | -52.68 | -52.12 | -64.82 | -12.1 | <= -40 | 24.82 | PASS |
+| noise_rs5k_3p6 | typ | 4.13 | 4.128 | 4.156 | +0.64 % | <= 5.5 | 1.344 | PASS |
+| noise_rs5k_3p6 | slow | 4.01 | 4.009 | 4.034 | +0.59 % | <= 5.5 | 1.466 | PASS |
+| noise_rs5k_3p6 | fast | 4.087 | 4.082 | 4.112 | +0.60 % | <= 5.5 | 1.388 | PASS |
+
+SG13G2 (120 of 150 pass; the 30 that fail are listed):
+
+| row | corner | schematic | C only | RC | RC vs schematic | limit | RC margin | RC verdict |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| gain_3p6 | typ | 3.549 | 3.55 | 3.547 | -0.06 % | 3.528 .. 3.672 | 0.01939 | PASS |
+| gain_3p6 | slow | 3.573 | 3.575 | 3.571 | -0.04 % | 3.528 .. 3.672 | 0.04324 | PASS |
+| gain_3p6 | fast | 3.551 | 3.552 | 3.549 | -0.07 % | 3.528 .. 3.672 | 0.02096 | PASS |
+| gain_7p2 | typ | 7.092 | 7.094 | 7.083 | -0.12 % | 7.056 .. 7.344 | 0.02747 | PASS |
+| gain_7p2 | slow | 7.116 | 7.119 | 7.108 | -0.10 % | 7.056 .. 7.344 | 0.05229 | PASS |
+| gain_7p2 | fast | 7.099 | 7.101 | 7.089 | -0.14 % | 7.056 .. 7.344 | 0.03316 | PASS |
+| gain_14p4 | typ | 14.14 | 14.15 | 14.12 | -0.17 % | 13.968 .. 14.832 | 0.1499 | PASS |
+| gain_14p4 | slow | 14.17 | 14.18 | 14.15 | -0.15 % | 13.968 .. 14.832 | 0.1795 | PASS |
+| gain_14p4 | fast | 14.16 | 14.17 | 14.13 | -0.20 % | 13.968 .. 14.832 | 0.1658 | PASS |
+| gain_28p8 | typ | 28.1 | 28.12 | 28.02 | -0.30 % | 27.648 .. 29.952 | 0.3708 | PASS |
+| gain_28p8 | slow | 28.15 | 28.16 | 28.07 | -0.27 % | 27.648 .. 29.952 | 0.422 | PASS |
+| gain_28p8 | fast | 28.16 | 28.17 | 28.06 | -0.34 % | 27.648 .. 29.952 | 0.4134 | PASS |
+| gain_7p2_rs5k | typ | 5.559 | 5.561 | 5.584 | +0.45 % | 4.32 .. 7.344 | 1.264 | PASS |
+| gain_7p2_rs5k | slow | 5.681 | 5.684 | 5.703 | +0.38 % | 4.32 .. 7.344 | 1.383 | PASS |
+| gain_7p2_rs5k | fast | 5.442 | 5.443 | 5.472 | +0.54 % | 4.32 .. 7.344 | 1.152 | PASS |
+| aa_corner | typ | 6.272e+04 | 6.628e+04 | 6.317e+04 | +0.72 % | >= 30000 | 3.317e+04 | PASS |
+| aa_corner | slow | 4.896e+04 | 5.132e+04 | 4.923e+04 | +0.54 % | >= 30000 | 1.923e+04 | PASS |
+| aa_corner | fast | 8.193e+04 | 8.792e+04 | 8.268e+04 | +0.91 % | >= 30000 | 5.268e+04 | PASS |
+| thd | typ | 0.03301 | 0.03237 | 0.03145 | -4.72 % | <= 0.1 | 0.06855 | PASS |
+| thd | slow | 0.05271 | 0.05212 | 0.0508 | -3.62 % | <= 0.1 | 0.0492 | PASS |
+| thd | fast | 0.02587 | 0.02513 | 0.02438 | -5.77 % | <= 0.1 | 0.07562 | PASS |
+| noise_7p2 | typ | 2.851 | 2.856 | 2.88 | +1.02 % | <= 5 | 2.12 | PASS |
+| noise_7p2 | slow | 2.794 | 2.798 | 2.819 | +0.90 % | <= 5 | 2.181 | PASS |
+| noise_7p2 | fast | 2.818 | 2.824 | 2.851 | +1.15 % | <= 5 | 2.149 | PASS |
+| offset | typ | 0.5166 | 0.8378 | 0.841 | +0.324 | <= 15 | 14.16 | PASS |
+| offset | slow | 0.09141 | 0.0915 | 0.0924 | +0.000988 | <= 15 | 14.91 | PASS |
+| offset | fast | 0.1084 | 0.5068 | 0.5046 | +0.396 | <= 15 | 14.5 | PASS |
+| offset | typ+mc | 8.351 | 8.635 | 8.648 | +0.297 | <= 15 | 6.352 | PASS |
+| psrr_1k | typ | 57.96 | 57.98 | 57.98 | +0.0205 | >= 50 | 7.98 | PASS |
+| psrr_1k | slow | 59.12 | 59.15 | 59.14 | +0.0209 | >= 50 | 9.144 | PASS |
+| psrr_1k | fast | 56.75 | 56.77 | 56.77 | +0.0176 | >= 50 | 6.767 | PASS |
+| psrr_10k | typ | 77.99 | 78.8 | 78.35 | +0.355 | >= 40 | 38.35 | PASS |
+| psrr_10k | slow | 79.12 | 80.19 | 79.57 | +0.451 | >= 40 | 39.57 | PASS |
+| psrr_10k | fast | 76.75 | 77.37 | 77.07 | +0.319 | >= 40 | 37.07 | PASS |
+| idd | typ | 78.82 | 78.65 | 78.62 | -0.25 % | <= 170 | 91.38 | PASS |
+| idd | slow | 52.85 | 52.78 | 52.76 | -0.18 % | <= 170 | 117.2 | PASS |
+| idd | fast | 113.5 | 113.1 | 113.1 | -0.36 % | <= 170 | 56.94 | PASS |
+| startup | typ | 5.247 | 5.287 | 5.289 | +0.79 % | <= 20 | 14.71 | PASS |
+| startup | slow | 10.71 | 10.79 | 10.79 | +0.71 % | <= 20 | 9.213 | PASS |
+| startup | fast | 2.706 | 2.724 | 9.279 | +242.85 % | <= 20 | 10.72 | PASS |
+| stb_ref_pm | typ | 100.9 | 100.9 | 101 | +0.067 | >= 45 | 56.01 | PASS |
+| stb_ref_pm | slow | 100.5 | 100.5 | 100.5 | +0.05 | >= 45 | 55.54 | PASS |
+| stb_ref_pm | fast | 102.8 | 102.8 | 102.9 | +0.084 | >= 45 | 57.89 | PASS |
+| stb_cm_pm | typ | 121.2 | 125.4 | 125.7 | +4.5 | >= 45 | 80.75 | PASS |
+| stb_cm_pm | slow | 128.2 | 131.7 | 132 | +3.78 | >= 45 | 87.01 | PASS |
+| stb_cm_pm | fast | 114.1 | 118.3 | 118.7 | +4.57 | >= 45 | 73.67 | PASS |
+| stb_dm_pm | typ | 60.43 | 55.57 | 57.02 | -3.41 | >= 45 | 12.02 | PASS |
+| stb_dm_pm | slow | 66.44 | 61.43 | 63.15 | -3.3 | >= 45 | 18.15 | PASS |
+| stb_dm_pm | fast | 52.73 | 48.72 | 49.76 | -2.97 | >= 45 | 4.763 | PASS |
+| kick_ref | typ | -115.6 | -99.86 | -115.7 | -0.114 | <= -40 | 75.75 | PASS |
+| kick_ref | slow | -123.2 | -103 | -120.6 | +2.61 | <= -40 | 80.63 | PASS |
+| kick_ref | fast | -107.7 | -104.5 | -121.9 | -14.3 | <= -40 | 81.92 | PASS |
+| kick_cm | typ | -96.01 | -80.09 | -29.57 | +66.4 | <= -40 | -10.43 | **FAIL** |
+| kick_cm | slow | -92.34 | -81.75 | -29.06 | +63.3 | <= -40 | -10.94 | **FAIL** |
+| kick_cm | fast | -102.3 | -78.69 | -30.15 | +72.1 | <= -40 | -9.853 | **FAIL** |
+| kick_dm | typ | -47.63 | -47.61 | -65.23 | -17.6 | <= -40 | 25.23 | PASS |
+| kick_dm | slow | -47.35 | -47.15 | -65.64 | -18.3 | <= -40 | 25.64 | PASS |
+| kick_dm | fast | -48.14 | -48.37 | -64.93 | -16.8 | <= -40 | 24.93 | PASS |
+| noise_rs5k_3p6 | typ | 5.578 | 5.604 | 5.545 | -0.60 % | <= 5.5 | -0.0448 | **FAIL** |
+| noise_rs5k_3p6 | slow | 5.492 | 5.525 | 5.473 | -0.36 % | <= 5.5 | 0.02748 | PASS |
+| noise_rs5k_3p6 | fast | 5.51 | 5.525 | 5.461 | -0.89 % | <= 5.5 | 0.03898 | PASS |
+
+**Gains.** With resistance the gains move -0.16..-0.27 % (SKY130) and -0.03..-0.32 % (SG13G2) from the schematic's;
+the smallest margin is SG13G2 gain 3.6 at typ, 0.019 V/V (0.55 %), set by the schematic's own 3.549. The issue's
+aim, 0.3 % of R1 in every gain path, is met except SG13G2 gain 28.8 at fast (0.32 %): the summing node, above.
+The two halves are matched: `in` 28 Ohm and `vref` 34 Ohm to their R1 (SG13G2), 27 and 27 Ohm (SKY130).
+
+**Other rows.** The SKY130 reference loop loses 11 deg of phase margin against the schematic (56 deg at typ, 52.6 at
+fast, passing; 4 deg of it from the resistance, 7 from the capacitance as before); PSRR 1 kHz at slow stays 3.7 dB
+below the schematic's (a layout problem by the 3 dB budget, passing; at fast it now passes, 50.25 dB). The
+SG13G2 differential loop loses 3 deg (49.8 deg at fast, passing).
+
+**Not mended, reported:**
+- **CM kick on both kits** (-39.4 dB SKY130, -29.6 dB SG13G2 against <= -40 dB; schematic -49.8 / -96.0, C only
+  -49.2 / -80.1): the output pins reach their MIM capacitors through 60-100 Ohm of route, a pole of a few ns; the
+  short form's 3 ns step does not resolve it and the slope measure reads the integration error as a ring. The same
+  SKY130 typ deck gives -38.3 dB with Gear at 3 ns, -39.2 dB at 1 ns, -50.3 dB at 0.5 ns and -62.9 dB at 0.3 ns;
+  shorting the outp/outn resistors alone gives -49.1 dB. A 0.3 ns short form costs 20x the run time (110 s against
+  5 s a run), beyond CI's budget: listed in tests/cases/known-fails.txt with this reason.
+- **SG13G2 start-up at fast**: 9.28 ms with resistance against 2.71 ms (schematic) and 2.72 ms (C only); passes the
+  20 ms row. At gains 14.4 and 28.8 the fast start-up does not settle within the 22 ms run: after the precharge
+  releases, the outputs drift apart (outp - outn from 0 to 116 mV over 20 ms at gain 28.8). The input is precharged
+  to vref where the precharge switch sits (the bottom of the preamp) while R1B takes vref at the top pin: with the
+  route's resistance between them the two are not the same voltage while the reference settles, and the 2 uF input
+  capacitor then charges through R1 + R2 (0.6 s at gain 28.8). A layout problem of the precharge's vref tap, left
+  open (the row holds only the gain-7.2 start-up).
+- The per-unit contact stacks (SG13G2: 3 poly contacts + single via1/via2 cuts, ~23 Ohm a unit end) are matched and
+  left; the summing node's route (0.1-0.3 % at gain 28.8, SG13G2) is the largest unmatched piece.
+
+### CI time
+
+Measured on this machine with two cores (`taskset -c 6,7`), load average 12-14 from the other sessions on the 8
+cores, after `make sim-short` had run for rf_div:
+
+| step | before (the lead's CI run of the C-only view, 2 cores) | with resistance (this branch) |
+|---|---|---|
+| `make pex` (both kits) | 27 s + 7 s | 86 s + 35 s at this load (SKY130 157 s at the highest) |
+| `sim-pex-short` SKY130 (94 runs) | 84 s | 142 s |
+| `sim-pex-short` SG13G2 (94 runs) | 305 s | 438 s |
+| `check-pex-short` | < 1 s | < 1 s |
+| `block-views` (widening, kits in parallel) | | +15-25 s |
+
+Under the same load, the SG13G2 typ plan (31 runs, 2 cores, alternating) took 458 s and 327 s on the C-only view of
+this layout and 193 s and 228 s on the RC view: the RC view is not slower than the C-only one (the TICER reduction
+and one card per device; the C-only view of the widened layout keeps 3.5k more couplings). The RC stage here took
+580 s of simulation plus 2 min of extraction at a load that made the schematic's own short forms 1.5-3x slower than
+in the lead's run; on two idle cores it should cost about what the C-only stage did (84 + 305 s) plus about 1.5 min
+of extraction and widening, well inside the ~10 minutes allowed.
+
 
 ## Capacitance only, before issue 20
 
