@@ -277,7 +277,7 @@ cores, after `make sim-short` had run for rf_div:
 
 Under the same load, the SG13G2 typ plan (31 runs, 2 cores, alternating) took 458 s and 327 s on the C-only view of
 this layout and 193 s and 228 s on the RC view: the RC view is not slower than the C-only one (the TICER reduction
-and one card per device; the C-only view of the widened layout keeps 3.5k more couplings). The RC stage here took
+and one card per device; the C-only view of the widened layout keeps 3723 couplings, the RC view 1849). The RC stage here took
 580 s of simulation plus 2 min of extraction at a load that made the schematic's own short forms 1.5-3x slower than
 in the lead's run; on two idle cores it should cost about what the C-only stage did (84 + 305 s) plus about 1.5 min
 of extraction and widening, well inside the ~10 minutes allowed.
