@@ -113,7 +113,7 @@ fn rename(text: &str, names: &BTreeMap<String, String>) -> String {
 /// Extracted resistors below this are shorted (their nodes merged): the widened wires and via arrays of the
 /// resistance-critical nets split into thousands of milliohm pieces. 0.1 Ohm against the 10 kOhm input resistor is
 /// 0.001 % of the gain; docs/reports/postlayout.md measures 0, 0.1 and 1 Ohm (with 1 Ohm the SG13G2 slow power-up's
-/// transient found no operating point within 240 s, with 0.1 and 0 it runs).
+/// transient found no operating point within 240 s; with 0.1 Ohm it runs in 17-19 s).
 pub const RSHORT_OHM: f64 = 0.1;
 
 /// A node of a net split by the resistance extraction (`in.t13`, `xpre.cmo.n2`, `a_1_2#.t0`): the net's name.

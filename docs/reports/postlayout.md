@@ -71,7 +71,7 @@ are matched and were not changed.
 |---|---|---|---|
 | `extresist tolerance 10`, every net but vdd/vss | signoff/pex.tcl | the supplies' networks left out (as before: most of the resistors and the run time) | - |
 | `extresist skip` the source/drain and tap diffusion types (SKY130 `ndiff pdiff mvndiff mvpdiff nsd psd mvnsd mvpsd`, SG13G2 `ndiff pdiff hvndiff hvpdiff psd nsd ptap ntap`) | signoff/pex.sh | the resistance of the devices' own diffusion left to the MOS models, which carry the source/drain series resistance (SG13G2 PSP `rsw1` = 130 Ohm um, SKY130 BSIM4 `rdsw` = 66 Ohm um): split, it is counted twice | split (SG13G2, this layout, typ): start-up gives 12.7 ms / "22 ms" (did not settle) against 5.29 ms, and both power-up runs stop with "timestep too small"; SKY130's split extraction held 440,000 resistors (134,000 on `in` through the precharge switch's fingers) and its `ext2spice` had not finished after 6 minutes; skipped: 80 s, 26,041 resistors |
-| resistors below 0.1 Ohm shorted (`--rshort`) | crates/cli/src/view.rs | the milliohm pieces of the wide wires and via arrays (4913 below 1 Ohm of 8356 on SG13G2, 7695 of 28534 on SKY130) | SG13G2 typ, 0 against 1 Ohm: gain 7.2 7.0834 / 7.0848, 3.6 3.5474 / 3.5477, 28.8 28.0182 / 28.0239 (<= 0.02 %), PSRR 1 kHz 57.980 / 57.981 dB. 0.1 Ohm, not 1: with 1 Ohm the transient of the SG13G2 slow power-up found no operating point (a singular matrix, then gmin stepping past the 240 s limit), with 0.1 or 0 it runs (not understood further: with 3 Ohm it ran too) |
+| resistors below 0.1 Ohm shorted (`--rshort`) | crates/cli/src/view.rs | the milliohm pieces of the wide wires and via arrays (4913 below 1 Ohm of 8356 on SG13G2, 7695 of 28534 on SKY130) | SG13G2 typ, 0 against 1 Ohm: gain 7.2 7.0834 / 7.0848, 3.6 3.5474 / 3.5477, 28.8 28.0182 / 28.0239 (<= 0.02 %), PSRR 1 kHz 57.980 / 57.981 dB. 0.1 Ohm, not 1: with 1 Ohm the transient of the SG13G2 slow power-up found no operating point (a singular matrix, then gmin stepping past the 240 s limit), with 0.1 Ohm it runs in 17-19 s (not understood further: with 0 Ohm the operating point was found but the transient was slower, with 3 Ohm it ran) |
 | the fingers of one transistor joined on one node per terminal (`--rmesh`): every gate and bulk node, the source/drain nodes in clusters within 100 Ohm | view.rs | the gate poly between a device's fingers (it carries only the gate's capacitive current; SKY130's gain-switch gates are more than 100 Ohm apart) and the few Ohm of metal between a device's source/drain fingers | SG13G2 typ, joined (67 cards) against none (121 cards): gains 7.0848 / 7.0848, 3.5477 / 3.5477, PSRR 57.981 / 57.981 dB; with none, the stability bench's break of the reference loop opened one of XMB2's cards only and read a 14 dB gain margin (120 dB joined); SKY130: 62 cards joined, 1039 with the gates apart (the start-up then ran over a minute where it takes 8 s) |
 | resistor islands that reach no device or pin dropped (their nodes then go as floating conductors) | view.rs | none on these layouts | - |
 | TICER: nodes of the resistor networks faster than 10 ps eliminated (star-mesh for R, their capacitance split by conductance) (`--tau`) | view.rs | 718 nodes (SG13G2), 11572 (SKY130); error of order (2 pi f tau)^2 | SG13G2 typ, with/without: gains and PSRR the same to the 5th digit (7.0848, 3.5477, 57.981 dB); without, start-up at gain 28.8 stops at the precharge release |
