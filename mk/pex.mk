@@ -1,4 +1,4 @@
-# Post-layout: the benches on the top extracted from the layout (`make pex`: Magic C extraction of the whole block)
+# Post-layout: the benches on the top extracted from the layout (`make pex`: Magic RC extraction of the whole block)
 # in place of the schematic's, both kits; `ciliafront sim --view pex`. Included by the top Makefile.
 # The checker pairs every row with the schematic's figure of the same forms (run `sim-short` / `sim` first) and
 # prints the change against the layout budget (crates/check/src/postlayout.rs).
@@ -11,11 +11,9 @@ PEX_JOBS    ?= $(JOBS)
 PEX_FLAGS    = --view pex --block $(BLOCK_BUILD) --xcheck none
 # results the post-layout datasheets are written from: $(BUILD) (full forms, `make sim sim-pex`) or $(BUILD)/short
 PEX_OUT     ?= $(BUILD)
-# kits extracted with resistance too (signoff/pex.sh), e.g. `make pex sim-pex-short PEX_R=sg13g2`. Off by default:
-# on SG13G2 it moves the gains by -2.7 % (a layout problem, docs/reports/postlayout.md) but ngspice then stops the
-# start-up bench at the precharge release ("timestep too small"), a row CI cannot hold without a value; SKY130's
-# extresist did not finish in 13 minutes on the whole block
-PEX_R       ?=
+# kits extracted with the wiring resistance as well as the capacitance (signoff/pex.sh): both by default (issue 20);
+# `PEX_R=none` gives the capacitance-only view of before (docs/reports/postlayout.md compares the two)
+PEX_R       ?= all
 export SIGNOFF_PEX_R = $(PEX_R)
 
 .PHONY: sim-pex-short check-pex-short sim-pex check-pex
