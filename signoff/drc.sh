@@ -1,6 +1,10 @@
 #!/usr/bin/env bash
 # DRC sign-off. Usage: signoff/drc.sh <sky130|sg13g2> <gds> <cell> <rundir>
-# Exit 0: zero errors on every deck; 1: errors (per-rule counts printed); 2: bad input or tool failure.
+# Every deck, and the kit's antenna rules: SKY130 Magic drc(full) + KLayout sky130A_mr + Magic antennacheck; SG13G2
+# run_drc.py main + maximal decks, then run_drc.py --antenna_only.
+# Exit 0: zero errors on every deck; 1: errors (per-rule counts and the antenna markers printed); 2: bad input or
+# tool failure (a missing or unreadable report is a failure, never a clean result).
+# SIGNOFF_DRC_ONLY=klayout|antenna: a planted-fault check that one deck must catch; sign-off itself always runs all.
 set -u
 here=$(cd "$(dirname "$0")" && pwd)
 if [ $# -ne 4 ]; then echo "usage: $0 <sky130|sg13g2> <gds> <cell> <rundir>" >&2; exit 2; fi
@@ -19,17 +23,24 @@ tally() {  # tally <tool> <rc> <output>
         echo "DRC $kit $tool tool-failure rc=$rc"; err=1; return
     fi
     printf '%s\n' "$out" | awk -F'\t' -v k="$kit" -v t="$tool" '$1!="TOTAL" && NF==2 {printf "DRC %s %s %s %s\n", k, t, $1, $2}'
+    # markers (where the kit's tool put them), the first SIGNOFF_MARKERS (default 40) of them
+    printf '%s\n' "$out" | awk -F'\t' -v k="$kit" -v t="$tool" -v max="${SIGNOFF_MARKERS:-40}" '$1=="MARKER" {n++; if (n <= max) printf "DRC %s %s marker %s at %s\n", k, t, $2, $3}
+        END {if (n > max) printf "DRC %s %s markers: %d more not printed (see the run folder)\n", k, t, n - max}'
     echo "DRC $kit $tool total $total"
     [ "$total" -eq 0 ] || fail=1
 }
+
+case ${SIGNOFF_DRC_ONLY:-} in
+""|klayout|antenna) ;;
+*) echo "SIGNOFF-ERROR: SIGNOFF_DRC_ONLY='$SIGNOFF_DRC_ONLY' (klayout|antenna)" >&2; echo "SIGNOFF drc $kit $cell ERROR"; exit 2 ;;
+esac
 
 case $kit in
 sky130)
     t0=$(date +%s.%N)
     rm -f "$run/magic_drc.txt"
-  # SIGNOFF_DRC_ONLY=klayout: a planted-fault check that one deck must catch; sign-off itself always runs both
-  if [ "${SIGNOFF_DRC_ONLY:-}" = klayout ]; then
-    echo "DRC $kit magic skipped (SIGNOFF_DRC_ONLY=klayout)"
+  if [ -n "${SIGNOFF_DRC_ONLY:-}" ]; then
+    echo "DRC $kit magic skipped (SIGNOFF_DRC_ONLY=$SIGNOFF_DRC_ONLY)"
   else
     (cd "$run" && SIGNOFF_GDS=$gds SIGNOFF_CELL=$cell SIGNOFF_REPORT=$run/magic_drc.txt \
         magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" \
@@ -50,16 +61,39 @@ sky130)
     fi
   fi
     t1=$(date +%s.%N)
-    kout=$(bash "$here/sky130/drc_klayout.sh" "$gds" "$cell" "$run"); krc=$?
-    tally klayout "$krc" "$kout"
+    if [ "${SIGNOFF_DRC_ONLY:-klayout}" = klayout ]; then
+        kout=$(bash "$here/sky130/drc_klayout.sh" "$gds" "$cell" "$run"); krc=$?
+        tally klayout "$krc" "$kout"
+    else
+        echo "DRC $kit klayout skipped (SIGNOFF_DRC_ONLY=$SIGNOFF_DRC_ONLY)"
+    fi
     t2=$(date +%s.%N)
-    printf 'DRC %s time magic %.1fs klayout %.1fs\n' "$kit" "$(echo "$t1 - $t0" | bc)" "$(echo "$t2 - $t1" | bc)"
+    if [ "${SIGNOFF_DRC_ONLY:-antenna}" = antenna ]; then
+        aout=$(bash "$here/sky130/antenna.sh" "$gds" "$cell" "$run"); arc=$?
+        tally antenna "$arc" "$aout"
+    else
+        echo "DRC $kit antenna skipped (SIGNOFF_DRC_ONLY=$SIGNOFF_DRC_ONLY)"
+    fi
+    t3=$(date +%s.%N)
+    printf 'DRC %s time magic %.1fs klayout %.1fs antenna %.1fs\n' "$kit" "$(echo "$t1 - $t0" | bc)" "$(echo "$t2 - $t1" | bc)" "$(echo "$t3 - $t2" | bc)"
     ;;
 sg13g2)
     t0=$(date +%s.%N)
-    kout=$(bash "$here/sg13g2/drc.sh" "$gds" "$cell" "$run"); krc=$?
-    tally klayout "$krc" "$kout"
-    printf 'DRC %s time klayout %.1fs\n' "$kit" "$(echo "$(date +%s.%N) - $t0" | bc)"
+    if [ "${SIGNOFF_DRC_ONLY:-klayout}" = klayout ]; then
+        kout=$(bash "$here/sg13g2/drc.sh" "$gds" "$cell" "$run"); krc=$?
+        tally klayout "$krc" "$kout"
+    else
+        echo "DRC $kit klayout skipped (SIGNOFF_DRC_ONLY=$SIGNOFF_DRC_ONLY)"
+    fi
+    t1=$(date +%s.%N)
+    if [ "${SIGNOFF_DRC_ONLY:-antenna}" = antenna ]; then
+        aout=$(bash "$here/sg13g2/antenna.sh" "$gds" "$cell" "$run"); arc=$?
+        tally antenna "$arc" "$aout"
+    else
+        echo "DRC $kit antenna skipped (SIGNOFF_DRC_ONLY=$SIGNOFF_DRC_ONLY)"
+    fi
+    t2=$(date +%s.%N)
+    printf 'DRC %s time klayout %.1fs antenna %.1fs\n' "$kit" "$(echo "$t1 - $t0" | bc)" "$(echo "$t2 - $t1" | bc)"
     ;;
 *)
     echo "SIGNOFF-ERROR: unknown kit '$kit' (sky130|sg13g2)" >&2; echo "SIGNOFF drc $kit $cell ERROR"; exit 2 ;;

@@ -17,8 +17,14 @@ one_kit() {
         case $check in
         lvs) bash "$here/signoff/lvs.sh" "$k" "$dir/cf_top_$n.gds" "cf_top_$n" "$dir/cf_top_$n.spice" "$run/$k/$n/fault_$f" > "$run/fault_${k}_${n}_$f.log" 2>&1 ;;
         drc) SIGNOFF_DRC_ONLY=klayout bash "$here/signoff/drc.sh" "$k" "$dir/cf_top_$n.gds" "cf_top_$n" "$run/$k/$n/fault_$f" > "$run/fault_${k}_${n}_$f.log" 2>&1 ;;
+        antenna) SIGNOFF_DRC_ONLY=antenna bash "$here/signoff/drc.sh" "$k" "$dir/cf_top_$n.gds" "cf_top_$n" "$run/$k/$n/fault_$f" > "$run/fault_${k}_${n}_$f.log" 2>&1 ;;
+        *) echo "FAULT $k $n $f: unknown check '$check' in $dir/fault.txt"; rc=1; continue ;;
         esac
         got=$?
+        # an antenna fault must be caught by the antenna step itself (markers printed), not by some other failure
+        if [ "$check" = antenna ] && [ $got -eq 1 ] && ! grep -q "^DRC $k antenna marker" "$run/fault_${k}_${n}_$f.log"; then
+            echo "FAULT $k $n $f: drc failed without antenna markers"; tail -5 "$run/fault_${k}_${n}_$f.log"; rc=1; continue
+        fi
         case $got in
         1) echo "FAULT $k $n $f: caught by $check ($(grep -m1 -E 'SIGNOFF' "$run/fault_${k}_${n}_$f.log"))" ;;
         0) echo "FAULT $k $n $f: NOT caught, $check passed"; rc=1 ;;

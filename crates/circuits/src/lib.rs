@@ -1,4 +1,5 @@
 //! ciliafront circuits: one typed description per block, from which the netlist (and later the layout) come.
+pub mod antenna;
 pub mod blocks;
 pub mod design;
 pub mod netlist;

@@ -1,5 +1,5 @@
 //! Typed circuit values (devices as kind, W, L, fingers, multiplier, nets) and the SPICE writer.
-use ciliafront_kits::{DevKind, Kit};
+use ciliafront_kits::{DevKind, DiodeCard, Kit};
 use std::fmt::Write;
 
 /// One primitive device of the kit, sizes in integer nm.
@@ -106,6 +106,8 @@ impl Library {
                         DevKind::Mim => mim += um2(d, d.w_nm),
                         DevKind::ResPrec | DevKind::ResHigh => res += um2(d, d.w_nm),
                         DevKind::Pnp => pnp += d.m,
+                        // a protection diode is junction, not gate, resistor or plate area
+                        DevKind::Diode => {}
                         _ => mos += um2(d, d.w_nm * d.nf as i64),
                     }
                 }
@@ -114,8 +116,18 @@ impl Library {
             .collect()
     }
 
-    /// Write every subcircuit as SPICE with the kit's device cards.
+    /// Write every subcircuit as SPICE with the kit's device cards (the simulator's form).
     pub fn to_spice(&self, kit: &Kit, header: &str) -> String {
+        self.write_spice(kit, header, Form::Sim)
+    }
+
+    /// The same netlist in the form the kit's extraction writes (the LVS reference): it differs only where the
+    /// kit's extraction scales a parameter (the sky130 diode's area and perimeter, `DiodeCard::AreaPerim`).
+    pub fn to_spice_lvs(&self, kit: &Kit, header: &str) -> String {
+        self.write_spice(kit, header, Form::Lvs)
+    }
+
+    fn write_spice(&self, kit: &Kit, header: &str, form: Form) -> String {
         let mut s = String::new();
         for line in header.lines() {
             let _ = writeln!(s, "* {line}");
@@ -123,7 +135,7 @@ impl Library {
         for c in &self.cells {
             let _ = writeln!(s, "\n.subckt {} {}", c.name, c.pins.join(" "));
             for d in &c.devices {
-                s += &device_card(kit, d);
+                s += &card(kit, d, form);
                 s.push('\n');
             }
             for i in &c.instances {
@@ -135,12 +147,36 @@ impl Library {
     }
 }
 
-/// One device card in the kit's own form (X-card on the kit's subcircuit model).
+/// Which reader a netlist is for: the simulator, or netgen against the kit's extraction.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Form {
+    Sim,
+    Lvs,
+}
+
+/// One device card in the kit's own form (X-card on the kit's subcircuit model), for the simulator.
 pub fn device_card(kit: &Kit, d: &Device) -> String {
+    card(kit, d, Form::Sim)
+}
+
+/// One device card in the kit's own form for the simulator or for LVS.
+pub fn card(kit: &Kit, d: &Device, form: Form) -> String {
     let m = kit.model(d.kind).unwrap_or_else(|| panic!("kit {} has no {:?}: the design validator must reject this", kit.id, d.kind));
     let mut s = format!("X{} {} {}", d.name, d.nets.join(" "), m.subckt);
     match d.kind {
         DevKind::Pnp => {}
+        DevKind::Diode => match kit.diode_card {
+            DiodeCard::WidthLength => {
+                let _ = write!(s, " {}={} {}={}", m.w, kit.len(d.w_nm), m.l, kit.len(d.l_nm));
+            }
+            DiodeCard::AreaPerim { lvs_area, lvs_perim } => {
+                // junction area in um^2 and perimeter in um (the kit's `.option scale=1u`)
+                let area = (d.w_nm as f64 / 1e3) * (d.l_nm as f64 / 1e3);
+                let perim = 2.0 * (d.w_nm + d.l_nm) as f64 / 1e3;
+                let (a, p) = if form == Form::Lvs { (area * lvs_area, perim * lvs_perim) } else { (area, perim) };
+                let _ = write!(s, " {}={} {}={}", m.w, fmt_g(a), m.l, fmt_g(p));
+            }
+        },
         DevKind::ResPrec | DevKind::ResHigh if m.fixed_widths.iter().any(|f| f.0 == d.w_nm) => {
             let fixed = m.fixed_widths.iter().find(|f| f.0 == d.w_nm).unwrap().1;
             s = format!("X{} {} {fixed} {}={}", d.name, d.nets.join(" "), m.l, kit.len(d.l_nm));
@@ -165,6 +201,17 @@ pub fn device_card(kit: &Kit, d: &Device) -> String {
         let _ = write!(s, " {}={}", m.m, d.m);
     }
     s
+}
+
+/// A number in the shortest form that reads back to the same value (no float noise such as 0.30000000000000004).
+fn fmt_g(v: f64) -> String {
+    if v != 0.0 && (v.abs() >= 1e6 || v.abs() < 1e-3) {
+        // nine significant digits, then the shortest form of that
+        let s: f64 = format!("{v:.8e}").parse().unwrap_or(v);
+        format!("{s:e}")
+    } else {
+        format!("{}", (v * 1e9).round() / 1e9)
+    }
 }
 
 #[cfg(test)]

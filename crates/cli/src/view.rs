@@ -306,13 +306,35 @@ pub fn netlist(a: &Args, kit: KitId, d: &Design, schematic: &Path) -> Result<Pat
             out += l;
             out.push('\n');
         } else {
-            out += l;
+            out += &sim_diode(l, kit).unwrap_or_else(|| l.to_string());
             out.push('\n');
         }
     }
     let p = run_dir(a, kit, d).join(format!("{}.pex.spice", d.name));
     write_atomic(&p, &out)?;
     Ok(p)
+}
+
+/// A protection diode card as the kit's extraction writes it, in the simulator's units: sky130's Magic writes the
+/// diode's area and perimeter scaled (`DiodeCard::AreaPerim`, area x 1e12, perimeter x 1e6) where the simulator
+/// (`.option scale=1u`) reads um^2 and um; left as Magic wrote it, a 27 um^2 diode simulates as 2.7e13 um^2.
+/// None for any other card.
+fn sim_diode(l: &str, kit: KitId) -> Option<String> {
+    let ciliafront_kits::DiodeCard::AreaPerim { lvs_area, lvs_perim } = kit.kit().diode_card else { return None };
+    let m = kit.kit().model(ciliafront_kits::DevKind::Diode)?;
+    let f: Vec<&str> = l.split_whitespace().collect();
+    if !f.iter().any(|t| t.eq_ignore_ascii_case(m.subckt)) {
+        return None;
+    }
+    let out: Vec<String> = f
+        .iter()
+        .map(|t| match t.split_once('=') {
+            Some((k, v)) if k.eq_ignore_ascii_case(m.w) => v.parse::<f64>().map_or(t.to_string(), |x| format!("{k}={}", x / lvs_area)),
+            Some((k, v)) if k.eq_ignore_ascii_case(m.l) => v.parse::<f64>().map_or(t.to_string(), |x| format!("{k}={}", x / lvs_perim)),
+            _ => t.to_string(),
+        })
+        .collect();
+    Some(out.join(" "))
 }
 
 /// The parasitic capacitors of a flat extraction, summed per node pair (femtofarads).

@@ -59,6 +59,10 @@ pub enum DevKind {
     ResHigh,
     Mim,
     Pnp,
+    /// Antenna protection diode: n+ diffusion in the p-substrate (sg13g2 dantenna, sky130 diode_pw2nd_05v5). Never
+    /// set in a parameter file: the description adds one where a net's plates break the kit's antenna ratio
+    /// (crates/circuits/src/antenna.rs). Terminals: anode (the substrate) and cathode (the protected net).
+    Diode,
 }
 
 impl DevKind {
@@ -74,6 +78,7 @@ impl DevKind {
             "res_high" => DevKind::ResHigh,
             "mim" => DevKind::Mim,
             "pnp" => DevKind::Pnp,
+            "diode" => DevKind::Diode,
             _ => return None,
         })
     }
@@ -89,6 +94,7 @@ impl DevKind {
             DevKind::ResHigh => "res_high",
             DevKind::Mim => "mim",
             DevKind::Pnp => "pnp",
+            DevKind::Diode => "diode",
         }
     }
     pub fn is_mos(self) -> bool {
@@ -103,7 +109,7 @@ impl DevKind {
         match self {
             DevKind::Nmos | DevKind::NmosLvt | DevKind::Pmos | DevKind::PmosLvt | DevKind::NmosHv | DevKind::PmosHv => 4,
             DevKind::ResPrec | DevKind::ResHigh => 3,
-            DevKind::Mim => 2,
+            DevKind::Mim | DevKind::Diode => 2,
             DevKind::Pnp => 3,
         }
     }
@@ -136,6 +142,17 @@ pub struct Model {
     pub min_l_nm: i64,
     /// Fixed-width variants that extraction names by width (sky130 `_1p41` resistors): (width nm, subcircuit).
     pub fixed_widths: &'static [(i64, &'static str)],
+}
+
+/// How a kit's protection diode card gives its size.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum DiodeCard {
+    /// Drawn width and length (`w`, `l` of the model card, in the kit's length unit): sg13g2 dantenna.
+    WidthLength,
+    /// Junction area (um^2) and perimeter (um) as `area`/`perim`, in the simulator's units (`.option scale=1u`);
+    /// the extraction tool writes them multiplied by `lvs_area`/`lvs_perim` (sky130A.tech: `a=area*1E12
+    /// p=perim*1E6`), and the LVS reference is written the same way so that netgen compares like with like.
+    AreaPerim { lvs_area: f64, lvs_perim: f64 },
 }
 
 /// A named corner: process (MOS) section, resistor and capacitor sections, temperature and supply.
@@ -184,6 +201,8 @@ pub struct Kit {
     pub mc_corner: &'static str,
     /// The kit's process corners, crossed with PVT_TEMPS_C and PVT_VDDS into the PVT grid (`make pvt`).
     pub process: &'static [Process],
+    /// The form of the protection diode's card (its model is `model(DevKind::Diode)`).
+    pub diode_card: DiodeCard,
 }
 
 impl Kit {

@@ -21,6 +21,8 @@ pub static KIT: Kit = Kit {
         Model { kind: DevKind::ResPrec, subckt: "rppd", w: "w", l: "l", nf: None, m: "m", mult: None, min_w_nm: 500, min_l_nm: 500, fixed_widths: &[] },
         Model { kind: DevKind::ResHigh, subckt: "rhigh", w: "w", l: "l", nf: None, m: "m", mult: None, min_w_nm: 500, min_l_nm: 500, fixed_widths: &[] },
         Model { kind: DevKind::Mim, subckt: "cap_cmim", w: "w", l: "l", nf: None, m: "m", mult: None, min_w_nm: 1140, min_l_nm: 1140, fixed_widths: &[] },
+        // the kit's antenna diode (diodes.lib; Magic extracts *ndiode under the Recog.diode marker as dantenna w l)
+        Model { kind: DevKind::Diode, subckt: "dantenna", w: "w", l: "l", nf: None, m: "m", mult: None, min_w_nm: 0, min_l_nm: 0, fixed_widths: &[] },
         Model { kind: DevKind::Pnp, subckt: "pnpMPA", w: "", l: "", nf: None, m: "m", mult: None, min_w_nm: 0, min_l_nm: 0, fixed_widths: &[] },
     ],
     corners: &[
@@ -39,6 +41,7 @@ pub static KIT: Kit = Kit {
         Process { name: "sf", mos: "mos_sf", res: "res_typ", cap: "cap_typ" },
         Process { name: "fs", mos: "mos_fs", res: "res_typ", cap: "cap_typ" },
     ],
+    diode_card: crate::DiodeCard::WidthLength,
 };
 
 pub fn model_lines(pdk_root: &str, c: &Corner, mismatch: bool) -> String {
@@ -46,7 +49,7 @@ pub fn model_lines(pdk_root: &str, c: &Corner, mismatch: bool) -> String {
     let sfx = if mismatch { "_mismatch" } else { "" };
     let hbt = if c.res == "res_typ" { "hbt_typ" } else if c.res == "res_wcs" { "hbt_wcs" } else { "hbt_bcs" };
     format!(
-        ".lib {m}/cornerMOSlv.lib {}{sfx}\n.lib {m}/cornerMOShv.lib {}{sfx}\n.lib {m}/cornerRES.lib {}{sfx}\n.lib {m}/cornerCAP.lib {}{sfx}\n.lib {m}/cornerHBT.lib {hbt}{sfx}\n",
+        ".lib {m}/cornerMOSlv.lib {}{sfx}\n.lib {m}/cornerMOShv.lib {}{sfx}\n.lib {m}/cornerRES.lib {}{sfx}\n.lib {m}/cornerCAP.lib {}{sfx}\n.lib {m}/cornerHBT.lib {hbt}{sfx}\n.include {m}/diodes.lib\n",
         c.mos, c.mos, c.res, c.cap
     )
 }

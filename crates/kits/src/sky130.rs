@@ -24,6 +24,8 @@ pub static KIT: Kit = Kit {
             (350, "sky130_fd_pr__res_xhigh_po_0p35"), (690, "sky130_fd_pr__res_xhigh_po_0p69"), (1410, "sky130_fd_pr__res_xhigh_po_1p41"),
             (2850, "sky130_fd_pr__res_xhigh_po_2p85"), (5730, "sky130_fd_pr__res_xhigh_po_5p73")] },
         Model { kind: DevKind::Mim, subckt: "sky130_fd_pr__cap_mim_m3_1", w: "W", l: "L", nf: None, m: "m", mult: Some("mult"), min_w_nm: 1000, min_l_nm: 1000, fixed_widths: &[] },
+        // n+ diffusion to p-well diode (continuous/models_diodes.spice; Magic: *ndiode under areaid.diode)
+        Model { kind: DevKind::Diode, subckt: "sky130_fd_pr__diode_pw2nd_05v5", w: "area", l: "perim", nf: None, m: "m", mult: None, min_w_nm: 0, min_l_nm: 0, fixed_widths: &[] },
         Model { kind: DevKind::Pnp, subckt: "sky130_fd_pr__pnp_05v5_W3p40L3p40", w: "", l: "", nf: None, m: "m", mult: Some("mult"), min_w_nm: 0, min_l_nm: 0, fixed_widths: &[] },
     ],
     corners: &[
@@ -42,6 +44,7 @@ pub static KIT: Kit = Kit {
         Process { name: "sf", mos: "sf", res: "typical", cap: "typical" },
         Process { name: "fs", mos: "fs", res: "typical", cap: "typical" },
     ],
+    diode_card: crate::DiodeCard::AreaPerim { lvs_area: 1e12, lvs_perim: 1e6 },
 };
 
 /// The combined library's sections only pair a FET corner with typical R/C; we compose the same pieces it includes

@@ -8,6 +8,7 @@ pub mod mos;
 pub mod mospair;
 pub mod res;
 
+pub mod diode;
 pub mod mim;
 pub mod pnp;
 pub mod netlist;

@@ -1,4 +1,4 @@
-//! The whole-block generator on a small circuit of every device kind: routes completely, joins every pin (its own
+//! The whole-block generator on a small circuit of every device kind (MOS, pair, resistor, MIM, protection diode): routes completely, joins every pin (its own
 //! connectivity check), writes the same bytes twice, and every planted fault changes the layout.
 
 use ciliafront_circuits::{Device, Library, Match, Subckt};
@@ -27,6 +27,8 @@ fn lib(kit: KitId) -> Library {
     s.devices.push(dev("SA0N", n, 1000, 500, 2, 1, &["outp", "vdd", "x", "vss"]));
     s.devices.push(dev("R1", DevKind::ResPrec, rw, 10000, 1, 1, &["tl", "vss", "vss"]));
     s.devices.push(dev("C1", DevKind::Mim, 10000, 10000, 1, 2, &["outp", "outn"]));
+    // an antenna protection diode (as crates/circuits/src/antenna.rs adds them) on the summing node
+    s.devices.push(dev("DANT_x", DevKind::Diode, 1000, 1000, 1, 1, &["vss", "x"]));
     let mut top = Subckt::new("cf_top_t", &["vdd", "vss", "inp", "inn", "outp", "outn"]);
     top.inst("PRE", &s, &["vdd", "vss", "inp", "inn", "outp", "outn"]);
     top.devices.push(dev("CO", DevKind::Mim, 10000, 10000, 1, 1, &["outp", "vss"]));

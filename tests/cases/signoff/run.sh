@@ -39,6 +39,10 @@ sky130|drc|hier|-|1|DRC sky130 magic .*met1\.2.* [1-9] && DRC sky130 klayout m1\
 sky130|lvs|arr:nfet_ok|nfet_ok|0|SIGNOFF lvs sky130 nfet_ok PASS
 sky130|lvs|arr:mim_ok|mim_ok|0|SIGNOFF lvs sky130 mim_ok PASS
 sky130|lvs|arr:rxhi_ok|rxhi_ok|0|SIGNOFF lvs sky130 rxhi_ok PASS
+sky130|drc|ant_bad|-|1|DRC sky130 antenna Antenna error at plane metal1 [1-9] && DRC sky130 antenna marker Antenna error at plane metal1 at ant_bad && DRC sky130 magic total 0 && DRC sky130 klayout total 0
+sky130|drc|ant_ok|-|0|DRC sky130 antenna total 0 && SIGNOFF drc sky130 ant_ok PASS
+sky130|lvs|ant_ok|ant_ok|0|SIGNOFF lvs sky130 ant_ok PASS
+sky130|lvs|ant_ok|ant_abad|1|LVS property: .* area circuit1: 1e\+12 +circuit2: 1\.01e\+12
 "
 CASES_sg13g2="
 sg13g2|drc|nmos_space|-|1|DRC sg13g2 klayout M1\.b 1
@@ -59,6 +63,10 @@ sg13g2|lvs|arr:rppd_ok|rppd_ok|0|SIGNOFF lvs sg13g2 rppd_ok PASS
 sg13g2|lvs|arr:cmim_ok|cmim_ok|0|SIGNOFF lvs sg13g2 cmim_ok PASS
 sg13g2|lvs|cmim_ok|cmim_ok|0|SIGNOFF lvs sg13g2 cmim_ok PASS
 sg13g2|lvs|cmim_wbad|cmim_wbad|1|LVS property: .* area circuit1: 1e-10 +circuit2: 1\.0005e-10
+sg13g2|drc|ant_bad|-|1|DRC sg13g2 antenna Ant\.b_Metal1 1 && DRC sg13g2 antenna marker Ant\.b_TopMetal2 at ant_bad && DRC sg13g2 klayout total 0
+sg13g2|drc|ant_ok|-|0|DRC sg13g2 antenna total 0 && SIGNOFF drc sg13g2 ant_ok PASS
+sg13g2|lvs|ant_ok|ant_ok|0|SIGNOFF lvs sg13g2 ant_ok PASS
+sg13g2|lvs|ant_ok|ant_wbad|1|LVS property: .* w circuit1: 7\.8e-07 +circuit2: 7\.85e-07
 "
 
 # "-crash" steps put tools first on PATH that exit 0 having done nothing: a dead tool must never look clean

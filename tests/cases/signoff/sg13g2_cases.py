@@ -12,6 +12,11 @@ Cases (cell name = case name):
   rppd_lbad      same GDS, schematic l one grid step longer               -> LVS fail (property)
   cmim_ok        cap_cmim 10x10 (MIM on Metal5, Vmim to TopMetal1)        -> DRC pass, LVS pass
   cmim_wbad      same GDS, schematic w one grid step wider                -> LVS fail (property)
+  ant_bad        nmos_ok with a 20 x 20 um Metal1 plate on its 1 x 0.5 um gate (ratio 800 > Ant.b 200), no diode
+                 -> DRC fail (antenna step: Ant.b_Metal1 ... Ant.b_TopMetal2, the cumulative ratio at each level)
+  ant_ok         the same plate with a 0.78 x 0.78 um dantenna (n+ Activ under Recog.diode, contacted to the plate)
+                 -> DRC pass (antenna step included), LVS pass against the schematic's dantenna
+  ant_wbad       ant_ok's GDS, schematic dantenna w one grid step wider     -> LVS fail (property)
   arr            top cell with nmos_ok, rppd_ok and cmim_ok instances (one GDS, many cells, as the
                  generator's sweep writes it; one DRC run covers the three) -> DRC pass, LVS of subcells pass
 """
@@ -27,6 +32,7 @@ L = {
     "SalBlock": (28, 0), "EXTBlock": (111, 0), "PolyRes": (128, 0),
     "Metal5": (67, 0), "Metal5_pin": (67, 2), "Metal5_text": (67, 25), "MIM": (36, 0), "Vmim": (129, 0),
     "TopMetal1": (126, 0), "TopMetal1_pin": (126, 2), "TopMetal1_text": (126, 25),
+    "Recog_diode": (99, 31),
 }
 
 
@@ -125,6 +131,18 @@ def nmos(name, variant):
     return ly
 
 
+def ant(name, diode):
+    """nmos_ok with a big Metal1 plate on its gate net; with `diode`, a dantenna under the plate, contacted to it."""
+    ly = nmos(name, "ok")
+    c = ly.cell(name)
+    box(c, ly, "Metal1", -9.25, 1.15, 10.75, 21.15)  # 400 um^2 on a 0.5 um^2 gate
+    if diode:
+        box(c, ly, "Activ", 4.61, 4.61, 5.39, 5.39)
+        box(c, ly, "Recog_diode", 4.61, 4.61, 5.39, 5.39)
+        box(c, ly, "Cont", 4.92, 4.92, 5.08, 5.08)
+    return ly
+
+
 def schematic(name, w):
     return (f"* {name}: hand-written reference for the sign-off tests\n"
             f".subckt {name} D G S B\n"
@@ -153,6 +171,12 @@ def main():
         rppd(name).write(os.path.join(out, name + ".gds"))
         with open(os.path.join(out, name + ".spice"), "w") as f:
             f.write(f"* {name}\n.subckt {name} P M B\nXR1 P M B rppd w=1u l={l:g}u m=1\n.ends\n")
+    for name, diode in (("ant_bad", False), ("ant_ok", True)):
+        ant(name, diode).write(os.path.join(out, name + ".gds"))
+    for name, dw in (("ant_ok", 0.78), ("ant_wbad", 0.785)):
+        with open(os.path.join(out, name + ".spice"), "w") as f:
+            f.write(f"* {name}\n.subckt {name} D G S B\nXM1 D G S B sg13_lv_nmos w=1u l=0.5u ng=1 m=1\n"
+                    f"XD1 B G dantenna w={dw:g}u l=0.78u\n.ends\n")
     arr = db.Layout()
     arr.dbu = 0.001
     top = arr.create_cell("arr")

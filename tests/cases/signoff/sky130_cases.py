@@ -14,6 +14,12 @@ Cases (cell name = case name):
   rxhi_lbad      same GDS, schematic L one grid step longer     -> LVS fail (property)
   mim_ok         cap_mim_m3_1 W=L=10                            -> DRC pass, LVS pass
   mim_wbad       same GDS, schematic W one grid step wider      -> LVS fail (property)
+  ant_bad        nfet_ok with a 400 um x 1 um met1 wire on its 1 x 0.5 um gate (Magic's met1 sidewall ratio ~580 > 400),
+                 no diode -> DRC fail (antenna step, Magic antennacheck: "Antenna error at plane metal1")
+  ant_ok         the same wire with a 1 x 1 um diode_pw2nd_05v5 (diff + nsdm under areaid.diode) contacted to it
+                 -> DRC pass (antenna step included), LVS pass against the schematic's diode (area/perim as Magic
+                 writes them: um^2 x 1e12, um x 1e6)
+  ant_abad       ant_ok's GDS, schematic diode area 1 % larger               -> LVS fail (property)
   arr            top cell with two nfet_ok instances, mim_ok and rxhi_ok (one GDS, many cells, as the
                  generator's sweep writes it)                   -> DRC of arr pass, LVS of its subcells pass
   hier           top cell whose only content is an nfet_space instance -> DRC fail (errors inside subcells count)
@@ -33,7 +39,7 @@ L = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "met1_pin": (68, 16),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
     "poly_res": (66, 13), "urpm": (79, 20), "met3": (70, 20), "met3_pin": (70, 16), "via3": (70, 44),
-    "met4": (71, 20), "met4_pin": (71, 16), "capm": (89, 44),
+    "met4": (71, 20), "met4_pin": (71, 16), "capm": (89, 44), "diode": (81, 23),
 }
 
 
@@ -92,6 +98,20 @@ def nfet(name, variant):
     pin(c, ly, "D", 1.105, 0.3, 1.395, 0.7, text_layer=tl)
     pin(c, ly, "G", 0.605, 1.3, 0.895, 1.63, text_layer=tl)
     pin(c, ly, "B", -0.895, 0.3, -0.605, 0.7, text_layer=tl)
+    return ly
+
+
+def ant(name, diode):
+    """nfet_ok with a 400 um met1 wire from its gate pad; with `diode`, a 1 x 1 um n+ diode contacted to the wire."""
+    ly = nfet(name, "ok")
+    c = ly.cell(name)
+    box(c, ly, "met1", 0.605, 1.3, 1.605, 401.3)
+    if diode:
+        x, y = 1.105, 5.0
+        box(c, ly, "diff", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+        box(c, ly, "nsdm", x - 0.625, y - 0.625, x + 0.625, y + 0.625)
+        box(c, ly, "diode", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+        contact_stack(c, ly, x, y)
     return ly
 
 
@@ -173,6 +193,12 @@ def main():
         mim(name).write(os.path.join(out, name + ".gds"))
         with open(os.path.join(out, name + ".spice"), "w") as f:
             f.write(f"* {name}\n.subckt {name} T BOT\nXC1 T BOT sky130_fd_pr__cap_mim_m3_1 W={w:g} L=10 m=1\n.ends\n")
+    for name, diode in (("ant_bad", False), ("ant_ok", True)):
+        ant(name, diode).write(os.path.join(out, name + ".gds"))
+    for name, a in (("ant_ok", 1.0), ("ant_abad", 1.01)):
+        with open(os.path.join(out, name + ".spice"), "w") as f:
+            f.write(f"* {name}\n.subckt {name} D G S B\nXM1 D G S B sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 m=1\n"
+                    f"XD1 B G sky130_fd_pr__diode_pw2nd_05v5 area={a * 1e12:g} perim=4e+06\n.ends\n")
     # several variant cells side by side in one GDS
     ly = nfet("nfet_ok", "ok")
     top = ly.create_cell("arr")

@@ -42,7 +42,10 @@ pub fn build(d: &Design, kit: KitId) -> Result<Library, DesignError> {
     lib.add(bias);
     lib.add(reference);
     lib.add(pre);
+    let top_name = top.name.clone();
     lib.add(top);
+    // protection diodes where MIM plates on gate-only nets break the kit's antenna ratio (crates/circuits/src/antenna.rs)
+    crate::antenna::protect(&mut lib, kit, &top_name).map_err(|reason| DesignError { file: d.file.clone(), field: "antenna".into(), reason })?;
     Ok(lib)
 }
 

@@ -74,6 +74,8 @@ pub enum LayerKey {
     Vmim,
     /// Bipolar marker (sky130 pnp 82/44).
     PnpMark,
+    /// Diode recognition marker over a protection diode's diffusion (sky130 areaid.diode 81/23, IHP Recog.diode 99/31).
+    DiodeMark,
     /// Cell outline.
     Boundary,
 }
@@ -229,6 +231,19 @@ pub enum Role {
     Met5W,
     Met5Space,
     Met5EncTopVia1,
+    /// Antenna rules (the kit's own check is the judge; these let the description decide where a protection diode
+    /// goes and how large: crates/circuits/src/antenna.rs). Ratios are plain numbers, not nm.
+    /// Largest ratio of a net's metal to its gate area without a protection diode.
+    AntRatio,
+    /// With a protection diode: the ratio allowed is `AntRatioDiode + AntDiodeSlope * diode area (um^2)`.
+    AntRatioDiode,
+    /// Present only where the allowed ratio grows with the diode's area (per um^2 of diode).
+    AntDiodeSlope,
+    /// Smallest diode that counts as protection (nm^2).
+    AntDiodeMinArea,
+    /// Present only where the kit measures a metal by its sidewall (perimeter x thickness, nm), not its area: the
+    /// thickness of the metal over a MIM plate.
+    AntPlateThickness,
 }
 
 /// One kit's layout data.
@@ -333,7 +348,7 @@ mod tests {
                 assert!(v >= 0, "{id}");
             }
             for r in k.rules {
-                if !r.id.contains("area") && !r.what.contains("um^2") && !r.what.contains("count") {
+                if !r.id.contains("area") && !r.what.contains("um^2") && !r.what.contains("count") && !r.what.contains("(ratio)") {
                     assert!(k.on_grid(r.value), "{} {} off grid", r.id, r.value);
                 }
             }

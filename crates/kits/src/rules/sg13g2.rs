@@ -122,6 +122,11 @@ pub static RULES: KitRules = KitRules {
         rl("M5.b", 210, "min Metal5 space or notch"),
         rl("TV1.c", 100, "min Metal5 enclosure of TopVia1"),
         rl("LU.b", 20000, "max N+Activ distance to a pSD-PWell tie"),
+        // 7.1 antenna rules (sg13g2_tech_mod.json Ant_b/Ant_e/Ant_g; rule_decks/antenna.drc counts metal by area, a
+        // net has a diode when >= 0.16 um^2 of non-gate Activ joins it)
+        rl("Ant.b", 200, "max ratio of cumulative metal area to connected gate area, without protection diode (ratio)"),
+        rl("Ant.e", 20000, "max ratio of cumulative metal area to connected gate area, with protection diode (ratio)"),
+        rl("Ant.g", 160000, "min size of a protection diode (nm^2)"),
     ],
     roles: &[
         (R::ActiveW, "Act.a"),
@@ -216,6 +221,9 @@ pub static RULES: KitRules = KitRules {
         (R::NwellEncPactiveThick, "NW.c1"),
         (R::ImpEncGateThick, "pSD.i1"),
         (R::ImpGateSpaceThick, "pSD.j1"),
+        (R::AntRatio, "Ant.b"),
+        (R::AntRatioDiode, "Ant.e"),
+        (R::AntDiodeMinArea, "Ant.g"),
     ],
     layers: &[
         LayerMap { key: K::Active, name: "Activ", drawing: g(1, 0), pin: Some(g(1, 2)), label: Some(g(1, 25)) },
@@ -243,5 +251,6 @@ pub static RULES: KitRules = KitRules {
         LayerMap { key: K::Mim, name: "MIM", drawing: g(36, 0), pin: None, label: None },
         LayerMap { key: K::Vmim, name: "Vmim", drawing: g(129, 0), pin: None, label: None },
         LayerMap { key: K::Boundary, name: "prBoundary", drawing: g(189, 0), pin: None, label: None },
+        LayerMap { key: K::DiodeMark, name: "Recog.diode", drawing: g(99, 31), pin: None, label: None },
     ],
 };

@@ -105,6 +105,14 @@ pub static RULES: KitRules = KitRules {
         rl("m4.2", 300, "min met4 spacing"),
         rl("m4.5b", 400, "min spacing to met4 wider than 3 um"),
         rl("LU.2", 15000, "max n-diff distance to p-tap"),
+        // antenna: the kit's check is Magic's antennacheck with the sky130A.tech extract section's rules
+        // (`model partial`; `antenna m1,m2,m3 sidewall 400 2200 400`, the same for m4,m5; `height allm4 ... 0.845`):
+        // each metal's sidewall area (perimeter x thickness) over the gate area, at most 400 without a diode and
+        // 2200 + 400 x diode area (um^2) with one. The KLayout sky130A_mr deck holds no antenna rule.
+        rl("kit.magic.antenna.m3m4", 400, "max ratio of a metal's sidewall area to the connected gate area, without diode (ratio)"),
+        rl("kit.magic.antenna.m3m4.diode", 2200, "the same ratio with a diode, before the diode-area term (ratio)"),
+        rl("kit.magic.antenna.m3m4.slope", 400, "ratio added per um^2 of diode area (ratio)"),
+        rl("kit.magic.height.m4", 845, "met4 thickness (sidewall of the plate's metal)"),
     ],
     roles: &[
         (R::ActiveW, "difftap.1"),
@@ -192,6 +200,10 @@ pub static RULES: KitRules = KitRules {
         (R::Met4EncVia3End, "m4.3"),
         (R::Met4Area, "m4.4a"),
         (R::MimBotKeepout, "capm.2b_a"),
+        (R::AntRatio, "kit.magic.antenna.m3m4"),
+        (R::AntRatioDiode, "kit.magic.antenna.m3m4.diode"),
+        (R::AntDiodeSlope, "kit.magic.antenna.m3m4.slope"),
+        (R::AntPlateThickness, "kit.magic.height.m4"),
     ],
     layers: &[
         LayerMap { key: K::Active, name: "diff", drawing: g(65, 20), pin: Some(g(65, 16)), label: Some(g(65, 6)) },
@@ -220,5 +232,6 @@ pub static RULES: KitRules = KitRules {
         LayerMap { key: K::Mim, name: "capm", drawing: g(89, 44), pin: None, label: None },
         LayerMap { key: K::PnpMark, name: "pnp", drawing: g(82, 44), pin: None, label: None },
         LayerMap { key: K::Boundary, name: "prBoundary", drawing: g(235, 4), pin: None, label: None },
+        LayerMap { key: K::DiodeMark, name: "areaid.diode", drawing: g(81, 23), pin: None, label: None },
     ],
 };

@@ -42,7 +42,7 @@ fn run() -> Result<bool, String> {
     }
     std::fs::create_dir_all(&dir).map_err(|e| format!("{}: {e}", dir.display()))?;
     let k = for_kit(id);
-    let netlist = lib.to_spice(id.kit(), &format!("{top}: the description the layout is drawn from (LVS reference)"));
+    let netlist = lib.to_spice_lvs(id.kit(), &format!("{top}: the description the layout is drawn from (LVS reference)"));
     // write to temporaries first: a failed run leaves no half-written view behind
     let tmp = dir.join(".tmp");
     std::fs::create_dir_all(&tmp).map_err(|e| e.to_string())?;

@@ -169,6 +169,15 @@ fn mim_units(kit: &Kit, d: &Device, group: usize) -> Result<Vec<Unit>, LayoutErr
     Ok(vec![Unit { cell, pins, devices: vec![d.name.clone()], group, kind: d.kind }])
 }
 
+fn diode_units(kit: &Kit, d: &Device, group: usize) -> Result<Vec<Unit>, LayoutError> {
+    if d.w_nm != d.l_nm || d.nf * d.m != 1 {
+        return Err(err(&d.name, format!("a protection diode is one square ({} x {} nm, nf {} m {} given)", d.w_nm, d.l_nm, d.nf, d.m)));
+    }
+    let (cell, _) = crate::diode::diode(kit, d.w_nm).map_err(|e| err(&d.name, e.to_string()))?;
+    let pins = pins(&cell, &[("A", &d.nets[0]), ("K", &d.nets[1])])?;
+    Ok(vec![Unit { cell, pins, devices: vec![d.name.clone()], group, kind: d.kind }])
+}
+
 /// Every device of a subcircuit as drawn units, matched groups first and together. `narrow` names a device drawn
 /// one grid step narrower than the description says (a planted fault that LVS must catch).
 pub fn units(kit: &Kit, s: &Subckt, narrow: Option<&str>) -> Result<Vec<Unit>, LayoutError> {
@@ -211,6 +220,7 @@ fn device_units(kit: &Kit, d: &Device, group: usize, narrow: bool) -> Result<Vec
         DevKind::ResPrec | DevKind::ResHigh => res_units(kit, d, group),
         DevKind::Mim => mim_units(kit, d, group),
         DevKind::Pnp => Err(err(&d.name, "PNP devices are not placed in blocks yet")),
+        DevKind::Diode => diode_units(kit, d, group),
         _ => Err(err(&d.name, "unknown device kind")),
     }
 }

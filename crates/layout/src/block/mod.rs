@@ -45,10 +45,13 @@ pub enum BlockFault {
     OpenSwitch,
     /// A routed wire widened one grid step toward another net's wire (DRC: spacing).
     Spacing,
+    /// The antenna protection diodes the description adds (crates/circuits/src/antenna.rs) left undrawn (DRC: the
+    /// kit's antenna rules).
+    NoDiode,
 }
 
 impl BlockFault {
-    pub const ALL: [BlockFault; 4] = [BlockFault::NarrowPair, BlockFault::ShortOutputs, BlockFault::OpenSwitch, BlockFault::Spacing];
+    pub const ALL: [BlockFault; 5] = [BlockFault::NarrowPair, BlockFault::ShortOutputs, BlockFault::OpenSwitch, BlockFault::Spacing, BlockFault::NoDiode];
     pub fn name(self) -> &'static str {
         match self {
             BlockFault::None => "none",
@@ -56,6 +59,7 @@ impl BlockFault {
             BlockFault::ShortOutputs => "short_outputs",
             BlockFault::OpenSwitch => "open_switch",
             BlockFault::Spacing => "spacing",
+            BlockFault::NoDiode => "no_diode",
         }
     }
     pub fn parse(s: &str) -> Option<BlockFault> {
@@ -65,6 +69,7 @@ impl BlockFault {
     pub fn check(self) -> &'static str {
         match self {
             BlockFault::Spacing => "drc",
+            BlockFault::NoDiode => "antenna",
             BlockFault::None => "none",
             _ => "lvs",
         }
@@ -153,6 +158,7 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
     let tsc: &Subckt = lib.cell(top).ok_or_else(|| LayoutError::new(FILE, "top", format!("no subcircuit {top} in the description")))?;
     // regions: one per instance of the top, then the top's own devices
     let mut regions: Vec<Region> = vec![];
+    let mut removed = 0;
     for inst in &tsc.instances {
         let sc = lib.cell(&inst.cell).ok_or_else(|| LayoutError::new(FILE, &inst.name, format!("no subcircuit {}", inst.cell)))?;
         if !sc.instances.is_empty() {
@@ -163,14 +169,27 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
             .then(|| sc.groups.iter().find(|g| g.kind == ciliafront_circuits::Match::Pair).and_then(|g| g.devices.first().cloned()))
             .flatten();
         let mut units = draw::units(kit, sc, narrow.as_deref())?;
+        if fault == BlockFault::NoDiode {
+            let n = units.len();
+            units.retain(|u| u.kind != DevKind::Diode);
+            removed += n - units.len();
+        }
         let (placed, bbox) = place::plan_block(kit, sc, &mut units, UNIT_GAP_NM, k.grid)?;
         let nets = sc.pins.iter().cloned().zip(inst.nets.iter().cloned()).collect();
         regions.push(Region { cell: sc.name.clone(), inst: inst.name.clone(), nets, units, placed, bbox, x: 0, y: 0 });
     }
     if !tsc.devices.is_empty() {
-        let units = draw::units(kit, tsc, None)?;
+        let mut units = draw::units(kit, tsc, None)?;
+        if fault == BlockFault::NoDiode {
+            let n = units.len();
+            units.retain(|u| u.kind != DevKind::Diode);
+            removed += n - units.len();
+        }
         let (placed, bbox) = place::rows(&units, UNIT_GAP_NM, k.grid);
         regions.push(Region { cell: top.to_string(), inst: String::new(), nets: HashMap::new(), units, placed, bbox, x: 0, y: 0 });
+    }
+    if fault == BlockFault::NoDiode && removed == 0 {
+        return Err(LayoutError::new(FILE, "fault", "no protection diode to leave out (the description added none)"));
     }
     tick("units drawn and placed");
     // regions side by side, bottom-aligned above a pin channel
