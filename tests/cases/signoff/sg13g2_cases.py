@@ -175,7 +175,7 @@ def main():
         ant(name, diode).write(os.path.join(out, name + ".gds"))
     for name, dw in (("ant_ok", 0.78), ("ant_wbad", 0.785)):
         with open(os.path.join(out, name + ".spice"), "w") as f:
-            f.write(f"* {name}\n.subckt {name} D G S B\nXM1 D G S B sg13_lv_nmos w=1u l=0.5u ng=1 m=1\n"
+            f.write(f"* {name} (of cell ant_ok)\n.subckt ant_ok D G S B\nXM1 D G S B sg13_lv_nmos w=1u l=0.5u ng=1 m=1\n"
                     f"XD1 B G dantenna w={dw:g}u l=0.78u\n.ends\n")
     arr = db.Layout()
     arr.dbu = 0.001

@@ -197,7 +197,7 @@ def main():
         ant(name, diode).write(os.path.join(out, name + ".gds"))
     for name, a in (("ant_ok", 1.0), ("ant_abad", 1.01)):
         with open(os.path.join(out, name + ".spice"), "w") as f:
-            f.write(f"* {name}\n.subckt {name} D G S B\nXM1 D G S B sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 m=1\n"
+            f.write(f"* {name} (of cell ant_ok)\n.subckt ant_ok D G S B\nXM1 D G S B sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 m=1\n"
                     f"XD1 B G sky130_fd_pr__diode_pw2nd_05v5 area={a * 1e12:g} perim=4e+06\n.ends\n")
     # several variant cells side by side in one GDS
     ly = nfet("nfet_ok", "ok")
