@@ -591,6 +591,14 @@ Extracted view: `{}` (Magic C extraction of the whole top, flat, `make pex`); sc
 mod tests {
     use super::*;
     #[test]
+    fn extracted_sky130_diode_back_to_simulator_units() {
+        let l = "X7 vss a_1_2# sky130_fd_pr__diode_pw2nd_05v5 perim=2.074e+07 area=2.68842e+13";
+        assert_eq!(sim_diode(l, KitId::Sky130).unwrap(), "X7 vss a_1_2# sky130_fd_pr__diode_pw2nd_05v5 perim=20.74 area=26.8842");
+        assert!(sim_diode("X1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1", KitId::Sky130).is_none());
+        // SG13G2's dantenna is extracted in w/l as the simulator reads it
+        assert!(sim_diode("X1 vss por dantenna l=0.405u w=0.405u", KitId::Sg13g2).is_none());
+    }
+    #[test]
     fn pins_with_continuation() {
         let t = "* x\n.subckt top a b\n+ c d\nX1 a b c d nfet\n.ends\n";
         assert_eq!(subckt_pins(t, "top").unwrap(), vec!["a", "b", "c", "d"]);
