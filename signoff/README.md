@@ -21,6 +21,19 @@ Every script prints one summary line last: `SIGNOFF <step> <kit> <cell> PASS|FAI
 - sg13g2: `$PYTHON_EXE libs.tech/klayout/tech/drc/run_drc.py --no_density` (main deck + the extra "maximal" deck, which
   holds LU.a/LU.c/LU.d; `--disable_extra_rules` is never passed). Items in the .lyrdb are counted per rule; the
   script's exit code is cross-checked against the count.
+- Antenna rules, a step of their own in every DRC run (neither Magic drc(full) nor the KLayout sky130A_mr deck holds
+  them; run_drc.py leaves them out unless asked):
+  - sg13g2: `signoff/sg13g2/antenna.sh`, `run_drc.py --antenna_only` (rule_decks/antenna.drc: Ant.a-Ant.i; Ant.b
+    cumulative metal/gate area <= 200 without a diode, Ant.e <= 20000 with one; a net has a diode when > 0.16 um^2 of
+    non-gate Activ joins it). Verdict from `*_antenna.lyrdb`; the log must say "Completed running Antenna checks";
+    exit code and item count are cross-checked.
+  - sky130: `signoff/sky130/antenna.sh` + `antenna.tcl`, Magic `extract no all; extract all; antennacheck` on the
+    flat cell with the sky130A tech file's antenna section (`model partial`, metal sidewall ratios 400 without a diode,
+    2200 + 400 x diode area with one). Magic marks each violation as feedback; the script counts the feedback
+    antennacheck added (not what extraction left before it), cross-checks that count against the "Feedback #i:
+    Antenna error ..." lines Magic printed, and needs its DONE line.
+  - markers: `DRC <kit> antenna marker <rule> at <cell> (x0,y0)-(x1,y1)` (um), the first `SIGNOFF_MARKERS` (40).
+- `SIGNOFF_DRC_ONLY=klayout|antenna` runs one deck only (planted-fault checks); sign-off runs all.
 - Output lines: `DRC <kit> <tool> <rule> <count>` then `DRC <kit> <tool> total <N>`.
 - Reports: `<rundir>/magic_drc.txt`, `<rundir>/klayout_drc.lyrdb` (sky130); `<rundir>/*.lyrdb` (sg13g2).
 
@@ -85,7 +98,13 @@ Every script prints one summary line last: `SIGNOFF <step> <kit> <cell> PASS|FAI
 - sg13g2 rppd: rule Rppd.c is "min. and max." 0.20 Cont to SalBlock, i.e. exactly 0.20 um.
 - Instantiating an IHP PCell in `klayout -zz` (SG13_dev library) to look at its geometry ran away to 18.7 GB RSS
   and had to be killed; read rules from `sg13g2_tech_mod.json` instead.
-- Density and antenna decks are deliberately off (unfinished tile). `extresist`: see PEX above.
+- Density is deliberately off (unfinished tile); antenna rules are on (issue 22). `extresist`: see PEX above.
+- sky130 protection diodes: Magic extracts `sky130_fd_pr__diode_pw2nd_05v5` with `area` x 1e12 and `perim` x 1e6
+  (the tech file's `a=area*1E12 p=perim*1E6`), while the kit's ngspice models (`.option scale=1u`) read um^2 and um
+  (area=1 is about 1 fF; area=1e12 simulates as a 2 mA leak). The LVS reference is written in Magic's units
+  (`Library::to_spice_lvs`) and the post-layout view converts them back (`crates/cli/src/view.rs`, `sim_diode`).
+- Magic `antennacheck` needs `extract` first; `feedback why` prints instead of returning, hence the log
+  cross-check.
 
 ## Times (2-core machine, shared; unloaded / load average ~20 from other jobs)
 | step | sky130 | sg13g2 |

@@ -8,7 +8,8 @@ one device-card writer (`circuits::netlist::device_card`), which the device gene
 `make block-views` writes, per kit, `build/block/<kit>/rf_div/cf_top_rf_div.{gds,lef,spice}` and `layout.txt`
 (size, counts, the generator's own connectivity and spacing check, run time), and from it
 `docs/layout-<kit>-rf_div.md` (the block's size and area beside the paper's 1.3 mm x 0.9 mm, for the datasheet).
-`make drc lvs` sign it off and `make faults-layout` plants four faults in the whole block. All three are in
+`make drc lvs` sign it off (antenna rules included: "Antenna rules" below) and `make faults-layout` plants five
+faults in the whole block. All three are in
 `make test`. `make bench-layout` (not in `make test`) times the generator.
 
 ![SKY130 rf_div](../img/layout-sky130-rf_div.png)
@@ -159,6 +160,7 @@ the SG13G2 spacing fault still passed its deck (fixed since, below); the deck ra
 | `short_outputs` | outp joined to outn where their wires come closest | LVS |
 | `open_switch` | one gain switch's channel terminal left without its via | LVS |
 | `spacing` | a routed met3 wire widened toward another net's wire two tracks away until the gap is one grid step below the plain minimum spacing (m3.2 / M3.b) | DRC (KLayout deck: m3.2 1 error / M3.b 2 errors) |
+| `no_diode` | the antenna protection diodes the description adds left undrawn | DRC antenna step (SG13G2 Ant.b_TopMetal1/2 x2 each; SKY130 Magic "Antenna error at plane metal4") |
 
 All eight are caught (`make faults-layout`): the narrow pair as property errors with a unique match, the short and
 the open as device and net count mismatches. The spacing fault used to widen by one grid step only: on SG13G2 the
@@ -214,6 +216,115 @@ precharge) go around the arrays. The fix is to route those nets in a channel bes
 timer's source and capacitor with the ring. Neither is done yet. Putting the ring at the top right corner beside
 the arrays was worse: `REF/pc` alone took 35 s, and the SKY130 / SG13G2 blocks grew 51 / 59 um wider. That version
 was not kept.
+
+## Antenna rules (issue 22)
+
+`make drc` ran the kits' full decks but not their antenna rules; the kit's own antenna check found four markers
+on the SG13G2 block. Both kits' antenna checks are now a step of every DRC run, and the generator adds a
+protection diode where a net needs one.
+
+**The rules, as the kits check them.**
+- SG13G2: `run_drc.py --antenna_only` (rule_decks/antenna.drc, 7.1 Ant.a-Ant.i; `signoff/sg13g2/antenna.sh`). The
+  cumulative metal area (Metal1 up to TopMetal2) of a net over the gate area it drives may be at most Ant.b = 200
+  without a protection diode and Ant.e = 20000 with one. A net has a diode when more than Ant.g = 0.16 um^2 of
+  non-gate Activ joins it; an S/D diffusion counts as well.
+- SKY130: neither Magic drc(full) nor the KLayout sky130A_mr deck holds antenna rules. The kit's tool is Magic
+  `antennacheck` after extraction (`signoff/sky130/antenna.{sh,tcl}`), with the tech file's `model partial`
+  rules: for each metal, the sidewall area (perimeter x thickness) over the gate area may be at most 400 without a
+  diode and 2200 + 400 x the diode's area (um^2) with one.
+- The values are data keyed by rule ID in `crates/kits/src/rules/{sg13g2,sky130}.rs` (`Ant.b`, `Ant.e`,
+  `Ant.g`; `kit.magic.antenna.m3m4*` and `kit.magic.height.m4` from sky130A.tech), reached through
+  `Role::AntRatio`, `AntRatioDiode`, `AntDiodeSlope`, `AntDiodeMinArea` and `AntPlateThickness`.
+
+**What was found (rf_div, before the fix).**
+- SG13G2: 4 markers, Ant.b_TopMetal1 x2 and Ant.b_TopMetal2 x2, on net `por` of `cf_bias`. `CPOR` (2 x 50 x 50 um
+  MIM, top plate on TopMetal1, 5000 um^2) drives only the gates of MI1P/MI1N (0.78 um^2), a ratio of about 6400. The
+  timer's source MPOR puts its drain on `por`, but at 0.15 um wide that drain is below Ant.g, so it does not count.
+- SKY130: one violation, on net `pc` of `cf_ref_div`. `CPOR` (32 x 30 x 30 um) drives the gates of MPI1/MPI2
+  (0.5 um^2). Magic's debug output: "Effective antenna ratio 2667.11 > limit 2658.6" at metal4. MPC's 0.42 um drain
+  on the net counts as a diode, which raises the limit just above 2200, and the plate's metal4 breaks it.
+- No other net of either block broke a rule. Among the nets with gates and a MIM plate, the next-highest plate/gate
+  area ratio is 22 (SKY130 `vf`, `o1a/o1b`).
+
+**The fix: a protection diode in the one description** (`crates/circuits/src/antenna.rs`, run at the end of
+`blocks::build`). The diode has to be in the description, not only in the layout. It is a device: its junction
+leaks into the node and loads it in simulation, and LVS has to find it. So the simulation netlist, the LVS
+reference and the layout must all carry it, and only the description feeds all three.
+
+The pass flattens the hierarchy. For every net with MOS gates it sums the gate area and the MIM plates on the net,
+as area on SG13G2 and as sidewall on SKY130 (Magic's measure; it counts the whole plate perimeter, an
+overestimate). It also sums the S/D junctions already on the net (one column of W x the S/D extension each, so a
+0.15 um drain is below Ant.g as the deck sees it). A net whose plates use more than `PLATE_SHARE` = 0.5 of the
+ratio it is allowed gets a diode, `DANT_<net>`, cathode on the net and anode on the substrate net (the cell's
+NMOS body). The other half of the ratio is left to the net's wires, which are routed after the description.
+- SG13G2 sizes the diode just above Ant.g, because with a diode the limit is a constant. Plates that alone reach
+  Ant.e (a plate/gate ratio of 20000 or more) cannot be protected by any diode. Then the generator stops with an
+  error that names the net (file, field `antenna`, reason). Per the rule, the only remedies are more gate area or
+  smaller plates.
+- SKY130 sizes the diode so that the plates use half of 2200 + 400 x area.
+
+The layout draws the diode with our own generator (`crates/layout/src/diode.rs`): a square of n+ diffusion under
+the kit's diode marker (IHP Recog.diode 99/31; sky130 areaid.diode 81/23, with nsdm), contacted up to a met1 pin,
+inside a p-tap ring. Results on rf_div:
+- SG13G2: `XDANT_por vss por dantenna w=0.405u l=0.405u` (0.164 um^2).
+- SKY130: `XDANT_pc vss pc sky130_fd_pr__diode_pw2nd_05v5`, 5.185 x 5.185 um (26.9 um^2).
+
+The other designs get the same diodes on their timer nets: cfia_div has two on SG13G2, because its preamp has its
+own timer, and rf_bgr's SKY130 diode is 75 um^2.
+
+**What Magic extracts and what netgen compares.**
+- SG13G2: `X.. vss por dantenna l=.. w=..`, from Magic's `dsubcircuit dantenna` with the substrate first, as in
+  the kit's `.subckt dantenna 1 2` (anode = substrate). netgen compares w and l.
+- SKY130: `X.. vss pc sky130_fd_pr__diode_pw2nd_05v5 area=.. perim=..`, where Magic scales area by 1e12 and
+  perimeter by 1e6 (the tech file's own note: "bizarre units"). The kit's ngspice subcircuit reads um^2 and um
+  under `.option scale=1u`: area=1 simulates as about 1 fF, area=1e12 as a 2 mA leak. The LVS reference
+  (`block_views`, `Library::to_spice_lvs`) writes Magic's units. The simulation netlist writes um^2 and um. The
+  post-layout view converts the extracted card back (`crates/cli/src/view.rs`). Kit data: `DiodeCard::AreaPerim`.
+- Both kits' diode families are under the 1e-5 property tolerance in `signoff/netgen_setup.tcl`. A diode one
+  grid step wider fails LVS on both kits, measured on the block: "w 4.05e-07 vs 4.1e-07" and "area 2.68842e+13 vs
+  2.7e+13".
+
+**Verified (this machine, 2026-12-17).**
+- `signoff/drc.sh`:
+  - SG13G2: main + maximal 0, antenna 0.
+  - SKY130: Magic drc(full) 0, KLayout 0, antenna 0.
+- `signoff/lvs.sh`: unique match, no property errors, both kits.
+- `bash ../shared/cases/c-antenna-sg13g2/run.sh .`: "antenna markers: 0". Before the fix it printed 4 markers.
+- A larger timer capacitor (overlay: SG13G2 `por.cap` 3 x 60 x 60 um; SKY130 `ref.por_cap` 64 units): antenna 0
+  on both kits. The SKY130 diode grows to 59.4 um^2; the SG13G2 diode stays at 0.164 um^2.
+- Planted fault `no_diode` (`make faults-layout`): the diodes are left undrawn and the antenna step must fail with
+  markers. SG13G2 shows the original 4 markers; SKY130 shows "Antenna error at plane metal4", 14566 feedback areas
+  over the `pc` net.
+- Sign-off tests (`make test-signoff`, 51 cases): per kit, a hand-drawn violator (`ant_bad`: a 20 x 20 um Metal1
+  plate, or a 400 um met1 wire, on a 1 x 0.5 um gate) fails the antenna step. `ant_ok` (the same with a diode)
+  passes DRC and LVS, and a diode one step off in the schematic fails LVS.
+
+**Simulation** (short forms, typ/slow/fast, against the same run from 126643f):
+- SG13G2: the diode leaks into the starved timer node `por`, so the timer runs a little longer. Start-up moves
+  5.25 -> 5.51 ms (typ), 10.71 -> 10.92 ms (slow) and 2.71 -> 2.88 ms (fast); the limit is 20 ms.
+- SG13G2 power-up kick at slow, 10 ms ramp: 550.4 -> 536.8 mV, a listed known fail (535.0, tolerance 26.7).
+- No verdict changed and `check --known-fails` passes. The other changes are at numerical noise: kick_ref at
+  1e-8 mV, THD harmonics h6-h9 at 1e-6 %.
+SKY130 (a 26.9 um^2 diode on the reference's bypass timer `pc`):
+- Start-up moves by 0.1-0.2 % (typ 3.652 -> 3.656 ms, slow 6.421 -> 6.432 ms).
+- Power-up kick at typ, 10 ms ramp: 591.2 -> 617.5 mV, a listed known fail. The list gives 591.2 with a tolerance
+  of 29.6, so the run is still inside it, with 3.3 mV to spare; the other corners moved by less than 0.01 %.
+- Offset MC at typ: 6.93 -> 6.60 mV (sigma 2.06 -> 2.15). The netlist has one more device, so the mismatch draws
+  are not the same samples as before.
+- No verdict changed and `check --known-fails` passes.
+
+**Time.** On cores 6 and 7 (`taskset -c 6,7`), with other helpers' jobs at a load average of 19-22 on 8 cores:
+- SG13G2 antenna step on the block: 18.9 s.
+- SKY130 antenna step: 143.7 s. Of an unpinned 122 s run, 7 s is loading and flattening, 6 s is extraction
+  (`extract no all`: no parasitics) and 109 s is `antennacheck` itself.
+- Unpinned, at load 12-20: 9.0 s and 82.8 s.
+
+What this adds to CI:
+- `make drc`: the SKY130 step, in the SKY130 branch, which is already the long pole.
+- `make faults-layout`: one more fault per kit, the same steps again.
+- `make test-signoff`: four cases per kit, plus the antenna step in every SG13G2 DRC case (5-7 s each).
+- The issue's case in `.ci/run`: the generator plus the SG13G2 step.
+- CI_ADDED
 
 ## Left for later
 
