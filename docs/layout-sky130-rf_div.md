@@ -6,5 +6,5 @@ Written by `make block-views` from `build/block/sky130/rf_div/layout.txt` (the g
 |---|---|---|
 | block, um x um | 1186.4 x 669.3 | 1300 x 900 |
 | area, mm^2 | 0.794 | 1.170 |
-| devices in the description / drawn units | 410 / 478 | |
-| nets / via3 cuts | 364 / 1654 | |
+| devices in the description / drawn units | 411 / 479 | |
+| nets / via3 cuts | 364 / 1650 | |
