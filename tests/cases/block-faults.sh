@@ -26,7 +26,7 @@ one_kit() {
             echo "FAULT $k $n $f: drc failed without antenna markers"; tail -5 "$run/fault_${k}_${n}_$f.log"; rc=1; continue
         fi
         case $got in
-        1) echo "FAULT $k $n $f: caught by $check ($(grep -m1 -E 'SIGNOFF' "$run/fault_${k}_${n}_$f.log"))" ;;
+        1) echo "FAULT $k $n $f: caught by $check ($(grep -m1 -E '^SIGNOFF ' "$run/fault_${k}_${n}_$f.log"))" ;;
         0) echo "FAULT $k $n $f: NOT caught, $check passed"; rc=1 ;;
         *) echo "FAULT $k $n $f: $check errored"; tail -5 "$run/fault_${k}_${n}_$f.log"; rc=1 ;;
         esac

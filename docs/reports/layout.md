@@ -162,9 +162,10 @@ the SG13G2 spacing fault still passed its deck (fixed since, below); the deck ra
 | `spacing` | a routed met3 wire widened toward another net's wire two tracks away until the gap is one grid step below the plain minimum spacing (m3.2 / M3.b) | DRC (KLayout deck: m3.2 1 error / M3.b 2 errors) |
 | `no_diode` | the antenna protection diodes the description adds left undrawn | DRC antenna step (SG13G2 Ant.b_TopMetal1/2 x2 each; SKY130 Magic "Antenna error at plane metal4") |
 
-All eight are caught (`make faults-layout`): the narrow pair as property errors with a unique match, the short and
-the open as device and net count mismatches. The spacing fault used to widen by one grid step only: on SG13G2 the
-router's tracks are 250 nm apart against M3.e's 240 nm, so the gap stayed legal and the fault passed the deck once
+All ten are caught (`make faults-layout`, 2026-12-17; `no_diode` by the antenna step on both kits): the narrow
+pair as property errors with a unique match, the short and the open as device and net count mismatches. The
+spacing fault used to widen by one grid step only: on SG13G2 the router's tracks are 250 nm apart against M3.e's
+240 nm, so the gap stayed legal and the fault passed the deck once
 the rails moved the first such pair of wires; it now cuts below the rule that holds for any width.
 
 ## Switching parts at the far edge, behind their own guard ring
@@ -319,12 +320,18 @@ SKY130 (a 26.9 um^2 diode on the reference's bypass timer `pc`):
   (`extract no all`: no parasitics) and 109 s is `antennacheck` itself.
 - Unpinned, at load 12-20: 9.0 s and 82.8 s.
 
-What this adds to CI:
-- `make drc`: the SKY130 step, in the SKY130 branch, which is already the long pole.
-- `make faults-layout`: one more fault per kit, the same steps again.
-- `make test-signoff`: four cases per kit, plus the antenna step in every SG13G2 DRC case (5-7 s each).
-- The issue's case in `.ci/run`: the generator plus the SG13G2 step.
-- CI_ADDED
+What this adds to CI, measured with `taskset -c 6,7` (two cores; load average 6-22 on 8 cores):
+
+| target | with antenna | what was added |
+|---|---|---|
+| `make drc` | 311 s | the SKY130 antenna step, 93.7 s, in the SKY130 branch (Magic 182.7 s + KLayout 30.3 s + antenna), which is already the long pole; the SG13G2 step (9.7 s) runs in the shorter branch |
+| `make faults-layout` | 305 s | `no_diode`: SKY130 antenna step 132.8 s, SG13G2 12.8 s; the kits run in parallel |
+| `make test-signoff` | 67 s | 41 s before (run from 126643f, same cores): +26 s |
+| issue case in `.ci/run` | 10.9 s | the generator and the SG13G2 antenna deck |
+
+In total about 4.5 minutes more on two cores (94 + 138 + 26 + 11 s). The 2346 s (39.1 min) `.ci/run` of 126643f
+becomes about 43.5 min, inside the 60 minutes. Magic's `antennacheck` on the flat SKY130 block (about 110 s,
+twice) is most of the addition.
 
 ## Left for later
 
