@@ -43,6 +43,7 @@ sky130|drc|ant_bad|-|1|DRC sky130 antenna Antenna error at plane metal1 [1-9] &&
 sky130|drc|ant_ok|-|0|DRC sky130 antenna total 0 && SIGNOFF drc sky130 ant_ok PASS
 sky130|lvs|ant_ok|ant_ok|0|SIGNOFF lvs sky130 ant_ok PASS
 sky130|lvs|ant_ok|ant_abad|1|LVS property: .* area circuit1: 1e\+12 +circuit2: 1\.01e\+12
+sky130|ant-crash|ant_bad|-|2|DRC sky130 antenna tool-failure && SIGNOFF drc sky130 ant_bad ERROR
 "
 CASES_sg13g2="
 sg13g2|drc|nmos_space|-|1|DRC sg13g2 klayout M1\.b 1
@@ -67,11 +68,14 @@ sg13g2|drc|ant_bad|-|1|DRC sg13g2 antenna Ant\.b_Metal1 1 && DRC sg13g2 antenna 
 sg13g2|drc|ant_ok|-|0|DRC sg13g2 antenna total 0 && SIGNOFF drc sg13g2 ant_ok PASS
 sg13g2|lvs|ant_ok|ant_ok|0|SIGNOFF lvs sg13g2 ant_ok PASS
 sg13g2|lvs|ant_ok|ant_wbad|1|LVS property: .* w circuit1: 7\.8e-07 +circuit2: 7\.85e-07
+sg13g2|ant-crash|ant_bad|-|2|DRC sg13g2 antenna tool-failure && SIGNOFF drc sg13g2 ant_bad ERROR
 "
 
 # "-crash" steps put tools first on PATH that exit 0 having done nothing: a dead tool must never look clean
-# (sky130 lvs-crash: netgen dead; sg13g2 lvs-crash and sky130 drc-crash: magic dead)
-for t in magic netgen; do
+# (sky130 lvs-crash: netgen dead; sg13g2 lvs-crash and sky130 drc-crash: magic dead; ant-crash: the antenna step
+# alone on a violator with its tool dead, Magic on sky130, the kit's python (PYTHON_EXE) on sg13g2: no report is
+# an error, never "0 markers")
+for t in magic netgen python3; do
     mkdir -p "$out/fake_$t"; printf '#!/bin/sh\nexit 0\n' >"$out/fake_$t/$t"; chmod +x "$out/fake_$t/$t"
 done
 
@@ -96,6 +100,8 @@ run_kit() {  # run_kit <kit>: draws the cases, runs them, writes <out>/<kit>.res
         lvs) bash "$so/lvs.sh" "$kit" "$cdir/$gdsc.gds" "$cell" "$cdir/$schc.spice" "$rd" >"$log" 2>&1 ;;
         drc-crash) PATH=$out/fake_magic:$PATH bash "$so/drc.sh" "$kit" "$cdir/$gdsc.gds" "$cell" "$rd" >"$log" 2>&1 ;;
         lvs-crash) PATH=$out/fake_$([ "$kit" = sky130 ] && echo netgen || echo magic):$PATH bash "$so/lvs.sh" "$kit" "$cdir/$gdsc.gds" "$cell" "$cdir/$schc.spice" "$rd" >"$log" 2>&1 ;;
+        ant-crash) if [ "$kit" = sky130 ]; then PATH=$out/fake_magic:$PATH SIGNOFF_DRC_ONLY=antenna bash "$so/drc.sh" "$kit" "$cdir/$gdsc.gds" "$cell" "$rd" >"$log" 2>&1
+                   else PYTHON_EXE=$out/fake_python3/python3 SIGNOFF_DRC_ONLY=antenna bash "$so/drc.sh" "$kit" "$cdir/$gdsc.gds" "$cell" "$rd" >"$log" 2>&1; fi ;;
         pex) bash "$so/pex.sh" "$kit" "$cdir/$cell.gds" "$cell" "$rd/pex.spice" "$rd" >"$log" 2>&1 &&
              bash "$here/pex_sim.sh" "$kit" "$rd/pex.spice" "$cell" "$rd" >>"$log" 2>&1 ;;
         esac
