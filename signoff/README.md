@@ -113,6 +113,8 @@ Every script prints one summary line last: `SIGNOFF <step> <kit> <cell> PASS|FAI
 | LVS (extract + netgen) | 0.5 s + 0.02 s / ~2 s | 0.4 s + 0.02 s / ~1.5 s |
 | PEX (+ ngspice op proof) | 0.5 s (+ 4.9 s model load) | 0.4 s (+ 0.3 s) |
 | `make test-signoff` (both kits in parallel, 43 cases) | 39-44 s unloaded, 92-171 s loaded | |
+| antenna step, whole rf_div block (2 cores, load 6-22) | Magic antennacheck 94-144 s (109 s of it antennacheck itself) | run_drc.py --antenna_only 10-19 s |
+| `make test-signoff` with the antenna cases (53) | 67 s on 2 cores (41 s before, 43 cases) | |
 
 ## Environment
 `PDK_ROOT` must be set (default /opt/pdk is not assumed); `PYTHON_EXE` must point to a Python with `klayout`

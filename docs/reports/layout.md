@@ -296,9 +296,10 @@ own timer, and rf_bgr's SKY130 diode is 75 um^2.
 - Planted fault `no_diode` (`make faults-layout`): the diodes are left undrawn and the antenna step must fail with
   markers. SG13G2 shows the original 4 markers; SKY130 shows "Antenna error at plane metal4", 14566 feedback areas
   over the `pc` net.
-- Sign-off tests (`make test-signoff`, 51 cases): per kit, a hand-drawn violator (`ant_bad`: a 20 x 20 um Metal1
+- Sign-off tests (`make test-signoff`, 53 cases): per kit, a hand-drawn violator (`ant_bad`: a 20 x 20 um Metal1
   plate, or a 400 um met1 wire, on a 1 x 0.5 um gate) fails the antenna step. `ant_ok` (the same with a diode)
-  passes DRC and LVS, and a diode one step off in the schematic fails LVS.
+  passes DRC and LVS, and a diode one step off in the schematic fails LVS. `ant-crash` runs the antenna step with
+  its tool dead (Magic on SKY130, the kit's python on SG13G2) and must end in an error, never in 0 markers.
 
 **Simulation** (short forms, typ/slow/fast, against the same run from 126643f):
 - SG13G2: the diode leaks into the starved timer node `por`, so the timer runs a little longer. Start-up moves
@@ -326,7 +327,7 @@ What this adds to CI, measured with `taskset -c 6,7` (two cores; load average 6-
 |---|---|---|
 | `make drc` | 311 s | the SKY130 antenna step, 93.7 s, in the SKY130 branch (Magic 182.7 s + KLayout 30.3 s + antenna), which is already the long pole; the SG13G2 step (9.7 s) runs in the shorter branch |
 | `make faults-layout` | 305 s | `no_diode`: SKY130 antenna step 132.8 s, SG13G2 12.8 s; the kits run in parallel |
-| `make test-signoff` | 67 s | 41 s before (run from 126643f, same cores): +26 s |
+| `make test-signoff` | 67 s (51 cases) | 41 s before (run from 126643f, same cores): +26 s; the two crash cases added since take 0.1 s each |
 | issue case in `.ci/run` | 10.9 s | the generator and the SG13G2 antenna deck |
 
 In total about 4.5 minutes more on two cores (94 + 138 + 26 + 11 s). The 2346 s (39.1 min) `.ci/run` of 126643f
