@@ -117,7 +117,8 @@ preamp's axis, switching parts (`Match::Switching`) at each cell's edge inside t
 1.3 x 0.9 mm: SKY130 1175.9 x 677.3 um, SG13G2 1334.0 x 774.8 um); the LEF is read back by Magic and KLayout.
 `make drc` runs the full decks (SKY130 Magic drc(full) and KLayout sky130A_mr; SG13G2 run_drc.py with the maximal
 deck; density off) and the kits' antenna rules (SKY130 Magic antennacheck, SG13G2 run_drc.py --antenna_only),
-`make lvs` Magic extraction + netgen against the generator's netlist of the same top, and `make faults-layout` plants four faults per kit (narrow input pair, shorted outputs, opened gain switch, spacing cut)
+`make lvs` Magic extraction + netgen against the generator's netlist of the same top, and `make faults-layout`
+plants four faults per kit (narrow input pair, shorted outputs, opened gain switch, spacing cut)
 that LVS or DRC must catch. `make bench-layout` times the generator (not a test). Figures, rules that needed care
 and pictures: `docs/reports/layout.md`.
 
