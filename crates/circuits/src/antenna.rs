@@ -55,7 +55,8 @@ struct Limits {
     slope: Option<f64>,
     min_area_um2: f64,
     thickness_um: Option<f64>,
-    /// Smallest drawable diode side (nm): one contact with the active's enclosure on both sides.
+    /// Smallest diode side (nm): one contact with the active's enclosure on both sides, or the kit's own
+    /// smallest diode where it gives one (`Role::AntDiodeMinSide`).
     min_side_nm: i64,
     sd_ext_um: f64,
     grid: i64,
@@ -70,7 +71,8 @@ fn limits(kit: KitId) -> Result<Limits, String> {
         slope: if k.has(R::AntDiodeSlope) { Some(k.r(R::AntDiodeSlope).map_err(e)? as f64) } else { None },
         min_area_um2: if k.has(R::AntDiodeMinArea) { k.r(R::AntDiodeMinArea).map_err(e)? as f64 / 1e6 } else { 0.0 },
         thickness_um: if k.has(R::AntPlateThickness) { Some(k.r(R::AntPlateThickness).map_err(e)? as f64 / 1e3) } else { None },
-        min_side_nm: k.r(R::ContW).map_err(e)? + 2 * k.r(R::ActiveEncCont).map_err(e)?,
+        min_side_nm: (k.r(R::ContW).map_err(e)? + 2 * k.r(R::ActiveEncCont).map_err(e)?)
+            .max(if k.has(R::AntDiodeMinSide) { k.r(R::AntDiodeMinSide).map_err(e)? } else { 0 }),
         sd_ext_um: k.r(R::SdExt).map_err(e)? as f64 / 1e3,
         grid: k.grid,
     })
