@@ -21,6 +21,14 @@ use std::collections::BTreeMap;
 /// use this share of it; where it is a constant (SG13G2 Ant.e), plates that reach it alone are an error.
 pub const PLATE_SHARE: f64 = 0.5;
 
+/// Smallest side of a protection diode (nm): 1 um (1 um^2, 6 x SG13G2's Ant.g, so the deck's `area > 0.16` holds with
+/// margin). Measured (2026-12-17): with SG13G2's dantenna on the timer nets, ngspice stopped some benches at the
+/// timer's release edge ("timestep too small") for some sizes and not others: cfia_div's start-up at slow with
+/// 0.405 um; rf_bgr's reference ramp at typ with 0.6, 0.78, 1.5 and 3 um (0.405, 1 and 2 um ran; with an off NMOS
+/// drain in its place the same bench stopped in the bandgap's pnp). The benches of all three designs run with 1 um.
+/// This is a numerical weakness of those benches at that edge, not a rule of the kit.
+pub const MIN_SIDE_NM: i64 = 1_000;
+
 /// Name prefix of the protection diodes the pass adds (`DANT_<net>`).
 pub const PREFIX: &str = "DANT_";
 
@@ -55,8 +63,7 @@ struct Limits {
     slope: Option<f64>,
     min_area_um2: f64,
     thickness_um: Option<f64>,
-    /// Smallest diode side (nm): one contact with the active's enclosure on both sides, or the kit's own
-    /// smallest diode where it gives one (`Role::AntDiodeMinSide`).
+    /// Smallest diode side (nm): one contact with the active's enclosure on both sides, at least `MIN_SIDE_NM`.
     min_side_nm: i64,
     sd_ext_um: f64,
     grid: i64,
@@ -71,8 +78,7 @@ fn limits(kit: KitId) -> Result<Limits, String> {
         slope: if k.has(R::AntDiodeSlope) { Some(k.r(R::AntDiodeSlope).map_err(e)? as f64) } else { None },
         min_area_um2: if k.has(R::AntDiodeMinArea) { k.r(R::AntDiodeMinArea).map_err(e)? as f64 / 1e6 } else { 0.0 },
         thickness_um: if k.has(R::AntPlateThickness) { Some(k.r(R::AntPlateThickness).map_err(e)? as f64 / 1e3) } else { None },
-        min_side_nm: (k.r(R::ContW).map_err(e)? + 2 * k.r(R::ActiveEncCont).map_err(e)?)
-            .max(if k.has(R::AntDiodeMinSide) { k.r(R::AntDiodeMinSide).map_err(e)? } else { 0 }),
+        min_side_nm: (k.r(R::ContW).map_err(e)? + 2 * k.r(R::ActiveEncCont).map_err(e)?).max(MIN_SIDE_NM),
         sd_ext_um: k.r(R::SdExt).map_err(e)? as f64 / 1e3,
         grid: k.grid,
     })

@@ -50,12 +50,12 @@ fn rf_div_timer_nets_get_a_diode_and_no_other_net_does() {
 
 #[test]
 fn a_plate_on_a_gate_only_net_gets_a_diode_sized_by_the_kit() {
-    // SG13G2: 2 x 50 x 50 um on 3 um^2 of gate (ratio 1667, above Ant.b): the kit's own dantenna (0.78 um square)
+    // SG13G2: 2 x 50 x 50 um on 3 um^2 of gate (ratio 1667, above Ant.b): the smallest diode we draw (1 um square)
     let mut lib = timer(50, 2, None);
     let p = antenna::protect(&mut lib, KitId::Sg13g2, "cf_top_t").unwrap();
     assert_eq!(p.len(), 1);
     let d = &diodes(&lib)[0];
-    assert!(d.w_nm == d.l_nm && d.w_nm == 780 && d.w_nm * d.l_nm > 160_000, "{d:?}");
+    assert!(d.w_nm == d.l_nm && d.w_nm == antenna::MIN_SIDE_NM && d.w_nm * d.l_nm > 160_000, "{d:?}");
     // a second run adds nothing
     assert!(antenna::protect(&mut lib, KitId::Sg13g2, "cf_top_t").unwrap().is_empty());
     // SKY130: the diode grows with the plate (Magic's limit 2200 + 400 x diode area)

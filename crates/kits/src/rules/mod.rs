@@ -241,8 +241,6 @@ pub enum Role {
     AntDiodeSlope,
     /// Smallest diode that counts as protection (nm^2).
     AntDiodeMinArea,
-    /// Smallest side of a protection diode we draw (nm), where the kit gives one.
-    AntDiodeMinSide,
     /// Present only where the kit measures a metal by its sidewall (perimeter x thickness, nm), not its area: the
     /// thickness of the metal over a MIM plate.
     AntPlateThickness,

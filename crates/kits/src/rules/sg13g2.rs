@@ -127,10 +127,6 @@ pub static RULES: KitRules = KitRules {
         rl("Ant.b", 200, "max ratio of cumulative metal area to connected gate area, without protection diode (ratio)"),
         rl("Ant.e", 20000, "max ratio of cumulative metal area to connected gate area, with protection diode (ratio)"),
         rl("Ant.g", 160000, "min size of a protection diode (nm^2)"),
-        // the kit's own dantenna size (diodes.lib `.params l=780n w=780n`): 0.61 um^2, 3.8x Ant.g, where a diode just
-        // above Ant.g (0.405 um, 0.164 um^2) stopped a start-up transient ("timestep too small" in its darea diode,
-        // cfia_div at slow) and sits 2.5 % above the deck's `area > 0.16` threshold
-        rl("kit.dantenna.w", 780, "the kit's default dantenna side, the smallest protection diode drawn"),
     ],
     roles: &[
         (R::ActiveW, "Act.a"),
@@ -228,7 +224,6 @@ pub static RULES: KitRules = KitRules {
         (R::AntRatio, "Ant.b"),
         (R::AntRatioDiode, "Ant.e"),
         (R::AntDiodeMinArea, "Ant.g"),
-        (R::AntDiodeMinSide, "kit.dantenna.w"),
     ],
     layers: &[
         LayerMap { key: K::Active, name: "Activ", drawing: g(1, 0), pin: Some(g(1, 2)), label: Some(g(1, 25)) },

@@ -258,20 +258,25 @@ overestimate). It also sums the S/D junctions already on the net (one column of 
 0.15 um drain is below Ant.g as the deck sees it). A net whose plates use more than `PLATE_SHARE` = 0.5 of the
 ratio it is allowed gets a diode, `DANT_<net>`, cathode on the net and anode on the substrate net (the cell's
 NMOS body). The other half of the ratio is left to the net's wires, which are routed after the description.
-- SG13G2 uses the kit's own dantenna size, 0.78 x 0.78 um (`kit.dantenna.w`, 0.61 um^2, 3.8 x Ant.g), because
-  with a diode the limit is a constant. The first version drew the smallest diode above Ant.g (0.405 um, 0.164
-  um^2), 2.5 % above the deck's `area > 0.16` threshold. That diode also stopped cfia_div's SG13G2 start-up bench at
-  slow ("timestep too small", trouble with its darea diode, with one such diode on each of the design's two timer
-  nets); 0.6 and 0.78 um ran. Plates that alone reach
-  Ant.e (a plate/gate ratio of 20000 or more) cannot be protected by any diode. Then the generator stops with an
-  error that names the net (file, field `antenna`, reason). Per the rule, the only remedies are more gate area or
-  smaller plates.
+- SG13G2 draws the smallest diode we allow, 1 x 1 um (`antenna::MIN_SIDE_NM`: 1 um^2, 6 x Ant.g), because with a
+  diode the limit is a constant. The first version drew the smallest diode above Ant.g (0.405 um, 0.164 um^2), 2.5 %
+  above the deck's `area > 0.16` threshold. With the dantenna on the timer nets, ngspice stopped some benches at the
+  timer's release edge ("timestep too small", trouble in the diode's darea element) for some sizes and not others:
+  - cfia_div's start-up at slow with 0.405 um, where the design has one diode on each of its two timer nets;
+  - rf_bgr's reference ramp at typ with 0.6, 0.78, 1.5 and 3 um. 0.405, 1 and 2 um ran. With an off NMOS drain in
+    the diode's place, the same bench stopped in the bandgap's pnp.
+
+  All benches of the three designs run with 1 um (below). This is a numerical weakness of those benches at the
+  timer edge, not a rule of the kit.
+- On SG13G2, plates that alone reach Ant.e (a plate/gate ratio of 20000 or more) cannot be protected by any diode.
+  Then the generator stops with an error that names the net (file, field `antenna`, reason). Per the rule, the only
+  remedies are more gate area or smaller plates.
 - SKY130 sizes the diode so that the plates use half of 2200 + 400 x area.
 
 The layout draws the diode with our own generator (`crates/layout/src/diode.rs`): a square of n+ diffusion under
 the kit's diode marker (IHP Recog.diode 99/31; sky130 areaid.diode 81/23, with nsdm), contacted up to a met1 pin,
 inside a p-tap ring. Results on rf_div:
-- SG13G2: `XDANT_por vss por dantenna w=0.78u l=0.78u` (0.61 um^2).
+- SG13G2: `XDANT_por vss por dantenna w=1u l=1u` (1 um^2).
 - SKY130: `XDANT_pc vss pc sky130_fd_pr__diode_pw2nd_05v5`, 5.185 x 5.185 um (26.9 um^2).
 
 The other designs get the same diodes on their timer nets: cfia_div has two on SG13G2, because its preamp has its
@@ -296,8 +301,8 @@ own timer, and rf_bgr's SKY130 diode is 75 um^2.
 - `signoff/lvs.sh`: unique match, no property errors, both kits.
 - `bash ../shared/cases/c-antenna-sg13g2/run.sh .`: "antenna markers: 0". Before the fix it printed 4 markers.
 - A larger timer capacitor (overlay: SG13G2 `por.cap` 3 x 60 x 60 um; SKY130 `ref.por_cap` 64 units): antenna 0
-  on both kits. The SKY130 diode grows to 59.4 um^2; the SG13G2 diode stays at its minimum (then 0.405 um; 0.78
-  um now).
+  on both kits. The SKY130 diode grows to 59.4 um^2; the SG13G2 diode stays at its minimum (then 0.405 um; 1 um
+  now).
 - Planted fault `no_diode` (`make faults-layout`): the diodes are left undrawn and the antenna step must fail with
   markers. SG13G2 shows the original 4 markers; SKY130 shows "Antenna error at plane metal4", 14566 feedback areas
   over the `pc` net.
