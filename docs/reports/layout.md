@@ -291,8 +291,8 @@ own timer, and rf_bgr's SKY130 diode is 75 um^2.
   (`block_views`, `Library::to_spice_lvs`) writes Magic's units. The simulation netlist writes um^2 and um. The
   post-layout view converts the extracted card back (`crates/cli/src/view.rs`). Kit data: `DiodeCard::AreaPerim`.
 - Both kits' diode families are under the 1e-5 property tolerance in `signoff/netgen_setup.tcl`. A diode one
-  grid step wider fails LVS on both kits, measured on the block: "w 4.05e-07 vs 4.1e-07" and "area 2.68842e+13 vs
-  2.7e+13".
+  grid step wider fails LVS on both kits. Measured on the block, with the first 0.405 um SG13G2 diode: "w 4.05e-07
+  vs 4.1e-07" and "area 2.68842e+13 vs 2.7e+13".
 
 **Verified (this machine, 2026-12-17).**
 - `signoff/drc.sh`:
@@ -316,7 +316,8 @@ from 126643f. `check --known-fails` passes for all six.
 
 The diode's leak into its timer node does not grow with its area: SG13G2's start-up delay is the same with the
 0.405 um and the 1 um diode. SKY130's diode model leaks 1.2 pA at 1.2 V whether it is 1 or 75 um^2, linear in the
-voltage, like the simulator's gmin across the junction; the real leakage is 4.9 pA for 75 um^2 at 60 C.
+voltage, like the simulator's gmin across the junction. Beyond that, the model's own leakage is 4.9 pA for
+75 um^2 at 60 C.
 
 rf_div, SG13G2 (1 um dantenna on `por`):
 - Start-up: 5.25 -> 5.51 ms (typ), 10.71 -> 10.92 ms (slow), 2.71 -> 2.88 ms (fast); the limit is 20 ms.
