@@ -21,12 +21,16 @@ use std::collections::BTreeMap;
 /// use this share of it; where it is a constant (SG13G2 Ant.e), plates that reach it alone are an error.
 pub const PLATE_SHARE: f64 = 0.5;
 
-/// Smallest side of a protection diode (nm): 1 um (1 um^2, 6 x SG13G2's Ant.g, so the deck's `area > 0.16` holds with
-/// margin). Measured (2026-12-17): with SG13G2's dantenna on the timer nets, ngspice stopped some benches at the
-/// timer's release edge ("timestep too small") for some sizes and not others: cfia_div's start-up at slow with
-/// 0.405 um; rf_bgr's reference ramp at typ with 0.6, 0.78, 1.5 and 3 um (0.405, 1 and 2 um ran; with an off NMOS
-/// drain in its place the same bench stopped in the bandgap's pnp). The benches of all three designs run with 1 um.
-/// This is a numerical weakness of those benches at that edge, not a rule of the kit.
+/// Smallest side of a protection diode (nm): 1 um (1 um^2, 6 x SG13G2's Ant.g, so the deck's `area > 0.16` holds
+/// with margin). Chosen from measured runs (2026-12-17), not from a rule of the kit. With SG13G2's dantenna on the
+/// timer nets, ngspice stopped ("timestep too small", trouble in the model's darea/dcorner elements) or crawled
+/// through some benches at the timer's release edge, for some sizes and not others:
+/// - cfia_div's start-up at slow stopped with 0.405 um;
+/// - rf_bgr's reference ramp at typ stopped with 0.6, 0.78, 1.5 and 3 um;
+/// - rf_div's power-up at typ stopped with 2 um;
+/// - rf_div's post-layout power-up at slow took more than 6 minutes with 1 um, against 25-95 s with 0.405 um.
+/// 1 um is the size with which every schematic bench of the three designs ran; the post-layout slow power-up is
+/// left failing (docs/reports/layout.md, "Antenna rules").
 pub const MIN_SIDE_NM: i64 = 1_000;
 
 /// Name prefix of the protection diodes the pass adds (`DANT_<net>`).

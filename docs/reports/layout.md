@@ -260,14 +260,20 @@ ratio it is allowed gets a diode, `DANT_<net>`, cathode on the net and anode on 
 NMOS body). The other half of the ratio is left to the net's wires, which are routed after the description.
 - SG13G2 draws the smallest diode we allow, 1 x 1 um (`antenna::MIN_SIDE_NM`: 1 um^2, 6 x Ant.g), because with a
   diode the limit is a constant. The first version drew the smallest diode above Ant.g (0.405 um, 0.164 um^2), 2.5 %
-  above the deck's `area > 0.16` threshold. With the dantenna on the timer nets, ngspice stopped some benches at the
-  timer's release edge ("timestep too small", trouble in the diode's darea element) for some sizes and not others:
-  - cfia_div's start-up at slow with 0.405 um, where the design has one diode on each of its two timer nets;
-  - rf_bgr's reference ramp at typ with 0.6, 0.78, 1.5 and 3 um. 0.405, 1 and 2 um ran. With an off NMOS drain in
-    the diode's place, the same bench stopped in the bandgap's pnp.
+  above the deck's `area > 0.16` threshold. With the kit's dantenna on the timer nets, ngspice stopped ("timestep
+  too small", trouble in the model's darea/dcorner elements) or crawled through some benches at the timer's release
+  edge, for some sizes and not others:
+  - cfia_div's start-up at slow stopped with 0.405 um, with one diode on each of the design's two timer nets;
+  - rf_bgr's reference ramp at typ stopped with 0.6, 0.78, 1.5 and 3 um. With an off NMOS drain in the diode's
+    place, the same bench stopped in the bandgap's pnp;
+  - rf_div's power-up at typ stopped with 2 um;
+  - rf_div's post-layout power-up at slow took more than 6 minutes with 1 um, against 22 s with 2 um, 32 s with
+    0.405 um and 88 s with no diode.
 
-  All benches of the three designs run with 1 um (below). This is a numerical weakness of those benches at the
-  timer edge, not a rule of the kit.
+  No size ran every bench. With 1 um every schematic short bench of the three designs runs, and `check
+  --known-fails` passes for all six design/kit pairs. The SG13G2 post-layout power-up at slow is left failing
+  (see Simulation). The size is chosen from these runs, not from a rule of the kit: the kit's dantenna model makes
+  these timer-edge transients fragile in ngspice.
 - On SG13G2, plates that alone reach Ant.e (a plate/gate ratio of 20000 or more) cannot be protected by any diode.
   Then the generator stops with an error that names the net (file, field `antenna`, reason). Per the rule, the only
   remedies are more gate area or smaller plates.
