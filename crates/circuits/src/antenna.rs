@@ -27,7 +27,7 @@ pub const PLATE_SHARE: f64 = 0.5;
 /// through some benches at the timer's release edge, for some sizes and not others:
 /// - cfia_div's start-up at slow stopped with 0.405 um;
 /// - rf_bgr's reference ramp at typ stopped with 0.6, 0.78, 1.5 and 3 um;
-/// - rf_div's power-up at typ stopped with 2 um;
+/// - rf_div's power-up at typ stopped with 2 um, and at typ and slow with 1.2 um (1.2 um also stopped rf_bgr's ramp);
 /// - rf_div's post-layout power-up at slow took more than 6 minutes with 1 um, against 25-95 s with 0.405 um.
 /// 1 um is the size with which every schematic bench of the three designs ran; the post-layout slow power-up is
 /// left failing (docs/reports/layout.md, "Antenna rules").

@@ -266,13 +266,16 @@ NMOS body). The other half of the ratio is left to the net's wires, which are ro
   - cfia_div's start-up at slow stopped with 0.405 um, with one diode on each of the design's two timer nets;
   - rf_bgr's reference ramp at typ stopped with 0.6, 0.78, 1.5 and 3 um. With an off NMOS drain in the diode's
     place, the same bench stopped in the bandgap's pnp;
-  - rf_div's power-up at typ stopped with 2 um;
+  - rf_div's power-up stopped at typ with 2 um, and at typ and slow with 1.2 um (which also stopped rf_bgr's ramp
+    at typ);
   - rf_div's post-layout power-up at slow took more than 6 minutes with 1 um, against 22 s with 2 um, 32 s with
     0.405 um and 88 s with no diode.
 
-  No size ran every bench. With 1 um every schematic short bench of the three designs runs, and `check
-  --known-fails` passes for all six design/kit pairs. The SG13G2 post-layout power-up at slow is left failing
-  (see Simulation). The size is chosen from these runs, not from a rule of the kit: the kit's dantenna model makes
+  No size ran every bench. With 1 um every schematic short bench of the three designs runs (twice, same
+  figures), and `check --known-fails` passes for all six design/kit pairs. The SG13G2 post-layout power-up at slow
+  is left failing: both runs pass the 240 s limit per run (more than 6 minutes alone). `check-pex-short` then
+  reports 4 rows of `rf_div-pex` at slow as UNMEASURED (powerup_rs5k_100u/10m, powerup_kick_100u/10m), so CI
+  fails there until this is mended (see Simulation). The size is chosen from these runs, not from a rule of the kit: the kit's dantenna model makes
   these timer-edge transients fragile in ngspice.
 - On SG13G2, plates that alone reach Ant.e (a plate/gate ratio of 20000 or more) cannot be protected by any diode.
   Then the generator stops with an error that names the net (file, field `antenna`, reason). Per the rule, the only
@@ -330,6 +333,13 @@ rf_div, SG13G2 (1 um dantenna on `por`):
 - Power-up kick at slow, a listed known fail: 539.9 -> 528.5 mV (100 us ramp) and 550.4 -> 536.8 mV (10 ms ramp).
   Both are inside the listed tolerance.
 - The other changes are at numerical noise (kick_ref at 1e-8 mV, THD harmonics h6-h9 at 1e-6 %).
+
+rf_div, SG13G2, post-layout (`sim-pex-short`, 1 um diode): 92 of 94 runs end. The power-up at slow (100 us and
+10 ms ramps) runs over the 240 s limit and is stopped; alone it ran for more than 6 minutes, against 25-95 s before
+the diode. `check-pex-short` reports its 4 rows as UNMEASURED, which fails CI. With the first 0.405 um diode all 94
+runs ended and check-pex passed, but cfia_div's schematic start-up at slow stopped. This is not mended.
+
+rf_div, SKY130, post-layout: all 94 runs end, and `check-pex-short` passes.
 
 rf_div, SKY130 (26.9 um^2 diode on the reference's bypass timer `pc`):
 - Start-up: +0.1-0.2 % (typ 3.652 -> 3.656 ms, slow 6.421 -> 6.432 ms).
