@@ -485,7 +485,7 @@ pub fn netlist(a: &Args, kit: KitId, d: &Design, schematic: &Path) -> Result<Pat
             out += l;
             out.push('\n');
         } else {
-            out += l;
+            out += &sim_diode(l, kit).unwrap_or_else(|| l.to_string());
             out.push('\n');
         }
     }
@@ -597,6 +597,28 @@ fn quick_nodes(text: &str, pins: &[String], caps: Caps, tau: f64) -> (BTreeMap<(
         }
     }
     (res, Caps { pairs, floating: BTreeSet::new(), read: caps.read }, gone)
+}
+
+/// A protection diode card as the kit's extraction writes it, in the simulator's units: sky130's Magic writes the
+/// diode's area and perimeter scaled (`DiodeCard::AreaPerim`, area x 1e12, perimeter x 1e6) where the simulator
+/// (`.option scale=1u`) reads um^2 and um; left as Magic wrote it, a 27 um^2 diode simulates as 2.7e13 um^2.
+/// None for any other card.
+fn sim_diode(l: &str, kit: KitId) -> Option<String> {
+    let ciliafront_kits::DiodeCard::AreaPerim { lvs_area, lvs_perim } = kit.kit().diode_card else { return None };
+    let m = kit.kit().model(ciliafront_kits::DevKind::Diode)?;
+    let f: Vec<&str> = l.split_whitespace().collect();
+    if !f.iter().any(|t| t.eq_ignore_ascii_case(m.subckt)) {
+        return None;
+    }
+    let out: Vec<String> = f
+        .iter()
+        .map(|t| match t.split_once('=') {
+            Some((k, v)) if k.eq_ignore_ascii_case(m.w) => v.parse::<f64>().map_or(t.to_string(), |x| format!("{k}={}", x / lvs_area)),
+            Some((k, v)) if k.eq_ignore_ascii_case(m.l) => v.parse::<f64>().map_or(t.to_string(), |x| format!("{k}={}", x / lvs_perim)),
+            _ => t.to_string(),
+        })
+        .collect();
+    Some(out.join(" "))
 }
 
 /// The parasitic capacitors of a flat extraction, summed per node pair (femtofarads).
@@ -852,6 +874,14 @@ Extracted view: `{}` (Magic extraction of the whole top, flat, `make pex`: capac
 #[cfg(test)]
 mod tests {
     use super::*;
+    #[test]
+    fn extracted_sky130_diode_back_to_simulator_units() {
+        let l = "X7 vss a_1_2# sky130_fd_pr__diode_pw2nd_05v5 perim=2.074e+07 area=2.68842e+13";
+        assert_eq!(sim_diode(l, KitId::Sky130).unwrap(), "X7 vss a_1_2# sky130_fd_pr__diode_pw2nd_05v5 perim=20.74 area=26.8842");
+        assert!(sim_diode("X1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1", KitId::Sky130).is_none());
+        // SG13G2's dantenna is extracted in w/l as the simulator reads it
+        assert!(sim_diode("X1 vss por dantenna l=0.405u w=0.405u", KitId::Sg13g2).is_none());
+    }
     #[test]
     fn pins_with_continuation() {
         let t = "* x\n.subckt top a b\n+ c d\nX1 a b c d nfet\n.ends\n";

@@ -168,8 +168,9 @@ preamp's axis, switching parts (`Match::Switching`) at each cell's edge inside t
 (`docs/layout-<kit>-rf_div.md`, written from the generator's own report of the GDS; CI checks it is current, see
 "Documents that CI holds"); the LEF is read back by Magic and KLayout.
 `make drc` runs the full decks (SKY130 Magic drc(full) and KLayout sky130A_mr; SG13G2 run_drc.py with the maximal
-deck; density off), `make lvs` Magic extraction + netgen against the generator's netlist of the same top, and
-`make faults-layout` plants four faults per kit (narrow input pair, shorted outputs, opened gain switch, spacing cut)
+deck; density off) and the kits' antenna rules (SKY130 Magic antennacheck, SG13G2 run_drc.py --antenna_only),
+`make lvs` Magic extraction + netgen against the generator's netlist of the same top, and `make faults-layout`
+plants four faults per kit (narrow input pair, shorted outputs, opened gain switch, spacing cut)
 that LVS or DRC must catch. `make bench-layout` times the generator (not a test). Figures, rules that needed care
 and pictures: `docs/reports/layout.md`.
 
