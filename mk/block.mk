@@ -5,7 +5,7 @@ BLOCK_BUILD   ?= build/block
 BLOCK_DESIGNS ?= designs/rf_div.toml
 BLOCK_KITS    := sky130 sg13g2
 BLOCK_VIEWS   := target/release/block_views
-BLOCK_FAULTS  := narrow_pair short_outputs open_switch spacing no_diode
+BLOCK_FAULTS  := narrow_pair short_outputs open_switch spacing small_gate
 SIGNOFF_RUN   ?= build/signoff
 # the paper's block (refs 000), shown beside ours in docs/layout-<kit>-<design>.md
 PAPER_BLOCK_W_UM := 1300

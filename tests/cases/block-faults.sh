@@ -5,10 +5,21 @@
 set -u
 bv=$1; build=$2; run=$3; designs=$4; faults=$5
 here=$(cd "$(dirname "$0")/../.." && pwd)
+# A fault a kit's block cannot carry, with the reason (printed, never silent). SKY130's timer gates must be drawn at
+# the kit's minimum size to break its antenna ratio (the MPC drain's junction lifts Magic's limit to ~2660), and the
+# maze router reaches no access node on a minimum-size gate pad there (cf_ref_div MPI1/MPI2, 2026-12-17); SKY130's
+# antenna step is shown catching a plate on a small gate by the sign-off test layouts (tests/cases/signoff, ant_bad).
+not_drawable() {
+    case "$1 $2" in
+    "sky130 small_gate") echo "the router reaches no minimum-size gate pad at SKY130's timer; SKY130's antenna step is held by tests/cases/signoff (ant_bad)" ;;
+    esac
+}
 one_kit() {
     local k=$1 d=$2 n rc=0
     n=$(basename "$d" .toml)
     for f in $faults; do
+        why=$(not_drawable "$k" "$f")
+        if [ -n "$why" ]; then echo "FAULT $k $n $f: NOT PLANTED on this kit: $why"; continue; fi
         if ! "$bv" "$k" "$d" "$build" --fault "$f" > "$run/fault_${k}_${n}_$f.gen.log" 2>&1; then
             echo "FAULT $k $n $f: generator failed"; tail -5 "$run/fault_${k}_${n}_$f.gen.log"; rc=1; continue
         fi

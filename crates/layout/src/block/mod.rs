@@ -48,13 +48,13 @@ pub enum BlockFault {
     OpenSwitch,
     /// A routed wire widened one grid step toward another net's wire (DRC: spacing).
     Spacing,
-    /// The antenna protection diodes the description adds (crates/circuits/src/antenna.rs) left undrawn (DRC: the
-    /// kit's antenna rules).
-    NoDiode,
+    /// The MOS gates on the net whose MIM plates are largest against its gates (the power-on timer's) drawn near the
+    /// kit's minimum size, so the plate's metal over them breaks the kit's antenna ratio (DRC: the antenna rules).
+    SmallGate,
 }
 
 impl BlockFault {
-    pub const ALL: [BlockFault; 5] = [BlockFault::NarrowPair, BlockFault::ShortOutputs, BlockFault::OpenSwitch, BlockFault::Spacing, BlockFault::NoDiode];
+    pub const ALL: [BlockFault; 5] = [BlockFault::NarrowPair, BlockFault::ShortOutputs, BlockFault::OpenSwitch, BlockFault::Spacing, BlockFault::SmallGate];
     pub fn name(self) -> &'static str {
         match self {
             BlockFault::None => "none",
@@ -62,7 +62,7 @@ impl BlockFault {
             BlockFault::ShortOutputs => "short_outputs",
             BlockFault::OpenSwitch => "open_switch",
             BlockFault::Spacing => "spacing",
-            BlockFault::NoDiode => "no_diode",
+            BlockFault::SmallGate => "small_gate",
         }
     }
     pub fn parse(s: &str) -> Option<BlockFault> {
@@ -72,7 +72,7 @@ impl BlockFault {
     pub fn check(self) -> &'static str {
         match self {
             BlockFault::Spacing => "drc",
-            BlockFault::NoDiode => "antenna",
+            BlockFault::SmallGate => "antenna",
             BlockFault::None => "none",
             _ => "lvs",
         }
@@ -161,7 +161,8 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
     let tsc: &Subckt = lib.cell(top).ok_or_else(|| LayoutError::new(FILE, "top", format!("no subcircuit {top} in the description")))?;
     // regions: one per instance of the top, then the top's own devices
     let mut regions: Vec<Region> = vec![];
-    let mut removed = 0;
+    let mut shrunk = 0;
+    let target = (fault == BlockFault::SmallGate).then(|| antenna_net(lib, tsc)).flatten();
     for inst in &tsc.instances {
         let sc = lib.cell(&inst.cell).ok_or_else(|| LayoutError::new(FILE, &inst.name, format!("no subcircuit {}", inst.cell)))?;
         if !sc.instances.is_empty() {
@@ -171,28 +172,19 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
         let narrow = (fault == BlockFault::NarrowPair && sc.name.starts_with("cf_preamp"))
             .then(|| sc.groups.iter().find(|g| g.kind == ciliafront_circuits::Match::Pair).and_then(|g| g.devices.first().cloned()))
             .flatten();
-        let mut units = draw::units(kit, sc, narrow.as_deref())?;
-        if fault == BlockFault::NoDiode {
-            let n = units.len();
-            units.retain(|u| u.kind != DevKind::Diode);
-            removed += n - units.len();
-        }
+        let small = target.as_ref().filter(|(c, _)| *c == sc.name).map(|(_, net)| small_gates(kit, sc, net, &mut shrunk));
+        let mut units = draw::units(kit, small.as_ref().unwrap_or(sc), narrow.as_deref())?;
         let (placed, bbox) = place::plan_block(kit, sc, &mut units, UNIT_GAP_NM, k.grid)?;
         let nets = sc.pins.iter().cloned().zip(inst.nets.iter().cloned()).collect();
         regions.push(Region { cell: sc.name.clone(), inst: inst.name.clone(), nets, units, placed, bbox, x: 0, y: 0 });
     }
     if !tsc.devices.is_empty() {
-        let mut units = draw::units(kit, tsc, None)?;
-        if fault == BlockFault::NoDiode {
-            let n = units.len();
-            units.retain(|u| u.kind != DevKind::Diode);
-            removed += n - units.len();
-        }
+        let units = draw::units(kit, tsc, None)?;
         let (placed, bbox) = place::rows(&units, UNIT_GAP_NM, k.grid);
         regions.push(Region { cell: top.to_string(), inst: String::new(), nets: HashMap::new(), units, placed, bbox, x: 0, y: 0 });
     }
-    if fault == BlockFault::NoDiode && removed == 0 {
-        return Err(LayoutError::new(FILE, "fault", "no protection diode to leave out (the description added none)"));
+    if fault == BlockFault::SmallGate && shrunk == 0 {
+        return Err(LayoutError::new(FILE, "fault", "no MOS gate shares a net with a MIM plate: nothing to shrink"));
     }
     tick("units drawn and placed");
     // regions side by side, bottom-aligned above a pin channel
@@ -615,4 +607,38 @@ pub fn lay_out_with(kit: &Kit, lib: &Library, top: &str, fault: BlockFault) -> R
     cells.extend(sub_cells);
     cells.push(topc);
     Ok(Block { cells, top: top.to_string(), report })
+}
+
+/// The (cell, net) whose MIM plates are largest against the MOS gates on it: the power-on timer's node, where the
+/// planted `small_gate` fault shrinks the gates.
+fn antenna_net(lib: &ciliafront_circuits::Library, top: &Subckt) -> Option<(String, String)> {
+    let um2 = |d: &ciliafront_circuits::Device| (d.w_nm as f64 / 1e3) * (d.l_nm as f64 / 1e3) * (d.nf * d.m) as f64;
+    let mut best: Option<(f64, String, String)> = None;
+    for c in top.instances.iter().filter_map(|i| lib.cell(&i.cell)) {
+        for d in c.devices.iter().filter(|d| d.kind == DevKind::Mim) {
+            // the supplies are tied to diffusion everywhere: no antenna there
+            for n in d.nets.iter().filter(|n| !["vss", "vdd"].contains(&n.as_str())) {
+                let gate: f64 = c.devices.iter().filter(|g| g.kind.is_mos() && &g.nets[1] == n).map(um2).sum();
+                let plate: f64 = c.devices.iter().filter(|p| p.kind == DevKind::Mim && p.nets.contains(n)).map(um2).sum();
+                if gate > 0.0 && best.as_ref().is_none_or(|b| plate / gate > b.0) {
+                    best = Some((plate / gate, c.name.clone(), n.clone()));
+                }
+            }
+        }
+    }
+    best.map(|b| (b.1, b.2))
+}
+
+/// A copy of `sc` with every MOS whose gate is on `net` drawn at the kit's minimum L and twice its minimum W (one
+/// contact the router can still reach), one finger (the planted `small_gate` fault); `count` grows by the devices
+/// shrunk.
+fn small_gates(kit: &Kit, sc: &Subckt, net: &str, count: &mut usize) -> Subckt {
+    let mut out = sc.clone();
+    for d in out.devices.iter_mut().filter(|d| d.kind.is_mos() && d.nets[1] == net) {
+        if let Some(m) = kit.model(d.kind) {
+            (d.w_nm, d.l_nm, d.nf, d.m) = (m.min_w_nm, m.min_l_nm, 1, 1);
+            *count += 1;
+        }
+    }
+    out
 }
