@@ -224,6 +224,27 @@ was not kept.
 on the SG13G2 block. Both kits' antenna checks are now a step of every DRC run, and the generator adds a
 protection diode where a net needs one.
 
+**Where it ended (lead, 2026-12-17): no design needs a diode.** The diode sections below are how the first fix
+went; what landed sizes the power-on timers' first inverters instead, so that the timer MIM plates keep within
+half the kit's ratio over the gates they drive and the description adds no diode on any design:
+- The SG13G2 `dantenna` model stopped or crawled benches at the timer's release edge for most sizes (below), the
+  post-layout slow power-up ran past the per-run limit with the 1 um diode (4 rows unmeasured in CI), and a
+  diode's leakage loads a pA timer node (SKY130 rf_bgr's DC bench fell into another state with the diode on `pc`).
+- SG13G2 `por` (2 x 50 x 50 um on TopMetal1): the first inverter thick-oxide, `pmos_hv` 16/4 and `nmos_hv` 1.5/4
+  um (70 um^2 of gate: plate/gate 71 against Ant.b 200). A thin-oxide gate that large leaks 133 pA at 0.6 V
+  (measured, tt) into the node the starved PMOS charges, which released the precharge early (start-up at fast
+  unsettled at 22 ms); the thick-oxide one leaks 3.5e-18 A. Switching threshold 0.595/0.737/0.531 V at typ/fast/slow
+  against 0.611/0.712/0.552 V before; start-up rf_div 5.22/10.36/3.06 ms (was 5.25/10.71/2.71). The CFIA's own
+  SG13G2 timer (7 x 30 x 30 um) likewise: `pmos_hv` 4/10, `nmos_hv` 8/4.
+- SKY130 `pc` (32 x 30 x 30 um): the timer inverters `pmos_lvt` 24/0.6 and `nmos_lvt` 4/0.6 (16.8 um^2 on `pc`,
+  the n drive of the old 1/0.15 kept; threshold 0.656 V against 0.655 V at typ).
+- Both blocks: antenna 0, full decks 0, LVS unique match. The diode path (`crates/circuits/src/antenna.rs`) stays
+  for a parameter set whose plates do need one; its tests hold it.
+- The planted block fault is now `small_gate`: the gates on the net with the largest plate-to-gate ratio drawn at
+  the kit's minimum size; SG13G2's antenna step catches it. On SKY130 it is not drawable (the maze router reaches
+  no access node on a minimum-size gate pad at the timer) and `tests/cases/block-faults.sh` prints so; SKY130's
+  antenna step is held by the sign-off test layout `ant_bad` (tests/cases/signoff).
+
 **The rules, as the kits check them.**
 - SG13G2: `run_drc.py --antenna_only` (rule_decks/antenna.drc, 7.1 Ant.a-Ant.i; `signoff/sg13g2/antenna.sh`). The
   cumulative metal area (Metal1 up to TopMetal2) of a net over the gate area it drives may be at most Ant.b = 200
