@@ -170,15 +170,32 @@ preamp's axis, switching parts (`Match::Switching`) at each cell's edge inside t
 `make drc` runs the full decks (SKY130 Magic drc(full) and KLayout sky130A_mr; SG13G2 run_drc.py with the maximal
 deck; density off) and the kits' antenna rules (SKY130 Magic antennacheck, SG13G2 run_drc.py --antenna_only),
 `make lvs` Magic extraction + netgen against the generator's netlist of the same top, and `make faults-layout`
-plants four faults per kit (narrow input pair, shorted outputs, opened gain switch, spacing cut)
-that LVS or DRC must catch. `make bench-layout` times the generator (not a test). Figures, rules that needed care
-and pictures: `docs/reports/layout.md`.
+plants five faults per kit that LVS or DRC must catch: narrow input pair, shorted outputs, opened gain switch
+(LVS), spacing cut (DRC) and `small_gate`, the power-on timer's gates near the kit's minimum size under its MIM
+plate (the antenna step). `small_gate` is not drawable on SKY130 (the router reaches no minimum-size gate pad at
+that timer); the script prints so on every run, and SKY130's antenna step is held by its sign-off test layout
+(`tests/cases/signoff`, `ant_bad`). Antenna: the description adds a protection diode (our own drawing, the kit's
+diode model) on a net whose MIM plates use more than half the kit's ratio over its gates; no design needs one,
+because the timers' first inverters are sized for it (thick oxide on SG13G2, whose thin-oxide gates leak into
+the pA timer node). An SG13G2 plate that alone reaches Ant.e (20000 x its gates) cannot be protected: the
+generator stops with an error naming the net. `make bench-layout` times the generator (not a test). Figures,
+rules that needed care and pictures: `docs/reports/layout.md`.
 
-Post-layout (`docs/reports/postlayout.md`): `make pex` extracts the whole top with Magic (C, couplings >= 0.01 fF),
-netgen names its nets as the schematic does, and `ciliafront sim --view pex` runs the same benches on it
-(`make sim-pex-short check-pex-short`, in CI after the schematic's short forms). The checker prints each row's
-schematic and post-layout figures and flags a change beyond the layout budget (gain 1 %, band corner 10 %, noise
-5 %, THD 3 dB, offset 2 mV, PSRR 3 dB, current 5 %); failing post-layout rows are listed as design `rf_div-pex`.
+Post-layout (`docs/reports/postlayout.md`): `make pex` extracts the whole top with Magic: capacitance (couplings
+>= 0.01 fF kept) and the wiring resistance of every net but the supplies (`extresist`; the devices' own
+source/drain diffusion is left to the MOS models; `PEX_R=none` gives the capacitance-only view). netgen names the
+nets as the schematic does. The view shorts resistors below 0.1 Ohm, removes nodes faster than 10 ps (TICER) and
+puts each transistor's fingers on one card. `ciliafront sim --view pex` runs the same benches on it (`make
+sim-pex-short check-pex-short`, in CI after the schematic's short forms). The checker prints each row's schematic
+and post-layout figures and flags a change beyond the layout budget (gain 1 %, band corner 10 %, noise 5 %, THD
+3 dB, offset 2 mV, PSRR 3 dB, current 5 %); failing post-layout rows are listed as design `rf_div-pex`. The
+generator treats every net on a resistor-string unit (`Match::String`) as resistance-critical: its pin goes on the
+edge next to the string, the strings' rows run top-down and serpentine, and its wires are widened on both routing
+layers with many vias (SG13G2 `in` to R1: 28 Ohm, was 343 Ohm), so the gains hold with the wiring resistance.
+Open, and said here plainly: the common-mode kick row fails on the resistive view of both kits with the short
+form's 3 ns step against the output routes' nanosecond pole (SKY130 typ gives -62.9 dB at 0.3 ns steps; listed);
+the SG13G2 start-up at fast is several times slower on the resistive view than on the schematic (passing), the
+input's precharge taking vref at another point of the route than R1B.
 
 ## Make targets
 
