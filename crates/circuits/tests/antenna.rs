@@ -32,9 +32,26 @@ fn diodes(lib: &Library) -> Vec<Device> {
     lib.cells.iter().flat_map(|c| c.devices.iter().filter(|d| d.kind == DevKind::Diode).cloned()).collect()
 }
 
+/// The designs' timers are sized so that their MIM plates keep within half the kit's ratio over the gates they drive:
+/// no design carries a protection diode; with the timer's first inverter back at its old thin-oxide size, the same
+/// description gets one on the timer net (the pass still finds it).
 #[test]
-fn rf_div_timer_nets_get_a_diode_and_no_other_net_does() {
-    let d = Design::load(&root().join("designs/rf_div.toml"), &[]).unwrap();
+fn the_designs_need_no_diode_and_their_old_timer_sizes_would() {
+    for name in ["rf_div", "cfia_div", "rf_bgr"] {
+        let d = Design::load(&root().join(format!("designs/{name}.toml")), &[]).unwrap();
+        for k in KitId::ALL {
+            let lib = blocks::build(&d, k).unwrap();
+            assert!(diodes(&lib).is_empty(), "{name} {k}: {:?}", diodes(&lib));
+        }
+    }
+    let text = std::fs::read_to_string(root().join("designs/rf_div.toml")).unwrap();
+    let old = text
+        .replace(r#""por.inv1p" = { kind = "pmos_hv", w = 16, l = 4, nf = 1, m = 1 }"#, r#""por.inv1p" = { kind = "pmos", w = 4, l = 0.13, nf = 1, m = 1 }"#)
+        .replace(r#""por.inv1n" = { kind = "nmos_hv", w = 1.5, l = 4, nf = 1, m = 1 }"#, r#""por.inv1n" = { kind = "nmos", w = 2, l = 0.13, nf = 1, m = 1 }"#)
+        .replace(r#""ref.por_invn" = { kind = "nmos_lvt", w = 4, l = 0.6, nf = 1, m = 1 }"#, r#""ref.por_invn" = { kind = "nmos_lvt", w = 1, l = 0.15, nf = 1, m = 1 }"#)
+        .replace(r#""ref.por_invp" = { kind = "pmos_lvt", w = 24, l = 0.6, nf = 1, m = 1 }"#, r#""ref.por_invp" = { kind = "pmos_lvt", w = 1, l = 0.35, nf = 1, m = 1 }"#);
+    assert_ne!(old, text, "designs/rf_div.toml no longer holds the timer sizes this test replaces");
+    let d = Design::parse_str("old.toml", &old).unwrap();
     for (k, cell, net) in [(KitId::Sg13g2, "cf_bias", "por"), (KitId::Sky130, "cf_ref_div", "pc")] {
         let lib = blocks::build(&d, k).unwrap();
         let ds = diodes(&lib);
