@@ -32,16 +32,17 @@ fn diodes(lib: &Library) -> Vec<Device> {
     lib.cells.iter().flat_map(|c| c.devices.iter().filter(|d| d.kind == DevKind::Diode).cloned()).collect()
 }
 
-/// The designs' timers are sized so that their MIM plates keep within half the kit's ratio over the gates they drive:
-/// no design carries a protection diode; with the timer's first inverter back at its old thin-oxide size, the same
-/// description gets one on the timer net (the pass still finds it).
+/// rf_div's and cfia_div's timers are sized so that their MIM plates keep within half the kit's ratio over the gates
+/// they drive: they carry no protection diode. rf_bgr keeps its old timer sizes (its bandgap's DC bench jumps
+/// between DC states with either fix, docs/reports/bgr.md) and carries one per kit. With rf_div's timer inverters
+/// back at their old sizes the same description gets one on the timer net (the pass still finds it).
 #[test]
 fn the_designs_need_no_diode_and_their_old_timer_sizes_would() {
-    for name in ["rf_div", "cfia_div", "rf_bgr"] {
+    for (name, want) in [("rf_div", 0), ("cfia_div", 0), ("rf_bgr", 1)] {
         let d = Design::load(&root().join(format!("designs/{name}.toml")), &[]).unwrap();
         for k in KitId::ALL {
             let lib = blocks::build(&d, k).unwrap();
-            assert!(diodes(&lib).is_empty(), "{name} {k}: {:?}", diodes(&lib));
+            assert_eq!(diodes(&lib).len(), want, "{name} {k}: {:?}", diodes(&lib));
         }
     }
     let text = std::fs::read_to_string(root().join("designs/rf_div.toml")).unwrap();
