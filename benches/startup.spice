@@ -21,6 +21,19 @@ Xdut vdd 0 in outp outn vref g0 g1 g2 g3 {{TOP}}
 .option reltol=1e-4
 .control
 tran 5u {{TSTOP}} 0 20u uic
+let tend = time[length(time)-1]
+let tplan = {{TSTOP}}
+* a run the trapezoidal integrator stops early ("timestep too small" at the precharge release) goes again with Gear,
+* as the power-up benches do; one that still stops early gives no figure (su_tend_s < su_tplan_s)
+if tend < 0.999*tplan
+  echo "startup: trapezoidal stopped at $&tend s, again with Gear"
+  option method=gear
+  tran 5u {{TSTOP}} 0 20u uic
+  let tend = time[length(time)-1]
+end
+echo "RESULT su_tend_s $&tend"
+let tplan = {{TSTOP}}
+echo "RESULT su_tplan_s $&tplan"
 wrdata {{OUT}}.startup.dat v(outp) v(outn) v(vref) {{ENABLES}}
 * the state the chip reaches after power-up: every node at the end of the run, the other benches' operating-point
 * guess at this corner (a high-impedance node has more than one DC solution; the start-up circuits pick the real one)

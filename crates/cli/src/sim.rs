@@ -598,7 +598,7 @@ pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, Str
                         out.push(rec);
                     }
                     if job.bench == "startup" {
-                        out.push(startup_figure(&job, &prefix)?);
+                        out.push(startup_figure(&job, &prefix, &out)?);
                     }
                     if job.bench.starts_with("powerup") {
                         out.extend(powerup_figures(&job, &prefix, &out)?);
@@ -651,10 +651,16 @@ pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, Str
 }
 
 /// Start-up figure of one run (ciliafront_check::results::startup_settle_ms reads the bench's columns).
-fn startup_figure(job: &Job, prefix: &Path) -> Result<Record, String> {
+fn startup_figure(job: &Job, prefix: &Path, recs: &[Record]) -> Result<Record, String> {
     let p = PathBuf::from(format!("{}.startup.dat", prefix.display()));
     let text = std::fs::read_to_string(&p).map_err(|e| format!("{}: {e}", p.display()))?;
-    let value = ciliafront_check::results::startup_settle_ms(&text, job.corner.vdd).map_err(|e| format!("{}: {e}", p.display()))?;
+    let run = |k: &str| recs.iter().find(|r| r.key == k).and_then(|r| r.value).ok_or_else(|| format!("{}: no `RESULT {k}`", job.bench));
+    // a run the simulator stopped before its planned end tells nothing (its last instant is no settling time)
+    let value = if run("su_tend_s")? < 0.999 * run("su_tplan_s")? {
+        None
+    } else {
+        ciliafront_check::results::startup_settle_ms(&text, job.corner.vdd).map_err(|e| format!("{}: {e}", p.display()))?
+    };
     Ok(Record { bench: "startup".into(), corner: job.label.clone(), gain: job.combos[0].0, rsrc: job.combos[0].1, key: "t_settle_ms".into(), value })
 }
 
