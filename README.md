@@ -25,9 +25,12 @@ faults on both kits.
 
 | design | preamp | reference | state (short forms typ/slow/fast + MC, schematic) |
 |---|---|---|---|
-| `designs/rf_div.toml` | resistive feedback, TG gain switches, CMFB | divider + buffer | every row of the milestone-1 table passes on both kits; of the rows added for the board (issue 10), power-up with the 5 kOhm source and the gain-change click fail on both kits, SG13G2 THD with the source fails at slow and its chip noise with the source at gain 3.6 is 5.49-5.58 uVrms against 5.5 (`tests/cases/known-fails.txt`) |
+| `designs/rf_div.toml` | resistive feedback, TG gain switches, CMFB | divider + buffer | every row of the milestone-1 table passes on both kits, schematic and resistive post-layout; of the rows added for the board (issue 10), power-up with the 5 kOhm source and the gain-change click fail on both kits and SG13G2 THD with the source fails at slow; the resistive view's common-mode kick fails (short-form step) |
 | `designs/cfia_div.toml` | current-feedback instrumentation amplifier | divider + buffer | SKY130 passes the milestone-1 table; SG13G2 not closed (gains, noise, offset at fast); both fail stability rows |
-| `designs/rf_bgr.toml` | resistive feedback | sub-1 V Banba bandgap | SKY130 bandgap TC, line and minimum supply, THD at slow and the preamp's common-mode loop fail (rf_div's CM fix is not applied there); SG13G2 fails noise, PSRR, minimum supply, TC/line at fast and start-up at fast |
+| `designs/rf_bgr.toml` | resistive feedback | sub-1 V Banba bandgap | SKY130 bandgap TC, line and minimum supply, THD at slow and the preamp's common-mode loop fail (rf_div's CM fix is not applied there); SG13G2 fails noise, PSRR, minimum supply and the bandgap's start-up ramp; it keeps its old timer sizes and so carries the description's antenna diodes (not laid out) |
+
+Each failing row, kit and corner stands in `tests/cases/known-fails.txt` with its measured value; CI fails when a
+listed row passes or moves beyond its tolerance, so that list is the current state.
 
 The choice between them, with the figures, is in `docs/comparison.md` (rf_div on both kits). The per-row figures are
 in `docs/datasheet-<kit>.md` (post-layout: `docs/datasheet-<kit>-postlayout.md`), written by `make docs` from CI's
