@@ -194,9 +194,11 @@ and post-layout figures and flags a change beyond the layout budget (gain 1 %, b
 3 dB, offset 2 mV, PSRR 3 dB, current 5 %); failing post-layout rows are listed as design `rf_div-pex`. The
 generator treats every net on a resistor-string unit (`Match::String`) as resistance-critical: its pin goes on the
 edge next to the string, the strings' rows run top-down and serpentine, and its wires are widened on both routing
-layers with many vias (SG13G2 `in` to R1: 28 Ohm, was 343 Ohm), so the gains hold with the wiring resistance.
+layers with many vias, so the gains hold with the wiring resistance (the routes' resistance before and after, measured
+on 2026-12-17: docs/reports/postlayout.md).
 Open, and said here plainly: the common-mode kick row fails on the resistive view of both kits with the short
-form's 3 ns step against the output routes' nanosecond pole (SKY130 typ gives -62.9 dB at 0.3 ns steps; listed);
+form's 3 ns step against the output routes' nanosecond pole (listed; a finer step passes on SKY130 at typ,
+docs/reports/postlayout.md);
 the SG13G2 start-up at fast is several times slower on the resistive view than on the schematic (passing), the
 input's precharge taking vref at another point of the route than R1B.
 
