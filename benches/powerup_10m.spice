@@ -28,9 +28,9 @@ echo "RESULT pu_op_outp $&op_p"
 echo "RESULT pu_op_outn $&op_n"
 echo "RESULT pu_op_vref $&op_r"
 * Trapezoidal at reltol 1e-4 first; where it stops at the precharge release ("timestep too small" at node sc, seen
-* on SG13G2 at typ/slow/fast with one ramp or the other), the same run with Gear, then Gear at 20 us steps and
-* ngspice's default reltol 1e-3 (the SG13G2 resistive view at slow, 10 ms ramp, stopped at the
-* release with every form at 1e-4; the figures are the 10 mV settling of a 260 ms run, far above 1e-3 of a volt). A run none of them finishes gives no figure (the row fails unlisted). Maximum step: SKY130
+* on SG13G2 at typ/slow/fast with one ramp or the other), the same run with Gear, then Gear at 20 us steps, then
+* that at ngspice's default reltol 1e-3 (the SG13G2 resistive view at slow, 10 ms ramp, stopped at the
+* release with every form at 1e-4, the schematic at typ, 100 us ramp, with the last at 1e-3; the figures are the 10 mV settling of a 260 ms run, far above 1e-3 of a volt). A run none of them finishes gives no figure (the row fails unlisted). Maximum step: SKY130
 * 20 us (100 us moved its slow figures: 260 ms / 563 mV against 235.1 ms / 540.6 mV at 20 us and with Gear at 5 us);
 * SG13G2 100 us (20 us gave the same power-up times and kicks within 2.4 % at typ/slow/fast, 3x slower).
 strcmp _sky {{KIT}} sky130
@@ -50,9 +50,14 @@ if tend < 0.999*tplan
   let tend = time[length(time)-1]
   let tplan = {{TSTOP}}
   if tend < 0.999*tplan
-    echo "powerup: Gear stopped at $&tend s, again with 20 us steps at ngspice's default reltol 1e-3"
-    option reltol=1e-3
+    echo "powerup: Gear stopped at $&tend s, again with 20 us steps"
     tran 20u {{TSTOP}} 0 20u
+    let tend = time[length(time)-1]
+    if tend < 0.999*tplan
+      echo "powerup: Gear at 20 us stopped at $&tend s, again at ngspice's default reltol 1e-3"
+      option reltol=1e-3
+      tran 20u {{TSTOP}} 0 20u
+    end
   end
 end
 let tend = time[length(time)-1]
