@@ -32,10 +32,13 @@ nets=$run/${cell}_devices.spice
 # resistance for the kits SIGNOFF_PEX_R names ("sg13g2", "sky130 sg13g2", "all" or "1"; unset or empty: all; "none": none)
 case " ${SIGNOFF_PEX_R:-all} " in *" $kit "*|*" all "*|" 1 ") rmode=1 ;; *) rmode= ;; esac
 t0=$(date +%s.%N)
+# Magic runs without address-space randomisation (setarch -R): its extresist walks tables in pointer order, so with
+# randomisation the same GDS gave a different resistor mesh on every run (SKY130: device terminals on other mesh
+# nodes, slow power-up rows 241 / 260 ms); without it two runs give byte-identical netlists
 rm -f "$out" "$out.nets"
 log=$run/magic_pex.log
 (cd "$run" && PDK=$pdk SIGNOFF_GDS=$gds SIGNOFF_CELL=$cell SIGNOFF_OUT=$out SIGNOFF_NETS=$nets \
-    SIGNOFF_PEX_R=$rmode SIGNOFF_PEX_R_SKIP=${SIGNOFF_PEX_R_SKIP-$skip} magic -dnull -noconsole -rcfile "$rc" "$here/pex.tcl" >"$log" 2>&1 </dev/null)
+    SIGNOFF_PEX_R=$rmode SIGNOFF_PEX_R_SKIP=${SIGNOFF_PEX_R_SKIP-$skip} setarch "$(uname -m)" -R magic -dnull -noconsole -rcfile "$rc" "$here/pex.tcl" >"$log" 2>&1 </dev/null)
 grep -q SIGNOFF-EXTRACT-DONE "$log" && [ -s "$out" ] && ! grep -q "Unrecognized layer\|Ambiguous layer" "$log" || { grep -m3 "SIGNOFF-ERROR\|rror" "$log" >&2; die "Magic extraction failed; see $log"; }
 grep -q "^\.subckt $cell\b" "$out" || die "extracted netlist $out has no .subckt $cell"
 ndev=$(grep -c '^X' "$out"); ncap=$(grep -c '^C' "$out"); nres=$(grep -c '^R' "$out")

@@ -1,5 +1,6 @@
 //! The datasheet: one table per kit and design, every row at every corner, with the brief's figure and the margin.
 use crate::Verdict;
+use std::collections::BTreeMap;
 use std::fmt::Write;
 
 pub fn fmt_val(v: Option<f64>) -> String {
@@ -72,16 +73,26 @@ fn tables(md: &str) -> Vec<(String, Vec<String>, Vec<Vec<String>>)> {
     let cells = |l: &str| -> Vec<String> { l.trim().trim_matches('|').split('|').map(|c| c.trim().to_string()).collect() };
     let mut out: Vec<(String, Vec<String>, Vec<Vec<String>>)> = vec![];
     let mut section = String::new();
+    let mut path: Vec<String> = vec![];
     let mut in_table = false;
     let lines: Vec<&str> = md.lines().collect();
     for (i, l) in lines.iter().enumerate() {
         if l.starts_with('#') {
-            section = l.trim_start_matches('#').trim().to_string();
+            // the heading path (a `###` below its `##`): the cross-check section repeats under every design
+            let level = l.chars().take_while(|c| *c == '#').count();
+            path.truncate(level.saturating_sub(1));
+            path.resize(level.saturating_sub(1), String::new());
+            path.push(l.trim_start_matches('#').trim().to_string());
+            section = path.iter().filter(|p| !p.is_empty()).cloned().collect::<Vec<_>>().join(" / ");
             in_table = false;
         } else if l.starts_with('|') {
             if !in_table {
                 in_table = true;
-                out.push((section.clone(), cells(l), vec![]));
+                // a section may hold several tables of one header (the cross-check's, one per design): numbered
+                let head = cells(l);
+                let n = out.iter().filter(|(s, h, _)| s.split(" #").next() == Some(section.as_str()) && *h == head).count();
+                let key = if n == 0 { section.clone() } else { format!("{section} #{}", n + 1) };
+                out.push((key, head, vec![]));
             } else if !(lines[i - 1].starts_with('|') && l.starts_with("|---")) {
                 out.last_mut().unwrap().2.push(cells(l));
             }
@@ -104,11 +115,23 @@ pub fn stale(committed: &str, generated: &str) -> Vec<String> {
             out.push(format!("[{sec}] table `{}` is not in the committed datasheet", head.join(" | ")));
             continue;
         };
-        let key = |r: &Vec<String>| r.iter().take(2).cloned().collect::<Vec<_>>().join(" ");
+        // a row is keyed by its first two cells and, where those repeat (one row per gain), its place among them
+        let keyed = |rows: &Vec<Vec<String>>| -> Vec<(String, Vec<String>)> {
+            let mut seen: BTreeMap<String, usize> = BTreeMap::new();
+            rows.iter()
+                .map(|r| {
+                    let k = r.iter().take(2).cloned().collect::<Vec<_>>().join(" ");
+                    let n = seen.entry(k.clone()).or_insert(0);
+                    *n += 1;
+                    (if *n == 1 { k } else { format!("{k} #{n}") }, r.clone())
+                })
+                .collect()
+        };
+        let (rows, old) = (&keyed(rows), &keyed(old));
         let col = |name: &str| head.iter().position(|h| h == name);
-        for r in rows {
-            let Some(o) = old.iter().find(|o| key(o) == key(r)) else {
-                out.push(format!("[{sec}] {}: not in the committed datasheet", key(r)));
+        for (k, r) in rows {
+            let Some((_, o)) = old.iter().find(|(ko, _)| ko == k) else {
+                out.push(format!("[{sec}] {k}: not in the committed datasheet"));
                 continue;
             };
             let unit = col("unit").and_then(|i| r.get(i)).map(String::as_str).unwrap_or("");
@@ -124,13 +147,13 @@ pub fn stale(committed: &str, generated: &str) -> Vec<String> {
                     _ => x == y,
                 };
                 if !same {
-                    out.push(format!("[{sec}] {} {h}: committed `{x}`, the benches give `{y}`", key(r)));
+                    out.push(format!("[{sec}] {k} {h}: committed `{x}`, the benches give `{y}`"));
                 }
             }
         }
-        for o in old {
-            if !rows.iter().any(|r| key(r) == key(o)) {
-                out.push(format!("[{sec}] {}: in the committed datasheet, not in the results", key(o)));
+        for (ko, _) in old {
+            if !rows.iter().any(|(k, _)| k == ko) {
+                out.push(format!("[{sec}] {ko}: in the committed datasheet, not in the results"));
             }
         }
     }

@@ -30,9 +30,9 @@ Parameter set `designs/rf_div.toml`; corners: typ (mos_tt 27 C 1.2 V), slow (mos
 | flatness | fast | 0.0378 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4622 | PASS | worst at gain 3.6 |
 | aa_corner | typ | 63171.3 | Hz | >= 30000 | output capacitor limits the band | 33171.3 | PASS | worst at gain 28.8 |
 | aa_corner | slow | 49229.4 | Hz | >= 30000 | output capacitor limits the band | 19229.4 | PASS | worst at gain 28.8 |
-| aa_corner | fast | 82677.9 | Hz | >= 30000 | output capacitor limits the band | 52677.9 | PASS | worst at gain 28.8 |
-| aa_atten | typ | 30.7201 | dB | >= 10 | anti-alias by the output capacitor | 20.7201 | PASS | worst at gain 3.6 |
-| aa_atten | slow | 35.2499 | dB | >= 10 | anti-alias by the output capacitor | 25.2499 | PASS | worst at gain 3.6 |
+| aa_corner | fast | 82677.8 | Hz | >= 30000 | output capacitor limits the band | 52677.8 | PASS | worst at gain 28.8 |
+| aa_atten | typ | 30.7199 | dB | >= 10 | anti-alias by the output capacitor | 20.7199 | PASS | worst at gain 3.6 |
+| aa_atten | slow | 35.25 | dB | >= 10 | anti-alias by the output capacitor | 25.25 | PASS | worst at gain 3.6 |
 | aa_atten | fast | 25.7612 | dB | >= 10 | anti-alias by the output capacitor | 15.7612 | PASS | worst at gain 3.6 |
 | thd | typ | 0.0314 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0686 | PASS |  |
 | thd | slow | 0.0508 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0492 | PASS |  |
@@ -49,22 +49,22 @@ Parameter set `designs/rf_div.toml`; corners: typ (mos_tt 27 C 1.2 V), slow (mos
 | noise_28p8 | typ | 2.6551 | uVrms | <= 5 | input noise | 2.3449 | PASS |  |
 | noise_28p8 | slow | 2.5978 | uVrms | <= 5 | input noise | 2.4022 | PASS |  |
 | noise_28p8 | fast | 2.6291 | uVrms | <= 5 | input noise | 2.3709 | PASS |  |
-| offset | typ | 0.841 | mV | <= 15 | output offset | 14.159 | PASS |  |
+| offset | typ | 0.8401 | mV | <= 15 | output offset | 14.1599 | PASS |  |
 | offset | slow | 0.0924 | mV | <= 15 | output offset | 14.9076 | PASS |  |
-| offset | fast | 0.5046 | mV | <= 15 | output offset | 14.4954 | PASS |  |
-| offset | typ+mc | 8.6481 | mV | <= 15 | output offset | 6.3519 | PASS |  |
+| offset | fast | 0.5051 | mV | <= 15 | output offset | 14.4949 | PASS |  |
+| offset | typ+mc | 8.6484 | mV | <= 15 | output offset | 6.3516 | PASS |  |
 | psrr_1k | typ | 57.9801 | dB | >= 50 | PSRR | 7.9801 | PASS |  |
 | psrr_1k | slow | 59.1442 | dB | >= 50 | PSRR | 9.1442 | PASS |  |
-| psrr_1k | fast | 56.7674 | dB | >= 50 | PSRR | 6.7674 | PASS |  |
+| psrr_1k | fast | 56.7675 | dB | >= 50 | PSRR | 6.7675 | PASS |  |
 | psrr_10k | typ | 78.3453 | dB | >= 40 | PSRR | 38.3453 | PASS |  |
-| psrr_10k | slow | 79.5717 | dB | >= 40 | PSRR | 39.5717 | PASS |  |
-| psrr_10k | fast | 77.072 | dB | >= 40 | PSRR | 37.072 | PASS |  |
+| psrr_10k | slow | 79.5718 | dB | >= 40 | PSRR | 39.5718 | PASS |  |
+| psrr_10k | fast | 77.0717 | dB | >= 40 | PSRR | 37.0717 | PASS |  |
 | idd | typ | 78.6202 | uA | <= 170 | <= 170 uA | 91.3798 | PASS |  |
 | idd | slow | 52.7586 | uA | <= 170 | <= 170 uA | 117.2414 | PASS |  |
-| idd | fast | 113.055 | uA | <= 170 | <= 170 uA | 56.945 | PASS |  |
-| vocm | typ | -0.5485 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.4515 | PASS |  |
+| idd | fast | 113.038 | uA | <= 170 | <= 170 uA | 56.962 | PASS |  |
+| vocm | typ | -0.5479 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.4521 | PASS |  |
 | vocm | slow | -0.0606 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.9394 | PASS |  |
-| vocm | fast | -0.3982 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.6018 | PASS |  |
+| vocm | fast | -0.3985 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.6015 | PASS |  |
 | vref | typ | 0.6024 | V | 0.57 .. 0.63 | 0.6 V mid-rail | 0.0276 | PASS |  |
 | vref_mid | typ | 0.502 | V/V | 0.49 .. 0.51 | mid-rail | 0.008 | PASS |  |
 | vref_mid | slow | 0.5006 | V/V | 0.49 .. 0.51 | mid-rail | 0.0094 | PASS |  |
@@ -76,15 +76,15 @@ Parameter set `designs/rf_div.toml`; corners: typ (mos_tt 27 C 1.2 V), slow (mos
 | supply | fast | 1.4 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.4 V: 6 rows (gains, output CM) pass |
 | temp | slow | -20 | C | -20 .. 60 | - | - | PASS | works at -20 C: 6 rows (gains, output CM) pass |
 | temp | fast | 60 | C | -20 .. 60 | - | - | PASS | works at 60 C: 6 rows (gains, output CM) pass |
-| startup | typ | 5.2888 | ms | <= 20 | - | 14.7112 | PASS |  |
-| startup | slow | 10.7872 | ms | <= 20 | - | 9.2128 | PASS |  |
-| startup | fast | 9.2791 | ms | <= 20 | - | 10.7209 | PASS |  |
+| startup | typ | 5.2575 | ms | <= 20 | - | 14.7425 | PASS |  |
+| startup | slow | 10.44 | ms | <= 20 | - | 9.56 | PASS |  |
+| startup | fast | 7.9745 | ms | <= 20 | - | 12.0255 | PASS |  |
 | stb_ref_pm | typ | 101.008 | deg | >= 45 | - | 56.008 | PASS |  |
 | stb_ref_pm | slow | 100.542 | deg | >= 45 | - | 55.542 | PASS |  |
 | stb_ref_pm | fast | 102.887 | deg | >= 45 | - | 57.887 | PASS |  |
-| stb_ref_gm | typ | 117.839 | dB | >= 10 | - | 107.839 | PASS |  |
+| stb_ref_gm | typ | 117.84 | dB | >= 10 | - | 107.84 | PASS |  |
 | stb_ref_gm | slow | 121.683 | dB | >= 10 | - | 111.683 | PASS |  |
-| stb_ref_gm | fast | 113.429 | dB | >= 10 | - | 103.429 | PASS |  |
+| stb_ref_gm | fast | 113.434 | dB | >= 10 | - | 103.434 | PASS |  |
 | stb_cm_pm | typ | 125.749 | deg | >= 45 | - | 80.749 | PASS |  |
 | stb_cm_pm | slow | 132.009 | deg | >= 45 | - | 87.009 | PASS |  |
 | stb_cm_pm | fast | 118.666 | deg | >= 45 | - | 73.666 | PASS |  |
@@ -93,24 +93,24 @@ Parameter set `designs/rf_div.toml`; corners: typ (mos_tt 27 C 1.2 V), slow (mos
 | stb_cm_gm | fast | 25.7929 | dB | >= 10 | - | 15.7929 | PASS |  |
 | stb_dm_pm | typ | 57.0172 | deg | >= 45 | - | 12.0172 | PASS |  |
 | stb_dm_pm | slow | 63.1458 | deg | >= 45 | - | 18.1458 | PASS |  |
-| stb_dm_pm | fast | 49.7633 | deg | >= 45 | - | 4.7633 | PASS |  |
-| stb_dm_gm | typ | 15.3448 | dB | >= 10 | - | 5.3448 | PASS |  |
+| stb_dm_pm | fast | 49.7634 | deg | >= 45 | - | 4.7634 | PASS |  |
+| stb_dm_gm | typ | 15.3449 | dB | >= 10 | - | 5.3449 | PASS |  |
 | stb_dm_gm | slow | 17.2906 | dB | >= 10 | - | 7.2906 | PASS |  |
 | stb_dm_gm | fast | 13.4717 | dB | >= 10 | - | 3.4717 | PASS |  |
 | stb_bias_gm | typ | 8.3542 | dB | >= 3 | - | 5.3542 | PASS |  |
 | stb_bias_gm | slow | 8.3471 | dB | >= 3 | - | 5.3471 | PASS |  |
 | stb_bias_gm | fast | 8.3531 | dB | >= 3 | - | 5.3531 | PASS |  |
-| kick_ref | typ | -115.745 | dB | <= -40 | - | 75.745 | PASS |  |
-| kick_ref | slow | -120.628 | dB | <= -40 | - | 80.628 | PASS |  |
-| kick_ref | fast | -121.917 | dB | <= -40 | - | 81.917 | PASS |  |
-| kick_cm | typ | -29.572 | dB | <= -40 | - | -10.428 | **FAIL** |  |
+| kick_ref | typ | -93.6515 | dB | <= -40 | - | 53.6515 | PASS |  |
+| kick_ref | slow | -118.624 | dB | <= -40 | - | 78.624 | PASS |  |
+| kick_ref | fast | -118.782 | dB | <= -40 | - | 78.782 | PASS |  |
+| kick_cm | typ | -29.5719 | dB | <= -40 | - | -10.4281 | **FAIL** |  |
 | kick_cm | slow | -29.0569 | dB | <= -40 | - | -10.9431 | **FAIL** |  |
-| kick_cm | fast | -30.1466 | dB | <= -40 | - | -9.8534 | **FAIL** |  |
-| kick_dm | typ | -65.2288 | dB | <= -40 | - | 25.2288 | PASS |  |
+| kick_cm | fast | -30.1465 | dB | <= -40 | - | -9.8535 | **FAIL** |  |
+| kick_dm | typ | -65.228 | dB | <= -40 | - | 25.228 | PASS |  |
 | kick_dm | slow | -65.6414 | dB | <= -40 | - | 25.6414 | PASS |  |
-| kick_dm | fast | -64.93 | dB | <= -40 | - | 24.93 | PASS |  |
+| kick_dm | fast | -64.9299 | dB | <= -40 | - | 24.9299 | PASS |  |
 | thd_src_100 | typ | 0.0556 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0444 | PASS |  |
-| thd_src_100 | slow | 0.1018 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | -0.0018 | **FAIL** |  |
+| thd_src_100 | slow | 0.1017 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | -0.0017 | **FAIL** |  |
 | thd_src_100 | fast | 0.0384 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0616 | PASS |  |
 | thd_src_1k | typ | 0.0564 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0436 | PASS |  |
 | thd_src_1k | slow | 0.1034 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | -0.0034 | **FAIL** |  |
@@ -139,27 +139,27 @@ Parameter set `designs/rf_div.toml`; corners: typ (mos_tt 27 C 1.2 V), slow (mos
 | powerup_rs5k_10m | typ | 260 | ms | <= 250 | - | -10 | **FAIL** |  |
 | powerup_rs5k_10m | slow | 260 | ms | <= 250 | - | -10 | **FAIL** |  |
 | powerup_rs5k_10m | fast | 260 | ms | <= 250 | - | -10 | **FAIL** |  |
-| powerup_kick_100u | typ | 580.0922 | mV | <= 10 | - | -570.0922 | **FAIL** |  |
-| powerup_kick_100u | slow | 529.5645 | mV | <= 10 | - | -519.5645 | **FAIL** |  |
-| powerup_kick_100u | fast | 684.3925 | mV | <= 10 | - | -674.3925 | **FAIL** |  |
-| powerup_kick_10m | typ | 583.5469 | mV | <= 10 | - | -573.5469 | **FAIL** |  |
-| powerup_kick_10m | slow | 535.3531 | mV | <= 10 | - | -525.3531 | **FAIL** |  |
-| powerup_kick_10m | fast | 696.3302 | mV | <= 10 | - | -686.3302 | **FAIL** |  |
-| gainstep_spike_zc | typ | 453.3749 | uV | <= 80 | - | -373.3749 | **FAIL** |  |
-| gainstep_spike_zc | slow | 91.9358 | uV | <= 80 | - | -11.9358 | **FAIL** |  |
-| gainstep_spike_zc | fast | 282.3315 | uV | <= 80 | - | -202.3315 | **FAIL** |  |
-| gainstep_step_zc | typ | 433.9579 | uV | <= 80 | - | -353.9579 | **FAIL** |  |
-| gainstep_step_zc | slow | 36.3485 | uV | <= 80 | - | 43.6515 | PASS |  |
-| gainstep_step_zc | fast | 270.5667 | uV | <= 80 | - | -190.5667 | **FAIL** |  |
-| gainstep_step_pk | typ | 432.8594 | uV | <= 80 | - | -352.8594 | **FAIL** |  |
-| gainstep_step_pk | slow | 25.484 | uV | <= 80 | - | 54.516 | PASS |  |
-| gainstep_step_pk | fast | 269.8785 | uV | <= 80 | - | -189.8785 | **FAIL** |  |
-| gainstep_spike_sil | typ | 444.8114 | uV | <= 80 | - | -364.8114 | **FAIL** |  |
-| gainstep_spike_sil | slow | 49.9508 | uV | <= 80 | - | 30.0492 | PASS |  |
-| gainstep_spike_sil | fast | 247.924 | uV | <= 80 | - | -167.924 | **FAIL** |  |
-| gainstep_step_sil | typ | 426.3317 | uV | <= 80 | - | -346.3317 | **FAIL** |  |
-| gainstep_step_sil | slow | 47.3202 | uV | <= 80 | - | 32.6798 | PASS |  |
-| gainstep_step_sil | fast | 237.5293 | uV | <= 80 | - | -157.5293 | **FAIL** |  |
+| powerup_kick_100u | typ | 580.1509 | mV | <= 10 | - | -570.1509 | **FAIL** |  |
+| powerup_kick_100u | slow | 532.9176 | mV | <= 10 | - | -522.9176 | **FAIL** |  |
+| powerup_kick_100u | fast | 684.0835 | mV | <= 10 | - | -674.0835 | **FAIL** |  |
+| powerup_kick_10m | typ | 584.5304 | mV | <= 10 | - | -574.5304 | **FAIL** |  |
+| powerup_kick_10m | slow | 535.4671 | mV | <= 10 | - | -525.4671 | **FAIL** |  |
+| powerup_kick_10m | fast | 696.5765 | mV | <= 10 | - | -686.5765 | **FAIL** |  |
+| gainstep_spike_zc | typ | 452.7432 | uV | <= 80 | - | -372.7432 | **FAIL** |  |
+| gainstep_spike_zc | slow | 92.41 | uV | <= 80 | - | -12.41 | **FAIL** |  |
+| gainstep_spike_zc | fast | 281.9355 | uV | <= 80 | - | -201.9355 | **FAIL** |  |
+| gainstep_step_zc | typ | 433.3582 | uV | <= 80 | - | -353.3582 | **FAIL** |  |
+| gainstep_step_zc | slow | 35.2246 | uV | <= 80 | - | 44.7754 | PASS |  |
+| gainstep_step_zc | fast | 270.1763 | uV | <= 80 | - | -190.1763 | **FAIL** |  |
+| gainstep_step_pk | typ | 432.2552 | uV | <= 80 | - | -352.2552 | **FAIL** |  |
+| gainstep_step_pk | slow | 24.3632 | uV | <= 80 | - | 55.6368 | PASS |  |
+| gainstep_step_pk | fast | 269.4943 | uV | <= 80 | - | -189.4943 | **FAIL** |  |
+| gainstep_spike_sil | typ | 445.3657 | uV | <= 80 | - | -365.3657 | **FAIL** |  |
+| gainstep_spike_sil | slow | 50.039 | uV | <= 80 | - | 29.961 | PASS |  |
+| gainstep_spike_sil | fast | 248.5933 | uV | <= 80 | - | -168.5933 | **FAIL** |  |
+| gainstep_step_sil | typ | 426.8627 | uV | <= 80 | - | -346.8627 | **FAIL** |  |
+| gainstep_step_sil | slow | 47.4243 | uV | <= 80 | - | 32.5757 | PASS |  |
+| gainstep_step_sil | fast | 238.1666 | uV | <= 80 | - | -158.1666 | **FAIL** |  |
 
 ![Bode, every gain, typ](img/sg13g2-rf_div-pex-bode.svg)
 
@@ -191,13 +191,13 @@ Extracted view: `build/block/sg13g2/rf_div/cf_top_rf_div.pex.spice` (Magic extra
 | gain_7p2_rs5k | fast | 5.4423 | 5.4715 | +0.0293 (+0.54 %) | V/V | 4.32 .. 7.344 | - | 1.1515 | gain 1 % | PASS |
 | flatness | typ | 0.0586 | 0.056 | -0.0026 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.444 | - | PASS |
 | flatness | slow | 0.0935 | 0.0888 | -0.0047 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4112 | - | PASS |
-| flatness | fast | 0.0351 | 0.0378 | +0.0027 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4622 | - | PASS |
+| flatness | fast | 0.0382 | 0.0378 | -4.300e-4 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4622 | - | PASS |
 | aa_corner | typ | 62721.3 | 63171.3 | +450 (+0.72 %) | Hz | >= 30000 | output capacitor limits the band | 33171.3 | band corner 10 % | PASS |
 | aa_corner | slow | 48962.7 | 49229.4 | +266.7 (+0.54 %) | Hz | >= 30000 | output capacitor limits the band | 19229.4 | band corner 10 % | PASS |
-| aa_corner | fast | 81932.7 | 82677.9 | +745.2 (+0.91 %) | Hz | >= 30000 | output capacitor limits the band | 52677.9 | band corner 10 % | PASS |
-| aa_atten | typ | 29.415 | 30.7201 | +1.3051 | dB | >= 10 | anti-alias by the output capacitor | 20.7201 | - | PASS |
-| aa_atten | slow | 33.8994 | 35.2499 | +1.3505 | dB | >= 10 | anti-alias by the output capacitor | 25.2499 | - | PASS |
-| aa_atten | fast | 24.5441 | 25.7612 | +1.2171 | dB | >= 10 | anti-alias by the output capacitor | 15.7612 | - | PASS |
+| aa_corner | fast | 81932.6 | 82677.8 | +745.2 (+0.91 %) | Hz | >= 30000 | output capacitor limits the band | 52677.8 | band corner 10 % | PASS |
+| aa_atten | typ | 29.415 | 30.7199 | +1.3049 | dB | >= 10 | anti-alias by the output capacitor | 20.7199 | - | PASS |
+| aa_atten | slow | 33.8994 | 35.25 | +1.3506 | dB | >= 10 | anti-alias by the output capacitor | 25.25 | - | PASS |
+| aa_atten | fast | 24.5442 | 25.7612 | +1.217 | dB | >= 10 | anti-alias by the output capacitor | 15.7612 | - | PASS |
 | thd | typ | 0.033 | 0.0314 | -0.0016 (-4.72 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0686 | THD 3 dB | PASS |
 | thd | slow | 0.0527 | 0.0508 | -0.0019 (-3.62 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0492 | THD 3 dB | PASS |
 | thd | fast | 0.0259 | 0.0244 | -0.0015 (-5.77 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0756 | THD 3 dB | PASS |
@@ -206,49 +206,49 @@ Extracted view: `build/block/sg13g2/rf_div/cf_top_rf_div.pex.spice` (Magic extra
 | noise_3p6 | fast | 3.1409 | 3.1769 | +0.0359 (+1.14 %) | uVrms | <= 5.5 | input noise | 2.3231 | noise 5 % | PASS |
 | noise_7p2 | typ | 2.8512 | 2.8803 | +0.0291 (+1.02 %) | uVrms | <= 5 | input noise | 2.1197 | noise 5 % | PASS |
 | noise_7p2 | slow | 2.7936 | 2.8187 | +0.0251 (+0.90 %) | uVrms | <= 5 | input noise | 2.1813 | noise 5 % | PASS |
-| noise_7p2 | fast | 2.8184 | 2.8507 | +0.0323 (+1.15 %) | uVrms | <= 5 | input noise | 2.1493 | noise 5 % | PASS |
+| noise_7p2 | fast | 2.8184 | 2.8507 | +0.0324 (+1.15 %) | uVrms | <= 5 | input noise | 2.1493 | noise 5 % | PASS |
 | noise_14p4 | typ | 2.6999 | 2.7275 | +0.0276 (+1.02 %) | uVrms | <= 5 | input noise | 2.2725 | noise 5 % | PASS |
 | noise_14p4 | slow | 2.645 | 2.6689 | +0.0238 (+0.90 %) | uVrms | <= 5 | input noise | 2.3311 | noise 5 % | PASS |
 | noise_14p4 | fast | 2.6698 | 2.7004 | +0.0307 (+1.15 %) | uVrms | <= 5 | input noise | 2.2996 | noise 5 % | PASS |
 | noise_28p8 | typ | 2.6284 | 2.6551 | +0.0267 (+1.02 %) | uVrms | <= 5 | input noise | 2.3449 | noise 5 % | PASS |
 | noise_28p8 | slow | 2.5748 | 2.5978 | +0.023 (+0.89 %) | uVrms | <= 5 | input noise | 2.4022 | noise 5 % | PASS |
 | noise_28p8 | fast | 2.5994 | 2.6291 | +0.0297 (+1.14 %) | uVrms | <= 5 | input noise | 2.3709 | noise 5 % | PASS |
-| offset | typ | 0.5166 | 0.841 | +0.3244 | mV | <= 15 | output offset | 14.159 | offset 2 mV | PASS |
-| offset | slow | 0.0914 | 0.0924 | +9.882e-4 | mV | <= 15 | output offset | 14.9076 | offset 2 mV | PASS |
-| offset | fast | 0.1084 | 0.5046 | +0.3962 | mV | <= 15 | output offset | 14.4954 | offset 2 mV | PASS |
-| offset | typ+mc | 8.3513 | 8.6481 | +0.2968 | mV | <= 15 | output offset | 6.3519 | offset 2 mV | PASS |
+| offset | typ | 0.5169 | 0.8401 | +0.3232 | mV | <= 15 | output offset | 14.1599 | offset 2 mV | PASS |
+| offset | slow | 0.0914 | 0.0924 | +0.001 | mV | <= 15 | output offset | 14.9076 | offset 2 mV | PASS |
+| offset | fast | 0.1074 | 0.5051 | +0.3977 | mV | <= 15 | output offset | 14.4949 | offset 2 mV | PASS |
+| offset | typ+mc | 8.3511 | 8.6484 | +0.2973 | mV | <= 15 | output offset | 6.3516 | offset 2 mV | PASS |
 | psrr_1k | typ | 57.9596 | 57.9801 | +0.0205 | dB | >= 50 | PSRR | 7.9801 | PSRR 3 dB | PASS |
 | psrr_1k | slow | 59.1233 | 59.1442 | +0.0209 | dB | >= 50 | PSRR | 9.1442 | PSRR 3 dB | PASS |
-| psrr_1k | fast | 56.7498 | 56.7674 | +0.0176 | dB | >= 50 | PSRR | 6.7674 | PSRR 3 dB | PASS |
+| psrr_1k | fast | 56.7498 | 56.7675 | +0.0177 | dB | >= 50 | PSRR | 6.7675 | PSRR 3 dB | PASS |
 | psrr_10k | typ | 77.9907 | 78.3453 | +0.3546 | dB | >= 40 | PSRR | 38.3453 | PSRR 3 dB | PASS |
-| psrr_10k | slow | 79.1203 | 79.5717 | +0.4514 | dB | >= 40 | PSRR | 39.5717 | PSRR 3 dB | PASS |
-| psrr_10k | fast | 76.7534 | 77.072 | +0.3186 | dB | >= 40 | PSRR | 37.072 | PSRR 3 dB | PASS |
-| idd | typ | 78.8195 | 78.6202 | -0.1993 (-0.25 %) | uA | <= 170 | <= 170 uA | 91.3798 | current 5 % | PASS |
+| psrr_10k | slow | 79.1204 | 79.5718 | +0.4514 | dB | >= 40 | PSRR | 39.5718 | PSRR 3 dB | PASS |
+| psrr_10k | fast | 76.7534 | 77.0717 | +0.3183 | dB | >= 40 | PSRR | 37.0717 | PSRR 3 dB | PASS |
+| idd | typ | 78.8192 | 78.6202 | -0.199 (-0.25 %) | uA | <= 170 | <= 170 uA | 91.3798 | current 5 % | PASS |
 | idd | slow | 52.8546 | 52.7586 | -0.096 (-0.18 %) | uA | <= 170 | <= 170 uA | 117.2414 | current 5 % | PASS |
-| idd | fast | 113.465 | 113.055 | -0.41 (-0.36 %) | uA | <= 170 | <= 170 uA | 56.945 | current 5 % | PASS |
-| vocm | typ | -0.3403 | -0.5485 | -0.2082 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.4515 | offset 2 mV | PASS |
+| idd | fast | 113.448 | 113.038 | -0.41 (-0.36 %) | uA | <= 170 | <= 170 uA | 56.962 | current 5 % | PASS |
+| vocm | typ | -0.3404 | -0.5479 | -0.2074 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.4521 | offset 2 mV | PASS |
 | vocm | slow | 0.0572 | -0.0606 | -0.1178 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.9394 | offset 2 mV | PASS |
-| vocm | fast | -0.0033 | -0.3982 | -0.3948 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.6018 | offset 2 mV | PASS |
+| vocm | fast | -0.004 | -0.3985 | -0.3945 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.6015 | offset 2 mV | PASS |
 | vref | typ | 0.6007 | 0.6024 | +0.0017 (+0.29 %) | V | 0.57 .. 0.63 | 0.6 V mid-rail | 0.0276 | - | PASS |
 | vref_mid | typ | 0.5006 | 0.502 | +0.0014 (+0.29 %) | V/V | 0.49 .. 0.51 | mid-rail | 0.008 | - | PASS |
 | vref_mid | slow | 0.4989 | 0.5006 | +0.0017 (+0.34 %) | V/V | 0.49 .. 0.51 | mid-rail | 0.0094 | - | PASS |
 | vref_mid | fast | 0.5035 | 0.5045 | +0.0011 (+0.21 %) | V/V | 0.49 .. 0.51 | mid-rail | 0.0055 | - | PASS |
-| vref_noise | typ | 0.0759 | 0.0749 | -9.795e-4 (-1.29 %) | uVrms | <= 1.5 | 0.6 V reference | 1.4251 | noise 5 % | PASS |
+| vref_noise | typ | 0.0759 | 0.0749 | -9.794e-4 (-1.29 %) | uVrms | <= 1.5 | 0.6 V reference | 1.4251 | noise 5 % | PASS |
 | vref_noise | slow | 0.067 | 0.0656 | -0.0014 (-2.09 %) | uVrms | <= 1.5 | 0.6 V reference | 1.4344 | noise 5 % | PASS |
-| vref_noise | fast | 0.085 | 0.0842 | -7.966e-4 (-0.94 %) | uVrms | <= 1.5 | 0.6 V reference | 1.4158 | noise 5 % | PASS |
+| vref_noise | fast | 0.085 | 0.0842 | -7.965e-4 (-0.94 %) | uVrms | <= 1.5 | 0.6 V reference | 1.4158 | noise 5 % | PASS |
 | supply | slow | 1.1 | 1.1 | 0 (+0.00 %) | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | - | PASS |
 | supply | fast | 1.4 | 1.4 | 0 (+0.00 %) | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | - | PASS |
 | temp | slow | -20 | -20 | 0 (+0.00 %) | C | -20 .. 60 | - | - | - | PASS |
 | temp | fast | 60 | 60 | 0 (+0.00 %) | C | -20 .. 60 | - | - | - | PASS |
-| startup | typ | 5.2471 | 5.2888 | +0.0417 (+0.79 %) | ms | <= 20 | - | 14.7112 | - | PASS |
-| startup | slow | 10.7112 | 10.7872 | +0.0761 (+0.71 %) | ms | <= 20 | - | 9.2128 | - | PASS |
-| startup | fast | 2.7065 | 9.2791 | +6.5726 (+242.85 %) | ms | <= 20 | - | 10.7209 | - | PASS |
+| startup | typ | 5.2199 | 5.2575 | +0.0376 (+0.72 %) | ms | <= 20 | - | 14.7425 | - | PASS |
+| startup | slow | 10.3564 | 10.44 | +0.0835 (+0.81 %) | ms | <= 20 | - | 9.56 | - | PASS |
+| startup | fast | 3.0559 | 7.9745 | +4.9186 (+160.96 %) | ms | <= 20 | - | 12.0255 | - | PASS |
 | stb_ref_pm | typ | 100.941 | 101.008 | +0.067 (+0.07 %) | deg | >= 45 | - | 56.008 | - | PASS |
 | stb_ref_pm | slow | 100.492 | 100.542 | +0.05 (+0.05 %) | deg | >= 45 | - | 55.542 | - | PASS |
 | stb_ref_pm | fast | 102.803 | 102.887 | +0.084 (+0.08 %) | deg | >= 45 | - | 57.887 | - | PASS |
-| stb_ref_gm | typ | 128.136 | 117.839 | -10.297 | dB | >= 10 | - | 107.839 | - | PASS |
+| stb_ref_gm | typ | 128.136 | 117.84 | -10.296 | dB | >= 10 | - | 107.84 | - | PASS |
 | stb_ref_gm | slow | 129.361 | 121.683 | -7.678 | dB | >= 10 | - | 111.683 | - | PASS |
-| stb_ref_gm | fast | 123.222 | 113.429 | -9.793 | dB | >= 10 | - | 103.429 | - | PASS |
+| stb_ref_gm | fast | 123.222 | 113.434 | -9.788 | dB | >= 10 | - | 103.434 | - | PASS |
 | stb_cm_pm | typ | 121.25 | 125.749 | +4.499 (+3.71 %) | deg | >= 45 | - | 80.749 | - | PASS |
 | stb_cm_pm | slow | 128.233 | 132.009 | +3.776 (+2.94 %) | deg | >= 45 | - | 87.009 | - | PASS |
 | stb_cm_pm | fast | 114.1 | 118.666 | +4.566 (+4.00 %) | deg | >= 45 | - | 73.666 | - | PASS |
@@ -257,38 +257,38 @@ Extracted view: `build/block/sg13g2/rf_div/cf_top_rf_div.pex.spice` (Magic extra
 | stb_cm_gm | fast | 26.2475 | 25.7929 | -0.4546 | dB | >= 10 | - | 15.7929 | - | PASS |
 | stb_dm_pm | typ | 60.428 | 57.0172 | -3.4108 (-5.64 %) | deg | >= 45 | - | 12.0172 | - | PASS |
 | stb_dm_pm | slow | 66.4432 | 63.1458 | -3.2974 (-4.96 %) | deg | >= 45 | - | 18.1458 | - | PASS |
-| stb_dm_pm | fast | 52.7327 | 49.7633 | -2.9694 (-5.63 %) | deg | >= 45 | - | 4.7633 | - | PASS |
-| stb_dm_gm | typ | 15.1649 | 15.3448 | +0.1799 | dB | >= 10 | - | 5.3448 | - | PASS |
+| stb_dm_pm | fast | 52.7328 | 49.7634 | -2.9694 (-5.63 %) | deg | >= 45 | - | 4.7634 | - | PASS |
+| stb_dm_gm | typ | 15.1649 | 15.3449 | +0.18 | dB | >= 10 | - | 5.3449 | - | PASS |
 | stb_dm_gm | slow | 17.0868 | 17.2906 | +0.2038 | dB | >= 10 | - | 7.2906 | - | PASS |
 | stb_dm_gm | fast | 13.3105 | 13.4717 | +0.1612 | dB | >= 10 | - | 3.4717 | - | PASS |
 | stb_bias_gm | typ | 8.3514 | 8.3542 | +0.0028 | dB | >= 3 | - | 5.3542 | - | PASS |
 | stb_bias_gm | slow | 8.3446 | 8.3471 | +0.0024 | dB | >= 3 | - | 5.3471 | - | PASS |
 | stb_bias_gm | fast | 8.3498 | 8.3531 | +0.0033 | dB | >= 3 | - | 5.3531 | - | PASS |
-| kick_ref | typ | -115.631 | -115.745 | -0.114 | dB | <= -40 | - | 75.745 | - | PASS |
-| kick_ref | slow | -123.234 | -120.628 | +2.606 | dB | <= -40 | - | 80.628 | - | PASS |
-| kick_ref | fast | -107.651 | -121.917 | -14.266 | dB | <= -40 | - | 81.917 | - | PASS |
-| kick_cm | typ | -96.0059 | -29.572 | +66.4339 | dB | <= -40 | - | -10.428 | - | **FAIL** |
-| kick_cm | slow | -92.3377 | -29.0569 | +63.2808 | dB | <= -40 | - | -10.9431 | - | **FAIL** |
-| kick_cm | fast | -102.251 | -30.1466 | +72.1044 | dB | <= -40 | - | -9.8534 | - | **FAIL** |
-| kick_dm | typ | -47.6335 | -65.2288 | -17.5953 | dB | <= -40 | - | 25.2288 | - | PASS |
-| kick_dm | slow | -47.3472 | -65.6414 | -18.2942 | dB | <= -40 | - | 25.6414 | - | PASS |
-| kick_dm | fast | -48.1435 | -64.93 | -16.7865 | dB | <= -40 | - | 24.93 | - | PASS |
+| kick_ref | typ | -114.466 | -93.6515 | +20.8145 | dB | <= -40 | - | 53.6515 | - | PASS |
+| kick_ref | slow | -126.727 | -118.624 | +8.103 | dB | <= -40 | - | 78.624 | - | PASS |
+| kick_ref | fast | -112.501 | -118.782 | -6.281 | dB | <= -40 | - | 78.782 | - | PASS |
+| kick_cm | typ | -96.013 | -29.5719 | +66.4411 | dB | <= -40 | - | -10.4281 | - | **FAIL** |
+| kick_cm | slow | -92.3485 | -29.0569 | +63.2916 | dB | <= -40 | - | -10.9431 | - | **FAIL** |
+| kick_cm | fast | -102.211 | -30.1465 | +72.0645 | dB | <= -40 | - | -9.8535 | - | **FAIL** |
+| kick_dm | typ | -47.6335 | -65.228 | -17.5945 | dB | <= -40 | - | 25.228 | - | PASS |
+| kick_dm | slow | -47.347 | -65.6414 | -18.2944 | dB | <= -40 | - | 25.6414 | - | PASS |
+| kick_dm | fast | -48.1437 | -64.9299 | -16.7862 | dB | <= -40 | - | 24.9299 | - | PASS |
 | thd_src_100 | typ | 0.0581 | 0.0556 | -0.0025 (-4.30 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0444 | THD 3 dB | PASS |
-| thd_src_100 | slow | 0.1065 | 0.1018 | -0.0047 (-4.40 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | -0.0018 | THD 3 dB | **FAIL** |
+| thd_src_100 | slow | 0.1064 | 0.1017 | -0.0047 (-4.40 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | -0.0017 | THD 3 dB | **FAIL** |
 | thd_src_100 | fast | 0.0401 | 0.0384 | -0.0017 (-4.25 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0616 | THD 3 dB | PASS |
 | thd_src_1k | typ | 0.0589 | 0.0564 | -0.0025 (-4.23 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0436 | THD 3 dB | PASS |
 | thd_src_1k | slow | 0.108 | 0.1034 | -0.0047 (-4.31 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | -0.0034 | THD 3 dB | **FAIL** |
 | thd_src_1k | fast | 0.0404 | 0.0387 | -0.0017 (-4.21 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0613 | THD 3 dB | PASS |
-| thd_src_10k | typ | 0.085 | 0.0834 | -0.0016 (-1.93 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0166 | THD 3 dB | PASS |
+| thd_src_10k | typ | 0.085 | 0.0834 | -0.0016 (-1.94 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0166 | THD 3 dB | PASS |
 | thd_src_10k | slow | 0.1637 | 0.1613 | -0.0024 (-1.46 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | -0.0613 | THD 3 dB | **FAIL** |
-| thd_src_10k | fast | 0.0504 | 0.049 | -0.0014 (-2.76 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.051 | THD 3 dB | PASS |
-| thd_src_g28 | typ | 0.021 | 0.0203 | -6.515e-4 (-3.11 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0797 | THD 3 dB | PASS |
-| thd_src_g28 | slow | 0.0309 | 0.0298 | -0.0011 (-3.50 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0702 | THD 3 dB | PASS |
-| thd_src_g28 | fast | 0.0166 | 0.0161 | -4.993e-4 (-3.01 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0839 | THD 3 dB | PASS |
+| thd_src_10k | fast | 0.0504 | 0.049 | -0.0014 (-2.78 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.051 | THD 3 dB | PASS |
+| thd_src_g28 | typ | 0.021 | 0.0203 | -6.476e-4 (-3.09 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0797 | THD 3 dB | PASS |
+| thd_src_g28 | slow | 0.0309 | 0.0298 | -0.0011 (-3.49 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0702 | THD 3 dB | PASS |
+| thd_src_g28 | fast | 0.0166 | 0.0161 | -4.975e-4 (-3.00 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0839 | THD 3 dB | PASS |
 | noise_rs5k_3p6 | typ | 5.5782 | 5.5448 | -0.0334 (-0.60 %) | uVrms | <= 5.5 | input noise | -0.0448 | - | **FAIL** |
 | noise_rs5k_3p6 | slow | 5.4924 | 5.4725 | -0.0199 (-0.36 %) | uVrms | <= 5.5 | input noise | 0.0275 | - | PASS |
 | noise_rs5k_3p6 | fast | 5.51 | 5.461 | -0.049 (-0.89 %) | uVrms | <= 5.5 | input noise | 0.039 | - | PASS |
-| noise_rs5k_7p2 | typ | 3.945 | 3.9418 | -0.0032 (-0.08 %) | uVrms | <= 5 | input noise | 1.0582 | - | PASS |
+| noise_rs5k_7p2 | typ | 3.945 | 3.9418 | -0.0031 (-0.08 %) | uVrms | <= 5 | input noise | 1.0582 | - | PASS |
 | noise_rs5k_7p2 | slow | 3.8887 | 3.8905 | +0.0018 (+0.05 %) | uVrms | <= 5 | input noise | 1.1095 | - | PASS |
 | noise_rs5k_7p2 | fast | 3.8936 | 3.8843 | -0.0093 (-0.24 %) | uVrms | <= 5 | input noise | 1.1157 | - | PASS |
 | noise_rs5k_14p4 | typ | 3.1122 | 3.1271 | +0.0149 (+0.48 %) | uVrms | <= 5 | input noise | 1.8729 | - | PASS |
@@ -303,26 +303,26 @@ Extracted view: `build/block/sg13g2/rf_div/cf_top_rf_div.pex.spice` (Magic extra
 | powerup_rs5k_10m | typ | 260 | 260 | 0 (+0.00 %) | ms | <= 250 | - | -10 | - | **FAIL** |
 | powerup_rs5k_10m | slow | 260 | 260 | 0 (+0.00 %) | ms | <= 250 | - | -10 | - | **FAIL** |
 | powerup_rs5k_10m | fast | 260 | 260 | 0 (+0.00 %) | ms | <= 250 | - | -10 | - | **FAIL** |
-| powerup_kick_100u | typ | 580.8783 | 580.0922 | -0.786 | mV | <= 10 | - | -570.0922 | - | **FAIL** |
-| powerup_kick_100u | slow | 539.8727 | 529.5645 | -10.3082 | mV | <= 10 | - | -519.5645 | - | **FAIL** |
-| powerup_kick_100u | fast | 682.4143 | 684.3925 | +1.9782 | mV | <= 10 | - | -674.3925 | - | **FAIL** |
-| powerup_kick_10m | typ | 581.2655 | 583.5469 | +2.2813 | mV | <= 10 | - | -573.5469 | - | **FAIL** |
-| powerup_kick_10m | slow | 550.4361 | 535.3531 | -15.083 | mV | <= 10 | - | -525.3531 | - | **FAIL** |
-| powerup_kick_10m | fast | 694.7393 | 696.3302 | +1.591 | mV | <= 10 | - | -686.3302 | - | **FAIL** |
-| gainstep_spike_zc | typ | 287.918 | 453.3749 | +165.4569 (+57.47 %) | uV | <= 80 | - | -373.3749 | - | **FAIL** |
-| gainstep_spike_zc | slow | 125.3299 | 91.9358 | -33.394 (-26.64 %) | uV | <= 80 | - | -11.9358 | - | **FAIL** |
-| gainstep_spike_zc | fast | 40.9049 | 282.3315 | +241.4266 (+590.21 %) | uV | <= 80 | - | -202.3315 | - | **FAIL** |
-| gainstep_step_zc | typ | 275.0964 | 433.9579 | +158.8615 (+57.75 %) | uV | <= 80 | - | -353.9579 | - | **FAIL** |
-| gainstep_step_zc | slow | 52.0227 | 36.3485 | -15.6742 (-30.13 %) | uV | <= 80 | - | 43.6515 | - | PASS |
-| gainstep_step_zc | fast | 29.0899 | 270.5667 | +241.4768 (+830.11 %) | uV | <= 80 | - | -190.5667 | - | **FAIL** |
-| gainstep_step_pk | typ | 274.1963 | 432.8594 | +158.6632 (+57.86 %) | uV | <= 80 | - | -352.8594 | - | **FAIL** |
-| gainstep_step_pk | slow | 63.1002 | 25.484 | -37.6162 (-59.61 %) | uV | <= 80 | - | 54.516 | - | PASS |
-| gainstep_step_pk | fast | 29.5211 | 269.8785 | +240.3574 (+814.19 %) | uV | <= 80 | - | -189.8785 | - | **FAIL** |
-| gainstep_spike_sil | typ | 272.0799 | 444.8114 | +172.7315 (+63.49 %) | uV | <= 80 | - | -364.8114 | - | **FAIL** |
-| gainstep_spike_sil | slow | 49.3461 | 49.9508 | +0.6048 (+1.23 %) | uV | <= 80 | - | 30.0492 | - | PASS |
-| gainstep_spike_sil | fast | 72.6661 | 247.924 | +175.2579 (+241.18 %) | uV | <= 80 | - | -167.924 | - | **FAIL** |
-| gainstep_step_sil | typ | 260.7732 | 426.3317 | +165.5585 (+63.49 %) | uV | <= 80 | - | -346.3317 | - | **FAIL** |
-| gainstep_step_sil | slow | 47.2166 | 47.3202 | +0.1036 (+0.22 %) | uV | <= 80 | - | 32.6798 | - | PASS |
-| gainstep_step_sil | fast | 69.606 | 237.5293 | +167.9233 (+241.25 %) | uV | <= 80 | - | -157.5293 | - | **FAIL** |
+| powerup_kick_100u | typ | 580.8489 | 580.1509 | -0.698 | mV | <= 10 | - | -570.1509 | - | **FAIL** |
+| powerup_kick_100u | slow | 544.9826 | 532.9176 | -12.065 | mV | <= 10 | - | -522.9176 | - | **FAIL** |
+| powerup_kick_100u | fast | 682.0433 | 684.0835 | +2.0402 | mV | <= 10 | - | -674.0835 | - | **FAIL** |
+| powerup_kick_10m | typ | 582.3571 | 584.5304 | +2.1733 | mV | <= 10 | - | -574.5304 | - | **FAIL** |
+| powerup_kick_10m | slow | 537.1347 | 535.4671 | -1.6676 | mV | <= 10 | - | -525.4671 | - | **FAIL** |
+| powerup_kick_10m | fast | 695.1324 | 696.5765 | +1.4441 | mV | <= 10 | - | -686.5765 | - | **FAIL** |
+| gainstep_spike_zc | typ | 287.5002 | 452.7432 | +165.243 (+57.48 %) | uV | <= 80 | - | -372.7432 | - | **FAIL** |
+| gainstep_spike_zc | slow | 126.0832 | 92.41 | -33.6731 (-26.71 %) | uV | <= 80 | - | -12.41 | - | **FAIL** |
+| gainstep_spike_zc | fast | 41.3819 | 281.9355 | +240.5536 (+581.30 %) | uV | <= 80 | - | -201.9355 | - | **FAIL** |
+| gainstep_step_zc | typ | 274.6694 | 433.3582 | +158.6889 (+57.77 %) | uV | <= 80 | - | -353.3582 | - | **FAIL** |
+| gainstep_step_zc | slow | 53.3005 | 35.2246 | -18.0759 (-33.91 %) | uV | <= 80 | - | 44.7754 | - | PASS |
+| gainstep_step_zc | fast | 29.7767 | 270.1763 | +240.3996 (+807.34 %) | uV | <= 80 | - | -190.1763 | - | **FAIL** |
+| gainstep_step_pk | typ | 273.8052 | 432.2552 | +158.45 (+57.87 %) | uV | <= 80 | - | -352.2552 | - | **FAIL** |
+| gainstep_step_pk | slow | 64.4351 | 24.3632 | -40.0719 (-62.19 %) | uV | <= 80 | - | 55.6368 | - | PASS |
+| gainstep_step_pk | fast | 30.2023 | 269.4943 | +239.292 (+792.30 %) | uV | <= 80 | - | -189.4943 | - | **FAIL** |
+| gainstep_spike_sil | typ | 272.8259 | 445.3657 | +172.5398 (+63.24 %) | uV | <= 80 | - | -365.3657 | - | **FAIL** |
+| gainstep_spike_sil | slow | 49.4254 | 50.039 | +0.6136 (+1.24 %) | uV | <= 80 | - | 29.961 | - | PASS |
+| gainstep_spike_sil | fast | 72.292 | 248.5933 | +176.3013 (+243.87 %) | uV | <= 80 | - | -168.5933 | - | **FAIL** |
+| gainstep_step_sil | typ | 261.4919 | 426.8627 | +165.3708 (+63.24 %) | uV | <= 80 | - | -346.8627 | - | **FAIL** |
+| gainstep_step_sil | slow | 47.2976 | 47.4243 | +0.1267 (+0.27 %) | uV | <= 80 | - | 32.5757 | - | PASS |
+| gainstep_step_sil | fast | 69.2628 | 238.1666 | +168.9038 (+243.86 %) | uV | <= 80 | - | -158.1666 | - | **FAIL** |
 
 120 of 150 row-corner checks pass on the extracted view; 0 worse than the schematic by more than the layout budget.

@@ -53,19 +53,19 @@ Parameter set `designs/cfia_div.toml`; corners: typ (tt 27 C 1.2 V), slow (ss -2
 | noise_28p8 | typ | 3.4348 | uVrms | <= 5 | input noise | 1.5652 | PASS |  |
 | noise_28p8 | slow | 3.6014 | uVrms | <= 5 | input noise | 1.3986 | PASS |  |
 | noise_28p8 | fast | 3.4028 | uVrms | <= 5 | input noise | 1.5972 | PASS |  |
-| offset | typ | 2.639e-5 | mV | <= 15 | output offset | 15 | PASS |  |
-| offset | slow | 1.914e-4 | mV | <= 15 | output offset | 14.9998 | PASS |  |
-| offset | fast | 5.676e-5 | mV | <= 15 | output offset | 14.9999 | PASS |  |
+| offset | typ | 1.491e-4 | mV | <= 15 | output offset | 14.9999 | PASS |  |
+| offset | slow | 1.913e-4 | mV | <= 15 | output offset | 14.9998 | PASS |  |
+| offset | fast | 5.679e-5 | mV | <= 15 | output offset | 14.9999 | PASS |  |
 | offset | typ+mc | 8.8072 | mV | <= 15 | output offset | 6.1928 | PASS |  |
 | psrr_1k | typ | 56.4118 | dB | >= 50 | PSRR | 6.4118 | PASS |  |
-| psrr_1k | slow | 59.7426 | dB | >= 50 | PSRR | 9.7426 | PASS |  |
+| psrr_1k | slow | 59.7427 | dB | >= 50 | PSRR | 9.7427 | PASS |  |
 | psrr_1k | fast | 52.2802 | dB | >= 50 | PSRR | 2.2802 | PASS |  |
 | psrr_10k | typ | 50.4091 | dB | >= 40 | PSRR | 10.4091 | PASS |  |
-| psrr_10k | slow | 48.785 | dB | >= 40 | PSRR | 8.785 | PASS |  |
+| psrr_10k | slow | 48.7856 | dB | >= 40 | PSRR | 8.7856 | PASS |  |
 | psrr_10k | fast | 50.487 | dB | >= 40 | PSRR | 10.487 | PASS |  |
-| idd | typ | 127.626 | uA | <= 170 | <= 170 uA | 42.374 | PASS |  |
+| idd | typ | 127.624 | uA | <= 170 | <= 170 uA | 42.376 | PASS |  |
 | idd | slow | 95.9007 | uA | <= 170 | <= 170 uA | 74.0993 | PASS |  |
-| idd | fast | 168.169 | uA | <= 170 | <= 170 uA | 1.831 | PASS |  |
+| idd | fast | 168.053 | uA | <= 170 | <= 170 uA | 1.947 | PASS |  |
 | vocm | typ | -4.2385 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 15.7615 | PASS |  |
 | vocm | slow | -0.1813 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.8187 | PASS |  |
 | vocm | fast | -8.4714 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 11.5286 | PASS |  |
@@ -80,9 +80,9 @@ Parameter set `designs/cfia_div.toml`; corners: typ (tt 27 C 1.2 V), slow (ss -2
 | supply | fast | 1.4 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.4 V: 6 rows (gains, output CM) pass |
 | temp | slow | -20 | C | -20 .. 60 | - | - | PASS | works at -20 C: 6 rows (gains, output CM) pass |
 | temp | fast | 60 | C | -20 .. 60 | - | - | PASS | works at 60 C: 6 rows (gains, output CM) pass |
-| startup | typ | 9.3069 | ms | <= 20 | - | 10.6931 | PASS |  |
-| startup | slow | 10.9365 | ms | <= 20 | - | 9.0635 | PASS |  |
-| startup | fast | 7.9268 | ms | <= 20 | - | 12.0732 | PASS |  |
+| startup | typ | 9.309 | ms | <= 20 | - | 10.691 | PASS |  |
+| startup | slow | 10.9343 | ms | <= 20 | - | 9.0657 | PASS |  |
+| startup | fast | 7.9266 | ms | <= 20 | - | 12.0734 | PASS |  |
 | stb_ref_pm | typ | 27.6743 | deg | >= 45 | - | -17.3257 | **FAIL** |  |
 | stb_ref_pm | slow | 24.9387 | deg | >= 45 | - | -20.0613 | **FAIL** |  |
 | stb_ref_pm | fast | 44.0643 | deg | >= 45 | - | -0.9357 | **FAIL** |  |
@@ -90,7 +90,7 @@ Parameter set `designs/cfia_div.toml`; corners: typ (tt 27 C 1.2 V), slow (ss -2
 | stb_ref_gm | slow | 3.1325 | dB | >= 10 | - | -6.8675 | **FAIL** |  |
 | stb_ref_gm | fast | 5.7031 | dB | >= 10 | - | -4.2969 | **FAIL** |  |
 | stb_cm_pm | typ | -28.2508 | deg | >= 45 | - | -73.2508 | **FAIL** |  |
-| stb_cm_pm | slow | 11.1876 | deg | >= 45 | - | -33.8124 | **FAIL** |  |
+| stb_cm_pm | slow | 11.1878 | deg | >= 45 | - | -33.8122 | **FAIL** |  |
 | stb_cm_pm | fast | 36.3955 | deg | >= 45 | - | -8.6045 | **FAIL** |  |
 | stb_cm_gm | typ | -32.6964 | dB | >= 10 | - | -42.6964 | **FAIL** |  |
 | stb_cm_gm | slow | 63.4354 | dB | >= 10 | - | 53.4354 | PASS |  |
@@ -104,7 +104,7 @@ Parameter set `designs/cfia_div.toml`; corners: typ (tt 27 C 1.2 V), slow (ss -2
 | stb_bias_gm | typ | 6.6299 | dB | >= 3 | - | 3.6299 | PASS |  |
 | stb_bias_gm | slow | 6.5827 | dB | >= 3 | - | 3.5827 | PASS |  |
 | stb_bias_gm | fast | 6.6656 | dB | >= 3 | - | 3.6656 | PASS |  |
-| kick_ref | typ | -94.2203 | dB | <= -40 | - | 54.2203 | PASS |  |
+| kick_ref | typ | -94.2204 | dB | <= -40 | - | 54.2204 | PASS |  |
 | kick_ref | slow | -88.2537 | dB | <= -40 | - | 48.2537 | PASS |  |
 | kick_ref | fast | -104.296 | dB | <= -40 | - | 64.296 | PASS |  |
 | kick_cm | typ | -47.5105 | dB | <= -40 | - | 7.5105 | PASS |  |
@@ -113,18 +113,18 @@ Parameter set `designs/cfia_div.toml`; corners: typ (tt 27 C 1.2 V), slow (ss -2
 | kick_dm | typ | -49.0147 | dB | <= -40 | - | 9.0147 | PASS |  |
 | kick_dm | slow | -49.7266 | dB | <= -40 | - | 9.7266 | PASS |  |
 | kick_dm | fast | -48.2035 | dB | <= -40 | - | 8.2035 | PASS |  |
-| thd_src_100 | typ | 0.0231 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0769 | PASS |  |
-| thd_src_100 | slow | 0.0554 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0446 | PASS |  |
-| thd_src_100 | fast | 0.0117 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0883 | PASS |  |
-| thd_src_1k | typ | 0.0453 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0547 | PASS |  |
-| thd_src_1k | slow | 0.0887 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0113 | PASS |  |
-| thd_src_1k | fast | 0.0266 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0734 | PASS |  |
-| thd_src_10k | typ | 0.3669 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | -0.2669 | **FAIL** |  |
-| thd_src_10k | slow | 0.7445 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | -0.6445 | **FAIL** |  |
+| thd_src_100 | typ | 0.0188 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0812 | PASS |  |
+| thd_src_100 | slow | 0.0523 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0477 | PASS |  |
+| thd_src_100 | fast | 0.0097 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0903 | PASS |  |
+| thd_src_1k | typ | 0.0452 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0548 | PASS |  |
+| thd_src_1k | slow | 0.088 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.012 | PASS |  |
+| thd_src_1k | fast | 0.0265 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0735 | PASS |  |
+| thd_src_10k | typ | 0.367 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | -0.267 | **FAIL** |  |
+| thd_src_10k | slow | 0.7443 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | -0.6443 | **FAIL** |  |
 | thd_src_10k | fast | 0.2296 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | -0.1296 | **FAIL** |  |
-| thd_src_g28 | typ | 0.0217 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0783 | PASS |  |
-| thd_src_g28 | slow | 0.039 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.061 | PASS |  |
-| thd_src_g28 | fast | 0.012 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.088 | PASS |  |
+| thd_src_g28 | typ | 0.0214 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0786 | PASS |  |
+| thd_src_g28 | slow | 0.0383 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0617 | PASS |  |
+| thd_src_g28 | fast | 0.0119 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0881 | PASS |  |
 | noise_rs5k_3p6 | typ | 4.8958 | uVrms | <= 5.5 | input noise | 0.6042 | PASS |  |
 | noise_rs5k_3p6 | slow | 4.9345 | uVrms | <= 5.5 | input noise | 0.5655 | PASS |  |
 | noise_rs5k_3p6 | fast | 4.8385 | uVrms | <= 5.5 | input noise | 0.6615 | PASS |  |
@@ -144,11 +144,73 @@ Parameter set `designs/cfia_div.toml`; corners: typ (tt 27 C 1.2 V), slow (ss -2
 
 ![output spectrum, 80 mV 1 kHz, gain 7.2, typ](img/sky130-cfia_div-spectrum.svg)
 
+
+### Cross-check: each figure against a second measurement
+
+Second measurement by another path (crates/check/src/xcheck.rs, docs/reports/xcheck.md); `off` against `tol` in the row's unit (dB for THD).
+
+| row | corner | gain | source | figure | second | off / tol | second measurement |
+|---|---|---|---|---|---|---|---|
+| gain_3p6 | typ | 3.6 | 0 | 3.5904 V/V | 3.5902 | 2.700e-4 / 0.0718 | fundamental of a 10 mV 1 kHz sine in a transient, own DFT |
+| gain_7p2 | typ | 7.2 | 0 | 7.1588 V/V | 7.1583 | 5.200e-4 / 0.1432 | fundamental of a 10 mV 1 kHz sine in a transient, own DFT |
+| gain_14p4 | typ | 14.4 | 0 | 14.2299 V/V | 14.2286 | 0.0013 / 0.2846 | fundamental of a 10 mV 1 kHz sine in a transient, own DFT |
+| gain_28p8 | typ | 28.8 | 0 | 28.1146 V/V | 28.1092 | 0.0054 / 0.5622 | fundamental of a 10 mV 1 kHz sine in a transient, own DFT |
+| gain_7p2_rs5k | typ | 7.2 | 5000 | 7.141 V/V | 7.1405 | 5.200e-4 / 0.1428 | fundamental of a 10 mV 1 kHz sine in a transient, own DFT |
+| flatness | typ | 3.6 | 0 | 0.1744 dB | 0.1744 | 3.000e-6 / 0.0174 | own ac readout, max |dB - dB(1 kHz)| on its own grid |
+| flatness | typ | 7.2 | 0 | 0.1741 dB | 0.1741 | 4.000e-6 / 0.0174 | own ac readout, max |dB - dB(1 kHz)| on its own grid |
+| flatness | typ | 14.4 | 0 | 0.1803 dB | 0.1803 | 9.000e-6 / 0.018 | own ac readout, max |dB - dB(1 kHz)| on its own grid |
+| flatness | typ | 28.8 | 0 | 0.2188 dB | 0.2188 | 2.000e-6 / 0.0219 | own ac readout, max |dB - dB(1 kHz)| on its own grid |
+| aa_corner | typ | 3.6 | 0 | 49095.2 Hz | 49154.2 | 59 / 2457.71 | own ac readout, log-log interpolated crossing of |H(1 kHz)|/sqrt(2) |
+| aa_corner | typ | 7.2 | 0 | 48605.6 Hz | 48663.7 | 58.1 / 2433.185 | own ac readout, log-log interpolated crossing of |H(1 kHz)|/sqrt(2) |
+| aa_corner | typ | 14.4 | 0 | 46092.9 Hz | 46187.4 | 94.5 / 2309.37 | own ac readout, log-log interpolated crossing of |H(1 kHz)|/sqrt(2) |
+| aa_corner | typ | 28.8 | 0 | 39285.7 Hz | 39327.8 | 42.1 / 1966.39 | own ac readout, log-log interpolated crossing of |H(1 kHz)|/sqrt(2) |
+| aa_atten | typ | 3.6 | 0 | 29.3394 dB | 29.3733 | 0.0339 / 0.3 | own ac run at exactly 1 kHz and 1.024 MHz |
+| aa_atten | typ | 7.2 | 0 | 36.6115 dB | 36.6371 | 0.0256 / 0.3 | own ac run at exactly 1 kHz and 1.024 MHz |
+| aa_atten | typ | 14.4 | 0 | 43.345 dB | 43.3706 | 0.0256 / 0.3 | own ac run at exactly 1 kHz and 1.024 MHz |
+| aa_atten | typ | 28.8 | 0 | 49.6135 dB | 49.6396 | 0.0261 / 0.3 | own ac run at exactly 1 kHz and 1.024 MHz |
+| thd | typ | 7.2 | 0 | 0.0455 % | 0.0455 | 0.0016 / 1.5 | own transient, Hann DFT over two periods (primary: ngspice fourier) |
+| noise_3p6 | typ | 3.6 | 0 | 4.8843 uVrms | 4.8472 | 0.0371 / 0.3878 | own integral of the output density / transient gain |
+| noise_7p2 | typ | 7.2 | 0 | 4.2186 uVrms | 4.1877 | 0.0308 / 0.335 | own integral of the output density / transient gain |
+| noise_14p4 | typ | 14.4 | 0 | 3.7325 uVrms | 3.7054 | 0.0271 / 0.2964 | own integral of the output density / transient gain |
+| noise_28p8 | typ | 28.8 | 0 | 3.4348 uVrms | 3.4055 | 0.0293 / 0.2724 | own integral of the output density / transient gain |
+| offset | typ | 7.2 | 0 | 1.491e-4 mV | 1.178e-4 | 3.128e-5 / 0.05 | |vod| at the end of a transient; at the Monte Carlo label the same draws read by DC sweeps, statistics by sums (xcheck_mc) |
+| offset | typ+mc | 7.2 | 0 | 8.8072 mV | 8.8072 | 0 / 0.1761 | |vod| at the end of a transient; at the Monte Carlo label the same draws read by DC sweeps, statistics by sums (xcheck_mc) |
+| psrr_1k | typ | 7.2 | 0 | 56.4118 dB | 56.4049 | 0.0069 / 1 | transient: supply ripple vs signal tone, own DFT |
+| psrr_10k | typ | 7.2 | 0 | 50.4091 dB | 50.3568 | 0.0523 / 1 | transient: supply ripple vs signal tone, own DFT |
+| idd | typ | 7.2 | 0 | 127.624 uA | 127.624 | 0 / 2.5525 | current out of the vss pin at the end of a transient |
+| vocm | typ | 7.2 | 0 | -4.2385 mV | -4.2387 | 1.300e-4 / 0.0848 | end of a transient |
+| vref | typ | 7.2 | 0 | 0.6016 V | 0.6016 | 0 / 0.0012 | end of a transient |
+| vref_mid | typ | 7.2 | 0 | 0.5013 V/V | 0.5013 | 0 / 0.001 | end of a transient, v(vref)/v(vdd) |
+| vref_noise | typ | 7.2 | 0 | 1.3475 uVrms | 1.3496 | 0.0021 / 0.108 | own integral of the vref density |
+| startup | typ | 7.2 | 0 | 9.309 ms | 9.309 | 0 / 0.1862 | second readout of the start-up waveform (no second run: cost) |
+| stb_ref_pm | typ | 3.6 | 5000 | 27.6743 deg | 27.6744 | 5.584e-5 / 1 | second readout of the loop gain's Bode data (same Tian probe runs) |
+| stb_ref_gm | typ | 3.6 | 5000 | 3.7548 dB | 3.7548 | 5.049e-6 / 0.5 | second readout of the loop gain's Bode data (same Tian probe runs) |
+| stb_cm_pm | typ | 3.6 | 5000 | -28.2508 deg | -28.2508 | 9.353e-6 / 1 | second readout of the loop gain's Bode data (same Tian probe runs) |
+| stb_cm_gm | typ | 3.6 | 5000 | -32.6964 dB | -32.6964 | 3.199e-5 / 1.6348 | second readout of the loop gain's Bode data (same Tian probe runs) |
+| stb_dm_pm | typ | 3.6 | 5000 | 51.042 deg | 51.042 | 3.961e-5 / 1.5313 | second readout of the loop gain's Bode data (same Tian probe runs) |
+| stb_dm_gm | typ | 3.6 | 5000 | 16.6593 dB | 16.6593 | 3.982e-5 / 0.833 | second readout of the loop gain's Bode data (same Tian probe runs) |
+| stb_bias_gm | typ | 3.6 | 5000 | 6.6299 dB | 6.6299 | 2.100e-6 / 0.5 | second readout of the loop gain's Bode data (same Tian probe runs) |
+| kick_ref | typ | 3.6 | 5000 | -94.2204 dB | -94.2156 | 0.0048 / 1 | second readout of the kick waveform, slopes by differences (no second run: cost) |
+| kick_cm | typ | 3.6 | 5000 | -47.5105 dB | -47.5105 | 2.324e-5 / 1 | second readout of the kick waveform, slopes by differences (no second run: cost) |
+| kick_dm | typ | 3.6 | 5000 | -49.0147 dB | -49.0147 | 3.397e-5 / 1 | second readout of the kick waveform, slopes by differences (no second run: cost) |
+| thd_src_100 | typ | 7.2 | 5000 | 0.0188 % | 0.0188 | 0.002 / 1.5 | own transient, ngspice fourier (primary: own Hann DFT) |
+| thd_src_1k | typ | 7.2 | 5000 | 0.0452 % | 0.0452 | 8.075e-4 / 1.5 | own transient, ngspice fourier (primary: own Hann DFT) |
+| thd_src_10k | typ | 7.2 | 5000 | 0.367 % | 0.3667 | 0.0069 / 1.5 | own transient, ngspice fourier (primary: own Hann DFT) |
+| thd_src_g28 | typ | 28.8 | 5000 | 0.0214 % | 0.0214 | 0.0032 / 1.5 | own transient, ngspice fourier (primary: own Hann DFT) |
+| noise_rs5k_3p6 | typ | 3.6 | 5000 | 4.8958 uVrms | 4.8572 | 0.0386 / 0.3886 | own integral of the output density / transient gain, less 4kTRs computed here |
+| noise_rs5k_7p2 | typ | 7.2 | 5000 | 4.2284 uVrms | 4.1959 | 0.0325 / 0.3357 | own integral of the output density / transient gain, less 4kTRs computed here |
+| noise_rs5k_14p4 | typ | 14.4 | 5000 | 3.741 uVrms | 3.712 | 0.029 / 0.297 | own integral of the output density / transient gain, less 4kTRs computed here |
+| noise_rs5k_28p8 | typ | 28.8 | 5000 | 3.4426 uVrms | 3.4108 | 0.0318 / 0.2729 | own integral of the output density / transient gain, less 4kTRs computed here |
+
+Rows without a second measurement:
+
+- supply: derived by the checker: the block works at the range end when its gain and output-CM rows pass there; those rows are cross-checked at typ
+- temp: derived by the checker from the gain and output-CM rows at the range end (as vdd_v)
 ## sky130: rf_bgr
 
 Parameter set `designs/rf_bgr.toml`; corners: typ (tt 27 C 1.2 V), slow (ss -20 C 1.1 V), fast (ff 60 C 1.4 V), sf (sf 27 C 1.1 V), fs (fs 27 C 1.1 V); mismatch Monte Carlo at typ+mc.
 
-104 of 113 row-corner checks pass.
+103 of 113 row-corner checks pass.
 
 | row | corner | value | unit | limit | brief's figure | margin | verdict | note |
 |---|---|---|---|---|---|---|---|---|
@@ -194,7 +256,7 @@ Parameter set `designs/rf_bgr.toml`; corners: typ (tt 27 C 1.2 V), slow (ss -20 
 | offset | typ | 0.7594 | mV | <= 15 | output offset | 14.2406 | PASS |  |
 | offset | slow | 1.6876 | mV | <= 15 | output offset | 13.3124 | PASS |  |
 | offset | fast | 2.0483 | mV | <= 15 | output offset | 12.9517 | PASS |  |
-| offset | typ+mc | 5.258 | mV | <= 15 | output offset | 9.742 | PASS |  |
+| offset | typ+mc | 3.9841 | mV | <= 15 | output offset | 11.0159 | PASS |  |
 | psrr_1k | typ | 61.6018 | dB | >= 50 | PSRR | 11.6018 | PASS |  |
 | psrr_1k | slow | 64.0926 | dB | >= 50 | PSRR | 14.0926 | PASS |  |
 | psrr_1k | fast | 56.4007 | dB | >= 50 | PSRR | 6.4007 | PASS |  |
@@ -217,23 +279,23 @@ Parameter set `designs/rf_bgr.toml`; corners: typ (tt 27 C 1.2 V), slow (ss -20 
 | supply | fast | 1.4 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.4 V: 6 rows (gains, output CM) pass |
 | temp | slow | -20 | C | -20 .. 60 | - | - | PASS | works at -20 C: 6 rows (gains, output CM) pass |
 | temp | fast | 60 | C | -20 .. 60 | - | - | PASS | works at 60 C: 6 rows (gains, output CM) pass |
-| startup | typ | 8.9747 | ms | <= 20 | - | 11.0253 | PASS |  |
-| startup | slow | 15.8449 | ms | <= 20 | - | 4.1551 | PASS |  |
-| startup | fast | 5.2448 | ms | <= 20 | - | 14.7552 | PASS |  |
-| bgr_tc | typ | 70.3379 | ppm/C | <= 50 | - | -20.3379 | **FAIL** |  |
+| startup | typ | 8.9803 | ms | <= 20 | - | 11.0197 | PASS |  |
+| startup | slow | 15.8532 | ms | <= 20 | - | 4.1468 | PASS |  |
+| startup | fast | 5.249 | ms | <= 20 | - | 14.751 | PASS |  |
+| bgr_tc | typ | 732.878 | ppm/C | <= 50 | - | -682.878 | **FAIL** |  |
 | bgr_tc | slow | 189.469 | ppm/C | <= 50 | - | -139.469 | **FAIL** |  |
 | bgr_tc | fast | 22.8663 | ppm/C | <= 50 | - | 27.1337 | PASS |  |
 | bgr_line | typ | 1.3176 | mV/V | <= 10 | - | 8.6823 | PASS |  |
 | bgr_line | slow | 14.4841 | mV/V | <= 10 | - | -4.4841 | **FAIL** |  |
-| bgr_line | fast | 1.5365 | mV/V | <= 10 | - | 8.4635 | PASS |  |
-| bgr_vdd_min | typ | 0.96 | V | <= 1 | 1.1 V battery end | 0.04 | PASS |  |
+| bgr_line | fast | 1.5364 | mV/V | <= 10 | - | 8.4636 | PASS |  |
+| bgr_vdd_min | typ | 1.2 | V | <= 1 | 1.1 V battery end | -0.2 | **FAIL** |  |
 | bgr_vdd_min | slow | 1.08 | V | <= 1 | 1.1 V battery end | -0.08 | **FAIL** |  |
 | bgr_vdd_min | fast | 0.86 | V | <= 1 | 1.1 V battery end | 0.14 | PASS |  |
 | bgr_psrr_1k | typ | 61.5958 | dB | >= 56 | - | 5.5958 | PASS |  |
 | bgr_psrr_1k | slow | 63.9489 | dB | >= 56 | - | 7.9489 | PASS |  |
 | bgr_psrr_1k | fast | 56.4271 | dB | >= 56 | - | 0.4271 | PASS |  |
-| bgr_ramp | typ | 8.6662 | ms | <= 12 | - | 3.3338 | PASS |  |
-| bgr_ramp | slow | 10.5053 | ms | <= 12 | - | 1.4947 | PASS |  |
+| bgr_ramp | typ | 8.6695 | ms | <= 12 | - | 3.3305 | PASS |  |
+| bgr_ramp | slow | 10.5061 | ms | <= 12 | - | 1.4939 | PASS |  |
 | bgr_ramp | fast | 7.0479 | ms | <= 12 | - | 4.9521 | PASS |  |
 | stb_ref_pm | typ | 67.1898 | deg | >= 45 | - | 22.1898 | PASS |  |
 | stb_ref_pm | slow | 71.8085 | deg | >= 45 | - | 26.8085 | PASS |  |
@@ -256,9 +318,9 @@ Parameter set `designs/rf_bgr.toml`; corners: typ (tt 27 C 1.2 V), slow (ss -20 
 | stb_bias_gm | typ | 6.6299 | dB | >= 3 | - | 3.6299 | PASS |  |
 | stb_bias_gm | slow | 6.5827 | dB | >= 3 | - | 3.5827 | PASS |  |
 | stb_bias_gm | fast | 6.6656 | dB | >= 3 | - | 3.6656 | PASS |  |
-| kick_ref | typ | -107.514 | dB | <= -40 | - | 67.514 | PASS |  |
-| kick_ref | slow | -112.134 | dB | <= -40 | - | 72.134 | PASS |  |
-| kick_ref | fast | -106.358 | dB | <= -40 | - | 66.358 | PASS |  |
+| kick_ref | typ | -107.516 | dB | <= -40 | - | 67.516 | PASS |  |
+| kick_ref | slow | -112.129 | dB | <= -40 | - | 72.129 | PASS |  |
+| kick_ref | fast | -106.359 | dB | <= -40 | - | 66.359 | PASS |  |
 | kick_cm | typ | -48.2947 | dB | <= -40 | - | 8.2947 | PASS |  |
 | kick_cm | slow | -46.3141 | dB | <= -40 | - | 6.3141 | PASS |  |
 | kick_cm | fast | -56.0221 | dB | <= -40 | - | 16.0221 | PASS |  |
@@ -272,6 +334,64 @@ Parameter set `designs/rf_bgr.toml`; corners: typ (tt 27 C 1.2 V), slow (ss -20 
 
 ![output spectrum, 80 mV 1 kHz, gain 7.2, typ](img/sky130-rf_bgr-spectrum.svg)
 
+
+### Cross-check: each figure against a second measurement
+
+Second measurement by another path (crates/check/src/xcheck.rs, docs/reports/xcheck.md); `off` against `tol` in the row's unit (dB for THD).
+
+| row | corner | gain | source | figure | second | off / tol | second measurement |
+|---|---|---|---|---|---|---|---|
+| gain_3p6 | typ | 3.6 | 0 | 3.5808 V/V | 3.5805 | 3.100e-4 / 0.0716 | fundamental of a 10 mV 1 kHz sine in a transient, own DFT |
+| gain_7p2 | typ | 7.2 | 0 | 7.1561 V/V | 7.1554 | 7.100e-4 / 0.1431 | fundamental of a 10 mV 1 kHz sine in a transient, own DFT |
+| gain_14p4 | typ | 14.4 | 0 | 14.2928 V/V | 14.2912 | 0.0016 / 0.2858 | fundamental of a 10 mV 1 kHz sine in a transient, own DFT |
+| gain_28p8 | typ | 28.8 | 0 | 28.5107 V/V | 28.5052 | 0.0055 / 0.5701 | fundamental of a 10 mV 1 kHz sine in a transient, own DFT |
+| gain_7p2_rs5k | typ | 7.2 | 5000 | 5.5994 V/V | 5.5988 | 6.100e-4 / 0.112 | fundamental of a 10 mV 1 kHz sine in a transient, own DFT |
+| flatness | typ | 3.6 | 0 | 0.0163 dB | 0.0163 | 7.000e-7 / 0.005 | own ac readout, max |dB - dB(1 kHz)| on its own grid |
+| flatness | typ | 7.2 | 0 | 0.0166 dB | 0.0166 | 4.900e-6 / 0.005 | own ac readout, max |dB - dB(1 kHz)| on its own grid |
+| flatness | typ | 14.4 | 0 | 0.0266 dB | 0.0266 | 6.300e-6 / 0.005 | own ac readout, max |dB - dB(1 kHz)| on its own grid |
+| flatness | typ | 28.8 | 0 | 0.083 dB | 0.083 | 2.000e-6 / 0.0083 | own ac readout, max |dB - dB(1 kHz)| on its own grid |
+| aa_corner | typ | 3.6 | 0 | 1.513e5 Hz | 1.515e5 | 240 / 7576.75 | own ac readout, log-log interpolated crossing of |H(1 kHz)|/sqrt(2) |
+| aa_corner | typ | 7.2 | 0 | 1.309e5 Hz | 1.312e5 | 292 / 6559.85 | own ac readout, log-log interpolated crossing of |H(1 kHz)|/sqrt(2) |
+| aa_corner | typ | 14.4 | 0 | 96692.9 Hz | 96833.7 | 140.8 / 4841.685 | own ac readout, log-log interpolated crossing of |H(1 kHz)|/sqrt(2) |
+| aa_corner | typ | 28.8 | 0 | 61115.6 Hz | 61258.8 | 143.2 / 3062.94 | own ac readout, log-log interpolated crossing of |H(1 kHz)|/sqrt(2) |
+| aa_atten | typ | 3.6 | 0 | 27.6413 dB | 27.6647 | 0.0234 / 0.3 | own ac run at exactly 1 kHz and 1.024 MHz |
+| aa_atten | typ | 7.2 | 0 | 33.8348 dB | 33.8607 | 0.0259 / 0.3 | own ac run at exactly 1 kHz and 1.024 MHz |
+| aa_atten | typ | 14.4 | 0 | 40.1253 dB | 40.152 | 0.0267 / 0.3 | own ac run at exactly 1 kHz and 1.024 MHz |
+| aa_atten | typ | 28.8 | 0 | 46.4258 dB | 46.4538 | 0.028 / 0.3 | own ac run at exactly 1 kHz and 1.024 MHz |
+| thd | typ | 7.2 | 0 | 0.019 % | 0.0191 | 0.0559 / 1.5 | own transient, Hann DFT over two periods (primary: ngspice fourier) |
+| noise_3p6 | typ | 3.6 | 0 | 3.5259 uVrms | 3.5247 | 0.0012 / 0.282 | own integral of the output density / transient gain |
+| noise_7p2 | typ | 7.2 | 0 | 3.233 uVrms | 3.232 | 9.963e-4 / 0.2586 | own integral of the output density / transient gain |
+| noise_14p4 | typ | 14.4 | 0 | 3.0935 uVrms | 3.0912 | 0.0023 / 0.2473 | own integral of the output density / transient gain |
+| noise_28p8 | typ | 28.8 | 0 | 3.0273 uVrms | 3.0175 | 0.0098 / 0.2414 | own integral of the output density / transient gain |
+| offset | typ | 7.2 | 0 | 0.7594 mV | 0.7594 | 3.000e-6 / 0.05 | |vod| at the end of a transient; at the Monte Carlo label the same draws read by DC sweeps, statistics by sums (xcheck_mc) |
+| offset | typ+mc | 7.2 | 0 | 3.9841 mV | 3.9841 | 0 / 0.0797 | |vod| at the end of a transient; at the Monte Carlo label the same draws read by DC sweeps, statistics by sums (xcheck_mc) |
+| psrr_1k | typ | 7.2 | 0 | 61.6018 dB | 61.6043 | 0.0025 / 1 | transient: supply ripple vs signal tone, own DFT |
+| psrr_10k | typ | 7.2 | 0 | 52.0138 dB | 51.9437 | 0.0701 / 1 | transient: supply ripple vs signal tone, own DFT |
+| idd | typ | 7.2 | 0 | 127.681 uA | 127.681 | 0 / 2.5536 | current out of the vss pin at the end of a transient |
+| vocm | typ | 7.2 | 0 | 0.4856 mV | 0.4856 | 0 / 0.05 | end of a transient |
+| vref | typ | 7.2 | 0 | 0.6171 V | 0.6171 | 0 / 0.0012 | end of a transient |
+| vref_noise | typ | 7.2 | 0 | 1.231 uVrms | 1.2328 | 0.0018 / 0.0986 | own integral of the vref density |
+| startup | typ | 7.2 | 0 | 8.9803 ms | 8.9803 | 0 / 0.1796 | second readout of the start-up waveform (no second run: cost) |
+| bgr_tc | typ | 7.2 | 0 | 732.878 ppm/C | 732.8783 | 2.874e-4 / 14.6576 | second readout of the bench's nine temperature points |
+| bgr_line | typ | 7.2 | 0 | 1.3176 mV/V | 1.3176 | 0 / 0.2 | the supply swept again on its own 25 mV grid, span read by own code |
+| bgr_vdd_min | typ | 7.2 | 0 | 1.2 V | 1.2 | 0 / 0.012 | second readout of the bench's supply sweep |
+| bgr_psrr_1k | typ | 7.2 | 0 | 61.5958 dB | 61.5988 | 0.003 / 1 | transient: supply ripple at vref, own DFT |
+| bgr_ramp | typ | 7.2 | 0 | 8.6695 ms | 8.6695 | 3.060e-6 / 0.1734 | second readout of the ramp waveform (no second run: cost) |
+| stb_ref_pm | typ | 3.6 | 5000 | 67.1898 deg | 67.1898 | 1.483e-5 / 2.0157 | second readout of the loop gain's Bode data (same Tian probe runs) |
+| stb_ref_gm | typ | 3.6 | 5000 | 17.6128 dB | 17.6128 | 1.408e-5 / 0.8806 | second readout of the loop gain's Bode data (same Tian probe runs) |
+| stb_cm_pm | typ | 3.6 | 5000 | 19.3603 deg | 19.3603 | 2.434e-5 / 1 | second readout of the loop gain's Bode data (same Tian probe runs) |
+| stb_cm_gm | typ | 3.6 | 5000 | 12.7561 dB | 12.7561 | 2.076e-5 / 0.6378 | second readout of the loop gain's Bode data (same Tian probe runs) |
+| stb_dm_pm | typ | 3.6 | 5000 | 60.4819 deg | 60.4819 | 1.912e-5 / 1.8145 | second readout of the loop gain's Bode data (same Tian probe runs) |
+| stb_dm_gm | typ | 3.6 | 5000 | 15.132 dB | 15.132 | 1.156e-5 / 0.7566 | second readout of the loop gain's Bode data (same Tian probe runs) |
+| stb_bias_gm | typ | 3.6 | 5000 | 6.6299 dB | 6.6299 | 2.160e-6 / 0.5 | second readout of the loop gain's Bode data (same Tian probe runs) |
+| kick_ref | typ | 3.6 | 5000 | -107.516 dB | -107.5104 | 0.0056 / 43.0041 | second readout of the kick waveform, slopes by differences (no second run: cost) |
+| kick_cm | typ | 3.6 | 5000 | -48.2947 dB | -48.2945 | 2.445e-4 / 1 | second readout of the kick waveform, slopes by differences (no second run: cost) |
+| kick_dm | typ | 3.6 | 5000 | -49.7839 dB | -49.7837 | 1.998e-4 / 1 | second readout of the kick waveform, slopes by differences (no second run: cost) |
+
+Rows without a second measurement:
+
+- supply: derived by the checker: the block works at the range end when its gain and output-CM rows pass there; those rows are cross-checked at typ
+- temp: derived by the checker from the gain and output-CM rows at the range end (as vdd_v)
 ## sky130: rf_div
 
 Parameter set `designs/rf_div.toml`; corners: typ (tt 27 C 1.2 V), slow (ss -20 C 1.1 V), fast (ff 60 C 1.4 V), sf (sf 27 C 1.1 V), fs (fs 27 C 1.1 V); mismatch Monte Carlo at typ+mc.
@@ -299,11 +419,11 @@ Parameter set `designs/rf_div.toml`; corners: typ (tt 27 C 1.2 V), slow (ss -20 
 | flatness | slow | 0.154 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.346 | PASS | worst at gain 28.8 |
 | flatness | fast | 0.0427 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4573 | PASS | worst at gain 28.8 |
 | aa_corner | typ | 60939.1 | Hz | >= 30000 | output capacitor limits the band | 30939.1 | PASS | worst at gain 28.8 |
-| aa_corner | slow | 45915.1 | Hz | >= 30000 | output capacitor limits the band | 15915.1 | PASS | worst at gain 28.8 |
+| aa_corner | slow | 45915.8 | Hz | >= 30000 | output capacitor limits the band | 15915.8 | PASS | worst at gain 28.8 |
 | aa_corner | fast | 83643.8 | Hz | >= 30000 | output capacitor limits the band | 53643.8 | PASS | worst at gain 28.8 |
-| aa_atten | typ | 27.6733 | dB | >= 10 | anti-alias by the output capacitor | 17.6733 | PASS | worst at gain 3.6 |
-| aa_atten | slow | 32.6129 | dB | >= 10 | anti-alias by the output capacitor | 22.6129 | PASS | worst at gain 3.6 |
-| aa_atten | fast | 21.9945 | dB | >= 10 | anti-alias by the output capacitor | 11.9945 | PASS | worst at gain 3.6 |
+| aa_atten | typ | 27.6735 | dB | >= 10 | anti-alias by the output capacitor | 17.6735 | PASS | worst at gain 3.6 |
+| aa_atten | slow | 32.6136 | dB | >= 10 | anti-alias by the output capacitor | 22.6136 | PASS | worst at gain 3.6 |
+| aa_atten | fast | 21.9946 | dB | >= 10 | anti-alias by the output capacitor | 11.9946 | PASS | worst at gain 3.6 |
 | thd | typ | 0.0199 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0801 | PASS |  |
 | thd | slow | 0.0611 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0389 | PASS |  |
 | thd | fast | 0.0452 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0548 | PASS |  |
@@ -329,9 +449,9 @@ Parameter set `designs/rf_div.toml`; corners: typ (tt 27 C 1.2 V), slow (ss -20 
 | psrr_10k | typ | 50.8293 | dB | >= 40 | PSRR | 10.8293 | PASS |  |
 | psrr_10k | slow | 49.1777 | dB | >= 40 | PSRR | 9.1777 | PASS |  |
 | psrr_10k | fast | 50.7718 | dB | >= 40 | PSRR | 10.7718 | PASS |  |
-| idd | typ | 119.906 | uA | <= 170 | <= 170 uA | 50.094 | PASS |  |
+| idd | typ | 119.904 | uA | <= 170 | <= 170 uA | 50.096 | PASS |  |
 | idd | slow | 89.0998 | uA | <= 170 | <= 170 uA | 80.9002 | PASS |  |
-| idd | fast | 160.231 | uA | <= 170 | <= 170 uA | 9.769 | PASS |  |
+| idd | fast | 160.114 | uA | <= 170 | <= 170 uA | 9.886 | PASS |  |
 | vocm | typ | 0.5074 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.4926 | PASS |  |
 | vocm | slow | 0.5809 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.4191 | PASS |  |
 | vocm | fast | 0.905 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.095 | PASS |  |
@@ -346,37 +466,37 @@ Parameter set `designs/rf_div.toml`; corners: typ (tt 27 C 1.2 V), slow (ss -20 
 | supply | fast | 1.4 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.4 V: 6 rows (gains, output CM) pass |
 | temp | slow | -20 | C | -20 .. 60 | - | - | PASS | works at -20 C: 6 rows (gains, output CM) pass |
 | temp | fast | 60 | C | -20 .. 60 | - | - | PASS | works at 60 C: 6 rows (gains, output CM) pass |
-| startup | typ | 3.6523 | ms | <= 20 | - | 16.3477 | PASS |  |
-| startup | slow | 6.4207 | ms | <= 20 | - | 13.5793 | PASS |  |
-| startup | fast | 2.1311 | ms | <= 20 | - | 17.8689 | PASS |  |
-| stb_ref_pm | typ | 67.5419 | deg | >= 45 | - | 22.5419 | PASS |  |
-| stb_ref_pm | slow | 72.3095 | deg | >= 45 | - | 27.3095 | PASS |  |
-| stb_ref_pm | fast | 63.2994 | deg | >= 45 | - | 18.2994 | PASS |  |
-| stb_ref_gm | typ | 17.8202 | dB | >= 10 | - | 7.8202 | PASS |  |
-| stb_ref_gm | slow | 16.8819 | dB | >= 10 | - | 6.8819 | PASS |  |
-| stb_ref_gm | fast | 19.0844 | dB | >= 10 | - | 9.0844 | PASS |  |
-| stb_cm_pm | typ | 55.1293 | deg | >= 45 | - | 10.1293 | PASS |  |
+| startup | typ | 3.5922 | ms | <= 20 | - | 16.4078 | PASS |  |
+| startup | slow | 5.6053 | ms | <= 20 | - | 14.3947 | PASS |  |
+| startup | fast | 2.5349 | ms | <= 20 | - | 17.4651 | PASS |  |
+| stb_ref_pm | typ | 67.502 | deg | >= 45 | - | 22.502 | PASS |  |
+| stb_ref_pm | slow | 72.2649 | deg | >= 45 | - | 27.2649 | PASS |  |
+| stb_ref_pm | fast | 63.2704 | deg | >= 45 | - | 18.2704 | PASS |  |
+| stb_ref_gm | typ | 17.8078 | dB | >= 10 | - | 7.8078 | PASS |  |
+| stb_ref_gm | slow | 16.8672 | dB | >= 10 | - | 6.8672 | PASS |  |
+| stb_ref_gm | fast | 19.0747 | dB | >= 10 | - | 9.0747 | PASS |  |
+| stb_cm_pm | typ | 55.1294 | deg | >= 45 | - | 10.1294 | PASS |  |
 | stb_cm_pm | slow | 59.2229 | deg | >= 45 | - | 14.2229 | PASS |  |
 | stb_cm_pm | fast | 50.5638 | deg | >= 45 | - | 5.5638 | PASS |  |
-| stb_cm_gm | typ | 17.6329 | dB | >= 10 | - | 7.6329 | PASS |  |
-| stb_cm_gm | slow | 19.0574 | dB | >= 10 | - | 9.0574 | PASS |  |
+| stb_cm_gm | typ | 17.6331 | dB | >= 10 | - | 7.6331 | PASS |  |
+| stb_cm_gm | slow | 19.0575 | dB | >= 10 | - | 9.0575 | PASS |  |
 | stb_cm_gm | fast | 16.4492 | dB | >= 10 | - | 6.4492 | PASS |  |
 | stb_dm_pm | typ | 60.3382 | deg | >= 45 | - | 15.3382 | PASS |  |
-| stb_dm_pm | slow | 64.07 | deg | >= 45 | - | 19.07 | PASS |  |
-| stb_dm_pm | fast | 55.6068 | deg | >= 45 | - | 10.6068 | PASS |  |
-| stb_dm_gm | typ | 15.0863 | dB | >= 10 | - | 5.0863 | PASS |  |
+| stb_dm_pm | slow | 64.0699 | deg | >= 45 | - | 19.0699 | PASS |  |
+| stb_dm_pm | fast | 55.6066 | deg | >= 45 | - | 10.6066 | PASS |  |
+| stb_dm_gm | typ | 15.0864 | dB | >= 10 | - | 5.0864 | PASS |  |
 | stb_dm_gm | slow | 16.4225 | dB | >= 10 | - | 6.4225 | PASS |  |
-| stb_dm_gm | fast | 13.6062 | dB | >= 10 | - | 3.6062 | PASS |  |
+| stb_dm_gm | fast | 13.606 | dB | >= 10 | - | 3.606 | PASS |  |
 | stb_bias_gm | typ | 6.6299 | dB | >= 3 | - | 3.6299 | PASS |  |
 | stb_bias_gm | slow | 6.5827 | dB | >= 3 | - | 3.5827 | PASS |  |
 | stb_bias_gm | fast | 6.6656 | dB | >= 3 | - | 3.6656 | PASS |  |
-| kick_ref | typ | -118.691 | dB | <= -40 | - | 78.691 | PASS |  |
-| kick_ref | slow | -115.446 | dB | <= -40 | - | 75.446 | PASS |  |
-| kick_ref | fast | -124.754 | dB | <= -40 | - | 84.754 | PASS |  |
+| kick_ref | typ | -118.655 | dB | <= -40 | - | 78.655 | PASS |  |
+| kick_ref | slow | -115.424 | dB | <= -40 | - | 75.424 | PASS |  |
+| kick_ref | fast | -124.745 | dB | <= -40 | - | 84.745 | PASS |  |
 | kick_cm | typ | -49.8406 | dB | <= -40 | - | 9.8406 | PASS |  |
 | kick_cm | slow | -47.7809 | dB | <= -40 | - | 7.7809 | PASS |  |
 | kick_cm | fast | -53.9306 | dB | <= -40 | - | 13.9306 | PASS |  |
-| kick_dm | typ | -49.3073 | dB | <= -40 | - | 9.3073 | PASS |  |
+| kick_dm | typ | -49.3074 | dB | <= -40 | - | 9.3074 | PASS |  |
 | kick_dm | slow | -47.4616 | dB | <= -40 | - | 7.4616 | PASS |  |
 | kick_dm | fast | -52.683 | dB | <= -40 | - | 12.683 | PASS |  |
 | thd_src_100 | typ | 0.0138 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0862 | PASS |  |
@@ -403,33 +523,33 @@ Parameter set `designs/rf_div.toml`; corners: typ (tt 27 C 1.2 V), slow (ss -20 
 | noise_rs5k_28p8 | typ | 3.2334 | uVrms | <= 5 | input noise | 1.7666 | PASS |  |
 | noise_rs5k_28p8 | slow | 3.1808 | uVrms | <= 5 | input noise | 1.8192 | PASS |  |
 | noise_rs5k_28p8 | fast | 3.1771 | uVrms | <= 5 | input noise | 1.8229 | PASS |  |
-| powerup_rs5k_100u | typ | 233.3734 | ms | <= 250 | - | 16.6266 | PASS |  |
-| powerup_rs5k_100u | slow | 235.1189 | ms | <= 250 | - | 14.8811 | PASS |  |
-| powerup_rs5k_100u | fast | 209.9657 | ms | <= 250 | - | 40.0343 | PASS |  |
+| powerup_rs5k_100u | typ | 233.6648 | ms | <= 250 | - | 16.3352 | PASS |  |
+| powerup_rs5k_100u | slow | 239.6175 | ms | <= 250 | - | 10.3825 | PASS |  |
+| powerup_rs5k_100u | fast | 208.5502 | ms | <= 250 | - | 41.4498 | PASS |  |
 | powerup_rs5k_10m | typ | 260 | ms | <= 250 | - | -10 | **FAIL** |  |
-| powerup_rs5k_10m | slow | 260 | ms | <= 250 | - | -10 | **FAIL** |  |
+| powerup_rs5k_10m | slow | 258.3735 | ms | <= 250 | - | -8.3735 | **FAIL** |  |
 | powerup_rs5k_10m | fast | 260 | ms | <= 250 | - | -10 | **FAIL** |  |
-| powerup_kick_100u | typ | 590.6768 | mV | <= 10 | - | -580.6768 | **FAIL** |  |
-| powerup_kick_100u | slow | 540.554 | mV | <= 10 | - | -530.554 | **FAIL** |  |
-| powerup_kick_100u | fast | 687.5202 | mV | <= 10 | - | -677.5202 | **FAIL** |  |
-| powerup_kick_10m | typ | 591.2531 | mV | <= 10 | - | -581.2531 | **FAIL** |  |
-| powerup_kick_10m | slow | 534.6746 | mV | <= 10 | - | -524.6746 | **FAIL** |  |
-| powerup_kick_10m | fast | 697.0686 | mV | <= 10 | - | -687.0686 | **FAIL** |  |
-| gainstep_spike_zc | typ | 516.14 | uV | <= 80 | - | -436.14 | **FAIL** |  |
-| gainstep_spike_zc | slow | 576.0343 | uV | <= 80 | - | -496.0343 | **FAIL** |  |
-| gainstep_spike_zc | fast | 780.9524 | uV | <= 80 | - | -700.9524 | **FAIL** |  |
-| gainstep_step_zc | typ | 494.9753 | uV | <= 80 | - | -414.9753 | **FAIL** |  |
-| gainstep_step_zc | slow | 546.934 | uV | <= 80 | - | -466.934 | **FAIL** |  |
-| gainstep_step_zc | fast | 749.2929 | uV | <= 80 | - | -669.2929 | **FAIL** |  |
-| gainstep_step_pk | typ | 504.6958 | uV | <= 80 | - | -424.6958 | **FAIL** |  |
-| gainstep_step_pk | slow | 576.5082 | uV | <= 80 | - | -496.5082 | **FAIL** |  |
-| gainstep_step_pk | fast | 759.155 | uV | <= 80 | - | -679.155 | **FAIL** |  |
-| gainstep_spike_sil | typ | 403.3457 | uV | <= 80 | - | -323.3457 | **FAIL** |  |
-| gainstep_spike_sil | slow | 468.5383 | uV | <= 80 | - | -388.5383 | **FAIL** |  |
-| gainstep_spike_sil | fast | 699.6367 | uV | <= 80 | - | -619.6367 | **FAIL** |  |
-| gainstep_step_sil | typ | 386.9243 | uV | <= 80 | - | -306.9243 | **FAIL** |  |
-| gainstep_step_sil | slow | 449.4087 | uV | <= 80 | - | -369.4087 | **FAIL** |  |
-| gainstep_step_sil | fast | 671.2595 | uV | <= 80 | - | -591.2595 | **FAIL** |  |
+| powerup_kick_100u | typ | 590.687 | mV | <= 10 | - | -580.687 | **FAIL** |  |
+| powerup_kick_100u | slow | 540.7104 | mV | <= 10 | - | -530.7104 | **FAIL** |  |
+| powerup_kick_100u | fast | 687.3836 | mV | <= 10 | - | -677.3836 | **FAIL** |  |
+| powerup_kick_10m | typ | 591.9814 | mV | <= 10 | - | -581.9814 | **FAIL** |  |
+| powerup_kick_10m | slow | 540.7562 | mV | <= 10 | - | -530.7562 | **FAIL** |  |
+| powerup_kick_10m | fast | 697.3614 | mV | <= 10 | - | -687.3614 | **FAIL** |  |
+| gainstep_spike_zc | typ | 515.0728 | uV | <= 80 | - | -435.0728 | **FAIL** |  |
+| gainstep_spike_zc | slow | 574.9039 | uV | <= 80 | - | -494.9039 | **FAIL** |  |
+| gainstep_spike_zc | fast | 779.6803 | uV | <= 80 | - | -699.6803 | **FAIL** |  |
+| gainstep_step_zc | typ | 493.9508 | uV | <= 80 | - | -413.9508 | **FAIL** |  |
+| gainstep_step_zc | slow | 545.8512 | uV | <= 80 | - | -465.8512 | **FAIL** |  |
+| gainstep_step_zc | fast | 748.072 | uV | <= 80 | - | -668.072 | **FAIL** |  |
+| gainstep_step_pk | typ | 503.6664 | uV | <= 80 | - | -423.6664 | **FAIL** |  |
+| gainstep_step_pk | slow | 575.4028 | uV | <= 80 | - | -495.4028 | **FAIL** |  |
+| gainstep_step_pk | fast | 757.929 | uV | <= 80 | - | -677.929 | **FAIL** |  |
+| gainstep_spike_sil | typ | 402.9984 | uV | <= 80 | - | -322.9984 | **FAIL** |  |
+| gainstep_spike_sil | slow | 468.1356 | uV | <= 80 | - | -388.1356 | **FAIL** |  |
+| gainstep_spike_sil | fast | 699.0333 | uV | <= 80 | - | -619.0333 | **FAIL** |  |
+| gainstep_step_sil | typ | 386.5911 | uV | <= 80 | - | -306.5911 | **FAIL** |  |
+| gainstep_step_sil | slow | 449.0224 | uV | <= 80 | - | -369.0224 | **FAIL** |  |
+| gainstep_step_sil | fast | 670.6806 | uV | <= 80 | - | -590.6806 | **FAIL** |  |
 
 ![Bode, every gain, typ](img/sky130-rf_div-bode.svg)
 
@@ -438,13 +558,84 @@ Parameter set `designs/rf_div.toml`; corners: typ (tt 27 C 1.2 V), slow (ss -20 
 ![output spectrum, 80 mV 1 kHz, gain 7.2, typ](img/sky130-rf_div-spectrum.svg)
 
 
+### Cross-check: each figure against a second measurement
+
+Second measurement by another path (crates/check/src/xcheck.rs, docs/reports/xcheck.md); `off` against `tol` in the row's unit (dB for THD).
+
+| row | corner | gain | source | figure | second | off / tol | second measurement |
+|---|---|---|---|---|---|---|---|
+| gain_3p6 | typ | 3.6 | 0 | 3.5797 V/V | 3.5793 | 4.200e-4 / 0.0716 | fundamental of a 10 mV 1 kHz sine in a transient, own DFT |
+| gain_7p2 | typ | 7.2 | 0 | 7.1535 V/V | 7.1528 | 7.300e-4 / 0.1431 | fundamental of a 10 mV 1 kHz sine in a transient, own DFT |
+| gain_14p4 | typ | 14.4 | 0 | 14.2867 V/V | 14.2849 | 0.0018 / 0.2857 | fundamental of a 10 mV 1 kHz sine in a transient, own DFT |
+| gain_28p8 | typ | 28.8 | 0 | 28.4957 V/V | 28.49 | 0.0057 / 0.5698 | fundamental of a 10 mV 1 kHz sine in a transient, own DFT |
+| gain_7p2_rs5k | typ | 7.2 | 5000 | 5.5978 V/V | 5.5973 | 5.200e-4 / 0.1119 | fundamental of a 10 mV 1 kHz sine in a transient, own DFT |
+| flatness | typ | 3.6 | 0 | 0.0163 dB | 0.0163 | 3.000e-7 / 0.005 | own ac readout, max |dB - dB(1 kHz)| on its own grid |
+| flatness | typ | 7.2 | 0 | 0.0167 dB | 0.0167 | 6.000e-6 / 0.005 | own ac readout, max |dB - dB(1 kHz)| on its own grid |
+| flatness | typ | 14.4 | 0 | 0.0267 dB | 0.0267 | 1.800e-6 / 0.005 | own ac readout, max |dB - dB(1 kHz)| on its own grid |
+| flatness | typ | 28.8 | 0 | 0.0837 dB | 0.0837 | 2.000e-7 / 0.0084 | own ac readout, max |dB - dB(1 kHz)| on its own grid |
+| aa_corner | typ | 3.6 | 0 | 1.513e5 Hz | 1.515e5 | 241 / 7574.75 | own ac readout, log-log interpolated crossing of |H(1 kHz)|/sqrt(2) |
+| aa_corner | typ | 7.2 | 0 | 1.308e5 Hz | 1.310e5 | 287 / 6552.45 | own ac readout, log-log interpolated crossing of |H(1 kHz)|/sqrt(2) |
+| aa_corner | typ | 14.4 | 0 | 96498.1 Hz | 96639.7 | 141.6 / 4831.985 | own ac readout, log-log interpolated crossing of |H(1 kHz)|/sqrt(2) |
+| aa_corner | typ | 28.8 | 0 | 60939.1 Hz | 61076 | 136.9 / 3053.8 | own ac readout, log-log interpolated crossing of |H(1 kHz)|/sqrt(2) |
+| aa_atten | typ | 3.6 | 0 | 27.6735 dB | 27.6969 | 0.0234 / 0.3 | own ac run at exactly 1 kHz and 1.024 MHz |
+| aa_atten | typ | 7.2 | 0 | 33.8706 dB | 33.8965 | 0.0259 / 0.3 | own ac run at exactly 1 kHz and 1.024 MHz |
+| aa_atten | typ | 14.4 | 0 | 40.1608 dB | 40.1876 | 0.0268 / 0.3 | own ac run at exactly 1 kHz and 1.024 MHz |
+| aa_atten | typ | 28.8 | 0 | 46.4595 dB | 46.4874 | 0.0279 / 0.3 | own ac run at exactly 1 kHz and 1.024 MHz |
+| thd | typ | 7.2 | 0 | 0.0199 % | 0.02 | 0.0523 / 1.5 | own transient, Hann DFT over two periods (primary: ngspice fourier) |
+| noise_3p6 | typ | 3.6 | 0 | 3.712 uVrms | 3.7117 | 2.914e-4 / 0.2969 | own integral of the output density / transient gain |
+| noise_7p2 | typ | 7.2 | 0 | 3.404 uVrms | 3.4037 | 2.848e-4 / 0.2723 | own integral of the output density / transient gain |
+| noise_14p4 | typ | 14.4 | 0 | 3.257 uVrms | 3.2553 | 0.0016 / 0.2604 | own integral of the output density / transient gain |
+| noise_28p8 | typ | 28.8 | 0 | 3.187 uVrms | 3.1776 | 0.0094 / 0.2542 | own integral of the output density / transient gain |
+| offset | typ | 7.2 | 0 | 0.7935 mV | 0.7935 | 0 / 0.05 | |vod| at the end of a transient; at the Monte Carlo label the same draws read by DC sweeps, statistics by sums (xcheck_mc) |
+| offset | typ+mc | 7.2 | 0 | 6.9315 mV | 6.9315 | 0 / 0.1386 | |vod| at the end of a transient; at the Monte Carlo label the same draws read by DC sweeps, statistics by sums (xcheck_mc) |
+| psrr_1k | typ | 7.2 | 0 | 56.4461 dB | 56.4426 | 0.0035 / 1 | transient: supply ripple vs signal tone, own DFT |
+| psrr_10k | typ | 7.2 | 0 | 50.8293 dB | 50.7667 | 0.0626 / 1 | transient: supply ripple vs signal tone, own DFT |
+| idd | typ | 7.2 | 0 | 119.904 uA | 119.904 | 0 / 2.3981 | current out of the vss pin at the end of a transient |
+| vocm | typ | 7.2 | 0 | 0.5074 mV | 0.5074 | 0 / 0.05 | end of a transient |
+| vref | typ | 7.2 | 0 | 0.6016 V | 0.6016 | 0 / 0.0012 | end of a transient |
+| vref_mid | typ | 7.2 | 0 | 0.5013 V/V | 0.5013 | 0 / 0.001 | end of a transient, v(vref)/v(vdd) |
+| vref_noise | typ | 7.2 | 0 | 1.3534 uVrms | 1.3553 | 0.0019 / 0.1084 | own integral of the vref density |
+| startup | typ | 7.2 | 0 | 3.5922 ms | 3.5922 | 0 / 0.0718 | second readout of the start-up waveform (no second run: cost) |
+| stb_ref_pm | typ | 3.6 | 5000 | 67.502 deg | 67.502 | 2.187e-5 / 2.0251 | second readout of the loop gain's Bode data (same Tian probe runs) |
+| stb_ref_gm | typ | 3.6 | 5000 | 17.8078 dB | 17.8078 | 3.897e-5 / 0.8904 | second readout of the loop gain's Bode data (same Tian probe runs) |
+| stb_cm_pm | typ | 3.6 | 5000 | 55.1294 deg | 55.1294 | 1.942e-5 / 1.6539 | second readout of the loop gain's Bode data (same Tian probe runs) |
+| stb_cm_gm | typ | 3.6 | 5000 | 17.6331 dB | 17.6331 | 3.309e-6 / 0.8817 | second readout of the loop gain's Bode data (same Tian probe runs) |
+| stb_dm_pm | typ | 3.6 | 5000 | 60.3382 deg | 60.3382 | 4.116e-5 / 1.8101 | second readout of the loop gain's Bode data (same Tian probe runs) |
+| stb_dm_gm | typ | 3.6 | 5000 | 15.0864 dB | 15.0864 | 1.675e-5 / 0.7543 | second readout of the loop gain's Bode data (same Tian probe runs) |
+| stb_bias_gm | typ | 3.6 | 5000 | 6.6299 dB | 6.6299 | 2.110e-6 / 0.5 | second readout of the loop gain's Bode data (same Tian probe runs) |
+| kick_ref | typ | 3.6 | 5000 | -118.655 dB | -118.6482 | 0.0068 / 47.4593 | second readout of the kick waveform, slopes by differences (no second run: cost) |
+| kick_cm | typ | 3.6 | 5000 | -49.8406 dB | -49.8404 | 2.311e-4 / 1 | second readout of the kick waveform, slopes by differences (no second run: cost) |
+| kick_dm | typ | 3.6 | 5000 | -49.3074 dB | -49.3071 | 2.510e-4 / 1 | second readout of the kick waveform, slopes by differences (no second run: cost) |
+| thd_src_100 | typ | 7.2 | 5000 | 0.0138 % | 0.0143 | 0.27 / 1.5 | own transient, ngspice fourier (primary: own Hann DFT) |
+| thd_src_1k | typ | 7.2 | 5000 | 0.0133 % | 0.0132 | 0.0142 / 1.5 | own transient, ngspice fourier (primary: own Hann DFT) |
+| thd_src_10k | typ | 7.2 | 5000 | 0.0132 % | 0.013 | 0.1696 / 1.5 | own transient, ngspice fourier (primary: own Hann DFT) |
+| thd_src_g28 | typ | 28.8 | 5000 | 0.0047 % | 0.0047 | 0.0478 / 1.5 | own transient, ngspice fourier (primary: own Hann DFT) |
+| noise_rs5k_3p6 | typ | 3.6 | 5000 | 4.13 uVrms | 4.1296 | 4.115e-4 / 0.3304 | own integral of the output density / transient gain, less 4kTRs computed here |
+| noise_rs5k_7p2 | typ | 7.2 | 5000 | 3.6052 uVrms | 3.6049 | 2.729e-4 / 0.2884 | own integral of the output density / transient gain, less 4kTRs computed here |
+| noise_rs5k_14p4 | typ | 14.4 | 5000 | 3.3538 uVrms | 3.3532 | 6.333e-4 / 0.2683 | own integral of the output density / transient gain, less 4kTRs computed here |
+| noise_rs5k_28p8 | typ | 28.8 | 5000 | 3.2334 uVrms | 3.2281 | 0.0054 / 0.2582 | own integral of the output density / transient gain, less 4kTRs computed here |
+| powerup_rs5k_100u | typ | 7.2 | 5000 | 233.6648 ms | 233.6648 | 0 / 4.6733 | second readout of the power-up waveform against xcheck_dc's DC state (no second run: cost) |
+| powerup_rs5k_10m | typ | 7.2 | 5000 | 260 ms | 260 | 0 / 5.2 | second readout of the power-up waveform against xcheck_dc's DC state (no second run: cost) |
+| powerup_kick_100u | typ | 7.2 | 5000 | 590.687 mV | 590.6873 | 3.180e-4 / 17.7206 | second readout of the power-up waveform against xcheck_dc's DC state (no second run: cost) |
+| powerup_kick_10m | typ | 7.2 | 5000 | 591.9814 mV | 591.9806 | 7.820e-4 / 17.7594 | second readout of the power-up waveform against xcheck_dc's DC state (no second run: cost) |
+| gainstep_spike_zc | typ | 7.2 | 5000 | 515.0728 uV | 515.0321 | 0.0407 / 41.2026 | second readout of the gain-change waveform: own tone fit (Cholesky) and own band filter (RK4) (no second run: cost) |
+| gainstep_step_zc | typ | 7.2 | 5000 | 493.9508 uV | 493.9508 | 1.740e-9 / 39.5161 | second readout of the gain-change waveform: own tone fit (Cholesky) (no second run: cost) |
+| gainstep_step_pk | typ | 7.2 | 5000 | 503.6664 uV | 503.6664 | 2.816e-10 / 40.2933 | second readout of the gain-change waveform: own tone fit (Cholesky) (no second run: cost) |
+| gainstep_spike_sil | typ | 7.2 | 5000 | 402.9984 uV | 402.9982 | 2.191e-4 / 32.2399 | second readout of the gain-change waveform: own tone fit (Cholesky) and own band filter (RK4) (no second run: cost) |
+| gainstep_step_sil | typ | 7.2 | 5000 | 386.5911 uV | 386.5911 | 4.377e-12 / 30.9273 | second readout of the gain-change waveform: own tone fit (Cholesky) (no second run: cost) |
+
+Rows without a second measurement:
+
+- supply: derived by the checker: the block works at the range end when its gain and output-CM rows pass there; those rows are cross-checked at typ
+- temp: derived by the checker from the gain and output-CM rows at the range end (as vdd_v)
+
 ## Layout: rf_div on sky130: size of the laid-out block
 
 Written by `make block-views` from `build/block/sky130/rf_div/layout.txt` (the generator's own report of the GDS).
 
 | | this layout (cf_top_rf_div) | paper (refs 000) |
 |---|---|---|
-| block, um x um | 1186.4 x 669.3 | 1300 x 900 |
-| area, mm^2 | 0.794 | 1.170 |
-| devices in the description / drawn units | 410 / 478 | |
-| nets / via3 cuts | 364 / 1654 | |
+| block, um x um | 1182.3 x 669.3 | 1300 x 900 |
+| area, mm^2 | 0.791 | 1.170 |
+| devices in the description / drawn units | 410 / 480 | |
+| nets / via3 cuts | 364 / 17350 | |
