@@ -42,18 +42,18 @@ end
 option reltol=1e-4
 tran 20u {{TSTOP}} 0 $tmaxs
 let tend = time[length(time)-1]
-let tplan = {{TSTOP}}
-if tend < 0.999*tplan
+* the planned length as a literal: each tran makes a new plot, and a vector let in an earlier one is not in it
+* (the third form's test once read a missing `tplan`, ngspice left the block and the last form never ran)
+if tend < 0.999*{{TSTOP}}
   echo "powerup: trapezoidal stopped at $&tend s, again with Gear"
   option method=gear
   tran 20u {{TSTOP}} 0 $tmaxs
   let tend = time[length(time)-1]
-  let tplan = {{TSTOP}}
-  if tend < 0.999*tplan
+  if tend < 0.999*{{TSTOP}}
     echo "powerup: Gear stopped at $&tend s, again with 20 us steps"
     tran 20u {{TSTOP}} 0 20u
     let tend = time[length(time)-1]
-    if tend < 0.999*tplan
+    if tend < 0.999*{{TSTOP}}
       echo "powerup: Gear at 20 us stopped at $&tend s, again at ngspice's default reltol 1e-3"
       option reltol=1e-3
       tran 20u {{TSTOP}} 0 20u

@@ -25,7 +25,7 @@ let tend = time[length(time)-1]
 let tplan = {{TSTOP}}
 * a run the trapezoidal integrator stops early ("timestep too small" at the precharge release) goes again with Gear,
 * as the power-up benches do; one that still stops early gives no figure (su_tend_s < su_tplan_s)
-if tend < 0.999*tplan
+if tend < 0.999*{{TSTOP}}
   echo "startup: trapezoidal stopped at $&tend s, again with Gear"
   option method=gear
   tran 5u {{TSTOP}} 0 20u uic

@@ -32,13 +32,22 @@ nets=$run/${cell}_devices.spice
 # resistance for the kits SIGNOFF_PEX_R names ("sg13g2", "sky130 sg13g2", "all" or "1"; unset or empty: all; "none": none)
 case " ${SIGNOFF_PEX_R:-all} " in *" $kit "*|*" all "*|" 1 ") rmode=1 ;; *) rmode= ;; esac
 t0=$(date +%s.%N)
-# Magic runs without address-space randomisation (setarch -R): its extresist walks tables in pointer order, so with
-# randomisation the same GDS gave a different resistor mesh on every run (SKY130: device terminals on other mesh
-# nodes, slow power-up rows 241 / 260 ms); without it two runs give byte-identical netlists
-rm -f "$out" "$out.nets"
+# Magic runs in a canonical process image: no address-space randomisation (setarch -R), a fixed environment (env -i),
+# a fixed stack limit, and its inputs, scripts and outputs under fixed names relative to the run folder. Its
+# extresist walks hash tables keyed by pointers, so the heap's layout picks which mesh node each device terminal
+# lands on: with randomisation the same GDS gave a different mesh on every run (SKY130 slow power-up 241 / 260 ms),
+# and with randomisation off but the clone's own paths and environment in Magic's heap, a clone at another path
+# gave another mesh (SKY130 power-up at fast 210.7 ms settled against 260 ms unsettled; SG13G2 kick_ref 1.6 dB).
+# Checked: two folders of different path lengths and different outer environments give byte-identical netlists.
+magic_bin=$(command -v magic)
+rm -f "$out" "$out.nets" "$run/pex_in.gds" "$run/pex_out.spice" "$run/pex_devices.spice"
+cp "$gds" "$run/pex_in.gds" && cp "$here/pex.tcl" "$here/load_flat.tcl" "$run/" || die "cannot stage the inputs in $run"
 log=$run/magic_pex.log
-(cd "$run" && PDK=$pdk SIGNOFF_GDS=$gds SIGNOFF_CELL=$cell SIGNOFF_OUT=$out SIGNOFF_NETS=$nets \
-    SIGNOFF_PEX_R=$rmode SIGNOFF_PEX_R_SKIP=${SIGNOFF_PEX_R_SKIP-$skip} setarch "$(uname -m)" -R magic -dnull -noconsole -rcfile "$rc" "$here/pex.tcl" >"$log" 2>&1 </dev/null)
+(cd "$run" && { ulimit -s 8192 2>/dev/null || true; } && env -i PATH="$(dirname "$magic_bin"):/usr/bin:/bin" HOME=/nonexistent \
+    PDK_ROOT="$PDK_ROOT" PDK=$pdk SIGNOFF_GDS=pex_in.gds SIGNOFF_CELL=$cell SIGNOFF_OUT=pex_out.spice \
+    SIGNOFF_NETS=pex_devices.spice SIGNOFF_PEX_R=$rmode SIGNOFF_PEX_R_SKIP=${SIGNOFF_PEX_R_SKIP-$skip} \
+    setarch "$(uname -m)" -R "$magic_bin" -dnull -noconsole -rcfile "$rc" pex.tcl >"$log" 2>&1 </dev/null)
+[ -s "$run/pex_out.spice" ] && cp "$run/pex_out.spice" "$out" && cp "$run/pex_devices.spice" "$nets"
 grep -q SIGNOFF-EXTRACT-DONE "$log" && [ -s "$out" ] && ! grep -q "Unrecognized layer\|Ambiguous layer" "$log" || { grep -m3 "SIGNOFF-ERROR\|rror" "$log" >&2; die "Magic extraction failed; see $log"; }
 grep -q "^\.subckt $cell\b" "$out" || die "extracted netlist $out has no .subckt $cell"
 ndev=$(grep -c '^X' "$out"); ncap=$(grep -c '^C' "$out"); nres=$(grep -c '^R' "$out")
@@ -58,5 +67,5 @@ if [ $# -eq 6 ]; then
     [ "$nmap" -gt 0 ] || die "netgen printed no net correspondence; see $run/netgen_pex.log"
     printf 'PEX %s net map %d nets (netgen %.1fs)\n' "$kit" "$nmap" "$(echo "$(date +%s.%N) - $t1" | bc)"
 fi
-printf 'PEX %s devices %d capacitors %d resistors %d (resistance %s) time %.1fs\n' "$kit" "$ndev" "$ncap" "$nres" "$([ -n "$rmode" ] && echo on || echo off)" "$(echo "$t1 - $t0" | bc)"
+printf 'PEX %s devices %d capacitors %d resistors %d (resistance %s) time %.1fs md5 %s\n' "$kit" "$ndev" "$ncap" "$nres" "$([ -n "$rmode" ] && echo on || echo off)" "$(echo "$t1 - $t0" | bc)" "$(md5sum < "$out" | cut -c1-32)"
 echo "SIGNOFF pex $kit $cell PASS"

@@ -106,6 +106,31 @@ fn tables(md: &str) -> Vec<(String, Vec<String>, Vec<Vec<String>>)> {
 /// The differences between a committed datasheet and the one the current results give: rows missing on either
 /// side, and per row every cell that differs (numbers beyond the STALE_* tolerance, text at all), derived columns
 /// left out. Empty when the committed datasheet says what the benches give today.
+/// A text cell's words with each figure replaced by `#`, and the figures, each marked when "dB" follows it.
+fn split_figures(s: &str) -> (String, Vec<(f64, bool)>) {
+    let (mut text, mut figs) = (String::new(), vec![]);
+    let b = s.as_bytes();
+    let mut i = 0;
+    while i < b.len() {
+        let starts = b[i].is_ascii_digit() || (b[i] == b'-' && i + 1 < b.len() && b[i + 1].is_ascii_digit() && (i == 0 || !b[i - 1].is_ascii_alphanumeric()));
+        if starts && (i == 0 || !(b[i - 1].is_ascii_alphabetic() || b[i - 1] == b'_')) {
+            let mut j = i + 1;
+            while j < b.len() && (b[j].is_ascii_digit() || b[j] == b'.' || ((b[j] == b'e' || b[j] == b'E') && j + 1 < b.len() && (b[j + 1].is_ascii_digit() || b[j + 1] == b'-'))) {
+                j += if b[j] == b'e' || b[j] == b'E' { 2 } else { 1 };
+            }
+            if let Ok(v) = s[i..j].parse::<f64>() {
+                figs.push((v, s[j..].trim_start().starts_with("dB")));
+                text.push('#');
+                i = j;
+                continue;
+            }
+        }
+        text.push(b[i] as char);
+        i += 1;
+    }
+    (text, figs)
+}
+
 pub fn stale(committed: &str, generated: &str) -> Vec<String> {
     let (a, b) = (tables(committed), tables(generated));
     let mut out = vec![];
@@ -141,10 +166,17 @@ pub fn stale(committed: &str, generated: &str) -> Vec<String> {
                     continue;
                 }
                 let (x, y) = (o.get(i).map(String::as_str).unwrap_or(""), r.get(i).map(String::as_str).unwrap_or(""));
+                let close = |p: f64, q: f64, db: bool| if db { (p - q).abs() <= STALE_DB } else { (p - q).abs() <= (STALE_REL * q.abs()).max(STALE_LIMIT_FRACTION * limit) };
                 let same = match (num(x), num(y)) {
-                    (Some(p), Some(q)) if unit == "dB" => (p - q).abs() <= STALE_DB,
-                    (Some(p), Some(q)) => (p - q).abs() <= (STALE_REL * q.abs()).max(STALE_LIMIT_FRACTION * limit),
-                    _ => x == y,
+                    (Some(p), Some(q)) => close(p, q, unit == "dB"),
+                    // a limit is the table's, not a measurement: exactly
+                    _ if h == "limit" => x == y,
+                    // text with figures in it (a verdict's "worse by 3.69 dB"): the words exactly, each figure to the
+                    // same tolerance as a cell (dB where the text says dB)
+                    _ => {
+                        let ((tx, nx), (ty, ny)) = (split_figures(x), split_figures(y));
+                        tx == ty && nx.len() == ny.len() && nx.iter().zip(&ny).all(|(&(p, db), &(q, _))| close(p, q, db || unit == "dB"))
+                    }
                 };
                 if !same {
                     out.push(format!("[{sec}] {k} {h}: committed `{x}`, the benches give `{y}`"));
@@ -195,9 +227,25 @@ mod stale_tests {
         assert_eq!(stale(&one, &old).len(), 1);
         let limit = sheet(&["| powerup_rs5k_10m | slow | 260 | ms | <= 300 | - | 40 | PASS |  |", "| psrr_1k | typ | 56.5 | dB | >= 50 | PSRR | 6.5 | PASS |  |"]);
         assert!(stale(&old, &limit).iter().any(|l| l.contains("limit")));
+        let nudged = sheet(&["| powerup_rs5k_10m | slow | 260 | ms | <= 250.5 | - | -9.5 | **FAIL** |  |", "| psrr_1k | typ | 56.5 | dB | >= 50 | PSRR | 6.5 | PASS |  |"]);
+        assert!(stale(&old, &nudged).iter().any(|l| l.contains("limit")), "a limit moved by 0.2 %");
         // a nominal offset near zero moves by far more than 1 % of itself but not by a thousandth of its limit
         let a = sheet(&["| offset | typ | 2.6e-5 | mV | <= 15 | output offset | 15 | PASS |  |"]);
         let b = sheet(&["| offset | typ | 3.1e-5 | mV | <= 15 | output offset | 15 | PASS |  |"]);
         assert!(stale(&a, &b).is_empty());
+    }
+
+    /// A verdict with a figure in it: the figure to the cell's tolerance, the words exactly.
+    #[test]
+    fn figures_inside_a_verdict_are_held_to_the_tolerance_and_words_exactly() {
+        let v = |t: &str| sheet(&[&format!("| psrr_1k | slow | 56.19 | dB | >= 50 | PSRR | 6.2 | {t} |  |")]);
+        let base = v("PASS, **layout problem** (worse by 3.69 dB > PSRR 3 dB)");
+        assert!(stale(&base, &v("PASS, **layout problem** (worse by 3.68 dB > PSRR 3 dB)")).is_empty());
+        assert_eq!(stale(&base, &v("PASS, **layout problem** (worse by 7.38 dB > PSRR 3 dB)")).len(), 1);
+        assert_eq!(stale(&base, &v("PASS")).len(), 1);
+        assert_eq!(stale(&base, &v("**FAIL**, **layout problem** (worse by 3.69 dB > PSRR 3 dB)")).len(), 1);
+        let ms = |t: &str| sheet(&[&format!("| t_pu | typ | 10 | ms | <= 250 | - | 240 | {t} |  |")]);
+        assert!(stale(&ms("PASS (was 120.0 ms)"), &ms("PASS (was 120.5 ms)")).is_empty());
+        assert_eq!(stale(&ms("PASS (was 120 ms)"), &ms("PASS (was 240 ms)")).len(), 1);
     }
 }

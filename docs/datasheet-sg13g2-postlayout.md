@@ -32,7 +32,7 @@ Parameter set `designs/rf_div.toml`; corners: typ (mos_tt 27 C 1.2 V), slow (mos
 | aa_corner | slow | 49229.4 | Hz | >= 30000 | output capacitor limits the band | 19229.4 | PASS | worst at gain 28.8 |
 | aa_corner | fast | 82677.8 | Hz | >= 30000 | output capacitor limits the band | 52677.8 | PASS | worst at gain 28.8 |
 | aa_atten | typ | 30.7199 | dB | >= 10 | anti-alias by the output capacitor | 20.7199 | PASS | worst at gain 3.6 |
-| aa_atten | slow | 35.25 | dB | >= 10 | anti-alias by the output capacitor | 25.25 | PASS | worst at gain 3.6 |
+| aa_atten | slow | 35.2499 | dB | >= 10 | anti-alias by the output capacitor | 25.2499 | PASS | worst at gain 3.6 |
 | aa_atten | fast | 25.7612 | dB | >= 10 | anti-alias by the output capacitor | 15.7612 | PASS | worst at gain 3.6 |
 | thd | typ | 0.0314 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0686 | PASS |  |
 | thd | slow | 0.0508 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0492 | PASS |  |
@@ -50,7 +50,7 @@ Parameter set `designs/rf_div.toml`; corners: typ (mos_tt 27 C 1.2 V), slow (mos
 | noise_28p8 | slow | 2.5978 | uVrms | <= 5 | input noise | 2.4022 | PASS |  |
 | noise_28p8 | fast | 2.6291 | uVrms | <= 5 | input noise | 2.3709 | PASS |  |
 | offset | typ | 0.8401 | mV | <= 15 | output offset | 14.1599 | PASS |  |
-| offset | slow | 0.0924 | mV | <= 15 | output offset | 14.9076 | PASS |  |
+| offset | slow | 0.0925 | mV | <= 15 | output offset | 14.9075 | PASS |  |
 | offset | fast | 0.5051 | mV | <= 15 | output offset | 14.4949 | PASS |  |
 | offset | typ+mc | 8.6484 | mV | <= 15 | output offset | 6.3516 | PASS |  |
 | psrr_1k | typ | 57.9801 | dB | >= 50 | PSRR | 7.9801 | PASS |  |
@@ -77,8 +77,8 @@ Parameter set `designs/rf_div.toml`; corners: typ (mos_tt 27 C 1.2 V), slow (mos
 | temp | slow | -20 | C | -20 .. 60 | - | - | PASS | works at -20 C: 6 rows (gains, output CM) pass |
 | temp | fast | 60 | C | -20 .. 60 | - | - | PASS | works at 60 C: 6 rows (gains, output CM) pass |
 | startup | typ | 5.2575 | ms | <= 20 | - | 14.7425 | PASS |  |
-| startup | slow | 10.44 | ms | <= 20 | - | 9.56 | PASS |  |
-| startup | fast | 7.9745 | ms | <= 20 | - | 12.0255 | PASS |  |
+| startup | slow | 10.4399 | ms | <= 20 | - | 9.5601 | PASS |  |
+| startup | fast | 7.9806 | ms | <= 20 | - | 12.0194 | PASS |  |
 | stb_ref_pm | typ | 101.008 | deg | >= 45 | - | 56.008 | PASS |  |
 | stb_ref_pm | slow | 100.542 | deg | >= 45 | - | 55.542 | PASS |  |
 | stb_ref_pm | fast | 102.887 | deg | >= 45 | - | 57.887 | PASS |  |
@@ -100,13 +100,13 @@ Parameter set `designs/rf_div.toml`; corners: typ (mos_tt 27 C 1.2 V), slow (mos
 | stb_bias_gm | typ | 8.3542 | dB | >= 3 | - | 5.3542 | PASS |  |
 | stb_bias_gm | slow | 8.3471 | dB | >= 3 | - | 5.3471 | PASS |  |
 | stb_bias_gm | fast | 8.3531 | dB | >= 3 | - | 5.3531 | PASS |  |
-| kick_ref | typ | -93.6515 | dB | <= -40 | - | 53.6515 | PASS |  |
-| kick_ref | slow | -118.624 | dB | <= -40 | - | 78.624 | PASS |  |
-| kick_ref | fast | -118.782 | dB | <= -40 | - | 78.782 | PASS |  |
+| kick_ref | typ | -93.4566 | dB | <= -40 | - | 53.4566 | PASS |  |
+| kick_ref | slow | -123.103 | dB | <= -40 | - | 83.103 | PASS |  |
+| kick_ref | fast | -120.918 | dB | <= -40 | - | 80.918 | PASS |  |
 | kick_cm | typ | -29.5719 | dB | <= -40 | - | -10.4281 | **FAIL** |  |
 | kick_cm | slow | -29.0569 | dB | <= -40 | - | -10.9431 | **FAIL** |  |
 | kick_cm | fast | -30.1465 | dB | <= -40 | - | -9.8535 | **FAIL** |  |
-| kick_dm | typ | -65.228 | dB | <= -40 | - | 25.228 | PASS |  |
+| kick_dm | typ | -65.2281 | dB | <= -40 | - | 25.2281 | PASS |  |
 | kick_dm | slow | -65.6414 | dB | <= -40 | - | 25.6414 | PASS |  |
 | kick_dm | fast | -64.9299 | dB | <= -40 | - | 24.9299 | PASS |  |
 | thd_src_100 | typ | 0.0556 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0444 | PASS |  |
@@ -139,27 +139,27 @@ Parameter set `designs/rf_div.toml`; corners: typ (mos_tt 27 C 1.2 V), slow (mos
 | powerup_rs5k_10m | typ | 260 | ms | <= 250 | - | -10 | **FAIL** |  |
 | powerup_rs5k_10m | slow | 260 | ms | <= 250 | - | -10 | **FAIL** |  |
 | powerup_rs5k_10m | fast | 260 | ms | <= 250 | - | -10 | **FAIL** |  |
-| powerup_kick_100u | typ | 580.1509 | mV | <= 10 | - | -570.1509 | **FAIL** |  |
-| powerup_kick_100u | slow | 532.9176 | mV | <= 10 | - | -522.9176 | **FAIL** |  |
+| powerup_kick_100u | typ | 580.1512 | mV | <= 10 | - | -570.1512 | **FAIL** |  |
+| powerup_kick_100u | slow | 532.9197 | mV | <= 10 | - | -522.9197 | **FAIL** |  |
 | powerup_kick_100u | fast | 684.0835 | mV | <= 10 | - | -674.0835 | **FAIL** |  |
-| powerup_kick_10m | typ | 584.5304 | mV | <= 10 | - | -574.5304 | **FAIL** |  |
-| powerup_kick_10m | slow | 535.4671 | mV | <= 10 | - | -525.4671 | **FAIL** |  |
-| powerup_kick_10m | fast | 696.5765 | mV | <= 10 | - | -686.5765 | **FAIL** |  |
-| gainstep_spike_zc | typ | 452.7432 | uV | <= 80 | - | -372.7432 | **FAIL** |  |
-| gainstep_spike_zc | slow | 92.41 | uV | <= 80 | - | -12.41 | **FAIL** |  |
-| gainstep_spike_zc | fast | 281.9355 | uV | <= 80 | - | -201.9355 | **FAIL** |  |
-| gainstep_step_zc | typ | 433.3582 | uV | <= 80 | - | -353.3582 | **FAIL** |  |
-| gainstep_step_zc | slow | 35.2246 | uV | <= 80 | - | 44.7754 | PASS |  |
-| gainstep_step_zc | fast | 270.1763 | uV | <= 80 | - | -190.1763 | **FAIL** |  |
-| gainstep_step_pk | typ | 432.2552 | uV | <= 80 | - | -352.2552 | **FAIL** |  |
-| gainstep_step_pk | slow | 24.3632 | uV | <= 80 | - | 55.6368 | PASS |  |
-| gainstep_step_pk | fast | 269.4943 | uV | <= 80 | - | -189.4943 | **FAIL** |  |
-| gainstep_spike_sil | typ | 445.3657 | uV | <= 80 | - | -365.3657 | **FAIL** |  |
-| gainstep_spike_sil | slow | 50.039 | uV | <= 80 | - | 29.961 | PASS |  |
-| gainstep_spike_sil | fast | 248.5933 | uV | <= 80 | - | -168.5933 | **FAIL** |  |
-| gainstep_step_sil | typ | 426.8627 | uV | <= 80 | - | -346.8627 | **FAIL** |  |
-| gainstep_step_sil | slow | 47.4243 | uV | <= 80 | - | 32.5757 | PASS |  |
-| gainstep_step_sil | fast | 238.1666 | uV | <= 80 | - | -158.1666 | **FAIL** |  |
+| powerup_kick_10m | typ | 584.5316 | mV | <= 10 | - | -574.5316 | **FAIL** |  |
+| powerup_kick_10m | slow | 535.4659 | mV | <= 10 | - | -525.4659 | **FAIL** |  |
+| powerup_kick_10m | fast | 696.5442 | mV | <= 10 | - | -686.5442 | **FAIL** |  |
+| gainstep_spike_zc | typ | 452.5112 | uV | <= 80 | - | -372.5112 | **FAIL** |  |
+| gainstep_spike_zc | slow | 92.4119 | uV | <= 80 | - | -12.4119 | **FAIL** |  |
+| gainstep_spike_zc | fast | 281.9146 | uV | <= 80 | - | -201.9146 | **FAIL** |  |
+| gainstep_step_zc | typ | 433.1176 | uV | <= 80 | - | -353.1176 | **FAIL** |  |
+| gainstep_step_zc | slow | 35.2296 | uV | <= 80 | - | 44.7704 | PASS |  |
+| gainstep_step_zc | fast | 270.1522 | uV | <= 80 | - | -190.1522 | **FAIL** |  |
+| gainstep_step_pk | typ | 432.0276 | uV | <= 80 | - | -352.0276 | **FAIL** |  |
+| gainstep_step_pk | slow | 24.3667 | uV | <= 80 | - | 55.6333 | PASS |  |
+| gainstep_step_pk | fast | 269.5029 | uV | <= 80 | - | -189.5029 | **FAIL** |  |
+| gainstep_spike_sil | typ | 445.1486 | uV | <= 80 | - | -365.1486 | **FAIL** |  |
+| gainstep_spike_sil | slow | 50.0758 | uV | <= 80 | - | 29.9242 | PASS |  |
+| gainstep_spike_sil | fast | 248.5766 | uV | <= 80 | - | -168.5766 | **FAIL** |  |
+| gainstep_step_sil | typ | 426.6512 | uV | <= 80 | - | -346.6512 | **FAIL** |  |
+| gainstep_step_sil | slow | 47.4411 | uV | <= 80 | - | 32.5589 | PASS |  |
+| gainstep_step_sil | fast | 238.1496 | uV | <= 80 | - | -158.1496 | **FAIL** |  |
 
 ![Bode, every gain, typ](img/sg13g2-rf_div-pex-bode.svg)
 
@@ -196,7 +196,7 @@ Extracted view: `build/block/sg13g2/rf_div/cf_top_rf_div.pex.spice` (Magic extra
 | aa_corner | slow | 48962.7 | 49229.4 | +266.7 (+0.54 %) | Hz | >= 30000 | output capacitor limits the band | 19229.4 | band corner 10 % | PASS |
 | aa_corner | fast | 81932.6 | 82677.8 | +745.2 (+0.91 %) | Hz | >= 30000 | output capacitor limits the band | 52677.8 | band corner 10 % | PASS |
 | aa_atten | typ | 29.415 | 30.7199 | +1.3049 | dB | >= 10 | anti-alias by the output capacitor | 20.7199 | - | PASS |
-| aa_atten | slow | 33.8994 | 35.25 | +1.3506 | dB | >= 10 | anti-alias by the output capacitor | 25.25 | - | PASS |
+| aa_atten | slow | 33.8994 | 35.2499 | +1.3505 | dB | >= 10 | anti-alias by the output capacitor | 25.2499 | - | PASS |
 | aa_atten | fast | 24.5442 | 25.7612 | +1.217 | dB | >= 10 | anti-alias by the output capacitor | 15.7612 | - | PASS |
 | thd | typ | 0.033 | 0.0314 | -0.0016 (-4.72 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0686 | THD 3 dB | PASS |
 | thd | slow | 0.0527 | 0.0508 | -0.0019 (-3.62 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0492 | THD 3 dB | PASS |
@@ -214,7 +214,7 @@ Extracted view: `build/block/sg13g2/rf_div/cf_top_rf_div.pex.spice` (Magic extra
 | noise_28p8 | slow | 2.5748 | 2.5978 | +0.023 (+0.89 %) | uVrms | <= 5 | input noise | 2.4022 | noise 5 % | PASS |
 | noise_28p8 | fast | 2.5994 | 2.6291 | +0.0297 (+1.14 %) | uVrms | <= 5 | input noise | 2.3709 | noise 5 % | PASS |
 | offset | typ | 0.5169 | 0.8401 | +0.3232 | mV | <= 15 | output offset | 14.1599 | offset 2 mV | PASS |
-| offset | slow | 0.0914 | 0.0924 | +0.001 | mV | <= 15 | output offset | 14.9076 | offset 2 mV | PASS |
+| offset | slow | 0.0914 | 0.0925 | +0.001 | mV | <= 15 | output offset | 14.9075 | offset 2 mV | PASS |
 | offset | fast | 0.1074 | 0.5051 | +0.3977 | mV | <= 15 | output offset | 14.4949 | offset 2 mV | PASS |
 | offset | typ+mc | 8.3511 | 8.6484 | +0.2973 | mV | <= 15 | output offset | 6.3516 | offset 2 mV | PASS |
 | psrr_1k | typ | 57.9596 | 57.9801 | +0.0205 | dB | >= 50 | PSRR | 7.9801 | PSRR 3 dB | PASS |
@@ -233,7 +233,7 @@ Extracted view: `build/block/sg13g2/rf_div/cf_top_rf_div.pex.spice` (Magic extra
 | vref_mid | typ | 0.5006 | 0.502 | +0.0014 (+0.29 %) | V/V | 0.49 .. 0.51 | mid-rail | 0.008 | - | PASS |
 | vref_mid | slow | 0.4989 | 0.5006 | +0.0017 (+0.34 %) | V/V | 0.49 .. 0.51 | mid-rail | 0.0094 | - | PASS |
 | vref_mid | fast | 0.5035 | 0.5045 | +0.0011 (+0.21 %) | V/V | 0.49 .. 0.51 | mid-rail | 0.0055 | - | PASS |
-| vref_noise | typ | 0.0759 | 0.0749 | -9.794e-4 (-1.29 %) | uVrms | <= 1.5 | 0.6 V reference | 1.4251 | noise 5 % | PASS |
+| vref_noise | typ | 0.0759 | 0.0749 | -9.791e-4 (-1.29 %) | uVrms | <= 1.5 | 0.6 V reference | 1.4251 | noise 5 % | PASS |
 | vref_noise | slow | 0.067 | 0.0656 | -0.0014 (-2.09 %) | uVrms | <= 1.5 | 0.6 V reference | 1.4344 | noise 5 % | PASS |
 | vref_noise | fast | 0.085 | 0.0842 | -7.965e-4 (-0.94 %) | uVrms | <= 1.5 | 0.6 V reference | 1.4158 | noise 5 % | PASS |
 | supply | slow | 1.1 | 1.1 | 0 (+0.00 %) | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | - | PASS |
@@ -241,8 +241,8 @@ Extracted view: `build/block/sg13g2/rf_div/cf_top_rf_div.pex.spice` (Magic extra
 | temp | slow | -20 | -20 | 0 (+0.00 %) | C | -20 .. 60 | - | - | - | PASS |
 | temp | fast | 60 | 60 | 0 (+0.00 %) | C | -20 .. 60 | - | - | - | PASS |
 | startup | typ | 5.2199 | 5.2575 | +0.0376 (+0.72 %) | ms | <= 20 | - | 14.7425 | - | PASS |
-| startup | slow | 10.3564 | 10.44 | +0.0835 (+0.81 %) | ms | <= 20 | - | 9.56 | - | PASS |
-| startup | fast | 3.0559 | 7.9745 | +4.9186 (+160.96 %) | ms | <= 20 | - | 12.0255 | - | PASS |
+| startup | slow | 10.3564 | 10.4399 | +0.0835 (+0.81 %) | ms | <= 20 | - | 9.5601 | - | PASS |
+| startup | fast | 3.0559 | 7.9806 | +4.9247 (+161.15 %) | ms | <= 20 | - | 12.0194 | - | PASS |
 | stb_ref_pm | typ | 100.941 | 101.008 | +0.067 (+0.07 %) | deg | >= 45 | - | 56.008 | - | PASS |
 | stb_ref_pm | slow | 100.492 | 100.542 | +0.05 (+0.05 %) | deg | >= 45 | - | 55.542 | - | PASS |
 | stb_ref_pm | fast | 102.803 | 102.887 | +0.084 (+0.08 %) | deg | >= 45 | - | 57.887 | - | PASS |
@@ -264,13 +264,13 @@ Extracted view: `build/block/sg13g2/rf_div/cf_top_rf_div.pex.spice` (Magic extra
 | stb_bias_gm | typ | 8.3514 | 8.3542 | +0.0028 | dB | >= 3 | - | 5.3542 | - | PASS |
 | stb_bias_gm | slow | 8.3446 | 8.3471 | +0.0024 | dB | >= 3 | - | 5.3471 | - | PASS |
 | stb_bias_gm | fast | 8.3498 | 8.3531 | +0.0033 | dB | >= 3 | - | 5.3531 | - | PASS |
-| kick_ref | typ | -114.466 | -93.6515 | +20.8145 | dB | <= -40 | - | 53.6515 | - | PASS |
-| kick_ref | slow | -126.727 | -118.624 | +8.103 | dB | <= -40 | - | 78.624 | - | PASS |
-| kick_ref | fast | -112.501 | -118.782 | -6.281 | dB | <= -40 | - | 78.782 | - | PASS |
+| kick_ref | typ | -114.466 | -93.4566 | +21.0094 | dB | <= -40 | - | 53.4566 | - | PASS |
+| kick_ref | slow | -126.727 | -123.103 | +3.624 | dB | <= -40 | - | 83.103 | - | PASS |
+| kick_ref | fast | -112.501 | -120.918 | -8.417 | dB | <= -40 | - | 80.918 | - | PASS |
 | kick_cm | typ | -96.013 | -29.5719 | +66.4411 | dB | <= -40 | - | -10.4281 | - | **FAIL** |
 | kick_cm | slow | -92.3485 | -29.0569 | +63.2916 | dB | <= -40 | - | -10.9431 | - | **FAIL** |
 | kick_cm | fast | -102.211 | -30.1465 | +72.0645 | dB | <= -40 | - | -9.8535 | - | **FAIL** |
-| kick_dm | typ | -47.6335 | -65.228 | -17.5945 | dB | <= -40 | - | 25.228 | - | PASS |
+| kick_dm | typ | -47.6335 | -65.2281 | -17.5946 | dB | <= -40 | - | 25.2281 | - | PASS |
 | kick_dm | slow | -47.347 | -65.6414 | -18.2944 | dB | <= -40 | - | 25.6414 | - | PASS |
 | kick_dm | fast | -48.1437 | -64.9299 | -16.7862 | dB | <= -40 | - | 24.9299 | - | PASS |
 | thd_src_100 | typ | 0.0581 | 0.0556 | -0.0025 (-4.30 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0444 | THD 3 dB | PASS |
@@ -279,12 +279,12 @@ Extracted view: `build/block/sg13g2/rf_div/cf_top_rf_div.pex.spice` (Magic extra
 | thd_src_1k | typ | 0.0589 | 0.0564 | -0.0025 (-4.23 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0436 | THD 3 dB | PASS |
 | thd_src_1k | slow | 0.108 | 0.1034 | -0.0047 (-4.31 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | -0.0034 | THD 3 dB | **FAIL** |
 | thd_src_1k | fast | 0.0404 | 0.0387 | -0.0017 (-4.21 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0613 | THD 3 dB | PASS |
-| thd_src_10k | typ | 0.085 | 0.0834 | -0.0016 (-1.94 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0166 | THD 3 dB | PASS |
+| thd_src_10k | typ | 0.085 | 0.0834 | -0.0017 (-1.94 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0166 | THD 3 dB | PASS |
 | thd_src_10k | slow | 0.1637 | 0.1613 | -0.0024 (-1.46 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | -0.0613 | THD 3 dB | **FAIL** |
 | thd_src_10k | fast | 0.0504 | 0.049 | -0.0014 (-2.78 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.051 | THD 3 dB | PASS |
-| thd_src_g28 | typ | 0.021 | 0.0203 | -6.476e-4 (-3.09 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0797 | THD 3 dB | PASS |
-| thd_src_g28 | slow | 0.0309 | 0.0298 | -0.0011 (-3.49 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0702 | THD 3 dB | PASS |
-| thd_src_g28 | fast | 0.0166 | 0.0161 | -4.975e-4 (-3.00 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0839 | THD 3 dB | PASS |
+| thd_src_g28 | typ | 0.021 | 0.0203 | -6.477e-4 (-3.09 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0797 | THD 3 dB | PASS |
+| thd_src_g28 | slow | 0.0309 | 0.0298 | -0.0011 (-3.50 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0702 | THD 3 dB | PASS |
+| thd_src_g28 | fast | 0.0166 | 0.0161 | -4.967e-4 (-3.00 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0839 | THD 3 dB | PASS |
 | noise_rs5k_3p6 | typ | 5.5782 | 5.5448 | -0.0334 (-0.60 %) | uVrms | <= 5.5 | input noise | -0.0448 | - | **FAIL** |
 | noise_rs5k_3p6 | slow | 5.4924 | 5.4725 | -0.0199 (-0.36 %) | uVrms | <= 5.5 | input noise | 0.0275 | - | PASS |
 | noise_rs5k_3p6 | fast | 5.51 | 5.461 | -0.049 (-0.89 %) | uVrms | <= 5.5 | input noise | 0.039 | - | PASS |
@@ -303,26 +303,26 @@ Extracted view: `build/block/sg13g2/rf_div/cf_top_rf_div.pex.spice` (Magic extra
 | powerup_rs5k_10m | typ | 260 | 260 | 0 (+0.00 %) | ms | <= 250 | - | -10 | - | **FAIL** |
 | powerup_rs5k_10m | slow | 260 | 260 | 0 (+0.00 %) | ms | <= 250 | - | -10 | - | **FAIL** |
 | powerup_rs5k_10m | fast | 260 | 260 | 0 (+0.00 %) | ms | <= 250 | - | -10 | - | **FAIL** |
-| powerup_kick_100u | typ | 580.8489 | 580.1509 | -0.698 | mV | <= 10 | - | -570.1509 | - | **FAIL** |
-| powerup_kick_100u | slow | 544.9826 | 532.9176 | -12.065 | mV | <= 10 | - | -522.9176 | - | **FAIL** |
+| powerup_kick_100u | typ | 580.8489 | 580.1512 | -0.6977 | mV | <= 10 | - | -570.1512 | - | **FAIL** |
+| powerup_kick_100u | slow | 544.9826 | 532.9197 | -12.0629 | mV | <= 10 | - | -522.9197 | - | **FAIL** |
 | powerup_kick_100u | fast | 682.0433 | 684.0835 | +2.0402 | mV | <= 10 | - | -674.0835 | - | **FAIL** |
-| powerup_kick_10m | typ | 582.3571 | 584.5304 | +2.1733 | mV | <= 10 | - | -574.5304 | - | **FAIL** |
-| powerup_kick_10m | slow | 537.1347 | 535.4671 | -1.6676 | mV | <= 10 | - | -525.4671 | - | **FAIL** |
-| powerup_kick_10m | fast | 695.1324 | 696.5765 | +1.4441 | mV | <= 10 | - | -686.5765 | - | **FAIL** |
-| gainstep_spike_zc | typ | 287.5002 | 452.7432 | +165.243 (+57.48 %) | uV | <= 80 | - | -372.7432 | - | **FAIL** |
-| gainstep_spike_zc | slow | 126.0832 | 92.41 | -33.6731 (-26.71 %) | uV | <= 80 | - | -12.41 | - | **FAIL** |
-| gainstep_spike_zc | fast | 41.3819 | 281.9355 | +240.5536 (+581.30 %) | uV | <= 80 | - | -201.9355 | - | **FAIL** |
-| gainstep_step_zc | typ | 274.6694 | 433.3582 | +158.6889 (+57.77 %) | uV | <= 80 | - | -353.3582 | - | **FAIL** |
-| gainstep_step_zc | slow | 53.3005 | 35.2246 | -18.0759 (-33.91 %) | uV | <= 80 | - | 44.7754 | - | PASS |
-| gainstep_step_zc | fast | 29.7767 | 270.1763 | +240.3996 (+807.34 %) | uV | <= 80 | - | -190.1763 | - | **FAIL** |
-| gainstep_step_pk | typ | 273.8052 | 432.2552 | +158.45 (+57.87 %) | uV | <= 80 | - | -352.2552 | - | **FAIL** |
-| gainstep_step_pk | slow | 64.4351 | 24.3632 | -40.0719 (-62.19 %) | uV | <= 80 | - | 55.6368 | - | PASS |
-| gainstep_step_pk | fast | 30.2023 | 269.4943 | +239.292 (+792.30 %) | uV | <= 80 | - | -189.4943 | - | **FAIL** |
-| gainstep_spike_sil | typ | 272.8259 | 445.3657 | +172.5398 (+63.24 %) | uV | <= 80 | - | -365.3657 | - | **FAIL** |
-| gainstep_spike_sil | slow | 49.4254 | 50.039 | +0.6136 (+1.24 %) | uV | <= 80 | - | 29.961 | - | PASS |
-| gainstep_spike_sil | fast | 72.292 | 248.5933 | +176.3013 (+243.87 %) | uV | <= 80 | - | -168.5933 | - | **FAIL** |
-| gainstep_step_sil | typ | 261.4919 | 426.8627 | +165.3708 (+63.24 %) | uV | <= 80 | - | -346.8627 | - | **FAIL** |
-| gainstep_step_sil | slow | 47.2976 | 47.4243 | +0.1267 (+0.27 %) | uV | <= 80 | - | 32.5757 | - | PASS |
-| gainstep_step_sil | fast | 69.2628 | 238.1666 | +168.9038 (+243.86 %) | uV | <= 80 | - | -158.1666 | - | **FAIL** |
+| powerup_kick_10m | typ | 582.3571 | 584.5316 | +2.1745 | mV | <= 10 | - | -574.5316 | - | **FAIL** |
+| powerup_kick_10m | slow | 537.1347 | 535.4659 | -1.6688 | mV | <= 10 | - | -525.4659 | - | **FAIL** |
+| powerup_kick_10m | fast | 695.1324 | 696.5442 | +1.4119 | mV | <= 10 | - | -686.5442 | - | **FAIL** |
+| gainstep_spike_zc | typ | 287.5002 | 452.5112 | +165.011 (+57.40 %) | uV | <= 80 | - | -372.5112 | - | **FAIL** |
+| gainstep_spike_zc | slow | 126.0832 | 92.4119 | -33.6712 (-26.71 %) | uV | <= 80 | - | -12.4119 | - | **FAIL** |
+| gainstep_spike_zc | fast | 41.3819 | 281.9146 | +240.5328 (+581.25 %) | uV | <= 80 | - | -201.9146 | - | **FAIL** |
+| gainstep_step_zc | typ | 274.6694 | 433.1176 | +158.4482 (+57.69 %) | uV | <= 80 | - | -353.1176 | - | **FAIL** |
+| gainstep_step_zc | slow | 53.3005 | 35.2296 | -18.0709 (-33.90 %) | uV | <= 80 | - | 44.7704 | - | PASS |
+| gainstep_step_zc | fast | 29.7767 | 270.1522 | +240.3755 (+807.26 %) | uV | <= 80 | - | -190.1522 | - | **FAIL** |
+| gainstep_step_pk | typ | 273.8052 | 432.0276 | +158.2223 (+57.79 %) | uV | <= 80 | - | -352.0276 | - | **FAIL** |
+| gainstep_step_pk | slow | 64.4351 | 24.3667 | -40.0684 (-62.18 %) | uV | <= 80 | - | 55.6333 | - | PASS |
+| gainstep_step_pk | fast | 30.2023 | 269.5029 | +239.3006 (+792.32 %) | uV | <= 80 | - | -189.5029 | - | **FAIL** |
+| gainstep_spike_sil | typ | 272.8259 | 445.1486 | +172.3228 (+63.16 %) | uV | <= 80 | - | -365.1486 | - | **FAIL** |
+| gainstep_spike_sil | slow | 49.4254 | 50.0758 | +0.6503 (+1.32 %) | uV | <= 80 | - | 29.9242 | - | PASS |
+| gainstep_spike_sil | fast | 72.292 | 248.5766 | +176.2846 (+243.85 %) | uV | <= 80 | - | -168.5766 | - | **FAIL** |
+| gainstep_step_sil | typ | 261.4919 | 426.6512 | +165.1593 (+63.16 %) | uV | <= 80 | - | -346.6512 | - | **FAIL** |
+| gainstep_step_sil | slow | 47.2976 | 47.4411 | +0.1435 (+0.30 %) | uV | <= 80 | - | 32.5589 | - | PASS |
+| gainstep_step_sil | fast | 69.2628 | 238.1496 | +168.8868 (+243.83 %) | uV | <= 80 | - | -158.1496 | - | **FAIL** |
 
 120 of 150 row-corner checks pass on the extracted view; 0 worse than the schematic by more than the layout budget.

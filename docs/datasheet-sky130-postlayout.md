@@ -10,156 +10,156 @@ Parameter set `designs/rf_div.toml`; corners: typ (tt 27 C 1.2 V), slow (ss -20 
 
 | row | corner | value | unit | limit | brief's figure | margin | verdict | note |
 |---|---|---|---|---|---|---|---|---|
-| gain_3p6 | typ | 3.5758 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0478 | PASS |  |
-| gain_3p6 | slow | 3.6277 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0443 | PASS |  |
-| gain_3p6 | fast | 3.5633 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0353 | PASS |  |
-| gain_7p2 | typ | 7.1449 | V/V | 7.056 .. 7.344 | 7.2 | 0.0889 | PASS |  |
-| gain_7p2 | slow | 7.1955 | V/V | 7.056 .. 7.344 | 7.2 | 0.1395 | PASS |  |
-| gain_7p2 | fast | 7.1195 | V/V | 7.056 .. 7.344 | 7.2 | 0.0635 | PASS |  |
-| gain_14p4 | typ | 14.2748 | V/V | 13.968 .. 14.832 | 14.4 | 0.3068 | PASS |  |
-| gain_14p4 | slow | 14.3205 | V/V | 13.968 .. 14.832 | 14.4 | 0.3525 | PASS |  |
-| gain_14p4 | fast | 14.2217 | V/V | 13.968 .. 14.832 | 14.4 | 0.2537 | PASS |  |
-| gain_28p8 | typ | 28.4758 | V/V | 27.648 .. 29.952 | 28.8 | 0.8278 | PASS |  |
-| gain_28p8 | slow | 28.5042 | V/V | 27.648 .. 29.952 | 28.8 | 0.8562 | PASS |  |
-| gain_28p8 | fast | 28.3581 | V/V | 27.648 .. 29.952 | 28.8 | 0.7101 | PASS |  |
-| gain_7p2_rs5k | typ | 5.6086 | V/V | 4.32 .. 7.344 | - | 1.2886 | PASS |  |
-| gain_7p2_rs5k | slow | 5.7685 | V/V | 4.32 .. 7.344 | - | 1.4485 | PASS |  |
-| gain_7p2_rs5k | fast | 5.4287 | V/V | 4.32 .. 7.344 | - | 1.1087 | PASS |  |
-| flatness | typ | 0.0939 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4062 | PASS | worst at gain 28.8 |
+| gain_3p6 | typ | 3.5777 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0497 | PASS |  |
+| gain_3p6 | slow | 3.6294 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0426 | PASS |  |
+| gain_3p6 | fast | 3.5655 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0375 | PASS |  |
+| gain_7p2 | typ | 7.1473 | V/V | 7.056 .. 7.344 | 7.2 | 0.0913 | PASS |  |
+| gain_7p2 | slow | 7.1976 | V/V | 7.056 .. 7.344 | 7.2 | 0.1416 | PASS |  |
+| gain_7p2 | fast | 7.1222 | V/V | 7.056 .. 7.344 | 7.2 | 0.0662 | PASS |  |
+| gain_14p4 | typ | 14.2783 | V/V | 13.968 .. 14.832 | 14.4 | 0.3103 | PASS |  |
+| gain_14p4 | slow | 14.3236 | V/V | 13.968 .. 14.832 | 14.4 | 0.3556 | PASS |  |
+| gain_14p4 | fast | 14.2256 | V/V | 13.968 .. 14.832 | 14.4 | 0.2576 | PASS |  |
+| gain_28p8 | typ | 28.4779 | V/V | 27.648 .. 29.952 | 28.8 | 0.8299 | PASS |  |
+| gain_28p8 | slow | 28.5062 | V/V | 27.648 .. 29.952 | 28.8 | 0.8582 | PASS |  |
+| gain_28p8 | fast | 28.3606 | V/V | 27.648 .. 29.952 | 28.8 | 0.7126 | PASS |  |
+| gain_7p2_rs5k | typ | 5.611 | V/V | 4.32 .. 7.344 | - | 1.291 | PASS |  |
+| gain_7p2_rs5k | slow | 5.7707 | V/V | 4.32 .. 7.344 | - | 1.4507 | PASS |  |
+| gain_7p2_rs5k | fast | 5.4314 | V/V | 4.32 .. 7.344 | - | 1.1114 | PASS |  |
+| flatness | typ | 0.0938 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4062 | PASS | worst at gain 28.8 |
 | flatness | slow | 0.17 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.33 | PASS | worst at gain 28.8 |
 | flatness | fast | 0.0492 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4508 | PASS | worst at gain 28.8 |
-| aa_corner | typ | 57078 | Hz | >= 30000 | output capacitor limits the band | 27078 | PASS | worst at gain 28.8 |
-| aa_corner | slow | 43369 | Hz | >= 30000 | output capacitor limits the band | 13369 | PASS | worst at gain 28.8 |
-| aa_corner | fast | 77292.6 | Hz | >= 30000 | output capacitor limits the band | 47292.6 | PASS | worst at gain 28.8 |
-| aa_atten | typ | 29.0364 | dB | >= 10 | anti-alias by the output capacitor | 19.0364 | PASS | worst at gain 3.6 |
-| aa_atten | slow | 33.8733 | dB | >= 10 | anti-alias by the output capacitor | 23.8733 | PASS | worst at gain 3.6 |
-| aa_atten | fast | 23.4678 | dB | >= 10 | anti-alias by the output capacitor | 13.4678 | PASS | worst at gain 3.6 |
+| aa_corner | typ | 57072 | Hz | >= 30000 | output capacitor limits the band | 27072 | PASS | worst at gain 28.8 |
+| aa_corner | slow | 43365.1 | Hz | >= 30000 | output capacitor limits the band | 13365.1 | PASS | worst at gain 28.8 |
+| aa_corner | fast | 77281.4 | Hz | >= 30000 | output capacitor limits the band | 47281.4 | PASS | worst at gain 28.8 |
+| aa_atten | typ | 29.047 | dB | >= 10 | anti-alias by the output capacitor | 19.047 | PASS | worst at gain 3.6 |
+| aa_atten | slow | 33.8842 | dB | >= 10 | anti-alias by the output capacitor | 23.8842 | PASS | worst at gain 3.6 |
+| aa_atten | fast | 23.4778 | dB | >= 10 | anti-alias by the output capacitor | 13.4778 | PASS | worst at gain 3.6 |
 | thd | typ | 0.0204 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0796 | PASS |  |
 | thd | slow | 0.0626 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0374 | PASS |  |
 | thd | fast | 0.0455 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0545 | PASS |  |
-| noise_3p6 | typ | 3.74 | uVrms | <= 5.5 | input noise | 1.76 | PASS |  |
-| noise_3p6 | slow | 3.6754 | uVrms | <= 5.5 | input noise | 1.8246 | PASS |  |
-| noise_3p6 | fast | 3.6476 | uVrms | <= 5.5 | input noise | 1.8524 | PASS |  |
-| noise_7p2 | typ | 3.429 | uVrms | <= 5 | input noise | 1.571 | PASS |  |
-| noise_7p2 | slow | 3.3749 | uVrms | <= 5 | input noise | 1.6251 | PASS |  |
-| noise_7p2 | fast | 3.3532 | uVrms | <= 5 | input noise | 1.6468 | PASS |  |
-| noise_14p4 | typ | 3.2804 | uVrms | <= 5 | input noise | 1.7196 | PASS |  |
-| noise_14p4 | slow | 3.2296 | uVrms | <= 5 | input noise | 1.7704 | PASS |  |
-| noise_14p4 | fast | 3.2129 | uVrms | <= 5 | input noise | 1.7871 | PASS |  |
-| noise_28p8 | typ | 3.21 | uVrms | <= 5 | input noise | 1.79 | PASS |  |
-| noise_28p8 | slow | 3.1617 | uVrms | <= 5 | input noise | 1.8383 | PASS |  |
-| noise_28p8 | fast | 3.1458 | uVrms | <= 5 | input noise | 1.8542 | PASS |  |
+| noise_3p6 | typ | 3.7389 | uVrms | <= 5.5 | input noise | 1.7611 | PASS |  |
+| noise_3p6 | slow | 3.6744 | uVrms | <= 5.5 | input noise | 1.8256 | PASS |  |
+| noise_3p6 | fast | 3.6464 | uVrms | <= 5.5 | input noise | 1.8536 | PASS |  |
+| noise_7p2 | typ | 3.428 | uVrms | <= 5 | input noise | 1.572 | PASS |  |
+| noise_7p2 | slow | 3.374 | uVrms | <= 5 | input noise | 1.626 | PASS |  |
+| noise_7p2 | fast | 3.3521 | uVrms | <= 5 | input noise | 1.6479 | PASS |  |
+| noise_14p4 | typ | 3.2797 | uVrms | <= 5 | input noise | 1.7203 | PASS |  |
+| noise_14p4 | slow | 3.2289 | uVrms | <= 5 | input noise | 1.7711 | PASS |  |
+| noise_14p4 | fast | 3.2121 | uVrms | <= 5 | input noise | 1.7879 | PASS |  |
+| noise_28p8 | typ | 3.2093 | uVrms | <= 5 | input noise | 1.7907 | PASS |  |
+| noise_28p8 | slow | 3.1611 | uVrms | <= 5 | input noise | 1.8389 | PASS |  |
+| noise_28p8 | fast | 3.145 | uVrms | <= 5 | input noise | 1.855 | PASS |  |
 | offset | typ | 0.8135 | mV | <= 15 | output offset | 14.1865 | PASS |  |
-| offset | slow | 0.9231 | mV | <= 15 | output offset | 14.0769 | PASS |  |
-| offset | fast | 1.4269 | mV | <= 15 | output offset | 13.5731 | PASS |  |
-| offset | typ+mc | 7.2393 | mV | <= 15 | output offset | 7.7607 | PASS |  |
-| psrr_1k | typ | 53.5066 | dB | >= 50 | PSRR | 3.5066 | PASS |  |
-| psrr_1k | slow | 56.1912 | dB | >= 50 | PSRR | 6.1912 | PASS |  |
-| psrr_1k | fast | 50.2688 | dB | >= 50 | PSRR | 0.2688 | PASS |  |
-| psrr_10k | typ | 49.5638 | dB | >= 40 | PSRR | 9.5638 | PASS |  |
-| psrr_10k | slow | 48.3962 | dB | >= 40 | PSRR | 8.3962 | PASS |  |
-| psrr_10k | fast | 49.1161 | dB | >= 40 | PSRR | 9.1161 | PASS |  |
-| idd | typ | 118.091 | uA | <= 170 | <= 170 uA | 51.909 | PASS |  |
-| idd | slow | 87.9022 | uA | <= 170 | <= 170 uA | 82.0978 | PASS |  |
-| idd | fast | 157.349 | uA | <= 170 | <= 170 uA | 12.651 | PASS |  |
+| offset | slow | 0.9233 | mV | <= 15 | output offset | 14.0767 | PASS |  |
+| offset | fast | 1.427 | mV | <= 15 | output offset | 13.573 | PASS |  |
+| offset | typ+mc | 7.2381 | mV | <= 15 | output offset | 7.7619 | PASS |  |
+| psrr_1k | typ | 53.5073 | dB | >= 50 | PSRR | 3.5073 | PASS |  |
+| psrr_1k | slow | 56.1927 | dB | >= 50 | PSRR | 6.1927 | PASS |  |
+| psrr_1k | fast | 50.2698 | dB | >= 50 | PSRR | 0.2698 | PASS |  |
+| psrr_10k | typ | 49.5488 | dB | >= 40 | PSRR | 9.5488 | PASS |  |
+| psrr_10k | slow | 48.3699 | dB | >= 40 | PSRR | 8.3699 | PASS |  |
+| psrr_10k | fast | 49.1034 | dB | >= 40 | PSRR | 9.1034 | PASS |  |
+| idd | typ | 118.167 | uA | <= 170 | <= 170 uA | 51.833 | PASS |  |
+| idd | slow | 87.9487 | uA | <= 170 | <= 170 uA | 82.0513 | PASS |  |
+| idd | fast | 157.471 | uA | <= 170 | <= 170 uA | 12.529 | PASS |  |
 | vocm | typ | 0.5059 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.4941 | PASS |  |
-| vocm | slow | 0.5746 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.4254 | PASS |  |
-| vocm | fast | 0.9025 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.0975 | PASS |  |
+| vocm | slow | 0.5747 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.4253 | PASS |  |
+| vocm | fast | 0.9026 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.0974 | PASS |  |
 | vref | typ | 0.6015 | V | 0.57 .. 0.63 | 0.6 V mid-rail | 0.0285 | PASS |  |
 | vref_mid | typ | 0.5013 | V/V | 0.49 .. 0.51 | mid-rail | 0.0087 | PASS |  |
 | vref_mid | slow | 0.5011 | V/V | 0.49 .. 0.51 | mid-rail | 0.0089 | PASS |  |
 | vref_mid | fast | 0.5018 | V/V | 0.49 .. 0.51 | mid-rail | 0.0082 | PASS |  |
-| vref_noise | typ | 1.3559 | uVrms | <= 1.5 | 0.6 V reference | 0.1441 | PASS |  |
-| vref_noise | slow | 1.3335 | uVrms | <= 1.5 | 0.6 V reference | 0.1665 | PASS |  |
-| vref_noise | fast | 1.4206 | uVrms | <= 1.5 | 0.6 V reference | 0.0794 | PASS |  |
+| vref_noise | typ | 1.3554 | uVrms | <= 1.5 | 0.6 V reference | 0.1446 | PASS |  |
+| vref_noise | slow | 1.3329 | uVrms | <= 1.5 | 0.6 V reference | 0.1671 | PASS |  |
+| vref_noise | fast | 1.4201 | uVrms | <= 1.5 | 0.6 V reference | 0.0799 | PASS |  |
 | supply | slow | 1.1 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.1 V: 6 rows (gains, output CM) pass |
 | supply | fast | 1.4 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.4 V: 6 rows (gains, output CM) pass |
 | temp | slow | -20 | C | -20 .. 60 | - | - | PASS | works at -20 C: 6 rows (gains, output CM) pass |
 | temp | fast | 60 | C | -20 .. 60 | - | - | PASS | works at 60 C: 6 rows (gains, output CM) pass |
-| startup | typ | 3.793 | ms | <= 20 | - | 16.207 | PASS |  |
-| startup | slow | 5.8922 | ms | <= 20 | - | 14.1078 | PASS |  |
-| startup | fast | 2.6953 | ms | <= 20 | - | 17.3047 | PASS |  |
-| stb_ref_pm | typ | 56.2332 | deg | >= 45 | - | 11.2332 | PASS |  |
-| stb_ref_pm | slow | 60.7929 | deg | >= 45 | - | 15.7929 | PASS |  |
-| stb_ref_pm | fast | 52.7177 | deg | >= 45 | - | 7.7177 | PASS |  |
-| stb_ref_gm | typ | 18.7653 | dB | >= 10 | - | 8.7653 | PASS |  |
-| stb_ref_gm | slow | 18.2842 | dB | >= 10 | - | 8.2842 | PASS |  |
-| stb_ref_gm | fast | 19.8034 | dB | >= 10 | - | 9.8034 | PASS |  |
-| stb_cm_pm | typ | 52.2969 | deg | >= 45 | - | 7.2969 | PASS |  |
-| stb_cm_pm | slow | 56.4568 | deg | >= 45 | - | 11.4568 | PASS |  |
-| stb_cm_pm | fast | 47.7284 | deg | >= 45 | - | 2.7284 | PASS |  |
-| stb_cm_gm | typ | 17.3664 | dB | >= 10 | - | 7.3664 | PASS |  |
-| stb_cm_gm | slow | 18.76 | dB | >= 10 | - | 8.76 | PASS |  |
-| stb_cm_gm | fast | 16.2371 | dB | >= 10 | - | 6.2371 | PASS |  |
-| stb_dm_pm | typ | 59.0353 | deg | >= 45 | - | 14.0353 | PASS |  |
-| stb_dm_pm | slow | 62.7106 | deg | >= 45 | - | 17.7106 | PASS |  |
-| stb_dm_pm | fast | 54.4699 | deg | >= 45 | - | 9.4699 | PASS |  |
-| stb_dm_gm | typ | 14.7304 | dB | >= 10 | - | 4.7304 | PASS |  |
-| stb_dm_gm | slow | 15.9506 | dB | >= 10 | - | 5.9506 | PASS |  |
-| stb_dm_gm | fast | 13.3748 | dB | >= 10 | - | 3.3748 | PASS |  |
+| startup | typ | 3.794 | ms | <= 20 | - | 16.206 | PASS |  |
+| startup | slow | 5.8924 | ms | <= 20 | - | 14.1076 | PASS |  |
+| startup | fast | 2.6969 | ms | <= 20 | - | 17.3031 | PASS |  |
+| stb_ref_pm | typ | 56.2117 | deg | >= 45 | - | 11.2117 | PASS |  |
+| stb_ref_pm | slow | 60.7109 | deg | >= 45 | - | 15.7109 | PASS |  |
+| stb_ref_pm | fast | 52.717 | deg | >= 45 | - | 7.717 | PASS |  |
+| stb_ref_gm | typ | 18.7002 | dB | >= 10 | - | 8.7002 | PASS |  |
+| stb_ref_gm | slow | 18.1773 | dB | >= 10 | - | 8.1773 | PASS |  |
+| stb_ref_gm | fast | 19.7525 | dB | >= 10 | - | 9.7525 | PASS |  |
+| stb_cm_pm | typ | 52.3466 | deg | >= 45 | - | 7.3466 | PASS |  |
+| stb_cm_pm | slow | 56.5012 | deg | >= 45 | - | 11.5012 | PASS |  |
+| stb_cm_pm | fast | 47.7843 | deg | >= 45 | - | 2.7843 | PASS |  |
+| stb_cm_gm | typ | 17.3443 | dB | >= 10 | - | 7.3443 | PASS |  |
+| stb_cm_gm | slow | 18.735 | dB | >= 10 | - | 8.735 | PASS |  |
+| stb_cm_gm | fast | 16.2144 | dB | >= 10 | - | 6.2144 | PASS |  |
+| stb_dm_pm | typ | 59.0437 | deg | >= 45 | - | 14.0437 | PASS |  |
+| stb_dm_pm | slow | 62.7205 | deg | >= 45 | - | 17.7205 | PASS |  |
+| stb_dm_pm | fast | 54.4726 | deg | >= 45 | - | 9.4726 | PASS |  |
+| stb_dm_gm | typ | 14.7267 | dB | >= 10 | - | 4.7267 | PASS |  |
+| stb_dm_gm | slow | 15.9481 | dB | >= 10 | - | 5.9481 | PASS |  |
+| stb_dm_gm | fast | 13.3695 | dB | >= 10 | - | 3.3695 | PASS |  |
 | stb_bias_gm | typ | 6.6413 | dB | >= 3 | - | 3.6413 | PASS |  |
-| stb_bias_gm | slow | 6.5897 | dB | >= 3 | - | 3.5897 | PASS |  |
-| stb_bias_gm | fast | 6.682 | dB | >= 3 | - | 3.682 | PASS |  |
-| kick_ref | typ | -101.272 | dB | <= -40 | - | 61.272 | PASS |  |
-| kick_ref | slow | -100.98 | dB | <= -40 | - | 60.98 | PASS |  |
-| kick_ref | fast | -100.14 | dB | <= -40 | - | 60.14 | PASS |  |
-| kick_cm | typ | -39.0555 | dB | <= -40 | - | -0.9445 | **FAIL** |  |
-| kick_cm | slow | -39.0458 | dB | <= -40 | - | -0.9542 | **FAIL** |  |
-| kick_cm | fast | -39.103 | dB | <= -40 | - | -0.897 | **FAIL** |  |
-| kick_dm | typ | -62.5426 | dB | <= -40 | - | 22.5426 | PASS |  |
-| kick_dm | slow | -61.8675 | dB | <= -40 | - | 21.8675 | PASS |  |
-| kick_dm | fast | -64.7969 | dB | <= -40 | - | 24.7969 | PASS |  |
+| stb_bias_gm | slow | 6.5899 | dB | >= 3 | - | 3.5899 | PASS |  |
+| stb_bias_gm | fast | 6.6817 | dB | >= 3 | - | 3.6817 | PASS |  |
+| kick_ref | typ | -101.319 | dB | <= -40 | - | 61.319 | PASS |  |
+| kick_ref | slow | -100.984 | dB | <= -40 | - | 60.984 | PASS |  |
+| kick_ref | fast | -100.115 | dB | <= -40 | - | 60.115 | PASS |  |
+| kick_cm | typ | -39.0561 | dB | <= -40 | - | -0.9439 | **FAIL** |  |
+| kick_cm | slow | -39.0459 | dB | <= -40 | - | -0.9541 | **FAIL** |  |
+| kick_cm | fast | -39.1034 | dB | <= -40 | - | -0.8966 | **FAIL** |  |
+| kick_dm | typ | -62.5302 | dB | <= -40 | - | 22.5302 | PASS |  |
+| kick_dm | slow | -61.8628 | dB | <= -40 | - | 21.8628 | PASS |  |
+| kick_dm | fast | -64.7643 | dB | <= -40 | - | 24.7643 | PASS |  |
 | thd_src_100 | typ | 0.0146 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0854 | PASS |  |
-| thd_src_100 | slow | 0.0832 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0168 | PASS |  |
+| thd_src_100 | slow | 0.0831 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0169 | PASS |  |
 | thd_src_100 | fast | 0.0267 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0733 | PASS |  |
-| thd_src_1k | typ | 0.0141 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0859 | PASS |  |
-| thd_src_1k | slow | 0.0825 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0175 | PASS |  |
+| thd_src_1k | typ | 0.014 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.086 | PASS |  |
+| thd_src_1k | slow | 0.0824 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0176 | PASS |  |
 | thd_src_1k | fast | 0.0265 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0735 | PASS |  |
 | thd_src_10k | typ | 0.0146 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0854 | PASS |  |
-| thd_src_10k | slow | 0.074 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.026 | PASS |  |
+| thd_src_10k | slow | 0.0739 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0261 | PASS |  |
 | thd_src_10k | fast | 0.0269 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0731 | PASS |  |
 | thd_src_g28 | typ | 0.0052 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0948 | PASS |  |
 | thd_src_g28 | slow | 0.0219 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0781 | PASS |  |
-| thd_src_g28 | fast | 0.0083 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0917 | PASS |  |
-| noise_rs5k_3p6 | typ | 4.1551 | uVrms | <= 5.5 | input noise | 1.3449 | PASS |  |
-| noise_rs5k_3p6 | slow | 4.0328 | uVrms | <= 5.5 | input noise | 1.4672 | PASS |  |
-| noise_rs5k_3p6 | fast | 4.1101 | uVrms | <= 5.5 | input noise | 1.3899 | PASS |  |
-| noise_rs5k_7p2 | typ | 3.6291 | uVrms | <= 5 | input noise | 1.3709 | PASS |  |
-| noise_rs5k_7p2 | slow | 3.5489 | uVrms | <= 5 | input noise | 1.4511 | PASS |  |
-| noise_rs5k_7p2 | fast | 3.5752 | uVrms | <= 5 | input noise | 1.4248 | PASS |  |
-| noise_rs5k_14p4 | typ | 3.3767 | uVrms | <= 5 | input noise | 1.6233 | PASS |  |
-| noise_rs5k_14p4 | slow | 3.3138 | uVrms | <= 5 | input noise | 1.6862 | PASS |  |
-| noise_rs5k_14p4 | fast | 3.3193 | uVrms | <= 5 | input noise | 1.6807 | PASS |  |
-| noise_rs5k_28p8 | typ | 3.2561 | uVrms | <= 5 | input noise | 1.7439 | PASS |  |
-| noise_rs5k_28p8 | slow | 3.2016 | uVrms | <= 5 | input noise | 1.7984 | PASS |  |
-| noise_rs5k_28p8 | fast | 3.197 | uVrms | <= 5 | input noise | 1.803 | PASS |  |
-| powerup_rs5k_100u | typ | 235.8484 | ms | <= 250 | - | 14.1516 | PASS |  |
-| powerup_rs5k_100u | slow | 240.9894 | ms | <= 250 | - | 9.0106 | PASS |  |
-| powerup_rs5k_100u | fast | 260 | ms | <= 250 | - | -10 | **FAIL** |  |
+| thd_src_g28 | fast | 0.0082 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0918 | PASS |  |
+| noise_rs5k_3p6 | typ | 4.1537 | uVrms | <= 5.5 | input noise | 1.3463 | PASS |  |
+| noise_rs5k_3p6 | slow | 4.0316 | uVrms | <= 5.5 | input noise | 1.4684 | PASS |  |
+| noise_rs5k_3p6 | fast | 4.1086 | uVrms | <= 5.5 | input noise | 1.3914 | PASS |  |
+| noise_rs5k_7p2 | typ | 3.6278 | uVrms | <= 5 | input noise | 1.3722 | PASS |  |
+| noise_rs5k_7p2 | slow | 3.5478 | uVrms | <= 5 | input noise | 1.4522 | PASS |  |
+| noise_rs5k_7p2 | fast | 3.5738 | uVrms | <= 5 | input noise | 1.4262 | PASS |  |
+| noise_rs5k_14p4 | typ | 3.3759 | uVrms | <= 5 | input noise | 1.6241 | PASS |  |
+| noise_rs5k_14p4 | slow | 3.3131 | uVrms | <= 5 | input noise | 1.6869 | PASS |  |
+| noise_rs5k_14p4 | fast | 3.3184 | uVrms | <= 5 | input noise | 1.6816 | PASS |  |
+| noise_rs5k_28p8 | typ | 3.2553 | uVrms | <= 5 | input noise | 1.7447 | PASS |  |
+| noise_rs5k_28p8 | slow | 3.2009 | uVrms | <= 5 | input noise | 1.7991 | PASS |  |
+| noise_rs5k_28p8 | fast | 3.1962 | uVrms | <= 5 | input noise | 1.8038 | PASS |  |
+| powerup_rs5k_100u | typ | 260 | ms | <= 250 | - | -10 | **FAIL** |  |
+| powerup_rs5k_100u | slow | 241.1092 | ms | <= 250 | - | 8.8908 | PASS |  |
+| powerup_rs5k_100u | fast | 210.5951 | ms | <= 250 | - | 39.4049 | PASS |  |
 | powerup_rs5k_10m | typ | 260 | ms | <= 250 | - | -10 | **FAIL** |  |
-| powerup_rs5k_10m | slow | 258.3038 | ms | <= 250 | - | -8.3038 | **FAIL** |  |
+| powerup_rs5k_10m | slow | 257.8644 | ms | <= 250 | - | -7.8644 | **FAIL** |  |
 | powerup_rs5k_10m | fast | 260 | ms | <= 250 | - | -10 | **FAIL** |  |
-| powerup_kick_100u | typ | 590.8071 | mV | <= 10 | - | -580.8071 | **FAIL** |  |
-| powerup_kick_100u | slow | 540.7944 | mV | <= 10 | - | -530.7944 | **FAIL** |  |
-| powerup_kick_100u | fast | 718.3864 | mV | <= 10 | - | -708.3864 | **FAIL** |  |
-| powerup_kick_10m | typ | 591.1833 | mV | <= 10 | - | -581.1833 | **FAIL** |  |
-| powerup_kick_10m | slow | 540.8733 | mV | <= 10 | - | -530.8733 | **FAIL** |  |
-| powerup_kick_10m | fast | 697.0253 | mV | <= 10 | - | -687.0253 | **FAIL** |  |
-| gainstep_spike_zc | typ | 535.9425 | uV | <= 80 | - | -455.9425 | **FAIL** |  |
-| gainstep_spike_zc | slow | 592.2114 | uV | <= 80 | - | -512.2114 | **FAIL** |  |
-| gainstep_spike_zc | fast | 797.3387 | uV | <= 80 | - | -717.3387 | **FAIL** |  |
-| gainstep_step_zc | typ | 513.54 | uV | <= 80 | - | -433.54 | **FAIL** |  |
-| gainstep_step_zc | slow | 560.8366 | uV | <= 80 | - | -480.8366 | **FAIL** |  |
-| gainstep_step_zc | fast | 764.9976 | uV | <= 80 | - | -684.9976 | **FAIL** |  |
-| gainstep_step_pk | typ | 523.2453 | uV | <= 80 | - | -443.2453 | **FAIL** |  |
-| gainstep_step_pk | slow | 590.7173 | uV | <= 80 | - | -510.7173 | **FAIL** |  |
-| gainstep_step_pk | fast | 774.8577 | uV | <= 80 | - | -694.8577 | **FAIL** |  |
-| gainstep_spike_sil | typ | 420.9688 | uV | <= 80 | - | -340.9688 | **FAIL** |  |
-| gainstep_spike_sil | slow | 482.4671 | uV | <= 80 | - | -402.4671 | **FAIL** |  |
-| gainstep_spike_sil | fast | 713.8033 | uV | <= 80 | - | -633.8033 | **FAIL** |  |
-| gainstep_step_sil | typ | 403.8659 | uV | <= 80 | - | -323.8659 | **FAIL** |  |
-| gainstep_step_sil | slow | 462.8209 | uV | <= 80 | - | -382.8209 | **FAIL** |  |
-| gainstep_step_sil | fast | 684.879 | uV | <= 80 | - | -604.879 | **FAIL** |  |
+| powerup_kick_100u | typ | 1079.3221 | mV | <= 10 | - | -1069.3221 | **FAIL** |  |
+| powerup_kick_100u | slow | 540.8012 | mV | <= 10 | - | -530.8012 | **FAIL** |  |
+| powerup_kick_100u | fast | 687.4584 | mV | <= 10 | - | -677.4584 | **FAIL** |  |
+| powerup_kick_10m | typ | 591.3228 | mV | <= 10 | - | -581.3228 | **FAIL** |  |
+| powerup_kick_10m | slow | 540.8782 | mV | <= 10 | - | -530.8782 | **FAIL** |  |
+| powerup_kick_10m | fast | 696.9207 | mV | <= 10 | - | -686.9207 | **FAIL** |  |
+| gainstep_spike_zc | typ | 536.2438 | uV | <= 80 | - | -456.2438 | **FAIL** |  |
+| gainstep_spike_zc | slow | 592.6056 | uV | <= 80 | - | -512.6056 | **FAIL** |  |
+| gainstep_spike_zc | fast | 797.8844 | uV | <= 80 | - | -717.8844 | **FAIL** |  |
+| gainstep_step_zc | typ | 513.8272 | uV | <= 80 | - | -433.8272 | **FAIL** |  |
+| gainstep_step_zc | slow | 561.2119 | uV | <= 80 | - | -481.2119 | **FAIL** |  |
+| gainstep_step_zc | fast | 765.5212 | uV | <= 80 | - | -685.5212 | **FAIL** |  |
+| gainstep_step_pk | typ | 523.4944 | uV | <= 80 | - | -443.4944 | **FAIL** |  |
+| gainstep_step_pk | slow | 591.0639 | uV | <= 80 | - | -511.0639 | **FAIL** |  |
+| gainstep_step_pk | fast | 775.3405 | uV | <= 80 | - | -695.3405 | **FAIL** |  |
+| gainstep_spike_sil | typ | 421.144 | uV | <= 80 | - | -341.144 | **FAIL** |  |
+| gainstep_spike_sil | slow | 482.7109 | uV | <= 80 | - | -402.7109 | **FAIL** |  |
+| gainstep_spike_sil | fast | 714.2008 | uV | <= 80 | - | -634.2008 | **FAIL** |  |
+| gainstep_step_sil | typ | 404.0342 | uV | <= 80 | - | -324.0342 | **FAIL** |  |
+| gainstep_step_sil | slow | 463.0549 | uV | <= 80 | - | -383.0549 | **FAIL** |  |
+| gainstep_step_sil | fast | 685.2604 | uV | <= 80 | - | -605.2604 | **FAIL** |  |
 
 ![Bode, every gain, typ](img/sky130-rf_div-pex-bode.svg)
 
@@ -174,155 +174,155 @@ Extracted view: `build/block/sky130/rf_div/cf_top_rf_div.pex.spice` (Magic extra
 
 | row | corner | schematic | post-layout | change | unit | limit | brief's figure | margin | budget | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
-| gain_3p6 | typ | 3.5797 | 3.5758 | -0.0039 (-0.11 %) | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0478 | gain 1 % | PASS |
-| gain_3p6 | slow | 3.6302 | 3.6277 | -0.0025 (-0.07 %) | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0443 | gain 1 % | PASS |
-| gain_3p6 | fast | 3.5676 | 3.5633 | -0.0043 (-0.12 %) | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0353 | gain 1 % | PASS |
-| gain_7p2 | typ | 7.1535 | 7.1449 | -0.0085 (-0.12 %) | V/V | 7.056 .. 7.344 | 7.2 | 0.0889 | gain 1 % | PASS |
-| gain_7p2 | slow | 7.2022 | 7.1955 | -0.0068 (-0.09 %) | V/V | 7.056 .. 7.344 | 7.2 | 0.1395 | gain 1 % | PASS |
-| gain_7p2 | fast | 7.129 | 7.1195 | -0.0095 (-0.13 %) | V/V | 7.056 .. 7.344 | 7.2 | 0.0635 | gain 1 % | PASS |
-| gain_14p4 | typ | 14.2867 | 14.2748 | -0.0119 (-0.08 %) | V/V | 13.968 .. 14.832 | 14.4 | 0.3068 | gain 1 % | PASS |
-| gain_14p4 | slow | 14.3303 | 14.3205 | -0.0098 (-0.07 %) | V/V | 13.968 .. 14.832 | 14.4 | 0.3525 | gain 1 % | PASS |
-| gain_14p4 | fast | 14.2348 | 14.2217 | -0.0131 (-0.09 %) | V/V | 13.968 .. 14.832 | 14.4 | 0.2537 | gain 1 % | PASS |
-| gain_28p8 | typ | 28.4957 | 28.4758 | -0.0199 (-0.07 %) | V/V | 27.648 .. 29.952 | 28.8 | 0.8278 | gain 1 % | PASS |
-| gain_28p8 | slow | 28.5213 | 28.5042 | -0.0171 (-0.06 %) | V/V | 27.648 .. 29.952 | 28.8 | 0.8562 | gain 1 % | PASS |
-| gain_28p8 | fast | 28.3801 | 28.3581 | -0.022 (-0.08 %) | V/V | 27.648 .. 29.952 | 28.8 | 0.7101 | gain 1 % | PASS |
-| gain_7p2_rs5k | typ | 5.5978 | 5.6086 | +0.0108 (+0.19 %) | V/V | 4.32 .. 7.344 | - | 1.2886 | gain 1 % | PASS |
-| gain_7p2_rs5k | slow | 5.7589 | 5.7685 | +0.0096 (+0.17 %) | V/V | 4.32 .. 7.344 | - | 1.4485 | gain 1 % | PASS |
-| gain_7p2_rs5k | fast | 5.4146 | 5.4287 | +0.0141 (+0.26 %) | V/V | 4.32 .. 7.344 | - | 1.1087 | gain 1 % | PASS |
-| flatness | typ | 0.0837 | 0.0939 | +0.0102 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4062 | - | PASS |
+| gain_3p6 | typ | 3.5797 | 3.5777 | -0.002 (-0.05 %) | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0497 | gain 1 % | PASS |
+| gain_3p6 | slow | 3.6302 | 3.6294 | -8.100e-4 (-0.02 %) | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0426 | gain 1 % | PASS |
+| gain_3p6 | fast | 3.5676 | 3.5655 | -0.0021 (-0.06 %) | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0375 | gain 1 % | PASS |
+| gain_7p2 | typ | 7.1535 | 7.1473 | -0.0062 (-0.09 %) | V/V | 7.056 .. 7.344 | 7.2 | 0.0913 | gain 1 % | PASS |
+| gain_7p2 | slow | 7.2022 | 7.1976 | -0.0046 (-0.06 %) | V/V | 7.056 .. 7.344 | 7.2 | 0.1416 | gain 1 % | PASS |
+| gain_7p2 | fast | 7.129 | 7.1222 | -0.0068 (-0.10 %) | V/V | 7.056 .. 7.344 | 7.2 | 0.0662 | gain 1 % | PASS |
+| gain_14p4 | typ | 14.2867 | 14.2783 | -0.0084 (-0.06 %) | V/V | 13.968 .. 14.832 | 14.4 | 0.3103 | gain 1 % | PASS |
+| gain_14p4 | slow | 14.3303 | 14.3236 | -0.0067 (-0.05 %) | V/V | 13.968 .. 14.832 | 14.4 | 0.3556 | gain 1 % | PASS |
+| gain_14p4 | fast | 14.2348 | 14.2256 | -0.0092 (-0.06 %) | V/V | 13.968 .. 14.832 | 14.4 | 0.2576 | gain 1 % | PASS |
+| gain_28p8 | typ | 28.4957 | 28.4779 | -0.0178 (-0.06 %) | V/V | 27.648 .. 29.952 | 28.8 | 0.8299 | gain 1 % | PASS |
+| gain_28p8 | slow | 28.5213 | 28.5062 | -0.0151 (-0.05 %) | V/V | 27.648 .. 29.952 | 28.8 | 0.8582 | gain 1 % | PASS |
+| gain_28p8 | fast | 28.3801 | 28.3606 | -0.0195 (-0.07 %) | V/V | 27.648 .. 29.952 | 28.8 | 0.7126 | gain 1 % | PASS |
+| gain_7p2_rs5k | typ | 5.5978 | 5.611 | +0.0132 (+0.24 %) | V/V | 4.32 .. 7.344 | - | 1.291 | gain 1 % | PASS |
+| gain_7p2_rs5k | slow | 5.7589 | 5.7707 | +0.0118 (+0.20 %) | V/V | 4.32 .. 7.344 | - | 1.4507 | gain 1 % | PASS |
+| gain_7p2_rs5k | fast | 5.4146 | 5.4314 | +0.0168 (+0.31 %) | V/V | 4.32 .. 7.344 | - | 1.1114 | gain 1 % | PASS |
+| flatness | typ | 0.0837 | 0.0938 | +0.0102 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4062 | - | PASS |
 | flatness | slow | 0.154 | 0.17 | +0.016 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.33 | - | PASS |
 | flatness | fast | 0.0427 | 0.0492 | +0.0065 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4508 | - | PASS |
-| aa_corner | typ | 60939.1 | 57078 | -3861.1 (-6.34 %) | Hz | >= 30000 | output capacitor limits the band | 27078 | band corner 10 % | PASS |
-| aa_corner | slow | 45915.8 | 43369 | -2546.8 (-5.55 %) | Hz | >= 30000 | output capacitor limits the band | 13369 | band corner 10 % | PASS |
-| aa_corner | fast | 83643.8 | 77292.6 | -6351.2 (-7.59 %) | Hz | >= 30000 | output capacitor limits the band | 47292.6 | band corner 10 % | PASS |
-| aa_atten | typ | 27.6735 | 29.0364 | +1.3629 | dB | >= 10 | anti-alias by the output capacitor | 19.0364 | - | PASS |
-| aa_atten | slow | 32.6136 | 33.8733 | +1.2597 | dB | >= 10 | anti-alias by the output capacitor | 23.8733 | - | PASS |
-| aa_atten | fast | 21.9946 | 23.4678 | +1.4732 | dB | >= 10 | anti-alias by the output capacitor | 13.4678 | - | PASS |
-| thd | typ | 0.0199 | 0.0204 | +4.767e-4 (+2.39 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0796 | THD 3 dB | PASS |
-| thd | slow | 0.0611 | 0.0626 | +0.0015 (+2.42 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0374 | THD 3 dB | PASS |
-| thd | fast | 0.0452 | 0.0455 | +3.027e-4 (+0.67 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0545 | THD 3 dB | PASS |
-| noise_3p6 | typ | 3.712 | 3.74 | +0.0281 (+0.76 %) | uVrms | <= 5.5 | input noise | 1.76 | noise 5 % | PASS |
-| noise_3p6 | slow | 3.6504 | 3.6754 | +0.025 (+0.68 %) | uVrms | <= 5.5 | input noise | 1.8246 | noise 5 % | PASS |
-| noise_3p6 | fast | 3.621 | 3.6476 | +0.0266 (+0.74 %) | uVrms | <= 5.5 | input noise | 1.8524 | noise 5 % | PASS |
-| noise_7p2 | typ | 3.404 | 3.429 | +0.0251 (+0.74 %) | uVrms | <= 5 | input noise | 1.571 | noise 5 % | PASS |
-| noise_7p2 | slow | 3.3523 | 3.3749 | +0.0226 (+0.67 %) | uVrms | <= 5 | input noise | 1.6251 | noise 5 % | PASS |
-| noise_7p2 | fast | 3.3302 | 3.3532 | +0.023 (+0.69 %) | uVrms | <= 5 | input noise | 1.6468 | noise 5 % | PASS |
-| noise_14p4 | typ | 3.257 | 3.2804 | +0.0234 (+0.72 %) | uVrms | <= 5 | input noise | 1.7196 | noise 5 % | PASS |
-| noise_14p4 | slow | 3.2083 | 3.2296 | +0.0213 (+0.66 %) | uVrms | <= 5 | input noise | 1.7704 | noise 5 % | PASS |
-| noise_14p4 | fast | 3.1919 | 3.2129 | +0.021 (+0.66 %) | uVrms | <= 5 | input noise | 1.7871 | noise 5 % | PASS |
-| noise_28p8 | typ | 3.187 | 3.21 | +0.023 (+0.72 %) | uVrms | <= 5 | input noise | 1.79 | noise 5 % | PASS |
-| noise_28p8 | slow | 3.1406 | 3.1617 | +0.0211 (+0.67 %) | uVrms | <= 5 | input noise | 1.8383 | noise 5 % | PASS |
-| noise_28p8 | fast | 3.1256 | 3.1458 | +0.0202 (+0.65 %) | uVrms | <= 5 | input noise | 1.8542 | noise 5 % | PASS |
-| offset | typ | 0.7935 | 0.8135 | +0.0199 | mV | <= 15 | output offset | 14.1865 | offset 2 mV | PASS |
-| offset | slow | 0.9097 | 0.9231 | +0.0135 | mV | <= 15 | output offset | 14.0769 | offset 2 mV | PASS |
-| offset | fast | 1.4148 | 1.4269 | +0.0121 | mV | <= 15 | output offset | 13.5731 | offset 2 mV | PASS |
-| offset | typ+mc | 6.9315 | 7.2393 | +0.3078 | mV | <= 15 | output offset | 7.7607 | offset 2 mV | PASS |
-| psrr_1k | typ | 56.4461 | 53.5066 | -2.9395 | dB | >= 50 | PSRR | 3.5066 | PSRR 3 dB | PASS |
-| psrr_1k | slow | 59.8773 | 56.1912 | -3.6861 | dB | >= 50 | PSRR | 6.1912 | PSRR 3 dB | PASS, **layout problem** (worse by 3.69 dB > PSRR 3 dB) |
-| psrr_1k | fast | 52.2788 | 50.2688 | -2.01 | dB | >= 50 | PSRR | 0.2688 | PSRR 3 dB | PASS |
-| psrr_10k | typ | 50.8293 | 49.5638 | -1.2655 | dB | >= 40 | PSRR | 9.5638 | PSRR 3 dB | PASS |
-| psrr_10k | slow | 49.1777 | 48.3962 | -0.7815 | dB | >= 40 | PSRR | 8.3962 | PSRR 3 dB | PASS |
-| psrr_10k | fast | 50.7718 | 49.1161 | -1.6557 | dB | >= 40 | PSRR | 9.1161 | PSRR 3 dB | PASS |
-| idd | typ | 119.904 | 118.091 | -1.813 (-1.51 %) | uA | <= 170 | <= 170 uA | 51.909 | current 5 % | PASS |
-| idd | slow | 89.0998 | 87.9022 | -1.1976 (-1.34 %) | uA | <= 170 | <= 170 uA | 82.0978 | current 5 % | PASS |
-| idd | fast | 160.114 | 157.349 | -2.765 (-1.73 %) | uA | <= 170 | <= 170 uA | 12.651 | current 5 % | PASS |
-| vocm | typ | 0.5074 | 0.5059 | -0.0016 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.4941 | offset 2 mV | PASS |
-| vocm | slow | 0.5809 | 0.5746 | -0.0063 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.4254 | offset 2 mV | PASS |
-| vocm | fast | 0.905 | 0.9025 | -0.0025 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.0975 | offset 2 mV | PASS |
-| vref | typ | 0.6016 | 0.6015 | -3.500e-5 (-0.01 %) | V | 0.57 .. 0.63 | 0.6 V mid-rail | 0.0285 | - | PASS |
+| aa_corner | typ | 60939.1 | 57072 | -3867.1 (-6.35 %) | Hz | >= 30000 | output capacitor limits the band | 27072 | band corner 10 % | PASS |
+| aa_corner | slow | 45915.8 | 43365.1 | -2550.7 (-5.56 %) | Hz | >= 30000 | output capacitor limits the band | 13365.1 | band corner 10 % | PASS |
+| aa_corner | fast | 83643.8 | 77281.4 | -6362.4 (-7.61 %) | Hz | >= 30000 | output capacitor limits the band | 47281.4 | band corner 10 % | PASS |
+| aa_atten | typ | 27.6735 | 29.047 | +1.3735 | dB | >= 10 | anti-alias by the output capacitor | 19.047 | - | PASS |
+| aa_atten | slow | 32.6136 | 33.8842 | +1.2706 | dB | >= 10 | anti-alias by the output capacitor | 23.8842 | - | PASS |
+| aa_atten | fast | 21.9946 | 23.4778 | +1.4832 | dB | >= 10 | anti-alias by the output capacitor | 13.4778 | - | PASS |
+| thd | typ | 0.0199 | 0.0204 | +4.543e-4 (+2.28 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0796 | THD 3 dB | PASS |
+| thd | slow | 0.0611 | 0.0626 | +0.0014 (+2.33 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0374 | THD 3 dB | PASS |
+| thd | fast | 0.0452 | 0.0455 | +2.666e-4 (+0.59 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0545 | THD 3 dB | PASS |
+| noise_3p6 | typ | 3.712 | 3.7389 | +0.027 (+0.73 %) | uVrms | <= 5.5 | input noise | 1.7611 | noise 5 % | PASS |
+| noise_3p6 | slow | 3.6504 | 3.6744 | +0.024 (+0.66 %) | uVrms | <= 5.5 | input noise | 1.8256 | noise 5 % | PASS |
+| noise_3p6 | fast | 3.621 | 3.6464 | +0.0254 (+0.70 %) | uVrms | <= 5.5 | input noise | 1.8536 | noise 5 % | PASS |
+| noise_7p2 | typ | 3.404 | 3.428 | +0.0241 (+0.71 %) | uVrms | <= 5 | input noise | 1.572 | noise 5 % | PASS |
+| noise_7p2 | slow | 3.3523 | 3.374 | +0.0217 (+0.65 %) | uVrms | <= 5 | input noise | 1.626 | noise 5 % | PASS |
+| noise_7p2 | fast | 3.3302 | 3.3521 | +0.0219 (+0.66 %) | uVrms | <= 5 | input noise | 1.6479 | noise 5 % | PASS |
+| noise_14p4 | typ | 3.257 | 3.2797 | +0.0227 (+0.70 %) | uVrms | <= 5 | input noise | 1.7203 | noise 5 % | PASS |
+| noise_14p4 | slow | 3.2083 | 3.2289 | +0.0206 (+0.64 %) | uVrms | <= 5 | input noise | 1.7711 | noise 5 % | PASS |
+| noise_14p4 | fast | 3.1919 | 3.2121 | +0.0201 (+0.63 %) | uVrms | <= 5 | input noise | 1.7879 | noise 5 % | PASS |
+| noise_28p8 | typ | 3.187 | 3.2093 | +0.0223 (+0.70 %) | uVrms | <= 5 | input noise | 1.7907 | noise 5 % | PASS |
+| noise_28p8 | slow | 3.1406 | 3.1611 | +0.0205 (+0.65 %) | uVrms | <= 5 | input noise | 1.8389 | noise 5 % | PASS |
+| noise_28p8 | fast | 3.1256 | 3.145 | +0.0194 (+0.62 %) | uVrms | <= 5 | input noise | 1.855 | noise 5 % | PASS |
+| offset | typ | 0.7935 | 0.8135 | +0.02 | mV | <= 15 | output offset | 14.1865 | offset 2 mV | PASS |
+| offset | slow | 0.9097 | 0.9233 | +0.0136 | mV | <= 15 | output offset | 14.0767 | offset 2 mV | PASS |
+| offset | fast | 1.4148 | 1.427 | +0.0123 | mV | <= 15 | output offset | 13.573 | offset 2 mV | PASS |
+| offset | typ+mc | 6.9315 | 7.2381 | +0.3066 | mV | <= 15 | output offset | 7.7619 | offset 2 mV | PASS |
+| psrr_1k | typ | 56.4461 | 53.5073 | -2.9388 | dB | >= 50 | PSRR | 3.5073 | PSRR 3 dB | PASS |
+| psrr_1k | slow | 59.8773 | 56.1927 | -3.6846 | dB | >= 50 | PSRR | 6.1927 | PSRR 3 dB | PASS, **layout problem** (worse by 3.68 dB > PSRR 3 dB) |
+| psrr_1k | fast | 52.2788 | 50.2698 | -2.009 | dB | >= 50 | PSRR | 0.2698 | PSRR 3 dB | PASS |
+| psrr_10k | typ | 50.8293 | 49.5488 | -1.2805 | dB | >= 40 | PSRR | 9.5488 | PSRR 3 dB | PASS |
+| psrr_10k | slow | 49.1777 | 48.3699 | -0.8078 | dB | >= 40 | PSRR | 8.3699 | PSRR 3 dB | PASS |
+| psrr_10k | fast | 50.7718 | 49.1034 | -1.6684 | dB | >= 40 | PSRR | 9.1034 | PSRR 3 dB | PASS |
+| idd | typ | 119.904 | 118.167 | -1.737 (-1.45 %) | uA | <= 170 | <= 170 uA | 51.833 | current 5 % | PASS |
+| idd | slow | 89.0998 | 87.9487 | -1.1511 (-1.29 %) | uA | <= 170 | <= 170 uA | 82.0513 | current 5 % | PASS |
+| idd | fast | 160.114 | 157.471 | -2.643 (-1.65 %) | uA | <= 170 | <= 170 uA | 12.529 | current 5 % | PASS |
+| vocm | typ | 0.5074 | 0.5059 | -0.0015 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.4941 | offset 2 mV | PASS |
+| vocm | slow | 0.5809 | 0.5747 | -0.0061 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.4253 | offset 2 mV | PASS |
+| vocm | fast | 0.905 | 0.9026 | -0.0023 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.0974 | offset 2 mV | PASS |
+| vref | typ | 0.6016 | 0.6015 | -3.400e-5 (-0.01 %) | V | 0.57 .. 0.63 | 0.6 V mid-rail | 0.0285 | - | PASS |
 | vref_mid | typ | 0.5013 | 0.5013 | -2.900e-5 (-0.01 %) | V/V | 0.49 .. 0.51 | mid-rail | 0.0087 | - | PASS |
 | vref_mid | slow | 0.5011 | 0.5011 | -6.000e-6 (-0.00 %) | V/V | 0.49 .. 0.51 | mid-rail | 0.0089 | - | PASS |
 | vref_mid | fast | 0.5018 | 0.5018 | -1.200e-5 (-0.00 %) | V/V | 0.49 .. 0.51 | mid-rail | 0.0082 | - | PASS |
-| vref_noise | typ | 1.3534 | 1.3559 | +0.0026 (+0.19 %) | uVrms | <= 1.5 | 0.6 V reference | 0.1441 | noise 5 % | PASS |
-| vref_noise | slow | 1.3296 | 1.3335 | +0.0039 (+0.29 %) | uVrms | <= 1.5 | 0.6 V reference | 0.1665 | noise 5 % | PASS |
-| vref_noise | fast | 1.4282 | 1.4206 | -0.0075 (-0.53 %) | uVrms | <= 1.5 | 0.6 V reference | 0.0794 | noise 5 % | PASS |
+| vref_noise | typ | 1.3534 | 1.3554 | +0.002 (+0.15 %) | uVrms | <= 1.5 | 0.6 V reference | 0.1446 | noise 5 % | PASS |
+| vref_noise | slow | 1.3296 | 1.3329 | +0.0033 (+0.25 %) | uVrms | <= 1.5 | 0.6 V reference | 0.1671 | noise 5 % | PASS |
+| vref_noise | fast | 1.4282 | 1.4201 | -0.0081 (-0.57 %) | uVrms | <= 1.5 | 0.6 V reference | 0.0799 | noise 5 % | PASS |
 | supply | slow | 1.1 | 1.1 | 0 (+0.00 %) | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | - | PASS |
 | supply | fast | 1.4 | 1.4 | 0 (+0.00 %) | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | - | PASS |
 | temp | slow | -20 | -20 | 0 (+0.00 %) | C | -20 .. 60 | - | - | - | PASS |
 | temp | fast | 60 | 60 | 0 (+0.00 %) | C | -20 .. 60 | - | - | - | PASS |
-| startup | typ | 3.5922 | 3.793 | +0.2008 (+5.59 %) | ms | <= 20 | - | 16.207 | - | PASS |
-| startup | slow | 5.6053 | 5.8922 | +0.287 (+5.12 %) | ms | <= 20 | - | 14.1078 | - | PASS |
-| startup | fast | 2.5349 | 2.6953 | +0.1604 (+6.33 %) | ms | <= 20 | - | 17.3047 | - | PASS |
-| stb_ref_pm | typ | 67.502 | 56.2332 | -11.2688 (-16.69 %) | deg | >= 45 | - | 11.2332 | - | PASS |
-| stb_ref_pm | slow | 72.2649 | 60.7929 | -11.472 (-15.87 %) | deg | >= 45 | - | 15.7929 | - | PASS |
-| stb_ref_pm | fast | 63.2704 | 52.7177 | -10.5527 (-16.68 %) | deg | >= 45 | - | 7.7177 | - | PASS |
-| stb_ref_gm | typ | 17.8078 | 18.7653 | +0.9575 | dB | >= 10 | - | 8.7653 | - | PASS |
-| stb_ref_gm | slow | 16.8672 | 18.2842 | +1.417 | dB | >= 10 | - | 8.2842 | - | PASS |
-| stb_ref_gm | fast | 19.0747 | 19.8034 | +0.7287 | dB | >= 10 | - | 9.8034 | - | PASS |
-| stb_cm_pm | typ | 55.1294 | 52.2969 | -2.8325 (-5.14 %) | deg | >= 45 | - | 7.2969 | - | PASS |
-| stb_cm_pm | slow | 59.2229 | 56.4568 | -2.7661 (-4.67 %) | deg | >= 45 | - | 11.4568 | - | PASS |
-| stb_cm_pm | fast | 50.5638 | 47.7284 | -2.8354 (-5.61 %) | deg | >= 45 | - | 2.7284 | - | PASS |
-| stb_cm_gm | typ | 17.6331 | 17.3664 | -0.2667 | dB | >= 10 | - | 7.3664 | - | PASS |
-| stb_cm_gm | slow | 19.0575 | 18.76 | -0.2975 | dB | >= 10 | - | 8.76 | - | PASS |
-| stb_cm_gm | fast | 16.4492 | 16.2371 | -0.2121 | dB | >= 10 | - | 6.2371 | - | PASS |
-| stb_dm_pm | typ | 60.3382 | 59.0353 | -1.3029 (-2.16 %) | deg | >= 45 | - | 14.0353 | - | PASS |
-| stb_dm_pm | slow | 64.0699 | 62.7106 | -1.3593 (-2.12 %) | deg | >= 45 | - | 17.7106 | - | PASS |
-| stb_dm_pm | fast | 55.6066 | 54.4699 | -1.1367 (-2.04 %) | deg | >= 45 | - | 9.4699 | - | PASS |
-| stb_dm_gm | typ | 15.0864 | 14.7304 | -0.356 | dB | >= 10 | - | 4.7304 | - | PASS |
-| stb_dm_gm | slow | 16.4225 | 15.9506 | -0.4719 | dB | >= 10 | - | 5.9506 | - | PASS |
-| stb_dm_gm | fast | 13.606 | 13.3748 | -0.2312 | dB | >= 10 | - | 3.3748 | - | PASS |
+| startup | typ | 3.5922 | 3.794 | +0.2017 (+5.62 %) | ms | <= 20 | - | 16.206 | - | PASS |
+| startup | slow | 5.6053 | 5.8924 | +0.2871 (+5.12 %) | ms | <= 20 | - | 14.1076 | - | PASS |
+| startup | fast | 2.5349 | 2.6969 | +0.162 (+6.39 %) | ms | <= 20 | - | 17.3031 | - | PASS |
+| stb_ref_pm | typ | 67.502 | 56.2117 | -11.2903 (-16.73 %) | deg | >= 45 | - | 11.2117 | - | PASS |
+| stb_ref_pm | slow | 72.2649 | 60.7109 | -11.554 (-15.99 %) | deg | >= 45 | - | 15.7109 | - | PASS |
+| stb_ref_pm | fast | 63.2704 | 52.717 | -10.5534 (-16.68 %) | deg | >= 45 | - | 7.717 | - | PASS |
+| stb_ref_gm | typ | 17.8078 | 18.7002 | +0.8924 | dB | >= 10 | - | 8.7002 | - | PASS |
+| stb_ref_gm | slow | 16.8672 | 18.1773 | +1.3101 | dB | >= 10 | - | 8.1773 | - | PASS |
+| stb_ref_gm | fast | 19.0747 | 19.7525 | +0.6778 | dB | >= 10 | - | 9.7525 | - | PASS |
+| stb_cm_pm | typ | 55.1294 | 52.3466 | -2.7828 (-5.05 %) | deg | >= 45 | - | 7.3466 | - | PASS |
+| stb_cm_pm | slow | 59.2229 | 56.5012 | -2.7217 (-4.60 %) | deg | >= 45 | - | 11.5012 | - | PASS |
+| stb_cm_pm | fast | 50.5638 | 47.7843 | -2.7795 (-5.50 %) | deg | >= 45 | - | 2.7843 | - | PASS |
+| stb_cm_gm | typ | 17.6331 | 17.3443 | -0.2888 | dB | >= 10 | - | 7.3443 | - | PASS |
+| stb_cm_gm | slow | 19.0575 | 18.735 | -0.3225 | dB | >= 10 | - | 8.735 | - | PASS |
+| stb_cm_gm | fast | 16.4492 | 16.2144 | -0.2348 | dB | >= 10 | - | 6.2144 | - | PASS |
+| stb_dm_pm | typ | 60.3382 | 59.0437 | -1.2945 (-2.15 %) | deg | >= 45 | - | 14.0437 | - | PASS |
+| stb_dm_pm | slow | 64.0699 | 62.7205 | -1.3494 (-2.11 %) | deg | >= 45 | - | 17.7205 | - | PASS |
+| stb_dm_pm | fast | 55.6066 | 54.4726 | -1.134 (-2.04 %) | deg | >= 45 | - | 9.4726 | - | PASS |
+| stb_dm_gm | typ | 15.0864 | 14.7267 | -0.3597 | dB | >= 10 | - | 4.7267 | - | PASS |
+| stb_dm_gm | slow | 16.4225 | 15.9481 | -0.4744 | dB | >= 10 | - | 5.9481 | - | PASS |
+| stb_dm_gm | fast | 13.606 | 13.3695 | -0.2365 | dB | >= 10 | - | 3.3695 | - | PASS |
 | stb_bias_gm | typ | 6.6299 | 6.6413 | +0.0114 | dB | >= 3 | - | 3.6413 | - | PASS |
-| stb_bias_gm | slow | 6.5827 | 6.5897 | +0.007 | dB | >= 3 | - | 3.5897 | - | PASS |
-| stb_bias_gm | fast | 6.6656 | 6.682 | +0.0164 | dB | >= 3 | - | 3.682 | - | PASS |
-| kick_ref | typ | -118.655 | -101.272 | +17.383 | dB | <= -40 | - | 61.272 | - | PASS |
-| kick_ref | slow | -115.424 | -100.98 | +14.444 | dB | <= -40 | - | 60.98 | - | PASS |
-| kick_ref | fast | -124.745 | -100.14 | +24.605 | dB | <= -40 | - | 60.14 | - | PASS |
-| kick_cm | typ | -49.8406 | -39.0555 | +10.7851 | dB | <= -40 | - | -0.9445 | - | **FAIL** |
-| kick_cm | slow | -47.7809 | -39.0458 | +8.7351 | dB | <= -40 | - | -0.9542 | - | **FAIL** |
-| kick_cm | fast | -53.9306 | -39.103 | +14.8276 | dB | <= -40 | - | -0.897 | - | **FAIL** |
-| kick_dm | typ | -49.3074 | -62.5426 | -13.2352 | dB | <= -40 | - | 22.5426 | - | PASS |
-| kick_dm | slow | -47.4616 | -61.8675 | -14.4059 | dB | <= -40 | - | 21.8675 | - | PASS |
-| kick_dm | fast | -52.683 | -64.7969 | -12.1139 | dB | <= -40 | - | 24.7969 | - | PASS |
-| thd_src_100 | typ | 0.0138 | 0.0146 | +7.955e-4 (+5.75 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0854 | THD 3 dB | PASS |
-| thd_src_100 | slow | 0.0812 | 0.0832 | +0.002 (+2.45 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0168 | THD 3 dB | PASS |
-| thd_src_100 | fast | 0.0258 | 0.0267 | +9.202e-4 (+3.57 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0733 | THD 3 dB | PASS |
-| thd_src_1k | typ | 0.0133 | 0.0141 | +7.959e-4 (+6.00 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0859 | THD 3 dB | PASS |
-| thd_src_1k | slow | 0.0805 | 0.0825 | +0.002 (+2.43 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0175 | THD 3 dB | PASS |
-| thd_src_1k | fast | 0.0256 | 0.0265 | +9.086e-4 (+3.55 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0735 | THD 3 dB | PASS |
-| thd_src_10k | typ | 0.0132 | 0.0146 | +0.0013 (+9.95 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0854 | THD 3 dB | PASS |
-| thd_src_10k | slow | 0.072 | 0.074 | +0.002 (+2.74 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.026 | THD 3 dB | PASS |
-| thd_src_10k | fast | 0.0257 | 0.0269 | +0.0012 (+4.69 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0731 | THD 3 dB | PASS |
-| thd_src_g28 | typ | 0.0047 | 0.0052 | +5.325e-4 (+11.36 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0948 | THD 3 dB | PASS |
-| thd_src_g28 | slow | 0.0213 | 0.0219 | +6.097e-4 (+2.87 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0781 | THD 3 dB | PASS |
-| thd_src_g28 | fast | 0.0076 | 0.0083 | +6.971e-4 (+9.23 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0917 | THD 3 dB | PASS |
-| noise_rs5k_3p6 | typ | 4.13 | 4.1551 | +0.0251 (+0.61 %) | uVrms | <= 5.5 | input noise | 1.3449 | - | PASS |
-| noise_rs5k_3p6 | slow | 4.0103 | 4.0328 | +0.0225 (+0.56 %) | uVrms | <= 5.5 | input noise | 1.4672 | - | PASS |
-| noise_rs5k_3p6 | fast | 4.087 | 4.1101 | +0.0231 (+0.57 %) | uVrms | <= 5.5 | input noise | 1.3899 | - | PASS |
-| noise_rs5k_7p2 | typ | 3.6052 | 3.6291 | +0.0239 (+0.66 %) | uVrms | <= 5 | input noise | 1.3709 | - | PASS |
-| noise_rs5k_7p2 | slow | 3.5273 | 3.5489 | +0.0216 (+0.61 %) | uVrms | <= 5 | input noise | 1.4511 | - | PASS |
-| noise_rs5k_7p2 | fast | 3.5535 | 3.5752 | +0.0217 (+0.61 %) | uVrms | <= 5 | input noise | 1.4248 | - | PASS |
-| noise_rs5k_14p4 | typ | 3.3538 | 3.3767 | +0.0229 (+0.68 %) | uVrms | <= 5 | input noise | 1.6233 | - | PASS |
-| noise_rs5k_14p4 | slow | 3.2931 | 3.3138 | +0.0208 (+0.63 %) | uVrms | <= 5 | input noise | 1.6862 | - | PASS |
-| noise_rs5k_14p4 | fast | 3.299 | 3.3193 | +0.0204 (+0.62 %) | uVrms | <= 5 | input noise | 1.6807 | - | PASS |
-| noise_rs5k_28p8 | typ | 3.2334 | 3.2561 | +0.0227 (+0.70 %) | uVrms | <= 5 | input noise | 1.7439 | - | PASS |
-| noise_rs5k_28p8 | slow | 3.1808 | 3.2016 | +0.0207 (+0.65 %) | uVrms | <= 5 | input noise | 1.7984 | - | PASS |
-| noise_rs5k_28p8 | fast | 3.1771 | 3.197 | +0.0199 (+0.63 %) | uVrms | <= 5 | input noise | 1.803 | - | PASS |
-| powerup_rs5k_100u | typ | 233.6648 | 235.8484 | +2.1836 (+0.93 %) | ms | <= 250 | - | 14.1516 | - | PASS |
-| powerup_rs5k_100u | slow | 239.6175 | 240.9894 | +1.3719 (+0.57 %) | ms | <= 250 | - | 9.0106 | - | PASS |
-| powerup_rs5k_100u | fast | 208.5502 | 260 | +51.4498 (+24.67 %) | ms | <= 250 | - | -10 | - | **FAIL** |
+| stb_bias_gm | slow | 6.5827 | 6.5899 | +0.0072 | dB | >= 3 | - | 3.5899 | - | PASS |
+| stb_bias_gm | fast | 6.6656 | 6.6817 | +0.0161 | dB | >= 3 | - | 3.6817 | - | PASS |
+| kick_ref | typ | -118.655 | -101.319 | +17.336 | dB | <= -40 | - | 61.319 | - | PASS |
+| kick_ref | slow | -115.424 | -100.984 | +14.44 | dB | <= -40 | - | 60.984 | - | PASS |
+| kick_ref | fast | -124.745 | -100.115 | +24.63 | dB | <= -40 | - | 60.115 | - | PASS |
+| kick_cm | typ | -49.8406 | -39.0561 | +10.7845 | dB | <= -40 | - | -0.9439 | - | **FAIL** |
+| kick_cm | slow | -47.7809 | -39.0459 | +8.735 | dB | <= -40 | - | -0.9541 | - | **FAIL** |
+| kick_cm | fast | -53.9306 | -39.1034 | +14.8272 | dB | <= -40 | - | -0.8966 | - | **FAIL** |
+| kick_dm | typ | -49.3074 | -62.5302 | -13.2228 | dB | <= -40 | - | 22.5302 | - | PASS |
+| kick_dm | slow | -47.4616 | -61.8628 | -14.4012 | dB | <= -40 | - | 21.8628 | - | PASS |
+| kick_dm | fast | -52.683 | -64.7643 | -12.0813 | dB | <= -40 | - | 24.7643 | - | PASS |
+| thd_src_100 | typ | 0.0138 | 0.0146 | +7.835e-4 (+5.67 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0854 | THD 3 dB | PASS |
+| thd_src_100 | slow | 0.0812 | 0.0831 | +0.0019 (+2.35 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0169 | THD 3 dB | PASS |
+| thd_src_100 | fast | 0.0258 | 0.0267 | +9.057e-4 (+3.51 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0733 | THD 3 dB | PASS |
+| thd_src_1k | typ | 0.0133 | 0.014 | +7.834e-4 (+5.91 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.086 | THD 3 dB | PASS |
+| thd_src_1k | slow | 0.0805 | 0.0824 | +0.0019 (+2.33 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0176 | THD 3 dB | PASS |
+| thd_src_1k | fast | 0.0256 | 0.0265 | +8.937e-4 (+3.49 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0735 | THD 3 dB | PASS |
+| thd_src_10k | typ | 0.0132 | 0.0146 | +0.0013 (+10.01 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0854 | THD 3 dB | PASS |
+| thd_src_10k | slow | 0.072 | 0.0739 | +0.0019 (+2.66 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0261 | THD 3 dB | PASS |
+| thd_src_10k | fast | 0.0257 | 0.0269 | +0.0012 (+4.66 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0731 | THD 3 dB | PASS |
+| thd_src_g28 | typ | 0.0047 | 0.0052 | +5.309e-4 (+11.33 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0948 | THD 3 dB | PASS |
+| thd_src_g28 | slow | 0.0213 | 0.0219 | +6.050e-4 (+2.85 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0781 | THD 3 dB | PASS |
+| thd_src_g28 | fast | 0.0076 | 0.0082 | +6.895e-4 (+9.13 %) | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0918 | THD 3 dB | PASS |
+| noise_rs5k_3p6 | typ | 4.13 | 4.1537 | +0.0237 (+0.57 %) | uVrms | <= 5.5 | input noise | 1.3463 | - | PASS |
+| noise_rs5k_3p6 | slow | 4.0103 | 4.0316 | +0.0213 (+0.53 %) | uVrms | <= 5.5 | input noise | 1.4684 | - | PASS |
+| noise_rs5k_3p6 | fast | 4.087 | 4.1086 | +0.0216 (+0.53 %) | uVrms | <= 5.5 | input noise | 1.3914 | - | PASS |
+| noise_rs5k_7p2 | typ | 3.6052 | 3.6278 | +0.0227 (+0.63 %) | uVrms | <= 5 | input noise | 1.3722 | - | PASS |
+| noise_rs5k_7p2 | slow | 3.5273 | 3.5478 | +0.0206 (+0.58 %) | uVrms | <= 5 | input noise | 1.4522 | - | PASS |
+| noise_rs5k_7p2 | fast | 3.5535 | 3.5738 | +0.0203 (+0.57 %) | uVrms | <= 5 | input noise | 1.4262 | - | PASS |
+| noise_rs5k_14p4 | typ | 3.3538 | 3.3759 | +0.0221 (+0.66 %) | uVrms | <= 5 | input noise | 1.6241 | - | PASS |
+| noise_rs5k_14p4 | slow | 3.2931 | 3.3131 | +0.0201 (+0.61 %) | uVrms | <= 5 | input noise | 1.6869 | - | PASS |
+| noise_rs5k_14p4 | fast | 3.299 | 3.3184 | +0.0195 (+0.59 %) | uVrms | <= 5 | input noise | 1.6816 | - | PASS |
+| noise_rs5k_28p8 | typ | 3.2334 | 3.2553 | +0.0219 (+0.68 %) | uVrms | <= 5 | input noise | 1.7447 | - | PASS |
+| noise_rs5k_28p8 | slow | 3.1808 | 3.2009 | +0.0201 (+0.63 %) | uVrms | <= 5 | input noise | 1.7991 | - | PASS |
+| noise_rs5k_28p8 | fast | 3.1771 | 3.1962 | +0.0191 (+0.60 %) | uVrms | <= 5 | input noise | 1.8038 | - | PASS |
+| powerup_rs5k_100u | typ | 233.6648 | 260 | +26.3352 (+11.27 %) | ms | <= 250 | - | -10 | - | **FAIL** |
+| powerup_rs5k_100u | slow | 239.6175 | 241.1092 | +1.4917 (+0.62 %) | ms | <= 250 | - | 8.8908 | - | PASS |
+| powerup_rs5k_100u | fast | 208.5502 | 210.5951 | +2.0449 (+0.98 %) | ms | <= 250 | - | 39.4049 | - | PASS |
 | powerup_rs5k_10m | typ | 260 | 260 | 0 (+0.00 %) | ms | <= 250 | - | -10 | - | **FAIL** |
-| powerup_rs5k_10m | slow | 258.3735 | 258.3038 | -0.0698 (-0.03 %) | ms | <= 250 | - | -8.3038 | - | **FAIL** |
+| powerup_rs5k_10m | slow | 258.3735 | 257.8644 | -0.5091 (-0.20 %) | ms | <= 250 | - | -7.8644 | - | **FAIL** |
 | powerup_rs5k_10m | fast | 260 | 260 | 0 (+0.00 %) | ms | <= 250 | - | -10 | - | **FAIL** |
-| powerup_kick_100u | typ | 590.687 | 590.8071 | +0.1201 | mV | <= 10 | - | -580.8071 | - | **FAIL** |
-| powerup_kick_100u | slow | 540.7104 | 540.7944 | +0.084 | mV | <= 10 | - | -530.7944 | - | **FAIL** |
-| powerup_kick_100u | fast | 687.3836 | 718.3864 | +31.0028 | mV | <= 10 | - | -708.3864 | - | **FAIL** |
-| powerup_kick_10m | typ | 591.9814 | 591.1833 | -0.798 | mV | <= 10 | - | -581.1833 | - | **FAIL** |
-| powerup_kick_10m | slow | 540.7562 | 540.8733 | +0.1171 | mV | <= 10 | - | -530.8733 | - | **FAIL** |
-| powerup_kick_10m | fast | 697.3614 | 697.0253 | -0.3361 | mV | <= 10 | - | -687.0253 | - | **FAIL** |
-| gainstep_spike_zc | typ | 515.0728 | 535.9425 | +20.8697 (+4.05 %) | uV | <= 80 | - | -455.9425 | - | **FAIL** |
-| gainstep_spike_zc | slow | 574.9039 | 592.2114 | +17.3075 (+3.01 %) | uV | <= 80 | - | -512.2114 | - | **FAIL** |
-| gainstep_spike_zc | fast | 779.6803 | 797.3387 | +17.6585 (+2.26 %) | uV | <= 80 | - | -717.3387 | - | **FAIL** |
-| gainstep_step_zc | typ | 493.9508 | 513.54 | +19.5892 (+3.97 %) | uV | <= 80 | - | -433.54 | - | **FAIL** |
-| gainstep_step_zc | slow | 545.8512 | 560.8366 | +14.9854 (+2.75 %) | uV | <= 80 | - | -480.8366 | - | **FAIL** |
-| gainstep_step_zc | fast | 748.072 | 764.9976 | +16.9256 (+2.26 %) | uV | <= 80 | - | -684.9976 | - | **FAIL** |
-| gainstep_step_pk | typ | 503.6664 | 523.2453 | +19.5789 (+3.89 %) | uV | <= 80 | - | -443.2453 | - | **FAIL** |
-| gainstep_step_pk | slow | 575.4028 | 590.7173 | +15.3145 (+2.66 %) | uV | <= 80 | - | -510.7173 | - | **FAIL** |
-| gainstep_step_pk | fast | 757.929 | 774.8577 | +16.9287 (+2.23 %) | uV | <= 80 | - | -694.8577 | - | **FAIL** |
-| gainstep_spike_sil | typ | 402.9984 | 420.9688 | +17.9704 (+4.46 %) | uV | <= 80 | - | -340.9688 | - | **FAIL** |
-| gainstep_spike_sil | slow | 468.1356 | 482.4671 | +14.3315 (+3.06 %) | uV | <= 80 | - | -402.4671 | - | **FAIL** |
-| gainstep_spike_sil | fast | 699.0333 | 713.8033 | +14.77 (+2.11 %) | uV | <= 80 | - | -633.8033 | - | **FAIL** |
-| gainstep_step_sil | typ | 386.5911 | 403.8659 | +17.2749 (+4.47 %) | uV | <= 80 | - | -323.8659 | - | **FAIL** |
-| gainstep_step_sil | slow | 449.0224 | 462.8209 | +13.7985 (+3.07 %) | uV | <= 80 | - | -382.8209 | - | **FAIL** |
-| gainstep_step_sil | fast | 670.6806 | 684.879 | +14.1984 (+2.12 %) | uV | <= 80 | - | -604.879 | - | **FAIL** |
+| powerup_kick_100u | typ | 590.687 | 1079.3221 | +488.6351 | mV | <= 10 | - | -1069.3221 | - | **FAIL** |
+| powerup_kick_100u | slow | 540.7104 | 540.8012 | +0.0908 | mV | <= 10 | - | -530.8012 | - | **FAIL** |
+| powerup_kick_100u | fast | 687.3836 | 687.4584 | +0.0748 | mV | <= 10 | - | -677.4584 | - | **FAIL** |
+| powerup_kick_10m | typ | 591.9814 | 591.3228 | -0.6586 | mV | <= 10 | - | -581.3228 | - | **FAIL** |
+| powerup_kick_10m | slow | 540.7562 | 540.8782 | +0.122 | mV | <= 10 | - | -530.8782 | - | **FAIL** |
+| powerup_kick_10m | fast | 697.3614 | 696.9207 | -0.4407 | mV | <= 10 | - | -686.9207 | - | **FAIL** |
+| gainstep_spike_zc | typ | 515.0728 | 536.2438 | +21.171 (+4.11 %) | uV | <= 80 | - | -456.2438 | - | **FAIL** |
+| gainstep_spike_zc | slow | 574.9039 | 592.6056 | +17.7017 (+3.08 %) | uV | <= 80 | - | -512.6056 | - | **FAIL** |
+| gainstep_spike_zc | fast | 779.6803 | 797.8844 | +18.2042 (+2.33 %) | uV | <= 80 | - | -717.8844 | - | **FAIL** |
+| gainstep_step_zc | typ | 493.9508 | 513.8272 | +19.8764 (+4.02 %) | uV | <= 80 | - | -433.8272 | - | **FAIL** |
+| gainstep_step_zc | slow | 545.8512 | 561.2119 | +15.3607 (+2.81 %) | uV | <= 80 | - | -481.2119 | - | **FAIL** |
+| gainstep_step_zc | fast | 748.072 | 765.5212 | +17.4492 (+2.33 %) | uV | <= 80 | - | -685.5212 | - | **FAIL** |
+| gainstep_step_pk | typ | 503.6664 | 523.4944 | +19.8281 (+3.94 %) | uV | <= 80 | - | -443.4944 | - | **FAIL** |
+| gainstep_step_pk | slow | 575.4028 | 591.0639 | +15.6612 (+2.72 %) | uV | <= 80 | - | -511.0639 | - | **FAIL** |
+| gainstep_step_pk | fast | 757.929 | 775.3405 | +17.4115 (+2.30 %) | uV | <= 80 | - | -695.3405 | - | **FAIL** |
+| gainstep_spike_sil | typ | 402.9984 | 421.144 | +18.1456 (+4.50 %) | uV | <= 80 | - | -341.144 | - | **FAIL** |
+| gainstep_spike_sil | slow | 468.1356 | 482.7109 | +14.5753 (+3.11 %) | uV | <= 80 | - | -402.7109 | - | **FAIL** |
+| gainstep_spike_sil | fast | 699.0333 | 714.2008 | +15.1674 (+2.17 %) | uV | <= 80 | - | -634.2008 | - | **FAIL** |
+| gainstep_step_sil | typ | 386.5911 | 404.0342 | +17.4431 (+4.51 %) | uV | <= 80 | - | -324.0342 | - | **FAIL** |
+| gainstep_step_sil | slow | 449.0224 | 463.0549 | +14.0325 (+3.13 %) | uV | <= 80 | - | -383.0549 | - | **FAIL** |
+| gainstep_step_sil | fast | 670.6806 | 685.2604 | +14.5798 (+2.17 %) | uV | <= 80 | - | -605.2604 | - | **FAIL** |
 
 122 of 150 row-corner checks pass on the extracted view; 1 worse than the schematic by more than the layout budget.
