@@ -283,6 +283,31 @@ in the lead's run; on two idle cores it should cost about what the C-only stage 
 of extraction and widening, well inside the ~10 minutes allowed.
 
 
+### One extraction on every clone (2026-12-17)
+
+The session's CI run failed in `check-pex-short` on the resistive view: the clone's extraction was not the one the
+known-fails list had been measured on. Magic's `extresist` walks hash tables keyed by pointers, so the resistor mesh
+(which mesh node each device terminal lands on) follows the layout of Magic's heap. `setarch -R` alone made two runs
+in one folder agree, but the heap also holds the run's paths and environment: a clone at another path gave another
+mesh (SKY130 29315 against 29313 resistors, 2.2067 against 2.2034 MOhm in all), and with it
+
+| row (resistive view) | one mesh | another mesh |
+|---|---|---|
+| SKY130 powerup_rs5k_100u fast | 260 ms (not settled) | 210.7 ms (settled, passes) |
+| SKY130 powerup_kick_100u typ | 590.7 mV | 1079.3 mV |
+| SG13G2 kick_ref fast | -118.78 dB | -117.19 dB |
+| SKY130 gain_3p6 typ | 3.5758 | 3.5777 |
+
+`signoff/pex.sh` now runs Magic with no address randomisation, `env -i` with fixed variables, `ulimit -s 8192`,
+and the GDS, the scripts and the outputs under fixed names in the run folder. Measured here: ten runs in folders of
+different path lengths, from shells with different environments, some with the machine loaded, gave the same md5
+per kit (printed on the `PEX` line). The gains and most rows move by far less than their tolerance between meshes;
+the power-up rows with the 5 kOhm source do not, because the transient after the precharge release is
+ill-conditioned (whether the outputs come back within 10 mV before the 260 ms run ends). They fail anyway (issue 10)
+and stand in the list with the canonical extraction's figures. The same run found a bench fault: the power-up
+benches' third fallback compared with a vector `tplan` of an earlier plot, ngspice left the block and the last
+form (reltol 1e-3) never ran, so the SG13G2 resistive view at slow gave no figure on that mesh.
+
 ## Capacitance only, before issue 20
 
 The sections below are the capacitance-only view of issue 13, kept as they were measured. All figures: this machine, 2026-12-16, shared with five other sessions (load average 6-27 on 8 cores), so
