@@ -43,7 +43,7 @@ magic_bin=$(command -v magic)
 rm -f "$out" "$out.nets" "$run/pex_in.gds" "$run/pex_out.spice" "$run/pex_devices.spice"
 cp "$gds" "$run/pex_in.gds" && cp "$here/pex.tcl" "$here/load_flat.tcl" "$run/" || die "cannot stage the inputs in $run"
 log=$run/magic_pex.log
-(cd "$run" && { ulimit -s 8192 2>/dev/null || true; } && env -i PATH="$(dirname "$magic_bin"):/usr/bin:/bin" HOME=/nonexistent \
+(cd "$run" && { ulimit -s 8192 2>/dev/null || echo "pex: cannot set the stack limit to 8192 kB: the mesh may differ from the canonical run" >&2; } && env -i PATH="$(dirname "$magic_bin"):/usr/bin:/bin" HOME=/nonexistent \
     PDK_ROOT="$PDK_ROOT" PDK=$pdk SIGNOFF_GDS=pex_in.gds SIGNOFF_CELL=$cell SIGNOFF_OUT=pex_out.spice \
     SIGNOFF_NETS=pex_devices.spice SIGNOFF_PEX_R=$rmode SIGNOFF_PEX_R_SKIP=${SIGNOFF_PEX_R_SKIP-$skip} \
     setarch "$(uname -m)" -R "$magic_bin" -dnull -noconsole -rcfile "$rc" pex.tcl >"$log" 2>&1 </dev/null)
