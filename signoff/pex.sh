@@ -33,20 +33,26 @@ nets=$run/${cell}_devices.spice
 case " ${SIGNOFF_PEX_R:-all} " in *" $kit "*|*" all "*|" 1 ") rmode=1 ;; *) rmode= ;; esac
 t0=$(date +%s.%N)
 # Magic runs in a canonical process image: no address-space randomisation (setarch -R), a fixed environment (env -i),
-# a fixed stack limit, and its inputs, scripts and outputs under fixed names relative to the run folder. Its
-# extresist walks hash tables keyed by pointers, so the heap's layout picks which mesh node each device terminal
-# lands on: with randomisation the same GDS gave a different mesh on every run (SKY130 slow power-up 241 / 260 ms),
-# and with randomisation off but the clone's own paths and environment in Magic's heap, a clone at another path
-# gave another mesh (SKY130 power-up at fast 210.7 ms settled against 260 ms unsettled; SG13G2 kick_ref 1.6 dB).
-# Checked: two folders of different path lengths and different outer environments give byte-identical netlists.
+# a fixed stack limit, a working folder of fixed path length, and its inputs, scripts and outputs under fixed names
+# there. Its extresist walks hash tables keyed by pointers, so the heap's layout picks which mesh node each device
+# terminal lands on: with randomisation the same GDS gave a different mesh on every run (SKY130 slow power-up 241 /
+# 260 ms); with randomisation off, the clone's own paths and environment still moved the heap (a clone at another
+# path: SKY130 power-up at fast 210.7 ms settled against 260 ms unsettled, SG13G2 kick_ref 1.6 dB), and the working
+# folder's path length alone does (SG13G2: one mesh from 11-13 characters, another from 30-43; the characters
+# themselves do not matter). Checked: folders of one length, shells with different environments, make or not: the
+# same bytes.
 magic_bin=$(command -v magic)
-rm -f "$out" "$out.nets" "$run/pex_in.gds" "$run/pex_out.spice" "$run/pex_devices.spice"
-cp "$gds" "$run/pex_in.gds" && cp "$here/pex.tcl" "$here/load_flat.tcl" "$run/" || die "cannot stage the inputs in $run"
+rm -f "$out" "$out.nets"
+stage=$(mktemp -d "/tmp/ciliafront-pex-$kit.XXXXXXXXXXXXXX") || die "cannot make a working folder under /tmp"
+[ ${#stage} -eq 41 ] || die "working folder $stage is not 41 characters long (the canonical run's)"
+cp "$gds" "$stage/pex_in.gds" && cp "$here/pex.tcl" "$here/load_flat.tcl" "$stage/" || die "cannot stage the inputs in $stage"
 log=$run/magic_pex.log
-(cd "$run" && { ulimit -s 8192 2>/dev/null || echo "pex: cannot set the stack limit to 8192 kB: the mesh may differ from the canonical run" >&2; } && env -i PATH="$(dirname "$magic_bin"):/usr/bin:/bin" HOME=/nonexistent \
+(cd "$stage" && { ulimit -s 8192 2>/dev/null || echo "pex: cannot set the stack limit to 8192 kB: the mesh may differ from the canonical run" >&2; } && env -i PATH="$(dirname "$magic_bin"):/usr/bin:/bin" HOME=/nonexistent \
     PDK_ROOT="$PDK_ROOT" PDK=$pdk SIGNOFF_GDS=pex_in.gds SIGNOFF_CELL=$cell SIGNOFF_OUT=pex_out.spice \
     SIGNOFF_NETS=pex_devices.spice SIGNOFF_PEX_R=$rmode SIGNOFF_PEX_R_SKIP=${SIGNOFF_PEX_R_SKIP-$skip} \
     setarch "$(uname -m)" -R "$magic_bin" -dnull -noconsole -rcfile "$rc" pex.tcl >"$log" 2>&1 </dev/null)
+# the run's files (the .ext, .res.ext and .sim files) kept in the run folder, the working folder removed
+cp -r "$stage"/. "$run"/ && rm -rf "$stage"
 [ -s "$run/pex_out.spice" ] && cp "$run/pex_out.spice" "$out" && cp "$run/pex_devices.spice" "$nets"
 grep -q SIGNOFF-EXTRACT-DONE "$log" && [ -s "$out" ] && ! grep -q "Unrecognized layer\|Ambiguous layer" "$log" || { grep -m3 "SIGNOFF-ERROR\|rror" "$log" >&2; die "Magic extraction failed; see $log"; }
 grep -q "^\.subckt $cell\b" "$out" || die "extracted netlist $out has no .subckt $cell"

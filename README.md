@@ -204,8 +204,8 @@ the SG13G2 start-up at fast is several times slower on the resistive view than o
 input's precharge taking vref at another point of the route than R1B.
 Magic's `extresist` picks the mesh node each device terminal lands on by walking tables keyed by pointers, so its
 output follows the layout of Magic's own heap. `signoff/pex.sh` therefore runs Magic in one fixed process image
-(no address randomisation, `env -i` with fixed variables, a fixed stack limit, inputs and outputs under fixed names
-in the run folder) and prints the netlist's md5: clones at different paths give the same bytes (checked on this
+(no address randomisation, `env -i` with fixed variables, a fixed stack limit, a working folder under /tmp of fixed
+path length, inputs and outputs under fixed names there) and prints the netlist's md5: clones at different paths give the same bytes (checked on this
 machine). The post-layout figures in the known-fails list were measured on that extraction. A machine with another
 Magic, Tcl or C library may give another mesh; most rows move by well under their tolerance, but the power-up rows
 with the 5 kOhm source do not: their release transient is ill-conditioned (SKY130 at fast settles in 210.6 ms on

@@ -299,10 +299,12 @@ mesh (SKY130 29315 against 29313 resistors, 2.2067 against 2.2034 MOhm in all), 
 | SKY130 gain_3p6 typ | 3.5758 | 3.5777 |
 
 `signoff/pex.sh` now runs Magic with no address randomisation, `env -i` with fixed variables, `ulimit -s 8192`,
-and the GDS, the scripts and the outputs under fixed names in the run folder. Measured here: ten SKY130 runs and two
-SG13G2 runs in folders of different path lengths, from shells with different environments, gave the same md5 per
-kit (printed on the `PEX` line); an earlier form of the wrapper gave one md5 over eight runs with six busy loops on
-the machine. The gains and most rows move by far less than their tolerance between meshes;
+and the GDS, the scripts and the outputs under fixed names in a working folder under /tmp whose path is always 41
+characters long. The length matters, the characters do not: with the rest fixed, SG13G2 gave one mesh from run
+folders of 11-13 characters and another from 30-43 (SKY130 the same from 11 to 43). Measured here with the final
+form: SG13G2 from folders of different lengths, from a shell and from make, and both clones' `make pex`, one md5
+(f3422bb7...); SKY130 likewise (45dcf47d...); printed on the `PEX` line. An earlier form of the wrapper gave one md5
+over eight runs with six busy loops on the machine. The gains and most rows move by far less than their tolerance between meshes;
 the power-up rows with the 5 kOhm source do not, because the transient after the precharge release is
 ill-conditioned (whether the outputs come back within 10 mV before the 260 ms run ends). They fail anyway (issue 10)
 and stand in the list with the canonical extraction's figures. The same run found a bench fault: the power-up
