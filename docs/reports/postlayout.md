@@ -302,7 +302,7 @@ mesh (SKY130 29315 against 29313 resistors, 2.2067 against 2.2034 MOhm in all), 
 and the GDS, the scripts and the outputs under fixed names in a working folder under /tmp whose path is always 41
 characters long. The length matters, the characters do not: with the rest fixed, SG13G2 gave one mesh from run
 folders of 11-13 characters and another from 30-43 (SKY130 the same from 11 to 43). Measured here with the final
-form: SG13G2 from folders of different lengths, from a shell and from make, and both clones' `make pex`, one md5
+form: SG13G2 from folders of different lengths, from a shell and from make, and both clones' `make pex` (the form before, from their 41-character run folders), one md5
 (f3422bb7...); SKY130 likewise (45dcf47d...); printed on the `PEX` line. An earlier form of the wrapper gave one md5
 over eight runs with six busy loops on the machine. The gains and most rows move by far less than their tolerance between meshes;
 the power-up rows with the 5 kOhm source do not, because the transient after the precharge release is
