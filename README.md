@@ -15,9 +15,8 @@ make test     # cargo tests, short benches at typ/slow/fast + fixed-seed MC with
 
 `.ci/run` calls `make test`. Needs the `chip` machine image (ngspice, Magic, Netgen, KLayout, both kits under
 `$PDK_ROOT`, Rust); `tools/install-deps.sh` checks them. Measured on 2026-12-17: `make -k test` on a fresh clone
-pinned to two cores (`taskset -c 6,7`, other jobs on the other cores) took 2739 s (45.6 min) on the commit before
-the power-up benches' last two fallbacks; those add one run of up to about 200 s (the SG13G2 resistive view at
-slow). On six cores the same stages took 1850 s. That covers the cargo build and tests; the short benches of three
+pinned to two cores (`taskset -c 6,7`, other jobs on the other cores) took 2519 s (42.0 min) on 366f2d9, with
+every stage passing. On six cores the stages took 1850 s on an earlier commit. That covers the cargo build and tests; the short benches of three
 designs x two kits at typ/slow/fast + MC with their cross-check benches; the resistive post-layout short forms of
 rf_div on both kits; the planted circuit and bench faults; the device sweep; the sign-off tests; the whole block's
 DRC (antenna included), LVS and planted layout faults on both kits; the checkers' cases; and the documents' check.
