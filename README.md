@@ -207,9 +207,9 @@ output follows the layout of Magic's own heap. `signoff/pex.sh` therefore runs M
 path length, inputs and outputs under fixed names there) and prints the netlist's md5: clones at different paths give the same bytes (checked on this
 machine). The post-layout figures in the known-fails list were measured on that extraction. A machine with another
 Magic, Tcl or C library may give another mesh; most rows move by well under their tolerance, but the power-up rows
-with the 5 kOhm source do not: their release transient is ill-conditioned (SKY130 at fast settles in 210.6 ms on
-one mesh and does not settle within the 260 ms run on another), so there CI reports `NOW PASSES` or `WORSE` and
-the list must be measured again.
+with the 5 kOhm source do not: their release transient is ill-conditioned (on one mesh a corner settles within the
+run, on another it does not; dated figures in docs/reports/postlayout.md), so there CI reports `NOW PASSES` or
+`WORSE` and the list must be measured again.
 
 ## Make targets
 
