@@ -44,6 +44,7 @@ t0=$(date +%s.%N)
 magic_bin=$(command -v magic)
 rm -f "$out" "$out.nets"
 stage=$(mktemp -d "/tmp/ciliafront-pex-$kit.XXXXXXXXXXXXXX") || die "cannot make a working folder under /tmp"
+trap 'rm -rf "$stage"' EXIT
 [ ${#stage} -eq 41 ] || die "working folder $stage is not 41 characters long (the canonical run's)"
 cp "$gds" "$stage/pex_in.gds" && cp "$here/pex.tcl" "$here/load_flat.tcl" "$stage/" || die "cannot stage the inputs in $stage"
 log=$run/magic_pex.log
@@ -52,7 +53,7 @@ log=$run/magic_pex.log
     SIGNOFF_NETS=pex_devices.spice SIGNOFF_PEX_R=$rmode SIGNOFF_PEX_R_SKIP=${SIGNOFF_PEX_R_SKIP-$skip} \
     setarch "$(uname -m)" -R "$magic_bin" -dnull -noconsole -rcfile "$rc" pex.tcl >"$log" 2>&1 </dev/null)
 # the run's files (the .ext, .res.ext and .sim files) kept in the run folder, the working folder removed
-cp -r "$stage"/. "$run"/ && rm -rf "$stage"
+cp -r "$stage"/. "$run"/
 [ -s "$run/pex_out.spice" ] && cp "$run/pex_out.spice" "$out" && cp "$run/pex_devices.spice" "$nets"
 grep -q SIGNOFF-EXTRACT-DONE "$log" && [ -s "$out" ] && ! grep -q "Unrecognized layer\|Ambiguous layer" "$log" || { grep -m3 "SIGNOFF-ERROR\|rror" "$log" >&2; die "Magic extraction failed; see $log"; }
 grep -q "^\.subckt $cell\b" "$out" || die "extracted netlist $out has no .subckt $cell"
