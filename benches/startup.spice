@@ -22,7 +22,6 @@ Xdut vdd 0 in outp outn vref g0 g1 g2 g3 {{TOP}}
 .control
 tran 5u {{TSTOP}} 0 20u uic
 let tend = time[length(time)-1]
-let tplan = {{TSTOP}}
 * a run the trapezoidal integrator stops early ("timestep too small" at the precharge release) goes again with Gear,
 * as the power-up benches do; one that still stops early gives no figure (su_tend_s < su_tplan_s)
 if tend < 0.999*{{TSTOP}}

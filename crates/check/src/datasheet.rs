@@ -103,9 +103,6 @@ fn tables(md: &str) -> Vec<(String, Vec<String>, Vec<Vec<String>>)> {
     out
 }
 
-/// The differences between a committed datasheet and the one the current results give: rows missing on either
-/// side, and per row every cell that differs (numbers beyond the STALE_* tolerance, text at all), derived columns
-/// left out. Empty when the committed datasheet says what the benches give today.
 /// A text cell's words with each figure replaced by `#`, and the figures, each marked when "dB" follows it.
 fn split_figures(s: &str) -> (String, Vec<(f64, bool)>) {
     let (mut text, mut figs) = (String::new(), vec![]);
@@ -131,6 +128,10 @@ fn split_figures(s: &str) -> (String, Vec<(f64, bool)>) {
     (text, figs)
 }
 
+/// The differences between a committed datasheet and the one the current results give: rows missing on either
+/// side, and per row every cell that differs (numbers beyond the STALE_* tolerance, text word for word with its
+/// figures to the same tolerance, limits exactly), derived columns left out. Empty when the committed datasheet says
+/// what the benches give today.
 pub fn stale(committed: &str, generated: &str) -> Vec<String> {
     let (a, b) = (tables(committed), tables(generated));
     let mut out = vec![];
