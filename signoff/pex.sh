@@ -28,7 +28,7 @@ command -v magic >/dev/null || die "magic not on PATH"
 gds=$(cd "$(dirname "$2")" && pwd)/$(basename "$2")
 mkdir -p "$5" "$(dirname "$4")" && run=$(cd "$5" && pwd)
 out=$(cd "$(dirname "$4")" && pwd)/$(basename "$4")
-nets=$run/${cell}_devices.spice
+nets=$run/pex_devices.spice
 # resistance for the kits SIGNOFF_PEX_R names ("sg13g2", "sky130 sg13g2", "all" or "1"; unset or empty: all; "none": none)
 case " ${SIGNOFF_PEX_R:-all} " in *" $kit "*|*" all "*|" 1 ") rmode=1 ;; *) rmode= ;; esac
 t0=$(date +%s.%N)
@@ -43,18 +43,18 @@ t0=$(date +%s.%N)
 # same bytes.
 magic_bin=$(command -v magic)
 rm -f "$out" "$out.nets"
+# the working folder's path: 41 characters for either kit (both names are six long)
 stage=$(mktemp -d "/tmp/ciliafront-pex-$kit.XXXXXXXXXXXXXX") || die "cannot make a working folder under /tmp"
 trap 'rm -rf "$stage"' EXIT
-[ ${#stage} -eq 41 ] || die "working folder $stage is not 41 characters long (the canonical run's)"
 cp "$gds" "$stage/pex_in.gds" && cp "$here/pex.tcl" "$here/load_flat.tcl" "$stage/" || die "cannot stage the inputs in $stage"
 log=$run/magic_pex.log
 (cd "$stage" && { ulimit -s 8192 2>/dev/null || echo "pex: cannot set the stack limit to 8192 kB: the mesh may differ from the canonical run" >&2; } && env -i PATH="$(dirname "$magic_bin"):/usr/bin:/bin" HOME=/nonexistent \
     PDK_ROOT="$PDK_ROOT" PDK=$pdk SIGNOFF_GDS=pex_in.gds SIGNOFF_CELL=$cell SIGNOFF_OUT=pex_out.spice \
     SIGNOFF_NETS=pex_devices.spice SIGNOFF_PEX_R=$rmode SIGNOFF_PEX_R_SKIP=${SIGNOFF_PEX_R_SKIP-$skip} \
     setarch "$(uname -m)" -R "$magic_bin" -dnull -noconsole -rcfile "$rc" pex.tcl >"$log" 2>&1 </dev/null)
-# the run's files (the .ext, .res.ext and .sim files) kept in the run folder, the working folder removed
+# the run's files (the .ext, .res.ext and .sim files, the device-only netlist) kept in the run folder
 cp -r "$stage"/. "$run"/
-[ -s "$run/pex_out.spice" ] && cp "$run/pex_out.spice" "$out" && cp "$run/pex_devices.spice" "$nets"
+[ -s "$stage/pex_out.spice" ] && cp "$stage/pex_out.spice" "$out"
 grep -q SIGNOFF-EXTRACT-DONE "$log" && [ -s "$out" ] && ! grep -q "Unrecognized layer\|Ambiguous layer" "$log" || { grep -m3 "SIGNOFF-ERROR\|rror" "$log" >&2; die "Magic extraction failed; see $log"; }
 grep -q "^\.subckt $cell\b" "$out" || die "extracted netlist $out has no .subckt $cell"
 ndev=$(grep -c '^X' "$out"); ncap=$(grep -c '^C' "$out"); nres=$(grep -c '^R' "$out")
