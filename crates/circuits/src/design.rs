@@ -425,6 +425,10 @@ impl Ctx<'_> {
     pub fn fail(&self, field: &str, reason: String) {
         self.errors.borrow_mut().push(err(&self.design.file, format!("{}.{field}", self.kit), reason));
     }
+    /// An error whose cause is a kit-neutral field (`common.gains`) that this kit's circuit cannot build.
+    pub fn fail_common(&self, field: &str, reason: String) {
+        self.errors.borrow_mut().push(err(&self.design.file, field.to_string(), reason));
+    }
     /// All errors met while building, plus every size or parameter that no builder used (a typo, most likely).
     pub fn finish(self) -> Result<(), DesignError> {
         let used = self.used.into_inner();

@@ -234,3 +234,31 @@ fn powerup_enables_are_the_ones_that_hold_a_switch() {
     let lib = blocks::build(&cf, KitId::Sg13g2).unwrap();
     assert_eq!(blocks::powerup_enables(&lib, "cf_top_cfia_div"), ["en", "xpre.en"]);
 }
+
+/// A tapped R2 string (rf_div's SKY130 section) needs the gains rising from g0 to g3: any other order is refused on
+/// `common.gains` with the kit parameter that makes it so, never as a unit count of R1; one leg per gain (SG13G2)
+/// takes any order and keeps each select line on its own gain.
+#[test]
+fn gain_order_is_refused_on_the_gains_where_the_string_is_tapped() {
+    use ciliafront_circuits::blocks::build;
+    use ciliafront_kits::KitId;
+    let good = std::fs::read_to_string(root().join("designs/rf_div.toml")).unwrap();
+    assert!(good.contains("gains = [3.6, 7.2, 14.4, 28.8]") && good.contains("r1_units = 5\nr2_tapped = 1"));
+    for order in ["[3.6, 14.4, 7.2, 28.8]", "[28.8, 14.4, 7.2, 3.6]", "[7.2, 3.6, 14.4, 28.8]", "[3.6, 7.2, 28.8, 14.4]"] {
+        let d = Design::parse_str("rf.toml", &good.replacen("[3.6, 7.2, 14.4, 28.8]", order, 1)).unwrap();
+        let e = build(&d, KitId::Sky130).unwrap_err();
+        assert_eq!(e.field, "common.gains", "{order}: {e}");
+        assert!(e.reason.contains("sky130.param.r2_tapped = 1") && e.reason.contains("rise strictly"), "{order}: {e}");
+        // legs: accepted, and each select line's leg is R1 units x its own gain
+        let lib = build(&d, KitId::Sg13g2).unwrap_or_else(|e| panic!("{order}: legs refused: {e}"));
+        let pre = lib.cell("cf_preamp_rf").expect("preamp cell");
+        for (i, g) in d.gains.iter().enumerate() {
+            let n = pre.devices.iter().filter(|x| x.name.starts_with(&format!("R2A{i}"))).count();
+            assert_eq!(n, (g * 5.0).round() as usize, "{order}: leg of g{i} = {g}");
+        }
+    }
+    // in order, but two taps closer than one unit segment: the step is named, on r1_units, not as a negative R2
+    let d = Design::parse_str("rf.toml", &good.replacen("[3.6, 7.2, 14.4, 28.8]", "[3.6, 3.7, 14.4, 28.8]", 1)).unwrap();
+    let e = build(&d, KitId::Sky130).unwrap_err();
+    assert!(e.field == "sky130.param.r1_units" && e.reason.contains("step from gain 3.6's tap is 0.500 units"), "{e}");
+}

@@ -16,25 +16,43 @@ pub fn res_string(s: &mut Subckt, ctx: &Ctx, role: &str, prefix: &str, a: &str, 
 
 /// Units of R2 per gain step: R1 units times each gain (legs) or times the step between gains (tapped string).
 /// Errors (through ctx) unless every count is a whole number of units, so that R2/R1 is exact by construction.
+/// A tapped string puts g0's tap nearest the summing node, so its gains must rise from g0 to g3: any other order is
+/// refused on `common.gains` (the cause), not on the unit count it would make negative.
 pub fn gain_units(ctx: &Ctx, r1_units: u32, gains: &[f64], tapped: bool) -> Vec<u32> {
+    if tapped {
+        if let Some(i) = (1..gains.len()).find(|&i| gains[i] <= gains[i - 1]) {
+            ctx.fail_common(
+                "common.gains",
+                format!(
+                    "{gains:?} with {}.param.r2_tapped = 1: one tapped R2 string per side has its taps rising from the summing node, so the gains must rise strictly from g0 to g3 (g{} = {} is not above g{} = {}); order them so, or set r2_tapped = 0 (one R2 leg per gain, any order)",
+                    ctx.kit,
+                    i,
+                    gains[i],
+                    i - 1,
+                    gains[i - 1]
+                ),
+            );
+            return vec![1; gains.len()];
+        }
+    }
     let mut out = vec![];
     let mut prev = 0.0;
     for (i, g) in gains.iter().enumerate() {
         let step = if tapped { g - prev } else { *g };
         let u = step * r1_units as f64;
+        let what = if tapped && i > 0 { format!("gain {g}: the tapped string's step from gain {prev}'s tap is") } else { format!("gain {g}: R2 =") };
         if !(1.0..=ciliafront_kits::limits::STRING_MAX_UNITS as f64).contains(&u) {
             // no string is built longer than the generator draws (a huge gain would ask for billions of units)
-            ctx.fail("param.r1_units", format!("gain {g}: R2 = {u:.3} units of R1/{r1_units}, outside 1..={} units", ciliafront_kits::limits::STRING_MAX_UNITS));
+            ctx.fail("param.r1_units", format!("{what} {u:.3} units of R1/{r1_units}, outside 1..={} units", ciliafront_kits::limits::STRING_MAX_UNITS));
             out.push(1);
             prev = *g;
             continue;
         }
         if (u - u.round()).abs() > 1e-6 {
-            ctx.fail("param.r1_units", format!("gain {g}: R2 = {u:.3} units of R1/{r1_units}; pick r1_units so every R2 is whole units"));
+            ctx.fail("param.r1_units", format!("{what} {u:.3} units of R1/{r1_units}; pick r1_units so every R2 is whole units"));
         }
         out.push(u.round().max(1.0) as u32);
         prev = *g;
-        let _ = i;
     }
     out
 }

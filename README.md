@@ -121,7 +121,10 @@ Parameter files are checked whole before anything is written: names `[A-Za-z0-9_
 resistor chain from `in` to the summing node at the kit model's typical value (27 C), within 1 %: with the designs'
 five unit segments that is 10.03 kOhm on SKY130 and 9.95 kOhm on SG13G2 (`crates/kits`'s nominal resistor values
 are held to ngspice by `crates/circuits/tests/res_model.rs`). The benches take the resistance at `in` as drawn
-(`{{RIN}}`), not a literal. `tests/cases/bad/` holds 44 hostile files, each refused with file, field and reason.
+(`{{RIN}}`), not a literal. A gain order that a kit's circuit cannot build is refused on `common.gains`, naming the
+kit's parameter that makes it so: a tapped R2 string (`<kit>.param.r2_tapped = 1`) needs the gains rising strictly
+from g0 to g3; one leg per gain (`r2_tapped = 0`) and the CFIA take any order. `tests/cases/bad/` holds 46 hostile
+files, each refused with file, field and reason.
 
 ### Every figure against a second measurement
 
