@@ -1,4 +1,5 @@
 //! ciliafront check: holds bench results against the specification table and writes the datasheet.
+pub mod ci_points;
 pub mod datasheet;
 pub mod postlayout;
 pub mod known_fails;
@@ -42,6 +43,12 @@ fn is_mc(label: &str) -> bool {
 /// corners run, always including those the checker requires (a row with no value at one of them fails as not
 /// measured; a `+mc` label there makes the Monte Carlo required). Corners only the records name are held too.
 pub fn evaluate(spec: &Spec, recs: &[Record], reference: &str, corners: &[(String, f64, f64)]) -> Vec<Verdict> {
+    evaluate_where(spec, recs, reference, corners, &|_, _| true)
+}
+
+/// `evaluate`, holding a row at a corner only where `held(corner, bench)` says its bench belongs (CI's PVT points run
+/// some benches only, `ci_points`); there a row of a held bench without a value still fails as not measured.
+pub fn evaluate_where(spec: &Spec, recs: &[Record], reference: &str, corners: &[(String, f64, f64)], held: &dyn Fn(&str, &str) -> bool) -> Vec<Verdict> {
     let applies = |row: &Row| spec::row_applies(row, reference);
     let mut per_row: Vec<Vec<Verdict>> = vec![];
     for row in &spec.rows {
@@ -52,7 +59,7 @@ pub fn evaluate(spec: &Spec, recs: &[Record], reference: &str, corners: &[(Strin
         }
         let mut names: Vec<String> = vec![];
         for c in corners.iter().map(|c| &c.0).chain(recs.iter().filter(|r| r.bench == row.bench).map(|r| &r.corner)) {
-            if !names.contains(c) && (!is_mc(c) || mc::MC_BENCHES.contains(&row.bench.as_str())) {
+            if !names.contains(c) && (!is_mc(c) || mc::MC_BENCHES.contains(&row.bench.as_str())) && held(c, &row.bench) {
                 names.push(c.clone());
             }
         }
@@ -306,5 +313,25 @@ key = "temp_c"
         let vs = evaluate(&spec(), &good(), "div", &c);
         let v = find(&vs, "supply", "at 1.4").expect("the missing end is a verdict");
         assert!(!v.pass && v.value.is_none());
+    }
+
+    #[test]
+    fn a_point_that_runs_some_benches_holds_their_rows_only_and_fails_them_unmeasured() {
+        let mut c = corners();
+        c.push(("fs_60_1p1".into(), 1.1, 60.0));
+        let mut r = good();
+        r.push(rec("op", "fs_60_1p1", "vocm_err_mv", 2.0));
+        let at_point = |corner: &str, bench: &str| corner != "fs_60_1p1" || ["op", "ac"].contains(&bench);
+        let vs = evaluate_where(&spec(), &r, "div", &c, &at_point);
+        // the offset bench did not run there and is not held there; the gain's bench should have and fails unmeasured
+        assert!(find(&vs, "offset", "fs_60_1p1").is_none());
+        let g = find(&vs, "gain", "fs_60_1p1").expect("gain held at the point");
+        assert!(!g.pass && g.note == "not measured", "{g:?}");
+        assert!(find(&vs, "vocm", "fs_60_1p1").unwrap().pass);
+        // the supply and temperature rows see the point (1.1 V, 60 C) and fail there, since the gain is not shown
+        assert!(!find(&vs, "supply", "fs_60_1p1").unwrap().pass && !find(&vs, "temp", "fs_60_1p1").unwrap().pass);
+        r.push(rec("ac", "fs_60_1p1", "gain_1k", 7.2));
+        let vs = evaluate_where(&spec(), &r, "div", &c, &at_point);
+        assert!(find(&vs, "gain", "fs_60_1p1").unwrap().pass && find(&vs, "supply", "fs_60_1p1").unwrap().pass);
     }
 }

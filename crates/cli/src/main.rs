@@ -7,7 +7,9 @@
 //!   sim and check take `--benches DIR` (bench scripts, default benches/) and `--xcheck CORNERS` (where the cross-check
 //!   benches run, default typ); check takes `--expect-xcheck ROW` (a planted bench fault: that row's cross-check fails)
 //!   sim and check take `--view pex` (the extracted top of `make pex` in place of the schematic's; `--block DIR`)
-//!   ciliafront pvt     --kit K --design D --out build/pvt [--mc C,..] [--datasheet FILE] [--worst ROW]
+//!   ciliafront pvt     --kit K --design D --out build/pvt [--mc C,..] [--datasheet FILE] [--worst ROW] [--pvt-points FILE]
+//!   sim and check take `--pvt-points FILE` (CI's PVT points, ciliafront_check::ci_points): sim runs the listed points'
+//!   benches only, check holds them; pvt writes the kit and design's lines of FILE from the whole grid
 mod pvt;
 mod sim;
 mod view;
@@ -62,6 +64,9 @@ pub struct Args {
     pub xcheck: Option<String>,
     /// Planted bench-fault mode: succeed only if this row's cross-check disagreed (both figures present).
     pub expect_xcheck: Option<String>,
+    /// The PVT points CI holds beyond its classic corners (`--pvt-points tests/cases/pvt-points.txt`): `sim` runs
+    /// them (their benches only), `check` holds them, `pvt` writes this kit and design's lines from the grid.
+    pub pvt_points: Option<PathBuf>,
 }
 
 /// Most ngspice runs at once: each holds a netlist and its models in memory (a few hundred MB on SG13G2).
@@ -70,7 +75,7 @@ const MAX_JOBS: usize = 64;
 fn usage() -> String {
     "usage: ciliafront <netlist|sim|check|pvt> --kit sky130|sg13g2|all --design FILE [--overlay FILE]... --out DIR \
      [--corner NAME,..|all|pvt] [--mc CORNER,..|none] [--param NAME=VALUE]... [--bench NAME|all] [--short] [--dry-run] [--jobs N] [--spec FILE] \
-     [--datasheet FILE] [--tag NAME] [--expect-fail ROW] [--expect-xcheck ROW] [--known-fails FILE] [--benches DIR] [--xcheck typ|all|none|C,..] [--worst ROW] [--view schematic|pex] [--block DIR] [--cthresh FF] [--rshort OHM] [--tau PS] [--rmesh OHM]"
+     [--datasheet FILE] [--tag NAME] [--expect-fail ROW] [--expect-xcheck ROW] [--known-fails FILE] [--benches DIR] [--xcheck typ|all|none|C,..] [--worst ROW] [--pvt-points FILE] [--view schematic|pex] [--block DIR] [--cthresh FF] [--rshort OHM] [--tau PS] [--rmesh OHM]"
         .into()
 }
 
@@ -105,6 +110,7 @@ fn parse_args() -> Result<Args, String> {
         benches: PathBuf::from("benches"),
         xcheck: None,
         expect_xcheck: None,
+        pvt_points: None,
     };
     while let Some(f) = it.next() {
         let mut val = || it.next().ok_or_else(|| format!("{f} needs a value\n{}", usage()));
@@ -148,6 +154,7 @@ fn parse_args() -> Result<Args, String> {
             "--benches" => a.benches = val()?.into(),
             "--xcheck" => a.xcheck = Some(val()?),
             "--expect-xcheck" => a.expect_xcheck = Some(val()?),
+            "--pvt-points" => a.pvt_points = Some(val()?.into()),
             "--param" => {
                 let v = val()?;
                 let (n, x) = v.split_once('=').filter(|(n, x)| !n.is_empty() && !x.is_empty()).ok_or_else(|| format!("--param: want NAME=VALUE, got `{v}`"))?;
@@ -253,6 +260,19 @@ fn run() -> Result<bool, String> {
         }
         "sim" => {
             // the whole plan of every kit is checked before the first file is written
+            let mut a = a;
+            if a.pvt_points.is_some() {
+                // kits with no point listed for this design have nothing to run: said, not an error
+                let mut keep = vec![];
+                for &k in &a.kits {
+                    if sim::listed_points(&a, k, &d)?.is_some_and(|l| l.is_empty()) {
+                        println!("PVT POINTS {k} {}: none listed in {}", d.name, a.pvt_points.as_ref().unwrap().display());
+                    } else {
+                        keep.push(k);
+                    }
+                }
+                a.kits = keep;
+            }
             for &k in &a.kits {
                 sim::validate(&a, k, &d)?;
             }

@@ -48,6 +48,25 @@ pub fn run(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
         println!("MC {} {kit} {} {} {}: {} {} against {} ({})", if v.pass { "PASS" } else { "FAIL" }, d.name, v.row, v.corner, ciliafront_check::datasheet::fmt_val(v.value), v.unit, v.limit, if other.is_empty() { &v.note } else { other });
     }
     println!("{kit} {}: {} rows over {} PVT points, {fails} failing row-points", d.name, spans.len(), points.len());
+    if let Some(f) = &a.pvt_points {
+        // CI's points from this grid (ciliafront_check::ci_points): written only from a whole grid
+        if !missing.is_empty() {
+            return Err(format!("--pvt-points: {} of {} points did not run; CI's points are chosen from the whole grid only", missing.len(), points.len()));
+        }
+        let mc_worst: Vec<(String, String)> = spec
+            .rows
+            .iter()
+            .filter(|r| ciliafront_check::mc::MC_BENCHES.contains(&r.bench.as_str()) && ciliafront_check::spec::row_applies(r, reference))
+            .filter_map(|r| pvt::worst_mc(&spec, &recs, &r.id, &points).map(|(p, _)| (r.id.clone(), p)))
+            .collect();
+        let grid: Vec<String> = points.iter().map(|p| p.name.clone()).collect();
+        let lines = ciliafront_check::ci_points::choose(&spec, &spans, &grid, typ_point, &mc_worst);
+        let old = std::fs::read_to_string(f).unwrap_or_default();
+        write_atomic(f, &ciliafront_check::ci_points::rewrite(&old, kit.name(), &d.name, &lines))?;
+        for (p, b, r) in &lines {
+            println!("PVT POINT {kit} {} {p}: {} ({r})", d.name, b.join(","));
+        }
+    }
     if let Some(ds) = &a.datasheet {
         write_atomic(ds, &md)?;
     }

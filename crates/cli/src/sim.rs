@@ -1,6 +1,6 @@
 //! Runs the benches at the corners over a generated netlist and holds the results against the table.
 use crate::{run_dir, write_atomic, Args};
-use ciliafront_check::{datasheet, evaluate, results::parse_log, svg, Record, Spec};
+use ciliafront_check::{datasheet, results::parse_log, svg, Record, Spec};
 use ciliafront_circuits::Design;
 use ciliafront_kits::{Corner, KitId};
 use std::collections::BTreeSet;
@@ -99,21 +99,38 @@ fn plan(spec: &Spec, d: &Design, kit: KitId, a: &Args) -> Result<Vec<Job>, Strin
     }
     let xc_at = xcheck_corners(a);
     let mut jobs = vec![];
-    let mc_at = mc_corners(a, kit)?;
-    for c in selected_corners(a, kit)? {
+    // CI's PVT points (--pvt-points): their corners, Monte Carlo points and benches replace --corner and --mc
+    let listed = listed_points(a, kit, d)?;
+    let (corners, mc_at) = match &listed {
+        Some(l) => {
+            let mut cs: Vec<&'static Corner> = vec![];
+            for p in l {
+                let c = kit.kit().any_corner(p.base()).expect("listed_points checked the name");
+                if !cs.iter().any(|x| x.name == c.name) {
+                    cs.push(c);
+                }
+            }
+            (cs, l.iter().filter(|p| p.is_mc()).map(|p| kit.kit().any_corner(p.base()).unwrap().name).collect())
+        }
+        None => (selected_corners(a, kit)?, mc_corners(a, kit)?),
+    };
+    let wants = |c: &str, b: &str| {
+        (a.bench == "all" || a.bench.split(',').any(|x| x == b)) && listed.as_ref().map_or(true, |l| l.iter().any(|p| p.base() == c && p.benches.iter().any(|x| x == b)))
+    };
+    for c in corners {
         for b in &names {
             if b.starts_with("xcheck_") && !xc_at.as_ref().map_or(true, |l| l.iter().any(|x| x == c.name)) {
                 continue;
             }
             let b = b.as_str();
-            if a.bench != "all" && !a.bench.split(',').any(|x| x == b) {
+            if !wants(c.name, b) {
                 continue;
             }
             let mut combos: Vec<(f64, f64)> = want.iter().filter(|w| w.0 == b).map(|w| (w.1.parse().unwrap(), w.2.parse().unwrap())).collect();
             if b == "startup" && !combos.is_empty() {
                 // one start-up per gain any bench runs: each run starts from the state the chip powers up into at
                 // its own gain (a high-impedance node can hold another DC state at another gain)
-                let mut gs: Vec<f64> = want.iter().filter(|w| w.0 != "startup" && (a.bench == "all" || a.bench.split(',').any(|x| x == w.0))).map(|w| w.1.parse().unwrap()).collect();
+                let mut gs: Vec<f64> = want.iter().filter(|w| w.0 != "startup" && wants(c.name, &w.0)).map(|w| w.1.parse().unwrap()).collect();
                 gs.extend(combos.iter().map(|c| c.0));
                 gs.sort_by(f64::total_cmp);
                 gs.dedup();
@@ -141,6 +158,21 @@ fn plan(spec: &Spec, d: &Design, kit: KitId, a: &Args) -> Result<Vec<Job>, Strin
         return Err(format!("nothing to run for --corner {} --bench {}", a.corner, a.bench));
     }
     Ok(jobs)
+}
+
+/// This kit and design's points of `--pvt-points` (None without the flag), each a corner of the kit; a name that is
+/// not is an error naming the file and line.
+pub fn listed_points(a: &Args, kit: KitId, d: &Design) -> Result<Option<Vec<ciliafront_check::ci_points::Point>>, String> {
+    let Some(f) = &a.pvt_points else { return Ok(None) };
+    let text = std::fs::read_to_string(f).map_err(|e| format!("{}: {e}", f.display()))?;
+    let all = ciliafront_check::ci_points::parse(&f.display().to_string(), &text)?;
+    let mine: Vec<_> = all.into_iter().filter(|p| p.kit == kit.name() && p.design == d.name).collect();
+    for p in &mine {
+        if kit.kit().any_corner(p.base()).is_none() {
+            return Err(format!("{}:{}: `{}` is not a corner or PVT point of {kit}", f.display(), p.line, p.base()));
+        }
+    }
+    Ok(Some(mine))
 }
 
 /// The corners the cross-check benches run at (`--xcheck`): None for every corner run (`all`), else a list (`typ` by
@@ -849,19 +881,41 @@ pub fn check(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
     // missing one fails as not measured instead of vanishing from the table).
     // Points of the PVT grid that have records are held too, with their own supply and temperature.
     let k = kit.kit();
+    // With --pvt-points, the grid's points held are exactly the listed ones (a missing one fails as not measured),
+    // each for the benches listed there; records at other grid points (an earlier run) are not held.
+    let listed = listed_points(a, kit, d)?;
+    let is_listed = |name: &str| listed.as_ref().map_or(true, |l| l.iter().any(|p| p.base() == name && !p.is_mc()));
     let mut corners: Vec<(String, f64, f64)> = k
         .corners
         .iter()
         .filter(|c| ["typ", "slow", "fast"].contains(&c.name) || recs.iter().any(|r| r.corner == c.name))
-        .chain(k.pvt().iter().filter(|c| k.corner(c.name).is_none() && recs.iter().any(|r| r.corner == c.name)))
+        .chain(k.pvt().iter().filter(|c| {
+            k.corner(c.name).is_none() && if listed.is_some() { is_listed(c.name) } else { recs.iter().any(|r| r.corner == c.name) }
+        }))
         .map(|c| (c.name.to_string(), c.vdd, c.temp_c))
         .collect();
-    for m in mc_corners(a, kit)? {
+    let mut mcs = mc_corners(a, kit)?;
+    for p in listed.iter().flatten().filter(|p| p.is_mc()) {
+        let n = k.any_corner(p.base()).expect("listed_points checked the name").name;
+        if !mcs.contains(&n) {
+            mcs.push(n);
+        }
+    }
+    for m in mcs {
         let c = k.any_corner(m).ok_or_else(|| format!("{kit}: no corner `{m}` for the Monte Carlo"))?;
         corners.push((ciliafront_check::mc::label(c.name), c.vdd, c.temp_c));
     }
+    if let (Some(l), Some(f)) = (&listed, &a.pvt_points) {
+        let skipped: BTreeSet<&str> = recs.iter().map(|r| r.corner.as_str()).filter(|c| !corners.iter().any(|x| x.0 == *c) && k.corner(c.trim_end_matches("+mc")).is_none()).collect();
+        println!("PVT POINTS {kit} {}: {} listed in {}{}", d.name, l.len(), f.display(), if skipped.is_empty() { String::new() } else { format!("; records at {} not held (not listed)", skipped.into_iter().collect::<Vec<_>>().join(" ")) });
+    }
+    let held = |c: &str, b: &str| match listed.as_ref().and_then(|l| l.iter().find(|p| p.point == c)) {
+        Some(p) => p.benches.iter().any(|x| x == b),
+        // a grid point (or its Monte Carlo label) not listed is not held when a list is given
+        None => listed.is_none() || k.corner(c.trim_end_matches("+mc")).is_some() || !k.pvt().iter().any(|g| g.name == c.trim_end_matches("+mc")),
+    };
     let reference = reference_name(d);
-    let mut vs = evaluate(&spec, &recs, reference, &corners);
+    let mut vs = ciliafront_check::evaluate_where(&spec, &recs, reference, &corners, &held);
     ciliafront_check::mc::hold_spread(&spec, &mut vs, &recs, input_pair_sigma_mv(d, kit)?);
     let post = crate::view::postlayout(a, kit, d, &spec, &recs, reference, &corners)?;
     let title = format!("{kit} {} ({})", d.name, a.tag.clone().unwrap_or_else(|| "design".into()));
