@@ -81,17 +81,25 @@ include mk/pvt.mk
 # again into $(BUILD)/short/docs and fails where a committed one no longer says what the generator and the benches
 # give (crates/check/src/datasheet.rs: stale; the block sizes byte for byte).
 DOCS_GEN = BUILD=$(BUILD)/short PEX_OUT=$(BUILD)/short DOCS_ONLY=1 DATASHEET_FORMS="$(SHORT_FORMS)"
-.PHONY: docs test-docs
+.PHONY: docs test-docs state-page
 docs: $(CLI)
-	$(MAKE) --no-print-directory block-views check check-pex $(DOCS_GEN) DOCS=docs
+	$(MAKE) --no-print-directory block-views check check-pex state-page $(DOCS_GEN) DOCS=docs
+
+# $(DOCS)/state.md: what CI runs and every row the known-fails list holds failing, per design, kit and view
+# (crates/check/src/state.rs), written from the list alone
+state-page:
+	cargo build --release --locked -q -p ciliafront-check --bin state_page
+	@mkdir -p $(DOCS)
+	target/release/state_page $(DOCS)/state.md spec/preamp.toml tests/cases/known-fails.txt $(PVT_POINTS) \
+	  $$(for d in $(PEX_DESIGNS); do basename $$d .toml; done | paste -sd, -) $(DESIGNS)
 
 test-docs: $(CLI)
 	@rm -rf $(BUILD)/short/docs
-	$(MAKE) --no-print-directory block-views check check-pex $(DOCS_GEN) DOCS=$(BUILD)/short/docs
+	$(MAKE) --no-print-directory block-views check check-pex state-page $(DOCS_GEN) DOCS=$(BUILD)/short/docs
 	cargo build --release --locked -q -p ciliafront-check --bin datasheet_diff
 	@rc=0; n=0; for f in $(BUILD)/short/docs/*.md; do b=$$(basename $$f); n=$$((n+1)); \
 	  [ -f docs/$$b ] || { echo "STALE docs/$$b: not committed (make docs)"; rc=1; continue; }; \
-	  case $$b in layout-*) cmp -s docs/$$b $$f && echo "DOCS docs/$$b: the generator's own figures" || { echo "STALE docs/$$b differs from $$f (make docs):"; diff docs/$$b $$f | head -20; rc=1; } ;; \
+	  case $$b in layout-*|state.md) cmp -s docs/$$b $$f && echo "DOCS docs/$$b: the generator's own figures" || { echo "STALE docs/$$b differs from $$f (make docs):"; diff docs/$$b $$f | head -20; rc=1; } ;; \
 	    *) target/release/datasheet_diff docs/$$b $$f || rc=1 ;; esac; \
 	done; [ $$n -gt 0 ] || { echo "test-docs: nothing generated"; rc=1; }; exit $$rc
 

@@ -7,6 +7,7 @@ pub mod mc;
 pub mod pvt;
 pub mod results;
 pub mod spec;
+pub mod state;
 pub mod svg;
 pub mod xcheck;
 

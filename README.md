@@ -23,20 +23,23 @@ DRC (antenna included), LVS and planted layout faults on both kits; the checkers
 
 ## Designs
 
-| design | preamp | reference | state (short forms typ/slow/fast + MC, schematic) |
+| design | preamp | reference | what it is |
 |---|---|---|---|
-| `designs/rf_div.toml` | resistive feedback, TG gain switches, CMFB | divider + buffer | every row of the milestone-1 table passes on both kits, schematic and resistive post-layout; of the rows added for the board (issue 10), power-up with the 5 kOhm source and the gain-change click fail on both kits and SG13G2 THD with the source fails at slow; the resistive view's common-mode kick fails (short-form step) |
-| `designs/cfia_div.toml` | current-feedback instrumentation amplifier | divider + buffer | SKY130 passes the milestone-1 table; SG13G2 not closed (gains, noise, offset at fast); both fail stability rows |
-| `designs/rf_bgr.toml` | resistive feedback | sub-1 V Banba bandgap | SKY130 bandgap TC, line and minimum supply, THD at slow and the preamp's common-mode loop fail (rf_div's CM fix is not applied there); SG13G2 fails noise, PSRR, minimum supply and the bandgap's start-up ramp; it keeps its old timer sizes and so carries the description's antenna diodes (not laid out) |
+| `designs/rf_div.toml` | resistive feedback, TG gain switches, CMFB | divider + buffer | the chosen pair (`docs/comparison.md`); laid out whole on both kits, DRC- and LVS-clean in CI, extracted and simulated again |
+| `designs/cfia_div.toml` | current-feedback instrumentation amplifier | divider + buffer | comparison design; not laid out |
+| `designs/rf_bgr.toml` | resistive feedback | sub-1 V Banba bandgap | comparison design; not laid out; it keeps its old timer sizes and so carries the description's antenna diodes |
 
-Each failing row, kit and corner stands in `tests/cases/known-fails.txt` with its measured value; CI fails when a
-listed row passes or moves beyond its tolerance, so that list is the current state.
+The state of each design is `tests/cases/known-fails.txt`: every failing row, kit and corner stands there with its
+measured value, and CI fails on a failing row not listed and on a listed row that passes or moves beyond its
+tolerance. This README names no failing or passing row. `docs/state.md` is written from that list by `make docs`
+and held by CI byte for byte: per design, kit and view (schematic; resistive post-layout for rf_div) it names every
+failing row with its corners and figures, and says what CI runs and what it does not. A row that applies and is not
+named there passes at every corner CI runs for it, and at no other corner is anything claimed.
 
-The choice between them, with the figures, is in `docs/comparison.md` (rf_div on both kits). The per-row figures are
-in `docs/datasheet-<kit>.md` (post-layout: `docs/datasheet-<kit>-postlayout.md`), written by `make docs` from CI's
-short forms and held by CI to what the benches give (see "Documents that CI holds"); over the 45 PVT points:
-`docs/datasheet-pvt.md` (`make pvt`, not in CI). Failing rows, with the measured value and the reason, are in
-`tests/cases/known-fails.txt`, which CI holds both ways.
+The choice between them, with the figures, is in `docs/comparison.md` (rf_div on both kits; dated). The per-row
+figures are in `docs/datasheet-<kit>.md` (post-layout: `docs/datasheet-<kit>-postlayout.md`), written by `make docs`
+from CI's short forms and held by CI to what the benches give (see "Documents that CI holds"); over the 45 PVT
+points: `docs/datasheet-pvt.md` (`make pvt`; the whole grid is not in CI, its chosen points are, see below).
 
 ## Pins and board parts
 
@@ -77,7 +80,8 @@ the benches see the DC state the chip powers up into, not one the solver happens
 every figure against `spec/preamp.toml` at every corner run (always typ, slow, fast), prints the table with the
 brief's figure and the margin, writes `verdicts.json` and the datasheet section, and exits non-zero on any failure.
 
-CI runs the short forms at typ/slow/fast plus the fixed-seed mismatch Monte Carlo (`make sim-short check-short`).
+CI runs the short forms at typ/slow/fast plus the fixed-seed mismatch Monte Carlo (`make sim-short check-short`),
+and for rf_div the PVT points of `tests/cases/pvt-points.txt` (`make sim-pvt-short`, see `make pvt` below).
 A row that applies to a design and has no value at a corner that ran fails; so does the Monte Carlo row without its
 records. Rows that fail today are listed in `tests/cases/known-fails.txt` as
 `kit design row corner measured=VALUE tol=TOL  # reason` (tolerance rule in `crates/check/src/known_fails.rs`: 5 % of
@@ -103,8 +107,17 @@ The benches added for issue 10 (`docs/reports/stability.md`, `docs/reports/board
 
 `make pvt` runs rf_div on both kits at the 45 PVT points (each kit's five process corners x -20/27/60 C x
 1.1/1.2/1.4 V, short forms) with a 25-sample mismatch screen at each and 200 samples at typ and at the offset row's
-worst point (`docs/reports/pvt.md`, `docs/datasheet-pvt.md`). It is not part of CI. SKY130 cards carry the kit's
-mismatch multiplier (`mult=N m=N`, as xschem writes them).
+worst point (`docs/reports/pvt.md`, `docs/datasheet-pvt.md`). The whole grid is not part of CI (it takes longer
+than CI's hour on two cores). CI's classic corners (slow = ss/-20 C/1.1 V, fast = ff/60 C/1.4 V) are not where
+every row is worst: SKY130 rf_div's THD, PSRR and reference noise are worst, and fail, at fs and 60 C. So `make
+pvt` also writes CI's points from the grid (`tests/cases/pvt-points.txt`, `crates/check/src/ci_points.rs`): every
+row that passes at the nominal point is held in CI at its worst point of the grid and at every point where it
+fails, and the offset Monte Carlo at its worst screened point; each point runs those rows' benches plus start-up,
+op and ac, so the supply and temperature rows are held there too. The rows failing there stand in the known-fails
+list under the point's name (`sky130 rf_div thd fs_60_1p1 ...`). Held for rf_div, the chosen pair; the comparison
+designs run no PVT point (`docs/state.md` says so). A design change can move a row's worst point: the list is only
+as current as the last `make pvt`, which a circuit change must re-run. SKY130 cards carry the kit's mismatch
+multiplier (`mult=N m=N`, as xschem writes them).
 
 Planted faults (`tests/cases/faults/*.toml`, overlays on a design) must make their row fail, and a fault whose row
 already fails is itself a failure: the gain switches shrunk to minimum width fail THD; the SKY130 reference buffer's
