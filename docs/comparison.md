@@ -1,5 +1,10 @@
 # Topology and reference comparison, and the choice (issue 3)
 
+Dated measurements at the corners each section names. Not the current state: that is `tests/cases/known-fails.txt`
+and `docs/state.md`, written from it. "Passes every row at all five corners" below means typ, slow, fast, sf and fs
+(27 C), the corners run then. The whole PVT grid run later (`docs/datasheet-pvt.md`) found SKY130 rf_div failing
+THD, PSRR at 1 kHz and the reference noise at fs and 60 C; CI now holds those points (README, `make pvt`).
+
 This compares the four blocks, side by side on each kit, against the one table `spec/preamp.toml`:
 - preamps: inverting resistive feedback (`rf`, `preamp_rf.rs`) and the current-feedback instrumentation amplifier
   (`cfia`, `preamp_cfia.rs`);
