@@ -2,9 +2,9 @@
 //! (`make pvt`): every row that passes at the grid's nominal point is held in CI at its worst point and at every point
 //! where it fails, and the Monte Carlo rows at their worst screened point. A row that fails at the nominal point is
 //! held failing at `typ` already. At a listed point CI runs the benches of the listed rows plus the start-up (the
-//! other benches' operating-point guess) and `op` and `ac` (the rows that show the block works there, which the
-//! supply and temperature rows read), and holds every row of those benches; a Monte Carlo point runs the start-up
-//! and the Monte Carlo bench.
+//! other benches' operating-point guess at each gain they run) and `op` (current, output common mode, reference,
+//! nominal offset: the supply and temperature rows read its common mode there), and holds every row of those
+//! benches; a Monte Carlo point runs the start-up and the Monte Carlo bench.
 //!
 //! A line: `kit design point bench,bench,..  # rows that put the point here`; a Monte Carlo point is `<point>+mc`.
 //! Any other line is an error naming file and line.
@@ -13,7 +13,7 @@ use crate::{mc, Spec};
 use std::collections::BTreeMap;
 
 /// Benches every listed (non-Monte-Carlo) point runs besides those of its rows.
-pub const ALWAYS: [&str; 3] = ["startup", "op", "ac"];
+pub const ALWAYS: [&str; 2] = ["startup", "op"];
 
 /// One listed point of one kit and design.
 #[derive(Clone, Debug, PartialEq)]
@@ -88,7 +88,8 @@ pub fn choose(spec: &Spec, spans: &[Span], grid: &[String], typ_point: &str, mc_
         let mut benches: Vec<String> = ALWAYS.iter().map(|s| s.to_string()).collect();
         for r in rows {
             let id = r.split_whitespace().next().unwrap_or("");
-            if let Some(b) = spec.row(id).map(|x| x.bench.clone()) {
+            // the Monte Carlo benches' nominal figure comes from `op` (their own bench runs only at `+mc` points)
+            if let Some(b) = spec.row(id).map(|x| x.bench.clone()).filter(|b| !mc::MC_BENCHES.contains(&b.as_str())) {
                 if !benches.contains(&b) {
                     benches.push(b);
                 }
@@ -159,10 +160,10 @@ mod tests {
         let got = choose(&spec(), &spans, &grid, "tt_27_1p2", &[("offset".into(), "ss_m20_1p1".into())]);
         let names: Vec<&str> = got.iter().map(|g| g.0.as_str()).collect();
         assert_eq!(names, ["fs_60_1p1", "fs_60_1p4", "ss_m20_1p1", "ss_m20_1p1+mc"]);
-        assert_eq!(got[0].1, ["startup", "op", "ac", "thd"]);
-        assert_eq!(got[1].1, ["startup", "op", "ac", "thd", "psrr"], "thd fails at fs_60_1p4 too: {got:?}");
+        assert_eq!(got[0].1, ["startup", "op", "thd"]);
+        assert_eq!(got[1].1, ["startup", "op", "thd", "psrr"], "thd fails at fs_60_1p4 too: {got:?}");
         assert!(got[1].2.contains("thd fails") && got[1].2.contains("psrr_1k worst"));
-        assert_eq!(got[2].1, ["startup", "op", "ac", "noise"]);
+        assert_eq!(got[2].1, ["startup", "op", "noise"]);
         assert_eq!(got[3].1, ["startup", "offset"]);
         assert!(got.iter().all(|g| !g.2.contains("gainstep")));
     }

@@ -910,7 +910,8 @@ pub fn check(a: &Args, kit: KitId, d: &Design) -> Result<bool, String> {
         println!("PVT POINTS {kit} {}: {} listed in {}{}", d.name, l.len(), f.display(), if skipped.is_empty() { String::new() } else { format!("; records at {} not held (not listed)", skipped.into_iter().collect::<Vec<_>>().join(" ")) });
     }
     let held = |c: &str, b: &str| match listed.as_ref().and_then(|l| l.iter().find(|p| p.point == c)) {
-        Some(p) => p.benches.iter().any(|x| x == b),
+        // the Monte Carlo bench's nominal figure comes from `op` at a point that is not a Monte Carlo label
+        Some(p) => p.benches.iter().any(|x| x == b || (x == "op" && !p.is_mc() && ciliafront_check::mc::MC_BENCHES.contains(&b))),
         // a grid point (or its Monte Carlo label) not listed is not held when a list is given
         None => listed.is_none() || k.corner(c.trim_end_matches("+mc")).is_some() || !k.pvt().iter().any(|g| g.name == c.trim_end_matches("+mc")),
     };

@@ -112,8 +112,9 @@ than CI's hour on two cores). CI's classic corners (slow = ss/-20 C/1.1 V, fast 
 every row is worst: SKY130 rf_div's THD, PSRR and reference noise are worst, and fail, at fs and 60 C. So `make
 pvt` also writes CI's points from the grid (`tests/cases/pvt-points.txt`, `crates/check/src/ci_points.rs`): every
 row that passes at the nominal point is held in CI at its worst point of the grid and at every point where it
-fails, and the offset Monte Carlo at its worst screened point; each point runs those rows' benches plus start-up,
-op and ac, so the supply and temperature rows are held there too. The rows failing there stand in the known-fails
+fails, and the offset Monte Carlo at its worst screened point; each point runs those rows' benches plus start-up
+and op, so the supply and temperature rows are held there too (on the output common mode, and on the gains where
+the point runs ac). The rows failing there stand in the known-fails
 list under the point's name (`sky130 rf_div thd fs_60_1p1 ...`). Held for rf_div, the chosen pair; the comparison
 designs run no PVT point (`docs/state.md` says so). A design change can move a row's worst point: the list is only
 as current as the last `make pvt`, which a circuit change must re-run. SKY130 cards carry the kit's mismatch
