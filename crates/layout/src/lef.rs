@@ -17,17 +17,18 @@ fn um(nm: i64) -> Decimal {
     Decimal::new(nm, 3)
 }
 
-fn rect(r: Rect, ox: i64, oy: i64) -> LefGeometry {
-    LefGeometry::Shape(LefShape::Rect(LefPoint::new(um(r.x0 - ox), um(r.y0 - oy)), LefPoint::new(um(r.x1 - ox), um(r.y1 - oy))))
+fn rect(r: Rect) -> LefGeometry {
+    LefGeometry::Shape(LefShape::Rect(LefPoint::new(um(r.x0), um(r.y0)), LefPoint::new(um(r.x1), um(r.y1))))
 }
 
-/// LEF text of one cell (lower-left of the cell's bounding box at the origin).
+/// LEF text of one cell. The geometry stays in the GDS cell's own frame and ORIGIN is minus the lower-left of the
+/// cell's bounding box (as Magic writes it): a reader puts the GDS origin at the macro's origin, so shifting the
+/// geometry instead would put the GDS beside its abstract wherever the box does not start at 0,0.
 pub fn lef_string(k: &KitRules, cell: &Cell) -> Result<String, LayoutError> {
     let bb = cell.bbox().ok_or_else(|| LayoutError::new(FILE, &cell.name, "empty cell has no abstract"))?;
-    let (ox, oy) = (bb.x0, bb.y0);
     let mut m = LefMacro::new(cell.name.clone());
     m.class = Some(LefMacroClass::Block { tp: None });
-    m.origin = Some(LefPoint::new(um(0), um(0)));
+    m.origin = Some(LefPoint::new(um(-bb.x0), um(-bb.y0)));
     m.size = Some((um(bb.w()), um(bb.h())));
     for p in &cell.ports {
         let lm = k.layer(p.layer)?;
@@ -35,7 +36,7 @@ pub fn lef_string(k: &KitRules, cell: &Cell) -> Result<String, LayoutError> {
             name: p.name.clone(),
             ports: vec![LefPort {
                 class: None,
-                layers: vec![LefLayerGeometries { layer_name: lm.name.into(), geometries: vec![rect(p.rect, ox, oy)], ..Default::default() }],
+                layers: vec![LefLayerGeometries { layer_name: lm.name.into(), geometries: vec![rect(p.rect)], ..Default::default() }],
             }],
             direction: Some(LefPinDirection::Inout),
             ..Default::default()
@@ -44,7 +45,7 @@ pub fn lef_string(k: &KitRules, cell: &Cell) -> Result<String, LayoutError> {
     }
     for key in ROUTING {
         if let (Ok(lm), Some(r)) = (k.layer(key), cell.bbox_of(&[key])) {
-            m.obs.push(LefLayerGeometries { layer_name: lm.name.into(), geometries: vec![rect(r, ox, oy)], ..Default::default() });
+            m.obs.push(LefLayerGeometries { layer_name: lm.name.into(), geometries: vec![rect(r)], ..Default::default() });
         }
     }
     let mut lib = LefLibrary::new();

@@ -4,6 +4,9 @@
 pub mod cell;
 pub mod gds;
 pub mod lef;
+pub mod lef_check;
+pub mod lef_read;
+pub mod gds_pins;
 pub mod mos;
 pub mod mospair;
 pub mod res;
