@@ -5,6 +5,7 @@ BLOCK_BUILD   ?= build/block
 BLOCK_DESIGNS ?= designs/rf_div.toml
 BLOCK_KITS    := sky130 sg13g2
 BLOCK_VIEWS   := target/release/block_views
+LEF_CHECK     := target/release/lef_check
 BLOCK_FAULTS  := narrow_pair short_outputs open_switch spacing small_gate
 SIGNOFF_RUN   ?= build/signoff
 # the paper's block (refs 000), shown beside ours in docs/layout-<kit>-<design>.md
@@ -17,13 +18,21 @@ $(BLOCK_VIEWS): $(CLI)
 	cargo build --release --locked -p ciliafront-layout --bin block_views
 	touch $@
 
+$(LEF_CHECK): $(CLI)
+	cargo build --release --locked -p ciliafront-layout --bin lef_check
+	touch $@
+
 # GDS + LEF + LVS netlist of every laid-out design on every kit (both kits in parallel)
-block-views: $(BLOCK_VIEWS)
+block-views: $(BLOCK_VIEWS) $(LEF_CHECK)
 	@for d in $(BLOCK_DESIGNS); do pids=""; for k in $(BLOCK_KITS); do \
 	  $(BLOCK_VIEWS) $$k $$d $(BLOCK_BUILD) & pids="$$pids $$!"; done; \
 	  for p in $$pids; do wait $$p || exit 1; done; done
 	@# the top's LEF read back by Magic and KLayout with every pin of the top subckt
 	@for d in $(BLOCK_DESIGNS); do n=$$(basename $$d .toml); for k in $(BLOCK_KITS); do 	  dir=$(BLOCK_BUILD)/$$k/$$n; np=$$(grep -m1 -i "^\.subckt cf_top_$$n " $$dir/cf_top_$$n.spice | awk '{print NF-2}'); 	  echo "$$(pwd)/$$dir/cf_top_$$n.lef cf_top_$$n $$np" > $$dir/leflist.txt; 	  case $$k in sky130) rc=$$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ;; *) rc=$$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ;; esac; 	  (cd $$dir && LEFLIST=leflist.txt magic -dnull -noconsole -rcfile $$rc $(CURDIR)/crates/layout/scripts/lef_readback.tcl > lef_magic.log 2>&1); 	  grep -q "^LEFREAD-OK magic" $$dir/lef_magic.log && ! grep -q "LEF read, Line" $$dir/lef_magic.log || { echo "LEF $$k $$n: Magic read-back failed"; cat $$dir/lef_magic.log | tail -5; exit 1; }; 	  $${PYTHON_EXE:-python3} crates/layout/scripts/lef_readback.py $$dir/leflist.txt > $$dir/lef_klayout.log 2>&1 && grep -q "^LEFREAD-OK klayout" $$dir/lef_klayout.log || { echo "LEF $$k $$n: KLayout read-back failed"; tail -5 $$dir/lef_klayout.log; exit 1; }; 	  echo "LEF $$k $$n: read back by Magic and KLayout with $$np pins"; 	done; done
+	@# each top's LEF held against its GDS: MACRO, SIZE/ORIGIN on the outline, every pin on its label's metal (signoff/lef_check.sh)
+	@for d in $(BLOCK_DESIGNS); do n=$$(basename $$d .toml); for k in $(BLOCK_KITS); do dir=$(BLOCK_BUILD)/$$k/$$n; \
+	  bash signoff/lef_check.sh $$k $$dir/cf_top_$$n.gds $$dir/cf_top_$$n.lef cf_top_$$n > $$dir/lef_check.log 2>&1; r=$$?; cat $$dir/lef_check.log; \
+	  [ $$r -eq 0 ] || { echo "LEF $$k $$n: the LEF does not agree with its GDS (exit $$r, $$dir/lef_check.log)"; exit 1; }; done; done
 	@# the block's size per kit beside the paper's, for the datasheet ($(DOCS)/layout-<kit>-<design>.md)
 	@mkdir -p $(DOCS); for d in $(BLOCK_DESIGNS); do n=$$(basename $$d .toml); for k in $(BLOCK_KITS); do \
 	  t=$(BLOCK_BUILD)/$$k/$$n/layout.txt; f=$(DOCS)/layout-$$k-$$n.md; \
@@ -62,6 +71,8 @@ pex: block-views
 	  bash signoff/pex.sh $$k $(BLOCK_BUILD)/$$k/$$n/cf_top_$$n.gds cf_top_$$n $(BLOCK_BUILD)/$$k/$$n/cf_top_$$n.pex.spice $(SIGNOFF_RUN)/$$k/$$n/pex $(BLOCK_BUILD)/$$k/$$n/cf_top_$$n.spice || exit 1; \
 	done; done
 
-# planted block faults: each must fail its check (tests/cases/block-faults.sh)
-faults-layout: $(BLOCK_VIEWS)
+# planted block faults: each must fail its check (tests/cases/block-faults.sh); damaged copies of each block's LEF
+# must fail the LEF-against-GDS check naming the pin or item (tests/cases/lef-faults.sh)
+faults-layout: $(BLOCK_VIEWS) block-views
 	bash tests/cases/block-faults.sh $(BLOCK_VIEWS) $(BLOCK_BUILD) $(SIGNOFF_RUN) "$(BLOCK_DESIGNS)" "$(BLOCK_FAULTS)"
+	bash tests/cases/lef-faults.sh $(BLOCK_BUILD) $(SIGNOFF_RUN)/lef-faults "$(BLOCK_DESIGNS)"

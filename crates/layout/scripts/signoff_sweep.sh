@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # Device sweep sign-off of one kit: DRC once over the sweep's top cell, LVS per variant cell, planted faults
-# that must fail (with the expected reason), and a control cell that must pass.
+# that must fail (with the expected reason), and a control cell that must pass; each cell's LEF read back by Magic
+# and KLayout and held against its GDS (signoff/lef_check.sh).
 # Usage: signoff_sweep.sh <kit> <outdir> (outdir holds <kit>/ written by layout_views)
 set -u
 kit=$1; out=$(cd "$2" && pwd) || { echo "no outdir $2"; exit 2; }
@@ -66,6 +67,18 @@ else
   note "LEF read-back FAIL: magic ok $mok/$nl (reader messages $mmsg), klayout ok $kok/$nl rc=$krc"
   grep -E 'FAIL|LEF read, Line' "$run/lef_magic.log" "$run/lef_klayout.log" | head; fail=1
 fi
+# every cell's LEF held against its GDS (names, layers and places of the pins, SIZE and ORIGIN on the outline)
+nc=0; nok=0
+while read -r dev cell; do
+  nc=$((nc+1))
+  if bash "$repo/signoff/lef_check.sh" "$kit" "$d/cells/$cell.gds" "$d/cells/$cell.lef" "$cell" > "$run/lef_check_$cell.log" 2>&1; then
+    nok=$((nok+1))
+  else
+    note "LEF-CHECK $dev $cell FAIL"; grep -v '| OK$' "$run/lef_check_$cell.log" | head -8; fail=1
+  fi
+done < "$d/cells.txt"
+[ $nc -gt 0 ] || { note "LEF-CHECK no cell in $d/cells.txt"; fail=1; }
+note "LEF-CHECK $nok/$nc cells' LEF agree with their GDS (signoff/lef_check.sh)"
 first=$(head -1 "$lst"); set -- $first
 sed -E 's/^(MACRO [^ ;]+)$/\1 ;/' "$1" > "$run/unmended.lef"
 echo "$run/unmended.lef $2 $3" > "$run/lefs_bad.txt"

@@ -147,8 +147,10 @@ pub fn compare(k: &KitRules, g: &GdsAbstract, macros: &[LefMacro], cell: &str) -
             let names: Vec<&str> = macros.iter().map(|m| m.name.as_str()).collect();
             let fail = format!("no MACRO {cell} in the LEF (it holds: {})", if names.is_empty() { "none".into() } else { names.join(", ") });
             rows.push(Row { item: "MACRO".into(), lef: names.join(", "), gds: format!("cell {cell}"), fails: vec![fail] });
-            let mut bad: Vec<String> = gds_pins.iter().map(|s| s.to_string()).collect();
-            bad.dedup();
+            let mut bad: Vec<String> = vec![];
+            for p in gds_pins.iter().filter(|p| !bad.iter().any(|b| b == *p)).collect::<Vec<_>>() {
+                bad.push(p.to_string());
+            }
             return Ok(Report { pins: bad.len(), bad_pins: bad, rows });
         }
         more => {
