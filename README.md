@@ -169,7 +169,11 @@ preamp's axis, switching parts (`Match::Switching`) at each cell's edge inside t
 5 um rails with 3.5 um straps, pins on the edges, signals routed on met3/met4 by a maze router) and writes
 `build/block/<kit>/rf_div/cf_top_rf_div.{gds,lef,spice}` and the block's size beside the paper's 1.3 x 0.9 mm
 (`docs/layout-<kit>-rf_div.md`, written from the generator's own report of the GDS; CI checks it is current, see
-"Documents that CI holds"); the LEF is read back by Magic and KLayout.
+"Documents that CI holds"); the LEF is read back by Magic and KLayout and held against the GDS by
+`signoff/lef_check.sh` (in `make block-views`, and on every cell of the device sweep): the MACRO is the cell, SIZE is
+the GDS outline (the prBoundary, else the cell's bounding box) and ORIGIN puts the macro on it, each LEF pin lies on the GDS pin label of the same name on the
+same metal and inside its pin shape, and each pin label has its LEF pin; a disagreement fails naming the pins, and
+`make faults-layout` plants eight damaged LEFs per kit that must fail so.
 `make drc` runs the full decks (SKY130 Magic drc(full) and KLayout sky130A_mr; SG13G2 run_drc.py with the maximal
 deck; density off) and the kits' antenna rules (SKY130 Magic antennacheck, SG13G2 run_drc.py --antenna_only),
 `make lvs` Magic extraction + netgen against the generator's netlist of the same top, and `make faults-layout`
@@ -223,5 +227,6 @@ A parameter error names the file, the field and the reason, and no view is writt
 
 The brief names the crates `gds21` and `lef21`; crates.io serves both at 0.2.0 and we use them. lef21 0.2.0 writes
 `MACRO name ;` with a semicolon that LEF readers reject (the upstream fix is not served): our LEF writer mends that
-one line and a test reads the result back with Magic and KLayout. gds21 0.2.0 stamps the current time unless dates
+one line and a test reads the result back with Magic and KLayout; the check of the LEF against the GDS reads it with
+a parser of its own (`crates/layout/src/lef_read.rs`), not with lef21, which wrote it. gds21 0.2.0 stamps the current time unless dates
 are set: we set them, so the same parameters give the same bytes.

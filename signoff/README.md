@@ -11,6 +11,7 @@ one GDS holding many variant cells is fine; DRC of a top cell includes the error
 | `signoff/drc.sh <kit> <gds> <cell> <rundir>` | zero DRC errors on every deck | at least one error (per-rule counts printed) | bad arguments, tool missing/crashed, no report, cell not in GDS |
 | `signoff/lvs.sh <kit> <gds> <cell> <schematic.spice> <rundir>` | "Circuits match uniquely", no property errors, pins matched | mismatch / property error / pin failure (details printed) | bad arguments, extraction or netgen failed, no report |
 | `signoff/pex.sh <kit> <gds> <cell> <out.spice> <rundir> [schematic.spice]` | netlist written with devices (and `<out>.nets` with a schematic) | - | failure (no devices extracted, tool error, extracted devices do not match the schematic) |
+| `signoff/lef_check.sh <kit> <gds> <lef> <cell>` | the LEF agrees with the GDS: MACRO, SIZE/ORIGIN on the outline, every pin on its label's metal and inside its pin shape, every pin label with its pin | a disagreement (each pin or item named, per-pin table printed) | missing or unreadable file, cell not in the GDS, LEF construct not modelled (POLYGON/VIA/PATH pins, offset FOREIGN), checker not built |
 
 Every script prints one summary line last: `SIGNOFF <step> <kit> <cell> PASS|FAIL|ERROR ...`.
 
