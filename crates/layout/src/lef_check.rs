@@ -148,8 +148,10 @@ pub fn compare(k: &KitRules, g: &GdsAbstract, macros: &[LefMacro], cell: &str) -
             let fail = format!("no MACRO {cell} in the LEF (it holds: {})", if names.is_empty() { "none".into() } else { names.join(", ") });
             rows.push(Row { item: "MACRO".into(), lef: names.join(", "), gds: format!("cell {cell}"), fails: vec![fail] });
             let mut bad: Vec<String> = vec![];
-            for p in gds_pins.iter().filter(|p| !bad.iter().any(|b| b == *p)).collect::<Vec<_>>() {
-                bad.push(p.to_string());
+            for p in &gds_pins {
+                if !bad.iter().any(|b| b == p) {
+                    bad.push(p.to_string());
+                }
             }
             return Ok(Report { pins: bad.len(), bad_pins: bad, rows });
         }

@@ -121,7 +121,10 @@ fn size_or_origin_one_grid_step_off_fails() {
 
 #[test]
 fn another_macro_name_or_foreign_cell_fails() {
-    let r = check(&GOOD.replace("MACRO blk", "MACRO blk2").replace("END blk", "END blk2"));
+    // a second label of `a` (on its pin shape): the pin is named once
+    let mut c = block();
+    c.port("a", L::Met1, Rect::new(1000, 1000, 2000, 1500));
+    let r = check_on(KitId::Sky130, &[c], "blk", &GOOD.replace("MACRO blk", "MACRO blk2").replace("END blk", "END blk2")).unwrap();
     assert!(fails_of(&r, "MACRO").contains("no MACRO blk in the LEF (it holds: blk2)"));
     assert_eq!(r.bad_pins, vec!["a".to_string(), "b".to_string()]);
     let r = check(&GOOD.replace("CLASS BLOCK ;", "CLASS BLOCK ;\n  FOREIGN other ;"));
