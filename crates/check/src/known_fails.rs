@@ -50,6 +50,21 @@ pub fn tolerance(unit: &str, measured: f64) -> f64 {
     }
 }
 
+/// A tolerance as the list writes it: four significant digits, rounded down, so the written figure never exceeds
+/// the rule (0.00596 stays 0.00596, not the datasheet's 0.006).
+pub fn fmt_tol(t: f64) -> String {
+    if !(t.is_finite() && t > 0.0) {
+        return format!("{t}");
+    }
+    let e = t.log10().floor() as i32 - 3;
+    let v = (t / 10f64.powi(e) * (1.0 + 1e-12)).floor();
+    if e >= 0 {
+        format!("{}", v * 10f64.powi(e))
+    } else {
+        format!("{:.*}", (-e) as usize, v * 10f64.powi(e)).trim_end_matches('0').trim_end_matches('.').to_string()
+    }
+}
+
 fn num(path: &str, line: usize, key: &str, tok: &str) -> Result<f64, String> {
     let v = tok
         .strip_prefix(&format!("{key}="))
@@ -129,7 +144,7 @@ pub fn hold(kf: &KnownFails, spec: &Spec, kit: &str, design: &str, vs: &[Verdict
     for v in vs.iter().filter(|v| !v.pass) {
         let Some(e) = listed.iter().find(|e| e.row == v.row && e.corner == v.corner) else {
             let suggest = match v.value {
-                Some(x) => format!("add `{kit} {design} {} {} measured={} tol={}  # reason` to {}", v.row, v.corner, fmt_val(Some(x)), fmt_val(Some(tolerance(&v.unit, x))), kf.path),
+                Some(x) => format!("add `{kit} {design} {} {} measured={} tol={}  # reason` to {}", v.row, v.corner, fmt_val(Some(x)), fmt_tol(tolerance(&v.unit, x)), kf.path),
                 None => "no value: a row that is not measured cannot be listed".into(),
             };
             bad(&mut out, format!("NEW FAIL {kit} {design} {} {}: {} {} against {} [{}]; {suggest}", v.row, v.corner, fmt_val(v.value), v.unit, v.limit, v.note));
@@ -283,5 +298,13 @@ key = "k"
         assert!(!o.ok && o.lines[0].starts_with("TOLERANCE"), "{:?}", o.lines);
         assert_eq!(tolerance("dB", 43.0), 1.0);
         assert!((tolerance("uVrms", 6.0) - 0.3).abs() < 1e-12);
+    }
+
+    #[test]
+    fn a_written_tolerance_never_exceeds_the_rule() {
+        for (t, w) in [(0.00596, "0.00596"), (0.0088199, "0.008819"), (1.0, "1"), (26.7117, "26.71"), (12.5984, "12.59"), (0.05 * 0.1192, "0.00596")] {
+            assert_eq!(fmt_tol(t), w);
+            assert!(fmt_tol(t).parse::<f64>().unwrap() <= t * (1.0 + 1e-9));
+        }
     }
 }

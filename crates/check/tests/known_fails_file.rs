@@ -21,6 +21,26 @@ fn design_names() -> Vec<String> {
     v
 }
 
+const PVT_POINTS: &str = "tests/cases/pvt-points.txt";
+
+/// CI's PVT points name real kits, designs, grid points and benches (a typo would be a point that never runs).
+#[test]
+fn every_pvt_point_names_a_real_point_and_bench() {
+    let text = std::fs::read_to_string(root().join(PVT_POINTS)).unwrap();
+    let points = ciliafront_check::ci_points::parse(PVT_POINTS, &text).unwrap_or_else(|e| panic!("{e}"));
+    let designs = design_names();
+    for p in &points {
+        let at = format!("{PVT_POINTS}:{}", p.line);
+        let kit = KitId::parse(&p.kit).unwrap_or_else(|| panic!("{at}: `{}` is not a kit", p.kit)).kit();
+        assert!(designs.contains(&p.design), "{at}: no design `{}`", p.design);
+        assert!(kit.pvt().iter().any(|c| c.name == p.base()), "{at}: `{}` is not a PVT point of {}", p.base(), p.kit);
+        assert!(p.benches.iter().any(|b| b == "startup"), "{at}: no start-up (the other benches' operating-point guess)");
+        for b in &p.benches {
+            assert!(root().join("benches").join(format!("{b}.spice")).is_file(), "{at}: no bench `{b}`");
+        }
+    }
+}
+
 #[test]
 fn every_listed_line_names_a_real_row_and_keeps_the_rule() {
     let path = "tests/cases/known-fails.txt";
@@ -28,6 +48,7 @@ fn every_listed_line_names_a_real_row_and_keeps_the_rule() {
     let kf = parse(path, &text).unwrap_or_else(|e| panic!("{e}"));
     let spec = Spec::load(&root().join("spec/preamp.toml")).unwrap();
     let designs = design_names();
+    let points = ciliafront_check::ci_points::parse(PVT_POINTS, &std::fs::read_to_string(root().join(PVT_POINTS)).unwrap()).unwrap_or_else(|e| panic!("{e}"));
     assert!(!kf.rows.is_empty());
     for e in &kf.rows {
         let at = format!("{path}:{}", e.line);
@@ -37,8 +58,15 @@ fn every_listed_line_names_a_real_row_and_keeps_the_rule() {
         assert!(designs.contains(&design), "{at}: no design `{}` in designs/", e.design);
         let row = spec.row(&e.row).unwrap_or_else(|| panic!("{at}: no row `{}` in spec/preamp.toml", e.row));
         let mc = format!("{}+mc", kit.mc_corner);
-        let corner_ok = kit.corner(&e.corner).is_some() || e.corner == mc;
-        assert!(corner_ok, "{at}: `{}` is not a corner of {}", e.corner, e.kit);
+        // a PVT point is held only where CI's list runs it (tests/cases/pvt-points.txt), for that kit and design
+        let on_list = points.iter().any(|p| p.kit == e.kit && p.design == e.design && p.point == e.corner && kit.any_corner(p.base()).is_some());
+        let corner_ok = kit.corner(&e.corner).is_some() || e.corner == mc || on_list;
+        assert!(corner_ok, "{at}: `{}` is not a corner of {} nor a point of {} for {} {}", e.corner, e.kit, PVT_POINTS, e.kit, e.design);
+        if on_list {
+            let p = points.iter().find(|p| p.kit == e.kit && p.design == e.design && p.point == e.corner).unwrap();
+            let by_op = p.benches.iter().any(|b| b == "op") && ciliafront_check::mc::MC_BENCHES.contains(&row.bench.as_str());
+            assert!(p.benches.contains(&row.bench) || by_op, "{at}: {PVT_POINTS}:{} does not run bench `{}` of row `{}` at {}", p.line, row.bench, e.row, e.corner);
+        }
         let rule = tolerance(&row.unit, e.measured);
         assert!(e.tol <= rule * (1.0 + 1e-9), "{at}: tol={} is looser than the rule's {rule} {}", e.tol, row.unit);
         // a listed figure fails its own limit: a line for a passing figure is a mistake
