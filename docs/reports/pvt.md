@@ -168,3 +168,44 @@ netlists:
 | SG13G2 | sf_60_1p1 | -4.27 mV | 2.84 mV | 12.79 mV (margin 2.21; was 14.86) |
 
 Run times on six otherwise idle cores: SKY130 42 s for both, SG13G2 218 s.
+
+## 2026-12-17: the whole grid again, and the points CI holds (issue 28)
+
+Issue 28: SKY130 rf_div fails THD (0.1764 % at fs_60_1p1) and PSRR at 1 kHz (47.91 dB at fs_60_1p4), both inside
+the stated battery and temperature ranges, while CI ran typ, slow (ss/-20 C/1.1 V) and fast (ff/60 C/1.4 V) only
+and the README said every row passes. The cause is CI's corner set: the classic extremes are not where every row
+is worst (fast NMOS with slow PMOS at 60 C is not among them). The circuit is unchanged; what changed is what CI
+holds.
+
+`make pvt` ran on both kits at e62e35b's circuit (cores 0-3, `PVT_JOBS=4`, other jobs on the other cores):
+SKY130 45 points + MC screen 717 s and the two 200-sample runs 50 s; SG13G2 3817 s and 235 s. The SG13G2 section of
+`docs/datasheet-pvt.md` replaces the one measured before the loop compensation. Rows that pass at the nominal point
+(tt_27_1p2) and fail somewhere on the grid:
+
+| kit | row | failing points | worst |
+|---|---|---|---|
+| SKY130 | thd | fs_60_1p1, fs_60_1p2, fs_60_1p4 | 0.1764 % at fs_60_1p1 |
+| SKY130 | psrr_1k | fs_60 at all three supplies | 47.91 dB at fs_60_1p4 |
+| SKY130 | vref_noise | fs_60 at all three supplies | 1.600 uVrms at fs_60_1p1 |
+| SKY130 | thd_src_g28 | fs_60_1p1 | 0.3759 % |
+| SKY130 | powerup_rs5k_100u | four tt/ss points (see the known-fails list) | unsettled in 260 ms |
+| SG13G2 | thd_src_10k | 12 points, all at -20 C or 1.1 V | 0.1637 % at ss_m20_1p1 (listed at slow already) |
+| SG13G2 | thd_src_100, thd_src_1k | ss_m20_1p1 | 0.1064 %, 0.108 % |
+
+Offset Monte Carlo, 200 samples (abs(mean) + 3 sigma, limit 15 mV): SKY130 7.57 mV at tt_27_1p2, 9.07 mV at its
+worst screened point fs_60_1p1; SG13G2 8.95 mV at tt_27_1p2, 12.79 mV at sf_60_1p1.
+
+### What CI holds now
+
+`ciliafront pvt --pvt-points` (run by `make pvt`) writes `tests/cases/pvt-points.txt` from the whole grid
+(`crates/check/src/ci_points.rs`): every row that passes at the nominal point is held at its worst point of the
+grid and at every point where it fails; the offset Monte Carlo at its worst screened point (25 samples). A row
+failing at the nominal point is held failing at typ already. Each point runs its rows' benches plus the start-up
+(the operating-point guess) and op. `make sim-pvt-short` (in `make test`) runs them; `check-short` holds, at a
+listed point, every row of the benches run there, and the supply and temperature rows on the points at their range
+ends; a listed point that did not run fails as not measured. The failing rows stand in the known-fails list under
+the point's name. SKY130: 19 points (148 runs, 143 s on two jobs with the machine loaded); SG13G2: 20 points (117
+runs, 324 s).
+
+Not held by CI, said here plainly: the grid's other points (a design change can move a row's worst point; the list
+is as current as the last `make pvt`); the post-layout view at any PVT point; cfia_div and rf_bgr at any PVT point.
