@@ -17,6 +17,9 @@ Rs src sc {{RSRC}}
 Cc sc in 2u
 Cla outp 0 1p
 Clb outn 0 1p
+* time points only (no part of the circuit): a second form forces steps here around where the first stopped
+Vbp bkpt 0 dc 0 pwl(0 0 1 0)
+Rbp bkpt 0 1
 Xdut vdd 0 in outp outn vref g0 g1 g2 g3 {{TOP}}
 {{EXT}}
 .control
@@ -27,12 +30,24 @@ let op_r = v(vref)
 echo "RESULT pu_op_outp $&op_p"
 echo "RESULT pu_op_outn $&op_n"
 echo "RESULT pu_op_vref $&op_r"
-* Trapezoidal at reltol 1e-4 first; where it stops at the precharge release ("timestep too small" at node sc, seen
-* on SG13G2 at typ/slow/fast with one ramp or the other), the same run with Gear, then Gear at 20 us steps, then
-* that at ngspice's default reltol 1e-3 (the SG13G2 resistive view at slow, 10 ms ramp, stopped at the
-* release with every form at 1e-4, the schematic at typ, 100 us ramp, with the last at 1e-3; the figures are the 10 mV settling of a 260 ms run, far above 1e-3 of a volt). A run none of them finishes gives no figure (the row fails unlisted). Maximum step: SKY130
-* 20 us (100 us moved its slow figures: 260 ms / 563 mV against 235.1 ms / 540.6 mV at 20 us and with Gear at 5 us);
-* SG13G2 100 us (20 us gave the same power-up times and kicks within 2.4 % at typ/slow/fast, 3x slower).
+* Four forms, each from t = 0; the first that runs to the end gives the figures (a run none of them finishes
+* gives no figure, and the row fails unlisted):
+* 1. trapezoidal at reltol 1e-4, the maximum step below;
+* 2. where that stopped at a fast edge (the precharge release, "timestep too small"), Gear with time points forced
+*    every 1/20 of the maximum step from one maximum step before the stop to four after it;
+* 3. Gear at 20 us steps throughout (an input whose second form stops too);
+* 4. that at ngspice's default reltol 1e-3 (the SG13G2 resistive view at slow, 10 ms ramp, stopped at the release
+*    with every other form before the second one above existed; the figures are the 10 mV settling of a 260 ms
+*    run, far above 1e-3 of a volt).
+* Why the second form (issue 29): ngspice tries the step across the edge at up to the maximum step; on SG13G2
+* (PSP, OSDI) Newton's iterate went NaN there (`set ngdebug`: "node sc is nan", sc being only the first free
+* node), and as a rejected step restarts from the last iterate, every shorter step down to 1e-16 s failed too.
+* So the old second form, Gear at the same maximum step, stopped at the same edge, and the run's time went to the
+* third, Gear at 20 us over the whole 260 ms: 87 s of a 110-129 s run on one idle core, 173 s of the 240 s limit
+* pinned to two busy cores (SG13G2 resistive view, slow, 100 us ramp: stopped at 10.36 ms, 0.08 ms before the
+* release). Short steps are needed only across the edge, which lies within one maximum step after the stop.
+* Trapezoidal with the same forced steps went NaN at the edge again (SG13G2 resistive view, slow, 10 ms ramp);
+* Gear with them passed at typ/slow/fast on both ramps, the kick within 1 mV of Gear at 20 us throughout.
 strcmp _sky {{KIT}} sky130
 if $_sky = 0
   set tmaxs = {{TMAXSKY}}
@@ -45,12 +60,25 @@ let tend = time[length(time)-1]
 * the planned length as a literal: each tran makes a new plot, and a vector let in an earlier one is not in it
 * (the third form's test once read a missing `tplan`, ngspice left the block and the last form never ran)
 if tend < 0.999*{{TSTOP}}
-  echo "powerup: trapezoidal stopped at $&tend s, again with Gear"
+  echo "powerup: trapezoidal stopped at $&tend s, again with Gear and steps forced around there"
   option method=gear
+  let tm = $tmaxs
+  let t0 = tend - tm
+  if t0 < tm/20
+    let t0 = tm/20
+  end
+  let nw = 100
+  let pv = vector(2*nw+2)*0
+  let k = 0
+  while k < nw
+    let pv[2*k+2] = t0 + k*tm/20
+    let k = k + 1
+  end
+  alter @vbp[pwl] = pv
   tran 20u {{TSTOP}} 0 $tmaxs
   let tend = time[length(time)-1]
   if tend < 0.999*{{TSTOP}}
-    echo "powerup: Gear stopped at $&tend s, again with 20 us steps"
+    echo "powerup: Gear with forced steps stopped at $&tend s, again at 20 us steps throughout"
     tran 20u {{TSTOP}} 0 20u
     let tend = time[length(time)-1]
     if tend < 0.999*{{TSTOP}}

@@ -571,6 +571,7 @@ pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, Str
                     }
                 }
                 let dir = base.join(&job.label);
+                let limit = if a.short { JOB_TIMEOUT_SHORT } else { JOB_TIMEOUT };
                 let t = Instant::now();
                 let r = (|| -> Result<Vec<Record>, String> {
                     let name = format!("{}.cir", job.tag());
@@ -578,7 +579,7 @@ pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, Str
                     let guess = powerup_nodeset(&base.join(job.corner.name), job.combos[0].0, enables, job.corner.vdd);
                     let text = deck(a, d, kit, &job, netlist, &std::path::absolute(&prefix).unwrap_or(prefix.clone()), &guess, enables, rin)?;
                     std::fs::write(dir.join(&name), text).map_err(|e| e.to_string())?;
-                    let log = run_ngspice(&dir, &name, &dir.join(format!("{}.log", job.tag())), if a.short { JOB_TIMEOUT_SHORT } else { JOB_TIMEOUT })?;
+                    let log = run_ngspice(&dir, &name, &dir.join(format!("{}.log", job.tag())), limit)?;
                     let mut out = vec![];
                     for (k, v) in parse_log(&log) {
                         // `key@g7.2_r0` names its setting; a plain key belongs to the bench's only setting.
@@ -621,7 +622,12 @@ pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, Str
                 match r {
                     Ok(v) => {
                         let brief: Vec<String> = v.iter().map(|r| format!("{}={}", r.key, datasheet::fmt_val(r.value))).collect();
-                        eprintln!("[{}/{n}] {kit} {} {} {:.1} s  {}", *k, job.label, job.tag(), t.elapsed().as_secs_f64(), brief.join(" "));
+                        let secs = t.elapsed().as_secs_f64();
+                        eprintln!("[{}/{n}] {kit} {} {} {:.1} s  {}", *k, job.label, job.tag(), secs, brief.join(" "));
+                        // creeping run time shows in CI's log before it fails a run: a run over half its limit
+                        if secs > limit.as_secs_f64() / 2.0 {
+                            eprintln!("SLOW {kit} {} {}: {:.1} s, over half its {} s limit", job.label, job.tag(), secs, limit.as_secs());
+                        }
                         recs.lock().unwrap().extend(v);
                     }
                     Err(e) => {
