@@ -17,9 +17,6 @@ Rs src sc {{RSRC}}
 Cc sc in 2u
 Cla outp 0 1p
 Clb outn 0 1p
-* time points only (no part of the circuit): a second form forces steps here around where the first stopped
-Vbp bkpt 0 dc 0 pwl(0 0 1 0)
-Rbp bkpt 0 1
 Xdut vdd 0 in outp outn vref g0 g1 g2 g3 {{TOP}}
 {{EXT}}
 .control
@@ -34,20 +31,22 @@ echo "RESULT pu_op_vref $&op_r"
 * gives no figure, and the row fails unlisted):
 * 1. trapezoidal at reltol 1e-4, the maximum step below;
 * 2. where that stopped at a fast edge (the precharge release, "timestep too small"), Gear with time points forced
-*    every 1/20 of the maximum step from one maximum step before the stop to four after it;
+*    (on the source Vs, its 0 V unchanged) every 1/20 of the maximum step, from one maximum step before the stop
+*    to four after it;
 * 3. Gear at 20 us steps throughout (an input whose second form stops too);
 * 4. that at ngspice's default reltol 1e-3 (the SG13G2 resistive view at slow, 10 ms ramp, stopped at the release
 *    with every other form before the second one above existed; the figures are the 10 mV settling of a 260 ms
 *    run, far above 1e-3 of a volt).
 * Why the second form (issue 29): ngspice tries the step across the edge at up to the maximum step; on SG13G2
 * (PSP, OSDI) Newton's iterate went NaN there (`set ngdebug`: "node sc is nan", sc being only the first free
-* node), and as a rejected step restarts from the last iterate, every shorter step down to 1e-16 s failed too.
+* node), and so did the iterate of every shorter step tried after it, down to 1e-16 s: the run never recovers.
 * So the old second form, Gear at the same maximum step, stopped at the same edge, and the run's time went to the
 * third, Gear at 20 us over the whole 260 ms: 87 s of a 110-129 s run on one idle core, 173 s of the 240 s limit
 * pinned to two busy cores (SG13G2 resistive view, slow, 100 us ramp: stopped at 10.36 ms, 0.08 ms before the
-* release). Short steps are needed only across the edge, which lies within one maximum step after the stop.
+* release). Short steps are needed only across the edge, which lies within one maximum step after the stop:
+* with this form the run takes 36 s on one idle core, the kick 532.88 mV against 532.92 mV at 20 us throughout.
 * Trapezoidal with the same forced steps went NaN at the edge again (SG13G2 resistive view, slow, 10 ms ramp);
-* Gear with them passed at typ/slow/fast on both ramps, the kick within 1 mV of Gear at 20 us throughout.
+* Gear with them ran through on both views at typ/slow/fast wherever the first form stopped.
 strcmp _sky {{KIT}} sky130
 if $_sky = 0
   set tmaxs = {{TMAXSKY}}
@@ -74,7 +73,10 @@ if tend < 0.999*{{TSTOP}}
     let pv[2*k+2] = t0 + k*tm/20
     let k = k + 1
   end
-  alter @vbp[pwl] = pv
+  * the source's own 0 V as a piecewise-linear wave of zeros: time points only, no new element (one added beside
+  * the block renumbered the matrix, and the ill-conditioned release of the SKY130 resistive view at typ, whose
+  * first form runs through, landed elsewhere: 590.8 mV and settled at 235.9 ms against 1079.3 mV and 260 ms)
+  alter @vs[pwl] = pv
   tran 20u {{TSTOP}} 0 $tmaxs
   let tend = time[length(time)-1]
   if tend < 0.999*{{TSTOP}}

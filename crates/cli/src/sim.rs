@@ -49,8 +49,13 @@ fn bench_names(spec: &Spec) -> Vec<String> {
 }
 /// No single bench may hang a run: a bench over its time is stopped and its rows fail as "not measured".
 const JOB_TIMEOUT: Duration = Duration::from_secs(1200);
-/// The short forms (CI, 2 cores) get less: the longest short run measured 57 s; a run that hangs in a DC solve
-/// (SG13G2 rf_bgr at slow) must not hold a CI core for 10 minutes.
+/// The short forms (CI, 2 cores) get less. Measured on 2026-12-17 with two runs at a time pinned to two cores (the CI
+/// machine's kind, other jobs on the other cores): the longest schematic run 51 s (SG13G2 rf_bgr bgr_dc at fast), the
+/// longest post-layout run 68 s (SG13G2 rf_div's fixed-seed MC; 58 s on one idle core), the power-up benches at most
+/// 51 s (173 s before issue 29, when a stop at the precharge release sent the run to Gear at 20 us over 260 ms); the
+/// failing run of issue 29 now takes 36 s on one idle core. 240 s leaves 3.5x room over the longest; a run that hangs
+/// in a DC solve (SG13G2 rf_bgr at slow) must not hold a CI core for 10 minutes. A run over half of this is printed as
+/// SLOW, so that creeping time shows in CI's log before it fails a run.
 const JOB_TIMEOUT_SHORT: Duration = Duration::from_secs(240);
 
 fn pdk_root() -> String {
