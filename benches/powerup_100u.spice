@@ -27,12 +27,26 @@ let op_r = v(vref)
 echo "RESULT pu_op_outp $&op_p"
 echo "RESULT pu_op_outn $&op_n"
 echo "RESULT pu_op_vref $&op_r"
-* Trapezoidal at reltol 1e-4 first; where it stops at the precharge release ("timestep too small" at node sc, seen
-* on SG13G2 at typ/slow/fast with one ramp or the other), the same run with Gear, then Gear at 20 us steps, then
-* that at ngspice's default reltol 1e-3 (the SG13G2 resistive view at slow, 10 ms ramp, stopped at the
-* release with every form at 1e-4, the schematic at typ, 100 us ramp, with the last at 1e-3; the figures are the 10 mV settling of a 260 ms run, far above 1e-3 of a volt). A run none of them finishes gives no figure (the row fails unlisted). Maximum step: SKY130
-* 20 us (100 us moved its slow figures: 260 ms / 563 mV against 235.1 ms / 540.6 mV at 20 us and with Gear at 5 us);
-* SG13G2 100 us (20 us gave the same power-up times and kicks within 2.4 % at typ/slow/fast, 3x slower).
+* Four forms, each from t = 0; the first that runs to the end gives the figures (a run none of them finishes
+* gives no figure, and the row fails unlisted):
+* 1. trapezoidal at reltol 1e-4, the maximum step below;
+* 2. where that stopped at a fast edge (the precharge release, "timestep too small"), Gear with time points forced
+*    (on the source Vs, its 0 V unchanged) every 1/20 of the maximum step, from one maximum step before the stop
+*    to four after it;
+* 3. Gear at 20 us steps throughout (an input whose second form stops too);
+* 4. that at ngspice's default reltol 1e-3 (the SG13G2 resistive view at slow, 10 ms ramp, stopped at the release
+*    with every other form before the second one above existed; the figures are the 10 mV settling of a 260 ms
+*    run, far above 1e-3 of a volt).
+* Why the second form (issue 29): ngspice tries the step across the edge at up to the maximum step; on SG13G2
+* (PSP, OSDI) Newton's iterate went NaN there (`set ngdebug`: "node sc is nan", sc being only the first free
+* node), and so did the iterate of every shorter step tried after it, down to 1e-16 s: the run never recovers.
+* So the old second form, Gear at the same maximum step, stopped at the same edge, and the run's time went to the
+* third, Gear at 20 us over the whole 260 ms: 87 s of a 110-129 s run on one idle core, 173 s of the 240 s limit
+* pinned to two busy cores (SG13G2 resistive view, slow, 100 us ramp: stopped at 10.36 ms, 0.08 ms before the
+* release). Short steps are needed only across the edge, which lies within one maximum step after the stop:
+* with this form the run takes 36 s on one idle core, the kick 532.88 mV against 532.92 mV at 20 us throughout.
+* Trapezoidal with the same forced steps went NaN at the edge again (SG13G2 resistive view, slow, 10 ms ramp);
+* Gear with them ran through on both views at typ/slow/fast wherever the first form stopped.
 strcmp _sky {{KIT}} sky130
 if $_sky = 0
   set tmaxs = {{TMAXSKY}}
@@ -45,12 +59,28 @@ let tend = time[length(time)-1]
 * the planned length as a literal: each tran makes a new plot, and a vector let in an earlier one is not in it
 * (the third form's test once read a missing `tplan`, ngspice left the block and the last form never ran)
 if tend < 0.999*{{TSTOP}}
-  echo "powerup: trapezoidal stopped at $&tend s, again with Gear"
+  echo "powerup: trapezoidal stopped at $&tend s, again with Gear and steps forced around there"
   option method=gear
+  let tm = $tmaxs
+  let t0 = tend - tm
+  if t0 < tm/20
+    let t0 = tm/20
+  end
+  let nw = 100
+  let pv = vector(2*nw+2)*0
+  let k = 0
+  while k < nw
+    let pv[2*k+2] = t0 + k*tm/20
+    let k = k + 1
+  end
+  * the source's own 0 V as a piecewise-linear wave of zeros: time points only, no new element (one added beside
+  * the block renumbered the matrix, and the ill-conditioned release of the SKY130 resistive view at typ, whose
+  * first form runs through, landed elsewhere: 590.8 mV and settled at 235.9 ms against 1079.3 mV and 260 ms)
+  alter @vs[pwl] = pv
   tran 20u {{TSTOP}} 0 $tmaxs
   let tend = time[length(time)-1]
   if tend < 0.999*{{TSTOP}}
-    echo "powerup: Gear stopped at $&tend s, again with 20 us steps"
+    echo "powerup: Gear with forced steps stopped at $&tend s, again at 20 us steps throughout"
     tran 20u {{TSTOP}} 0 20u
     let tend = time[length(time)-1]
     if tend < 0.999*{{TSTOP}}

@@ -49,8 +49,13 @@ fn bench_names(spec: &Spec) -> Vec<String> {
 }
 /// No single bench may hang a run: a bench over its time is stopped and its rows fail as "not measured".
 const JOB_TIMEOUT: Duration = Duration::from_secs(1200);
-/// The short forms (CI, 2 cores) get less: the longest short run measured 57 s; a run that hangs in a DC solve
-/// (SG13G2 rf_bgr at slow) must not hold a CI core for 10 minutes.
+/// The short forms (CI, 2 cores) get less. Measured on 2026-12-17 with two runs at a time pinned to two cores (the CI
+/// machine's kind, other jobs on the other cores): the longest schematic run 51 s (SG13G2 rf_bgr bgr_dc at fast), the
+/// longest post-layout run 68 s (SG13G2 rf_div's fixed-seed MC; 58 s on one idle core), the power-up benches at most
+/// 51 s (173 s before issue 29, when a stop at the precharge release sent the run to Gear at 20 us over 260 ms); the
+/// failing run of issue 29 now takes 36 s on one idle core. 240 s leaves 3.5x room over the longest; a run that hangs
+/// in a DC solve (SG13G2 rf_bgr at slow) must not hold a CI core for 10 minutes. A run over half of this is printed as
+/// SLOW, so that creeping time shows in CI's log before it fails a run.
 const JOB_TIMEOUT_SHORT: Duration = Duration::from_secs(240);
 
 fn pdk_root() -> String {
@@ -603,6 +608,7 @@ pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, Str
                     }
                 }
                 let dir = base.join(&job.label);
+                let limit = if a.short { JOB_TIMEOUT_SHORT } else { JOB_TIMEOUT };
                 let t = Instant::now();
                 let r = (|| -> Result<Vec<Record>, String> {
                     let name = format!("{}.cir", job.tag());
@@ -610,7 +616,7 @@ pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, Str
                     let guess = powerup_nodeset(&base.join(job.corner.name), job.combos[0].0, enables, job.corner.vdd);
                     let text = deck(a, d, kit, &job, netlist, &std::path::absolute(&prefix).unwrap_or(prefix.clone()), &guess, enables, rin)?;
                     std::fs::write(dir.join(&name), text).map_err(|e| e.to_string())?;
-                    let log = run_ngspice(&dir, &name, &dir.join(format!("{}.log", job.tag())), if a.short { JOB_TIMEOUT_SHORT } else { JOB_TIMEOUT })?;
+                    let log = run_ngspice(&dir, &name, &dir.join(format!("{}.log", job.tag())), limit)?;
                     let mut out = vec![];
                     for (k, v) in parse_log(&log) {
                         // `key@g7.2_r0` names its setting; a plain key belongs to the bench's only setting.
@@ -653,7 +659,12 @@ pub fn run(a: &Args, kit: KitId, d: &Design, netlist: &Path) -> Result<bool, Str
                 match r {
                     Ok(v) => {
                         let brief: Vec<String> = v.iter().map(|r| format!("{}={}", r.key, datasheet::fmt_val(r.value))).collect();
-                        eprintln!("[{}/{n}] {kit} {} {} {:.1} s  {}", *k, job.label, job.tag(), t.elapsed().as_secs_f64(), brief.join(" "));
+                        let secs = t.elapsed().as_secs_f64();
+                        eprintln!("[{}/{n}] {kit} {} {} {:.1} s  {}", *k, job.label, job.tag(), secs, brief.join(" "));
+                        // creeping run time shows in CI's log before it fails a run: a run over half its limit
+                        if secs > limit.as_secs_f64() / 2.0 {
+                            eprintln!("SLOW {kit} {} {}: {:.1} s, over half its {} s limit", job.label, job.tag(), secs, limit.as_secs());
+                        }
                         recs.lock().unwrap().extend(v);
                     }
                     Err(e) => {
