@@ -209,3 +209,8 @@ runs, 324 s).
 
 Not held by CI, said here plainly: the grid's other points (a design change can move a row's worst point; the list
 is as current as the last `make pvt`); the post-layout view at any PVT point; cfia_div and rf_bgr at any PVT point.
+
+The SG13G2 grid's power-up runs did not finish at three points (fs_m20_1p2, tt_27_1p1, tt_m20_1p4, both ramps), on
+the benches of before and again on issue 29's (run alone, 240 s each): the deck hangs in the DC operating point's
+dynamic gmin stepping, before any transient form. Those rows fail at every other point and at the nominal one, so
+they are not among CI's points; the PVT datasheet shows them unmeasured there.
