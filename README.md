@@ -88,7 +88,11 @@ records. Rows that fail today are listed in `tests/cases/known-fails.txt` as
 the figure, 1 dB for dB). CI fails on a failing row not listed, on a listed row that passes, has no value, is worse
 than VALUE by more than TOL or was not run, and on an old-form line; `make check` itself exits non-zero while any row
 fails. A start-up or power-up run that ends unsettled reports its own length, a lower bound longer than the row's
-limit (so it fails with a value); a run the simulator stops early reports nothing. The Monte Carlo row is held to the
+limit (so it fails with a value); a run the simulator stops early reports nothing. A short-form run is stopped
+after 240 s (then its rows fail as not measured), and one that takes over half of that prints a `SLOW` line, so
+creeping time shows in CI's log first; the longest CI run measured 68 s on two pinned cores (the reasons and
+figures: `JOB_TIMEOUT_SHORT` in `crates/cli/src/sim.rs`). The power-up benches, whose trapezoidal form can stop at
+the precharge release on SG13G2, retry with Gear and time points forced around that stop only (issue 29). The Monte Carlo row is held to the
 spread its samples show (`crates/check/src/mc.rs`): it fails at a `+mc` corner unless the run records at least 20
 samples and a sigma of at least half the preamp input pair's own Pelgrom sigma (the kit's pair coefficient, measured
 against its mismatch sections by `crates/circuits/tests/mismatch_coeff.rs`, times the pair's gate area from the
@@ -235,8 +239,8 @@ run, on another it does not; dated figures in docs/reports/postlayout.md), so th
 ## Make targets
 
 `views` (device sweep and block GDS + LEF into build/), `block-views`, `netlists`, `sim`, `check`, `sim-short`,
-`check-short`, `faults`, `drc`, `lvs`, `pex`, `sim-pex-short`, `check-pex-short`, `sim-pex`, `check-pex`,
-`faults-layout`, `pvt`, `bench-layout`, `cases`, `docs`, `test-docs`, `test`, `test-cargo`, `test-spec`,
+`sim-pvt-short`, `check-short`, `faults`, `drc`, `lvs`, `pex`, `sim-pex-short`, `check-pex-short`, `sim-pex`, `check-pex`,
+`faults-layout`, `pvt`, `bench-layout`, `cases`, `docs`, `state-page`, `test-docs`, `test`, `test-cargo`, `test-spec`,
 `test-layout`, `test-signoff`.
 A parameter error names the file, the field and the reason, and no view is written.
 
