@@ -396,144 +396,387 @@ Rows without a second measurement:
 
 Parameter set `designs/rf_div.toml`; corners: typ (mos_tt 27 C 1.2 V), slow (mos_ss -20 C 1.1 V), fast (mos_ff 60 C 1.4 V), sf (mos_sf 27 C 1.1 V), fs (mos_fs 27 C 1.1 V); mismatch Monte Carlo at typ+mc.
 
-127 of 150 row-corner checks pass.
+354 of 393 row-corner checks pass.
 
 | row | corner | value | unit | limit | brief's figure | margin | verdict | note |
 |---|---|---|---|---|---|---|---|---|
 | gain_3p6 | typ | 3.5494 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0213 | PASS |  |
 | gain_3p6 | slow | 3.5727 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0447 | PASS |  |
 | gain_3p6 | fast | 3.5514 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0234 | PASS |  |
+| gain_3p6 | ss_60_1p1 | 3.5447 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0167 | PASS |  |
+| gain_3p6 | ff_m20_1p4 | 3.5617 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0337 | PASS |  |
+| gain_3p6 | ff_60_1p1 | 3.542 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.014 | PASS |  |
+| gain_3p6 | fs_60_1p1 | 3.5398 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0118 | PASS |  |
 | gain_7p2 | typ | 7.0919 | V/V | 7.056 .. 7.344 | 7.2 | 0.0359 | PASS |  |
 | gain_7p2 | slow | 7.1157 | V/V | 7.056 .. 7.344 | 7.2 | 0.0597 | PASS |  |
 | gain_7p2 | fast | 7.0991 | V/V | 7.056 .. 7.344 | 7.2 | 0.0431 | PASS |  |
+| gain_7p2 | ss_60_1p1 | 7.0735 | V/V | 7.056 .. 7.344 | 7.2 | 0.0175 | PASS |  |
+| gain_7p2 | ff_m20_1p4 | 7.1204 | V/V | 7.056 .. 7.344 | 7.2 | 0.0644 | PASS |  |
+| gain_7p2 | ff_60_1p1 | 7.0766 | V/V | 7.056 .. 7.344 | 7.2 | 0.0206 | PASS |  |
+| gain_7p2 | fs_60_1p1 | 7.0706 | V/V | 7.056 .. 7.344 | 7.2 | 0.0146 | PASS |  |
 | gain_14p4 | typ | 14.1418 | V/V | 13.968 .. 14.832 | 14.4 | 0.1738 | PASS |  |
 | gain_14p4 | slow | 14.169 | V/V | 13.968 .. 14.832 | 14.4 | 0.201 | PASS |  |
 | gain_14p4 | fast | 14.1618 | V/V | 13.968 .. 14.832 | 14.4 | 0.1938 | PASS |  |
+| gain_14p4 | ss_60_1p1 | 14.0871 | V/V | 13.968 .. 14.832 | 14.4 | 0.1191 | PASS |  |
+| gain_14p4 | ff_m20_1p4 | 14.2128 | V/V | 13.968 .. 14.832 | 14.4 | 0.2448 | PASS |  |
+| gain_14p4 | ff_60_1p1 | 14.1036 | V/V | 13.968 .. 14.832 | 14.4 | 0.1356 | PASS |  |
+| gain_14p4 | fs_60_1p1 | 14.0886 | V/V | 13.968 .. 14.832 | 14.4 | 0.1206 | PASS |  |
 | gain_28p8 | typ | 28.102 | V/V | 27.648 .. 29.952 | 28.8 | 0.454 | PASS |  |
 | gain_28p8 | slow | 28.1459 | V/V | 27.648 .. 29.952 | 28.8 | 0.4979 | PASS |  |
 | gain_28p8 | fast | 28.1572 | V/V | 27.648 .. 29.952 | 28.8 | 0.5092 | PASS |  |
+| gain_28p8 | ss_60_1p1 | 27.9403 | V/V | 27.648 .. 29.952 | 28.8 | 0.2923 | PASS |  |
+| gain_28p8 | ff_m20_1p4 | 28.2988 | V/V | 27.648 .. 29.952 | 28.8 | 0.6508 | PASS |  |
+| gain_28p8 | ff_60_1p1 | 27.9904 | V/V | 27.648 .. 29.952 | 28.8 | 0.3424 | PASS |  |
+| gain_28p8 | fs_60_1p1 | 27.9521 | V/V | 27.648 .. 29.952 | 28.8 | 0.3041 | PASS |  |
 | gain_7p2_rs5k | typ | 5.5593 | V/V | 4.32 .. 7.344 | - | 1.2393 | PASS |  |
 | gain_7p2_rs5k | slow | 5.6814 | V/V | 4.32 .. 7.344 | - | 1.3614 | PASS |  |
 | gain_7p2_rs5k | fast | 5.4423 | V/V | 4.32 .. 7.344 | - | 1.1223 | PASS |  |
+| gain_7p2_rs5k | ss_60_1p1 | 5.6628 | V/V | 4.32 .. 7.344 | - | 1.3428 | PASS |  |
+| gain_7p2_rs5k | ff_m20_1p4 | 5.4424 | V/V | 4.32 .. 7.344 | - | 1.1224 | PASS |  |
+| gain_7p2_rs5k | ff_60_1p1 | 5.4305 | V/V | 4.32 .. 7.344 | - | 1.1105 | PASS |  |
+| gain_7p2_rs5k | fs_60_1p1 | 5.5518 | V/V | 4.32 .. 7.344 | - | 1.2318 | PASS |  |
 | flatness | typ | 0.0586 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4414 | PASS | worst at gain 28.8 |
 | flatness | slow | 0.0935 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4065 | PASS | worst at gain 28.8 |
 | flatness | fast | 0.0382 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4618 | PASS | worst at gain 14.4 |
+| flatness | ss_60_1p1 | 0.1079 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.3921 | PASS | worst at gain 28.8 |
+| flatness | ff_m20_1p4 | 0.0392 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4608 | PASS | worst at gain 14.4 |
+| flatness | ff_60_1p1 | 0.0377 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4623 | PASS | worst at gain 14.4 |
+| flatness | fs_60_1p1 | 0.0652 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4348 | PASS | worst at gain 28.8 |
 | aa_corner | typ | 62721.3 | Hz | >= 30000 | output capacitor limits the band | 32721.3 | PASS | worst at gain 28.8 |
 | aa_corner | slow | 48962.7 | Hz | >= 30000 | output capacitor limits the band | 18962.7 | PASS | worst at gain 28.8 |
 | aa_corner | fast | 81932.6 | Hz | >= 30000 | output capacitor limits the band | 51932.6 | PASS | worst at gain 28.8 |
+| aa_corner | ss_60_1p1 | 48250.2 | Hz | >= 30000 | output capacitor limits the band | 18250.2 | PASS | worst at gain 28.8 |
+| aa_corner | ff_m20_1p4 | 84901.8 | Hz | >= 30000 | output capacitor limits the band | 54901.8 | PASS | worst at gain 28.8 |
+| aa_corner | ff_60_1p1 | 77074.6 | Hz | >= 30000 | output capacitor limits the band | 47074.6 | PASS | worst at gain 28.8 |
+| aa_corner | fs_60_1p1 | 60616.6 | Hz | >= 30000 | output capacitor limits the band | 30616.6 | PASS | worst at gain 28.8 |
 | aa_atten | typ | 29.415 | dB | >= 10 | anti-alias by the output capacitor | 19.415 | PASS | worst at gain 3.6 |
 | aa_atten | slow | 33.8994 | dB | >= 10 | anti-alias by the output capacitor | 23.8994 | PASS | worst at gain 3.6 |
 | aa_atten | fast | 24.5442 | dB | >= 10 | anti-alias by the output capacitor | 14.5442 | PASS | worst at gain 3.6 |
+| aa_atten | ss_60_1p1 | 33.7684 | dB | >= 10 | anti-alias by the output capacitor | 23.7684 | PASS | worst at gain 3.6 |
+| aa_atten | ff_m20_1p4 | 24.1283 | dB | >= 10 | anti-alias by the output capacitor | 14.1283 | PASS | worst at gain 3.6 |
+| aa_atten | ff_60_1p1 | 26.0429 | dB | >= 10 | anti-alias by the output capacitor | 16.0429 | PASS | worst at gain 3.6 |
+| aa_atten | fs_60_1p1 | 29.9973 | dB | >= 10 | anti-alias by the output capacitor | 19.9973 | PASS | worst at gain 3.6 |
 | thd | typ | 0.033 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.067 | PASS |  |
 | thd | slow | 0.0527 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0473 | PASS |  |
 | thd | fast | 0.0259 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0741 | PASS |  |
+| thd | ss_m20_1p1 | 0.0527 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0473 | PASS |  |
 | noise_3p6 | typ | 3.1786 | uVrms | <= 5.5 | input noise | 2.3214 | PASS |  |
 | noise_3p6 | slow | 3.1122 | uVrms | <= 5.5 | input noise | 2.3878 | PASS |  |
 | noise_3p6 | fast | 3.1409 | uVrms | <= 5.5 | input noise | 2.3591 | PASS |  |
+| noise_3p6 | ss_60_1p1 | 3.6061 | uVrms | <= 5.5 | input noise | 1.8939 | PASS |  |
+| noise_3p6 | ff_60_1p1 | 3.2101 | uVrms | <= 5.5 | input noise | 2.2899 | PASS |  |
 | noise_7p2 | typ | 2.8512 | uVrms | <= 5 | input noise | 2.1488 | PASS |  |
 | noise_7p2 | slow | 2.7936 | uVrms | <= 5 | input noise | 2.2064 | PASS |  |
 | noise_7p2 | fast | 2.8184 | uVrms | <= 5 | input noise | 2.1816 | PASS |  |
+| noise_7p2 | ss_60_1p1 | 3.2334 | uVrms | <= 5 | input noise | 1.7666 | PASS |  |
+| noise_7p2 | ff_60_1p1 | 2.8788 | uVrms | <= 5 | input noise | 2.1212 | PASS |  |
 | noise_14p4 | typ | 2.6999 | uVrms | <= 5 | input noise | 2.3001 | PASS |  |
 | noise_14p4 | slow | 2.645 | uVrms | <= 5 | input noise | 2.355 | PASS |  |
 | noise_14p4 | fast | 2.6698 | uVrms | <= 5 | input noise | 2.3302 | PASS |  |
+| noise_14p4 | ss_60_1p1 | 3.0603 | uVrms | <= 5 | input noise | 1.9397 | PASS |  |
+| noise_14p4 | ff_60_1p1 | 2.7256 | uVrms | <= 5 | input noise | 2.2744 | PASS |  |
 | noise_28p8 | typ | 2.6284 | uVrms | <= 5 | input noise | 2.3716 | PASS |  |
 | noise_28p8 | slow | 2.5748 | uVrms | <= 5 | input noise | 2.4252 | PASS |  |
 | noise_28p8 | fast | 2.5994 | uVrms | <= 5 | input noise | 2.4006 | PASS |  |
+| noise_28p8 | ss_60_1p1 | 2.9787 | uVrms | <= 5 | input noise | 2.0213 | PASS |  |
+| noise_28p8 | ff_60_1p1 | 2.653 | uVrms | <= 5 | input noise | 2.347 | PASS |  |
 | offset | typ | 0.5169 | mV | <= 15 | output offset | 14.4831 | PASS |  |
 | offset | slow | 0.0914 | mV | <= 15 | output offset | 14.9086 | PASS |  |
 | offset | fast | 0.1074 | mV | <= 15 | output offset | 14.8926 | PASS |  |
+| offset | tt_m20_1p1 | 0.0241 | mV | <= 15 | output offset | 14.9759 | PASS |  |
+| offset | tt_m20_1p2 | 1.4578 | mV | <= 15 | output offset | 13.5422 | PASS |  |
+| offset | ss_m20_1p1 | 0.0914 | mV | <= 15 | output offset | 14.9086 | PASS |  |
+| offset | ss_m20_1p2 | 1.4563 | mV | <= 15 | output offset | 13.5437 | PASS |  |
+| offset | ss_m20_1p4 | 4.2157 | mV | <= 15 | output offset | 10.7843 | PASS |  |
+| offset | ss_27_1p1 | 0.5913 | mV | <= 15 | output offset | 14.4087 | PASS |  |
+| offset | ss_27_1p2 | 1.0187 | mV | <= 15 | output offset | 13.9813 | PASS |  |
+| offset | ss_60_1p1 | 1.0912 | mV | <= 15 | output offset | 13.9088 | PASS |  |
+| offset | ff_m20_1p4 | 3.3046 | mV | <= 15 | output offset | 11.6954 | PASS |  |
+| offset | ff_60_1p1 | 3.8529 | mV | <= 15 | output offset | 11.1471 | PASS |  |
+| offset | ff_60_1p2 | 2.5166 | mV | <= 15 | output offset | 12.4833 | PASS |  |
+| offset | ff_60_1p4 | 0.1074 | mV | <= 15 | output offset | 14.8926 | PASS |  |
+| offset | sf_m20_1p1 | 1.6918 | mV | <= 15 | output offset | 13.3082 | PASS |  |
+| offset | sf_m20_1p2 | 0.2615 | mV | <= 15 | output offset | 14.7385 | PASS |  |
+| offset | sf_60_1p1 | 4.3519 | mV | <= 15 | output offset | 10.6481 | PASS |  |
+| offset | fs_m20_1p1 | 1.4828 | mV | <= 15 | output offset | 13.5172 | PASS |  |
+| offset | fs_m20_1p2 | 2.9113 | mV | <= 15 | output offset | 12.0887 | PASS |  |
+| offset | fs_m20_1p4 | 5.4648 | mV | <= 15 | output offset | 9.5352 | PASS |  |
+| offset | fs_60_1p1 | 0.2163 | mV | <= 15 | output offset | 14.7837 | PASS |  |
 | offset | typ+mc | 8.3511 | mV | <= 15 | output offset | 6.6489 | PASS |  |
+| offset | fs_m20_1p4+mc | 13.1459 | mV | <= 15 | output offset | 1.8541 | PASS |  |
 | psrr_1k | typ | 57.9596 | dB | >= 50 | PSRR | 7.9596 | PASS |  |
 | psrr_1k | slow | 59.1233 | dB | >= 50 | PSRR | 9.1233 | PASS |  |
 | psrr_1k | fast | 56.7498 | dB | >= 50 | PSRR | 6.7498 | PASS |  |
+| psrr_1k | ff_m20_1p4 | 56.7017 | dB | >= 50 | PSRR | 6.7017 | PASS |  |
+| psrr_1k | ff_60_1p4 | 56.7498 | dB | >= 50 | PSRR | 6.7498 | PASS |  |
 | psrr_10k | typ | 77.9907 | dB | >= 40 | PSRR | 37.9907 | PASS |  |
 | psrr_10k | slow | 79.1204 | dB | >= 40 | PSRR | 39.1204 | PASS |  |
 | psrr_10k | fast | 76.7534 | dB | >= 40 | PSRR | 36.7534 | PASS |  |
+| psrr_10k | ff_m20_1p4 | 76.7595 | dB | >= 40 | PSRR | 36.7595 | PASS |  |
+| psrr_10k | ff_60_1p4 | 76.7534 | dB | >= 40 | PSRR | 36.7534 | PASS |  |
 | idd | typ | 78.8192 | uA | <= 170 | <= 170 uA | 91.1808 | PASS |  |
 | idd | slow | 52.8546 | uA | <= 170 | <= 170 uA | 117.1454 | PASS |  |
 | idd | fast | 113.448 | uA | <= 170 | <= 170 uA | 56.552 | PASS |  |
+| idd | tt_m20_1p1 | 62.8029 | uA | <= 170 | <= 170 uA | 107.1971 | PASS |  |
+| idd | tt_m20_1p2 | 66.9187 | uA | <= 170 | <= 170 uA | 103.0813 | PASS |  |
+| idd | ss_m20_1p1 | 52.8546 | uA | <= 170 | <= 170 uA | 117.1454 | PASS |  |
+| idd | ss_m20_1p2 | 56.5973 | uA | <= 170 | <= 170 uA | 113.4027 | PASS |  |
+| idd | ss_m20_1p4 | 63.7623 | uA | <= 170 | <= 170 uA | 106.2377 | PASS |  |
+| idd | ss_27_1p1 | 62.9681 | uA | <= 170 | <= 170 uA | 107.0319 | PASS |  |
+| idd | ss_27_1p2 | 66.9881 | uA | <= 170 | <= 170 uA | 103.0119 | PASS |  |
+| idd | ss_60_1p1 | 70.5815 | uA | <= 170 | <= 170 uA | 99.4185 | PASS |  |
+| idd | ff_m20_1p4 | 88.1587 | uA | <= 170 | <= 170 uA | 81.8413 | PASS |  |
+| idd | ff_60_1p1 | 98.8693 | uA | <= 170 | <= 170 uA | 71.1307 | PASS |  |
+| idd | ff_60_1p2 | 103.911 | uA | <= 170 | <= 170 uA | 66.089 | PASS |  |
+| idd | ff_60_1p4 | 113.448 | uA | <= 170 | <= 170 uA | 56.552 | PASS |  |
+| idd | sf_m20_1p1 | 62.2318 | uA | <= 170 | <= 170 uA | 107.7682 | PASS |  |
+| idd | sf_m20_1p2 | 66.3588 | uA | <= 170 | <= 170 uA | 103.6412 | PASS |  |
+| idd | sf_60_1p1 | 82.8389 | uA | <= 170 | <= 170 uA | 87.1611 | PASS |  |
+| idd | fs_m20_1p1 | 63.2927 | uA | <= 170 | <= 170 uA | 106.7073 | PASS |  |
+| idd | fs_m20_1p2 | 67.3936 | uA | <= 170 | <= 170 uA | 102.6064 | PASS |  |
+| idd | fs_m20_1p4 | 75.2217 | uA | <= 170 | <= 170 uA | 94.7783 | PASS |  |
+| idd | fs_60_1p1 | 83.4651 | uA | <= 170 | <= 170 uA | 86.5349 | PASS |  |
 | vocm | typ | -0.3404 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.6596 | PASS |  |
 | vocm | slow | 0.0572 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.9428 | PASS |  |
 | vocm | fast | -0.004 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.996 | PASS |  |
+| vocm | tt_m20_1p1 | -0.0205 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.9795 | PASS |  |
+| vocm | tt_m20_1p2 | -0.9398 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.0602 | PASS |  |
+| vocm | ss_m20_1p1 | 0.0572 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.9428 | PASS |  |
+| vocm | ss_m20_1p2 | -0.9346 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.0654 | PASS |  |
+| vocm | ss_m20_1p4 | -2.7024 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 17.2976 | PASS |  |
+| vocm | ss_27_1p1 | 0.3761 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.6239 | PASS |  |
+| vocm | ss_27_1p2 | -0.6564 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.3436 | PASS |  |
+| vocm | ss_60_1p1 | 0.6694 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.3306 | PASS |  |
+| vocm | ff_m20_1p4 | -2.1423 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 17.8577 | PASS |  |
+| vocm | ff_60_1p1 | 2.4171 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 17.5829 | PASS |  |
+| vocm | ff_60_1p2 | 1.5535 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 18.4465 | PASS |  |
+| vocm | ff_60_1p4 | -0.004 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.996 | PASS |  |
+| vocm | sf_m20_1p1 | 1.0655 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 18.9345 | PASS |  |
+| vocm | sf_m20_1p2 | 0.1466 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.8534 | PASS |  |
+| vocm | sf_60_1p1 | 2.7283 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 17.2717 | PASS |  |
+| vocm | fs_m20_1p1 | -0.9446 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.0554 | PASS |  |
+| vocm | fs_m20_1p2 | -1.8591 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 18.1409 | PASS |  |
+| vocm | fs_m20_1p4 | -3.4923 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 16.5077 | PASS |  |
+| vocm | fs_60_1p1 | -0.1523 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.8477 | PASS |  |
 | vref | typ | 0.6007 | V | 0.57 .. 0.63 | 0.6 V mid-rail | 0.0293 | PASS |  |
+| vref | tt_m20_1p2 | 0.5999 | V | 0.57 .. 0.63 | 0.6 V mid-rail | 0.0299 | PASS |  |
+| vref | ss_m20_1p2 | 0.5992 | V | 0.57 .. 0.63 | 0.6 V mid-rail | 0.0292 | PASS |  |
+| vref | ss_27_1p2 | 0.5996 | V | 0.57 .. 0.63 | 0.6 V mid-rail | 0.0296 | PASS |  |
+| vref | ff_60_1p2 | 0.6038 | V | 0.57 .. 0.63 | 0.6 V mid-rail | 0.0262 | PASS |  |
+| vref | sf_m20_1p2 | 0.6011 | V | 0.57 .. 0.63 | 0.6 V mid-rail | 0.0289 | PASS |  |
+| vref | fs_m20_1p2 | 0.5988 | V | 0.57 .. 0.63 | 0.6 V mid-rail | 0.0288 | PASS |  |
 | vref_mid | typ | 0.5006 | V/V | 0.49 .. 0.51 | mid-rail | 0.0094 | PASS |  |
 | vref_mid | slow | 0.4989 | V/V | 0.49 .. 0.51 | mid-rail | 0.0089 | PASS |  |
 | vref_mid | fast | 0.5035 | V/V | 0.49 .. 0.51 | mid-rail | 0.0065 | PASS |  |
+| vref_mid | tt_m20_1p1 | 0.4996 | V/V | 0.49 .. 0.51 | mid-rail | 0.0096 | PASS |  |
+| vref_mid | tt_m20_1p2 | 0.5 | V/V | 0.49 .. 0.51 | mid-rail | 0.01 | PASS |  |
+| vref_mid | ss_m20_1p1 | 0.4989 | V/V | 0.49 .. 0.51 | mid-rail | 0.0089 | PASS |  |
+| vref_mid | ss_m20_1p2 | 0.4993 | V/V | 0.49 .. 0.51 | mid-rail | 0.0093 | PASS |  |
+| vref_mid | ss_m20_1p4 | 0.5001 | V/V | 0.49 .. 0.51 | mid-rail | 0.0099 | PASS |  |
+| vref_mid | ss_27_1p1 | 0.4992 | V/V | 0.49 .. 0.51 | mid-rail | 0.0092 | PASS |  |
+| vref_mid | ss_27_1p2 | 0.4997 | V/V | 0.49 .. 0.51 | mid-rail | 0.0097 | PASS |  |
+| vref_mid | ss_60_1p1 | 0.4992 | V/V | 0.49 .. 0.51 | mid-rail | 0.0092 | PASS |  |
+| vref_mid | ff_m20_1p4 | 0.5013 | V/V | 0.49 .. 0.51 | mid-rail | 0.0087 | PASS |  |
+| vref_mid | ff_60_1p1 | 0.5031 | V/V | 0.49 .. 0.51 | mid-rail | 0.0069 | PASS |  |
+| vref_mid | ff_60_1p2 | 0.5032 | V/V | 0.49 .. 0.51 | mid-rail | 0.0068 | PASS |  |
+| vref_mid | ff_60_1p4 | 0.5035 | V/V | 0.49 .. 0.51 | mid-rail | 0.0065 | PASS |  |
+| vref_mid | sf_m20_1p1 | 0.5007 | V/V | 0.49 .. 0.51 | mid-rail | 0.0093 | PASS |  |
+| vref_mid | sf_m20_1p2 | 0.501 | V/V | 0.49 .. 0.51 | mid-rail | 0.009 | PASS |  |
+| vref_mid | sf_60_1p1 | 0.5023 | V/V | 0.49 .. 0.51 | mid-rail | 0.0077 | PASS |  |
+| vref_mid | fs_m20_1p1 | 0.4986 | V/V | 0.49 .. 0.51 | mid-rail | 0.0086 | PASS |  |
+| vref_mid | fs_m20_1p2 | 0.499 | V/V | 0.49 .. 0.51 | mid-rail | 0.009 | PASS |  |
+| vref_mid | fs_m20_1p4 | 0.4999 | V/V | 0.49 .. 0.51 | mid-rail | 0.0099 | PASS |  |
+| vref_mid | fs_60_1p1 | 0.4983 | V/V | 0.49 .. 0.51 | mid-rail | 0.0083 | PASS |  |
 | vref_noise | typ | 0.0759 | uVrms | <= 1.5 | 0.6 V reference | 1.4241 | PASS |  |
 | vref_noise | slow | 0.067 | uVrms | <= 1.5 | 0.6 V reference | 1.433 | PASS |  |
 | vref_noise | fast | 0.085 | uVrms | <= 1.5 | 0.6 V reference | 1.415 | PASS |  |
+| vref_noise | ss_60_1p1 | 0.0781 | uVrms | <= 1.5 | 0.6 V reference | 1.4219 | PASS |  |
+| vref_noise | ff_60_1p1 | 0.087 | uVrms | <= 1.5 | 0.6 V reference | 1.413 | PASS |  |
 | supply | slow | 1.1 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.1 V: 6 rows (gains, output CM) pass |
+| supply | tt_m20_1p1 | 1.1 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.1 V: 1 rows (gains, output CM) pass |
+| supply | ss_m20_1p1 | 1.1 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.1 V: 1 rows (gains, output CM) pass |
+| supply | ss_27_1p1 | 1.1 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.1 V: 1 rows (gains, output CM) pass |
+| supply | ss_60_1p1 | 1.1 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.1 V: 6 rows (gains, output CM) pass |
+| supply | ff_60_1p1 | 1.1 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.1 V: 6 rows (gains, output CM) pass |
+| supply | sf_m20_1p1 | 1.1 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.1 V: 1 rows (gains, output CM) pass |
+| supply | sf_60_1p1 | 1.1 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.1 V: 1 rows (gains, output CM) pass |
+| supply | fs_m20_1p1 | 1.1 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.1 V: 1 rows (gains, output CM) pass |
+| supply | fs_60_1p1 | 1.1 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.1 V: 6 rows (gains, output CM) pass |
 | supply | fast | 1.4 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.4 V: 6 rows (gains, output CM) pass |
+| supply | ss_m20_1p4 | 1.4 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.4 V: 1 rows (gains, output CM) pass |
+| supply | ff_m20_1p4 | 1.4 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.4 V: 6 rows (gains, output CM) pass |
+| supply | ff_60_1p4 | 1.4 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.4 V: 1 rows (gains, output CM) pass |
+| supply | fs_m20_1p4 | 1.4 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.4 V: 1 rows (gains, output CM) pass |
 | temp | slow | -20 | C | -20 .. 60 | - | - | PASS | works at -20 C: 6 rows (gains, output CM) pass |
+| temp | tt_m20_1p1 | -20 | C | -20 .. 60 | - | - | PASS | works at -20 C: 1 rows (gains, output CM) pass |
+| temp | tt_m20_1p2 | -20 | C | -20 .. 60 | - | - | PASS | works at -20 C: 1 rows (gains, output CM) pass |
+| temp | ss_m20_1p1 | -20 | C | -20 .. 60 | - | - | PASS | works at -20 C: 1 rows (gains, output CM) pass |
+| temp | ss_m20_1p2 | -20 | C | -20 .. 60 | - | - | PASS | works at -20 C: 1 rows (gains, output CM) pass |
+| temp | ss_m20_1p4 | -20 | C | -20 .. 60 | - | - | PASS | works at -20 C: 1 rows (gains, output CM) pass |
+| temp | ff_m20_1p4 | -20 | C | -20 .. 60 | - | - | PASS | works at -20 C: 6 rows (gains, output CM) pass |
+| temp | sf_m20_1p1 | -20 | C | -20 .. 60 | - | - | PASS | works at -20 C: 1 rows (gains, output CM) pass |
+| temp | sf_m20_1p2 | -20 | C | -20 .. 60 | - | - | PASS | works at -20 C: 1 rows (gains, output CM) pass |
+| temp | fs_m20_1p1 | -20 | C | -20 .. 60 | - | - | PASS | works at -20 C: 1 rows (gains, output CM) pass |
+| temp | fs_m20_1p2 | -20 | C | -20 .. 60 | - | - | PASS | works at -20 C: 1 rows (gains, output CM) pass |
+| temp | fs_m20_1p4 | -20 | C | -20 .. 60 | - | - | PASS | works at -20 C: 1 rows (gains, output CM) pass |
 | temp | fast | 60 | C | -20 .. 60 | - | - | PASS | works at 60 C: 6 rows (gains, output CM) pass |
+| temp | ss_60_1p1 | 60 | C | -20 .. 60 | - | - | PASS | works at 60 C: 6 rows (gains, output CM) pass |
+| temp | ff_60_1p1 | 60 | C | -20 .. 60 | - | - | PASS | works at 60 C: 6 rows (gains, output CM) pass |
+| temp | ff_60_1p2 | 60 | C | -20 .. 60 | - | - | PASS | works at 60 C: 1 rows (gains, output CM) pass |
+| temp | ff_60_1p4 | 60 | C | -20 .. 60 | - | - | PASS | works at 60 C: 1 rows (gains, output CM) pass |
+| temp | sf_60_1p1 | 60 | C | -20 .. 60 | - | - | PASS | works at 60 C: 1 rows (gains, output CM) pass |
+| temp | fs_60_1p1 | 60 | C | -20 .. 60 | - | - | PASS | works at 60 C: 6 rows (gains, output CM) pass |
 | startup | typ | 5.2199 | ms | <= 20 | - | 14.7801 | PASS |  |
 | startup | slow | 10.3564 | ms | <= 20 | - | 9.6436 | PASS |  |
 | startup | fast | 3.0559 | ms | <= 20 | - | 16.9441 | PASS |  |
+| startup | tt_m20_1p1 | 5.3373 | ms | <= 20 | - | 14.6627 | PASS |  |
+| startup | tt_m20_1p2 | 5.6427 | ms | <= 20 | - | 14.3573 | PASS |  |
+| startup | ss_m20_1p1 | 10.3564 | ms | <= 20 | - | 9.6436 | PASS |  |
+| startup | ss_m20_1p2 | 10.8272 | ms | <= 20 | - | 9.1728 | PASS |  |
+| startup | ss_m20_1p4 | 11.9775 | ms | <= 20 | - | 8.0225 | PASS |  |
+| startup | ss_27_1p1 | 8.7688 | ms | <= 20 | - | 11.2312 | PASS |  |
+| startup | ss_27_1p2 | 9.2337 | ms | <= 20 | - | 10.7663 | PASS |  |
+| startup | ss_60_1p1 | 7.972 | ms | <= 20 | - | 12.028 | PASS |  |
+| startup | ff_m20_1p4 | 3.0967 | ms | <= 20 | - | 16.9033 | PASS |  |
+| startup | ff_60_1p1 | 2.468 | ms | <= 20 | - | 17.532 | PASS |  |
+| startup | ff_60_1p2 | 2.6613 | ms | <= 20 | - | 17.3387 | PASS |  |
+| startup | ff_60_1p4 | 3.0559 | ms | <= 20 | - | 16.9441 | PASS |  |
+| startup | sf_m20_1p1 | 4.1958 | ms | <= 20 | - | 15.8042 | PASS |  |
+| startup | sf_m20_1p2 | 4.4392 | ms | <= 20 | - | 15.5608 | PASS |  |
+| startup | sf_60_1p1 | 3.8995 | ms | <= 20 | - | 16.1005 | PASS |  |
+| startup | fs_m20_1p1 | 6.2234 | ms | <= 20 | - | 13.7766 | PASS |  |
+| startup | fs_m20_1p2 | 6.5972 | ms | <= 20 | - | 13.4028 | PASS |  |
+| startup | fs_m20_1p4 | 7.4934 | ms | <= 20 | - | 12.5066 | PASS |  |
+| startup | fs_60_1p1 | 5.176 | ms | <= 20 | - | 14.824 | PASS |  |
 | stb_ref_pm | typ | 100.941 | deg | >= 45 | - | 55.941 | PASS |  |
 | stb_ref_pm | slow | 100.492 | deg | >= 45 | - | 55.492 | PASS |  |
 | stb_ref_pm | fast | 102.803 | deg | >= 45 | - | 57.803 | PASS |  |
+| stb_ref_pm | ss_m20_1p1 | 100.492 | deg | >= 45 | - | 55.492 | PASS |  |
+| stb_ref_pm | ff_m20_1p4 | 100.95 | deg | >= 45 | - | 55.95 | PASS |  |
+| stb_ref_pm | ff_60_1p1 | 104.362 | deg | >= 45 | - | 59.362 | PASS |  |
+| stb_ref_pm | ff_60_1p4 | 102.803 | deg | >= 45 | - | 57.803 | PASS |  |
+| stb_ref_pm | sf_60_1p1 | 101.582 | deg | >= 45 | - | 56.582 | PASS |  |
 | stb_ref_gm | typ | 128.136 | dB | >= 10 | - | 118.136 | PASS |  |
 | stb_ref_gm | slow | 129.361 | dB | >= 10 | - | 119.361 | PASS |  |
 | stb_ref_gm | fast | 123.222 | dB | >= 10 | - | 113.222 | PASS |  |
+| stb_ref_gm | ss_m20_1p1 | 129.361 | dB | >= 10 | - | 119.361 | PASS |  |
+| stb_ref_gm | ff_m20_1p4 | 127.847 | dB | >= 10 | - | 117.847 | PASS |  |
+| stb_ref_gm | ff_60_1p1 | 121.142 | dB | >= 10 | - | 111.142 | PASS |  |
+| stb_ref_gm | ff_60_1p4 | 123.222 | dB | >= 10 | - | 113.222 | PASS |  |
+| stb_ref_gm | sf_60_1p1 | 126.925 | dB | >= 10 | - | 116.925 | PASS |  |
 | stb_cm_pm | typ | 121.25 | deg | >= 45 | - | 76.25 | PASS |  |
 | stb_cm_pm | slow | 128.233 | deg | >= 45 | - | 83.233 | PASS |  |
 | stb_cm_pm | fast | 114.1 | deg | >= 45 | - | 69.1 | PASS |  |
+| stb_cm_pm | ss_m20_1p1 | 128.233 | deg | >= 45 | - | 83.233 | PASS |  |
+| stb_cm_pm | ff_m20_1p4 | 111.647 | deg | >= 45 | - | 66.647 | PASS |  |
+| stb_cm_pm | ff_60_1p1 | 117.495 | deg | >= 45 | - | 72.495 | PASS |  |
+| stb_cm_pm | ff_60_1p4 | 114.1 | deg | >= 45 | - | 69.1 | PASS |  |
+| stb_cm_pm | sf_60_1p1 | 123.858 | deg | >= 45 | - | 78.858 | PASS |  |
 | stb_cm_gm | typ | 27.0734 | dB | >= 10 | - | 17.0734 | PASS |  |
 | stb_cm_gm | slow | 28.0228 | dB | >= 10 | - | 18.0228 | PASS |  |
 | stb_cm_gm | fast | 26.2475 | dB | >= 10 | - | 16.2475 | PASS |  |
+| stb_cm_gm | ss_m20_1p1 | 28.0228 | dB | >= 10 | - | 18.0228 | PASS |  |
+| stb_cm_gm | ff_m20_1p4 | 25.5621 | dB | >= 10 | - | 15.5621 | PASS |  |
+| stb_cm_gm | ff_60_1p1 | 27.3931 | dB | >= 10 | - | 17.3931 | PASS |  |
+| stb_cm_gm | ff_60_1p4 | 26.2475 | dB | >= 10 | - | 16.2475 | PASS |  |
+| stb_cm_gm | sf_60_1p1 | 27.7524 | dB | >= 10 | - | 17.7524 | PASS |  |
 | stb_dm_pm | typ | 60.428 | deg | >= 45 | - | 15.428 | PASS |  |
 | stb_dm_pm | slow | 66.4432 | deg | >= 45 | - | 21.4432 | PASS |  |
 | stb_dm_pm | fast | 52.7328 | deg | >= 45 | - | 7.7328 | PASS |  |
+| stb_dm_pm | ss_m20_1p1 | 66.4432 | deg | >= 45 | - | 21.4432 | PASS |  |
+| stb_dm_pm | ff_m20_1p4 | 53.5047 | deg | >= 45 | - | 8.5047 | PASS |  |
+| stb_dm_pm | ff_60_1p1 | 55.1807 | deg | >= 45 | - | 10.1807 | PASS |  |
+| stb_dm_pm | ff_60_1p4 | 52.7328 | deg | >= 45 | - | 7.7328 | PASS |  |
+| stb_dm_pm | sf_60_1p1 | 61.0562 | deg | >= 45 | - | 16.0562 | PASS |  |
 | stb_dm_gm | typ | 15.1649 | dB | >= 10 | - | 5.1649 | PASS |  |
 | stb_dm_gm | slow | 17.0868 | dB | >= 10 | - | 7.0868 | PASS |  |
 | stb_dm_gm | fast | 13.3105 | dB | >= 10 | - | 3.3105 | PASS |  |
+| stb_dm_gm | ss_m20_1p1 | 17.0868 | dB | >= 10 | - | 7.0868 | PASS |  |
+| stb_dm_gm | ff_m20_1p4 | 13.2762 | dB | >= 10 | - | 3.2762 | PASS |  |
+| stb_dm_gm | ff_60_1p1 | 13.8836 | dB | >= 10 | - | 3.8836 | PASS |  |
+| stb_dm_gm | ff_60_1p4 | 13.3105 | dB | >= 10 | - | 3.3105 | PASS |  |
+| stb_dm_gm | sf_60_1p1 | 15.4499 | dB | >= 10 | - | 5.4499 | PASS |  |
 | stb_bias_gm | typ | 8.3514 | dB | >= 3 | - | 5.3514 | PASS |  |
 | stb_bias_gm | slow | 8.3446 | dB | >= 3 | - | 5.3446 | PASS |  |
 | stb_bias_gm | fast | 8.3498 | dB | >= 3 | - | 5.3498 | PASS |  |
+| stb_bias_gm | ss_m20_1p1 | 8.3446 | dB | >= 3 | - | 5.3446 | PASS |  |
+| stb_bias_gm | ff_m20_1p4 | 8.5377 | dB | >= 3 | - | 5.5377 | PASS |  |
+| stb_bias_gm | ff_60_1p1 | 8.1942 | dB | >= 3 | - | 5.1942 | PASS |  |
+| stb_bias_gm | ff_60_1p4 | 8.3498 | dB | >= 3 | - | 5.3498 | PASS |  |
+| stb_bias_gm | sf_60_1p1 | 8.1816 | dB | >= 3 | - | 5.1816 | PASS |  |
 | kick_ref | typ | -114.466 | dB | <= -40 | - | 74.466 | PASS |  |
 | kick_ref | slow | -126.727 | dB | <= -40 | - | 86.727 | PASS |  |
 | kick_ref | fast | -112.501 | dB | <= -40 | - | 72.501 | PASS |  |
+| kick_ref | ss_m20_1p1 | -126.727 | dB | <= -40 | - | 86.727 | PASS |  |
+| kick_ref | ff_60_1p2 | -111.442 | dB | <= -40 | - | 71.442 | PASS |  |
 | kick_cm | typ | -96.013 | dB | <= -40 | - | 56.013 | PASS |  |
 | kick_cm | slow | -92.3485 | dB | <= -40 | - | 52.3485 | PASS |  |
 | kick_cm | fast | -102.211 | dB | <= -40 | - | 62.211 | PASS |  |
+| kick_cm | ss_m20_1p1 | -92.3485 | dB | <= -40 | - | 52.3485 | PASS |  |
+| kick_cm | ff_60_1p2 | -101.464 | dB | <= -40 | - | 61.464 | PASS |  |
 | kick_dm | typ | -47.6335 | dB | <= -40 | - | 7.6335 | PASS |  |
 | kick_dm | slow | -47.347 | dB | <= -40 | - | 7.347 | PASS |  |
 | kick_dm | fast | -48.1437 | dB | <= -40 | - | 8.1437 | PASS |  |
+| kick_dm | ss_m20_1p1 | -47.347 | dB | <= -40 | - | 7.347 | PASS |  |
+| kick_dm | ff_60_1p2 | -48.116 | dB | <= -40 | - | 8.116 | PASS |  |
 | thd_src_100 | typ | 0.0581 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0419 | PASS |  |
 | thd_src_100 | slow | 0.1064 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | -0.0064 | **FAIL** |  |
 | thd_src_100 | fast | 0.0401 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0599 | PASS |  |
+| thd_src_100 | ss_m20_1p1 | 0.1064 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | -0.0064 | **FAIL** |  |
 | thd_src_1k | typ | 0.0589 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0411 | PASS |  |
 | thd_src_1k | slow | 0.108 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | -0.008 | **FAIL** |  |
 | thd_src_1k | fast | 0.0404 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0596 | PASS |  |
+| thd_src_1k | ss_m20_1p1 | 0.108 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | -0.008 | **FAIL** |  |
 | thd_src_10k | typ | 0.085 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.015 | PASS |  |
 | thd_src_10k | slow | 0.1637 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | -0.0637 | **FAIL** |  |
 | thd_src_10k | fast | 0.0504 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0496 | PASS |  |
+| thd_src_10k | tt_m20_1p1 | 0.1215 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | -0.0215 | **FAIL** |  |
+| thd_src_10k | tt_m20_1p2 | 0.1049 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | -0.0049 | **FAIL** |  |
+| thd_src_10k | ss_m20_1p1 | 0.1637 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | -0.0637 | **FAIL** |  |
+| thd_src_10k | ss_m20_1p2 | 0.1366 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | -0.0366 | **FAIL** |  |
+| thd_src_10k | ss_m20_1p4 | 0.1045 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | -0.0045 | **FAIL** |  |
+| thd_src_10k | ss_27_1p1 | 0.1276 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | -0.0276 | **FAIL** |  |
+| thd_src_10k | ss_27_1p2 | 0.1089 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | -0.0089 | **FAIL** |  |
+| thd_src_10k | ss_60_1p1 | 0.1081 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | -0.0081 | **FAIL** |  |
+| thd_src_10k | sf_m20_1p1 | 0.1254 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | -0.0254 | **FAIL** |  |
+| thd_src_10k | sf_m20_1p2 | 0.1087 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | -0.0087 | **FAIL** |  |
+| thd_src_10k | fs_m20_1p1 | 0.1183 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | -0.0183 | **FAIL** |  |
+| thd_src_10k | fs_m20_1p2 | 0.1015 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | -0.0015 | **FAIL** |  |
 | thd_src_g28 | typ | 0.021 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.079 | PASS |  |
 | thd_src_g28 | slow | 0.0309 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0691 | PASS |  |
 | thd_src_g28 | fast | 0.0166 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0834 | PASS |  |
+| thd_src_g28 | ss_m20_1p1 | 0.0309 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0691 | PASS |  |
 | noise_rs5k_3p6 | typ | 5.5782 | uVrms | <= 5.5 | input noise | -0.0782 | **FAIL** |  |
 | noise_rs5k_3p6 | slow | 5.4924 | uVrms | <= 5.5 | input noise | 0.0076 | PASS |  |
 | noise_rs5k_3p6 | fast | 5.51 | uVrms | <= 5.5 | input noise | -0.01 | **FAIL** |  |
+| noise_rs5k_3p6 | ss_60_1p1 | 6.0883 | uVrms | <= 5.5 | input noise | -0.5883 | **FAIL** |  |
+| noise_rs5k_3p6 | ff_60_1p1 | 5.6238 | uVrms | <= 5.5 | input noise | -0.1238 | **FAIL** |  |
 | noise_rs5k_7p2 | typ | 3.945 | uVrms | <= 5 | input noise | 1.055 | PASS |  |
 | noise_rs5k_7p2 | slow | 3.8887 | uVrms | <= 5 | input noise | 1.1113 | PASS |  |
 | noise_rs5k_7p2 | fast | 3.8936 | uVrms | <= 5 | input noise | 1.1064 | PASS |  |
+| noise_rs5k_7p2 | ss_60_1p1 | 4.3642 | uVrms | <= 5 | input noise | 0.6358 | PASS |  |
+| noise_rs5k_7p2 | ff_60_1p1 | 3.9825 | uVrms | <= 5 | input noise | 1.0175 | PASS |  |
 | noise_rs5k_14p4 | typ | 3.1122 | uVrms | <= 5 | input noise | 1.8878 | PASS |  |
 | noise_rs5k_14p4 | slow | 3.0584 | uVrms | <= 5 | input noise | 1.9416 | PASS |  |
 | noise_rs5k_14p4 | fast | 3.0764 | uVrms | <= 5 | input noise | 1.9236 | PASS |  |
+| noise_rs5k_14p4 | ss_60_1p1 | 3.4854 | uVrms | <= 5 | input noise | 1.5146 | PASS |  |
+| noise_rs5k_14p4 | ff_60_1p1 | 3.145 | uVrms | <= 5 | input noise | 1.855 | PASS |  |
 | noise_rs5k_28p8 | typ | 2.7689 | uVrms | <= 5 | input noise | 2.2311 | PASS |  |
 | noise_rs5k_28p8 | slow | 2.7142 | uVrms | <= 5 | input noise | 2.2858 | PASS |  |
 | noise_rs5k_28p8 | fast | 2.74 | uVrms | <= 5 | input noise | 2.26 | PASS |  |
+| noise_rs5k_28p8 | ss_60_1p1 | 3.123 | uVrms | <= 5 | input noise | 1.877 | PASS |  |
+| noise_rs5k_28p8 | ff_60_1p1 | 2.7981 | uVrms | <= 5 | input noise | 2.2019 | PASS |  |
 | powerup_rs5k_100u | typ | 260 | ms | <= 250 | - | -10 | **FAIL** |  |
 | powerup_rs5k_100u | slow | 260 | ms | <= 250 | - | -10 | **FAIL** |  |
 | powerup_rs5k_100u | fast | 260 | ms | <= 250 | - | -10 | **FAIL** |  |
 | powerup_rs5k_10m | typ | 260 | ms | <= 250 | - | -10 | **FAIL** |  |
 | powerup_rs5k_10m | slow | 260 | ms | <= 250 | - | -10 | **FAIL** |  |
 | powerup_rs5k_10m | fast | 260 | ms | <= 250 | - | -10 | **FAIL** |  |
-| powerup_kick_100u | typ | 580.8489 | mV | <= 10 | - | -570.8489 | **FAIL** |  |
+| powerup_kick_100u | typ | 580.8038 | mV | <= 10 | - | -570.8038 | **FAIL** |  |
 | powerup_kick_100u | slow | 544.9826 | mV | <= 10 | - | -534.9826 | **FAIL** |  |
-| powerup_kick_100u | fast | 682.0433 | mV | <= 10 | - | -672.0433 | **FAIL** |  |
-| powerup_kick_10m | typ | 582.3571 | mV | <= 10 | - | -572.3571 | **FAIL** |  |
-| powerup_kick_10m | slow | 537.1347 | mV | <= 10 | - | -527.1347 | **FAIL** |  |
+| powerup_kick_100u | fast | 682.0434 | mV | <= 10 | - | -672.0434 | **FAIL** |  |
+| powerup_kick_10m | typ | 582.357 | mV | <= 10 | - | -572.357 | **FAIL** |  |
+| powerup_kick_10m | slow | 537.0991 | mV | <= 10 | - | -527.0991 | **FAIL** |  |
 | powerup_kick_10m | fast | 695.1324 | mV | <= 10 | - | -685.1324 | **FAIL** |  |
 | gainstep_spike_zc | typ | 287.5002 | uV | <= 80 | - | -207.5002 | **FAIL** |  |
 | gainstep_spike_zc | slow | 126.0832 | uV | <= 80 | - | -46.0832 | **FAIL** |  |
@@ -616,8 +859,8 @@ Second measurement by another path (crates/check/src/xcheck.rs, docs/reports/xch
 | noise_rs5k_28p8 | typ | 28.8 | 5000 | 2.7689 uVrms | 2.7657 | 0.0032 / 0.2213 | own integral of the output density / transient gain, less 4kTRs computed here |
 | powerup_rs5k_100u | typ | 7.2 | 5000 | 260 ms | 260 | 0 / 5.2 | second readout of the power-up waveform against xcheck_dc's DC state (no second run: cost) |
 | powerup_rs5k_10m | typ | 7.2 | 5000 | 260 ms | 260 | 0 / 5.2 | second readout of the power-up waveform against xcheck_dc's DC state (no second run: cost) |
-| powerup_kick_100u | typ | 7.2 | 5000 | 580.8489 mV | 580.8477 | 0.0012 / 17.4254 | second readout of the power-up waveform against xcheck_dc's DC state (no second run: cost) |
-| powerup_kick_10m | typ | 7.2 | 5000 | 582.3571 mV | 582.3596 | 0.0025 / 17.4708 | second readout of the power-up waveform against xcheck_dc's DC state (no second run: cost) |
+| powerup_kick_100u | typ | 7.2 | 5000 | 580.8038 mV | 580.8026 | 0.0012 / 17.4241 | second readout of the power-up waveform against xcheck_dc's DC state (no second run: cost) |
+| powerup_kick_10m | typ | 7.2 | 5000 | 582.357 mV | 582.3595 | 0.0025 / 17.4708 | second readout of the power-up waveform against xcheck_dc's DC state (no second run: cost) |
 | gainstep_spike_zc | typ | 7.2 | 5000 | 287.5002 uV | 287.4273 | 0.0729 / 22.9942 | second readout of the gain-change waveform: own tone fit (Cholesky) and own band filter (RK4) (no second run: cost) |
 | gainstep_step_zc | typ | 7.2 | 5000 | 274.6694 uV | 274.6694 | 1.542e-9 / 21.9736 | second readout of the gain-change waveform: own tone fit (Cholesky) (no second run: cost) |
 | gainstep_step_pk | typ | 7.2 | 5000 | 273.8052 uV | 273.8052 | 3.831e-10 / 21.9044 | second readout of the gain-change waveform: own tone fit (Cholesky) (no second run: cost) |

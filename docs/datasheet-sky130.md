@@ -396,142 +396,420 @@ Rows without a second measurement:
 
 Parameter set `designs/rf_div.toml`; corners: typ (tt 27 C 1.2 V), slow (ss -20 C 1.1 V), fast (ff 60 C 1.4 V), sf (sf 27 C 1.1 V), fs (fs 27 C 1.1 V); mismatch Monte Carlo at typ+mc.
 
-126 of 150 row-corner checks pass.
+386 of 428 row-corner checks pass.
 
 | row | corner | value | unit | limit | brief's figure | margin | verdict | note |
 |---|---|---|---|---|---|---|---|---|
 | gain_3p6 | typ | 3.5797 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0517 | PASS |  |
 | gain_3p6 | slow | 3.6302 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0418 | PASS |  |
 | gain_3p6 | fast | 3.5676 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0396 | PASS |  |
+| gain_3p6 | ss_60_1p1 | 3.5821 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0541 | PASS |  |
+| gain_3p6 | ff_m20_1p2 | 3.5788 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0508 | PASS |  |
+| gain_3p6 | ff_m20_1p4 | 3.579 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.051 | PASS |  |
+| gain_3p6 | fs_60_1p1 | 3.5448 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0168 | PASS |  |
+| gain_3p6 | fs_60_1p2 | 3.5445 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0165 | PASS |  |
+| gain_3p6 | fs_60_1p4 | 3.5441 | V/V | 3.528 .. 3.672 | 3.6 (R2/R1, R1 = 10 kOhm) | 0.0161 | PASS |  |
 | gain_7p2 | typ | 7.1535 | V/V | 7.056 .. 7.344 | 7.2 | 0.0975 | PASS |  |
 | gain_7p2 | slow | 7.2022 | V/V | 7.056 .. 7.344 | 7.2 | 0.1418 | PASS |  |
 | gain_7p2 | fast | 7.129 | V/V | 7.056 .. 7.344 | 7.2 | 0.073 | PASS |  |
+| gain_7p2 | ss_60_1p1 | 7.1557 | V/V | 7.056 .. 7.344 | 7.2 | 0.0997 | PASS |  |
+| gain_7p2 | ff_m20_1p2 | 7.152 | V/V | 7.056 .. 7.344 | 7.2 | 0.096 | PASS |  |
+| gain_7p2 | ff_m20_1p4 | 7.1537 | V/V | 7.056 .. 7.344 | 7.2 | 0.0977 | PASS |  |
+| gain_7p2 | fs_60_1p1 | 7.0783 | V/V | 7.056 .. 7.344 | 7.2 | 0.0223 | PASS |  |
+| gain_7p2 | fs_60_1p2 | 7.0778 | V/V | 7.056 .. 7.344 | 7.2 | 0.0218 | PASS |  |
+| gain_7p2 | fs_60_1p4 | 7.0773 | V/V | 7.056 .. 7.344 | 7.2 | 0.0213 | PASS |  |
 | gain_14p4 | typ | 14.2867 | V/V | 13.968 .. 14.832 | 14.4 | 0.3187 | PASS |  |
 | gain_14p4 | slow | 14.3303 | V/V | 13.968 .. 14.832 | 14.4 | 0.3623 | PASS |  |
 | gain_14p4 | fast | 14.2348 | V/V | 13.968 .. 14.832 | 14.4 | 0.2668 | PASS |  |
+| gain_14p4 | ss_60_1p1 | 14.2877 | V/V | 13.968 .. 14.832 | 14.4 | 0.3197 | PASS |  |
+| gain_14p4 | ff_m20_1p2 | 14.2837 | V/V | 13.968 .. 14.832 | 14.4 | 0.3157 | PASS |  |
+| gain_14p4 | ff_m20_1p4 | 14.2895 | V/V | 13.968 .. 14.832 | 14.4 | 0.3215 | PASS |  |
+| gain_14p4 | fs_60_1p1 | 14.1194 | V/V | 13.968 .. 14.832 | 14.4 | 0.1514 | PASS |  |
+| gain_14p4 | fs_60_1p2 | 14.1193 | V/V | 13.968 .. 14.832 | 14.4 | 0.1513 | PASS |  |
+| gain_14p4 | fs_60_1p4 | 14.1194 | V/V | 13.968 .. 14.832 | 14.4 | 0.1514 | PASS |  |
 | gain_28p8 | typ | 28.4957 | V/V | 27.648 .. 29.952 | 28.8 | 0.8477 | PASS |  |
 | gain_28p8 | slow | 28.5213 | V/V | 27.648 .. 29.952 | 28.8 | 0.8733 | PASS |  |
 | gain_28p8 | fast | 28.3801 | V/V | 27.648 .. 29.952 | 28.8 | 0.7321 | PASS |  |
+| gain_28p8 | ss_60_1p1 | 28.4907 | V/V | 27.648 .. 29.952 | 28.8 | 0.8427 | PASS |  |
+| gain_28p8 | ff_m20_1p2 | 28.4899 | V/V | 27.648 .. 29.952 | 28.8 | 0.8419 | PASS |  |
+| gain_28p8 | ff_m20_1p4 | 28.5074 | V/V | 27.648 .. 29.952 | 28.8 | 0.8594 | PASS |  |
+| gain_28p8 | fs_60_1p1 | 28.1019 | V/V | 27.648 .. 29.952 | 28.8 | 0.4539 | PASS |  |
+| gain_28p8 | fs_60_1p2 | 28.1055 | V/V | 27.648 .. 29.952 | 28.8 | 0.4575 | PASS |  |
+| gain_28p8 | fs_60_1p4 | 28.1106 | V/V | 27.648 .. 29.952 | 28.8 | 0.4626 | PASS |  |
 | gain_7p2_rs5k | typ | 5.5978 | V/V | 4.32 .. 7.344 | - | 1.2778 | PASS |  |
 | gain_7p2_rs5k | slow | 5.7589 | V/V | 4.32 .. 7.344 | - | 1.4389 | PASS |  |
 | gain_7p2_rs5k | fast | 5.4146 | V/V | 4.32 .. 7.344 | - | 1.0946 | PASS |  |
+| gain_7p2_rs5k | ss_60_1p1 | 5.7598 | V/V | 4.32 .. 7.344 | - | 1.4398 | PASS |  |
+| gain_7p2_rs5k | ff_m20_1p2 | 5.3826 | V/V | 4.32 .. 7.344 | - | 1.0626 | PASS |  |
+| gain_7p2_rs5k | ff_m20_1p4 | 5.3832 | V/V | 4.32 .. 7.344 | - | 1.0632 | PASS |  |
+| gain_7p2_rs5k | fs_60_1p1 | 5.57 | V/V | 4.32 .. 7.344 | - | 1.25 | PASS |  |
+| gain_7p2_rs5k | fs_60_1p2 | 5.5694 | V/V | 4.32 .. 7.344 | - | 1.2494 | PASS |  |
+| gain_7p2_rs5k | fs_60_1p4 | 5.5689 | V/V | 4.32 .. 7.344 | - | 1.2489 | PASS |  |
 | flatness | typ | 0.0837 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4163 | PASS | worst at gain 28.8 |
 | flatness | slow | 0.154 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.346 | PASS | worst at gain 28.8 |
 | flatness | fast | 0.0427 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4573 | PASS | worst at gain 28.8 |
+| flatness | ss_60_1p1 | 0.1621 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.3379 | PASS | worst at gain 28.8 |
+| flatness | ff_m20_1p2 | 0.0415 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4585 | PASS | worst at gain 28.8 |
+| flatness | ff_m20_1p4 | 0.0376 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4624 | PASS | worst at gain 28.8 |
+| flatness | fs_60_1p1 | 0.0941 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4059 | PASS | worst at gain 28.8 |
+| flatness | fs_60_1p2 | 0.0902 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4098 | PASS | worst at gain 28.8 |
+| flatness | fs_60_1p4 | 0.0838 | dB | <= 0.5 | band 100 Hz-10 kHz | 0.4163 | PASS | worst at gain 28.8 |
 | aa_corner | typ | 60939.1 | Hz | >= 30000 | output capacitor limits the band | 30939.1 | PASS | worst at gain 28.8 |
 | aa_corner | slow | 45915.8 | Hz | >= 30000 | output capacitor limits the band | 15915.8 | PASS | worst at gain 28.8 |
 | aa_corner | fast | 83643.8 | Hz | >= 30000 | output capacitor limits the band | 53643.8 | PASS | worst at gain 28.8 |
+| aa_corner | ss_60_1p1 | 44640.6 | Hz | >= 30000 | output capacitor limits the band | 14640.6 | PASS | worst at gain 28.8 |
+| aa_corner | ff_m20_1p2 | 84831.2 | Hz | >= 30000 | output capacitor limits the band | 54831.2 | PASS | worst at gain 28.8 |
+| aa_corner | ff_m20_1p4 | 88385.7 | Hz | >= 30000 | output capacitor limits the band | 58385.7 | PASS | worst at gain 28.8 |
+| aa_corner | fs_60_1p1 | 58202.9 | Hz | >= 30000 | output capacitor limits the band | 28202.9 | PASS | worst at gain 28.8 |
+| aa_corner | fs_60_1p2 | 59302.4 | Hz | >= 30000 | output capacitor limits the band | 29302.4 | PASS | worst at gain 28.8 |
+| aa_corner | fs_60_1p4 | 61312.3 | Hz | >= 30000 | output capacitor limits the band | 31312.3 | PASS | worst at gain 28.8 |
 | aa_atten | typ | 27.6735 | dB | >= 10 | anti-alias by the output capacitor | 17.6735 | PASS | worst at gain 3.6 |
 | aa_atten | slow | 32.6136 | dB | >= 10 | anti-alias by the output capacitor | 22.6136 | PASS | worst at gain 3.6 |
 | aa_atten | fast | 21.9946 | dB | >= 10 | anti-alias by the output capacitor | 11.9946 | PASS | worst at gain 3.6 |
+| aa_atten | ss_60_1p1 | 33.0659 | dB | >= 10 | anti-alias by the output capacitor | 23.0659 | PASS | worst at gain 3.6 |
+| aa_atten | ff_m20_1p2 | 21.7632 | dB | >= 10 | anti-alias by the output capacitor | 11.7632 | PASS | worst at gain 3.6 |
+| aa_atten | ff_m20_1p4 | 21.1169 | dB | >= 10 | anti-alias by the output capacitor | 11.1169 | PASS | worst at gain 3.6 |
+| aa_atten | fs_60_1p1 | 28.2832 | dB | >= 10 | anti-alias by the output capacitor | 18.2832 | PASS | worst at gain 3.6 |
+| aa_atten | fs_60_1p2 | 27.9978 | dB | >= 10 | anti-alias by the output capacitor | 17.9978 | PASS | worst at gain 3.6 |
+| aa_atten | fs_60_1p4 | 27.4759 | dB | >= 10 | anti-alias by the output capacitor | 17.4759 | PASS | worst at gain 3.6 |
 | thd | typ | 0.0199 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0801 | PASS |  |
 | thd | slow | 0.0611 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0389 | PASS |  |
 | thd | fast | 0.0452 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0548 | PASS |  |
+| thd | fs_60_1p1 | 0.1764 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | -0.0764 | **FAIL** |  |
+| thd | fs_60_1p2 | 0.1263 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | -0.0263 | **FAIL** |  |
+| thd | fs_60_1p4 | 0.1192 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | -0.0192 | **FAIL** |  |
 | noise_3p6 | typ | 3.712 | uVrms | <= 5.5 | input noise | 1.788 | PASS |  |
 | noise_3p6 | slow | 3.6504 | uVrms | <= 5.5 | input noise | 1.8496 | PASS |  |
 | noise_3p6 | fast | 3.621 | uVrms | <= 5.5 | input noise | 1.879 | PASS |  |
+| noise_3p6 | ss_60_1p1 | 4.2687 | uVrms | <= 5.5 | input noise | 1.2313 | PASS |  |
+| noise_3p6 | fs_60_1p1 | 3.9726 | uVrms | <= 5.5 | input noise | 1.5274 | PASS |  |
+| noise_3p6 | fs_60_1p2 | 3.9475 | uVrms | <= 5.5 | input noise | 1.5525 | PASS |  |
+| noise_3p6 | fs_60_1p4 | 3.9049 | uVrms | <= 5.5 | input noise | 1.5951 | PASS |  |
 | noise_7p2 | typ | 3.404 | uVrms | <= 5 | input noise | 1.596 | PASS |  |
 | noise_7p2 | slow | 3.3523 | uVrms | <= 5 | input noise | 1.6477 | PASS |  |
 | noise_7p2 | fast | 3.3302 | uVrms | <= 5 | input noise | 1.6698 | PASS |  |
+| noise_7p2 | ss_60_1p1 | 3.9086 | uVrms | <= 5 | input noise | 1.0914 | PASS |  |
+| noise_7p2 | fs_60_1p1 | 3.6549 | uVrms | <= 5 | input noise | 1.3451 | PASS |  |
+| noise_7p2 | fs_60_1p2 | 3.6322 | uVrms | <= 5 | input noise | 1.3678 | PASS |  |
+| noise_7p2 | fs_60_1p4 | 3.5941 | uVrms | <= 5 | input noise | 1.4059 | PASS |  |
 | noise_14p4 | typ | 3.257 | uVrms | <= 5 | input noise | 1.743 | PASS |  |
 | noise_14p4 | slow | 3.2083 | uVrms | <= 5 | input noise | 1.7917 | PASS |  |
 | noise_14p4 | fast | 3.1919 | uVrms | <= 5 | input noise | 1.8081 | PASS |  |
+| noise_14p4 | ss_60_1p1 | 3.7367 | uVrms | <= 5 | input noise | 1.2633 | PASS |  |
+| noise_14p4 | fs_60_1p1 | 3.504 | uVrms | <= 5 | input noise | 1.496 | PASS |  |
+| noise_14p4 | fs_60_1p2 | 3.4825 | uVrms | <= 5 | input noise | 1.5175 | PASS |  |
+| noise_14p4 | fs_60_1p4 | 3.4465 | uVrms | <= 5 | input noise | 1.5535 | PASS |  |
 | noise_28p8 | typ | 3.187 | uVrms | <= 5 | input noise | 1.813 | PASS |  |
 | noise_28p8 | slow | 3.1406 | uVrms | <= 5 | input noise | 1.8594 | PASS |  |
 | noise_28p8 | fast | 3.1256 | uVrms | <= 5 | input noise | 1.8744 | PASS |  |
+| noise_28p8 | ss_60_1p1 | 3.6564 | uVrms | <= 5 | input noise | 1.3436 | PASS |  |
+| noise_28p8 | fs_60_1p1 | 3.4326 | uVrms | <= 5 | input noise | 1.5674 | PASS |  |
+| noise_28p8 | fs_60_1p2 | 3.4116 | uVrms | <= 5 | input noise | 1.5884 | PASS |  |
+| noise_28p8 | fs_60_1p4 | 3.3765 | uVrms | <= 5 | input noise | 1.6235 | PASS |  |
 | offset | typ | 0.7935 | mV | <= 15 | output offset | 14.2065 | PASS |  |
 | offset | slow | 0.9097 | mV | <= 15 | output offset | 14.0903 | PASS |  |
 | offset | fast | 1.4148 | mV | <= 15 | output offset | 13.5852 | PASS |  |
+| offset | tt_m20_1p1 | 0.8266 | mV | <= 15 | output offset | 14.1734 | PASS |  |
+| offset | ss_m20_1p1 | 0.9097 | mV | <= 15 | output offset | 14.0903 | PASS |  |
+| offset | ss_m20_1p4 | 0.5981 | mV | <= 15 | output offset | 14.4019 | PASS |  |
+| offset | ss_27_1p4 | 0.6736 | mV | <= 15 | output offset | 14.3264 | PASS |  |
+| offset | ss_60_1p1 | 0.9206 | mV | <= 15 | output offset | 14.0794 | PASS |  |
+| offset | ss_60_1p4 | 0.764 | mV | <= 15 | output offset | 14.236 | PASS |  |
+| offset | ff_m20_1p2 | 0.7118 | mV | <= 15 | output offset | 14.2882 | PASS |  |
+| offset | ff_m20_1p4 | 0.6447 | mV | <= 15 | output offset | 14.3553 | PASS |  |
+| offset | ff_27_1p1 | 1.0324 | mV | <= 15 | output offset | 13.9676 | PASS |  |
+| offset | ff_27_1p4 | 0.9124 | mV | <= 15 | output offset | 14.0876 | PASS |  |
+| offset | ff_60_1p1 | 1.5032 | mV | <= 15 | output offset | 13.4968 | PASS |  |
+| offset | ff_60_1p4 | 1.4148 | mV | <= 15 | output offset | 13.5852 | PASS |  |
+| offset | sf_m20_1p1 | 0.8032 | mV | <= 15 | output offset | 14.1968 | PASS |  |
+| offset | sf_m20_1p4 | 0.5488 | mV | <= 15 | output offset | 14.4512 | PASS |  |
+| offset | sf_27_1p1 | 0.7869 | mV | <= 15 | output offset | 14.2131 | PASS |  |
+| offset | fs_60_1p1 | 2.532 | mV | <= 15 | output offset | 12.468 | PASS |  |
+| offset | fs_60_1p2 | 2.4399 | mV | <= 15 | output offset | 12.5601 | PASS |  |
+| offset | fs_60_1p4 | 2.3931 | mV | <= 15 | output offset | 12.6069 | PASS |  |
 | offset | typ+mc | 6.9315 | mV | <= 15 | output offset | 8.0685 | PASS |  |
+| offset | fs_60_1p1+mc | 8.3694 | mV | <= 15 | output offset | 6.6306 | PASS |  |
 | psrr_1k | typ | 56.4461 | dB | >= 50 | PSRR | 6.4461 | PASS |  |
 | psrr_1k | slow | 59.8773 | dB | >= 50 | PSRR | 9.8773 | PASS |  |
 | psrr_1k | fast | 52.2788 | dB | >= 50 | PSRR | 2.2788 | PASS |  |
+| psrr_1k | fs_60_1p1 | 48.1289 | dB | >= 50 | PSRR | -1.8711 | **FAIL** |  |
+| psrr_1k | fs_60_1p2 | 48.0236 | dB | >= 50 | PSRR | -1.9764 | **FAIL** |  |
+| psrr_1k | fs_60_1p4 | 47.9102 | dB | >= 50 | PSRR | -2.0898 | **FAIL** |  |
 | psrr_10k | typ | 50.8293 | dB | >= 40 | PSRR | 10.8293 | PASS |  |
 | psrr_10k | slow | 49.1777 | dB | >= 40 | PSRR | 9.1777 | PASS |  |
 | psrr_10k | fast | 50.7718 | dB | >= 40 | PSRR | 10.7718 | PASS |  |
+| psrr_10k | fs_60_1p1 | 48.1119 | dB | >= 40 | PSRR | 8.1119 | PASS |  |
+| psrr_10k | fs_60_1p2 | 48.1145 | dB | >= 40 | PSRR | 8.1145 | PASS |  |
+| psrr_10k | fs_60_1p4 | 48.1403 | dB | >= 40 | PSRR | 8.1403 | PASS |  |
 | idd | typ | 119.904 | uA | <= 170 | <= 170 uA | 50.096 | PASS |  |
 | idd | slow | 89.0998 | uA | <= 170 | <= 170 uA | 80.9002 | PASS |  |
 | idd | fast | 160.114 | uA | <= 170 | <= 170 uA | 9.886 | PASS |  |
+| idd | tt_m20_1p1 | 104.701 | uA | <= 170 | <= 170 uA | 65.299 | PASS |  |
+| idd | ss_m20_1p1 | 89.0998 | uA | <= 170 | <= 170 uA | 80.9002 | PASS |  |
+| idd | ss_m20_1p4 | 98.107 | uA | <= 170 | <= 170 uA | 71.893 | PASS |  |
+| idd | ss_27_1p4 | 107.996 | uA | <= 170 | <= 170 uA | 62.004 | PASS |  |
+| idd | ss_60_1p1 | 106.915 | uA | <= 170 | <= 170 uA | 63.085 | PASS |  |
+| idd | ss_60_1p4 | 114.669 | uA | <= 170 | <= 170 uA | 55.331 | PASS |  |
+| idd | ff_m20_1p2 | 130.57 | uA | <= 170 | <= 170 uA | 39.43 | PASS |  |
+| idd | ff_m20_1p4 | 137.537 | uA | <= 170 | <= 170 uA | 32.463 | PASS |  |
+| idd | ff_27_1p1 | 140.892 | uA | <= 170 | <= 170 uA | 29.108 | PASS |  |
+| idd | ff_27_1p4 | 150.985 | uA | <= 170 | <= 170 uA | 19.015 | PASS |  |
+| idd | ff_60_1p1 | 150.422 | uA | <= 170 | <= 170 uA | 19.578 | PASS |  |
+| idd | ff_60_1p4 | 160.114 | uA | <= 170 | <= 170 uA | 9.886 | PASS |  |
+| idd | sf_m20_1p1 | 103.03 | uA | <= 170 | <= 170 uA | 66.97 | PASS |  |
+| idd | sf_m20_1p4 | 112.661 | uA | <= 170 | <= 170 uA | 57.339 | PASS |  |
+| idd | sf_27_1p1 | 115.083 | uA | <= 170 | <= 170 uA | 54.917 | PASS |  |
+| idd | fs_60_1p1 | 127.18 | uA | <= 170 | <= 170 uA | 42.82 | PASS |  |
+| idd | fs_60_1p2 | 130.423 | uA | <= 170 | <= 170 uA | 39.577 | PASS |  |
+| idd | fs_60_1p4 | 136.034 | uA | <= 170 | <= 170 uA | 33.966 | PASS |  |
 | vocm | typ | 0.5074 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.4926 | PASS |  |
 | vocm | slow | 0.5809 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.4191 | PASS |  |
 | vocm | fast | 0.905 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.095 | PASS |  |
+| vocm | tt_m20_1p1 | 0.5285 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.4715 | PASS |  |
+| vocm | ss_m20_1p1 | 0.5809 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.4191 | PASS |  |
+| vocm | ss_m20_1p4 | 0.3824 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.6176 | PASS |  |
+| vocm | ss_27_1p4 | 0.4307 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.5693 | PASS |  |
+| vocm | ss_60_1p1 | 0.5886 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.4114 | PASS |  |
+| vocm | ss_60_1p4 | 0.4885 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.5115 | PASS |  |
+| vocm | ff_m20_1p2 | 0.4552 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.5448 | PASS |  |
+| vocm | ff_m20_1p4 | 0.4123 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.5877 | PASS |  |
+| vocm | ff_27_1p1 | 0.6603 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.3397 | PASS |  |
+| vocm | ff_27_1p4 | 0.5835 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.4165 | PASS |  |
+| vocm | ff_60_1p1 | 0.9616 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.0384 | PASS |  |
+| vocm | ff_60_1p4 | 0.905 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.095 | PASS |  |
+| vocm | sf_m20_1p1 | 0.5134 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.4866 | PASS |  |
+| vocm | sf_m20_1p4 | 0.351 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.649 | PASS |  |
+| vocm | sf_27_1p1 | 0.5032 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 19.4968 | PASS |  |
+| vocm | fs_60_1p1 | 1.6205 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 18.3795 | PASS |  |
+| vocm | fs_60_1p2 | 1.5615 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 18.4385 | PASS |  |
+| vocm | fs_60_1p4 | 1.5315 | mV | -20 .. 20 | differential output to a delta-sigma ADC | 18.4685 | PASS |  |
 | vref | typ | 0.6016 | V | 0.57 .. 0.63 | 0.6 V mid-rail | 0.0284 | PASS |  |
+| vref | ff_m20_1p2 | 0.6016 | V | 0.57 .. 0.63 | 0.6 V mid-rail | 0.0284 | PASS |  |
+| vref | fs_60_1p2 | 0.6035 | V | 0.57 .. 0.63 | 0.6 V mid-rail | 0.0265 | PASS |  |
 | vref_mid | typ | 0.5013 | V/V | 0.49 .. 0.51 | mid-rail | 0.0087 | PASS |  |
 | vref_mid | slow | 0.5011 | V/V | 0.49 .. 0.51 | mid-rail | 0.0089 | PASS |  |
 | vref_mid | fast | 0.5018 | V/V | 0.49 .. 0.51 | mid-rail | 0.0082 | PASS |  |
+| vref_mid | tt_m20_1p1 | 0.5012 | V/V | 0.49 .. 0.51 | mid-rail | 0.0088 | PASS |  |
+| vref_mid | ss_m20_1p1 | 0.5011 | V/V | 0.49 .. 0.51 | mid-rail | 0.0089 | PASS |  |
+| vref_mid | ss_m20_1p4 | 0.5009 | V/V | 0.49 .. 0.51 | mid-rail | 0.0091 | PASS |  |
+| vref_mid | ss_27_1p4 | 0.501 | V/V | 0.49 .. 0.51 | mid-rail | 0.009 | PASS |  |
+| vref_mid | ss_60_1p1 | 0.5013 | V/V | 0.49 .. 0.51 | mid-rail | 0.0087 | PASS |  |
+| vref_mid | ss_60_1p4 | 0.5011 | V/V | 0.49 .. 0.51 | mid-rail | 0.0089 | PASS |  |
+| vref_mid | ff_m20_1p2 | 0.5013 | V/V | 0.49 .. 0.51 | mid-rail | 0.0087 | PASS |  |
+| vref_mid | ff_m20_1p4 | 0.5012 | V/V | 0.49 .. 0.51 | mid-rail | 0.0088 | PASS |  |
+| vref_mid | ff_27_1p1 | 0.5017 | V/V | 0.49 .. 0.51 | mid-rail | 0.0083 | PASS |  |
+| vref_mid | ff_27_1p4 | 0.5014 | V/V | 0.49 .. 0.51 | mid-rail | 0.0086 | PASS |  |
+| vref_mid | ff_60_1p1 | 0.5021 | V/V | 0.49 .. 0.51 | mid-rail | 0.0079 | PASS |  |
+| vref_mid | ff_60_1p4 | 0.5018 | V/V | 0.49 .. 0.51 | mid-rail | 0.0082 | PASS |  |
+| vref_mid | sf_m20_1p1 | 0.5013 | V/V | 0.49 .. 0.51 | mid-rail | 0.0087 | PASS |  |
+| vref_mid | sf_m20_1p4 | 0.5009 | V/V | 0.49 .. 0.51 | mid-rail | 0.0091 | PASS |  |
+| vref_mid | sf_27_1p1 | 0.5013 | V/V | 0.49 .. 0.51 | mid-rail | 0.0087 | PASS |  |
+| vref_mid | fs_60_1p1 | 0.5031 | V/V | 0.49 .. 0.51 | mid-rail | 0.0069 | PASS |  |
+| vref_mid | fs_60_1p2 | 0.5029 | V/V | 0.49 .. 0.51 | mid-rail | 0.0071 | PASS |  |
+| vref_mid | fs_60_1p4 | 0.5027 | V/V | 0.49 .. 0.51 | mid-rail | 0.0073 | PASS |  |
 | vref_noise | typ | 1.3534 | uVrms | <= 1.5 | 0.6 V reference | 0.1466 | PASS |  |
 | vref_noise | slow | 1.3296 | uVrms | <= 1.5 | 0.6 V reference | 0.1704 | PASS |  |
 | vref_noise | fast | 1.4282 | uVrms | <= 1.5 | 0.6 V reference | 0.0718 | PASS |  |
+| vref_noise | ss_60_1p1 | 1.4997 | uVrms | <= 1.5 | 0.6 V reference | 3.300e-4 | PASS |  |
+| vref_noise | fs_60_1p1 | 1.6002 | uVrms | <= 1.5 | 0.6 V reference | -0.1002 | **FAIL** |  |
+| vref_noise | fs_60_1p2 | 1.5886 | uVrms | <= 1.5 | 0.6 V reference | -0.0886 | **FAIL** |  |
+| vref_noise | fs_60_1p4 | 1.5723 | uVrms | <= 1.5 | 0.6 V reference | -0.0723 | **FAIL** |  |
 | supply | slow | 1.1 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.1 V: 6 rows (gains, output CM) pass |
+| supply | tt_m20_1p1 | 1.1 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.1 V: 1 rows (gains, output CM) pass |
+| supply | ss_m20_1p1 | 1.1 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.1 V: 1 rows (gains, output CM) pass |
+| supply | ss_60_1p1 | 1.1 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.1 V: 6 rows (gains, output CM) pass |
+| supply | ff_27_1p1 | 1.1 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.1 V: 1 rows (gains, output CM) pass |
+| supply | ff_60_1p1 | 1.1 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.1 V: 1 rows (gains, output CM) pass |
+| supply | sf_m20_1p1 | 1.1 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.1 V: 1 rows (gains, output CM) pass |
+| supply | sf_27_1p1 | 1.1 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.1 V: 1 rows (gains, output CM) pass |
+| supply | fs_60_1p1 | 1.1 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.1 V: 6 rows (gains, output CM) pass |
 | supply | fast | 1.4 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.4 V: 6 rows (gains, output CM) pass |
+| supply | ss_m20_1p4 | 1.4 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.4 V: 1 rows (gains, output CM) pass |
+| supply | ss_27_1p4 | 1.4 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.4 V: 1 rows (gains, output CM) pass |
+| supply | ss_60_1p4 | 1.4 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.4 V: 1 rows (gains, output CM) pass |
+| supply | ff_m20_1p4 | 1.4 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.4 V: 6 rows (gains, output CM) pass |
+| supply | ff_27_1p4 | 1.4 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.4 V: 1 rows (gains, output CM) pass |
+| supply | ff_60_1p4 | 1.4 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.4 V: 1 rows (gains, output CM) pass |
+| supply | sf_m20_1p4 | 1.4 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.4 V: 1 rows (gains, output CM) pass |
+| supply | fs_60_1p4 | 1.4 | V | 1.1 .. 1.4 | 1.2 V, battery 1.1-1.4 V | - | PASS | works at 1.4 V: 6 rows (gains, output CM) pass |
 | temp | slow | -20 | C | -20 .. 60 | - | - | PASS | works at -20 C: 6 rows (gains, output CM) pass |
+| temp | tt_m20_1p1 | -20 | C | -20 .. 60 | - | - | PASS | works at -20 C: 1 rows (gains, output CM) pass |
+| temp | ss_m20_1p1 | -20 | C | -20 .. 60 | - | - | PASS | works at -20 C: 1 rows (gains, output CM) pass |
+| temp | ss_m20_1p4 | -20 | C | -20 .. 60 | - | - | PASS | works at -20 C: 1 rows (gains, output CM) pass |
+| temp | ff_m20_1p2 | -20 | C | -20 .. 60 | - | - | PASS | works at -20 C: 6 rows (gains, output CM) pass |
+| temp | ff_m20_1p4 | -20 | C | -20 .. 60 | - | - | PASS | works at -20 C: 6 rows (gains, output CM) pass |
+| temp | sf_m20_1p1 | -20 | C | -20 .. 60 | - | - | PASS | works at -20 C: 1 rows (gains, output CM) pass |
+| temp | sf_m20_1p4 | -20 | C | -20 .. 60 | - | - | PASS | works at -20 C: 1 rows (gains, output CM) pass |
 | temp | fast | 60 | C | -20 .. 60 | - | - | PASS | works at 60 C: 6 rows (gains, output CM) pass |
+| temp | ss_60_1p1 | 60 | C | -20 .. 60 | - | - | PASS | works at 60 C: 6 rows (gains, output CM) pass |
+| temp | ss_60_1p4 | 60 | C | -20 .. 60 | - | - | PASS | works at 60 C: 1 rows (gains, output CM) pass |
+| temp | ff_60_1p1 | 60 | C | -20 .. 60 | - | - | PASS | works at 60 C: 1 rows (gains, output CM) pass |
+| temp | ff_60_1p4 | 60 | C | -20 .. 60 | - | - | PASS | works at 60 C: 1 rows (gains, output CM) pass |
+| temp | fs_60_1p1 | 60 | C | -20 .. 60 | - | - | PASS | works at 60 C: 6 rows (gains, output CM) pass |
+| temp | fs_60_1p2 | 60 | C | -20 .. 60 | - | - | PASS | works at 60 C: 6 rows (gains, output CM) pass |
+| temp | fs_60_1p4 | 60 | C | -20 .. 60 | - | - | PASS | works at 60 C: 6 rows (gains, output CM) pass |
 | startup | typ | 3.5922 | ms | <= 20 | - | 16.4078 | PASS |  |
 | startup | slow | 5.6053 | ms | <= 20 | - | 14.3947 | PASS |  |
 | startup | fast | 2.5349 | ms | <= 20 | - | 17.4651 | PASS |  |
+| startup | tt_m20_1p1 | 3.5314 | ms | <= 20 | - | 16.4686 | PASS |  |
+| startup | ss_m20_1p1 | 5.6053 | ms | <= 20 | - | 14.3947 | PASS |  |
+| startup | ss_m20_1p4 | 6.6777 | ms | <= 20 | - | 13.3223 | PASS |  |
+| startup | ss_27_1p4 | 6.4895 | ms | <= 20 | - | 13.5105 | PASS |  |
+| startup | ss_60_1p1 | 5.3024 | ms | <= 20 | - | 14.6976 | PASS |  |
+| startup | ss_60_1p4 | 6.382 | ms | <= 20 | - | 13.618 | PASS |  |
+| startup | ff_m20_1p2 | 2.4253 | ms | <= 20 | - | 17.5747 | PASS |  |
+| startup | ff_m20_1p4 | 2.7164 | ms | <= 20 | - | 17.2836 | PASS |  |
+| startup | ff_27_1p1 | 2.1844 | ms | <= 20 | - | 17.8156 | PASS |  |
+| startup | ff_27_1p4 | 2.597 | ms | <= 20 | - | 17.403 | PASS |  |
+| startup | ff_60_1p1 | 2.1303 | ms | <= 20 | - | 17.8697 | PASS |  |
+| startup | ff_60_1p4 | 2.5349 | ms | <= 20 | - | 17.4651 | PASS |  |
+| startup | sf_m20_1p1 | 3.7385 | ms | <= 20 | - | 16.2615 | PASS |  |
+| startup | sf_m20_1p4 | 4.5453 | ms | <= 20 | - | 15.4547 | PASS |  |
+| startup | sf_27_1p1 | 3.4685 | ms | <= 20 | - | 16.5315 | PASS |  |
+| startup | fs_60_1p1 | 3.2735 | ms | <= 20 | - | 16.7265 | PASS |  |
+| startup | fs_60_1p2 | 3.4517 | ms | <= 20 | - | 16.5483 | PASS |  |
+| startup | fs_60_1p4 | 3.8355 | ms | <= 20 | - | 16.1645 | PASS |  |
 | stb_ref_pm | typ | 67.502 | deg | >= 45 | - | 22.502 | PASS |  |
 | stb_ref_pm | slow | 72.2649 | deg | >= 45 | - | 27.2649 | PASS |  |
 | stb_ref_pm | fast | 63.2704 | deg | >= 45 | - | 18.2704 | PASS |  |
+| stb_ref_pm | ff_m20_1p4 | 64.0305 | deg | >= 45 | - | 19.0305 | PASS |  |
+| stb_ref_pm | ff_27_1p1 | 60.5098 | deg | >= 45 | - | 15.5098 | PASS |  |
+| stb_ref_pm | ff_27_1p4 | 62.9678 | deg | >= 45 | - | 17.9678 | PASS |  |
+| stb_ref_pm | ff_60_1p1 | 60.8449 | deg | >= 45 | - | 15.8449 | PASS |  |
+| stb_ref_pm | sf_m20_1p4 | 70.9458 | deg | >= 45 | - | 25.9458 | PASS |  |
+| stb_ref_pm | sf_27_1p1 | 66.8562 | deg | >= 45 | - | 21.8562 | PASS |  |
 | stb_ref_gm | typ | 17.8078 | dB | >= 10 | - | 7.8078 | PASS |  |
 | stb_ref_gm | slow | 16.8672 | dB | >= 10 | - | 6.8672 | PASS |  |
 | stb_ref_gm | fast | 19.0747 | dB | >= 10 | - | 9.0747 | PASS |  |
+| stb_ref_gm | ff_m20_1p4 | 16.9623 | dB | >= 10 | - | 6.9623 | PASS |  |
+| stb_ref_gm | ff_27_1p1 | 19.1458 | dB | >= 10 | - | 9.1458 | PASS |  |
+| stb_ref_gm | ff_27_1p4 | 18.1985 | dB | >= 10 | - | 8.1985 | PASS |  |
+| stb_ref_gm | ff_60_1p1 | 19.884 | dB | >= 10 | - | 9.884 | PASS |  |
+| stb_ref_gm | sf_m20_1p4 | 15.4046 | dB | >= 10 | - | 5.4046 | PASS |  |
+| stb_ref_gm | sf_27_1p1 | 17.6493 | dB | >= 10 | - | 7.6493 | PASS |  |
 | stb_cm_pm | typ | 55.1294 | deg | >= 45 | - | 10.1294 | PASS |  |
 | stb_cm_pm | slow | 59.2229 | deg | >= 45 | - | 14.2229 | PASS |  |
 | stb_cm_pm | fast | 50.5638 | deg | >= 45 | - | 5.5638 | PASS |  |
+| stb_cm_pm | ff_m20_1p4 | 51.5466 | deg | >= 45 | - | 6.5466 | PASS |  |
+| stb_cm_pm | ff_27_1p1 | 50.2979 | deg | >= 45 | - | 5.2979 | PASS |  |
+| stb_cm_pm | ff_27_1p4 | 50.7124 | deg | >= 45 | - | 5.7124 | PASS |  |
+| stb_cm_pm | ff_60_1p1 | 50.0953 | deg | >= 45 | - | 5.0953 | PASS |  |
+| stb_cm_pm | sf_m20_1p4 | 58.3962 | deg | >= 45 | - | 13.3962 | PASS |  |
+| stb_cm_pm | sf_27_1p1 | 54.4127 | deg | >= 45 | - | 9.4127 | PASS |  |
 | stb_cm_gm | typ | 17.6331 | dB | >= 10 | - | 7.6331 | PASS |  |
 | stb_cm_gm | slow | 19.0575 | dB | >= 10 | - | 9.0575 | PASS |  |
 | stb_cm_gm | fast | 16.4492 | dB | >= 10 | - | 6.4492 | PASS |  |
+| stb_cm_gm | ff_m20_1p4 | 16.5377 | dB | >= 10 | - | 6.5377 | PASS |  |
+| stb_cm_gm | ff_27_1p1 | 17.0838 | dB | >= 10 | - | 7.0838 | PASS |  |
+| stb_cm_gm | ff_27_1p4 | 16.3765 | dB | >= 10 | - | 6.3765 | PASS |  |
+| stb_cm_gm | ff_60_1p1 | 17.0661 | dB | >= 10 | - | 7.0661 | PASS |  |
+| stb_cm_gm | sf_m20_1p4 | 18.2254 | dB | >= 10 | - | 8.2254 | PASS |  |
+| stb_cm_gm | sf_27_1p1 | 19.5541 | dB | >= 10 | - | 9.5541 | PASS |  |
 | stb_dm_pm | typ | 60.3382 | deg | >= 45 | - | 15.3382 | PASS |  |
 | stb_dm_pm | slow | 64.0699 | deg | >= 45 | - | 19.0699 | PASS |  |
 | stb_dm_pm | fast | 55.6066 | deg | >= 45 | - | 10.6066 | PASS |  |
+| stb_dm_pm | ff_m20_1p4 | 54.4212 | deg | >= 45 | - | 9.4212 | PASS |  |
+| stb_dm_pm | ff_27_1p1 | 56.2074 | deg | >= 45 | - | 11.2074 | PASS |  |
+| stb_dm_pm | ff_27_1p4 | 54.9845 | deg | >= 45 | - | 9.9845 | PASS |  |
+| stb_dm_pm | ff_60_1p1 | 56.6207 | deg | >= 45 | - | 11.6207 | PASS |  |
+| stb_dm_pm | sf_m20_1p4 | 60.1066 | deg | >= 45 | - | 15.1066 | PASS |  |
+| stb_dm_pm | sf_27_1p1 | 61.5329 | deg | >= 45 | - | 16.5329 | PASS |  |
 | stb_dm_gm | typ | 15.0864 | dB | >= 10 | - | 5.0864 | PASS |  |
 | stb_dm_gm | slow | 16.4225 | dB | >= 10 | - | 6.4225 | PASS |  |
 | stb_dm_gm | fast | 13.606 | dB | >= 10 | - | 3.606 | PASS |  |
+| stb_dm_gm | ff_m20_1p4 | 13.4431 | dB | >= 10 | - | 3.4431 | PASS |  |
+| stb_dm_gm | ff_27_1p1 | 13.9526 | dB | >= 10 | - | 3.9526 | PASS |  |
+| stb_dm_gm | ff_27_1p4 | 13.5091 | dB | >= 10 | - | 3.5091 | PASS |  |
+| stb_dm_gm | ff_60_1p1 | 13.9593 | dB | >= 10 | - | 3.9593 | PASS |  |
+| stb_dm_gm | sf_m20_1p4 | 15.2754 | dB | >= 10 | - | 5.2754 | PASS |  |
+| stb_dm_gm | sf_27_1p1 | 15.6502 | dB | >= 10 | - | 5.6502 | PASS |  |
 | stb_bias_gm | typ | 6.6299 | dB | >= 3 | - | 3.6299 | PASS |  |
 | stb_bias_gm | slow | 6.5827 | dB | >= 3 | - | 3.5827 | PASS |  |
 | stb_bias_gm | fast | 6.6656 | dB | >= 3 | - | 3.6656 | PASS |  |
+| stb_bias_gm | ff_m20_1p4 | 6.7668 | dB | >= 3 | - | 3.7668 | PASS |  |
+| stb_bias_gm | ff_27_1p1 | 6.5108 | dB | >= 3 | - | 3.5108 | PASS |  |
+| stb_bias_gm | ff_27_1p4 | 6.6713 | dB | >= 3 | - | 3.6713 | PASS |  |
+| stb_bias_gm | ff_60_1p1 | 6.5238 | dB | >= 3 | - | 3.5238 | PASS |  |
+| stb_bias_gm | sf_m20_1p4 | 6.7405 | dB | >= 3 | - | 3.7405 | PASS |  |
+| stb_bias_gm | sf_27_1p1 | 6.5036 | dB | >= 3 | - | 3.5036 | PASS |  |
 | kick_ref | typ | -118.655 | dB | <= -40 | - | 78.655 | PASS |  |
 | kick_ref | slow | -115.424 | dB | <= -40 | - | 75.424 | PASS |  |
 | kick_ref | fast | -124.745 | dB | <= -40 | - | 84.745 | PASS |  |
+| kick_ref | ss_60_1p1 | -118.28 | dB | <= -40 | - | 78.28 | PASS |  |
+| kick_ref | sf_m20_1p1 | -115.165 | dB | <= -40 | - | 75.165 | PASS |  |
 | kick_cm | typ | -49.8406 | dB | <= -40 | - | 9.8406 | PASS |  |
 | kick_cm | slow | -47.7809 | dB | <= -40 | - | 7.7809 | PASS |  |
 | kick_cm | fast | -53.9306 | dB | <= -40 | - | 13.9306 | PASS |  |
+| kick_cm | ss_60_1p1 | -47.612 | dB | <= -40 | - | 7.612 | PASS |  |
+| kick_cm | sf_m20_1p1 | -49.0299 | dB | <= -40 | - | 9.0299 | PASS |  |
 | kick_dm | typ | -49.3074 | dB | <= -40 | - | 9.3074 | PASS |  |
 | kick_dm | slow | -47.4616 | dB | <= -40 | - | 7.4616 | PASS |  |
 | kick_dm | fast | -52.683 | dB | <= -40 | - | 12.683 | PASS |  |
+| kick_dm | ss_60_1p1 | -47.3253 | dB | <= -40 | - | 7.3253 | PASS |  |
+| kick_dm | sf_m20_1p1 | -49.318 | dB | <= -40 | - | 9.318 | PASS |  |
 | thd_src_100 | typ | 0.0138 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0862 | PASS |  |
 | thd_src_100 | slow | 0.0812 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0188 | PASS |  |
 | thd_src_100 | fast | 0.0258 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0742 | PASS |  |
+| thd_src_100 | ss_m20_1p1 | 0.0812 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0188 | PASS |  |
 | thd_src_1k | typ | 0.0133 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0867 | PASS |  |
 | thd_src_1k | slow | 0.0805 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0195 | PASS |  |
 | thd_src_1k | fast | 0.0256 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0744 | PASS |  |
+| thd_src_1k | ss_m20_1p1 | 0.0805 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0195 | PASS |  |
+| thd_src_1k | fs_60_1p1 | 0.0752 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0248 | PASS |  |
 | thd_src_10k | typ | 0.0132 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0868 | PASS |  |
 | thd_src_10k | slow | 0.072 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.028 | PASS |  |
 | thd_src_10k | fast | 0.0257 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0743 | PASS |  |
+| thd_src_10k | fs_60_1p1 | 0.0748 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0252 | PASS |  |
 | thd_src_g28 | typ | 0.0047 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0953 | PASS |  |
 | thd_src_g28 | slow | 0.0213 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0787 | PASS |  |
 | thd_src_g28 | fast | 0.0076 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0924 | PASS |  |
+| thd_src_g28 | ss_m20_1p1 | 0.0213 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | 0.0787 | PASS |  |
+| thd_src_g28 | fs_60_1p1 | 0.3759 | % | <= 0.1 | THD at 80 mV, 1 kHz, gain 7.2 | -0.2759 | **FAIL** |  |
 | noise_rs5k_3p6 | typ | 4.13 | uVrms | <= 5.5 | input noise | 1.37 | PASS |  |
 | noise_rs5k_3p6 | slow | 4.0103 | uVrms | <= 5.5 | input noise | 1.4897 | PASS |  |
 | noise_rs5k_3p6 | fast | 4.087 | uVrms | <= 5.5 | input noise | 1.413 | PASS |  |
+| noise_rs5k_3p6 | ss_60_1p1 | 4.6842 | uVrms | <= 5.5 | input noise | 0.8158 | PASS |  |
+| noise_rs5k_3p6 | fs_60_1p1 | 4.3967 | uVrms | <= 5.5 | input noise | 1.1033 | PASS |  |
+| noise_rs5k_3p6 | fs_60_1p2 | 4.3693 | uVrms | <= 5.5 | input noise | 1.1307 | PASS |  |
+| noise_rs5k_3p6 | fs_60_1p4 | 4.3224 | uVrms | <= 5.5 | input noise | 1.1776 | PASS |  |
 | noise_rs5k_7p2 | typ | 3.6052 | uVrms | <= 5 | input noise | 1.3948 | PASS |  |
 | noise_rs5k_7p2 | slow | 3.5273 | uVrms | <= 5 | input noise | 1.4727 | PASS |  |
 | noise_rs5k_7p2 | fast | 3.5535 | uVrms | <= 5 | input noise | 1.4465 | PASS |  |
+| noise_rs5k_7p2 | ss_60_1p1 | 4.1092 | uVrms | <= 5 | input noise | 0.8908 | PASS |  |
+| noise_rs5k_7p2 | fs_60_1p1 | 3.8586 | uVrms | <= 5 | input noise | 1.1414 | PASS |  |
+| noise_rs5k_7p2 | fs_60_1p2 | 3.8348 | uVrms | <= 5 | input noise | 1.1652 | PASS |  |
+| noise_rs5k_7p2 | fs_60_1p4 | 3.7947 | uVrms | <= 5 | input noise | 1.2053 | PASS |  |
 | noise_rs5k_14p4 | typ | 3.3538 | uVrms | <= 5 | input noise | 1.6462 | PASS |  |
 | noise_rs5k_14p4 | slow | 3.2931 | uVrms | <= 5 | input noise | 1.7069 | PASS |  |
 | noise_rs5k_14p4 | fast | 3.299 | uVrms | <= 5 | input noise | 1.701 | PASS |  |
+| noise_rs5k_14p4 | ss_60_1p1 | 3.8333 | uVrms | <= 5 | input noise | 1.1667 | PASS |  |
+| noise_rs5k_14p4 | fs_60_1p1 | 3.602 | uVrms | <= 5 | input noise | 1.398 | PASS |  |
+| noise_rs5k_14p4 | fs_60_1p2 | 3.58 | uVrms | <= 5 | input noise | 1.42 | PASS |  |
+| noise_rs5k_14p4 | fs_60_1p4 | 3.5431 | uVrms | <= 5 | input noise | 1.4569 | PASS |  |
 | noise_rs5k_28p8 | typ | 3.2334 | uVrms | <= 5 | input noise | 1.7666 | PASS |  |
 | noise_rs5k_28p8 | slow | 3.1808 | uVrms | <= 5 | input noise | 1.8192 | PASS |  |
 | noise_rs5k_28p8 | fast | 3.1771 | uVrms | <= 5 | input noise | 1.8229 | PASS |  |
+| noise_rs5k_28p8 | ss_60_1p1 | 3.7021 | uVrms | <= 5 | input noise | 1.2979 | PASS |  |
+| noise_rs5k_28p8 | fs_60_1p1 | 3.4795 | uVrms | <= 5 | input noise | 1.5205 | PASS |  |
+| noise_rs5k_28p8 | fs_60_1p2 | 3.4583 | uVrms | <= 5 | input noise | 1.5417 | PASS |  |
+| noise_rs5k_28p8 | fs_60_1p4 | 3.4229 | uVrms | <= 5 | input noise | 1.5771 | PASS |  |
 | powerup_rs5k_100u | typ | 233.6648 | ms | <= 250 | - | 16.3352 | PASS |  |
 | powerup_rs5k_100u | slow | 239.6175 | ms | <= 250 | - | 10.3825 | PASS |  |
 | powerup_rs5k_100u | fast | 208.5502 | ms | <= 250 | - | 41.4498 | PASS |  |
+| powerup_rs5k_100u | tt_m20_1p1 | 260 | ms | <= 250 | - | -10 | **FAIL** |  |
+| powerup_rs5k_100u | ss_27_1p4 | 260 | ms | <= 250 | - | -10 | **FAIL** |  |
+| powerup_rs5k_100u | ss_60_1p1 | 260 | ms | <= 250 | - | -10 | **FAIL** |  |
+| powerup_rs5k_100u | ss_60_1p4 | 251.9689 | ms | <= 250 | - | -1.9689 | **FAIL** |  |
 | powerup_rs5k_10m | typ | 260 | ms | <= 250 | - | -10 | **FAIL** |  |
 | powerup_rs5k_10m | slow | 258.3735 | ms | <= 250 | - | -8.3735 | **FAIL** |  |
 | powerup_rs5k_10m | fast | 260 | ms | <= 250 | - | -10 | **FAIL** |  |
 | powerup_kick_100u | typ | 590.687 | mV | <= 10 | - | -580.687 | **FAIL** |  |
 | powerup_kick_100u | slow | 540.7104 | mV | <= 10 | - | -530.7104 | **FAIL** |  |
 | powerup_kick_100u | fast | 687.3836 | mV | <= 10 | - | -677.3836 | **FAIL** |  |
+| powerup_kick_100u | tt_m20_1p1 | 534.2343 | mV | <= 10 | - | -524.2343 | **FAIL** |  |
+| powerup_kick_100u | ss_27_1p4 | 715.5328 | mV | <= 10 | - | -705.5328 | **FAIL** |  |
+| powerup_kick_100u | ss_60_1p1 | 569.0773 | mV | <= 10 | - | -559.0773 | **FAIL** |  |
+| powerup_kick_100u | ss_60_1p4 | 691.1214 | mV | <= 10 | - | -681.1214 | **FAIL** |  |
 | powerup_kick_10m | typ | 591.9814 | mV | <= 10 | - | -581.9814 | **FAIL** |  |
 | powerup_kick_10m | slow | 540.7562 | mV | <= 10 | - | -530.7562 | **FAIL** |  |
 | powerup_kick_10m | fast | 697.3614 | mV | <= 10 | - | -687.3614 | **FAIL** |  |
