@@ -10,7 +10,7 @@ CLI     := target/release/ciliafront
 JOBS    ?= $(shell nproc)
 # which bench forms the datasheets were written from (`make docs` writes docs/ from CI's: SHORT_FORMS)
 DATASHEET_FORMS ?= full forms at every corner, make sim
-SHORT_FORMS := short forms at typ/slow/fast + the fixed-seed MC, make sim-short
+SHORT_FORMS := short forms at typ/slow/fast + the fixed-seed MC and at CI's PVT points, make sim-short sim-pvt-short
 # where the generated documents go (datasheets, post-layout datasheets, block sizes); `make docs` writes docs/
 DOCS ?= $(BUILD)/docs
 # 1: a datasheet run fails only on an error, not on a failing row (docs, test-docs: check-short holds the rows)
