@@ -119,7 +119,9 @@ row that passes at the nominal point is held in CI at its worst point of the gri
 fails, and the offset Monte Carlo at its worst screened point; each point runs those rows' benches plus start-up
 and op, so the supply and temperature rows are held there too (on the output common mode, and on the gains where
 the point runs ac). The rows failing there stand in the known-fails
-list under the point's name (`sky130 rf_div thd fs_60_1p1 ...`). Held for rf_div, the chosen pair; the comparison
+list under the point's name (`sky130 rf_div thd fs_60_1p1 ...`). A row that already fails at the nominal point
+(the board's power-up, the gain-change click, SG13G2's noise with the source at gain 3.6) is listed where CI's
+corners run it; its other failing grid points are in `docs/datasheet-pvt.md` only, not in the list. Held for rf_div, the chosen pair; the comparison
 designs run no PVT point (`docs/state.md` says so). A design change can move a row's worst point: the list is only
 as current as the last `make pvt`, which a circuit change must re-run. SKY130 cards carry the kit's mismatch
 multiplier (`mult=N m=N`, as xschem writes them).
