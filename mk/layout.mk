@@ -14,8 +14,7 @@ views:
 
 # kits run in parallel; each log is printed after both finish
 test-layout: views
-	@# release profile: the same build as test-cargo's (a debug build of the layout crate cost minutes on two cores)
-	cargo test -q --release --locked -p ciliafront-layout
+	@# the layout crate's unit and integration tests run in test-cargo (`cargo test --workspace`), not twice
 	@# a second run of the writer must give byte-identical GDS and LEF files
 	@rm -rf $(LAYOUT_BUILD)/repro
 	@for k in $(LAYOUT_KITS); do $(LAYOUT_VIEWS) $$k $(LAYOUT_BUILD)/repro || exit 1; \
