@@ -66,10 +66,12 @@ lvs: block-views
 
 # parasitic extraction of the whole top (capacitance and wiring resistance; PEX_R=none: capacitance only), with the
 # net map to the schematic's names (signoff/pex.sh)
+# kits in parallel (each Magic in its own fixed process image and /tmp folder: signoff/pex.sh), logs printed after both
 pex: block-views
-	@mkdir -p $(SIGNOFF_RUN); for d in $(BLOCK_DESIGNS); do n=$$(basename $$d .toml); for k in $(BLOCK_KITS); do \
-	  bash signoff/pex.sh $$k $(BLOCK_BUILD)/$$k/$$n/cf_top_$$n.gds cf_top_$$n $(BLOCK_BUILD)/$$k/$$n/cf_top_$$n.pex.spice $(SIGNOFF_RUN)/$$k/$$n/pex $(BLOCK_BUILD)/$$k/$$n/cf_top_$$n.spice || exit 1; \
-	done; done
+	@mkdir -p $(SIGNOFF_RUN); rc=0; for d in $(BLOCK_DESIGNS); do n=$$(basename $$d .toml); pids=""; for k in $(BLOCK_KITS); do \
+	  bash signoff/pex.sh $$k $(BLOCK_BUILD)/$$k/$$n/cf_top_$$n.gds cf_top_$$n $(BLOCK_BUILD)/$$k/$$n/cf_top_$$n.pex.spice $(SIGNOFF_RUN)/$$k/$$n/pex $(BLOCK_BUILD)/$$k/$$n/cf_top_$$n.spice > $(SIGNOFF_RUN)/pex_$${k}_$${n}.log 2>&1 & pids="$$pids $$!"; done; \
+	  for p in $$pids; do wait $$p || rc=1; done; \
+	  for k in $(BLOCK_KITS); do cat $(SIGNOFF_RUN)/pex_$${k}_$${n}.log; done; done; exit $$rc
 
 # planted block faults: each must fail its check (tests/cases/block-faults.sh); damaged copies of each block's LEF
 # must fail the LEF-against-GDS check naming the pin or item (tests/cases/lef-faults.sh)

@@ -37,15 +37,30 @@ esac
 
 case $kit in
 sky130)
+    # Magic's full deck (the longest step) runs beside the KLayout deck and the antenna check, which follow each
+    # other; each writes its own files, and the verdicts are tallied in the same order as before, after all three
     t0=$(date +%s.%N)
-    rm -f "$run/magic_drc.txt"
-  if [ -n "${SIGNOFF_DRC_ONLY:-}" ]; then
-    echo "DRC $kit magic skipped (SIGNOFF_DRC_ONLY=$SIGNOFF_DRC_ONLY)"
-  else
+    rm -f "$run/magic_drc.txt" "$run/magic_drc.time"
+  if [ -z "${SIGNOFF_DRC_ONLY:-}" ]; then
     (cd "$run" && SIGNOFF_GDS=$gds SIGNOFF_CELL=$cell SIGNOFF_REPORT=$run/magic_drc.txt \
         magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" \
-        "$here/sky130/drc_magic.tcl" >"$run/magic_drc.log" 2>&1 </dev/null)
-    mrc=$?
+        "$here/sky130/drc_magic.tcl" >"$run/magic_drc.log" 2>&1 </dev/null; r=$?; date +%s.%N > "$run/magic_drc.time"; exit $r) &
+    mpid=$!
+  fi
+    if [ "${SIGNOFF_DRC_ONLY:-klayout}" = klayout ]; then
+        kout=$(bash "$here/sky130/drc_klayout.sh" "$gds" "$cell" "$run"); krc=$?
+    fi
+    t2=$(date +%s.%N)
+    if [ "${SIGNOFF_DRC_ONLY:-antenna}" = antenna ]; then
+        aout=$(bash "$here/sky130/antenna.sh" "$gds" "$cell" "$run"); arc=$?
+    fi
+    t3=$(date +%s.%N)
+  if [ -n "${SIGNOFF_DRC_ONLY:-}" ]; then
+    echo "DRC $kit magic skipped (SIGNOFF_DRC_ONLY=$SIGNOFF_DRC_ONLY)"
+    t1=$t0
+  else
+    wait "$mpid"; mrc=$?
+    t1=$(cat "$run/magic_drc.time" 2>/dev/null || date +%s.%N)
     if [ -f "$run/magic_drc.txt" ] && grep -q '^DONE$' "$run/magic_drc.txt"; then
         mout=$(grep -v '^DONE$' "$run/magic_drc.txt")
         mc=$(printf '%s\n' "$mout" | awk -F'\t' '$1=="MAGIC_COUNT"{print $2}')
@@ -60,22 +75,18 @@ sky130)
         tally magic "$((mrc == 0 ? 99 : mrc))" ""
     fi
   fi
-    t1=$(date +%s.%N)
     if [ "${SIGNOFF_DRC_ONLY:-klayout}" = klayout ]; then
-        kout=$(bash "$here/sky130/drc_klayout.sh" "$gds" "$cell" "$run"); krc=$?
         tally klayout "$krc" "$kout"
     else
         echo "DRC $kit klayout skipped (SIGNOFF_DRC_ONLY=$SIGNOFF_DRC_ONLY)"
     fi
-    t2=$(date +%s.%N)
     if [ "${SIGNOFF_DRC_ONLY:-antenna}" = antenna ]; then
-        aout=$(bash "$here/sky130/antenna.sh" "$gds" "$cell" "$run"); arc=$?
         tally antenna "$arc" "$aout"
     else
         echo "DRC $kit antenna skipped (SIGNOFF_DRC_ONLY=$SIGNOFF_DRC_ONLY)"
     fi
-    t3=$(date +%s.%N)
-    printf 'DRC %s time magic %.1fs klayout %.1fs antenna %.1fs\n' "$kit" "$(echo "$t1 - $t0" | bc)" "$(echo "$t2 - $t1" | bc)" "$(echo "$t3 - $t2" | bc)"
+    # magic's time is its own wall time; klayout's and the antenna check's ran beside it
+    printf 'DRC %s time magic %.1fs klayout %.1fs antenna %.1fs (magic beside the other two)\n' "$kit" "$(echo "$t1 - $t0" | bc)" "$(echo "$t2 - $t0" | bc)" "$(echo "$t3 - $t2" | bc)"
     ;;
 sg13g2)
     t0=$(date +%s.%N)
