@@ -14,10 +14,15 @@ make test     # cargo tests, short benches at typ/slow/fast + fixed-seed MC with
 ```
 
 `.ci/run` calls `make test`. Needs the `chip` machine image (ngspice, Magic, Netgen, KLayout, both kits under
-`$PDK_ROOT`, Rust); `tools/install-deps.sh` checks them. Measured on 2026-12-17: `make -k test` on a fresh clone
-pinned to two cores (`taskset -c 6,7`, other jobs on the other cores) took 2519 s (42.0 min) on 366f2d9, with
-every stage passing. On six cores the stages took 1850 s on an earlier commit. That covers the cargo build and tests; the short benches of three
-designs x two kits at typ/slow/fast + MC with their cross-check benches; the resistive post-layout short forms of
+`$PDK_ROOT`, Rust); `tools/install-deps.sh` checks them. Measured on 2026-12-17, fresh clones,
+`CI=true taskset -c 6,7 bash .ci/run` (two cores): a13478e took 3318 s (55.3 min), every stage passing, with the
+other six cores idle for its first 32 minutes and a second two-core CI beside it for the rest; 3980dba took 4238 s
+(70.6 min, over the budget) while a six-core CI ran beside it for its first 44 minutes: memory traffic from other
+jobs stretches the simulations by up to a third. The budget is 60 minutes, so the margin is small. After those
+runs, SKY130's DRC runs Magic's full deck beside the KLayout deck and the antenna check, and the two kits' extractions
+run side by side (SKY130 DRC on two cores: 330 -> 169 s; the extraction then takes the longer kit's 80-110 s, not
+the sum). That covers the cargo build and tests; the short benches of three designs x two kits at typ/slow/fast +
+MC with their cross-check benches; rf_div at CI's PVT points on both kits; the resistive post-layout short forms of
 rf_div on both kits; the planted circuit and bench faults; the device sweep; the sign-off tests; the whole block's
 DRC (antenna included), LVS and planted layout faults on both kits; the checkers' cases; and the documents' check.
 
